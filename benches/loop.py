@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# loop.py   Closed transistor loop with the logic in co-simulation
+# ----------------------------------------------------------------------------
+
+import resource
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ilcm import measure, spice  # noqa: E402
+from ilcm.cosim import build_logic  # noqa: E402
+from ilcm.dcc_search import find_code  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Runs and windows
+# ----------------------------------------------------------------------------
+
+STEP_S        = 100e-12      # input phase step
+EDGE_S        = 37.5e-12     # 0-100% input edge, 30 ps from 10 to 90%
+SOURCE_OHM    = 50
+RESET_S       = 1.0e-9       # logic reset, ring free-running
+SETTLE_S      = 10e-9        # settling after injection starts and after the step
+WINDOW_CYCLES = 32           # slip and jitter window, input cycles
+PHASE_CYCLES  = 16           # phase settling window, input cycles
+PHASE_MAX_S   = 2e-12
+TRACK_STEP    = 1
+INJ_DELAY     = 1
+
+
+@dataclass
+class Case:
+    name: str
+    f_in: float
+    duty: float
+
+    @property
+    def period(self):
+        return 1 / self.f_in
+
+    @property
+    def t_step(self):
+        return RESET_S + SETTLE_S + WINDOW_CYCLES * self.period
+
+    @property
+    def t_stop(self):
+        return self.t_step + SETTLE_S + WINDOW_CYCLES * self.period
+
+
+CASES = [Case("f0p8_d40", 0.8e9, 0.40), Case("f1p2_d60", 1.2e9, 0.60)]
+
+
+# ----------------------------------------------------------------------------
+# Ring tuning at this corner
+# ----------------------------------------------------------------------------
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def ring_deck(corner, band, dac):
+    """Ring with its converters and lane loads, injection off, at one band and DAC code."""
+    text = spice.deck_start(corner, "ring tuning point")
+    text += spice.flatten(spice.CIRCUITS / "ring.sp") + "\n"
+    text += spice.flatten(spice.BENCHES / "lane_load.sp") + "\n"
+    text += "Vdd vdd 0 {vdd}\n"
+    for k, bit in enumerate(bits(band, 5)):
+        text += f"Vband{k} band{k} 0 {{vdd*{bit}}}\n"
+    for k, bit in enumerate(bits(dac, 10)):
+        text += f"Vdac{k} dac{k} 0 {{vdd*{bit}}}\n"
+    text += "Ven ring_en 0 {vdd}\n"
+    text += "Rpulse pulse 0 1\n"
+    text += ("Xring pulse band0 band1 band2 band3 band4 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9"
+             " ring_en s0p s0n s1p s1n s2p s2n s3p s3n vdd 0 ring\n")
+    for stage in range(4):
+        text += f"Xc{stage}p s{stage}p s{stage}n o{stage}p vdd 0 cml2cmos\n"
+        text += f"Xc{stage}n s{stage}n s{stage}p o{stage}n vdd 0 cml2cmos\n"
+    for name in ("o0p", "o0n", "o2p", "o2n"):
+        text += f"Xl_{name} {name} vdd 0 lane_load\n"
+    text += ".ic v(s0p)=0 v(s0n)={vdd} v(s1p)=0 v(s1n)={vdd}\n"
+    text += ".options method=trap\n.tran 1p 3n\n"
+    text += ".meas tran t_a when v(o0p)={vdd/2} rise=4\n"
+    text += ".meas tran t_b when v(o0p)={vdd/2} rise=9\n"
+    text += ".end\n"
+    return text
+
+
+def ring_frequency(corner, folder, band, dac):
+    log, _ = spice.run(ring_deck(corner, band, dac), folder, f"ring_b{band}_d{dac}")
+    found = spice.measures(log, ["t_a", "t_b"])
+    return 5 / (found["t_b"] - found["t_a"])
+
+
+def tune(corner, folder, target):
+    """Band whose DAC mid-scale is nearest the target, then the DAC code that hits it."""
+    low, high = 0, 31
+    cache = {}
+
+    def frequency(band, dac=512):
+        if (band, dac) not in cache:
+            cache[band, dac] = ring_frequency(corner, folder, band, dac)
+        return cache[band, dac]
+
+    # more band capacitance runs slower
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(middle) > target:
+            low = middle
+        else:
+            high = middle
+    band = min((low, high), key=lambda b: abs(np.log(frequency(b) / target)))
+
+    f_low, f_high = frequency(band, 0), frequency(band, 1023)
+    if not f_low <= target <= f_high:
+        raise spice.SpiceError(f"band {band} spans {f_low/1e9:.3f} to {f_high/1e9:.3f} GHz, "
+                               f"not the target {target/1e9:.3f} GHz")
+    dac = int(round(1023 * (target - f_low) / (f_high - f_low)))
+    for _ in range(2):
+        f_now = frequency(band, dac)
+        gain = (f_high - f_low) / 1023
+        dac = int(np.clip(round(dac + (target - f_now) / gain), 0, 1023))
+    return band, dac, {key: value for key, value in cache.items()}
+
+
+# ----------------------------------------------------------------------------
+# Loop deck
+# ----------------------------------------------------------------------------
+
+def input_pwl(case, stop):
+    """Input clock edges with the phase step, as PWL points (t, fraction of vdd)."""
+    points, k = [(0.0, 0.0)], 0
+    start = 0.2e-9
+    while True:
+        rise = start + k * case.period
+        if rise > stop:
+            break
+        fall = rise + case.duty * case.period
+        shift = STEP_S if rise >= case.t_step else 0.0
+        points += [(rise + shift, 0.0), (rise + shift + EDGE_S, 1.0)]
+        fall_shift = STEP_S if fall >= case.t_step else 0.0
+        points += [(fall + fall_shift, 1.0), (fall + fall_shift + EDGE_S, 0.0)]
+        k += 1
+    clean = [points[0]]
+    for t, v in points[1:]:
+        if t > clean[-1][0]:
+            clean.append((t, v))
+    return clean
+
+
+def loop_deck(corner, case, logic_include, band, dac, dcc):
+    text = spice.deck_start(corner, f"closed loop {case.name}")
+    for parent in ("dcc.sp", "ring.sp", "bbpd.sp", "ilcm_top.sp"):
+        text += spice.flatten(spice.CIRCUITS / parent) + "\n"
+    text += spice.flatten(spice.BENCHES / "lane_load.sp") + "\n"
+
+    # supplies
+    text += "Vdd vdd 0 {vdd}\nVlane vdd_lane 0 {vdd}\n"
+
+    # input through 50 ohm
+    pwl = " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in input_pwl(case, case.t_stop))
+    text += f"Vin src 0 PWL({pwl})\nRsrc src ck_in {SOURCE_OHM}\n"
+
+    # reset
+    text += f"Vrst rst_n 0 PWL(0 0 {RESET_S:.4e} 0 {RESET_S + 20e-12:.4e} {{vdd}})\n"
+
+    # logic
+    text += Path(logic_include).read_text() + "\n"
+
+    # analog top
+    text += ("Xtop ck_in dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7 dcc8 dcc_chop"
+             " band0 band1 band2 band3 band4 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9"
+             " ring_en inj_en bb_sel ck0 ck90 ck180 ck270 ck_ref4 ck_ring4 dcc_cmp bb_cross bb_polarity"
+             " vdd 0 ilcm_top\n")
+    for name in ("ck0", "ck90", "ck180", "ck270"):
+        text += f"Xl_{name} {name} vdd_lane 0 lane_load\n"
+
+    # ring starts from a fixed state
+    text += ".ic v(xtop.s0p)=0 v(xtop.s0n)={vdd} v(xtop.s1p)=0 v(xtop.s1n)={vdd}\n"
+
+    step = min(1e-12, 1 / (4 * case.f_in) / 250)
+    text += f".options method=trap\n.tran {step:.3e} {case.t_stop:.6e}\n"
+    text += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
+    text += (f"wrdata {case.name}.txt v(src) v(ck0) v(ck90) v(ck180) v(ck270) v(ck_ring4)"
+             " v(xtop.pulse) v(inj_en) i(vdd)\n")
+    text += ".endc\n.end\n"
+    return text
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def evaluate(case, path, vdd):
+    wave = measure.read_wrdata(path)
+    t = wave["time"]
+    half = vdd / 2
+    ref = measure.crossings(t, wave["v(src)"], half, "rise")
+    ring4 = measure.crossings(t, wave["v(ck_ring4)"], half, "rise")
+    outputs = {name: measure.crossings(t, wave[f"v({name})"], half, "rise")
+               for name in ("ck0", "ck90", "ck180", "ck270")}
+    out_period = case.period / 4
+    windows = {
+        "lock": (case.t_step - WINDOW_CYCLES * case.period, case.t_step),
+        "relock": (case.t_stop - WINDOW_CYCLES * case.period, case.t_stop),
+    }
+    figures = {}
+    for label, (start, stop) in windows.items():
+        figures[f"{label}_slips"] = measure.count_slips(ref, ring4, start, stop)
+        last = ref[(ref >= start) & (ref < stop - out_period)]
+        phases = measure.phase(last, outputs["ck0"], out_period)
+        figures[f"{label}_phase_ps"] = float(np.mean(phases[-PHASE_CYCLES:])) * 1e12
+        figures[f"{label}_drift_ps"] = measure.phase_drift(last, outputs["ck0"], out_period, PHASE_CYCLES) * 1e12
+
+    start, stop = windows["lock"]
+    tie = {}
+    for name, edges in outputs.items():
+        inside = edges[(edges >= start) & (edges < stop)]
+        tie[name] = measure.tie_pp(inside) * 1e12
+    figures["dj_name"], figures["dj_pp_ps"] = measure.worst(tie)
+    current = -wave["i(vdd)"]
+    figures["power_mw"] = measure.mean_power(t, current, vdd, start, stop) * 1e3
+
+    figures["locked"] = int(all(figures[f"{label}_slips"] == 0 for label in windows)
+                            and all(figures[f"{label}_drift_ps"] < PHASE_MAX_S * 1e12 for label in windows))
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    corner = spice.corner_from_env()
+    folder = corner.folder
+    start_wall = time.time()
+    results = {}
+
+    for case in CASES:
+        work = folder / case.name
+        target = 4 * case.f_in
+        band, dac, tuning = tune(corner, work / "tune", target)
+        dcc = find_code(case.duty, case.f_in / 1e9, corner, work / "dcc")
+        logic = build_logic(work / "logic", preset_band=band, preset_dac=dac, preset_dcc=dcc,
+                            track_step=TRACK_STEP, inj_delay=INJ_DELAY, vdd=corner.vdd)
+        spice.run(loop_deck(corner, case, logic, band, dac, dcc), work, "loop")
+        figures = evaluate(case, work / f"{case.name}.txt", corner.vdd)
+        figures.update(band=band, dac=dac, dcc=dcc)
+        results[case.name] = figures
+        print(f"# {case.name}: band {band} dac {dac} dcc {dcc} "
+              + " ".join(f"{key} {value}" for key, value in figures.items()), flush=True)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
+
+    # figures for signoff
+    print(f"locked = {min(r['locked'] for r in results.values())}")
+    print(f"dj_pp_ps = {max(r['dj_pp_ps'] for r in results.values()):.3f}")
+    print(f"power_mw = {results['f1p2_d60']['power_mw']:.3f}")
+    print(f"cpu_minutes = {cpu_minutes:.2f}")
+    print(f"# wall minutes {(time.time() - start_wall) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,150 @@
+# ----------------------------------------------------------------------------
+# spice.py   Corner set-up, deck assembly and ngspice runs
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import resource
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
+BENCHES = ROOT / "benches"
+
+LEAF_CELLS = ("dcc_skew", "duty_detect", "strongarm", "doubler", "injector", "ring_stage",
+              "band_bank", "ring_dac", "bb_gate", "div4", "cml2cmos")
+
+# Lines of an ngspice log that make a run worthless.
+FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|"
+                   r"timestep too small|no such command|unable to open|undefined parameter|"
+                   r"too (few|many) parameters for subcircuit|can't find model|unknown subckt",
+                   re.IGNORECASE | re.MULTILINE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corner
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    rfac: float
+    cfac: float
+    wire: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner_from_env(environ=os.environ):
+    """The corner that signoff hands a command bench through SIGNOFF_* variables."""
+    needed = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in needed if not environ.get(name)]
+    if missing:
+        raise SpiceError(f"not run by signoff: {', '.join(missing)} unset (use 'signoff sim signoff/ilcm.toml BENCH')")
+    try:
+        return Corner(
+            name=environ["SIGNOFF_CORNER"],
+            vdd=float(environ["SIGNOFF_VDD"]),
+            temp=float(environ["SIGNOFF_TEMP"]),
+            rfac=float(environ.get("SIGNOFF_RFAC", "1")),
+            cfac=float(environ.get("SIGNOFF_CFAC", "1")),
+            wire=float(environ.get("SIGNOFF_WIRE", "1")),
+            header=Path(environ["SIGNOFF_HEADER"]),
+            netlist=Path(environ["SIGNOFF_NETLIST"]),
+            folder=Path(environ["SIGNOFF_DIR"]),
+        )
+    except ValueError as error:
+        raise SpiceError(f"a SIGNOFF_* number does not parse: {error}") from None
+
+
+# ----------------------------------------------------------------------------
+# Deck assembly
+# ----------------------------------------------------------------------------
+
+def flatten(path, skip=LEAF_CELLS, seen=None):
+    """The text of a parent circuit file with its includes read in.
+
+    Includes of leaf cells are dropped, because the corner's netlist already defines them.
+    """
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path in seen:
+        return ""
+    seen.add(path)
+    if not path.is_file():
+        raise SpiceError(f"{path} is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"""\s*\.inc\w*\s+['"]?([^'"\s]+)""", line, re.IGNORECASE)
+        if not match:
+            lines.append(line)
+            continue
+        name = Path(match[1])
+        if name.stem in skip:
+            continue
+        lines.append(flatten(path.parent / name, skip, seen))
+    return "\n".join(lines)
+
+
+def deck_start(corner, title):
+    """Title, corner header and leaf netlist: the first lines of every deck a bench writes."""
+    return "\n".join([
+        f"* {title}",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+    ]) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def check_log(text, log):
+    """Raise on any line that makes the run worthless, or when no analysis finished."""
+    bad = [line.strip() for line in text.splitlines() if FATAL.search(line)]
+    if bad:
+        raise SpiceError(f"{log}: {bad[0][:200]}")
+    if "No. of Data Rows" not in text and "Total analysis time" not in text:
+        raise SpiceError(f"{log}: ngspice ran no analysis")
+
+
+def run(deck, folder, name):
+    """Write and run one deck in batch mode, one thread. Returns (log text, CPU seconds)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdin=subprocess.DEVNULL,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log_path.write_text(done.stdout)
+    if done.returncode != 0:
+        raise SpiceError(f"{log_path}: ngspice exited with {done.returncode}")
+    check_log(done.stdout, log_path)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return done.stdout, seconds
+
+
+def measures(text, names):
+    """Values of .meas results by name; a missing or failed measure raises."""
+    found = {}
+    for name in names:
+        match = re.search(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+        if not match or re.search(rf"(?im)^\s*\.?meas\w*\s+\w+\s+{re.escape(name)}\b.*failed", text):
+            raise SpiceError(f"measure {name} missing or failed")
+        found[name] = float(match[1])
+    return found

@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# check.sh   Unit tests, sign-off run and open items
+# ----------------------------------------------------------------------------
+set -uo pipefail
+cd "$(dirname "$0")/.."
+
+status=0
+
+# unit tests
+python3 -m pytest -q tests
+code=$?
+if [ "$code" -ne 0 ]; then
+    echo "check: pytest exited with $code" >&2
+    status=1
+fi
+
+# sign-off
+signoff run signoff/ilcm.toml
+code=$?
+if [ "$code" -ne 0 ]; then
+    echo "check: signoff run exited with $code" >&2
+    status=1
+fi
+
+# open items
+echo
+echo "== signoff/pending =="
+cat signoff/pending
+echo
+python3 tools/cpu_report.py build/signoff/ilcm || status=1
+
+exit $status
