@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ilcm import measure, spice  # noqa: E402
-from ilcm.cosim import build_logic  # noqa: E402
+from ilcm.cosim import build_cosim, logic_include  # noqa: E402
 from ilcm.dcc_search import find_code  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -64,28 +64,32 @@ def bits(value, width):
 
 
 def ring_deck(corner, band, dac):
-    """Ring with its converters and lane loads, injection off, at one band and DAC code."""
+    """Ring with every load it has in the top, injection and detector clock off, at one band and code."""
     text = spice.deck_start(corner, "ring tuning point")
-    text += spice.flatten(spice.CIRCUITS / "ring.sp") + "\n"
+    for parent in ("ring.sp", "bbpd.sp"):
+        text += spice.flatten(spice.CIRCUITS / parent) + "\n"
     text += spice.flatten(spice.BENCHES / "lane_load.sp") + "\n"
-    text += "Vdd vdd 0 {vdd}\n"
+    text += "Vdd vdd 0 {vdd}\nVlane vdd_lane 0 {vdd}\n"
     for k, bit in enumerate(bits(band, 5)):
         text += f"Vband{k} band{k} 0 {{vdd*{bit}}}\n"
     for k, bit in enumerate(bits(dac, 10)):
         text += f"Vdac{k} dac{k} 0 {{vdd*{bit}}}\n"
-    text += "Ven ring_en 0 {vdd}\n"
-    text += "Rpulse pulse 0 1\n"
-    text += ("Xring pulse band0 band1 band2 band3 band4 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9"
+    text += "Ven ring_en 0 {vdd}\nVoff off 0 0\n"
+    text += ("Xring off band0 band1 band2 band3 band4 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9"
              " ring_en s0p s0n s1p s1n s2p s2n s3p s3n vdd 0 ring\n")
-    for stage in range(4):
-        text += f"Xc{stage}p s{stage}p s{stage}n o{stage}p vdd 0 cml2cmos\n"
-        text += f"Xc{stage}n s{stage}n s{stage}p o{stage}n vdd 0 cml2cmos\n"
-    for name in ("o0p", "o0n", "o2p", "o2n"):
-        text += f"Xl_{name} {name} vdd 0 lane_load\n"
+    names = {"0p": "ck0", "0n": "ck180", "2p": "ck90", "2n": "ck270",
+             "1p": "ck45", "1n": "ck225", "3p": "ck135", "3n": "ck315"}
+    for tail, name in names.items():
+        other = tail[0] + ("n" if tail[1] == "p" else "p")
+        text += f"Xc{name} s{tail} s{other} {name} vdd 0 cml2cmos\n"
+    for name in ("ck0", "ck90", "ck180", "ck270"):
+        text += f"Xl_{name} {name} vdd_lane 0 lane_load\n"
+    text += "Xdiv_ring ck45 ck_ring4 vdd 0 div4\n"
+    text += "Xbbpd off off s1p s1n s3p s3n bb_cross bb_polarity vdd 0 bbpd\n"
     text += ".ic v(s0p)=0 v(s0n)={vdd} v(s1p)=0 v(s1n)={vdd}\n"
-    text += ".options method=trap\n.tran 1p 3n\n"
-    text += ".meas tran t_a when v(o0p)={vdd/2} rise=4\n"
-    text += ".meas tran t_b when v(o0p)={vdd/2} rise=9\n"
+    text += ".options method=trap\n.tran 1p 2.4n\n"
+    text += ".meas tran t_a when v(ck0)={vdd/2} rise=3\n"
+    text += ".meas tran t_b when v(ck0)={vdd/2} rise=7\n"
     text += ".end\n"
     return text
 
@@ -93,7 +97,7 @@ def ring_deck(corner, band, dac):
 def ring_frequency(corner, folder, band, dac):
     log, _ = spice.run(ring_deck(corner, band, dac), folder, f"ring_b{band}_d{dac}")
     found = spice.measures(log, ["t_a", "t_b"])
-    return 5 / (found["t_b"] - found["t_a"])
+    return 4 / (found["t_b"] - found["t_a"])
 
 
 def tune(corner, folder, target):
@@ -152,7 +156,7 @@ def input_pwl(case, stop):
     return clean
 
 
-def loop_deck(corner, case, logic_include, band, dac, dcc):
+def loop_deck(corner, case, logic_file, band, dac, dcc):
     text = spice.deck_start(corner, f"closed loop {case.name}")
     for parent in ("dcc.sp", "ring.sp", "bbpd.sp", "ilcm_top.sp"):
         text += spice.flatten(spice.CIRCUITS / parent) + "\n"
@@ -169,7 +173,7 @@ def loop_deck(corner, case, logic_include, band, dac, dcc):
     text += f"Vrst rst_n 0 PWL(0 0 {RESET_S:.4e} 0 {RESET_S + 20e-12:.4e} {{vdd}})\n"
 
     # logic
-    text += Path(logic_include).read_text() + "\n"
+    text += Path(logic_file).read_text() + "\n"
 
     # analog top
     text += ("Xtop ck_in dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7 dcc8 dcc_chop"
@@ -245,8 +249,9 @@ def main():
         target = 4 * case.f_in
         band, dac, tuning = tune(corner, work / "tune", target)
         dcc = find_code(case.duty, case.f_in / 1e9, corner, work / "dcc")
-        logic = build_logic(work / "logic", preset_band=band, preset_dac=dac, preset_dcc=dcc,
-                            track_step=TRACK_STEP, inj_delay=INJ_DELAY, vdd=corner.vdd)
+        library = build_cosim(work / "logic", {"PRESET_BAND": band, "PRESET_DAC": dac, "PRESET_DCC": dcc,
+                                               "TRACK_STEP": TRACK_STEP, "INJ_DELAY": INJ_DELAY})
+        logic = logic_include(library, work / "logic" / "logic.inc")
         spice.run(loop_deck(corner, case, logic, band, dac, dcc), work, "loop")
         figures = evaluate(case, work / f"{case.name}.txt", corner.vdd)
         figures.update(band=band, dac=dac, dcc=dcc)

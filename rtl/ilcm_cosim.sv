@@ -1,0 +1,69 @@
+// ----------------------------------------------------------------------------
+// ilcm_cosim.sv   ilcm_logic with packed ports for d_cosim
+// ----------------------------------------------------------------------------
+
+module ilcm_cosim #(
+  parameter int unsigned PRESET_BAND = 16,
+  parameter int unsigned PRESET_DAC  = 512,
+  parameter int unsigned PRESET_DCC  = 256,
+  parameter int unsigned TRACK_STEP  = 1,
+  parameter int unsigned INJ_DELAY   = 16
+) (
+  input  logic [5:0]  din,
+  output logic [30:0] dout
+);
+
+  logic [8:0] dcc_code;
+  logic       dcc_chop;
+  logic [4:0] band;
+  logic [9:0] dac;
+  logic       inj_en;
+  logic       ring_en;
+  logic       bb_sel;
+  logic       lock;
+  logic       lol;
+  logic       cal_fail;
+
+  // Register port is not driven in co-simulation
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [7:0] prdata;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  ilcm_logic #(
+    .PRESET_BAND (PRESET_BAND),
+    .PRESET_DAC  (PRESET_DAC),
+    .PRESET_DCC  (PRESET_DCC),
+    .TRACK_STEP  (TRACK_STEP),
+    .INJ_DELAY   (INJ_DELAY)
+  ) logic_core (
+    .ck_ref4     (din[0]),
+    .ck_ring4    (din[1]),
+    .pclk        (1'b0),
+    .rst_n       (din[2]),
+    .dcc_cmp     (din[3]),
+    .bb_cross    (din[4]),
+    .bb_polarity (din[5]),
+    .psel        (1'b0),
+    .penable     (1'b0),
+    .pwrite      (1'b0),
+    .paddr       (4'h0),
+    .pwdata      (8'h00),
+    .prdata      (prdata),
+    .dcc_code    (dcc_code),
+    .dcc_chop    (dcc_chop),
+    .band        (band),
+    .dac         (dac),
+    .inj_en      (inj_en),
+    .ring_en     (ring_en),
+    .bb_sel      (bb_sel),
+    .lock        (lock),
+    .lol         (lol),
+    .cal_fail    (cal_fail)
+  );
+
+  // d_cosim lists vector bits MSB first, so a deck names these nets in the
+  // order of this concatenation, from cal_fail down to dac[0].
+  assign dout = {cal_fail, lol, lock, bb_sel, ring_en, inj_en, dcc_chop,
+                 dcc_code, band, dac};
+
+endmodule

@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# cpu_report.py   CPU time of each bench run in a sign-off folder
+# ----------------------------------------------------------------------------
+
+import re
+import sys
+from pathlib import Path
+
+PATTERNS = (
+    (re.compile(r"(?m)^cpu_minutes\s*=\s*([0-9.eE+-]+)"), 1.0),
+    (re.compile(r"(?m)^\s*Total CPU time \(seconds\)\s*=\s*([0-9.eE+-]+)"), 1 / 60),
+)
+
+
+def bench_minutes(log):
+    text = log.read_text(errors="replace")
+    for pattern, scale in PATTERNS:
+        values = [float(value) * scale for value in pattern.findall(text)]
+        if values:
+            return sum(values)
+    return None
+
+
+def main(folder):
+    folder = Path(folder)
+    if not folder.is_dir():
+        print(f"cpu_report: {folder} does not exist, so no CPU time can be reported", file=sys.stderr)
+        return 1
+    rows = []
+    for log in sorted(folder.rglob("*.log")):
+        if log.name not in ("run.log", "command.log"):
+            continue
+        minutes = bench_minutes(log)
+        rows.append((str(log.parent.relative_to(folder)), minutes))
+    if not rows:
+        print(f"cpu_report: no bench log under {folder}", file=sys.stderr)
+        return 1
+    print("== CPU minutes per bench run ==")
+    for name, minutes in rows:
+        shown = f"{minutes:8.2f}" if minutes is not None else "  no CPU time in log"
+        print(f"{shown}  {name}")
+    unread = [name for name, minutes in rows if minutes is None]
+    if unread:
+        print(f"cpu_report: {len(unread)} bench logs carry no CPU time", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/ilcm"))
