@@ -248,7 +248,9 @@ def main():
         work = folder / case.name
         target = 4 * case.f_in
         band, dac, tuning = tune(corner, work / "tune", target)
-        dcc = find_code(case.duty, case.f_in / 1e9, corner, work / "dcc")
+        search = find_code(case.duty, case.f_in / 1e9, [f'.include "{corner.header}"'],
+                           [f'.include "{corner.netlist}"'], work / "dcc", vdd=corner.vdd)
+        dcc = search.code
         library = build_cosim(work / "logic", {"PRESET_BAND": band, "PRESET_DAC": dac, "PRESET_DCC": dcc,
                                                "TRACK_STEP": TRACK_STEP, "INJ_DELAY": INJ_DELAY})
         logic = logic_include(library, work / "logic" / "logic.inc")

@@ -27,14 +27,14 @@ Nob4p  on4   on4_b vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej
 Nob4n  on4   on4_b vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
 
 * binary capacitors
-C0     node plate0 {0.25f*cfac}
-C1     node plate1 {0.5f*cfac}
-C2     node plate2 {1f*cfac}
-C3     node plate3 {2f*cfac}
-C4     node plate4 {4f*cfac}
+C0     node plate0 {0.27f*cfac}
+C1     node plate1 {0.54f*cfac}
+C2     node plate2 {1.08f*cfac}
+C3     node plate3 {2.16f*cfac}
+C4     node plate4 {4.32f*cfac}
 
 * switches to ground
-Nsw0   plate0 on0 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ R*C of every bit below 6 ps
+Nsw0   plate0 on0 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ fins follow the capacitor: equal R*C in every bit
 Nsw1   plate1 on1 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ as Nsw0
 Nsw2   plate2 on2 vss vss nmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ as Nsw0
 Nsw3   plate3 on3 vss vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ as Nsw0

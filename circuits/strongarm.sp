@@ -9,23 +9,23 @@
 * ----------------------------------------------------------------------------
 Nck1p clk_b clk   vdd vdd pmos_slvt nfin=2 nf=1 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ 2 fins: light load on the clk pin
 Nck1n clk_b clk   vss vss nmos_slvt nfin=2 nf=1 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ 2 fins: light load on the clk pin
-Nck2p clk_i clk_b vdd vdd pmos_slvt nfin=4 nf=2 l=20n asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7 $ 8 fins: turns the tail on in about 10 ps
+Nck2p clk_i clk_b vdd vdd pmos_slvt nfin=4 nf=3 l=20n asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7 $ 12 fins: turns the tail on in about 10 ps
 Nck2n clk_i clk_b vss vss nmos_slvt nfin=4 nf=2 l=20n asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7 $ 8 fins: releases the precharge pfets quickly
 
 * ----------------------------------------------------------------------------
 * Input pair and tail
 * ----------------------------------------------------------------------------
-Ntail tail  clk_i vss  vss nmos_slvt nfin=4 nf=6 l=20n asej=1.752e-14 adej=1.752e-14 psej=1.296e-6 pdej=1.296e-6 $ 24 fins: integration fast enough for 150 ps at ss
-Ninp  x_p   in_p  tail vss nmos_slvt nfin=4 nf=8 l=20n asej=2.336e-14 adej=2.336e-14 psej=1.728e-6 pdej=1.728e-6 $ 32 fins: 3.8 mV pair offset sigma
-Ninn  x_n   in_n  tail vss nmos_slvt nfin=4 nf=8 l=20n asej=2.336e-14 adej=2.336e-14 psej=1.728e-6 pdej=1.728e-6 $ 32 fins: matches Ninp
+Ntail tail  clk_i vss  vss nmos_slvt nfin=4 nf=8 l=20n asej=2.336e-14 adej=2.336e-14 psej=1.728e-6 pdej=1.728e-6 $ 32 fins: 1 mV resolves in 75 ps at ss
+Ninp  x_p   in_p  tail vss nmos_slvt nfin=4 nf=10 l=20n asej=2.92e-14 adej=2.92e-14 psej=2.16e-6 pdej=2.16e-6 $ 40 fins: pair share of offset 3.4 mV sigma
+Ninn  x_n   in_n  tail vss nmos_slvt nfin=4 nf=10 l=20n asej=2.92e-14 adej=2.92e-14 psej=2.16e-6 pdej=2.16e-6 $ 40 fins: matches Ninp
 
 * ----------------------------------------------------------------------------
 * Regenerative latch
 * ----------------------------------------------------------------------------
-Nlatn o_n   o_p   x_p  vss nmos_slvt nfin=4 nf=2 l=20n asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7 $ 8 fins: regeneration tau against its offset share
-Nlatp o_p   o_n   x_n  vss nmos_slvt nfin=4 nf=2 l=20n asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7 $ 8 fins: matches Nlatn
-Nkepn o_n   o_p   vdd  vdd pmos_slvt nfin=4 nf=1 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ 4 fins: restores the winning side
-Nkepp o_p   o_n   vdd  vdd pmos_slvt nfin=4 nf=1 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ 4 fins: matches Nkepn
+Nlatn o_n   o_p   x_p  vss nmos_slvt nfin=4 nf=3 l=20n asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7 $ 12 fins: keeps the latch share of offset small
+Nlatp o_p   o_n   x_n  vss nmos_slvt nfin=4 nf=3 l=20n asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7 $ 12 fins: matches Nlatn
+Nkepn o_n   o_p   vdd  vdd pmos_slvt nfin=4 nf=2 l=20n asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7 $ 8 fins: restores the winning side, small offset share
+Nkepp o_p   o_n   vdd  vdd pmos_slvt nfin=4 nf=2 l=20n asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7 $ 8 fins: matches Nkepn
 
 * ----------------------------------------------------------------------------
 * Precharge

@@ -1,0 +1,29 @@
+* ----------------------------------------------------------------------------
+* bbpd.sp   Bang-bang phase detector on ring stages 1 and 3
+* ----------------------------------------------------------------------------
+
+.include bb_gate.sp
+.include strongarm.sp
+
+.subckt bbpd tap_mid sel s1p s1n s3p s3n bb_cross bb_polarity vdd vss
+
+* ----------------------------------------------------------------------------
+* Sampling clock
+* ----------------------------------------------------------------------------
+Xgate tap_mid sel clk_bb vdd vss bb_gate
+
+* ----------------------------------------------------------------------------
+* Comparators
+* ----------------------------------------------------------------------------
+Xcross    clk_bb s1p s1n bb_cross    cross_b    vdd vss strongarm
+Xpolarity clk_bb s3p s3n bb_polarity polarity_b vdd vss strongarm
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+* The unused q_b outputs get the same load as the q outputs, which the top level loads.
+Cw_clk_bb     clk_bb     vss {0.5f*wire*cfac}
+Cw_cross_b    cross_b    vss {0.5f*wire*cfac}
+Cw_polarity_b polarity_b vss {0.5f*wire*cfac}
+
+.ends bbpd
