@@ -9,8 +9,8 @@
 * ----------------------------------------------------------------------------
 Nck1p clk_b clk   vdd vdd pmos_slvt nfin=2 nf=1 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ 2 fins: light load on the clk pin
 Nck1n clk_b clk   vss vss nmos_slvt nfin=2 nf=1 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ 2 fins: light load on the clk pin
-Nck2p clk_i clk_b vdd vdd pmos_slvt nfin=4 nf=3 l=20n asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7 $ 12 fins: turns the tail on in about 10 ps
-Nck2n clk_i clk_b vss vss nmos_slvt nfin=4 nf=2 l=20n asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7 $ 8 fins: releases the precharge pfets quickly
+Nck2p clk_i clk_b vdd vdd pmos_slvt nfin=4 nf=3 l=20n asej=8.76e-15 adej=8.76e-15 psej=6.48e-7 pdej=6.48e-7 $ 12 fins: drives the tail and precharge gates
+Nck2n clk_i clk_b vss vss nmos_slvt nfin=4 nf=2 l=20n asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7 $ 8 fins: fast precharge release
 
 * ----------------------------------------------------------------------------
 * Input pair and tail

@@ -29,7 +29,7 @@ Bkp_dn out_p vss   I = {keep*idrive/(vnom*vnom)}*v(vtop)*v(vtop)*0.5*(1+tanh((v(
 
 * output nodes and input gates
 * The leaks give the outputs a DC path while ring_en is low and every drive
-* is off. Without them the matrix goes singular and the converters chatter.
+* is off, so the matrix stays regular.
 Cout_n  out_n vss {cnode*cfac}
 Cout_p  out_p vss {cnode*cfac}
 Rleak_n out_n vss {10meg*rfac}
