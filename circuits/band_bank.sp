@@ -27,11 +27,11 @@ Nob4p  on4   on4_b vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej
 Nob4n  on4   on4_b vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
 
 * binary capacitors
-C0     node plate0 {0.27f*cfac}
-C1     node plate1 {0.54f*cfac}
-C2     node plate2 {1.08f*cfac}
-C3     node plate3 {2.16f*cfac}
-C4     node plate4 {4.32f*cfac}
+C0     node plate0 {0.3f*cfac}
+C1     node plate1 {0.6f*cfac}
+C2     node plate2 {1.2f*cfac}
+C3     node plate3 {2.4f*cfac}
+C4     node plate4 {4.8f*cfac}
 
 * switches to ground
 Nsw0   plate0 on0 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ fins follow the capacitor: equal R*C in every bit

@@ -103,7 +103,7 @@ No2_p   ck      o1      vdd     vdd  pmos_slvt nfin=3      l=20n asej=2.19e-15 a
 No2_n   ck      o1      vss     vss  nmos_slvt nfin=3      l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7 $ drives doubler and detector
 Nt_p    t1      vss     x3      vdd  pmos_slvt nfin=2      l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ always on, one inverter delay
 Nt_n    t1      vdd     x3      vss  nmos_slvt nfin=2      l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ always on, one inverter delay
-No3_p   ckb     t1      vdd     vdd  pmos_slvt nfin=3      l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7 $ same as the ck driver
+No3_p   ckb     t1      vdd     vdd  pmos_slvt nfin=4      l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ 4 fins: puts the ckb rise on the ck fall
 No3_n   ckb     t1      vss     vss  nmos_slvt nfin=3      l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7 $ same as the ck driver
 Nxa_p   ckb     ck      vdd     vdd  pmos_slvt nfin=1      l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ weak pair pulls the crossings together
 Nxa_n   ckb     ck      vss     vss  nmos_slvt nfin=1      l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ weak pair pulls the crossings together

@@ -1,10 +1,14 @@
 # ----------------------------------------------------------------------------
-# dcc_search.py   DCC code search by short skew-stage transients
+# dcc_search.py   DCC code search on parallel skew-stage copies
 # ----------------------------------------------------------------------------
 """Find the dcc_skew code that brings ck to 50% duty at one corner.
 
-Each evaluation is one ngspice transient of dcc_skew alone, driven through
-50 ohm with 30 ps edges and loaded as in the chip, over a few input cycles.
+Each ngspice run holds several copies of dcc_skew, each at its own static
+code and driven from the same ideal source through its own 50 ohm, so one
+short transient measures several codes at once. The first run spans the code
+range with four copies and a cubic through them predicts the code. The second
+run measures the two codes either side of the prediction, and a third or
+fourth run only follows if they fail to bracket 50%.
 """
 
 import argparse
@@ -14,15 +18,23 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 CODE_BITS = 9
 CODE_MAX = (1 << CODE_BITS) - 1
-CODE_MID = 1 << (CODE_BITS - 1)
 
 EDGE_10_90 = 30e-12
 SOURCE_OHMS = 50
-# rough duty change per code step, only used to place the second run
-NOMINAL_SLOPE = 0.20 / CODE_MAX
-MAX_RUNS = 8
+SPAN_CODES = (64, 192, 320, 448)
+MAX_RUNS = 4
+
+# The ck low phase that ends on the third ck rise is settled to 0.01 ps at
+# every corner (the first is up to 1.4 ps off at ss). That rise comes at most
+# 2.6 periods after the start, so 2.9 periods are simulated.
+STOP_PERIODS = 2.9
+
+FAILED = re.compile(r"error|aborted|timestep too small|unknown subckt|can't find model|"
+                    r"undefined parameter", re.IGNORECASE)
 
 
 class DccSearchError(RuntimeError):
@@ -34,6 +46,7 @@ class SearchResult:
     code: int
     duty: float
     runs: dict = field(default_factory=dict)
+    simulations: int = 0
 
     @property
     def error_pct(self):
@@ -53,46 +66,45 @@ def supply_from_header(header_lines):
     raise DccSearchError("no numeric 'vdd=' found in the .param lines of the corner header")
 
 
-def code_sources(code):
-    lines = []
-    for bit in range(CODE_BITS):
-        level = "{vdd}" if (code >> bit) & 1 else "0"
-        lines.append(f"Vcode{bit} code{bit} 0 {level}")
-    return lines
+def copy_lines(index, code):
+    pins = " ".join("code_hi" if (code >> bit) & 1 else "0" for bit in range(CODE_BITS))
+    return [
+        f"* copy {index}, code {code}",
+        f"Rsrc{index} src ck_in{index} {SOURCE_OHMS}",
+        f"Xskew{index} ck_in{index} {pins} ck_rx{index} ck{index} ckb{index} vdd vss dcc_skew",
+        f"Cload_rx{index}  ck_rx{index} 0 {{0.5f*cfac + 0.5f*wire*cfac}}",
+        f"Cload_ck{index}  ck{index}    0 {{1f*cfac + 0.5f*wire*cfac}}",
+        f"Cload_ckb{index} ckb{index}   0 {{1f*cfac + 0.5f*wire*cfac}}",
+    ]
 
 
-def build_deck(code, duty, freq_ghz, header_lines, netlist_lines, cycles, vdd):
+def build_deck(codes, duty, freq_ghz, header_lines, netlist_lines, vdd):
     period = 1e-9 / freq_ghz
     ramp = EDGE_10_90 / 0.8
     width = duty * period - ramp
-    codes = " ".join(f"code{bit}" for bit in range(CODE_BITS))
     level = vdd / 2
-    stop = (cycles + 0.75) * period
 
-    lines = [f"* dcc_skew code {code}, {freq_ghz} GHz, duty {duty}"]
+    lines = [f"* dcc_skew codes {' '.join(map(str, codes))}, {freq_ghz} GHz, duty {duty}"]
     lines += list(header_lines) + list(netlist_lines)
     lines += [
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
-        f"Vsrc src 0 PULSE(0 {{vdd}} {period / 4:.6g} {ramp:.6g} {ramp:.6g} {width:.6g} {period:.6g})",
-        f"Rsrc src ck_in {SOURCE_OHMS}",
-        f"Xskew ck_in {codes} ck_rx ck ckb vdd vss dcc_skew",
-        "Cload_rx  ck_rx 0 {0.5f*cfac + 0.5f*wire*cfac}",
-        "Cload_ck  ck    0 {1f*cfac + 0.5f*wire*cfac}",
-        "Cload_ckb ckb   0 {1f*cfac + 0.5f*wire*cfac}",
+        "Vcode code_hi 0 {vdd}",
+        f"Vsrc src 0 PULSE(0 {{vdd}} 0 {ramp:.6g} {ramp:.6g} {width:.6g} {period:.6g})",
     ]
-    lines += code_sources(code)
-    # Max step just under 1 ps: at exactly 1 ps this deck has hit
-    # 'timestep too small' on an input edge.
-    last = cycles - 1
-    lines += [
-        ".options method=trap",
-        f".tran 1p {stop:.6g} 0 0.99p",
-        f".meas tran rise_a when v(ck)={level:.6g} rise={last}",
-        f".meas tran fall_a when v(ck)={level:.6g} fall={last}",
-        f".meas tran rise_b when v(ck)={level:.6g} rise={cycles}",
-        ".end",
-    ]
+    for index, code in enumerate(codes):
+        lines += copy_lines(index, code)
+
+    # Max step just under 1 ps: at exactly 1 ps ngspice has hit 'timestep too
+    # small' on an input edge.
+    lines += [".options method=trap", f".tran 1p {STOP_PERIODS * period:.6g} 0 0.99p"]
+    for index in range(len(codes)):
+        lines += [
+            f".meas tran rise_b{index} when v(ck{index})={level:.6g} rise=2",
+            f".meas tran fall_b{index} when v(ck{index})={level:.6g} fall=2",
+            f".meas tran rise_c{index} when v(ck{index})={level:.6g} rise=3",
+        ]
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
@@ -119,8 +131,7 @@ def run_ngspice(deck_path, ngspice):
         raise DccSearchError(f"cannot start ngspice ({ngspice})") from error
     log = done.stdout + done.stderr
     deck_path.with_suffix(".log").write_text(log)
-    failed = done.returncode != 0 or re.search(r"error|aborted|timestep too small", log, re.I)
-    if failed:
+    if done.returncode != 0 or FAILED.search(log):
         raise DccSearchError(f"ngspice failed on {deck_path} (exit {done.returncode}), "
                              f"see {deck_path.with_suffix('.log')}")
     return log
@@ -133,51 +144,72 @@ def read_measure(log, name, deck_path):
     return float(match.group(1))
 
 
-def measure_duty(code, duty, freq_ghz, header_lines, netlist_lines, workdir, cycles, ngspice, vdd):
-    deck_path = Path(workdir) / f"dcc_search_{code:03d}.sp"
-    deck_path.write_text(build_deck(code, duty, freq_ghz, header_lines, netlist_lines, cycles, vdd))
+def measure_duties(codes, duty, freq_ghz, header_lines, netlist_lines, workdir, ngspice, vdd, run):
+    deck_path = Path(workdir) / f"dcc_search_{run}.sp"
+    deck_path.write_text(build_deck(codes, duty, freq_ghz, header_lines, netlist_lines, vdd))
     log = run_ngspice(deck_path, ngspice)
-    rise_a = read_measure(log, "rise_a", deck_path)
-    fall_a = read_measure(log, "fall_a", deck_path)
-    rise_b = read_measure(log, "rise_b", deck_path)
-    if not rise_a < fall_a < rise_b:
-        raise DccSearchError(f"ck edges out of order in {deck_path} "
-                             f"(rise {rise_a:.4g}, fall {fall_a:.4g}, next rise {rise_b:.4g})")
-    return (fall_a - rise_a) / (rise_b - rise_a)
+    period = 1e-9 / freq_ghz
+    duties = {}
+    for index, code in enumerate(codes):
+        rise_b = read_measure(log, f"rise_b{index}", deck_path)
+        fall_b = read_measure(log, f"fall_b{index}", deck_path)
+        rise_c = read_measure(log, f"rise_c{index}", deck_path)
+        if not rise_b < fall_b < rise_c:
+            raise DccSearchError(f"ck edges out of order for code {code} in {deck_path} "
+                                 f"(rise {rise_b:.4g}, fall {fall_b:.4g}, next rise {rise_c:.4g})")
+        duties[code] = 1 - (rise_c - fall_b) / period
+    return duties
 
 
 # ----------------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------------
 
-def next_guess(runs):
-    """Secant on the two evaluated codes nearest the 50% crossing."""
+def predict(runs):
+    """Code where a cubic through the spanning run crosses 50%, as a float."""
+    codes = np.array(sorted(runs), dtype=float)
+    values = np.array([runs[code] for code in sorted(runs)])
+    if np.any(np.diff(values) <= 0):
+        raise DccSearchError(f"ck duty does not rise with the code: {runs}")
+    cubic = np.polynomial.Polynomial.fit(codes, values - 0.5, 3)
+    roots = [root.real for root in cubic.roots() if abs(root.imag) < 1e-9 and -64 <= root.real <= CODE_MAX + 64]
+    if roots:
+        return min(roots, key=lambda root: abs(root - np.interp(0.5, values, codes)))
+    end = 0 if values[0] > 0.5 else -1
+    slope = (values[-1] - values[0]) / (codes[-1] - codes[0])
+    return codes[end] + (0.5 - values[end]) / slope
+
+
+def neighbours(estimate):
+    low = int(np.floor(estimate))
+    low = min(max(low, 0), CODE_MAX - 1)
+    return [low, low + 1]
+
+
+def next_pair(runs):
+    """The next pair of codes to try, or None once 50% lies between two neighbours."""
     below = [code for code, value in runs.items() if value < 0.5]
     above = [code for code, value in runs.items() if value >= 0.5]
-    if below and above:
-        low, high = max(below), min(above)
-        if high - low <= 1:
-            return None
-        slope = (runs[high] - runs[low]) / (high - low)
-        guess = low + round((0.5 - runs[low]) / slope) if slope > 0 else (low + high) // 2
-        return min(max(guess, low + 1), high - 1)
-    edge = max(below) if below else min(above)
-    if (below and edge == CODE_MAX) or (above and edge == 0):
+    if below and above and min(above) - max(below) == 1:
         return None
-    codes = sorted(runs)
-    if len(codes) >= 2 and runs[codes[-1]] != runs[codes[0]]:
-        slope = (runs[codes[-1]] - runs[codes[0]]) / (codes[-1] - codes[0])
-    else:
-        slope = NOMINAL_SLOPE
-    guess = edge + round((0.5 - runs[edge]) / max(slope, NOMINAL_SLOPE / 4))
-    guess = min(max(guess, 0), CODE_MAX)
-    if guess == edge:
-        guess = edge + (1 if below else -1)
-    return guess
+    if not above and max(below) == CODE_MAX:
+        return None
+    if not below and min(above) == 0:
+        return None
+    near = sorted(runs, key=lambda code: abs(runs[code] - 0.5))[:2]
+    first, second = sorted(near)
+    slope = (runs[second] - runs[first]) / (second - first)
+    if slope <= 0:
+        raise DccSearchError(f"ck duty does not rise with the code: {runs}")
+    pair = neighbours(first + (0.5 - runs[first]) / slope)
+    # never repeat a pair: step one code further towards 50%
+    while all(code in runs for code in pair):
+        step = 1 if runs[pair[1]] < 0.5 else -1
+        pair = neighbours(pair[0] + step)
+    return pair
 
 
-def find_code(duty, freq_ghz, header_lines, netlist_lines, workdir, cycles=4,
-              ngspice="ngspice", vdd=None, start=CODE_MID):
+def find_code(duty, freq_ghz, header_lines, netlist_lines, workdir, ngspice="ngspice", vdd=None):
     """Return the SearchResult whose code gives ck the duty nearest 50%.
 
     duty is the input duty (0.4 for 40%), header_lines the corner header
@@ -187,26 +219,30 @@ def find_code(duty, freq_ghz, header_lines, netlist_lines, workdir, cycles=4,
     """
     if not 0.3 <= duty <= 0.7:
         raise DccSearchError(f"input duty {duty} is outside 0.3 to 0.7")
-    if cycles < 3:
-        raise DccSearchError("use at least 3 input cycles so that the chain settles")
     Path(workdir).mkdir(parents=True, exist_ok=True)
     check_spiceinit(workdir)
     supply = vdd if vdd is not None else supply_from_header(header_lines)
 
-    runs = {}
-    code = start
-    while code is not None:
-        if len(runs) >= MAX_RUNS:
-            raise DccSearchError(f"no convergence after {MAX_RUNS} runs: {runs}")
-        runs[code] = measure_duty(code, duty, freq_ghz, header_lines, netlist_lines,
-                                  workdir, cycles, ngspice, supply)
-        code = next_guess(runs)
+    def measure(codes, run):
+        return measure_duties(codes, duty, freq_ghz, header_lines, netlist_lines, workdir, ngspice, supply, run)
+
+    span = measure(list(SPAN_CODES), 1)
+    runs = dict(span)
+    pair = neighbours(predict(span))
+    simulations = 1
+    while pair is not None:
+        if simulations == MAX_RUNS:
+            raise DccSearchError(f"50% not bracketed by neighbouring codes after {MAX_RUNS} runs: {runs}")
+        simulations += 1
+        runs.update(measure([code for code in pair if code not in runs], simulations))
+        pair = next_pair(runs)
 
     if all(value < 0.5 for value in runs.values()) or all(value >= 0.5 for value in runs.values()):
         raise DccSearchError(f"50% duty lies outside the code range at duty {duty}, "
                              f"{freq_ghz} GHz: {runs}")
     best = min(runs, key=lambda code: abs(runs[code] - 0.5))
-    return SearchResult(code=best, duty=runs[best], runs=dict(sorted(runs.items())))
+    return SearchResult(code=best, duty=runs[best], runs=dict(sorted(runs.items())),
+                        simulations=simulations)
 
 
 # ----------------------------------------------------------------------------
@@ -237,9 +273,10 @@ def main():
     args = parser.parse_args()
     result = find_code(args.duty, args.freq, corner_header(args.corner),
                        [f".include {args.skew}"], args.workdir)
-    print(f"code {result.code}  ck duty {result.duty * 100:.3f} %  error {result.error_pct:+.3f} %")
+    print(f"code {result.code}  ck duty {result.duty * 100:.3f} %  error {result.error_pct:+.3f} %  "
+          f"({result.simulations} ngspice runs)")
     for code, value in result.runs.items():
-        print(f"  run code {code:3d}  duty {value * 100:.3f} %")
+        print(f"  code {code:3d}  duty {value * 100:.3f} %")
 
 
 if __name__ == "__main__":

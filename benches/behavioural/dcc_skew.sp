@@ -12,13 +12,16 @@
 .param lsb   = 0.6p
 .param cramp = 1f
 .param vcmp  = 5m
+.param vinput = 20m
 .param vend  = 0.01
 .param vbit  = 0.02
 .param tedge = 20p
 .param wout  = 0.2276
 
 * input level
-Bin   level vss V = 0.5*(1+tanh((v(ck_in)-{vdd/2})/{vcmp}))
+* A soft input threshold, because ck_in sits behind 50 ohm and about 1 fF, a
+* 50 fs node that rings under trap after every source breakpoint.
+Bin   level vss V = 0.5*(1+tanh((v(ck_in)-{vdd/2})/{vinput}))
 
 * receiver, inverting as the transistor receiver
 Brx_edge vss r_rx I = {cramp/tedge}*tanh((1-v(level)-v(r_rx))/{vend})

@@ -7,10 +7,11 @@
 * Each delay is a ramp that runs from 0 to 1 V in twice its delay and is
 * compared at 0.5 V, so rising and falling input edges see the same delay.
 * tap_mid goes through the same output stage as pulse, which keeps its rising
-* edge at the pulse centre.
-.param tdelay = 55p
+* edge at the pulse centre. The soft input threshold starts every ramp early,
+* so 57.6 ps of delay gives a 55 ps pulse.
+.param tdelay = 57.6p
 .param cramp  = 1f
-.param vcmp   = 2m
+.param vcmp   = 10m
 .param vend   = 0.005
 .param tedge  = 20p
 .param wout   = 0.2276
