@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 
-.PHONY: all deps test check loop ring signoff pending clean
+.PHONY: all deps test check loop loop-dev ring signoff pending clean
 
 all: test
 
@@ -27,6 +27,11 @@ loop: deps
 
 ring: deps
 	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+# Development loop at tt with the listed blocks behavioural (all, none or a list)
+BEHAVIOURAL ?= all
+loop-dev: deps
+	$(PYTHON) tools/loop_dev.py --behavioural $(BEHAVIOURAL) --out build/loop_dev
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

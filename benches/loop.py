@@ -87,9 +87,9 @@ def ring_deck(corner, band, dac):
     text += "Xdiv_ring ck45 ck_ring4 vdd 0 div4\n"
     text += "Xbbpd off off s1p s1n s3p s3n bb_cross bb_polarity vdd 0 bbpd\n"
     text += ".ic v(s0p)=0 v(s0n)={vdd} v(s1p)=0 v(s1n)={vdd}\n"
-    text += ".options method=trap\n.tran 1p 2.4n\n"
+    text += ".options method=trap\n.tran 1p 3n\n"
     text += ".meas tran t_a when v(ck0)={vdd/2} rise=3\n"
-    text += ".meas tran t_b when v(ck0)={vdd/2} rise=7\n"
+    text += ".meas tran t_b when v(ck0)={vdd/2} rise=6\n"
     text += ".end\n"
     return text
 
@@ -97,7 +97,7 @@ def ring_deck(corner, band, dac):
 def ring_frequency(corner, folder, band, dac):
     log, _ = spice.run(ring_deck(corner, band, dac), folder, f"ring_b{band}_d{dac}")
     found = spice.measures(log, ["t_a", "t_b"])
-    return 4 / (found["t_b"] - found["t_a"])
+    return 3 / (found["t_b"] - found["t_a"])
 
 
 def tune(corner, folder, target):
@@ -110,13 +110,13 @@ def tune(corner, folder, target):
             cache[band, dac] = ring_frequency(corner, folder, band, dac)
         return cache[band, dac]
 
-    # more band capacitance runs slower
+    # a higher band code runs faster
     while high - low > 1:
         middle = (low + high) // 2
         if frequency(middle) > target:
-            low = middle
-        else:
             high = middle
+        else:
+            low = middle
     band = min((low, high), key=lambda b: abs(np.log(frequency(b) / target)))
 
     f_low, f_high = frequency(band, 0), frequency(band, 1023)

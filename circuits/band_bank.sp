@@ -5,26 +5,18 @@
 .subckt band_bank node band0 band1 band2 band3 band4 vdd vss
 
 * input inverters
-Nib0p  on0_b band0 vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum: static code input
-Nib0n  on0_b band0 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
-Nob0p  on0   on0_b vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
-Nob0n  on0   on0_b vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
-Nib1p  on1_b band1 vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
-Nib1n  on1_b band1 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
-Nob1p  on1   on1_b vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
-Nob1n  on1   on1_b vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
-Nib2p  on2_b band2 vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
-Nib2n  on2_b band2 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
-Nob2p  on2   on2_b vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
-Nob2n  on2   on2_b vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
-Nib3p  on3_b band3 vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
-Nib3n  on3_b band3 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
-Nob3p  on3   on3_b vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
-Nob3n  on3   on3_b vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
-Nib4p  on4_b band4 vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
-Nib4n  on4_b band4 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
-Nob4p  on4   on4_b vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
-Nob4n  on4   on4_b vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
+* One inverter per bit, so a high band bit opens its switch and a higher band code
+* runs faster, as a higher DAC code does.
+Nin0p  on0   band0 vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum: static code input
+Nin0n  on0   band0 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum
+Nin1p  on1   band1 vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum: static code input
+Nin1n  on1   band1 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum
+Nin2p  on2   band2 vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum: static code input
+Nin2n  on2   band2 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum
+Nin3p  on3   band3 vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum: static code input
+Nin3n  on3   band3 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum
+Nin4p  on4   band4 vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum: static code input
+Nin4n  on4   band4 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum
 
 * binary capacitors
 C0     node plate0 {0.3f*cfac}
@@ -35,17 +27,12 @@ C4     node plate4 {4.8f*cfac}
 
 * switches to ground
 Nsw0   plate0 on0 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ fins follow the capacitor: equal R*C in every bit
-Nsw1   plate1 on1 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ as Nsw0
+Nsw1   plate1 on1 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ as Nsw0, one fin is the least
 Nsw2   plate2 on2 vss vss nmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ as Nsw0
 Nsw3   plate3 on3 vss vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ as Nsw0
 Nsw4   plate4 on4 vss vss nmos_slvt nfin=8 l=20n asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07 $ as Nsw0
 
 * wire loads
-Cw_on0_b   on0_b  vss {0.15f*wire*cfac}
-Cw_on1_b   on1_b  vss {0.15f*wire*cfac}
-Cw_on2_b   on2_b  vss {0.15f*wire*cfac}
-Cw_on3_b   on3_b  vss {0.15f*wire*cfac}
-Cw_on4_b   on4_b  vss {0.15f*wire*cfac}
 Cw_on0     on0    vss {0.15f*wire*cfac}
 Cw_on1     on1    vss {0.15f*wire*cfac}
 Cw_on2     on2    vss {0.15f*wire*cfac}

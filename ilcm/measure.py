@@ -70,10 +70,14 @@ def read_wrdata(path):
 
     table = np.array(rows, dtype=float)
     steps = np.diff(table[:, 0])
-    if np.any(steps <= 0):
-        bad = int(np.argmax(steps <= 0)) + 1
-        raise MeasureError(f"{path}:{lines[bad + 1][0]}: time not increasing "
+    if np.any(steps < 0):
+        bad = int(np.argmax(steps < 0)) + 1
+        raise MeasureError(f"{path}:{lines[bad + 1][0]}: time going backwards "
                            f"({table[bad - 1, 0]:.9g} then {table[bad, 0]:.9g})")
+
+    # ngspice writes a breakpoint twice with the same time; the later row holds
+    keep = np.append(steps > 0, True)
+    table = table[keep]
 
     waveforms = {'time': table[:, 0]}
     for column, name in enumerate(names[1:], start=1):

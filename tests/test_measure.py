@@ -136,10 +136,17 @@ def test_read_wrdata_nan(tmp_path):
         read_wrdata(write(tmp_path, text))
 
 
-def test_read_wrdata_time_not_increasing(tmp_path):
-    text = ' time v(a)\n 0 0.1\n 2e-12 0.2\n 2e-12 0.3\n'
-    with pytest.raises(MeasureError, match=':4: time not increasing'):
+def test_read_wrdata_time_going_backwards(tmp_path):
+    text = ' time v(a)\n 0 0.1\n 2e-12 0.2\n 1e-12 0.3\n'
+    with pytest.raises(MeasureError, match=':4: time going backwards'):
         read_wrdata(write(tmp_path, text))
+
+
+def test_read_wrdata_repeated_breakpoint_keeps_later_row(tmp_path):
+    text = ' time v(a)\n 0 0.1\n 2e-12 0.2\n 2e-12 0.3\n 3e-12 0.4\n'
+    waves = read_wrdata(write(tmp_path, text))
+    assert list(waves['time']) == [0, 2e-12, 3e-12]
+    assert list(waves['v(a)']) == [0.1, 0.3, 0.4]
 
 
 # ----------------------------------------------------------------------------

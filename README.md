@@ -1,0 +1,55 @@
+# ILCM4
+
+ILCM4 is the receive-side clock multiplier of one die-to-die lane on the ASAP7
+predictive FinFET PDK at 0.7 V. It takes the lane's forwarded clock of 0.8 to 1.2 GHz,
+corrects its duty cycle, turns every edge into a short pulse with a delay-and-XOR
+doubler, and injects those pulses into a four-stage pseudo-differential ring that runs
+at four times the input. The ring gives quadrature clocks of 3.2 to 4.8 GHz to the
+lane's samplers. A 5-bit capacitor bank and a 10-bit current DAC tune the ring, and a
+bang-bang detector with a tracking integrator keeps its free-running frequency at the
+centre of the injection lock range. Every analog block is hand-written SPICE on the
+kit's transistors, and the logic is SystemVerilog.
+
+## 1. Block diagram
+
+    ck_in ─50Ω─► dcc_skew ─► doubler ──pulse──► injector ─► ring (4 stages) ─► cml2cmos ×4 ─► ck0 ck90 ck180 ck270
+                   │  │         │ tap_mid                 ▲ band[4:0]  │ stages 1, 3 ─► dummy cml2cmos ×4
+                   │  ▼         └──► bbpd ◄── stages 1, 3 │ dac[9:0]   │                      └─► div4 ─► ck_ring4
+                   │ duty_detect ─► strongarm   │ cross, polarity
+                   ▼                            ▼
+                 div4 ─ck_ref4─► logic (ilcm_logic) ─────────────────┘
+
+## 2. Results
+
+@RESULTS@
+
+## 3. Set-up and commands
+
+The project needs the `signoff` command, which is installed on the machine image and
+judges every figure against the specification's locked limits. Only a run whose last
+line is `SIGNOFF PASS` is signed off. It also needs ngspice 45 with OSDI, Verilator 5,
+Icarus Verilog 13 and the ASAP7 kit under `$PDK_ROOT`, which the machine image carries,
+and Python 3.11 with the packages in `requirements.txt`, which the make targets install.
+
+Two commands do all the set-up on a fresh machine and run the work.
+
+| Command | What it runs |
+|---|---|
+| `make loop` | The closed transistor loop at the typical corner, printing its figures |
+| `make check` | Unit tests, then `signoff run signoff/ilcm.toml` on every corner, then the pending list and each bench's CPU time (the command that CI runs) |
+
+`make ring CORNER=ss` runs the ring tuning bench at one corner. `make test` runs the
+unit tests alone.
+
+## 4. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | One SPICE subcircuit per block, and the parents `ring.sp`, `dcc.sp`, `bbpd.sp`, `ilcm_top.sp` |
+| `benches/` | ngspice decks and command benches, the lane load, the co-simulation include |
+| `benches/behavioural/` | Behavioural stand-ins used while closing the loop, never in sign-off |
+| `rtl/` | The logic in SystemVerilog and its co-simulation wrapper |
+| `ilcm/` | Measurement, deck assembly, co-simulation build and corrector search in Python |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `tests/` | Unit tests, project-written test inputs (`tests/cases/`) and planted faults |
+| `doc/` | Design review and design failures |
