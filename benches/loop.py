@@ -21,16 +21,18 @@ from ilcm.dcc_search import find_code  # noqa: E402
 # Runs and windows
 # ----------------------------------------------------------------------------
 
-STEP_S        = 100e-12      # input phase step
-EDGE_S        = 37.5e-12     # 0-100% input edge, 30 ps from 10 to 90%
-SOURCE_OHM    = 50
-RESET_S       = 1.0e-9       # logic reset, ring free-running
-SETTLE_S      = 10e-9        # settling after injection starts and after the step
-WINDOW_CYCLES = 32           # slip and jitter window, input cycles
-PHASE_CYCLES  = 16           # phase settling window, input cycles
-PHASE_MAX_S   = 2e-12
-TRACK_STEP    = 1
-INJ_DELAY     = 1
+STEP_S         = 100e-12     # input phase step
+EDGE_S         = 37.5e-12    # 0-100% input edge, 30 ps from 10 to 90%
+SOURCE_OHM     = 50
+RESET_S        = 0.2e-9      # logic reset while the ring starts
+START_CYCLES   = 12          # latest injection start, input cycles after reset release
+SETTLE_S       = 2.4e-9      # settling ahead of each window
+WINDOW_CYCLES  = 32          # slip and jitter window, input cycles
+PHASE_CYCLES   = 16          # phase settling window, input cycles
+PHASE_MAX_S    = 2e-12
+STEPS_A_CYCLE  = 200         # time steps a ring cycle, for jitter
+TRACK_STEP     = 1
+INJ_DELAY      = 1
 
 
 @dataclass
@@ -44,8 +46,13 @@ class Case:
         return 1 / self.f_in
 
     @property
+    def t_inject(self):
+        """Latest injection start: the logic's reset synchroniser and INJ_DELAY take three ck_ref4 edges."""
+        return RESET_S + START_CYCLES * self.period
+
+    @property
     def t_step(self):
-        return RESET_S + SETTLE_S + WINDOW_CYCLES * self.period
+        return self.t_inject + SETTLE_S + WINDOW_CYCLES * self.period
 
     @property
     def t_stop(self):
@@ -158,8 +165,7 @@ def input_pwl(case, stop):
 
 def loop_deck(corner, case, logic_file, band, dac, dcc):
     text = spice.deck_start(corner, f"closed loop {case.name}")
-    for parent in ("dcc.sp", "ring.sp", "bbpd.sp", "ilcm_top.sp"):
-        text += spice.flatten(spice.CIRCUITS / parent) + "\n"
+    text += spice.flatten(spice.CIRCUITS / "ilcm_top.sp") + "\n"
     text += spice.flatten(spice.BENCHES / "lane_load.sp") + "\n"
 
     # supplies
@@ -186,9 +192,14 @@ def loop_deck(corner, case, logic_file, band, dac, dcc):
     # ring starts from a fixed state
     text += ".ic v(xtop.s0p)=0 v(xtop.s0n)={vdd} v(xtop.s1p)=0 v(xtop.s1n)={vdd}\n"
 
-    step = min(1e-12, 1 / (4 * case.f_in) / 250)
-    text += f".options method=trap\n.tran {step:.3e} {case.t_stop:.6e}\n"
-    text += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
+    # A 10 Gohm shunt on every node lets the operating point converge; the floating
+    # internal nodes of gate-capacitor devices otherwise leave the matrix singular.
+    step = 1 / (4 * case.f_in) / STEPS_A_CYCLE
+    text += f".options method=trap rshunt=1e10\n.tran {step:.3e} {case.t_stop:.6e}\n"
+
+    # ngspice cuts trtol to 1 for any XSPICE device, which shortens every time
+    # step of the analog blocks too; xtrtol keeps the analog default.
+    text += ".control\nset xtrtol=7\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
     text += (f"wrdata {case.name}.txt v(src) v(ck0) v(ck90) v(ck180) v(ck270) v(ck_ring4)"
              " v(xtop.pulse) v(inj_en) i(vdd)\n")
     text += ".endc\n.end\n"
@@ -199,6 +210,11 @@ def loop_deck(corner, case, logic_file, band, dac, dcc):
 # Figures
 # ----------------------------------------------------------------------------
 
+def wrap(delay, period):
+    """A delay folded into (-period/2, period/2]."""
+    return delay - period * np.ceil(delay / period - 0.5)
+
+
 def evaluate(case, path, vdd):
     wave = measure.read_wrdata(path)
     t = wave["time"]
@@ -207,18 +223,32 @@ def evaluate(case, path, vdd):
     ring4 = measure.crossings(t, wave["v(ck_ring4)"], half, "rise")
     outputs = {name: measure.crossings(t, wave[f"v({name})"], half, "rise")
                for name in ("ck0", "ck90", "ck180", "ck270")}
+    enable = measure.crossings(t, wave["v(inj_en)"], half, "rise")
+    if enable.size != 1:
+        raise measure.MeasureError(f"inj_en rose {enable.size} times, not once")
+    if enable[0] > case.t_inject:
+        raise measure.MeasureError(f"injection started at {enable[0] * 1e9:.2f} ns, "
+                                   f"after the planned {case.t_inject * 1e9:.2f} ns")
+
     out_period = case.period / 4
     windows = {
         "lock": (case.t_step - WINDOW_CYCLES * case.period, case.t_step),
         "relock": (case.t_stop - WINDOW_CYCLES * case.period, case.t_stop),
     }
-    figures = {}
+    figures = {"inject_ns": enable[0] * 1e9}
     for label, (start, stop) in windows.items():
-        figures[f"{label}_slips"] = measure.count_slips(ref, ring4, start, stop)
-        last = ref[(ref >= start) & (ref < stop - out_period)]
-        phases = measure.phase(last, outputs["ck0"], out_period)
+        figures[f"{label}_slips"] = measure.cycle_slips(ref, ring4, case.period, start, stop)
+        inside = ref[(ref >= start) & (ref < stop - out_period)]
+        phases = measure.phase(inside, outputs["ck0"], out_period)
         figures[f"{label}_phase_ps"] = float(np.mean(phases[-PHASE_CYCLES:])) * 1e12
-        figures[f"{label}_drift_ps"] = measure.phase_drift(last, outputs["ck0"], out_period, PHASE_CYCLES) * 1e12
+        figures[f"{label}_drift_ps"] = measure.phase_drift(inside, outputs["ck0"], out_period, PHASE_CYCLES) * 1e12
+
+    # phase error at injection start, against the point that the ring settles at
+    before = ref[ref < enable[0]][-1:]
+    start_phase = measure.phase(before, outputs["ck0"], out_period)[0]
+    settled = figures["lock_phase_ps"] * 1e-12
+    figures["start_error_pct"] = float(wrap(start_phase - settled, out_period) / out_period * 100)
+    figures["step_move_ps"] = float(wrap(figures["relock_phase_ps"] - figures["lock_phase_ps"], out_period * 1e12))
 
     start, stop = windows["lock"]
     tie = {}

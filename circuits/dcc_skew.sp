@@ -12,10 +12,11 @@ Nrx_n   ck_rx   ck_in   vss     vss  nmos_slvt nfin=3 nf=2 l=20n asej=4.38e-15 a
 * ----------------------------------------------------------------------------
 * Code DAC drivers
 * ----------------------------------------------------------------------------
-* Each inverter drives its bit's resistor in all three cells, so the node m<k>
-* sits at the inverted code bit. From bit 5 up the fins double with the weight,
-* so every leg keeps the same share of switch resistance and the weights stay binary.
-Ncd0_p  m0      code0   vdd     vdd  pmos_slvt nfin=1      l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ weight 1, 0.003% switch share
+* Each inverter drives its bit's resistor in all three cells, so m<k> is a
+* static level, the inverted code bit. From bit 5 up the fins double with the
+* weight, so every leg keeps the same share of switch resistance and the
+* weights stay binary.
+Ncd0_p  m0      code0   vdd     vdd  pmos_slvt nfin=1      l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ weight 1
 Ncd0_n  m0      code0   vss     vss  nmos_slvt nfin=1      l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ weight 1
 Ncd1_p  m1      code1   vdd     vdd  pmos_slvt nfin=1      l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ weight 2
 Ncd1_n  m1      code1   vss     vss  nmos_slvt nfin=1      l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ weight 2
@@ -25,7 +26,7 @@ Ncd3_p  m3      code3   vdd     vdd  pmos_slvt nfin=1      l=20n asej=7.3e-16  a
 Ncd3_n  m3      code3   vss     vss  nmos_slvt nfin=1      l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ weight 8
 Ncd4_p  m4      code4   vdd     vdd  pmos_slvt nfin=1      l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ weight 16
 Ncd4_n  m4      code4   vss     vss  nmos_slvt nfin=1      l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ weight 16
-Ncd5_p  m5      code5   vdd     vdd  pmos_slvt nfin=1      l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ weight 32, 0.3% switch share
+Ncd5_p  m5      code5   vdd     vdd  pmos_slvt nfin=1      l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ weight 32, switch 0.07% of its legs at tt
 Ncd5_n  m5      code5   vss     vss  nmos_slvt nfin=1      l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ weight 32
 Ncd6_p  m6      code6   vdd     vdd  pmos_slvt nfin=2      l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ weight 64, fins follow weight
 Ncd6_n  m6      code6   vss     vss  nmos_slvt nfin=2      l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ weight 64
@@ -39,7 +40,7 @@ Ncd8_n  m8      code8   vss     vss  nmos_slvt nfin=4 nf=2 l=20n asej=5.84e-15 a
 * ----------------------------------------------------------------------------
 * Rc low-pass filters the clock into s1 and the DAC legs move its mid level, so
 * the cleanup inverter cuts the rising and falling ramps at shifted times. The
-* time constant (about 130 ps at tt) is the same at every code, so steps stay
+* time constant (about 110 ps at tt) is the same at every code, so steps stay
 * even. Rtrim centres code 256 against the cleanup inverter threshold.
 Rc1     ck_rx   s1      {340k*rfac}
 R1_0    m0      s1      {704meg*rfac}
@@ -51,15 +52,15 @@ R1_5    m5      s1      {22meg*rfac}
 R1_6    m6      s1      {11meg*rfac}
 R1_7    m7      s1      {5.5meg*rfac}
 R1_8    m8      s1      {2.75meg*rfac}
-Rtrim1  s1      vss     {6.2meg*rfac}
+Rtrim1  s1      vss     {5.6meg*rfac}
 Nk1_p   x1      s1      vdd     vdd  pmos_slvt nfin=2      l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ gate cap is most of the s1 load, so rfac alone sets the spread
 Nk1_n   x1      s1      vss     vss  nmos_slvt nfin=2      l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ matches the pull-up
 
 * ----------------------------------------------------------------------------
 * Skew cell 2
 * ----------------------------------------------------------------------------
-Nd2_p   d2      x1      vdd     vdd  pmos_slvt nfin=2      l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ 2 fins: about 3% of Rc
-Nd2_n   d2      x1      vss     vss  nmos_slvt nfin=2      l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ 2 fins: about 3% of Rc
+Nd2_p   d2      x1      vdd     vdd  pmos_slvt nfin=2      l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ 2 fins: under 1% of Rc
+Nd2_n   d2      x1      vss     vss  nmos_slvt nfin=2      l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ 2 fins: under 1% of Rc
 Rc2     d2      s2      {340k*rfac}
 R2_0    m0      s2      {704meg*rfac}
 R2_1    m1      s2      {352meg*rfac}
@@ -70,7 +71,7 @@ R2_5    m5      s2      {22meg*rfac}
 R2_6    m6      s2      {11meg*rfac}
 R2_7    m7      s2      {5.5meg*rfac}
 R2_8    m8      s2      {2.75meg*rfac}
-Rtrim2  s2      vss     {6.2meg*rfac}
+Rtrim2  s2      vss     {5.6meg*rfac}
 Nk2_p   x2      s2      vdd     vdd  pmos_slvt nfin=2      l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ same as cell 1
 Nk2_n   x2      s2      vss     vss  nmos_slvt nfin=2      l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ same as cell 1
 
@@ -89,7 +90,7 @@ R3_5    m5      s3      {22meg*rfac}
 R3_6    m6      s3      {11meg*rfac}
 R3_7    m7      s3      {5.5meg*rfac}
 R3_8    m8      s3      {2.75meg*rfac}
-Rtrim3  s3      vss     {6.2meg*rfac}
+Rtrim3  s3      vss     {5.6meg*rfac}
 Nk3_p   x3      s3      vdd     vdd  pmos_slvt nfin=2      l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ same as cell 1
 Nk3_n   x3      s3      vss     vss  nmos_slvt nfin=2      l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ same as cell 1
 

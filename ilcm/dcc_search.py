@@ -170,9 +170,10 @@ def predict(runs):
     codes = np.array(sorted(runs), dtype=float)
     values = np.array([runs[code] for code in sorted(runs)])
     if np.any(np.diff(values) <= 0):
-        raise DccSearchError(f"ck duty does not rise with the code: {runs}")
+        raise DccSearchError(f"ck duty is not monotonic in the code: {runs}")
     cubic = np.polynomial.Polynomial.fit(codes, values - 0.5, 3)
-    roots = [root.real for root in cubic.roots() if abs(root.imag) < 1e-9 and -64 <= root.real <= CODE_MAX + 64]
+    roots = [root.real for root in cubic.roots()
+             if abs(root.imag) < 1e-9 and -64 <= root.real <= CODE_MAX + 64]
     if roots:
         return min(roots, key=lambda root: abs(root - np.interp(0.5, values, codes)))
     end = 0 if values[0] > 0.5 else -1
@@ -190,6 +191,8 @@ def next_pair(runs):
     """The next pair of codes to try, or None once 50% lies between two neighbours."""
     below = [code for code, value in runs.items() if value < 0.5]
     above = [code for code, value in runs.items() if value >= 0.5]
+    if below and above and max(below) > min(above):
+        raise DccSearchError(f"ck duty is not monotonic in the code: {runs}")
     if below and above and min(above) - max(below) == 1:
         return None
     if not above and max(below) == CODE_MAX:
@@ -200,12 +203,14 @@ def next_pair(runs):
     first, second = sorted(near)
     slope = (runs[second] - runs[first]) / (second - first)
     if slope <= 0:
-        raise DccSearchError(f"ck duty does not rise with the code: {runs}")
+        raise DccSearchError(f"ck duty is not monotonic in the code: {runs}")
     pair = neighbours(first + (0.5 - runs[first]) / slope)
     # never repeat a pair: step one code further towards 50%
     while all(code in runs for code in pair):
-        step = 1 if runs[pair[1]] < 0.5 else -1
-        pair = neighbours(pair[0] + step)
+        shifted = neighbours(pair[0] + (1 if runs[pair[1]] < 0.5 else -1))
+        if shifted == pair:
+            raise DccSearchError(f"ck duty is not monotonic in the code: {runs}")
+        pair = shifted
     return pair
 
 
@@ -224,7 +229,8 @@ def find_code(duty, freq_ghz, header_lines, netlist_lines, workdir, ngspice="ngs
     supply = vdd if vdd is not None else supply_from_header(header_lines)
 
     def measure(codes, run):
-        return measure_duties(codes, duty, freq_ghz, header_lines, netlist_lines, workdir, ngspice, supply, run)
+        return measure_duties(codes, duty, freq_ghz, header_lines, netlist_lines, workdir,
+                              ngspice, supply, run)
 
     span = measure(list(SPAN_CODES), 1)
     runs = dict(span)

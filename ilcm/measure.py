@@ -211,6 +211,23 @@ def phase_drift(reference_edges, edges, period, last_n):
     return float(period - gaps.max())
 
 
+def cycle_slips(reference_edges, edges, period, start, stop):
+    """Net whole cycles that edges gain on the reference edges inside [start, stop).
+
+    Counts from the unwrapped phase, so a steady phase near a window edge reads 0
+    where plain edge counts can differ by one. Positive when edges run ahead.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    inside = reference_edges[(reference_edges >= start) & (reference_edges < stop)]
+    if inside.size < 2:
+        raise MeasureError(f"fewer than 2 reference edges in [{start:.6g}, {stop:.6g})")
+    phases = phase(inside, edges, period)
+    if phases.size != inside.size:
+        raise MeasureError("edges stop before the end of the window")
+    turns = np.unwrap(phases * 2 * np.pi / period) / (2 * np.pi)
+    return int(round(turns[0] - turns[-1]))
+
+
 # ----------------------------------------------------------------------------
 # Selection
 # ----------------------------------------------------------------------------

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ilcm.measure import (MeasureError, count_slips, crossings, duty, mean_power, phase,
+from ilcm.measure import (
+    MeasureError, cycle_slips, count_slips, crossings, duty, mean_power, phase,
                           phase_drift, periods, read_wrdata, tie, tie_pp, worst)
 
 CASES = Path(__file__).parent / 'cases'
@@ -416,3 +417,31 @@ def test_mean_power_rejects_a_window_outside_the_data():
         mean_power(time, np.ones(11), 0.7, 0.5e-9, 2e-9)
     with pytest.raises(MeasureError, match='outside the data'):
         mean_power(time, np.ones(11), 0.7, -1e-9, 0.5e-9)
+
+
+# ----------------------------------------------------------------------------
+# cycle_slips
+# ----------------------------------------------------------------------------
+
+def _divided_edges(count, period, offset):
+    return offset + period * np.arange(count)
+
+
+def test_cycle_slips_locked_is_zero():
+    period = 1e-9
+    reference = period * np.arange(40)
+    assert cycle_slips(reference, _divided_edges(42, period, 0.999e-9), period, 0, 35e-9) == 0
+
+
+def test_cycle_slips_sign_follows_gained_cycle():
+    period = 1e-9
+    reference = period * np.arange(40)
+    fast = 0.3e-9 + period * (1 - 1 / 30) * np.arange(45)
+    slow = 0.3e-9 + period * (1 + 1 / 30) * np.arange(45)
+    assert cycle_slips(reference, fast, period, 0, 38e-9) == 1
+    assert cycle_slips(reference, slow, period, 0, 38e-9) == -1
+
+
+def test_cycle_slips_window_without_reference_edges_fails():
+    with pytest.raises(MeasureError, match='fewer than 2'):
+        cycle_slips(np.array([0.0]), np.array([0.5e-9]), 1e-9, 0, 1e-9)
