@@ -30,7 +30,7 @@ SETTLE_S       = 2.4e-9      # settling ahead of each window
 WINDOW_CYCLES  = 32          # slip and jitter window, input cycles
 PHASE_CYCLES   = 16          # phase settling window, input cycles
 PHASE_MAX_S    = 2e-12
-STEPS_A_CYCLE  = 200         # time steps a ring cycle, for jitter
+STEPS_A_CYCLE  = 100         # largest time step, as a share of a ring cycle
 TRACK_STEP     = 1
 INJ_DELAY      = 1
 
@@ -94,9 +94,11 @@ def ring_deck(corner, band, dac):
     text += "Xdiv_ring ck45 ck_ring4 vdd 0 div4\n"
     text += "Xbbpd off off s1p s1n s3p s3n bb_cross bb_polarity vdd 0 bbpd\n"
     text += ".ic v(s0p)=0 v(s0n)={vdd} v(s1p)=0 v(s1n)={vdd}\n"
-    text += ".options method=trap\n.tran 1p 3n\n"
-    text += ".meas tran t_a when v(ck0)={vdd/2} rise=3\n"
-    text += ".meas tran t_b when v(ck0)={vdd/2} rise=6\n"
+    # The DAC output takes about 3 ns to settle after start-up, and the ring runs
+    # up to 3% fast before that, so only periods after 3 ns count.
+    text += ".options method=trap\n.tran 1p 4.5n\n"
+    text += ".meas tran t_a when v(ck0)={vdd/2} rise=1 td=3n\n"
+    text += ".meas tran t_b when v(ck0)={vdd/2} rise=3 td=3n\n"
     text += ".end\n"
     return text
 
@@ -104,12 +106,15 @@ def ring_deck(corner, band, dac):
 def ring_frequency(corner, folder, band, dac):
     log, _ = spice.run(ring_deck(corner, band, dac), folder, f"ring_b{band}_d{dac}")
     found = spice.measures(log, ["t_a", "t_b"])
-    return 3 / (found["t_b"] - found["t_a"])
+    return 2 / (found["t_b"] - found["t_a"])
 
 
 def tune(corner, folder, target):
-    """Band whose DAC mid-scale is nearest the target, then the DAC code that hits it."""
-    low, high = 0, 31
+    """Band nearest the target at DAC mid-scale, then the DAC code that hits it.
+
+    The bank adds (31 - band) unit capacitors, so f = k / (c + 31 - band); two bands
+    fix k and c, and the band is read from that line before its DAC ends are measured.
+    """
     cache = {}
 
     def frequency(band, dac=512):
@@ -117,25 +122,32 @@ def tune(corner, folder, target):
             cache[band, dac] = ring_frequency(corner, folder, band, dac)
         return cache[band, dac]
 
-    # a higher band code runs faster
-    while high - low > 1:
-        middle = (low + high) // 2
-        if frequency(middle) > target:
-            high = middle
-        else:
-            low = middle
-    band = min((low, high), key=lambda b: abs(np.log(frequency(b) / target)))
+    low, high = 14, 28
+    f_low, f_high = frequency(low), frequency(high)
+    if not f_high > f_low:
+        raise spice.SpiceError(f"band {high} runs at {f_high/1e9:.3f} GHz, not above band {low} "
+                               f"at {f_low/1e9:.3f} GHz")
+    # 1/f is linear in the unit capacitors switched in
+    slope = (1 / f_low - 1 / f_high) / (high - low)
+    band = int(np.clip(round(high + (1 / f_high - 1 / target) / slope), 0, 31))
 
-    f_low, f_high = frequency(band, 0), frequency(band, 1023)
-    if not f_low <= target <= f_high:
-        raise spice.SpiceError(f"band {band} spans {f_low/1e9:.3f} to {f_high/1e9:.3f} GHz, "
+    for _ in range(3):
+        f_min, f_max = frequency(band, 0), frequency(band, 1023)
+        if target < f_min and band > 0:
+            band -= 1
+        elif target > f_max and band < 31:
+            band += 1
+        else:
+            break
+    if not f_min <= target <= f_max:
+        raise spice.SpiceError(f"band {band} spans {f_min/1e9:.3f} to {f_max/1e9:.3f} GHz, "
                                f"not the target {target/1e9:.3f} GHz")
-    dac = int(round(1023 * (target - f_low) / (f_high - f_low)))
-    for _ in range(2):
-        f_now = frequency(band, dac)
-        gain = (f_high - f_low) / 1023
-        dac = int(np.clip(round(dac + (target - f_now) / gain), 0, 1023))
-    return band, dac, {key: value for key, value in cache.items()}
+
+    dac = int(round(1023 * (target - f_min) / (f_max - f_min)))
+    f_now = frequency(band, dac)
+    gain = (f_max - f_min) / 1023
+    dac = int(np.clip(round(dac + (target - f_now) / gain), 0, 1023))
+    return band, dac, dict(cache)
 
 
 # ----------------------------------------------------------------------------

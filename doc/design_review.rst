@@ -123,3 +123,36 @@ The table lists every finding with its cover as of the current design.
 ============================
 
 The figures below were measured on the schematic at tt unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 30 20
+
+   * - Finding
+     - Run
+     - Figure
+     - Budget
+   * - R4
+     - DAC step, ring bench at tt (band spans over the full code range)
+     - 0.013 to 0.014% a code, span 13.7 to 14.5%
+     - 0.006 to 0.015%, 12% or more
+   * - R4
+     - bb_gate with the doubler at 1.2 GHz, hand bench at tt, ss, ff
+     - clk_bb rise -0.11, -0.05, -0.24 ps from the pulse centre
+     - within 1 ps
+   * - R5
+     - dcc_skew skew bench at 0.8 GHz
+     - range -150/+151 ps at ff, largest step 0.84 ps at ss
+     - +/-140 ps at ff, 1.0 ps at ss
+   * - R5
+     - corrector code search at tt, 0.8 GHz with 40% duty and 1.2 GHz with 60% duty
+     - codes 447 and 119, residual -0.022% and -0.039% duty
+     - reaches 50%
+   * - R7
+     - loop bench at tt, one case at 1.2 GHz (68 ns simulated)
+     - 24.7 CPU minutes for the transistor run alone, with seven other simulations on
+       the machine
+     - 35 minutes for the whole bench
+
+The ss figure of the DAC span is 11.5% in the fastest band, short of the 12% budget. The
+hand runs above were made outside CI and are not repeated by it.

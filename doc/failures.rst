@@ -9,7 +9,109 @@
 Each note gives what failed, its cause and the fix. They are kept in the order in
 which they were met.
 
-1.1 Logic and co-simulation
+1.1 Oscillator
+==============
+
+DAC current pushed vtop above vdd
+   A first DAC of 0.6 mA fed a ring that draws only about 260 uA at vdd in any band.
+   The main source and the DAC were resized for about 90 uA.
+
+DAC went backwards at the MSB
+   A one-fin switch starved bit 9, so code 512 ran slower than 511. Bits 7 to 9 have
+   switches of 2, 4 and 8 fins.
+
+Lower DAC bits heavy at ss
+   The lower five bits ran 3 to 10% heavy through the drain voltage of their nfet
+   mirrors, so carries went backwards at ss. The lower bias diode is 76 fins, so the
+   lower bits sum slightly short of one upper LSB, and lvt mirrors replaced slvt.
+
+Converter load pulled the ring 12% low
+   The converters' 8-fin inputs doubled the gate load on every ring node. The ring
+   current and the unit bank capacitor were raised.
+
+Band bank transistor count
+   Two inverters a bit on each of the eight banks cost 160 static transistors in every
+   closed-loop step. One inverter a bit is used, so a high band bit opens its switch and a
+   higher band code runs faster.
+
+1.2 Injection path and dividers
+===============================
+
+Pulse width spread with the corners
+   An inverter delay line spread 1.77 to 1 from ss to ff, too wide for 45 to 70 ps. The
+   delay comes from a resistor into gate capacitance, which spreads about 1.16 to 1.
+
+Divider lost its state at ss and 100 C
+   An all-slvt TSPC divider divided by 2 below 0.4 GHz at ss and 100 C through
+   leakage. Both stages use lvt devices.
+
+Detector clock 7 ps late
+   Three inverters from the delay line to bb_gate put clk_bb 7.3 ps after the pulse
+   centre. tap_mid is taken from one inverter on the first RC node.
+
+1.3 Comparators and converters
+==============================
+
+Comparator stuck at 1 mV
+   A NAND latch directly on the StrongARM outputs loaded them by its state. Inverter
+   buffers with a NOR latch behind them replaced it.
+
+Converter mismatch took most of the quadrature budget
+   With 2-fin inputs, converter mismatch alone gave 2.1% duty and 4.2 degrees of
+   quadrature error. The inputs and mirror are 8 fins, and the rising output edge is
+   taken through the direct input device.
+
+1.4 Duty-cycle corrector
+========================
+
+Floating nodes in the binary legs
+   The first skew stage put a code switch, a clock device and a resistor in series in
+   each leg. The node between them floated while the leg was off, so small legs acted
+   as DC sources with a 14 ns time constant and the step at ss reached 34 ps. The
+   stage was redrawn with static DAC nodes, driven by the code inverters, that shift the
+   mid level of three RC-filtered clock nodes. The step at ss is 0.84 ps at most.
+
+One skew cell could not meet range and step together
+   A single slow node whose pull-up and pull-down are set by the code needs a time
+   constant near 550 ps at ss to reach +/-140 ps at ff with 1 ps steps. Three cells
+   with a fixed time constant share the range.
+
+Timestep too small at 1 ps
+   A maximum step of exactly 1 ps aborted at one input PWL corner. The corrector's
+   benches use 0.99 ps.
+
+1.5 Closed loop
+===============
+
+Operating point of the whole top failed
+   Every block converged alone, but the top gave NaN node voltages in gmin and source
+   stepping. The floating internal nodes of the gate-capacitor devices leave the matrix
+   singular. A 10 Gohm shunt on every node (``rshunt``) lets the operating point
+   converge and draws 70 pA a node.
+
+Skipping the operating point was slower
+   Starting with ``uic`` and a ramped supply took 77 to 177 s for the first
+   nanosecond, with 11 to 17 Newton iterations a time point, and the ring stayed
+   stuck near its common-mode point. The loop starts from a converged operating point
+   with the ring nodes set by ``.ic``.
+
+XSPICE cut the time-step tolerance
+   ngspice lowers trtol from 7 to 1 for the whole circuit when any XSPICE device is
+   present, which shortens every analog time step. The loop deck sets ``xtrtol`` to 7,
+   which cut a 3 ns test run from 99 to 83 s.
+
+Injection came too late for a 100 ns run
+   The reset synchroniser and INJ_DELAY take three ck_ref4 edges, 15 ns at 0.8 GHz, so
+   a 10 ns settling time did not fit two 32-cycle windows in 100 ns. Reset is released
+   at 0.2 ns, each window is preceded by 2.4 ns of settling, and the window itself
+   carries the rest of the acquisition.
+
+Slip count by edge counts
+   Counting input and ring/4 edges in a window reads one slip when a steady edge sits
+   at the window boundary and moves slightly. Slips are taken from the unwrapped phase
+   of ring/4 against the input instead.
+
+1.6 Logic and co-simulation
 ===========================
 
 vlnggen named the library after a .v source
@@ -34,8 +136,13 @@ Icarus reported an unknown on a wide concatenation
    every bit is known. The reset testbench gathers the outputs into one named vector
    first.
 
-1.2 Measurement
+1.7 Measurement
 ===============
+
+Repeated breakpoint rows
+   ngspice writes a breakpoint twice with the same time, and the waveform reader
+   rejected the file. It keeps the later of two rows with equal time and still rejects
+   time that goes backwards.
 
 Phase test on two time grids
    The first phase test built the delayed clock on another time grid, so the arrays
