@@ -21,7 +21,34 @@ kit's transistors, and the logic is SystemVerilog.
 
 ## 2. Results
 
-@RESULTS@
+Every figure below comes from the schematic (hand-written SPICE on the kit's BSIM-CMG
+models, with junction areas and estimated wire loads) and names the run that made it.
+The phase-domain model is not built yet, so no figure comes from it. The sign-off rows
+that are not met yet, and the parts not built yet, are listed in `signoff/pending`, which
+CI prints.
+
+The table gives the ring bench figures. They come from `signoff sim signoff/ilcm.toml
+ring --corner CORNER` on the circuits of commit e93334b, which the later commits did not
+change.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lowest ring frequency (GHz) | 1.87 | 1.30 | 2.75 | 3.2 or less |
+| Highest ring frequency (GHz) | 7.05 | 5.31 | 9.15 | 4.8 or more |
+| Least overlap of adjacent bands (%) | 29.2 | 14.3 | 37.8 | 20 or more |
+
+![Ring tuning ranges](doc/plots/ring_tuning.png)
+
+The plot is made by `tools/plot_tuning.py` from the logs of those runs. The bank spans
+far more than the 2.7 to 1 that the corners need, so its bands are coarse, and in the
+fastest bands at ss the DAC span no longer covers the band step with 20% to spare.
+
+The closed loop is judged by the loop bench (`make loop`), which tunes the ring, finds
+the corrector code, presets them in the logic and runs the whole transistor loop with the
+logic in co-simulation. @LOOP@
+
+Block figures from the designers' own hand benches at tt are in the design review
+(`doc/design_review.rst`, section 1.2). They were run outside CI.
 
 ## 3. Set-up and commands
 
@@ -29,7 +56,9 @@ The project needs the `signoff` command, which is installed on the machine image
 judges every figure against the specification's locked limits. Only a run whose last
 line is `SIGNOFF PASS` is signed off. It also needs ngspice 45 with OSDI, Verilator 5,
 Icarus Verilog 13 and the ASAP7 kit under `$PDK_ROOT`, which the machine image carries,
-and Python 3.11 with the packages in `requirements.txt`, which the make targets install.
+and Python 3.11 with the packages in `requirements.txt` (numpy, scipy, control, pytest,
+matplotlib, cocotb), which the make targets install. Every package that the project names
+is served by the package index, so none is replaced.
 
 Two commands do all the set-up on a fresh machine and run the work.
 
