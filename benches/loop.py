@@ -96,7 +96,7 @@ def ring_deck(corner, band, dac):
     text += ".ic v(s0p)=0 v(s0n)={vdd} v(s1p)=0 v(s1n)={vdd}\n"
     # The DAC output takes about 3 ns to settle after start-up, and the ring runs
     # up to 3% fast before that, so only periods after 3 ns count.
-    text += ".options method=trap\n.tran 1p 4.5n\n"
+    text += ".options method=trap rshunt=1e10\n.tran 1p 4.5n\n"
     text += ".meas tran t_a when v(ck0)={vdd/2} rise=1 td=3n\n"
     text += ".meas tran t_b when v(ck0)={vdd/2} rise=3 td=3n\n"
     text += ".end\n"

@@ -106,6 +106,20 @@ Injection came too late for a 100 ns run
    at 0.2 ns, each window is preceded by 2.4 ns of settling, and the window itself
    carries the rest of the acquisition.
 
+Ring preset 3.4% slow, loop slipped
+   The first transistor loop at tt with 1.2 GHz input slipped three cycles in each
+   window (4.39 GHz against 4.8 GHz) and never locked. Its tuning runs measured the
+   ring between 0.5 and 1.5 ns, before the DAC output had settled, and read 4.80 GHz at
+   a code that runs at 4.64 GHz once settled. The tuning runs now count periods after
+   3 ns only (4.42 to 5.00 GHz over the DAC in band 27 at tt, settled).
+
+Loop bench over its CPU budget
+   One loop case at 1.2 GHz took 24.7 CPU minutes at 200 time steps a ring cycle with
+   seven other simulations on the machine, and the tuning runs take about 8 minutes a
+   case. With both cases and the other corners in parallel, CI would have passed its
+   time limit. The largest time step is a hundredth of a ring cycle, half of what jitter
+   figures need, so dj_pp_ps is coarse until the loop is made cheaper.
+
 Slip count by edge counts
    Counting input and ring/4 edges in a window reads one slip when a steady edge sits
    at the window boundary and moves slightly. Slips are taken from the unwrapped phase
