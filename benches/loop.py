@@ -245,7 +245,8 @@ def evaluate(case, path, vdd):
     out_period = case.period / 4
     windows = {
         "lock": (case.t_step - WINDOW_CYCLES * case.period, case.t_step),
-        "relock": (case.t_stop - WINDOW_CYCLES * case.period, case.t_stop),
+        # every input edge of a window needs a ring/4 edge after it inside the run
+        "relock": (case.t_stop - (WINDOW_CYCLES + 1) * case.period, case.t_stop - case.period),
     }
     figures = {"inject_ns": enable[0] * 1e9}
     for label, (start, stop) in windows.items():
