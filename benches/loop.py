@@ -209,9 +209,10 @@ def loop_deck(corner, case, logic_file, band, dac, dcc):
     step = 1 / (4 * case.f_in) / STEPS_A_CYCLE
     text += f".options method=trap rshunt=1e10\n.tran {step:.3e} {case.t_stop:.6e}\n"
 
-    # ngspice cuts trtol to 1 for any XSPICE device, which shortens every time
-    # step of the analog blocks too; xtrtol keeps the analog default.
-    text += ".control\nset xtrtol=7\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
+    # ngspice cuts trtol to 1 for any XSPICE device. Raising it again (xtrtol=7) saved
+    # a sixth of the run time but stopped a tt run with a time step too small at a
+    # bridge output, so the default stands.
+    text += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
     text += (f"wrdata {case.name}.txt v(src) v(ck0) v(ck90) v(ck180) v(ck270) v(ck_ring4)"
              " v(xtop.pulse) v(inj_en) i(vdd)\n")
     text += ".endc\n.end\n"

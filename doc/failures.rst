@@ -95,10 +95,30 @@ Skipping the operating point was slower
    stuck near its common-mode point. The loop starts from a converged operating point
    with the ring nodes set by ``.ic``.
 
-XSPICE cut the time-step tolerance
+XSPICE time-step tolerance
    ngspice lowers trtol from 7 to 1 for the whole circuit when any XSPICE device is
-   present, which shortens every analog time step. The loop deck sets ``xtrtol`` to 7,
-   which cut a 3 ns test run from 99 to 83 s.
+   present. Setting ``xtrtol`` back to 7 cut a 3 ns test run from 99 to 83 s, but the
+   0.8 GHz loop run at tt then stopped at 64 ns with a time step too small at the output
+   of the DAC bridge. The loop deck keeps ngspice's default.
+
+Tuning run without the node shunt
+   The tuning deck at tt failed its operating point in band 18 with all DAC bits high,
+   which stopped the loop bench before its loop runs. It carries the same 10 Gohm node
+   shunt as the loop deck.
+
+Relock window past the end of the run
+   At ff the last input edge of the relock window had no ring/4 edge after it inside
+   the run, and the slip count stopped the bench. The window ends one input cycle before
+   the run.
+
+Lock point at the edge of the lock range
+   The shorting injector pulls the ring below its free-running frequency, so the lock
+   range lies mostly below it (locking runs at tt held at -1% and -4% detuning and
+   failed at +2%). The loop bench presets the ring exactly at four times the input,
+   which puts it near the upper edge of that range, and the 1-LSB tracking integrator
+   moves only about 0.3% in 100 ns. At ss with 0.8 GHz input the loop held without
+   slips but its output phase still moved 6.5 ps over 16 input cycles and the jitter was
+   22 ps. Not fixed yet: the preset must aim at the centre of the measured lock range.
 
 Injection came too late for a 100 ns run
    The reset synchroniser and INJ_DELAY take three ck_ref4 edges, 15 ns at 0.8 GHz, so
