@@ -39,6 +39,11 @@ change.
 
 ![Ring tuning ranges](doc/plots/ring_tuning.png)
 
+The ring bench measures within its first 3 ns, before the ring DAC has settled, and
+reads up to 3% fast. The loop bench's tuning runs, which count periods after 3 ns, read
+4.255 to 4.746 GHz in band 31 at ss, so the top of the range at ss is short of 4.8 GHz
+although the ring bench reports it met. This stands in `signoff/pending`.
+
 The plot is made by `tools/plot_tuning.py` from the logs of those runs. The bank spans
 far more than the 2.7 to 1 that the corners need, so its bands are coarse, and in the
 fastest bands at ss the DAC span no longer covers the band step with 20% to spare.
