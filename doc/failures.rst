@@ -140,6 +140,12 @@ Loop bench over its CPU budget
    time limit. The largest time step is a hundredth of a ring cycle, half of what jitter
    figures need, so dj_pp_ps is coarse until the loop is made cheaper.
 
+Output phase ripples with the detector strobe
+   At ss with 0.8 GHz input the loop held lock without slips, but the ck0 phase against
+   the input rippled by about 6 ps with a period of four input cycles, the rate of the
+   detector clock. Kickback from the two StrongARMs on stages 1 and 3 and the DAC
+   dither both repeat at that rate. Not mended yet.
+
 Slip count by edge counts
    Counting input and ring/4 edges in a window reads one slip when a steady edge sits
    at the window boundary and moves slightly. Slips are taken from the unwrapped phase

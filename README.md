@@ -50,7 +50,19 @@ fastest bands at ss the DAC span no longer covers the band step with 20% to spar
 
 The closed loop is judged by the loop bench (`make loop`), which tunes the ring, finds
 the corrector code, presets them in the logic and runs the whole transistor loop with the
-logic in co-simulation. @LOOP@
+logic in co-simulation. The plot below is the ck0 phase against the input in that
+bench at ss with 0.8 GHz input and 40% duty, from a clean-clone CI run of commit d058d9b
+(schematic, largest time step a hundredth of a ring cycle).
+
+![Lock transient at ss](doc/plots/lock_ss_0p8.png)
+
+Injection starts at 13.3 ns, and the ring takes its lock point within two input cycles.
+The 100 ps input step at 57.6 ns is followed within three input cycles, with the ring
+moving the whole 100 ps, so ck0 keeps its phase against ck_in. The output phase then
+ripples by about 6 ps with the period of the detector strobe, so the bench's lock test
+(less than 2 ps of movement over 16 input cycles) fails, and the worst output jitter over
+the 32 cycles before the step is 22.0 ps. Both stand in `signoff/pending`. The plot is
+made by `tools/plot_lock.py`.
 
 Block figures from the designers' own hand benches at tt are in the design review
 (`doc/design_review.rst`, section 1.2). They were run outside CI.
