@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import resource
 import sys
 import tempfile
 from pathlib import Path
@@ -27,6 +28,8 @@ def main():
     # The cocotb bench around the model is not built yet, so failures and cases
     # are not printed and their rows stay open.
     print(f"reset_unknowns = {unknowns}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.3f}")
 
 
 if __name__ == "__main__":

@@ -288,6 +288,20 @@ def main():
     start_wall = time.time()
     results = {}
 
+    try:
+        run_cases(corner, folder, results)
+    finally:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}", flush=True)
+
+    # figures for signoff
+    print(f"locked = {min(r['locked'] for r in results.values())}")
+    print(f"dj_pp_ps = {max(r['dj_pp_ps'] for r in results.values()):.3f}")
+    print(f"power_mw = {results['f1p2_d60']['power_mw']:.3f}")
+    print(f"# wall minutes {(time.time() - start_wall) / 60:.2f}")
+
+
+def run_cases(corner, folder, results):
     for case in CASES:
         work = folder / case.name
         target = 4 * case.f_in
@@ -304,16 +318,6 @@ def main():
         results[case.name] = figures
         print(f"# {case.name}: band {band} dac {dac} dcc {dcc} "
               + " ".join(f"{key} {value}" for key, value in figures.items()), flush=True)
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
-
-    # figures for signoff
-    print(f"locked = {min(r['locked'] for r in results.values())}")
-    print(f"dj_pp_ps = {max(r['dj_pp_ps'] for r in results.values()):.3f}")
-    print(f"power_mw = {results['f1p2_d60']['power_mw']:.3f}")
-    print(f"cpu_minutes = {cpu_minutes:.2f}")
-    print(f"# wall minutes {(time.time() - start_wall) / 60:.2f}")
 
 
 if __name__ == "__main__":

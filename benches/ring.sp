@@ -162,6 +162,7 @@ end
 echo f_min_ghz = $&lowest
 echo f_max_ghz = $&highest
 echo overlap_min_pct = $&overlap
+rusage totalcputime
 .endc
 
 .end
