@@ -64,6 +64,12 @@ ripples by about 6 ps with the period of the detector strobe, so the bench's loc
 the 32 cycles before the step is 22.0 ps. Both stand in `signoff/pending`. The plot is
 made by `tools/plot_lock.py`.
 
+The loop bench is over the plan's budget of 35 CPU minutes a corner. At tt one
+1.2 GHz transistor run of 68 ns took 24.7 CPU minutes at 200 time steps a ring cycle with
+seven other simulations on the machine, and the tuning runs take about 7 minutes a case.
+The bench therefore runs at 100 time steps a ring cycle, which makes its jitter figure
+coarse, and CI prints every bench's CPU time.
+
 Block figures from the designers' own hand benches at tt are in the design review
 (`doc/design_review.rst`, section 1.2). They were run outside CI.
 
