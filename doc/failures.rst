@@ -111,6 +111,11 @@ Relock window past the end of the run
    the run, and the slip count stopped the bench. The window ends one input cycle before
    the run.
 
+Time step too small at the input edge after the step
+   The 0.8 GHz loop run at tt stops at 64.05 ns, which is the first input edge after
+   the 100 ps step, with a time step of 4e-24 s at the output of the DAC bridge for
+   dac0. It happens with and without ``xtrtol``. Not mended yet.
+
 Lock point at the edge of the lock range
    The shorting injector pulls the ring below its free-running frequency, so the lock
    range lies mostly below it (locking runs at tt held at -1% and -4% detuning and
@@ -118,7 +123,9 @@ Lock point at the edge of the lock range
    which puts it near the upper edge of that range, and the 1-LSB tracking integrator
    moves only about 0.3% in 100 ns. At ss with 0.8 GHz input the loop held without
    slips but its output phase still moved 6.5 ps over 16 input cycles and the jitter was
-   22 ps. Not fixed yet: the preset must aim at the centre of the measured lock range.
+   22 ps. At tt with 1.2 GHz input the ring, preset at 4.811 GHz once settled, slipped
+   one cycle in each window because injection pulled it below 4.8 GHz. Not fixed yet:
+   the preset must aim at the centre of the measured lock range.
 
 Injection came too late for a 100 ns run
    The reset synchroniser and INJ_DELAY take three ck_ref4 edges, 15 ns at 0.8 GHz, so
