@@ -65,7 +65,7 @@ the 32 cycles before the step is 22.0 ps. Both stand in `signoff/pending`. The p
 made by `tools/plot_lock.py`.
 
 At tt the loop has not met the lock test yet. In a development run of the loop bench
-with 1.2 GHz input, the ring was preset at 4.811 GHz once settled, and injection pulled
+(schematic) with 1.2 GHz input, the ring was preset at 4.811 GHz once settled, and injection pulled
 it below four times the input, so it slipped one cycle in each 32-cycle window. The
 0.8 GHz run at tt stops at the first input edge after the 100 ps step with a simulator
 time step too small at a DAC bridge output. The next steps are a preset at the centre of
@@ -73,7 +73,8 @@ the measured lock range and a cure for that stop, and both are listed in
 `signoff/pending`.
 
 The loop bench is over the plan's budget of 35 CPU minutes a corner. At tt one
-1.2 GHz transistor run of 68 ns took 24.7 CPU minutes at 200 time steps a ring cycle with
+1.2 GHz transistor run of 68 ns (development run of the loop bench, schematic) took
+24.7 CPU minutes at 200 time steps a ring cycle with
 seven other simulations on the machine, and the tuning runs take about 7 minutes a case.
 The bench therefore runs at 100 time steps a ring cycle, which makes its jitter figure
 coarse, and CI prints every bench's CPU time.
