@@ -40,7 +40,7 @@ Ven    inj_en  0 pwl(0 {vdd} 2.55n {vdd} 2.57n 0)
 * ----------------------------------------------------------------------------
 * Device under test and loads
 * ----------------------------------------------------------------------------
-Xdut   ck ckb inj_en pulse tap_mid vdd 0 doubler
+Xdut   ck ckb inj_en 0 pulse tap_mid vdd 0 doubler
 
 Ninj   mid pulse mid 0 nmos_slvt nfin=16 l=20n asej=1.168e-14 adej=1.168e-14 psej=8.64e-7 pdej=8.64e-7  $ injector gate load
 Cw_pulse pulse 0 {0.5f*wire*cfac}

@@ -2,7 +2,7 @@
 * bb_gate.sp   One-in-eight pulse select for the bang-bang clock
 * ----------------------------------------------------------------------------
 
-.subckt bb_gate tap_mid sel clk_bb vdd vss
+.subckt bb_gate tap_mid sel skip clk_bb vdd vss
 
 * ----------------------------------------------------------------------------
 * Select input
@@ -87,6 +87,13 @@ Ngn3 gate_2 qa      gate_3 vss nmos_slvt nfin=5 l=20n asej=3.65e-15 adej=3.65e-1
 Ngn4 gate_3 qb      vss    vss nmos_slvt nfin=5 l=20n asej=3.65e-15 adej=3.65e-15 psej=2.7e-7  pdej=2.7e-7   $ 5 fins: same stack width
 Ndp  clk_bb gate_b  vdd    vdd pmos_slvt nfin=6 l=20n asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7  $ 6 fins: 2 fF of comparator clock inputs
 Ndn  clk_bb gate_b  vss    vss nmos_slvt nfin=6 l=20n asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7  $ 6 fins: 2 fF of comparator clock inputs
+
+* ----------------------------------------------------------------------------
+* Skip output
+* ----------------------------------------------------------------------------
+* Interim: held low, so no pulse is skipped yet.
+Nkp skip vdd vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: tie-low
+Nkn skip vdd vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: tie-low
 
 * ----------------------------------------------------------------------------
 * Local wire loads

@@ -1,22 +1,22 @@
 * ----------------------------------------------------------------------------
-* bbpd.sp   Bang-bang phase detector on ring stages 1 and 3
+* bbpd.sp   Bang-bang detector on buffered ring stages 1 and 3
 * ----------------------------------------------------------------------------
 
 .include bb_gate.sp
 .include strongarm.sp
 
-.subckt bbpd tap_mid sel s1p s1n s3p s3n bb_cross bb_polarity vdd vss
+.subckt bbpd tap_mid sel skip in1p in1n in3p in3n bb_cross bb_polarity vdd vss
 
 * ----------------------------------------------------------------------------
 * Sampling clock
 * ----------------------------------------------------------------------------
-Xgate tap_mid sel clk_bb vdd vss bb_gate
+Xgate tap_mid sel skip clk_bb vdd vss bb_gate
 
 * ----------------------------------------------------------------------------
 * Comparators
 * ----------------------------------------------------------------------------
-Xcross    clk_bb s1p s1n bb_cross    cross_b    vdd vss strongarm
-Xpolarity clk_bb s3p s3n bb_polarity polarity_b vdd vss strongarm
+Xcross    clk_bb in1p in1n bb_cross    cross_b    vdd vss strongarm
+Xpolarity clk_bb in3p in3n bb_polarity polarity_b vdd vss strongarm
 
 * ----------------------------------------------------------------------------
 * Wire loads

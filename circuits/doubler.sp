@@ -2,7 +2,7 @@
 * doubler.sp   Delay-and-XOR edge doubler with injection enable
 * ----------------------------------------------------------------------------
 
-.subckt doubler ck ckb inj_en pulse tap_mid vdd vss
+.subckt doubler ck ckb inj_en skip pulse tap_mid vdd vss
 
 * ----------------------------------------------------------------------------
 * Injection enable
@@ -11,6 +11,8 @@ Nen1p en_b inj_en vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  pse
 Nen1n en_b inj_en vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: static input
 Nen2p en   en_b   vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: static input
 Nen2n en   en_b   vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: static input
+Nskp  go   skip   vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: changes between pulses
+Nskn  go   skip   vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: changes between pulses
 
 * ----------------------------------------------------------------------------
 * Delay lines
@@ -92,7 +94,9 @@ Nxn4 xn3 ckb_d vss vss nmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1
 Ngp1 pb xo  vdd vdd pmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7  $ 2 fins: NAND pull-up, signal input
 Ngp2 pb en  vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ 1 fin: enable input is static
 Ngn1 pb xo  gn1 vss nmos_slvt nfin=3 l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7  $ 3 fins: series stack, signal next to the output
-Ngn2 gn1 en vss vss nmos_slvt nfin=3 l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7  $ 3 fins: series stack
+Ngn2 gn1 en gn2 vss nmos_slvt nfin=3 l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7  $ 3 fins: series stack
+Ngp3 pb go  vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ 1 fin: skip input settles between pulses
+Ngn3 gn2 go vss vss nmos_slvt nfin=3 l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7  $ 3 fins: series stack
 Ndrp pulse pb vdd vdd pmos_slvt nfin=6 l=20n asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7  $ 6 fins: sharp edges into the 16-fin injector gate
 Ndrn pulse pb vss vss nmos_slvt nfin=6 l=20n asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7  $ 6 fins: fast turn-off of the injector
 
@@ -119,6 +123,8 @@ Cw_xn1   xn1   vss {0.15f*wire*cfac}
 Cw_xn3   xn3   vss {0.15f*wire*cfac}
 Cw_xo    xo    vss {0.15f*wire*cfac}
 Cw_gn1   gn1   vss {0.15f*wire*cfac}
+Cw_gn2   gn2   vss {0.15f*wire*cfac}
+Cw_go    go    vss {0.15f*wire*cfac}
 Cw_pb    pb    vss {0.15f*wire*cfac}
 
 .ends doubler

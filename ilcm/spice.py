@@ -14,7 +14,14 @@ CIRCUITS = ROOT / "circuits"
 BENCHES = ROOT / "benches"
 
 LEAF_CELLS = ("dcc_skew", "duty_detect", "strongarm", "doubler", "injector", "ring_stage",
-              "band_bank", "ring_dac", "bb_gate", "div4", "cml2cmos")
+              "band_bank", "ring_dac", "bb_gate", "div4", "cml2cmos", "out_swap")
+
+# Corners of the locked limits, for hand runs outside signoff
+CORNERS = {
+    "tt": {"card": "7nm_TT.pm", "vdd": 0.70,  "temp": 25,  "rfac": 1.00, "cfac": 1.00},
+    "ss": {"card": "7nm_SS.pm", "vdd": 0.665, "temp": 100, "rfac": 1.15, "cfac": 1.15},
+    "ff": {"card": "7nm_FF.pm", "vdd": 0.735, "temp": 0,   "rfac": 0.85, "cfac": 0.85},
+}
 
 # Lines of an ngspice log that make a run worthless.
 FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|"
@@ -64,6 +71,49 @@ def corner_from_env(environ=os.environ):
         )
     except ValueError as error:
         raise SpiceError(f"a SIGNOFF_* number does not parse: {error}") from None
+
+
+def kit_models(environ=os.environ):
+    """The ASAP7 model folder under $PDK_ROOT."""
+    models = Path(environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
+    if not (models / "osdi" / "bsimcmg.osdi").is_file():
+        raise SpiceError(f"no ASAP7 BSIM-CMG model under {models}")
+    return models
+
+
+def hand_corner(name, folder, wire=1, overrides=None, cells_from=None):
+    """Header, leaf netlist and .spiceinit for a run outside signoff, as signoff lays them.
+
+    overrides changes vdd, temp, rfac or cfac of the named corner (crossing runs).
+    cells_from maps a leaf cell to another file (behavioural stand-ins). Returns the
+    environment that a command bench expects.
+    """
+    if name not in CORNERS:
+        raise SpiceError(f"unknown corner {name}")
+    values = dict(CORNERS[name], **(overrides or {}))
+    models = kit_models()
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(
+        f".include {models / 'ngspice' / values['card']}\n"
+        f".temp {values['temp']}\n"
+        f".param vdd={values['vdd']} rfac={values['rfac']} cfac={values['cfac']} wire={wire}\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {models / 'osdi' / 'bsimcmg.osdi'}\n")
+    parts = []
+    for cell in LEAF_CELLS:
+        source = Path((cells_from or {}).get(cell, CIRCUITS / f"{cell}.sp"))
+        if not source.is_file():
+            raise SpiceError(f"{source} is missing")
+        parts.append(source.read_text())
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(parts))
+    return {
+        "SIGNOFF_CORNER": name, "SIGNOFF_VDD": str(values["vdd"]), "SIGNOFF_TEMP": str(values["temp"]),
+        "SIGNOFF_RFAC": str(values["rfac"]), "SIGNOFF_CFAC": str(values["cfac"]), "SIGNOFF_WIRE": str(wire),
+        "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
+        "SPICE_USERINIT_DIR": str(folder),
+    }
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# run_bench.py   One command bench at one corner, outside signoff
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ilcm.spice import CORNERS, LEAF_CELLS, SpiceError, hand_corner  # noqa: E402
+
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
+
+
+def chosen_cells(text):
+    if text == "none":
+        return set()
+    if text == "all":
+        return set(LEAF_CELLS)
+    names = {name.strip() for name in text.split(",") if name.strip()}
+    unknown = names - set(LEAF_CELLS)
+    if unknown:
+        raise SystemExit(f"run_bench: not leaf cells: {', '.join(sorted(unknown))}")
+    return names
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run a command bench with a corner laid as signoff lays it.")
+    parser.add_argument("bench", help="bench script, e.g. benches/loop.py")
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--wire", type=float, default=1)
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="override vdd, temp, rfac or cfac of the corner (crossing runs)")
+    parser.add_argument("--behavioural", default="none", help="cell1,cell2,... or all or none")
+    parser.add_argument("--out", required=True, type=Path, help="run folder")
+    parser.add_argument("args", nargs=argparse.REMAINDER, help="arguments passed to the bench")
+    options = parser.parse_args()
+
+    overrides = {}
+    for item in options.set:
+        name, _, value = item.partition("=")
+        if name not in ("vdd", "temp", "rfac", "cfac"):
+            raise SystemExit(f"run_bench: cannot override {name}")
+        overrides[name] = float(value)
+    cells = {cell: BEHAVIOURAL / f"{cell}.sp" for cell in chosen_cells(options.behavioural)}
+    try:
+        environment = hand_corner(options.corner, options.out, options.wire, overrides, cells)
+    except SpiceError as error:
+        raise SystemExit(f"run_bench: {error}")
+    print(f"# corner {options.corner} {overrides or ''} wire {options.wire} "
+          f"behavioural: {', '.join(sorted(cells)) or 'none'}", flush=True)
+    done = subprocess.run([sys.executable, options.bench, *options.args], cwd=ROOT,
+                          env=dict(os.environ, **environment))
+    return done.returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main())
