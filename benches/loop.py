@@ -3,9 +3,11 @@
 # loop.py   Closed transistor loop with the logic in co-simulation
 # ----------------------------------------------------------------------------
 
+import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ilcm import measure, spice  # noqa: E402
 from ilcm.cosim import build_cosim, logic_include  # noqa: E402
 from ilcm.dcc_search import find_code  # noqa: E402
+from ilcm.tuning import tune  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Runs and windows
@@ -30,9 +33,18 @@ SETTLE_S       = 2.4e-9      # settling ahead of each window
 WINDOW_CYCLES  = 32          # slip and jitter window, input cycles
 PHASE_CYCLES   = 16          # phase settling window, input cycles
 PHASE_MAX_S    = 2e-12
+POLARITY_MAX_S = 5e-12       # ck0 after the step against its phase before it, plus the step
 STEPS_A_CYCLE  = 100         # largest time step, as a share of a ring cycle
 TRACK_STEP     = 1
 INJ_DELAY      = 1
+
+# detector zero search, tracking frozen
+ZERO_DETUNING  = (-0.004, 0.0, 0.004)   # free-running error of each run against 4 f_in
+ZERO_START_S   = 3e-9        # injection and strobes start once the DAC has settled
+ZERO_STROBES   = 6           # strobes read after the first two, both skip parities
+STROBE_NODE    = "xtop.xcore.xbbpd.xcross.clk_i"
+
+JOBS = int(os.environ.get("ILCM_JOBS", "4"))
 
 
 @dataclass
@@ -62,100 +74,16 @@ class Case:
 CASES = [Case("f0p8_d40", 0.8e9, 0.40), Case("f1p2_d60", 1.2e9, 0.60)]
 
 
-# ----------------------------------------------------------------------------
-# Ring tuning at this corner
-# ----------------------------------------------------------------------------
-
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def ring_deck(corner, band, dac):
-    """Ring with every load it has in the top, injection and detector clock off, at one band and code."""
-    text = spice.deck_start(corner, "ring tuning point")
-    for parent in ("ring.sp", "bbpd.sp"):
-        text += spice.flatten(spice.CIRCUITS / parent) + "\n"
-    text += spice.flatten(spice.BENCHES / "lane_load.sp") + "\n"
-    text += "Vdd vdd 0 {vdd}\nVlane vdd_lane 0 {vdd}\n"
-    for k, bit in enumerate(bits(band, 5)):
-        text += f"Vband{k} band{k} 0 {{vdd*{bit}}}\n"
-    for k, bit in enumerate(bits(dac, 10)):
-        text += f"Vdac{k} dac{k} 0 {{vdd*{bit}}}\n"
-    text += "Ven ring_en 0 {vdd}\nVoff off 0 0\n"
-    text += ("Xring off band0 band1 band2 band3 band4 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9"
-             " ring_en s0p s0n s1p s1n s2p s2n s3p s3n vdd 0 ring\n")
-    names = {"0p": "ck0", "0n": "ck180", "2p": "ck90", "2n": "ck270",
-             "1p": "ck45", "1n": "ck225", "3p": "ck135", "3n": "ck315"}
-    for tail, name in names.items():
-        other = tail[0] + ("n" if tail[1] == "p" else "p")
-        text += f"Xc{name} s{tail} s{other} {name} vdd 0 cml2cmos\n"
-    for name in ("ck0", "ck90", "ck180", "ck270"):
-        text += f"Xl_{name} {name} vdd_lane 0 lane_load\n"
-    text += "Xdiv_ring ck45 ck_ring4 vdd 0 div4\n"
-    text += "Xbbpd off off s1p s1n s3p s3n bb_cross bb_polarity vdd 0 bbpd\n"
-    text += ".ic v(s0p)=0 v(s0n)={vdd} v(s1p)=0 v(s1n)={vdd}\n"
-    # The DAC output takes about 3 ns to settle after start-up, and the ring runs
-    # up to 3% fast before that, so only periods after 3 ns count.
-    text += ".options method=trap rshunt=1e10\n.tran 1p 4.5n\n"
-    text += ".meas tran t_a when v(ck0)={vdd/2} rise=1 td=3n\n"
-    text += ".meas tran t_b when v(ck0)={vdd/2} rise=3 td=3n\n"
-    text += ".end\n"
-    return text
-
-
-def ring_frequency(corner, folder, band, dac):
-    log, _ = spice.run(ring_deck(corner, band, dac), folder, f"ring_b{band}_d{dac}")
-    found = spice.measures(log, ["t_a", "t_b"])
-    return 2 / (found["t_b"] - found["t_a"])
-
-
-def tune(corner, folder, target):
-    """Band nearest the target at DAC mid-scale, then the DAC code that hits it.
-
-    The bank adds (31 - band) unit capacitors, so f = k / (c + 31 - band); two bands
-    fix k and c, and the band is read from that line before its DAC ends are measured.
-    """
-    cache = {}
-
-    def frequency(band, dac=512):
-        if (band, dac) not in cache:
-            cache[band, dac] = ring_frequency(corner, folder, band, dac)
-        return cache[band, dac]
-
-    low, high = 14, 28
-    f_low, f_high = frequency(low), frequency(high)
-    if not f_high > f_low:
-        raise spice.SpiceError(f"band {high} runs at {f_high/1e9:.3f} GHz, not above band {low} "
-                               f"at {f_low/1e9:.3f} GHz")
-    # 1/f is linear in the unit capacitors switched in
-    slope = (1 / f_low - 1 / f_high) / (high - low)
-    band = int(np.clip(round(high + (1 / f_high - 1 / target) / slope), 0, 31))
-
-    for _ in range(3):
-        f_min, f_max = frequency(band, 0), frequency(band, 1023)
-        if target < f_min and band > 0:
-            band -= 1
-        elif target > f_max and band < 31:
-            band += 1
-        else:
-            break
-    if not f_min <= target <= f_max:
-        raise spice.SpiceError(f"band {band} spans {f_min/1e9:.3f} to {f_max/1e9:.3f} GHz, "
-                               f"not the target {target/1e9:.3f} GHz")
-
-    dac = int(round(1023 * (target - f_min) / (f_max - f_min)))
-    f_now = frequency(band, dac)
-    gain = (f_max - f_min) / 1023
-    dac = int(np.clip(round(dac + (target - f_now) / gain), 0, 1023))
-    return band, dac, dict(cache)
-
-
 # ----------------------------------------------------------------------------
-# Loop deck
+# Top deck
 # ----------------------------------------------------------------------------
 
-def input_pwl(case, stop):
-    """Input clock edges with the phase step, as PWL points (t, fraction of vdd)."""
+def input_pwl(case, stop, step_at=None):
+    """Input clock edges, with the phase step from step_at on, as PWL points (t, fraction of vdd)."""
     points, k = [(0.0, 0.0)], 0
     start = 0.2e-9
     while True:
@@ -163,9 +91,9 @@ def input_pwl(case, stop):
         if rise > stop:
             break
         fall = rise + case.duty * case.period
-        shift = STEP_S if rise >= case.t_step else 0.0
+        shift = STEP_S if step_at is not None and rise >= step_at else 0.0
         points += [(rise + shift, 0.0), (rise + shift + EDGE_S, 1.0)]
-        fall_shift = STEP_S if fall >= case.t_step else 0.0
+        fall_shift = STEP_S if step_at is not None and fall >= step_at else 0.0
         points += [(fall + fall_shift, 1.0), (fall + fall_shift + EDGE_S, 0.0)]
         k += 1
     clean = [points[0]]
@@ -175,8 +103,9 @@ def input_pwl(case, stop):
     return clean
 
 
-def loop_deck(corner, case, logic_file, band, dac, dcc):
-    text = spice.deck_start(corner, f"closed loop {case.name}")
+def top_deck(corner, case, title, drive, stop, step_at, saves, data):
+    """The whole analog top with lane loads and a 50 ohm input; drive sets the logic pins."""
+    text = spice.deck_start(corner, title)
     text += spice.flatten(spice.CIRCUITS / "ilcm_top.sp") + "\n"
     text += spice.flatten(spice.BENCHES / "lane_load.sp") + "\n"
 
@@ -184,39 +113,129 @@ def loop_deck(corner, case, logic_file, band, dac, dcc):
     text += "Vdd vdd 0 {vdd}\nVlane vdd_lane 0 {vdd}\n"
 
     # input through 50 ohm
-    pwl = " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in input_pwl(case, case.t_stop))
+    pwl = " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in input_pwl(case, stop, step_at))
     text += f"Vin src 0 PWL({pwl})\nRsrc src ck_in {SOURCE_OHM}\n"
 
-    # reset
-    text += f"Vrst rst_n 0 PWL(0 0 {RESET_S:.4e} 0 {RESET_S + 20e-12:.4e} {{vdd}})\n"
-
-    # logic
-    text += Path(logic_file).read_text() + "\n"
+    text += drive + "\n"
 
     # analog top
     text += ("Xtop ck_in dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7 dcc8 dcc_chop"
              " band0 band1 band2 band3 band4 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9"
-             " ring_en inj_en bb_sel ck0 ck90 ck180 ck270 ck_ref4 ck_ring4 dcc_cmp bb_cross bb_polarity"
+             " ring_en inj_en bb_sel out_swap ck0 ck90 ck180 ck270 ck_ref4 ck_ring4 dcc_cmp bb_cross bb_polarity"
              " vdd 0 ilcm_top\n")
     for name in ("ck0", "ck90", "ck180", "ck270"):
         text += f"Xl_{name} {name} vdd_lane 0 lane_load\n"
 
     # ring starts from a fixed state
-    text += ".ic v(xtop.s0p)=0 v(xtop.s0n)={vdd} v(xtop.s1p)=0 v(xtop.s1n)={vdd}\n"
+    text += ".ic v(xtop.xcore.s0p)=0 v(xtop.xcore.s0n)={vdd} v(xtop.xcore.s1p)=0 v(xtop.xcore.s1n)={vdd}\n"
 
     # A 10 Gohm shunt on every node lets the operating point converge; the floating
     # internal nodes of gate-capacitor devices otherwise leave the matrix singular.
     step = 1 / (4 * case.f_in) / STEPS_A_CYCLE
-    text += f".options method=trap rshunt=1e10\n.tran {step:.3e} {case.t_stop:.6e}\n"
-
-    # ngspice cuts trtol to 1 for any XSPICE device. Raising it again (xtrtol=7) saved
-    # a sixth of the run time but stopped a tt run with a time step too small at a
-    # bridge output, so the default stands.
+    text += f".options method=trap rshunt=1e10\n.tran {step:.3e} {stop:.6e}\n"
     text += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
-    text += (f"wrdata {case.name}.txt v(src) v(ck0) v(ck90) v(ck180) v(ck270) v(ck_ring4)"
-             " v(xtop.pulse) v(inj_en) i(vdd)\n")
+    text += f"wrdata {data} {' '.join(saves)}\n"
     text += ".endc\n.end\n"
     return text
+
+
+def static_drive(case, band, dac, dcc, t_on):
+    """Logic pins from sources: fixed codes, injection and strobes from t_on."""
+    lines = []
+    for name, value, width in (("dcc", dcc, 9), ("band", band, 5), ("dac", dac, 10)):
+        for k, bit in enumerate(bits(value, width)):
+            lines.append(f"V{name}{k} {name}{k} 0 {{vdd*{bit}}}")
+    on = f"PWL(0 0 {t_on:.4e} 0 {t_on + 10e-12:.4e} {{vdd}})"
+    lines += ["Vchop dcc_chop 0 0", "Vring_en ring_en 0 {vdd}", "Vswap out_swap 0 0",
+              f"Vinj inj_en 0 {on}", f"Vsel bb_sel 0 {on}"]
+    return "\n".join(lines)
+
+
+def loop_deck(corner, case, logic_file):
+    drive = f"Vrst rst_n 0 PWL(0 0 {RESET_S:.4e} 0 {RESET_S + 20e-12:.4e} {{vdd}})\n"
+    drive += Path(logic_file).read_text()
+    saves = ["v(src)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(ck_ring4)",
+             "v(xtop.pulse)", "v(inj_en)", "v(out_swap)", "i(vdd)"]
+    return top_deck(corner, case, f"closed loop {case.name}", drive, case.t_stop, case.t_step,
+                    saves, f"{case.name}.txt")
+
+
+# ----------------------------------------------------------------------------
+# Detector zero
+# ----------------------------------------------------------------------------
+
+def zero_stop(case):
+    return ZERO_START_S + (2 + ZERO_STROBES) * 4 * case.period + case.period
+
+
+def zero_deck(corner, case, band, dac, dcc, name):
+    saves = ["v(src)", f"v({STROBE_NODE})", "v(xtop.xcore.ck45)", "v(xtop.xcore.ck225)",
+             "v(bb_cross)", "v(bb_polarity)"]
+    drive = static_drive(case, band, dac, dcc, ZERO_START_S)
+    return top_deck(corner, case, f"detector zero {case.name} dac {dac}", drive, zero_stop(case), None,
+                    saves, f"{name}.txt")
+
+
+def strobe_leads(case, path, vdd):
+    """Lead of the ring's stage-1 crossing on each strobe, and the decision that the strobe made.
+
+    The lead is the strobe time minus the nearest crossing of the stage-1 converter pair, so a
+    ring running ahead of the injection instants gives a positive lead. The decision of a strobe
+    is early = bb_cross XOR bb_polarity, read just before the next strobe.
+    """
+    wave = measure.read_wrdata(path)
+    t = wave["time"]
+    strobes = measure.crossings(t, wave[f"v({STROBE_NODE})"], vdd / 2, "rise")
+    strobes = strobes[strobes > ZERO_START_S]
+    if strobes.size < ZERO_STROBES + 3:
+        raise measure.MeasureError(f"{path}: {strobes.size} strobes, expected {ZERO_STROBES + 3} or more")
+    difference = wave["v(xtop.xcore.ck45)"] - wave["v(xtop.xcore.ck225)"]
+    crossings = np.sort(np.concatenate([measure.crossings(t, difference, 0.0, "rise"),
+                                        measure.crossings(t, difference, 0.0, "fall")]))
+    if crossings.size == 0:
+        raise measure.MeasureError(f"{path}: the stage-1 converters never cross")
+    leads, decisions = [], []
+    for index in range(2, 2 + ZERO_STROBES):
+        strobe = strobes[index]
+        nearest = crossings[np.argmin(np.abs(crossings - strobe))]
+        leads.append(strobe - nearest)
+        read = strobes[index + 1] - 0.05 * case.period
+        cross = np.interp(read, t, wave["v(bb_cross)"]) > vdd / 2
+        polarity = np.interp(read, t, wave["v(bb_polarity)"]) > vdd / 2
+        decisions.append(int(cross ^ polarity))
+    return np.array(leads), np.array(decisions)
+
+
+def detector_zero(codes, leads):
+    """DAC code where the mean lead crosses zero, from a straight line through (code, lead)."""
+    codes = np.asarray(codes, dtype=float)
+    leads = np.asarray(leads, dtype=float)
+    if codes.size < 2 or codes.size != leads.size:
+        raise measure.MeasureError("the zero search needs two or more (code, lead) pairs")
+    slope, offset = np.polyfit(codes, leads, 1)
+    if not slope > 0:
+        raise measure.MeasureError(f"the lead does not grow with the DAC code (slope {slope:.3g} s a code)")
+    return -offset / slope
+
+
+def find_zero(corner, case, folder, band, dac_target, gain, dcc, jobs):
+    """Detector zero at this corner from frozen runs around four times the input."""
+    codes = [int(np.clip(round(dac_target + detuning / gain), 0, 1023)) for detuning in ZERO_DETUNING]
+
+    def one(code):
+        name = f"zero_d{code}"
+        spice.run(zero_deck(corner, case, band, code, dcc, name), folder, name)
+        return strobe_leads(case, Path(folder) / f"{name}.txt", corner.vdd)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = list(pool.map(one, codes))
+    mean_leads = [float(np.mean(leads)) for leads, _ in results]
+    zero = detector_zero(codes, mean_leads)
+    for code, (leads, decisions) in zip(codes, results):
+        print(f"# {case.name} zero search: dac {code} lead {np.mean(leads) * 1e12:+.2f} ps "
+              f"(each {' '.join(f'{x * 1e12:+.1f}' for x in leads)}) early {' '.join(map(str, decisions))}",
+              flush=True)
+    return int(np.clip(round(zero), 0, 1023)), codes, mean_leads
 
 
 # ----------------------------------------------------------------------------
@@ -262,7 +281,14 @@ def evaluate(case, path, vdd):
     start_phase = measure.phase(before, outputs["ck0"], out_period)[0]
     settled = figures["lock_phase_ps"] * 1e-12
     figures["start_error_pct"] = float(wrap(start_phase - settled, out_period) / out_period * 100)
-    figures["step_move_ps"] = float(wrap(figures["relock_phase_ps"] - figures["lock_phase_ps"], out_period * 1e12))
+
+    # The phase is taken against the input edges, which moved by the step, so ck0
+    # that kept its place against ck_in reads the same phase after the step.
+    figures["step_move_ps"] = float(wrap(figures["relock_phase_ps"] - figures["lock_phase_ps"],
+                                         out_period * 1e12))
+    swaps = measure.crossings(t, wave["v(out_swap)"], half, "rise").size + \
+        measure.crossings(t, wave["v(out_swap)"], half, "fall").size
+    figures["swaps"] = int(swaps)
 
     start, stop = windows["lock"]
     tie = {}
@@ -274,7 +300,8 @@ def evaluate(case, path, vdd):
     figures["power_mw"] = measure.mean_power(t, current, vdd, start, stop) * 1e3
 
     figures["locked"] = int(all(figures[f"{label}_slips"] == 0 for label in windows)
-                            and all(figures[f"{label}_drift_ps"] < PHASE_MAX_S * 1e12 for label in windows))
+                            and all(figures[f"{label}_drift_ps"] < PHASE_MAX_S * 1e12 for label in windows)
+                            and abs(figures["step_move_ps"]) <= POLARITY_MAX_S * 1e12)
     return figures
 
 
@@ -282,42 +309,48 @@ def evaluate(case, path, vdd):
 # Main
 # ----------------------------------------------------------------------------
 
+def run_case(corner, case, jobs):
+    work = corner.folder / case.name
+    target = 4 * case.f_in
+    band, dac_target, table = tune(corner, work / "tune", target, jobs)
+    gain = (table[band, 1023] - table[band, 0]) / 1023 / target
+    search = find_code(case.duty, case.f_in / 1e9, [f'.include "{corner.header}"'],
+                       [f'.include "{corner.netlist}"'], work / "dcc", vdd=corner.vdd)
+    dcc = search.code
+    dac, codes, leads = find_zero(corner, case, work / "zero", band, dac_target, gain, dcc, jobs)
+
+    library = build_cosim(work / "logic", {"PRESET_BAND": band, "PRESET_DAC": dac, "PRESET_DCC": dcc,
+                                           "TRACK_STEP": TRACK_STEP, "INJ_DELAY": INJ_DELAY})
+    logic = logic_include(library, work / "logic" / "logic.inc")
+    spice.run(loop_deck(corner, case, logic), work, "loop")
+    figures = evaluate(case, work / f"{case.name}.txt", corner.vdd)
+    figures.update(band=band, dac_4fin=dac_target, dac=dac, dcc=dcc,
+                   zero_pct=(dac - dac_target) * gain * 100)
+    print(f"# {case.name}: " + " ".join(f"{key} {value}" for key, value in figures.items()), flush=True)
+    return figures
+
+
 def main():
     corner = spice.corner_from_env()
-    folder = corner.folder
     start_wall = time.time()
     results = {}
 
     try:
-        run_cases(corner, folder, results)
+        # cases side by side, each with half of the jobs for its tuning and zero runs
+        with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
+            futures = {case.name: pool.submit(run_case, corner, case, max(1, JOBS // len(CASES)))
+                       for case in CASES}
+            for name, future in futures.items():
+                results[name] = future.result()
     finally:
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}", flush=True)
+        print(f"# wall minutes {(time.time() - start_wall) / 60:.2f}", flush=True)
 
     # figures for signoff
     print(f"locked = {min(r['locked'] for r in results.values())}")
     print(f"dj_pp_ps = {max(r['dj_pp_ps'] for r in results.values()):.3f}")
     print(f"power_mw = {results['f1p2_d60']['power_mw']:.3f}")
-    print(f"# wall minutes {(time.time() - start_wall) / 60:.2f}")
-
-
-def run_cases(corner, folder, results):
-    for case in CASES:
-        work = folder / case.name
-        target = 4 * case.f_in
-        band, dac, tuning = tune(corner, work / "tune", target)
-        search = find_code(case.duty, case.f_in / 1e9, [f'.include "{corner.header}"'],
-                           [f'.include "{corner.netlist}"'], work / "dcc", vdd=corner.vdd)
-        dcc = search.code
-        library = build_cosim(work / "logic", {"PRESET_BAND": band, "PRESET_DAC": dac, "PRESET_DCC": dcc,
-                                               "TRACK_STEP": TRACK_STEP, "INJ_DELAY": INJ_DELAY})
-        logic = logic_include(library, work / "logic" / "logic.inc")
-        spice.run(loop_deck(corner, case, logic, band, dac, dcc), work, "loop")
-        figures = evaluate(case, work / f"{case.name}.txt", corner.vdd)
-        figures.update(band=band, dac=dac, dcc=dcc)
-        results[case.name] = figures
-        print(f"# {case.name}: band {band} dac {dac} dcc {dcc} "
-              + " ".join(f"{key} {value}" for key, value in figures.items()), flush=True)
 
 
 if __name__ == "__main__":

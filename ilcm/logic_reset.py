@@ -39,8 +39,13 @@ def run_reset_bench(folder, parameters):
     if run.returncode != 0 or "$finish called" not in output:
         raise RuntimeError(f"vvp failed (exit {run.returncode}):\n{output[-2000:]}")
 
-    figures = {name: int(value) for name, value in
-               re.findall(r"^(cases|failures|reset_unknowns) (\d+)$", output, re.MULTILINE)}
-    if set(figures) != {"cases", "failures", "reset_unknowns"}:
-        raise RuntimeError(f"bench printed no figures:\n{output[-2000:]}")
-    return figures, output
+    return parse_figures(output), output
+
+
+def parse_figures(output):
+    """cases, failures and reset_unknowns from the bench's closing lines; each exactly once."""
+    found = re.findall(r"^(cases|failures|reset_unknowns) (\d+)$", output, re.MULTILINE)
+    figures = {name: int(value) for name, value in found}
+    if len(found) != 3 or set(figures) != {"cases", "failures", "reset_unknowns"}:
+        raise RuntimeError(f"bench printed no complete set of figures:\n{output[-2000:]}")
+    return figures

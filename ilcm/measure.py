@@ -164,20 +164,6 @@ def _window(start, stop):
         raise MeasureError(f"window stop {stop:.9g} s not after start {start:.9g} s")
 
 
-def count_slips(reference_edges, divided_edges, start, stop):
-    """Reference edges minus divided edges in [start, stop).
-
-    Zero in lock. A positive count means the divided clock lost cycles. The
-    window should span a whole number of reference periods.
-    """
-    _window(start, stop)
-    reference_edges = np.asarray(reference_edges, dtype=float)
-    divided_edges = np.asarray(divided_edges, dtype=float)
-    inside_reference = np.count_nonzero((reference_edges >= start) & (reference_edges < stop))
-    inside_divided = np.count_nonzero((divided_edges >= start) & (divided_edges < stop))
-    return int(inside_reference - inside_divided)
-
-
 def phase(reference_edges, edges, period):
     """Delay from each reference edge to the first edge at or after it, in [0, period) (s).
 
@@ -244,27 +230,8 @@ def worst(named_values):
 
 
 # ----------------------------------------------------------------------------
-# Duty cycle and power
+# Power
 # ----------------------------------------------------------------------------
-
-def duty(time, value, level, start, stop):
-    """High-time fraction over the whole periods between rising edges in [start, stop]."""
-    _window(start, stop)
-    rises = crossings(time, value, level, 'rise')
-    falls = crossings(time, value, level, 'fall')
-    rises = rises[(rises >= start) & (rises <= stop)]
-    if rises.size < 2:
-        raise MeasureError(f"fewer than one whole period in [{start:.9g}, {stop:.9g}] s")
-
-    high_time = 0.0
-    for first, second in zip(rises[:-1], rises[1:]):
-        inside = falls[(falls > first) & (falls < second)]
-        if inside.size != 1:
-            raise MeasureError(f"{inside.size} falling edges between rises at "
-                               f"{first:.9g} s and {second:.9g} s")
-        high_time += inside[0] - first
-    return float(high_time / (rises[-1] - rises[0]))
-
 
 def mean_power(time, current, vdd, start, stop):
     """Mean of vdd * current over [start, stop] by trapezoid integration (W).

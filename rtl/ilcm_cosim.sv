@@ -10,7 +10,7 @@ module ilcm_cosim #(
   parameter int unsigned INJ_DELAY   = 16
 ) (
   input  logic [5:0]  din,
-  output logic [30:0] dout
+  output logic [31:0] dout
 );
 
   logic [8:0] dcc_code;
@@ -20,6 +20,7 @@ module ilcm_cosim #(
   logic       inj_en;
   logic       ring_en;
   logic       bb_sel;
+  logic       out_swap;
   logic       lock;
   logic       lol;
   logic       cal_fail;
@@ -56,14 +57,15 @@ module ilcm_cosim #(
     .inj_en      (inj_en),
     .ring_en     (ring_en),
     .bb_sel      (bb_sel),
+    .out_swap    (out_swap),
     .lock        (lock),
     .lol         (lol),
     .cal_fail    (cal_fail)
   );
 
   // d_cosim lists vector bits MSB first, so a deck names these nets in the
-  // order of this concatenation, from cal_fail down to dac[0].
-  assign dout = {cal_fail, lol, lock, bb_sel, ring_en, inj_en, dcc_chop,
+  // order of this concatenation, from out_swap down to dac[0].
+  assign dout = {out_swap, cal_fail, lol, lock, bb_sel, ring_en, inj_en, dcc_chop,
                  dcc_code, band, dac};
 
 endmodule

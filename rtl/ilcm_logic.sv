@@ -32,6 +32,7 @@ module ilcm_logic #(
   output logic       inj_en,
   output logic       ring_en,
   output logic       bb_sel,
+  output logic       out_swap,
   output logic       lock,
   output logic       lol,
   output logic       cal_fail
@@ -129,6 +130,27 @@ module ilcm_logic #(
   end
 
   // --------------------------------------------------------------------------
+  // Output polarity
+  // --------------------------------------------------------------------------
+
+  // The ring has a lock point every half cycle. bb_polarity tells which one it
+  // holds, and the outputs are swapped at the second, so ck0 keeps its phase
+  // against ck_in through a relock. Two equal decisions in a row are needed,
+  // so a lone wrong decision cannot swap the outputs.
+  logic swap_state;
+  logic polarity_last;
+
+  always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      swap_state    <= 1'b0;
+      polarity_last <= 1'b0;
+    end else if (armed) begin
+      polarity_last <= bb_polarity;
+      if (bb_polarity == polarity_last) swap_state <= bb_polarity;
+    end
+  end
+
+  // --------------------------------------------------------------------------
   // Lock detector
   // --------------------------------------------------------------------------
 
@@ -167,6 +189,7 @@ module ilcm_logic #(
   assign dcc_chop = 1'b0;
   assign inj_en   = injecting;
   assign bb_sel   = injecting;
+  assign out_swap = swap_state;
   assign ring_en  = 1'b1;
   assign lock     = lock_flag;
   assign lol      = 1'b0;
@@ -178,10 +201,10 @@ module ilcm_logic #(
 
   logic [1:0]  reg_reset_sync;
   logic        reg_rst_n;
-  logic [29:0] status;
-  logic [29:0] status_meta;
-  logic [29:0] status_sync;
-  logic [5:0]  flags_sync;
+  logic [30:0] status;
+  logic [30:0] status_meta;
+  logic [30:0] status_sync;
+  logic [6:0]  flags_sync;
   logic [4:0]  band_sync;
   logic [7:0]  dac_low_sync;
   logic [1:0]  dac_high_sync;
@@ -196,7 +219,7 @@ module ilcm_logic #(
 
   assign reg_rst_n = reg_reset_sync[1];
 
-  assign status = {dcc_code, band, dac, cal_fail, lol, lock, bb_sel, inj_en, ring_en};
+  assign status = {dcc_code, band, dac, out_swap, cal_fail, lol, lock, bb_sel, inj_en, ring_en};
 
   // Each bit is synchronised on its own, so a read while the DAC is tracking
   // can mix two neighbouring codes.
@@ -215,7 +238,7 @@ module ilcm_logic #(
 
   always_comb begin
     case (paddr)
-      4'h0:    read_data = {2'b00, flags_sync};
+      4'h0:    read_data = {1'b0, flags_sync};
       4'h1:    read_data = {3'b000, band_sync};
       4'h2:    read_data = dac_low_sync;
       4'h3:    read_data = {6'b000000, dac_high_sync};

@@ -35,6 +35,7 @@ module logic_reset_tb;
   logic       inj_en;
   logic       ring_en;
   logic       bb_sel;
+  logic       out_swap;
   logic       lock;
   logic       lol;
   logic       cal_fail;
@@ -67,9 +68,9 @@ module logic_reset_tb;
 
   // Icarus 13 misreads $isunknown of a wide concatenation, so the outputs
   // are gathered into one named vector first.
-  logic [43:0] observed;
+  logic [44:0] observed;
 
-  assign observed = {prdata, dcc_code, dcc_chop, band, dac, inj_en, ring_en, bb_sel,
+  assign observed = {prdata, dcc_code, dcc_chop, band, dac, inj_en, ring_en, bb_sel, out_swap,
                      lock, lol, cal_fail};
 
   task automatic check_known(input string when);
@@ -84,7 +85,7 @@ module logic_reset_tb;
   task automatic check_reset_state(input string when);
     cases++;
     if (dac !== 10'(PRESET_DAC) || band !== 5'(PRESET_BAND) || dcc_code !== 9'(PRESET_DCC)
-        || inj_en !== 1'b0 || bb_sel !== 1'b0 || ring_en !== 1'b1) begin
+        || inj_en !== 1'b0 || bb_sel !== 1'b0 || out_swap !== 1'b0 || ring_en !== 1'b1) begin
       failures++;
       $display("wrong reset state %s at %0t: dac=%0d band=%0d dcc_code=%0d inj_en=%b",
                when, $time, dac, band, dcc_code, inj_en);

@@ -35,7 +35,7 @@ PHASES = [(0.0, 1, 0), (80e-9, 0, 0), (100e-9, 0, 1), (120e-9, 1, 1)]
 
 OUTPUTS = ([f"dac{bit}" for bit in range(10)] + [f"band{bit}" for bit in range(5)]
            + [f"dcc{bit}" for bit in range(9)]
-           + ["dcc_chop", "inj_en", "ring_en", "bb_sel", "lock", "lol", "cal_fail"])
+           + ["dcc_chop", "inj_en", "ring_en", "bb_sel", "out_swap", "lock", "lol", "cal_fail"])
 
 DECK = """ILCM4 logic co-simulation smoke test
 .param vdd={vdd}
@@ -244,3 +244,14 @@ def test_code_settles_within_1ns(waves):
             if moved.size:
                 last = time[window][moved[-1] + 1]
                 assert last - edge < SETTLE, f"{name} still moving {(last - edge) * 1e9:.3f} ns after edge"
+
+
+def test_outputs_swap_after_two_polarity_decisions(waves):
+    edges = _edges_after(waves, RESET_RELEASE)
+    flip = PHASES[2][0]
+    after = edges[edges > flip]
+    assert not _level(waves, "out_swap", flip - 0.1e-9)
+    # one bb_polarity of 1 is not enough, the second one swaps
+    assert not _level(waves, "out_swap", after[0] + 0.5e-9)
+    assert _level(waves, "out_swap", after[1] + 0.5e-9)
+    assert _level(waves, "out_swap", STOP - 0.5e-9)

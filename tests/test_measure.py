@@ -11,13 +11,14 @@ import numpy as np
 import pytest
 
 from ilcm.measure import (
-    MeasureError, cycle_slips, count_slips, crossings, duty, mean_power, phase,
+    MeasureError, cycle_slips, crossings, mean_power, phase,
                           phase_drift, periods, read_wrdata, tie, tie_pp, worst)
 
 CASES = Path(__file__).parent / 'cases'
 
 PERIOD               = 250e-12    # 4 GHz ring output
 DUTY                 = 0.45
+REFERENCE_PERIOD     = 4 * PERIOD
 TRANSITION           = 10e-12
 STEP                 = 0.5e-12
 MODULATION           = 1.5e-12    # timing modulation amplitude
@@ -249,48 +250,6 @@ def test_tie_needs_three_edges():
 
 
 # ----------------------------------------------------------------------------
-# count_slips
-# ----------------------------------------------------------------------------
-
-REFERENCE_PERIOD = 4 * PERIOD
-
-
-def divided_ring_edges():
-    reference = 30e-12 + REFERENCE_PERIOD * np.arange(50)
-    ring = 80e-12 + PERIOD * np.arange(200)
-    return reference, ring[::4]
-
-
-def test_count_slips_zero_in_lock():
-    reference, divided = divided_ring_edges()
-
-    assert count_slips(reference, divided, 5e-9, 45e-9) == 0
-
-
-def test_count_slips_dropped_divided_edge_is_plus_one():
-    reference, divided = divided_ring_edges()
-    divided = np.delete(divided, 20)
-
-    assert count_slips(reference, divided, 5e-9, 45e-9) == 1
-
-
-def test_count_slips_extra_divided_edge_is_minus_one():
-    reference, divided = divided_ring_edges()
-    divided = np.sort(np.append(divided, 20.5e-9))
-
-    assert count_slips(reference, divided, 5e-9, 45e-9) == -1
-
-
-def test_count_slips_window_is_half_open():
-    assert count_slips([1.0, 2.0, 3.0], [], 1.0, 3.0) == 2
-
-
-def test_count_slips_rejects_empty_window():
-    with pytest.raises(MeasureError, match='not after start'):
-        count_slips([1.0], [1.0], 2.0, 2.0)
-
-
-# ----------------------------------------------------------------------------
 # phase and phase drift
 # ----------------------------------------------------------------------------
 
@@ -362,28 +321,6 @@ def test_worst_rejects_empty_and_nan():
         worst({})
     with pytest.raises(MeasureError, match="'s180' is NaN"):
         worst({'s0': 1.0, 's180': math.nan})
-
-
-# ----------------------------------------------------------------------------
-# duty
-# ----------------------------------------------------------------------------
-
-def test_duty_of_a_45_percent_clock(clean):
-    time, value, _, _ = clean
-
-    assert duty(time, value, 0.5, 1e-9, 8e-9) == pytest.approx(DUTY, abs=1e-9)
-
-
-def test_duty_of_the_inverted_clock(clean):
-    time, value, _, _ = clean
-
-    assert duty(time, 1.0 - value, 0.5, 1e-9, 8e-9) == pytest.approx(1 - DUTY, abs=1e-9)
-
-
-def test_duty_needs_a_whole_period(clean):
-    time, value, _, _ = clean
-    with pytest.raises(MeasureError, match='whole period'):
-        duty(time, value, 0.5, 1e-9, 1.2e-9)
 
 
 # ----------------------------------------------------------------------------

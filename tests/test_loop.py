@@ -1,0 +1,102 @@
+# ----------------------------------------------------------------------------
+# test_loop.py   Loop bench figures on waveforms with known answers
+# ----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ilcm.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(loop)
+
+VDD = 0.7
+EDGE = 10e-12
+STEP = 1e-12
+
+
+def square(time, period, delay, duty=0.5):
+    """A square wave of VDD with linear edges, rising at delay + k * period."""
+    position = np.mod(time - delay, period)
+    high = duty * period
+    value = np.where(position < high, 1.0, 0.0)
+    value = np.where(position < EDGE, position / EDGE, value)
+    value = np.where((position >= high) & (position < high + EDGE), 1 - (position - high) / EDGE, value)
+    return VDD * value
+
+
+def write_run(path, case, jump):
+    """A locked run whose ck0 moves by jump at the input step (the step itself is 100 ps)."""
+    time = np.arange(0, case.t_stop, STEP)
+    late = time >= case.t_step
+    out_period = case.period / 4
+    shift = np.where(late, loop.STEP_S, 0.0)
+    columns = {"v(src)": square(time - shift, case.period, 0.2e-9)}
+    ring_shift = np.where(late, jump, 0.0)
+    for index, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        columns[f"v({name})"] = square(time - ring_shift, out_period, 0.23e-9 + index * out_period / 4)
+    columns["v(ck_ring4)"] = square(time - ring_shift, case.period, 0.23e-9)
+    columns["v(xtop.pulse)"] = np.zeros_like(time)
+    columns["v(inj_en)"] = np.where(time > case.t_inject - 1e-9, VDD, 0.0)
+    columns["v(out_swap)"] = np.zeros_like(time)
+    columns["i(vdd)"] = np.full_like(time, -1e-3)
+    names = ["time"] + list(columns)
+    table = np.column_stack([time] + list(columns.values()))
+    np.savetxt(path, table, header=" ".join(names), comments="", fmt="%.9e")
+
+
+@pytest.fixture(scope="module")
+def case():
+    return loop.CASES[1]
+
+
+def test_following_the_step_is_locked(case, tmp_path):
+    write_run(tmp_path / "run.txt", case, loop.STEP_S)
+    figures = loop.evaluate(case, tmp_path / "run.txt", VDD)
+    assert figures["locked"] == 1
+    assert figures["step_move_ps"] == pytest.approx(0, abs=0.05)
+    assert figures["lock_slips"] == 0 and figures["relock_slips"] == 0
+    assert figures["power_mw"] == pytest.approx(0.7, rel=1e-6)
+    assert figures["dj_pp_ps"] < 0.05
+
+
+def test_other_lock_point_fails_the_polarity_rule(case, tmp_path):
+    # ck0 lands half a ring cycle away, where ck180 was
+    jump = loop.STEP_S - case.period / 8
+    write_run(tmp_path / "run.txt", case, jump)
+    figures = loop.evaluate(case, tmp_path / "run.txt", VDD)
+    assert figures["step_move_ps"] == pytest.approx(-case.period / 8 * 1e12, abs=0.05)
+    assert figures["locked"] == 0
+
+
+def test_small_step_error_is_still_locked_and_sign_kept(case, tmp_path):
+    write_run(tmp_path / "run.txt", case, loop.STEP_S - 3e-12)
+    figures = loop.evaluate(case, tmp_path / "run.txt", VDD)
+    assert figures["step_move_ps"] == pytest.approx(-3, abs=0.05)
+    assert figures["locked"] == 1
+
+
+def test_wrap_folds_into_half_periods():
+    assert loop.wrap(0.6, 1.0) == pytest.approx(-0.4)
+    assert loop.wrap(-0.6, 1.0) == pytest.approx(0.4)
+    assert loop.wrap(0.2, 1.0) == pytest.approx(0.2)
+
+
+def test_detector_zero_of_a_straight_line():
+    assert loop.detector_zero([500, 540, 580], [-2e-12, 0.0, 2e-12]) == pytest.approx(540)
+    assert loop.detector_zero([580, 500, 540], [3e-12, -1e-12, 1e-12]) == pytest.approx(520)
+
+
+def test_detector_zero_rejects_a_falling_lead():
+    with pytest.raises(MeasureError, match="does not grow"):
+        loop.detector_zero([500, 540, 580], [2e-12, 0.0, -2e-12])
+
+
+def test_detector_zero_needs_two_points():
+    with pytest.raises(MeasureError):
+        loop.detector_zero([500], [1e-12])

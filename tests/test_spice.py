@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# test_spice.py   ngspice log checks and measure reading
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from ilcm.spice import SpiceError, check_log, corner_from_env, measures, run
+
+CLEAN = """Circuit: * ring tuning point
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+No. of Data Rows : 4512
+t_a                 =   3.04100e-09
+t_b                 =   3.46010e-09
+Total analysis time (seconds) = 12.3
+"""
+
+
+def test_clean_log_passes():
+    check_log(CLEAN, "clean.log")
+
+
+# ngspice stops a transient this way and still exits with 0
+ABORTED = """Circuit: * closed loop f0p8_d40
+Warning: singular matrix:  check node xtop.xcore.vtop
+doAnalyses: TRAN:  Timestep too small; time = 6.40512e-08, timestep = 4.00000e-24: trouble with alogic_out-instance alogic_out
+tran simulation(s) aborted
+No. of Data Rows : 120551
+"""
+
+
+@pytest.mark.parametrize("text, word", [
+    (ABORTED, "Timestep too small"),
+    (CLEAN.replace("No. of Data Rows : 4512\n", "").replace("Total analysis time (seconds) = 12.3\n", ""),
+     "no analysis"),
+    (CLEAN + "Error: measure  t_c  when(WHEN) : out of interval\n", "out of interval"),
+    (CLEAN + "Error: unknown subckt: x1 a b ring\n", "unknown subckt"),
+])
+def test_bad_logs_raise(text, word):
+    with pytest.raises(SpiceError, match=word):
+        check_log(text, "bad.log")
+
+
+def test_measures_read_by_name():
+    found = measures(CLEAN, ["t_b", "t_a"])
+    assert found == {"t_a": 3.041e-09, "t_b": 3.4601e-09}
+
+
+def test_failed_measure_raises():
+    text = CLEAN + " .meas tran t_c when v(ck0)=0.35 rise=9 failed!\nt_c = 1.0e-09\n"
+    with pytest.raises(SpiceError, match="t_c"):
+        measures(text, ["t_c"])
+
+
+def test_missing_measure_raises():
+    with pytest.raises(SpiceError, match="t_c"):
+        measures(CLEAN, ["t_a", "t_c"])
+
+
+def test_run_reads_the_log(tmp_path):
+    deck = "* failing measure\nV1 a 0 PULSE(0 1 0 1n 1n 5n 10n)\nR1 a 0 1k\n.tran 0.1n 20n\n" \
+           ".meas tran t_bad when v(a)=0.5 rise=9\n.end\n"
+    with pytest.raises(SpiceError, match="out of interval"):
+        run(deck, tmp_path, "failing")
+
+
+def test_corner_needs_signoff_variables():
+    with pytest.raises(SpiceError, match="SIGNOFF_HEADER"):
+        corner_from_env({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25",
+                         "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "d"})
+    with pytest.raises(SpiceError, match="parse"):
+        corner_from_env({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7V", "SIGNOFF_TEMP": "25",
+                         "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "d"})
