@@ -5,8 +5,9 @@
 PYTHON  ?= python3
 CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
+RUNS    := build/runs
 
-.PHONY: all deps test check loop loop-dev ring signoff pending clean
+.PHONY: all deps test check loop ring injection carry kick strobe loop-dev signoff pending clean
 
 all: test
 
@@ -18,7 +19,7 @@ deps:
 	bash tools/install_deps.sh
 
 # ----------------------------------------------------------------------------
-# Main job and benches
+# Main job and sign-off benches
 # ----------------------------------------------------------------------------
 # One bench at one corner, with the corner's header and netlist from signoff.
 
@@ -28,10 +29,28 @@ loop: deps
 ring: deps
 	signoff sim $(CONFIG) ring --corner $(CORNER)
 
-# Development loop at tt with the listed blocks behavioural (all, none or a list)
+# ----------------------------------------------------------------------------
+# Design runs outside CI
+# ----------------------------------------------------------------------------
+# Each lays the corner as signoff does in its own folder under build/runs.
+
+injection: deps
+	$(PYTHON) tools/run_bench.py benches/injection.py --corner $(CORNER) --out $(RUNS)/injection_$(CORNER)
+
+carry: deps
+	$(PYTHON) tools/run_bench.py benches/carry.py --corner $(CORNER) --out $(RUNS)/carry_$(CORNER)
+
+kick: deps
+	$(PYTHON) tools/run_bench.py benches/kick.py --corner $(CORNER) --out $(RUNS)/kick_$(CORNER)
+
+strobe: deps
+	$(PYTHON) tools/run_bench.py benches/strobe.py --corner $(CORNER) --out $(RUNS)/strobe_$(CORNER)
+
+# Loop bench with the listed blocks behavioural (all, none or a list)
 BEHAVIOURAL ?= all
 loop-dev: deps
-	$(PYTHON) tools/loop_dev.py --behavioural $(BEHAVIOURAL) --out build/loop_dev
+	$(PYTHON) tools/run_bench.py benches/loop.py --corner $(CORNER) --behavioural $(BEHAVIOURAL) \
+		--out $(RUNS)/loop_dev_$(CORNER)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -22,13 +22,45 @@ Alogic [lg_bb_polarity lg_bb_cross lg_dcc_cmp lg_rst_n lg_ck_ring4 lg_ck_ref4]
 .model ilcm_logic_model d_cosim simulation="@ILCM_COSIM_LIBRARY@" delay=5p
 
 * logic to analog
+* Each bridge drives its pin through 1 kohm, about the output resistance of a
+* small logic driver. A bridge driving gate capacitance directly can stop the
+* transient with a time step too small.
 Alogic_out [lg_dac0 lg_dac1 lg_dac2 lg_dac3 lg_dac4 lg_dac5 lg_dac6 lg_dac7 lg_dac8 lg_dac9
 +  lg_band0 lg_band1 lg_band2 lg_band3 lg_band4
 +  lg_dcc0 lg_dcc1 lg_dcc2 lg_dcc3 lg_dcc4 lg_dcc5 lg_dcc6 lg_dcc7 lg_dcc8
 +  lg_dcc_chop lg_inj_en lg_ring_en lg_bb_sel lg_out_swap lg_lock lg_lol lg_cal_fail]
-+ [dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9
-+  band0 band1 band2 band3 band4
-+  dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7 dcc8
-+  dcc_chop inj_en ring_en bb_sel out_swap lock lol cal_fail] ilcm_logic_dac
++ [dr_dac0 dr_dac1 dr_dac2 dr_dac3 dr_dac4 dr_dac5 dr_dac6 dr_dac7 dr_dac8 dr_dac9
++  dr_band0 dr_band1 dr_band2 dr_band3 dr_band4
++  dr_dcc0 dr_dcc1 dr_dcc2 dr_dcc3 dr_dcc4 dr_dcc5 dr_dcc6 dr_dcc7 dr_dcc8
++  dr_dcc_chop dr_inj_en dr_ring_en dr_bb_sel dr_out_swap lock lol cal_fail] ilcm_logic_dac
 .model ilcm_logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=10p t_fall=10p
+Rdr_dac0 dr_dac0 dac0 1k
+Rdr_dac1 dr_dac1 dac1 1k
+Rdr_dac2 dr_dac2 dac2 1k
+Rdr_dac3 dr_dac3 dac3 1k
+Rdr_dac4 dr_dac4 dac4 1k
+Rdr_dac5 dr_dac5 dac5 1k
+Rdr_dac6 dr_dac6 dac6 1k
+Rdr_dac7 dr_dac7 dac7 1k
+Rdr_dac8 dr_dac8 dac8 1k
+Rdr_dac9 dr_dac9 dac9 1k
+Rdr_band0 dr_band0 band0 1k
+Rdr_band1 dr_band1 band1 1k
+Rdr_band2 dr_band2 band2 1k
+Rdr_band3 dr_band3 band3 1k
+Rdr_band4 dr_band4 band4 1k
+Rdr_dcc0 dr_dcc0 dcc0 1k
+Rdr_dcc1 dr_dcc1 dcc1 1k
+Rdr_dcc2 dr_dcc2 dcc2 1k
+Rdr_dcc3 dr_dcc3 dcc3 1k
+Rdr_dcc4 dr_dcc4 dcc4 1k
+Rdr_dcc5 dr_dcc5 dcc5 1k
+Rdr_dcc6 dr_dcc6 dcc6 1k
+Rdr_dcc7 dr_dcc7 dcc7 1k
+Rdr_dcc8 dr_dcc8 dcc8 1k
+Rdr_dcc_chop dr_dcc_chop dcc_chop 1k
+Rdr_inj_en dr_inj_en inj_en 1k
+Rdr_ring_en dr_ring_en ring_en 1k
+Rdr_bb_sel dr_bb_sel bb_sel 1k
+Rdr_out_swap dr_out_swap out_swap 1k

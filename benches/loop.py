@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ilcm import measure, spice  # noqa: E402
+from ilcm.top import CROSS_NODES, STROBE_NODE, static_drive, strobe_leads, top_deck  # noqa: E402
 from ilcm.cosim import build_cosim, logic_include  # noqa: E402
 from ilcm.dcc_search import find_code  # noqa: E402
 from ilcm.tuning import tune  # noqa: E402
@@ -25,8 +26,6 @@ from ilcm.tuning import tune  # noqa: E402
 # ----------------------------------------------------------------------------
 
 STEP_S         = 100e-12     # input phase step
-EDGE_S         = 37.5e-12    # 0-100% input edge, 30 ps from 10 to 90%
-SOURCE_OHM     = 50
 RESET_S        = 0.2e-9      # logic reset while the ring starts
 START_CYCLES   = 12          # latest injection start, input cycles after reset release
 SETTLE_S       = 2.4e-9      # settling ahead of each window
@@ -39,10 +38,9 @@ TRACK_STEP     = 1
 INJ_DELAY      = 1
 
 # detector zero search, tracking frozen
-ZERO_DETUNING  = (-0.004, 0.0, 0.004)   # free-running error of each run against 4 f_in
+ZERO_DETUNING  = (-0.003, 0.003)   # free-running error of each run against 4 f_in
 ZERO_START_S   = 3e-9        # injection and strobes start once the DAC has settled
 ZERO_STROBES   = 6           # strobes read after the first two, both skip parities
-STROBE_NODE    = "xtop.xcore.xbbpd.xcross.clk_i"
 
 JOBS = int(os.environ.get("ILCM_JOBS", "4"))
 
@@ -74,82 +72,9 @@ class Case:
 CASES = [Case("f0p8_d40", 0.8e9, 0.40), Case("f1p2_d60", 1.2e9, 0.60)]
 
 
-def bits(value, width):
-    return [(value >> k) & 1 for k in range(width)]
-
-
 # ----------------------------------------------------------------------------
 # Top deck
 # ----------------------------------------------------------------------------
-
-def input_pwl(case, stop, step_at=None):
-    """Input clock edges, with the phase step from step_at on, as PWL points (t, fraction of vdd)."""
-    points, k = [(0.0, 0.0)], 0
-    start = 0.2e-9
-    while True:
-        rise = start + k * case.period
-        if rise > stop:
-            break
-        fall = rise + case.duty * case.period
-        shift = STEP_S if step_at is not None and rise >= step_at else 0.0
-        points += [(rise + shift, 0.0), (rise + shift + EDGE_S, 1.0)]
-        fall_shift = STEP_S if step_at is not None and fall >= step_at else 0.0
-        points += [(fall + fall_shift, 1.0), (fall + fall_shift + EDGE_S, 0.0)]
-        k += 1
-    clean = [points[0]]
-    for t, v in points[1:]:
-        if t > clean[-1][0]:
-            clean.append((t, v))
-    return clean
-
-
-def top_deck(corner, case, title, drive, stop, step_at, saves, data):
-    """The whole analog top with lane loads and a 50 ohm input; drive sets the logic pins."""
-    text = spice.deck_start(corner, title)
-    text += spice.flatten(spice.CIRCUITS / "ilcm_top.sp") + "\n"
-    text += spice.flatten(spice.BENCHES / "lane_load.sp") + "\n"
-
-    # supplies
-    text += "Vdd vdd 0 {vdd}\nVlane vdd_lane 0 {vdd}\n"
-
-    # input through 50 ohm
-    pwl = " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in input_pwl(case, stop, step_at))
-    text += f"Vin src 0 PWL({pwl})\nRsrc src ck_in {SOURCE_OHM}\n"
-
-    text += drive + "\n"
-
-    # analog top
-    text += ("Xtop ck_in dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7 dcc8 dcc_chop"
-             " band0 band1 band2 band3 band4 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9"
-             " ring_en inj_en bb_sel out_swap ck0 ck90 ck180 ck270 ck_ref4 ck_ring4 dcc_cmp bb_cross bb_polarity"
-             " vdd 0 ilcm_top\n")
-    for name in ("ck0", "ck90", "ck180", "ck270"):
-        text += f"Xl_{name} {name} vdd_lane 0 lane_load\n"
-
-    # ring starts from a fixed state
-    text += ".ic v(xtop.xcore.s0p)=0 v(xtop.xcore.s0n)={vdd} v(xtop.xcore.s1p)=0 v(xtop.xcore.s1n)={vdd}\n"
-
-    # A 10 Gohm shunt on every node lets the operating point converge; the floating
-    # internal nodes of gate-capacitor devices otherwise leave the matrix singular.
-    step = 1 / (4 * case.f_in) / STEPS_A_CYCLE
-    text += f".options method=trap rshunt=1e10\n.tran {step:.3e} {stop:.6e}\n"
-    text += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
-    text += f"wrdata {data} {' '.join(saves)}\n"
-    text += ".endc\n.end\n"
-    return text
-
-
-def static_drive(case, band, dac, dcc, t_on):
-    """Logic pins from sources: fixed codes, injection and strobes from t_on."""
-    lines = []
-    for name, value, width in (("dcc", dcc, 9), ("band", band, 5), ("dac", dac, 10)):
-        for k, bit in enumerate(bits(value, width)):
-            lines.append(f"V{name}{k} {name}{k} 0 {{vdd*{bit}}}")
-    on = f"PWL(0 0 {t_on:.4e} 0 {t_on + 10e-12:.4e} {{vdd}})"
-    lines += ["Vchop dcc_chop 0 0", "Vring_en ring_en 0 {vdd}", "Vswap out_swap 0 0",
-              f"Vinj inj_en 0 {on}", f"Vsel bb_sel 0 {on}"]
-    return "\n".join(lines)
-
 
 def loop_deck(corner, case, logic_file):
     drive = f"Vrst rst_n 0 PWL(0 0 {RESET_S:.4e} 0 {RESET_S + 20e-12:.4e} {{vdd}})\n"
@@ -157,7 +82,7 @@ def loop_deck(corner, case, logic_file):
     saves = ["v(src)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(ck_ring4)",
              "v(xtop.pulse)", "v(inj_en)", "v(out_swap)", "i(vdd)"]
     return top_deck(corner, case, f"closed loop {case.name}", drive, case.t_stop, case.t_step,
-                    saves, f"{case.name}.txt")
+                    saves, f"{case.name}.txt", STEPS_A_CYCLE)
 
 
 # ----------------------------------------------------------------------------
@@ -169,41 +94,11 @@ def zero_stop(case):
 
 
 def zero_deck(corner, case, band, dac, dcc, name):
-    saves = ["v(src)", f"v({STROBE_NODE})", "v(xtop.xcore.ck45)", "v(xtop.xcore.ck225)",
+    saves = ["v(src)", f"v({STROBE_NODE})", f"v({CROSS_NODES[0]})", f"v({CROSS_NODES[1]})",
              "v(bb_cross)", "v(bb_polarity)"]
     drive = static_drive(case, band, dac, dcc, ZERO_START_S)
     return top_deck(corner, case, f"detector zero {case.name} dac {dac}", drive, zero_stop(case), None,
-                    saves, f"{name}.txt")
-
-
-def strobe_leads(case, path, vdd):
-    """Lead of the ring's stage-1 crossing on each strobe, and the decision that the strobe made.
-
-    The lead is the strobe time minus the nearest crossing of the stage-1 converter pair, so a
-    ring running ahead of the injection instants gives a positive lead. The decision of a strobe
-    is early = bb_cross XOR bb_polarity, read just before the next strobe.
-    """
-    wave = measure.read_wrdata(path)
-    t = wave["time"]
-    strobes = measure.crossings(t, wave[f"v({STROBE_NODE})"], vdd / 2, "rise")
-    strobes = strobes[strobes > ZERO_START_S]
-    if strobes.size < ZERO_STROBES + 3:
-        raise measure.MeasureError(f"{path}: {strobes.size} strobes, expected {ZERO_STROBES + 3} or more")
-    difference = wave["v(xtop.xcore.ck45)"] - wave["v(xtop.xcore.ck225)"]
-    crossings = np.sort(np.concatenate([measure.crossings(t, difference, 0.0, "rise"),
-                                        measure.crossings(t, difference, 0.0, "fall")]))
-    if crossings.size == 0:
-        raise measure.MeasureError(f"{path}: the stage-1 converters never cross")
-    leads, decisions = [], []
-    for index in range(2, 2 + ZERO_STROBES):
-        strobe = strobes[index]
-        nearest = crossings[np.argmin(np.abs(crossings - strobe))]
-        leads.append(strobe - nearest)
-        read = strobes[index + 1] - 0.05 * case.period
-        cross = np.interp(read, t, wave["v(bb_cross)"]) > vdd / 2
-        polarity = np.interp(read, t, wave["v(bb_polarity)"]) > vdd / 2
-        decisions.append(int(cross ^ polarity))
-    return np.array(leads), np.array(decisions)
+                    saves, f"{name}.txt", STEPS_A_CYCLE)
 
 
 def detector_zero(codes, leads):
@@ -225,7 +120,7 @@ def find_zero(corner, case, folder, band, dac_target, gain, dcc, jobs):
     def one(code):
         name = f"zero_d{code}"
         spice.run(zero_deck(corner, case, band, code, dcc, name), folder, name)
-        return strobe_leads(case, Path(folder) / f"{name}.txt", corner.vdd)
+        return strobe_leads(case, Path(folder) / f"{name}.txt", corner.vdd, ZERO_START_S, ZERO_STROBES)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(one, codes))

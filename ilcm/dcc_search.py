@@ -20,6 +20,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ilcm import spice
+
 CODE_BITS = 9
 CODE_MAX = (1 << CODE_BITS) - 1
 
@@ -255,23 +257,17 @@ def find_code(duty, freq_ghz, header_lines, netlist_lines, workdir, ngspice="ngs
 # Hand runs
 # ----------------------------------------------------------------------------
 
-CORNERS = {
-    "tt": ("7nm_TT.pm", 0.70, 25, 1.00),
-    "ss": ("7nm_SS.pm", 0.665, 100, 1.15),
-    "ff": ("7nm_FF.pm", 0.735, 0, 0.85),
-}
-
-
-def corner_header(corner, models="/opt/pdk/asap7/models/ngspice"):
-    card, vdd, temp, fac = CORNERS[corner]
-    return [f".include {models}/{card}",
-            f".param vdd={vdd} rfac={fac} cfac={fac} wire=1",
-            f".temp {temp}"]
+def corner_header(corner):
+    values = spice.CORNERS[corner]
+    models = spice.kit_models() / "ngspice"
+    return [f".include {models / values['card']}",
+            f".param vdd={values['vdd']} rfac={values['rfac']} cfac={values['cfac']} wire=1",
+            f".temp {values['temp']}"]
 
 
 def main():
     parser = argparse.ArgumentParser(description="find the DCC code for 50% ck duty")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--duty", type=float, required=True)
     parser.add_argument("--freq", type=float, required=True, help="input frequency in GHz")
     parser.add_argument("--workdir", required=True)

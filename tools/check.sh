@@ -6,6 +6,7 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 
 status=0
+started=$(date +%s)
 
 # unit tests
 python3 -m pytest -q tests
@@ -29,5 +30,6 @@ echo "== signoff/pending =="
 cat signoff/pending
 echo
 python3 tools/cpu_report.py build/signoff/ilcm || status=1
+echo "check: wall time $(( ($(date +%s) - started) / 60 )) minutes"
 
 exit $status

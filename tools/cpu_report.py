@@ -15,6 +15,10 @@ PATTERNS = (
 )
 
 
+# CPU budget of each bench a corner, minutes (the loop's is wall time)
+BUDGET = {"ring": 15, "injection": 15, "outputs": 8, "model": 15, "loop": 30, "logic": 3, "flow": 15}
+
+
 def bench_minutes(log):
     text = log.read_text(errors="replace")
     for pattern, scale in PATTERNS:
@@ -38,10 +42,14 @@ def main(folder):
     if not rows:
         print(f"cpu_report: no bench log under {folder}", file=sys.stderr)
         return 1
-    print("== CPU minutes per bench run ==")
+    print("== CPU minutes per bench run, against the budget a corner ==")
     for name, minutes in rows:
         shown = f"{minutes:8.2f}" if minutes is not None else "  no CPU time in log"
-        print(f"{shown}  {name}")
+        bench = next((key for key in BUDGET if f"/{key}" in f"/{name}"), None)
+        budget = f"  (budget {BUDGET[bench]})" if bench else ""
+        print(f"{shown}  {name}{budget}")
+    total = sum(minutes for _, minutes in rows if minutes is not None)
+    print(f"{total:8.2f}  total CPU minutes of the bench runs that reported")
     # A bench that stopped early prints no CPU time; sign-off has already failed its rows.
     unread = [name for name, minutes in rows if minutes is None]
     if unread:

@@ -30,7 +30,8 @@ def chosen_cells(text):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Run a command bench with a corner laid as signoff lays it.")
+    parser = argparse.ArgumentParser(description="Run a command bench with a corner laid as signoff lays it; "
+                                     "other arguments go to the bench.")
     parser.add_argument("bench", help="bench script, e.g. benches/loop.py")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--wire", type=float, default=1)
@@ -38,8 +39,7 @@ def main():
                         help="override vdd, temp, rfac or cfac of the corner (crossing runs)")
     parser.add_argument("--behavioural", default="none", help="cell1,cell2,... or all or none")
     parser.add_argument("--out", required=True, type=Path, help="run folder")
-    parser.add_argument("args", nargs=argparse.REMAINDER, help="arguments passed to the bench")
-    options = parser.parse_args()
+    options, passed = parser.parse_known_args()
 
     overrides = {}
     for item in options.set:
@@ -54,7 +54,7 @@ def main():
         raise SystemExit(f"run_bench: {error}")
     print(f"# corner {options.corner} {overrides or ''} wire {options.wire} "
           f"behavioural: {', '.join(sorted(cells)) or 'none'}", flush=True)
-    done = subprocess.run([sys.executable, options.bench, *options.args], cwd=ROOT,
+    done = subprocess.run([sys.executable, options.bench, *passed], cwd=ROOT,
                           env=dict(os.environ, **environment))
     return done.returncode
 

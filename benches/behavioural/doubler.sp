@@ -2,7 +2,7 @@
 * doubler.sp   Behavioural delay-and-XOR edge doubler
 * ----------------------------------------------------------------------------
 
-.subckt doubler ck ckb inj_en pulse tap_mid vdd vss
+.subckt doubler ck ckb inj_en skip pulse tap_mid vdd vss
 
 * Each delay is a ramp that runs from 0 to 1 V in twice its delay and is
 * compared at 0.5 V, so rising and falling input edges see the same delay.
@@ -25,8 +25,8 @@ Cfull r_full vss {cramp}
 Bhalf vss r_half I = {cramp/tdelay}*tanh((v(level)-v(r_half))/{vend})
 Chalf r_half vss {cramp}
 
-* XOR gated by the enable
-Bxor  x vss V = 0.5*(1+tanh((v(inj_en)-{vdd/2})/{vcmp}))*(v(level)+0.5*(1+tanh((v(r_full)-0.5)/{vcmp}))
+* XOR gated by the enable and the skip
+Bxor  x vss V = 0.5*(1+tanh((v(inj_en)-{vdd/2})/{vcmp}))*0.5*(1-tanh((v(skip)-{vdd/2})/{vcmp}))*(v(level)+0.5*(1+tanh((v(r_full)-0.5)/{vcmp}))
 +               - 2*v(level)*0.5*(1+tanh((v(r_full)-0.5)/{vcmp})))
 Bmid  m vss V = 0.5*(1+tanh((v(r_half)-0.5)/{vcmp}))
 
@@ -42,5 +42,6 @@ Btap   tap_mid vss V = {vdd/2}*(1+tanh((v(r_tap)-0.5)/{wout})/{tanh(0.5/wout)})
 Cg_ck  ck     vss {0.5f*cfac}
 Cg_ckb ckb    vss {0.5f*cfac}
 Cg_en  inj_en vss {0.1f*cfac}
+Cg_sk  skip   vss {0.1f*cfac}
 
 .ends doubler
