@@ -19,11 +19,15 @@ Nin4p  on4   band4 vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej
 Nin4n  on4   band4 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum
 
 * binary capacitors
-C0     node plate0 {0.3f*cfac}
-C1     node plate1 {0.6f*cfac}
-C2     node plate2 {1.2f*cfac}
-C3     node plate3 {2.4f*cfac}
-C4     node plate4 {4.8f*cfac}
+* Sized so that each bit switches exactly twice the capacitance of the bit below.
+* An open switch leaves its capacitor in series with the plate's wire and drain
+* (about 0.155f + 0.02f a fin), which takes more from a small capacitor than from
+* a large one, so the lower bits are drawn larger than a plain binary ladder.
+C0     node plate0 {0.42f*cfac}
+C1     node plate1 {0.73f*cfac}
+C2     node plate2 {1.35f*cfac}
+C3     node plate3 {2.58f*cfac}
+C4     node plate4 {5.03f*cfac}
 
 * switches to ground
 Nsw0   plate0 on0 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ fins follow the capacitor: equal R*C in every bit

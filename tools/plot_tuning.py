@@ -13,14 +13,16 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-LINE = re.compile(r"^band (\d+) code ([01]) ghz ([0-9.eE+-]+)", re.MULTILINE)
+LINE = re.compile(r"^band (\d+) code (\d+) ghz ([0-9.eE+-]+)", re.MULTILINE)
+ENDS = {"0": 0, "1023": 1}
 
 
 def read_bands(path):
     """{band: (f at DAC 0, f at DAC 1023)} in GHz from the 'band N code C ghz F' lines."""
     found = {}
-    for band, end, ghz in LINE.findall(Path(path).read_text(errors="replace")):
-        found.setdefault(int(band), [None, None])[int(end)] = float(ghz)
+    for band, code, ghz in LINE.findall(Path(path).read_text(errors="replace")):
+        if code in ENDS:
+            found.setdefault(int(band), [None, None])[ENDS[code]] = float(ghz)
     complete = {band: tuple(pair) for band, pair in found.items() if None not in pair}
     if len(complete) != 32:
         raise SystemExit(f"{path}: {len(complete)} of 32 bands have both DAC ends")
@@ -43,7 +45,7 @@ def main():
     axis.axhspan(3.2, 4.8, color="grey", alpha=0.15, label="3.2 to 4.8 GHz")
     axis.set_xlabel("band code")
     axis.set_ylabel("ring frequency (GHz)")
-    axis.set_title("Ring range over DAC code 0 to 1023, schematic", fontsize=9)
+    axis.set_title("Ring range over DAC code 0 to 1023, clock core loads, schematic", fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

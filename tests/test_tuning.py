@@ -1,0 +1,196 @@
+# ----------------------------------------------------------------------------
+# test_tuning.py   Known-answer tests for the ring tuning figures
+# ----------------------------------------------------------------------------
+
+import math
+import shutil
+
+import pytest
+
+from ilcm import spice, tuning
+from ilcm.tuning import (
+    NotSettled, TuningError, band_ranges, bits, chains, overlaps, range_figures,
+    read_snapshot, settled_frequency, window_frequencies)
+
+BANDS = tuning.BANDS
+TOP   = tuning.DAC_TOP
+
+
+def ladder(f_low=2.0, ratio=1.04, span=0.12):
+    """Bands rising by ratio, each spanning span of its DAC-0 frequency (GHz)."""
+    table = {}
+    for band in range(BANDS):
+        low = f_low * ratio ** band
+        table[band, 0] = low
+        table[band, TOP] = low * (1 + span)
+    return table
+
+
+# ----------------------------------------------------------------------------
+# Counted windows
+# ----------------------------------------------------------------------------
+
+def test_windows_known_answer():
+    period = 1 / 3e9
+    first, second = window_frequencies(1e-9, 1e-9 + 2 * period, 1e-9 + 4 * period, periods=2)
+    assert first == pytest.approx(3e9, rel=1e-12)
+    assert second == pytest.approx(3e9, rel=1e-12)
+
+
+def test_settled_returns_later_window():
+    # windows of 1 ns, then 0.9998 ns
+    periods = tuning.WINDOW_PERIODS
+    assert settled_frequency(0.0, 1.0e-9, 1.9998e-9) == pytest.approx(periods / 0.9998e-9, rel=1e-12)
+
+
+def test_drifting_windows_raise():
+    # 0.2% faster in the second window, four times the limit
+    with pytest.raises(NotSettled, match="windows differ"):
+        settled_frequency(0.0, 1.0e-9, 1.0e-9 + 1.0e-9 / 1.002)
+
+
+def test_edges_out_of_order_raise():
+    with pytest.raises(TuningError, match="out of order"):
+        window_frequencies(2e-9, 1e-9, 3e-9)
+
+
+def test_missing_edge_raises():
+    with pytest.raises(TuningError, match="not a number"):
+        window_frequencies(0.0, math.nan, 1e-9)
+
+
+def test_failed_measure_raises():
+    log = "t_0 = 1.0e-09\nt_1 = 2.0e-09\nmeas tran t_2 when v(xcore.s0p)=v(xcore.s0n) rise=5 failed!\n"
+    with pytest.raises(spice.SpiceError, match="t_2"):
+        spice.measures(log, ["t_0", "t_1", "t_2"])
+    with pytest.raises(spice.SpiceError, match="vtop"):
+        spice.measures(log, ["vtop"])
+
+
+# ----------------------------------------------------------------------------
+# Range and overlap
+# ----------------------------------------------------------------------------
+
+def test_overlap_known_answer():
+    # step 4%, span 12%: the upper band starts 4/12 of the way into the lower one
+    shares = overlaps(band_ranges(ladder()))
+    assert shares[0] == pytest.approx(100 * (1.12 - 1.04) / 0.12, rel=1e-9)
+    assert len(shares) == BANDS - 1
+
+
+def test_gap_is_negative():
+    table = ladder(ratio=1.15)
+    assert min(overlaps(band_ranges(table)).values()) < 0
+
+
+def test_overlap_uses_narrower_span():
+    table = ladder(ratio=1.0, span=0.10)
+    table[6, TOP] = table[6, 0] * 1.20
+    shares = overlaps(band_ranges(table))
+    # band 6 holds band 5 and band 7 whole
+    assert shares[5] == pytest.approx(100.0)
+    assert shares[6] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("short", [3, 27])
+def test_least_overlap_picked_either_way(short):
+    table = ladder()
+    table[short + 1, 0] *= 1.05
+    table[short + 1, TOP] *= 1.05
+    figures = range_figures(table)
+    assert figures["overlap_band"] == short
+    expected = 100 * (1.12 - 1.04 * 1.05) / 0.12
+    assert figures["overlap_min_pct"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_range_ends_known_answer():
+    figures = range_figures(ladder())
+    assert figures["f_min_ghz"] == pytest.approx(2.0)
+    assert figures["f_max_ghz"] == pytest.approx(2.0 * 1.04 ** 31 * 1.12)
+
+
+def test_lowest_and_highest_anywhere():
+    table = ladder()
+    table[9, 0] = 1.5
+    table[9, TOP] = 1.7
+    table[20, TOP] = 9.0
+    figures = range_figures(table)
+    assert figures["f_min_ghz"] == 1.5
+    assert figures["f_max_ghz"] == 9.0
+
+
+def test_missing_band_raises():
+    table = ladder()
+    del table[17, TOP]
+    with pytest.raises(TuningError, match="band 17"):
+        range_figures(table)
+
+
+def test_zero_frequency_raises():
+    table = ladder()
+    table[4, 0] = 0.0
+    with pytest.raises(TuningError, match="band 4"):
+        range_figures(table)
+
+
+def test_falling_band_raises():
+    table = ladder()
+    table[8, 0], table[8, TOP] = table[8, TOP], table[8, 0]
+    with pytest.raises(TuningError, match="does not rise"):
+        range_figures(table)
+
+
+# ----------------------------------------------------------------------------
+# Codes, chains and snapshots
+# ----------------------------------------------------------------------------
+
+def test_bits_order_and_range():
+    assert bits(22, 5) == [0, 1, 1, 0, 1]
+    with pytest.raises(TuningError):
+        bits(32, 5)
+
+
+def test_chains_cover_points_fastest_first():
+    points = [(band, code) for band in range(BANDS) for code in (0, TOP)]
+    parts = chains(points, 4)
+    assert len(parts) == 4
+    assert sorted(p for part in parts for p in part) == sorted(points)
+    for part in parts:
+        assert len({code for _, code in part}) == 1
+        assert [band for band, _ in part] == sorted((band for band, _ in part), reverse=True)
+
+
+def test_snapshot_keeps_nodes_only(tmp_path):
+    path = tmp_path / "run.snap"
+    path.write_text(" time xcore.s0p n.xcore.nm#t vdd#branch dac3 xcore.xring.vtop\n"
+                    " 0 0.1 0.2 -1e-3 0.7 0.45\n"
+                    " 1e-9 0.3 0.2 -1e-3 0.7 0.46\n")
+    assert read_snapshot(path) == {"xcore.s0p": 0.3, "xcore.xring.vtop": 0.46}
+    assert not path.exists()
+
+
+def test_missing_snapshot_raises(tmp_path):
+    with pytest.raises(TuningError, match="no snapshot"):
+        read_snapshot(tmp_path / "none.snap")
+
+
+# ----------------------------------------------------------------------------
+# Start of a run at ss
+# ----------------------------------------------------------------------------
+
+def kit_ready():
+    try:
+        spice.kit_models()
+    except spice.SpiceError:
+        return False
+    return shutil.which("ngspice") is not None
+
+
+@pytest.mark.skipif(not kit_ready(), reason="ngspice or the ASAP7 models are missing")
+def test_start_at_ss_runs(tmp_path):
+    # band 14, code 512 from rest on a 1 ps step once stopped at 8 ps with the time
+    # step collapsed at vdac9 after the operating point fell back from gmin stepping
+    environment = spice.hand_corner("ss", tmp_path)
+    corner = spice.corner_from_env(environment)
+    log, _ = spice.run(tuning.start_deck(corner), tmp_path, "start")
+    assert "gmin stepping" not in log.lower()
