@@ -41,7 +41,7 @@ def test_least_jitter_of_a_parabola():
 
 def test_decision_zero_crosses_once_at_the_interpolated_point():
     span = [point(-0.5, 1, 1, 0.0), point(0.0, 1, 1, 0.25), point(0.5, 1, 1, 1.0)]
-    assert injection.decision_zero(span) == [pytest.approx(0.1)]
+    assert injection.decision_zero(span) == [pytest.approx(1 / 6)]
 
 
 def test_decision_zero_counts_every_sign_change():

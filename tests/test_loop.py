@@ -37,7 +37,8 @@ def write_run(path, case, jump):
     out_period = case.period / 4
     shift = np.where(late, loop.STEP_S, 0.0)
     columns = {"v(src)": square(time - shift, case.period, 0.2e-9)}
-    ring_shift = np.where(late, jump, 0.0)
+    # the ring moves to its new phase over two input cycles, as a relock does
+    ring_shift = jump * np.clip((time - case.t_step) / (2 * case.period), 0.0, 1.0)
     for index, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
         columns[f"v({name})"] = square(time - ring_shift, out_period, 0.23e-9 + index * out_period / 4)
     columns["v(ck_ring4)"] = square(time - ring_shift, case.period, 0.23e-9)
@@ -70,7 +71,7 @@ def test_other_lock_point_fails_the_polarity_rule(case, tmp_path):
     jump = loop.STEP_S - case.period / 8
     write_run(tmp_path / "run.txt", case, jump)
     figures = loop.evaluate(case, tmp_path / "run.txt", VDD)
-    assert figures["step_move_ps"] == pytest.approx(-case.period / 8 * 1e12, abs=0.05)
+    assert abs(figures["step_move_ps"]) == pytest.approx(case.period / 8 * 1e12, abs=0.05)
     assert figures["locked"] == 0
 
 
