@@ -1,129 +1,142 @@
 * ----------------------------------------------------------------------------
-* bb_gate.sp   One-in-eight pulse select for the bang-bang clock
+* bb_gate.sp   Pulse counter, skip window and strobe for the bbpd
 * ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Counter stage
+* ----------------------------------------------------------------------------
+* Positive-edge TSPC flop with its output fed back inverted, so q toggles on
+* every rising clk. sel_b high pulls x and q low and opens their pull-ups.
+* lvt throughout, because the last stage holds its state for eight pulses.
+
+.subckt bb_toggle clk q sel_b vdd vss
+Nr1    x_r     sel_b   vdd     vdd  pmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: reset gates the pull-up
+Np1    x_p     q       x_r     vdd  pmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: 2.4 GHz clock at most
+Np2    x       clk     x_p     vdd  pmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: 2.4 GHz clock at most
+Nn1    x       q       vss     vss  nmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: 2.4 GHz clock at most
+Nr2    x       sel_b   vss     vss  nmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: reset pull-down
+Np3    y       clk     vdd     vdd  pmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: precharge
+Nn2    y       x       y_n     vss  nmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: 2.4 GHz clock at most
+Nn3    y_n     clk     vss     vss  nmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: 2.4 GHz clock at most
+Nr3    q_r     sel_b   vdd     vdd  pmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: reset gates the pull-up
+Np4    q       y       q_r     vdd  pmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: 2.4 GHz clock at most
+Nn4    q       clk     q_n     vss  nmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: 2.4 GHz clock at most
+Nn5    q_n     y       vss     vss  nmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: 2.4 GHz clock at most
+Nr4    q       sel_b   vss     vss  nmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: reset pull-down
+Cw_x_r      x_r      vss {0.15f*wire*cfac}
+Cw_x_p      x_p      vss {0.15f*wire*cfac}
+Cw_x        x        vss {0.15f*wire*cfac}
+Cw_y        y        vss {0.15f*wire*cfac}
+Cw_y_n      y_n      vss {0.15f*wire*cfac}
+Cw_q_r      q_r      vss {0.15f*wire*cfac}
+Cw_q_n      q_n      vss {0.15f*wire*cfac}
+.ends bb_toggle
 
 .subckt bb_gate tap_mid sel skip clk_bb vdd vss
 
 * ----------------------------------------------------------------------------
-* Select input
+* Inputs
 * ----------------------------------------------------------------------------
-* Only the inverted select is used: sel_b high is the divider reset.
-Nsp sel_b sel vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: static input
-Nsn sel_b sel vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: static input
+Nsp    sel_b   sel     vdd     vdd  pmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: static input
+Nsn    sel_b   sel     vss     vss  nmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: static input
+Ncp    tap_b   tap_mid vdd     vdd  pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7  $ 4 fins: drives the strobe NOR
+Ncn    tap_b   tap_mid vss     vss  nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7  $ 4 fins: drives the strobe NOR
+* The counter has its own input inverter, because the TSPC clock load depends
+* on the count and moved the strobe by 1 ps between the two skip parities.
+Nmp    tap_c   tap_mid vdd     vdd  pmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: counter clock
+Nmn    tap_c   tap_mid vss     vss  nmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: counter clock
 
 * ----------------------------------------------------------------------------
-* Divider clock
+* Pulse counter
 * ----------------------------------------------------------------------------
-* The divider steps on the falling edge of tap_mid, so its outputs settle
-* half a cycle before the tap_mid rising edge that they gate.
-Ncp tap_b tap_mid vdd vdd pmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: light load on tap_mid
-Ncn tap_b tap_mid vss vss nmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: light load on tap_mid
+* Ripple counter stepping at the end of every marker (tap_mid fall), so the
+* first stage evaluates in the long phase. Each stage toggles on the rise of
+* the one before, so it counts down: after k pulses q3..q0 holds 16 - k.
+* Reset holds it at zero while sel is low.
+Xcount0 tap_c q0 sel_b vdd vss bb_toggle
+Xcount1 q0    q1 sel_b vdd vss bb_toggle
+Xcount2 q1    q2 sel_b vdd vss bb_toggle
+Xcount3 q2    q3 sel_b vdd vss bb_toggle
 
 * ----------------------------------------------------------------------------
-* First divide-by-2 with reset, clocked by tap_b
+* Window decode
 * ----------------------------------------------------------------------------
-* Reset pulls xa and qa low and opens their pull-ups, so the stage holds a
-* known state without a fight for as long as sel is low.
-NAr1 xa_r  sel_b vdd   vdd pmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: reset gates the pull-up
-NAp1 xa_p  qa    xa_r  vdd pmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: 1.2 GHz tap at most
-NAp2 xa    tap_b xa_p  vdd pmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: 1.2 GHz tap at most
-NAn1 xa    qa    vss   vss nmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: 1.2 GHz tap at most
-NAr2 xa    sel_b vss   vss nmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: reset pull-down
-NAp3 ya    tap_b vdd   vdd pmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: precharge
-NAn2 ya    xa    ya_n  vss nmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: 1.2 GHz tap at most
-NAn3 ya_n  tap_b vss   vss nmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: 1.2 GHz tap at most
-NAr3 qa_r  sel_b vdd   vdd pmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: reset gates the pull-up
-NAp4 qa    ya    qa_r  vdd pmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: 1.2 GHz tap at most
-NAn4 qa    tap_b qa_n  vss nmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: 1.2 GHz tap at most
-NAn5 qa_n  ya    vss   vss nmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: 1.2 GHz tap at most
-NAr4 qa    sel_b vss   vss nmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: reset pull-down
+* The window is open after pulses 3 and 12 of every 16, held as 13 and 4, so
+* pulses 4 and 13 are skipped, 9 and 7 pulses apart. Both states have q2 high
+* and q1 low, and q3 equal to q0. Ripple passes through 13 between 12 and 11,
+* well after the marker has ended, and the RC section below filters it.
+Ni0p   q0_b    q0      vdd     vdd  pmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: decode input
+Ni0n   q0_b    q0      vss     vss  nmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: decode input
+Ni1p   q1_b    q1      vdd     vdd  pmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: decode input
+Ni1n   q1_b    q1      vss     vss  nmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: decode input
+Ni3p   q3_b    q3      vdd     vdd  pmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: decode input
+Ni3n   q3_b    q3      vss     vss  nmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: decode input
+* equal: AOI22 of q3.q0_b and q3_b.q0
+Nep1   e_1     q3      vdd     vdd  pmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: settles between pulses
+Nep2   e_1     q0_b    vdd     vdd  pmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: settles between pulses
+Nep3   equal   q3_b    e_1     vdd  pmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: settles between pulses
+Nep4   equal   q0      e_1     vdd  pmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: settles between pulses
+Nen1   equal   q3      e_2     vss  nmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: settles between pulses
+Nen2   e_2     q0_b    vss     vss  nmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: settles between pulses
+Nen3   equal   q3_b    e_3     vss  nmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: settles between pulses
+Nen4   e_3     q0      vss     vss  nmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: settles between pulses
+* open_b: NAND3 of q2, q1_b and equal
+Nwp1   open_b  q2      vdd     vdd  pmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: settles between pulses
+Nwp2   open_b  q1_b    vdd     vdd  pmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: settles between pulses
+Nwp3   open_b  equal   vdd     vdd  pmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: settles between pulses
+Nwn1   open_b  q2      w_1     vss  nmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: settles between pulses
+Nwn2   w_1     q1_b    w_2     vss  nmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: settles between pulses
+Nwn3   w_2     equal   vss     vss  nmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: settles between pulses
 
 * ----------------------------------------------------------------------------
-* Second divide-by-2 with reset, clocked by qa
+* Skip window
 * ----------------------------------------------------------------------------
-NBr1 xb_r  sel_b vdd   vdd pmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: reset gates the pull-up
-NBp1 xb_p  qb    xb_r  vdd pmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: half the tap rate
-NBp2 xb    qa    xb_p  vdd pmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: half the tap rate
-NBn1 xb    qb    vss   vss nmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: half the tap rate
-NBr2 xb    sel_b vss   vss nmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: reset pull-down
-NBp3 yb    qa    vdd   vdd pmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: precharge
-NBn2 yb    xb    yb_n  vss nmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: half the tap rate
-NBn3 yb_n  qa    vss   vss nmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: half the tap rate
-NBr3 qb_r  sel_b vdd   vdd pmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: reset gates the pull-up
-NBp4 qb    yb    qb_r  vdd pmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: half the tap rate
-NBn4 qb    qa    qb_n  vss nmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: half the tap rate
-NBn5 qb_n  yb    vss   vss nmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: half the tap rate
-NBr4 qb    sel_b vss   vss nmos_lvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: reset pull-down
+* The window opens and closes at the end of a marker. The RC section holds skip
+* past the end of that pulse, so skip changes only between pulses.
+Nk1p   open    open_b  vdd     vdd  pmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: drives the resistor
+Nk1n   open    open_b  vss     vss  nmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: drives the resistor
+Rk1    open    open_r  {50k*rfac}  $ 50k: about 35 ps of hold past the pulse at tt
+Nk1c   vss     open_r  vss     vss  nmos_slvt nfin=8 l=20n asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7  $ gate capacitor: loads the RC section
+Nk2p   skip_b  open_r  vdd     vdd  pmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: restores the slow RC edge
+Nk2n   skip_b  open_r  vss     vss  nmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8  $ minimum: restores the slow RC edge
+Nk3p   skip    skip_b  vdd     vdd  pmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7  $ 2 fins: wire and doubler input
+Nk3n   skip    skip_b  vss     vss  nmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7  $ 2 fins: wire and doubler input
 
 * ----------------------------------------------------------------------------
-* Pulse width delay
+* Strobe
 * ----------------------------------------------------------------------------
-* late is tap_mid inverted and delayed by about 140 ps. The resistors carry
-* most of the delay to keep the clk_bb width inside 100 to 200 ps at every
-* corner.
-Nl1p l1   tap_mid vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8   $ minimum: light load on tap_mid
-Nl1n l1   tap_mid vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8   $ minimum: light load on tap_mid
-Rl1  l1   l1r {100k*rfac}  $ 100k: 145 ps clk_bb width at tt
-Nl1c vss  l1r   vss vss nmos_slvt nfin=8 l=20n asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7  $ gate capacitor: loads the RC section
-Nl2p l2   l1r   vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8   $ minimum: restores the slow RC edge
-Nl2n l2   l1r   vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8   $ minimum: restores the slow RC edge
-Rl2  l2   l2r {100k*rfac}  $ 100k: 145 ps clk_bb width at tt
-Nl2c vss  l2r   vss vss nmos_slvt nfin=8 l=20n asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7  $ gate capacitor: loads the RC section
-Nl3p late l2r   vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8   $ minimum: restores the slow RC edge
-Nl3n late l2r   vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8   $ minimum: restores the slow RC edge
-
-* ----------------------------------------------------------------------------
-* Pulse gate and driver
-* ----------------------------------------------------------------------------
-* tap_mid sits next to the output of the NAND stack, so only its edge sets
-* the clk_bb rising time. The others are settled long before it.
-Ngp1 gate_b tap_mid vdd    vdd pmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7  $ 2 fins: ends the pulse on the tap_mid fall
-Ngp2 gate_b late    vdd    vdd pmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7  $ 2 fins: ends the pulse on late
-Ngp3 gate_b qa      vdd    vdd pmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8   $ minimum: window changes with tap_mid low
-Ngp4 gate_b qb      vdd    vdd pmos_lvt  nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  psej=5.4e-8  pdej=5.4e-8   $ minimum: window changes with tap_mid low
-Ngn1 gate_b tap_mid gate_1 vss nmos_slvt nfin=5 l=20n asej=3.65e-15 adej=3.65e-15 psej=2.7e-7  pdej=2.7e-7   $ 5 fins: aligns clk_bb with the pulse centre at tt
-Ngn2 gate_1 late    gate_2 vss nmos_slvt nfin=5 l=20n asej=3.65e-15 adej=3.65e-15 psej=2.7e-7  pdej=2.7e-7   $ 5 fins: same stack width
-Ngn3 gate_2 qa      gate_3 vss nmos_slvt nfin=5 l=20n asej=3.65e-15 adej=3.65e-15 psej=2.7e-7  pdej=2.7e-7   $ 5 fins: same stack width
-Ngn4 gate_3 qb      vss    vss nmos_slvt nfin=5 l=20n asej=3.65e-15 adej=3.65e-15 psej=2.7e-7  pdej=2.7e-7   $ 5 fins: same stack width
-Ndp  clk_bb gate_b  vdd    vdd pmos_slvt nfin=6 l=20n asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7  $ 6 fins: 2 fF of comparator clock inputs
-Ndn  clk_bb gate_b  vss    vss nmos_slvt nfin=6 l=20n asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7  $ 6 fins: 2 fF of comparator clock inputs
-
-* ----------------------------------------------------------------------------
-* Skip output
-* ----------------------------------------------------------------------------
-* Interim: held low, so no pulse is skipped yet.
-Nkp skip vdd vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: tie-low
-Nkn skip vdd vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8  $ minimum: tie-low
+* The strobe is tap_mid while skip is high. skip rises long after the centre
+* of the pulse before and falls long after the centre of the skipped pulse,
+* so only the skipped pulse's marker passes. The NOR drives the comparator
+* clocks itself, to keep the path from tap_mid short.
+Ngp1   clk_1   skip_b  vdd     vdd  pmos_slvt nfin=6 l=20n asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7  $ 6 fins: series pull-up, settles before the strobe
+Ngp2   clk_bb  tap_b   clk_1   vdd  pmos_slvt nfin=6 l=20n asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7  $ 6 fins: strobe edge, next to the output
+Ngn1   clk_bb  tap_b   vss     vss  nmos_slvt nfin=3 l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7  $ 3 fins: ends the strobe
+Ngn2   clk_bb  skip_b  vss     vss  nmos_slvt nfin=3 l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7  $ 3 fins: holds clk_bb low between strobes
 
 * ----------------------------------------------------------------------------
 * Local wire loads
 * ----------------------------------------------------------------------------
-Cw_sel_b  sel_b  vss {0.15f*wire*cfac}
-Cw_tap_b  tap_b  vss {0.15f*wire*cfac}
-Cw_xa_r   xa_r   vss {0.15f*wire*cfac}
-Cw_xa_p   xa_p   vss {0.15f*wire*cfac}
-Cw_xa     xa     vss {0.15f*wire*cfac}
-Cw_ya     ya     vss {0.15f*wire*cfac}
-Cw_ya_n   ya_n   vss {0.15f*wire*cfac}
-Cw_qa_r   qa_r   vss {0.15f*wire*cfac}
-Cw_qa     qa     vss {0.15f*wire*cfac}
-Cw_qa_n   qa_n   vss {0.15f*wire*cfac}
-Cw_xb_r   xb_r   vss {0.15f*wire*cfac}
-Cw_xb_p   xb_p   vss {0.15f*wire*cfac}
-Cw_xb     xb     vss {0.15f*wire*cfac}
-Cw_yb     yb     vss {0.15f*wire*cfac}
-Cw_yb_n   yb_n   vss {0.15f*wire*cfac}
-Cw_qb_r   qb_r   vss {0.15f*wire*cfac}
-Cw_qb     qb     vss {0.15f*wire*cfac}
-Cw_qb_n   qb_n   vss {0.15f*wire*cfac}
-Cw_l1     l1     vss {0.15f*wire*cfac}
-Cw_l1r    l1r    vss {0.15f*wire*cfac}
-Cw_l2     l2     vss {0.15f*wire*cfac}
-Cw_l2r    l2r    vss {0.15f*wire*cfac}
-Cw_late   late   vss {0.15f*wire*cfac}
-Cw_gate_b gate_b vss {0.15f*wire*cfac}
-Cw_gate_1 gate_1 vss {0.15f*wire*cfac}
-Cw_gate_2 gate_2 vss {0.15f*wire*cfac}
-Cw_gate_3 gate_3 vss {0.15f*wire*cfac}
+Cw_sel_b    sel_b    vss {0.15f*wire*cfac}
+Cw_tap_b    tap_b    vss {0.15f*wire*cfac}
+Cw_tap_c    tap_c    vss {0.15f*wire*cfac}
+Cw_q0       q0       vss {0.15f*wire*cfac}
+Cw_q1       q1       vss {0.15f*wire*cfac}
+Cw_q2       q2       vss {0.15f*wire*cfac}
+Cw_q3       q3       vss {0.15f*wire*cfac}
+Cw_q0_b     q0_b     vss {0.15f*wire*cfac}
+Cw_q1_b     q1_b     vss {0.15f*wire*cfac}
+Cw_q3_b     q3_b     vss {0.15f*wire*cfac}
+Cw_e_1      e_1      vss {0.15f*wire*cfac}
+Cw_e_2      e_2      vss {0.15f*wire*cfac}
+Cw_e_3      e_3      vss {0.15f*wire*cfac}
+Cw_equal    equal    vss {0.15f*wire*cfac}
+Cw_open_b   open_b   vss {0.15f*wire*cfac}
+Cw_w_1      w_1      vss {0.15f*wire*cfac}
+Cw_w_2      w_2      vss {0.15f*wire*cfac}
+Cw_open     open     vss {0.15f*wire*cfac}
+Cw_open_r   open_r   vss {0.15f*wire*cfac}
+Cw_skip_b   skip_b   vss {0.15f*wire*cfac}
+Cw_clk_1    clk_1    vss {0.15f*wire*cfac}
 
 .ends bb_gate
