@@ -34,6 +34,39 @@ Band bank transistor count
    closed-loop step. One inverter a bit is used, so a high band bit opens its switch and a
    higher band code runs faster.
 
+Ring bench read fast and missed loads
+   The first ring bench counted periods before the DAC bias had settled after start-up,
+   left out the detector's load that the top has, and wrote a failed measure as 0 GHz.
+   At ss the DAC settles with a time constant of about 0.7 ns after the ring starts,
+   because the ring's starting current kicks pbias. The bench now runs the ring inside
+   ``clock_core.sp`` with every load of the top, starts each point from the settled node
+   voltages of its neighbour band, checks that two counted windows agree within 0.1%,
+   and raises on any failed measure.
+
+Short band overlap in the fastest bands
+   An open bank switch leaves its capacitor in series with the plate wire and the drain
+   (about 0.155 fF plus 0.02 fF a fin), which takes a larger share of the small
+   capacitors. The effective bit weights were 1 : 2.45 : 5.45 : 11.5 : 23.7 and carries
+   stepped up to 9% at tt. The lower bits were enlarged (0.42, 0.73, 1.35, 2.58 and
+   5.03 fF), so the switched capacitance is binary.
+
+Top band short at ss with the top's loads
+   With the converters, the output swap and the detector behind the ring, band 31 at
+   DAC 1023 reached 5.29 GHz at ss with 4-fin stages. Six fins give 6.04 GHz. Eight
+   fins gave 6.37 GHz but pulled vtop down to 0.38 V.
+
+Time step too small at a code source
+   At ss a tuning run stopped at 8 ps with a time step too small at the source of DAC
+   bit 9. The operating point had come through gmin stepping, which fails on singular
+   device-internal nodes. The tuning deck skips gmin stepping (``gminsteps=0``) and
+   keeps the 10 Gohm node shunt, falling back to gmin stepping, then source stepping,
+   then a start from rest. ``tests/test_tuning.py`` keeps the failing point as a
+   regression run.
+
+Floating plates of open bank switches
+   An open switch leaves its plate floating, so a frequency depends on how the run
+   started, by about 0.1% between starts. Not mended.
+
 1.2 Injection path and dividers
 ===============================
 
@@ -44,6 +77,44 @@ Pulse width spread with the corners
 Divider lost its state at ss and 100 C
    An all-slvt TSPC divider divided by 2 below 0.4 GHz at ss and 100 C through
    leakage. Both stages use lvt devices.
+
+Comparators on the ring nodes
+   The first detector put two 40-fin StrongARMs directly on stages 1 and 3. Their
+   kickback moved the free-running ring 14 to 18 ps at every strobe, and their internal
+   clock rose 11.6 ps after clk_bb, when the injector had already pulled stage 1 through
+   zero, so they decided early at every detuning. The comparators now sample the dummy
+   converter outputs at the centre of a skipped pulse.
+
+Pulses of 28 and 51 ps by parity
+   Only the ck line's resistors were changed when the pulse was narrowed, so the ckb
+   line kept 13.5 kohm. All four resistors are changed together.
+
+Start-to-centre marker too narrow
+   A marker from the pulse start to its centre is about 19 ps wide and reached only
+   0.37 to 0.42 V at the bb_gate input, so the count latch never set. The marker is an
+   XOR of the mid-line taps with an extended line, about 55 ps wide, with the strobe on
+   its rising edge.
+
+Counter clocked by the short phase
+   Clocked by the 55 ps high phase of the marker, the first TSPC stage charged only to
+   0.47 V. It is clocked by the inverted marker, so it evaluates in the long phase.
+
+Strobe skew between parities
+   The counter's clock load on the inverted marker depended on the count, which gave
+   1.0 ps between the two skip parities. The counter has its own input inverter, which
+   brought the skew to 0.76 ps. The rest comes from the marker following only ckb for
+   rising-edge pulses and only ck for falling-edge ones, while the pulse centre averages
+   both. Not mended yet.
+
+Strobe 8.4 ps late at tt
+   The comparator decides about 9.8 ps after its internal clock rises, which the first
+   alignment left out. clk_bb is driven straight from the NOR gate (5.8 ps earlier) and
+   the delay line is split unequally (2.7 ps earlier).
+
+Strobe bench operating point
+   The strobe bench failed its operating point with a singular matrix, then stopped with
+   a time step too small at ck_rx. It starts with ``uic`` and settles 1 ns before bb_sel
+   rises.
 
 Detector clock 7 ps late
    Three inverters from the delay line to bb_gate put clk_bb 7.3 ps after the pulse

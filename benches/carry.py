@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# carry.py   Ring phase kick from a one-LSB DAC step across a carry
+# ----------------------------------------------------------------------------
+
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ilcm import measure, spice  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Runs and windows
+# ----------------------------------------------------------------------------
+
+CARRIES        = (511, 255)      # code before the step; the step goes one LSB up
+CARRY_BANDS    = (16, 31)
+SPAN_BANDS     = (0, 31)
+SETTLE_S       = 1.5e-9          # start-up settling of the DAC ahead of the step
+SPAN_STOP_S    = 3.0e-9
+FIT_EDGES      = 4               # edges that give a carry run its frequency
+QUIET_S        = 0.6e-9          # kick settled, ramp fit from here to the end
+SPAN_EDGES     = 3               # band 0 at ss gives few edges
+AFTER_S        = 2.0e-9          # run time after the step
+CODE_EDGE_S    = 10e-12          # code pin edges, as the logic's bridges give them
+STEPS_A_CYCLE  = 200
+TOP_PERIOD_S   = 118e-12         # band 31 with margin; tt runs 134 ps
+BAND_PERIOD_S  = 8.0e-12         # added per band below 31, same margin
+SPEED          = {"ff": 0.8}     # ring period against tt and ss
+SPAN_MIN_PCT   = 12.0
+STEP_MIN_PCT   = 0.006
+STEP_MAX_PCT   = 0.015
+KICK_MAX_PS    = 0.3
+
+
+# ----------------------------------------------------------------------------
+# Edge and phase arithmetic
+# ----------------------------------------------------------------------------
+
+def rising_edges(time, value, level):
+    """Rising crossings of a clock, with a clear error when there are too few."""
+    edges = measure.crossings(time, value, level, "rise")
+    if edges.size < 3:
+        raise measure.MeasureError(f"only {edges.size} rising edges at {level:.3f} V")
+    return edges
+
+
+def mean_period(edges, stop, count):
+    """Least-squares period of the last count edges before stop."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[edges < stop][-count:]
+    if count < 3 or inside.size < count:
+        raise measure.MeasureError(f"{inside.size} edges before {stop:.4g} s, need {max(count, 3)}")
+    slope, _ = np.polyfit(np.arange(inside.size, dtype=float), inside, 1)
+    return float(slope)
+
+
+def carry_kick(stepped, reference, t_step, quiet_s):
+    """Phase residual of a stepped run against a reference run held at the old code (s).
+
+    Both runs are one deck that differs only after t_step, so their start-up drift is
+    identical and edge k of one pairs with edge k of the other. After the step the gap
+    between them is the ramp of the new period plus the kick. A line fitted to the gap
+    from quiet_s after the step to the end gives the ramp, and the residual of every
+    edge after the step against that ramp is the kick. Returns (residuals, relative
+    period change), residuals positive when the stepped ring runs late.
+    """
+    stepped = np.asarray(stepped, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if stepped.ndim != 1 or reference.ndim != 1:
+        raise measure.MeasureError("edges must be one-dimensional")
+    count = min(stepped.size, reference.size)
+    if count < 3:
+        raise measure.MeasureError(f"{count} paired edges, need 3")
+    stepped, reference = stepped[:count], reference[:count]
+    gap = stepped - reference
+
+    after = stepped >= t_step
+    quiet = stepped >= t_step + quiet_s
+    if np.count_nonzero(quiet) < 3:
+        raise measure.MeasureError(f"{np.count_nonzero(quiet)} edges after the kick settles, need 3")
+    slope, _ = np.polyfit(stepped[quiet] - t_step, gap[quiet], 1)
+    return gap[after] - slope * (stepped[after] - t_step), float(slope)
+
+
+def settling_time(edges, residual, t_step, fraction=0.9):
+    """Time from the step until the residual stays past fraction of its last value (s)."""
+    edges = np.asarray(edges, dtype=float)
+    residual = np.asarray(residual, dtype=float)
+    if edges.shape != residual.shape or edges.size < 2:
+        raise measure.MeasureError(f"edges and residuals differ or hold under 2 values "
+                                   f"({edges.shape} and {residual.shape})")
+    final = residual[-1]
+    short = np.flatnonzero(np.abs(residual) < fraction * abs(final))
+    if short.size == 0:
+        return float(edges[0] - t_step)
+    if short[-1] == edges.size - 1:
+        raise measure.MeasureError("residual is still short of its last value at the last edge")
+    return float(edges[short[-1] + 1] - t_step)
+
+
+def largest(residuals):
+    """Largest magnitude of a set of residuals (s)."""
+    residuals = np.asarray(residuals, dtype=float)
+    if residuals.size == 0:
+        raise measure.MeasureError("no residuals")
+    return float(np.max(np.abs(residuals)))
+
+
+def span_pct(f_low, f_high):
+    """Tuning span of the DAC as a share of its lowest frequency (%)."""
+    if not (f_low > 0 and f_high > 0):
+        raise measure.MeasureError(f"frequencies must be positive, got {f_low} and {f_high}")
+    return (f_high - f_low) / f_low * 100
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def code_sources(before, after, t_step):
+    """DAC pin sources, each stepping from its old to its new bit with 10 ps edges."""
+    lines = []
+    for k, (old, new) in enumerate(zip(bits(before, 10), bits(after, 10))):
+        if old == new:
+            lines.append(f"Vdac{k} dac{k} 0 {{vdd*{old}}}")
+        else:
+            lines.append(f"Vdac{k} dac{k} 0 PWL(0 {{vdd*{old}}} {t_step:.6e} {{vdd*{old}}} "
+                         f"{t_step + CODE_EDGE_S:.6e} {{vdd*{new}}})")
+    return "\n".join(lines) + "\n"
+
+
+def ring_deck(corner, band, before, after, t_step, t_stop, title):
+    """Free-running clock core with its lane loads, stepped from one DAC code to another."""
+    text = spice.deck_start(corner, title)
+    text += spice.flatten(spice.CIRCUITS / "clock_core.sp") + "\n"
+    text += spice.flatten(spice.BENCHES / "lane_load.sp") + "\n"
+
+    # supplies and static pins
+    text += "Vdd vdd 0 {vdd}\nVlane vdd_lane 0 {vdd}\n"
+    text += "Ven ring_en 0 {vdd}\nVpulse pulse 0 0\nVtap tap_mid 0 0\nVsel bb_sel 0 0\nVswap out_swap 0 0\n"
+    for k, bit in enumerate(bits(band, 5)):
+        text += f"Vband{k} band{k} 0 {{vdd*{bit}}}\n"
+    text += code_sources(before, after, t_step)
+
+    # core and lane loads
+    text += ("Xcore pulse tap_mid bb_sel band0 band1 band2 band3 band4"
+             " dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 ring_en out_swap"
+             " ck0 ck90 ck180 ck270 ck_ring4 bb_cross bb_polarity skip vdd 0 clock_core\n")
+    for name in ("ck0", "ck90", "ck180", "ck270"):
+        text += f"Xl_{name} {name} vdd_lane 0 lane_load\n"
+    text += ".ic v(xcore.s0p)=0 v(xcore.s0n)={vdd} v(xcore.s1p)=0 v(xcore.s1n)={vdd}\n"
+
+    period = (TOP_PERIOD_S + BAND_PERIOD_S * (31 - band)) * SPEED.get(corner.name, 1.0)
+    step = period / STEPS_A_CYCLE
+    text += f".options method=trap rshunt=1e10\n.tran {step:.3e} {t_stop:.6e} 0 {step:.3e}\n"
+    text += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
+    text += "wrdata wave.txt v(ck0) v(xcore.xring.vtop) v(xcore.xring.xdac.pbias) v(xcore.xring.xdac.pbias_lo) v(xcore.xring.xdac.dump)\n"
+    text += ".endc\n.end\n"
+    return text
+
+
+def run_edges(corner, folder, band, before, after, t_step, t_stop, title):
+    folder = Path(folder)
+    spice.run(ring_deck(corner, band, before, after, t_step, t_stop, title), folder, "deck")
+    wave = measure.read_wrdata(folder / "wave.txt")
+    if wave["time"][-1] < t_stop * 0.999:
+        raise spice.SpiceError(f"{folder}: run stopped at {wave['time'][-1]:.4g} s")
+    edges = rising_edges(wave["time"], wave["v(ck0)"], corner.vdd / 2)
+    steps = np.count_nonzero((wave["time"] >= edges[0]) & (wave["time"] < edges[-1])) / (edges.size - 1)
+    if steps < STEPS_A_CYCLE:
+        raise spice.SpiceError(f"{folder}: {steps:.0f} time steps a ring cycle, under {STEPS_A_CYCLE}")
+    return edges, wave
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def carry_case(corner, folder, band, before):
+    """Kick of the step before -> before+1, its settling, the local step and the bias swings."""
+    t_step = SETTLE_S
+    t_stop = SETTLE_S + AFTER_S
+    after = before + 1
+    stepped, wave = run_edges(corner, folder / f"b{band}_c{before}_step", band, before, after,
+                              t_step, t_stop, f"carry {before} to {after}, band {band}")
+    reference, _ = run_edges(corner, folder / f"b{band}_c{before}_ref", band, before, before,
+                             t_step, t_stop, f"carry reference {before}, band {band}")
+    residual, slope = carry_kick(stepped, reference, t_step, QUIET_S)
+    later = stepped[stepped >= t_step][:residual.size]
+    result = {
+        "kick": largest(residual),
+        "settled": float(residual[-1]),
+        "settling": settling_time(later, residual, t_step),
+        "step_pct": -slope * 100,
+        "f": 1 / mean_period(reference, t_step, FIT_EDGES),
+        "gap_before": largest((stepped[:reference.size] - reference[:stepped.size])[stepped[:reference.size] < t_step]),
+    }
+
+    # bias swings after the step, against their mean just before it
+    t = wave["time"]
+    later = t >= t_step
+    previous = (t >= t_step - 0.2e-9) & (t < t_step)
+    for name in ("xring.vtop", "xring.xdac.pbias", "xring.xdac.pbias_lo", "xring.xdac.dump"):
+        value = wave[f"v(xcore.{name})"]
+        result[name.split(".")[-1]] = float(np.max(np.abs(value[later] - np.mean(value[previous]))))
+    result["dump_offset"] = float(np.mean(wave["v(xcore.xring.xdac.dump)"][previous]
+                                          - wave["v(xcore.xring.vtop)"][previous]))
+    return result
+
+
+def span_case(corner, folder, band):
+    t_stop = SPAN_STOP_S
+    frequency = {}
+    for code in (0, 1023):
+        edges, _ = run_edges(corner, folder / f"b{band}_c{code}", band, code, code, t_stop, t_stop,
+                             f"span end {code}, band {band}")
+        frequency[code] = 1 / mean_period(edges, t_stop, SPAN_EDGES)
+    return frequency[0], frequency[1023]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="DAC carry kick and span at one corner")
+    parser.add_argument("--carry-bands", type=int, nargs="*", default=list(CARRY_BANDS))
+    parser.add_argument("--span-bands", type=int, nargs="*", default=list(SPAN_BANDS))
+    parser.add_argument("--carries", type=int, nargs="*", default=list(CARRIES))
+    options = parser.parse_args()
+
+    corner = spice.corner_from_env()
+    folder = corner.folder
+    kicks, steps, spans, failed = {c: [] for c in options.carries}, [], [], False
+    try:
+        for band in options.carry_bands:
+            for before in options.carries:
+                result = carry_case(corner, folder, band, before)
+                kicks[before].append(result["kick"])
+                print(f"# band {band} {before}->{before + 1}: {result['f'] / 1e9:.4f} GHz, "
+                      f"kick {result['kick'] * 1e12:.3f} ps, last {result['settled'] * 1e12:.3f} ps, "
+                      f"90% in {result['settling'] * 1e9:.2f} ns, local step {result['step_pct']:.4f} %, "
+                      f"swing mV vtop {result['vtop'] * 1e3:.2f} pbias {result['pbias'] * 1e3:.2f} "
+                      f"pbias_lo {result['pbias_lo'] * 1e3:.2f} dump {result['dump'] * 1e3:.2f}, "
+                      f"dump - vtop {result['dump_offset'] * 1e3:.1f} mV, "
+                      f"gap before step {result['gap_before'] * 1e12:.4f} ps", flush=True)
+        for band in options.span_bands:
+            f_low, f_high = span_case(corner, folder, band)
+            spans.append(span_pct(f_low, f_high))
+            steps.append(spans[-1] / 1023)
+            print(f"# band {band}: {f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz, span {spans[-1]:.2f} %",
+                  flush=True)
+    except (spice.SpiceError, measure.MeasureError) as error:
+        print(f"# run failed: {error}", flush=True)
+        failed = True
+    finally:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}", flush=True)
+    if failed:
+        return 1
+
+    # figures
+    for before, values in kicks.items():
+        if values:
+            print(f"carry_ps_{before} = {max(values) * 1e12:.3f}")
+    if spans:
+        print(f"step_pct = {max(steps):.4f}")
+        print(f"step_min_pct = {min(steps):.4f}")
+        print(f"span_pct = {min(spans):.2f}")
+    worst_kick = max((max(v) for v in kicks.values() if v), default=0.0)
+    inside = (worst_kick <= KICK_MAX_PS * 1e-12 and all(s >= SPAN_MIN_PCT for s in spans)
+              and all(STEP_MIN_PCT <= s <= STEP_MAX_PCT for s in steps))
+    print(f"# budgets {'met' if inside else 'NOT met'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
