@@ -45,7 +45,7 @@ class Case:
 
     @property
     def t_stop(self):
-        return INJECT_S + (2 + STROBES) * 4 * self.period + self.period
+        return INJECT_S + (3 + STROBES) * 4 * self.period + 2 * self.period
 
 
 CASES = {"0p8": Case("f0p8", 0.8e9), "1p2": Case("f1p2", 1.2e9)}

@@ -38,9 +38,9 @@ TRACK_STEP     = 1
 INJ_DELAY      = 1
 
 # detector zero search, tracking frozen
-ZERO_DETUNING  = (-0.003, 0.003)   # free-running error of each run against 4 f_in
+ZERO_DETUNING  = (-0.005, 0.0125, 0.03)   # free-running error of each run against 4 f_in
 ZERO_START_S   = 3e-9        # injection and strobes start once the DAC has settled
-ZERO_STROBES   = 6           # strobes read after the first two, both skip parities
+ZERO_STROBES   = 4           # strobes read after the first two, both skip parities
 
 JOBS = int(os.environ.get("ILCM_JOBS", "4"))
 
@@ -90,7 +90,7 @@ def loop_deck(corner, case, logic_file):
 # ----------------------------------------------------------------------------
 
 def zero_stop(case):
-    return ZERO_START_S + (2 + ZERO_STROBES) * 4 * case.period + case.period
+    return ZERO_START_S + (3 + ZERO_STROBES) * 4 * case.period + 2 * case.period
 
 
 def zero_deck(corner, case, band, dac, dcc, name):
@@ -101,16 +101,34 @@ def zero_deck(corner, case, band, dac, dcc, name):
                     saves, f"{name}.txt", STEPS_A_CYCLE)
 
 
-def detector_zero(codes, leads):
-    """DAC code where the mean lead crosses zero, from a straight line through (code, lead)."""
-    codes = np.asarray(codes, dtype=float)
+def decision_threshold(leads, decisions):
+    """Lead at which the comparators change their decision, from strobes of both kinds.
+
+    Early strobes have the larger leads. The threshold is the midpoint between the largest
+    lead decided late and the smallest lead decided early.
+    """
     leads = np.asarray(leads, dtype=float)
-    if codes.size < 2 or codes.size != leads.size:
+    decisions = np.asarray(decisions)
+    if leads.size != decisions.size or leads.size == 0:
+        raise measure.MeasureError("leads and decisions must pair up")
+    early, late = leads[decisions == 1], leads[decisions == 0]
+    if early.size == 0 or late.size == 0:
+        kind = "early" if late.size == 0 else "late"
+        raise measure.MeasureError(f"the detector decided {kind} at every strobe, so its zero lies "
+                                   "outside the searched detunings")
+    return (late.max() + early.min()) / 2
+
+
+def detector_zero(codes, mean_leads, threshold):
+    """DAC code where the mean lead reaches the decision threshold, on a line through (code, lead)."""
+    codes = np.asarray(codes, dtype=float)
+    mean_leads = np.asarray(mean_leads, dtype=float)
+    if codes.size < 2 or codes.size != mean_leads.size:
         raise measure.MeasureError("the zero search needs two or more (code, lead) pairs")
-    slope, offset = np.polyfit(codes, leads, 1)
+    slope, offset = np.polyfit(codes, mean_leads, 1)
     if not slope > 0:
         raise measure.MeasureError(f"the lead does not grow with the DAC code (slope {slope:.3g} s a code)")
-    return -offset / slope
+    return (threshold - offset) / slope
 
 
 def find_zero(corner, case, folder, band, dac_target, gain, dcc, jobs):
@@ -124,12 +142,16 @@ def find_zero(corner, case, folder, band, dac_target, gain, dcc, jobs):
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(one, codes))
-    mean_leads = [float(np.mean(leads)) for leads, _ in results]
-    zero = detector_zero(codes, mean_leads)
     for code, (leads, decisions) in zip(codes, results):
         print(f"# {case.name} zero search: dac {code} lead {np.mean(leads) * 1e12:+.2f} ps "
               f"(each {' '.join(f'{x * 1e12:+.1f}' for x in leads)}) early {' '.join(map(str, decisions))}",
               flush=True)
+    threshold = decision_threshold(np.concatenate([leads for leads, _ in results]),
+                                   np.concatenate([decisions for _, decisions in results]))
+    mean_leads = [float(np.mean(leads)) for leads, _ in results]
+    zero = detector_zero(codes, mean_leads, threshold)
+    print(f"# {case.name} zero search: decision threshold {threshold * 1e12:+.2f} ps, zero at dac {zero:.1f}",
+          flush=True)
     return int(np.clip(round(zero), 0, 1023)), codes, mean_leads
 
 

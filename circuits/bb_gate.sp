@@ -110,9 +110,15 @@ Nk3n   skip    skip_b  vss     vss  nmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.
 * so only the skipped pulse's marker passes. The NOR drives the comparator
 * clocks itself, to keep the path from tap_mid short.
 Ngp1   clk_1   skip_b  vdd     vdd  pmos_slvt nfin=6 l=20n asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7  $ 6 fins: series pull-up, settles before the strobe
-Ngp2   clk_bb  tap_b   clk_1   vdd  pmos_slvt nfin=6 l=20n asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7  $ 6 fins: strobe edge, next to the output
-Ngn1   clk_bb  tap_b   vss     vss  nmos_slvt nfin=3 l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7  $ 3 fins: ends the strobe
-Ngn2   clk_bb  skip_b  vss     vss  nmos_slvt nfin=3 l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7  $ 3 fins: holds clk_bb low between strobes
+Ngp2   clk_n   tap_b   clk_1   vdd  pmos_slvt nfin=6 l=20n asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7  $ 6 fins: strobe edge, next to the output
+Ngn1   clk_n   tap_b   vss     vss  nmos_slvt nfin=3 l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7  $ 3 fins: ends the strobe
+Ngn2   clk_n   skip_b  vss     vss  nmos_slvt nfin=3 l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7  $ 3 fins: holds clk_bb low between strobes
+* Two inverters behind the NOR put the comparators' decision where an injected
+* stage 1 crosses, about 37 ps after the pulse centre through the converter at tt.
+Nbp1   clk_m   clk_n   vdd     vdd  pmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7  $ 2 fins: light load on the NOR
+Nbn1   clk_m   clk_n   vss     vss  nmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7  $ 2 fins: light load on the NOR
+Nbp2   clk_bb  clk_m   vdd     vdd  pmos_slvt nfin=6 l=20n asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7  $ 6 fins: drives both comparator clocks
+Nbn2   clk_bb  clk_m   vss     vss  nmos_slvt nfin=6 l=20n asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7  $ 6 fins: drives both comparator clocks
 
 * ----------------------------------------------------------------------------
 * Local wire loads
@@ -138,5 +144,8 @@ Cw_open     open     vss {0.15f*wire*cfac}
 Cw_open_r   open_r   vss {0.15f*wire*cfac}
 Cw_skip_b   skip_b   vss {0.15f*wire*cfac}
 Cw_clk_1    clk_1    vss {0.15f*wire*cfac}
+
+Cw_clk_n  clk_n  vss {0.15f*wire*cfac}
+Cw_clk_m  clk_m  vss {0.15f*wire*cfac}
 
 .ends bb_gate

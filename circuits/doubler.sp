@@ -28,7 +28,7 @@ Nskn  go   skip   vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16  adej=7.3e-16  pse
 * ck line, first half
 Na1p a1 ck  vdd vdd pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7  $ 4 fins: drive resistance well below the resistor
 Na1n a1 ck  vss vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7  $ 4 fins: drive resistance well below the resistor
-Ra1  a1 a1r {3.7k*rfac}  $ 3.7k: shorter than Ra3, so the marker leads the centre
+Ra1  a1 a1r {17.2k*rfac}  $ 17.2k: puts the strobe where an injected stage 1 crosses
 Na1cn vss a1r vss vss nmos_slvt nfin=10 l=20n asej=7.3e-15 adej=7.3e-15 psej=5.4e-7 pdej=5.4e-7  $ gate capacitor: loads the RC section
 Na1cp vdd a1r vdd vdd pmos_slvt nfin=10 l=20n asej=7.3e-15 adej=7.3e-15 psej=5.4e-7 pdej=5.4e-7  $ gate capacitor: balances the nfet capacitor over the swing
 Na2p a2 a1r vdd vdd pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7  $ 4 fins: restores the slow RC edge, drives the centre marker
@@ -37,7 +37,7 @@ Na2n a2 a1r vss vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16
 * ck line, second half
 Na3p a3 a2  vdd vdd pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7  $ 4 fins: drive resistance well below the resistor
 Na3n a3 a2  vss vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7  $ 4 fins: drive resistance well below the resistor
-Ra3  a3 a3r {14.3k*rfac}  $ 14.3k: Ra1 plus Ra3 sets the pulse width, 38 ps at tt
+Ra3  a3 a3r {0.8k*rfac}  $ 0.8k: Ra1 plus Ra3 sets the pulse width, 38 ps at tt
 Na3cn vss a3r vss vss nmos_slvt nfin=10 l=20n asej=7.3e-15 adej=7.3e-15 psej=5.4e-7 pdej=5.4e-7  $ gate capacitor: loads the RC section
 Na3cp vdd a3r vdd vdd pmos_slvt nfin=10 l=20n asej=7.3e-15 adej=7.3e-15 psej=5.4e-7 pdej=5.4e-7  $ gate capacitor: balances the nfet capacitor over the swing
 Na4p ck_d a3r vdd vdd pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7  $ 4 fins: drives two XOR gates
@@ -46,7 +46,7 @@ Na4n ck_d a3r vss vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.
 * ckb line, first half
 Nb1p b1 ckb vdd vdd pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7  $ matches the ck line
 Nb1n b1 ckb vss vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7  $ matches the ck line
-Rb1  b1 b1r {3.7k*rfac}  $ matches the ck line
+Rb1  b1 b1r {17.2k*rfac}  $ matches the ck line
 Nb1cn vss b1r vss vss nmos_slvt nfin=10 l=20n asej=7.3e-15 adej=7.3e-15 psej=5.4e-7 pdej=5.4e-7  $ matches the ck line
 Nb1cp vdd b1r vdd vdd pmos_slvt nfin=10 l=20n asej=7.3e-15 adej=7.3e-15 psej=5.4e-7 pdej=5.4e-7  $ matches the ck line
 Nb2p b2 b1r vdd vdd pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7  $ matches the ck line
@@ -55,7 +55,7 @@ Nb2n b2 b1r vss vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16
 * ckb line, second half
 Nb3p b3 b2  vdd vdd pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7  $ matches the ck line
 Nb3n b3 b2  vss vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7  $ matches the ck line
-Rb3  b3 b3r {14.3k*rfac}  $ matches the ck line
+Rb3  b3 b3r {0.8k*rfac}  $ matches the ck line
 Nb3cn vss b3r vss vss nmos_slvt nfin=10 l=20n asej=7.3e-15 adej=7.3e-15 psej=5.4e-7 pdej=5.4e-7  $ matches the ck line
 Nb3cp vdd b3r vdd vdd pmos_slvt nfin=10 l=20n asej=7.3e-15 adej=7.3e-15 psej=5.4e-7 pdej=5.4e-7  $ matches the ck line
 Nb4p ckb_d b3r vdd vdd pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7  $ matches the ck line

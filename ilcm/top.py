@@ -67,10 +67,12 @@ def top_deck(corner, case, title, drive, stop, step_at, saves, data, steps_a_cyc
     # ring starts from a fixed state
     text += ".ic v(xtop.xcore.s0p)=0 v(xtop.xcore.s0n)={vdd} v(xtop.xcore.s1p)=0 v(xtop.xcore.s1n)={vdd}\n"
 
-    # A 10 Gohm shunt on every node lets the operating point converge; the floating
-    # internal nodes of gate-capacitor devices otherwise leave the matrix singular.
+    # A 1 Gohm shunt on every node lets the operating point converge; the floating
+    # internal nodes of gate-capacitor devices and the counter's dynamic nodes
+    # otherwise leave the matrix singular (10 Gohm no longer converged once the
+    # detector counter was added). It draws at most 0.7 nA a node.
     step = 1 / (4 * case.f_in) / steps_a_cycle
-    text += f".options method=trap rshunt=1e10\n.tran {step:.3e} {stop:.6e}\n"
+    text += f".options method=trap rshunt=1e9\n.tran {step:.3e} {stop:.6e}\n"
     text += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
     text += f"wrdata {data} {' '.join(saves)}\n"
     text += ".endc\n.end\n"

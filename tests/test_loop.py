@@ -89,15 +89,28 @@ def test_wrap_folds_into_half_periods():
 
 
 def test_detector_zero_of_a_straight_line():
-    assert loop.detector_zero([500, 540, 580], [-2e-12, 0.0, 2e-12]) == pytest.approx(540)
-    assert loop.detector_zero([580, 500, 540], [3e-12, -1e-12, 1e-12]) == pytest.approx(520)
+    assert loop.detector_zero([500, 540, 580], [-2e-12, 0.0, 2e-12], 0.0) == pytest.approx(540)
+    assert loop.detector_zero([580, 500, 540], [3e-12, -1e-12, 1e-12], -1e-12) == pytest.approx(500)
 
 
 def test_detector_zero_rejects_a_falling_lead():
     with pytest.raises(MeasureError, match="does not grow"):
-        loop.detector_zero([500, 540, 580], [2e-12, 0.0, -2e-12])
+        loop.detector_zero([500, 540, 580], [2e-12, 0.0, -2e-12], 0.0)
 
 
 def test_detector_zero_needs_two_points():
     with pytest.raises(MeasureError):
-        loop.detector_zero([500], [1e-12])
+        loop.detector_zero([500], [1e-12], 0.0)
+
+
+def test_threshold_lies_between_the_two_decisions():
+    leads = [-30e-12, -12e-12, -8e-12, 5e-12]
+    assert loop.decision_threshold(leads, [0, 0, 1, 1]) == pytest.approx(-10e-12)
+    assert loop.decision_threshold(leads[::-1], [1, 1, 0, 0]) == pytest.approx(-10e-12)
+
+
+def test_threshold_needs_both_decisions():
+    with pytest.raises(MeasureError, match="decided late at every strobe"):
+        loop.decision_threshold([-30e-12, -20e-12], [0, 0])
+    with pytest.raises(MeasureError, match="decided early at every strobe"):
+        loop.decision_threshold([-30e-12, -20e-12], [1, 1])
