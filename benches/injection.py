@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ilcm import measure, spice  # noqa: E402
 from ilcm.dcc_search import find_code  # noqa: E402
-from ilcm.top import CROSS_NODES, STROBE_NODE, static_drive, strobe_leads, top_deck  # noqa: E402
+from ilcm.top import CROSS_NODES, STROBE_NODE, run_top, static_drive, strobe_leads, top_deck  # noqa: E402
 from ilcm.tuning import tune  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -51,12 +51,12 @@ class Case:
 CASES = {"0p8": Case("f0p8", 0.8e9), "1p2": Case("f1p2", 1.2e9)}
 
 
-def point_deck(corner, case, band, dac, dcc, name):
+def point_deck(corner, case, band, dac, dcc, name, shunt):
     saves = ["v(src)", "v(ck0)", "v(ck_ring4)", f"v({STROBE_NODE})", f"v({CROSS_NODES[0]})",
              f"v({CROSS_NODES[1]})", "v(bb_cross)", "v(bb_polarity)"]
     drive = static_drive(case, band, dac, dcc, INJECT_S)
     return top_deck(corner, case, f"injection sweep {case.name} dac {dac}", drive, case.t_stop, None,
-                    saves, f"{name}.txt", STEPS_A_CYCLE)
+                    saves, f"{name}.txt", STEPS_A_CYCLE, shunt)
 
 
 def point_figures(case, path, vdd):
@@ -149,7 +149,7 @@ def sweep(corner, case, jobs):
 
     def one(code):
         name = f"point_d{code}"
-        spice.run(point_deck(corner, case, band, code, dcc, name), work, name)
+        run_top(lambda shunt: point_deck(corner, case, band, code, dcc, name, shunt), work, name)
         return dict(point_figures(case, work / f"{name}.txt", corner.vdd), dac=code)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:

@@ -130,7 +130,7 @@ def top_deck(corner, band, dac, quiet, name):
     text += ".ic v(xtop.xcore.s0p)=0 v(xtop.xcore.s0n)={vdd} v(xtop.xcore.s1p)=0 v(xtop.xcore.s1n)={vdd}\n"
 
     step = 1 / (4 * F_IN) / STEPS_A_CYCLE
-    text += f".options method=trap rshunt=1e10\n.tran {step:.3e} {stop:.6e}\n"
+    text += f".options method=trap rshunt=1e9\n.tran {step:.3e} {stop:.6e}\n"
     text += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
     text += f"wrdata {name}.txt v(src) v(ck0) v(xtop.xcore.xbbpd.clk_bb) v(xtop.skip)\n"
     text += ".endc\n.end\n"

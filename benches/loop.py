@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ilcm import measure, spice  # noqa: E402
-from ilcm.top import CROSS_NODES, STROBE_NODE, static_drive, strobe_leads, top_deck  # noqa: E402
+from ilcm.top import CROSS_NODES, STROBE_NODE, run_top, static_drive, strobe_leads, top_deck  # noqa: E402
 from ilcm.cosim import build_cosim, logic_include  # noqa: E402
 from ilcm.dcc_search import find_code  # noqa: E402
 from ilcm.tuning import tune  # noqa: E402
@@ -76,13 +76,13 @@ CASES = [Case("f0p8_d40", 0.8e9, 0.40), Case("f1p2_d60", 1.2e9, 0.60)]
 # Top deck
 # ----------------------------------------------------------------------------
 
-def loop_deck(corner, case, logic_file):
+def loop_deck(corner, case, logic_file, shunt):
     drive = f"Vrst rst_n 0 PWL(0 0 {RESET_S:.4e} 0 {RESET_S + 20e-12:.4e} {{vdd}})\n"
     drive += Path(logic_file).read_text()
     saves = ["v(src)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(ck_ring4)",
              "v(xtop.pulse)", "v(inj_en)", "v(out_swap)", "i(vdd)"]
     return top_deck(corner, case, f"closed loop {case.name}", drive, case.t_stop, case.t_step,
-                    saves, f"{case.name}.txt", STEPS_A_CYCLE)
+                    saves, f"{case.name}.txt", STEPS_A_CYCLE, shunt)
 
 
 # ----------------------------------------------------------------------------
@@ -93,12 +93,12 @@ def zero_stop(case):
     return ZERO_START_S + (3 + ZERO_STROBES) * 4 * case.period + 2 * case.period
 
 
-def zero_deck(corner, case, band, dac, dcc, name):
+def zero_deck(corner, case, band, dac, dcc, name, shunt):
     saves = ["v(src)", f"v({STROBE_NODE})", f"v({CROSS_NODES[0]})", f"v({CROSS_NODES[1]})",
              "v(bb_cross)", "v(bb_polarity)"]
     drive = static_drive(case, band, dac, dcc, ZERO_START_S)
     return top_deck(corner, case, f"detector zero {case.name} dac {dac}", drive, zero_stop(case), None,
-                    saves, f"{name}.txt", STEPS_A_CYCLE)
+                    saves, f"{name}.txt", STEPS_A_CYCLE, shunt)
 
 
 def decision_threshold(leads, decisions):
@@ -137,7 +137,7 @@ def find_zero(corner, case, folder, band, dac_target, gain, dcc, jobs):
 
     def one(code):
         name = f"zero_d{code}"
-        spice.run(zero_deck(corner, case, band, code, dcc, name), folder, name)
+        run_top(lambda shunt: zero_deck(corner, case, band, code, dcc, name, shunt), folder, name)
         return strobe_leads(case, Path(folder) / f"{name}.txt", corner.vdd, ZERO_START_S, ZERO_STROBES)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -239,7 +239,7 @@ def run_case(corner, case, jobs):
     library = build_cosim(work / "logic", {"PRESET_BAND": band, "PRESET_DAC": dac, "PRESET_DCC": dcc,
                                            "TRACK_STEP": TRACK_STEP, "INJ_DELAY": INJ_DELAY})
     logic = logic_include(library, work / "logic" / "logic.inc")
-    spice.run(loop_deck(corner, case, logic), work, "loop")
+    run_top(lambda shunt: loop_deck(corner, case, logic, shunt), work, "loop")
     figures = evaluate(case, work / f"{case.name}.txt", corner.vdd)
     figures.update(band=band, dac_4fin=dac_target, dac=dac, dcc=dcc,
                    zero_pct=(dac - dac_target) * gain * 100)
@@ -248,15 +248,16 @@ def run_case(corner, case, jobs):
 
 
 def main():
+    chosen = [case for case in CASES if len(sys.argv) < 2 or case.name in sys.argv[1:]]
     corner = spice.corner_from_env()
     start_wall = time.time()
     results = {}
 
     try:
         # cases side by side, each with half of the jobs for its tuning and zero runs
-        with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
-            futures = {case.name: pool.submit(run_case, corner, case, max(1, JOBS // len(CASES)))
-                       for case in CASES}
+        with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
+            futures = {case.name: pool.submit(run_case, corner, case, max(1, JOBS // len(chosen)))
+                       for case in chosen}
             for name, future in futures.items():
                 results[name] = future.result()
     finally:
@@ -267,7 +268,8 @@ def main():
     # figures for signoff
     print(f"locked = {min(r['locked'] for r in results.values())}")
     print(f"dj_pp_ps = {max(r['dj_pp_ps'] for r in results.values()):.3f}")
-    print(f"power_mw = {results['f1p2_d60']['power_mw']:.3f}")
+    if "f1p2_d60" in results:
+        print(f"power_mw = {results['f1p2_d60']['power_mw']:.3f}")
 
 
 if __name__ == "__main__":

@@ -111,6 +111,21 @@ Strobe 8.4 ps late at tt
    alignment left out. clk_bb is driven straight from the NOR gate (5.8 ps earlier) and
    the delay line is split unequally (2.7 ps earlier).
 
+Strobe at the pulse centre decided 19 ps early
+   The plan put the detector's sampling instant at the skipped pulse's centre plus the
+   converter delay. A near-reset injector releases stage 1 at the end of the pulse, so
+   in lock an injected stage 1 crosses about 37 ps after the pulse centre through the
+   converter at tt, not 17 ps. Frozen runs at tt with 1.2 GHz input showed the detector
+   deciding late up to 3% fast, well past the least-jitter point. The centre marker is
+   taken after 17.2 of the line's 18 kohm, and two inverters follow the strobe NOR,
+   which moves the comparators' decision 14 ps later.
+
+Whole-top operating point with the detector counter
+   With the pulse counter in bb_gate, the whole top no longer found its operating point
+   with the 10 Gohm node shunt, through gmin stepping, source stepping or the transient
+   operating point, while the same top with the earlier divider did. The whole-top decks
+   use a 1 Gohm node shunt, which draws at most 0.7 nA a node.
+
 Strobe bench operating point
    The strobe bench failed its operating point with a singular matrix, then stopped with
    a time step too small at ck_rx. It starts with ``uic`` and settles 1 ns before bb_sel

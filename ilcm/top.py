@@ -2,6 +2,8 @@
 # top.py   Whole-top decks with a 50 ohm input and lane loads
 # ----------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 
 from ilcm import measure, spice
@@ -41,7 +43,11 @@ def input_pwl(case, stop, step_at=None, step=100e-12):
     return clean
 
 
-def top_deck(corner, case, title, drive, stop, step_at, saves, data, steps_a_cycle):
+# Node shunts tried in turn until the whole top finds its operating point
+SHUNTS = (1e9, 1e8)
+
+
+def top_deck(corner, case, title, drive, stop, step_at, saves, data, steps_a_cycle, shunt=SHUNTS[0]):
     """The whole analog top with lane loads and a 50 ohm input; drive sets the logic pins."""
     text = spice.deck_start(corner, title)
     text += spice.flatten(spice.CIRCUITS / "ilcm_top.sp") + "\n"
@@ -67,16 +73,27 @@ def top_deck(corner, case, title, drive, stop, step_at, saves, data, steps_a_cyc
     # ring starts from a fixed state
     text += ".ic v(xtop.xcore.s0p)=0 v(xtop.xcore.s0n)={vdd} v(xtop.xcore.s1p)=0 v(xtop.xcore.s1n)={vdd}\n"
 
-    # A 1 Gohm shunt on every node lets the operating point converge; the floating
-    # internal nodes of gate-capacitor devices and the counter's dynamic nodes
-    # otherwise leave the matrix singular (10 Gohm no longer converged once the
-    # detector counter was added). It draws at most 0.7 nA a node.
+    # A shunt on every node lets the operating point converge; the floating internal
+    # nodes of gate-capacitor devices and the counter's dynamic nodes otherwise leave
+    # the matrix singular. 1 Gohm draws at most 0.7 nA a node; 100 Mohm, the fallback,
+    # gives a dynamic node a 30 ns time constant, against 5 ns of holding at most.
     step = 1 / (4 * case.f_in) / steps_a_cycle
-    text += f".options method=trap rshunt=1e9\n.tran {step:.3e} {stop:.6e}\n"
+    text += f".options method=trap rshunt={shunt:g}\n.tran {step:.3e} {stop:.6e}\n"
     text += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
     text += f"wrdata {data} {' '.join(saves)}\n"
     text += ".endc\n.end\n"
     return text
+
+
+def run_top(make_deck, folder, name):
+    """Run a whole-top deck, trying each node shunt until the operating point converges."""
+    for shunt in SHUNTS:
+        try:
+            return spice.run(make_deck(shunt), folder, name)
+        except spice.SpiceError as error:
+            if not re.search(r"op failed|operating point", str(error), re.IGNORECASE) or shunt == SHUNTS[-1]:
+                raise
+            print(f"# {name}: no operating point with a {shunt:g} ohm node shunt, trying the next", flush=True)
 
 
 def static_drive(case, band, dac, dcc, t_on):
