@@ -233,6 +233,14 @@ Loop bench over its CPU budget
    time limit. The largest time step is a hundredth of a ring cycle, half of what jitter
    figures need, so dj_pp_ps is coarse until the loop is made cheaper.
 
+Repaired loop wandered before it locked
+   In the loop bench at tt with 1.2 GHz input, preset at the detector's zero, the ck0
+   phase against ck_in wandered from the start of injection until about 43 ns, the
+   output swap toggled three times and the first window counted two slips. After 43 ns
+   the loop held ck0 within 3 ps. Not mended yet. The cause is not found; the slow
+   settling of the decoupled DAC bias after start-up and the ring's start from its
+   initial conditions are the first suspects.
+
 Output phase ripples with the detector strobe
    At ss with 0.8 GHz input the loop held lock without slips, but the ck0 phase against
    the input rippled by about 6 ps with a period of four input cycles, the rate of the

@@ -182,9 +182,10 @@ def run(deck, folder, name):
         raise SpiceError("ngspice is not on PATH") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log_path.write_text(done.stdout)
+    # the log first, so that the error names the line that stopped the run
+    check_log(done.stdout, log_path)
     if done.returncode != 0:
         raise SpiceError(f"{log_path}: ngspice exited with {done.returncode}")
-    check_log(done.stdout, log_path)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return done.stdout, seconds
 
