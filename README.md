@@ -45,8 +45,11 @@ different DAC; the CI run of `signoff run` repeats them on the final circuits.
 | Highest ring frequency (GHz) | 7.77 | 5.99 | 10.01 | 4.8 or more |
 | Least overlap of adjacent bands (%) | 47.8 | 37.0 | 56.3 | 20 or more |
 
-With every wire load doubled, band 31 at DAC 1023 reaches only 4.64 GHz at ss (hand
-run, schematic), short of the 4.8 GHz stretch row.
+![Ring tuning ranges](doc/plots/ring_tuning.png)
+
+The plot is made by `tools/plot_tuning.py` from the logs of those hand runs. With every
+wire load doubled, band 31 at DAC 1023 reaches only 4.64 GHz at ss (hand run,
+schematic), short of the 4.8 GHz stretch row.
 
 The closed loop is judged by the loop bench (`make loop`). At its corner it tunes the
 ring with the shared tuning deck, finds the corrector code for the input duty, measures
