@@ -63,6 +63,13 @@ Time step too small at a code source
    then a start from rest. ``tests/test_tuning.py`` keeps the failing point as a
    regression run.
 
+Time step too small from a snapshot
+   In a clean-clone CI run the ring bench at tt stopped at band 0, DAC 0 with a time step
+   too small at ring node s0n, 0.73 ns into a run started from the snapshot of its
+   neighbour point. The same deck ran from rest, and the gear method did not help. A run
+   from a snapshot that stops this way is run again from rest. The hand runs had used two
+   jobs, so their chains of snapshots differed and never met it.
+
 Floating plates of open bank switches
    An open switch leaves its plate floating, so a frequency depends on how the run
    started, by about 0.1% between starts. Not mended.

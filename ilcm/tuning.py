@@ -213,6 +213,10 @@ def measure_point(corner, folder, band, dac, near=None):
             try:
                 log, seconds = spice.run(deck, folder, run_name)
             except spice.SpiceError as error:
+                # A run from a snapshot can stop with a time step too small at a ring
+                # node (band 0, DAC 0 at tt); it starts from rest instead.
+                if start is not None and re.search(r"timestep too small", str(error), re.IGNORECASE):
+                    break
                 # no operating point: try the next solver setting
                 if not re.search(r"op failed|operating point", str(error), re.IGNORECASE):
                     raise
