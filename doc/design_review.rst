@@ -257,9 +257,9 @@ target were made outside CI on the schematic.
      - 0.000 ps
      - 0.3 ps
    * - R11
-     - Ring bench at tt, ss and ff (hand runs of ``benches/ring.py``; the DAC differed
-       slightly between corners); ring bench against a tuning run at ss, band 16, DAC 0
-     - 2.04 to 7.77, 1.44 to 5.99, 2.97 to 10.01 GHz, least overlap 47.8, 37.0, 56.3%;
+     - Ring bench at tt (hand run of ``benches/ring.py``), ss and ff (clean-clone run of
+       ``.ci/run``); ring bench against a tuning run at ss, band 16, DAC 0 (hand runs)
+     - 2.04 to 7.77, 1.44 to 5.99, 2.97 to 10.01 GHz, least overlap 47.9, 36.3, 56.3%;
        2.312 GHz against 2.313 GHz settled
      - 3.2 and 4.8 GHz, 20%; 0.5%
    * - R4, R12

@@ -34,22 +34,23 @@ that are not met yet, and the parts not built yet, are listed in `signoff/pendin
 which CI prints.
 
 The ring bench runs the ring with every load that it carries in the top and counts
-periods after the DAC has settled. The table gives its figures from hand runs of
-`benches/ring.py` at each corner (`tools/run_bench.py`, the corner laid as signoff lays
-it). The DAC was being reworked while these ran, so each corner simulated a slightly
-different DAC; the CI run of `signoff run` repeats them on the final circuits.
+periods after the DAC has settled. The table gives its figures on the present circuits:
+ss and ff from the ring bench in a clean-clone run of `.ci/run`, tt from a hand run of
+`benches/ring.py` with four jobs (`tools/run_bench.py`, the corner laid as signoff lays
+it), because the clean-clone run stopped at tt on a time step too small, since mended.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Lowest ring frequency (GHz) | 2.04 | 1.44 | 2.97 | 3.2 or less |
 | Highest ring frequency (GHz) | 7.77 | 5.99 | 10.01 | 4.8 or more |
-| Least overlap of adjacent bands (%) | 47.8 | 37.0 | 56.3 | 20 or more |
+| Least overlap of adjacent bands (%) | 47.9 | 36.3 | 56.3 | 20 or more |
 
 ![Ring tuning ranges](doc/plots/ring_tuning.png)
 
-The plot is made by `tools/plot_tuning.py` from the logs of those hand runs. With every
-wire load doubled, band 31 at DAC 1023 reaches only 4.64 GHz at ss (hand run,
-schematic), short of the 4.8 GHz stretch row.
+The plot is made by `tools/plot_tuning.py` from the logs of earlier hand runs of the
+same bench, while the DAC was still being reworked (within 1% of the table). With every
+wire load doubled, the ring reaches only 4.64 GHz at ss (clean-clone run, schematic),
+short of the 4.8 GHz stretch row.
 
 The closed loop is judged by the loop bench (`make loop`). At its corner it tunes the
 ring with the shared tuning deck, finds the corrector code for the input duty, measures
