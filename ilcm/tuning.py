@@ -217,6 +217,11 @@ def measure_point(corner, folder, band, dac, near=None):
                 # node (band 0, DAC 0 at tt); it starts from rest instead.
                 if start is not None and re.search(r"timestep too small", str(error), re.IGNORECASE):
                     break
+                # A run that ends before its windows fails its measures; it is read on as
+                # a run that counted too few periods and is run again longer.
+                if re.search(r"measure\s+t_\d\s+when.*out of interval", str(error), re.IGNORECASE):
+                    log = ""
+                    break
                 # no operating point: try the next solver setting
                 if not re.search(r"op failed|operating point", str(error), re.IGNORECASE):
                     raise
