@@ -70,6 +70,12 @@ Time step too small from a snapshot
    from a snapshot that stops this way is run again from rest. The hand runs had used two
    jobs, so their chains of snapshots differed and never met it.
 
+Loop tuning stopped at ss and ff
+   In the clean-clone CI run the loop bench's tuning at 0.8 GHz stopped at ss (band 22,
+   DAC 0) and at ff (band 0, DAC 0), because a run that ended before its count windows
+   failed its measures, and the log check stopped the bench before the tuning could run
+   it again longer. Such a run is now read on as one that counted too few periods.
+
 Floating plates of open bank switches
    An open switch leaves its plate floating, so a frequency depends on how the run
    started, by about 0.1% between starts. Not mended.
