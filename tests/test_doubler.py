@@ -26,6 +26,19 @@ FIGURES = ("pulses_enabled", "pulses_disabled", "pulses_skip", "pulses_in_skip",
 
 FAILURE = re.compile(r"\bError\b|aborted|timestep too small", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^\s*\w+\s+=\s")
+MEASURE_FAILURE = re.compile(r"measure\s+\w+\s.*(out of interval|failed)|RHS .* invalid|no such variable", re.IGNORECASE)
+
+
+class Figures(dict):
+    """Bench figures; a figure whose measure failed fails the test that reads it."""
+
+    log = None
+
+    def __getitem__(self, name):
+        value = super().__getitem__(name)
+        if value is None:
+            pytest.fail(f"the bench printed no figure {name} (its measure failed), log in {self.log}")
+        return value
 
 
 # ----------------------------------------------------------------------------
@@ -62,18 +75,18 @@ def figures(tmp_path_factory):
     if result.returncode != 0:
         pytest.fail(f"ngspice exited with code {result.returncode}, log in {run}")
 
-    # Figure and measure lines are skipped, because spacing_error_ps would
-    # otherwise match the failure pattern.
+    # Figure lines are skipped, because spacing_error_ps would otherwise match the
+    # failure pattern. A failed measure leaves its figure out and fails the tests
+    # that read it.
     for line in log.splitlines():
-        if not FIGURE_LINE.match(line) and FAILURE.search(line):
+        if not FIGURE_LINE.match(line) and FAILURE.search(line) and not MEASURE_FAILURE.search(line):
             pytest.fail(f"ngspice reported a failure ({line.strip()}), log in {run}")
 
-    values = {}
+    values = Figures()
+    values.log = run
     for name in FIGURES:
-        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
-        if match is None:
-            pytest.fail(f"the bench printed no figure {name}, log in {run}")
-        values[name] = float(match.group(1))
+        match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+        values[name] = float(match.group(1)) if match else None
     return values
 
 
