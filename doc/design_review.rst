@@ -268,13 +268,13 @@ target were made outside CI on the schematic.
        span 15.25% in band 0 and 14.37% in band 31, mean step 0.0145% at tt
      - 0.3 ps; 12%, 0.006 to 0.015%
    * - R14, R1
-     - Loop bench at tt, 1.2 GHz input (hand run)
-     - after the step no slip, ck0 70 ps off its old phase plus the step, out_swap
-       toggled three times during acquisition
+     - Loop bench at tt, clean-clone CI run
+     - after the step no slip, ck0 82 and 70 ps off its old phase plus the step at 0.8 and
+       1.2 GHz, out_swap toggled two or three times during acquisition
      - 5 ps
    * - R18
-     - Loop bench at tt, 1.2 GHz case alone (hand run)
-     - 54 CPU minutes
+     - Loop bench at tt, clean-clone CI run
+     - 108 CPU minutes; the whole CI took 63 minutes of wall time on eight cores
      - 30 minutes of wall time a corner
 
 The strobe was moved 14 ps later after these strobe bench runs, to where an injected

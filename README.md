@@ -60,15 +60,21 @@ and 1.2 GHz with 60% duty side by side. The lock test, the jitter and the power 
 defined in the plan's verification section; lock also requires ck0 after the 100 ps step
 within 5 ps of its old phase plus the step.
 
-The loop does not meet the lock test at tt yet. In a hand run of the loop bench at tt
-(schematic, 100 time steps a ring cycle) with 1.2 GHz input, preset at the detector's
-zero (band 24, DAC 534), the ck0 phase against ck_in wandered from the start of injection
-until about 43 ns and the output swap toggled three times, so the first window counted
-two slips. From 43 ns on the loop held ck0 within 3 ps against ck_in with no slip, which
-is just over the 2 ps of the lock test. That case took 54 CPU minutes, and the
-analog supply drew 0.42 mW over its first window. The 0.8 GHz case stopped on the
-operating point of a zero-search run, which the fallback node shunt now mends; CI runs
-both. The rows stand in `signoff/pending` with these figures.
+The loop does not meet the lock test at tt yet. The table gives the loop bench's figures
+at tt from a clean-clone run of `.ci/run` (schematic, 100 time steps a ring cycle).
+
+| Figure | 0.8 GHz, 40% duty | 1.2 GHz, 60% duty | Limit |
+|---|---|---|---|
+| Slips in the first window | 1 | 2 | 0 |
+| Phase movement after the step, 16 cycles (ps) | 2.94 | 2.84 | less than 2 |
+| ck0 against its old phase plus the step (ps) | -81.6 | -70.4 | within 5 |
+| Preset DAC code, detector's zero against the tuned 4 f_in code | 495, +0.42% | 534, +0.42% | |
+| Analog power over the first window (mW) | 0.48 | 0.42 | 8 at tt |
+
+In both cases the ck0 phase against ck_in wanders for about 35 ns after injection starts
+and the output swap toggles two or three times, so the first window counts slips and its
+jitter is meaningless. After that the loop holds ck0 within 3 ps with no slip. The bench
+took 108 CPU minutes at tt, against the plan's 30 minutes of wall time.
 
 Block figures at tt from the design runs outside CI (injection sweep, strobe, kick and
 carry benches) are in the design review, section 1.4, each with its make target.
