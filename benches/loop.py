@@ -82,7 +82,7 @@ def loop_deck(corner, case, logic_file, shunt):
     saves = ["v(src)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(ck_ring4)",
              "v(xtop.pulse)", "v(inj_en)", "v(out_swap)", "i(vdd)"]
     return top_deck(corner, case, f"closed loop {case.name}", drive, case.t_stop, case.t_step,
-                    saves, f"{case.name}.txt", STEPS_A_CYCLE, shunt)
+                    saves, f"{case.name}.txt", STEPS_A_CYCLE, shunt, STEP_S)
 
 
 # ----------------------------------------------------------------------------

@@ -47,8 +47,12 @@ def input_pwl(case, stop, step_at=None, step=100e-12):
 SHUNTS = (1e9, 1e8)
 
 
-def top_deck(corner, case, title, drive, stop, step_at, saves, data, steps_a_cycle, shunt=SHUNTS[0]):
-    """The whole analog top with lane loads and a 50 ohm input; drive sets the logic pins."""
+def top_deck(corner, case, title, drive, stop, step_at, saves, data, steps_a_cycle, shunt=SHUNTS[0],
+             step=100e-12):
+    """The whole analog top with lane loads and a 50 ohm input; drive sets the logic pins.
+
+    From step_at on, the input edges are late by step.
+    """
     text = spice.deck_start(corner, title)
     text += spice.flatten(spice.CIRCUITS / "ilcm_top.sp") + "\n"
     text += spice.flatten(spice.BENCHES / "lane_load.sp") + "\n"
@@ -57,7 +61,7 @@ def top_deck(corner, case, title, drive, stop, step_at, saves, data, steps_a_cyc
     text += "Vdd vdd 0 {vdd}\nVlane vdd_lane 0 {vdd}\n"
 
     # input through 50 ohm
-    pwl = " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in input_pwl(case, stop, step_at))
+    pwl = " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in input_pwl(case, stop, step_at, step))
     text += f"Vin src 0 PWL({pwl})\nRsrc src ck_in {SOURCE_OHM}\n"
 
     text += drive + "\n"
