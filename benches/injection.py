@@ -24,7 +24,7 @@ from ilcm.tuning import tune  # noqa: E402
 # Sweep
 # ----------------------------------------------------------------------------
 
-DETUNING_PCT  = (-2.0, -1.0, -0.5, -0.25, 0.0, 0.25, 0.5, 1.0, 2.0, 4.0)
+DETUNING_PCT  = (-2.0, -1.0, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 2.0, 4.0)
 FREE_FROM_S   = 3.5e-9       # free-running count starts once the DAC has settled
 INJECT_S      = 4.5e-9       # injection and strobes start
 STROBES       = 4            # strobes read after the first two

@@ -33,6 +33,8 @@ WINDOW_CYCLES  = 32          # slip and jitter window, input cycles
 PHASE_CYCLES   = 16          # phase settling window, input cycles
 PHASE_MAX_S    = 2e-12
 POLARITY_MAX_S = 5e-12       # ck0 after the step against its phase before it, plus the step
+START_ERROR    = 0.30        # least output phase error at injection start, share of a period
+START_AIM      = 0.50        # the input is delayed so that the ring starts at the other lock point
 STEPS_A_CYCLE  = 100         # largest time step, as a share of a ring cycle
 TRACK_STEP     = 1
 INJ_DELAY      = 1
@@ -41,6 +43,16 @@ INJ_DELAY      = 1
 ZERO_DETUNING  = (-0.005, 0.0125, 0.03)   # free-running error of each run against 4 f_in
 ZERO_START_S   = 3e-9        # injection and strobes start once the DAC has settled
 ZERO_STROBES   = 4           # strobes read after the first two, both skip parities
+
+# The logic's co-simulation starts every output low at the operating point (d_cosim sets
+# its outputs to zero until the logic first runs), so ring_en is low there and the ring
+# DAC's current-source biases start at vdd. Fed by a few microamps, they take some 40 ns
+# to settle after ring_en rises, which would leave the ring starved for the first half of
+# a 100 ns run. The loop deck therefore starts these nodes at their enabled values, read
+# at the end of the detector-zero runs at the same corner, where ring_en is high from
+# the start: the state after a start-up that the logic has waited out.
+DAC_BIAS_NODES = ("xtop.xcore.xring.xdac.pbias", "xtop.xcore.xring.xdac.pbias_lo",
+                  "xtop.xcore.xring.xdac.nbias")
 
 JOBS = int(os.environ.get("ILCM_JOBS", "4"))
 
@@ -76,13 +88,38 @@ CASES = [Case("f0p8_d40", 0.8e9, 0.40), Case("f1p2_d60", 1.2e9, 0.60)]
 # Top deck
 # ----------------------------------------------------------------------------
 
-def loop_deck(corner, case, logic_file, shunt):
+def loop_deck(corner, case, logic_file, shunt, bias, delay=0.0, stop=None, data=None):
+    """The closed loop; stop and data shorten the run for the start-phase run."""
     drive = f"Vrst rst_n 0 PWL(0 0 {RESET_S:.4e} 0 {RESET_S + 20e-12:.4e} {{vdd}})\n"
     drive += Path(logic_file).read_text()
     saves = ["v(src)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(ck_ring4)",
-             "v(xtop.pulse)", "v(inj_en)", "v(out_swap)", "i(vdd)"]
-    return top_deck(corner, case, f"closed loop {case.name}", drive, case.t_stop, case.t_step,
-                    saves, f"{case.name}.txt", STEPS_A_CYCLE, shunt, STEP_S)
+             "v(xtop.pulse)", "v(inj_en)", "v(out_swap)", "i(vdd)", "v(xtop.xcore.xring.vtop)"]
+    saves += [f"v({node})" for node in DAC_BIAS_NODES]
+    return top_deck(corner, case, f"closed loop {case.name}", drive, stop or case.t_stop, case.t_step,
+                    saves, data or f"{case.name}.txt", STEPS_A_CYCLE, shunt, STEP_S, start=bias, delay=delay)
+
+
+def free_phase(case, path, vdd):
+    """ck0 phase against the last input edge before injection starts, ring free-running."""
+    wave = measure.read_wrdata(path)
+    t = wave["time"]
+    enable = measure.crossings(t, wave["v(inj_en)"], vdd / 2, "rise")
+    if enable.size != 1:
+        raise measure.MeasureError(f"{path}: inj_en rose {enable.size} times, not once")
+    ref = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
+    before = ref[ref < enable[0]][-1:]
+    if before.size != 1:
+        raise measure.MeasureError(f"{path}: no input edge before injection")
+    return float(measure.phase(before, measure.crossings(t, wave["v(ck0)"], vdd / 2, "rise"),
+                               case.period / 4)[0])
+
+
+def input_delay(free, settled, period):
+    """Input delay that puts the free-running ring START_AIM of a period from its settled phase.
+
+    Delaying the input by d lowers every phase against it by d.
+    """
+    return float((free - settled - START_AIM * period) % period)
 
 
 # ----------------------------------------------------------------------------
@@ -95,7 +132,7 @@ def zero_stop(case):
 
 def zero_deck(corner, case, band, dac, dcc, name, shunt):
     saves = ["v(src)", f"v({STROBE_NODE})", f"v({CROSS_NODES[0]})", f"v({CROSS_NODES[1]})",
-             "v(bb_cross)", "v(bb_polarity)"]
+             "v(bb_cross)", "v(bb_polarity)", "v(ck0)"] + [f"v({node})" for node in DAC_BIAS_NODES]
     drive = static_drive(case, band, dac, dcc, ZERO_START_S)
     return top_deck(corner, case, f"detector zero {case.name} dac {dac}", drive, zero_stop(case), None,
                     saves, f"{name}.txt", STEPS_A_CYCLE, shunt)
@@ -142,6 +179,7 @@ def find_zero(corner, case, folder, band, dac_target, gain, dcc, jobs):
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(one, codes))
+    bias = dac_bias(Path(folder) / f"zero_d{codes[0]}.txt")
     for code, (leads, decisions) in zip(codes, results):
         print(f"# {case.name} zero search: dac {code} lead {np.mean(leads) * 1e12:+.2f} ps "
               f"(each {' '.join(f'{x * 1e12:+.1f}' for x in leads)}) early {' '.join(map(str, decisions))}",
@@ -152,7 +190,42 @@ def find_zero(corner, case, folder, band, dac_target, gain, dcc, jobs):
     zero = detector_zero(codes, mean_leads, threshold)
     print(f"# {case.name} zero search: decision threshold {threshold * 1e12:+.2f} ps, zero at dac {zero:.1f}",
           flush=True)
-    return int(np.clip(round(zero), 0, 1023)), codes, mean_leads
+    nearest = codes[int(np.argmin(np.abs(np.asarray(codes) - zero)))]
+    settled = settled_phase(case, Path(folder) / f"zero_d{nearest}.txt", corner.vdd)
+    return int(np.clip(round(zero), 0, 1023)), codes, mean_leads, bias, settled
+
+
+def settled_phase(case, path, vdd, count=4):
+    """ck0 phase against the input once injected, as the logic's output swap presents it.
+
+    The run holds out_swap low, so where bb_polarity reads high the logic would swap the
+    outputs and ck0 would sit half a ring period later. Circular mean of the last count
+    input edges that have a ck0 edge after them.
+    """
+    wave = measure.read_wrdata(path)
+    t = wave["time"]
+    period = case.period / 4
+    ref = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
+    ck0 = measure.crossings(t, wave["v(ck0)"], vdd / 2, "rise")
+    ref = ref[ref < ck0[-1]][-count:] if ck0.size else ref[:0]
+    if ref.size < count:
+        raise measure.MeasureError(f"{path}: fewer than {count} injected input edges with a ck0 edge after")
+    angle = measure.phase(ref, ck0, period) * 2 * np.pi / period
+    phase = float(np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi) * period / (2 * np.pi))
+    polarity = float(wave["v(bb_polarity)"][-1]) > vdd / 2
+    return (phase + (period / 2 if polarity else 0.0)) % period
+
+
+def dac_bias(path):
+    """The ring DAC's bias nodes at the end of a run with ring_en high throughout."""
+    wave = measure.read_wrdata(path)
+    bias = {}
+    for node in DAC_BIAS_NODES:
+        key = f"v({node})"
+        if key not in wave:
+            raise measure.MeasureError(f"{path}: no {key}")
+        bias[node] = float(wave[key][-1])
+    return bias
 
 
 # ----------------------------------------------------------------------------
@@ -216,9 +289,12 @@ def evaluate(case, path, vdd):
     current = -wave["i(vdd)"]
     figures["power_mw"] = measure.mean_power(t, current, vdd, start, stop) * 1e3
 
+    # a run that started nearer its lock point than the test asks for has not shown lock
+    figures["start_ok"] = int(abs(figures["start_error_pct"]) >= START_ERROR * 100)
     figures["locked"] = int(all(figures[f"{label}_slips"] == 0 for label in windows)
                             and all(figures[f"{label}_drift_ps"] < PHASE_MAX_S * 1e12 for label in windows)
-                            and abs(figures["step_move_ps"]) <= POLARITY_MAX_S * 1e12)
+                            and abs(figures["step_move_ps"]) <= POLARITY_MAX_S * 1e12
+                            and figures["start_ok"] == 1)
     return figures
 
 
@@ -234,12 +310,22 @@ def run_case(corner, case, jobs):
     search = find_code(case.duty, case.f_in / 1e9, [f'.include "{corner.header}"'],
                        [f'.include "{corner.netlist}"'], work / "dcc", vdd=corner.vdd)
     dcc = search.code
-    dac, codes, leads = find_zero(corner, case, work / "zero", band, dac_target, gain, dcc, jobs)
+    dac, codes, leads, bias, settled = find_zero(corner, case, work / "zero", band, dac_target, gain, dcc, jobs)
+    print(f"# {case.name} DAC bias at the start: " + " ".join(f"{node.split('.')[-1]} {value:.4f} V"
+                                                           for node, value in bias.items()), flush=True)
 
     library = build_cosim(work / "logic", {"PRESET_BAND": band, "PRESET_DAC": dac, "PRESET_DCC": dcc,
                                            "TRACK_STEP": TRACK_STEP, "INJ_DELAY": INJ_DELAY})
     logic = logic_include(library, work / "logic" / "logic.inc")
-    run_top(lambda shunt: loop_deck(corner, case, logic, shunt), work, "loop")
+    # start phase: a run up to injection gives the free-running ring's phase, and the input
+    # is delayed so that the ring starts at the other lock point
+    run_top(lambda shunt: loop_deck(corner, case, logic, shunt, bias, stop=case.t_inject, data="free.txt"),
+            work, "free")
+    free = free_phase(case, work / "free.txt", corner.vdd)
+    delay = input_delay(free, settled, case.period / 4)
+    print(f"# {case.name} start: free-running phase {free * 1e12:.1f} ps, settled {settled * 1e12:.1f} ps, "
+          f"input delayed {delay * 1e12:.1f} ps", flush=True)
+    run_top(lambda shunt: loop_deck(corner, case, logic, shunt, bias, delay), work, "loop")
     figures = evaluate(case, work / f"{case.name}.txt", corner.vdd)
     figures.update(band=band, dac_4fin=dac_target, dac=dac, dcc=dcc,
                    zero_pct=(dac - dac_target) * gain * 100)

@@ -249,10 +249,27 @@ Loop bench over its CPU budget
 Repaired loop wandered before it locked
    In the loop bench at tt with 1.2 GHz input, preset at the detector's zero, the ck0
    phase against ck_in wandered from the start of injection until about 43 ns, the
-   output swap toggled three times and the first window counted two slips. After 43 ns
-   the loop held ck0 within 3 ps. Not mended yet. The cause is not found; the slow
-   settling of the decoupled DAC bias after start-up and the ring's start from its
-   initial conditions are the first suspects.
+   output swap toggled three times and the first window counted two slips. Cause: the
+   logic's co-simulation holds every output low at the operating point (d_cosim sets
+   its outputs to zero until the logic first runs), so ring_en was low there and the
+   ring DAC's pbias sat at vdd. Fed by about 3 uA through its 200 fF of decoupling and
+   the gates of the sources, pbias was still 0.47 V at 16 ns against its settled
+   0.377 V, and the ring barely oscillated until about 14 ns while the tracking
+   integrator acted on decisions of a stopped ring (hand run of the loop deck to 16 ns
+   at tt, schematic). Fix: the loop deck starts the DAC's bias nodes at their values
+   with ring_en high, read from the detector-zero runs at its corner, as after a
+   start-up that the logic has waited out. The same presets then gave no slip in
+   either window at 0.8 and 1.2 GHz and ck0 within 0.6 ps of its old phase plus the
+   step (development run of the loop deck at tt, schematic). The DAC's own start-up
+   time stays a figure for the sequencer's cold start.
+
+Loop runs started near their lock point
+   With the ring running from the start, the 0.8 GHz run at tt began 4.7% of a period
+   from its settled phase, where the test asks for 30% or more. The loop bench now runs
+   the loop deck up to injection once, reads the free-running ring's phase there, and
+   delays the input so that the ring starts half a period (the other lock point) from
+   its settled phase, which it reads from the detector-zero run nearest the zero. A run
+   that still starts nearer than 30% is not counted as locked.
 
 Output phase ripples with the detector strobe
    At ss with 0.8 GHz input the loop held lock without slips, but the ck0 phase against

@@ -22,10 +22,12 @@ def bits(value, width):
 # Decks
 # ----------------------------------------------------------------------------
 
-def input_pwl(case, stop, step_at=None, step=100e-12):
-    """Input clock edges, with the phase step from step_at on, as PWL points (t, fraction of vdd)."""
+def input_pwl(case, stop, step_at=None, step=100e-12, delay=0.0):
+    """Input clock edges, with the phase step from step_at on, as PWL points (t, fraction of vdd).
+
+    The first rising edge is at 0.2 ns plus delay."""
     points, k = [(0.0, 0.0)], 0
-    start = 0.2e-9
+    start = 0.2e-9 + delay
     while True:
         rise = start + k * case.period
         if rise > stop:
@@ -48,10 +50,11 @@ SHUNTS = (1e9, 1e8)
 
 
 def top_deck(corner, case, title, drive, stop, step_at, saves, data, steps_a_cycle, shunt=SHUNTS[0],
-             step=100e-12):
+             step=100e-12, start=None, delay=0.0):
     """The whole analog top with lane loads and a 50 ohm input; drive sets the logic pins.
 
-    From step_at on, the input edges are late by step.
+    From step_at on, the input edges are late by step; every input edge is late by delay.
+    start maps further nodes to their values at the operating point.
     """
     text = spice.deck_start(corner, title)
     text += spice.flatten(spice.CIRCUITS / "ilcm_top.sp") + "\n"
@@ -61,7 +64,7 @@ def top_deck(corner, case, title, drive, stop, step_at, saves, data, steps_a_cyc
     text += "Vdd vdd 0 {vdd}\nVlane vdd_lane 0 {vdd}\n"
 
     # input through 50 ohm
-    pwl = " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in input_pwl(case, stop, step_at, step))
+    pwl = " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in input_pwl(case, stop, step_at, step, delay))
     text += f"Vin src 0 PWL({pwl})\nRsrc src ck_in {SOURCE_OHM}\n"
 
     text += drive + "\n"
@@ -76,6 +79,8 @@ def top_deck(corner, case, title, drive, stop, step_at, saves, data, steps_a_cyc
 
     # ring starts from a fixed state
     text += ".ic v(xtop.xcore.s0p)=0 v(xtop.xcore.s0n)={vdd} v(xtop.xcore.s1p)=0 v(xtop.xcore.s1n)={vdd}\n"
+    if start:
+        text += ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()) + "\n"
 
     # A shunt on every node lets the operating point converge; the floating internal
     # nodes of gate-capacitor devices and the counter's dynamic nodes otherwise leave

@@ -30,8 +30,12 @@ def square(time, period, delay, duty=0.5):
     return VDD * value
 
 
-def write_run(path, case, jump):
-    """A locked run whose ck0 moves by jump at the input step (the step itself is 100 ps)."""
+def write_run(path, case, jump, start_error=0.4):
+    """A locked run whose ck0 moves by jump at the input step (the step itself is 100 ps).
+
+    Before injection ck0 sits start_error of an output period late, and it reaches its
+    settled phase over two input cycles after injection starts.
+    """
     time = np.arange(0, case.t_stop, STEP)
     late = time >= case.t_step
     out_period = case.period / 4
@@ -39,11 +43,13 @@ def write_run(path, case, jump):
     columns = {"v(src)": square(time - shift, case.period, 0.2e-9)}
     # the ring moves to its new phase over two input cycles, as a relock does
     ring_shift = jump * np.clip((time - case.t_step) / (2 * case.period), 0.0, 1.0)
+    inject = case.t_inject - 1e-9
+    ring_shift = ring_shift + start_error * out_period * (1 - np.clip((time - inject) / (2 * case.period), 0.0, 1.0))
     for index, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
         columns[f"v({name})"] = square(time - ring_shift, out_period, 0.23e-9 + index * out_period / 4)
     columns["v(ck_ring4)"] = square(time - ring_shift, case.period, 0.23e-9)
     columns["v(xtop.pulse)"] = np.zeros_like(time)
-    columns["v(inj_en)"] = np.where(time > case.t_inject - 1e-9, VDD, 0.0)
+    columns["v(inj_en)"] = np.where(time > inject, VDD, 0.0)
     columns["v(out_swap)"] = np.zeros_like(time)
     columns["i(vdd)"] = np.full_like(time, -1e-3)
     names = ["time"] + list(columns)
@@ -64,6 +70,59 @@ def test_following_the_step_is_locked(case, tmp_path):
     assert figures["lock_slips"] == 0 and figures["relock_slips"] == 0
     assert figures["power_mw"] == pytest.approx(0.7, rel=1e-6)
     assert figures["dj_pp_ps"] < 0.05
+
+
+def test_start_error_is_read_against_the_settled_phase(case, tmp_path):
+    write_run(tmp_path / "run.txt", case, loop.STEP_S, start_error=0.4)
+    figures = loop.evaluate(case, tmp_path / "run.txt", VDD)
+    assert figures["start_error_pct"] == pytest.approx(40, abs=0.1)
+    write_run(tmp_path / "run.txt", case, loop.STEP_S, start_error=-0.35)
+    figures = loop.evaluate(case, tmp_path / "run.txt", VDD)
+    assert figures["start_error_pct"] == pytest.approx(-35, abs=0.1)
+    assert figures["start_ok"] == 1
+
+
+def test_start_near_the_lock_point_is_not_lock(case, tmp_path):
+    # a run that starts 10% from its lock point has not shown pull-in from 30%
+    write_run(tmp_path / "run.txt", case, loop.STEP_S, start_error=0.1)
+    figures = loop.evaluate(case, tmp_path / "run.txt", VDD)
+    assert figures["start_ok"] == 0
+    assert figures["locked"] == 0
+
+
+def test_input_delay_aims_half_a_period_from_the_settled_phase():
+    period = 200e-12
+    # free-running 150 ps, settled 20 ps: a delay d gives 150 - d = 20 + 100 (mod 200)
+    assert loop.input_delay(150e-12, 20e-12, period) == pytest.approx(30e-12)
+    # the other order of the same two phases wraps round
+    assert loop.input_delay(20e-12, 150e-12, period) == pytest.approx(170e-12)
+    assert 0 <= loop.input_delay(0.0, 0.0, period) < period
+
+
+def write_settled(path, case, delay, polarity):
+    time = np.arange(0, 20 * case.period, STEP)
+    columns = {"v(src)": square(time, case.period, 0.2e-9),
+               "v(ck0)": square(time, case.period / 4, 0.2e-9 + delay),
+               "v(bb_polarity)": np.full_like(time, VDD if polarity else 0.0)}
+    table = np.column_stack([time] + list(columns.values()))
+    np.savetxt(path, table, header=" ".join(["time"] + list(columns)), comments="", fmt="%.9e")
+
+
+def test_settled_phase_adds_half_a_ring_period_at_polarity_high(case, tmp_path):
+    out_period = case.period / 4
+    write_settled(tmp_path / "zero.txt", case, 30e-12, polarity=False)
+    assert loop.settled_phase(case, tmp_path / "zero.txt", VDD) == pytest.approx(30e-12, abs=0.1e-12)
+    write_settled(tmp_path / "zero.txt", case, 30e-12, polarity=True)
+    assert loop.settled_phase(case, tmp_path / "zero.txt", VDD) == pytest.approx(30e-12 + out_period / 2,
+                                                                                  abs=0.1e-12)
+
+
+def test_settled_phase_near_the_wrap(case, tmp_path):
+    # a phase just under a period must not average with its neighbours into the middle
+    out_period = case.period / 4
+    write_settled(tmp_path / "zero.txt", case, out_period - 1e-12, polarity=False)
+    value = loop.settled_phase(case, tmp_path / "zero.txt", VDD)
+    assert min(value, out_period - value) == pytest.approx(1e-12, abs=0.2e-12)
 
 
 def test_other_lock_point_fails_the_polarity_rule(case, tmp_path):
