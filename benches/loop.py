@@ -7,7 +7,7 @@ import os
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -40,7 +40,8 @@ TRACK_STEP     = 1
 INJ_DELAY      = 1
 
 # detector zero search, tracking frozen
-ZERO_DETUNING  = (-0.005, 0.0125, 0.03)   # free-running error of each run against 4 f_in
+ZERO_DETUNING  = (-0.005, 0.0125, 0.03)   # coarse round: free-running error against 4 f_in
+ZERO_FINE      = (-0.0025, 0.0, 0.0025)   # fine round: error against the coarse round's zero
 ZERO_START_S   = 3e-9        # injection and strobes start once the DAC has settled
 ZERO_STROBES   = 4           # strobes read after the first two, both skip parities
 
@@ -169,29 +170,47 @@ def detector_zero(codes, mean_leads, threshold):
 
 
 def find_zero(corner, case, folder, band, dac_target, gain, dcc, jobs):
-    """Detector zero at this corner from frozen runs around four times the input."""
-    codes = [int(np.clip(round(dac_target + detuning / gain), 0, 1023)) for detuning in ZERO_DETUNING]
+    """Detector zero at this corner from frozen runs around four times the input.
+
+    A coarse round brackets the zero; a fine round around its estimate narrows the
+    decision threshold and gives the local slope of the lead against the code.
+    """
 
     def one(code):
         name = f"zero_d{code}"
         run_top(lambda shunt: zero_deck(corner, case, band, code, dcc, name, shunt), folder, name)
         return strobe_leads(case, Path(folder) / f"{name}.txt", corner.vdd, ZERO_START_S, ZERO_STROBES)
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        results = list(pool.map(one, codes))
+    def run_round(codes):
+        with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+            results = dict(zip(codes, pool.map(one, codes)))
+        for code in codes:
+            leads, decisions = results[code]
+            print(f"# {case.name} zero search: dac {code} lead {np.mean(leads) * 1e12:+.2f} ps "
+                  f"(each {' '.join(f'{x * 1e12:+.1f}' for x in leads)}) early {' '.join(map(str, decisions))}",
+                  flush=True)
+        return results
+
+    def estimate(results, codes):
+        threshold = decision_threshold(np.concatenate([leads for leads, _ in results.values()]),
+                                       np.concatenate([decisions for _, decisions in results.values()]))
+        zero = detector_zero(codes, [float(np.mean(results[code][0])) for code in codes], threshold)
+        print(f"# {case.name} zero search: decision threshold {threshold * 1e12:+.2f} ps, zero at dac "
+              f"{zero:.1f}", flush=True)
+        return zero
+
+    coarse = sorted({int(np.clip(round(dac_target + detuning / gain), 0, 1023)) for detuning in ZERO_DETUNING})
+    results = run_round(coarse)
+    zero = estimate(results, coarse)
+    fine = sorted({int(np.clip(round(zero + detuning / gain), 0, 1023)) for detuning in ZERO_FINE})
+    results.update(run_round([code for code in fine if code not in results]))
+    zero = estimate(results, fine)
+
+    codes = sorted(results)
     bias = dac_bias(Path(folder) / f"zero_d{codes[0]}.txt")
-    for code, (leads, decisions) in zip(codes, results):
-        print(f"# {case.name} zero search: dac {code} lead {np.mean(leads) * 1e12:+.2f} ps "
-              f"(each {' '.join(f'{x * 1e12:+.1f}' for x in leads)}) early {' '.join(map(str, decisions))}",
-              flush=True)
-    threshold = decision_threshold(np.concatenate([leads for leads, _ in results]),
-                                   np.concatenate([decisions for _, decisions in results]))
-    mean_leads = [float(np.mean(leads)) for leads, _ in results]
-    zero = detector_zero(codes, mean_leads, threshold)
-    print(f"# {case.name} zero search: decision threshold {threshold * 1e12:+.2f} ps, zero at dac {zero:.1f}",
-          flush=True)
     nearest = codes[int(np.argmin(np.abs(np.asarray(codes) - zero)))]
     settled = settled_phase(case, Path(folder) / f"zero_d{nearest}.txt", corner.vdd)
+    mean_leads = [float(np.mean(results[code][0])) for code in codes]
     return int(np.clip(round(zero), 0, 1023)), codes, mean_leads, bias, settled
 
 
@@ -344,6 +363,12 @@ def main():
         with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
             futures = {case.name: pool.submit(run_case, corner, case, max(1, JOBS // len(chosen)))
                        for case in chosen}
+            done, _ = wait(futures.values(), return_when=FIRST_EXCEPTION)
+            failed = [future for future in done if future.exception() is not None]
+            if failed:
+                # the bench's figures are lost, so the other case stops too
+                spice.stop_runs()
+                raise failed[0].exception()
             for name, future in futures.items():
                 results[name] = future.result()
     finally:

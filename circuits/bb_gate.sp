@@ -119,9 +119,10 @@ Nbp1   clk_m   clk_n   vdd     vdd  pmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.
 Nbn1   clk_m   clk_n   vss     vss  nmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7  $ 2 fins: light load on the NOR
 Nbp2   clk_bb  clk_m   vdd     vdd  pmos_slvt nfin=6 l=20n asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7  $ 6 fins: drives both comparator clocks
 Nbn2   clk_bb  clk_m   vss     vss  nmos_slvt nfin=6 l=20n asej=4.38e-15 adej=4.38e-15 psej=3.24e-7 pdej=3.24e-7  $ 6 fins: drives both comparator clocks
-* Gate load on clk_m: the detuning sweep at tt with 1.2 GHz input put the comparators'
-* decision 0.69% fast of the least-jitter point without it, where the ring crosses about
-* 3.8 ps after the comparators decide; 4 and 8 fins moved the strobe 1.4 and 2.8 ps.
+* Gate load on clk_m: without it, the detuning sweep at tt with 1.2 GHz input put the
+* comparators' decision 0.69% fast of the least-jitter point, where the ring crosses
+* about 3.8 ps after the comparators decide. With it the same sweep reads the lead at
+* DAC 503 3.76 ps later and the decision's sign change at the least-jitter point.
 Nbl    vss     clk_m   vss     vss  nmos_slvt nfin=11 l=20n asej=8.03e-15 adej=8.03e-15 psej=5.94e-7 pdej=5.94e-7  $ 11 fins: about 3.8 ps of strobe delay at tt
 
 * ----------------------------------------------------------------------------

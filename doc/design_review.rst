@@ -148,7 +148,8 @@ its runs showed.
        5 to 13 ps of jitter.
      - high
      - Tracking holds the detector's zero. The loop bench presets the DAC at the zero
-       that two frozen runs measure at its corner. The injection pulse is 38 ps.
+       that two rounds of three frozen runs measure at its corner. The injection pulse is
+       38 ps.
      - Injection sweep and loop bench at tt (section 1.4).
    * - R11
      - The ring bench left out the detector's load and read a failed measure as 0 GHz.
@@ -233,17 +234,19 @@ target were made outside CI on the schematic.
      - Figure
      - Budget
    * - R8, R17
-     - Detuning sweep at tt, 1.2 GHz input, tracking frozen, gating on, strobe before it
-       was moved (``make injection CORNER=tt``)
-     - held lock from -1.24% to +4.78% of 4 f_in (sweep points), least output jitter
-       1.02 ps at +0.86%; the detector decided late at every point
+     - Detuning sweep at tt, 1.2 GHz input at 50% duty, tracking frozen, gating on, with
+       the strobe's gate load (``tools/run_bench.py --corner tt benches/injection.py
+       --input 1p2``, the deck of ``make injection``)
+     - held lock at every point from -1.24% to +4.78% of 4 f_in (free-running count of
+       each run); least output jitter at +0.864% (parabola; 1.29 ps at +0.78%); the
+       decision changed sign once, at +0.866%
      - one sign change within 0.1% of the least-jitter point; zero-correction point within
-       0.2% of 4 f_in
-   * - R8, R10
-     - Frozen runs of the loop bench at tt, 1.2 GHz input, after the strobe was moved
-       (hand run of ``benches/loop.py``)
-     - late at DAC 466, early at DAC 595 and 725, zero at DAC 534 (+0.42% of the tuned
-       4 f_in code)
+       0.2% of 4 f_in (missed)
+   * - R8
+     - The same sweep before the strobe's gate load, strobe already moved to where an
+       injected stage 1 crosses (same command)
+     - one sign change, at +1.55%, 0.69% fast of the least-jitter point; the lead at
+       DAC 503 read 3.76 ps earlier than with the load
      - as above
    * - R8, R15
      - Strobe bench (``make strobe``), zero against the skipped pulse's centre plus the
@@ -267,16 +270,21 @@ target were made outside CI on the schematic.
      - kick 0.210 ps at 511/512 and 0.123 ps at 255/256 at tt, 0.235 and 0.186 ps at ss;
        span 15.25% in band 0 and 14.37% in band 31, mean step 0.0145% at tt
      - 0.3 ps; 12%, 0.006 to 0.015%
-   * - R14, R1
-     - Loop bench at tt, clean-clone CI run
-     - after the step no slip, ck0 82 and 70 ps off its old phase plus the step at 0.8 and
-       1.2 GHz, out_swap toggled two or three times during acquisition
-     - 5 ps
+   * - R14, R1, R10
+     - Loop bench at tt, both cases, each started half a period from its settled phase
+       (hand run of ``benches/loop.py`` with six jobs through ``tools/run_bench.py``, the
+       corner laid as signoff lays it)
+     - locked in both cases: no slip in either window; phase movement over the last 16
+       cycles 1.02 and 1.13 ps at 0.8 GHz, 1.45 and 1.02 ps at 1.2 GHz; start error
+       -49.9% and -48.4%; ck0 +0.12 and -0.83 ps from its old phase plus the step, with
+       out_swap changing at the start and after the step; preset DAC 482 and 484
+     - no slip; 2 ps; 30% or more; 5 ps
    * - R18
-     - Loop bench at tt, clean-clone CI run
-     - 108 CPU minutes; the whole CI took 63 minutes of wall time on eight cores
+     - Loop bench at tt, the same hand run
+     - 172 CPU minutes, 47 minutes of wall time
      - 30 minutes of wall time a corner
 
-The strobe was moved 14 ps later after these strobe bench runs, to where an injected
-stage 1 crosses, so its zero against the skipped pulse's centre now reads about that
-much by design. The sweep has not been repeated with the moved strobe.
+The strobe bench runs above predate two changes to the strobe: it was moved 14 ps later,
+to where an injected stage 1 crosses, and an 11-fin gate load then delayed it a further
+3.8 ps, which put the decision's sign change at the least-jitter point in the sweep at
+tt. The strobe bench has not been rerun since.

@@ -271,6 +271,26 @@ Loop runs started near their lock point
    its settled phase, which it reads from the detector-zero run nearest the zero. A run
    that still starts nearer than 30% is not counted as locked.
 
+Phase dip after every eighth input cycle
+   With the ring started biased, the loop at tt held without slips, but ck0 dipped by
+   2.5 to 3 ps against its mean once every eight input cycles, at one skip parity, so
+   the phase moved 2.5 to 3.2 ps over 16 cycles (limit 2). The detuning sweep put the
+   detector's sign change at +1.55% and the least output jitter at +0.86%, so tracking
+   held the ring 0.69% fast of the point where a skipped pulse costs nothing, and each
+   skipped pulse left two ring periods of that error. Fix: an 11-fin gate load on the
+   strobe path in ``bb_gate.sp`` delays the comparators' clock by 3.8 ps; the sweep then
+   put the sign change at +0.866% against least jitter at +0.864%.
+
+Preset 24 codes from the zero
+   The three frozen runs of the zero search lay 0.5% slow, 1.25% fast and 3% fast of
+   4 f_in, so the decision threshold, the midpoint between the largest late lead and the
+   smallest early lead, was known only to within 10 ps (-4.65 ps, where the sweep shows
+   about -6.3 ps). The loop was preset at DAC 533 where the zero lay near 509 and spent
+   the first window slewing one code a strobe, which added a trend to the phase (2.12 ps
+   over 16 cycles at 1.2 GHz, tt). The search now runs a second round of three frozen
+   runs at its first estimate and 0.25% either side, and takes the threshold from all
+   six runs and the slope from the fine round.
+
 Output phase ripples with the detector strobe
    At ss with 0.8 GHz input the loop held lock without slips, but the ck0 phase against
    the input rippled by about 6 ps with a period of four input cycles, the rate of the

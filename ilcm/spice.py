@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -167,6 +168,29 @@ def check_log(text, log):
         raise SpiceError(f"{log}: ngspice ran no analysis")
 
 
+# Runs of this process, so that a bench whose result is already lost can stop the rest
+_RUNNING = set()
+_RUNNING_LOCK = threading.Lock()
+_STOPPED = threading.Event()
+
+
+def stop_runs():
+    """Kill every ngspice run of this process and refuse new ones.
+
+    A bench calls this once one of its parallel parts has failed, since its figures are
+    lost and the other runs would only take CPU time from the rest of CI.
+    """
+    _STOPPED.set()
+    with _RUNNING_LOCK:
+        for process in list(_RUNNING):
+            process.kill()
+
+
+def allow_runs():
+    """Undo stop_runs (for tests)."""
+    _STOPPED.clear()
+
+
 def run(deck, folder, name):
     """Write and run one deck in batch mode, one thread. Returns (log text, CPU seconds)."""
     folder = Path(folder)
@@ -174,20 +198,34 @@ def run(deck, folder, name):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
+    if _STOPPED.is_set():
+        raise SpiceError(f"{deck_path}: not run, the bench stopped its runs after a failure")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdin=subprocess.DEVNULL,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   errors="replace")
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
+    with _RUNNING_LOCK:
+        _RUNNING.add(process)
+        if _STOPPED.is_set():
+            process.kill()
+    try:
+        output, _ = process.communicate()
+    finally:
+        with _RUNNING_LOCK:
+            _RUNNING.discard(process)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log_path.write_text(done.stdout)
+    log_path.write_text(output)
+    if _STOPPED.is_set():
+        raise SpiceError(f"{log_path}: stopped, the bench stopped its runs after a failure")
     # the log first, so that the error names the line that stopped the run
-    check_log(done.stdout, log_path)
-    if done.returncode != 0:
-        raise SpiceError(f"{log_path}: ngspice exited with {done.returncode}")
+    check_log(output, log_path)
+    if process.returncode != 0:
+        raise SpiceError(f"{log_path}: ngspice exited with {process.returncode}")
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return done.stdout, seconds
+    return output, seconds
 
 
 def measures(text, names):

@@ -2,8 +2,12 @@
 # test_spice.py   ngspice log checks and measure reading
 # ----------------------------------------------------------------------------
 
+import threading
+import time
+
 import pytest
 
+from ilcm import spice
 from ilcm.spice import SpiceError, check_log, corner_from_env, measures, run
 
 CLEAN = """Circuit: * ring tuning point
@@ -61,6 +65,34 @@ def test_run_reads_the_log(tmp_path):
            ".meas tran t_bad when v(a)=0.5 rise=9\n.end\n"
     with pytest.raises(SpiceError, match="out of interval"):
         run(deck, tmp_path, "failing")
+
+
+LONG_DECK = "* long run\nV1 a 0 SIN(0 1 1G)\nR1 a b 1k\nC1 b 0 1p\n.tran 1f 2u\n.end\n"
+
+
+def test_stopped_runs_end_at_once_and_refuse_new_ones(tmp_path):
+    caught = []
+
+    def one():
+        try:
+            run(LONG_DECK, tmp_path, "long")
+        except SpiceError as error:
+            caught.append(str(error))
+
+    worker = threading.Thread(target=one)
+    started = time.monotonic()
+    worker.start()
+    time.sleep(1.0)
+    try:
+        spice.stop_runs()
+        worker.join(timeout=30)
+        assert not worker.is_alive()
+        assert time.monotonic() - started < 30
+        assert caught and "stopped" in caught[0]
+        with pytest.raises(SpiceError, match="not run"):
+            run(LONG_DECK, tmp_path, "refused")
+    finally:
+        spice.allow_runs()
 
 
 def test_corner_needs_signoff_variables():

@@ -54,27 +54,36 @@ short of the 4.8 GHz stretch row.
 
 The closed loop is judged by the loop bench (`make loop`). At its corner it tunes the
 ring with the shared tuning deck, finds the corrector code for the input duty, measures
-the detector's zero with three frozen runs of the whole top, presets the logic there and
-runs the whole transistor loop with the logic under d_cosim, for 0.8 GHz with 40% duty
+the detector's zero with two rounds of three frozen runs of the whole top, presets the
+logic there and runs the whole transistor loop with the logic under d_cosim, for 0.8 GHz with 40% duty
 and 1.2 GHz with 60% duty side by side. The lock test, the jitter and the power are
 defined in the plan's verification section; lock also requires ck0 after the 100 ps step
 within 5 ps of its old phase plus the step.
 
-The loop does not meet the lock test at tt yet. The table gives the loop bench's figures
-at tt from a clean-clone run of `.ci/run` (schematic, 100 time steps a ring cycle).
+The logic's co-simulation holds every output low at the operating point, so the loop deck
+starts the ring DAC's bias nodes at their values with ring_en high, read from the frozen
+runs. Each run starts half a period from its settled phase: a short run of the loop deck up to
+injection reads the free-running ring's phase, and the input is delayed so that the ring
+starts at the other lock point. The loop meets the lock test at tt in both cases. The
+table gives the loop bench's figures at tt from a hand run of `benches/loop.py` through
+`tools/run_bench.py`, the corner laid as signoff lays it (schematic, 100 time steps a ring
+cycle); CI runs the same deck.
 
 | Figure | 0.8 GHz, 40% duty | 1.2 GHz, 60% duty | Limit |
 |---|---|---|---|
-| Slips in the first window | 1 | 2 | 0 |
-| Phase movement after the step, 16 cycles (ps) | 2.94 | 2.84 | less than 2 |
-| ck0 against its old phase plus the step (ps) | -81.6 | -70.4 | within 5 |
-| Preset DAC code, detector's zero against the tuned 4 f_in code | 495, +0.42% | 534, +0.42% | |
-| Analog power over the first window (mW) | 0.48 | 0.42 | 8 at tt |
+| Output phase error at injection start (share of a period) | -49.9% | -48.4% | 30% or more |
+| Slips in the first and second window | 0, 0 | 0, 0 | 0 |
+| Phase movement over the last 16 cycles, before and after the step (ps) | 1.02, 1.13 | 1.45, 1.02 | less than 2 |
+| ck0 against its old phase plus the step (ps) | +0.12 | -0.83 | within 5 |
+| Preset DAC code (detector's zero) against the tuned 4 f_in code | 482 against 464 | 484 against 503 | |
+| Peak-to-peak time-interval error, 32 cycles before the step (ps) | 155.3 | 105.7 | 3 |
+| Analog power over the first window (mW) | 0.55 | 0.61 | 8 at tt |
 
-In both cases the ck0 phase against ck_in wanders for about 35 ns after injection starts
-and the output swap toggles two or three times, so the first window counts slips and its
-jitter is meaningless. After that the loop holds ck0 within 3 ps with no slip. The bench
-took 108 CPU minutes at tt, against the plan's 30 minutes of wall time.
+The jitter window holds the output swap: a ring started half a period away lands at the
+other lock point, and out_swap follows bb_polarity about three ck_ref4 cycles after
+injection starts, inside the 32 cycles before the step. Between swaps ck0 dips by about
+1.5 ps once every eight input cycles, at one skip parity. The bench took 172 CPU minutes
+and 47 minutes of wall time at tt, against the plan's 30 minutes of wall time.
 
 Block figures at tt from the design runs outside CI (injection sweep, strobe, kick and
 carry benches) are in the design review, section 1.4, each with its make target.
