@@ -47,9 +47,9 @@ ZERO_STROBES   = 4           # strobes read after the first two, both skip parit
 
 # The logic's co-simulation starts every output low at the operating point (d_cosim sets
 # its outputs to zero until the logic first runs), so ring_en is low there and the ring
-# DAC's current-source biases start at vdd. Fed by a few microamps, they take some 40 ns
-# to settle after ring_en rises, which would leave the ring starved for the first half of
-# a 100 ns run. The loop deck therefore starts these nodes at their enabled values, read
+# DAC's current-source biases start at vdd. Fed by a few microamps, pbias was still 0.47 V
+# against its settled 0.377 V 16 ns after ring_en rose (hand run at tt), and the ring
+# barely ran until about 14 ns of a 100 ns run. The loop deck therefore starts these nodes at their enabled values, read
 # at the end of the detector-zero runs at the same corner, where ring_en is high from
 # the start: the state after a start-up that the logic has waited out.
 DAC_BIAS_NODES = ("xtop.xcore.xring.xdac.pbias", "xtop.xcore.xring.xdac.pbias_lo",
@@ -108,11 +108,16 @@ def free_phase(case, path, vdd):
     if enable.size != 1:
         raise measure.MeasureError(f"{path}: inj_en rose {enable.size} times, not once")
     ref = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
-    before = ref[ref < enable[0]][-1:]
+    ck0 = measure.crossings(t, wave["v(ck0)"], vdd / 2, "rise")
+    return phase_before(ref, ck0, enable[0], case.period / 4)
+
+
+def phase_before(ref, ck0, inject, period):
+    """ck0 phase against the last input edge before inject."""
+    before = ref[ref < inject][-1:]
     if before.size != 1:
-        raise measure.MeasureError(f"{path}: no input edge before injection")
-    return float(measure.phase(before, measure.crossings(t, wave["v(ck0)"], vdd / 2, "rise"),
-                               case.period / 4)[0])
+        raise measure.MeasureError("no input edge before injection")
+    return float(measure.phase(before, ck0, period)[0])
 
 
 def input_delay(free, settled, period):
@@ -286,8 +291,7 @@ def evaluate(case, path, vdd):
         figures[f"{label}_drift_ps"] = measure.phase_drift(inside, outputs["ck0"], out_period, PHASE_CYCLES) * 1e12
 
     # phase error at injection start, against the point that the ring settles at
-    before = ref[ref < enable[0]][-1:]
-    start_phase = measure.phase(before, outputs["ck0"], out_period)[0]
+    start_phase = phase_before(ref, outputs["ck0"], enable[0], out_period)
     settled = figures["lock_phase_ps"] * 1e-12
     figures["start_error_pct"] = float(wrap(start_phase - settled, out_period) / out_period * 100)
 

@@ -82,6 +82,14 @@ def test_start_error_is_read_against_the_settled_phase(case, tmp_path):
     assert figures["start_ok"] == 1
 
 
+def test_free_phase_reads_the_ring_before_injection(case, tmp_path):
+    # ck0 runs 0.23 ns after the input edges, 40% of an output period late before injection
+    write_run(tmp_path / "run.txt", case, loop.STEP_S, start_error=0.4)
+    out_period = case.period / 4
+    expected = (0.03e-9 + 0.4 * out_period) % out_period
+    assert loop.free_phase(case, tmp_path / "run.txt", VDD) == pytest.approx(expected, abs=0.1e-12)
+
+
 def test_start_near_the_lock_point_is_not_lock(case, tmp_path):
     # a run that starts 10% from its lock point has not shown pull-in from 30%
     write_run(tmp_path / "run.txt", case, loop.STEP_S, start_error=0.1)
