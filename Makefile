@@ -7,7 +7,7 @@ CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 RUNS    := build/runs
 
-.PHONY: all deps test check loop ring injection carry kick strobe loop-dev signoff pending clean
+.PHONY: all deps test check loop ring injection carry kick strobe loop-whole loop-dev signoff pending clean
 
 all: test
 
@@ -45,6 +45,10 @@ kick: deps
 
 strobe: deps
 	$(PYTHON) tools/run_bench.py benches/strobe.py --corner $(CORNER) --out $(RUNS)/strobe_$(CORNER)
+
+# Loop bench with the whole transistor loop at any corner, beside the split's runs
+loop-whole: deps
+	ILCM_WHOLE=1 $(PYTHON) tools/run_bench.py benches/loop.py --corner $(CORNER) --out $(RUNS)/loop_whole_$(CORNER)
 
 # Loop bench with the listed blocks behavioural (all, none or a list)
 BEHAVIOURAL ?= all

@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ilcm import measure, spice  # noqa: E402
-from ilcm.top import CROSS_NODES, STROBE_NODE, run_top, static_drive, strobe_leads, top_deck  # noqa: E402
+from ilcm.top import run_top, top_deck  # noqa: E402
 from ilcm.cosim import build_cosim, logic_include  # noqa: E402
 from ilcm.dcc_search import find_code  # noqa: E402
 from ilcm.tuning import tune  # noqa: E402
@@ -39,19 +39,26 @@ STEPS_A_CYCLE  = 100         # largest time step, as a share of a ring cycle
 TRACK_STEP     = 1
 INJ_DELAY      = 1
 
-# detector zero search, tracking frozen
-ZERO_DETUNING  = (-0.005, 0.0125, 0.03)   # coarse round: free-running error against 4 f_in
-ZERO_FINE      = (-0.0025, 0.0, 0.0025)   # fine round: error against the coarse round's zero
-ZERO_START_S   = 3e-9        # injection and strobes start once the DAC has settled
-ZERO_STROBES   = 4           # strobes read after the first two, both skip parities
+# The specification's split: ten input cycles on transistors alone, started in lock
+WHOLE_CORNERS  = ("tt",)     # corners that also run the whole transistor loop; ILCM_WHOLE=1 or 0 overrides
+CHECK_CYCLES   = 10          # input cycles judged, after one cycle of injection
+CHECK_STEPS    = 200         # time steps a ring cycle, for jitter
+SIGN_OFFSET    = 0.005       # preset of the sign run above the zero, share of 4 f_in
+SIGN_STEPS     = 100
+
+# detector zero, from a run of the loop that acquires it
+ACQ_STEP       = 64          # first DAC step, halved at each change of decision
+ACQ_DECISIONS  = 22          # decisions in the acquisition run
+ACQ_SETTLED    = 6           # last codes, each one TRACK_STEP from the one before, that give the zero
 
 # The logic's co-simulation starts every output low at the operating point (d_cosim sets
 # its outputs to zero until the logic first runs), so ring_en is low there and the ring
 # DAC's current-source biases start at vdd. Fed by a few microamps, pbias was still 0.47 V
 # against its settled 0.377 V 16 ns after ring_en rose (hand run at tt), and the ring
-# barely ran until about 14 ns of a 100 ns run. The loop deck therefore starts these nodes at their enabled values, read
-# at the end of the detector-zero runs at the same corner, where ring_en is high from
-# the start: the state after a start-up that the logic has waited out.
+# barely ran until about 14 ns of a 100 ns run. The loop deck therefore starts these
+# nodes at their enabled values, read at the end of the tuning runs at the same corner,
+# where ring_en is high from the start: the state after a start-up that the logic has
+# waited out.
 DAC_BIAS_NODES = ("xtop.xcore.xring.xdac.pbias", "xtop.xcore.xring.xdac.pbias_lo",
                   "xtop.xcore.xring.xdac.nbias")
 
@@ -89,15 +96,18 @@ CASES = [Case("f0p8_d40", 0.8e9, 0.40), Case("f1p2_d60", 1.2e9, 0.60)]
 # Top deck
 # ----------------------------------------------------------------------------
 
-def loop_deck(corner, case, logic_file, shunt, bias, delay=0.0, stop=None, data=None):
-    """The closed loop; stop and data shorten the run for the start-phase run."""
+def loop_deck(corner, case, logic_file, shunt, bias, delay=0.0, stop=None, data=None, steps=STEPS_A_CYCLE):
+    """The closed loop with its input step; a stop before the step gives a shorter run without it."""
     drive = f"Vrst rst_n 0 PWL(0 0 {RESET_S:.4e} 0 {RESET_S + 20e-12:.4e} {{vdd}})\n"
     drive += Path(logic_file).read_text()
     saves = ["v(src)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(ck_ring4)",
              "v(xtop.pulse)", "v(inj_en)", "v(out_swap)", "i(vdd)", "v(xtop.xcore.xring.vtop)"]
     saves += [f"v({node})" for node in DAC_BIAS_NODES]
-    return top_deck(corner, case, f"closed loop {case.name}", drive, stop or case.t_stop, case.t_step,
-                    saves, data or f"{case.name}.txt", STEPS_A_CYCLE, shunt, STEP_S, start=bias, delay=delay)
+    saves += [f"v(dac{k})" for k in range(10)]
+    stop = stop or case.t_stop
+    step_at = case.t_step if stop > case.t_step else None
+    return top_deck(corner, case, f"closed loop {case.name}", drive, stop, step_at,
+                    saves, data or f"{case.name}.txt", steps, shunt, STEP_S, start=bias, delay=delay)
 
 
 def free_phase(case, path, vdd):
@@ -120,111 +130,67 @@ def phase_before(ref, ck0, inject, period):
     return float(measure.phase(before, ck0, period)[0])
 
 
-def input_delay(free, settled, period):
-    """Input delay that puts the free-running ring START_AIM of a period from its settled phase.
+def input_delay(free, settled, period, aim=START_AIM):
+    """Input delay that puts the free-running ring aim of a period from its settled phase.
 
     Delaying the input by d lowers every phase against it by d.
     """
-    return float((free - settled - START_AIM * period) % period)
+    return float((free - settled - aim * period) % period)
+
+
+def injection_start(path, vdd):
+    """Time at which inj_en rises, once."""
+    wave = measure.read_wrdata(path)
+    enable = measure.crossings(wave["time"], wave["v(inj_en)"], vdd / 2, "rise")
+    if enable.size != 1:
+        raise measure.MeasureError(f"{path}: inj_en rose {enable.size} times, not once")
+    return float(enable[0])
 
 
 # ----------------------------------------------------------------------------
 # Detector zero
 # ----------------------------------------------------------------------------
 
-def zero_stop(case):
-    return ZERO_START_S + (3 + ZERO_STROBES) * 4 * case.period + 2 * case.period
+def acquisition_stop(case):
+    """Latest injection start, the arming cycle and ACQ_DECISIONS ck_ref4 cycles."""
+    return case.t_inject + (ACQ_DECISIONS + 2) * 4 * case.period
 
 
-def zero_deck(corner, case, band, dac, dcc, name, shunt):
-    saves = ["v(src)", f"v({STROBE_NODE})", f"v({CROSS_NODES[0]})", f"v({CROSS_NODES[1]})",
-             "v(bb_cross)", "v(bb_polarity)", "v(ck0)"] + [f"v({node})" for node in DAC_BIAS_NODES]
-    drive = static_drive(case, band, dac, dcc, ZERO_START_S)
-    return top_deck(corner, case, f"detector zero {case.name} dac {dac}", drive, zero_stop(case), None,
-                    saves, f"{name}.txt", STEPS_A_CYCLE, shunt)
+def decision_codes(case, path, vdd):
+    """DAC code just before each ck_ref4 update once injection has started."""
+    wave = measure.read_wrdata(path)
+    t = wave["time"]
+    enable = measure.crossings(t, wave["v(inj_en)"], vdd / 2, "rise")
+    if enable.size != 1:
+        raise measure.MeasureError(f"{path}: inj_en rose {enable.size} times, not once")
+    # ck_ref4 rises on every fourth input edge; the code is read half an input period
+    # before each of the input edges that follow injection
+    ref = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
+    reads = ref[ref > enable[0]] - case.period / 2
+    reads = reads[reads < t[-1]]
+    codes = dac_codes(wave, reads, vdd)
+    keep = np.concatenate([[True], np.diff(codes) != 0])
+    return codes[keep]
 
 
-def decision_threshold(leads, decisions):
-    """Lead at which the comparators change their decision, from strobes of both kinds.
+def acquired_zero(codes, settled=ACQ_SETTLED, step=TRACK_STEP):
+    """Mean of the last settled codes, once every one of them lies one step from the last.
 
-    Early strobes have the larger leads. The threshold is the midpoint between the largest
-    lead decided late and the smallest lead decided early.
+    The codes are the distinct DAC codes in the order the logic set them.
     """
-    leads = np.asarray(leads, dtype=float)
-    decisions = np.asarray(decisions)
-    if leads.size != decisions.size or leads.size == 0:
-        raise measure.MeasureError("leads and decisions must pair up")
-    early, late = leads[decisions == 1], leads[decisions == 0]
-    if early.size == 0 or late.size == 0:
-        kind = "early" if late.size == 0 else "late"
-        raise measure.MeasureError(f"the detector decided {kind} at every strobe, so its zero lies "
-                                   "outside the searched detunings")
-    return (late.max() + early.min()) / 2
-
-
-def detector_zero(codes, mean_leads, threshold):
-    """DAC code where the mean lead reaches the decision threshold, on a line through (code, lead)."""
-    codes = np.asarray(codes, dtype=float)
-    mean_leads = np.asarray(mean_leads, dtype=float)
-    if codes.size < 2 or codes.size != mean_leads.size:
-        raise measure.MeasureError("the zero search needs two or more (code, lead) pairs")
-    slope, offset = np.polyfit(codes, mean_leads, 1)
-    if not slope > 0:
-        raise measure.MeasureError(f"the lead does not grow with the DAC code (slope {slope:.3g} s a code)")
-    return (threshold - offset) / slope
-
-
-def find_zero(corner, case, folder, band, dac_target, gain, dcc, jobs):
-    """Detector zero at this corner from frozen runs around four times the input.
-
-    A coarse round brackets the zero; a fine round around its estimate narrows the
-    decision threshold and gives the local slope of the lead against the code.
-    """
-
-    def one(code):
-        name = f"zero_d{code}"
-        run_top(lambda shunt: zero_deck(corner, case, band, code, dcc, name, shunt), folder, name)
-        return strobe_leads(case, Path(folder) / f"{name}.txt", corner.vdd, ZERO_START_S, ZERO_STROBES)
-
-    def run_round(codes):
-        with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-            results = dict(zip(codes, pool.map(one, codes)))
-        for code in codes:
-            leads, decisions = results[code]
-            print(f"# {case.name} zero search: dac {code} lead {np.mean(leads) * 1e12:+.2f} ps "
-                  f"(each {' '.join(f'{x * 1e12:+.1f}' for x in leads)}) early {' '.join(map(str, decisions))}",
-                  flush=True)
-        return results
-
-    def estimate(results, codes):
-        threshold = decision_threshold(np.concatenate([leads for leads, _ in results.values()]),
-                                       np.concatenate([decisions for _, decisions in results.values()]))
-        zero = detector_zero(codes, [float(np.mean(results[code][0])) for code in codes], threshold)
-        print(f"# {case.name} zero search: decision threshold {threshold * 1e12:+.2f} ps, zero at dac "
-              f"{zero:.1f}", flush=True)
-        return zero
-
-    coarse = sorted({int(np.clip(round(dac_target + detuning / gain), 0, 1023)) for detuning in ZERO_DETUNING})
-    results = run_round(coarse)
-    zero = estimate(results, coarse)
-    fine = sorted({int(np.clip(round(zero + detuning / gain), 0, 1023)) for detuning in ZERO_FINE})
-    results.update(run_round([code for code in fine if code not in results]))
-    zero = estimate(results, fine)
-
-    codes = sorted(results)
-    bias = dac_bias(Path(folder) / f"zero_d{codes[0]}.txt")
-    nearest = codes[int(np.argmin(np.abs(np.asarray(codes) - zero)))]
-    settled = settled_phase(case, Path(folder) / f"zero_d{nearest}.txt", corner.vdd)
-    mean_leads = [float(np.mean(results[code][0])) for code in codes]
-    return int(np.clip(round(zero), 0, 1023)), codes, mean_leads, bias, settled
+    codes = np.asarray(codes, dtype=int)
+    if codes.size < settled + 1:
+        raise measure.MeasureError(f"{codes.size} codes, fewer than the {settled + 1} that the zero needs")
+    tail = codes[-(settled + 1):]
+    if not np.all(np.abs(np.diff(tail)) == step):
+        raise measure.MeasureError(f"the acquisition has not settled: last codes {' '.join(map(str, tail))}")
+    return float(np.mean(tail[1:]))
 
 
 def settled_phase(case, path, vdd, count=4):
-    """ck0 phase against the input once injected, as the logic's output swap presents it.
+    """ck0 phase against the input at the end of a run, as the logic's output swap presents it.
 
-    The run holds out_swap low, so where bb_polarity reads high the logic would swap the
-    outputs and ck0 would sit half a ring period later. Circular mean of the last count
-    input edges that have a ck0 edge after them.
+    Circular mean of the last count input edges that have a ck0 edge after them.
     """
     wave = measure.read_wrdata(path)
     t = wave["time"]
@@ -233,22 +199,19 @@ def settled_phase(case, path, vdd, count=4):
     ck0 = measure.crossings(t, wave["v(ck0)"], vdd / 2, "rise")
     ref = ref[ref < ck0[-1]][-count:] if ck0.size else ref[:0]
     if ref.size < count:
-        raise measure.MeasureError(f"{path}: fewer than {count} injected input edges with a ck0 edge after")
+        raise measure.MeasureError(f"{path}: fewer than {count} input edges with a ck0 edge after")
     angle = measure.phase(ref, ck0, period) * 2 * np.pi / period
-    phase = float(np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi) * period / (2 * np.pi))
-    polarity = float(wave["v(bb_polarity)"][-1]) > vdd / 2
-    return (phase + (period / 2 if polarity else 0.0)) % period
+    return float(np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi) * period / (2 * np.pi))
 
 
-def dac_bias(path):
-    """The ring DAC's bias nodes at the end of a run with ring_en high throughout."""
-    wave = measure.read_wrdata(path)
+def dac_bias(state):
+    """The ring DAC's bias nodes from the end state of a tuning run, named as in the top."""
     bias = {}
     for node in DAC_BIAS_NODES:
-        key = f"v({node})"
-        if key not in wave:
-            raise measure.MeasureError(f"{path}: no {key}")
-        bias[node] = float(wave[key][-1])
+        name = node.removeprefix("xtop.")
+        if name not in state:
+            raise measure.MeasureError(f"the tuning run's end state has no {name}")
+        bias[node] = float(state[name])
     return bias
 
 
@@ -321,37 +284,131 @@ def evaluate(case, path, vdd):
     return figures
 
 
+def dac_codes(wave, times, vdd):
+    """Ring DAC code that the logic drives at each of times."""
+    codes = np.zeros(len(times), dtype=int)
+    for k in range(10):
+        key = f"v(dac{k})"
+        if key not in wave:
+            raise measure.MeasureError(f"no {key} in the run")
+        codes += (np.interp(times, wave["time"], wave[key]) > vdd / 2).astype(int) << k
+    return codes
+
+
+def evaluate_check(case, path, vdd):
+    """Count, jitter and DAC codes of a run started in lock, over CHECK_CYCLES input cycles.
+
+    The window opens one input cycle after injection starts and holds every output
+    edge up to its end, so it spans two strobes and both skip parities.
+    """
+    wave = measure.read_wrdata(path)
+    t = wave["time"]
+    half = vdd / 2
+    enable = measure.crossings(t, wave["v(inj_en)"], half, "rise")
+    if enable.size != 1:
+        raise measure.MeasureError(f"{path}: inj_en rose {enable.size} times, not once")
+    start = enable[0] + case.period
+    stop = start + CHECK_CYCLES * case.period
+    if t[-1] < stop + case.period / 4:
+        raise measure.MeasureError(f"{path}: the run ends at {t[-1] * 1e9:.2f} ns, before its window")
+    ref = measure.crossings(t, wave["v(src)"], half, "rise")
+    ring4 = measure.crossings(t, wave["v(ck_ring4)"], half, "rise")
+    figures = {"slips": measure.cycle_slips(ref, ring4, case.period, start, stop)}
+    tie = {}
+    for name in ("ck0", "ck90", "ck180", "ck270"):
+        edges = measure.crossings(t, wave[f"v({name})"], half, "rise")
+        tie[name] = measure.tie_pp(edges[(edges >= start) & (edges < stop)]) * 1e12
+    figures["dj_name"], figures["dj_pp_ps"] = measure.worst(tie)
+    codes = dac_codes(wave, np.array([enable[0], stop]), vdd)
+    figures["dac_start"], figures["dac_end"] = int(codes[0]), int(codes[1])
+    return figures
+
+
+def sign_ok(preset, figures, offset):
+    """A preset above the zero must fall, one below it must rise, without a slip."""
+    move = figures["dac_end"] - preset
+    return int(figures["slips"] == 0 and (move < 0 if offset > 0 else move > 0))
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
-def run_case(corner, case, jobs):
+def run_case(corner, case, jobs, whole):
     work = corner.folder / case.name
     target = 4 * case.f_in
-    band, dac_target, table = tune(corner, work / "tune", target, jobs)
+    states = {}
+    band, dac_target, table = tune(corner, work / "tune", target, jobs, states)
     gain = (table[band, 1023] - table[band, 0]) / 1023 / target
     search = find_code(case.duty, case.f_in / 1e9, [f'.include "{corner.header}"'],
                        [f'.include "{corner.netlist}"'], work / "dcc", vdd=corner.vdd)
     dcc = search.code
-    dac, codes, leads, bias, settled = find_zero(corner, case, work / "zero", band, dac_target, gain, dcc, jobs)
+    nearest = min((key for key in states if key[0] == band), key=lambda key: abs(key[1] - dac_target))
+    bias = dac_bias(states[nearest])
     print(f"# {case.name} DAC bias at the start: " + " ".join(f"{node.split('.')[-1]} {value:.4f} V"
                                                            for node, value in bias.items()), flush=True)
 
-    library = build_cosim(work / "logic", {"PRESET_BAND": band, "PRESET_DAC": dac, "PRESET_DCC": dcc,
-                                           "TRACK_STEP": TRACK_STEP, "INJ_DELAY": INJ_DELAY})
-    logic = logic_include(library, work / "logic" / "logic.inc")
-    # start phase: a run up to injection gives the free-running ring's phase, and the input
-    # is delayed so that the ring starts at the other lock point
-    run_top(lambda shunt: loop_deck(corner, case, logic, shunt, bias, stop=case.t_inject, data="free.txt"),
+    def logic(name, preset, acquisition=TRACK_STEP):
+        library = build_cosim(work / name, {"PRESET_BAND": band, "PRESET_DAC": preset, "PRESET_DCC": dcc,
+                                            "TRACK_STEP": TRACK_STEP, "ACQ_STEP": acquisition,
+                                            "INJ_DELAY": INJ_DELAY})
+        return logic_include(library, work / name / "logic.inc")
+
+    # detector zero: the loop acquires it from the code for four times the input
+    logic_acquire = logic("logic_acquire", dac_target, ACQ_STEP)
+    run_top(lambda shunt: loop_deck(corner, case, logic_acquire, shunt, bias, stop=acquisition_stop(case),
+                                    data="acquire.txt"), work, "acquire")
+    codes = decision_codes(case, work / "acquire.txt", corner.vdd)
+    print(f"# {case.name} acquisition from dac {dac_target}: codes {' '.join(map(str, codes))}", flush=True)
+    zero = acquired_zero(codes)
+    dac = int(round(zero))
+    settled = settled_phase(case, work / "acquire.txt", corner.vdd)
+    figures = {"band": band, "dac_4fin": dac_target, "dac": dac, "dcc": dcc,
+               "zero_pct": (zero - dac_target) * gain * 100}
+
+    # free-running phase up to injection, at the preset
+    logic_zero = logic("logic", dac)
+    run_top(lambda shunt: loop_deck(corner, case, logic_zero, shunt, bias, stop=case.t_inject, data="free.txt"),
             work, "free")
     free = free_phase(case, work / "free.txt", corner.vdd)
-    delay = input_delay(free, settled, case.period / 4)
-    print(f"# {case.name} start: free-running phase {free * 1e12:.1f} ps, settled {settled * 1e12:.1f} ps, "
-          f"input delayed {delay * 1e12:.1f} ps", flush=True)
-    run_top(lambda shunt: loop_deck(corner, case, logic, shunt, bias, delay), work, "loop")
-    figures = evaluate(case, work / f"{case.name}.txt", corner.vdd)
-    figures.update(band=band, dac_4fin=dac_target, dac=dac, dcc=dcc,
-                   zero_pct=(dac - dac_target) * gain * 100)
+    enable = injection_start(work / "free.txt", corner.vdd)
+    period = case.period / 4
+
+    # Started in lock: count and jitter at the zero, and the sign of the correction from
+    # a preset above it; neither run reaches the input step. The whole loop starts the
+    # ring at the other lock point. The three runs go side by side.
+    check_delay = input_delay(free, settled, period, aim=0.0)
+    check_stop = enable + check_delay + (CHECK_CYCLES + 2) * case.period
+    preset = int(np.clip(round(dac + SIGN_OFFSET / gain), 0, 1023))
+    logic_sign = logic("logic_sign", preset)
+    runs = {
+        "check": lambda shunt: loop_deck(corner, case, logic_zero, shunt, bias, check_delay, check_stop,
+                                         "check.txt", CHECK_STEPS),
+        "sign": lambda shunt: loop_deck(corner, case, logic_sign, shunt, bias, check_delay, check_stop,
+                                        "sign.txt", SIGN_STEPS),
+    }
+    if whole:
+        whole_delay = input_delay(free, settled, period)
+        print(f"# {case.name} start: free-running phase {free * 1e12:.1f} ps, settled {settled * 1e12:.1f} ps, "
+              f"input delayed {whole_delay * 1e12:.1f} ps", flush=True)
+        runs["loop"] = lambda shunt: loop_deck(corner, case, logic_zero, shunt, bias, whole_delay)
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(runs)))) as pool:
+        for done in [pool.submit(run_top, deck, work, name) for name, deck in runs.items()]:
+            done.result()
+
+    check = evaluate_check(case, work / "check.txt", corner.vdd)
+    sign = evaluate_check(case, work / "sign.txt", corner.vdd)
+    figures.update(check_slips=check["slips"], dj_name=check["dj_name"], dj_pp_ps=check["dj_pp_ps"],
+                   check_dac=f"{check['dac_start']}..{check['dac_end']}", sign_preset=preset,
+                   sign_slips=sign["slips"], sign_dac_end=sign["dac_end"],
+                   sign_ok=sign_ok(preset, sign, SIGN_OFFSET))
+    print(f"# {case.name} started in lock: input delayed {check_delay * 1e12:.1f} ps, " +
+          " ".join(f"{key} {figures[key]}" for key in ("check_slips", "dj_name", "dj_pp_ps", "check_dac",
+                                                       "sign_preset", "sign_dac_end", "sign_ok")), flush=True)
+    if whole:
+        whole_figures = evaluate(case, work / f"{case.name}.txt", corner.vdd)
+        figures.update({f"whole_{key}" if key == "dj_pp_ps" else key: value
+                        for key, value in whole_figures.items() if key != "dj_name"})
     print(f"# {case.name}: " + " ".join(f"{key} {value}" for key, value in figures.items()), flush=True)
     return figures
 
@@ -359,13 +416,14 @@ def run_case(corner, case, jobs):
 def main():
     chosen = [case for case in CASES if len(sys.argv) < 2 or case.name in sys.argv[1:]]
     corner = spice.corner_from_env()
+    whole = {"1": True, "0": False}.get(os.environ.get("ILCM_WHOLE", ""), corner.name in WHOLE_CORNERS)
     start_wall = time.time()
     results = {}
 
     try:
         # cases side by side, each with half of the jobs for its tuning and zero runs
         with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
-            futures = {case.name: pool.submit(run_case, corner, case, max(1, JOBS // len(chosen)))
+            futures = {case.name: pool.submit(run_case, corner, case, max(1, JOBS // len(chosen)), whole)
                        for case in chosen}
             done, _ = wait(futures.values(), return_when=FIRST_EXCEPTION)
             failed = [future for future in done if future.exception() is not None]
@@ -381,10 +439,18 @@ def main():
         print(f"# wall minutes {(time.time() - start_wall) / 60:.2f}", flush=True)
 
     # figures for signoff
-    print(f"locked = {min(r['locked'] for r in results.values())}")
+    # dj_pp_ps comes from the runs started in lock; locked and power_mw from the whole
+    # loop, which runs where WHOLE_CORNERS says, since the split's settling run needs
+    # the phase-domain model
     print(f"dj_pp_ps = {max(r['dj_pp_ps'] for r in results.values()):.3f}")
-    if "f1p2_d60" in results:
-        print(f"power_mw = {results['f1p2_d60']['power_mw']:.3f}")
+    print(f"# started in lock: count kept {int(all(r['check_slips'] == 0 for r in results.values()))}, "
+          f"correction sign right {min(r['sign_ok'] for r in results.values())}")
+    if whole:
+        print(f"locked = {min(r['locked'] for r in results.values())}")
+        if "f1p2_d60" in results:
+            print(f"power_mw = {results['f1p2_d60']['power_mw']:.3f}")
+    else:
+        print(f"# locked: not printed at {corner.name}, where only the split's transistor runs are made")
 
 
 if __name__ == "__main__":

@@ -80,6 +80,13 @@ Floating plates of open bank switches
    An open switch leaves its plate floating, so a frequency depends on how the run
    started, by about 0.1% between starts. Not mended.
 
+Tuning run from rest stopped at ff
+   At ff the tuning run of band 0 at DAC 502, started from rest with vtop set to 0.69
+   vdd, stopped twice on a time step too small at s0n near 0.3 ns, so the loop bench
+   stopped at ff (clean-clone run of ``.ci/run``). The same deck ran to its end without
+   the vtop start value, or with a 2 ps largest step. A run from rest that stops this
+   way is now run again with vtop at rest, which a unit test covers.
+
 1.2 Injection path and dividers
 ===============================
 
@@ -290,6 +297,24 @@ Preset 24 codes from the zero
    over 16 cycles at 1.2 GHz, tt). The search now runs a second round of three frozen
    runs at its first estimate and 0.25% either side, and takes the threshold from all
    six runs and the slope from the fine round.
+
+Zero search outside its coarse codes at ss
+   At ss with 0.8 GHz input the three frozen runs at 0.5% slow, 1.25% fast and 3% fast
+   of 4 f_in all decided early (leads -7.9, +5.5 and +17.7 ps), so the search had no
+   bracket and the loop bench stopped (clean-clone run of ``.ci/run``). The frozen
+   search also took two thirds of the loop bench's CPU time: six runs of 28 input
+   cycles a case. It is replaced by an acquisition run of the loop itself: the logic
+   starts at the code for 4 f_in with a DAC step of 64 codes that halves at every change
+   of decision, and the zero is the mean of the last six codes, each one step from the
+   one before. A run whose codes are still moving fails the bench.
+
+Behavioural stand-ins slower than transistors
+   The split of the specification gives the settling run to a behavioural oscillator.
+   With the ring stages, bank, DAC and dividers replaced by the node-level stand-ins of
+   ``benches/behavioural/``, the 0.8 GHz loop deck at tt had reached 3.2 ns after two to
+   three minutes, where the transistor deck ran 12 ns in 110 s (hand runs of the same
+   deck, one thread each; the stand-in run was stopped there). A settling run that
+   saves time has to be the phase-domain model.
 
 Output phase ripples with the detector strobe
    At ss with 0.8 GHz input the loop held lock without slips, but the ck0 phase against

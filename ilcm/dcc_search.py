@@ -14,7 +14,6 @@ fourth run only follows if they fail to bracket 50%.
 import argparse
 import os
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -35,11 +34,7 @@ MAX_RUNS = 4
 # 2.6 periods after the start, so 2.9 periods are simulated.
 STOP_PERIODS = 2.9
 
-FAILED = re.compile(r"error|aborted|timestep too small|unknown subckt|can't find model|"
-                    r"undefined parameter", re.IGNORECASE)
-
-
-class DccSearchError(RuntimeError):
+class DccSearchError(spice.SpiceError):
     """A skew transient failed or gave no usable measurement."""
 
 
@@ -125,31 +120,17 @@ def check_spiceinit(workdir):
                          "ngspice would run without the BSIM-CMG OSDI model")
 
 
-def run_ngspice(deck_path, ngspice):
-    try:
-        done = subprocess.run([ngspice, "-b", deck_path.name], cwd=deck_path.parent,
-                              capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise DccSearchError(f"cannot start ngspice ({ngspice})") from error
-    log = done.stdout + done.stderr
-    deck_path.with_suffix(".log").write_text(log)
-    if done.returncode != 0 or FAILED.search(log):
-        raise DccSearchError(f"ngspice failed on {deck_path} (exit {done.returncode}), "
-                             f"see {deck_path.with_suffix('.log')}")
-    return log
-
-
 def read_measure(log, name, deck_path):
-    match = re.search(rf"^\s*{name}\s*=\s*([0-9.eE+-]+)", log, re.M | re.I)
-    if not match:
-        raise DccSearchError(f"measure '{name}' missing in {deck_path.with_suffix('.log')}")
-    return float(match.group(1))
+    try:
+        return spice.measures(log, [name])[name]
+    except spice.SpiceError:
+        raise DccSearchError(f"measure '{name}' missing or failed in {deck_path.with_suffix('.log')}") from None
 
 
-def measure_duties(codes, duty, freq_ghz, header_lines, netlist_lines, workdir, ngspice, vdd, run):
+def measure_duties(codes, duty, freq_ghz, header_lines, netlist_lines, workdir, vdd, run):
     deck_path = Path(workdir) / f"dcc_search_{run}.sp"
-    deck_path.write_text(build_deck(codes, duty, freq_ghz, header_lines, netlist_lines, vdd))
-    log = run_ngspice(deck_path, ngspice)
+    log, _ = spice.run(build_deck(codes, duty, freq_ghz, header_lines, netlist_lines, vdd), workdir,
+                       deck_path.stem)
     period = 1e-9 / freq_ghz
     duties = {}
     for index, code in enumerate(codes):
@@ -216,7 +197,7 @@ def next_pair(runs):
     return pair
 
 
-def find_code(duty, freq_ghz, header_lines, netlist_lines, workdir, ngspice="ngspice", vdd=None):
+def find_code(duty, freq_ghz, header_lines, netlist_lines, workdir, vdd=None):
     """Return the SearchResult whose code gives ck the duty nearest 50%.
 
     duty is the input duty (0.4 for 40%), header_lines the corner header
@@ -231,8 +212,7 @@ def find_code(duty, freq_ghz, header_lines, netlist_lines, workdir, ngspice="ngs
     supply = vdd if vdd is not None else supply_from_header(header_lines)
 
     def measure(codes, run):
-        return measure_duties(codes, duty, freq_ghz, header_lines, netlist_lines, workdir,
-                              ngspice, supply, run)
+        return measure_duties(codes, duty, freq_ghz, header_lines, netlist_lines, workdir, supply, run)
 
     span = measure(list(SPAN_CODES), 1)
     runs = dict(span)

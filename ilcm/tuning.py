@@ -66,7 +66,7 @@ def bits(value, width):
 
 
 def ring_deck(corner, band, dac, start=None, settle=SETTLE_COLD_S, f_step=F_GUESS_HZ, stop=None, snapshot=None,
-              solver=0):
+              solver=0, guess=True):
     """Clock core with its lane loads, injection and detector held off, at one band and code.
 
     start maps node names to the voltages of a running ring (a snapshot of another
@@ -100,7 +100,8 @@ def ring_deck(corner, band, dac, start=None, settle=SETTLE_COLD_S, f_step=F_GUES
             text += ".ic " + " ".join(items[k:k + 6]) + "\n"
     else:
         text += ".ic v(xcore.s0p)=0 v(xcore.s0n)={vdd} v(xcore.s1p)=0 v(xcore.s1n)={vdd}\n"
-        text += f".ic v(xcore.xring.vtop)={{{VTOP_GUESS}*vdd}}\n"
+        if guess:
+            text += f".ic v(xcore.xring.vtop)={{{VTOP_GUESS}*vdd}}\n"
 
     # The floating internal nodes of the kit's devices leave the matrix singular, so
     # plain Newton fails on a start from rest and gmin stepping fails after it. A run
@@ -177,8 +178,9 @@ def read_snapshot(path):
         raise TuningError(f"{path}: last row has {len(last)} fields for {len(names)} names")
     # node voltages only: no device-internal node, no branch current, no source-driven pin
     driven = {"vdd", "vdd_lane", "ring_en", *HELD_LOW} | {f"band{k}" for k in range(5)} | {f"dac{k}" for k in range(10)}
+    # "all" lists time again as a vector of its own
     return {name: float(value) for name, value in zip(names[1:], last[1:])
-            if "#" not in name and "(" not in name and name not in driven}
+            if "#" not in name and "(" not in name and name not in driven and name != "time"}
 
 
 # ----------------------------------------------------------------------------
@@ -202,20 +204,27 @@ def measure_point(corner, folder, band, dac, near=None):
         f_step = 1.1 * f_near
         f_slow = f_near * (0.93 if band < near.band or dac < near.dac else 1.0)
     cpu = 0.0
+    guess = True
     for attempt in range(5):
         stop = settle + STOP_MARGIN * (2 * WINDOW_PERIODS + 1) / f_slow
         name = f"ring_b{band}_d{dac}" + (f"_{attempt}" if attempt else "")
         snapshot = Path(folder) / f"{name}.snap"
-        log = None
+        log, collapsed = None, None
         for solver in range(len(SOLVERS)):
-            deck = ring_deck(corner, band, dac, start, settle, f_step, stop, snapshot.name, solver)
+            deck = ring_deck(corner, band, dac, start, settle, f_step, stop, snapshot.name, solver, guess)
             run_name = name + (f"_s{solver}" if solver else "")
             try:
                 log, seconds = spice.run(deck, folder, run_name)
             except spice.SpiceError as error:
+                collapsed = re.search(r"timestep too small", str(error), re.IGNORECASE)
                 # A run from a snapshot can stop with a time step too small at a ring
                 # node (band 0, DAC 0 at tt); it starts from rest instead.
-                if start is not None and re.search(r"timestep too small", str(error), re.IGNORECASE):
+                if start is not None and collapsed:
+                    break
+                # From rest with vtop started at its running level, band 0 at ff stops
+                # at s0n within 0.4 ns; it starts with vtop at rest instead.
+                if start is None and guess and collapsed:
+                    guess = False
                     break
                 # A run that ends before its windows fails its measures; it is read on as
                 # a run that counted too few periods and is run again longer.
@@ -229,6 +238,8 @@ def measure_point(corner, folder, band, dac, near=None):
             cpu += seconds
             break
         if log is None:
+            if start is None and not guess and collapsed:
+                continue
             if start is None:
                 raise TuningError(f"band {band} dac {dac}: no operating point with any solver setting")
             # a snapshot that no solver setting starts from: start from rest instead
@@ -322,12 +333,13 @@ def frequencies(corner, folder, points, jobs, estimates=None):
 # Band and code for a target frequency
 # ----------------------------------------------------------------------------
 
-def tune(corner, folder, target, jobs=1):
+def tune(corner, folder, target, jobs=1, states=None):
     """Band nearest the target with the target inside its DAC range, and the code that hits it.
 
     Returns (band, dac, {(band, dac): Hz}). The bank adds (31 - band) unit capacitors,
     so 1/f is close to linear in the band; two bands at DAC mid-scale fix the line and
-    the band is read from it before its DAC ends are measured.
+    the band is read from it before its DAC ends are measured. states, a dict, receives
+    the node voltages at the end of each run.
     """
     estimates = Estimates()
     cache = {}
@@ -337,6 +349,8 @@ def tune(corner, folder, target, jobs=1):
         if missing:
             for key, point in frequencies(corner, folder, missing, jobs, estimates).items():
                 cache[key] = point.ghz * 1e9
+                if states is not None:
+                    states[key] = point.snapshot
         return [cache[point] for point in wanted]
 
     low, high = 14, 28

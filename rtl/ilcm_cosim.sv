@@ -7,6 +7,7 @@ module ilcm_cosim #(
   parameter int unsigned PRESET_DAC  = 512,
   parameter int unsigned PRESET_DCC  = 256,
   parameter int unsigned TRACK_STEP  = 1,
+  parameter int unsigned ACQ_STEP    = TRACK_STEP,
   parameter int unsigned INJ_DELAY   = 16
 ) (
   input  logic [5:0]  din,
@@ -35,6 +36,7 @@ module ilcm_cosim #(
     .PRESET_DAC  (PRESET_DAC),
     .PRESET_DCC  (PRESET_DCC),
     .TRACK_STEP  (TRACK_STEP),
+    .ACQ_STEP    (ACQ_STEP),
     .INJ_DELAY   (INJ_DELAY)
   ) logic_core (
     .ck_ref4     (din[0]),

@@ -7,6 +7,7 @@ module ilcm_logic #(
   parameter int unsigned PRESET_DAC  = 512,
   parameter int unsigned PRESET_DCC  = 256,
   parameter int unsigned TRACK_STEP  = 1,
+  parameter int unsigned ACQ_STEP    = TRACK_STEP,
   parameter int unsigned INJ_DELAY   = 16
 ) (
   input  logic       ck_ref4,
@@ -46,6 +47,10 @@ module ilcm_logic #(
     $error("TRACK_STEP must be 1, 2 or 4");
   end
 
+  if (ACQ_STEP < TRACK_STEP || ACQ_STEP > 256 || (ACQ_STEP & (ACQ_STEP - 1)) != 0) begin : g_bad_acq
+    $error("ACQ_STEP must be a power of two from TRACK_STEP to 256");
+  end
+
   if (INJ_DELAY < 1) begin : g_bad_delay
     $error("INJ_DELAY must be at least 1");
   end
@@ -56,6 +61,7 @@ module ilcm_logic #(
 
   localparam int         WAIT_BITS = $clog2(INJ_DELAY + 1);
   localparam logic [9:0] STEP      = 10'(TRACK_STEP);
+  localparam logic [9:0] ACQ       = 10'(ACQ_STEP);
   localparam logic [9:0] DAC_TOP   = 10'd1023;
   localparam logic [4:0] BAND_INIT = 5'(PRESET_BAND);
   localparam logic [9:0] DAC_INIT  = 10'(PRESET_DAC);
@@ -112,21 +118,39 @@ module ilcm_logic #(
   logic       early;
   logic [9:0] dac_code;
   logic [9:0] dac_next;
+  logic [9:0] step;
+  logic [9:0] step_now;
+  logic       last_early;
+  logic       decided;
 
   // The bbpd decisions are sampled without a synchroniser, so each one
   // reaches the DAC on the next edge. The bbpd strobe must therefore stay
   // clear of the ck_ref4 rising edge.
   assign early = bb_cross ^ bb_polarity;
 
+  // Acquisition gear: the step starts at ACQ_STEP and halves at every change of
+  // decision until it reaches TRACK_STEP, so a preset far from the detector's
+  // zero is pulled in by a binary search.
+  assign step_now = (decided && early != last_early && step > STEP) ? step >> 1 : step;
+
   // early means the ring leads, so the code falls (a higher code is faster)
   always_comb begin
-    if (early) dac_next = (dac_code >= STEP) ? dac_code - STEP : 10'd0;
-    else       dac_next = (dac_code <= DAC_TOP - STEP) ? dac_code + STEP : DAC_TOP;
+    if (early) dac_next = (dac_code >= step_now) ? dac_code - step_now : 10'd0;
+    else       dac_next = (dac_code <= DAC_TOP - step_now) ? dac_code + step_now : DAC_TOP;
   end
 
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
-    if (!ref_rst_n)  dac_code <= DAC_INIT;
-    else if (armed)  dac_code <= dac_next;
+    if (!ref_rst_n) begin
+      dac_code   <= DAC_INIT;
+      step       <= ACQ;
+      last_early <= 1'b0;
+      decided    <= 1'b0;
+    end else if (armed) begin
+      dac_code   <= dac_next;
+      step       <= step_now;
+      last_early <= early;
+      decided    <= 1'b1;
+    end
   end
 
   // --------------------------------------------------------------------------

@@ -28,7 +28,7 @@ STOP = 142e-9
 SETTLE = 1e-9
 
 PARAMETERS = {"PRESET_BAND": 5, "PRESET_DAC": 22, "PRESET_DCC": 300,
-              "TRACK_STEP": 4, "INJ_DELAY": 5}
+              "TRACK_STEP": 4, "ACQ_STEP": 16, "INJ_DELAY": 5}
 
 # (start, bb_cross, bb_polarity), changes placed mid-cycle
 PHASES = [(0.0, 1, 0), (80e-9, 0, 0), (100e-9, 0, 1), (120e-9, 1, 1)]
@@ -150,12 +150,17 @@ def _expected_codes(waves):
     injection = release + PARAMETERS["INJ_DELAY"]
     first_update = injection + 2
     code = PARAMETERS["PRESET_DAC"]
-    step = PARAMETERS["TRACK_STEP"]
+    step = PARAMETERS["ACQ_STEP"]
+    last = None
     expected = []
     for index, edge in enumerate(edges):
         if index >= first_update:
             _, cross, polarity = _phase_at(edge)
             early = cross ^ polarity
+            # the step halves at each change of decision, down to TRACK_STEP
+            if last is not None and early != last and step > PARAMETERS["TRACK_STEP"]:
+                step //= 2
+            last = early
             code = max(code - step, 0) if early else min(code + step, 1023)
         expected.append((edge, code, _phase_at(edge)))
     return edges, expected, edges[injection], edges[first_update]
@@ -209,8 +214,8 @@ def _phase_steps(waves, cross, polarity):
     return codes, np.diff(codes)
 
 
-def test_early_steps_down_and_saturates(waves):
-    step = PARAMETERS["TRACK_STEP"]
+def test_early_steps_down_by_the_acquisition_step_and_saturates(waves):
+    step = PARAMETERS["ACQ_STEP"]
     codes, steps = _phase_steps(waves, 1, 0)
     assert codes[0] == PARAMETERS["PRESET_DAC"]
     assert steps[0] == -step
@@ -218,15 +223,16 @@ def test_early_steps_down_and_saturates(waves):
     assert codes[-2:] == [0, 0]
 
 
-def test_late_steps_up(waves):
+def test_first_change_of_decision_halves_the_step(waves):
     _, steps = _phase_steps(waves, 0, 0)
-    assert all(steps == PARAMETERS["TRACK_STEP"])
+    assert all(steps == PARAMETERS["ACQ_STEP"] // 2)
 
 
-def test_polarity_flips_direction(waves):
+def test_step_halves_again_and_stops_at_the_tracking_step(waves):
     _, steps = _phase_steps(waves, 0, 1)
-    assert all(steps == -PARAMETERS["TRACK_STEP"])
+    assert all(steps == -PARAMETERS["ACQ_STEP"] // 4)
     _, steps = _phase_steps(waves, 1, 1)
+    assert PARAMETERS["ACQ_STEP"] // 8 < PARAMETERS["TRACK_STEP"]
     assert all(steps == PARAMETERS["TRACK_STEP"])
 
 

@@ -116,13 +116,12 @@ def write_settled(path, case, delay, polarity):
     np.savetxt(path, table, header=" ".join(["time"] + list(columns)), comments="", fmt="%.9e")
 
 
-def test_settled_phase_adds_half_a_ring_period_at_polarity_high(case, tmp_path):
-    out_period = case.period / 4
-    write_settled(tmp_path / "zero.txt", case, 30e-12, polarity=False)
-    assert loop.settled_phase(case, tmp_path / "zero.txt", VDD) == pytest.approx(30e-12, abs=0.1e-12)
-    write_settled(tmp_path / "zero.txt", case, 30e-12, polarity=True)
-    assert loop.settled_phase(case, tmp_path / "zero.txt", VDD) == pytest.approx(30e-12 + out_period / 2,
-                                                                                  abs=0.1e-12)
+def test_settled_phase_reads_ck0_as_presented(case, tmp_path):
+    # the acquisition run drives out_swap from the logic, so bb_polarity is not added again
+    write_settled(tmp_path / "acquire.txt", case, 30e-12, polarity=True)
+    assert loop.settled_phase(case, tmp_path / "acquire.txt", VDD) == pytest.approx(30e-12, abs=0.1e-12)
+    write_settled(tmp_path / "acquire.txt", case, 70e-12, polarity=False)
+    assert loop.settled_phase(case, tmp_path / "acquire.txt", VDD) == pytest.approx(70e-12, abs=0.1e-12)
 
 
 def test_settled_phase_near_the_wrap(case, tmp_path):
@@ -155,29 +154,116 @@ def test_wrap_folds_into_half_periods():
     assert loop.wrap(0.2, 1.0) == pytest.approx(0.2)
 
 
-def test_detector_zero_of_a_straight_line():
-    assert loop.detector_zero([500, 540, 580], [-2e-12, 0.0, 2e-12], 0.0) == pytest.approx(540)
-    assert loop.detector_zero([580, 500, 540], [3e-12, -1e-12, 1e-12], -1e-12) == pytest.approx(500)
+def test_acquired_zero_is_the_mean_of_the_dither():
+    codes = [482, 546, 514, 498, 506, 502, 500, 501, 500, 501, 500, 501, 502, 501, 500]
+    assert loop.acquired_zero(codes) == pytest.approx(np.mean(codes[-loop.ACQ_SETTLED:]))
 
 
-def test_detector_zero_rejects_a_falling_lead():
-    with pytest.raises(MeasureError, match="does not grow"):
-        loop.detector_zero([500, 540, 580], [2e-12, 0.0, -2e-12], 0.0)
+def test_acquisition_still_moving_fails():
+    codes = [482, 546, 514, 498, 506, 502, 500, 501, 500, 501, 503, 501, 502, 501, 500]
+    with pytest.raises(MeasureError, match="not settled"):
+        loop.acquired_zero(codes)
 
 
-def test_detector_zero_needs_two_points():
+def test_acquisition_with_too_few_codes_fails():
+    with pytest.raises(MeasureError, match="fewer"):
+        loop.acquired_zero([500, 501, 500])
+
+
+def test_dac_bias_renames_tuning_nodes():
+    state = {node.removeprefix("xtop."): 0.3 + index / 10 for index, node in enumerate(loop.DAC_BIAS_NODES)}
+    bias = loop.dac_bias(state)
+    assert list(bias) == list(loop.DAC_BIAS_NODES)
+    assert list(bias.values()) == pytest.approx([0.3, 0.4, 0.5])
+
+
+def test_dac_bias_missing_node_fails():
     with pytest.raises(MeasureError):
-        loop.detector_zero([500], [1e-12], 0.0)
+        loop.dac_bias({"xcore.xring.xdac.pbias": 0.38})
 
 
-def test_threshold_lies_between_the_two_decisions():
-    leads = [-30e-12, -12e-12, -8e-12, 5e-12]
-    assert loop.decision_threshold(leads, [0, 0, 1, 1]) == pytest.approx(-10e-12)
-    assert loop.decision_threshold(leads[::-1], [1, 1, 0, 0]) == pytest.approx(-10e-12)
+def test_decision_codes_in_order_of_setting(case, tmp_path):
+    # one code each ck_ref4 cycle from injection; repeats of a code count once
+    write_check(tmp_path / "acquire.txt", case, [600, 536, 568, 568, 552], stop_cycles=20.5)
+    codes = loop.decision_codes(case, tmp_path / "acquire.txt", VDD)
+    assert list(codes) == [600, 536, 568, 552]
 
 
-def test_threshold_needs_both_decisions():
-    with pytest.raises(MeasureError, match="decided late at every strobe"):
-        loop.decision_threshold([-30e-12, -20e-12], [0, 0])
-    with pytest.raises(MeasureError, match="decided early at every strobe"):
-        loop.decision_threshold([-30e-12, -20e-12], [1, 1])
+# ----------------------------------------------------------------------------
+# Runs started in lock
+# ----------------------------------------------------------------------------
+
+def write_check(path, case, codes, jitter=0.0, slip=False, stop_cycles=12.5):
+    """A run started in lock: ck90 has one edge late by jitter, ck_ring4 loses a cycle in ten if slip.
+
+    The DAC pins step through codes, one code each ck_ref4 cycle after injection.
+    """
+    inject = 1.0e-9
+    time = np.arange(0, inject + stop_cycles * case.period, STEP)
+    out_period = case.period / 4
+    columns = {"v(src)": square(time, case.period, 0.2e-9), "v(inj_en)": np.where(time > inject, VDD, 0.0)}
+    for index, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        delay = 0.23e-9 + index * out_period / 4
+        wave = square(time, out_period, delay)
+        if name == "ck90" and jitter:
+            # one edge, inside the window, late by jitter
+            late = inject + 5 * case.period + delay % out_period
+            moved = square(time - jitter, out_period, delay)
+            window = (time > late - out_period / 2) & (time < late + out_period / 2)
+            wave = np.where(window, moved, wave)
+        columns[f"v({name})"] = wave
+    ring4 = square(time, case.period * (10 / 9 if slip else 1), 0.23e-9)
+    columns["v(ck_ring4)"] = ring4
+    index = np.clip(np.floor((time - inject) / (4 * case.period)).astype(int), 0, len(codes) - 1)
+    code = np.asarray(codes)[index]
+    for k in range(10):
+        columns[f"v(dac{k})"] = VDD * ((code >> k) & 1)
+    names = ["time"] + list(columns)
+    table = np.column_stack([time] + list(columns.values()))
+    np.savetxt(path, table, header=" ".join(names), comments="", fmt="%.9e")
+
+
+def test_check_run_known_answer(case, tmp_path):
+    write_check(tmp_path / "check.txt", case, [600, 599, 598, 597], jitter=1.5e-12)
+    figures = loop.evaluate_check(case, tmp_path / "check.txt", VDD)
+    assert figures["slips"] == 0
+    assert figures["dj_name"] == "ck90"
+    assert figures["dj_pp_ps"] == pytest.approx(1.5, abs=0.1)
+    # the window ends eleven input cycles after injection, in the third ck_ref4 cycle
+    assert figures["dac_start"] == 600 and figures["dac_end"] == 598
+
+
+def test_check_run_counts_a_slip(case, tmp_path):
+    write_check(tmp_path / "check.txt", case, [600], slip=True)
+    assert loop.evaluate_check(case, tmp_path / "check.txt", VDD)["slips"] != 0
+
+
+def test_check_run_too_short_fails(case, tmp_path):
+    write_check(tmp_path / "check.txt", case, [600], stop_cycles=9)
+    with pytest.raises(MeasureError):
+        loop.evaluate_check(case, tmp_path / "check.txt", VDD)
+
+
+def test_dac_codes_read_every_bit(tmp_path, case):
+    write_check(tmp_path / "check.txt", case, [0b1000000001, 0b0111111110])
+    wave = loop.measure.read_wrdata(tmp_path / "check.txt")
+    codes = loop.dac_codes(wave, np.array([1.1e-9, 1.0e-9 + 5 * case.period]), VDD)
+    assert list(codes) == [0b1000000001, 0b0111111110]
+
+
+def test_dac_codes_need_every_pin():
+    with pytest.raises(MeasureError):
+        loop.dac_codes({"time": np.arange(3.0), "v(dac0)": np.zeros(3)}, np.array([1.0]), VDD)
+
+
+def test_sign_of_the_correction():
+    assert loop.sign_ok(600, {"slips": 0, "dac_end": 598}, +0.005) == 1
+    assert loop.sign_ok(600, {"slips": 0, "dac_end": 602}, +0.005) == 0
+    assert loop.sign_ok(600, {"slips": 0, "dac_end": 600}, +0.005) == 0
+    assert loop.sign_ok(600, {"slips": 0, "dac_end": 602}, -0.005) == 1
+    assert loop.sign_ok(600, {"slips": 1, "dac_end": 598}, +0.005) == 0
+
+
+def test_injection_start_once(case, tmp_path):
+    write_check(tmp_path / "check.txt", case, [600])
+    assert loop.injection_start(tmp_path / "check.txt", VDD) == pytest.approx(1.0e-9, abs=2e-12)

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import shutil
 
 import pytest
 
@@ -178,15 +177,6 @@ def test_missing_snapshot_raises(tmp_path):
 # Start of a run at ss
 # ----------------------------------------------------------------------------
 
-def kit_ready():
-    try:
-        spice.kit_models()
-    except spice.SpiceError:
-        return False
-    return shutil.which("ngspice") is not None
-
-
-@pytest.mark.skipif(not kit_ready(), reason="ngspice or the ASAP7 models are missing")
 def test_start_at_ss_runs(tmp_path):
     # band 14, code 512 from rest on a 1 ps step once stopped at 8 ps with the time
     # step collapsed at vdac9 after the operating point fell back from gmin stepping
@@ -194,3 +184,41 @@ def test_start_at_ss_runs(tmp_path):
     corner = spice.corner_from_env(environment)
     log, _ = spice.run(tuning.start_deck(corner), tmp_path, "start")
     assert "gmin stepping" not in log.lower()
+
+
+# ----------------------------------------------------------------------------
+# Retries of a run from rest
+# ----------------------------------------------------------------------------
+
+class Stop(Exception):
+    pass
+
+
+def test_collapse_from_rest_drops_vtop_guess(tmp_path, monkeypatch):
+    environment = spice.hand_corner("ff", tmp_path)
+    corner = spice.corner_from_env(environment)
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise spice.SpiceError("doAnalyses: TRAN:  Timestep too small; trouble with node \"xcore.s0n\"")
+        raise Stop
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(Stop):
+        tuning.measure_point(corner, tmp_path, 0, 502)
+    assert "v(xcore.xring.vtop)={" in decks[0]
+    assert "v(xcore.xring.vtop)={" not in decks[1]
+
+
+def test_collapse_without_guess_raises(tmp_path, monkeypatch):
+    environment = spice.hand_corner("ff", tmp_path)
+    corner = spice.corner_from_env(environment)
+
+    def run(deck, folder, name):
+        raise spice.SpiceError("doAnalyses: TRAN:  Timestep too small; trouble with node \"xcore.s0n\"")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SpiceError, match="(?i)timestep too small"):
+        tuning.measure_point(corner, tmp_path, 0, 502)
