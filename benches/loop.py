@@ -47,9 +47,9 @@ SIGN_OFFSET    = 0.005       # preset of the sign run above the zero, share of 4
 SIGN_STEPS     = 100
 
 # detector zero, from a run of the loop that acquires it
-ACQ_STEP       = 64          # first DAC step, halved at each change of decision
+ACQ_STEP       = 32          # first DAC step, halved at each change of decision
 ACQ_DECISIONS  = 22          # decisions in the acquisition run
-ACQ_SETTLED    = 6           # last codes, each one TRACK_STEP from the one before, that give the zero
+ACQ_FINE       = 8           # largest step in the last cycle of the acquisition
 
 # The logic's co-simulation starts every output low at the operating point (d_cosim sets
 # its outputs to zero until the logic first runs), so ring_en is low there and the ring
@@ -173,18 +173,32 @@ def decision_codes(case, path, vdd):
     return codes[keep]
 
 
-def acquired_zero(codes, settled=ACQ_SETTLED, step=TRACK_STEP):
-    """Mean of the last settled codes, once every one of them lies one step from the last.
+def turning_points(codes):
+    """Indices of the codes where the direction of the DAC code changes."""
+    codes = np.asarray(codes, dtype=int)
+    moves = np.sign(np.diff(codes))
+    return [k for k in range(1, len(codes) - 1) if moves[k - 1] != 0 and moves[k] == -moves[k - 1]]
 
-    The codes are the distinct DAC codes in the order the logic set them.
+
+def acquired_zero(codes, fine=ACQ_FINE):
+    """Mean code over the last whole cycle of the acquisition's limit cycle.
+
+    The detector answers a code change a few decisions late, so the code overshoots the
+    zero by a few steps either way and circles it; its mean over one cycle, from a turning
+    point to the next turning point of the same kind, lies at the zero. The steps of that
+    cycle must be fine or smaller.
     """
     codes = np.asarray(codes, dtype=int)
-    if codes.size < settled + 1:
-        raise measure.MeasureError(f"{codes.size} codes, fewer than the {settled + 1} that the zero needs")
-    tail = codes[-(settled + 1):]
-    if not np.all(np.abs(np.diff(tail)) == step):
-        raise measure.MeasureError(f"the acquisition has not settled: last codes {' '.join(map(str, tail))}")
-    return float(np.mean(tail[1:]))
+    turns = turning_points(codes)
+    if len(turns) < 3:
+        raise measure.MeasureError(f"{len(turns)} turning points in the acquisition, fewer than 3: "
+                                   f"codes {' '.join(map(str, codes))}")
+    cycle = codes[turns[-3]:turns[-1]]
+    largest = int(np.max(np.abs(np.diff(codes[turns[-3]:turns[-1] + 1]))))
+    if largest > fine:
+        raise measure.MeasureError(f"the acquisition has not settled: steps of {largest} codes in its last "
+                                   f"cycle {' '.join(map(str, cycle))}")
+    return float(np.mean(cycle))
 
 
 def settled_phase(case, path, vdd, count=4):

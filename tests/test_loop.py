@@ -154,20 +154,36 @@ def test_wrap_folds_into_half_periods():
     assert loop.wrap(0.2, 1.0) == pytest.approx(0.2)
 
 
-def test_acquired_zero_is_the_mean_of_the_dither():
-    codes = [482, 546, 514, 498, 506, 502, 500, 501, 500, 501, 500, 501, 502, 501, 500]
-    assert loop.acquired_zero(codes) == pytest.approx(np.mean(codes[-loop.ACQ_SETTLED:]))
+# acquisition at ss, 1.2 GHz input (hand run of the loop bench): the code circles the zero
+SS_CODES = [414, 350, 382, 414, 398, 382, 366, 374, 382, 390, 398, 406, 402, 398, 394, 390, 386,
+            388, 390, 392, 394, 396, 398]
 
 
-def test_acquisition_still_moving_fails():
-    codes = [482, 546, 514, 498, 506, 502, 500, 501, 500, 501, 503, 501, 502, 501, 500]
+def test_turning_points_of_the_acquisition():
+    assert loop.turning_points(SS_CODES) == [1, 3, 6, 11, 16]
+    assert loop.turning_points([500, 501, 502, 503]) == []
+
+
+def test_acquired_zero_is_the_mean_over_the_last_cycle():
+    # from the minimum at 366 to the minimum at 386
+    assert loop.acquired_zero(SS_CODES) == pytest.approx(np.mean(SS_CODES[6:16]))
+    assert loop.acquired_zero(SS_CODES) == pytest.approx(390.0)
+
+
+def test_acquired_zero_takes_the_latest_cycle():
+    # turning points at 532, 500, 516 and 504: the last cycle runs from 500 to 504
+    codes = [500, 532, 516, 500, 508, 516, 512, 508, 504, 508]
+    assert loop.acquired_zero(codes) == pytest.approx(np.mean([500, 508, 516, 512, 508]))
+
+
+def test_acquisition_with_coarse_last_cycle_fails():
     with pytest.raises(MeasureError, match="not settled"):
-        loop.acquired_zero(codes)
+        loop.acquired_zero([414, 350, 382, 414, 398, 382, 366, 382, 398])
 
 
-def test_acquisition_with_too_few_codes_fails():
-    with pytest.raises(MeasureError, match="fewer"):
-        loop.acquired_zero([500, 501, 500])
+def test_acquisition_without_a_whole_cycle_fails():
+    with pytest.raises(MeasureError, match="fewer than 3"):
+        loop.acquired_zero([414, 350, 382, 414, 430, 446])
 
 
 def test_dac_bias_renames_tuning_nodes():
