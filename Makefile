@@ -7,7 +7,7 @@ CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 RUNS    := build/runs
 
-.PHONY: all deps test check loop ring injection carry kick strobe loop-whole loop-dev signoff pending clean
+.PHONY: all deps test check loop ring injection carry kick strobe crossings loop-whole loop-dev signoff pending clean
 
 all: test
 
@@ -45,6 +45,10 @@ kick: deps
 
 strobe: deps
 	$(PYTHON) tools/run_bench.py benches/strobe.py --corner $(CORNER) --out $(RUNS)/strobe_$(CORNER)
+
+# Each block's shortest bench at the four crossings, into $(RUNS)/crossings_RUN_NAME
+crossings: deps
+	$(PYTHON) tools/crossings.py $(if $(RUN_NAME),--name $(RUN_NAME))
 
 # Loop bench with the whole transistor loop at any corner, beside the split's runs
 loop-whole: deps

@@ -148,8 +148,8 @@ its runs showed.
        5 to 13 ps of jitter.
      - high
      - Tracking holds the detector's zero. The loop bench presets the DAC at the zero
-       that two rounds of three frozen runs measure at its corner. The injection pulse is
-       38 ps.
+       that the loop acquires at its corner, starting from the code for 4 f_in with a
+       step that halves at every change of decision. The injection pulse is 38 ps.
      - Injection sweep and loop bench at tt (section 1.4).
    * - R11
      - The ring bench left out the detector's load and read a failed measure as 0 GHz.
@@ -215,8 +215,10 @@ The table lists the findings on the third revision of the plan.
    * - R18
      - The whole transistor loop cannot fit 30 minutes a corner.
      - medium
-     - Cases side by side, zero and tuning runs in parallel. The split run of the
-       specification is not built yet.
+     - Cases side by side, tuning runs in parallel, the zero acquired by one loop run,
+       and the split's transistor runs (ten cycles started in lock, a preset 0.5% fast)
+       at every corner. The split's settling run needs the phase-domain model and is not
+       built, so the whole loop runs at tt and by ``make loop-whole``.
      - Loop bench CPU and wall time (section 1.4).
 
 1.4 Runs that cover findings
@@ -280,9 +282,18 @@ target were made outside CI on the schematic.
        out_swap changing at the start and after the step; preset DAC 482 and 484
      - no slip; 2 ps; 30% or more; 5 ps
    * - R18
-     - Loop bench at tt, the same hand run
+     - Loop bench at tt with the frozen zero search, the same hand run
      - 172 CPU minutes, 47 minutes of wall time
      - 30 minutes of wall time a corner
+   * - R10, R15, R18
+     - Loop bench with the acquired zero at ss and ff, whole loop added (``make
+       loop-whole``), and at tt for the 1.2 GHz case's split runs alone (hand runs of
+       ``benches/loop.py`` through ``tools/run_bench.py``, beside other work)
+     - no slip in any run; ten cycles started in lock 1.38 ps at tt, 2.27 and 3.40 ps at
+       ff (1.2 and 0.8 GHz), 6.32 and 6.09 ps at ss; DAC falls from every preset 0.5%
+       fast; whole loop locked at ff 1.2 GHz, phase movement 2.60 to 3.92 ps elsewhere;
+       ff 133 and ss 127 CPU minutes, 75 and 71 minutes of wall time
+     - 3 ps; 2 ps; 30 minutes of wall time a corner
 
 The strobe bench runs above predate two changes to the strobe: it was moved 14 ps later,
 to where an injected stage 1 crosses, and an 11-fin gate load then delayed it a further

@@ -52,38 +52,52 @@ same bench, while the DAC was still being reworked (within 1% of the table). Wit
 wire load doubled, the ring reaches only 4.64 GHz at ss (clean-clone run, schematic),
 short of the 4.8 GHz stretch row.
 
-The closed loop is judged by the loop bench (`make loop`). At its corner it tunes the
-ring with the shared tuning deck, finds the corrector code for the input duty, measures
-the detector's zero with two rounds of three frozen runs of the whole top, presets the
-logic there and runs the whole transistor loop with the logic under d_cosim, for 0.8 GHz with 40% duty
-and 1.2 GHz with 60% duty side by side. The lock test, the jitter and the power are
-defined in the plan's verification section; lock also requires ck0 after the 100 ps step
-within 5 ps of its old phase plus the step.
+The closed loop is judged by the loop bench (`make loop`), for 0.8 GHz with 40% duty and
+1.2 GHz with 60% duty side by side. At its corner it tunes the ring with the shared tuning
+deck and finds the corrector code for the input duty. The loop then acquires the
+detector's zero itself: the logic starts at the code for four times the input with a
+DAC step of 32 codes that halves at every change of decision, and the zero is the mean
+code over the last cycle that the code makes round it. Every later run presets the
+logic there and starts the ring DAC's bias nodes at their running values, read from
+the tuning runs, because the logic's co-simulation holds every output low at the
+operating point.
 
-The logic's co-simulation holds every output low at the operating point, so the loop deck
-starts the ring DAC's bias nodes at their values with ring_en high, read from the frozen
-runs. Each run starts half a period from its settled phase: a short run of the loop deck up to
-injection reads the free-running ring's phase, and the input is delayed so that the ring
-starts at the other lock point. The loop meets the lock test at tt in both cases. The
-table gives the loop bench's figures at tt from a hand run of `benches/loop.py` through
-`tools/run_bench.py`, the corner laid as signoff lays it (schematic, 100 time steps a ring
-cycle); CI runs the same deck.
+The specification's split gives two runs where the whole transistor loop takes more
+than 30 minutes a corner. Its transistor run is made at every corner: ten input cycles
+started in lock (a short run up to injection reads the free-running ring's phase, and
+the input is delayed so that the ring starts at its settled phase), at 200 time steps
+a ring cycle, which give the count and dj_pp_ps, and a run preset 0.5% fast of the
+zero, whose DAC code must fall. The split's settling run, with a behavioural oscillator,
+needs the phase-domain model and is not built, so the loop bench prints locked only
+where it also runs the whole transistor loop: at tt in CI, and at any corner through
+`make loop-whole CORNER=...`. The whole loop starts half a period from its settled
+phase, at the other lock point, and its lock test is defined in the plan's
+verification section; lock also requires ck0 after the 100 ps step within 5 ps of its
+old phase plus the step.
 
-| Figure | 0.8 GHz, 40% duty | 1.2 GHz, 60% duty | Limit |
-|---|---|---|---|
-| Output phase error at injection start (share of a period) | -49.9% | -48.4% | 30% or more |
-| Slips in the first and second window | 0, 0 | 0, 0 | 0 |
-| Phase movement over the last 16 cycles, before and after the step (ps) | 1.02, 1.13 | 1.45, 1.02 | less than 2 |
-| ck0 against its old phase plus the step (ps) | +0.12 | -0.83 | within 5 |
-| Preset DAC code (detector's zero) against the tuned 4 f_in code | 482 against 464 | 484 against 503 | |
-| Peak-to-peak time-interval error, 32 cycles before the step (ps) | 155.3 | 105.7 | 3 |
-| Analog power over the first window (mW) | 0.55 | 0.61 | 8 at tt |
+The table gives the loop bench's figures from hand runs of `benches/loop.py` through
+`tools/run_bench.py`, the corner laid as signoff lays it (schematic), with the whole
+transistor loop added at ss and ff (`make loop-whole`); the tt run covered the
+1.2 GHz case's split runs alone. CI runs the same bench at every corner.
 
-The jitter window holds the output swap: a ring started half a period away lands at the
-other lock point, and out_swap follows bb_polarity about three ck_ref4 cycles after
-injection starts, inside the 32 cycles before the step. Between swaps ck0 dips by about
-1.5 ps once every eight input cycles, at one skip parity. The bench took 172 CPU minutes
-and 47 minutes of wall time at tt, against the plan's 30 minutes of wall time.
+| Figure | tt 1.2 GHz | ss 0.8 GHz | ss 1.2 GHz | ff 0.8 GHz | ff 1.2 GHz | Limit |
+|---|---|---|---|---|---|---|
+| Acquired zero against the tuned 4 f_in code (%) | +0.14 | -0.51 | -0.34 | +1.01 | +0.36 | |
+| Slips over ten cycles started in lock | 0 | 0 | 0 | 0 | 0 | 0 |
+| Peak-to-peak time-interval error, ten cycles started in lock (ps) | 1.38 | 6.09 | 6.32 | 3.40 | 2.27 | 3 |
+| DAC code after the preset 0.5% fast | 551 to 550 | 499 to 498 | 427 to 426 | 548 to 547 | 701 to 700 | falls |
+| Whole loop: slips in the first and second window | | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
+| Whole loop: phase movement over the last 16 cycles (ps) | | 3.92, 3.73 | 3.11, 3.70 | 2.60, 2.61 | 1.35, 1.28 | less than 2 |
+| Whole loop: ck0 against its old phase plus the step (ps) | | -0.12 | +0.40 | +0.01 | +0.02 | within 5 |
+| Whole loop: locked | | 0 | 0 | 0 | 1 | 1 |
+
+The whole loop met the lock test at tt in both cases in the last clean-clone CI run
+before the acquisition replaced the frozen zero search (start error -49.9% and -48.4%,
+phase movement 1.02 to 1.45 ps, ck0 within 0.83 ps of its old phase plus the step). At
+ss and ff it holds without a slip, but ck0 dips at every skipped pulse, because the
+detector's zero moves away from the point of least jitter with the corner (the strobe
+path matches the converter delay at tt only). The split runs at ff and ss took 133 and
+127 CPU minutes with the whole loop added, beside other work.
 
 Block figures at tt from the design runs outside CI (injection sweep, strobe, kick and
 carry benches) are in the design review, section 1.4, each with its make target.
@@ -114,6 +128,8 @@ outside CI lay the corner as signoff does, in `build/runs/`:
 | `make strobe CORNER=tt` | Detector sampling instant against the skipped pulse |
 | `make kick CORNER=tt` | Locked ring with the detector clocked and with its comparator clocks held low |
 | `make carry CORNER=tt` | Ring phase kick of a one-LSB DAC step across the 511/512 and 255/256 carries, DAC span and step |
+| `make loop-whole CORNER=ss` | The loop bench with the whole transistor loop added at any corner |
+| `make crossings` | Each block's shortest bench at the four crossings of supply, temperature and passives (`doc/crossings.rst`) |
 
 `make test` runs the unit tests alone.
 
