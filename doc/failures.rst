@@ -324,8 +324,13 @@ Jitter at ss and ff from the detector's alignment
    is a NOR, two inverters and a gate load, sized so that the comparators decide where
    an injected stage 1 crosses at tt; it does not track the converter between a ring
    node and the comparators over corners, so tracking holds the ring off the point where
-   a skipped pulse costs nothing. Not mended: a replica of the converter in the strobe
-   path is the next attempt.
+   a skipped pulse costs nothing. Frozen runs of the whole top at ss with 1.2 GHz input
+   (200 time steps a ring cycle, tracking off, gating on; development runs) confirm the
+   direction: the peak-to-peak jitter falls from 7.87 ps at DAC 371 through 6.08 ps at
+   the acquired zero (387) to 4.52 ps at 403, and the comparators decide early at 19 of
+   the 20 strobes, so the least jitter lies more than 0.2% fast of the zero and the strobe
+   comes late at ss. Not mended: a strobe path that tracks the converter over corners is
+   the next attempt.
 
 Output phase ripples with the detector strobe
    At ss with 0.8 GHz input the loop held lock without slips, but the ck0 phase against
