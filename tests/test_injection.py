@@ -1,19 +1,390 @@
 # ----------------------------------------------------------------------------
-# test_injection.py   Sweep figures of the injection bench
+# test_injection.py   Curve, lock range and sweep figures of the injection bench
 # ----------------------------------------------------------------------------
 
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from ilcm import injection, tuning
 from ilcm.measure import MeasureError
+from ilcm.top import CROSS_NODES, STROBE_NODE
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("injection_bench", ROOT / "benches" / "injection.py")
-injection = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(injection)
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
 
+VDD          = 0.7
+STEP         = 0.5e-12
+RING         = 250e-12
+INPUT_PERIOD = 4 * RING
+EDGE         = 10e-12
+ONE_IN_EIGHT = (True,) * 7 + (False,)
+
+
+# ----------------------------------------------------------------------------
+# Signal builders
+# ----------------------------------------------------------------------------
+
+def square(time, period, delay):
+    """VDD square wave with linear edges, rising through VDD/2 at delay + k * period."""
+    position = np.mod(time - delay + EDGE / 2, period)
+    value = np.where(position < period / 2, 1.0, 0.0)
+    value = np.where(position < EDGE, position / EDGE, value)
+    value = np.where((position >= period / 2) & (position < period / 2 + EDGE),
+                     1 - (position - period / 2) / EDGE, value)
+    return VDD * value
+
+
+def pulse(time, centres, width=40e-12):
+    value = np.zeros_like(time)
+    for centre in centres:
+        value += np.clip((width / 2 + EDGE / 2 - np.abs(time - centre)) / EDGE, 0, 1)
+    return VDD * value
+
+
+def ring_run(shift=0.0, centres=(), crossing=30e-12, stop=1.6e-9):
+    """A ring whose ck0 edges move by shift over the cycle that follows the first pulse."""
+    time = np.arange(0, stop, STEP)
+    moved = shift * np.clip((time - centres[0] - RING / 4) / RING, 0, 1) if centres else np.zeros_like(time)
+    swing = 0.3 * np.sin(2 * np.pi * (time - crossing) / RING)
+    return {"time": time, "v(ck0)": square(time - moved, RING, 40e-12),
+            "v(xtop.pulse)": pulse(time, centres), "v(xtop.xcore.s1p)": 0.35 + swing,
+            "v(xtop.xcore.s1n)": 0.35 - swing}
+
+
+def sawtooth(low, high, gap=1e-4):
+    """A correction equal to the lead from -low to +high and zero beyond, a near reset."""
+    points = [(-low - gap, 0.0), (-low, -low), (high, high), (high + gap, 0.0)]
+    points += [(x, 0.0) for x in np.linspace(-0.249, 0.249, 7) if not -low - gap <= x <= high + gap]
+    return injection.curve(points)
+
+
+# ----------------------------------------------------------------------------
+# Single-pulse runs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("centre, shift, lead", [(0.555e-9, 20e-12, 0.1), (0.49e-9, -12e-12, -0.16)])
+def test_curve_point_reads_lead_and_correction(centre, shift, lead):
+    # stage 1 crosses at 30 ps + k * 125 ps: 0.555 ns is 25 ps after the crossing at
+    # 0.53 ns, and 0.49 ns is 40 ps before it
+    found = injection.curve_point(ring_run(), ring_run(shift, [centre]), VDD, RING)
+    assert found[0] == pytest.approx(lead, abs=2e-3)
+    assert found[1] == pytest.approx(shift / RING, abs=2e-3)
+
+
+def test_curve_point_needs_exactly_one_pulse():
+    reference = ring_run()
+    with pytest.raises(MeasureError):
+        injection.curve_point(reference, ring_run(), VDD, RING)
+    with pytest.raises(MeasureError):
+        injection.curve_point(reference, ring_run(10e-12, [0.5e-9, 0.9e-9]), VDD, RING)
+    with pytest.raises(MeasureError):
+        injection.curve_point(ring_run(0, [0.5e-9]), ring_run(10e-12, [0.5e-9]), VDD, RING)
+
+
+def test_curve_point_rejects_a_run_that_differs_before_the_pulse():
+    reference = ring_run()
+    injected = ring_run(10e-12, [0.8e-9])
+    injected["v(ck0)"] = square(injected["time"] - 3e-12, RING, 40e-12)
+    with pytest.raises(MeasureError):
+        injection.curve_point(reference, injected, VDD, RING)
+
+
+def test_curve_point_needs_every_vector_and_a_long_run():
+    reference = ring_run()
+    injected = ring_run(10e-12, [0.5e-9])
+    del injected["v(ck0)"]
+    with pytest.raises(MeasureError):
+        injection.curve_point(reference, injected, VDD, RING)
+    short = ring_run(10e-12, [0.5e-9], stop=0.6e-9)
+    with pytest.raises(MeasureError):
+        injection.curve_point(ring_run(stop=0.6e-9), short, VDD, RING)
+
+
+LOG = """Note: Source stepping completed
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+xtop.xdoubler.a1                      0.699986
+xtop.xcore.s1p                    -4.76348e-07
+vdr_bb_sel#branch                  6.34055e-13
+"""
+
+
+def test_operating_point_from_the_log():
+    nodes = injection.operating_point(LOG)
+    assert nodes == {"vdd": 0.7, "xtop.xdoubler.a1": 0.699986, "xtop.xcore.s1p": -4.76348e-07}
+    with pytest.raises(MeasureError):
+        injection.operating_point(LOG.split("Initial")[0])
+    with pytest.raises(MeasureError):
+        injection.operating_point(LOG.replace("0.699986", "nan"))
+
+
+def test_free_period_of_a_clock():
+    assert injection.free_period(ring_run(), VDD) == pytest.approx(RING, rel=1e-5)
+    with pytest.raises(MeasureError):
+        injection.free_period(ring_run(stop=0.5e-9), VDD)
+
+
+def stages(time, crossing=30e-12):
+    """Stage 0 and stage 1 pairs of a ring whose stage 1 crosses at crossing + k * RING / 2."""
+    wave = {"time": time}
+    for stage, name in enumerate(("s0", "s1")):
+        swing = 0.3 * np.sin(2 * np.pi * ((time - crossing) / RING + (1 - stage) / 8))
+        wave[f"v(xtop.xcore.{name}p)"] = 0.35 + swing
+        wave[f"v(xtop.xcore.{name}n)"] = 0.35 - swing
+    return wave
+
+
+@pytest.mark.parametrize("at, phase", [(0.3e-9, 0.08), (0.38e-9, 0.4), (0.46e-9, 0.22)])
+def test_ring_phase_of_a_state_on_the_orbit(at, phase):
+    reference = stages(np.arange(0, 1e-9, STEP))
+    moment = stages(np.array([at]))
+    state = {name[2:-1]: float(value[0]) for name, value in moment.items() if name != "time"}
+    assert injection.ring_phase(reference, state, RING) == pytest.approx(phase, abs=0.004)
+    del state["xtop.xcore.s0n"]
+    with pytest.raises(MeasureError):
+        injection.ring_phase(reference, state, RING)
+
+
+@pytest.mark.parametrize("phase, lead", [(0.1, -0.07), (0.45, 0.2), (0.0, 0.0)])
+def test_pulse_delay_puts_the_first_pulse_at_its_lead(phase, lead):
+    frequency, first = 1 / RING, 0.58e-9
+    delay = injection.pulse_delay(phase, frequency, first, lead)
+    assert abs(delay) <= RING / 4
+    reached = (phase + (first + delay) * frequency + 0.25) % 0.5 - 0.25
+    assert reached == pytest.approx(lead, abs=1e-9)
+
+
+def test_phase_delays_interleave_on_half_a_cycle():
+    delays = np.array([bench.phase_delay(k, RING) for k in range(bench.PHASES)])
+    assert delays.min() == pytest.approx(-RING / 2) and delays.max() < RING / 2
+    folded = np.sort(np.mod(delays, RING / 2))
+    assert np.diff(folded) == pytest.approx(np.full(bench.PHASES - 1, RING / 2 / bench.PHASES))
+
+
+# ----------------------------------------------------------------------------
+# Curve and per-pulse map
+# ----------------------------------------------------------------------------
+
+def test_curve_sorts_and_rejects_bad_input():
+    lead, correction = injection.curve([(0.08 * k - 0.2, 0.01 * k) for k in reversed(range(6))])
+    assert list(lead) == pytest.approx([-0.2, -0.12, -0.04, 0.04, 0.12, 0.2])
+    assert list(correction) == pytest.approx([0.0, 0.01, 0.02, 0.03, 0.04, 0.05])
+    good = [(-0.2 + 0.08 * k, 0.0) for k in range(6)]
+    for bad in (good[:5], good[:5] + [(np.nan, 0.0)], good[:5] + [good[0]], good[:5] + [(0.4, 0.0)],
+                [[1, 2, 3]] * 6):
+        with pytest.raises(MeasureError):
+            injection.curve(bad)
+
+
+def test_curve_zero_of_a_line():
+    lead = np.linspace(-0.24, 0.24, 12)
+    lead, correction = injection.curve(np.column_stack([lead, 0.8 * (lead - 0.05)]))
+    zero, slope = injection.curve_zero(lead, correction)
+    assert zero == pytest.approx(0.05, abs=1e-9)
+    assert slope == pytest.approx(0.8)
+    with pytest.raises(MeasureError):
+        injection.curve_zero(lead, np.abs(correction) + 0.01)
+
+
+def test_lock_range_of_a_sine_without_skips():
+    # without skips the edges are where the curve peaks: 2 * detuning = correction
+    lead = np.linspace(-0.25, 0.25, 400, endpoint=False)
+    curve = injection.curve(np.column_stack([lead, 0.01 + 0.03 * np.sin(4 * np.pi * lead)]))
+    slow, fast = injection.lock_edges(*curve, pattern=(True,))
+    assert slow == pytest.approx(-0.01, abs=2e-5)
+    assert fast == pytest.approx(0.02, abs=2e-5)
+
+
+@pytest.mark.parametrize("pattern", [injection.GATED, ONE_IN_EIGHT])
+def test_a_skipped_pulse_halves_the_range_of_a_reset(pattern):
+    # A reset takes out any lead from -low to +high; after a skip the lead has grown
+    # over two intervals (4 detunings), so the edges fall to a quarter of the span.
+    low, high = 0.04, 0.12
+    slow, fast = injection.lock_edges(*sawtooth(low, high), pattern=pattern)
+    assert slow == pytest.approx(-low / 4, abs=1e-4)
+    assert fast == pytest.approx(high / 4, abs=1e-4)
+    slow, fast = injection.lock_edges(*sawtooth(high, low), pattern=pattern)
+    assert slow == pytest.approx(-high / 4, abs=1e-4)
+    assert fast == pytest.approx(low / 4, abs=1e-4)
+    slow, fast = injection.lock_edges(*sawtooth(low, high), pattern=(True,))
+    assert (slow, fast) == (pytest.approx(-low / 2, abs=1e-4), pytest.approx(high / 2, abs=1e-4))
+
+
+def test_stable_lead_of_a_sine_without_skips():
+    lead = np.linspace(-0.25, 0.25, 2000, endpoint=False)
+    curve = injection.curve(np.column_stack([lead, 0.01 + 0.03 * np.sin(4 * np.pi * lead)]))
+    # the pulse meets the lead where the correction equals the 0.02 gained in an interval
+    meets = np.arcsin(1 / 3) / (4 * np.pi)
+    found = injection.stable_leads(*curve, 0.01, pattern=(True,))
+    assert list(found) == [pytest.approx(meets - 0.02, abs=1e-4)]
+    assert injection.locked_lead(*curve, 0.01, pattern=(True,)) == pytest.approx(meets, abs=1e-4)
+
+
+def test_a_reset_meets_the_first_pulse_at_two_detunings():
+    # the last slot of the pattern injects and resets the lead to zero
+    assert injection.locked_lead(*sawtooth(0.04, 0.12), 0.005) == pytest.approx(0.01, abs=1e-4)
+    assert injection.locked_lead(*sawtooth(0.04, 0.12), -0.004) == pytest.approx(-0.008, abs=1e-4)
+    with pytest.raises(MeasureError):
+        injection.locked_lead(*sawtooth(0.04, 0.12), 0.05)
+
+
+def test_a_run_outside_the_range_starts_at_the_zero():
+    curve = sawtooth(0.04, 0.12)
+    assert injection.start_lead(*curve, 0.005) == pytest.approx(0.01, abs=1e-4)
+    assert injection.start_lead(*curve, 0.05) == pytest.approx(injection.curve_zero(*curve)[0])
+
+
+def test_no_lock_at_zero_detuning_fails():
+    lead = np.linspace(-0.24, 0.24, 12)
+    with pytest.raises(MeasureError):
+        injection.lock_edges(*injection.curve(np.column_stack([lead, 0.02 + 0.01 * np.cos(4 * np.pi * lead)])))
+
+
+def test_narrowest_range_in_either_order():
+    assert injection.narrowest({"f0p8": (-0.02, 0.05), "f1p2": (-0.01, 0.07)}) == ("f0p8", pytest.approx(0.07))
+    assert injection.narrowest({"f1p2": (-0.01, 0.07), "f0p8": (-0.02, 0.05)}) == ("f0p8", pytest.approx(0.07))
+    assert injection.narrowest({"f0p8": (-0.01, 0.07), "f1p2": (-0.02, 0.05)}) == ("f1p2", pytest.approx(0.07))
+    with pytest.raises(MeasureError):
+        injection.narrowest({})
+    with pytest.raises(MeasureError):
+        injection.narrowest({"f0p8": (0.02, -0.05)})
+
+
+def test_edge_aims_sit_inside_each_edge():
+    assert injection.edge_aims(-0.02, 0.06, 0.15) == (pytest.approx(-0.008), pytest.approx(0.048))
+    with pytest.raises(MeasureError):
+        injection.edge_aims(0.06, -0.02, 0.15)
+
+
+# ----------------------------------------------------------------------------
+# Locking runs
+# ----------------------------------------------------------------------------
+
+def locked_run(ring_input=INPUT_PERIOD, stop=40 * INPUT_PERIOD):
+    """Input, ring/4 and ck0 in lock, with strobes every 4 input cycles and fixed decisions."""
+    time = np.arange(0, stop, STEP)
+    strobes = 0.3e-9 + INPUT_PERIOD * np.array([1.5, 6.0, 9.5, 14.0, 17.5, 22.0])
+    strobes += np.array([0, 5, -40, 12, 30, 0]) * 1e-12
+    strobe = pulse(time, strobes, 20e-12)
+    swing = 0.3 * np.sin(2 * np.pi * (time - 30e-12) / RING)
+    wave = {"time": time, "v(src)": square(time, INPUT_PERIOD, 0.2e-9),
+            "v(ck_ring4)": square(time, ring_input, 0.25e-9), "v(ck0)": square(time, RING, 0.22e-9),
+            f"v({STROBE_NODE})": strobe,
+            f"v({CROSS_NODES[0]})": 0.35 + swing, f"v({CROSS_NODES[1]})": 0.35 - swing,
+            "v(bb_cross)": np.where(time > strobes[2], VDD, 0.0),
+            "v(bb_polarity)": np.where(time > strobes[3], VDD, 0.0)}
+    return wave, strobes
+
+
+def test_strobe_decisions_lead_and_xor():
+    wave, strobes = locked_run()
+    leads, decisions = injection.strobe_decisions(wave, VDD, 0.2e-9, 1, 4, INPUT_PERIOD / 2)
+    # strobes rise 10 ps ahead of their centres; the converters cross at 30 ps + k * 125 ps
+    rises = strobes[1:5] - 10e-12
+    crossings = 30e-12 + RING / 2 * np.round((rises - 30e-12) / (RING / 2))
+    assert leads == pytest.approx(rises - crossings, abs=0.2e-12)
+    assert leads == pytest.approx(np.array([15, -30, 22, 40]) * 1e-12, abs=0.2e-12)
+    assert list(decisions) == [0, 1, 0, 0]
+    assert list(injection.strobe_decisions(wave, VDD, 0.2e-9, 0, 2, INPUT_PERIOD / 2)[1]) == [0, 0]
+
+
+def test_strobe_decisions_need_enough_strobes():
+    wave, _ = locked_run()
+    with pytest.raises(MeasureError):
+        injection.strobe_decisions(wave, VDD, 0.2e-9, 1, 6, INPUT_PERIOD / 2)
+    del wave["v(bb_cross)"]
+    with pytest.raises(MeasureError):
+        injection.strobe_decisions(wave, VDD, 0.2e-9, 1, 2, INPUT_PERIOD / 2)
+
+
+def test_locking_figures_of_a_locked_and_a_slipping_run():
+    wave, _ = locked_run()
+    figures = injection.locking_figures(wave, VDD, INPUT_PERIOD, 20 * INPUT_PERIOD, 16, 8)
+    assert figures["slips"] == 0 and figures["locked"] == 1
+    assert figures["jitter_ps"] < 0.05
+    slipping, _ = locked_run(ring_input=INPUT_PERIOD * (1 + 1 / 12))
+    figures = injection.locking_figures(slipping, VDD, INPUT_PERIOD, 20 * INPUT_PERIOD, 16, 8)
+    assert figures["slips"] == -1 and figures["locked"] == 0
+    with pytest.raises(MeasureError):
+        injection.locking_figures(wave, VDD, INPUT_PERIOD, 23.5 * INPUT_PERIOD, 16, 8)
+
+
+def test_jitter_is_read_over_the_first_cycles_of_the_window():
+    wave, _ = locked_run()
+    late = wave["time"] > 30 * INPUT_PERIOD
+    wave["v(ck0)"] = np.where(late, square(wave["time"] - 3e-12, RING, 0.22e-9), wave["v(ck0)"])
+    assert injection.locking_figures(wave, VDD, INPUT_PERIOD, 20 * INPUT_PERIOD, 16, 8)["jitter_ps"] < 0.05
+    assert injection.locking_figures(wave, VDD, INPUT_PERIOD, 20 * INPUT_PERIOD, 16, 12)["jitter_ps"] > 1
+
+
+# ----------------------------------------------------------------------------
+# Code for a detuning
+# ----------------------------------------------------------------------------
+
+def fake_hz(band, dac):
+    """A band bank of 5% steps and a DAC whose gain doubles over its range."""
+    return 3e9 * (1 + 0.05 * band) * (1 + 6.7e-5 * dac + 3.3e-8 * dac ** 2)
+
+
+def test_place_reaches_into_the_next_band(monkeypatch, tmp_path):
+    runs = []
+
+    def frequencies(corner, folder, points, jobs, estimates):
+        runs.extend(points)
+        found = {key: tuning.Point(*key, fake_hz(*key) / 1e9, 0.0, 0.0, {}) for key in points}
+        for point in found.values():
+            estimates.add(point)
+        return found
+
+    monkeypatch.setattr(bench.tuning, "frequencies", frequencies)
+    case = bench.Case("f0p8", 0.8e9)
+    band, dac = 5, 500
+    points = {(band, code): tuning.Point(band, code, fake_hz(band, code) / 1e9, 0.0, 0.0, {})
+              for code in (0, dac, 1023)}
+    tuned = bench.Tuned(case, bench.Table(tmp_path, points), band)
+    corner = None
+    for aim in (-0.002, 0.004, 0.09):
+        before = len(runs)
+        point = bench.place(corner, tuned, fake_hz(band, dac) / (4 * case.f_in) - 1 + aim, 1e-4)
+        assert tuned.detuning(point) == pytest.approx(fake_hz(band, dac) / 3.2e9 - 1 + aim, abs=1e-4)
+        assert len(runs) - before <= 5
+    assert point.band == band + 1
+
+    # a known point within the tolerance is taken without a run
+    before = len(runs)
+    again = bench.place(corner, tuned, tuned.detuning(point) + 5e-5, 1e-4)
+    assert again is point and len(runs) == before
+    with pytest.raises(MeasureError):
+        bench.place(corner, tuned, 9.0, 1e-4)
+
+
+def test_band_guess_on_a_line_of_periods():
+    def table(*hz):
+        return bench.Table(None, {(band, 512): tuning.Point(band, 512, f / 1e9, 0.0, 0.0, {})
+                                  for band, f in zip(bench.LINE_BANDS, hz)})
+
+    line = table(1 / (500e-12 - 14 * 5e-12), 1 / (500e-12 - 28 * 5e-12))
+    assert bench.band_guess(line, 1 / (500e-12 - 20 * 5e-12)) == 20
+    assert bench.band_guess(line, 1 / (500e-12 - 20.4 * 5e-12)) == 20
+    assert bench.band_guess(line, 1 / (500e-12 - 23.6 * 5e-12)) == 24
+    assert bench.band_guess(line, 1e12) == 31
+    with pytest.raises(MeasureError):
+        bench.band_guess(table(3e9, 2e9), 2.5e9)
+
+
+# ----------------------------------------------------------------------------
+# Sweep figures
+# ----------------------------------------------------------------------------
 
 def point(detuning, locked, jitter, early):
     return {"detuning_pct": detuning, "locked": locked, "jitter_ps": jitter, "early": early}
@@ -32,6 +403,8 @@ def test_span_is_the_locked_run_around_least_jitter():
 def test_span_needs_a_locked_point():
     with pytest.raises(MeasureError):
         injection.locked_span([point(0.0, 0, 1.0, 0.0)])
+    with pytest.raises(MeasureError):
+        injection.locked_span([])
 
 
 def test_least_jitter_of_a_parabola():
@@ -48,3 +421,11 @@ def test_decision_zero_counts_every_sign_change():
     span = [point(-0.5, 1, 1, 1.0), point(0.0, 1, 1, 0.0), point(0.5, 1, 1, 1.0)]
     assert len(injection.decision_zero(span)) == 2
     assert injection.decision_zero([point(0.0, 1, 1, 1.0), point(0.5, 1, 1, 1.0)]) == []
+
+
+def test_decision_zero_takes_a_run_at_one_half_once():
+    span = [point(-1.0, 1, 1, 0.0), point(-0.2, 1, 1, 0.5), point(-0.1, 1, 1, 0.5), point(0.2, 1, 1, 1.0)]
+    assert injection.decision_zero(span) == [pytest.approx(-0.15)]
+    touch = [point(-1.0, 1, 1, 0.0), point(-0.2, 1, 1, 0.5), point(0.2, 1, 1, 0.0)]
+    assert injection.decision_zero(touch) == []
+    assert injection.decision_zero([point(-0.2, 1, 1, 0.5), point(0.2, 1, 1, 1.0)]) == [pytest.approx(-0.2)]

@@ -1,0 +1,829 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# outputs.py   Quadrature and duty of the injected ring under mismatch
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import resource
+import sys
+import time
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ilcm import measure, mismatch, spice, tuning  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Cases, seeds and runs
+# ----------------------------------------------------------------------------
+
+SEEDS          = tuple(range(1, 21))
+JOBS_DEFAULT   = 2
+STEPS_A_CYCLE  = 100         # largest time step of a locked run, as a share of a ring cycle
+
+# Tracking point
+# The detector's zero needs the whole top with the detector strobing, so it is not
+# measured here. Tracking holds the ring at the zero-correction point, where the
+# detector is built to decide, so that point is found on the nominal ring instead, as
+# the code at which the ck0 phase does not move over a skipped pulse. The search starts
+# at 4 f_in raised by the offset of the injection sweep at tt (1.2 GHz input at 50%
+# duty, least jitter at +0.864% and decision sign change at +0.866%).
+TRACKING       = 0.0086
+ZERO_LIMIT     = 0.5e-12     # phase step over the skipped pulse taken as zero, about 0.1% of frequency
+ZERO_ACCEPT    = 1e-12       # largest step accepted once ZERO_RUNS full runs are spent
+ZERO_RUNS      = 4
+
+# Pulse train
+# The doubler's pulse at this corner is measured first (the doubler alone, a 1 GHz
+# input through 50 ohm, the injector as its load). A PWL trapezoid of the same width
+# at vdd/2 and the same 10-90% edges then drives the pulse pin through 1 kohm, which
+# stands for the on-resistance of the doubler's 6-fin output inverter.
+PULSE_OHM      = 1e3
+PULSE_T0       = 0.1e-9      # centre of slot 0
+SLOT_CYCLE     = 16
+SKIPPED        = (4, 13)     # skipped slots of every 16, 9 and 7 pulses apart as in bb_gate
+SKIP_PHASE     = 4           # puts a skipped slot at 8
+
+# Lock and window
+# The lock run starts without mismatch from the free-running ring and must have
+# settled two pulses before its end, where it leaves the state that every locked run
+# starts from. A locked run has one pulse before its window, or three on another band,
+# and the window opens at a skipped slot so that it holds the end of the free-running
+# interval and three pulses after.
+SNAPSHOT_SLOT  = 7           # lock run ends, and locked runs start, 0.2 slot before this slot
+SNAPSHOT_LEAD  = 0.2
+BAND_LEAD      = 2           # further pulses ahead of the window on another band
+WINDOW_SLOT    = 8           # skipped
+WINDOW_SLOTS   = 4           # 8 ring cycles
+WINDOW_GUARD   = 0.25        # ring cycles added to the window so that no edge falls off its end
+TAIL_CYCLES    = 1.1         # ring cycles run after the window, for the last cycle's edges
+SETTLE_TOL     = 0.01        # ck0 phase change allowed once settled, share of a ring cycle
+SETTLE_MARGIN  = 2           # settled pulses needed before the end of the lock run
+LOCK_SPREAD    = 0.05        # largest spread of the ck0 phase in the window, share of a cycle
+
+# Seed tuning
+# Threshold mismatch in the ring DAC's reference mirrors moves the free-running ring
+# by up to 15% (20 seeds at tt), far beyond the lock range. Band search and tracking
+# take that out in operation, so every seed is tuned again to where the nominal ring
+# runs. A free-running run at the nominal band and code gives the seed's frequency,
+# the nominal tuning table scaled by it gives a band and code, and a second run there
+# gives one correction of the code. Free-running runs start from the locked state with
+# the DAC's nodes (and the banks' on another band) left to the operating point, and
+# the nominal ring is measured the same way.
+FREE_STEPS     = 52          # time steps a ring cycle in a free-running run
+FREE_SETTLE    = 2.5         # ring cycles before counting
+BAND_SETTLE    = 4           # the same on another band, whose floating bank plates start from the operating point
+FREE_PERIODS   = 3
+FREE_SPREAD    = 0.002       # largest spread of the counted periods
+FREE_SPAN      = 1.2         # fastest and slowest seed ring allowed for, against the nominal
+NEAR_SPAN      = 1.02        # the same once a seed has been tuned
+CODE_MARGIN    = 64          # least distance of a predicted code from a DAC end
+CORRECT_TOL    = 5e-4        # frequency error left without a code correction
+
+OUTPUTS        = ("ck0", "ck90", "ck180", "ck270")
+PAIRS          = (("ck0", "ck90"), ("ck90", "ck180"), ("ck180", "ck270"), ("ck270", "ck0"))
+MIN_CYCLES     = 8
+HELD_LOW       = ("tap_mid", "bb_sel", "out_swap")
+IDLE           = ("xbbpd",)
+RING_NODES     = ("xcore.s0p", "xcore.s0n")
+
+
+@dataclass
+class Case:
+    name: str
+    f_in: float
+
+    @property
+    def ring_period(self):
+        return 1 / (4 * self.f_in)
+
+    @property
+    def slot_period(self):
+        return 1 / (2 * self.f_in)
+
+    def slot(self, index):
+        return PULSE_T0 + np.asarray(index, dtype=float) * self.slot_period
+
+
+CASES = (Case("out3p2", 0.8e9), Case("out4p8", 1.2e9))
+
+
+@dataclass
+class Setup:
+    case: Case
+    band: int
+    dac: int
+    table: dict              # nominal tuning table {(band, dac): Hz}
+    locked: dict             # node voltages of the locked nominal ring
+    shape: tuple             # pulse width, rise and fall (s)
+    reference_hz: float = 0.0  # nominal free-running frequency, measured as a seed's is
+
+
+def jobs_from_env(environ=os.environ):
+    text = environ.get("ILCM_JOBS", str(JOBS_DEFAULT))
+    try:
+        jobs = int(text)
+    except ValueError:
+        raise SystemExit(f"outputs: ILCM_JOBS={text!r} is not a whole number") from None
+    if not 1 <= jobs <= 64:
+        raise SystemExit(f"outputs: ILCM_JOBS={jobs} is out of range")
+    return jobs
+
+
+# ----------------------------------------------------------------------------
+# Pulse train
+# ----------------------------------------------------------------------------
+
+def skipped(slot):
+    return (slot - SKIP_PHASE) % SLOT_CYCLE in SKIPPED
+
+
+def pulse_shape(time, value, vdd, after=0.0):
+    """Mean width at vdd/2, mean 10-90% rise and mean 90-10% fall (s) of the whole pulses after a time."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    low, mid, high = (measure.crossings(time, value, share * vdd, "rise") for share in (0.1, 0.5, 0.9))
+    fall_low, fall_mid, fall_high = (measure.crossings(time, value, share * vdd, "fall") for share in (0.1, 0.5, 0.9))
+    widths, rises, falls = [], [], []
+    for start in mid[mid > after]:
+        end = fall_mid[fall_mid > start][:1]
+        before = low[low <= start][-1:]
+        if not (end.size and before.size):
+            continue
+        top = high[(high >= start) & (high <= end[0])][:1]
+        leave = fall_high[(fall_high >= start) & (fall_high <= end[0])][-1:]
+        after_end = fall_low[fall_low >= end[0]][:1]
+        if not (top.size and leave.size):
+            raise measure.MeasureError(f"pulse at {start * 1e9:.4f} ns does not reach 90% of vdd")
+        if not after_end.size:
+            continue
+        widths.append(end[0] - start)
+        rises.append(top[0] - before[0])
+        falls.append(after_end[0] - leave[0])
+    if len(widths) < 2:
+        raise measure.MeasureError(f"{len(widths)} whole pulses after {after * 1e9:.3f} ns, need 2")
+    return float(np.mean(widths)), float(np.mean(rises)), float(np.mean(falls))
+
+
+def pulse_points(case, first, last, shape, offset=0.0):
+    """PWL points (t, share of vdd) of trapezoids at slots first to last - 1, skipped slots left out.
+
+    shape is (width at half height, 10-90% rise, 90-10% fall); every time is less offset.
+    """
+    width, rise, fall = shape
+    if not (width > 0 and rise > 0 and fall > 0):
+        raise measure.MeasureError(f"pulse width {width:.3g} s and edges {rise:.3g}, {fall:.3g} s must be positive")
+    ramp_up, ramp_down = rise / 0.8, fall / 0.8
+    if width < (ramp_up + ramp_down) / 2 or width + (ramp_up + ramp_down) / 2 >= case.slot_period:
+        raise measure.MeasureError(f"a {width * 1e12:.1f} ps pulse with these edges does not fit a slot")
+    points = [(0.0, 0.0)]
+    for index in range(first, last):
+        if skipped(index):
+            continue
+        centre = float(case.slot(index)) - offset
+        up, down = centre - width / 2, centre + width / 2
+        if up - ramp_up / 2 <= points[-1][0]:
+            raise measure.MeasureError(f"slot {index} starts before the run does")
+        points += [(up - ramp_up / 2, 0.0), (up + ramp_up / 2, 1.0),
+                   (down - ramp_down / 2, 1.0), (down + ramp_down / 2, 0.0)]
+    return points
+
+
+# ----------------------------------------------------------------------------
+# Seed tuning
+# ----------------------------------------------------------------------------
+
+def ring_frequency(time, difference, settle, periods=FREE_PERIODS, spread=FREE_SPREAD):
+    """Mean frequency (Hz) of the last periods of a differential ring waveform, counted after settle.
+
+    Rising zero crossings give the periods; their spread must stay within spread.
+    """
+    edges = measure.crossings(time, difference, 0.0, "rise")
+    edges = edges[edges >= settle]
+    if edges.size < periods + 1:
+        raise measure.MeasureError(f"{max(edges.size - 1, 0)} ring periods after {settle * 1e9:.3f} ns, "
+                                   f"need {periods}")
+    lengths = np.diff(edges[-(periods + 1):])
+    if (lengths.max() - lengths.min()) / lengths.mean() > spread:
+        raise measure.MeasureError(f"ring periods spread {np.ptp(lengths) / lengths.mean() * 100:.3f}%, "
+                                   f"limit {spread * 100:g}%: not settled")
+    return float(1 / lengths.mean())
+
+
+def band_model(table, band):
+    """f(band, code) (Hz) from a nominal tuning table: the band's DAC line, other bands scaled by it.
+
+    The bank adds (31 - band) unit capacitors, so 1/f at DAC mid-scale is a line in the
+    band, which bands 14 and 28 fix; every band keeps the relative DAC span of band.
+    """
+    needed = [(band, 0), (band, tuning.DAC_TOP), (14, 512), (28, 512)]
+    missing = [key for key in needed if key not in table]
+    if missing:
+        raise measure.MeasureError(f"the tuning table lacks {missing}")
+    low, high = table[band, 0], table[band, tuning.DAC_TOP]
+    if not high > low > 0:
+        raise measure.MeasureError(f"band {band} runs from {low:.4g} to {high:.4g} Hz, not upwards")
+    slope = (1 / table[14, 512] - 1 / table[28, 512]) / 14
+    if not slope > 0:
+        raise measure.MeasureError("band 28 runs no faster than band 14")
+    middle = low + (high - low) * 512 / tuning.DAC_TOP
+
+    def frequency(other, code):
+        scale = 1 / (1 - slope * middle * (other - band))
+        if not scale > 0:
+            raise measure.MeasureError(f"band {other} lies outside the band line")
+        return scale * (low + (high - low) * code / tuning.DAC_TOP)
+
+    return frequency
+
+
+def predict_code(model, band, dac, ratio, margin=CODE_MARGIN):
+    """(band, code) nearest the given band whose model frequency is ratio times that at (band, dac)."""
+    wanted = model(band, dac) * ratio
+    for step in range(tuning.BANDS):
+        for other in sorted({band - step, band + step}):
+            if not 0 <= other < tuning.BANDS:
+                continue
+            low, high = model(other, 0), model(other, tuning.DAC_TOP)
+            code = (wanted - low) / (high - low) * tuning.DAC_TOP
+            if margin <= code <= tuning.DAC_TOP - margin:
+                return other, int(round(code))
+    raise measure.MeasureError(f"no band reaches {ratio:.4f} times the nominal frequency")
+
+
+def corrected_code(model, band, code, measured, target):
+    """Code after one Newton step from a measured frequency, with the model's slope scaled to the run."""
+    if not (measured > 0 and target > 0):
+        raise measure.MeasureError(f"frequencies {measured} and {target} must be positive")
+    slope = (model(band, tuning.DAC_TOP) - model(band, 0)) / tuning.DAC_TOP * measured / model(band, code)
+    new = int(round(code + (target - measured) / slope))
+    if not 0 <= new <= tuning.DAC_TOP:
+        raise measure.MeasureError(f"band {band} code {code}: the correction leaves the DAC at {new}")
+    return new
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def settled_slot(slots, times, ck0, period, tolerance=SETTLE_TOL):
+    """First of the given pulse slots from which the ck0 phase stays within tolerance of its last value.
+
+    times are the slot centres, ck0 its rising edges. The last value is the circular
+    mean of the last two slots' phases; tolerance is a share of the period.
+    """
+    slots = np.asarray(slots)
+    times = np.asarray(times, dtype=float)
+    if slots.size != times.size or slots.size < 3:
+        raise measure.MeasureError(f"{slots.size} slots and {times.size} times: need 3 or more pairs")
+    phases = measure.phase(times, ck0, period)
+    if phases.size != times.size:
+        raise measure.MeasureError("ck0 stops before the last slot")
+    angle = phases / period * 2 * np.pi
+    final = np.angle(np.mean(np.exp(1j * angle[-2:])))
+    error = np.abs(np.angle(np.exp(1j * (angle - final)))) / (2 * np.pi)
+    outside = np.flatnonzero(error > tolerance)
+    if outside.size and outside[-1] == slots.size - 1:
+        raise measure.MeasureError(f"ck0 phase still moves {error[-1] * 100:.2f}% of a cycle at the last slot")
+    return int(slots[outside[-1] + 1]) if outside.size else int(slots[0])
+
+
+def skip_step(before, skipped_time, ck0, period):
+    """Move of the ck0 phase (s) from the slot before a skipped slot to the skipped slot.
+
+    A ring that runs fast of its zero-correction point reads negative.
+    """
+    phases = measure.phase([before, skipped_time], ck0, period)
+    if phases.size != 2:
+        raise measure.MeasureError("no ck0 edge after the skipped slot")
+    step = phases[1] - phases[0]
+    return float(step - period * np.round(step / period))
+
+
+def zero_code(pairs, gain, period):
+    """DAC code of the zero-correction point from (code, phase step over the skipped pulse) pairs.
+
+    Over the two ring cycles after the last pulse a ring that runs fast by d moves by
+    -2 T d, and d is gain (share of frequency a code) times the codes above the point.
+    While every step has the same sign that slope leads on from the last pair. Once the
+    steps bracket zero the code is interpolated between the two nearest it, because the
+    steps of a mismatched DAC are uneven at its carries and a secant outside a bracket
+    can run far off.
+    """
+    if not pairs:
+        raise measure.MeasureError("no runs to find the zero-correction point from")
+    if not (gain > 0 and period > 0):
+        raise measure.MeasureError(f"gain {gain} and period {period} must be positive")
+    for code, step in pairs:
+        if not np.isfinite(step):
+            raise measure.MeasureError(f"phase step {step} at code {code}")
+    above = [pair for pair in pairs if pair[1] > 0]
+    below = [pair for pair in pairs if pair[1] < 0]
+    if above and below:
+        (low, low_step), (high, high_step) = min(above, key=lambda pair: pair[1]), max(below, key=lambda pair: pair[1])
+        zero = low + low_step * (high - low) / (low_step - high_step)
+    else:
+        code, step = pairs[-1]
+        zero = code + step / (2 * period * gain)
+    zero = int(round(zero))
+    if not 0 <= zero <= tuning.DAC_TOP:
+        raise measure.MeasureError(f"the zero-correction point lies beyond the DAC, at code {zero}")
+    return zero
+
+
+def cycle_phases(first, second, start, stop):
+    """(times, degrees) from each rising edge of first in [start, stop) to the next rising edge of
+    second, as a share of that cycle of first (its next rising edge less this one).
+
+    A cycle whose next first edge or second edge lies outside the data is left out.
+    """
+    first = np.sort(np.asarray(first, dtype=float))
+    second = np.sort(np.asarray(second, dtype=float))
+    times, degrees = [], []
+    for k in np.flatnonzero((first >= start) & (first < stop)):
+        if k + 1 >= first.size:
+            continue
+        following = second[second > first[k]][:1]
+        if not following.size:
+            continue
+        times.append(first[k])
+        degrees.append(360 * (following[0] - first[k]) / (first[k + 1] - first[k]))
+    if len(times) < MIN_CYCLES:
+        raise measure.MeasureError(f"{len(times)} whole cycles in [{start * 1e9:.3f}, {stop * 1e9:.3f}) ns, "
+                                   f"need {MIN_CYCLES}")
+    return np.array(times), np.array(degrees)
+
+
+def cycle_duties(rises, falls, start, stop):
+    """(times, %) of the high time of each cycle rising in [start, stop), as a share of that cycle."""
+    rises = np.sort(np.asarray(rises, dtype=float))
+    falls = np.sort(np.asarray(falls, dtype=float))
+    times, duties = [], []
+    for k in np.flatnonzero((rises >= start) & (rises < stop)):
+        if k + 1 >= rises.size:
+            continue
+        fall = falls[falls > rises[k]][:1]
+        if not fall.size or fall[0] >= rises[k + 1]:
+            raise measure.MeasureError(f"no falling edge between the rising edges at {rises[k] * 1e9:.4f} "
+                                       f"and {rises[k + 1] * 1e9:.4f} ns")
+        times.append(rises[k])
+        duties.append(100 * (fall[0] - rises[k]) / (rises[k + 1] - rises[k]))
+    if len(times) < MIN_CYCLES:
+        raise measure.MeasureError(f"{len(times)} whole cycles in [{start * 1e9:.3f}, {stop * 1e9:.3f}) ns, "
+                                   f"need {MIN_CYCLES}")
+    return np.array(times), np.array(duties)
+
+
+def largest(entries):
+    """The (label, time, departure) entry whose departure is largest in size."""
+    entries = list(entries)
+    if not entries:
+        raise measure.MeasureError("no departures to pick the largest from")
+    for label, _, departure in entries:
+        if not np.isfinite(departure):
+            raise measure.MeasureError(f"departure of {label} is {departure}")
+    return max(entries, key=lambda entry: abs(entry[2]))
+
+
+def output_figures(edges, start, stop):
+    """Worst single-cycle quadrature and duty of the four outputs over the cycles rising in [start, stop).
+
+    edges maps each output to its (rising, falling) edge times. Returns {"quad": (pair,
+    time, degrees from 90), "duty": (output, time, % from 50), "cycles": ck0 cycles}.
+    """
+    missing = [name for name in OUTPUTS if name not in edges]
+    if missing:
+        raise measure.MeasureError(f"no edges of {', '.join(missing)}")
+    quad, duty = [], []
+    for first, second in PAIRS:
+        times, degrees = cycle_phases(edges[first][0], edges[second][0], start, stop)
+        quad += [(f"{first} to {second}", t, d - 90) for t, d in zip(times, degrees)]
+    for name in OUTPUTS:
+        times, duties = cycle_duties(edges[name][0], edges[name][1], start, stop)
+        duty += [(name, t, d - 50) for t, d in zip(times, duties)]
+    rises = np.asarray(edges["ck0"][0], dtype=float)
+    cycles = int(np.count_nonzero((rises >= start) & (rises < stop)))
+    return {"quad": largest(quad), "duty": largest(duty), "cycles": cycles}
+
+
+def lock_spread(slot_times, ck0, period, limit=LOCK_SPREAD):
+    """Spread of the ck0 phase against the pulse slots, as a share of a cycle; beyond limit raises.
+
+    The injected cycle of each pulse pair is the long or the short one, so a mean period
+    over a window that does not hold whole pulse intervals reads off even in lock.
+    """
+    slot_times = np.asarray(slot_times, dtype=float)
+    spread = measure.phase_drift(slot_times, ck0, period, slot_times.size) / period
+    if spread > limit:
+        raise measure.MeasureError(f"ck0 phase spreads {spread * 100:.1f}% of a cycle against the pulses: "
+                                   "not locked")
+    return spread
+
+
+def worst_runs(results):
+    """((key, figures) of the largest quadrature departure, (key, figures) of the largest duty departure).
+
+    results maps a run key to the figures of output_figures.
+    """
+    if not results:
+        raise measure.MeasureError("no runs to pick the worst from")
+    items = list(results.items())
+    for kind in ("quad", "duty"):
+        for key, figures in items:
+            if not np.isfinite(figures[kind][2]):
+                raise measure.MeasureError(f"{kind} departure of run {key} is {figures[kind][2]}")
+    quad = max(items, key=lambda item: abs(item[1]["quad"][2]))
+    duty = max(items, key=lambda item: abs(item[1]["duty"][2]))
+    return quad, duty
+
+
+def read_edges(path, vdd):
+    wave = measure.read_wrdata(path)
+    edges = {}
+    for name in OUTPUTS:
+        key = f"v({name})"
+        if key not in wave:
+            raise measure.MeasureError(f"{path}: no {key}")
+        edges[name] = (measure.crossings(wave["time"], wave[key], vdd / 2, "rise"),
+                       measure.crossings(wave["time"], wave[key], vdd / 2, "fall"))
+    return wave, edges
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def doubler_deck(corner):
+    """The doubler alone at 1 GHz, driven and loaded as in the top, for its pulse shape."""
+    text = spice.deck_start(corner, "doubler pulse shape")
+    text += (".subckt outputs_driver in out vdd vss\n"
+             "Np out in vdd vdd pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7\n"
+             "Nn out in vss vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7\n"
+             ".ends outputs_driver\n")
+    text += "Vdd vdd 0 {vdd}\nVmid mid 0 {vdd/2}\nVen inj_en 0 {vdd}\nVskip skip 0 0\n"
+    text += ("Vck  ck_src  0 pulse(0 {vdd} 100p 37.5p 37.5p 462.5p 1n)\n"
+             "Vckb ckb_src 0 pulse({vdd} 0 100p 37.5p 37.5p 462.5p 1n)\n"
+             "Rck  ck_src  ck_pin  50\nRckb ckb_src ckb_pin 50\n"
+             "Xck1  ck_pin  ck_mid  vdd 0 outputs_driver\nXck2  ck_mid  ck  vdd 0 outputs_driver\n"
+             "Xckb1 ckb_pin ckb_mid vdd 0 outputs_driver\nXckb2 ckb_mid ckb vdd 0 outputs_driver\n")
+    text += "Xdbl ck ckb inj_en skip pulse tap_mid vdd 0 doubler\nXinj pulse mid mid vdd 0 injector\n"
+    for node in ("ck", "ckb", "pulse", "tap_mid"):
+        text += f"Cw_{node} {node} 0 {{0.5f*wire*cfac}}\n"
+    text += ".options method=trap\n.tran 0.5p 2.2n 0 0.5p\n"
+    text += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\nwrdata doubler.txt v(pulse)\n.endc\n.end\n"
+    return text
+
+
+def definitions():
+    """The clock core without its detector, and the lane load.
+
+    The detector strobes once in eight pulses in operation and is idle here. It loads
+    only the dummy converters' outputs, never a ring node, and holds a quarter of the
+    core's transistors. Free-running at tt, band 24, the ck0 and ck90 periods with and
+    without it agreed to 0.01 ps.
+    """
+    core = spice.flatten(spice.CIRCUITS / "clock_core.sp")
+    for instance in IDLE:
+        core, count = re.subn(rf"(?im)^{instance}\s.*$", "", core)
+        if count != 1:
+            raise spice.SpiceError(f"clock_core.sp holds {count} instances {instance}, expected 1")
+    return core + "\n" + spice.flatten(spice.BENCHES / "lane_load.sp") + "\n"
+
+
+def running(state):
+    """Node voltages of a state without the nodes of the blocks left out."""
+    return {name: value for name, value in state.items() if not any(f".{instance}." in name for instance in IDLE)}
+
+
+def instances():
+    lines = [f"Xcore {tuning.CORE_PINS} clock_core"] + [f"Xl_{name} {name} vdd_lane 0 lane_load" for name in OUTPUTS]
+    return "\n".join(lines) + "\n"
+
+
+def sources(band, dac, pulses):
+    """Supplies, held pins, codes, and the pulse pin fed through the source resistance."""
+    lines = ["Vdd vdd 0 {vdd}", "Vlane vdd_lane 0 {vdd}", "Ven ring_en 0 {vdd}"]
+    lines += [f"V{name} {name} 0 0" for name in HELD_LOW]
+    lines += [f"Vband{k} band{k} 0 {{vdd*{bit}}}" for k, bit in enumerate(tuning.bits(band, 5))]
+    lines += [f"Vdac{k} dac{k} 0 {{vdd*{bit}}}" for k, bit in enumerate(tuning.bits(dac, 10))]
+    pwl = " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in pulses)
+    lines += [f"Vpulse pulse_src 0 PWL({pwl})", f"Rpulse pulse_src pulse {PULSE_OHM:g}",
+              "Cw_pulse pulse 0 {0.5f*wire*cfac}"]
+    return "\n".join(lines) + "\n"
+
+
+def analysis(step, stop, state, saves, data, solver, snapshot=None):
+    """Start state, options, transient and waveform output; snapshot also writes every vector."""
+    text = ""
+    items = [f"v({name})={value:.6g}" for name, value in sorted(state.items())]
+    for k in range(0, len(items), 6):
+        text += ".ic " + " ".join(items[k:k + 6]) + "\n"
+    text += f".options method=trap {tuning.SOLVERS[solver]}\n"
+    text += f".tran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
+    text += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
+    text += f"wrdata {data} {' '.join(f'v({name})' for name in saves)}\n"
+    if snapshot:
+        text += "option numdgt=7\n" f"wrdata {snapshot} all\n"
+    return text + ".endc\n.end\n"
+
+
+def run_deck(make, folder, name):
+    """Run a deck, trying each solver setting of the tuning deck while the operating point fails.
+
+    Returns the CPU seconds of the run that finished."""
+    for solver in range(len(tuning.SOLVERS)):
+        try:
+            return spice.run(make(solver), folder, name)[1]
+        except spice.SpiceError as error:
+            if not re.search(r"op failed|operating point", str(error), re.IGNORECASE) or \
+                    solver == len(tuning.SOLVERS) - 1:
+                raise
+            print(f"# {name}: no operating point with solver setting {solver}, trying the next", flush=True)
+
+
+def start_state(locked, band, nominal_band):
+    """The locked state without the DAC's own nodes, and without the banks' on another band."""
+    return {name: value for name, value in running(locked).items()
+            if ".xdac." not in name and (band == nominal_band or ".xbank" not in name)}
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Circuit:
+    """The netlist part of a deck: its head (title and includes) and its renamed instances."""
+    label: str
+    head: str
+    instances: str
+
+
+def nominal_circuit(corner, case):
+    return Circuit("nominal", spice.deck_start(corner, f"outputs {case.name} nominal") + definitions(), instances())
+
+
+def seed_circuit(corner, case, seed, cells, folder):
+    """Write the seed's copy of the leaf cells, parents and lane loads; every run of the seed includes it."""
+    varied = mismatch.apply(cells + definitions() + instances(), seed)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text(f"* clock core and lane loads, mismatch seed {seed}\n" + varied.netlist)
+    head = f'* outputs {case.name} seed {seed}\n.include "{corner.header}"\n.include "{netlist}"\n'
+    return Circuit(f"seed{seed:02d}", head, varied.top)
+
+
+def doubler_pulse(corner, folder):
+    spice.run(doubler_deck(corner), folder, "doubler")
+    wave = measure.read_wrdata(Path(folder) / "doubler.txt")
+    return pulse_shape(wave["time"], wave["v(pulse)"], corner.vdd, after=0.5e-9)
+
+
+def free_run(setup, circuit, band, dac, folder, name, span):
+    """Free-running frequency (Hz) of the ring at one band and code, started from the locked state,
+    and the bank nodes at the end of the run when the band is not the nominal one.
+
+    span is the ratio of the fastest and the slowest ring allowed for to the nominal one.
+    """
+    nominal = setup.reference_hz or 1 / setup.case.ring_period
+    moved = band != setup.band
+    step = 1 / (FREE_STEPS * span * nominal)
+    state = start_state(setup.locked, band, setup.band)
+    text = circuit.head + circuit.instances + sources(band, dac, [(0.0, 0.0)])
+    snapshot = f"{name}.snap" if moved else None
+
+    # a ring still settling is run again with twice the settling time
+    for scale in (1, 2):
+        settle = scale * (BAND_SETTLE if moved else FREE_SETTLE) / nominal
+        stop = settle + (FREE_PERIODS + 1.2) * span / nominal
+        run_deck(lambda solver: text + analysis(step, stop, state, RING_NODES, f"{name}.txt", solver, snapshot),
+                 folder, name)
+        wave = measure.read_wrdata(Path(folder) / f"{name}.txt")
+        try:
+            frequency = ring_frequency(wave["time"], wave[f"v({RING_NODES[0]})"] - wave[f"v({RING_NODES[1]})"],
+                                       settle)
+            break
+        except measure.MeasureError as error:
+            if scale == 2 or "not settled" not in str(error):
+                raise measure.MeasureError(f"{folder}/{name}: {error}") from None
+    banks = {}
+    if moved:
+        banks = {node: value for node, value in tuning.read_snapshot(Path(folder) / snapshot).items()
+                 if ".xbank" in node}
+    return frequency, banks
+
+
+def locked_run(corner, setup, circuit, band, dac, folder, banks=None, short=False):
+    """Figures of a run from the locked state at one band and code; banks gives the bank nodes on
+    another band. A short run stops after the skipped pulse and gives its phase step alone."""
+    case = setup.case
+    # the locked state repeats every slot, so a longer lead starts it earlier
+    first = SNAPSHOT_SLOT - (BAND_LEAD if band != setup.band else 0)
+    offset = float(case.slot(first - SNAPSHOT_LEAD))
+    start = float(case.slot(WINDOW_SLOT)) - offset
+    end = float(case.slot(WINDOW_SLOT + WINDOW_SLOTS)) - offset + WINDOW_GUARD * case.ring_period
+    stop = (start if short else end) + TAIL_CYCLES * case.ring_period
+    pulses = pulse_points(case, first, WINDOW_SLOT + WINDOW_SLOTS + 1, setup.shape, offset)
+    text = circuit.head + circuit.instances + sources(band, dac, pulses)
+    state = dict(start_state(setup.locked, band, setup.band), **(banks or {}))
+    name = f"skip_d{dac}" if short else f"outputs_d{dac}"
+    run_deck(lambda solver: text + analysis(case.ring_period / STEPS_A_CYCLE, stop, state, OUTPUTS, f"{name}.txt",
+                                            solver), folder, name)
+    _, edges = read_edges(Path(folder) / f"{name}.txt", corner.vdd)
+    ck0 = edges["ck0"][0]
+    figures = {"skip_step": skip_step(start - case.slot_period, start, ck0, case.ring_period), "band": band,
+               "dac": dac}
+    if short:
+        return figures
+    figures.update(output_figures(edges, start, end))
+    slot_times = case.slot(np.arange(WINDOW_SLOT, WINDOW_SLOT + WINDOW_SLOTS + 1)) - offset
+    try:
+        figures["spread"] = lock_spread(slot_times, ck0, case.ring_period)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{case.name} {circuit.label} band {band} dac {dac}: {error}") from None
+    return figures
+
+
+def zero_search(corner, setup, circuit, band, dac, folder, banks=None):
+    """Figures at the zero-correction point: a short run gives the step over the skipped pulse at
+    dac, and full runs follow at the code that nulls it until the step is within ZERO_LIMIT.
+
+    After ZERO_RUNS full runs the one with the least step serves if that lies within
+    ZERO_ACCEPT, since a bang-bang loop dithers across an uneven DAC step in the same way.
+    """
+    case = setup.case
+    model = band_model(setup.table, setup.band)
+    gain = (model(band, tuning.DAC_TOP) - model(band, 0)) / tuning.DAC_TOP / model(band, dac)
+    first = locked_run(corner, setup, circuit, band, dac, folder, banks, short=True)["skip_step"]
+    pairs, runs = [(dac, first)], {}
+    for _ in range(ZERO_RUNS):
+        code = zero_code(pairs, gain, case.ring_period)
+        if code in runs:
+            break
+        runs[code] = locked_run(corner, setup, circuit, band, code, folder, banks)
+        step = runs[code]["skip_step"]
+        pairs = [pair for pair in pairs if pair[0] != code] + [(code, step)]
+        if abs(step) <= ZERO_LIMIT:
+            break
+    best = min(runs.values(), key=lambda figures: abs(figures["skip_step"]))
+    if abs(best["skip_step"]) > ZERO_ACCEPT:
+        raise measure.MeasureError(f"{case.name} {circuit.label}: no zero-correction point within "
+                                   f"{ZERO_ACCEPT * 1e12:g} ps, steps {first * 1e12:+.2f} ps at dac {dac} and " +
+                                   ", ".join(f"{figures['skip_step'] * 1e12:+.2f} ps at dac {known}"
+                                             for known, figures in runs.items()))
+    best["first_step"] = first
+    return best
+
+
+def prepare(corner, case, folder, shape, jobs):
+    """Band and code at the tracking point, the locked nominal ring there, and its reference frequency."""
+    target = 4 * case.f_in * (1 + TRACKING)
+    band, dac, table = tuning.tune(corner, folder / "tune", target, jobs)
+    point = tuning.measure_point(corner, folder / "tune", band, dac)
+    print(f"# {case.name}: band {band} dac {dac}, free-running {point.ghz:.4f} GHz from rest, "
+          f"{(point.ghz * 1e9 / (4 * case.f_in) - 1) * 100:+.3f}% from 4 f_in", flush=True)
+
+    # lock from the free-running ring, without mismatch
+    stop = float(case.slot(SNAPSHOT_SLOT - SNAPSHOT_LEAD))
+    text = spice.deck_start(corner, f"outputs {case.name} lock") + definitions() + instances() + \
+        sources(band, dac, pulse_points(case, 0, SNAPSHOT_SLOT, shape))
+    run_deck(lambda solver: text + analysis(case.ring_period / STEPS_A_CYCLE, stop, running(point.snapshot),
+                                            OUTPUTS + ("pulse",), "lock.txt", solver, snapshot="lock.snap"),
+             folder, "lock")
+    locked = {name: value for name, value in tuning.read_snapshot(folder / "lock.snap").items()
+              if name != "pulse_src"}
+    wave, edges = read_edges(folder / "lock.txt", corner.vdd)
+    slots = [k for k in range(SNAPSHOT_SLOT) if not skipped(k)]
+    settled = settled_slot(slots, case.slot(slots), edges["ck0"][0], case.ring_period)
+    width, rise, fall = pulse_shape(wave["time"], wave["v(pulse)"], corner.vdd)
+    print(f"# {case.name}: pulse at the pin {width * 1e12:.1f} ps wide, rise {rise * 1e12:.1f} ps, "
+          f"fall {fall * 1e12:.1f} ps; ck0 settled from slot {settled}", flush=True)
+    if slots.index(settled) > len(slots) - 1 - SETTLE_MARGIN:
+        raise measure.MeasureError(f"{case.name}: ck0 settled only from slot {settled}, too late for the "
+                                   f"state at slot {SNAPSHOT_SLOT}")
+
+    # zero-correction point of the nominal ring
+    setup = Setup(case, band, dac, table, locked, shape)
+    nominal = nominal_circuit(corner, case)
+    figures = zero_search(corner, setup, nominal, band, dac, folder / "nominal")
+    figures.update(shift=0.0, tuning_error=0.0)
+    report(f"{case.name} nominal", figures)
+    best = figures["dac"]
+    gain = (table[band, tuning.DAC_TOP] - table[band, 0]) / tuning.DAC_TOP / target
+    setup.dac = best
+    print(f"# {case.name}: zero-correction point at dac {best}, about "
+          f"{(point.ghz * 1e9 * (1 + gain * (best - dac)) / (4 * case.f_in) - 1) * 100:+.2f}% from 4 f_in",
+          flush=True)
+
+    setup.reference_hz, _ = free_run(setup, nominal, band, best, folder / "nominal", "free", FREE_SPAN)
+    print(f"# {case.name}: nominal ring {setup.reference_hz / 1e9:.4f} GHz free-running from the locked state",
+          flush=True)
+    return setup
+
+
+def seed_run(corner, setup, seed, folder, cells):
+    """Tune one seed to where the nominal ring runs, then find its own zero-correction point."""
+    case = setup.case
+    folder = Path(folder) / f"seed{seed:02d}"
+    circuit = seed_circuit(corner, case, seed, cells, folder)
+    reference = setup.reference_hz
+    first, _ = free_run(setup, circuit, setup.band, setup.dac, folder, "free1", FREE_SPAN)
+    shift = first / reference - 1
+    model = band_model(setup.table, setup.band)
+    band, dac = predict_code(model, setup.band, setup.dac, reference / first)
+    error, banks = 0.0, {}
+    if band != setup.band:
+        second, banks = free_run(setup, circuit, band, dac, folder, "free2", NEAR_SPAN)
+        error = second / reference - 1
+        if abs(error) > CORRECT_TOL:
+            dac = corrected_code(model, band, dac, second, reference)
+    figures = zero_search(corner, setup, circuit, band, dac, folder, banks)
+    figures.update(shift=shift, tuning_error=error)
+    report(f"{case.name} {circuit.label}", figures)
+    return figures
+
+
+def report(label, figures):
+    pair, at, degrees = figures["quad"]
+    output, when, percent = figures["duty"]
+    print(f"# {label}: band {figures['band']} dac {figures['dac']}, free-running {figures['shift'] * 100:+.2f}% "
+          f"at the nominal code and {figures['tuning_error'] * 100:+.3f}% before correction, skip step "
+          f"{figures['first_step'] * 1e12:+.2f} ps before and {figures['skip_step'] * 1e12:+.2f} ps after the "
+          f"zero search; quad {degrees:+.3f} deg ({pair} at {at * 1e9:.3f} ns), duty {percent:+.3f}% "
+          f"({output} at {when * 1e9:.3f} ns), phase spread {figures['spread'] * 100:.2f}%", flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def finish(futures):
+    """Wait for every run; after the first failure stop the others and raise it."""
+    done, _ = wait(list(futures), return_when=FIRST_EXCEPTION)
+    failed = [future for future in done if future.exception() is not None]
+    if failed:
+        spice.stop_runs()
+        raise failed[0].exception()
+
+
+def main():
+    corner = spice.corner_from_env()
+    jobs = jobs_from_env()
+    folder = corner.folder / "outputs"
+    start_wall = time.time()
+    status = 0
+    try:
+        cells = corner.netlist.read_text()
+        shape = doubler_pulse(corner, folder)
+        print(f"# doubler pulse {shape[0] * 1e12:.1f} ps wide at vdd/2, rise {shape[1] * 1e12:.1f} ps, "
+              f"fall {shape[2] * 1e12:.1f} ps (10-90%)", flush=True)
+
+        # tuning and lock, cases side by side
+        with ThreadPoolExecutor(max_workers=min(jobs, len(CASES))) as pool:
+            futures = [pool.submit(prepare, corner, case, folder / case.name, shape, max(1, jobs // len(CASES)))
+                       for case in CASES]
+            finish(futures)
+            setups = [future.result() for future in futures]
+
+        print(f"# cpu minutes before the seeds {cpu_minutes():.2f}", flush=True)
+
+        # mismatch runs
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            futures = {(setup.case.name, seed): pool.submit(seed_run, corner, setup, seed,
+                                                            folder / setup.case.name, cells)
+                       for setup in setups for seed in SEEDS}
+            finish(futures.values())
+            results = {key: future.result() for key, future in futures.items()}
+        (quad_key, quad), (duty_key, duty) = worst_runs(results)
+    except (spice.SpiceError, measure.MeasureError, mismatch.MismatchError, OSError) as error:
+        print(f"# outputs: {error}", file=sys.stderr, flush=True)
+        status = 1
+    finally:
+        print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
+        print(f"# wall minutes {(time.time() - start_wall) / 60:.2f}", flush=True)
+    if status:
+        return status
+
+    # figures for signoff
+    print(f"quad_error_deg = {abs(quad['quad'][2]):.3f}")
+    print(f"duty_error_pct = {abs(duty['duty'][2]):.3f}")
+    for label, (case, seed), figures, kind in (("quadrature", quad_key, quad, "quad"),
+                                               ("duty", duty_key, duty, "duty")):
+        name, at, value = figures[kind]
+        print(f"# worst {label}: {case} seed {seed} band {figures['band']} dac {figures['dac']}, {name} "
+              f"{value:+.3f} at {at * 1e9:.3f} ns")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

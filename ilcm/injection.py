@@ -1,0 +1,403 @@
+# ----------------------------------------------------------------------------
+# injection.py   Phase-response curve, per-pulse map and sweep figures
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from ilcm import measure
+from ilcm.measure import MeasureError
+from ilcm.top import CROSS_NODES, STROBE_NODE
+
+# waveform names in the whole-top decks
+PULSE    = "v(xtop.pulse)"
+MARKER   = "v(xtop.tap_mid)"
+STAGE_0  = ("v(xtop.xcore.s0p)", "v(xtop.xcore.s0n)")
+STAGE_1  = ("v(xtop.xcore.s1p)", "v(xtop.xcore.s1n)")
+OUTPUT   = "v(ck0)"
+INPUT    = "v(src)"
+RING_4   = "v(ck_ring4)"
+DECISION = ("v(bb_cross)", "v(bb_polarity)")
+
+# per-pulse map
+RING_CYCLES = 2              # ring cycles from one pulse to the next
+GATED       = tuple(slot not in (3, 12) for slot in range(16))   # bb_gate skips pulses 4 and 13
+HALF        = 0.5            # period of the curve, ring cycles
+GRID        = 2000           # leads tried for a fixed point over HALF
+MIN_POINTS  = 6
+
+# single-pulse runs
+SHIFT_FROM  = 1.5            # the free ck0 edge that the next pulse would meet lies
+SHIFT_TO    = 2.5            # this many ring cycles after the pulse centre
+SHIFT_MOST  = 0.3            # largest correction that a run leaves room for
+SAME_BEFORE = 0.5e-12        # largest ck0 difference from the reference ahead of the pulse
+
+
+def vector(wave, name):
+    if name not in wave:
+        raise MeasureError(f"no {name} in the run")
+    return wave[name]
+
+
+# ----------------------------------------------------------------------------
+# Phase-response runs
+# ----------------------------------------------------------------------------
+
+def pulse_centres(wave, vdd):
+    """Centre of every injection pulse, midway between its rise and fall through vdd/2."""
+    t = vector(wave, "time")
+    rises = measure.crossings(t, vector(wave, PULSE), vdd / 2, "rise")
+    falls = measure.crossings(t, vector(wave, PULSE), vdd / 2, "fall")
+    if rises.size != falls.size or np.any(falls <= rises):
+        raise MeasureError(f"{rises.size} pulse rises and {falls.size} falls do not pair up")
+    return (rises + falls) / 2
+
+
+def stage_1_crossings(wave):
+    """Zero crossings of the stage-1 pair, both directions, in time order."""
+    t = vector(wave, "time")
+    difference = vector(wave, STAGE_1[0]) - vector(wave, STAGE_1[1])
+    return np.sort(np.concatenate([measure.crossings(t, difference, 0.0, "rise"),
+                                   measure.crossings(t, difference, 0.0, "fall")]))
+
+
+def curve_point(reference, injected, vdd, ring_period):
+    """(lead, correction) of one pulse, both in ring cycles.
+
+    The lead is the pulse centre less the nearest stage-1 crossing of the free-running
+    ring, so a ring running ahead of the pulse has a positive lead. The correction is how
+    much later ck0 crosses than in the reference run, at the edge that the next pulse
+    would meet, so a pulse that holds a leading ring back gives a positive correction.
+    """
+    if pulse_centres(reference, vdd).size:
+        raise MeasureError("the reference run has an injection pulse")
+    centres = pulse_centres(injected, vdd)
+    if centres.size != 1:
+        raise MeasureError(f"{centres.size} injection pulses, not exactly one")
+    centre = centres[0]
+
+    crossings = stage_1_crossings(reference)
+    if crossings.size < 2 or not crossings[0] < centre < crossings[-1]:
+        raise MeasureError("the reference stage-1 crossings do not surround the pulse")
+    nearest = crossings[np.argmin(np.abs(crossings - centre))]
+    lead = (centre - nearest) / ring_period
+    if abs(lead) > HALF / 2 + 0.02:
+        raise MeasureError(f"stage 1 is {lead:.3f} cycles from the pulse, the ring is not running")
+
+    free = measure.crossings(vector(reference, "time"), vector(reference, OUTPUT), vdd / 2, "rise")
+    edges = measure.crossings(vector(injected, "time"), vector(injected, OUTPUT), vdd / 2, "rise")
+    count = min(free.size, edges.size)
+    free, edges = free[:count], edges[:count]
+    before = edges < centre
+    if not np.any(before):
+        raise MeasureError("no ck0 edge before the pulse")
+    if np.max(np.abs(edges[before] - free[before])) > SAME_BEFORE:
+        raise MeasureError("ck0 differs from the reference run before the pulse")
+    chosen = np.flatnonzero((free >= centre + SHIFT_FROM * ring_period) &
+                            (free < centre + SHIFT_TO * ring_period))
+    if chosen.size != 1:
+        raise MeasureError(f"{chosen.size} ck0 edges {SHIFT_FROM} to {SHIFT_TO} cycles after the pulse "
+                           "in both runs, not one")
+    return float(lead), float((edges[chosen[0]] - free[chosen[0]]) / ring_period)
+
+
+def operating_point(log):
+    """Node voltages of the initial transient solution that ngspice prints in its log."""
+    if "Initial Transient Solution" not in log:
+        raise MeasureError("the log holds no initial transient solution")
+    nodes = {}
+    for line in log.split("Initial Transient Solution", 1)[1].splitlines():
+        fields = line.split()
+        if len(fields) != 2 or "#" in fields[0]:
+            if nodes:
+                break
+            continue
+        try:
+            value = float(fields[1])
+        except ValueError:
+            continue
+        if not np.isfinite(value):
+            raise MeasureError(f"{fields[0]} is {value} in the initial solution")
+        nodes[fields[0]] = value
+    if not nodes:
+        raise MeasureError("the initial transient solution lists no node")
+    return nodes
+
+
+def ring_phase(reference, state, ring_period):
+    """Cycles since the last stage-1 crossing of a ring in the given state, folded to half a cycle.
+
+    The state (top names to volts) is found on the reference run's orbit, over its second
+    ring cycle, as the nearest point in the voltages of stages 0 and 1.
+    """
+    t = vector(reference, "time")
+    window = (t >= ring_period) & (t < 2 * ring_period)
+    if np.count_nonzero(window) < 20:
+        raise MeasureError("the reference run is too short or too coarse to find a ring phase")
+    distance = np.zeros(np.count_nonzero(window))
+    for name in STAGE_0 + STAGE_1:
+        node = name[2:-1]
+        if node not in state:
+            raise MeasureError(f"the start state has no {node}")
+        distance += (vector(reference, name)[window] - state[node]) ** 2
+    found = t[window][np.argmin(distance)]
+    crossings = stage_1_crossings(reference)
+    before = crossings[crossings <= found]
+    if before.size == 0:
+        raise MeasureError("no stage-1 crossing ahead of the matched point")
+    return float(((found - before[-1]) / ring_period) % HALF)
+
+
+def pulse_delay(phase, frequency, first_pulse, lead):
+    """Input delay, within a quarter ring cycle either way, that puts the first pulse at lead.
+
+    phase is ring_phase() of the ring at t = 0 and frequency is its free-running frequency;
+    a later input makes the ring lead the pulse by more.
+    """
+    gained = (lead - phase - first_pulse * frequency) % HALF
+    return float((gained + HALF / 2) % HALF - HALF / 2) / frequency
+
+
+def free_period(wave, vdd, skip=2):
+    """Mean ck0 period of a free-running run, the first skip periods left out."""
+    edges = measure.crossings(vector(wave, "time"), vector(wave, OUTPUT), vdd / 2, "rise")
+    if edges.size < skip + 3:
+        raise MeasureError(f"{edges.size} ck0 edges, too few for a period")
+    return float((edges[-1] - edges[skip]) / (edges.size - 1 - skip))
+
+
+# ----------------------------------------------------------------------------
+# Curve
+# ----------------------------------------------------------------------------
+
+def curve(points):
+    """Leads and corrections as arrays sorted by lead; rejects a curve that cannot be read."""
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or len(points) < MIN_POINTS:
+        raise MeasureError(f"a curve needs {MIN_POINTS} or more (lead, correction) pairs")
+    if not np.all(np.isfinite(points)):
+        raise MeasureError("the curve holds NaN or infinity")
+    points = points[np.argsort(points[:, 0])]
+    lead, correction = points[:, 0], points[:, 1]
+    if lead[0] < -HALF / 2 - 0.02 or lead[-1] > HALF / 2 + 0.02:
+        raise MeasureError("a lead lies outside half a ring cycle")
+    if np.any(np.diff(lead) < 1e-6):
+        raise MeasureError("two points of the curve share a lead")
+    return lead, correction
+
+
+def correction_at(lead, correction, theta):
+    """The curve at theta, linear between points and repeating every half ring cycle."""
+    return np.interp(theta, lead, correction, period=HALF)
+
+
+def curve_zero(lead, correction):
+    """Lead where the correction rises through zero (the lock point at zero detuning) and the slope there."""
+    x = np.append(lead, lead[0] + HALF)
+    y = np.append(correction, correction[0])
+    for k in range(len(x) - 1):
+        if y[k] <= 0 < y[k + 1]:
+            slope = (y[k + 1] - y[k]) / (x[k + 1] - x[k])
+            zero = x[k] - y[k] / slope
+            return float((zero + HALF / 2) % HALF - HALF / 2), float(slope)
+    raise MeasureError("the correction never rises through zero")
+
+
+# ----------------------------------------------------------------------------
+# Per-pulse map and lock range
+# ----------------------------------------------------------------------------
+
+def pattern_map(lead, correction, detuning, theta, pattern=GATED):
+    """Lead after one pass of the pulse pattern, from theta at its start.
+
+    Each slot adds RING_CYCLES * detuning of lead, and an injected slot takes off the
+    curve's correction. A skipped slot lets the lead grow over twice the interval.
+    """
+    x = np.array(theta, dtype=float)
+    for injected in pattern:
+        x = x + RING_CYCLES * detuning
+        if injected:
+            x = x - correction_at(lead, correction, x)
+    return x
+
+
+def stable_leads(lead, correction, detuning, pattern=GATED, grid=GRID):
+    """Leads at the start of the pattern where the map over one pattern has a stable fixed point.
+
+    A fixed point of the lead itself is one with no net slip; it is stable where the
+    drift falls through zero with a slope above -2.
+    """
+    step = HALF / grid
+    theta = -HALF / 2 + (np.arange(grid) + 0.5) * step
+    drift = pattern_map(lead, correction, detuning, theta, pattern) - theta
+    after = np.roll(drift, -1)
+    slope = (after - drift) / step
+    stable = np.flatnonzero((drift >= 0) & (after < 0) & (slope > -2))
+    return theta[stable] - drift[stable] / slope[stable]
+
+
+def holds_lock(lead, correction, detuning, pattern=GATED, grid=GRID):
+    """True when the map over one pattern has a stable fixed point with no net slip."""
+    return stable_leads(lead, correction, detuning, pattern, grid).size > 0
+
+
+def locked_lead(lead, correction, detuning, pattern=GATED):
+    """Lead that the first pulse of the pattern meets once the ring has locked."""
+    found = stable_leads(lead, correction, detuning, pattern)
+    if found.size == 0:
+        raise MeasureError(f"the curve holds no lock at {detuning * 100:+.3f}%")
+    first = found[np.argmin(np.abs(found))] + RING_CYCLES * detuning
+    return float((first + HALF / 2) % HALF - HALF / 2)
+
+
+def start_lead(lead, correction, detuning, pattern=GATED):
+    """Lead to start a locking run at: the locked lead, or the curve's zero where the map holds no lock."""
+    if holds_lock(lead, correction, detuning, pattern):
+        return locked_lead(lead, correction, detuning, pattern)
+    return curve_zero(lead, correction)[0]
+
+
+def lock_edges(lead, correction, pattern=GATED, step=5e-4, tolerance=1e-6, limit=0.5):
+    """(slow, fast) edges of the lock range as detunings of the free-running ring.
+
+    The range is the run of locked detunings that holds zero detuning, found by stepping
+    out from zero and halving the last step.
+    """
+    if not holds_lock(lead, correction, 0.0, pattern):
+        raise MeasureError("the curve holds no lock at zero detuning")
+    edges = []
+    for sign in (-1, 1):
+        inside = 0.0
+        while holds_lock(lead, correction, sign * (inside + step), pattern):
+            inside += step
+            if inside > limit:
+                raise MeasureError(f"lock holds beyond {sign * limit * 100:+.0f}% detuning")
+        outside = inside + step
+        while outside - inside > tolerance:
+            middle = (inside + outside) / 2
+            if holds_lock(lead, correction, sign * middle, pattern):
+                inside = middle
+            else:
+                outside = middle
+        edges.append(sign * inside)
+    return edges[0], edges[1]
+
+
+def narrowest(ranges):
+    """(name, width) of the narrowest lock range from {name: (slow, fast)}."""
+    widths = {name: fast - slow for name, (slow, fast) in ranges.items()}
+    if not widths:
+        raise MeasureError("no lock range to choose from")
+    for name, width in widths.items():
+        if not np.isfinite(width) or width <= 0:
+            raise MeasureError(f"lock range of {name} is {width}")
+    return min(widths.items(), key=lambda item: item[1])
+
+
+def edge_aims(slow, fast, inset):
+    """Detunings inset of the range inside each edge."""
+    if not fast > slow or not 0 < inset < 0.5:
+        raise MeasureError(f"no range to aim into: {slow} to {fast}, inset {inset}")
+    width = fast - slow
+    return slow + inset * width, fast - inset * width
+
+
+# ----------------------------------------------------------------------------
+# Locking runs
+# ----------------------------------------------------------------------------
+
+def strobe_decisions(wave, vdd, after, discard, count, read_delay):
+    """Lead of the stage-1 converter crossing at each strobe, and the decision that it gave.
+
+    Strobes after the given time are counted, the first discard are left out and the next
+    count are read. The lead is the strobe less the nearest crossing of the stage-1
+    converter pair, positive for a ring ahead of the strobe. The decision is
+    early = bb_cross XOR bb_polarity, read read_delay after its strobe.
+    """
+    t = vector(wave, "time")
+    strobes = measure.crossings(t, vector(wave, f"v({STROBE_NODE})"), vdd / 2, "rise")
+    strobes = strobes[strobes > after][discard:discard + count]
+    if strobes.size < count or strobes[-1] + read_delay > t[-1]:
+        raise MeasureError(f"fewer than {count} strobes read after the first {discard}")
+    difference = vector(wave, f"v({CROSS_NODES[0]})") - vector(wave, f"v({CROSS_NODES[1]})")
+    crossings = np.sort(np.concatenate([measure.crossings(t, difference, 0.0, "rise"),
+                                        measure.crossings(t, difference, 0.0, "fall")]))
+    if crossings.size == 0:
+        raise MeasureError("the stage-1 converters never cross")
+    nearest = crossings[np.argmin(np.abs(crossings[None, :] - strobes[:, None]), axis=1)]
+    reads = strobes + read_delay
+    cross = np.interp(reads, t, vector(wave, DECISION[0])) > vdd / 2
+    polarity = np.interp(reads, t, vector(wave, DECISION[1])) > vdd / 2
+    return strobes - nearest, (cross ^ polarity).astype(int)
+
+
+def locking_figures(wave, vdd, input_period, start, lock_cycles, jitter_cycles):
+    """Slips over lock_cycles input cycles from start, and ck0 jitter over the first jitter_cycles."""
+    t = vector(wave, "time")
+    end = start + lock_cycles * input_period
+    if end + input_period > t[-1] + 0.01 * input_period:
+        raise MeasureError("the run ends before its window closes")
+    reference = measure.crossings(t, vector(wave, INPUT), vdd / 2, "rise")
+    ring = measure.crossings(t, vector(wave, RING_4), vdd / 2, "rise")
+    slips = measure.cycle_slips(reference, ring, input_period, start, end)
+    edges = measure.crossings(t, vector(wave, OUTPUT), vdd / 2, "rise")
+    window = edges[(edges >= start) & (edges < start + jitter_cycles * input_period)]
+    return {"slips": slips, "locked": int(slips == 0), "jitter_ps": measure.tie_pp(window) * 1e12}
+
+
+# ----------------------------------------------------------------------------
+# Sweep figures
+# ----------------------------------------------------------------------------
+
+def locked_span(points):
+    """Slowest to fastest point of the run of locked points that holds the least jitter."""
+    ordered = sorted(points, key=lambda p: p["detuning_pct"])
+    if not ordered:
+        raise MeasureError("no sweep points")
+    best = min(range(len(ordered)), key=lambda k: ordered[k]["jitter_ps"] if ordered[k]["locked"] else np.inf)
+    if not ordered[best]["locked"]:
+        raise MeasureError("no point of the sweep held lock")
+    low = high = best
+    while low > 0 and ordered[low - 1]["locked"]:
+        low -= 1
+    while high < len(ordered) - 1 and ordered[high + 1]["locked"]:
+        high += 1
+    return ordered[low:high + 1]
+
+
+def least_jitter(span):
+    """Detuning of least output jitter, from a parabola through the lowest point and its neighbours."""
+    x = np.array([p["detuning_pct"] for p in span])
+    y = np.array([p["jitter_ps"] for p in span])
+    k = int(np.argmin(y))
+    if k == 0 or k == len(span) - 1:
+        return float(x[k])
+    a, b, _ = np.polyfit(x[k - 1:k + 2], y[k - 1:k + 2], 2)
+    if not a > 0:
+        return float(x[k])
+    return float(np.clip(-b / (2 * a), x[k - 1], x[k + 1]))
+
+
+def decision_zero(span):
+    """Detunings where the share of early decisions crosses one half.
+
+    A run of points at exactly one half, where the two skip parities disagree, counts
+    once, at its middle, when the share lies on opposite sides of it or it ends the span.
+    """
+    x = [p["detuning_pct"] for p in span]
+    y = [p["early"] - 0.5 for p in span]
+    zeros = []
+    k = 0
+    while k < len(span):
+        if y[k] == 0:
+            last = k
+            while last + 1 < len(span) and y[last + 1] == 0:
+                last += 1
+            ends = k == 0 or last == len(span) - 1
+            if ends or y[k - 1] * y[last + 1] < 0:
+                zeros.append((x[k] + x[last]) / 2)
+            k = last + 1
+            continue
+        if k + 1 < len(span) and y[k] * y[k + 1] < 0:
+            zeros.append(x[k] + (x[k + 1] - x[k]) * y[k] / (y[k] - y[k + 1]))
+        k += 1
+    return zeros
