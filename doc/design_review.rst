@@ -168,8 +168,10 @@ its runs showed.
      - Quadrature alternates from cycle to cycle away from the zero-correction point,
        which a free-running outputs bench cannot see.
      - medium
-     - The outputs bench injects at the tracking point.
-     - Not built yet: outputs bench.
+     - The outputs bench injects at the code where a skipped pulse moves ck0 least, found
+       for each mismatch seed.
+     - Outputs bench at tt (``make outputs CORNER=tt``): 6.44 deg and 3.19% worst of 20
+       seeds against 5 deg and 3% (missed); not yet in sign-off.
 
 1.3 Findings on plan revision 3
 ===============================
@@ -237,13 +239,24 @@ target were made outside CI on the schematic.
      - Budget
    * - R8, R17
      - Detuning sweep at tt, 1.2 GHz input at 50% duty, tracking frozen, gating on, with
-       the strobe's gate load (``tools/run_bench.py --corner tt benches/injection.py
-       --input 1p2``, the deck of ``make injection``)
+       the strobe's gate load (the earlier, sweep-only version of ``benches/injection.py``
+       with ``--input 1p2``, through ``tools/run_bench.py --corner tt``), each point's
+       detuning read on the whole top's free-running count after a cold start
      - held lock at every point from -1.24% to +4.78% of 4 f_in (free-running count of
        each run); least output jitter at +0.864% (parabola; 1.29 ps at +0.78%); the
        decision changed sign once, at +0.866%
      - one sign change within 0.1% of the least-jitter point; zero-correction point within
        0.2% of 4 f_in (missed)
+   * - R10, R17
+     - Injection bench at tt (``tools/run_bench.py --corner tt benches/injection.py``, the
+       short sweep of sign-off): phase-response curve from 12 single-pulse runs at each
+       input, lock range from the per-pulse map with one pulse in eight skipped, locking
+       runs 15% inside each edge of the narrower range, three sweep points; every
+       detuning on the tuning deck's settled count at that code
+     - lock range -2.145% to +5.517% (7.662%) at 0.8 GHz and 8.393% at 1.2 GHz, both
+       edge runs held (no slip); least jitter at -0.020% (0.63 ps at -0.074%); the
+       detector's decision at one half from -0.17% to -0.07%; 27 CPU minutes
+     - 3% lock range; zero-correction within 0.2% of 4 f_in; 15 CPU minutes
    * - R8
      - The same sweep before the strobe's gate load, strobe already moved to where an
        injected stage 1 crosses (same command)
@@ -286,13 +299,14 @@ target were made outside CI on the schematic.
      - 172 CPU minutes, 47 minutes of wall time
      - 30 minutes of wall time a corner
    * - R10, R15, R18
-     - Loop bench with the acquired zero at ss and ff, whole loop added (``make
-       loop-whole``), and at tt for the 1.2 GHz case's split runs alone (hand runs of
-       ``benches/loop.py`` through ``tools/run_bench.py``, beside other work)
-     - no slip in any run; ten cycles started in lock 1.38 ps at tt, 2.27 and 3.40 ps at
-       ff (1.2 and 0.8 GHz), 6.32 and 6.09 ps at ss; DAC falls from every preset 0.5%
-       fast; whole loop locked at ff 1.2 GHz, phase movement 2.60 to 3.92 ps elsewhere;
-       ff 133 and ss 127 CPU minutes, 75 and 71 minutes of wall time
+     - Loop bench with the acquired zero at every corner, in a clean-clone run of
+       ``.ci/run``; whole loop at ss and ff by hand (``make loop-whole`` through
+       ``tools/run_bench.py``)
+     - no slip in any run; ten cycles started in lock 1.78 and 1.67 ps at tt, 6.09 and
+       6.32 ps at ss, 3.65 and 1.80 ps at ff (0.8 and 1.2 GHz); the DAC falls from every
+       preset 0.5% fast; whole loop locked at tt (phase movement 0.58 to 1.13 ps) and at
+       ff with 1.2 GHz, 2.60 to 3.92 ps elsewhere; 145.6, 101.4 and 107.2 CPU minutes at
+       tt, ss and ff, 85 minutes of wall time for CI
      - 3 ps; 2 ps; 30 minutes of wall time a corner
 
 The strobe bench runs above predate two changes to the strobe: it was moved 14 ps later,

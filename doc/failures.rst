@@ -317,10 +317,11 @@ Behavioural stand-ins slower than transistors
    saves time has to be the phase-domain model.
 
 Jitter at ss and ff from the detector's alignment
-   With the zero acquired at each corner, ten cycles started in lock gave 1.38 ps of
-   peak-to-peak jitter at tt, but 2.27 and 3.40 ps at ff and 6.32 and 6.09 ps at ss, and
-   the whole loop held without a slip while ck0 moved 2.6 to 3.9 ps over 16 cycles at
-   ss and at ff with 0.8 GHz input (hand runs of ``make loop-whole``). The strobe path
+   With the zero acquired at each corner, ten cycles started in lock gave 1.67 to 1.78
+   ps of peak-to-peak jitter at tt, but 1.80 and 3.65 ps at ff and 6.32 and 6.09 ps at
+   ss (clean-clone CI), and the whole loop held without a slip while ck0 moved 2.6 to
+   3.9 ps over 16 cycles at ss and at ff with 0.8 GHz input (hand runs of ``make
+   loop-whole``). The strobe path
    is a NOR, two inverters and a gate load, sized so that the comparators decide where
    an injected stage 1 crosses at tt; it does not track the converter between a ring
    node and the comparators over corners, so tracking holds the ring off the point where

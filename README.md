@@ -34,10 +34,8 @@ that are not met yet, and the parts not built yet, are listed in `signoff/pendin
 which CI prints.
 
 The ring bench runs the ring with every load that it carries in the top and counts
-periods after the DAC has settled. The table gives its figures on the present circuits:
-ss and ff from the ring bench in a clean-clone run of `.ci/run`, tt from a hand run of
-`benches/ring.py` with four jobs (`tools/run_bench.py`, the corner laid as signoff lays
-it), because the clean-clone run stopped at tt on a time step too small, since mended.
+periods after the DAC has settled. The table gives its figures at every corner from a
+clean-clone run of `.ci/run`.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -75,29 +73,31 @@ phase, at the other lock point, and its lock test is defined in the plan's
 verification section; lock also requires ck0 after the 100 ps step within 5 ps of its
 old phase plus the step.
 
-The table gives the loop bench's figures from hand runs of `benches/loop.py` through
-`tools/run_bench.py`, the corner laid as signoff lays it (schematic), with the whole
-transistor loop added at ss and ff (`make loop-whole`); the tt run covered the
-1.2 GHz case's split runs alone. CI runs the same bench at every corner.
+The table gives the loop bench's figures in a clean-clone run of `.ci/run` (schematic).
+The whole loop's rows at ss and ff come from hand runs of `make loop-whole` through
+`tools/run_bench.py`, the corner laid as signoff lays it; at ss that run made the same
+acquisition and split runs as CI, digit for digit, and at ff it acquired the zero from
+a first step of 64 codes (zero at DAC 664 and 512 against CI's 658 and 514).
 
-| Figure | tt 1.2 GHz | ss 0.8 GHz | ss 1.2 GHz | ff 0.8 GHz | ff 1.2 GHz | Limit |
-|---|---|---|---|---|---|---|
-| Acquired zero against the tuned 4 f_in code (%) | +0.14 | -0.51 | -0.34 | +1.01 | +0.36 | |
-| Slips over ten cycles started in lock | 0 | 0 | 0 | 0 | 0 | 0 |
-| Peak-to-peak time-interval error, ten cycles started in lock (ps) | 1.38 | 6.09 | 6.32 | 3.40 | 2.27 | 3 |
-| DAC code after the preset 0.5% fast | 551 to 550 | 499 to 498 | 427 to 426 | 548 to 547 | 701 to 700 | falls |
-| Whole loop: slips in the first and second window | | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
-| Whole loop: phase movement over the last 16 cycles (ps) | | 3.92, 3.73 | 3.11, 3.70 | 2.60, 2.61 | 1.35, 1.28 | less than 2 |
-| Whole loop: ck0 against its old phase plus the step (ps) | | -0.12 | +0.40 | +0.01 | +0.02 | within 5 |
-| Whole loop: locked | | 0 | 0 | 0 | 1 | 1 |
+| Figure | tt 0.8 GHz | tt 1.2 GHz | ss 0.8 GHz | ss 1.2 GHz | ff 0.8 GHz | ff 1.2 GHz | Limit |
+|---|---|---|---|---|---|---|---|
+| Acquired zero against the tuned 4 f_in code (%) | +0.24 | +0.07 | -0.51 | -0.34 | +1.02 | +0.29 | |
+| Slips over ten cycles started in lock | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Peak-to-peak time-interval error, ten cycles started in lock (ps) | 1.78 | 1.67 | 6.09 | 6.32 | 3.65 | 1.80 | 3 |
+| DAC code after a preset 0.5% fast | 519 to 518 | 545 to 544 | 499 to 498 | 427 to 426 | 550 to 549 | 695 to 694 | falls |
+| Whole loop: start error (share of a period) | +49.9% | -50.0% | -49.3% | -49.7% | +49.5% | +49.7% | 30% or more |
+| Whole loop: slips in the first and second window | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
+| Whole loop: phase movement over the last 16 cycles (ps) | 1.02, 1.13 | 0.59, 0.58 | 3.92, 3.73 | 3.11, 3.70 | 2.60, 2.61 | 1.35, 1.28 | less than 2 |
+| Whole loop: ck0 against its old phase plus the step (ps) | +0.14 | -0.01 | -0.12 | +0.40 | +0.01 | +0.02 | within 5 |
+| Whole loop: locked | 1 | 1 | 0 | 0 | 0 | 1 | 1 |
+| Analog power over the first window (mW) | 0.55 | 0.61 | | | | | 8 at tt |
 
-The whole loop met the lock test at tt in both cases in the last clean-clone CI run
-before the acquisition replaced the frozen zero search (start error -49.9% and -48.4%,
-phase movement 1.02 to 1.45 ps, ck0 within 0.83 ps of its old phase plus the step). At
-ss and ff it holds without a slip, but ck0 dips at every skipped pulse, because the
-detector's zero moves away from the point of least jitter with the corner (the strobe
-path matches the converter delay at tt only). The split runs at ff and ss took 133 and
-127 CPU minutes with the whole loop added, beside other work.
+At ss and ff the whole loop holds without a slip, but ck0 dips at every skipped pulse,
+because the detector's zero moves away from the point of least jitter with the corner:
+the strobe path matches the converter delay between a ring node and the comparators at
+tt only. In CI the loop bench took 145.6 CPU minutes at tt, 101.4 at ss and 107.2 at ff,
+and the whole CI run 85 minutes of wall time, against the plan's 30 minutes a corner and
+45 minutes in all.
 
 Block figures at tt from the design runs outside CI (injection sweep, strobe, kick and
 carry benches) are in the design review, section 1.4, each with its make target.
@@ -124,7 +124,8 @@ outside CI lay the corner as signoff does, in `build/runs/`:
 
 | Target | Run |
 |---|---|
-| `make injection CORNER=tt` | Detuning sweep of the whole top with tracking frozen and gating on |
+| `make injection CORNER=tt` | Injection bench with the full sweep: phase-response curve at 0.8 and 1.2 GHz, lock range from it, a locking run inside each edge, and the detuning sweep with tracking frozen and gating on at twelve points for each input |
+| `make outputs CORNER=tt` | Quadrature and duty of the clock core over 20 mismatch seeds at the codes nearest 3.2 and 4.8 GHz, injected where a skipped pulse moves ck0 least |
 | `make strobe CORNER=tt` | Detector sampling instant against the skipped pulse |
 | `make kick CORNER=tt` | Locked ring with the detector clocked and with its comparator clocks held low |
 | `make carry CORNER=tt` | Ring phase kick of a one-LSB DAC step across the 511/512 and 255/256 carries, DAC span and step |
