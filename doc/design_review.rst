@@ -312,4 +312,9 @@ target were made outside CI on the schematic.
 The strobe bench runs above predate two changes to the strobe: it was moved 14 ps later,
 to where an injected stage 1 crosses, and an 11-fin gate load then delayed it a further
 3.8 ps, which put the decision's sign change at the least-jitter point in the sweep at
-tt. The strobe bench has not been rerun since.
+tt. Rerun on the present strobe (``make strobe`` at each corner, hand runs), the bench
+puts the decision's zero 26.95 and 27.58 ps after the skipped pulse's centre at tt (the
+two skip parities), 33.21 and 34.02 ps at ss and 23.43 and 24.18 ps at ff, against ring
+stage delays of 17.23, 22.30 and 13.94 ps. Against the stage delay the detector alone
+sits 1.2 ps later at ss and 0.2 ps earlier at ff than at tt, and its parities differ by
+0.6 to 0.8 ps; strobes lie 1.44 input cycles or more from a ck_ref4 edge.
