@@ -114,12 +114,10 @@ def free_phase(case, path, vdd):
     """ck0 phase against the last input edge before injection starts, ring free-running."""
     wave = measure.read_wrdata(path)
     t = wave["time"]
-    enable = measure.crossings(t, wave["v(inj_en)"], vdd / 2, "rise")
-    if enable.size != 1:
-        raise measure.MeasureError(f"{path}: inj_en rose {enable.size} times, not once")
+    enable = injection_edge(wave, vdd, path)
     ref = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
     ck0 = measure.crossings(t, wave["v(ck0)"], vdd / 2, "rise")
-    return phase_before(ref, ck0, enable[0], case.period / 4)
+    return phase_before(ref, ck0, enable, case.period / 4)
 
 
 def phase_before(ref, ck0, inject, period):
@@ -138,13 +136,26 @@ def input_delay(free, settled, period, aim=START_AIM):
     return float((free - settled - aim * period) % period)
 
 
-def injection_start(path, vdd):
-    """Time at which inj_en rises, once."""
-    wave = measure.read_wrdata(path)
+def injection_edge(wave, vdd, where):
+    """Time at which inj_en rises; it must rise once."""
     enable = measure.crossings(wave["time"], wave["v(inj_en)"], vdd / 2, "rise")
     if enable.size != 1:
-        raise measure.MeasureError(f"{path}: inj_en rose {enable.size} times, not once")
+        raise measure.MeasureError(f"{where}: inj_en rose {enable.size} times, not once")
     return float(enable[0])
+
+
+def injection_start(path, vdd):
+    """Time at which inj_en rises in a run, once."""
+    return injection_edge(measure.read_wrdata(path), vdd, path)
+
+
+def worst_tie(wave, vdd, start, stop):
+    """(output, ps) of the largest peak-to-peak time-interval error of the four outputs in [start, stop)."""
+    tie = {}
+    for name in ("ck0", "ck90", "ck180", "ck270"):
+        edges = measure.crossings(wave["time"], wave[f"v({name})"], vdd / 2, "rise")
+        tie[name] = measure.tie_pp(edges[(edges >= start) & (edges < stop)]) * 1e12
+    return measure.worst(tie)
 
 
 # ----------------------------------------------------------------------------
@@ -160,13 +171,11 @@ def decision_codes(case, path, vdd):
     """DAC code just before each ck_ref4 update once injection has started."""
     wave = measure.read_wrdata(path)
     t = wave["time"]
-    enable = measure.crossings(t, wave["v(inj_en)"], vdd / 2, "rise")
-    if enable.size != 1:
-        raise measure.MeasureError(f"{path}: inj_en rose {enable.size} times, not once")
+    enable = injection_edge(wave, vdd, path)
     # ck_ref4 rises on every fourth input edge; the code is read half an input period
     # before each of the input edges that follow injection
     ref = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
-    reads = ref[ref > enable[0]] - case.period / 2
+    reads = ref[ref > enable] - case.period / 2
     reads = reads[reads < t[-1]]
     codes = dac_codes(wave, reads, vdd)
     keep = np.concatenate([[True], np.diff(codes) != 0])
@@ -244,13 +253,10 @@ def evaluate(case, path, vdd):
     half = vdd / 2
     ref = measure.crossings(t, wave["v(src)"], half, "rise")
     ring4 = measure.crossings(t, wave["v(ck_ring4)"], half, "rise")
-    outputs = {name: measure.crossings(t, wave[f"v({name})"], half, "rise")
-               for name in ("ck0", "ck90", "ck180", "ck270")}
-    enable = measure.crossings(t, wave["v(inj_en)"], half, "rise")
-    if enable.size != 1:
-        raise measure.MeasureError(f"inj_en rose {enable.size} times, not once")
-    if enable[0] > case.t_inject:
-        raise measure.MeasureError(f"injection started at {enable[0] * 1e9:.2f} ns, "
+    ck0 = measure.crossings(t, wave["v(ck0)"], half, "rise")
+    enable = injection_edge(wave, vdd, path)
+    if enable > case.t_inject:
+        raise measure.MeasureError(f"injection started at {enable * 1e9:.2f} ns, "
                                    f"after the planned {case.t_inject * 1e9:.2f} ns")
 
     out_period = case.period / 4
@@ -259,16 +265,16 @@ def evaluate(case, path, vdd):
         # every input edge of a window needs a ring/4 edge after it inside the run
         "relock": (case.t_stop - (WINDOW_CYCLES + 1) * case.period, case.t_stop - case.period),
     }
-    figures = {"inject_ns": enable[0] * 1e9}
+    figures = {"inject_ns": enable * 1e9}
     for label, (start, stop) in windows.items():
         figures[f"{label}_slips"] = measure.cycle_slips(ref, ring4, case.period, start, stop)
         inside = ref[(ref >= start) & (ref < stop - out_period)]
-        phases = measure.phase(inside, outputs["ck0"], out_period)
+        phases = measure.phase(inside, ck0, out_period)
         figures[f"{label}_phase_ps"] = float(np.mean(phases[-PHASE_CYCLES:])) * 1e12
-        figures[f"{label}_drift_ps"] = measure.phase_drift(inside, outputs["ck0"], out_period, PHASE_CYCLES) * 1e12
+        figures[f"{label}_drift_ps"] = measure.phase_drift(inside, ck0, out_period, PHASE_CYCLES) * 1e12
 
     # phase error at injection start, against the point that the ring settles at
-    start_phase = phase_before(ref, outputs["ck0"], enable[0], out_period)
+    start_phase = phase_before(ref, ck0, enable, out_period)
     settled = figures["lock_phase_ps"] * 1e-12
     figures["start_error_pct"] = float(wrap(start_phase - settled, out_period) / out_period * 100)
 
@@ -281,11 +287,7 @@ def evaluate(case, path, vdd):
     figures["swaps"] = int(swaps)
 
     start, stop = windows["lock"]
-    tie = {}
-    for name, edges in outputs.items():
-        inside = edges[(edges >= start) & (edges < stop)]
-        tie[name] = measure.tie_pp(inside) * 1e12
-    figures["dj_name"], figures["dj_pp_ps"] = measure.worst(tie)
+    figures["dj_name"], figures["dj_pp_ps"] = worst_tie(wave, vdd, start, stop)
     current = -wave["i(vdd)"]
     figures["power_mw"] = measure.mean_power(t, current, vdd, start, stop) * 1e3
 
@@ -318,22 +320,16 @@ def evaluate_check(case, path, vdd):
     wave = measure.read_wrdata(path)
     t = wave["time"]
     half = vdd / 2
-    enable = measure.crossings(t, wave["v(inj_en)"], half, "rise")
-    if enable.size != 1:
-        raise measure.MeasureError(f"{path}: inj_en rose {enable.size} times, not once")
-    start = enable[0] + case.period
+    enable = injection_edge(wave, vdd, path)
+    start = enable + case.period
     stop = start + CHECK_CYCLES * case.period
     if t[-1] < stop + case.period / 4:
         raise measure.MeasureError(f"{path}: the run ends at {t[-1] * 1e9:.2f} ns, before its window")
     ref = measure.crossings(t, wave["v(src)"], half, "rise")
     ring4 = measure.crossings(t, wave["v(ck_ring4)"], half, "rise")
     figures = {"slips": measure.cycle_slips(ref, ring4, case.period, start, stop)}
-    tie = {}
-    for name in ("ck0", "ck90", "ck180", "ck270"):
-        edges = measure.crossings(t, wave[f"v({name})"], half, "rise")
-        tie[name] = measure.tie_pp(edges[(edges >= start) & (edges < stop)]) * 1e12
-    figures["dj_name"], figures["dj_pp_ps"] = measure.worst(tie)
-    codes = dac_codes(wave, np.array([enable[0], stop]), vdd)
+    figures["dj_name"], figures["dj_pp_ps"] = worst_tie(wave, vdd, start, stop)
+    codes = dac_codes(wave, np.array([enable, stop]), vdd)
     figures["dac_start"], figures["dac_end"] = int(codes[0]), int(codes[1])
     return figures
 
@@ -395,17 +391,17 @@ def run_case(corner, case, jobs, whole):
     check_stop = enable + check_delay + (CHECK_CYCLES + 2) * case.period
     preset = int(np.clip(round(dac + SIGN_OFFSET / gain), 0, 1023))
     logic_sign = logic("logic_sign", preset)
-    runs = {
-        "check": lambda shunt: loop_deck(corner, case, logic_zero, shunt, bias, check_delay, check_stop,
-                                         "check.txt", CHECK_STEPS),
-        "sign": lambda shunt: loop_deck(corner, case, logic_sign, shunt, bias, check_delay, check_stop,
-                                        "sign.txt", SIGN_STEPS),
-    }
+    # the whole loop, the longest run, goes first so that it never waits for a job
+    runs = {}
     if whole:
         whole_delay = input_delay(free, settled, period)
         print(f"# {case.name} start: free-running phase {free * 1e12:.1f} ps, settled {settled * 1e12:.1f} ps, "
               f"input delayed {whole_delay * 1e12:.1f} ps", flush=True)
         runs["loop"] = lambda shunt: loop_deck(corner, case, logic_zero, shunt, bias, whole_delay)
+    runs["check"] = lambda shunt: loop_deck(corner, case, logic_zero, shunt, bias, check_delay, check_stop,
+                                            "check.txt", CHECK_STEPS)
+    runs["sign"] = lambda shunt: loop_deck(corner, case, logic_sign, shunt, bias, check_delay, check_stop,
+                                           "sign.txt", SIGN_STEPS)
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(runs)))) as pool:
         for done in [pool.submit(run_top, deck, work, name) for name, deck in runs.items()]:
             done.result()

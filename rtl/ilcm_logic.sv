@@ -130,7 +130,7 @@ module ilcm_logic #(
 
   // Acquisition gear: the step starts at ACQ_STEP and halves at every change of
   // decision until it reaches TRACK_STEP, so a preset far from the detector's
-  // zero is pulled in by a binary search.
+  // zero is pulled in by a search whose step keeps halving.
   assign step_now = (decided && early != last_early && step > STEP) ? step >> 1 : step;
 
   // early means the ring leads, so the code falls (a higher code is faster)
