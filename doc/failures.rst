@@ -308,6 +308,20 @@ Zero search outside its coarse codes at ss
    of decision, and the zero is the mean of the last six codes, each one step from the
    one before. A run whose codes are still moving fails the bench.
 
+Acquisition circled its zero at ss
+   The first acquisition took its zero as the mean of its last codes once each lay one
+   step from the one before. At ss with 1.2 GHz input the codes still swung 386 to 398
+   after 22 decisions (first step 64 codes), because the detector answers a code change
+   about five decisions late there, against about two at tt, so every halved step
+   overshoots the zero by several steps (hand run of the loop bench). The zero is now
+   the mean code over the last whole cycle round it, with steps of 8 codes or less, and
+   the first step is 32 codes.
+
+Frozen whole-top deck at ff found no operating point
+   A development run of the whole top with static codes at ff, band 0, DAC 496 to 528,
+   stopped on "Transient op failed" with both node shunts, where the loop deck with the
+   logic at the same codes starts. Not mended; the injection bench will meet it at ff.
+
 Behavioural stand-ins slower than transistors
    The split of the specification gives the settling run to a behavioural oscillator.
    With the ring stages, bank, DAC and dividers replaced by the node-level stand-ins of
