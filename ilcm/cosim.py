@@ -16,7 +16,8 @@ TOP = "ilcm_cosim"
 LIBRARY = "ilcm_cosim.so"
 INCLUDE = ROOT / "benches" / "logic_cosim.inc"
 LIBRARY_MARK = "@ILCM_COSIM_LIBRARY@"
-PARAMETERS = ("PRESET_BAND", "PRESET_DAC", "PRESET_DCC", "TRACK_STEP", "ACQ_STEP", "INJ_DELAY")
+PARAMETERS = ("PRESET_BAND", "PRESET_DAC", "PRESET_DCC", "TRACK_STEP", "ACQ_STEP", "INJ_DELAY",
+              "START_LOCKED", "PRESET_SWAP")
 
 
 class BuildError(RuntimeError):

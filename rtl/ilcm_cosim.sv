@@ -8,7 +8,9 @@ module ilcm_cosim #(
   parameter int unsigned PRESET_DCC  = 256,
   parameter int unsigned TRACK_STEP  = 1,
   parameter int unsigned ACQ_STEP    = TRACK_STEP,
-  parameter int unsigned INJ_DELAY   = 16
+  parameter int unsigned INJ_DELAY   = 16,
+  parameter bit          START_LOCKED = 1'b0,
+  parameter bit          PRESET_SWAP  = 1'b0
 ) (
   input  logic [5:0]  din,
   output logic [31:0] dout
@@ -37,7 +39,9 @@ module ilcm_cosim #(
     .PRESET_DCC  (PRESET_DCC),
     .TRACK_STEP  (TRACK_STEP),
     .ACQ_STEP    (ACQ_STEP),
-    .INJ_DELAY   (INJ_DELAY)
+    .INJ_DELAY   (INJ_DELAY),
+    .START_LOCKED (START_LOCKED),
+    .PRESET_SWAP  (PRESET_SWAP)
   ) logic_core (
     .ck_ref4     (din[0]),
     .ck_ring4    (din[1]),

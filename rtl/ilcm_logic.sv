@@ -8,7 +8,9 @@ module ilcm_logic #(
   parameter int unsigned PRESET_DCC  = 256,
   parameter int unsigned TRACK_STEP  = 1,
   parameter int unsigned ACQ_STEP    = TRACK_STEP,
-  parameter int unsigned INJ_DELAY   = 16
+  parameter int unsigned INJ_DELAY   = 16,
+  parameter bit          START_LOCKED = 1'b0,
+  parameter bit          PRESET_SWAP  = 1'b0
 ) (
   input  logic       ck_ref4,
   input  logic       ck_ring4,
@@ -85,7 +87,9 @@ module ilcm_logic #(
     else        ref_reset_sync <= {ref_reset_sync[0], 1'b1};
   end
 
-  assign ref_rst_n = ref_reset_sync[1];
+  // A bench started in lock releases its reset well clear of any ck_ref4 edge,
+  // so the ck_ref4 domain may leave reset with rst_n itself.
+  assign ref_rst_n = START_LOCKED ? rst_n : ref_reset_sync[1];
 
   // --------------------------------------------------------------------------
   // Injection start
@@ -100,7 +104,7 @@ module ilcm_logic #(
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       wait_count <= '0;
-      injecting  <= 1'b0;
+      injecting  <= START_LOCKED;
       armed      <= 1'b0;
     end else begin
       if (!injecting) begin
@@ -166,8 +170,8 @@ module ilcm_logic #(
 
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      swap_state    <= 1'b0;
-      polarity_last <= 1'b0;
+      swap_state    <= PRESET_SWAP;
+      polarity_last <= PRESET_SWAP;
     end else if (armed) begin
       polarity_last <= bb_polarity;
       if (bb_polarity == polarity_last) swap_state <= bb_polarity;
@@ -211,8 +215,8 @@ module ilcm_logic #(
   assign band     = BAND_INIT;
   assign dcc_code = DCC_INIT;
   assign dcc_chop = 1'b0;
-  assign inj_en   = injecting;
-  assign bb_sel   = injecting;
+  assign inj_en   = injecting & ref_rst_n;
+  assign bb_sel   = injecting & ref_rst_n;
   assign out_swap = swap_state;
   assign ring_en  = 1'b1;
   assign lock     = lock_flag;

@@ -72,15 +72,13 @@ def _pwl(column):
 # Simulation
 # ----------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def waves(tmp_path_factory):
+def simulate(folder, parameters):
     for tool in ("ngspice", "verilator", "g++"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed or not on PATH")
 
-    folder = tmp_path_factory.mktemp("cosim")
     try:
-        library = build_cosim(folder / "build", PARAMETERS)
+        library = build_cosim(folder / "build", parameters)
     except BuildError as error:
         pytest.fail(f"co-simulation build failed: {error}")
     logic_include(library, folder / "logic_cosim.inc")
@@ -109,6 +107,16 @@ def waves(tmp_path_factory):
     table = np.loadtxt(folder / "waves.txt", skiprows=1)
     names = ["time", "ck_ref4"] + OUTPUTS
     return {name: table[:, index] for index, name in enumerate(names)}
+
+
+@pytest.fixture(scope="module")
+def waves(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("cosim"), PARAMETERS)
+
+
+@pytest.fixture(scope="module")
+def waves_locked(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("cosim_locked"), dict(PARAMETERS, START_LOCKED=1, PRESET_SWAP=1))
 
 
 # ----------------------------------------------------------------------------
@@ -261,3 +269,28 @@ def test_outputs_swap_after_two_polarity_decisions(waves):
     assert not _level(waves, "out_swap", after[0] + 0.5e-9)
     assert _level(waves, "out_swap", after[1] + 0.5e-9)
     assert _level(waves, "out_swap", STOP - 0.5e-9)
+
+
+# ----------------------------------------------------------------------------
+# Runs started in lock
+# ----------------------------------------------------------------------------
+
+def test_started_in_lock_injects_at_reset_release(waves_locked):
+    for name in ("inj_en", "bb_sel"):
+        rises = _rising_edges(waves_locked["time"], waves_locked[name])
+        assert len(rises) == 1, f"{name} rose {len(rises)} times"
+        assert 0 <= rises[0] - RESET_RELEASE < SETTLE, f"{name} rose at {rises[0] * 1e9:.3f} ns"
+
+
+def test_started_in_lock_presets_the_swap(waves_locked):
+    edges = _edges_after(waves_locked, RESET_RELEASE)
+    assert _level(waves_locked, "out_swap", RESET_RELEASE + SETTLE)
+    assert _level(waves_locked, "out_swap", edges[0] + SETTLE)
+
+
+def test_started_in_lock_tracks_from_the_second_edge(waves_locked):
+    edges = _edges_after(waves_locked, RESET_RELEASE)
+    preset = PARAMETERS["PRESET_DAC"]
+    assert _code(waves_locked, "dac", 10, edges[0] + SETTLE) == preset
+    # armed at the first edge, so the first decision (early) lands at the second
+    assert _code(waves_locked, "dac", 10, edges[1] + SETTLE) == preset - PARAMETERS["ACQ_STEP"]
