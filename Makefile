@@ -7,7 +7,7 @@ CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 RUNS    := build/runs
 
-.PHONY: all deps test check loop ring injection outputs carry kick strobe crossings loop-whole loop-dev signoff pending clean
+.PHONY: all deps test check loop ring injection outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean
 
 all: test
 
@@ -53,15 +53,14 @@ strobe: deps
 crossings: deps
 	$(PYTHON) tools/crossings.py $(if $(RUN_NAME),--name $(RUN_NAME))
 
-# Loop bench with the whole transistor loop at any corner, beside the split's runs
+# Loop bench with the 1.2 GHz case's whole transistor loop in place of the 0.8 GHz one
 loop-whole: deps
-	ILCM_WHOLE=1 $(PYTHON) tools/run_bench.py benches/loop.py --corner $(CORNER) --out $(RUNS)/loop_whole_$(CORNER)
+	ILCM_WHOLE_CASE=f1p2_d60 $(PYTHON) tools/run_bench.py benches/loop.py --corner $(CORNER) \
+		--out $(RUNS)/loop_whole_$(CORNER)
 
-# Loop bench with the listed blocks behavioural (all, none or a list)
-BEHAVIOURAL ?= all
-loop-dev: deps
-	$(PYTHON) tools/run_bench.py benches/loop.py --corner $(CORNER) --behavioural $(BEHAVIOURAL) \
-		--out $(RUNS)/loop_dev_$(CORNER)
+# Loop bench with every wire load doubled, for its stretch twins at ss
+loop-wires2x: deps
+	ILCM_WIRES2X=1 $(PYTHON) tools/run_bench.py benches/loop.py --corner ss --wire 2 --out $(RUNS)/loop_wires2x_ss
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

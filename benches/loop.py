@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ilcm import measure, spice  # noqa: E402
+from ilcm import detector, measure, spice  # noqa: E402
 from ilcm.top import run_top, top_deck  # noqa: E402
 from ilcm.cosim import build_cosim, logic_include  # noqa: E402
 from ilcm.dcc_search import find_code  # noqa: E402
@@ -26,43 +26,40 @@ from ilcm.tuning import tune  # noqa: E402
 # ----------------------------------------------------------------------------
 
 STEP_S         = 100e-12     # input phase step
-RESET_S        = 0.2e-9      # logic reset while the ring starts
-START_CYCLES   = 12          # latest injection start, input cycles after reset release
-SETTLE_S       = 2.4e-9      # settling ahead of each window
-WINDOW_CYCLES  = 32          # slip and jitter window, input cycles
-PHASE_CYCLES   = 16          # phase settling window, input cycles
+RELEASE_S      = 1.0e-9      # logic reset release, where injection starts
+SETTLE_S       = 2.4e-9      # settling ahead of each window of the whole loop
+WINDOW_CYCLES  = 32          # slip window, input cycles
+PHASE_CYCLES   = 16          # phase settling and jitter window, input cycles
 PHASE_MAX_S    = 2e-12
 POLARITY_MAX_S = 5e-12       # ck0 after the step against its phase before it, plus the step
 START_ERROR    = 0.30        # least output phase error at injection start, share of a period
-START_AIM      = 0.50        # the input is delayed so that the ring starts at the other lock point
+START_AIM      = 0.50        # the whole loop starts the ring at the other lock point
 STEPS_A_CYCLE  = 100         # largest time step, as a share of a ring cycle
 TRACK_STEP     = 1
-INJ_DELAY      = 1
+PHASE_NODE     = "v(xtop.xcore.c0)"   # stage 0's converter ahead of the output swap
 
-# The specification's split: ten input cycles on transistors alone, started in lock
-WHOLE_CORNERS  = ("tt",)     # corners that also run the whole transistor loop; ILCM_WHOLE=1 or 0 overrides
-CHECK_CYCLES   = 10          # input cycles judged, after one cycle of injection
+# Runs started in lock
+CHECK_CYCLES   = 10          # reference cycles judged, after CHECK_SETTLE of injection
+CHECK_SETTLE   = 1
 CHECK_STEPS    = 200         # time steps a ring cycle, for jitter
-SIGN_OFFSET    = 0.005       # preset of the sign run above the zero, share of 4 f_in
+DISTANCE_MAX_S = 0.25e-12    # detector's distance from its zero at any strobe
+PERIOD_TOL     = 1e-4        # mean output period against a quarter of the input period
+SIGN_OFFSET    = 0.005       # presets of the sign runs either side of 4 f_in, share of 4 f_in
+SIGN_CYCLES    = 10          # input cycles of a sign run after injection starts
 SIGN_STEPS     = 100
 
-# detector zero, from a run of the loop that acquires it
-ACQ_STEP       = 32          # first DAC step, halved at each change of decision
-ACQ_DECISIONS  = 22          # decisions in the acquisition run
-ACQ_FINE       = 8           # largest step in the last cycle of the acquisition
+WHOLE_CASE     = "f0p8_d40"  # the whole loop's case in sign-off; ILCM_WHOLE_CASE names another
 
 # The logic's co-simulation starts every output low at the operating point (d_cosim sets
 # its outputs to zero until the logic first runs), so ring_en is low there and the ring
 # DAC's current-source biases start at vdd. Fed by a few microamps, pbias was still 0.47 V
 # against its settled 0.377 V 16 ns after ring_en rose (hand run at tt), and the ring
 # barely ran until about 14 ns of a 100 ns run. The loop deck therefore starts these
-# nodes at their enabled values, read at the end of the tuning runs at the same corner,
-# where ring_en is high from the start: the state after a start-up that the logic has
-# waited out.
+# nodes and vtop at their enabled values, read at the end of the tuning runs at the same
+# corner, where ring_en is high from the start: the state after a start-up that the
+# logic has waited out.
 DAC_BIAS_NODES = ("xtop.xcore.xring.xdac.pbias", "xtop.xcore.xring.xdac.pbias_lo",
-                  "xtop.xcore.xring.xdac.nbias")
-
-JOBS = int(os.environ.get("ILCM_JOBS", "4"))
+                  "xtop.xcore.xring.xdac.nbias", "xtop.xcore.xring.vtop")
 
 
 @dataclass
@@ -77,8 +74,8 @@ class Case:
 
     @property
     def t_inject(self):
-        """Latest injection start: the logic's reset synchroniser and INJ_DELAY take three ck_ref4 edges."""
-        return RESET_S + START_CYCLES * self.period
+        """Injection start: the logic leaves reset with injection on."""
+        return RELEASE_S
 
     @property
     def t_step(self):
@@ -98,37 +95,69 @@ CASES = [Case("f0p8_d40", 0.8e9, 0.40), Case("f1p2_d60", 1.2e9, 0.60)]
 
 def loop_deck(corner, case, logic_file, shunt, bias, delay=0.0, stop=None, data=None, steps=STEPS_A_CYCLE):
     """The closed loop with its input step; a stop before the step gives a shorter run without it."""
-    drive = f"Vrst rst_n 0 PWL(0 0 {RESET_S:.4e} 0 {RESET_S + 20e-12:.4e} {{vdd}})\n"
+    drive = f"Vrst rst_n 0 PWL(0 0 {RELEASE_S:.4e} 0 {RELEASE_S + 20e-12:.4e} {{vdd}})\n"
     drive += Path(logic_file).read_text()
-    saves = ["v(src)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(ck_ring4)",
-             "v(xtop.pulse)", "v(inj_en)", "v(out_swap)", "i(vdd)", "v(xtop.xcore.xring.vtop)"]
+    saves = ["v(src)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(ck_ring4)", PHASE_NODE,
+             "v(xtop.pulse)", "v(inj_en)", "v(out_swap)", "v(bb_cross)", "v(bb_polarity)", "i(vdd)"]
     saves += [f"v({node})" for node in DAC_BIAS_NODES]
     saves += [f"v(dac{k})" for k in range(10)]
+    saves += [name for name in detector.SAVES if name not in saves]
     stop = stop or case.t_stop
     step_at = case.t_step if stop > case.t_step else None
     return top_deck(corner, case, f"closed loop {case.name}", drive, stop, step_at,
                     saves, data or f"{case.name}.txt", steps, shunt, STEP_S, start=bias, delay=delay)
 
 
-def free_phase(case, path, vdd):
-    """ck0 phase against the last input edge before injection starts, ring free-running."""
-    wave = measure.read_wrdata(path)
-    t = wave["time"]
-    enable = injection_edge(wave, vdd, path)
-    ref = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
-    ck0 = measure.crossings(t, wave["v(ck0)"], vdd / 2, "rise")
-    return phase_before(ref, ck0, enable, case.period / 4)
-
-
-def phase_before(ref, ck0, inject, period):
-    """ck0 phase against the last input edge before inject."""
+def phase_before(ref, edges, inject, period):
+    """Phase of edges against the last input edge before inject."""
     before = ref[ref < inject][-1:]
     if before.size != 1:
         raise measure.MeasureError("no input edge before injection")
-    return float(measure.phase(before, ck0, period)[0])
+    return float(measure.phase(before, edges, period)[0])
 
 
-def input_delay(free, settled, period, aim=START_AIM):
+def free_phase(case, wave, vdd):
+    """Stage 0's phase against the last input edge before injection starts, ring free-running."""
+    t = wave["time"]
+    enable = injection_edge(wave, vdd, "run")
+    ref = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
+    ring = measure.crossings(t, wave[PHASE_NODE], vdd / 2, "rise")
+    return phase_before(ref, ring, enable, case.period / 4)
+
+
+def settled_phase(case, wave, vdd, count=4):
+    """Stage 0's phase against the input at the end of a run.
+
+    Circular mean of the last count input edges that have a stage 0 edge after them.
+    """
+    t = wave["time"]
+    period = case.period / 4
+    ref = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
+    ring = measure.crossings(t, wave[PHASE_NODE], vdd / 2, "rise")
+    ref = ref[ref < ring[-1]][-count:] if ring.size else ref[:0]
+    if ref.size < count:
+        raise measure.MeasureError(f"fewer than {count} input edges with a stage 0 edge after")
+    return circular_mean(measure.phase(ref, ring, period), period)
+
+
+def circular_mean(phases, period, weights=None):
+    """Mean of phases on a circle of the given period, in [0, period)."""
+    angle = np.asarray(phases, dtype=float) * 2 * np.pi / period
+    mean = np.average(np.exp(1j * angle), weights=weights)
+    return float(np.angle(mean) % (2 * np.pi) * period / (2 * np.pi))
+
+
+def phase_at(codes, phases, code, period):
+    """Phase at code, interpolated between two runs' phases at codes along the shorter arc."""
+    (low, high), (first, second) = codes, phases
+    if high == low:
+        raise measure.MeasureError("two runs at one code")
+    share = (code - low) / (high - low)
+    arc = wrap(second - first, period)
+    return float((first + share * arc) % period)
+
+
+def input_delay(free, settled, period, aim=0.0):
     """Input delay that puts the free-running ring aim of a period from its settled phase.
 
     Delaying the input by d lowers every phase against it by d.
@@ -144,91 +173,46 @@ def injection_edge(wave, vdd, where):
     return float(enable[0])
 
 
-def injection_start(path, vdd):
-    """Time at which inj_en rises in a run, once."""
-    return injection_edge(measure.read_wrdata(path), vdd, path)
-
-
-def worst_tie(wave, vdd, start, stop):
-    """(output, ps) of the largest peak-to-peak time-interval error of the four outputs in [start, stop)."""
-    tie = {}
+def output_edges(wave, vdd, start, stop):
+    """Rising edges of the four outputs inside [start, stop)."""
+    edges = {}
     for name in ("ck0", "ck90", "ck180", "ck270"):
-        edges = measure.crossings(wave["time"], wave[f"v({name})"], vdd / 2, "rise")
-        tie[name] = measure.tie_pp(edges[(edges >= start) & (edges < stop)]) * 1e12
-    return measure.worst(tie)
+        found = measure.crossings(wave["time"], wave[f"v({name})"], vdd / 2, "rise")
+        edges[name] = found[(found >= start) & (found < stop)]
+    return edges
 
 
-# ----------------------------------------------------------------------------
-# Detector zero
-# ----------------------------------------------------------------------------
-
-def acquisition_stop(case):
-    """Latest injection start, the arming cycle and ACQ_DECISIONS ck_ref4 cycles."""
-    return case.t_inject + (ACQ_DECISIONS + 2) * 4 * case.period
+def worst_tie(edges):
+    """(output, ps) of the largest peak-to-peak time-interval error of the outputs' edges."""
+    return measure.worst({name: measure.tie_pp(found) * 1e12 for name, found in edges.items()})
 
 
-def decision_codes(case, path, vdd):
-    """DAC code just before each ck_ref4 update once injection has started."""
-    wave = measure.read_wrdata(path)
+def period_error(edges, period):
+    """Largest relative error of the outputs' mean periods against period."""
+    return max(abs(measure.mean_period(found) / period - 1) for found in edges.values())
+
+
+def swaps(wave, vdd, start=0.0, stop=np.inf):
+    """Changes of out_swap inside [start, stop)."""
     t = wave["time"]
-    enable = injection_edge(wave, vdd, path)
-    # ck_ref4 rises on every fourth input edge; the code is read half an input period
-    # before each of the input edges that follow injection
-    ref = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
-    reads = ref[ref > enable] - case.period / 2
-    reads = reads[reads < t[-1]]
-    codes = dac_codes(wave, reads, vdd)
-    keep = np.concatenate([[True], np.diff(codes) != 0])
-    return codes[keep]
+    found = np.concatenate([measure.crossings(t, wave["v(out_swap)"], vdd / 2, "rise"),
+                            measure.crossings(t, wave["v(out_swap)"], vdd / 2, "fall")])
+    return int(np.count_nonzero((found >= start) & (found < stop)))
 
 
-def turning_points(codes):
-    """Indices of the codes where the direction of the DAC code changes."""
-    codes = np.asarray(codes, dtype=int)
-    moves = np.sign(np.diff(codes))
-    return [k for k in range(1, len(codes) - 1) if moves[k - 1] != 0 and moves[k] == -moves[k - 1]]
-
-
-def acquired_zero(codes, fine=ACQ_FINE):
-    """Mean code over the last whole cycle of the acquisition's limit cycle.
-
-    The detector answers a code change a few decisions late, so the code overshoots the
-    zero by a few steps either way and circles it; its mean over one cycle, from a turning
-    point to the next turning point of the same kind, lies at the zero. The steps of that
-    cycle must be fine or smaller.
-    """
-    codes = np.asarray(codes, dtype=int)
-    turns = turning_points(codes)
-    if len(turns) < 3:
-        raise measure.MeasureError(f"{len(turns)} turning points in the acquisition, fewer than 3: "
-                                   f"codes {' '.join(map(str, codes))}")
-    cycle = codes[turns[-3]:turns[-1]]
-    largest = int(np.max(np.abs(np.diff(codes[turns[-3]:turns[-1] + 1]))))
-    if largest > fine:
-        raise measure.MeasureError(f"the acquisition has not settled: steps of {largest} codes in its last "
-                                   f"cycle {' '.join(map(str, cycle))}")
-    return float(np.mean(cycle))
-
-
-def settled_phase(case, path, vdd, count=4):
-    """ck0 phase against the input at the end of a run, as the logic's output swap presents it.
-
-    Circular mean of the last count input edges that have a ck0 edge after them.
-    """
-    wave = measure.read_wrdata(path)
-    t = wave["time"]
-    period = case.period / 4
-    ref = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
-    ck0 = measure.crossings(t, wave["v(ck0)"], vdd / 2, "rise")
-    ref = ref[ref < ck0[-1]][-count:] if ck0.size else ref[:0]
-    if ref.size < count:
-        raise measure.MeasureError(f"{path}: fewer than {count} input edges with a ck0 edge after")
-    angle = measure.phase(ref, ck0, period) * 2 * np.pi / period
-    return float(np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi) * period / (2 * np.pi))
+def dac_codes(wave, times, vdd):
+    """Ring DAC code that the logic drives at each of times."""
+    codes = np.zeros(len(times), dtype=int)
+    for k in range(10):
+        key = f"v(dac{k})"
+        if key not in wave:
+            raise measure.MeasureError(f"no {key} in the run")
+        codes += (np.interp(times, wave["time"], wave[key]) > vdd / 2).astype(int) << k
+    return codes
 
 
 def dac_bias(state):
-    """The ring DAC's bias nodes from the end state of a tuning run, named as in the top."""
+    """The ring DAC's bias nodes and vtop from the end state of a tuning run, named as in the top."""
     bias = {}
     for node in DAC_BIAS_NODES:
         name = node.removeprefix("xtop.")
@@ -238,16 +222,91 @@ def dac_bias(state):
     return bias
 
 
-# ----------------------------------------------------------------------------
-# Figures
-# ----------------------------------------------------------------------------
-
 def wrap(delay, period):
     """A delay folded into (-period/2, period/2]."""
     return delay - period * np.ceil(delay / period - 0.5)
 
 
+# ----------------------------------------------------------------------------
+# Sign runs and the detector's zero
+# ----------------------------------------------------------------------------
+
+def evaluate_sign(case, path, vdd):
+    """A short run preset off the zero: the copies' difference before the code moves, phases, codes."""
+    wave = measure.read_wrdata(path)
+    t = wave["time"]
+    enable = injection_edge(wave, vdd, path)
+    stop = enable + SIGN_CYCLES * case.period
+    if t[-1] < stop:
+        raise measure.MeasureError(f"{path}: the run ends at {t[-1] * 1e9:.2f} ns, before its window")
+    ref = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
+    ring4 = measure.crossings(t, wave["v(ck_ring4)"], vdd / 2, "rise")
+    strobes = detector.strobes(wave, vdd, after=enable)
+    codes = dac_codes(wave, np.concatenate([[enable], strobes, [t[-1]]]), vdd)
+    # strobes decided while the preset still stood; the first code change lands a
+    # ck_ref4 cycle after the first decision
+    held = strobes[codes[1:-1] == codes[0]]
+    if held.size == 0:
+        raise measure.MeasureError(f"{path}: no strobe before the code moved")
+    polarity = np.interp(t[-1], t, wave["v(bb_polarity)"]) > vdd / 2
+    return {"preset": int(codes[0]), "dac_end": int(codes[-1]),
+            "slips": measure.cycle_slips(ref, ring4, case.period, enable + case.period, stop),
+            "difference": float(np.mean(detector.difference(wave, held))),
+            "free": free_phase(case, wave, vdd), "settled": settled_phase(case, wave, vdd),
+            "polarity": int(polarity)}
+
+
+def sign_ok(figures, offset):
+    """A preset fast of the zero must fall, one slow of it must rise, without a slip."""
+    move = figures["dac_end"] - figures["preset"]
+    return int(figures["slips"] == 0 and (move < 0 if offset > 0 else move > 0))
+
+
+# ----------------------------------------------------------------------------
+# Reference cycles
+# ----------------------------------------------------------------------------
+
+def evaluate_check(case, path, vdd):
+    """Count, jitter, period, detector distance and power of a run started in lock.
+
+    The window opens CHECK_SETTLE input cycles after injection starts and holds
+    CHECK_CYCLES input cycles, so it spans two strobes and both skip parities.
+    """
+    wave = measure.read_wrdata(path)
+    t = wave["time"]
+    enable = injection_edge(wave, vdd, path)
+    start = enable + CHECK_SETTLE * case.period
+    stop = start + CHECK_CYCLES * case.period
+    if t[-1] < stop + case.period / 4:
+        raise measure.MeasureError(f"{path}: the run ends at {t[-1] * 1e9:.2f} ns, before its window")
+    ref = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
+    ring4 = measure.crossings(t, wave["v(ck_ring4)"], vdd / 2, "rise")
+    edges = output_edges(wave, vdd, start, stop)
+    figures = {"slips": measure.cycle_slips(ref, ring4, case.period, start, stop),
+               "period_error": period_error(edges, case.period / 4),
+               "swaps": swaps(wave, vdd, start, stop)}
+    figures["dj_name"], figures["dj_pp_ps"] = worst_tie(edges)
+    strobes = detector.strobes(wave, vdd, after=start)
+    strobes = strobes[strobes < stop]
+    if strobes.size < 2:
+        raise measure.MeasureError(f"{path}: {strobes.size} strobes in the window, fewer than 2")
+    distance = detector.distance(wave, strobes)
+    figures["distance_ps"] = float(np.max(np.abs(distance))) * 1e12
+    codes = dac_codes(wave, np.array([enable, stop]), vdd)
+    figures["dac_start"], figures["dac_end"] = int(codes[0]), int(codes[1])
+    figures["power_mw"] = measure.mean_power(t, -wave["i(vdd)"], vdd, start, stop) * 1e3
+    figures["check_ok"] = int(figures["slips"] == 0 and figures["swaps"] == 0
+                              and figures["period_error"] <= PERIOD_TOL
+                              and figures["distance_ps"] <= DISTANCE_MAX_S * 1e12)
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Whole loop
+# ----------------------------------------------------------------------------
+
 def evaluate(case, path, vdd):
+    """Lock of the whole loop after the preset phase error and after the step."""
     wave = measure.read_wrdata(path)
     t = wave["time"]
     half = vdd / 2
@@ -255,7 +314,7 @@ def evaluate(case, path, vdd):
     ring4 = measure.crossings(t, wave["v(ck_ring4)"], half, "rise")
     ck0 = measure.crossings(t, wave["v(ck0)"], half, "rise")
     enable = injection_edge(wave, vdd, path)
-    if enable > case.t_inject:
+    if enable > case.t_inject + case.period:
         raise measure.MeasureError(f"injection started at {enable * 1e9:.2f} ns, "
                                    f"after the planned {case.t_inject * 1e9:.2f} ns")
 
@@ -270,10 +329,10 @@ def evaluate(case, path, vdd):
         figures[f"{label}_slips"] = measure.cycle_slips(ref, ring4, case.period, start, stop)
         inside = ref[(ref >= start) & (ref < stop - out_period)]
         phases = measure.phase(inside, ck0, out_period)
-        figures[f"{label}_phase_ps"] = float(np.mean(phases[-PHASE_CYCLES:])) * 1e12
+        figures[f"{label}_phase_ps"] = circular_mean(phases[-PHASE_CYCLES:], out_period) * 1e12
         figures[f"{label}_drift_ps"] = measure.phase_drift(inside, ck0, out_period, PHASE_CYCLES) * 1e12
 
-    # phase error at injection start, against the point that the ring settles at
+    # phase error at injection start, against the point that ck0 settles at as presented
     start_phase = phase_before(ref, ck0, enable, out_period)
     settled = figures["lock_phase_ps"] * 1e-12
     figures["start_error_pct"] = float(wrap(start_phase - settled, out_period) / out_period * 100)
@@ -282,14 +341,12 @@ def evaluate(case, path, vdd):
     # that kept its place against ck_in reads the same phase after the step.
     figures["step_move_ps"] = float(wrap(figures["relock_phase_ps"] - figures["lock_phase_ps"],
                                          out_period * 1e12))
-    swaps = measure.crossings(t, wave["v(out_swap)"], half, "rise").size + \
-        measure.crossings(t, wave["v(out_swap)"], half, "fall").size
-    figures["swaps"] = int(swaps)
-
-    start, stop = windows["lock"]
-    figures["dj_name"], figures["dj_pp_ps"] = worst_tie(wave, vdd, start, stop)
-    current = -wave["i(vdd)"]
-    figures["power_mw"] = measure.mean_power(t, current, vdd, start, stop) * 1e3
+    jitter_start = case.t_step - PHASE_CYCLES * case.period
+    edges = output_edges(wave, vdd, jitter_start, case.t_step)
+    figures["swaps"] = swaps(wave, vdd)
+    figures["jitter_swaps"] = swaps(wave, vdd, jitter_start, case.t_step)
+    figures["period_error"] = period_error(edges, out_period)
+    figures["dj_name"], figures["dj_pp_ps"] = worst_tie(edges)
 
     # a run that started nearer its lock point than the test asks for has not shown lock
     figures["start_ok"] = int(abs(figures["start_error_pct"]) >= START_ERROR * 100)
@@ -300,141 +357,121 @@ def evaluate(case, path, vdd):
     return figures
 
 
-def dac_codes(wave, times, vdd):
-    """Ring DAC code that the logic drives at each of times."""
-    codes = np.zeros(len(times), dtype=int)
-    for k in range(10):
-        key = f"v(dac{k})"
-        if key not in wave:
-            raise measure.MeasureError(f"no {key} in the run")
-        codes += (np.interp(times, wave["time"], wave[key]) > vdd / 2).astype(int) << k
-    return codes
-
-
-def evaluate_check(case, path, vdd):
-    """Count, jitter and DAC codes of a run started in lock, over CHECK_CYCLES input cycles.
-
-    The window opens one input cycle after injection starts and holds every output
-    edge up to its end, so it spans two strobes and both skip parities.
-    """
-    wave = measure.read_wrdata(path)
-    t = wave["time"]
-    half = vdd / 2
-    enable = injection_edge(wave, vdd, path)
-    start = enable + case.period
-    stop = start + CHECK_CYCLES * case.period
-    if t[-1] < stop + case.period / 4:
-        raise measure.MeasureError(f"{path}: the run ends at {t[-1] * 1e9:.2f} ns, before its window")
-    ref = measure.crossings(t, wave["v(src)"], half, "rise")
-    ring4 = measure.crossings(t, wave["v(ck_ring4)"], half, "rise")
-    figures = {"slips": measure.cycle_slips(ref, ring4, case.period, start, stop)}
-    figures["dj_name"], figures["dj_pp_ps"] = worst_tie(wave, vdd, start, stop)
-    codes = dac_codes(wave, np.array([enable, stop]), vdd)
-    figures["dac_start"], figures["dac_end"] = int(codes[0]), int(codes[1])
-    return figures
-
-
-def sign_ok(preset, figures, offset):
-    """A preset above the zero must fall, one below it must rise, without a slip."""
-    move = figures["dac_end"] - preset
-    return int(figures["slips"] == 0 and (move < 0 if offset > 0 else move > 0))
+def jitter_figure(results):
+    """dj_pp_ps over every reference cycle and the whole loop's window, or None where no count or period held."""
+    values = []
+    for figures in results.values():
+        for check in figures["checks"]:
+            if check["slips"] != 0 or check["period_error"] > PERIOD_TOL:
+                return None
+            values.append(check["dj_pp_ps"])
+        whole = figures.get("whole")
+        if whole:
+            if whole["lock_slips"] != 0 or whole["period_error"] > PERIOD_TOL or whole["jitter_swaps"] != 0:
+                return None
+            values.append(whole["dj_pp_ps"])
+    return max(values)
 
 
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
-def run_case(corner, case, jobs, whole):
+def run_case(corner, case, whole):
     work = corner.folder / case.name
     target = 4 * case.f_in
     states = {}
-    band, dac_target, table = tune(corner, work / "tune", target, jobs, states)
+    band, dac_target, table = tune(corner, work / "tune", target, spice.JOBS, states)
     gain = (table[band, 1023] - table[band, 0]) / 1023 / target
     search = find_code(case.duty, case.f_in / 1e9, [f'.include "{corner.header}"'],
                        [f'.include "{corner.netlist}"'], work / "dcc", vdd=corner.vdd)
     dcc = search.code
     nearest = min((key for key in states if key[0] == band), key=lambda key: abs(key[1] - dac_target))
     bias = dac_bias(states[nearest])
-    print(f"# {case.name} DAC bias at the start: " + " ".join(f"{node.split('.')[-1]} {value:.4f} V"
-                                                           for node, value in bias.items()), flush=True)
+    print(f"# {case.name} band {band} dac for 4 f_in {dac_target} dcc {dcc}; start: " +
+          " ".join(f"{node.split('.')[-1]} {value:.4f} V" for node, value in bias.items()), flush=True)
 
-    def logic(name, preset, acquisition=TRACK_STEP):
+    def logic(name, preset, swap=0):
         library = build_cosim(work / name, {"PRESET_BAND": band, "PRESET_DAC": preset, "PRESET_DCC": dcc,
-                                            "TRACK_STEP": TRACK_STEP, "ACQ_STEP": acquisition,
-                                            "INJ_DELAY": INJ_DELAY})
+                                            "TRACK_STEP": TRACK_STEP, "ACQ_STEP": TRACK_STEP, "INJ_DELAY": 1,
+                                            "START_LOCKED": 1, "PRESET_SWAP": swap})
         return logic_include(library, work / name / "logic.inc")
 
-    # detector zero: the loop acquires it from the code for four times the input
-    logic_acquire = logic("logic_acquire", dac_target, ACQ_STEP)
-    run_top(lambda shunt: loop_deck(corner, case, logic_acquire, shunt, bias, stop=acquisition_stop(case),
-                                    data="acquire.txt"), work, "acquire")
-    codes = decision_codes(case, work / "acquire.txt", corner.vdd)
-    print(f"# {case.name} acquisition from dac {dac_target}: codes {' '.join(map(str, codes))}", flush=True)
-    zero = acquired_zero(codes)
+    def run(name, deck):
+        run_top(deck, work, name)
+        return work / f"{name}.txt"
+
+    # sign runs either side of 4 f_in; the copies' difference before the code moves gives the zero
+    offset = int(round(SIGN_OFFSET / gain))
+    presets = {"slow": int(np.clip(dac_target - offset, 0, 1023)), "fast": int(np.clip(dac_target + offset, 0, 1023))}
+    libraries = {side: logic(f"logic_{side}", code) for side, code in presets.items()}
+    stop = RELEASE_S + (SIGN_CYCLES + 0.5) * case.period
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        paths = {side: pool.submit(run, f"sign_{side}",
+                                   lambda shunt, side=side: loop_deck(corner, case, libraries[side], shunt, bias,
+                                                                      stop=stop, data=f"sign_{side}.txt",
+                                                                      steps=SIGN_STEPS))
+                 for side in presets}
+        signs = {side: evaluate_sign(case, future.result(), corner.vdd) for side, future in paths.items()}
+    zero = detector.zero([presets["slow"], presets["fast"]], [signs["slow"]["difference"], signs["fast"]["difference"]])
     dac = int(round(zero))
-    settled = settled_phase(case, work / "acquire.txt", corner.vdd)
-    figures = {"band": band, "dac_4fin": dac_target, "dac": dac, "dcc": dcc,
-               "zero_pct": (zero - dac_target) * gain * 100}
-
-    # free-running phase up to injection, at the preset
-    logic_zero = logic("logic", dac)
-    run_top(lambda shunt: loop_deck(corner, case, logic_zero, shunt, bias, stop=case.t_inject, data="free.txt"),
-            work, "free")
-    free = free_phase(case, work / "free.txt", corner.vdd)
-    enable = injection_start(work / "free.txt", corner.vdd)
     period = case.period / 4
+    codes = (presets["slow"], presets["fast"])
+    free = phase_at(codes, (signs["slow"]["free"], signs["fast"]["free"]), zero, period)
+    settled = phase_at(codes, (signs["slow"]["settled"], signs["fast"]["settled"]), zero, period)
+    if signs["slow"]["polarity"] != signs["fast"]["polarity"]:
+        raise measure.MeasureError(f"{case.name}: the sign runs settled at different lock points")
+    swap = signs["slow"]["polarity"]
+    figures = {"band": band, "dac_4fin": dac_target, "dac": dac, "dcc": dcc,
+               "zero_pct": (zero - dac_target) * gain * 100,
+               "sign_ok": min(sign_ok(signs["fast"], +SIGN_OFFSET), sign_ok(signs["slow"], -SIGN_OFFSET))}
+    print(f"# {case.name} sign runs: " + " ".join(
+        f"{side} {sign['preset']}->{sign['dac_end']} difference {sign['difference'] * 1e3:+.2f} mV "
+        f"slips {sign['slips']}" for side, sign in signs.items()) +
+        f"; zero at dac {zero:.1f} ({figures['zero_pct']:+.3f}% of 4 f_in), lock point {swap}", flush=True)
 
-    # Started in lock: count and jitter at the zero, and the sign of the correction from
-    # a preset above it; neither run reaches the input step. The whole loop starts the
-    # ring at the other lock point. The three runs go side by side.
-    check_delay = input_delay(free, settled, period, aim=0.0)
-    check_stop = enable + check_delay + (CHECK_CYCLES + 2) * case.period
-    preset = int(np.clip(round(dac + SIGN_OFFSET / gain), 0, 1023))
-    logic_sign = logic("logic_sign", preset)
-    # the whole loop, the longest run, goes first so that it never waits for a job
+    # reference cycles at the zero, and the whole loop half a period from its settled phase
+    library = logic("logic", dac, swap)
+    check_delay = input_delay(free, settled, period)
     runs = {}
     if whole:
-        whole_delay = input_delay(free, settled, period)
-        print(f"# {case.name} start: free-running phase {free * 1e12:.1f} ps, settled {settled * 1e12:.1f} ps, "
-              f"input delayed {whole_delay * 1e12:.1f} ps", flush=True)
-        runs["loop"] = lambda shunt: loop_deck(corner, case, logic_zero, shunt, bias, whole_delay)
-    runs["check"] = lambda shunt: loop_deck(corner, case, logic_zero, shunt, bias, check_delay, check_stop,
+        whole_delay = input_delay(free, settled, period, START_AIM)
+        runs["whole"] = lambda shunt: loop_deck(corner, case, library, shunt, bias, whole_delay)
+    runs["check"] = lambda shunt: loop_deck(corner, case, library, shunt, bias, check_delay,
+                                            RELEASE_S + (CHECK_SETTLE + CHECK_CYCLES + 1) * case.period,
                                             "check.txt", CHECK_STEPS)
-    runs["sign"] = lambda shunt: loop_deck(corner, case, logic_sign, shunt, bias, check_delay, check_stop,
-                                           "sign.txt", SIGN_STEPS)
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(runs)))) as pool:
-        for done in [pool.submit(run_top, deck, work, name) for name, deck in runs.items()]:
-            done.result()
-
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        done = {name: pool.submit(run_top, deck, work, name) for name, deck in runs.items()}
+        for future in done.values():
+            future.result()
     check = evaluate_check(case, work / "check.txt", corner.vdd)
-    sign = evaluate_check(case, work / "sign.txt", corner.vdd)
-    figures.update(check_slips=check["slips"], dj_name=check["dj_name"], dj_pp_ps=check["dj_pp_ps"],
-                   check_dac=f"{check['dac_start']}..{check['dac_end']}", sign_preset=preset,
-                   sign_slips=sign["slips"], sign_dac_end=sign["dac_end"],
-                   sign_ok=sign_ok(preset, sign, SIGN_OFFSET))
-    print(f"# {case.name} started in lock: input delayed {check_delay * 1e12:.1f} ps, " +
-          " ".join(f"{key} {figures[key]}" for key in ("check_slips", "dj_name", "dj_pp_ps", "check_dac",
-                                                       "sign_preset", "sign_dac_end", "sign_ok")), flush=True)
+    figures["checks"] = [check]
+    print(f"# {case.name} reference cycles: input delayed {check_delay * 1e12:.1f} ps, " +
+          " ".join(f"{key} {check[key]}" for key in ("slips", "swaps", "period_error", "dj_name", "dj_pp_ps",
+                                                     "distance_ps", "dac_start", "dac_end", "power_mw",
+                                                     "check_ok")), flush=True)
     if whole:
-        whole_figures = evaluate(case, work / f"{case.name}.txt", corner.vdd)
-        figures.update({f"whole_{key}" if key == "dj_pp_ps" else key: value
-                        for key, value in whole_figures.items() if key != "dj_name"})
-    print(f"# {case.name}: " + " ".join(f"{key} {value}" for key, value in figures.items()), flush=True)
+        figures["whole"] = evaluate(case, work / f"{case.name}.txt", corner.vdd)
+        print(f"# {case.name} whole loop: input delayed {whole_delay * 1e12:.1f} ps, " +
+              " ".join(f"{key} {value}" for key, value in figures["whole"].items()), flush=True)
     return figures
 
 
 def main():
-    chosen = [case for case in CASES if len(sys.argv) < 2 or case.name in sys.argv[1:]]
     corner = spice.corner_from_env()
-    whole = {"1": True, "0": False}.get(os.environ.get("ILCM_WHOLE", ""), corner.name in WHOLE_CORNERS)
+    if corner.wire != 1 and os.environ.get("ILCM_WIRES2X") != "1":
+        print(f"# loop bench at wire = {corner.wire:g}: the doubled-wire twins (lock_wires2x, "
+              "deterministic_jitter_wires2x, power_wires2x, model_agreement_wires2x) are measured outside "
+              "CI by make loop-wires2x and recorded in the wire study; this run prints no figure")
+        return
+    chosen = [case for case in CASES if len(sys.argv) < 2 or case.name in sys.argv[1:]]
+    whole_case = os.environ.get("ILCM_WHOLE_CASE", WHOLE_CASE)
     start_wall = time.time()
     results = {}
 
     try:
-        # cases side by side, each with half of the jobs for its tuning and zero runs
         with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
-            futures = {case.name: pool.submit(run_case, corner, case, max(1, JOBS // len(chosen)), whole)
-                       for case in chosen}
+            futures = {case.name: pool.submit(run_case, corner, case, case.name == whole_case) for case in chosen}
             done, _ = wait(futures.values(), return_when=FIRST_EXCEPTION)
             failed = [future for future in done if future.exception() is not None]
             if failed:
@@ -449,18 +486,22 @@ def main():
         print(f"# wall minutes {(time.time() - start_wall) / 60:.2f}", flush=True)
 
     # figures for signoff
-    # dj_pp_ps comes from the runs started in lock; locked and power_mw from the whole
-    # loop, which runs where WHOLE_CORNERS says, since the split's settling run needs
-    # the phase-domain model
-    print(f"dj_pp_ps = {max(r['dj_pp_ps'] for r in results.values()):.3f}")
-    print(f"# started in lock: count kept {int(all(r['check_slips'] == 0 for r in results.values()))}, "
-          f"correction sign right {min(r['sign_ok'] for r in results.values())}")
-    if whole:
-        print(f"locked = {min(r['locked'] for r in results.values())}")
-        if "f1p2_d60" in results:
-            print(f"power_mw = {results['f1p2_d60']['power_mw']:.3f}")
+    checks_ok = all(check["check_ok"] for r in results.values() for check in r["checks"])
+    signs_ok = all(r["sign_ok"] for r in results.values())
+    print(f"# reference cycles pass {int(checks_ok)}, sign runs pass {int(signs_ok)}")
+    jitter = jitter_figure(results)
+    if jitter is None:
+        print("# dj_pp_ps not printed: a run lost count or its mean output period missed a quarter "
+              f"of the input period by more than {PERIOD_TOL:.0e}")
     else:
-        print(f"# locked: not printed at {corner.name}, where only the split's transistor runs are made")
+        print(f"dj_pp_ps = {jitter:.3f}")
+    wholes = [r["whole"] for r in results.values() if "whole" in r]
+    if wholes:
+        print(f"locked = {int(all(w['locked'] for w in wholes) and checks_ok and signs_ok)}")
+    else:
+        print(f"# locked: not printed, no case here runs the whole loop ({whole_case})")
+    if "f1p2_d60" in results:
+        print(f"power_mw = {results['f1p2_d60']['checks'][0]['power_mw']:.3f}")
 
 
 if __name__ == "__main__":

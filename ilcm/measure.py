@@ -150,6 +150,12 @@ def tie(edges):
     return relative - (offset + slope * index)
 
 
+def mean_period(edges):
+    """Period of the least-squares ideal clock through the edges (s)."""
+    edges = _edge_array(edges)
+    return float(np.polyfit(np.arange(edges.size, dtype=float), edges - edges[0], 1)[0])
+
+
 def tie_pp(edges):
     """Peak-to-peak time-interval error (s)."""
     return float(np.ptp(tie(edges)))

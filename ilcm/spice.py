@@ -4,7 +4,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import threading
 from dataclasses import dataclass
@@ -76,18 +75,19 @@ def corner_from_env(environ=os.environ):
 
 def kit_models(environ=os.environ):
     """The ASAP7 model folder under $PDK_ROOT."""
-    models = Path(environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
+    if not environ.get("PDK_ROOT"):
+        raise SpiceError("PDK_ROOT is not set, so the ASAP7 models cannot be found")
+    models = Path(environ["PDK_ROOT"]) / "asap7" / "models"
     if not (models / "osdi" / "bsimcmg.osdi").is_file():
         raise SpiceError(f"no ASAP7 BSIM-CMG model under {models}")
     return models
 
 
-def hand_corner(name, folder, wire=1, overrides=None, cells_from=None):
+def hand_corner(name, folder, wire=1, overrides=None):
     """Header, leaf netlist and .spiceinit for a run outside signoff, as signoff lays them.
 
-    overrides changes vdd, temp, rfac or cfac of the named corner (crossing runs).
-    cells_from maps a leaf cell to another file (behavioural stand-ins). Returns the
-    environment that a command bench expects.
+    overrides changes vdd, temp, rfac or cfac of the named corner (crossing runs). Returns
+    the environment that a command bench expects.
     """
     if name not in CORNERS:
         raise SpiceError(f"unknown corner {name}")
@@ -103,7 +103,7 @@ def hand_corner(name, folder, wire=1, overrides=None, cells_from=None):
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {models / 'osdi' / 'bsimcmg.osdi'}\n")
     parts = []
     for cell in LEAF_CELLS:
-        source = Path((cells_from or {}).get(cell, CIRCUITS / f"{cell}.sp"))
+        source = CIRCUITS / f"{cell}.sp"
         if not source.is_file():
             raise SpiceError(f"{source} is missing")
         parts.append(source.read_text())
@@ -168,6 +168,10 @@ def check_log(text, log):
         raise SpiceError(f"{log}: ngspice ran no analysis")
 
 
+# At most this many ngspice processes of one bench at a time, whatever its threads do
+JOBS = max(1, int(os.environ.get("ILCM_JOBS", "2")))
+_SLOTS = threading.BoundedSemaphore(JOBS)
+
 # Runs of this process, so that a bench whose result is already lost can stop the rest
 _RUNNING = set()
 _RUNNING_LOCK = threading.Lock()
@@ -198,25 +202,28 @@ def run(deck, folder, name):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    if _STOPPED.is_set():
-        raise SpiceError(f"{deck_path}: not run, the bench stopped its runs after a failure")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdin=subprocess.DEVNULL,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                   errors="replace")
-    except FileNotFoundError:
-        raise SpiceError("ngspice is not on PATH") from None
-    with _RUNNING_LOCK:
-        _RUNNING.add(process)
+    with _SLOTS:
         if _STOPPED.is_set():
-            process.kill()
-    try:
-        output, _ = process.communicate()
-    finally:
+            raise SpiceError(f"{deck_path}: not run, the bench stopped its runs after a failure")
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdin=subprocess.DEVNULL,
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                       errors="replace")
+        except FileNotFoundError:
+            raise SpiceError("ngspice is not on PATH") from None
         with _RUNNING_LOCK:
-            _RUNNING.discard(process)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            _RUNNING.add(process)
+            if _STOPPED.is_set():
+                process.kill()
+        try:
+            # the run's own CPU time, read when it is reaped, since other threads run other decks
+            output = process.stdout.read()
+            process.stdout.close()
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        finally:
+            with _RUNNING_LOCK:
+                _RUNNING.discard(process)
     log_path.write_text(output)
     if _STOPPED.is_set():
         raise SpiceError(f"{log_path}: stopped, the bench stopped its runs after a failure")
@@ -224,8 +231,7 @@ def run(deck, folder, name):
     check_log(output, log_path)
     if process.returncode != 0:
         raise SpiceError(f"{log_path}: ngspice exited with {process.returncode}")
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return output, seconds
+    return output, usage.ru_utime + usage.ru_stime
 
 
 def measures(text, names):

@@ -4,6 +4,7 @@
 
 import importlib.util
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -30,36 +31,77 @@ def square(time, period, delay, duty=0.5):
     return VDD * value
 
 
-def write_run(path, case, jump, start_error=0.4):
-    """A locked run whose ck0 moves by jump at the input step (the step itself is 100 ps).
-
-    Before injection ck0 sits start_error of an output period late, and it reaches its
-    settled phase over two input cycles after injection starts.
-    """
-    time = np.arange(0, case.t_stop, STEP)
-    late = time >= case.t_step
-    out_period = case.period / 4
-    shift = np.where(late, loop.STEP_S, 0.0)
-    columns = {"v(src)": square(time - shift, case.period, 0.2e-9)}
-    # the ring moves to its new phase over two input cycles, as a relock does
-    ring_shift = jump * np.clip((time - case.t_step) / (2 * case.period), 0.0, 1.0)
-    inject = case.t_inject - 1e-9
-    ring_shift = ring_shift + start_error * out_period * (1 - np.clip((time - inject) / (2 * case.period), 0.0, 1.0))
-    for index, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        columns[f"v({name})"] = square(time - ring_shift, out_period, 0.23e-9 + index * out_period / 4)
-    columns["v(ck_ring4)"] = square(time - ring_shift, case.period, 0.23e-9)
-    columns["v(xtop.pulse)"] = np.zeros_like(time)
-    columns["v(inj_en)"] = np.where(time > inject, VDD, 0.0)
-    columns["v(out_swap)"] = np.zeros_like(time)
-    columns["i(vdd)"] = np.full_like(time, -1e-3)
-    names = ["time"] + list(columns)
+def save(path, time, columns):
     table = np.column_stack([time] + list(columns.values()))
-    np.savetxt(path, table, header=" ".join(names), comments="", fmt="%.9e")
+    np.savetxt(path, table, header=" ".join(["time"] + list(columns)), comments="", fmt="%.9e")
+
+
+# ----------------------------------------------------------------------------
+# Detector stand-in
+# ----------------------------------------------------------------------------
+# The loop bench reads the detector through ilcm.detector; these tests give it
+# strobes and copies' differences with known values through columns of their own.
+
+def fake_strobes(wave, vdd, after=0.0):
+    found = loop.measure.crossings(wave["time"], wave["v(strobe)"], vdd / 2, "rise")
+    return found[found > after]
+
+
+def fake_difference(wave, strobes):
+    return np.interp(strobes, wave["time"], wave["v(difference)"])
+
+
+def fake_distance(wave, strobes):
+    return np.interp(strobes, wave["time"], wave["v(distance)"])
+
+
+def fake_zero(codes, differences):
+    (low, high), (first, second) = codes, differences
+    if first * second > 0:
+        raise MeasureError("no bracket")
+    return low + (high - low) * first / (first - second)
+
+
+@pytest.fixture(autouse=True)
+def detector(monkeypatch):
+    fake = SimpleNamespace(SAVES=["v(strobe)"], strobes=fake_strobes, difference=fake_difference,
+                           distance=fake_distance, zero=fake_zero)
+    monkeypatch.setattr(loop, "detector", fake)
+    return fake
 
 
 @pytest.fixture(scope="module")
 def case():
     return loop.CASES[1]
+
+
+# ----------------------------------------------------------------------------
+# Whole loop
+# ----------------------------------------------------------------------------
+
+def write_run(path, case, jump, start_error=0.4, slow=0.0):
+    """A locked run whose ck0 moves by jump at the input step (the step itself is 100 ps).
+
+    Before injection ck0 sits start_error of an output period late, and it reaches its
+    settled phase over two input cycles after injection starts. slow lengthens every
+    output period by that share.
+    """
+    time = np.arange(0, case.t_stop, STEP)
+    late = time >= case.t_step
+    out_period = case.period / 4 * (1 + slow)
+    shift = np.where(late, loop.STEP_S, 0.0)
+    columns = {"v(src)": square(time - shift, case.period, 0.2e-9)}
+    # the ring moves to its new phase over two input cycles, as a relock does
+    ring_shift = jump * np.clip((time - case.t_step) / (2 * case.period), 0.0, 1.0)
+    inject = case.t_inject
+    ring_shift = ring_shift + start_error * out_period * (1 - np.clip((time - inject) / (2 * case.period), 0.0, 1.0))
+    for index, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        columns[f"v({name})"] = square(time - ring_shift, out_period, 0.23e-9 + index * out_period / 4)
+    columns[loop.PHASE_NODE] = columns["v(ck0)"]
+    columns["v(ck_ring4)"] = square(time - ring_shift, 4 * out_period, 0.23e-9)
+    columns["v(inj_en)"] = np.where(time > inject, VDD, 0.0)
+    columns["v(out_swap)"] = np.zeros_like(time)
+    save(path, time, columns)
 
 
 def test_following_the_step_is_locked(case, tmp_path):
@@ -68,8 +110,17 @@ def test_following_the_step_is_locked(case, tmp_path):
     assert figures["locked"] == 1
     assert figures["step_move_ps"] == pytest.approx(0, abs=0.05)
     assert figures["lock_slips"] == 0 and figures["relock_slips"] == 0
-    assert figures["power_mw"] == pytest.approx(0.7, rel=1e-6)
     assert figures["dj_pp_ps"] < 0.05
+    assert figures["period_error"] < 1e-5
+
+
+def test_whole_loop_off_frequency_fails_its_period(case, tmp_path):
+    # 2% slow in every output period: the fitted period shows it where the TIE cannot
+    write_run(tmp_path / "run.txt", case, loop.STEP_S, slow=0.02)
+    figures = loop.evaluate(case, tmp_path / "run.txt", VDD)
+    assert figures["dj_pp_ps"] < 0.05
+    assert figures["period_error"] == pytest.approx(0.02, rel=0.01)
+    assert figures["locked"] == 0
 
 
 def test_start_error_is_read_against_the_settled_phase(case, tmp_path):
@@ -83,11 +134,12 @@ def test_start_error_is_read_against_the_settled_phase(case, tmp_path):
 
 
 def test_free_phase_reads_the_ring_before_injection(case, tmp_path):
-    # ck0 runs 0.23 ns after the input edges, 40% of an output period late before injection
+    # the ring runs 0.23 ns after the input edges, 40% of an output period late before injection
     write_run(tmp_path / "run.txt", case, loop.STEP_S, start_error=0.4)
     out_period = case.period / 4
     expected = (0.03e-9 + 0.4 * out_period) % out_period
-    assert loop.free_phase(case, tmp_path / "run.txt", VDD) == pytest.approx(expected, abs=0.1e-12)
+    wave = loop.measure.read_wrdata(tmp_path / "run.txt")
+    assert loop.free_phase(case, wave, VDD) == pytest.approx(expected, abs=0.1e-12)
 
 
 def test_start_near_the_lock_point_is_not_lock(case, tmp_path):
@@ -96,40 +148,6 @@ def test_start_near_the_lock_point_is_not_lock(case, tmp_path):
     figures = loop.evaluate(case, tmp_path / "run.txt", VDD)
     assert figures["start_ok"] == 0
     assert figures["locked"] == 0
-
-
-def test_input_delay_aims_half_a_period_from_the_settled_phase():
-    period = 200e-12
-    # free-running 150 ps, settled 20 ps: a delay d gives 150 - d = 20 + 100 (mod 200)
-    assert loop.input_delay(150e-12, 20e-12, period) == pytest.approx(30e-12)
-    # the other order of the same two phases wraps round
-    assert loop.input_delay(20e-12, 150e-12, period) == pytest.approx(170e-12)
-    assert 0 <= loop.input_delay(0.0, 0.0, period) < period
-
-
-def write_settled(path, case, delay, polarity):
-    time = np.arange(0, 20 * case.period, STEP)
-    columns = {"v(src)": square(time, case.period, 0.2e-9),
-               "v(ck0)": square(time, case.period / 4, 0.2e-9 + delay),
-               "v(bb_polarity)": np.full_like(time, VDD if polarity else 0.0)}
-    table = np.column_stack([time] + list(columns.values()))
-    np.savetxt(path, table, header=" ".join(["time"] + list(columns)), comments="", fmt="%.9e")
-
-
-def test_settled_phase_reads_ck0_as_presented(case, tmp_path):
-    # the acquisition run drives out_swap from the logic, so bb_polarity is not added again
-    write_settled(tmp_path / "acquire.txt", case, 30e-12, polarity=True)
-    assert loop.settled_phase(case, tmp_path / "acquire.txt", VDD) == pytest.approx(30e-12, abs=0.1e-12)
-    write_settled(tmp_path / "acquire.txt", case, 70e-12, polarity=False)
-    assert loop.settled_phase(case, tmp_path / "acquire.txt", VDD) == pytest.approx(70e-12, abs=0.1e-12)
-
-
-def test_settled_phase_near_the_wrap(case, tmp_path):
-    # a phase just under a period must not average with its neighbours into the middle
-    out_period = case.period / 4
-    write_settled(tmp_path / "zero.txt", case, out_period - 1e-12, polarity=False)
-    value = loop.settled_phase(case, tmp_path / "zero.txt", VDD)
-    assert min(value, out_period - value) == pytest.approx(1e-12, abs=0.2e-12)
 
 
 def test_other_lock_point_fails_the_polarity_rule(case, tmp_path):
@@ -148,49 +166,67 @@ def test_small_step_error_is_still_locked_and_sign_kept(case, tmp_path):
     assert figures["locked"] == 1
 
 
+# ----------------------------------------------------------------------------
+# Phases
+# ----------------------------------------------------------------------------
+
+def test_input_delay_aims_from_the_settled_phase():
+    period = 200e-12
+    # free-running 150 ps, settled 20 ps: a delay d gives 150 - d = 20 + 100 (mod 200)
+    assert loop.input_delay(150e-12, 20e-12, period, 0.5) == pytest.approx(30e-12)
+    # the other order of the same two phases wraps round
+    assert loop.input_delay(20e-12, 150e-12, period, 0.5) == pytest.approx(170e-12)
+    assert loop.input_delay(150e-12, 20e-12, period) == pytest.approx(130e-12)
+    assert 0 <= loop.input_delay(0.0, 0.0, period) < period
+
+
+def write_settled(path, case, delay):
+    time = np.arange(0, 20 * case.period, STEP)
+    save(path, time, {"v(src)": square(time, case.period, 0.2e-9),
+                      loop.PHASE_NODE: square(time, case.period / 4, 0.2e-9 + delay)})
+
+
+def test_settled_phase_reads_stage_0(case, tmp_path):
+    write_settled(tmp_path / "run.txt", case, 30e-12)
+    wave = loop.measure.read_wrdata(tmp_path / "run.txt")
+    assert loop.settled_phase(case, wave, VDD) == pytest.approx(30e-12, abs=0.1e-12)
+    write_settled(tmp_path / "run.txt", case, 70e-12)
+    wave = loop.measure.read_wrdata(tmp_path / "run.txt")
+    assert loop.settled_phase(case, wave, VDD) == pytest.approx(70e-12, abs=0.1e-12)
+
+
+def test_settled_phase_near_the_wrap(case, tmp_path):
+    # a phase just under a period must not average with its neighbours into the middle
+    out_period = case.period / 4
+    write_settled(tmp_path / "run.txt", case, out_period - 1e-12)
+    value = loop.settled_phase(case, loop.measure.read_wrdata(tmp_path / "run.txt"), VDD)
+    assert min(value, out_period - value) == pytest.approx(1e-12, abs=0.2e-12)
+
+
+def test_phase_between_two_codes_takes_the_shorter_arc():
+    period = 200e-12
+    assert loop.phase_at((100, 200), (40e-12, 60e-12), 150, period) == pytest.approx(50e-12)
+    assert loop.phase_at((200, 100), (60e-12, 40e-12), 125, period) == pytest.approx(45e-12)
+    # across the wrap: 190 ps and 10 ps are 20 ps apart, not 180
+    assert loop.phase_at((100, 200), (190e-12, 10e-12), 150, period) == pytest.approx(0.0, abs=1e-18) or \
+        loop.phase_at((100, 200), (190e-12, 10e-12), 150, period) == pytest.approx(period)
+    assert loop.phase_at((100, 200), (190e-12, 10e-12), 125, period) == pytest.approx(195e-12)
+    with pytest.raises(MeasureError):
+        loop.phase_at((100, 100), (0.0, 1e-12), 100, period)
+
+
 def test_wrap_folds_into_half_periods():
     assert loop.wrap(0.6, 1.0) == pytest.approx(-0.4)
     assert loop.wrap(-0.6, 1.0) == pytest.approx(0.4)
     assert loop.wrap(0.2, 1.0) == pytest.approx(0.2)
 
 
-# acquisition at ss, 1.2 GHz input (hand run of the loop bench): the code circles the zero
-SS_CODES = [414, 350, 382, 414, 398, 382, 366, 374, 382, 390, 398, 406, 402, 398, 394, 390, 386,
-            388, 390, 392, 394, 396, 398]
-
-
-def test_turning_points_of_the_acquisition():
-    assert loop.turning_points(SS_CODES) == [1, 3, 6, 11, 16]
-    assert loop.turning_points([500, 501, 502, 503]) == []
-
-
-def test_acquired_zero_is_the_mean_over_the_last_cycle():
-    # from the minimum at 366 to the minimum at 386
-    assert loop.acquired_zero(SS_CODES) == pytest.approx(np.mean(SS_CODES[6:16]))
-    assert loop.acquired_zero(SS_CODES) == pytest.approx(390.0)
-
-
-def test_acquired_zero_takes_the_latest_cycle():
-    # turning points at 532, 500, 516 and 504: the last cycle runs from 500 to 504
-    codes = [500, 532, 516, 500, 508, 516, 512, 508, 504, 508]
-    assert loop.acquired_zero(codes) == pytest.approx(np.mean([500, 508, 516, 512, 508]))
-
-
-def test_acquisition_with_coarse_last_cycle_fails():
-    with pytest.raises(MeasureError, match="not settled"):
-        loop.acquired_zero([414, 350, 382, 414, 398, 382, 366, 382, 398])
-
-
-def test_acquisition_without_a_whole_cycle_fails():
-    with pytest.raises(MeasureError, match="fewer than 3"):
-        loop.acquired_zero([414, 350, 382, 414, 430, 446])
-
-
 def test_dac_bias_renames_tuning_nodes():
-    state = {node.removeprefix("xtop."): 0.3 + index / 10 for index, node in enumerate(loop.DAC_BIAS_NODES)}
+    state = {"xcore.xring.xdac.pbias": 0.38, "xcore.xring.xdac.pbias_lo": 0.33,
+             "xcore.xring.xdac.nbias": 0.29, "xcore.xring.vtop": 0.48, "xcore.s0p": 0.1}
     bias = loop.dac_bias(state)
-    assert list(bias) == list(loop.DAC_BIAS_NODES)
-    assert list(bias.values()) == pytest.approx([0.3, 0.4, 0.5])
+    assert bias == {"xtop.xcore.xring.xdac.pbias": 0.38, "xtop.xcore.xring.xdac.pbias_lo": 0.33,
+                    "xtop.xcore.xring.xdac.nbias": 0.29, "xtop.xcore.xring.vtop": 0.48}
 
 
 def test_dac_bias_missing_node_fails():
@@ -198,45 +234,49 @@ def test_dac_bias_missing_node_fails():
         loop.dac_bias({"xcore.xring.xdac.pbias": 0.38})
 
 
-def test_decision_codes_in_order_of_setting(case, tmp_path):
-    # one code each ck_ref4 cycle from injection; repeats of a code count once
-    write_check(tmp_path / "acquire.txt", case, [600, 536, 568, 568, 552], stop_cycles=20.5)
-    codes = loop.decision_codes(case, tmp_path / "acquire.txt", VDD)
-    assert list(codes) == [600, 536, 568, 552]
-
-
 # ----------------------------------------------------------------------------
 # Runs started in lock
 # ----------------------------------------------------------------------------
 
-def write_check(path, case, codes, jitter=0.0, slip=False, stop_cycles=12.5):
-    """A run started in lock: ck90 has one edge late by jitter, ck_ring4 loses a cycle in ten if slip.
+INJECT = loop.RELEASE_S
 
-    The DAC pins step through codes, one code each ck_ref4 cycle after injection.
+
+def write_check(path, case, codes, jitter=0.0, slip=0, slow=0.0, stop_cycles=12.5, distance=0.1e-12,
+                difference=0.0, swap_at=None, polarity=0):
+    """A run started in lock at INJECT.
+
+    ck90 has one edge late by jitter; ck_ring4 gains slip cycles in ten input cycles; every
+    output period is longer by the share slow. The DAC pins step through codes, one code each
+    ck_ref4 cycle after injection. Strobes come every four input cycles from two cycles
+    after injection, where the detector reads distance and difference.
     """
-    inject = 1.0e-9
-    time = np.arange(0, inject + stop_cycles * case.period, STEP)
-    out_period = case.period / 4
-    columns = {"v(src)": square(time, case.period, 0.2e-9), "v(inj_en)": np.where(time > inject, VDD, 0.0)}
+    time = np.arange(0, INJECT + stop_cycles * case.period, STEP)
+    out_period = case.period / 4 * (1 + slow)
+    columns = {"v(src)": square(time, case.period, 0.2e-9), "v(inj_en)": np.where(time > INJECT, VDD, 0.0)}
     for index, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
         delay = 0.23e-9 + index * out_period / 4
         wave = square(time, out_period, delay)
         if name == "ck90" and jitter:
             # one edge, inside the window, late by jitter
-            late = inject + 5 * case.period + delay % out_period
+            late = INJECT + 5 * case.period + delay % out_period
             moved = square(time - jitter, out_period, delay)
             window = (time > late - out_period / 2) & (time < late + out_period / 2)
             wave = np.where(window, moved, wave)
         columns[f"v({name})"] = wave
-    ring4 = square(time, case.period * (10 / 9 if slip else 1), 0.23e-9)
-    columns["v(ck_ring4)"] = ring4
-    index = np.clip(np.floor((time - inject) / (4 * case.period)).astype(int), 0, len(codes) - 1)
+    columns[loop.PHASE_NODE] = columns["v(ck0)"]
+    columns["v(ck_ring4)"] = square(time, case.period / (1 + slip / 10), 0.23e-9)
+    index = np.clip(np.floor((time - INJECT) / (4 * case.period)).astype(int), 0, len(codes) - 1)
     code = np.asarray(codes)[index]
     for k in range(10):
         columns[f"v(dac{k})"] = VDD * ((code >> k) & 1)
-    names = ["time"] + list(columns)
-    table = np.column_stack([time] + list(columns.values()))
-    np.savetxt(path, table, header=" ".join(names), comments="", fmt="%.9e")
+    strobe_at = INJECT + 2 * case.period + 0.1e-9
+    columns["v(strobe)"] = square(time, 4 * case.period, strobe_at, duty=0.1) * (time > INJECT)
+    columns["v(distance)"] = np.full_like(time, distance)
+    columns["v(difference)"] = np.full_like(time, difference)
+    columns["v(out_swap)"] = np.where(time > swap_at, VDD, 0.0) if swap_at else np.zeros_like(time)
+    columns["v(bb_polarity)"] = np.full_like(time, VDD * polarity)
+    columns["i(vdd)"] = np.full_like(time, -1e-3)
+    save(path, time, columns)
 
 
 def test_check_run_known_answer(case, tmp_path):
@@ -245,13 +285,52 @@ def test_check_run_known_answer(case, tmp_path):
     assert figures["slips"] == 0
     assert figures["dj_name"] == "ck90"
     assert figures["dj_pp_ps"] == pytest.approx(1.5, abs=0.1)
+    assert figures["distance_ps"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["power_mw"] == pytest.approx(0.7, rel=1e-6)
     # the window ends eleven input cycles after injection, in the third ck_ref4 cycle
     assert figures["dac_start"] == 600 and figures["dac_end"] == 598
+    assert figures["check_ok"] == 1
 
 
-def test_check_run_counts_a_slip(case, tmp_path):
-    write_check(tmp_path / "check.txt", case, [600], slip=True)
-    assert loop.evaluate_check(case, tmp_path / "check.txt", VDD)["slips"] != 0
+def test_check_run_counts_a_slip_exactly(case, tmp_path):
+    # ck_ring4 gains one cycle in ten input cycles, so the window of ten counts one
+    write_check(tmp_path / "check.txt", case, [600], slip=1)
+    figures = loop.evaluate_check(case, tmp_path / "check.txt", VDD)
+    assert figures["slips"] == 1
+    assert figures["check_ok"] == 0
+
+
+def test_check_run_with_a_negated_slip_fails(case, tmp_path):
+    # ck_ring4 loses a cycle: the count goes the other way and must fail as well
+    write_check(tmp_path / "check.txt", case, [600], slip=-1)
+    figures = loop.evaluate_check(case, tmp_path / "check.txt", VDD)
+    assert figures["slips"] == -1
+    assert figures["check_ok"] == 0
+
+
+def test_check_run_of_a_ring_2pct_off_fails(case, tmp_path):
+    # every output 2% slow: its own TIE is flat, but the mean period is off and must fail
+    write_check(tmp_path / "check.txt", case, [600], slow=0.02)
+    figures = loop.evaluate_check(case, tmp_path / "check.txt", VDD)
+    assert figures["dj_pp_ps"] < 0.05
+    assert figures["period_error"] == pytest.approx(0.02, rel=0.01)
+    assert figures["check_ok"] == 0
+    results = {case.name: {"checks": [figures]}}
+    assert loop.jitter_figure(results) is None
+
+
+def test_check_run_far_from_the_zero_fails(case, tmp_path):
+    write_check(tmp_path / "check.txt", case, [600], distance=-0.4e-12)
+    figures = loop.evaluate_check(case, tmp_path / "check.txt", VDD)
+    assert figures["distance_ps"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["check_ok"] == 0
+
+
+def test_check_run_with_a_swap_fails(case, tmp_path):
+    write_check(tmp_path / "check.txt", case, [600], swap_at=INJECT + 4.5 * case.period)
+    figures = loop.evaluate_check(case, tmp_path / "check.txt", VDD)
+    assert figures["swaps"] == 1
+    assert figures["check_ok"] == 0
 
 
 def test_check_run_too_short_fails(case, tmp_path):
@@ -260,10 +339,20 @@ def test_check_run_too_short_fails(case, tmp_path):
         loop.evaluate_check(case, tmp_path / "check.txt", VDD)
 
 
+def test_jitter_figure_is_the_largest_of_every_run():
+    good = {"slips": 0, "period_error": 1e-6, "dj_pp_ps": 1.2}
+    worse = {"slips": 0, "period_error": 1e-6, "dj_pp_ps": 2.5}
+    whole = {"lock_slips": 0, "period_error": 1e-6, "jitter_swaps": 0, "dj_pp_ps": 1.9}
+    assert loop.jitter_figure({"a": {"checks": [good], "whole": whole}, "b": {"checks": [worse]}}) == 2.5
+    assert loop.jitter_figure({"a": {"checks": [worse], "whole": whole}, "b": {"checks": [good]}}) == 2.5
+    whole_bad = dict(whole, jitter_swaps=1)
+    assert loop.jitter_figure({"a": {"checks": [good], "whole": whole_bad}}) is None
+
+
 def test_dac_codes_read_every_bit(tmp_path, case):
     write_check(tmp_path / "check.txt", case, [0b1000000001, 0b0111111110])
     wave = loop.measure.read_wrdata(tmp_path / "check.txt")
-    codes = loop.dac_codes(wave, np.array([1.1e-9, 1.0e-9 + 5 * case.period]), VDD)
+    codes = loop.dac_codes(wave, np.array([INJECT + 0.1e-9, INJECT + 5 * case.period]), VDD)
     assert list(codes) == [0b1000000001, 0b0111111110]
 
 
@@ -272,14 +361,38 @@ def test_dac_codes_need_every_pin():
         loop.dac_codes({"time": np.arange(3.0), "v(dac0)": np.zeros(3)}, np.array([1.0]), VDD)
 
 
-def test_sign_of_the_correction():
-    assert loop.sign_ok(600, {"slips": 0, "dac_end": 598}, +0.005) == 1
-    assert loop.sign_ok(600, {"slips": 0, "dac_end": 602}, +0.005) == 0
-    assert loop.sign_ok(600, {"slips": 0, "dac_end": 600}, +0.005) == 0
-    assert loop.sign_ok(600, {"slips": 0, "dac_end": 602}, -0.005) == 1
-    assert loop.sign_ok(600, {"slips": 1, "dac_end": 598}, +0.005) == 0
-
-
 def test_injection_start_once(case, tmp_path):
     write_check(tmp_path / "check.txt", case, [600])
-    assert loop.injection_start(tmp_path / "check.txt", VDD) == pytest.approx(1.0e-9, abs=2e-12)
+    wave = loop.measure.read_wrdata(tmp_path / "check.txt")
+    assert loop.injection_edge(wave, VDD, "run") == pytest.approx(INJECT, abs=2e-12)
+
+
+# ----------------------------------------------------------------------------
+# Sign runs
+# ----------------------------------------------------------------------------
+
+def test_sign_run_reads_the_difference_before_the_code_moves(case, tmp_path):
+    # the code moves at the second ck_ref4 cycle; the first strobe still sees the preset
+    write_check(tmp_path / "sign.txt", case, [620, 619, 618], difference=0.012, polarity=1)
+    figures = loop.evaluate_sign(case, tmp_path / "sign.txt", VDD)
+    assert figures["preset"] == 620 and figures["dac_end"] == 618
+    assert figures["difference"] == pytest.approx(0.012)
+    assert figures["polarity"] == 1 and figures["slips"] == 0
+    assert loop.sign_ok(figures, +0.005) == 1
+    assert loop.sign_ok(figures, -0.005) == 0
+
+
+def test_sign_of_the_correction():
+    assert loop.sign_ok({"preset": 600, "slips": 0, "dac_end": 598}, +0.005) == 1
+    assert loop.sign_ok({"preset": 600, "slips": 0, "dac_end": 602}, +0.005) == 0
+    assert loop.sign_ok({"preset": 600, "slips": 0, "dac_end": 600}, +0.005) == 0
+    assert loop.sign_ok({"preset": 600, "slips": 0, "dac_end": 602}, -0.005) == 1
+    assert loop.sign_ok({"preset": 600, "slips": 0, "dac_end": 600}, -0.005) == 0
+    assert loop.sign_ok({"preset": 600, "slips": -1, "dac_end": 598}, +0.005) == 0
+    assert loop.sign_ok({"preset": 600, "slips": 1, "dac_end": 602}, -0.005) == 0
+
+
+def test_circular_mean_across_the_wrap():
+    assert loop.circular_mean([199e-12, 1e-12], 200e-12) in (pytest.approx(0.0, abs=1e-15),
+                                                              pytest.approx(200e-12))
+    assert loop.circular_mean([10e-12, 30e-12], 200e-12) == pytest.approx(20e-12)

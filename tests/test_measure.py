@@ -12,7 +12,7 @@ import pytest
 
 from ilcm.measure import (
     MeasureError, cycle_slips, crossings, mean_power, phase,
-                          phase_drift, periods, read_wrdata, tie, tie_pp, worst)
+                          mean_period, phase_drift, periods, read_wrdata, tie, tie_pp, worst)
 
 CASES = Path(__file__).parent / 'cases'
 
@@ -240,6 +240,19 @@ def test_tie_removes_a_constant_frequency_offset():
     edges = 3e-9 + 251e-12 * np.arange(100)
 
     assert tie_pp(edges) < 1e-18
+
+
+def test_mean_period_of_a_clock_off_frequency():
+    # 2% slow and a one-edge wobble: the fitted period keeps the 2%
+    edges = 3e-9 + 255e-12 * np.arange(40)
+    edges[7] += 1e-12
+    assert mean_period(edges) == pytest.approx(255e-12, rel=1e-4)
+    assert abs(mean_period(edges) / 250e-12 - 1) == pytest.approx(0.02, rel=1e-2)
+
+
+def test_mean_period_needs_three_edges():
+    with pytest.raises(MeasureError, match='at least 3 edges'):
+        mean_period([0.0, 1e-9])
 
 
 def test_tie_needs_three_edges():

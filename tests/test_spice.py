@@ -8,7 +8,7 @@ import time
 import pytest
 
 from ilcm import spice
-from ilcm.spice import SpiceError, check_log, corner_from_env, measures, run
+from ilcm.spice import SpiceError, check_log, corner_from_env, kit_models, measures, run
 
 CLEAN = """Circuit: * ring tuning point
 Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
@@ -102,3 +102,13 @@ def test_corner_needs_signoff_variables():
     with pytest.raises(SpiceError, match="parse"):
         corner_from_env({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7V", "SIGNOFF_TEMP": "25",
                          "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "d"})
+
+
+def test_kit_models_need_pdk_root():
+    with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
+        kit_models({})
+
+
+def test_kit_models_of_a_missing_kit_fail(tmp_path):
+    with pytest.raises(SpiceError, match="no ASAP7 BSIM-CMG model"):
+        kit_models({"PDK_ROOT": str(tmp_path / "nokit")})

@@ -7,9 +7,10 @@ cd "$(dirname "$0")/.."
 
 status=0
 started=$(date +%s)
+rm -rf build/cpu
 
 # unit tests
-python3 -m pytest -q tests
+python3 tools/cpu_time.py build/cpu/tests.cpu "unit tests" -- python3 -m pytest -q tests
 code=$?
 if [ "$code" -ne 0 ]; then
     echo "check: pytest exited with $code" >&2
@@ -17,7 +18,7 @@ if [ "$code" -ne 0 ]; then
 fi
 
 # sign-off
-signoff run signoff/ilcm.toml
+python3 tools/cpu_time.py build/cpu/signoff.cpu signoff -- signoff run signoff/ilcm.toml
 code=$?
 if [ "$code" -ne 0 ]; then
     echo "check: signoff run exited with $code" >&2
@@ -29,7 +30,7 @@ echo
 echo "== signoff/pending =="
 cat signoff/pending
 echo
-python3 tools/cpu_report.py build/signoff/ilcm || status=1
+python3 tools/cpu_report.py build/signoff/ilcm build/cpu || status=1
 echo "check: wall time $(( ($(date +%s) - started) / 60 )) minutes"
 
 exit $status

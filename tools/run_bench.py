@@ -12,21 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ilcm.spice import CORNERS, LEAF_CELLS, SpiceError, hand_corner  # noqa: E402
-
-BEHAVIOURAL = ROOT / "benches" / "behavioural"
-
-
-def chosen_cells(text):
-    if text == "none":
-        return set()
-    if text == "all":
-        return set(LEAF_CELLS)
-    names = {name.strip() for name in text.split(",") if name.strip()}
-    unknown = names - set(LEAF_CELLS)
-    if unknown:
-        raise SystemExit(f"run_bench: not leaf cells: {', '.join(sorted(unknown))}")
-    return names
+from ilcm.spice import CORNERS, SpiceError, hand_corner  # noqa: E402
 
 
 def main():
@@ -37,7 +23,6 @@ def main():
     parser.add_argument("--wire", type=float, default=1)
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="override vdd, temp, rfac or cfac of the corner (crossing runs)")
-    parser.add_argument("--behavioural", default="none", help="cell1,cell2,... or all or none")
     parser.add_argument("--out", required=True, type=Path, help="run folder")
     options, passed = parser.parse_known_args()
 
@@ -47,13 +32,11 @@ def main():
         if name not in ("vdd", "temp", "rfac", "cfac"):
             raise SystemExit(f"run_bench: cannot override {name}")
         overrides[name] = float(value)
-    cells = {cell: BEHAVIOURAL / f"{cell}.sp" for cell in chosen_cells(options.behavioural)}
     try:
-        environment = hand_corner(options.corner, options.out, options.wire, overrides, cells)
+        environment = hand_corner(options.corner, options.out, options.wire, overrides)
     except SpiceError as error:
         raise SystemExit(f"run_bench: {error}")
-    print(f"# corner {options.corner} {overrides or ''} wire {options.wire} "
-          f"behavioural: {', '.join(sorted(cells)) or 'none'}", flush=True)
+    print(f"# corner {options.corner} {overrides or ''} wire {options.wire}", flush=True)
     done = subprocess.run([sys.executable, options.bench, *passed], cwd=ROOT,
                           env=dict(os.environ, **environment))
     return done.returncode
