@@ -9,8 +9,8 @@ module ilcm_cosim #(
   parameter int unsigned TRACK_STEP  = 1,
   parameter int unsigned ACQ_STEP    = TRACK_STEP,
   parameter int unsigned INJ_DELAY   = 16,
-  parameter bit          START_LOCKED = 1'b0,
-  parameter bit          PRESET_SWAP  = 1'b0
+  parameter int unsigned START_LOCKED = 0,
+  parameter int unsigned PRESET_SWAP  = 0
 ) (
   input  logic [5:0]  din,
   output logic [31:0] dout

@@ -9,8 +9,8 @@ module ilcm_logic #(
   parameter int unsigned TRACK_STEP  = 1,
   parameter int unsigned ACQ_STEP    = TRACK_STEP,
   parameter int unsigned INJ_DELAY   = 16,
-  parameter bit          START_LOCKED = 1'b0,
-  parameter bit          PRESET_SWAP  = 1'b0
+  parameter int unsigned START_LOCKED = 0,
+  parameter int unsigned PRESET_SWAP  = 0
 ) (
   input  logic       ck_ref4,
   input  logic       ck_ring4,
@@ -57,6 +57,10 @@ module ilcm_logic #(
     $error("INJ_DELAY must be at least 1");
   end
 
+  if (START_LOCKED > 1 || PRESET_SWAP > 1) begin : g_bad_flag
+    $error("START_LOCKED and PRESET_SWAP are 0 or 1");
+  end
+
   if (PRESET_BAND > 31 || PRESET_DAC > 1023 || PRESET_DCC > 511) begin : g_bad_preset
     $error("a preset code exceeds its port width");
   end
@@ -89,7 +93,7 @@ module ilcm_logic #(
 
   // A bench started in lock releases its reset well clear of any ck_ref4 edge,
   // so the ck_ref4 domain may leave reset with rst_n itself.
-  assign ref_rst_n = START_LOCKED ? rst_n : ref_reset_sync[1];
+  assign ref_rst_n = (START_LOCKED != 0) ? rst_n : ref_reset_sync[1];
 
   // --------------------------------------------------------------------------
   // Injection start
@@ -104,7 +108,7 @@ module ilcm_logic #(
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       wait_count <= '0;
-      injecting  <= START_LOCKED;
+      injecting  <= (START_LOCKED != 0);
       armed      <= 1'b0;
     end else begin
       if (!injecting) begin
@@ -170,8 +174,8 @@ module ilcm_logic #(
 
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      swap_state    <= PRESET_SWAP;
-      polarity_last <= PRESET_SWAP;
+      swap_state    <= (PRESET_SWAP != 0);
+      polarity_last <= (PRESET_SWAP != 0);
     end else if (armed) begin
       polarity_last <= bb_polarity;
       if (bb_polarity == polarity_last) swap_state <= bb_polarity;
