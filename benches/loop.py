@@ -15,8 +15,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ilcm import detector, measure, spice  # noqa: E402
-from ilcm.top import run_top, top_deck  # noqa: E402
+from ilcm import detector, measure, price, spice  # noqa: E402
+from ilcm.top import SHUNTS, run_top, top_deck  # noqa: E402
 from ilcm.cosim import build_cosim, logic_include  # noqa: E402
 from ilcm.dcc_search import find_code  # noqa: E402
 from ilcm.tuning import tune  # noqa: E402
@@ -398,6 +398,9 @@ def run_case(corner, case, whole):
         return logic_include(library, work / name / "logic.inc")
 
     def run(name, deck):
+        count, points, minutes = price.cpu_minutes(deck(SHUNTS[0]))
+        print(f"# {case.name} {name}: {count} transistors, {points:.0f} time points, "
+              f"priced at {minutes:.1f} CPU minutes", flush=True)
         run_top(deck, work, name)
         return work / f"{name}.txt"
 
@@ -436,12 +439,12 @@ def run_case(corner, case, whole):
     runs = {}
     if whole:
         whole_delay = input_delay(free, settled, period, START_AIM)
-        runs["whole"] = lambda shunt: loop_deck(corner, case, library, shunt, bias, whole_delay)
+        runs[case.name] = lambda shunt: loop_deck(corner, case, library, shunt, bias, whole_delay)
     runs["check"] = lambda shunt: loop_deck(corner, case, library, shunt, bias, check_delay,
                                             RELEASE_S + (CHECK_SETTLE + CHECK_CYCLES + 1) * case.period,
                                             "check.txt", CHECK_STEPS)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        done = {name: pool.submit(run_top, deck, work, name) for name, deck in runs.items()}
+        done = {name: pool.submit(run, name, deck) for name, deck in runs.items()}
         for future in done.values():
             future.result()
     check = evaluate_check(case, work / "check.txt", corner.vdd)

@@ -58,10 +58,12 @@ The table gives the four crossings. Each is laid as signoff lays a corner, by
 =======================
 
 The table gives the bench that runs for each block and the figure that it is held to.
-The budgets are the block budgets of the plan (section 3, Blocks and ports), and the
-specification's output range for the ring. The plan holds the converter's duty to
-50 +/- 2 % at typical only, so at the crossings it is held to the specification's
-50 +/- 3 %.
+The budgets are the block budgets of the ILCM4 architecture (section 3, Blocks and
+ports) and the specification's output range for the ring. When these runs were made,
+the architecture held the converter's duty to 50 +/- 2 % at typical only, so at the
+crossings it was held to the specification's 50 +/- 3 %. Revision 4 of the
+architecture holds it to 50 +/- 1 % at every corner, and these runs have not been
+repeated against that budget.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# test_price.py   Deck pricing on decks with known counts
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from ilcm.price import PriceError, cpu_minutes, number, time_points, transistors
+
+CELLS = """* cells
+.subckt inv a y vdd vss
+Np y a vdd vdd pmos_slvt nfin=2 l=20n $ two fins
+Nn y a vss vss nmos_slvt nfin=2 l=20n
+.ends inv
+.subckt buf a y vdd vss
+Xi1 a m vdd vss inv
+Xi2 m y vdd vss
++ inv
+Cw m vss 0.15f
+.ends buf
+"""
+
+
+def test_counts_through_every_level(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    deck = ('* test\n.include "cells.spice"\nXb1 in out vdd 0 buf\nXb2 out o2 vdd 0 buf\n'
+            'Xi3 o2 o3 vdd 0 inv\nNx o3 in 0 0 nmos_slvt nfin=1\n.tran 1p 2n\n.end\n')
+    assert transistors(deck, tmp_path) == 4 + 4 + 2 + 1
+
+
+def test_price_of_a_deck(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    deck = '* test\n.include "cells.spice"\nXb1 in out vdd 0 buf\n.tran 2p 4n\n.end\n'
+    count, points, minutes = cpu_minutes(deck, tmp_path)
+    assert (count, points) == (4, pytest.approx(2000))
+    assert minutes == pytest.approx(4 * 2000 * 50e-6 / 60)
+
+
+def test_transient_in_a_control_block():
+    assert time_points(".control\ntran 3.125e-12 1e-8\n.endc\n") == pytest.approx(3200)
+
+
+def test_numbers_with_scale():
+    assert number("2.5n") == pytest.approx(2.5e-9)
+    assert number("100p") == pytest.approx(1e-10)
+    assert number("1e-9") == pytest.approx(1e-9)
+    with pytest.raises(PriceError):
+        number("fast")
+
+
+def test_undefined_subcircuit_fails():
+    with pytest.raises(PriceError, match="ring"):
+        transistors("Xr a b ring\n.tran 1p 1n\n")
+
+
+def test_deck_without_a_transient_fails():
+    with pytest.raises(PriceError):
+        time_points("Nn a b 0 0 nmos_slvt\n.op\n")
