@@ -46,7 +46,7 @@ reading.
      - Band search on 32-cycle windows with a 64-cycle neighbour check, DAC span of 12%
        or more, cal_fail after three restarts.
      - Not built yet: band search and sequencer. The DAC span is measured by the carry
-       bench (section 1.4).
+       bench (section 1.5).
    * - R3
      - A 1%/us drift rails the DAC after about 4 us and forces a restart, with no clock
        for about 2 us, ten times over a sweep from 0.8 to 1.2 GHz.
@@ -62,7 +62,7 @@ reading.
      - 10-bit DAC, each decision on the DAC before the next strobe, one strobe a ck_ref4
        cycle.
      - Carry bench for the DAC step, strobe bench for the strobe timing, loop bench
-       dj_pp_ps (section 1.4).
+       dj_pp_ps (section 1.5).
    * - R5
      - An 8-bit corrector sized for its step at ss reaches only +/-86 ps at ff, and a
        0.8 GHz input at 40% duty needs +125 ps.
@@ -136,13 +136,13 @@ its runs showed.
        eight (9 and 7 pulses apart, so the skipped pulse alternates between the two
        input edges) and clocks the comparators at the skipped pulse's centre. The
        comparators sample the dummy converters on stages 1 and 3.
-     - Injection sweep at tt (section 1.4). Strobe bench at tt, ss and ff.
+     - Injection sweep at tt (section 1.5). Strobe bench at tt, ss and ff.
    * - R9
      - Comparator kickback on the ring nodes moved the ring 14 to 18 ps at every strobe.
      - high
      - The comparators take the dummy converter outputs, never a ring node
        (``clock_core.sp``).
-     - Kick bench at tt (section 1.4).
+     - Kick bench at tt (section 1.5).
    * - R10
      - Tracking aimed at the centre of the lock range, where a near-reset injector gives
        5 to 13 ps of jitter.
@@ -150,20 +150,20 @@ its runs showed.
      - Tracking holds the detector's zero. The loop bench presets the DAC at the zero
        that the loop acquires at its corner, starting from the code for 4 f_in with a
        step that halves at every change of decision. The injection pulse is 38 ps.
-     - Injection sweep and loop bench at tt (section 1.4).
+     - Injection sweep and loop bench at tt (section 1.5).
    * - R11
      - The ring bench left out the detector's load and read a failed measure as 0 GHz.
      - high
      - One tuning deck (``ilcm/tuning.py``) with every load of the top serves the ring
        bench and the loop's tuning, counts after the DAC has settled and raises on a
        failed measure.
-     - Ring bench at tt, ss and ff (section 1.4).
+     - Ring bench at tt, ss and ff (section 1.5).
    * - R12
      - A major DAC carry moved the ring phase by 1.5 to 2.3 ps.
      - medium
      - Each DAC cell steers its current to a dump node held near vtop when off, and
        vtop, pbias, pbias_lo and the dump node are decoupled.
-     - Carry bench at tt and ss (section 1.4).
+     - Carry bench at tt and ss (section 1.5).
    * - R13
      - Quadrature alternates from cycle to cycle away from the zero-correction point,
        which a free-running outputs bench cannot see.
@@ -201,7 +201,7 @@ The table lists the findings on the third revision of the plan.
        to 1.9 t of jitter.
      - high
      - The skip parity alternates. The detector's alignment budget is 0.25 ps.
-     - Strobe bench (section 1.4).
+     - Strobe bench (section 1.5).
    * - R16
      - Cold start was budgeted at a third of the acquisition and aimed where a start
        can land beyond the slow edge.
@@ -212,7 +212,7 @@ The table lists the findings on the third revision of the plan.
      - The drift row counts the zero-correction offset, and a hop can miss by 0.78%.
      - high
      - Zero-correction point within 0.2% of 4 f_in, band step learned at each hop.
-     - Injection sweep prints the zero-correction detuning (section 1.4). Model drift
+     - Injection sweep prints the zero-correction detuning (section 1.5). Model drift
        run not built yet.
    * - R18
      - The whole transistor loop cannot fit 30 minutes a corner.
@@ -221,9 +221,116 @@ The table lists the findings on the third revision of the plan.
        and the split's transistor runs (ten cycles started in lock, a preset 0.5% fast)
        at every corner. The split's settling run needs the phase-domain model and is not
        built, so the whole loop runs at tt and by ``make loop-whole``.
-     - Loop bench CPU and wall time (section 1.4).
+     - Loop bench CPU and wall time (section 1.5).
 
-1.4 Runs that cover findings
+1.4 Findings on the loop at the corners and on plan revision 4
+==============================================================
+
+The table lists the findings on the loop at the corners (R19 to R26) and on the fourth
+revision of the plan (R27 to R31). Figures of the covering runs are in section 1.5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R19
+     - The strobe path of the first detector follows gates and the comparator's clock lag,
+       not the ring, so its zero leaves the least-jitter point by 2 to 4 ps at ss and ff
+       (6.1 to 6.3 ps of jitter at ss, 3.65 ps at ff).
+     - high
+     - Replica-injection detector: a replica and a free copy of stage 1 on stage 0 with
+       stage 1's load, the replica injected by pulse_all, compared by a four-input
+       StrongARM after the replica's release (``bbpd.sp``, ``strongarm4.sp``).
+     - Detector sweep (``make detector-sweep``) and injection sweep
+       (``make injection-sweep``) at tt, ss and ff; loop bench reference cycles at every
+       corner.
+   * - R20
+     - Quadrature and duty miss under mismatch at 4.8 GHz (6.44 deg, 3.19%), with the
+       nominal duty already 1.0 to 1.7% high.
+     - high
+     - Output path centred on the lane load; ring stages with more area where the split
+       run shows the ring dominates.
+     - Outputs bench at every corner in sign-off, and its split run of the worst seeds
+       (ring alone, converters and out_swap alone).
+   * - R21
+     - The DAC reference chain of 1 to 4 fins moves the ring by 9% sigma under mismatch.
+     - high
+     - Reference and mirror devices sized for about 2% sigma of ring current.
+     - DAC mismatch bench over 20 seeds (``make dac-mismatch``).
+   * - R22
+     - Open bank plates float, so a frequency depends on how the run started (0.1% between
+       starts, 0.78% between the whole top and the tuning deck).
+     - high
+     - A high-value resistor from each plate to vdd.
+     - Tuning deck from rest and from a snapshot within 0.01%; whole top's free-running
+       count within 0.05% of the ring bench.
+   * - R23
+     - Bit 5 of the DAC carries 38 LSBs by fin count, so a 32-code carry is 3 to 4 mean
+       steps.
+     - medium
+     - Bit 5 equal to 32 LSBs by fin count, longer sources and diodes.
+     - Carry bench at tt, ss and ff (``make carry``): every 32-code step within 2 times the
+       mean, never backwards.
+   * - R24
+     - The strobe bench and the converter bench drove their stages from vdd, not the ring's
+       running vtop.
+     - medium
+     - Block benches run at the vtop that the tuning deck reads at the code for 4 f_in at
+       their corner. The strobe bench is removed with the strobe.
+     - The converter and detector benches name the tuning run of their vtop.
+   * - R25
+     - The split's jitter figure fitted its own period, so a ring 2% off passed, and the
+       sign run tested one direction.
+     - high
+     - dj_pp_ps is printed only where the count was kept and the mean output period is a
+       quarter of the input period within 0.01%; sign runs go 0.5% fast and slow.
+     - ``tests/test_loop.py``: a ring 2% off and a slip of either sign fail, the slip
+       count is asserted exactly; both sign runs in the loop bench at every corner.
+   * - R26
+     - CI took 409 CPU minutes and 85 minutes of wall time on 8 cores.
+     - high
+     - A budget of 290 CPU minutes split by bench, two ngspice runs a bench, no transistor
+       acquisition, runs started at reset release, sweeps as make targets.
+     - ``tools/cpu_report.py`` in CI: each bench's CPU at each corner against the
+       architecture's table (section 7) and the total.
+   * - R27
+     - The ring's pulse and the replica's pulse may end 0.58 to 0.9 ps apart.
+     - medium
+     - pulse and pulse_all from the one XOR output through identical paths with equal
+       loads.
+     - Doubler bench: trailing-edge difference of each parity at tt, ss and ff, 0.1 ps.
+   * - R28
+     - Copies without stage 1's whole load move the zero 2 to 2.6 ps, and mismatch about
+       1.1 ps sigma.
+     - high
+     - Copies carry all of stage 1's load; the comparator has a 5-bit offset trim.
+     - Detector sweep at every corner. The outputs bench's worst detector offset over
+       its seeds and the trim's logic are not built yet.
+   * - R29
+     - A behavioural settling run never checks the transistor zero.
+     - high
+     - The whole transistor loop of one case at every corner; reference cycles start at
+       the detector's own zero and read its distance at every strobe (0.25 ps).
+     - Loop bench at every corner.
+   * - R30
+     - A loop latency of 2 to 5 decisions makes tracking dither 0.6 to 3.2 ps.
+     - high
+     - The DAC settles before the next strobe at every corner, or the integrator waits.
+     - Carry bench settling against the strobe period; loop bench dj_pp_ps over the whole
+       loop's last 16 input cycles.
+   * - R31
+     - The 200-minute budget recounts at 333 to 352 CPU minutes.
+     - high
+     - A budget of 290 CPU minutes; doubled-wire loop and outputs runs and every sweep as
+       make targets; each fault a short test.
+     - As R26.
+
+1.5 Runs that cover findings
 ============================
 
 The table gives the figure of each covering run with its command. Runs named by a make
