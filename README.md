@@ -52,32 +52,40 @@ short of the 4.8 GHz stretch row.
 
 The closed loop is judged by the loop bench (`make loop`), for 0.8 GHz with 40% duty and
 1.2 GHz with 60% duty side by side. At its corner it tunes the ring with the shared tuning
-deck and finds the corrector code for the input duty. The loop then acquires the
-detector's zero itself: the logic starts at the code for four times the input with a
-DAC step of 32 codes that halves at every change of decision, and the zero is the mean
-code over the last cycle that the code makes round it. Every later run presets the
-logic there and starts the ring DAC's bias nodes at their running values, read from
-the tuning runs, because the logic's co-simulation holds every output low at the
-operating point.
+deck and finds the corrector code for the input duty. Every run then starts with the
+logic preset: band, DAC and corrector codes fixed, the ring DAC's bias nodes and vtop at
+their running values from the tuning runs (the logic's co-simulation holds every output
+low at the operating point), and injection on from the logic's reset release at 1 ns,
+so no run spends input cycles in a reset lead-in.
 
-The specification's split gives two runs where the whole transistor loop takes more
-than 30 minutes a corner. Its transistor run is made at every corner: ten input cycles
-started in lock (a short run up to injection reads the free-running ring's phase, and
-the input is delayed so that the ring starts at its settled phase), at 200 time steps
-a ring cycle, which give the count and dj_pp_ps, and a run preset 0.5% fast of the
-zero, whose DAC code must fall. The split's settling run, with a behavioural oscillator,
-needs the phase-domain model and is not built, so the loop bench prints locked only
-where it also runs the whole transistor loop: at tt in CI, and at any corner through
-`make loop-whole CORNER=...`. The whole loop starts half a period from its settled
-phase, at the other lock point, and its lock test is defined in the plan's
-verification section; lock also requires ck0 after the 100 ps step within 5 ps of its
-old phase plus the step.
+1. Two sign runs in each case, preset 0.5% slow and 0.5% fast of the code for four times
+   the input, ten input cycles each. The DAC code must rise in the first and fall in the
+   second without a slip. At the strobes that come before the code moves, the bench reads
+   the detector's copies' difference (replica against free copy of stage 1), and the
+   detector's own zero is the code where that difference crosses zero between the two
+   runs. No transistor run acquires the zero by tracking.
+2. Ten reference cycles of each case at that zero, at 200 time steps a ring cycle, with
+   the input delayed so that the ring starts at its settled phase and out_swap preset for
+   that lock point. They pass when the count is kept, no output swap happens, the mean
+   output period equals a quarter of the input period within 0.01%, and the detector's
+   distance from its zero (the copies' difference over the free copy's slope) is 0.25 ps
+   or less at every strobe. They give dj_pp_ps and power_mw (1.2 GHz case).
+3. The whole transistor loop of the 0.8 GHz case, whose lock range is the narrower, from
+   the same presets with the input delayed so that the ring starts half an output period
+   from its settled phase, then a 100 ps input step. `make loop-whole` runs the 1.2 GHz
+   case's whole loop instead, outside CI.
 
-The table gives the loop bench's figures in a clean-clone run of `.ci/run` (schematic).
-The whole loop's rows at ss and ff come from hand runs of `make loop-whole` through
-`tools/run_bench.py`, the corner laid as signoff lays it; at ss that run made the same
-acquisition and split runs as CI, digit for digit, and at ff it acquired the zero from
-a first step of 64 codes (zero at DAC 664 and 512 against CI's 658 and 514).
+The loop is locked when all of the following hold: the whole loop shows no slip (ring/4
+and input edges counted from the unwrapped phase) over the last 32 input cycles before the
+step and over the last 32 of the run; ck0's phase against the input moves less than 2 ps
+over the last 16 input cycles of each of those windows; ck0 sits within 5 ps of its phase
+before the step plus the step, so a relock at the other lock point without the output
+swap fails; the run started 30% of an output period or more from the phase it settled
+at; and every reference-cycle run and sign run passed. dj_pp_ps is the largest
+peak-to-peak time-interval error of the four outputs, after removing the mean period,
+over the reference cycles of both cases and over the whole loop's last 16 input cycles
+before the step, and it is printed only where every one of those runs kept its count and
+its mean output period within 0.01% of a quarter of the input period.
 
 | Figure | tt 0.8 GHz | tt 1.2 GHz | ss 0.8 GHz | ss 1.2 GHz | ff 0.8 GHz | ff 1.2 GHz | Limit |
 |---|---|---|---|---|---|---|---|
