@@ -17,7 +17,7 @@ LIBRARY = "ilcm_cosim.so"
 INCLUDE = ROOT / "benches" / "logic_cosim.inc"
 LIBRARY_MARK = "@ILCM_COSIM_LIBRARY@"
 PARAMETERS = ("PRESET_BAND", "PRESET_DAC", "PRESET_DCC", "TRACK_STEP", "ACQ_STEP", "INJ_DELAY",
-              "START_LOCKED", "PRESET_SWAP")
+              "DAC_WAIT", "START_LOCKED", "PRESET_SWAP")
 
 
 class BuildError(RuntimeError):

@@ -9,6 +9,7 @@ module ilcm_cosim #(
   parameter int unsigned TRACK_STEP  = 1,
   parameter int unsigned ACQ_STEP    = TRACK_STEP,
   parameter int unsigned INJ_DELAY   = 16,
+  parameter int unsigned DAC_WAIT    = 1,
   parameter int unsigned START_LOCKED = 0,
   parameter int unsigned PRESET_SWAP  = 0
 ) (
@@ -40,6 +41,7 @@ module ilcm_cosim #(
     .TRACK_STEP  (TRACK_STEP),
     .ACQ_STEP    (ACQ_STEP),
     .INJ_DELAY   (INJ_DELAY),
+    .DAC_WAIT    (DAC_WAIT),
     .START_LOCKED (START_LOCKED),
     .PRESET_SWAP  (PRESET_SWAP)
   ) logic_core (

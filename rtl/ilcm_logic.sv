@@ -9,6 +9,7 @@ module ilcm_logic #(
   parameter int unsigned TRACK_STEP  = 1,
   parameter int unsigned ACQ_STEP    = TRACK_STEP,
   parameter int unsigned INJ_DELAY   = 16,
+  parameter int unsigned DAC_WAIT    = 1,
   parameter int unsigned START_LOCKED = 0,
   parameter int unsigned PRESET_SWAP  = 0
 ) (
@@ -51,6 +52,10 @@ module ilcm_logic #(
 
   if (ACQ_STEP < TRACK_STEP || ACQ_STEP > 256 || (ACQ_STEP & (ACQ_STEP - 1)) != 0) begin : g_bad_acq
     $error("ACQ_STEP must be a power of two from TRACK_STEP to 256");
+  end
+
+  if (DAC_WAIT < 1 || DAC_WAIT > 15) begin : g_bad_wait
+    $error("DAC_WAIT must be 1 to 15");
   end
 
   if (INJ_DELAY < 1) begin : g_bad_delay
@@ -130,6 +135,9 @@ module ilcm_logic #(
   logic [9:0] step_now;
   logic       last_early;
   logic       decided;
+  logic [3:0] agree;
+  logic [3:0] agree_next;
+  logic       move;
 
   // The bbpd decisions are sampled without a synchroniser, so each one
   // reaches the DAC on the next edge. The bbpd strobe must therefore stay
@@ -141,10 +149,19 @@ module ilcm_logic #(
   // zero is pulled in by a search whose step keeps halving.
   assign step_now = (decided && early != last_early && step > STEP) ? step >> 1 : step;
 
+  // A code change reaches the detector DAC_WAIT decisions late where the DAC settles
+  // slower than a strobe period, so the code moves only once that many decisions in a
+  // row agree; a longer run of agreeing decisions then moves it at every decision.
+  localparam logic [3:0] WAIT = 4'(DAC_WAIT);
+
+  assign agree_next = (decided && early == last_early) ? ((agree < WAIT) ? agree + 4'd1 : WAIT) : 4'd1;
+  assign move       = (agree_next >= WAIT);
+
   // early means the ring leads, so the code falls (a higher code is faster)
   always_comb begin
-    if (early) dac_next = (dac_code >= step_now) ? dac_code - step_now : 10'd0;
-    else       dac_next = (dac_code <= DAC_TOP - step_now) ? dac_code + step_now : DAC_TOP;
+    if (!move)      dac_next = dac_code;
+    else if (early) dac_next = (dac_code >= step_now) ? dac_code - step_now : 10'd0;
+    else            dac_next = (dac_code <= DAC_TOP - step_now) ? dac_code + step_now : DAC_TOP;
   end
 
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
@@ -153,11 +170,13 @@ module ilcm_logic #(
       step       <= ACQ;
       last_early <= 1'b0;
       decided    <= 1'b0;
+      agree      <= 4'd0;
     end else if (armed) begin
       dac_code   <= dac_next;
       step       <= step_now;
       last_early <= early;
       decided    <= 1'b1;
+      agree      <= agree_next;
     end
   end
 

@@ -116,7 +116,8 @@ def waves(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def waves_locked(tmp_path_factory):
-    return simulate(tmp_path_factory.mktemp("cosim_locked"), dict(PARAMETERS, START_LOCKED=1, PRESET_SWAP=1))
+    return simulate(tmp_path_factory.mktemp("cosim_locked"), dict(PARAMETERS, START_LOCKED=1, PRESET_SWAP=1,
+                                                                    DAC_WAIT=2))
 
 
 # ----------------------------------------------------------------------------
@@ -288,9 +289,21 @@ def test_started_in_lock_presets_the_swap(waves_locked):
     assert _level(waves_locked, "out_swap", edges[0] + SETTLE)
 
 
-def test_started_in_lock_tracks_from_the_second_edge(waves_locked):
+def test_started_in_lock_tracks_after_two_agreeing_decisions(waves_locked):
     edges = _edges_after(waves_locked, RESET_RELEASE)
     preset = PARAMETERS["PRESET_DAC"]
+    step = PARAMETERS["ACQ_STEP"]
+    # armed at the first edge; with DAC_WAIT of 2 the first decision (early) waits for a
+    # second one, and a run of agreeing decisions then moves the code at every edge
     assert _code(waves_locked, "dac", 10, edges[0] + SETTLE) == preset
-    # armed at the first edge, so the first decision (early) lands at the second
-    assert _code(waves_locked, "dac", 10, edges[1] + SETTLE) == preset - PARAMETERS["ACQ_STEP"]
+    assert _code(waves_locked, "dac", 10, edges[1] + SETTLE) == preset
+    assert _code(waves_locked, "dac", 10, edges[2] + SETTLE) == preset - step
+    assert _code(waves_locked, "dac", 10, edges[3] + SETTLE) == max(preset - 2 * step, 0)
+
+
+def test_started_in_lock_waits_after_a_change_of_decision(waves_locked):
+    # from 80 ns the decisions turn late: the first late one only halves the step
+    edges = _edges_after(waves_locked, 80e-9)
+    before = _code(waves_locked, "dac", 10, edges[0] - SETTLE)
+    assert _code(waves_locked, "dac", 10, edges[0] + SETTLE) == before
+    assert _code(waves_locked, "dac", 10, edges[1] + SETTLE) == before + PARAMETERS["ACQ_STEP"] // 2
