@@ -46,6 +46,7 @@ DISTANCE_MAX_S = 0.25e-12    # detector's distance from its zero at any strobe
 PERIOD_TOL     = 1e-4        # mean output period against a quarter of the input period
 SIGN_OFFSET    = 0.005       # presets of the sign runs either side of 4 f_in, share of 4 f_in
 SIGN_CYCLES    = 10          # input cycles of a sign run after injection starts
+SIGN_SETTLE    = 3           # input cycles of injection before a strobe counts towards the zero
 SIGN_STEPS     = 100
 
 WHOLE_CASE     = "f0p8_d40"  # the whole loop's case in sign-off; ILCM_WHOLE_CASE names another
@@ -54,10 +55,11 @@ WHOLE_CASE     = "f0p8_d40"  # the whole loop's case in sign-off; ILCM_WHOLE_CAS
 # its outputs to zero until the logic first runs), so ring_en is low there and the ring
 # DAC's current-source biases start at vdd. Fed by a few microamps, pbias was still 0.47 V
 # against its settled 0.377 V 16 ns after ring_en rose (hand run at tt), and the ring
-# barely ran until about 14 ns of a 100 ns run. The loop deck therefore starts these
-# nodes and vtop at their enabled values, read at the end of the tuning runs at the same
-# corner, where ring_en is high from the start: the state after a start-up that the
-# logic has waited out.
+# barely ran until about 14 ns of a 100 ns run. Started with only the DAC's biases and
+# vtop at their running values, the injected ring's phase still crept by 3 ps over the
+# ten cycles of a sign run (integration run at tt). Every run therefore starts the clock
+# core from the running state of the tuning run nearest its code, where ring_en is high
+# from the start: the state after a start-up that the logic has waited out.
 DAC_BIAS_NODES = ("xtop.xcore.xring.xdac.pbias", "xtop.xcore.xring.xdac.pbias_lo",
                   "xtop.xcore.xring.xdac.nbias", "xtop.xcore.xring.vtop")
 
@@ -211,15 +213,16 @@ def dac_codes(wave, times, vdd):
     return codes
 
 
-def dac_bias(state):
-    """The ring DAC's bias nodes and vtop from the end state of a tuning run, named as in the top."""
-    bias = {}
-    for node in DAC_BIAS_NODES:
-        name = node.removeprefix("xtop.")
-        if name not in state:
-            raise measure.MeasureError(f"the tuning run's end state has no {name}")
-        bias[node] = float(state[name])
-    return bias
+def core_state(state):
+    """The clock core's node voltages from the end state of a tuning run, named as in the top.
+
+    The DAC's bias nodes and vtop must be among them.
+    """
+    core = {f"xtop.{name}": float(value) for name, value in state.items() if name.startswith("xcore.")}
+    missing = [node for node in DAC_BIAS_NODES if node not in core]
+    if missing:
+        raise measure.MeasureError(f"the tuning run's end state has no {', '.join(missing)}")
+    return core
 
 
 def wrap(delay, period):
@@ -232,7 +235,7 @@ def wrap(delay, period):
 # ----------------------------------------------------------------------------
 
 def evaluate_sign(case, path, vdd):
-    """A short run preset off the zero: the copies' difference before the code moves, phases, codes."""
+    """A short run preset off the zero: the copies' difference and the code at its settled strobes."""
     wave = measure.read_wrdata(path)
     t = wave["time"]
     enable = injection_edge(wave, vdd, path)
@@ -241,17 +244,17 @@ def evaluate_sign(case, path, vdd):
         raise measure.MeasureError(f"{path}: the run ends at {t[-1] * 1e9:.2f} ns, before its window")
     ref = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
     ring4 = measure.crossings(t, wave["v(ck_ring4)"], vdd / 2, "rise")
-    strobes = detector.strobes(wave, vdd, after=enable)
+    strobes = detector.strobes(wave, vdd, after=enable + SIGN_SETTLE * case.period)
+    strobes = strobes[strobes < t[-1]]
+    if strobes.size < 2:
+        raise measure.MeasureError(f"{path}: {strobes.size} settled strobes, fewer than 2 (one a parity)")
+    # The code moves by a step a decision from the second ck_ref4 cycle on, far less than
+    # the preset's offset, so each strobe's difference is taken at the code that it saw.
     codes = dac_codes(wave, np.concatenate([[enable], strobes, [t[-1]]]), vdd)
-    # strobes decided while the preset still stood; the first code change lands a
-    # ck_ref4 cycle after the first decision
-    held = strobes[codes[1:-1] == codes[0]]
-    if held.size == 0:
-        raise measure.MeasureError(f"{path}: no strobe before the code moved")
     polarity = np.interp(t[-1], t, wave["v(bb_polarity)"]) > vdd / 2
-    return {"preset": int(codes[0]), "dac_end": int(codes[-1]),
+    return {"preset": int(codes[0]), "dac_end": int(codes[-1]), "code": float(np.mean(codes[1:-1])),
             "slips": measure.cycle_slips(ref, ring4, case.period, enable + case.period, stop),
-            "difference": float(np.mean(detector.difference(wave, held))),
+            "difference": float(np.mean(detector.difference(wave, strobes))),
             "free": free_phase(case, wave, vdd), "settled": settled_phase(case, wave, vdd),
             "polarity": int(polarity)}
 
@@ -387,9 +390,10 @@ def run_case(corner, case, whole):
                        [f'.include "{corner.netlist}"'], work / "dcc", vdd=corner.vdd)
     dcc = search.code
     nearest = min((key for key in states if key[0] == band), key=lambda key: abs(key[1] - dac_target))
-    bias = dac_bias(states[nearest])
-    print(f"# {case.name} band {band} dac for 4 f_in {dac_target} dcc {dcc}; start: " +
-          " ".join(f"{node.split('.')[-1]} {value:.4f} V" for node, value in bias.items()), flush=True)
+    bias = core_state(states[nearest])
+    print(f"# {case.name} band {band} dac for 4 f_in {dac_target} dcc {dcc}; core state of tuning point "
+          f"{nearest}: " + " ".join(f"{node.split('.')[-1]} {bias[node]:.4f} V" for node in DAC_BIAS_NODES),
+          flush=True)
 
     def logic(name, preset, swap=0):
         library = build_cosim(work / name, {"PRESET_BAND": band, "PRESET_DAC": preset, "PRESET_DCC": dcc,
@@ -416,10 +420,11 @@ def run_case(corner, case, whole):
                                                                       steps=SIGN_STEPS))
                  for side in presets}
         signs = {side: evaluate_sign(case, future.result(), corner.vdd) for side, future in paths.items()}
-    zero = detector.zero([presets["slow"], presets["fast"]], [signs["slow"]["difference"], signs["fast"]["difference"]])
+    zero = detector.zero([signs["slow"]["code"], signs["fast"]["code"]],
+                         [signs["slow"]["difference"], signs["fast"]["difference"]])
     dac = int(round(zero))
     period = case.period / 4
-    codes = (presets["slow"], presets["fast"])
+    codes = (signs["slow"]["code"], signs["fast"]["code"])
     free = phase_at(codes, (signs["slow"]["free"], signs["fast"]["free"]), zero, period)
     settled = phase_at(codes, (signs["slow"]["settled"], signs["fast"]["settled"]), zero, period)
     if signs["slow"]["polarity"] != signs["fast"]["polarity"]:

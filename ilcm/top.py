@@ -77,10 +77,12 @@ def top_deck(corner, case, title, drive, stop, step_at, saves, data, steps_a_cyc
     for name in ("ck0", "ck90", "ck180", "ck270"):
         text += f"Xl_{name} {name} vdd_lane 0 lane_load\n"
 
-    # ring starts from a fixed state
-    text += ".ic v(xtop.xcore.s0p)=0 v(xtop.xcore.s0n)={vdd} v(xtop.xcore.s1p)=0 v(xtop.xcore.s1n)={vdd}\n"
-    if start:
-        text += ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()) + "\n"
+    # ring starts from a fixed state, or from the running state that start gives
+    if not start or "xtop.xcore.s0p" not in start:
+        text += ".ic v(xtop.xcore.s0p)=0 v(xtop.xcore.s0n)={vdd} v(xtop.xcore.s1p)=0 v(xtop.xcore.s1n)={vdd}\n"
+    items = [f"v({node})={value:.6g}" for node, value in (start or {}).items()]
+    for k in range(0, len(items), 6):
+        text += ".ic " + " ".join(items[k:k + 6]) + "\n"
 
     # A shunt on every node lets the operating point converge; the floating internal
     # nodes of gate-capacitor devices and the counter's dynamic nodes otherwise leave

@@ -221,17 +221,18 @@ def test_wrap_folds_into_half_periods():
     assert loop.wrap(0.2, 1.0) == pytest.approx(0.2)
 
 
-def test_dac_bias_renames_tuning_nodes():
+def test_core_state_renames_the_clock_core_nodes():
     state = {"xcore.xring.xdac.pbias": 0.38, "xcore.xring.xdac.pbias_lo": 0.33,
-             "xcore.xring.xdac.nbias": 0.29, "xcore.xring.vtop": 0.48, "xcore.s0p": 0.1}
-    bias = loop.dac_bias(state)
-    assert bias == {"xtop.xcore.xring.xdac.pbias": 0.38, "xtop.xcore.xring.xdac.pbias_lo": 0.33,
-                    "xtop.xcore.xring.xdac.nbias": 0.29, "xtop.xcore.xring.vtop": 0.48}
+             "xcore.xring.xdac.nbias": 0.29, "xcore.xring.vtop": 0.48, "xcore.s0p": 0.1, "ck0": 0.7}
+    core = loop.core_state(state)
+    assert core == {"xtop.xcore.xring.xdac.pbias": 0.38, "xtop.xcore.xring.xdac.pbias_lo": 0.33,
+                    "xtop.xcore.xring.xdac.nbias": 0.29, "xtop.xcore.xring.vtop": 0.48, "xtop.xcore.s0p": 0.1}
 
 
-def test_dac_bias_missing_node_fails():
-    with pytest.raises(MeasureError):
-        loop.dac_bias({"xcore.xring.xdac.pbias": 0.38})
+def test_core_state_without_the_dac_biases_fails():
+    with pytest.raises(MeasureError, match="vtop"):
+        loop.core_state({"xcore.xring.xdac.pbias": 0.38, "xcore.xring.xdac.pbias_lo": 0.33,
+                         "xcore.xring.xdac.nbias": 0.29})
 
 
 # ----------------------------------------------------------------------------
@@ -371,11 +372,13 @@ def test_injection_start_once(case, tmp_path):
 # Sign runs
 # ----------------------------------------------------------------------------
 
-def test_sign_run_reads_the_difference_before_the_code_moves(case, tmp_path):
-    # the code moves at the second ck_ref4 cycle; the first strobe still sees the preset
+def test_sign_run_reads_the_difference_at_its_settled_strobes(case, tmp_path):
+    # strobes at 2, 6 and 10 input cycles; the first is left out while the ring pulls in,
+    # and the others see codes 619 and 618
     write_check(tmp_path / "sign.txt", case, [620, 619, 618], difference=0.012, polarity=1)
     figures = loop.evaluate_sign(case, tmp_path / "sign.txt", VDD)
     assert figures["preset"] == 620 and figures["dac_end"] == 618
+    assert figures["code"] == pytest.approx(618.5)
     assert figures["difference"] == pytest.approx(0.012)
     assert figures["polarity"] == 1 and figures["slips"] == 0
     assert loop.sign_ok(figures, +0.005) == 1
