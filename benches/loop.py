@@ -40,7 +40,7 @@ PHASE_NODE     = "v(xtop.xcore.c0)"   # stage 0's converter ahead of the output 
 
 # Runs started in lock
 CHECK_CYCLES   = 10          # reference cycles judged, after CHECK_SETTLE of injection
-CHECK_SETTLE   = 1
+CHECK_SETTLE   = 2
 CHECK_STEPS    = 200         # time steps a ring cycle, for jitter
 DISTANCE_MAX_S = 0.25e-12    # detector's distance from its zero at any strobe
 PERIOD_TOL     = 1e-4        # mean output period against a quarter of the input period
@@ -97,7 +97,11 @@ CASES = [Case("f0p8_d40", 0.8e9, 0.40), Case("f1p2_d60", 1.2e9, 0.60)]
 
 def loop_deck(corner, case, logic_file, shunt, bias, delay=0.0, stop=None, data=None, steps=STEPS_A_CYCLE):
     """The closed loop with its input step; a stop before the step gives a shorter run without it."""
-    drive = f"Vrst rst_n 0 PWL(0 0 {RELEASE_S:.4e} 0 {RELEASE_S + 20e-12:.4e} {{vdd}})\n"
+    # rst_n falls at 2 ps so that the logic runs once and drives its presets from the start;
+    # d_cosim holds every output low until the logic first runs, which left ring_en low
+    # and vtop collapsing for most of the first nanosecond (integration run at tt)
+    drive = (f"Vrst rst_n 0 PWL(0 {{vdd}} 2e-12 {{vdd}} 4e-12 0 {RELEASE_S:.4e} 0 "
+             f"{RELEASE_S + 20e-12:.4e} {{vdd}})\n")
     drive += Path(logic_file).read_text()
     saves = ["v(src)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(ck_ring4)", PHASE_NODE,
              "v(xtop.pulse)", "v(inj_en)", "v(out_swap)", "v(bb_cross)", "v(bb_polarity)", "i(vdd)"]
@@ -446,7 +450,7 @@ def run_case(corner, case, whole):
         whole_delay = input_delay(free, settled, period, START_AIM)
         runs[case.name] = lambda shunt: loop_deck(corner, case, library, shunt, bias, whole_delay)
     runs["check"] = lambda shunt: loop_deck(corner, case, library, shunt, bias, check_delay,
-                                            RELEASE_S + (CHECK_SETTLE + CHECK_CYCLES + 1) * case.period,
+                                            RELEASE_S + (CHECK_SETTLE + CHECK_CYCLES + 0.5) * case.period,
                                             "check.txt", CHECK_STEPS)
     with ThreadPoolExecutor(max_workers=2) as pool:
         done = {name: pool.submit(run, name, deck) for name, deck in runs.items()}

@@ -248,7 +248,7 @@ def write_check(path, case, codes, jitter=0.0, slip=0, slow=0.0, stop_cycles=12.
 
     ck90 has one edge late by jitter; ck_ring4 gains slip cycles in ten input cycles; every
     output period is longer by the share slow. The DAC pins step through codes, one code each
-    ck_ref4 cycle after injection. Strobes come every four input cycles from two cycles
+    ck_ref4 cycle from half an input cycle after injection. Strobes come every four input cycles from two cycles
     after injection, where the detector reads distance and difference.
     """
     time = np.arange(0, INJECT + stop_cycles * case.period, STEP)
@@ -266,7 +266,7 @@ def write_check(path, case, codes, jitter=0.0, slip=0, slow=0.0, stop_cycles=12.
         columns[f"v({name})"] = wave
     columns[loop.PHASE_NODE] = columns["v(ck0)"]
     columns["v(ck_ring4)"] = square(time, case.period / (1 + slip / 10), 0.23e-9)
-    index = np.clip(np.floor((time - INJECT) / (4 * case.period)).astype(int), 0, len(codes) - 1)
+    index = np.clip(np.floor((time - INJECT - case.period / 2) / (4 * case.period)).astype(int), 0, len(codes) - 1)
     code = np.asarray(codes)[index]
     for k in range(10):
         columns[f"v(dac{k})"] = VDD * ((code >> k) & 1)
@@ -288,7 +288,7 @@ def test_check_run_known_answer(case, tmp_path):
     assert figures["dj_pp_ps"] == pytest.approx(1.5, abs=0.1)
     assert figures["distance_ps"] == pytest.approx(0.1, abs=1e-6)
     assert figures["power_mw"] == pytest.approx(0.7, rel=1e-6)
-    # the window ends eleven input cycles after injection, in the third ck_ref4 cycle
+    # the window ends twelve input cycles after injection, in the third ck_ref4 cycle
     assert figures["dac_start"] == 600 and figures["dac_end"] == 598
     assert figures["check_ok"] == 1
 
