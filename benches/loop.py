@@ -27,6 +27,7 @@ from ilcm.tuning import tune  # noqa: E402
 
 STEP_S         = 100e-12     # input phase step
 RELEASE_S      = 1.0e-9      # logic reset release, where injection starts
+PRESET_S       = 50e-12      # the logic's presets stand by then
 SETTLE_S       = 2.4e-9      # settling ahead of each window of the whole loop
 WINDOW_CYCLES  = 32          # slip window, input cycles
 PHASE_CYCLES   = 16          # phase settling and jitter window, input cycles
@@ -172,8 +173,14 @@ def input_delay(free, settled, period, aim=0.0):
 
 
 def injection_edge(wave, vdd, where):
-    """Time at which inj_en rises; it must rise once."""
+    """Time at which inj_en rises; it must rise once after the logic has set its presets.
+
+    rst_n is high for the logic's first evaluation at 2 ps, where the preset injection
+    shows on inj_en for a few picoseconds until rst_n falls, so edges before PRESET_S
+    are left out.
+    """
     enable = measure.crossings(wave["time"], wave["v(inj_en)"], vdd / 2, "rise")
+    enable = enable[enable > PRESET_S]
     if enable.size != 1:
         raise measure.MeasureError(f"{where}: inj_en rose {enable.size} times, not once")
     return float(enable[0])

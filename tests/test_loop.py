@@ -368,6 +368,17 @@ def test_injection_start_once(case, tmp_path):
     assert loop.injection_edge(wave, VDD, "run") == pytest.approx(INJECT, abs=2e-12)
 
 
+def test_injection_start_leaves_out_the_preset_glitch(case):
+    time = np.arange(0, 2e-9, STEP)
+    glitch = np.where((time > 8e-12) & (time < 14e-12), VDD, 0.0)
+    enable = np.where(time > INJECT, VDD, 0.0)
+    wave = {"time": time, "v(inj_en)": glitch + enable}
+    assert loop.injection_edge(wave, VDD, "run") == pytest.approx(INJECT, abs=2e-12)
+    twice = np.where((time > 1.5e-9) & (time < 1.6e-9), 0.0, glitch + enable)
+    with pytest.raises(MeasureError, match="rose 2 times"):
+        loop.injection_edge({"time": time, "v(inj_en)": twice}, VDD, "run")
+
+
 # ----------------------------------------------------------------------------
 # Sign runs
 # ----------------------------------------------------------------------------
