@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import dataclasses
 import os
 import resource
 import sys
@@ -19,33 +20,37 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ilcm import injection, measure, spice, tuning  # noqa: E402
 from ilcm.dcc_search import find_code  # noqa: E402
 from ilcm.measure import MeasureError  # noqa: E402
-from ilcm.top import CROSS_NODES, STROBE_NODE, bits, run_top, static_drive, top_deck  # noqa: E402
+from ilcm.top import (CROSS_NODES, SHUNTS, STROBE_NODE, bits, input_pwl, run_top, static_drive,  # noqa: E402
+                      top_deck)
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-STEPS_A_CYCLE = 100
-JOBS          = max(1, int(os.environ.get("ILCM_JOBS", "4")))
+STEPS_A_CYCLE = 50
+JOBS          = min(2, max(1, int(os.environ.get("ILCM_JOBS", "2"))))
+SOLVER        = "gminsteps=0"
 
 # tuning
 LINE_BANDS    = (14, 28)     # bands that fix the band line at DAC mid-scale
-ZERO_PCT      = 0.1          # largest miss of four times the input by the curve runs' code
+LINE_CODE     = tuning.DAC_TOP // 2 + 1
+BAND_STEP     = 0.061        # ring period gained a band, share of band 28's (tt)
+DAC_GAIN      = 1.35e-4      # frequency gained a DAC code, share (band 14, tt)
+GUESS_LOW     = 0.97         # tuning runs are sized for a ring this much slower than guessed
+CODE_PCT      = 0.5          # largest miss of four times the input by the curve runs' code
+CODE_TRIES    = 5
+DUTY_GHZ      = 1.2          # input of the shared duty-code search
 
 # phase-response curve
-PHASES        = 12
-MARKER_BY_S   = 0.9e-9       # latest first centre marker that the reference run allows for
+PHASES        = 8
+PHASES_SLOW   = 12           # at ss, where the lock range binds
+FIRST_EDGE_S  = 20e-12       # earliest first input edge of a curve run
+MARKER_BY_S   = 0.7e-9       # latest first centre marker that the reference run allows for
 
 # locking runs, each started at the lock point that the curve predicts
-SETTLE_CYCLES = 0.5          # input cycles of injection ahead of every window
-JITTER_CYCLES = 6            # holds a skipped pulse of each parity
 EDGE_INSET    = 0.15         # edge runs, share of the range inside each edge
-AIM_SHARE     = 0.05         # edge runs, largest miss of the aim, share of the range
-LOCK_CYCLES   = 16
-EDGE_STROBES  = 4
-AIM_PCT       = 0.08         # sweep points, largest miss of the aim
-POINT_STROBES = 2
-SHORT_PCT     = (-0.2, 0.0, 0.2)
+LOCK_CYCLES   = 8            # holds a skipped pulse of each parity
+EDGE_STROBES  = 2
 FULL_PCT      = (-2.0, -1.0, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 2.0, 4.0)
 
 SAVES = ["v(src)", "v(ck0)", "v(ck_ring4)", "v(xtop.pulse)", "v(xtop.tap_mid)", *injection.STAGE_0,
@@ -76,7 +81,6 @@ class Table:
     """Every tuning-deck point of the bench, shared by both inputs."""
     folder: Path
     points: dict = field(default_factory=dict)
-    estimates: tuning.Estimates = field(default_factory=tuning.Estimates)
     lock: threading.Lock = field(default_factory=threading.Lock)
     running: dict = field(default_factory=dict)
 
@@ -100,6 +104,14 @@ class Tuned:
     def detuning(self, point):
         return point.ghz * 1e9 / (4 * self.case.f_in) - 1
 
+    @property
+    def point(self):
+        return self.table.points[self.band, self.dac]
+
+    def tuning_axis(self, detuning):
+        """A detuning of the top's free-running ring as the tuning deck counts the same code."""
+        return (1 + detuning) / self.scale - 1
+
 
 def parallel(function, items, jobs):
     """function over items with at most jobs at once; the first failure stops every run."""
@@ -118,96 +130,131 @@ def parallel(function, items, jobs):
 # Tuning-deck points
 # ----------------------------------------------------------------------------
 
-def settled(corner, table, band, code):
+def tuning_price(corner, band, dac, near):
+    """CPU seconds of the first try of a tuning-deck point, sized as tuning.measure_point sizes it."""
+    if near is None:
+        settle, f_step, f_slow = tuning.SETTLE_COLD_S, tuning.F_GUESS_HZ, tuning.F_COLD_HZ
+    else:
+        settle = tuning.SETTLE_NEAR_S if near.dac == dac else tuning.SETTLE_CODE_S
+        f_step = 1.1 * near.ghz * 1e9
+        f_slow = near.ghz * 1e9 * (0.93 if band < near.band or dac < near.dac else 1.0)
+    stop = settle + tuning.STOP_MARGIN * (2 * tuning.WINDOW_PERIODS + 1) / f_slow
+    deck = tuning.ring_deck(corner, band, dac, f_step=f_step, stop=stop)
+    count = injection.transistors(deck, *injection.read_includes(deck))
+    return count, injection.price(count, stop, 1 / (tuning.STEPS_A_CYCLE * f_step))
+
+
+def settled(corner, table, band, code, guess_ghz=None):
     """Tuning-deck point at one code, started from the nearest known running state.
 
-    Runs side by side that ask for the same point wait for one run of it, since the
-    tuning deck names its files by band and code.
+    measure_point sizes a run's time step and length from the frequency of the point it
+    starts from, so the start point is handed over with the frequency guessed for this
+    one; a run sized for a faster ring ends before its windows and is run again at four
+    times the length. Runs side by side that ask for the same point wait for one run of it.
     """
     with table.lock:
         running = table.running.setdefault((band, code), threading.Lock())
     with running:
         with table.lock:
             known = table.points.get((band, code))
+            others = list(table.points.values())
         if known is not None:
             return known
-        point = tuning.frequencies(corner, table.folder, [(band, code)], 1, table.estimates)[band, code]
+        near = None
+        if others:
+            near = min(others, key=lambda p: (p.dac != code, abs(p.band - band), abs(p.dac - code)))
+            near = dataclasses.replace(near, ghz=GUESS_LOW * (guess_ghz or near.ghz))
+        count, seconds = tuning_price(corner, band, code, near)
+        print(f"# price tuning b{band} d{code}: {count} transistors, {seconds:.0f} CPU s", flush=True)
+        point = tuning.measure_point(corner, table.folder, band, code, near)
         with table.lock:
             table.points[band, code] = point
         return point
 
 
+def band_line(corner, table):
+    """Both line bands at DAC mid-scale, the second started from the first's running state."""
+    high = settled(corner, table, LINE_BANDS[1], LINE_CODE)
+    guess = high.ghz / (1 + BAND_STEP * (LINE_BANDS[1] - LINE_BANDS[0]))
+    settled(corner, table, LINE_BANDS[0], LINE_CODE, guess)
+
+
 def band_guess(table, target, low=LINE_BANDS[0], high=LINE_BANDS[1]):
-    """Band for a target from two bands at DAC mid-scale, 1/f being close to linear in the band."""
-    f_low, f_high = (table.points[band, tuning.DAC_TOP // 2 + 1].ghz * 1e9 for band in (low, high))
+    """Band for a target from two bands at DAC mid-scale, 1/f being close to linear in the band.
+
+    tuning.tune() holds the same rule but measures its own line, so the two inputs could
+    not share these points through it.
+    """
+    f_low, f_high = (table.points[band, LINE_CODE].ghz * 1e9 for band in (low, high))
     if not f_high > f_low:
         raise MeasureError(f"band {high} runs at {f_high / 1e9:.3f} GHz, not above band {low}")
     slope = (1 / f_low - 1 / f_high) / (high - low)
     return int(np.clip(round(high + (1 / f_high - 1 / target) / slope), 0, tuning.BANDS - 1))
 
 
-def place(corner, tuned, aim, tolerance):
-    """Tuning-deck point whose free-running detuning lies within tolerance of aim.
+def line_hz(table, band, low=LINE_BANDS[0], high=LINE_BANDS[1]):
+    """Frequency of a band at DAC mid-scale on the line through the two line bands."""
+    p_low, p_high = (1 / (table.points[b, LINE_CODE].ghz * 1e9) for b in (low, high))
+    return 1 / (p_high + (p_low - p_high) * (high - band) / (high - low))
 
-    The code is interpolated between the known points either side of the aim, and a
-    neighbouring band is taken when the band's DAC cannot reach it. Each new point joins
-    the table, so a second try interpolates between nearer points.
+
+def next_code(known, band_hz, target):
+    """DAC code for the target from the points of one band, {code: Hz}, or from its line value.
+
+    Two or more points give the slope between the two nearest the target; one point or
+    none takes the nominal DAC gain.
     """
-    table = tuned.table
-    target = 4 * tuned.case.f_in * (1 + aim)
-    band = tuned.band
-    for _ in range(6):
-        low, high = (settled(corner, table, band, code).ghz * 1e9 for code in (0, tuning.DAC_TOP))
-        if target < low and band > 0:
+    if len(known) >= 2:
+        nearest = sorted(known, key=lambda code: abs(known[code] / target - 1))[:2]
+        (c_0, f_0), (c_1, f_1) = sorted((code, known[code]) for code in nearest)
+        if not f_1 > f_0:
+            raise MeasureError(f"frequency does not rise from DAC {c_0} to {c_1}")
+        return c_0 + (target - f_0) * (c_1 - c_0) / (f_1 - f_0)
+    code, hz = next(iter(known.items())) if known else (LINE_CODE, band_hz)
+    return code + (target / hz - 1) / DAC_GAIN
+
+
+def four_times(corner, tuned):
+    """Band and DAC code within CODE_PCT of four times the input."""
+    table, target = tuned.table, 4 * tuned.case.f_in
+    band = band_guess(table, target)
+    for _ in range(CODE_TRIES):
+        with table.lock:
+            known = {code: p.ghz * 1e9 for (b, code), p in table.points.items() if b == band}
+        code = round(next_code(known, line_hz(table, band), target))
+        if code < 0 and band > 0:
             band -= 1
             continue
-        if target > high and band < tuning.BANDS - 1:
+        if code > tuning.DAC_TOP and band < tuning.BANDS - 1:
             band += 1
             continue
-        with table.lock:
-            known = sorted((code, p.ghz * 1e9) for (b, code), p in table.points.items() if b == band)
-        codes, hz = np.array(known).T
-        nearest = int(np.argmin(np.abs(hz - target)))
-        if abs(hz[nearest] / target - 1) * (1 + aim) <= tolerance:
-            return table.points[band, int(codes[nearest])]
-        if np.any(np.diff(hz) <= 0):
-            raise MeasureError(f"band {band}: frequency does not rise with the DAC code")
-        code = int(np.clip(round(float(np.interp(target, hz, codes))), 0, tuning.DAC_TOP))
-        tried = (band, code) in table.points
-        point = settled(corner, table, band, code)
-        if abs(tuned.detuning(point) - aim) <= tolerance:
-            return point
-        if tried:
-            break
-    raise MeasureError(f"{tuned.case.name}: no code within {tolerance * 100:.3f}% of {aim * 100:+.3f}%")
+        code = int(np.clip(code, 0, tuning.DAC_TOP))
+        guess = known.get(code) or line_hz(table, band) * (1 + DAC_GAIN * (code - LINE_CODE))
+        point = settled(corner, table, band, code, guess / 1e9)
+        if abs(tuned.detuning(point)) <= CODE_PCT / 100:
+            tuned.band, tuned.dac = band, code
+            print(f"# {tuned.case.name}: band {band}, dac {code} at {point.ghz:.5f} GHz in the tuning deck "
+                  f"({tuned.detuning(point) * 100:+.3f}% of {target / 1e9:.3f} GHz), dcc {tuned.dcc}", flush=True)
+            return
+    raise MeasureError(f"{tuned.case.name}: no code within {CODE_PCT}% of {target / 1e9:.3f} GHz "
+                       f"in {CODE_TRIES} tries")
 
 
 def tune_all(corner, cases, jobs):
-    """Band and code for four times each input, sharing every tuning-deck point, and the duty codes."""
+    """Band and code for four times each input, sharing every tuning-deck point, and the duty code.
+
+    A 50% input needs the code that cancels the receiver's rise and fall skew, which is a
+    time and not a share of the period, so one search serves both inputs.
+    """
     table = Table(corner.folder / "tuning")
-    line = [(band, tuning.DAC_TOP // 2 + 1) for band in LINE_BANDS]
 
-    def duty(case):
-        return find_code(case.duty, case.f_in / 1e9, [f'.include "{corner.header}"'],
-                         [f'.include "{corner.netlist}"'], corner.folder / case.name / "dcc", vdd=corner.vdd).code
+    def duty():
+        return find_code(0.5, DUTY_GHZ, [f'.include "{corner.header}"'], [f'.include "{corner.netlist}"'],
+                         corner.folder / "dcc", vdd=corner.vdd).code
 
-    # The line's two bands run as one chain, so the second starts from the first's running
-    # state at the same code instead of from rest.
-    def band_line():
-        table.points.update(tuning.frequencies(corner, table.folder, line, 1, table.estimates))
-
-    tasks = [band_line] + [lambda case=case: duty(case) for case in cases]
-    codes = parallel(lambda task: task(), tasks, jobs)[1:]
-
-    tuned = [Tuned(case, table, band_guess(table, 4 * case.f_in), dcc=code) for case, code in zip(cases, codes)]
-
-    def four_times(one):
-        point = place(corner, one, 0.0, ZERO_PCT / 100)
-        one.band, one.dac = point.band, point.dac
-        print(f"# {one.case.name}: band {one.band}, dac {one.dac} for {4 * one.case.f_in / 1e9:.3f} GHz "
-              f"({one.detuning(point) * 100:+.3f}%), dcc {one.dcc}", flush=True)
-
-    parallel(four_times, tuned, jobs)
+    code = parallel(lambda task: task(), [lambda: band_line(corner, table), duty], jobs)[1]
+    tuned = [Tuned(case, table, band_guess(table, 4 * case.f_in), dcc=code) for case in cases]
+    parallel(lambda one: four_times(corner, one), tuned, jobs)
     return tuned
 
 
@@ -221,10 +268,10 @@ def start_state(point):
 # Whole-top decks
 # ----------------------------------------------------------------------------
 
-def window_drive(tuned, band, code, open_at, close_at):
+def window_drive(tuned, open_at, close_at):
     """Fixed codes and strobes held off; inj_en is high from open_at to close_at, or never."""
     levels = {}
-    for name, value, width in (("dcc", tuned.dcc, 9), ("band", band, 5), ("dac", code, 10)):
+    for name, value, width in (("dcc", tuned.dcc, 9), ("band", tuned.band, 5), ("dac", tuned.dac, 10)):
         for k, bit in enumerate(bits(value, width)):
             levels[f"{name}{k}"] = f"{{vdd*{bit}}}"
     window = "0" if open_at is None else (f"PWL(0 0 {open_at:.4e} 0 {open_at + 10e-12:.4e} {{vdd}} "
@@ -236,8 +283,8 @@ def window_drive(tuned, band, code, open_at, close_at):
     return "\n".join(lines)
 
 
-def run_deck(corner, tuned, name, title, drive, stop, point, delay=0.0):
-    """One whole-top run from the running state of a tuning-deck point; returns its waveforms and log.
+def run_deck(corner, tuned, case, name, title, drive, stop, delay=0.0):
+    """One whole-top run from the running state of the tuning-deck point; returns its waveforms and log.
 
     The whole clock core starts from the tuning run's end state at the same code, so the
     ring, the DAC bias and the bank plates are settled at t = 0 and injection can start
@@ -246,17 +293,18 @@ def run_deck(corner, tuned, name, title, drive, stop, point, delay=0.0):
     on this deck after about a minute and the solve from the clamped state converges in
     seconds.
     """
-    case = tuned.case
-    start = dict(tuned.chain, **start_state(point))
+    start = dict(tuned.chain, **start_state(tuned.point))
 
     def deck(shunt):
-        text = top_deck(corner, case, title, drive, stop, None, SAVES, f"{name}.txt", STEPS_A_CYCLE, shunt,
-                        start=start, delay=delay)
-        if "\n.tran " not in text:
-            raise spice.SpiceError("the top deck has no .tran line")
-        return text.replace("\n.tran ", "\n.options gminsteps=0\n.tran ", 1)
+        return top_deck(corner, case, title, drive, stop, None, SAVES, f"{name}.txt", STEPS_A_CYCLE, shunt,
+                        start=start, delay=delay, options=SOLVER)
 
-    folder = corner.folder / case.name / "runs"
+    text = deck(SHUNTS[0])
+    count = injection.transistors(text, *injection.read_includes(text))
+    seconds = injection.price(count, stop, case.ring_period / STEPS_A_CYCLE)
+    print(f"# price {tuned.case.name} {name}: {count} transistors, {stop / case.ring_period * STEPS_A_CYCLE:.0f} "
+          f"time points, {seconds:.0f} CPU s", flush=True)
+    folder = corner.folder / tuned.case.name / "runs"
     log, _ = run_top(deck, folder, name)
     return measure.read_wrdata(folder / f"{name}.txt"), log
 
@@ -265,71 +313,71 @@ def run_deck(corner, tuned, name, title, drive, stop, point, delay=0.0):
 # Phase-response curve
 # ----------------------------------------------------------------------------
 
+def earliest_delay():
+    """Input delay of the earliest curve run, whose first input edge comes at FIRST_EDGE_S."""
+    first_rise = input_pwl(CASES["0p8"], 1e-9)[1][0]
+    return FIRST_EDGE_S - first_rise
+
+
 def reference_run(corner, tuned):
-    """Free-running top at the code for four times the input, with no pulse."""
+    """Free-running top at the curve's code, with no pulse, its input as early as any curve run's."""
     case = tuned.case
-    point = settled(corner, tuned.table, tuned.band, tuned.dac)
-    stop = MARKER_BY_S + (0.5 + injection.SHIFT_TO + injection.SHIFT_MOST) * case.ring_period
-    wave, log = run_deck(corner, tuned, "reference", f"injection reference {case.name}",
-                         window_drive(tuned, tuned.band, tuned.dac, None, None), stop, point)
+    stop = MARKER_BY_S + (0.5 + injection.READ_TO + injection.SHIFT_MOST) * case.ring_period
+    wave, log = run_deck(corner, tuned, case, "reference", f"injection reference {case.name}",
+                         window_drive(tuned, None, None), stop, earliest_delay())
     tuned.chain = {node: value for node, value in injection.operating_point(log).items()
                    if node.startswith("xtop.") and not node.startswith("xtop.xcore.")}
     markers = measure.crossings(wave["time"], injection.vector(wave, injection.MARKER), corner.vdd / 2, "rise")
     if markers.size == 0 or markers[0] > MARKER_BY_S:
         raise MeasureError(f"{case.name}: no centre marker by {MARKER_BY_S * 1e9:.2f} ns")
     tuned.marker = float(markers[0])
-    period = injection.free_period(wave, corner.vdd)
-    tuned.reference, tuned.period, tuned.scale = wave, period, 1 / (period * point.ghz * 1e9)
-    print(f"# {case.name} reference: dac {tuned.dac} at {point.ghz:.5f} GHz in the tuning deck "
-          f"({tuned.detuning(point) * 100:+.3f}%), {1e-9 / period:.5f} GHz in the top; "
+    period = injection.free_period(wave)
+    tuned.reference, tuned.period, tuned.scale = wave, period, 1 / (period * tuned.point.ghz * 1e9)
+    print(f"# {case.name} reference: dac {tuned.dac} at {tuned.point.ghz:.5f} GHz in the tuning deck "
+          f"({tuned.detuning(tuned.point) * 100:+.3f}%), {1e-9 / period:.5f} GHz in the top; "
           f"first pulse marker {tuned.marker * 1e9:.4f} ns", flush=True)
-    return wave, period
 
 
-def phase_delay(k, ring_period):
-    """Input delay of phase run k, within half a ring cycle either way.
+def phase_delay(k, count, ring_period):
+    """Input delay of curve run k of count, spread evenly over half a ring cycle from the earliest.
 
-    The second half of the runs sits half a step later, so that the two halves, folded
-    onto half a ring cycle, interleave.
+    The curve repeats every half ring cycle, so half a cycle of delays covers it.
     """
-    return ((k + (0.5 if k >= PHASES // 2 else 0.0)) / PHASES - 0.5) * ring_period
+    return earliest_delay() + k / count * ring_period / 2
 
 
-def phase_run(corner, tuned, reference, period, k):
+def phase_run(corner, tuned, k, count):
     case = tuned.case
-    delay = phase_delay(k, case.ring_period)
-    centre = tuned.marker + delay
-    drive = window_drive(tuned, tuned.band, tuned.dac, centre - case.period / 4, centre + case.period / 4)
-    stop = centre + (injection.SHIFT_TO + injection.SHIFT_MOST) * case.ring_period
-    wave, _ = run_deck(corner, tuned, f"phase{k:02d}", f"injection phase {k} {case.name}", drive, stop,
-                       tuned.table.points[tuned.band, tuned.dac], delay)
-    lead, correction = injection.curve_point(reference, wave, corner.vdd, period)
+    delay = phase_delay(k, count, case.ring_period)
+    centre = tuned.marker + delay - earliest_delay()
+    drive = window_drive(tuned, max(10e-12, centre - case.period / 4), centre + case.period / 4)
+    stop = centre + (injection.READ_TO + injection.SHIFT_MOST) * case.ring_period
+    wave, _ = run_deck(corner, tuned, case, f"phase{k:02d}", f"injection phase {k} {case.name}", drive, stop,
+                       delay)
+    lead, correction = injection.curve_point(tuned.reference, wave, corner.vdd, tuned.period)
     return k, delay, lead, correction, injection.pulse_centres(wave, corner.vdd)[0] - delay
 
 
-def phase_curve(corner, cases, jobs):
+def phase_curve(corner, cases, count, jobs):
     """Reference runs, then every single-pulse run of both curves side by side."""
-    references = dict(zip([t.case.name for t in cases],
-                          parallel(lambda tuned: reference_run(corner, tuned), cases, jobs)))
-    tasks = [(tuned, k) for tuned in cases for k in range(PHASES)]
-    results = parallel(lambda task: (task[0].case.name,
-                                     phase_run(corner, task[0], *references[task[0].case.name], task[1])),
-                       tasks, jobs)
-    curves = {}
+    parallel(lambda tuned: reference_run(corner, tuned), cases, jobs)
+    tasks = [(tuned, k) for tuned in cases for k in range(count)]
+    results = parallel(lambda task: (task[0].case.name, phase_run(corner, task[0], task[1], count)), tasks, jobs)
     for tuned in cases:
-        name = tuned.case.name
-        period = references[name][1]
+        name, period = tuned.case.name, tuned.period
         rows = sorted((row for key, row in results if key == name), key=lambda row: row[2])
         tuned.first_pulse = float(np.median([row[4] for row in rows]))
         for k, delay, lead, correction, _ in rows:
-            print(f"# {name} phase {k:2d}: input delay {delay * 1e12:6.2f} ps, lead {lead:+.4f} cycles "
+            print(f"# {name} phase {k:2d}: input delay {delay * 1e12:7.2f} ps, lead {lead:+.4f} cycles "
                   f"({lead * period * 1e12:+6.2f} ps), correction {correction:+.4f} cycles "
                   f"({correction * period * 1e12:+6.2f} ps)", flush=True)
-        curves[name] = tuned.curve = injection.curve([row[2:4] for row in rows])
-    return curves
+        tuned.curve = injection.curve([row[2:4] for row in rows])
 
 
-def curve_figures(name, lead, correction, period):
+def curve_figures(tuned):
+    """Lock edges with the skipped pulse, and the zero-correction detuning on the tuning deck's count."""
+    name, period = tuned.case.name, tuned.period
+    lead, correction = tuned.curve
     zero, slope = injection.curve_zero(lead, correction)
     free_slow, free_fast = injection.lock_edges(lead, correction, pattern=(True,))
     slow, fast = injection.lock_edges(lead, correction)
@@ -345,54 +393,48 @@ def curve_figures(name, lead, correction, period):
 # Locking runs
 # ----------------------------------------------------------------------------
 
-def locking_run(corner, tuned, point, label, index, cycles, strobes):
-    """Frozen codes, with injection and strobes from the first pulse on, over cycles input cycles.
+def locking_run(corner, tuned, detuning, label, index, strobes):
+    """Frozen codes at the curve's code, with the input set for the detuning, over LOCK_CYCLES input cycles.
 
-    The input is delayed so that the first pulse meets the ring where the curve puts it in
-    lock, found from the phase of the start state on the reference run's orbit. A ring
-    that starts far from its lock point took four input cycles to pull in on the slow
-    side, where the correction is small, and the jitter of its pull-in was read as the
-    point's own.
+    The ring keeps the curve's code and its running state, and the input runs at the
+    frequency that puts the free-running top ring at the detuning, so every run of one
+    input starts from the same settled ring. The input is delayed so that the first pulse
+    meets the ring where the curve puts it in lock, found from the phase of the start
+    state on the reference run's orbit; a ring started far from its lock point pulls in
+    slowly on the slow side, and its pull-in would be read as the point's own.
     """
-    case = tuned.case
-    frequency = point.ghz * 1e9 * tuned.scale
-    phase = injection.ring_phase(tuned.reference, start_state(point), tuned.period)
-    target = injection.start_lead(*tuned.curve, frequency * case.period / 4 - 1)
+    frequency = 1 / tuned.period
+    case = Case(f"{tuned.case.name}_{label.replace(' ', '_')}", frequency / (4 * (1 + detuning)),
+                tuned.case.duty)
+    phase = injection.ring_phase(tuned.reference, start_state(tuned.point), tuned.period)
+    target = injection.start_lead(*tuned.curve, detuning)
     delay = injection.pulse_delay(phase, frequency, tuned.first_pulse, target)
     first = tuned.first_pulse + delay
     t_on = first - case.period / 4
-    start = first + SETTLE_CYCLES * case.period
-    stop = start + (cycles + 1) * case.period
-    name = f"lock{index:02d}_b{point.band}_d{point.dac}"
-    wave, _ = run_deck(corner, tuned, name, f"injection {label} {case.name} band {point.band} dac {point.dac}",
-                       static_drive(case, point.band, point.dac, tuned.dcc, t_on), stop, point, delay)
-    figures = injection.locking_figures(wave, corner.vdd, case.period, start, cycles, JITTER_CYCLES)
+    stop = first + (LOCK_CYCLES + 0.5) * case.period + 1.3 * case.ring_period
+    name = f"lock{index:02d}"
+    wave, _ = run_deck(corner, tuned, case, name, f"injection {label} {case.name} at {detuning * 100:+.3f}%",
+                       static_drive(case, tuned.band, tuned.dac, tuned.dcc, t_on), stop, delay)
+    figures = injection.locking_figures(wave, corner.vdd, tuned.period, first, LOCK_CYCLES, detuning)
     leads, decisions = injection.strobe_decisions(wave, corner.vdd, t_on, 0, strobes, case.period / 4)
-    figures.update(case=case.name, label=label, band=point.band, dac=point.dac,
-                   detuning_pct=tuned.detuning(point) * 100, lead_ps=float(np.mean(leads)) * 1e12,
-                   early=float(np.mean(decisions)))
-    print(f"# {case.name} {label:10s} band {point.band} dac {point.dac:4d} "
-          f"detuning {figures['detuning_pct']:+.3f}% started at lead {target:+.3f} "
-          f"locked {figures['locked']} slips {figures['slips']} jitter {figures['jitter_ps']:.2f} ps "
-          f"lead {figures['lead_ps']:+.2f} ps early {figures['early']:.2f} "
+    figures.update(case=tuned.case.name, label=label, detuning_pct=detuning * 100,
+                   tuning_pct=tuned.tuning_axis(detuning) * 100, input_ghz=case.f_in / 1e9,
+                   lead_ps=float(np.mean(leads)) * 1e12, early=float(np.mean(decisions)))
+    print(f"# {tuned.case.name} {label:9s} detuning {detuning * 100:+.3f}% (input {case.f_in / 1e9:.5f} GHz) "
+          f"started at lead {target:+.3f}: locked {figures['locked']}, slips {figures['slips']}, "
+          f"moved {figures['movement_ps']:.2f} ps (limit {figures['limit_ps']:.2f}), "
+          f"jitter {figures['jitter_ps']:.2f} ps, lead {figures['lead_ps']:+.2f} ps, early {figures['early']:.2f} "
           f"({' '.join(str(d) for d in decisions)})", flush=True)
     return figures
 
 
-def edge_task(corner, tuned, aim, width, label, index):
-    point = place(corner, tuned, aim, AIM_SHARE * width)
-    return locking_run(corner, tuned, point, label, index, LOCK_CYCLES, EDGE_STROBES)
-
-
-def sweep_task(corner, tuned, aim, index):
-    point = place(corner, tuned, aim, AIM_PCT / 100)
-    return locking_run(corner, tuned, point, "sweep", index, JITTER_CYCLES, POINT_STROBES)
-
-
 def sweep_figures(name, points):
+    """Least-jitter detuning and the detector's sign change, both on the tuning deck's count."""
+    for point in points:
+        point["detuning_pct"], point["top_pct"] = point["tuning_pct"], point["detuning_pct"]
     span = injection.locked_span(points)
     zeros = injection.decision_zero(span)
-    figures = {"zero_correction_pct": injection.least_jitter(span), "sign_changes": len(zeros)}
+    figures = {"least_jitter_pct": injection.least_jitter(span), "sign_changes": len(zeros)}
     if len(zeros) == 1:
         figures["detector_zero_pct"] = zeros[0]
     else:
@@ -406,13 +448,14 @@ def sweep_figures(name, points):
 # ----------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(description="Injection bench: phase-response curve, lock range, "
-                                                 "edge runs and detuning sweep of the whole top.")
+    parser = argparse.ArgumentParser(description="Injection bench: phase-response curve, lock range and "
+                                                 "edge runs of the whole top.")
     parser.add_argument("--full", action="store_true",
-                        help="sweep the 12 detunings at both inputs in place of the short sweep")
+                        help="add the detuning sweep with tracking frozen at 12 points for each input")
     options = parser.parse_args()
     corner = spice.corner_from_env()
     cases = list(CASES.values())
+    count = PHASES_SLOW if corner.name.split("_")[0] == "ss" else PHASES
     figures = {}
     edges_locked = False
 
@@ -421,50 +464,42 @@ def main():
         tuned = tune_all(corner, cases, JOBS)
         by_name = {t.case.name: t for t in tuned}
 
-        # curves and the lock range they give
-        curves = phase_curve(corner, tuned, JOBS)
-        ranges = {name: curve_figures(name, *curve, by_name[name].case.ring_period)
-                  for name, curve in curves.items()}
+        # curves, the lock range they give and the zero-correction point
+        phase_curve(corner, tuned, count, JOBS)
+        ranges = {t.case.name: curve_figures(t) for t in tuned}
+        zeros = {t.case.name: t.tuning_axis(0.0) * 100 for t in tuned}
         narrow, width = injection.narrowest(ranges)
-        slow, fast = ranges[narrow]
-        slow_aim, fast_aim = injection.edge_aims(slow, fast, EDGE_INSET)
+        slow_aim, fast_aim = injection.edge_aims(*ranges[narrow], EDGE_INSET)
 
-        # edge runs, then the sweep around zero detuning, where the curve puts the least jitter
-        tasks = [lambda: edge_task(corner, by_name[narrow], slow_aim, width, "slow edge", 0),
-                 lambda: edge_task(corner, by_name[narrow], fast_aim, width, "fast edge", 1)]
-        swept = [t.case.name for t in tuned] if options.full else [narrow]
+        # edge runs, then the sweep
+        tasks = [lambda: locking_run(corner, by_name[narrow], slow_aim, "slow edge", 0, EDGE_STROBES),
+                 lambda: locking_run(corner, by_name[narrow], fast_aim, "fast edge", 1, EDGE_STROBES)]
+        swept = [t.case.name for t in tuned] if options.full else []
         for name in swept:
-            for pct in (FULL_PCT if options.full else SHORT_PCT):
+            for pct in FULL_PCT:
                 tasks.append(lambda name=name, pct=pct, index=len(tasks):
-                             sweep_task(corner, by_name[name], pct / 100, index))
+                             locking_run(corner, by_name[name], pct / 100, "sweep", index, EDGE_STROBES))
         results = parallel(lambda task: task(), tasks, JOBS)
         edge_runs, points = results[:2], results[2:]
         edges_locked = all(run["locked"] for run in edge_runs)
-        for run, aim in zip(edge_runs, (slow_aim, fast_aim)):
-            share = (run["detuning_pct"] / 100 - slow) / width
-            print(f"# {narrow} {run['label']} run: {share * 100:.1f}% of the range from the slow edge "
-                  f"(aimed at {(aim - slow) / width * 100:.1f}%), locked {run['locked']}", flush=True)
-
-        # sweep figures; an edge run counts as a sweep point at its own frequency
         for name in swept:
-            chosen = [p for p in points if p["case"] == name] + (edge_runs if name == narrow else [])
-            figures[name] = sweep_figures(name, chosen)
-            figures[name]["slow_margin_pct"] = figures[name]["zero_correction_pct"] - ranges[name][0] * 100
+            figures[name] = sweep_figures(name, [p for p in points if p["case"] == name] +
+                                          [dict(run) for run in edge_runs if run["case"] == name])
     finally:
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}", flush=True)
 
-    print("# lock range from the curve: " + ", ".join(f"{name} {(high - low) * 100:.3f}%"
-                                                    for name, (low, high) in ranges.items()))
-    if edges_locked:
-        print(f"lock_range_pct = {width * 100:.3f}")
-    else:
-        print(f"# lock_range_pct not given: an edge run of {narrow} slipped")
+    for name, (low, high) in ranges.items():
+        print(f"# {name}: lock range {(high - low) * 100:.3f}%, zero correction {zeros[name]:+.3f}% "
+              f"on the tuning deck's count (top {by_name[name].scale * 100 - 100:+.3f}% against it)")
+    print(f"zero_correction_pct = {injection.farthest(zeros)[1]:.3f}")
     for name, values in figures.items():
         for key, value in values.items():
-            print(f"{key}_{name} = {value:.3f}" if isinstance(value, float) else f"{key}_{name} = {value}")
+            print(f"# {key}_{name} = {value:.3f}" if isinstance(value, float) else f"# {key}_{name} = {value}")
     if not edges_locked:
+        print(f"# lock_range_pct not given: an edge run of {narrow} did not hold lock")
         sys.exit(1)
+    print(f"lock_range_pct = {width * 100:.3f}")
 
 
 if __name__ == "__main__":

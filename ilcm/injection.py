@@ -2,6 +2,8 @@
 # injection.py   Phase-response curve, per-pulse map and sweep figures
 # ----------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 
 from ilcm import measure
@@ -26,16 +28,93 @@ GRID        = 2000           # leads tried for a fixed point over HALF
 MIN_POINTS  = 6
 
 # single-pulse runs
-SHIFT_FROM  = 1.5            # the free ck0 edge that the next pulse would meet lies
-SHIFT_TO    = 2.5            # this many ring cycles after the pulse centre
+READ_FROM   = 1.0            # the stage-0 crossing that gives the correction lies
+READ_TO     = 1.5            # this many ring cycles after the pulse centre
 SHIFT_MOST  = 0.3            # largest correction that a run leaves room for
-SAME_BEFORE = 0.5e-12        # largest ck0 difference from the reference ahead of the pulse
+SAME_BEFORE = 0.5e-12        # largest stage-0 difference from the reference ahead of the pulse
+
+# locking runs
+SKIP_EDGES  = 8              # input edges from one skipped pulse to the next
+HELD_SHARE  = 0.25           # a held ring moves less than this share of its free drift
+HELD_FLOOR  = 2e-12          # and may always move this much over SKIP_EDGES edges
+
+# pricing
+RATE_S      = 50e-6          # CPU seconds a transistor a time point, loaded machine
 
 
 def vector(wave, name):
     if name not in wave:
         raise MeasureError(f"no {name} in the run")
     return wave[name]
+
+
+# ----------------------------------------------------------------------------
+# Pricing
+# ----------------------------------------------------------------------------
+
+def transistors(*texts):
+    """Transistors that the top level of a deck instantiates, through every subcircuit.
+
+    The texts are the deck and the files that it includes (the corner's leaf netlist).
+    Device names start with N, subcircuit instances with X; continuation lines are joined.
+    """
+    lines = []
+    for text in texts:
+        for line in text.splitlines():
+            line = line.split("$")[0].strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+    bodies, body = {"": []}, ""
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            body = words[1].lower()
+            bodies[body] = []
+        elif words[0].lower() == ".ends":
+            body = ""
+        elif words[0][0] in "NnXx":
+            bodies[body].append(words)
+
+    def count(name, depth=0):
+        if name not in bodies:
+            raise MeasureError(f"no subcircuit {name} in the deck")
+        if depth > 20:
+            raise MeasureError(f"subcircuit {name} nests too deep")
+        total = 0
+        for words in bodies[name]:
+            if words[0][0] in "Nn":
+                total += 1
+            else:
+                total += count([w for w in words if "=" not in w][-1].lower(), depth + 1)
+        return total
+
+    found = count("")
+    if found == 0:
+        raise MeasureError("the deck holds no transistor")
+    return found
+
+
+def price(count, stop, step):
+    """CPU seconds of a run of count transistors over stop at a largest step of step."""
+    if not (count > 0 and stop > 0 and step > 0):
+        raise MeasureError(f"cannot price {count} transistors over {stop} s at {step} s")
+    return count * (stop / step) * RATE_S
+
+
+def read_includes(text):
+    """Texts of the files that a deck includes, the kit's model cards left out."""
+    texts = []
+    for match in re.finditer(r"""(?im)^\s*\.include\s+["']?([^"'\s]+)""", text):
+        path = match[1]
+        try:
+            body = open(path).read()
+        except OSError:
+            raise MeasureError(f"the deck includes {path}, which cannot be read") from None
+        if ".subckt" in body.lower():
+            texts.append(body)
+    return texts
 
 
 # ----------------------------------------------------------------------------
@@ -52,12 +131,16 @@ def pulse_centres(wave, vdd):
     return (rises + falls) / 2
 
 
-def stage_1_crossings(wave):
-    """Zero crossings of the stage-1 pair, both directions, in time order."""
+def pair_crossings(wave, pair):
+    """Zero crossings of a differential ring pair, both directions, in time order."""
     t = vector(wave, "time")
-    difference = vector(wave, STAGE_1[0]) - vector(wave, STAGE_1[1])
+    difference = vector(wave, pair[0]) - vector(wave, pair[1])
     return np.sort(np.concatenate([measure.crossings(t, difference, 0.0, "rise"),
                                    measure.crossings(t, difference, 0.0, "fall")]))
+
+
+def stage_1_crossings(wave):
+    return pair_crossings(wave, STAGE_1)
 
 
 def curve_point(reference, injected, vdd, ring_period):
@@ -65,8 +148,11 @@ def curve_point(reference, injected, vdd, ring_period):
 
     The lead is the pulse centre less the nearest stage-1 crossing of the free-running
     ring, so a ring running ahead of the pulse has a positive lead. The correction is how
-    much later ck0 crosses than in the reference run, at the edge that the next pulse
-    would meet, so a pulse that holds a leading ring back gives a positive correction.
+    much later stage 0 crosses than in the reference run, READ_FROM to READ_TO ring
+    cycles after the pulse, so a pulse that holds a leading ring back gives a positive
+    correction. Stage 0 is read rather than ck0 because its slow differential edge
+    agrees within 0.05 ps between two time grids at 50 time steps a
+    cycle, where ck0's sharp edge moves by 1 ps.
     """
     if pulse_centres(reference, vdd).size:
         raise MeasureError("the reference run has an injection pulse")
@@ -83,21 +169,21 @@ def curve_point(reference, injected, vdd, ring_period):
     if abs(lead) > HALF / 2 + 0.02:
         raise MeasureError(f"stage 1 is {lead:.3f} cycles from the pulse, the ring is not running")
 
-    free = measure.crossings(vector(reference, "time"), vector(reference, OUTPUT), vdd / 2, "rise")
-    edges = measure.crossings(vector(injected, "time"), vector(injected, OUTPUT), vdd / 2, "rise")
-    count = min(free.size, edges.size)
-    free, edges = free[:count], edges[:count]
-    before = edges < centre
-    if not np.any(before):
-        raise MeasureError("no ck0 edge before the pulse")
-    if np.max(np.abs(edges[before] - free[before])) > SAME_BEFORE:
-        raise MeasureError("ck0 differs from the reference run before the pulse")
-    chosen = np.flatnonzero((free >= centre + SHIFT_FROM * ring_period) &
-                            (free < centre + SHIFT_TO * ring_period))
+    # both runs start from one state, so their crossings pair up by index
+    free = pair_crossings(reference, STAGE_0)
+    moved = pair_crossings(injected, STAGE_0)
+    before = np.flatnonzero(free[:moved.size] < centre)
+    if before.size == 0:
+        raise MeasureError("no stage-0 crossing before the pulse")
+    if np.max(np.abs(moved[before] - free[before])) > SAME_BEFORE:
+        raise MeasureError("stage 0 differs from the reference run before the pulse")
+    chosen = np.flatnonzero((free >= centre + READ_FROM * ring_period) & (free < centre + READ_TO * ring_period))
     if chosen.size != 1:
-        raise MeasureError(f"{chosen.size} ck0 edges {SHIFT_FROM} to {SHIFT_TO} cycles after the pulse "
-                           "in both runs, not one")
-    return float(lead), float((edges[chosen[0]] - free[chosen[0]]) / ring_period)
+        raise MeasureError(f"{chosen.size} reference stage-0 crossings {READ_FROM} to {READ_TO} cycles "
+                           "after the pulse, not one")
+    if chosen[0] >= moved.size:
+        raise MeasureError("the injected run ends before its stage-0 crossing")
+    return float(lead), float((moved[chosen[0]] - free[chosen[0]]) / ring_period)
 
 
 def operating_point(log):
@@ -157,12 +243,12 @@ def pulse_delay(phase, frequency, first_pulse, lead):
     return float((gained + HALF / 2) % HALF - HALF / 2) / frequency
 
 
-def free_period(wave, vdd, skip=2):
-    """Mean ck0 period of a free-running run, the first skip periods left out."""
-    edges = measure.crossings(vector(wave, "time"), vector(wave, OUTPUT), vdd / 2, "rise")
-    if edges.size < skip + 3:
-        raise MeasureError(f"{edges.size} ck0 edges, too few for a period")
-    return float((edges[-1] - edges[skip]) / (edges.size - 1 - skip))
+def free_period(wave, skip=2):
+    """Ring period of a free-running run from its stage-0 crossings, the first skip left out."""
+    crossings = pair_crossings(wave, STAGE_0)[skip:]
+    if crossings.size < 5:
+        raise MeasureError(f"{crossings.size} stage-0 crossings, too few for a period")
+    return float(2 * np.polyfit(np.arange(crossings.size), crossings, 1)[0])
 
 
 # ----------------------------------------------------------------------------
@@ -293,6 +379,16 @@ def narrowest(ranges):
     return min(widths.items(), key=lambda item: item[1])
 
 
+def farthest(values):
+    """(name, value) of the value farthest from zero, from {name: value}; its sign is kept."""
+    if not values:
+        raise MeasureError("no values to choose from")
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is {value}")
+    return max(values.items(), key=lambda item: abs(item[1]))
+
+
 def edge_aims(slow, fast, inset):
     """Detunings inset of the range inside each edge."""
     if not fast > slow or not 0 < inset < 0.5:
@@ -330,18 +426,43 @@ def strobe_decisions(wave, vdd, after, discard, count, read_delay):
     return strobes - nearest, (cross ^ polarity).astype(int)
 
 
-def locking_figures(wave, vdd, input_period, start, lock_cycles, jitter_cycles):
-    """Slips over lock_cycles input cycles from start, and ck0 jitter over the first jitter_cycles."""
+def held_phases(wave, vdd, ring_period, start, cycles):
+    """Input edges, both directions, over cycles input cycles from start, and the ck0 phase after each (s).
+
+    The phase is the delay to the first rising ck0 edge, unwrapped over the window, so a
+    ring that slips gains or loses whole ring periods.
+    """
     t = vector(wave, "time")
-    end = start + lock_cycles * input_period
-    if end + input_period > t[-1] + 0.01 * input_period:
-        raise MeasureError("the run ends before its window closes")
-    reference = measure.crossings(t, vector(wave, INPUT), vdd / 2, "rise")
-    ring = measure.crossings(t, vector(wave, RING_4), vdd / 2, "rise")
-    slips = measure.cycle_slips(reference, ring, input_period, start, end)
+    inputs = np.sort(np.concatenate([measure.crossings(t, vector(wave, INPUT), vdd / 2, "rise"),
+                                     measure.crossings(t, vector(wave, INPUT), vdd / 2, "fall")]))
+    inputs = inputs[inputs >= start][:2 * cycles + 1]
+    if inputs.size < 2 * cycles + 1:
+        raise MeasureError(f"fewer than {2 * cycles + 1} input edges after {start * 1e9:.3f} ns")
     edges = measure.crossings(t, vector(wave, OUTPUT), vdd / 2, "rise")
-    window = edges[(edges >= start) & (edges < start + jitter_cycles * input_period)]
-    return {"slips": slips, "locked": int(slips == 0), "jitter_ps": measure.tie_pp(window) * 1e12}
+    if edges.size == 0 or edges[-1] < inputs[-1]:
+        raise MeasureError("the run ends before ck0 follows the last input edge of the window")
+    phases = measure.phase(inputs, edges, ring_period)
+    return inputs, np.unwrap(phases * 2 * np.pi / ring_period) * ring_period / (2 * np.pi)
+
+
+def locking_figures(wave, vdd, ring_period, start, cycles, detuning):
+    """Slips, phase movement and ck0 jitter of a locking run over cycles input cycles from start.
+
+    A ring is locked when it slips no ring period and its phase moves, from one input edge
+    to the edge SKIP_EDGES later (the same place in the skip pattern), by less than
+    HELD_SHARE of what a free ring at this detuning drifts over that span, or HELD_FLOOR.
+    A ring a little outside its range can take longer than the window to slip, and the
+    movement catches it.
+    """
+    inputs, phases = held_phases(wave, vdd, ring_period, start, cycles)
+    slips = int(round((phases[0] - phases[-1]) / ring_period))
+    movement = float(np.max(np.abs(phases[SKIP_EDGES:] - phases[:-SKIP_EDGES])))
+    drift = abs(detuning) * ring_period * 2 * SKIP_EDGES
+    limit = max(HELD_FLOOR, HELD_SHARE * drift)
+    edges = measure.crossings(vector(wave, "time"), vector(wave, OUTPUT), vdd / 2, "rise")
+    window = edges[(edges >= inputs[0]) & (edges < inputs[-1])]
+    return {"slips": slips, "movement_ps": movement * 1e12, "limit_ps": limit * 1e12,
+            "locked": int(slips == 0 and movement <= limit), "jitter_ps": measure.tie_pp(window) * 1e12}
 
 
 # ----------------------------------------------------------------------------

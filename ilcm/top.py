@@ -50,11 +50,12 @@ SHUNTS = (1e9, 1e8)
 
 
 def top_deck(corner, case, title, drive, stop, step_at, saves, data, steps_a_cycle, shunt=SHUNTS[0],
-             step=100e-12, start=None, delay=0.0):
+             step=100e-12, start=None, delay=0.0, options=""):
     """The whole analog top with lane loads and a 50 ohm input; drive sets the logic pins.
 
     From step_at on, the input edges are late by step; every input edge is late by delay.
-    start maps further nodes to their values at the operating point.
+    start maps further nodes to their values at the operating point, and options adds
+    solver options (for example gminsteps=0) to the .options line.
     """
     text = spice.deck_start(corner, title)
     text += spice.flatten(spice.CIRCUITS / "ilcm_top.sp") + "\n"
@@ -87,7 +88,7 @@ def top_deck(corner, case, title, drive, stop, step_at, saves, data, steps_a_cyc
     # the matrix singular. 1 Gohm draws at most 0.7 nA a node; 100 Mohm, the fallback,
     # gives a dynamic node a 30 ns time constant, against 5 ns of holding at most.
     step = 1 / (4 * case.f_in) / steps_a_cycle
-    text += f".options method=trap rshunt={shunt:g}\n.tran {step:.3e} {stop:.6e}\n"
+    text += f".options method=trap rshunt={shunt:g}{' ' + options if options else ''}\n.tran {step:.3e} {stop:.6e}\n"
     text += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
     text += f"wrdata {data} {' '.join(saves)}\n"
     text += ".endc\n.end\n"

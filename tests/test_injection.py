@@ -47,13 +47,18 @@ def pulse(time, centres, width=40e-12):
 
 
 def ring_run(shift=0.0, centres=(), crossing=30e-12, stop=1.6e-9):
-    """A ring whose ck0 edges move by shift over the cycle that follows the first pulse."""
+    """A ring whose stage 0 and ck0 move by shift over the half cycle that follows the first pulse.
+
+    Stage 1 crosses at crossing + k * RING / 2 and stage 0 an eighth of a cycle earlier.
+    """
     time = np.arange(0, stop, STEP)
-    moved = shift * np.clip((time - centres[0] - RING / 4) / RING, 0, 1) if centres else np.zeros_like(time)
+    moved = shift * np.clip((time - centres[0]) / (RING / 2), 0, 1) if centres else np.zeros_like(time)
     swing = 0.3 * np.sin(2 * np.pi * (time - crossing) / RING)
+    ahead = 0.3 * np.sin(2 * np.pi * (time - moved - crossing + RING / 8) / RING)
     return {"time": time, "v(ck0)": square(time - moved, RING, 40e-12),
             "v(xtop.pulse)": pulse(time, centres), "v(xtop.xcore.s1p)": 0.35 + swing,
-            "v(xtop.xcore.s1n)": 0.35 - swing}
+            "v(xtop.xcore.s1n)": 0.35 - swing, "v(xtop.xcore.s0p)": 0.35 + ahead,
+            "v(xtop.xcore.s0n)": 0.35 - ahead}
 
 
 def sawtooth(low, high, gap=1e-4):
@@ -61,6 +66,53 @@ def sawtooth(low, high, gap=1e-4):
     points = [(-low - gap, 0.0), (-low, -low), (high, high), (high + gap, 0.0)]
     points += [(x, 0.0) for x in np.linspace(-0.249, 0.249, 7) if not -low - gap <= x <= high + gap]
     return injection.curve(points)
+
+
+# ----------------------------------------------------------------------------
+# Pricing
+# ----------------------------------------------------------------------------
+
+DECK = """* two inverters and a pass device
+.include "cells.spice"
+Xa in mid vdd 0 pair
++ 
+Xb mid out vdd 0 pair
+N1 out g 0 0 nmos_slvt nfin=2 $ pass device
+* Nnot a device
+.end
+"""
+
+CELLS = """.subckt inv a y vdd vss
+Np y a vdd vdd pmos_slvt nfin=2
+Nn y a vss vss nmos_slvt
++ nfin=2
+.ends inv
+.subckt pair a y vdd vss
+Xone a m vdd vss inv
+Xtwo m y vdd vss inv
+Cw m vss {0.15f*wire*cfac}
+.ends pair
+"""
+
+
+def test_transistors_through_every_level():
+    assert injection.transistors(DECK, CELLS) == 9
+    assert injection.transistors(DECK.replace("Xb mid", "*Xb mid"), CELLS) == 5
+
+
+def test_transistors_of_a_broken_deck_fail():
+    with pytest.raises(MeasureError):
+        injection.transistors(DECK)
+    with pytest.raises(MeasureError):
+        injection.transistors("* empty\n.end\n")
+
+
+def test_price_of_a_whole_top_run():
+    # 737 transistors over 1 ns at 1 ps: 1000 points at 50 us a transistor
+    assert injection.price(737, 1e-9, 1e-12) == pytest.approx(36.85)
+    assert injection.price(572, 2e-9, 1e-12) == pytest.approx(57.2)
+    with pytest.raises(MeasureError):
+        injection.price(0, 1e-9, 1e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -89,7 +141,8 @@ def test_curve_point_needs_exactly_one_pulse():
 def test_curve_point_rejects_a_run_that_differs_before_the_pulse():
     reference = ring_run()
     injected = ring_run(10e-12, [0.8e-9])
-    injected["v(ck0)"] = square(injected["time"] - 3e-12, RING, 40e-12)
+    injected["v(xtop.xcore.s0p)"] = np.roll(injected["v(xtop.xcore.s0p)"], 6)
+    injected["v(xtop.xcore.s0n)"] = np.roll(injected["v(xtop.xcore.s0n)"], 6)
     with pytest.raises(MeasureError):
         injection.curve_point(reference, injected, VDD, RING)
 
@@ -97,7 +150,7 @@ def test_curve_point_rejects_a_run_that_differs_before_the_pulse():
 def test_curve_point_needs_every_vector_and_a_long_run():
     reference = ring_run()
     injected = ring_run(10e-12, [0.5e-9])
-    del injected["v(ck0)"]
+    del injected["v(xtop.xcore.s0n)"]
     with pytest.raises(MeasureError):
         injection.curve_point(reference, injected, VDD, RING)
     short = ring_run(10e-12, [0.5e-9], stop=0.6e-9)
@@ -128,10 +181,11 @@ def test_operating_point_from_the_log():
         injection.operating_point(LOG.replace("0.699986", "nan"))
 
 
-def test_free_period_of_a_clock():
-    assert injection.free_period(ring_run(), VDD) == pytest.approx(RING, rel=1e-5)
+def test_free_period_of_a_ring():
+    assert injection.free_period(ring_run()) == pytest.approx(RING, rel=1e-5)
+    assert injection.free_period(ring_run(crossing=60e-12, stop=3e-9)) == pytest.approx(RING, rel=1e-5)
     with pytest.raises(MeasureError):
-        injection.free_period(ring_run(stop=0.5e-9), VDD)
+        injection.free_period(ring_run(stop=0.5e-9))
 
 
 def stages(time, crossing=30e-12):
@@ -164,11 +218,12 @@ def test_pulse_delay_puts_the_first_pulse_at_its_lead(phase, lead):
     assert reached == pytest.approx(lead, abs=1e-9)
 
 
-def test_phase_delays_interleave_on_half_a_cycle():
-    delays = np.array([bench.phase_delay(k, RING) for k in range(bench.PHASES)])
-    assert delays.min() == pytest.approx(-RING / 2) and delays.max() < RING / 2
-    folded = np.sort(np.mod(delays, RING / 2))
-    assert np.diff(folded) == pytest.approx(np.full(bench.PHASES - 1, RING / 2 / bench.PHASES))
+@pytest.mark.parametrize("count", [8, 12])
+def test_phase_delays_cover_half_a_cycle_from_the_earliest(count):
+    delays = np.array([bench.phase_delay(k, count, RING) for k in range(count)])
+    assert delays[0] == pytest.approx(bench.FIRST_EDGE_S - 0.2e-9)
+    assert np.diff(delays) == pytest.approx(np.full(count - 1, RING / 2 / count))
+    assert delays[-1] < delays[0] + RING / 2
 
 
 # ----------------------------------------------------------------------------
@@ -260,6 +315,16 @@ def test_narrowest_range_in_either_order():
         injection.narrowest({"f0p8": (0.02, -0.05)})
 
 
+def test_zero_correction_farthest_from_zero_in_either_order():
+    assert injection.farthest({"f0p8": -0.12, "f1p2": 0.05}) == ("f0p8", -0.12)
+    assert injection.farthest({"f1p2": 0.05, "f0p8": -0.12}) == ("f0p8", -0.12)
+    assert injection.farthest({"f0p8": 0.02, "f1p2": -0.01}) == ("f0p8", 0.02)
+    with pytest.raises(MeasureError):
+        injection.farthest({})
+    with pytest.raises(MeasureError):
+        injection.farthest({"f0p8": np.nan, "f1p2": 0.01})
+
+
 def test_edge_aims_sit_inside_each_edge():
     assert injection.edge_aims(-0.02, 0.06, 0.15) == (pytest.approx(-0.008), pytest.approx(0.048))
     with pytest.raises(MeasureError):
@@ -270,15 +335,15 @@ def test_edge_aims_sit_inside_each_edge():
 # Locking runs
 # ----------------------------------------------------------------------------
 
-def locked_run(ring_input=INPUT_PERIOD, stop=40 * INPUT_PERIOD):
-    """Input, ring/4 and ck0 in lock, with strobes every 4 input cycles and fixed decisions."""
+def locked_run(ring_input=INPUT_PERIOD, stop=40 * INPUT_PERIOD, ring=RING):
+    """Input, ring/4 and ck0 (of period ring) in lock, with strobes every 4 input cycles and fixed decisions."""
     time = np.arange(0, stop, STEP)
     strobes = 0.3e-9 + INPUT_PERIOD * np.array([1.5, 6.0, 9.5, 14.0, 17.5, 22.0])
     strobes += np.array([0, 5, -40, 12, 30, 0]) * 1e-12
     strobe = pulse(time, strobes, 20e-12)
     swing = 0.3 * np.sin(2 * np.pi * (time - 30e-12) / RING)
     wave = {"time": time, "v(src)": square(time, INPUT_PERIOD, 0.2e-9),
-            "v(ck_ring4)": square(time, ring_input, 0.25e-9), "v(ck0)": square(time, RING, 0.22e-9),
+            "v(ck_ring4)": square(time, ring_input, 0.25e-9), "v(ck0)": square(time, ring, 0.22e-9),
             f"v({STROBE_NODE})": strobe,
             f"v({CROSS_NODES[0]})": 0.35 + swing, f"v({CROSS_NODES[1]})": 0.35 - swing,
             "v(bb_cross)": np.where(time > strobes[2], VDD, 0.0),
@@ -307,24 +372,47 @@ def test_strobe_decisions_need_enough_strobes():
         injection.strobe_decisions(wave, VDD, 0.2e-9, 1, 2, INPUT_PERIOD / 2)
 
 
-def test_locking_figures_of_a_locked_and_a_slipping_run():
+def test_a_locked_ring_is_held():
     wave, _ = locked_run()
-    figures = injection.locking_figures(wave, VDD, INPUT_PERIOD, 20 * INPUT_PERIOD, 16, 8)
+    figures = injection.locking_figures(wave, VDD, RING, 20 * INPUT_PERIOD, 8, 0.01)
     assert figures["slips"] == 0 and figures["locked"] == 1
-    assert figures["jitter_ps"] < 0.05
-    slipping, _ = locked_run(ring_input=INPUT_PERIOD * (1 + 1 / 12))
-    figures = injection.locking_figures(slipping, VDD, INPUT_PERIOD, 20 * INPUT_PERIOD, 16, 8)
-    assert figures["slips"] == -1 and figures["locked"] == 0
+    assert figures["movement_ps"] < 0.05 and figures["jitter_ps"] < 0.05
+    # a free ring 1% off drifts 40 ps over four input cycles, a quarter of which is allowed
+    assert figures["limit_ps"] == pytest.approx(10.0)
+    assert injection.locking_figures(wave, VDD, RING, 20 * INPUT_PERIOD, 8, 0.0)["limit_ps"] == pytest.approx(2.0)
+
+
+def test_a_drifting_ring_is_not_held_before_it_slips():
+    # 0.4% fast: 16 ring periods of 1 ps each between edges eight apart
+    wave, _ = locked_run(ring=RING * 0.996)
+    figures = injection.locking_figures(wave, VDD, RING, 20 * INPUT_PERIOD, 8, 0.01)
+    assert figures["slips"] == 0 and figures["locked"] == 0
+    assert figures["movement_ps"] == pytest.approx(16.0, abs=0.5)
+    assert injection.locking_figures(wave, VDD, RING, 20 * INPUT_PERIOD, 8, 0.03)["locked"] == 1
+
+
+@pytest.mark.parametrize("share, slips", [(1 - 1 / 24, 1), (1 + 1 / 24, -1)])
+def test_slips_are_counted_with_their_sign(share, slips):
+    wave, _ = locked_run(ring=RING * share)
+    figures = injection.locking_figures(wave, VDD, RING, 20 * INPUT_PERIOD, 8, 0.05)
+    assert figures["slips"] == slips and figures["locked"] == 0
+
+
+def test_locking_figures_need_the_whole_window():
+    wave, _ = locked_run()
     with pytest.raises(MeasureError):
-        injection.locking_figures(wave, VDD, INPUT_PERIOD, 23.5 * INPUT_PERIOD, 16, 8)
+        injection.locking_figures(wave, VDD, RING, 33 * INPUT_PERIOD, 8, 0.01)
+    del wave["v(src)"]
+    with pytest.raises(MeasureError):
+        injection.locking_figures(wave, VDD, RING, 20 * INPUT_PERIOD, 8, 0.01)
 
 
-def test_jitter_is_read_over_the_first_cycles_of_the_window():
+def test_jitter_is_read_over_the_window():
     wave, _ = locked_run()
     late = wave["time"] > 30 * INPUT_PERIOD
     wave["v(ck0)"] = np.where(late, square(wave["time"] - 3e-12, RING, 0.22e-9), wave["v(ck0)"])
-    assert injection.locking_figures(wave, VDD, INPUT_PERIOD, 20 * INPUT_PERIOD, 16, 8)["jitter_ps"] < 0.05
-    assert injection.locking_figures(wave, VDD, INPUT_PERIOD, 20 * INPUT_PERIOD, 16, 12)["jitter_ps"] > 1
+    assert injection.locking_figures(wave, VDD, RING, 20 * INPUT_PERIOD, 8, 0.01)["jitter_ps"] < 0.05
+    assert injection.locking_figures(wave, VDD, RING, 24 * INPUT_PERIOD, 8, 0.01)["jitter_ps"] > 1
 
 
 # ----------------------------------------------------------------------------
@@ -332,45 +420,67 @@ def test_jitter_is_read_over_the_first_cycles_of_the_window():
 # ----------------------------------------------------------------------------
 
 def fake_hz(band, dac):
-    """A band bank of 5% steps and a DAC whose gain doubles over its range."""
-    return 3e9 * (1 + 0.05 * band) * (1 + 6.7e-5 * dac + 3.3e-8 * dac ** 2)
+    """A band bank whose period grows 6% a band, and a DAC whose gain doubles over its range."""
+    return (1 + 6.7e-5 * dac + 3.3e-8 * dac ** 2) / (130e-12 * (1 + 0.06 * (31 - band)))
 
 
-def test_place_reaches_into_the_next_band(monkeypatch, tmp_path):
+def fake_point(band, dac):
+    return tuning.Point(band, dac, fake_hz(band, dac) / 1e9, 0.4, 1.0, {"xcore.s0p": 0.1})
+
+
+def line_table(folder=None):
+    return bench.Table(folder, {(band, bench.LINE_CODE): fake_point(band, bench.LINE_CODE)
+                                for band in bench.LINE_BANDS})
+
+
+def test_next_code_from_the_line_one_point_and_two():
+    target = 3.2e9
+    assert bench.next_code({}, target / (1 + 100 * bench.DAC_GAIN), target) == pytest.approx(612)
+    assert bench.next_code({400: target / (1 + 50 * bench.DAC_GAIN)}, 0.0, target) == pytest.approx(450)
+    # two points: the secant, in either order
+    for known in ({300: 3.0e9, 700: 3.4e9}, {700: 3.4e9, 300: 3.0e9}):
+        assert bench.next_code(known, 0.0, target) == pytest.approx(500)
+    with pytest.raises(MeasureError):
+        bench.next_code({300: 3.4e9, 700: 3.0e9}, 0.0, target)
+
+
+@pytest.mark.parametrize("target_band, code", [(7, 200), (22, 900)])
+def test_four_times_reaches_the_target(monkeypatch, tmp_path, target_band, code):
     runs = []
 
-    def frequencies(corner, folder, points, jobs, estimates):
-        runs.extend(points)
-        found = {key: tuning.Point(*key, fake_hz(*key) / 1e9, 0.0, 0.0, {}) for key in points}
-        for point in found.values():
-            estimates.add(point)
-        return found
+    def measure_point(corner, folder, band, dac, near=None):
+        assert near is not None and near.snapshot
+        runs.append((band, dac))
+        return fake_point(band, dac)
 
-    monkeypatch.setattr(bench.tuning, "frequencies", frequencies)
-    case = bench.Case("f0p8", 0.8e9)
-    band, dac = 5, 500
-    points = {(band, code): tuning.Point(band, code, fake_hz(band, code) / 1e9, 0.0, 0.0, {})
-              for code in (0, dac, 1023)}
-    tuned = bench.Tuned(case, bench.Table(tmp_path, points), band)
-    corner = None
-    for aim in (-0.002, 0.004, 0.09):
-        before = len(runs)
-        point = bench.place(corner, tuned, fake_hz(band, dac) / (4 * case.f_in) - 1 + aim, 1e-4)
-        assert tuned.detuning(point) == pytest.approx(fake_hz(band, dac) / 3.2e9 - 1 + aim, abs=1e-4)
-        assert len(runs) - before <= 5
-    assert point.band == band + 1
+    monkeypatch.setattr(bench.tuning, "measure_point", measure_point)
+    monkeypatch.setattr(bench, "tuning_price", lambda *args: (572, 1.0))
+    f_in = fake_hz(target_band, code) / 4
+    tuned = bench.Tuned(bench.Case("f", f_in), line_table(tmp_path), 0, dcc=256)
+    bench.four_times(None, tuned)
+    assert abs(tuned.detuning(tuned.point)) <= bench.CODE_PCT / 100
+    assert len(runs) <= 3
+    assert tuned.point.ghz * 1e9 == pytest.approx(fake_hz(tuned.band, tuned.dac))
 
-    # a known point within the tolerance is taken without a run
-    before = len(runs)
-    again = bench.place(corner, tuned, tuned.detuning(point) + 5e-5, 1e-4)
-    assert again is point and len(runs) == before
+
+def test_four_times_fails_beyond_every_band(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.tuning, "measure_point", lambda corner, folder, band, dac, near=None:
+                        fake_point(band, dac))
+    monkeypatch.setattr(bench, "tuning_price", lambda *args: (572, 1.0))
+    tuned = bench.Tuned(bench.Case("f", 40e9), line_table(tmp_path), 0, dcc=256)
     with pytest.raises(MeasureError):
-        bench.place(corner, tuned, 9.0, 1e-4)
+        bench.four_times(None, tuned)
+
+
+def test_tuning_axis_of_a_top_ring_running_fast():
+    tuned = bench.Tuned(bench.Case("f", 0.8e9), None, 0, scale=1.002)
+    assert tuned.tuning_axis(0.0) == pytest.approx(-0.002 / 1.002)
+    assert tuned.tuning_axis(0.01) == pytest.approx(1.01 / 1.002 - 1)
 
 
 def test_band_guess_on_a_line_of_periods():
     def table(*hz):
-        return bench.Table(None, {(band, 512): tuning.Point(band, 512, f / 1e9, 0.0, 0.0, {})
+        return bench.Table(None, {(band, bench.LINE_CODE): tuning.Point(band, bench.LINE_CODE, f / 1e9, 0.0, 0.0, {})
                                   for band, f in zip(bench.LINE_BANDS, hz)})
 
     line = table(1 / (500e-12 - 14 * 5e-12), 1 / (500e-12 - 28 * 5e-12))
