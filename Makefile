@@ -7,7 +7,7 @@ CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 RUNS    := build/runs
 
-.PHONY: all deps test check loop ring injection outputs carry kick strobe crossings loop-whole loop-dev signoff pending clean
+.PHONY: all deps test check loop ring injection injection-sweep outputs carry kick strobe crossings loop-whole loop-dev signoff pending clean
 
 all: test
 
@@ -35,7 +35,11 @@ ring: deps
 # Each lays the corner as signoff does in its own folder under build/runs.
 
 injection: deps
-	$(PYTHON) tools/run_bench.py benches/injection.py --full --corner $(CORNER) --out $(RUNS)/injection_$(CORNER)
+	$(PYTHON) tools/run_bench.py benches/injection.py --corner $(CORNER) --out $(RUNS)/injection_$(CORNER)
+
+# Injection bench with the detuning sweep (tracking frozen, gating on) at both inputs
+injection-sweep: deps
+	$(PYTHON) tools/run_bench.py benches/injection.py --full --corner $(CORNER) --out $(RUNS)/injection_sweep_$(CORNER)
 
 outputs: deps
 	$(PYTHON) tools/run_bench.py benches/outputs.py --corner $(CORNER) --out $(RUNS)/outputs_$(CORNER)

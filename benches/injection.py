@@ -322,7 +322,7 @@ def earliest_delay():
 def reference_run(corner, tuned):
     """Free-running top at the curve's code, with no pulse, its input as early as any curve run's."""
     case = tuned.case
-    stop = MARKER_BY_S + (0.5 + injection.READ_TO + injection.SHIFT_MOST) * case.ring_period
+    stop = MARKER_BY_S + (0.75 + injection.READ_AT + injection.SHIFT_MOST) * case.ring_period
     wave, log = run_deck(corner, tuned, case, "reference", f"injection reference {case.name}",
                          window_drive(tuned, None, None), stop, earliest_delay())
     tuned.chain = {node: value for node, value in injection.operating_point(log).items()
@@ -351,7 +351,7 @@ def phase_run(corner, tuned, k, count):
     delay = phase_delay(k, count, case.ring_period)
     centre = tuned.marker + delay - earliest_delay()
     drive = window_drive(tuned, max(10e-12, centre - case.period / 4), centre + case.period / 4)
-    stop = centre + (injection.READ_TO + injection.SHIFT_MOST) * case.ring_period
+    stop = centre + (0.25 + injection.READ_AT + injection.SHIFT_MOST) * case.ring_period
     wave, _ = run_deck(corner, tuned, case, f"phase{k:02d}", f"injection phase {k} {case.name}", drive, stop,
                        delay)
     lead, correction = injection.curve_point(tuned.reference, wave, corner.vdd, tuned.period)

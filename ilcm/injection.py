@@ -28,10 +28,10 @@ GRID        = 2000           # leads tried for a fixed point over HALF
 MIN_POINTS  = 6
 
 # single-pulse runs
-READ_FROM   = 1.0            # the stage-0 crossing that gives the correction lies
-READ_TO     = 1.5            # this many ring cycles after the pulse centre
+READ_AT     = RING_CYCLES    # the correction is read where the next pulse would come
 SHIFT_MOST  = 0.3            # largest correction that a run leaves room for
-SAME_BEFORE = 0.5e-12        # largest stage-0 difference from the reference ahead of the pulse
+SAME_BEFORE = 0.5e-12        # largest stage-1 difference from the reference ahead of the pulse
+PULSE_START = 0.1            # share of vdd where a pulse starts to act
 
 # locking runs
 SKIP_EDGES  = 8              # input edges from one skipped pulse to the next
@@ -148,11 +148,13 @@ def curve_point(reference, injected, vdd, ring_period):
 
     The lead is the pulse centre less the nearest stage-1 crossing of the free-running
     ring, so a ring running ahead of the pulse has a positive lead. The correction is how
-    much later stage 0 crosses than in the reference run, READ_FROM to READ_TO ring
-    cycles after the pulse, so a pulse that holds a leading ring back gives a positive
-    correction. Stage 0 is read rather than ck0 because its slow differential edge
-    agrees within 0.05 ps between two time grids at 50 time steps a
-    cycle, where ck0's sharp edge moves by 1 ps.
+    much later stage 1 crosses than in the reference run at the crossing nearest READ_AT
+    ring cycles after the pulse, where the next pulse would meet it, so a pulse that holds
+    a leading ring back gives a positive correction. A pulse near a crossing disturbs the
+    ring's swing, which settles over more than a cycle, so an earlier crossing would read
+    a different curve. Stage 1 is read rather than ck0 because its slow differential edge
+    agrees within 0.05 ps between two time grids at 50 time steps a cycle, where ck0's
+    sharp edge moves by 1 ps.
     """
     if pulse_centres(reference, vdd).size:
         raise MeasureError("the reference run has an injection pulse")
@@ -160,30 +162,29 @@ def curve_point(reference, injected, vdd, ring_period):
     if centres.size != 1:
         raise MeasureError(f"{centres.size} injection pulses, not exactly one")
     centre = centres[0]
+    start = measure.crossings(vector(injected, "time"), vector(injected, PULSE), PULSE_START * vdd, "rise")[0]
 
-    crossings = stage_1_crossings(reference)
-    if crossings.size < 2 or not crossings[0] < centre < crossings[-1]:
+    free = stage_1_crossings(reference)
+    if free.size < 2 or not free[0] < centre < free[-1]:
         raise MeasureError("the reference stage-1 crossings do not surround the pulse")
-    nearest = crossings[np.argmin(np.abs(crossings - centre))]
-    lead = (centre - nearest) / ring_period
+    lead = (centre - free[np.argmin(np.abs(free - centre))]) / ring_period
     if abs(lead) > HALF / 2 + 0.02:
         raise MeasureError(f"stage 1 is {lead:.3f} cycles from the pulse, the ring is not running")
 
     # both runs start from one state, so their crossings pair up by index
-    free = pair_crossings(reference, STAGE_0)
-    moved = pair_crossings(injected, STAGE_0)
-    before = np.flatnonzero(free[:moved.size] < centre)
+    moved = stage_1_crossings(injected)
+    before = np.flatnonzero(free[:moved.size] < start)
     if before.size == 0:
-        raise MeasureError("no stage-0 crossing before the pulse")
+        raise MeasureError("no stage-1 crossing before the pulse")
     if np.max(np.abs(moved[before] - free[before])) > SAME_BEFORE:
-        raise MeasureError("stage 0 differs from the reference run before the pulse")
-    chosen = np.flatnonzero((free >= centre + READ_FROM * ring_period) & (free < centre + READ_TO * ring_period))
-    if chosen.size != 1:
-        raise MeasureError(f"{chosen.size} reference stage-0 crossings {READ_FROM} to {READ_TO} cycles "
-                           "after the pulse, not one")
-    if chosen[0] >= moved.size:
-        raise MeasureError("the injected run ends before its stage-0 crossing")
-    return float(lead), float((moved[chosen[0]] - free[chosen[0]]) / ring_period)
+        raise MeasureError("stage 1 differs from the reference run before the pulse")
+    read = centre + READ_AT * ring_period
+    if vector(reference, "time")[-1] < read + HALF / 2 * ring_period:
+        raise MeasureError(f"the reference run ends before {READ_AT} cycles after the pulse")
+    chosen = int(np.argmin(np.abs(free - read)))
+    if chosen >= moved.size:
+        raise MeasureError("the injected run ends before its stage-1 crossing")
+    return float(lead), float((moved[chosen] - free[chosen]) / ring_period)
 
 
 def operating_point(log):

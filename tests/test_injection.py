@@ -47,13 +47,13 @@ def pulse(time, centres, width=40e-12):
 
 
 def ring_run(shift=0.0, centres=(), crossing=30e-12, stop=1.6e-9):
-    """A ring whose stage 0 and ck0 move by shift over the half cycle that follows the first pulse.
+    """A ring whose stages and ck0 move by shift over the cycle that follows the first pulse.
 
     Stage 1 crosses at crossing + k * RING / 2 and stage 0 an eighth of a cycle earlier.
     """
     time = np.arange(0, stop, STEP)
-    moved = shift * np.clip((time - centres[0]) / (RING / 2), 0, 1) if centres else np.zeros_like(time)
-    swing = 0.3 * np.sin(2 * np.pi * (time - crossing) / RING)
+    moved = shift * np.clip((time - centres[0]) / RING, 0, 1) if centres else np.zeros_like(time)
+    swing = 0.3 * np.sin(2 * np.pi * (time - moved - crossing) / RING)
     ahead = 0.3 * np.sin(2 * np.pi * (time - moved - crossing + RING / 8) / RING)
     return {"time": time, "v(ck0)": square(time - moved, RING, 40e-12),
             "v(xtop.pulse)": pulse(time, centres), "v(xtop.xcore.s1p)": 0.35 + swing,
@@ -141,8 +141,8 @@ def test_curve_point_needs_exactly_one_pulse():
 def test_curve_point_rejects_a_run_that_differs_before_the_pulse():
     reference = ring_run()
     injected = ring_run(10e-12, [0.8e-9])
-    injected["v(xtop.xcore.s0p)"] = np.roll(injected["v(xtop.xcore.s0p)"], 6)
-    injected["v(xtop.xcore.s0n)"] = np.roll(injected["v(xtop.xcore.s0n)"], 6)
+    injected["v(xtop.xcore.s1p)"] = np.roll(injected["v(xtop.xcore.s1p)"], 6)
+    injected["v(xtop.xcore.s1n)"] = np.roll(injected["v(xtop.xcore.s1n)"], 6)
     with pytest.raises(MeasureError):
         injection.curve_point(reference, injected, VDD, RING)
 
@@ -150,7 +150,7 @@ def test_curve_point_rejects_a_run_that_differs_before_the_pulse():
 def test_curve_point_needs_every_vector_and_a_long_run():
     reference = ring_run()
     injected = ring_run(10e-12, [0.5e-9])
-    del injected["v(xtop.xcore.s0n)"]
+    del injected["v(xtop.xcore.s1n)"]
     with pytest.raises(MeasureError):
         injection.curve_point(reference, injected, VDD, RING)
     short = ring_run(10e-12, [0.5e-9], stop=0.6e-9)
