@@ -29,13 +29,13 @@ loop: deps
 ring: deps
 	signoff sim $(CONFIG) ring --corner $(CORNER)
 
+injection: deps
+	signoff sim $(CONFIG) injection --corner $(CORNER)
+
 # ----------------------------------------------------------------------------
 # Design runs outside CI
 # ----------------------------------------------------------------------------
 # Each lays the corner as signoff does in its own folder under build/runs.
-
-injection: deps
-	$(PYTHON) tools/run_bench.py benches/injection.py --corner $(CORNER) --out $(RUNS)/injection_$(CORNER)
 
 # Injection bench with the detuning sweep (tracking frozen, gating on) at both inputs
 injection-sweep: deps

@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ilcm import injection, measure, spice, tuning  # noqa: E402
 from ilcm.dcc_search import find_code  # noqa: E402
 from ilcm.measure import MeasureError  # noqa: E402
-from ilcm.top import (CROSS_NODES, SHUNTS, STROBE_NODE, bits, input_pwl, run_top, static_drive,  # noqa: E402
+from ilcm.top import (CROSS_NODES, EDGE_S, SHUNTS, STROBE_NODE, bits, input_pwl, run_top, static_drive,  # noqa: E402
                       top_deck)
 
 # ----------------------------------------------------------------------------
@@ -305,7 +305,8 @@ def run_deck(corner, tuned, case, name, title, drive, stop, delay=0.0):
     print(f"# price {tuned.case.name} {name}: {count} transistors, {stop / case.ring_period * STEPS_A_CYCLE:.0f} "
           f"time points, {seconds:.0f} CPU s", flush=True)
     folder = corner.folder / tuned.case.name / "runs"
-    log, _ = run_top(deck, folder, name)
+    log, used = run_top(deck, folder, name)
+    print(f"# cpu {tuned.case.name} {name}: {used:.0f} s", flush=True)
     return measure.read_wrdata(folder / f"{name}.txt"), log
 
 
@@ -411,7 +412,8 @@ def locking_run(corner, tuned, detuning, label, index, strobes):
     delay = injection.pulse_delay(phase, frequency, tuned.first_pulse, target)
     first = tuned.first_pulse + delay
     t_on = first - case.period / 4
-    stop = first + (LOCK_CYCLES + 0.5) * case.period + 1.3 * case.ring_period
+    edges = np.array([t for t, _ in input_pwl(case, first + case.period, delay=delay)[1::2]]) + EDGE_S / 2
+    stop = edges[edges >= first][0] + LOCK_CYCLES * case.period + 1.2 * case.ring_period
     name = f"lock{index:02d}"
     wave, _ = run_deck(corner, tuned, case, name, f"injection {label} {case.name} at {detuning * 100:+.3f}%",
                        static_drive(case, tuned.band, tuned.dac, tuned.dcc, t_on), stop, delay)

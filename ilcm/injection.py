@@ -34,9 +34,8 @@ SAME_BEFORE = 0.5e-12        # largest stage-1 difference from the reference ahe
 PULSE_START = 0.1            # share of vdd where a pulse starts to act
 
 # locking runs
-SKIP_EDGES  = 8              # input edges from one skipped pulse to the next
-HELD_SHARE  = 0.25           # a held ring moves less than this share of its free drift
-HELD_FLOOR  = 2e-12          # and may always move this much over SKIP_EDGES edges
+HELD_SHARE  = 0.1            # a held ring moves less than this share of its free drift
+HELD_FLOOR  = 2e-12          # and may always move this much over one skip pattern
 
 # pricing
 RATE_S      = 50e-6          # CPU seconds a transistor a time point, loaded machine
@@ -450,15 +449,18 @@ def locking_figures(wave, vdd, ring_period, start, cycles, detuning):
     """Slips, phase movement and ck0 jitter of a locking run over cycles input cycles from start.
 
     A ring is locked when it slips no ring period and its phase moves, from one input edge
-    to the edge SKIP_EDGES later (the same place in the skip pattern), by less than
-    HELD_SHARE of what a free ring at this detuning drifts over that span, or HELD_FLOOR.
-    A ring a little outside its range can take longer than the window to slip, and the
-    movement catches it.
+    to the edge one skip pattern later (the same place in the pattern, since the skips lie
+    seven and nine pulses apart), by less than HELD_SHARE of what a free ring at this
+    detuning drifts over that span, or HELD_FLOOR. A ring a little outside its range can
+    take longer than the window to slip, and the movement catches it.
     """
     inputs, phases = held_phases(wave, vdd, ring_period, start, cycles)
+    pattern = len(GATED)
+    if phases.size <= pattern:
+        raise MeasureError(f"{phases.size} input edges, too few for a skip pattern of {pattern} pulses")
     slips = int(round((phases[0] - phases[-1]) / ring_period))
-    movement = float(np.max(np.abs(phases[SKIP_EDGES:] - phases[:-SKIP_EDGES])))
-    drift = abs(detuning) * ring_period * 2 * SKIP_EDGES
+    movement = float(np.max(np.abs(phases[pattern:] - phases[:-pattern])))
+    drift = abs(detuning) * ring_period * RING_CYCLES * pattern
     limit = max(HELD_FLOOR, HELD_SHARE * drift)
     edges = measure.crossings(vector(wave, "time"), vector(wave, OUTPUT), vdd / 2, "rise")
     window = edges[(edges >= inputs[0]) & (edges < inputs[-1])]

@@ -377,14 +377,14 @@ def test_a_locked_ring_is_held():
     figures = injection.locking_figures(wave, VDD, RING, 20 * INPUT_PERIOD, 8, 0.01)
     assert figures["slips"] == 0 and figures["locked"] == 1
     assert figures["movement_ps"] < 0.05 and figures["jitter_ps"] < 0.05
-    # a free ring 1% off drifts 40 ps over four input cycles, a quarter of which is allowed
-    assert figures["limit_ps"] == pytest.approx(10.0)
+    # a free ring 1% off drifts 80 ps over eight input cycles, a tenth of which is allowed
+    assert figures["limit_ps"] == pytest.approx(8.0)
     assert injection.locking_figures(wave, VDD, RING, 20 * INPUT_PERIOD, 8, 0.0)["limit_ps"] == pytest.approx(2.0)
 
 
 def test_a_drifting_ring_is_not_held_before_it_slips():
-    # 0.4% fast: 16 ring periods of 1 ps each between edges eight apart
-    wave, _ = locked_run(ring=RING * 0.996)
+    # 0.2% fast: 32 ring periods of 0.5 ps each between edges sixteen apart
+    wave, _ = locked_run(ring=RING * 0.998)
     figures = injection.locking_figures(wave, VDD, RING, 20 * INPUT_PERIOD, 8, 0.01)
     assert figures["slips"] == 0 and figures["locked"] == 0
     assert figures["movement_ps"] == pytest.approx(16.0, abs=0.5)
@@ -402,6 +402,8 @@ def test_locking_figures_need_the_whole_window():
     wave, _ = locked_run()
     with pytest.raises(MeasureError):
         injection.locking_figures(wave, VDD, RING, 33 * INPUT_PERIOD, 8, 0.01)
+    with pytest.raises(MeasureError):
+        injection.locking_figures(wave, VDD, RING, 20 * INPUT_PERIOD, 7, 0.01)
     del wave["v(src)"]
     with pytest.raises(MeasureError):
         injection.locking_figures(wave, VDD, RING, 20 * INPUT_PERIOD, 8, 0.01)
