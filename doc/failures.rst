@@ -155,6 +155,50 @@ Detector clock 7 ps late
    Three inverters from the delay line to bb_gate put clk_bb 7.3 ps after the pulse
    centre. tap_mid is taken from one inverter on the first RC node.
 
+Injection bench over its CPU budget
+   The injection bench took 27 CPU minutes at tt against a share of 8: twelve
+   single-pulse runs an input at 100 time steps a ring cycle, two edge runs of 16 input
+   cycles, a frozen sweep and a tuning-deck point for every detuning (hand run,
+   schematic). The sweep is now ``make injection-sweep``. The curve runs at 50 steps a
+   cycle and its first input edge comes at 20 ps, the edge runs hold 8 input cycles,
+   and every locking run keeps the curve's code and sets its detuning by the input
+   frequency, so only the two codes for four times the input are tuned.
+
+ck0 read at 50 time steps a cycle
+   At 50 time steps a ring cycle, ck0 in a single-pulse run differed from the reference
+   run by up to 1.25 ps before the pulse, where the two runs should agree, because its
+   sharp edge interpolates differently on two time grids (development runs at tt, 0.8 GHz
+   input). The differential crossings of stages 0 and 1 agreed within 0.05 ps on the
+   same runs, so the correction is read on stage 1.
+
+Correction read a cycle after the pulse
+   Where the pulse lands close to a stage-1 crossing, the shift of stage 0 still grew
+   from 24.05 to 26.67 ps between 0.65 and 1.65 ring cycles after the pulse (development
+   run at tt, 0.8 GHz input, lead +0.22 cycles), because the pulse disturbs the ring's
+   swing as well as its phase. The curve's extremes lie there and set the lock range, so
+   the correction is read at the stage-1 crossing nearest two ring cycles after the
+   pulse, where the next pulse would meet the ring.
+
+Crossing inside the pulse's leading edge
+   A stage-0 crossing 3.8 ps before the pulse centre had already moved 0.56 ps, so a
+   curve run failed its check that the ring matches the reference before the pulse
+   (tt, 1.2 GHz input). Only crossings before the pulse reaches a tenth of vdd are
+   compared.
+
+Tuning run sized for the wrong band
+   The tuning deck sizes a run's time step and length from the point it starts from. Band
+   14 started from band 28's state was sized for a ring 7% slower than band 28, ended
+   before its windows and was run again at the 0.8 GHz floor, 46 CPU seconds for one
+   point. The bench hands over the start point with the frequency that the band line
+   predicts.
+
+Lock test on edges four input cycles apart
+   The first lock test compared the ck0 phase at input edges four input cycles apart.
+   The skipped pulses lie seven and nine pulses apart, so one edge of each pair sat
+   after a skip and the other did not, and a locked ring at the fast edge read a
+   movement of 26.5 ps (tt, 0.8 GHz input, +4.25%). Edges one whole skip pattern apart
+   (eight input cycles) moved 0.5 ps in the same run.
+
 1.3 Comparators and converters
 ==============================
 
