@@ -6,6 +6,7 @@
 import argparse
 import dataclasses
 import os
+import re
 import resource
 import sys
 import threading
@@ -20,7 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ilcm import injection, measure, spice, tuning  # noqa: E402
 from ilcm.dcc_search import find_code  # noqa: E402
 from ilcm.measure import MeasureError  # noqa: E402
-from ilcm.top import (CROSS_NODES, EDGE_S, SHUNTS, STROBE_NODE, bits, input_pwl, run_top, static_drive,  # noqa: E402
+from ilcm.top import (CROSS_NODES, EDGE_S, SHUNTS, STROBE_NODE, bits, input_pwl, static_drive,  # noqa: E402
                       top_deck)
 
 # ----------------------------------------------------------------------------
@@ -100,6 +101,7 @@ class Tuned:
     scale: float = None
     first_pulse: float = None
     curve: tuple = None
+    shunt: float = None
 
     def detuning(self, point):
         return point.ghz * 1e9 / (4 * self.case.f_in) - 1
@@ -292,6 +294,10 @@ def run_deck(corner, tuned, case, name, title, drive, stop, delay=0.0):
     which every run at the same input shares. Gmin stepping is skipped, because it fails
     on this deck after about a minute and the solve from the clamped state converges in
     seconds.
+
+    The reference run takes the first node shunt that runs, and every other run of the
+    input uses the same one, so that the runs compared differ by the pulse alone. In band
+    0 at ff the 1 Gohm shunt gave a time step too small at 0.30 ns where 100 Mohm ran.
     """
     start = dict(tuned.chain, **start_state(tuned.point))
 
@@ -299,14 +305,24 @@ def run_deck(corner, tuned, case, name, title, drive, stop, delay=0.0):
         return top_deck(corner, case, title, drive, stop, None, SAVES, f"{name}.txt", STEPS_A_CYCLE, shunt,
                         start=start, delay=delay, options=SOLVER)
 
-    text = deck(SHUNTS[0])
+    shunts = SHUNTS if tuned.shunt is None else (tuned.shunt,)
+    text = deck(shunts[0])
     count = injection.transistors(text, *injection.read_includes(text))
     seconds = injection.price(count, stop, case.ring_period / STEPS_A_CYCLE)
     print(f"# price {tuned.case.name} {name}: {count} transistors, {stop / case.ring_period * STEPS_A_CYCLE:.0f} "
           f"time points, {seconds:.0f} CPU s", flush=True)
     folder = corner.folder / tuned.case.name / "runs"
-    log, used = run_top(deck, folder, name)
-    print(f"# cpu {tuned.case.name} {name}: {used:.0f} s", flush=True)
+    for shunt in shunts:
+        try:
+            log, _ = spice.run(deck(shunt), folder, name)
+            break
+        except spice.SpiceError as error:
+            if shunt == shunts[-1] or not re.search(r"op failed|operating point|timestep too small", str(error),
+                                                    re.IGNORECASE):
+                raise
+            print(f"# {tuned.case.name} {name} with a {shunt:g} ohm node shunt: {error}; "
+                  "trying the next shunt", flush=True)
+    tuned.shunt = shunt
     return measure.read_wrdata(folder / f"{name}.txt"), log
 
 
