@@ -31,6 +31,7 @@ from ilcm.top import (CROSS_NODES, EDGE_S, SHUNTS, STROBE_NODE, bits, input_pwl,
 STEPS_A_CYCLE = 50
 JOBS          = min(2, max(1, int(os.environ.get("ILCM_JOBS", "2"))))
 SOLVER        = "gminsteps=0"
+NUDGE_S       = 0.5e-12      # input moved for a second try after a time step too small
 
 # tuning
 LINE_BANDS    = (14, 28)     # bands that fix the band line at DAC mid-scale
@@ -298,12 +299,16 @@ def run_deck(corner, tuned, case, name, title, drive, stop, delay=0.0):
     The reference run takes the first node shunt that runs, and every other run of the
     input uses the same one, so that the runs compared differ by the pulse alone. In band
     0 at ff the 1 Gohm shunt gave a time step too small at 0.30 ns where 100 Mohm ran.
+    A run that still stops with a time step too small is run once more with its input
+    NUDGE_S later, which moved a curve run at ff past its stop; the lead is read from
+    the run itself, so its point stays exact. Returns the waveforms, the log and the
+    input delay that ran.
     """
     start = dict(tuned.chain, **start_state(tuned.point))
 
-    def deck(shunt):
+    def deck(shunt, moved=delay):
         return top_deck(corner, case, title, drive, stop, None, SAVES, f"{name}.txt", STEPS_A_CYCLE, shunt,
-                        start=start, delay=delay, options=SOLVER)
+                        start=start, delay=moved, options=SOLVER)
 
     shunts = SHUNTS if tuned.shunt is None else (tuned.shunt,)
     text = deck(shunts[0])
@@ -312,18 +317,20 @@ def run_deck(corner, tuned, case, name, title, drive, stop, delay=0.0):
     print(f"# price {tuned.case.name} {name}: {count} transistors, {stop / case.ring_period * STEPS_A_CYCLE:.0f} "
           f"time points, {seconds:.0f} CPU s", flush=True)
     folder = corner.folder / tuned.case.name / "runs"
-    for shunt in shunts:
+    attempts = [(shunt, delay) for shunt in shunts] + [(shunts[-1], delay + NUDGE_S)]
+    for number, (shunt, moved) in enumerate(attempts):
         try:
-            log, _ = spice.run(deck(shunt), folder, name)
+            log, _ = spice.run(deck(shunt, moved), folder, name)
             break
         except spice.SpiceError as error:
-            if shunt == shunts[-1] or not re.search(r"op failed|operating point|timestep too small", str(error),
-                                                    re.IGNORECASE):
+            collapsed = re.search(r"timestep too small", str(error), re.IGNORECASE)
+            no_start = re.search(r"op failed|operating point", str(error), re.IGNORECASE)
+            if number == len(attempts) - 1 or not (collapsed or (no_start and shunt != shunts[-1])):
                 raise
-            print(f"# {tuned.case.name} {name} with a {shunt:g} ohm node shunt: {error}; "
-                  "trying the next shunt", flush=True)
+            print(f"# {tuned.case.name} {name} with a {shunt:g} ohm node shunt and an input delay of "
+                  f"{moved * 1e12:.2f} ps: {error}; trying again", flush=True)
     tuned.shunt = shunt
-    return measure.read_wrdata(folder / f"{name}.txt"), log
+    return measure.read_wrdata(folder / f"{name}.txt"), log, moved
 
 
 # ----------------------------------------------------------------------------
@@ -340,7 +347,7 @@ def reference_run(corner, tuned):
     """Free-running top at the curve's code, with no pulse, its input as early as any curve run's."""
     case = tuned.case
     stop = MARKER_BY_S + (0.75 + injection.READ_AT + injection.SHIFT_MOST) * case.ring_period
-    wave, log = run_deck(corner, tuned, case, "reference", f"injection reference {case.name}",
+    wave, log, _ = run_deck(corner, tuned, case, "reference", f"injection reference {case.name}",
                          window_drive(tuned, None, None), stop, earliest_delay())
     tuned.chain = {node: value for node, value in injection.operating_point(log).items()
                    if node.startswith("xtop.") and not node.startswith("xtop.xcore.")}
@@ -369,8 +376,8 @@ def phase_run(corner, tuned, k, count):
     centre = tuned.marker + delay - earliest_delay()
     drive = window_drive(tuned, max(10e-12, centre - case.period / 4), centre + case.period / 4)
     stop = centre + (0.25 + injection.READ_AT + injection.SHIFT_MOST) * case.ring_period
-    wave, _ = run_deck(corner, tuned, case, f"phase{k:02d}", f"injection phase {k} {case.name}", drive, stop,
-                       delay)
+    wave, _, delay = run_deck(corner, tuned, case, f"phase{k:02d}", f"injection phase {k} {case.name}", drive,
+                              stop, delay)
     lead, correction = injection.curve_point(tuned.reference, wave, corner.vdd, tuned.period)
     return k, delay, lead, correction, injection.pulse_centres(wave, corner.vdd)[0] - delay
 
@@ -431,8 +438,8 @@ def locking_run(corner, tuned, detuning, label, index, strobes):
     edges = np.array([t for t, _ in input_pwl(case, first + case.period, delay=delay)[1::2]]) + EDGE_S / 2
     stop = edges[edges >= first][0] + LOCK_CYCLES * case.period + 1.2 * case.ring_period
     name = f"lock{index:02d}"
-    wave, _ = run_deck(corner, tuned, case, name, f"injection {label} {case.name} at {detuning * 100:+.3f}%",
-                       static_drive(case, tuned.band, tuned.dac, tuned.dcc, t_on), stop, delay)
+    wave, _, _ = run_deck(corner, tuned, case, name, f"injection {label} {case.name} at {detuning * 100:+.3f}%",
+                          static_drive(case, tuned.band, tuned.dac, tuned.dcc, t_on), stop, delay)
     figures = injection.locking_figures(wave, corner.vdd, tuned.period, first, LOCK_CYCLES, detuning)
     leads, decisions = injection.strobe_decisions(wave, corner.vdd, t_on, 0, strobes, case.period / 4)
     figures.update(case=tuned.case.name, label=label, detuning_pct=detuning * 100,

@@ -541,3 +541,44 @@ def test_decision_zero_takes_a_run_at_one_half_once():
     touch = [point(-1.0, 1, 1, 0.0), point(-0.2, 1, 1, 0.5), point(0.2, 1, 1, 0.0)]
     assert injection.decision_zero(touch) == []
     assert injection.decision_zero([point(-0.2, 1, 1, 0.5), point(0.2, 1, 1, 1.0)]) == [pytest.approx(-0.2)]
+
+
+# ----------------------------------------------------------------------------
+# Whole-top runs
+# ----------------------------------------------------------------------------
+
+def top_run(monkeypatch, tmp_path, errors, shunt=None):
+    """run_deck with ngspice replaced by a stand-in that raises the given errors in turn."""
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        if errors:
+            raise bench.spice.SpiceError(errors.pop(0))
+        return "log", 1.0
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    monkeypatch.setattr(bench.measure, "read_wrdata", lambda path: {"time": np.zeros(2)})
+    monkeypatch.setattr(bench.injection, "read_includes", lambda text: [])
+    monkeypatch.setattr(bench.injection, "transistors", lambda *texts: 737)
+    corner = bench.spice.Corner("ff", 0.735, 0, 0.85, 0.85, 1, tmp_path / "h", tmp_path / "n", tmp_path)
+    table = bench.Table(tmp_path, {(0, 480): fake_point(0, 480)})
+    tuned = bench.Tuned(bench.CASES["0p8"], table, 0, dac=480, dcc=259, shunt=shunt)
+    _, _, moved = bench.run_deck(corner, tuned, tuned.case, "phase05", "title", "", 1e-9, -80e-12)
+    return tuned, moved, decks
+
+
+def test_a_collapsed_reference_takes_the_next_shunt(monkeypatch, tmp_path):
+    tuned, moved, decks = top_run(monkeypatch, tmp_path, ["Timestep too small; time = 3e-10"])
+    assert tuned.shunt == bench.SHUNTS[1] and moved == -80e-12
+    assert "rshunt=1e+09" in decks[0] and "rshunt=1e+08" in decks[1]
+
+
+def test_a_collapsed_run_is_moved_once_with_the_inputs_shunt(monkeypatch, tmp_path):
+    tuned, moved, decks = top_run(monkeypatch, tmp_path, ["Timestep too small"], shunt=1e8)
+    assert moved == pytest.approx(-80e-12 + bench.NUDGE_S) and tuned.shunt == 1e8
+    assert len(decks) == 2 and all("rshunt=1e+08" in deck for deck in decks)
+    with pytest.raises(bench.spice.SpiceError):
+        top_run(monkeypatch, tmp_path, ["Timestep too small", "Timestep too small"], shunt=1e8)
+    with pytest.raises(bench.spice.SpiceError):
+        top_run(monkeypatch, tmp_path, ["doAnalyses: transient op failed"], shunt=1e8)
