@@ -32,6 +32,7 @@ STEPS_A_CYCLE = 50
 JOBS          = min(2, max(1, int(os.environ.get("ILCM_JOBS", "2"))))
 SOLVER        = "gminsteps=0"
 NUDGE_S       = 0.5e-12      # input moved for a second try after a time step too small
+FINER         = 1.25         # time step divided by this for a third try
 
 # tuning
 LINE_BANDS    = (14, 28)     # bands that fix the band line at DAC mid-scale
@@ -300,14 +301,15 @@ def run_deck(corner, tuned, case, name, title, drive, stop, delay=0.0):
     input uses the same one, so that the runs compared differ by the pulse alone. In band
     0 at ff the 1 Gohm shunt gave a time step too small at 0.30 ns where 100 Mohm ran.
     A run that still stops with a time step too small is run once more with its input
-    NUDGE_S later, which moved a curve run at ff past its stop; the lead is read from
-    the run itself, so its point stays exact. Returns the waveforms, the log and the
-    input delay that ran.
+    NUDGE_S later, and then on a time step FINER times smaller, which carried a curve run
+    in band 0 at ff past its stops. The lead is read from the run itself, so its point
+    stays exact, and the finer step moves the ring's phase by about 0.3 ps over a curve
+    run. Returns the waveforms, the log and the input delay that ran.
     """
     start = dict(tuned.chain, **start_state(tuned.point))
 
-    def deck(shunt, moved=delay):
-        return top_deck(corner, case, title, drive, stop, None, SAVES, f"{name}.txt", STEPS_A_CYCLE, shunt,
+    def deck(shunt, moved=delay, steps=STEPS_A_CYCLE):
+        return top_deck(corner, case, title, drive, stop, None, SAVES, f"{name}.txt", steps, shunt,
                         start=start, delay=moved, options=SOLVER)
 
     shunts = SHUNTS if tuned.shunt is None else (tuned.shunt,)
@@ -317,18 +319,19 @@ def run_deck(corner, tuned, case, name, title, drive, stop, delay=0.0):
     print(f"# price {tuned.case.name} {name}: {count} transistors, {stop / case.ring_period * STEPS_A_CYCLE:.0f} "
           f"time points, {seconds:.0f} CPU s", flush=True)
     folder = corner.folder / tuned.case.name / "runs"
-    attempts = [(shunt, delay) for shunt in shunts] + [(shunts[-1], delay + NUDGE_S)]
-    for number, (shunt, moved) in enumerate(attempts):
+    attempts = [(shunt, delay, STEPS_A_CYCLE) for shunt in shunts]
+    attempts += [(shunts[-1], delay + NUDGE_S, STEPS_A_CYCLE), (shunts[-1], delay, FINER * STEPS_A_CYCLE)]
+    for number, (shunt, moved, steps) in enumerate(attempts):
         try:
-            log, _ = spice.run(deck(shunt, moved), folder, name)
+            log, _ = spice.run(deck(shunt, moved, steps), folder, name)
             break
         except spice.SpiceError as error:
             collapsed = re.search(r"timestep too small", str(error), re.IGNORECASE)
             no_start = re.search(r"op failed|operating point", str(error), re.IGNORECASE)
             if number == len(attempts) - 1 or not (collapsed or (no_start and shunt != shunts[-1])):
                 raise
-            print(f"# {tuned.case.name} {name} with a {shunt:g} ohm node shunt and an input delay of "
-                  f"{moved * 1e12:.2f} ps: {error}; trying again", flush=True)
+            print(f"# {tuned.case.name} {name} with a {shunt:g} ohm node shunt, an input delay of "
+                  f"{moved * 1e12:.2f} ps and {steps:g} steps a cycle: {error}; trying again", flush=True)
     tuned.shunt = shunt
     return measure.read_wrdata(folder / f"{name}.txt"), log, moved
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -578,7 +579,11 @@ def test_a_collapsed_run_is_moved_once_with_the_inputs_shunt(monkeypatch, tmp_pa
     tuned, moved, decks = top_run(monkeypatch, tmp_path, ["Timestep too small"], shunt=1e8)
     assert moved == pytest.approx(-80e-12 + bench.NUDGE_S) and tuned.shunt == 1e8
     assert len(decks) == 2 and all("rshunt=1e+08" in deck for deck in decks)
+    tuned, moved, decks = top_run(monkeypatch, tmp_path, ["Timestep too small"] * 2, shunt=1e8)
+    assert moved == -80e-12 and len(decks) == 3
+    steps = [float(re.search(r"\.tran (\S+)", deck)[1]) for deck in decks]
+    assert steps[2] == pytest.approx(steps[0] / bench.FINER, rel=1e-3)
     with pytest.raises(bench.spice.SpiceError):
-        top_run(monkeypatch, tmp_path, ["Timestep too small", "Timestep too small"], shunt=1e8)
+        top_run(monkeypatch, tmp_path, ["Timestep too small"] * 3, shunt=1e8)
     with pytest.raises(bench.spice.SpiceError):
         top_run(monkeypatch, tmp_path, ["doAnalyses: transient op failed"], shunt=1e8)
