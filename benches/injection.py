@@ -272,6 +272,18 @@ def start_state(point):
 # Whole-top decks
 # ----------------------------------------------------------------------------
 
+def pin_wires(drive):
+    """A drive with the wire load of a net between blocks on every logic pin that it drives.
+
+    The logic's pins are nets between blocks, so they carry 0.5 fF like every other. The
+    load also carried band-0 runs at ff past time steps too small at these pins.
+    """
+    pins = [line.split()[3] for line in drive.splitlines() if line.startswith("Rdr_")]
+    if not pins:
+        raise MeasureError("the drive sets no logic pin")
+    return drive + "\n" + "\n".join(f"Cw_dr_{pin} {pin} 0 {{0.5f*wire*cfac}}" for pin in pins)
+
+
 def window_drive(tuned, open_at, close_at):
     """Fixed codes and strobes held off; inj_en is high from open_at to close_at, or never."""
     levels = {}
@@ -284,7 +296,7 @@ def window_drive(tuned, open_at, close_at):
     lines = []
     for pin, level in levels.items():
         lines += [f"Vdr_{pin} dr_{pin} 0 {level}", f"Rdr_{pin} dr_{pin} {pin} 1k"]
-    return "\n".join(lines)
+    return pin_wires("\n".join(lines))
 
 
 def run_deck(corner, tuned, case, name, title, drive, stop, delay=0.0):
@@ -442,7 +454,7 @@ def locking_run(corner, tuned, detuning, label, index, strobes):
     stop = edges[edges >= first][0] + LOCK_CYCLES * case.period + 1.2 * case.ring_period
     name = f"lock{index:02d}"
     wave, _, _ = run_deck(corner, tuned, case, name, f"injection {label} {case.name} at {detuning * 100:+.3f}%",
-                          static_drive(case, tuned.band, tuned.dac, tuned.dcc, t_on), stop, delay)
+                          pin_wires(static_drive(case, tuned.band, tuned.dac, tuned.dcc, t_on)), stop, delay)
     figures = injection.locking_figures(wave, corner.vdd, tuned.period, first, LOCK_CYCLES, detuning)
     leads, decisions = injection.strobe_decisions(wave, corner.vdd, t_on, 0, strobes, case.period / 4)
     figures.update(case=tuned.case.name, label=label, detuning_pct=detuning * 100,
