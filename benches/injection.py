@@ -278,7 +278,7 @@ def pin_wires(drive):
     The logic's pins are nets between blocks, so they carry 0.5 fF like every other. The
     load also carried band-0 runs at ff past time steps too small at these pins.
     """
-    pins = [line.split()[3] for line in drive.splitlines() if line.startswith("Rdr_")]
+    pins = [line.split()[2] for line in drive.splitlines() if line.startswith("Rdr_")]
     if not pins:
         raise MeasureError("the drive sets no logic pin")
     return drive + "\n" + "\n".join(f"Cw_dr_{pin} {pin} 0 {{0.5f*wire*cfac}}" for pin in pins)

@@ -572,7 +572,7 @@ def top_run(monkeypatch, tmp_path, errors, shunt=None):
 def test_every_logic_pin_carries_its_wire():
     tuned = bench.Tuned(bench.CASES["0p8"], None, 3, dac=700, dcc=256)
     drive = bench.window_drive(tuned, 0.2e-9, 0.5e-9)
-    pins = {line.split()[3] for line in drive.splitlines() if line.startswith("Rdr_")}
+    pins = {line.split()[2] for line in drive.splitlines() if line.startswith("Rdr_")}
     wires = {line.split()[1] for line in drive.splitlines() if line.startswith("Cw_dr_")}
     assert len(pins) == 29 and wires == pins
     assert "Cw_dr_band0 band0 0 {0.5f*wire*cfac}" in drive
