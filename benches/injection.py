@@ -275,8 +275,7 @@ def start_state(point):
 def pin_wires(drive):
     """A drive with the wire load of a net between blocks on every logic pin that it drives.
 
-    The logic's pins are nets between blocks, so they carry 0.5 fF like every other. The
-    load also carried band-0 runs at ff past time steps too small at these pins.
+    The logic's pins are nets between blocks, so they carry 0.5 fF like every other.
     """
     pins = [line.split()[2] for line in drive.splitlines() if line.startswith("Rdr_")]
     if not pins:
