@@ -199,6 +199,18 @@ Lock test on edges four input cycles apart
    movement of 26.5 ps (tt, 0.8 GHz input, +4.25%). Edges one whole skip pattern apart
    (eight input cycles) moved 0.5 ps in the same run.
 
+Whole-top runs in band 0 at ff stopped
+   At ff the 0.8 GHz input tunes to band 0 (DAC 480). With the 1 Gohm node shunt its
+   reference run stopped with a time step too small at 0.30 ns (node out_swap). With
+   100 Mohm it ran, but curve runs and both edge runs then stopped the same way at
+   logic pins (band0, dcc2, out_swap) between 0.07 and 1.1 ns, also with gmin at 1e-10,
+   with trtol at 1, and with the 0.5 fF wire load that the logic pins now carry (hand
+   runs of the injection bench, schematic). The 1.2 GHz input in band 16 ran clean.
+   The reference run takes the first shunt that runs for its input and the other runs
+   keep it, and a run that stops is run again with its input 0.5 ps later and then on a
+   time step 1.25 times finer, which carried every run to its end. The retries took the
+   bench to 11.2 CPU minutes at ff against its share of 8. Not mended.
+
 1.3 Comparators and converters
 ==============================
 
