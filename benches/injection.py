@@ -232,9 +232,13 @@ def four_times(corner, tuned):
         if code > tuning.DAC_TOP and band < tuning.BANDS - 1:
             band += 1
             continue
+        end = code < 0 or code > tuning.DAC_TOP
         code = int(np.clip(code, 0, tuning.DAC_TOP))
         guess = known.get(code) or line_hz(table, band) * (1 + DAC_GAIN * (code - LINE_CODE))
         point = settled(corner, table, band, code, guess / 1e9)
+        if end and abs(tuned.detuning(point)) > CODE_PCT / 100:
+            raise MeasureError(f"{tuned.case.name}: the ring runs at {point.ghz:.4f} GHz at band {band}, "
+                               f"DAC {code}, the end of its range, and cannot reach {target / 1e9:.3f} GHz")
         if abs(tuned.detuning(point)) <= CODE_PCT / 100:
             tuned.band, tuned.dac = band, code
             print(f"# {tuned.case.name}: band {band}, dac {code} at {point.ghz:.5f} GHz in the tuning deck "
@@ -491,9 +495,11 @@ def main():
                                                  "edge runs of the whole top.")
     parser.add_argument("--full", action="store_true",
                         help="add the detuning sweep with tracking frozen at 12 points for each input")
+    parser.add_argument("--input", choices=sorted(CASES), action="append",
+                        help="one input only, for design runs (lock_range_pct then covers that input alone)")
     options = parser.parse_args()
     corner = spice.corner_from_env()
-    cases = list(CASES.values())
+    cases = [CASES[name] for name in options.input] if options.input else list(CASES.values())
     count = PHASES_SLOW if corner.name.split("_")[0] == "ss" else PHASES
     figures = {}
     edges_locked = False

@@ -466,13 +466,20 @@ def test_four_times_reaches_the_target(monkeypatch, tmp_path, target_band, code)
     assert tuned.point.ghz * 1e9 == pytest.approx(fake_hz(tuned.band, tuned.dac))
 
 
-def test_four_times_fails_beyond_every_band(monkeypatch, tmp_path):
-    monkeypatch.setattr(bench.tuning, "measure_point", lambda corner, folder, band, dac, near=None:
-                        fake_point(band, dac))
+@pytest.mark.parametrize("f_in", [40e9, 0.1e9])
+def test_four_times_fails_beyond_every_band(monkeypatch, tmp_path, f_in):
+    runs = []
+
+    def measure_point(corner, folder, band, dac, near=None):
+        runs.append((band, dac))
+        return fake_point(band, dac)
+
+    monkeypatch.setattr(bench.tuning, "measure_point", measure_point)
     monkeypatch.setattr(bench, "tuning_price", lambda *args: (572, 1.0))
-    tuned = bench.Tuned(bench.Case("f", 40e9), line_table(tmp_path), 0, dcc=256)
-    with pytest.raises(MeasureError):
+    tuned = bench.Tuned(bench.Case("f", f_in), line_table(tmp_path), 0, dcc=256)
+    with pytest.raises(MeasureError, match="cannot reach"):
         bench.four_times(None, tuned)
+    assert runs[-1] in ((31, 1023), (0, 0))
 
 
 def test_tuning_axis_of_a_top_ring_running_fast():
