@@ -211,6 +211,17 @@ Whole-top runs in band 0 at ff stopped
    time step 1.25 times finer, which carried every run to its end. The retries took the
    bench to 11.2 CPU minutes at ff against its share of 8. Not mended.
 
+Edge runs with doubled wires at ss did not hold
+   With every wire load doubled at ss, the 0.8 GHz curve gave a range of -1.882% to
+   +5.891% (7.772%), but neither edge run 15% of the range inside it held lock: the run
+   at +4.725% slipped one ring cycle, and the run at -0.716% moved 10.56 ps over one skip
+   pattern against its limit of 7.16 ps (hand run of the injection bench with the
+   0.8 GHz input alone, schematic). The curve comes from single pulses on a ring at its
+   free-running swing, while a locked ring meets each pulse with its swing still
+   disturbed by the one before, so the curve can overstate the range. The 1.2 GHz input
+   cannot be tuned there at all, because the ring tops out at 4.635 GHz (band 31, DAC
+   1023), so the stretch twin gives no figure. Not mended.
+
 1.3 Comparators and converters
 ==============================
 
