@@ -162,7 +162,9 @@ Injection bench over its CPU budget
    schematic). The sweep is now ``make injection-sweep``. The curve runs at 50 steps a
    cycle and its first input edge comes at 20 ps, the edge runs hold 8 input cycles,
    and every locking run keeps the curve's code and sets its detuning by the input
-   frequency, so only the two codes for four times the input are tuned.
+   frequency, so only the two codes for four times the input are tuned. The bench then
+   took 7.44 CPU minutes at tt and 8.29 at ss (7.53 in an earlier run that gave the same
+   figures), and 11.21 at ff, where band 0 needs retries (below).
 
 ck0 read at 50 time steps a cycle
    At 50 time steps a ring cycle, ck0 in a single-pulse run differed from the reference
@@ -221,6 +223,16 @@ Edge runs with doubled wires at ss did not hold
    disturbed by the one before, so the curve can overstate the range. The 1.2 GHz input
    cannot be tuned there at all, because the ring tops out at 4.635 GHz (band 31, DAC
    1023), so the stretch twin gives no figure. Not mended.
+
+Sweep points at 1.2 GHz read unlocked near zero detuning
+   In the detuning sweep at tt (``make injection-sweep``), the 1.2 GHz points from -1% to
+   +0.5% kept every ring cycle but their ck0 phase moved 3.5 to 7.1 ps over one skip
+   pattern, against a limit of 2 to 6.7 ps, so they read unlocked. Each run starts at the
+   lead that the curve predicts and eight input cycles hold the pull-in from there, so
+   the sweep's locked span at 1.2 GHz began at +0.75%, its least jitter read +0.814% and
+   it found no sign change. The raw points put the least jitter (4.30 ps) and the
+   detector's even split at +0.25% of the top's free-running ring. The 0.8 GHz points all
+   held. Not mended: the sweep needs longer runs that read the movement after pull-in.
 
 1.3 Comparators and converters
 ==============================
