@@ -7,7 +7,7 @@ CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 RUNS    := build/runs
 
-.PHONY: all deps test check loop ring injection outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean
+.PHONY: all deps test check loop ring injection outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep
 
 all: test
 
@@ -29,13 +29,17 @@ loop: deps
 ring: deps
 	signoff sim $(CONFIG) ring --corner $(CORNER)
 
+injection: deps
+	signoff sim $(CONFIG) injection --corner $(CORNER)
+
 # ----------------------------------------------------------------------------
 # Design runs outside CI
 # ----------------------------------------------------------------------------
 # Each lays the corner as signoff does in its own folder under build/runs.
 
-injection: deps
-	$(PYTHON) tools/run_bench.py benches/injection.py --full --corner $(CORNER) --out $(RUNS)/injection_$(CORNER)
+# Injection bench with the detuning sweep (tracking frozen, gating on) at both inputs
+injection-sweep: deps
+	$(PYTHON) tools/run_bench.py benches/injection.py --full --corner $(CORNER) --out $(RUNS)/injection_sweep_$(CORNER)
 
 outputs: deps
 	$(PYTHON) tools/run_bench.py benches/outputs.py --corner $(CORNER) --out $(RUNS)/outputs_$(CORNER)

@@ -155,6 +155,85 @@ Detector clock 7 ps late
    Three inverters from the delay line to bb_gate put clk_bb 7.3 ps after the pulse
    centre. tap_mid is taken from one inverter on the first RC node.
 
+Injection bench over its CPU budget
+   The injection bench took 27 CPU minutes at tt against a share of 8: twelve
+   single-pulse runs an input at 100 time steps a ring cycle, two edge runs of 16 input
+   cycles, a frozen sweep and a tuning-deck point for every detuning (hand run,
+   schematic). The sweep is now ``make injection-sweep``. The curve runs at 50 steps a
+   cycle and its first input edge comes at 20 ps, the edge runs hold 8 input cycles,
+   and every locking run keeps the curve's code and sets its detuning by the input
+   frequency, so only the two codes for four times the input are tuned. The bench then
+   took 7.44 CPU minutes at tt and 8.29 at ss (7.53 in an earlier run that gave the same
+   figures), and 11.21 at ff, where band 0 needs retries (below).
+
+ck0 read at 50 time steps a cycle
+   At 50 time steps a ring cycle, ck0 in a single-pulse run differed from the reference
+   run by up to 1.25 ps before the pulse, where the two runs should agree, because its
+   sharp edge interpolates differently on two time grids (development runs at tt, 0.8 GHz
+   input). The differential crossings of stages 0 and 1 agreed within 0.05 ps on the
+   same runs, so the correction is read on stage 1.
+
+Correction read a cycle after the pulse
+   Where the pulse lands close to a stage-1 crossing, the shift of stage 0 still grew
+   from 24.05 to 26.67 ps between 0.65 and 1.65 ring cycles after the pulse (development
+   run at tt, 0.8 GHz input, lead +0.22 cycles), because the pulse disturbs the ring's
+   swing as well as its phase. The curve's extremes lie there and set the lock range, so
+   the correction is read at the stage-1 crossing nearest two ring cycles after the
+   pulse, where the next pulse would meet the ring.
+
+Crossing inside the pulse's leading edge
+   A stage-0 crossing 3.8 ps before the pulse centre had already moved 0.56 ps, so a
+   curve run failed its check that the ring matches the reference before the pulse
+   (tt, 1.2 GHz input). Only crossings before the pulse reaches a tenth of vdd are
+   compared.
+
+Tuning run sized for the wrong band
+   The tuning deck sizes a run's time step and length from the point it starts from. Band
+   14 started from band 28's state was sized for a ring 7% slower than band 28, ended
+   before its windows and was run again at the 0.8 GHz floor, 46 CPU seconds for one
+   point. The bench hands over the start point with the frequency that the band line
+   predicts.
+
+Lock test on edges four input cycles apart
+   The first lock test compared the ck0 phase at input edges four input cycles apart.
+   The skipped pulses lie seven and nine pulses apart, so one edge of each pair sat
+   after a skip and the other did not, and a locked ring at the fast edge read a
+   movement of 26.5 ps (tt, 0.8 GHz input, +4.25%). Edges one whole skip pattern apart
+   (eight input cycles) moved 0.5 ps in the same run.
+
+Whole-top runs in band 0 at ff stopped
+   At ff the 0.8 GHz input tunes to band 0 (DAC 480). With the 1 Gohm node shunt its
+   reference run stopped with a time step too small at 0.30 ns (node out_swap). With
+   100 Mohm it ran, but curve runs and both edge runs then stopped the same way at
+   logic pins (band0, dcc2, out_swap) between 0.07 and 1.1 ns, also with gmin at 1e-10,
+   with trtol at 1, and with the 0.5 fF wire load that the logic pins now carry (hand
+   runs of the injection bench, schematic). The 1.2 GHz input in band 16 ran clean.
+   The reference run takes the first shunt that runs for its input and the other runs
+   keep it, and a run that stops is run again with its input 0.5 ps later and then on a
+   time step 1.25 times finer, which carried every run to its end. The retries took the
+   bench to 11.2 CPU minutes at ff against its share of 8. Not mended.
+
+Edge runs with doubled wires at ss did not hold
+   With every wire load doubled at ss, the 0.8 GHz curve gave a range of -1.882% to
+   +5.891% (7.772%), but neither edge run 15% of the range inside it held lock: the run
+   at +4.725% slipped one ring cycle, and the run at -0.716% moved 10.56 ps over one skip
+   pattern against its limit of 7.16 ps (hand run of the injection bench with the
+   0.8 GHz input alone, schematic). The curve comes from single pulses on a ring at its
+   free-running swing, while a locked ring meets each pulse with its swing still
+   disturbed by the one before, so the curve can overstate the range. The 1.2 GHz input
+   cannot be tuned there at all, because the ring tops out at 4.635 GHz (band 31, DAC
+   1023), so the stretch twin gives no figure. Not mended.
+
+Sweep points at 1.2 GHz read unlocked near zero detuning
+   In the detuning sweep at tt (``make injection-sweep``), the 1.2 GHz points from -1% to
+   +0.5% kept every ring cycle but their ck0 phase moved 3.5 to 7.1 ps over one skip
+   pattern, against a limit of 2 to 6.7 ps, so they read unlocked. Each run starts at the
+   lead that the curve predicts and eight input cycles hold the pull-in from there, so
+   the sweep's locked span at 1.2 GHz began at +0.75%, its least jitter read +0.814% and
+   it found no sign change. The raw points put the least jitter (4.30 ps) and the
+   detector's even split at +0.25% of the top's free-running ring. The 0.8 GHz points all
+   held. Not mended: the sweep needs longer runs that read the movement after pull-in.
+
 1.3 Comparators and converters
 ==============================
 
