@@ -111,8 +111,10 @@ def loop_deck(corner, case, logic_file, shunt, bias, delay=0.0, stop=None, data=
     saves += [name for name in detector.SAVES if name not in saves]
     stop = stop or case.t_stop
     step_at = case.t_step if stop > case.t_step else None
+    # gmin stepping fails on the whole top and only delays source stepping, which converges
     return top_deck(corner, case, f"closed loop {case.name}", drive, stop, step_at,
-                    saves, data or f"{case.name}.txt", steps, shunt, STEP_S, start=bias, delay=delay)
+                    saves, data or f"{case.name}.txt", steps, shunt, STEP_S, start=bias, delay=delay,
+                    options="gminsteps=0")
 
 
 def phase_before(ref, edges, inject, period):
