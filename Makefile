@@ -7,7 +7,7 @@ CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 RUNS    := build/runs
 
-.PHONY: all deps test check loop ring injection outputs carry kick strobe crossings loop-whole loop-dev signoff pending clean
+.PHONY: all deps test check loop ring injection outputs outputs-wires2x outputs-split carry kick strobe crossings loop-whole loop-dev signoff pending clean
 
 all: test
 
@@ -39,6 +39,16 @@ injection: deps
 
 outputs: deps
 	$(PYTHON) tools/run_bench.py benches/outputs.py --corner $(CORNER) --out $(RUNS)/outputs_$(CORNER)
+
+# Doubled-wire twins of quadrature and duty, which CI does not measure
+outputs-wires2x: deps
+	$(PYTHON) tools/run_bench.py benches/outputs.py --corner ss --wire 2 --doubled-wires \
+		--out $(RUNS)/outputs_wires2x_ss
+
+# Seeds rerun with mismatch in the ring alone and in the outputs alone (SPLIT=out4p8:8,out4p8:6)
+outputs-split: deps
+	$(PYTHON) tools/run_bench.py benches/outputs.py --corner $(CORNER) --split $(SPLIT) \
+		--out $(RUNS)/outputs_split_$(CORNER)
 
 carry: deps
 	$(PYTHON) tools/run_bench.py benches/carry.py --corner $(CORNER) --out $(RUNS)/carry_$(CORNER)

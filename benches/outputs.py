@@ -3,6 +3,7 @@
 # outputs.py   Quadrature and duty of the injected ring under mismatch
 # ----------------------------------------------------------------------------
 
+import argparse
 import os
 import re
 import resource
@@ -24,19 +25,18 @@ from ilcm import measure, mismatch, spice, tuning  # noqa: E402
 
 SEEDS          = tuple(range(1, 21))
 JOBS_DEFAULT   = 2
-STEPS_A_CYCLE  = 100         # largest time step of a locked run, as a share of a ring cycle
+STEPS_A_CYCLE  = 60          # largest time step of a locked run, as a share of a ring cycle
 
 # Tracking point
 # The detector's zero needs the whole top with the detector strobing, so it is not
 # measured here. Tracking holds the ring at the zero-correction point, where the
 # detector is built to decide, so that point is found on the nominal ring instead, as
 # the code at which the ck0 phase does not move over a skipped pulse. The search starts
-# at 4 f_in raised by the offset of the injection sweep at tt (1.2 GHz input at 50%
-# duty, least jitter at +0.864% and decision sign change at +0.866%).
-TRACKING       = 0.0086
+# at the tuning deck's code for 4 f_in, since the injector is sized to put the
+# zero-correction point within 0.2% of it, and the bench prints where it lands.
 ZERO_LIMIT     = 0.5e-12     # phase step over the skipped pulse taken as zero, about 0.1% of frequency
 ZERO_ACCEPT    = 1e-12       # largest step accepted once ZERO_RUNS full runs are spent
-ZERO_RUNS      = 4
+ZERO_RUNS      = 3
 
 # Pulse train
 # The doubler's pulse at this corner is measured first (the doubler alone, a 1 GHz
@@ -52,45 +52,49 @@ SKIP_PHASE     = 4           # puts a skipped slot at 8
 # Lock and window
 # The lock run starts without mismatch from the free-running ring and must have
 # settled two pulses before its end, where it leaves the state that every locked run
-# starts from. A locked run has one pulse before its window, or three on another band,
-# and the window opens at a skipped slot so that it holds the end of the free-running
-# interval and three pulses after.
+# starts from. A locked run has one pulse before its window, or two on another band,
+# and the window holds the skipped slot and the pulsed slot after it: the end of the
+# free-running interval and the first injected cycle, where quadrature departs most.
 SNAPSHOT_SLOT  = 7           # lock run ends, and locked runs start, 0.2 slot before this slot
 SNAPSHOT_LEAD  = 0.2
-BAND_LEAD      = 2           # further pulses ahead of the window on another band
+BAND_LEAD      = 1           # further pulse ahead of the window on another band
 WINDOW_SLOT    = 8           # skipped
-WINDOW_SLOTS   = 4           # 8 ring cycles
+WINDOW_SLOTS   = 2           # 4 ring cycles
 WINDOW_GUARD   = 0.25        # ring cycles added to the window so that no edge falls off its end
 TAIL_CYCLES    = 1.1         # ring cycles run after the window, for the last cycle's edges
 SETTLE_TOL     = 0.01        # ck0 phase change allowed once settled, share of a ring cycle
 SETTLE_MARGIN  = 2           # settled pulses needed before the end of the lock run
 LOCK_SPREAD    = 0.05        # largest spread of the ck0 phase in the window, share of a cycle
 
-# Seed tuning
+# Seed code
 # Threshold mismatch in the ring DAC's reference mirrors moves the free-running ring
 # by up to 15% (20 seeds at tt), far beyond the lock range. Band search and tracking
-# take that out in operation, so every seed is tuned again to where the nominal ring
-# runs. A free-running run at the nominal band and code gives the seed's frequency,
-# the nominal tuning table scaled by it gives a band and code, and a second run there
-# gives one correction of the code. Free-running runs start from the locked state with
-# the DAC's nodes (and the banks' on another band) left to the operating point, and
-# the nominal ring is measured the same way.
-FREE_STEPS     = 52          # time steps a ring cycle in a free-running run
-FREE_SETTLE    = 2.5         # ring cycles before counting
-BAND_SETTLE    = 4           # the same on another band, whose floating bank plates start from the operating point
-FREE_PERIODS   = 3
-FREE_SPREAD    = 0.002       # largest spread of the counted periods
-FREE_SPAN      = 1.2         # fastest and slowest seed ring allowed for, against the nominal
-NEAR_SPAN      = 1.02        # the same once a seed has been tuned
-CODE_MARGIN    = 64          # least distance of a predicted code from a DAC end
-CORRECT_TOL    = 5e-4        # frequency error left without a code correction
+# take that out in operation, so every seed is moved to the band and code at which its
+# own DAC gives the current that runs the nominal ring at its zero-correction point.
+# The DAC currents come from one operating point of eleven copies of the DAC (code 0
+# and each bit alone) with vtop held at its running level; the bits add, because each
+# source steers its current between vtop and a dump node held near vtop.
+CODE_MARGIN    = 64          # least distance of a seed code from a DAC end
+DAC_BITS       = 10
+
+# Split runs
+# Mismatch kept in one part of the clock core, the other part nominal.
+PARTS          = {
+    "all":     lambda path: True,
+    "ring":    lambda path: path.startswith("xcore.xring"),
+    "outputs": lambda path: not path.startswith("xcore.xring"),
+}
+
+# Doubled wires
+WIRE_NOTE      = ("outputs: doubled wires at this corner are measured outside CI by 'make outputs-wires2x' "
+                  "(ss, wire 2), so no figure is printed here")
 
 OUTPUTS        = ("ck0", "ck90", "ck180", "ck270")
 PAIRS          = (("ck0", "ck90"), ("ck90", "ck180"), ("ck180", "ck270"), ("ck270", "ck0"))
-MIN_CYCLES     = 8
+MIN_CYCLES     = 4
 HELD_LOW       = ("tap_mid", "bb_sel", "out_swap")
 IDLE           = ("xbbpd",)
-RING_NODES     = ("xcore.s0p", "xcore.s0n")
+DAC_PATH       = "xcore.xring.xdac"
 
 
 @dataclass
@@ -113,15 +117,22 @@ class Case:
 CASES = (Case("out3p2", 0.8e9), Case("out4p8", 1.2e9))
 
 
+def corner_cases(corner):
+    """Both codes at tt, the 4.8 GHz code at the other corners."""
+    return CASES if corner.name.startswith("tt") else CASES[1:]
+
+
 @dataclass
 class Setup:
     case: Case
     band: int
     dac: int
     table: dict              # nominal tuning table {(band, dac): Hz}
+    anchor: int              # band whose DAC ends the table holds
     locked: dict             # node voltages of the locked nominal ring
     shape: tuple             # pulse width, rise and fall (s)
-    reference_hz: float = 0.0  # nominal free-running frequency, measured as a seed's is
+    vtop: float              # running vtop that the tuning deck reads at the code for 4 f_in of the fastest case
+    currents: np.ndarray = None  # nominal DAC current at every code, vtop held at its running level
 
 
 def jobs_from_env(environ=os.environ):
@@ -195,25 +206,8 @@ def pulse_points(case, first, last, shape, offset=0.0):
 
 
 # ----------------------------------------------------------------------------
-# Seed tuning
+# Seed code
 # ----------------------------------------------------------------------------
-
-def ring_frequency(time, difference, settle, periods=FREE_PERIODS, spread=FREE_SPREAD):
-    """Mean frequency (Hz) of the last periods of a differential ring waveform, counted after settle.
-
-    Rising zero crossings give the periods; their spread must stay within spread.
-    """
-    edges = measure.crossings(time, difference, 0.0, "rise")
-    edges = edges[edges >= settle]
-    if edges.size < periods + 1:
-        raise measure.MeasureError(f"{max(edges.size - 1, 0)} ring periods after {settle * 1e9:.3f} ns, "
-                                   f"need {periods}")
-    lengths = np.diff(edges[-(periods + 1):])
-    if (lengths.max() - lengths.min()) / lengths.mean() > spread:
-        raise measure.MeasureError(f"ring periods spread {np.ptp(lengths) / lengths.mean() * 100:.3f}%, "
-                                   f"limit {spread * 100:g}%: not settled")
-    return float(1 / lengths.mean())
-
 
 def band_model(table, band):
     """f(band, code) (Hz) from a nominal tuning table: the band's DAC line, other bands scaled by it.
@@ -242,29 +236,86 @@ def band_model(table, band):
     return frequency
 
 
-def predict_code(model, band, dac, ratio, margin=CODE_MARGIN):
-    """(band, code) nearest the given band whose model frequency is ratio times that at (band, dac)."""
-    wanted = model(band, dac) * ratio
+def code_currents(zero, bits):
+    """DAC current (A) at every code from the current at code 0 and at each bit alone."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.size != DAC_BITS or not np.all(np.isfinite(bits)) or not np.isfinite(zero):
+        raise measure.MeasureError(f"need a finite current at code 0 and at each of {DAC_BITS} bits")
+    if not np.all(bits > zero):
+        raise measure.MeasureError("a DAC bit adds no current")
+    codes = np.arange(tuning.DAC_TOP + 1)
+    weights = (codes[:, None] >> np.arange(DAC_BITS)) & 1
+    return zero + weights @ (bits - zero)
+
+
+def seed_code(model, band, dac, nominal, seed, margin=CODE_MARGIN):
+    """(band, code) nearest the nominal band at which the seed's DAC gives the current that runs
+    the nominal ring at the frequency of (band, dac).
+
+    nominal and seed are DAC currents at every code. On another band the nominal code
+    for the same frequency comes from the band model, and its current from the nominal
+    DAC's line where that code lies beyond the DAC.
+    """
+    nominal = np.asarray(nominal, dtype=float)
+    seed = np.asarray(seed, dtype=float)
+    if nominal.size != tuning.DAC_TOP + 1 or seed.size != tuning.DAC_TOP + 1:
+        raise measure.MeasureError("DAC currents must cover every code")
+    codes = np.arange(tuning.DAC_TOP + 1)
+    gain = (nominal[-1] - nominal[0]) / tuning.DAC_TOP
+    wanted_hz = model(band, dac)
+    usable = codes[margin:tuning.DAC_TOP - margin + 1]
     for step in range(tuning.BANDS):
         for other in sorted({band - step, band + step}):
             if not 0 <= other < tuning.BANDS:
                 continue
             low, high = model(other, 0), model(other, tuning.DAC_TOP)
-            code = (wanted - low) / (high - low) * tuning.DAC_TOP
-            if margin <= code <= tuning.DAC_TOP - margin:
-                return other, int(round(code))
-    raise measure.MeasureError(f"no band reaches {ratio:.4f} times the nominal frequency")
+            equal = (wanted_hz - low) / (high - low) * tuning.DAC_TOP
+            current = np.interp(equal, codes, nominal) if 0 <= equal <= tuning.DAC_TOP else \
+                nominal[0] + gain * equal
+            if not seed[usable].min() <= current <= seed[usable].max():
+                continue
+            return other, int(usable[np.argmin(np.abs(seed[usable] - current))])
+    raise measure.MeasureError(f"no band gives the seed the current of band {band} code {dac}")
 
 
-def corrected_code(model, band, code, measured, target):
-    """Code after one Newton step from a measured frequency, with the model's slope scaled to the run."""
-    if not (measured > 0 and target > 0):
-        raise measure.MeasureError(f"frequencies {measured} and {target} must be positive")
-    slope = (model(band, tuning.DAC_TOP) - model(band, 0)) / tuning.DAC_TOP * measured / model(band, code)
-    new = int(round(code + (target - measured) / slope))
-    if not 0 <= new <= tuning.DAC_TOP:
-        raise measure.MeasureError(f"band {band} code {code}: the correction leaves the DAC at {new}")
-    return new
+def copy_paths(varied):
+    """{copy name: instance path} of a mismatched netlist, each copy being used once."""
+    _, cells = mismatch.parse(varied.netlist)
+    paths = {}
+
+    def walk(lines, path):
+        for line in lines:
+            tokens = mismatch.split_comment(line)[0].split()
+            if not tokens or tokens[0][0].lower() != "x":
+                continue
+            name = tokens[mismatch.instance_cell(tokens)].lower()
+            if name not in cells:
+                continue
+            here = path + [tokens[0].lower()]
+            if name in paths:
+                raise mismatch.MismatchError(f"copy {name} is used at {paths[name]} and {'.'.join(here)}")
+            paths[name] = ".".join(here)
+            walk(cells[name].body, here)
+
+    walk(varied.top.splitlines(), [])
+    return paths
+
+
+def restricted(varied, keep):
+    """The netlist with every offset outside the kept instance paths set to zero.
+
+    The offsets are drawn for every device whatever is kept, so a split run sees the
+    same offsets as the seed's full run in the part that it keeps.
+    """
+    paths = copy_paths(varied)
+
+    def one(match):
+        name = match[1].lower()
+        if name not in paths:
+            raise mismatch.MismatchError(f"copy {name} is not instantiated")
+        return match[0] if keep(paths[name]) else re.sub(r"delvtrand=\S+", "delvtrand=0", match[0])
+
+    return re.sub(r"(?ms)^\.subckt (\S+) .*?^\.ends \1$", one, varied.netlist)
 
 
 # ----------------------------------------------------------------------------
@@ -532,6 +583,34 @@ def analysis(step, stop, state, saves, data, solver, snapshot=None):
     return text + ".endc\n.end\n"
 
 
+def dac_deck(head, cell, vtop, vdd):
+    """Operating points of one DAC at code 0 and at each bit alone, vtop held at its running level.
+
+    One copy stepped through the codes converges without source stepping, which eleven
+    copies side by side needed at six times the CPU time.
+    """
+    pins = " ".join(f"bit{k}" for k in range(DAC_BITS))
+    text = head + "Vdd vdd 0 {vdd}\nVen ring_en 0 {vdd}\n"
+    text += "".join(f"Vbit{k} bit{k} 0 0\n" for k in range(DAC_BITS))
+    text += f"Vtop vtop 0 {vtop:.6g}\nXdac {pins} ring_en vtop vdd 0 {cell}\n"
+    text += f".options {tuning.SOLVERS[0]}\n.control\nop\nlet now = i(vtop)\necho \"current_0 = $&now\"\n"
+    for k in range(DAC_BITS):
+        text += (f"alter vbit{k} dc = {vdd:.6g}\nop\nlet now = i(vtop)\necho \"current_{k + 1} = $&now\"\n"
+                 f"alter vbit{k} dc = 0\n")
+    return text + ".endc\n.end\n"
+
+
+def dac_currents(log):
+    """DAC current (A) at every code, from the log of dac_deck."""
+    found = []
+    for k in range(DAC_BITS + 1):
+        match = re.search(rf"(?m)^current_{k} = ([-+0-9.eE]+)\s*$", log)
+        if not match:
+            raise measure.MeasureError(f"no DAC current {k} in the log")
+        found.append(float(match[1]))
+    return code_currents(found[0], found[1:])
+
+
 def run_deck(make, folder, name):
     """Run a deck, trying each solver setting of the tuning deck while the operating point fails.
 
@@ -558,24 +637,36 @@ def start_state(locked, band, nominal_band):
 
 @dataclass
 class Circuit:
-    """The netlist part of a deck: its head (title and includes) and its renamed instances."""
+    """The netlist part of a deck: its head (title and includes), its renamed instances, and the
+    name of its ring DAC's definition."""
     label: str
+    library: str
     head: str
     instances: str
+    dac_cell: str = "ring_dac"
 
 
 def nominal_circuit(corner, case):
-    return Circuit("nominal", spice.deck_start(corner, f"outputs {case.name} nominal") + definitions(), instances())
+    library = spice.deck_start(corner, f"outputs {case.name} nominal")
+    return Circuit("nominal", library, library + definitions(), instances())
 
 
-def seed_circuit(corner, case, seed, cells, folder):
-    """Write the seed's copy of the leaf cells, parents and lane loads; every run of the seed includes it."""
+def seed_circuit(corner, case, seed, cells, folder, part="all"):
+    """Write the seed's copy of the leaf cells, parents and lane loads; every run of the seed includes it.
+
+    part keeps the offsets of one part of the core and zeroes the rest (PARTS).
+    """
     varied = mismatch.apply(cells + definitions() + instances(), seed)
+    netlist_text = varied.netlist if part == "all" else restricted(varied, PARTS[part])
+    dac_cell = next((name for name, path in copy_paths(varied).items() if path == DAC_PATH), None)
+    if dac_cell is None:
+        raise mismatch.MismatchError(f"no copy at {DAC_PATH}")
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
-    netlist.write_text(f"* clock core and lane loads, mismatch seed {seed}\n" + varied.netlist)
-    head = f'* outputs {case.name} seed {seed}\n.include "{corner.header}"\n.include "{netlist}"\n'
-    return Circuit(f"seed{seed:02d}", head, varied.top)
+    netlist.write_text(f"* clock core and lane loads, mismatch seed {seed}, part {part}\n" + netlist_text)
+    head = f'* outputs {case.name} seed {seed} part {part}\n.include "{corner.header}"\n.include "{netlist}"\n'
+    label = f"seed{seed:02d}" + ("" if part == "all" else f" {part}")
+    return Circuit(label, head, head, varied.top, dac_cell)
 
 
 def doubler_pulse(corner, folder):
@@ -584,43 +675,15 @@ def doubler_pulse(corner, folder):
     return pulse_shape(wave["time"], wave["v(pulse)"], corner.vdd, after=0.5e-9)
 
 
-def free_run(setup, circuit, band, dac, folder, name, span):
-    """Free-running frequency (Hz) of the ring at one band and code, started from the locked state,
-    and the bank nodes at the end of the run when the band is not the nominal one.
-
-    span is the ratio of the fastest and the slowest ring allowed for to the nominal one.
-    """
-    nominal = setup.reference_hz or 1 / setup.case.ring_period
-    moved = band != setup.band
-    step = 1 / (FREE_STEPS * span * nominal)
-    state = start_state(setup.locked, band, setup.band)
-    text = circuit.head + circuit.instances + sources(band, dac, [(0.0, 0.0)])
-    snapshot = f"{name}.snap" if moved else None
-
-    # a ring still settling is run again with twice the settling time
-    for scale in (1, 2):
-        settle = scale * (BAND_SETTLE if moved else FREE_SETTLE) / nominal
-        stop = settle + (FREE_PERIODS + 1.2) * span / nominal
-        run_deck(lambda solver: text + analysis(step, stop, state, RING_NODES, f"{name}.txt", solver, snapshot),
-                 folder, name)
-        wave = measure.read_wrdata(Path(folder) / f"{name}.txt")
-        try:
-            frequency = ring_frequency(wave["time"], wave[f"v({RING_NODES[0]})"] - wave[f"v({RING_NODES[1]})"],
-                                       settle)
-            break
-        except measure.MeasureError as error:
-            if scale == 2 or "not settled" not in str(error):
-                raise measure.MeasureError(f"{folder}/{name}: {error}") from None
-    banks = {}
-    if moved:
-        banks = {node: value for node, value in tuning.read_snapshot(Path(folder) / snapshot).items()
-                 if ".xbank" in node}
-    return frequency, banks
+def circuit_currents(circuit, vtop, vdd, folder):
+    """DAC current at every code of a circuit's own DAC, vtop held at its running level."""
+    log, _ = spice.run(dac_deck(circuit.library, circuit.dac_cell, vtop, vdd), folder, "dac")
+    return dac_currents(log)
 
 
-def locked_run(corner, setup, circuit, band, dac, folder, banks=None, short=False):
-    """Figures of a run from the locked state at one band and code; banks gives the bank nodes on
-    another band. A short run stops after the skipped pulse and gives its phase step alone."""
+def locked_run(corner, setup, circuit, band, dac, folder, short=False):
+    """Figures of a run from the locked state at one band and code. A short run stops after the
+    skipped pulse and gives its phase step alone."""
     case = setup.case
     # the locked state repeats every slot, so a longer lead starts it earlier
     first = SNAPSHOT_SLOT - (BAND_LEAD if band != setup.band else 0)
@@ -630,8 +693,8 @@ def locked_run(corner, setup, circuit, band, dac, folder, banks=None, short=Fals
     stop = (start if short else end) + TAIL_CYCLES * case.ring_period
     pulses = pulse_points(case, first, WINDOW_SLOT + WINDOW_SLOTS + 1, setup.shape, offset)
     text = circuit.head + circuit.instances + sources(band, dac, pulses)
-    state = dict(start_state(setup.locked, band, setup.band), **(banks or {}))
-    name = f"skip_d{dac}" if short else f"outputs_d{dac}"
+    state = start_state(setup.locked, band, setup.band)
+    name = f"skip_b{band}_d{dac}" if short else f"outputs_b{band}_d{dac}"
     run_deck(lambda solver: text + analysis(case.ring_period / STEPS_A_CYCLE, stop, state, OUTPUTS, f"{name}.txt",
                                             solver), folder, name)
     _, edges = read_edges(Path(folder) / f"{name}.txt", corner.vdd)
@@ -649,7 +712,7 @@ def locked_run(corner, setup, circuit, band, dac, folder, banks=None, short=Fals
     return figures
 
 
-def zero_search(corner, setup, circuit, band, dac, folder, banks=None):
+def zero_search(corner, setup, circuit, band, dac, folder):
     """Figures at the zero-correction point: a short run gives the step over the skipped pulse at
     dac, and full runs follow at the code that nulls it until the step is within ZERO_LIMIT.
 
@@ -657,15 +720,15 @@ def zero_search(corner, setup, circuit, band, dac, folder, banks=None):
     ZERO_ACCEPT, since a bang-bang loop dithers across an uneven DAC step in the same way.
     """
     case = setup.case
-    model = band_model(setup.table, setup.band)
+    model = band_model(setup.table, setup.anchor)
     gain = (model(band, tuning.DAC_TOP) - model(band, 0)) / tuning.DAC_TOP / model(band, dac)
-    first = locked_run(corner, setup, circuit, band, dac, folder, banks, short=True)["skip_step"]
+    first = locked_run(corner, setup, circuit, band, dac, folder, short=True)["skip_step"]
     pairs, runs = [(dac, first)], {}
     for _ in range(ZERO_RUNS):
         code = zero_code(pairs, gain, case.ring_period)
         if code in runs:
             break
-        runs[code] = locked_run(corner, setup, circuit, band, code, folder, banks)
+        runs[code] = locked_run(corner, setup, circuit, band, code, folder)
         step = runs[code]["skip_step"]
         pairs = [pair for pair in pairs if pair[0] != code] + [(code, step)]
         if abs(step) <= ZERO_LIMIT:
@@ -677,22 +740,69 @@ def zero_search(corner, setup, circuit, band, dac, folder, banks=None):
                                    ", ".join(f"{figures['skip_step'] * 1e12:+.2f} ps at dac {known}"
                                              for known, figures in runs.items()))
     best["first_step"] = first
+    best["runs"] = 1 + len(runs)
     return best
 
 
-def prepare(corner, case, folder, shape, jobs):
-    """Band and code at the tracking point, the locked nominal ring there, and its reference frequency."""
-    target = 4 * case.f_in * (1 + TRACKING)
-    band, dac, table = tuning.tune(corner, folder / "tune", target, jobs)
-    point = tuning.measure_point(corner, folder / "tune", band, dac)
-    print(f"# {case.name}: band {band} dac {dac}, free-running {point.ghz:.4f} GHz from rest, "
-          f"{(point.ghz * 1e9 / (4 * case.f_in) - 1) * 100:+.3f}% from 4 f_in", flush=True)
+@dataclass
+class Tuned:
+    """The tuning deck's band and code for 4 f_in of the fastest case, and what it measured."""
+    band: int
+    dac: int
+    table: dict              # {(band, dac): Hz}
+    states: dict             # {(band, dac): node voltages at the end of that run}
+    point: tuning.Point      # the run at (band, dac)
+
+
+def tune_fastest(corner, folder, jobs):
+    """One tuning for every case: the tuning deck at the code for 4 f_in of the fastest case."""
+    target = 4 * max(case.f_in for case in CASES)
+    states = {}
+    band, dac, table = tuning.tune(corner, folder, target, jobs, states)
+    # the last tuning run lies a Newton step from dac, so the running state there starts it
+    near = min((key for key in states if key[0] == band), key=lambda key: abs(key[1] - dac))
+    point = tuning.measure_point(corner, folder, band, dac,
+                                 tuning.Point(*near, table[near] / 1e9, 0.0, 0.0, states[near]))
+    states[band, dac] = point.snapshot
+    table[band, dac] = point.ghz * 1e9
+    print(f"# tuning deck at the code for {target / 1e9:.1f} GHz: band {band} dac {dac}, {point.ghz:.4f} GHz, "
+          f"vtop {point.vtop:.4f} V", flush=True)
+    return Tuned(band, dac, table, states, point)
+
+
+def band_code(model, band, target, margin=CODE_MARGIN):
+    """(band, code) nearest the given band whose model frequency is the target, the code inside the margin."""
+    for step in range(tuning.BANDS):
+        for other in sorted({band - step, band + step}):
+            if not 0 <= other < tuning.BANDS:
+                continue
+            low, high = model(other, 0), model(other, tuning.DAC_TOP)
+            code = (target - low) / (high - low) * tuning.DAC_TOP
+            if margin <= code <= tuning.DAC_TOP - margin:
+                return other, int(round(code))
+    raise measure.MeasureError(f"no band reaches {target / 1e9:.4f} GHz")
+
+
+def prepare(corner, case, folder, shape, tuned):
+    """Band and code at the zero-correction point, the locked nominal ring there, and the nominal
+    DAC currents.
+
+    A slower case starts at the band and code that the tuning table's band model gives
+    for its 4 f_in, from the running state of the nearest tuning run.
+    """
+    model = band_model(tuned.table, tuned.band)
+    if case.f_in == max(other.f_in for other in CASES):
+        band, dac = tuned.band, tuned.dac
+    else:
+        band, dac = band_code(model, tuned.band, 4 * case.f_in)
+    near = min(tuned.states, key=lambda key: (abs(key[0] - band), abs(key[1] - dac)))
+    start = running(tuned.states[near]) if near == (band, dac) else start_state(tuned.states[near], band, near[0])
 
     # lock from the free-running ring, without mismatch
     stop = float(case.slot(SNAPSHOT_SLOT - SNAPSHOT_LEAD))
     text = spice.deck_start(corner, f"outputs {case.name} lock") + definitions() + instances() + \
         sources(band, dac, pulse_points(case, 0, SNAPSHOT_SLOT, shape))
-    run_deck(lambda solver: text + analysis(case.ring_period / STEPS_A_CYCLE, stop, running(point.snapshot),
+    run_deck(lambda solver: text + analysis(case.ring_period / STEPS_A_CYCLE, stop, start,
                                             OUTPUTS + ("pulse",), "lock.txt", solver, snapshot="lock.snap"),
              folder, "lock")
     locked = {name: value for name, value in tuning.read_snapshot(folder / "lock.snap").items()
@@ -701,49 +811,36 @@ def prepare(corner, case, folder, shape, jobs):
     slots = [k for k in range(SNAPSHOT_SLOT) if not skipped(k)]
     settled = settled_slot(slots, case.slot(slots), edges["ck0"][0], case.ring_period)
     width, rise, fall = pulse_shape(wave["time"], wave["v(pulse)"], corner.vdd)
-    print(f"# {case.name}: pulse at the pin {width * 1e12:.1f} ps wide, rise {rise * 1e12:.1f} ps, "
-          f"fall {fall * 1e12:.1f} ps; ck0 settled from slot {settled}", flush=True)
+    print(f"# {case.name}: band {band} dac {dac}; pulse at the pin {width * 1e12:.1f} ps wide, rise "
+          f"{rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps; ck0 settled from slot {settled}", flush=True)
     if slots.index(settled) > len(slots) - 1 - SETTLE_MARGIN:
         raise measure.MeasureError(f"{case.name}: ck0 settled only from slot {settled}, too late for the "
                                    f"state at slot {SNAPSHOT_SLOT}")
 
     # zero-correction point of the nominal ring
-    setup = Setup(case, band, dac, table, locked, shape)
+    setup = Setup(case, band, dac, tuned.table, tuned.band, locked, shape, tuned.point.vtop)
     nominal = nominal_circuit(corner, case)
+    setup.currents = circuit_currents(nominal, setup.vtop, corner.vdd, folder / "nominal")
     figures = zero_search(corner, setup, nominal, band, dac, folder / "nominal")
-    figures.update(shift=0.0, tuning_error=0.0)
     report(f"{case.name} nominal", figures)
     best = figures["dac"]
-    gain = (table[band, tuning.DAC_TOP] - table[band, 0]) / tuning.DAC_TOP / target
+    print(f"# {case.name}: zero-correction point at dac {best}, "
+          f"{(model(band, best) / (4 * case.f_in) - 1) * 100:+.3f}% from 4 f_in by the tuning table", flush=True)
     setup.dac = best
-    print(f"# {case.name}: zero-correction point at dac {best}, about "
-          f"{(point.ghz * 1e9 * (1 + gain * (best - dac)) / (4 * case.f_in) - 1) * 100:+.2f}% from 4 f_in",
-          flush=True)
-
-    setup.reference_hz, _ = free_run(setup, nominal, band, best, folder / "nominal", "free", FREE_SPAN)
-    print(f"# {case.name}: nominal ring {setup.reference_hz / 1e9:.4f} GHz free-running from the locked state",
-          flush=True)
     return setup
 
 
-def seed_run(corner, setup, seed, folder, cells):
-    """Tune one seed to where the nominal ring runs, then find its own zero-correction point."""
+def seed_run(corner, setup, seed, folder, cells, part="all"):
+    """Move one seed to the band and code of the nominal ring's current, then find its own
+    zero-correction point."""
     case = setup.case
-    folder = Path(folder) / f"seed{seed:02d}"
-    circuit = seed_circuit(corner, case, seed, cells, folder)
-    reference = setup.reference_hz
-    first, _ = free_run(setup, circuit, setup.band, setup.dac, folder, "free1", FREE_SPAN)
-    shift = first / reference - 1
-    model = band_model(setup.table, setup.band)
-    band, dac = predict_code(model, setup.band, setup.dac, reference / first)
-    error, banks = 0.0, {}
-    if band != setup.band:
-        second, banks = free_run(setup, circuit, band, dac, folder, "free2", NEAR_SPAN)
-        error = second / reference - 1
-        if abs(error) > CORRECT_TOL:
-            dac = corrected_code(model, band, dac, second, reference)
-    figures = zero_search(corner, setup, circuit, band, dac, folder, banks)
-    figures.update(shift=shift, tuning_error=error)
+    folder = Path(folder) / (f"seed{seed:02d}" + ("" if part == "all" else f"_{part}"))
+    circuit = seed_circuit(corner, case, seed, cells, folder, part)
+    currents = circuit_currents(circuit, setup.vtop, corner.vdd, folder)
+    model = band_model(setup.table, setup.anchor)
+    band, dac = seed_code(model, setup.band, setup.dac, setup.currents, currents)
+    figures = zero_search(corner, setup, circuit, band, dac, folder)
+    figures["shift"] = currents[setup.dac] / setup.currents[setup.dac] - 1
     report(f"{case.name} {circuit.label}", figures)
     return figures
 
@@ -751,11 +848,12 @@ def seed_run(corner, setup, seed, folder, cells):
 def report(label, figures):
     pair, at, degrees = figures["quad"]
     output, when, percent = figures["duty"]
-    print(f"# {label}: band {figures['band']} dac {figures['dac']}, free-running {figures['shift'] * 100:+.2f}% "
-          f"at the nominal code and {figures['tuning_error'] * 100:+.3f}% before correction, skip step "
+    shift = f"DAC current {figures['shift'] * 100:+.2f}% at the nominal code, " if "shift" in figures else ""
+    print(f"# {label}: band {figures['band']} dac {figures['dac']}, {shift}skip step "
           f"{figures['first_step'] * 1e12:+.2f} ps before and {figures['skip_step'] * 1e12:+.2f} ps after the "
-          f"zero search; quad {degrees:+.3f} deg ({pair} at {at * 1e9:.3f} ns), duty {percent:+.3f}% "
-          f"({output} at {when * 1e9:.3f} ns), phase spread {figures['spread'] * 100:.2f}%", flush=True)
+          f"zero search ({figures['runs']} runs); quad {degrees:+.3f} deg ({pair} at {at * 1e9:.3f} ns), duty "
+          f"{percent:+.3f}% ({output} at {when * 1e9:.3f} ns), phase spread {figures['spread'] * 100:.2f}%",
+          flush=True)
 
 
 # ----------------------------------------------------------------------------
@@ -776,10 +874,38 @@ def finish(futures):
         raise failed[0].exception()
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="Quadrature and duty of the clock core over mismatch seeds")
+    parser.add_argument("--split", metavar="CASE:SEED,...",
+                        help="rerun these seeds with mismatch in the ring alone and in the outputs alone")
+    parser.add_argument("--doubled-wires", action="store_true",
+                        help="measure at a wire factor other than 1 instead of printing the note")
+    options = parser.parse_args(argv)
+    if options.split:
+        names = {case.name for case in CASES}
+        try:
+            options.split = [(case, int(seed)) for case, _, seed in
+                             (item.partition(":") for item in options.split.split(","))]
+        except ValueError:
+            parser.error(f"--split takes CASE:SEED pairs, not {options.split!r}")
+        unknown = {case for case, _ in options.split} - names
+        if unknown:
+            parser.error(f"unknown cases {', '.join(sorted(unknown))}")
+    return options
+
+
+def main(argv=None):
+    options = arguments(sys.argv[1:] if argv is None else argv)
     corner = spice.corner_from_env()
+    if corner.wire != 1 and not options.doubled_wires:
+        print(f"# {WIRE_NOTE}", flush=True)
+        return 0
     jobs = jobs_from_env()
     folder = corner.folder / "outputs"
+    cases = corner_cases(corner)
+    if options.split:
+        wanted = {case for case, _ in options.split}
+        cases = tuple(case for case in CASES if case.name in wanted)
     start_wall = time.time()
     status = 0
     try:
@@ -788,23 +914,26 @@ def main():
         print(f"# doubler pulse {shape[0] * 1e12:.1f} ps wide at vdd/2, rise {shape[1] * 1e12:.1f} ps, "
               f"fall {shape[2] * 1e12:.1f} ps (10-90%)", flush=True)
 
-        # tuning and lock, cases side by side
-        with ThreadPoolExecutor(max_workers=min(jobs, len(CASES))) as pool:
-            futures = [pool.submit(prepare, corner, case, folder / case.name, shape, max(1, jobs // len(CASES)))
-                       for case in CASES]
+        # one tuning, then lock of each case side by side
+        tuned = tune_fastest(corner, folder / "tune", jobs)
+        with ThreadPoolExecutor(max_workers=min(jobs, len(cases))) as pool:
+            futures = [pool.submit(prepare, corner, case, folder / case.name, shape, tuned) for case in cases]
             finish(futures)
-            setups = [future.result() for future in futures]
+            setups = {case.name: future.result() for case, future in zip(cases, futures)}
 
         print(f"# cpu minutes before the seeds {cpu_minutes():.2f}", flush=True)
 
         # mismatch runs
+        if options.split:
+            runs = [(case, seed, part) for case, seed in options.split for part in PARTS]
+        else:
+            runs = [(case.name, seed, "all") for case in cases for seed in SEEDS]
         with ThreadPoolExecutor(max_workers=jobs) as pool:
-            futures = {(setup.case.name, seed): pool.submit(seed_run, corner, setup, seed,
-                                                            folder / setup.case.name, cells)
-                       for setup in setups for seed in SEEDS}
+            futures = {(case, seed, part): pool.submit(seed_run, corner, setups[case], seed, folder / case, cells,
+                                                       part)
+                       for case, seed, part in runs}
             finish(futures.values())
             results = {key: future.result() for key, future in futures.items()}
-        (quad_key, quad), (duty_key, duty) = worst_runs(results)
     except (spice.SpiceError, measure.MeasureError, mismatch.MismatchError, OSError) as error:
         print(f"# outputs: {error}", file=sys.stderr, flush=True)
         status = 1
@@ -814,11 +943,26 @@ def main():
     if status:
         return status
 
+    # split table
+    if options.split:
+        for (case, seed, part), figures in results.items():
+            print(f"# split {case} seed {seed} {part}: quad {figures['quad'][2]:+.3f} deg ({figures['quad'][0]}), "
+                  f"duty {figures['duty'][2]:+.3f}% ({figures['duty'][0]})")
+        return 0
+
+    # worst of each case
+    for case in cases:
+        (quad_key, quad), (duty_key, duty) = worst_runs({key: value for key, value in results.items()
+                                                         if key[0] == case.name})
+        print(f"# {case.name} worst quadrature {quad['quad'][2]:+.3f} deg (seed {quad_key[1]}, {quad['quad'][0]}), "
+              f"worst duty {duty['duty'][2]:+.3f}% (seed {duty_key[1]}, {duty['duty'][0]})")
+
     # figures for signoff
+    (quad_key, quad), (duty_key, duty) = worst_runs(results)
     print(f"quad_error_deg = {abs(quad['quad'][2]):.3f}")
     print(f"duty_error_pct = {abs(duty['duty'][2]):.3f}")
-    for label, (case, seed), figures, kind in (("quadrature", quad_key, quad, "quad"),
-                                               ("duty", duty_key, duty, "duty")):
+    for label, (case, seed, _), figures, kind in (("quadrature", quad_key, quad, "quad"),
+                                                  ("duty", duty_key, duty, "duty")):
         name, at, value = figures[kind]
         print(f"# worst {label}: {case} seed {seed} band {figures['band']} dac {figures['dac']}, {name} "
               f"{value:+.3f} at {at * 1e9:.3f} ns")

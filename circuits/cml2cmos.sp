@@ -18,7 +18,7 @@ Nout  y     dio   vdd  vdd pmos_slvt nfin=4 nf=2 l=20n asej=5.84e-15 adej=5.84e-
 * Output inverters
 * ----------------------------------------------------------------------------
 Nb1p  z     y     vdd  vdd pmos_slvt nfin=3 nf=1 l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7 $ 3 fins: light load on y
-Nb1n  z     y     vss  vss nmos_slvt nfin=3 nf=1 l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7 $ 3 fins: trip point sets the duty
+Nb1n  z     y     vss  vss nmos_slvt nfin=4 nf=1 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ 4 fins: trip point below mid swing centres the duty on the out_swap load
 Nb2p  w     z     vdd  vdd pmos_slvt nfin=3 nf=1 l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7 $ 3 fins: fanout of two
 Nb2n  w     z     vss  vss nmos_slvt nfin=3 nf=1 l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7 $ 3 fins: fanout of two
 Nb3p  out   w     vdd  vdd pmos_slvt nfin=4 nf=1 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ 4 fins: drives the lane load

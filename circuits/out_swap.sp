@@ -35,11 +35,11 @@ Cw_swap_c swap_c vss {0.15f*wire*cfac}
 .ends out_swap
 
 .subckt out_swap_mux straight crossed on_straight on_crossed out vdd vss
-Nap1 a1 straight    vdd vdd pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ 4 fins: series stack at 4.8 GHz
+Nap1 a1 straight    vdd vdd pmos_slvt nfin=5 l=20n asej=3.65e-15 adej=3.65e-15 psej=2.7e-7 pdej=2.7e-7 $ 5 fins: evens the stack's rise and fall into the output inverter
 Nap2 m  on_crossed  a1  vdd pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ 4 fins: off when crossed is on
 Nan2 m  on_straight a2  vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ 4 fins: on with the straight path
 Nan1 a2 straight    vss vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ 4 fins: series stack at 4.8 GHz
-Nbp1 b1 crossed     vdd vdd pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ as Nap1
+Nbp1 b1 crossed     vdd vdd pmos_slvt nfin=5 l=20n asej=3.65e-15 adej=3.65e-15 psej=2.7e-7 pdej=2.7e-7 $ as Nap1
 Nbp2 m  on_straight b1  vdd pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ as Nap2, for the crossed path
 Nbn2 m  on_crossed  b2  vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ as Nan2, for the crossed path
 Nbn1 b2 crossed     vss vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ as Nan1

@@ -58,10 +58,11 @@ def test_phase_is_taken_against_the_cycle_it_falls_in():
     assert degrees[3] == pytest.approx(360 * (PERIOD / 4) / (PERIOD + 3e-12))
 
 
-def test_phase_needs_eight_cycles():
+def test_phase_needs_four_cycles():
     first, second = clock_edges(0.0), clock_edges(PERIOD / 4)
+    assert outputs.cycle_phases(first[0], second[0], 0.0, 3.5 * PERIOD)[1].size == 4
     with pytest.raises(MeasureError):
-        outputs.cycle_phases(first[0], second[0], 0.0, 6.5 * PERIOD)
+        outputs.cycle_phases(first[0], second[0], 0.0, 2.5 * PERIOD)
 
 
 def test_duty_of_each_cycle():
@@ -317,28 +318,8 @@ def test_zero_code_that_cannot_be_found_raises(pairs, gain):
 
 
 # ----------------------------------------------------------------------------
-# Seed tuning
+# Seed code
 # ----------------------------------------------------------------------------
-
-def test_ring_frequency_of_a_settled_sine():
-    time = np.arange(0.0, 2e-9, 0.5e-12)
-    frequency = 4.8e9
-    assert outputs.ring_frequency(time, np.sin(2 * np.pi * frequency * time), 0.3e-9) == \
-        pytest.approx(frequency, rel=1e-5)
-
-
-def test_ring_frequency_of_a_drifting_ring_raises():
-    time = np.arange(0.0, 2e-9, 0.5e-12)
-    chirp = np.sin(2 * np.pi * (4.8e9 * time + 0.5 * 5e17 * time ** 2))
-    with pytest.raises(MeasureError):
-        outputs.ring_frequency(time, chirp, 0.3e-9)
-
-
-def test_ring_frequency_needs_enough_periods():
-    time = np.arange(0.0, 0.8e-9, 0.5e-12)
-    with pytest.raises(MeasureError):
-        outputs.ring_frequency(time, np.sin(2 * np.pi * 4.8e9 * time), 0.3e-9)
-
 
 def ideal_table(band=24, low=4.4e9, span=0.15, per_band=0.0102e-9):
     """A tuning table of the model's own form: 1/f at mid-scale a line in the band."""
@@ -353,36 +334,16 @@ def ideal_table(band=24, low=4.4e9, span=0.15, per_band=0.0102e-9):
     return table, frequency
 
 
+def linear_currents(scale=1.0, zero=60e-6, lsb=20e-9):
+    """DAC currents of an ideal DAC whose every source is scaled by scale."""
+    return scale * (zero + lsb * np.arange(1024))
+
+
 def test_band_model_reproduces_its_own_form():
     table, frequency = ideal_table()
     model = outputs.band_model(table, 24)
     for band, code in ((24, 300), (26, 0), (20, 1023), (14, 512)):
         assert model(band, code) == pytest.approx(frequency(band, code), rel=1e-9)
-
-
-def test_predicted_code_stays_in_band_when_it_can():
-    table, frequency = ideal_table()
-    model = outputs.band_model(table, 24)
-    assert outputs.predict_code(model, 24, 500, 1.0) == (24, 500)
-    band, code = outputs.predict_code(model, 24, 500, 1.05)
-    assert band == 24 and frequency(24, code) == pytest.approx(1.05 * frequency(24, 500), rel=2e-4)
-
-
-def test_a_slow_seed_moves_to_a_faster_band():
-    table, frequency = ideal_table()
-    model = outputs.band_model(table, 24)
-    band, code = outputs.predict_code(model, 24, 500, 1.10)
-    assert band == 25
-    assert frequency(band, code) == pytest.approx(1.10 * frequency(24, 500), rel=2e-4)
-    band, code = outputs.predict_code(model, 24, 500, 0.90)
-    assert band == 23
-    assert frequency(band, code) == pytest.approx(0.90 * frequency(24, 500), rel=2e-4)
-
-
-def test_a_ratio_that_no_band_reaches_raises():
-    table, _ = ideal_table()
-    with pytest.raises(MeasureError):
-        outputs.predict_code(outputs.band_model(table, 24), 24, 500, 10.0)
 
 
 def test_band_model_needs_its_table():
@@ -392,20 +353,152 @@ def test_band_model_needs_its_table():
         outputs.band_model(table, 24)
 
 
-def test_code_correction_hits_the_target_on_a_linear_ring():
+def test_code_currents_add_the_bits():
+    bits = 50e-6 + 1e-9 * (2.0 ** np.arange(10))
+    currents = outputs.code_currents(50e-6, bits)
+    assert currents[0] == pytest.approx(50e-6) and currents[1] == pytest.approx(50.001e-6)
+    assert currents[5] == pytest.approx(50.005e-6) and currents[1023] == pytest.approx(51.023e-6)
+    assert currents[512] == pytest.approx(50.512e-6)
+
+
+@pytest.mark.parametrize("zero, bits", [(50e-6, [51e-6] * 9), (np.nan, [51e-6] * 10),
+                                        (50e-6, [51e-6] * 9 + [50e-6])])
+def test_code_currents_of_missing_or_dead_bits_raise(zero, bits):
+    with pytest.raises(MeasureError):
+        outputs.code_currents(zero, bits)
+
+
+def test_a_nominal_seed_keeps_its_code():
+    table, _ = ideal_table()
+    model = outputs.band_model(table, 24)
+    assert outputs.seed_code(model, 24, 500, linear_currents(), linear_currents()) == (24, 500)
+
+
+def test_a_weak_dac_takes_a_higher_code_and_a_strong_one_a_lower():
+    table, _ = ideal_table()
+    model = outputs.band_model(table, 24)
+    nominal = linear_currents()
+    wanted = nominal[500]
+    band, code = outputs.seed_code(model, 24, 500, nominal, linear_currents(0.99))
+    assert band == 24 and code > 500 and 0.99 * nominal[code] == pytest.approx(wanted, abs=10e-9)
+    band, code = outputs.seed_code(model, 24, 500, nominal, linear_currents(1.01))
+    assert band == 24 and code < 500 and 1.01 * nominal[code] == pytest.approx(wanted, abs=10e-9)
+
+
+def test_a_seed_beyond_its_dac_moves_band_the_right_way():
     table, frequency = ideal_table()
     model = outputs.band_model(table, 24)
-    # the seed runs 3% fast of the model at every code
-    measured = 1.03 * frequency(24, 400)
-    code = outputs.corrected_code(model, 24, 400, measured, 1.03 * frequency(24, 350))
-    assert code == 350
+    nominal = linear_currents()
+    # a DAC 30% weak cannot give the current in any code: a faster band needs less of it
+    band, code = outputs.seed_code(model, 24, 500, nominal, linear_currents(0.7))
+    assert band > 24
+    assert outputs.seed_code(model, 24, 500, nominal, linear_currents(1.3))[0] < 24
 
 
-def test_code_correction_that_leaves_the_dac_raises():
-    table, frequency = ideal_table()
+def test_a_seed_that_no_band_serves_raises():
+    table, _ = ideal_table()
     model = outputs.band_model(table, 24)
     with pytest.raises(MeasureError):
-        outputs.corrected_code(model, 24, 1000, frequency(24, 1000), 1.02 * frequency(24, 1023))
+        outputs.seed_code(model, 24, 500, linear_currents(), linear_currents(1e-3))
+    with pytest.raises(MeasureError):
+        outputs.seed_code(model, 24, 500, linear_currents()[:100], linear_currents())
+
+
+def test_dac_currents_read_from_a_log():
+    lines = [f"current_{k} = {60e-6 + (k and 20e-9 * 2 ** (k - 1)):.6e}" for k in range(11)]
+    currents = outputs.dac_currents("\n".join(lines) + "\n")
+    assert currents == pytest.approx(linear_currents(), rel=1e-6)
+
+
+def test_dac_currents_with_a_copy_missing_raise():
+    lines = [f"current_{k} = 6.0e-05" for k in range(10)]
+    with pytest.raises(MeasureError):
+        outputs.dac_currents("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Split runs
+# ----------------------------------------------------------------------------
+
+NETLIST = """
+.subckt inv a y vdd vss
+Np y a vdd vdd pmos_slvt nfin=2 l=20n
+Nn y a vss vss nmos_slvt nfin=2 l=20n
+.ends inv
+.subckt pair a y vdd vss
+Xone a m vdd vss inv
+Xtwo m y vdd vss inv
+.ends pair
+.subckt core a y z vdd vss
+Xring a y vdd vss pair
+Xout y z vdd vss inv
+.ends core
+Xcore a y z vdd 0 core
+"""
+
+
+def offsets_by_path(varied, netlist):
+    """{instance path: list of offsets (V)} of every copy in a netlist text."""
+    paths = outputs.copy_paths(varied)
+    found = {}
+    for name, body in re.findall(r"(?ms)^\.subckt (\S+) .*?$(.*?)^\.ends", netlist):
+        found[paths[name.lower()]] = [float(value) for value in re.findall(r"delvtrand=(\S+)", body)]
+    return found
+
+
+def test_copy_paths_name_every_copy_once():
+    varied = outputs.mismatch.apply(NETLIST, 3)
+    assert sorted(outputs.copy_paths(varied).values()) == \
+        ["xcore", "xcore.xout", "xcore.xring", "xcore.xring.xone", "xcore.xring.xtwo"]
+
+
+def test_split_keeps_the_offsets_of_its_part_and_zeroes_the_rest():
+    varied = outputs.mismatch.apply(NETLIST, 3)
+    full = offsets_by_path(varied, varied.netlist)
+    ring = offsets_by_path(varied, outputs.restricted(varied, outputs.PARTS["ring"]))
+    rest = offsets_by_path(varied, outputs.restricted(varied, outputs.PARTS["outputs"]))
+    for path in ("xcore.xring.xone", "xcore.xring.xtwo"):
+        assert ring[path] == full[path] and all(value != 0 for value in full[path])
+        assert rest[path] == [0.0, 0.0]
+    assert ring["xcore.xout"] == [0.0, 0.0] and rest["xcore.xout"] == full["xcore.xout"]
+    assert outputs.restricted(varied, outputs.PARTS["all"]) == varied.netlist
+
+
+def test_every_device_lies_in_exactly_one_part():
+    for path in ("xcore.xring.xstage0", "xcore.xring.xdac", "xcore.xout0", "xcore.xswap", "xl_ck0"):
+        assert outputs.PARTS["ring"](path) != outputs.PARTS["outputs"](path)
+
+
+# ----------------------------------------------------------------------------
+# Options
+# ----------------------------------------------------------------------------
+
+def test_split_takes_case_and_seed_pairs():
+    options = outputs.arguments(["--split", "out4p8:8,out3p2:6"])
+    assert options.split == [("out4p8", 8), ("out3p2", 6)]
+
+
+@pytest.mark.parametrize("text", ["out4p8:x", "out9:3", "out4p8"])
+def test_garbled_split_is_refused(text):
+    with pytest.raises(SystemExit):
+        outputs.arguments(["--split", text])
+
+
+def test_doubled_wires_print_the_note_and_no_figure(monkeypatch, capsys, tmp_path):
+    for name, value in (("SIGNOFF_CORNER", "ss"), ("SIGNOFF_VDD", "0.665"), ("SIGNOFF_TEMP", "100"),
+                        ("SIGNOFF_WIRE", "2"), ("SIGNOFF_HEADER", str(tmp_path / "h")),
+                        ("SIGNOFF_NETLIST", str(tmp_path / "n")), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    assert outputs.main([]) == 0
+    text = capsys.readouterr().out
+    assert "make outputs-wires2x" in text and "quad_error_deg" not in text and "duty_error_pct" not in text
+
+
+def test_cases_of_each_corner():
+    corner = outputs.spice.Corner("tt", 0.7, 25, 1, 1, 1, Path("h"), Path("n"), Path("."))
+    assert [case.name for case in outputs.corner_cases(corner)] == ["out3p2", "out4p8"]
+    corner.name = "ss"
+    assert [case.name for case in outputs.corner_cases(corner)] == ["out4p8"]
 
 
 # ----------------------------------------------------------------------------
