@@ -34,9 +34,11 @@ STEPS_A_CYCLE  = 60          # largest time step of a locked run, as a share of 
 # the code at which the ck0 phase does not move over a skipped pulse. The search starts
 # at the tuning deck's code for 4 f_in, since the injector is sized to put the
 # zero-correction point within 0.2% of it, and the bench prints where it lands.
-ZERO_LIMIT     = 0.5e-12     # phase step over the skipped pulse taken as zero, about 0.1% of frequency
-ZERO_ACCEPT    = 1e-12       # largest step accepted once ZERO_RUNS full runs are spent
+ZERO_LIMIT     = 0.0024      # phase step over the skipped pulse taken as zero, share of a ring cycle (0.5 ps at 4.8 GHz)
+ZERO_ACCEPT    = 0.0048      # largest step accepted once ZERO_RUNS full runs are spent, share of a ring cycle
 ZERO_RUNS      = 3
+SECANT_CODES   = 32          # least code distance of two runs whose slope replaces the model's
+SECANT_RANGE   = (0.2, 5.0)  # measured slope accepted, as a share of the model's
 
 # Pulse train
 # The doubler's pulse at this corner is measured first (the doubler alone, a 1 GHz
@@ -361,10 +363,12 @@ def zero_code(pairs, gain, period):
 
     Over the two ring cycles after the last pulse a ring that runs fast by d moves by
     -2 T d, and d is gain (share of frequency a code) times the codes above the point.
-    While every step has the same sign that slope leads on from the last pair. Once the
-    steps bracket zero the code is interpolated between the two nearest it, because the
-    steps of a mismatched DAC are uneven at its carries and a secant outside a bracket
-    can run far off.
+    While every step has the same sign that slope leads on from the last pair, or the
+    slope of the last two pairs where they lie a carry segment or more apart and their
+    slope is within reason (a seed on another band can respond at half the model's
+    gain). Once the steps bracket zero the code is interpolated between the two nearest
+    it, because the steps of a mismatched DAC are uneven at its carries and a secant
+    over a few codes can run far off.
     """
     if not pairs:
         raise measure.MeasureError("no runs to find the zero-correction point from")
@@ -380,7 +384,12 @@ def zero_code(pairs, gain, period):
         zero = low + low_step * (high - low) / (low_step - high_step)
     else:
         code, step = pairs[-1]
-        zero = code + step / (2 * period * gain)
+        slope = 2 * period * gain
+        if len(pairs) > 1 and abs(code - pairs[-2][0]) >= SECANT_CODES:
+            measured = (pairs[-2][1] - step) / (code - pairs[-2][0])
+            if SECANT_RANGE[0] * slope <= measured <= SECANT_RANGE[1] * slope:
+                slope = measured
+        zero = code + step / slope
     zero = int(round(zero))
     if not 0 <= zero <= tuning.DAC_TOP:
         raise measure.MeasureError(f"the zero-correction point lies beyond the DAC, at code {zero}")
@@ -626,9 +635,29 @@ def run_deck(make, folder, name):
 
 
 def start_state(locked, band, nominal_band):
-    """The locked state without the DAC's own nodes, and without the banks' on another band."""
-    return {name: value for name, value in running(locked).items()
-            if ".xdac." not in name and (band == nominal_band or ".xbank" not in name)}
+    """The locked state without the DAC's own nodes, its bank nodes moved to another band.
+
+    An open bank plate has no DC path, so the operating point leaves it where the
+    running ring never has it, and a ring started that way on another band ran 7% fast
+    at first and drifted through its window. On another band every bit whose switch
+    changes state takes the nodes of a bit of the same bank that is in the new state
+    (the nearest in size); a bank with no such bit leaves them to the operating point.
+    """
+    new, old = tuning.bits(band, 5), tuning.bits(nominal_band, 5)
+    state = {}
+    for name, value in running(locked).items():
+        if ".xdac." in name:
+            continue
+        match = re.match(r"(.*\.xbank\w+\.)(plate|on)(\d)$", name)
+        if not match or new[int(match[3])] == old[int(match[3])]:
+            state[name] = value
+            continue
+        prefix, kind, bit = match[1], match[2], int(match[3])
+        donors = sorted((k for k in range(5) if old[k] == new[bit] and f"{prefix}{kind}{k}" in locked),
+                        key=lambda k: abs(k - bit))
+        if donors:
+            state[name] = locked[f"{prefix}{kind}{donors[0]}"]
+    return state
 
 
 # ----------------------------------------------------------------------------
@@ -731,12 +760,12 @@ def zero_search(corner, setup, circuit, band, dac, folder):
         runs[code] = locked_run(corner, setup, circuit, band, code, folder)
         step = runs[code]["skip_step"]
         pairs = [pair for pair in pairs if pair[0] != code] + [(code, step)]
-        if abs(step) <= ZERO_LIMIT:
+        if abs(step) <= ZERO_LIMIT * case.ring_period:
             break
     best = min(runs.values(), key=lambda figures: abs(figures["skip_step"]))
-    if abs(best["skip_step"]) > ZERO_ACCEPT:
+    if abs(best["skip_step"]) > ZERO_ACCEPT * case.ring_period:
         raise measure.MeasureError(f"{case.name} {circuit.label}: no zero-correction point within "
-                                   f"{ZERO_ACCEPT * 1e12:g} ps, steps {first * 1e12:+.2f} ps at dac {dac} and " +
+                                   f"{ZERO_ACCEPT * case.ring_period * 1e12:.2f} ps, steps {first * 1e12:+.2f} ps at dac {dac} and " +
                                    ", ".join(f"{figures['skip_step'] * 1e12:+.2f} ps at dac {known}"
                                              for known, figures in runs.items()))
     best["first_step"] = first
@@ -824,8 +853,9 @@ def prepare(corner, case, folder, shape, tuned):
     figures = zero_search(corner, setup, nominal, band, dac, folder / "nominal")
     report(f"{case.name} nominal", figures)
     best = figures["dac"]
-    print(f"# {case.name}: zero-correction point at dac {best}, "
-          f"{(model(band, best) / (4 * case.f_in) - 1) * 100:+.3f}% from 4 f_in by the tuning table", flush=True)
+    gain = (model(band, tuning.DAC_TOP) - model(band, 0)) / tuning.DAC_TOP / model(band, dac)
+    print(f"# {case.name}: zero-correction point at dac {best}, {best - dac:+d} codes or about "
+          f"{(best - dac) * gain * 100:+.3f}% from the code for 4 f_in by the tuning table", flush=True)
     setup.dac = best
     return setup
 

@@ -301,6 +301,17 @@ def test_zero_code_leads_on_from_the_last_run_while_the_steps_share_a_sign():
     assert outputs.zero_code([(864, -1.18e-12), (849, -0.625e-12)], gain, period) == 839
 
 
+def test_zero_code_takes_the_slope_of_two_runs_a_carry_segment_apart():
+    # the ring answers at half the model's gain: 2 T gain / 2 = 0.03125 ps a code
+    period, gain = 312.5e-12, 1e-4
+    pairs = [(635, 6.25e-12), (735, 3.125e-12)]
+    assert outputs.zero_code(pairs, gain, period) == 835
+    assert outputs.zero_code(pairs[::-1], gain, period) == 835
+    # a slope of the wrong sign or far from the model's is not trusted
+    assert outputs.zero_code([(635, 3e-12), (735, 3.125e-12)], gain, period) == 785
+    assert outputs.zero_code([(635, 500e-12), (735, 3.125e-12)], gain, period) == 785
+
+
 def test_zero_code_interpolates_inside_a_bracket_in_either_order():
     period, gain = 312.5e-12, 1e-4
     pairs = [(62, 1.3e-12), (76, -1.5e-12), (60, 1.4e-12)]
@@ -529,11 +540,39 @@ def test_deck_leaves_out_the_idle_detector_only():
     assert re.search(r"(?im)^\.subckt lane_load\s", text)
 
 
-def test_states_drop_the_nodes_of_blocks_left_out_and_the_dac_and_bank_nodes_on_demand():
+def test_states_drop_the_nodes_of_blocks_left_out_and_the_dac_nodes():
     locked = {"xcore.s0p": 0.1, "xcore.xbbpd.xgate.q0": 0.7, "xcore.xdiv_ring.q1": 0.0,
               "xcore.xring.xdac.pbias": 0.38, "xcore.xring.xbank0p.plate0": 0.2}
     assert outputs.running(locked) == {"xcore.s0p": 0.1, "xcore.xdiv_ring.q1": 0.0, "xcore.xring.xdac.pbias": 0.38,
                                        "xcore.xring.xbank0p.plate0": 0.2}
     assert outputs.start_state(locked, 24, 24) == {"xcore.s0p": 0.1, "xcore.xdiv_ring.q1": 0.0,
                                                    "xcore.xring.xbank0p.plate0": 0.2}
-    assert outputs.start_state(locked, 25, 24) == {"xcore.s0p": 0.1, "xcore.xdiv_ring.q1": 0.0}
+
+
+def bank_state(band, prefix="xcore.xring.xbank1n."):
+    """Nodes of one bank: a high band bit opens its switch, so its plate floats near 0.33 V."""
+    state = {}
+    for k, bit in enumerate(outputs.tuning.bits(band, 5)):
+        state[f"{prefix}on{k}"] = 0.0 if bit else 0.7
+        state[f"{prefix}plate{k}"] = 0.33 + 0.001 * k if bit else 0.001 * k
+    return state
+
+
+def test_bank_nodes_on_another_band_come_from_a_bit_in_the_new_state():
+    locked = dict(bank_state(24), **{"xcore.s0p": 0.1})
+    moved = outputs.start_state(locked, 25, 24)
+    # band 25 closes nothing and opens bit 0, which takes the nodes of bit 3, the nearest open one
+    assert moved["xcore.xring.xbank1n.plate0"] == pytest.approx(0.333)
+    assert moved["xcore.xring.xbank1n.on0"] == 0.0
+    for k in (1, 2, 3, 4):
+        assert moved[f"xcore.xring.xbank1n.plate{k}"] == locked[f"xcore.xring.xbank1n.plate{k}"]
+    back = outputs.start_state(dict(bank_state(25), **{"xcore.s0p": 0.1}), 24, 25)
+    # and back: bit 0 closes and takes the nodes of bit 1, the nearest closed one
+    assert back["xcore.xring.xbank1n.plate0"] == pytest.approx(0.001)
+    assert back["xcore.xring.xbank1n.on0"] == 0.7
+
+
+def test_a_bank_with_no_bit_in_the_new_state_leaves_it_to_the_operating_point():
+    moved = outputs.start_state(bank_state(0), 1, 0)
+    assert "xcore.xring.xbank1n.plate0" not in moved and "xcore.xring.xbank1n.on0" not in moved
+    assert moved["xcore.xring.xbank1n.plate1"] == pytest.approx(0.001)
