@@ -737,13 +737,14 @@ def locked_run(corner, setup, circuit, band, dac, folder, short=False):
     try:
         figures["spread"] = lock_spread(slot_times, ck0, case.ring_period)
     except measure.MeasureError as error:
-        raise measure.MeasureError(f"{case.name} {circuit.label} band {band} dac {dac}: {error}") from None
+        figures["unlocked"] = f"{case.name} {circuit.label} band {band} dac {dac}: {error}"
     return figures
 
 
 def zero_search(corner, setup, circuit, band, dac, folder):
     """Figures at the zero-correction point: a short run gives the step over the skipped pulse at
     dac, and full runs follow at the code that nulls it until the step is within ZERO_LIMIT.
+    A run that does not hold lock still gives its step to the search, but no figure.
 
     After ZERO_RUNS full runs the one with the least step serves if that lies within
     ZERO_ACCEPT, since a bang-bang loop dithers across an uneven DAC step in the same way.
@@ -760,9 +761,12 @@ def zero_search(corner, setup, circuit, band, dac, folder):
         runs[code] = locked_run(corner, setup, circuit, band, code, folder)
         step = runs[code]["skip_step"]
         pairs = [pair for pair in pairs if pair[0] != code] + [(code, step)]
-        if abs(step) <= ZERO_LIMIT * case.ring_period:
+        if abs(step) <= ZERO_LIMIT * case.ring_period and "unlocked" not in runs[code]:
             break
-    best = min(runs.values(), key=lambda figures: abs(figures["skip_step"]))
+    locked = [figures for figures in runs.values() if "unlocked" not in figures]
+    if not locked:
+        raise measure.MeasureError("; ".join(figures["unlocked"] for figures in runs.values()))
+    best = min(locked, key=lambda figures: abs(figures["skip_step"]))
     if abs(best["skip_step"]) > ZERO_ACCEPT * case.ring_period:
         raise measure.MeasureError(f"{case.name} {circuit.label}: no zero-correction point within "
                                    f"{ZERO_ACCEPT * case.ring_period * 1e12:.2f} ps, steps {first * 1e12:+.2f} ps at dac {dac} and " +

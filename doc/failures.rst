@@ -167,6 +167,40 @@ Converter mismatch took most of the quadrature budget
    quadrature error. The inputs and mirror are 8 fins, and the rising output edge is
    taken through the direct input device.
 
+Lane outputs ran 1.0 to 1.7% high in duty
+   The outputs bench read +1.0 to +1.7% duty at tt without mismatch, while the converter
+   alone read 50.04%. Its testbench had run the ring stages from 0.55 V and loaded the
+   converter with a lane load directly. At the running swing (0.407 V at tt) and with
+   out_swap between the converter and the lane load, the converter gave 50.72% and
+   out_swap added 0.48% at 4.8 GHz (schematic). The first output inverter's nfet went
+   from 3 to 4 fins, which lowers its trip point on the slow mirror output, and the
+   input pfets of out_swap's stacks from 4 to 5 fins, which evens the stack's rise and
+   fall into the output inverter. Widening both pfets of each stack overshot to 49.4%.
+   The converter testbench now carries all four converters, out_swap and the lane
+   loads, and runs its stages from the vtop that the tuning deck reads at the code for
+   4.8 GHz at each corner.
+
+Seeds on another band never found their zero at ss and ff
+   The outputs bench moves a seed whose DAC cannot give the nominal current to another
+   band. The open bank plates of that band were left to the operating point, where the
+   running ring never has them, so the ring started 7% fast and drifted through its
+   window, and the step over the skipped pulse answered the DAC code at less than half
+   the model's gain. The zero search ran out of runs on seed 1 at ss and ff. A moved
+   bit now takes the nodes of a bit of the same bank that is in its new state, and two
+   runs a carry segment apart give the slope when the model's is far off.
+
+Injected cycle at ss leaves quadrature
+   Without mismatch the outputs bench reads -7.3 deg between ck0 and ck90 and -1.8%
+   duty on ck270 at ss, in every cycle that holds a pulse, while the cycles of the
+   skipped interval stay within 1.6 deg and 0.2% (schematic, zero-correction point at
+   DAC 404 in band 29). At tt every cycle reads within 1.8 deg and 0.4%. The departure
+   follows the pulse on stage 1 (44 ps wide at ss against 40 ps at tt, in a ring cycle
+   of 208 ps), which reaches stage 2 and the outputs even where it makes no net
+   correction. Under mismatch the first six seeds read -9 to -14.6 deg and up to 4.1%
+   duty at ss, and seed 7, moved to band 28, holds no lock near its zero. The
+   converters and out_swap cannot take this out. It is not mended here, because the
+   pulse width and the injector are sized for the lock range, which binds at ss.
+
 1.4 Duty-cycle corrector
 ========================
 
