@@ -251,8 +251,9 @@ def code_currents(zero, bits):
 
 
 def seed_code(model, band, dac, nominal, seed, margin=CODE_MARGIN):
-    """(band, code) nearest the nominal band at which the seed's DAC gives the current that runs
-    the nominal ring at the frequency of (band, dac).
+    """(band, code) at which the seed's DAC gives the current that runs the nominal ring at the
+    frequency of (band, dac): the nominal band where it can, else the band whose code lies
+    nearest mid-scale.
 
     nominal and seed are DAC currents at every code. On another band the nominal code
     for the same frequency comes from the band model, and its current from the nominal
@@ -266,18 +267,20 @@ def seed_code(model, band, dac, nominal, seed, margin=CODE_MARGIN):
     gain = (nominal[-1] - nominal[0]) / tuning.DAC_TOP
     wanted_hz = model(band, dac)
     usable = codes[margin:tuning.DAC_TOP - margin + 1]
-    for step in range(tuning.BANDS):
-        for other in sorted({band - step, band + step}):
-            if not 0 <= other < tuning.BANDS:
-                continue
-            low, high = model(other, 0), model(other, tuning.DAC_TOP)
-            equal = (wanted_hz - low) / (high - low) * tuning.DAC_TOP
-            current = np.interp(equal, codes, nominal) if 0 <= equal <= tuning.DAC_TOP else \
-                nominal[0] + gain * equal
-            if not seed[usable].min() <= current <= seed[usable].max():
-                continue
-            return other, int(usable[np.argmin(np.abs(seed[usable] - current))])
-    raise measure.MeasureError(f"no band gives the seed the current of band {band} code {dac}")
+    found = {}
+    for other in range(tuning.BANDS):
+        low, high = model(other, 0), model(other, tuning.DAC_TOP)
+        equal = (wanted_hz - low) / (high - low) * tuning.DAC_TOP
+        current = np.interp(equal, codes, nominal) if 0 <= equal <= tuning.DAC_TOP else nominal[0] + gain * equal
+        if seed[usable].min() <= current <= seed[usable].max():
+            found[other] = int(usable[np.argmin(np.abs(seed[usable] - current))])
+    if not found:
+        raise measure.MeasureError(f"no band gives the seed the current of band {band} code {dac}")
+    if band in found:
+        return band, found[band]
+    # the band model is least sure away from its own band, so the code is kept near mid-scale
+    other = min(found, key=lambda key: (abs(found[key] - (tuning.DAC_TOP + 1) // 2), abs(key - band)))
+    return other, found[other]
 
 
 def copy_paths(varied):

@@ -404,6 +404,11 @@ def test_a_seed_beyond_its_dac_moves_band_the_right_way():
     band, code = outputs.seed_code(model, 24, 500, nominal, linear_currents(0.7))
     assert band > 24
     assert outputs.seed_code(model, 24, 500, nominal, linear_currents(1.3))[0] < 24
+    # among the bands that serve, the one whose code lies nearest mid-scale
+    band, code = outputs.seed_code(model, 24, 500, nominal, linear_currents(0.8))
+    for other in (band - 1, band + 1):
+        low, high = model(other, 0), model(other, 1023)
+        assert abs(code - 512) <= abs((model(24, 500) - low) / (high - low) * 1023 - 512) + 30
 
 
 def test_a_seed_that_no_band_serves_raises():
