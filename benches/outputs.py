@@ -36,9 +36,9 @@ STEPS_A_CYCLE  = 60          # largest time step of a locked run, as a share of 
 # zero-correction point within 0.2% of it, and the bench prints where it lands.
 ZERO_LIMIT     = 0.0024      # phase step over the skipped pulse taken as zero, share of a ring cycle (0.5 ps at 4.8 GHz)
 ZERO_ACCEPT    = 0.0048      # largest step accepted once ZERO_RUNS full runs are spent, share of a ring cycle
-ZERO_RUNS      = 3
+ZERO_RUNS      = 4
 SECANT_CODES   = 32          # least code distance of two runs whose slope replaces the model's
-SECANT_RANGE   = (0.2, 5.0)  # measured slope accepted, as a share of the model's
+SECANT_RANGE   = (0.2, 5.0)  # bounds of the measured slope, as a share of the model's
 
 # Pulse train
 # The doubler's pulse at this corner is measured first (the doubler alone, a 1 GHz
@@ -367,9 +367,9 @@ def zero_code(pairs, gain, period):
     Over the two ring cycles after the last pulse a ring that runs fast by d moves by
     -2 T d, and d is gain (share of frequency a code) times the codes above the point.
     While every step has the same sign that slope leads on from the last pair, or the
-    slope of the last two pairs where they lie a carry segment or more apart and their
-    slope is within reason (a seed on another band can respond at half the model's
-    gain). Once the steps bracket zero the code is interpolated between the two nearest
+    slope of the last two pairs where they lie a carry segment or more apart, held
+    within SECANT_RANGE of the model's (a seed near the slow edge of its lock range
+    answered at 15% of the model's gain). Once the steps bracket zero the code is interpolated between the two nearest
     it, because the steps of a mismatched DAC are uneven at its carries and a secant
     over a few codes can run far off.
     """
@@ -390,8 +390,8 @@ def zero_code(pairs, gain, period):
         slope = 2 * period * gain
         if len(pairs) > 1 and abs(code - pairs[-2][0]) >= SECANT_CODES:
             measured = (pairs[-2][1] - step) / (code - pairs[-2][0])
-            if SECANT_RANGE[0] * slope <= measured <= SECANT_RANGE[1] * slope:
-                slope = measured
+            if measured > 0:
+                slope = float(np.clip(measured, SECANT_RANGE[0] * slope, SECANT_RANGE[1] * slope))
         zero = code + step / slope
     zero = int(round(zero))
     if not 0 <= zero <= tuning.DAC_TOP:

@@ -307,9 +307,10 @@ def test_zero_code_takes_the_slope_of_two_runs_a_carry_segment_apart():
     pairs = [(635, 6.25e-12), (735, 3.125e-12)]
     assert outputs.zero_code(pairs, gain, period) == 835
     assert outputs.zero_code(pairs[::-1], gain, period) == 835
-    # a slope of the wrong sign or far from the model's is not trusted
+    # a slope of the wrong sign is not trusted, and one far from the model's is held to 5 times it
     assert outputs.zero_code([(635, 3e-12), (735, 3.125e-12)], gain, period) == 785
-    assert outputs.zero_code([(635, 500e-12), (735, 3.125e-12)], gain, period) == 785
+    assert outputs.zero_code([(635, 500e-12), (735, 3.125e-12)], gain, period) == 745
+    assert outputs.zero_code([(635, 3.2e-12), (735, 3.125e-12)], gain, period) == 985
 
 
 def test_zero_code_interpolates_inside_a_bracket_in_either_order():
