@@ -186,8 +186,13 @@ Seeds on another band never found their zero at ss and ff
    running ring never has them, so the ring started 7% fast and drifted through its
    window, and the step over the skipped pulse answered the DAC code at less than half
    the model's gain. The zero search ran out of runs on seed 1 at ss and ff. A moved
-   bit now takes the nodes of a bit of the same bank that is in its new state, and two
-   runs a carry segment apart give the slope when the model's is far off.
+   bit now takes the nodes of a bit of the same bank that is in its new state, a moved
+   seed takes the band whose code lies nearest mid-scale, and two runs a carry segment
+   apart give the slope, held within 0.2 to 5 times the model's. Every seed then found
+   its zero at tt, but at ss seed 7 (DAC current +24%, band 27) held no lock at any code
+   the search tried, and at ff seed 1 (DAC current -20%) ran out of DAC codes in its new
+   band, so the bench stops at both corners. A DAC reference that keeps every seed in
+   the nominal band removes the band move altogether.
 
 Injected cycle at ss leaves quadrature
    Without mismatch the outputs bench reads -7.3 deg between ck0 and ck90 and -1.8%
@@ -197,7 +202,7 @@ Injected cycle at ss leaves quadrature
    follows the pulse on stage 1 (44 ps wide at ss against 40 ps at tt, in a ring cycle
    of 208 ps), which reaches stage 2 and the outputs even where it makes no net
    correction. Under mismatch the first six seeds read -9 to -14.6 deg and up to 4.1%
-   duty at ss, and seed 7, moved to band 28, holds no lock near its zero. The
+   duty at ss, and seed 7, moved to another band, holds no lock near its zero. The
    converters and out_swap cannot take this out. It is not mended here, because the
    pulse width and the injector are sized for the lock range, which binds at ss.
 
