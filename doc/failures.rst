@@ -178,7 +178,8 @@ Lane outputs ran 1.0 to 1.7% high in duty
    fall into the output inverter. Widening both pfets of each stack overshot to 49.4%.
    The converter testbench now carries all four converters, out_swap and the lane
    loads, and runs its stages from the vtop that the tuning deck reads at the code for
-   4.8 GHz at each corner.
+   4.8 GHz at each corner. It reads 49.79 and 49.92% at tt, 49.22 and 49.40% at ss and
+   49.88 and 49.94% at ff (3.2 and 4.8 GHz, schematic).
 
 Seeds on another band never found their zero at ss and ff
    The outputs bench moves a seed whose DAC cannot give the nominal current to another
