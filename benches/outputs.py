@@ -34,7 +34,7 @@ STEPS_A_CYCLE  = 60          # largest time step of a locked run, as a share of 
 # the code at which the ck0 phase does not move over a skipped pulse. The search starts
 # at the tuning deck's code for 4 f_in, since the injector is sized to put the
 # zero-correction point within 0.2% of it, and the bench prints where it lands.
-ZERO_LIMIT     = 0.0024      # phase step over the skipped pulse taken as zero, share of a ring cycle (0.5 ps at 4.8 GHz)
+ZERO_LIMIT     = 0.0024      # skipped-pulse phase step taken as zero, share of a ring cycle (0.5 ps at 4.8 GHz)
 ZERO_ACCEPT    = 0.0048      # largest step accepted once ZERO_RUNS full runs are spent, share of a ring cycle
 ZERO_RUNS      = 4
 SECANT_CODES   = 32          # least code distance of two runs whose slope replaces the model's
@@ -772,7 +772,8 @@ def zero_search(corner, setup, circuit, band, dac, folder):
     best = min(locked, key=lambda figures: abs(figures["skip_step"]))
     if abs(best["skip_step"]) > ZERO_ACCEPT * case.ring_period:
         raise measure.MeasureError(f"{case.name} {circuit.label}: no zero-correction point within "
-                                   f"{ZERO_ACCEPT * case.ring_period * 1e12:.2f} ps, steps {first * 1e12:+.2f} ps at dac {dac} and " +
+                                   f"{ZERO_ACCEPT * case.ring_period * 1e12:.2f} ps, steps {first * 1e12:+.2f} ps "
+                                   f"at dac {dac} and " +
                                    ", ".join(f"{figures['skip_step'] * 1e12:+.2f} ps at dac {known}"
                                              for known, figures in runs.items()))
     best["first_step"] = first
