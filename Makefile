@@ -74,7 +74,7 @@ loop-whole: deps
 
 # Loop bench with every wire load doubled, for its stretch twins at ss
 loop-wires2x: deps
-	ILCM_WIRES2X=1 $(PYTHON) tools/run_bench.py benches/loop.py --corner ss --wire 2 --out $(RUNS)/loop_wires2x_ss
+	$(PYTHON) tools/run_bench.py benches/loop.py --corner ss --wire 2 --doubled-wires --out $(RUNS)/loop_wires2x_ss
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

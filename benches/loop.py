@@ -3,6 +3,7 @@
 # loop.py   Closed transistor loop with the logic in co-simulation
 # ----------------------------------------------------------------------------
 
+import argparse
 import os
 import resource
 import sys
@@ -479,13 +480,18 @@ def run_case(corner, case, whole):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Closed transistor loop at the corner that signoff lays")
+    parser.add_argument("cases", nargs="*", help="case names (all when none)")
+    parser.add_argument("--doubled-wires", action="store_true",
+                        help="measure at a wire factor other than 1 instead of printing the note")
+    options = parser.parse_args()
     corner = spice.corner_from_env()
-    if corner.wire != 1 and os.environ.get("ILCM_WIRES2X") != "1":
+    if corner.wire != 1 and not options.doubled_wires:
         print(f"# loop bench at wire = {corner.wire:g}: the doubled-wire twins (lock_wires2x, "
               "deterministic_jitter_wires2x, power_wires2x, model_agreement_wires2x) are measured outside "
               "CI by make loop-wires2x and recorded in the wire study; this run prints no figure")
         return
-    chosen = [case for case in CASES if len(sys.argv) < 2 or case.name in sys.argv[1:]]
+    chosen = [case for case in CASES if not options.cases or case.name in options.cases]
     whole_case = os.environ.get("ILCM_WHOLE_CASE", WHOLE_CASE)
     start_wall = time.time()
     results = {}
