@@ -489,7 +489,7 @@ def main():
     if corner.wire != 1 and not options.doubled_wires:
         print(f"# loop bench at wire = {corner.wire:g}: the doubled-wire twins (lock_wires2x, "
               "deterministic_jitter_wires2x, power_wires2x, model_agreement_wires2x) are measured outside "
-              "CI by make loop-wires2x and recorded in the wire study; this run prints no figure")
+              "CI by make loop-wires2x; this run prints no figure")
         return
     chosen = [case for case in CASES if not options.cases or case.name in options.cases]
     whole_case = os.environ.get("ILCM_WHOLE_CASE", WHOLE_CASE)
