@@ -7,7 +7,7 @@ CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 RUNS    := build/runs
 
-.PHONY: all deps test check loop ring injection outputs carry kick strobe crossings loop-whole loop-dev signoff pending clean
+.PHONY: all deps test check loop ring injection outputs carry kick strobe dac-mismatch crossings loop-whole loop-dev signoff pending clean
 
 all: test
 
@@ -48,6 +48,9 @@ kick: deps
 
 strobe: deps
 	$(PYTHON) tools/run_bench.py benches/strobe.py --corner $(CORNER) --out $(RUNS)/strobe_$(CORNER)
+
+dac-mismatch: deps
+	$(PYTHON) tools/run_bench.py benches/dac_mismatch.py --corner $(CORNER) --out $(RUNS)/dac_mismatch_$(CORNER)
 
 # Each block's shortest bench at the four crossings, into $(RUNS)/crossings_RUN_NAME
 crossings: deps

@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from dac_mismatch import dac_cell  # noqa: E402
 from ilcm import measure, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -24,9 +25,9 @@ SPAN_BANDS     = (0, 31)
 SETTLE_S       = 1.5e-9          # start-up settling of the DAC ahead of the step
 SPAN_STOP_S    = 3.0e-9
 FIT_EDGES      = 4               # edges that give a carry run its frequency
-QUIET_S        = 0.6e-9          # kick settled, ramp fit from here to the end
+QUIET_S        = 2.5e-9          # kick settled, ramp fit from here to the end
 SPAN_EDGES     = 3               # band 0 at ss gives few edges
-AFTER_S        = 2.0e-9          # run time after the step
+AFTER_S        = 4.5e-9          # run time after the step, a strobe period and more
 CODE_EDGE_S    = 10e-12          # code pin edges, as the logic's bridges give them
 STEPS_A_CYCLE  = 200
 TOP_PERIOD_S   = 118e-12         # band 31 with margin; tt runs 134 ps
@@ -36,6 +37,10 @@ SPAN_MIN_PCT   = 12.0
 STEP_MIN_PCT   = 0.006
 STEP_MAX_PCT   = 0.015
 KICK_MAX_PS    = 0.3
+WIDE_STEP      = 32              # codes of the larger step, from the same start code
+SETTLE_SHARE   = 0.1             # frequency within this share of its final step
+STROBE_S       = (3.333e-9, 5.0e-9)   # ck_ref4 period at 1.2 and 0.8 GHz input
+CARRY_MAX      = 2.0             # 32-code step against the mean step
 
 
 # ----------------------------------------------------------------------------
@@ -104,6 +109,52 @@ def settling_time(edges, residual, t_step, fraction=0.9):
     return float(edges[short[-1] + 1] - t_step)
 
 
+def frequency_settling(stepped, reference, t_step, slope, share=SETTLE_SHARE):
+    """Time from the step until every later period's change stays within share of the final one (s).
+
+    stepped and reference are paired edges of one deck that differs only after t_step,
+    and slope is the final relative period change (as carry_kick gives it). The change
+    of each period after the step is read from the gap between the two runs.
+    """
+    stepped = np.asarray(stepped, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    count = min(stepped.size, reference.size)
+    if count < 3 or not np.isfinite(slope) or slope == 0:
+        raise measure.MeasureError(f"{count} paired edges and final change {slope}: cannot settle")
+    stepped, reference = stepped[:count], reference[:count]
+    gap = stepped - reference
+    change = np.diff(gap) / np.diff(reference)
+    ends = stepped[1:]
+    after = ends > t_step
+    if np.count_nonzero(after) < 2:
+        raise measure.MeasureError("fewer than 2 periods after the step")
+    off = after & (np.abs(change - slope) > share * abs(slope))
+    if off[-1]:
+        raise measure.MeasureError("the last period is still off its final change")
+    if not off.any():
+        return float(ends[np.flatnonzero(after)[0]] - t_step)
+    return float(ends[np.flatnonzero(off)[-1]] - t_step)
+
+
+def carry_ratios(currents):
+    """{k: step from code 32k-1 to 32k over the mean step} for k = 1 to 31, from {code: current}."""
+    needed = [0, 1023] + [c for k in range(1, 32) for c in (32 * k - 1, 32 * k)]
+    missing = [code for code in needed if code not in currents]
+    if missing:
+        raise measure.MeasureError(f"no current at codes {missing[:4]}")
+    mean = (currents[1023] - currents[0]) / 1023
+    if not mean > 0:
+        raise measure.MeasureError(f"DAC current does not rise over the codes (mean step {mean:.3g} A)")
+    return {k: (currents[32 * k] - currents[32 * k - 1]) / mean for k in range(1, 32)}
+
+
+def latency(settling, strobe):
+    """Decisions until a code change has settled, one when it settles within a strobe period."""
+    if not (settling >= 0 and strobe > 0):
+        raise measure.MeasureError(f"settling {settling} and strobe {strobe} must be positive")
+    return max(1, int(np.ceil(settling / strobe)))
+
+
 def largest(residuals):
     """Largest magnitude of a set of residuals (s)."""
     residuals = np.asarray(residuals, dtype=float)
@@ -139,8 +190,10 @@ def code_sources(before, after, t_step):
     return "\n".join(lines) + "\n"
 
 
-def ring_deck(corner, band, before, after, t_step, t_stop, title):
-    """Free-running clock core with its lane loads, stepped from one DAC code to another."""
+def ring_deck(corner, band, before, after, t_step, t_stop, title, load=None):
+    """Free-running clock core with its lane loads, stepped from one DAC code to another.
+
+    load names a deck fragment of further loads on the clock core's nodes."""
     text = spice.deck_start(corner, title)
     text += spice.flatten(spice.CIRCUITS / "clock_core.sp") + "\n"
     text += spice.flatten(spice.BENCHES / "lane_load.sp") + "\n"
@@ -158,6 +211,8 @@ def ring_deck(corner, band, before, after, t_step, t_stop, title):
              " ck0 ck90 ck180 ck270 ck_ring4 bb_cross bb_polarity skip vdd 0 clock_core\n")
     for name in ("ck0", "ck90", "ck180", "ck270"):
         text += f"Xl_{name} {name} vdd_lane 0 lane_load\n"
+    if load:
+        text += f'.include "{Path(load).resolve()}"\n'
     text += ".ic v(xcore.s0p)=0 v(xcore.s0n)={vdd} v(xcore.s1p)=0 v(xcore.s1n)={vdd}\n"
 
     period = (TOP_PERIOD_S + BAND_PERIOD_S * (31 - band)) * SPEED.get(corner.name, 1.0)
@@ -169,9 +224,9 @@ def ring_deck(corner, band, before, after, t_step, t_stop, title):
     return text
 
 
-def run_edges(corner, folder, band, before, after, t_step, t_stop, title):
+def run_edges(corner, folder, band, before, after, t_step, t_stop, title, load=None):
     folder = Path(folder)
-    spice.run(ring_deck(corner, band, before, after, t_step, t_stop, title), folder, "deck")
+    spice.run(ring_deck(corner, band, before, after, t_step, t_stop, title, load), folder, "deck")
     wave = measure.read_wrdata(folder / "wave.txt")
     if wave["time"][-1] < t_stop * 0.999:
         raise spice.SpiceError(f"{folder}: run stopped at {wave['time'][-1]:.4g} s")
@@ -182,29 +237,63 @@ def run_edges(corner, folder, band, before, after, t_step, t_stop, title):
     return edges, wave
 
 
+def sweep_deck(corner, cell, vtop, codes):
+    """ring_dac alone with vtop held, one operating point a code, each current echoed."""
+    lines = [f"* ring DAC codes at vtop {vtop:.4f} V", f'.include "{corner.header}"', cell,
+             "Vdd vdd 0 {vdd}", "Ven ring_en 0 {vdd}", f"Vtop vtop 0 {vtop:.5f}"]
+    lines += [f"Vdac{k} dac{k} 0 0" for k in range(10)]
+    lines += ["Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 ring_en vtop vdd 0 ring_dac",
+              ".options rshunt=1e10", ".control"]
+    for code in codes:
+        lines += [f"alter vdac{k} dc={corner.vdd * ((code >> k) & 1)}" for k in range(10)]
+        lines += ["op", f"echo dac_current_{code} = $&i(vtop)"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def code_currents(corner, folder, vtop):
+    """{code: current into the held vtop} at both ends and both sides of every 32-code carry."""
+    codes = [0, 1023] + [c for k in range(1, 32) for c in (32 * k - 1, 32 * k)]
+    cell = dac_cell(corner.netlist.read_text())
+    log, _ = spice.run(sweep_deck(corner, cell, vtop, codes), folder, f"codes_{vtop * 1e3:.0f}mv")
+    found = spice.measures(log, [f"dac_current_{code}" for code in codes])
+    return {code: found[f"dac_current_{code}"] for code in codes}
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
-def carry_case(corner, folder, band, before):
-    """Kick of the step before -> before+1, its settling, the local step and the bias swings."""
+def carry_case(corner, folder, band, before, load=None, wide=False):
+    """Kick of the step before -> before+1, its settling, the local step and the bias swings.
+
+    With wide set, a second run steps before -> before+32 against the same reference, and
+    its frequency settling is added.
+    """
     t_step = SETTLE_S
     t_stop = SETTLE_S + AFTER_S
     after = before + 1
     stepped, wave = run_edges(corner, folder / f"b{band}_c{before}_step", band, before, after,
-                              t_step, t_stop, f"carry {before} to {after}, band {band}")
+                              t_step, t_stop, f"carry {before} to {after}, band {band}", load)
     reference, _ = run_edges(corner, folder / f"b{band}_c{before}_ref", band, before, before,
-                             t_step, t_stop, f"carry reference {before}, band {band}")
+                             t_step, t_stop, f"carry reference {before}, band {band}", load)
     residual, slope = carry_kick(stepped, reference, t_step, QUIET_S)
     later = stepped[stepped >= t_step][:residual.size]
     result = {
         "kick": largest(residual),
         "settled": float(residual[-1]),
         "settling": settling_time(later, residual, t_step),
+        "frequency_settling": frequency_settling(stepped, reference, t_step, slope),
         "step_pct": -slope * 100,
         "f": 1 / mean_period(reference, t_step, FIT_EDGES),
         "gap_before": largest((stepped[:reference.size] - reference[:stepped.size])[stepped[:reference.size] < t_step]),
     }
+    if wide:
+        top = before + WIDE_STEP
+        widened, _ = run_edges(corner, folder / f"b{band}_c{before}_wide", band, before, top,
+                               t_step, t_stop, f"step {before} to {top}, band {band}", load)
+        _, wide_slope = carry_kick(widened, reference, t_step, QUIET_S)
+        result["wide_settling"] = frequency_settling(widened, reference, t_step, wide_slope)
+        result["wide_step_pct"] = -wide_slope * 100
 
     # bias swings after the step, against their mean just before it
     t = wave["time"]
@@ -215,47 +304,71 @@ def carry_case(corner, folder, band, before):
         result[name.split(".")[-1]] = float(np.max(np.abs(value[later] - np.mean(value[previous]))))
     result["dump_offset"] = float(np.mean(wave["v(xcore.xring.xdac.dump)"][previous]
                                           - wave["v(xcore.xring.vtop)"][previous]))
+    result["vtop_level"] = float(np.mean(wave["v(xcore.xring.vtop)"][previous]))
     return result
 
 
-def span_case(corner, folder, band):
+def span_case(corner, folder, band, load=None):
+    """Frequencies at both DAC ends, and vtop at code 0."""
     t_stop = SPAN_STOP_S
     frequency = {}
     for code in (0, 1023):
-        edges, _ = run_edges(corner, folder / f"b{band}_c{code}", band, code, code, t_stop, t_stop,
-                             f"span end {code}, band {band}")
+        edges, wave = run_edges(corner, folder / f"b{band}_c{code}", band, code, code, t_stop, t_stop,
+                                f"span end {code}, band {band}", load)
         frequency[code] = 1 / mean_period(edges, t_stop, SPAN_EDGES)
-    return frequency[0], frequency[1023]
+        if code == 0:
+            vtop = float(np.mean(wave["v(xcore.xring.vtop)"][wave["time"] >= t_stop - 0.5e-9]))
+    return frequency[0], frequency[1023], vtop
 
 
 def main():
-    parser = argparse.ArgumentParser(description="DAC carry kick and span at one corner")
+    parser = argparse.ArgumentParser(description="DAC carry kick, settling, span and 32-code steps at one corner")
     parser.add_argument("--carry-bands", type=int, nargs="*", default=list(CARRY_BANDS))
     parser.add_argument("--span-bands", type=int, nargs="*", default=list(SPAN_BANDS))
     parser.add_argument("--carries", type=int, nargs="*", default=list(CARRIES))
+    parser.add_argument("--load", type=Path, help="deck fragment of further loads on the clock core")
     options = parser.parse_args()
+    if options.load is not None and not options.load.is_file():
+        raise SystemExit(f"carry: {options.load} is missing")
 
     corner = spice.corner_from_env()
     folder = corner.folder
     kicks, steps, spans, failed = {c: [] for c in options.carries}, [], [], False
+    settling, wide_settling, ratios = [], [], []
     try:
         for band in options.carry_bands:
             for before in options.carries:
-                result = carry_case(corner, folder, band, before)
+                wide = before == options.carries[0]
+                result = carry_case(corner, folder, band, before, options.load, wide)
                 kicks[before].append(result["kick"])
+                settling.append(result["frequency_settling"])
                 print(f"# band {band} {before}->{before + 1}: {result['f'] / 1e9:.4f} GHz, "
                       f"kick {result['kick'] * 1e12:.3f} ps, last {result['settled'] * 1e12:.3f} ps, "
                       f"90% in {result['settling'] * 1e9:.2f} ns, local step {result['step_pct']:.4f} %, "
+                      f"frequency within {SETTLE_SHARE:.0%} in {result['frequency_settling'] * 1e9:.2f} ns, "
                       f"swing mV vtop {result['vtop'] * 1e3:.2f} pbias {result['pbias'] * 1e3:.2f} "
                       f"pbias_lo {result['pbias_lo'] * 1e3:.2f} dump {result['dump'] * 1e3:.2f}, "
                       f"dump - vtop {result['dump_offset'] * 1e3:.1f} mV, "
                       f"gap before step {result['gap_before'] * 1e12:.4f} ps", flush=True)
+                if wide:
+                    wide_settling.append(result["wide_settling"])
+                    print(f"# band {band} {before}->{before + WIDE_STEP}: step {result['wide_step_pct']:.4f} %, "
+                          f"frequency within {SETTLE_SHARE:.0%} in {result['wide_settling'] * 1e9:.2f} ns", flush=True)
         for band in options.span_bands:
-            f_low, f_high = span_case(corner, folder, band)
+            f_low, f_high, vtop = span_case(corner, folder, band, options.load)
             spans.append(span_pct(f_low, f_high))
             steps.append(spans[-1] / 1023)
-            print(f"# band {band}: {f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz, span {spans[-1]:.2f} %",
-                  flush=True)
+            print(f"# band {band}: {f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz, span {spans[-1]:.2f} %, "
+                  f"vtop {vtop:.4f} V at code 0", flush=True)
+
+            # every 32-code step at this band's running vtop
+            ratio = carry_ratios(code_currents(corner, folder / f"codes_b{band}", vtop))
+            ratios += ratio.values()
+            low, high = min(ratio, key=ratio.get), max(ratio, key=ratio.get)
+            print(f"# band {band} 32-code steps over the mean step, ring_dac at vtop {vtop:.4f} V: "
+                  + " ".join(f"{ratio[k]:.2f}" for k in sorted(ratio))
+                  + f" (least {ratio[low]:.2f} at {32 * low - 1}/{32 * low}, "
+                  f"most {ratio[high]:.2f} at {32 * high - 1}/{32 * high})", flush=True)
     except (spice.SpiceError, measure.MeasureError) as error:
         print(f"# run failed: {error}", flush=True)
         failed = True
@@ -273,9 +386,22 @@ def main():
         print(f"step_pct = {max(steps):.4f}")
         print(f"step_min_pct = {min(steps):.4f}")
         print(f"span_pct = {min(spans):.2f}")
+    if ratios:
+        print(f"carry32_min_ratio = {min(ratios):.3f}")
+        print(f"carry32_max_ratio = {max(ratios):.3f}")
+    worst_settling = max(settling + wide_settling, default=0.0)
+    if settling:
+        print(f"settle_1lsb_ns = {max(settling) * 1e9:.3f}")
+    if wide_settling:
+        print(f"settle_32_ns = {max(wide_settling) * 1e9:.3f}")
+    if settling or wide_settling:
+        for strobe in STROBE_S:
+            print(f"# strobe period {strobe * 1e9:.2f} ns: latency {latency(worst_settling, strobe)} decision(s)")
+        print(f"latency_decisions = {latency(worst_settling, STROBE_S[0])}")
     worst_kick = max((max(v) for v in kicks.values() if v), default=0.0)
     inside = (worst_kick <= KICK_MAX_PS * 1e-12 and all(s >= SPAN_MIN_PCT for s in spans)
-              and all(STEP_MIN_PCT <= s <= STEP_MAX_PCT for s in steps))
+              and all(STEP_MIN_PCT <= s <= STEP_MAX_PCT for s in steps)
+              and all(0 < r <= CARRY_MAX for r in ratios) and worst_settling <= STROBE_S[0])
     print(f"# budgets {'met' if inside else 'NOT met'}")
     return 0
 

@@ -3,6 +3,7 @@
 # ring.py   Ring tuning range over bands and DAC ends
 # ----------------------------------------------------------------------------
 
+import argparse
 import os
 import resource
 import sys
@@ -28,13 +29,18 @@ def jobs_from_env(environ=os.environ):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Ring tuning range over bands and DAC ends")
+    parser.add_argument("--load", type=Path, help="deck fragment of further loads on the clock core")
+    options = parser.parse_args()
+    if options.load is not None and not options.load.is_file():
+        raise SystemExit(f"ring: {options.load} is missing")
     corner = spice.corner_from_env()
     jobs = jobs_from_env()
     start_wall = time.time()
     points = [(band, code) for band in range(tuning.BANDS) for code in (0, tuning.DAC_TOP)]
     status = 0
     try:
-        found = tuning.frequencies(corner, corner.folder / "ring", points, jobs)
+        found = tuning.frequencies(corner, corner.folder / "ring", points, jobs, load=options.load)
         table = {key: point.ghz for key, point in found.items()}
         figures = tuning.range_figures(table)
     except spice.SpiceError as error:

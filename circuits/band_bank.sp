@@ -36,6 +36,16 @@ Nsw2   plate2 on2 vss vss nmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 pse
 Nsw3   plate3 on3 vss vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ as Nsw0
 Nsw4   plate4 on4 vss vss nmos_slvt nfin=8 l=20n asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07 $ as Nsw0
 
+* plate holds
+* An open switch would leave its plate floating, pumped through the drain junction
+* to a level set by the run's history. Each plate is held at vdd instead, so the
+* open switch sits reverse-biased and the bank's load depends on the code alone.
+Rh0    plate0 vdd {1meg*rfac}
+Rh1    plate1 vdd {1meg*rfac}
+Rh2    plate2 vdd {1meg*rfac}
+Rh3    plate3 vdd {1meg*rfac}
+Rh4    plate4 vdd {1meg*rfac}
+
 * wire loads
 Cw_on0     on0    vss {0.15f*wire*cfac}
 Cw_on1     on1    vss {0.15f*wire*cfac}

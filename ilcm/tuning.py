@@ -26,6 +26,7 @@ SETTLE_COLD_S  = 2.5e-9      # start from rest, continued from its snapshot unti
 SETTLE_CODE_S  = 1.5e-9      # start from a run at another DAC code
 SETTLE_NEAR_S  = 0.3e-9      # start from a run at the same DAC code
 VTOP_GUESS     = 0.69        # running vtop as a share of vdd, for a start from rest
+COLD_STEP_S    = 2e-12       # largest time step of a start from rest
 WINDOW_PERIODS = 1           # periods in each of the two counted windows
 SETTLED_TOL    = 1e-3        # largest change from the first window to the second
 STEPS_A_CYCLE  = 52          # time steps a ring cycle, at least 50
@@ -66,12 +67,13 @@ def bits(value, width):
 
 
 def ring_deck(corner, band, dac, start=None, settle=SETTLE_COLD_S, f_step=F_GUESS_HZ, stop=None, snapshot=None,
-              solver=0, guess=True):
+              solver=0, guess=True, load=None):
     """Clock core with its lane loads, injection and detector held off, at one band and code.
 
     start maps node names to the voltages of a running ring (a snapshot of another
     run); without it the ring starts from rest. f_step sets the time step, stop the run
     length, and snapshot names a file for the node voltages at the last time point.
+    load names a deck fragment of further loads on the clock core's nodes.
     """
     text = spice.deck_start(corner, f"ring frequency band {band} dac {dac}")
     text += spice.flatten(spice.CIRCUITS / "clock_core.sp") + "\n"
@@ -92,6 +94,8 @@ def ring_deck(corner, band, dac, start=None, settle=SETTLE_COLD_S, f_step=F_GUES
     text += f"Xcore {CORE_PINS} clock_core\n"
     for name in ("ck0", "ck90", "ck180", "ck270"):
         text += f"Xl_{name} {name} vdd_lane 0 lane_load\n"
+    if load:
+        text += f'.include "{Path(load).resolve()}"\n'
 
     # start state
     if start:
@@ -109,6 +113,8 @@ def ring_deck(corner, band, dac, start=None, settle=SETTLE_COLD_S, f_step=F_GUES
     # first time steps ("timestep too small" at vdac9 at ss), so gmin stepping is
     # skipped first; the 10 Gohm node shunt lets source stepping converge.
     step = 1 / (STEPS_A_CYCLE * f_step)
+    if not start:
+        step = min(step, COLD_STEP_S)
     if stop is None:
         stop = settle + STOP_MARGIN * (2 * WINDOW_PERIODS + 1) / F_FLOOR_HZ
     text += f".options method=trap {SOLVERS[solver]}\n"
@@ -187,17 +193,34 @@ def read_snapshot(path):
 # Runs
 # ----------------------------------------------------------------------------
 
-def measure_point(corner, folder, band, dac, near=None):
+def rebanked(state, old_band, new_band, vdd):
+    """A snapshot with every bank plate whose switch changes state set to its new level.
+
+    A plate held at vdd through its resistor takes about 5 ns to get there, so a plate
+    carried over from a switch that was closed would still be settling in the counted
+    windows; a closed switch pulls its plate to ground within the first period.
+    """
+    old, new = bits(old_band, 5), bits(new_band, 5)
+    moved = {}
+    for name, value in state.items():
+        match = re.search(r"\.plate(\d)$", name)
+        if match and old[int(match[1])] != new[int(match[1])]:
+            value = vdd if new[int(match[1])] else 0.0
+        moved[name] = value
+    return moved
+
+
+def measure_point(corner, folder, band, dac, near=None, load=None):
     """One point, started from the snapshot of a near point when one is given.
 
     A run that ends before its windows, has not settled or steps too coarsely is run
     again with a longer run, a longer settle or a finer step. The Point returned holds
-    the snapshot that starts the next run.
+    the snapshot that starts the next run. load names a deck fragment of further loads.
     """
     if near is None:
         start, settle, f_step, f_slow = None, SETTLE_COLD_S, F_GUESS_HZ, F_COLD_HZ
     else:
-        start = near.snapshot
+        start = rebanked(near.snapshot, near.band, band, corner.vdd)
         settle = SETTLE_NEAR_S if near.dac == dac else SETTLE_CODE_S
         f_near = near.ghz * 1e9
         # a lower band or code runs slower
@@ -211,7 +234,7 @@ def measure_point(corner, folder, band, dac, near=None):
         snapshot = Path(folder) / f"{name}.snap"
         log, collapsed = None, None
         for solver in range(len(SOLVERS)):
-            deck = ring_deck(corner, band, dac, start, settle, f_step, stop, snapshot.name, solver, guess)
+            deck = ring_deck(corner, band, dac, start, settle, f_step, stop, snapshot.name, solver, guess, load)
             run_name = name + (f"_s{solver}" if solver else "")
             try:
                 log, seconds = spice.run(deck, folder, run_name)
@@ -278,9 +301,9 @@ def measure_point(corner, folder, band, dac, near=None):
     raise TuningError(f"band {band} dac {dac}: no clean run in five attempts")
 
 
-def ring_frequency(corner, folder, band, dac):
+def ring_frequency(corner, folder, band, dac, load=None):
     """Settled ring frequency (Hz) at one band and DAC code, started from rest."""
-    return measure_point(corner, folder, band, dac).ghz * 1e9
+    return measure_point(corner, folder, band, dac, load=load).ghz * 1e9
 
 
 class Estimates:
@@ -311,7 +334,7 @@ def chains(points, jobs):
             for part in np.array_split(np.array(order, dtype=int), count) if len(part)]
 
 
-def frequencies(corner, folder, points, jobs, estimates=None):
+def frequencies(corner, folder, points, jobs, estimates=None, load=None):
     """{(band, dac): Point} for several points, at most jobs ngspice runs at once."""
     estimates = estimates if estimates is not None else Estimates()
 
@@ -320,7 +343,7 @@ def frequencies(corner, folder, points, jobs, estimates=None):
         for band, dac in chain:
             if near is None:
                 near = estimates.nearest(band, dac)
-            near = measure_point(corner, folder, band, dac, near)
+            near = measure_point(corner, folder, band, dac, near, load)
             estimates.add(near)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -333,7 +356,7 @@ def frequencies(corner, folder, points, jobs, estimates=None):
 # Band and code for a target frequency
 # ----------------------------------------------------------------------------
 
-def tune(corner, folder, target, jobs=1, states=None):
+def tune(corner, folder, target, jobs=1, states=None, load=None):
     """Band nearest the target with the target inside its DAC range, and the code that hits it.
 
     Returns (band, dac, {(band, dac): Hz}). The bank adds (31 - band) unit capacitors,
@@ -347,7 +370,7 @@ def tune(corner, folder, target, jobs=1, states=None):
     def frequency(*wanted):
         missing = [point for point in wanted if point not in cache]
         if missing:
-            for key, point in frequencies(corner, folder, missing, jobs, estimates).items():
+            for key, point in frequencies(corner, folder, missing, jobs, estimates, load).items():
                 cache[key] = point.ghz * 1e9
                 if states is not None:
                     states[key] = point.snapshot

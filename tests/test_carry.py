@@ -10,7 +10,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from carry import carry_kick, largest, mean_period, rising_edges, settling_time, span_pct  # noqa: E402
+from carry import (carry_kick, carry_ratios, frequency_settling, largest, latency, mean_period,  # noqa: E402
+                   rising_edges, settling_time, span_pct)
 from ilcm.measure import MeasureError  # noqa: E402
 
 PERIOD_OLD = 310.0e-12
@@ -122,3 +123,78 @@ def test_missing_inputs_raise():
         largest([])
     with pytest.raises(MeasureError):
         mean_period(reference_edges(), 0.5e-9, 4)
+
+
+# ----------------------------------------------------------------------------
+# Frequency settling, 32-code steps and latency
+# ----------------------------------------------------------------------------
+
+def settling_edges(tau, count=40, start=0.1e-9, period_new=PERIOD_NEW):
+    """Edges whose period moves from PERIOD_OLD to period_new after T_STEP as exp(-t / tau)."""
+    edges = [start]
+    while len(edges) < count:
+        t = edges[-1]
+        share = 1.0 if t < T_STEP else np.exp(-(t - T_STEP) / tau)
+        edges.append(t + period_new + (PERIOD_OLD - period_new) * share)
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("period_new", [PERIOD_OLD - 3e-12, PERIOD_OLD + 3e-12])
+def test_frequency_settles_near_2p3_tau(period_new):
+    tau = 0.8e-9
+    stepped = settling_edges(tau, period_new=period_new)
+    reference = old_edges(40)
+    _, slope = carry_kick(stepped, reference, T_STEP, 6e-9)
+    assert slope == pytest.approx(period_new / PERIOD_OLD - 1, rel=0.05)
+    # the frequency error falls under 10 % at 2.3 tau, read to within one period
+    assert frequency_settling(stepped, reference, T_STEP, slope) == pytest.approx(2.3 * tau, abs=PERIOD_OLD)
+
+
+def test_instant_step_settles_in_one_period():
+    stepped = settling_edges(1e-15, period_new=PERIOD_OLD - 3e-12)
+    _, slope = carry_kick(stepped, old_edges(40), T_STEP, 1e-9)
+    assert frequency_settling(stepped, old_edges(40), T_STEP, slope) <= PERIOD_OLD
+
+
+def test_unsettled_run_raises():
+    stepped = settling_edges(20e-9, period_new=PERIOD_OLD - 3e-12)
+    with pytest.raises(MeasureError):
+        frequency_settling(stepped, old_edges(40), T_STEP, -3e-12 / PERIOD_OLD)
+    with pytest.raises(MeasureError):
+        frequency_settling(stepped, old_edges(40), T_STEP, 0.0)
+
+
+def binary_currents(bit5_lsb=32.0, lsb=1.0):
+    weights = [lsb * 2 ** k for k in range(5)] + [bit5_lsb * lsb * 2 ** k for k in range(5)]
+    return {code: sum(w for k, w in enumerate(weights) if code >> k & 1) for code in range(1024)}
+
+
+def test_ideal_carries_read_one_mean_step():
+    ratios = carry_ratios(binary_currents())
+    assert len(ratios) == 31
+    assert all(r == pytest.approx(1.0, rel=1e-9) for r in ratios.values())
+
+
+def test_heavy_bit5_known_answer():
+    # bit 5 at 38 LSBs: the 31/32 carry steps 7 LSBs over a mean of 1023 * 38 / 32 / 1023
+    currents = binary_currents(bit5_lsb=38.0)
+    mean = (currents[1023] - currents[0]) / 1023
+    assert carry_ratios(currents)[1] == pytest.approx(7.0 / mean, rel=1e-9)
+    assert carry_ratios(binary_currents(bit5_lsb=29.0))[1] < 0
+
+
+def test_missing_code_raises():
+    currents = binary_currents()
+    del currents[511]
+    with pytest.raises(MeasureError):
+        carry_ratios(currents)
+    with pytest.raises(MeasureError):
+        carry_ratios({code: -value for code, value in binary_currents().items()})
+
+
+def test_latency_in_decisions():
+    assert latency(1.0e-9, 3.333e-9) == 1
+    assert latency(3.4e-9, 3.333e-9) == 2
+    assert latency(7.0e-9, 5.0e-9) == 2
+    with pytest.raises(MeasureError):
+        latency(1e-9, 0.0)

@@ -222,3 +222,36 @@ def test_collapse_without_guess_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SpiceError, match="(?i)timestep too small"):
         tuning.measure_point(corner, tmp_path, 0, 502)
+
+
+# ----------------------------------------------------------------------------
+# Start from rest at ff
+# ----------------------------------------------------------------------------
+
+def test_start_from_rest_at_ff_runs(tmp_path):
+    # Band 0, DAC 509 from rest, on the time step of a neighbour at 2.97 GHz, once
+    # stopped at 42 ps with a time step too small at s0n; a start from rest now takes
+    # the cold step whatever the neighbour gave.
+    environment = spice.hand_corner("ff", tmp_path)
+    corner = spice.corner_from_env(environment)
+    deck = tuning.ring_deck(corner, 0, 509, settle=0, f_step=1.1 * 2.97e9, stop=0.3e-9)
+    deck = "\n".join(line for line in deck.splitlines() if not line.startswith(".meas")) + "\n"
+    assert f".tran {tuning.COLD_STEP_S:.4e} " in deck
+    spice.run(deck, tmp_path, "start_ff")
+
+
+# ----------------------------------------------------------------------------
+# Plates after a band change
+# ----------------------------------------------------------------------------
+
+def test_rebanked_plates_known_answer():
+    state = {"xcore.s0p": 0.2, "xcore.xring.xbank0p.plate0": 0.71, "xcore.xring.xbank0p.plate1": 0.0,
+             "xcore.xring.xbank0p.plate4": 0.69, "rep_p": 0.3, "xrep_bp.plate1": 0.0}
+    # band 1 to band 2: bit 0 closes its switch, bit 1 opens it, bit 4 keeps its state
+    moved = tuning.rebanked(state, 1, 2, 0.7)
+    assert moved["xcore.xring.xbank0p.plate0"] == 0.0
+    assert moved["xcore.xring.xbank0p.plate1"] == 0.7
+    assert moved["xrep_bp.plate1"] == 0.7
+    assert moved["xcore.xring.xbank0p.plate4"] == 0.69
+    assert moved["xcore.s0p"] == 0.2 and moved["rep_p"] == 0.3
+    assert tuning.rebanked(state, 5, 5, 0.7) == state
