@@ -34,6 +34,8 @@ F_GUESS_HZ     = 5e9         # time step guess for a point with nothing known
 F_COLD_HZ      = 2e9         # run length guess for a point with nothing known
 F_FLOOR_HZ     = 0.8e9       # slowest ring that a longer run allows for
 STOP_MARGIN    = 1.1         # run length over the estimated need
+TUNE_STEPS     = 3           # measured corrections of the code at most
+GAIN_CODES     = 8           # least code change that gives a local gain
 SOLVERS        = ("rshunt=1e10 gminsteps=0", "rshunt=1e10", "rshunt=1e10 gminsteps=0 srcsteps=40")
 
 CORE_PINS = ("pulse tap_mid bb_sel band0 band1 band2 band3 band4"
@@ -396,10 +398,19 @@ def tune(corner, folder, target, jobs=1, states=None, load=None):
         raise TuningError(f"band {band} spans {f_min / 1e9:.3f} to {f_max / 1e9:.3f} GHz, "
                           f"not the target {target / 1e9:.3f} GHz")
 
+    # The code returned is one that was run: each correction is measured, and a
+    # correction far enough from the last takes the local gain from the two.
     dac = int(round(DAC_TOP * (target - f_min) / (f_max - f_min)))
     f_now, = frequency((band, dac))
     gain = (f_max - f_min) / DAC_TOP
-    dac = int(np.clip(round(dac + (target - f_now) / gain), 0, DAC_TOP))
+    for _ in range(TUNE_STEPS):
+        new = int(np.clip(round(dac + (target - f_now) / gain), 0, DAC_TOP))
+        if new == dac:
+            break
+        f_new, = frequency((band, new))
+        if abs(new - dac) >= GAIN_CODES and (f_new - f_now) / (new - dac) > 0:
+            gain = (f_new - f_now) / (new - dac)
+        dac, f_now = new, f_new
     return band, dac, dict(cache)
 
 

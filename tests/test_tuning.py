@@ -235,7 +235,7 @@ def test_start_from_rest_at_ff_runs(tmp_path):
     environment = spice.hand_corner("ff", tmp_path)
     corner = spice.corner_from_env(environment)
     deck = tuning.ring_deck(corner, 0, 509, settle=0, f_step=1.1 * 2.97e9, stop=0.3e-9)
-    deck = "\n".join(line for line in deck.splitlines() if not line.startswith(".meas")) + "\n"
+    deck = "\n".join(line for line in deck.splitlines() if not line.startswith(".meas tran t_")) + "\n"
     assert f".tran {tuning.COLD_STEP_S:.4e} " in deck
     spice.run(deck, tmp_path, "start_ff")
 
@@ -255,3 +255,22 @@ def test_rebanked_plates_known_answer():
     assert moved["xcore.xring.xbank0p.plate4"] == 0.69
     assert moved["xcore.s0p"] == 0.2 and moved["rep_p"] == 0.3
     assert tuning.rebanked(state, 5, 5, 0.7) == state
+
+
+# ----------------------------------------------------------------------------
+# Code returned by tune
+# ----------------------------------------------------------------------------
+
+def test_tuned_code_is_measured(tmp_path, monkeypatch):
+    # 1/f linear in the band, f bowed over the code, so the first linear guess misses
+    def model(band, dac):
+        return 1 / (1 / 3e9 - band * 4e-12) * (1 + 0.13 * (dac / TOP) ** 1.5)
+
+    def frequencies(corner, folder, points, jobs, estimates=None, load=None):
+        return {point: tuning.Point(*point, model(*point) / 1e9, 0.45, 1.0, {}) for point in points}
+
+    monkeypatch.setattr(tuning, "frequencies", frequencies)
+    target = model(20, 300) * 1.0001
+    band, dac, table = tuning.tune(None, tmp_path, target)
+    assert (band, dac) in table
+    assert abs(table[band, dac] / target - 1) < 1.5e-4
