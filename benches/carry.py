@@ -39,6 +39,7 @@ STEP_MAX_PCT   = 0.015
 KICK_MAX_PS    = 0.3
 WIDE_STEP      = 32              # codes of the larger step, from the same start code
 SETTLE_SHARE   = 0.1             # frequency within this share of its final step
+SETTLE_PERIODS = 6               # periods a window of the settling read
 STROBE_S       = (3.333e-9, 5.0e-9)   # ck_ref4 period at 1.2 and 0.8 GHz input
 CARRY_MAX      = 2.0             # 32-code step against the mean step
 
@@ -109,31 +110,34 @@ def settling_time(edges, residual, t_step, fraction=0.9):
     return float(edges[short[-1] + 1] - t_step)
 
 
-def frequency_settling(stepped, reference, t_step, slope, share=SETTLE_SHARE):
-    """Time from the step until every later period's change stays within share of the final one (s).
+def frequency_settling(stepped, reference, t_step, slope, share=SETTLE_SHARE, periods=SETTLE_PERIODS):
+    """Time from the step until the frequency change stays within share of its final value (s).
 
     stepped and reference are paired edges of one deck that differs only after t_step,
     and slope is the final relative period change (as carry_kick gives it). The change
-    of each period after the step is read from the gap between the two runs.
+    is averaged over windows of periods, because a one-LSB step moves a single period by
+    a few hundredths of a picosecond, near the time resolution of the edges; the time
+    given is the centre of the first window after the last one that is off.
     """
     stepped = np.asarray(stepped, dtype=float)
     reference = np.asarray(reference, dtype=float)
     count = min(stepped.size, reference.size)
-    if count < 3 or not np.isfinite(slope) or slope == 0:
+    if count < periods + 2 or not np.isfinite(slope) or slope == 0:
         raise measure.MeasureError(f"{count} paired edges and final change {slope}: cannot settle")
     stepped, reference = stepped[:count], reference[:count]
     gap = stepped - reference
-    change = np.diff(gap) / np.diff(reference)
-    ends = stepped[1:]
-    after = ends > t_step
-    if np.count_nonzero(after) < 2:
-        raise measure.MeasureError("fewer than 2 periods after the step")
-    off = after & (np.abs(change - slope) > share * abs(slope))
+
+    # windows that end after the step
+    first = int(np.searchsorted(stepped, t_step))
+    starts = np.arange(max(first - periods, 0), count - periods)
+    if starts.size < 2:
+        raise measure.MeasureError("fewer than 2 windows after the step")
+    change = (gap[starts + periods] - gap[starts]) / (reference[starts + periods] - reference[starts])
+    off = np.abs(change - slope) > share * abs(slope)
     if off[-1]:
-        raise measure.MeasureError("the last period is still off its final change")
-    if not off.any():
-        return float(ends[np.flatnonzero(after)[0]] - t_step)
-    return float(ends[np.flatnonzero(off)[-1]] - t_step)
+        raise measure.MeasureError("the last window is still off its final change")
+    settled = starts[np.flatnonzero(off)[-1] + 1] if off.any() else starts[0]
+    return float(max((stepped[settled] + stepped[settled + periods]) / 2 - t_step, 0.0))
 
 
 def carry_ratios(currents):

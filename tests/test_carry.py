@@ -146,14 +146,22 @@ def test_frequency_settles_near_2p3_tau(period_new):
     reference = old_edges(40)
     _, slope = carry_kick(stepped, reference, T_STEP, 6e-9)
     assert slope == pytest.approx(period_new / PERIOD_OLD - 1, rel=0.05)
-    # the frequency error falls under 10 % at 2.3 tau, read to within one period
-    assert frequency_settling(stepped, reference, T_STEP, slope) == pytest.approx(2.3 * tau, abs=PERIOD_OLD)
+    # the error falls under 10 % at 2.3 tau; a window of six periods reads it to within two
+    assert frequency_settling(stepped, reference, T_STEP, slope) == pytest.approx(2.3 * tau, abs=2 * PERIOD_OLD)
 
 
-def test_instant_step_settles_in_one_period():
+def test_instant_step_settles_within_a_window():
     stepped = settling_edges(1e-15, period_new=PERIOD_OLD - 3e-12)
     _, slope = carry_kick(stepped, old_edges(40), T_STEP, 1e-9)
-    assert frequency_settling(stepped, old_edges(40), T_STEP, slope) <= PERIOD_OLD
+    assert frequency_settling(stepped, old_edges(40), T_STEP, slope) <= 4 * PERIOD_OLD
+
+
+def test_slow_settling_reads_longer():
+    fast = settling_edges(0.3e-9, period_new=PERIOD_OLD - 3e-12)
+    slow = settling_edges(1.2e-9, period_new=PERIOD_OLD - 3e-12)
+    reads = [frequency_settling(edges, old_edges(40), T_STEP, carry_kick(edges, old_edges(40), T_STEP, 7e-9)[1])
+             for edges in (fast, slow)]
+    assert reads[1] > reads[0] + 1.5e-9
 
 
 def test_unsettled_run_raises():
