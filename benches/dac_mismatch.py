@@ -20,9 +20,10 @@ CODE       = 512
 SIGMA_MAX  = 2.0        # % of the nominal ring current
 
 # Running vtop as a share of vdd, read from the tuning deck with the detector's
-# stand-in load at band 31, DAC 1023 (ss) and band 0, DAC 0 (ff), and from the ring
-# bench's run at tt (schematic runs listed in the design review).
-VTOP_SHARE = {"tt": 0.69, "ss": 0.69, "ff": 0.69}
+# stand-in load (tests/cases/detector_load.sp): band 31, DAC 1023 at ss (0.4333 V,
+# 5.358 GHz), band 0, DAC 0 at ff (0.4230 V, 3.102 GHz) and band 24, DAC 512 at tt
+# (0.4296 V, 4.677 GHz), schematic hand runs recorded in the failure notes.
+VTOP_SHARE = {"tt": 0.6137, "ss": 0.6516, "ff": 0.5755}
 
 
 # ----------------------------------------------------------------------------

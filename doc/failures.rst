@@ -87,6 +87,45 @@ Tuning run from rest stopped at ff
    the vtop start value, or with a 2 ps largest step. A run from rest that stops this
    way is now run again with vtop at rest, which a unit test covers.
 
+Floating plates mended
+   Each bank plate is held at vdd through 1 Mohm, so an open switch sits reverse-biased
+   and the bank's load follows the code alone. A run that starts from the snapshot of
+   another band sets the plates of the switches that change to their new level, because
+   a plate takes about 5 ns to charge through its resistor. At tt, band 24, DAC 503 the
+   start from another band's snapshot reads +0.0026% and the whole top -0.0042% against
+   the start from rest (``benches/ring.py --compare 24 503``, schematic), where the top
+   read +0.78% before.
+
+Tuning run from rest stopped at ff, band 0, DAC 509
+   The injection bench's tuning at ff stopped three times on a time step too small at
+   s0n, the first at 42 ps. A run from a snapshot that stops is run again from rest,
+   but the run from rest kept the neighbour's time step, 1/(52 x 1.1 f), which is 5.9 ps
+   at band 0 of ff. The deck from rest on that step stops at 37 ps, on a 6.5 ps step at
+   0.9 ns, with or without the vtop start value and with the damped trapezoidal rule
+   (hand runs of the tuning deck at ff, schematic). The plates were not the cause,
+   because band 0 closes every switch. A start from rest now takes a largest step of
+   2 ps whatever the neighbour gave, and ``tests/test_tuning.py`` runs that deck.
+
+Reference chain set the ring by 9% sigma
+   The chain of 1 to 4 fins at 100 nm gave 6.7 mV rss. The reference now runs about
+   30 uA through 32-fin nfets at 400 nm and a 64-fin pfet diode at 200 nm, with the main
+   source at 520 fins, which gives 1.3% sigma of ring current over 20 seeds at tt
+   (``make dac-mismatch``).
+
+Longer mirrors alone did not set bit 5
+   With bit 5 at exactly 32 LSBs by fin count, lengthening the pfet mirrors from 100 to
+   200 and 400 nm at the same current made the 32-code carries worse (bit 5 at 29.7,
+   29.5 and 28.6 LSBs at tt), because the longer diodes need more gate voltage and so
+   sit further from the sources' drain voltage. The upper diode's drain is raised by
+   the drop on a 3 kohm resistor to the sources' level, and a 13 kohm resistor brings
+   the lower feed's drain down to the upper feed's, which puts every 32-code step at
+   0.7 to 1.7 mean steps over the three corners (DC sweep of ring_dac, schematic).
+
+Reference current held down at ss by its enable switch
+   An nfet enable between Rref and the diode had only vdd less the diode voltage of gate
+   drive, about 0.27 V at ss, so lowering Rref barely raised the ss current. The enable
+   is a pfet at the supply end.
+
 1.2 Injection path and dividers
 ===============================
 

@@ -230,6 +230,7 @@ def measure_point(corner, folder, band, dac, near=None, load=None):
         f_slow = f_near * (0.93 if band < near.band or dac < near.dac else 1.0)
     cpu = 0.0
     guess = True
+    unsettled = 0
     for attempt in range(5):
         stop = settle + STOP_MARGIN * (2 * WINDOW_PERIODS + 1) / f_slow
         name = f"ring_b{band}_d{dac}" + (f"_{attempt}" if attempt else "")
@@ -290,6 +291,11 @@ def measure_point(corner, folder, band, dac, near=None, load=None):
         except NotSettled as error:
             if attempt == 4:
                 raise TuningError(f"{where}: {error}") from None
+            # A run continued from its own end state that still differs is read on a
+            # finer step, since at 10 GHz one period on 52 steps is known to about 0.1%.
+            unsettled += 1
+            if unsettled > 1:
+                f_step *= 1.5
             start, settle = state, SETTLE_NEAR_S
             f_slow = 2 * WINDOW_PERIODS / (found["t_2"] - found["t_0"]) / 1.05
             continue
