@@ -18,13 +18,13 @@ Noe_n  en en_b vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4
 * Long devices at a large current keep the chain's threshold offsets to about
 * 1 mV rss, and the large current lets pbias settle quickly after a code step.
 Nen    ref_top en_b vdd vdd pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ 4 fins: full gate drive, a few mV at the reference current
-Rref   ref_top nbias {6.4k*rfac}
-Nrn    nbias nbias vss vss nmos_lvt nfin=8 nf=4 l=400n asej=2.34e-14 adej=2.34e-14 psej=1.73e-06 pdej=1.73e-06 $ 32 fins at 400nm: matching
+Rref   ref_top nbias {6.4k*rfac} $ about 30 uA at tt: six stages on vtop reach 5.36 GHz at ss
+Nrn    nbias nbias vss vss nmos_lvt nfin=8 nf=4 l=400n asej=2.34e-14 adej=2.34e-14 psej=1.73e-06 pdej=1.73e-06 $ 32 fins at 400 nm: 0.6 mV sigma
 
 * mirror to the pfet biases
 Nmh    pbias nbias vss vss nmos_lvt nfin=8 nf=4 l=400n asej=2.34e-14 adej=2.34e-14 psej=1.73e-06 pdej=1.73e-06 $ as Nrn: 1:1 into the upper diode
 Nml    nlo nbias vss vss nmos_lvt nfin=8 l=400n asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07 $ 8/32 of Nmh into the lower diode
-Nrp    pdrain pbias vdd vdd pmos_lvt nfin=16 nf=8 l=200n asej=9.34e-14 adej=9.34e-14 psej=6.91e-06 pdej=6.91e-06 $ 128 fins at 200nm: matching
+Nrp    pdrain pbias vdd vdd pmos_lvt nfin=16 nf=8 l=200n asej=9.34e-14 adej=9.34e-14 psej=6.91e-06 pdej=6.91e-06 $ 128 fins at 200 nm: 0.4 mV sigma
 Nrp_lo pbias_lo pbias_lo vdd vdd pmos_lvt nfin=16 nf=16 l=200n asej=1.87e-13 adej=1.87e-13 psej=1.38e-05 pdej=1.38e-05 $ 256 fins: a lower fin carries 1/8 of an upper fin
 
 * drain levels
@@ -116,8 +116,8 @@ Nid5_n sel5_b dac5 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej
 Nis5_p sel5 sel5_b vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum: drives the dump switch
 Nis5_n sel5 sel5_b vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum
 Nsrc5  cell5 pbias vdd vdd pmos_lvt nfin=4 l=200n asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ 4 fins on the upper bias: 32 LSB
-Nsw5   vtop sel5_b cell5 vdd pmos_rvt nfin=1 l=40n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ rvt 40 nm: off leakage well under one LSB
-Ndm5   dump sel5 cell5 vdd pmos_rvt nfin=1 l=40n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ as Nsw5: equal drop in either state
+Nsw5   vtop sel5_b cell5 vdd pmos_rvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ 20 nm at half the fins: a quarter of the charge it switches into vtop
+Ndm5   dump sel5 cell5 vdd pmos_rvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ as Nsw5: equal drop in either state
 
 * bit 6
 Nid6_p sel6_b dac6 vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum: static input
@@ -125,8 +125,8 @@ Nid6_n sel6_b dac6 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej
 Nis6_p sel6 sel6_b vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum: drives the dump switch
 Nis6_n sel6 sel6_b vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum
 Nsrc6  cell6 pbias vdd vdd pmos_lvt nfin=8 l=200n asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07 $ binary weight
-Nsw6   vtop sel6_b cell6 vdd pmos_rvt nfin=2 l=40n asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ 2 fins: keeps the bit source saturated
-Ndm6   dump sel6 cell6 vdd pmos_rvt nfin=2 l=40n asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ as Nsw6: equal drop in either state
+Nsw6   vtop sel6_b cell6 vdd pmos_rvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ 20 nm at half the fins: a quarter of the charge it switches into vtop
+Ndm6   dump sel6 cell6 vdd pmos_rvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ as Nsw6: equal drop in either state
 
 * bit 7
 Nid7_p sel7_b dac7 vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum: static input
@@ -134,8 +134,8 @@ Nid7_n sel7_b dac7 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej
 Nis7_p sel7 sel7_b vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum: drives the dump switch
 Nis7_n sel7 sel7_b vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum
 Nsrc7  cell7 pbias vdd vdd pmos_lvt nfin=16 l=200n asej=1.17e-14 adej=1.17e-14 psej=8.64e-07 pdej=8.64e-07 $ binary weight
-Nsw7   vtop sel7_b cell7 vdd pmos_rvt nfin=4 l=40n asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ 4 fins: keeps the bit source saturated
-Ndm7   dump sel7 cell7 vdd pmos_rvt nfin=4 l=40n asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ as Nsw7: equal drop in either state
+Nsw7   vtop sel7_b cell7 vdd pmos_rvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ 20 nm at half the fins: a quarter of the charge it switches into vtop
+Ndm7   dump sel7 cell7 vdd pmos_rvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-07 pdej=1.08e-07 $ as Nsw7: equal drop in either state
 
 * bit 8
 Nid8_p sel8_b dac8 vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum: static input
@@ -143,8 +143,8 @@ Nid8_n sel8_b dac8 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej
 Nis8_p sel8 sel8_b vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum: drives the dump switch
 Nis8_n sel8 sel8_b vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum
 Nsrc8  cell8 pbias vdd vdd pmos_lvt nfin=16 nf=2 l=200n asej=2.34e-14 adej=2.34e-14 psej=1.73e-06 pdej=1.73e-06 $ binary weight
-Nsw8   vtop sel8_b cell8 vdd pmos_rvt nfin=8 l=40n asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07 $ 8 fins: keeps the bit source saturated
-Ndm8   dump sel8 cell8 vdd pmos_rvt nfin=8 l=40n asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07 $ as Nsw8: equal drop in either state
+Nsw8   vtop sel8_b cell8 vdd pmos_rvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ 20 nm at half the fins: a quarter of the charge it switches into vtop
+Ndm8   dump sel8 cell8 vdd pmos_rvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-07 pdej=2.16e-07 $ as Nsw8: equal drop in either state
 
 * bit 9
 Nid9_p sel9_b dac9 vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum: static input
@@ -152,8 +152,8 @@ Nid9_n sel9_b dac9 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej
 Nis9_p sel9 sel9_b vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum: drives the dump switch
 Nis9_n sel9 sel9_b vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ minimum
 Nsrc9  cell9 pbias vdd vdd pmos_lvt nfin=16 nf=4 l=200n asej=4.67e-14 adej=4.67e-14 psej=3.46e-06 pdej=3.46e-06 $ binary weight
-Nsw9   vtop sel9_b cell9 vdd pmos_rvt nfin=16 l=40n asej=1.17e-14 adej=1.17e-14 psej=8.64e-07 pdej=8.64e-07 $ 16 fins: keeps the bit source saturated
-Ndm9   dump sel9 cell9 vdd pmos_rvt nfin=16 l=40n asej=1.17e-14 adej=1.17e-14 psej=8.64e-07 pdej=8.64e-07 $ as Nsw9: equal drop in either state
+Nsw9   vtop sel9_b cell9 vdd pmos_rvt nfin=8 l=20n asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07 $ 20 nm at half the fins: a quarter of the charge it switches into vtop
+Ndm9   dump sel9 cell9 vdd pmos_rvt nfin=8 l=20n asej=5.84e-15 adej=5.84e-15 psej=4.32e-07 pdej=4.32e-07 $ as Nsw9: equal drop in either state
 
 * wire loads
 Cw_en_b     en_b     vss {0.15f*wire*cfac}
