@@ -126,6 +126,13 @@ Reference current held down at ss by its enable switch
    drive, about 0.27 V at ss, so lowering Rref barely raised the ss current. The enable
    is a pfet at the supply end.
 
+DAC carry kick at ss with the larger switches
+   With six stages' current the upper switches had grown to 1 to 16 fins at 40 nm, and
+   the 511/512 step moved the ring phase by 0.528 ps at ss, band 31, with the detector's
+   stand-in load (carry bench, schematic). At 20 nm and half the fins the switches carry
+   the same current with a quarter of the gate charge, and the kick fell to 0.336 ps,
+   still over 0.3 ps. Not mended further.
+
 1.2 Injection path and dividers
 ===============================
 
