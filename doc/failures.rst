@@ -109,8 +109,9 @@ Tuning run from rest stopped at ff, band 0, DAC 509
 Reference chain set the ring by 9% sigma
    The chain of 1 to 4 fins at 100 nm gave 6.7 mV rss. The reference now runs about
    30 uA through 32-fin nfets at 400 nm and a 64-fin pfet diode at 200 nm, with the main
-   source at 520 fins, which gives 1.3% sigma of ring current over 20 seeds at tt
-   (``make dac-mismatch``).
+   source at 520 fins, which gives 1.02, 0.90 and 1.08% sigma of ring current over 20
+   seeds at tt, ss and ff, seed 16 the worst at +1.6% (``make dac-mismatch``,
+   schematic).
 
 Longer mirrors alone did not set bit 5
    With bit 5 at exactly 32 LSBs by fin count, lengthening the pfet mirrors from 100 to
@@ -119,7 +120,8 @@ Longer mirrors alone did not set bit 5
    sit further from the sources' drain voltage. The upper diode's drain is raised by
    the drop on a 3 kohm resistor to the sources' level, and a 13 kohm resistor brings
    the lower feed's drain down to the upper feed's, which puts every 32-code step at
-   0.7 to 1.7 mean steps over the three corners (DC sweep of ring_dac, schematic).
+   1.06 to 1.48 mean steps at tt and 1.47 to 1.82 at ff (carry bench with the detector's
+   stand-in load, schematic).
 
 Reference current held down at ss by its enable switch
    An nfet enable between Rref and the diode had only vdd less the diode voltage of gate
