@@ -120,8 +120,8 @@ Longer mirrors alone did not set bit 5
    sit further from the sources' drain voltage. The upper diode's drain is raised by
    the drop on a 3 kohm resistor to the sources' level, and a 13 kohm resistor brings
    the lower feed's drain down to the upper feed's, which puts every 32-code step at
-   1.06 to 1.48 mean steps at tt and 1.47 to 1.82 at ff (carry bench with the detector's
-   stand-in load, schematic).
+   1.06 to 1.48 mean steps at tt, 0.42 to 1.02 at ss and 1.47 to 1.82 at ff (carry
+   bench with the detector's stand-in load, bands 0 and 31, schematic).
 
 Reference current held down at ss by its enable switch
    An nfet enable between Rref and the diode had only vdd less the diode voltage of gate
