@@ -7,7 +7,7 @@ CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 RUNS    := build/runs
 
-.PHONY: all deps test check loop ring injection outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split
+.PHONY: all deps test check loop ring injection outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch
 
 all: test
 
@@ -62,6 +62,9 @@ kick: deps
 
 strobe: deps
 	$(PYTHON) tools/run_bench.py benches/strobe.py --corner $(CORNER) --out $(RUNS)/strobe_$(CORNER)
+
+dac-mismatch: deps
+	$(PYTHON) tools/run_bench.py benches/dac_mismatch.py --corner $(CORNER) --out $(RUNS)/dac_mismatch_$(CORNER)
 
 # Each block's shortest bench at the four crossings, into $(RUNS)/crossings_RUN_NAME
 crossings: deps

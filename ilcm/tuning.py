@@ -26,6 +26,7 @@ SETTLE_COLD_S  = 2.5e-9      # start from rest, continued from its snapshot unti
 SETTLE_CODE_S  = 1.5e-9      # start from a run at another DAC code
 SETTLE_NEAR_S  = 0.3e-9      # start from a run at the same DAC code
 VTOP_GUESS     = 0.69        # running vtop as a share of vdd, for a start from rest
+COLD_STEP_S    = 2e-12       # largest time step of a start from rest
 WINDOW_PERIODS = 1           # periods in each of the two counted windows
 SETTLED_TOL    = 1e-3        # largest change from the first window to the second
 STEPS_A_CYCLE  = 52          # time steps a ring cycle, at least 50
@@ -33,6 +34,8 @@ F_GUESS_HZ     = 5e9         # time step guess for a point with nothing known
 F_COLD_HZ      = 2e9         # run length guess for a point with nothing known
 F_FLOOR_HZ     = 0.8e9       # slowest ring that a longer run allows for
 STOP_MARGIN    = 1.1         # run length over the estimated need
+TUNE_STEPS     = 3           # measured corrections of the code at most
+GAIN_CODES     = 8           # least code change that gives a local gain
 SOLVERS        = ("rshunt=1e10 gminsteps=0", "rshunt=1e10", "rshunt=1e10 gminsteps=0 srcsteps=40")
 
 CORE_PINS = ("pulse tap_mid bb_sel band0 band1 band2 band3 band4"
@@ -66,12 +69,13 @@ def bits(value, width):
 
 
 def ring_deck(corner, band, dac, start=None, settle=SETTLE_COLD_S, f_step=F_GUESS_HZ, stop=None, snapshot=None,
-              solver=0, guess=True):
+              solver=0, guess=True, load=None):
     """Clock core with its lane loads, injection and detector held off, at one band and code.
 
     start maps node names to the voltages of a running ring (a snapshot of another
     run); without it the ring starts from rest. f_step sets the time step, stop the run
     length, and snapshot names a file for the node voltages at the last time point.
+    load names a deck fragment of further loads on the clock core's nodes.
     """
     text = spice.deck_start(corner, f"ring frequency band {band} dac {dac}")
     text += spice.flatten(spice.CIRCUITS / "clock_core.sp") + "\n"
@@ -92,6 +96,8 @@ def ring_deck(corner, band, dac, start=None, settle=SETTLE_COLD_S, f_step=F_GUES
     text += f"Xcore {CORE_PINS} clock_core\n"
     for name in ("ck0", "ck90", "ck180", "ck270"):
         text += f"Xl_{name} {name} vdd_lane 0 lane_load\n"
+    if load:
+        text += f'.include "{Path(load).resolve()}"\n'
 
     # start state
     if start:
@@ -109,6 +115,8 @@ def ring_deck(corner, band, dac, start=None, settle=SETTLE_COLD_S, f_step=F_GUES
     # first time steps ("timestep too small" at vdac9 at ss), so gmin stepping is
     # skipped first; the 10 Gohm node shunt lets source stepping converge.
     step = 1 / (STEPS_A_CYCLE * f_step)
+    if not start:
+        step = min(step, COLD_STEP_S)
     if stop is None:
         stop = settle + STOP_MARGIN * (2 * WINDOW_PERIODS + 1) / F_FLOOR_HZ
     text += f".options method=trap {SOLVERS[solver]}\n"
@@ -187,17 +195,34 @@ def read_snapshot(path):
 # Runs
 # ----------------------------------------------------------------------------
 
-def measure_point(corner, folder, band, dac, near=None):
+def rebanked(state, old_band, new_band, vdd):
+    """A snapshot with every bank plate whose switch changes state set to its new level.
+
+    A plate held at vdd through its resistor takes about 5 ns to get there, so a plate
+    carried over from a switch that was closed would still be settling in the counted
+    windows; a closed switch pulls its plate to ground within the first period.
+    """
+    old, new = bits(old_band, 5), bits(new_band, 5)
+    moved = {}
+    for name, value in state.items():
+        match = re.search(r"\.plate(\d)$", name)
+        if match and old[int(match[1])] != new[int(match[1])]:
+            value = vdd if new[int(match[1])] else 0.0
+        moved[name] = value
+    return moved
+
+
+def measure_point(corner, folder, band, dac, near=None, load=None):
     """One point, started from the snapshot of a near point when one is given.
 
     A run that ends before its windows, has not settled or steps too coarsely is run
     again with a longer run, a longer settle or a finer step. The Point returned holds
-    the snapshot that starts the next run.
+    the snapshot that starts the next run. load names a deck fragment of further loads.
     """
     if near is None:
         start, settle, f_step, f_slow = None, SETTLE_COLD_S, F_GUESS_HZ, F_COLD_HZ
     else:
-        start = near.snapshot
+        start = rebanked(near.snapshot, near.band, band, corner.vdd)
         settle = SETTLE_NEAR_S if near.dac == dac else SETTLE_CODE_S
         f_near = near.ghz * 1e9
         # a lower band or code runs slower
@@ -205,13 +230,14 @@ def measure_point(corner, folder, band, dac, near=None):
         f_slow = f_near * (0.93 if band < near.band or dac < near.dac else 1.0)
     cpu = 0.0
     guess = True
+    unsettled = 0
     for attempt in range(5):
         stop = settle + STOP_MARGIN * (2 * WINDOW_PERIODS + 1) / f_slow
         name = f"ring_b{band}_d{dac}" + (f"_{attempt}" if attempt else "")
         snapshot = Path(folder) / f"{name}.snap"
         log, collapsed = None, None
         for solver in range(len(SOLVERS)):
-            deck = ring_deck(corner, band, dac, start, settle, f_step, stop, snapshot.name, solver, guess)
+            deck = ring_deck(corner, band, dac, start, settle, f_step, stop, snapshot.name, solver, guess, load)
             run_name = name + (f"_s{solver}" if solver else "")
             try:
                 log, seconds = spice.run(deck, folder, run_name)
@@ -265,6 +291,11 @@ def measure_point(corner, folder, band, dac, near=None):
         except NotSettled as error:
             if attempt == 4:
                 raise TuningError(f"{where}: {error}") from None
+            # A run continued from its own end state that still differs is read on a
+            # finer step, since at 10 GHz one period on 52 steps is known to about 0.1%.
+            unsettled += 1
+            if unsettled > 1:
+                f_step *= 1.5
             start, settle = state, SETTLE_NEAR_S
             f_slow = 2 * WINDOW_PERIODS / (found["t_2"] - found["t_0"]) / 1.05
             continue
@@ -278,9 +309,9 @@ def measure_point(corner, folder, band, dac, near=None):
     raise TuningError(f"band {band} dac {dac}: no clean run in five attempts")
 
 
-def ring_frequency(corner, folder, band, dac):
+def ring_frequency(corner, folder, band, dac, load=None):
     """Settled ring frequency (Hz) at one band and DAC code, started from rest."""
-    return measure_point(corner, folder, band, dac).ghz * 1e9
+    return measure_point(corner, folder, band, dac, load=load).ghz * 1e9
 
 
 class Estimates:
@@ -311,7 +342,7 @@ def chains(points, jobs):
             for part in np.array_split(np.array(order, dtype=int), count) if len(part)]
 
 
-def frequencies(corner, folder, points, jobs, estimates=None):
+def frequencies(corner, folder, points, jobs, estimates=None, load=None):
     """{(band, dac): Point} for several points, at most jobs ngspice runs at once."""
     estimates = estimates if estimates is not None else Estimates()
 
@@ -320,7 +351,7 @@ def frequencies(corner, folder, points, jobs, estimates=None):
         for band, dac in chain:
             if near is None:
                 near = estimates.nearest(band, dac)
-            near = measure_point(corner, folder, band, dac, near)
+            near = measure_point(corner, folder, band, dac, near, load)
             estimates.add(near)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -333,7 +364,7 @@ def frequencies(corner, folder, points, jobs, estimates=None):
 # Band and code for a target frequency
 # ----------------------------------------------------------------------------
 
-def tune(corner, folder, target, jobs=1, states=None):
+def tune(corner, folder, target, jobs=1, states=None, load=None):
     """Band nearest the target with the target inside its DAC range, and the code that hits it.
 
     Returns (band, dac, {(band, dac): Hz}). The bank adds (31 - band) unit capacitors,
@@ -343,11 +374,12 @@ def tune(corner, folder, target, jobs=1, states=None):
     """
     estimates = Estimates()
     cache = {}
+    extra = {"load": load} if load else {}
 
     def frequency(*wanted):
         missing = [point for point in wanted if point not in cache]
         if missing:
-            for key, point in frequencies(corner, folder, missing, jobs, estimates).items():
+            for key, point in frequencies(corner, folder, missing, jobs, estimates, **extra).items():
                 cache[key] = point.ghz * 1e9
                 if states is not None:
                     states[key] = point.snapshot
@@ -373,10 +405,19 @@ def tune(corner, folder, target, jobs=1, states=None):
         raise TuningError(f"band {band} spans {f_min / 1e9:.3f} to {f_max / 1e9:.3f} GHz, "
                           f"not the target {target / 1e9:.3f} GHz")
 
+    # The code returned is one that was run: each correction is measured, and a
+    # correction far enough from the last takes the local gain from the two.
     dac = int(round(DAC_TOP * (target - f_min) / (f_max - f_min)))
     f_now, = frequency((band, dac))
     gain = (f_max - f_min) / DAC_TOP
-    dac = int(np.clip(round(dac + (target - f_now) / gain), 0, DAC_TOP))
+    for _ in range(TUNE_STEPS):
+        new = int(np.clip(round(dac + (target - f_now) / gain), 0, DAC_TOP))
+        if new == dac:
+            break
+        f_new, = frequency((band, new))
+        if abs(new - dac) >= GAIN_CODES and (f_new - f_now) / (new - dac) > 0:
+            gain = (f_new - f_now) / (new - dac)
+        dac, f_now = new, f_new
     return band, dac, dict(cache)
 
 
