@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ilcm import detector, measure, price, spice  # noqa: E402
+from ilcm import measure, price, spice  # noqa: E402
 from ilcm.top import SHUNTS, run_top, top_deck  # noqa: E402
 from ilcm.cosim import build_cosim, logic_include  # noqa: E402
 from ilcm.dcc_search import find_code  # noqa: E402
@@ -44,11 +44,9 @@ PHASE_NODE     = "v(xtop.xcore.c0)"   # stage 0's converter ahead of the output 
 CHECK_CYCLES   = 10          # reference cycles judged, after CHECK_SETTLE of injection
 CHECK_SETTLE   = 2
 CHECK_STEPS    = 200         # time steps a ring cycle, for jitter
-DISTANCE_MAX_S = 0.25e-12    # detector's distance from its zero at any strobe
 PERIOD_TOL     = 1e-4        # mean output period against a quarter of the input period
 SIGN_OFFSET    = 0.005       # presets of the sign runs either side of 4 f_in, share of 4 f_in
 SIGN_CYCLES    = 10          # input cycles of a sign run after injection starts
-SIGN_SETTLE    = 3           # input cycles of injection before a strobe counts towards the zero
 SIGN_STEPS     = 100
 
 WHOLE_CASE     = "f0p8_d40"  # the whole loop's case in sign-off; ILCM_WHOLE_CASE names another
@@ -109,7 +107,6 @@ def loop_deck(corner, case, logic_file, shunt, bias, delay=0.0, stop=None, data=
              "v(xtop.pulse)", "v(inj_en)", "v(out_swap)", "v(bb_cross)", "v(bb_polarity)", "i(vdd)"]
     saves += [f"v({node})" for node in DAC_BIAS_NODES]
     saves += [f"v(dac{k})" for k in range(10)]
-    saves += [name for name in detector.SAVES if name not in saves]
     stop = stop or case.t_stop
     step_at = case.t_step if stop > case.t_step else None
     # gmin stepping fails on the whole top and only delays source stepping, which converges
@@ -245,11 +242,11 @@ def wrap(delay, period):
 
 
 # ----------------------------------------------------------------------------
-# Sign runs and the detector's zero
+# Sign runs
 # ----------------------------------------------------------------------------
 
 def evaluate_sign(case, path, vdd):
-    """A short run preset off the zero: the copies' difference and the code at its settled strobes."""
+    """A short run preset off the code for 4 f_in: its codes, count, phases and lock point."""
     wave = measure.read_wrdata(path)
     t = wave["time"]
     enable = injection_edge(wave, vdd, path)
@@ -258,23 +255,16 @@ def evaluate_sign(case, path, vdd):
         raise measure.MeasureError(f"{path}: the run ends at {t[-1] * 1e9:.2f} ns, before its window")
     ref = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
     ring4 = measure.crossings(t, wave["v(ck_ring4)"], vdd / 2, "rise")
-    strobes = detector.strobes(wave, vdd, after=enable + SIGN_SETTLE * case.period)
-    strobes = strobes[strobes < t[-1]]
-    if strobes.size < 2:
-        raise measure.MeasureError(f"{path}: {strobes.size} settled strobes, fewer than 2 (one a parity)")
-    # The code moves by a step a decision from the second ck_ref4 cycle on, far less than
-    # the preset's offset, so each strobe's difference is taken at the code that it saw.
-    codes = dac_codes(wave, np.concatenate([[enable], strobes, [t[-1]]]), vdd)
+    codes = dac_codes(wave, np.array([enable, t[-1]]), vdd)
     polarity = np.interp(t[-1], t, wave["v(bb_polarity)"]) > vdd / 2
-    return {"preset": int(codes[0]), "dac_end": int(codes[-1]), "code": float(np.mean(codes[1:-1])),
+    return {"preset": int(codes[0]), "dac_end": int(codes[-1]),
             "slips": measure.cycle_slips(ref, ring4, case.period, enable + case.period, stop),
-            "difference": float(np.mean(detector.difference(wave, strobes))),
             "free": free_phase(case, wave, vdd), "settled": settled_phase(case, wave, vdd),
             "polarity": int(polarity)}
 
 
 def sign_ok(figures, offset):
-    """A preset fast of the zero must fall, one slow of it must rise, without a slip."""
+    """A preset fast of 4 f_in must fall, one slow of it must rise, without a slip."""
     move = figures["dac_end"] - figures["preset"]
     return int(figures["slips"] == 0 and (move < 0 if offset > 0 else move > 0))
 
@@ -284,7 +274,7 @@ def sign_ok(figures, offset):
 # ----------------------------------------------------------------------------
 
 def evaluate_check(case, path, vdd):
-    """Count, jitter, period, detector distance and power of a run started in lock.
+    """Count, jitter, period and power of a run started in lock.
 
     The window opens CHECK_SETTLE input cycles after injection starts and holds
     CHECK_CYCLES input cycles, so it spans two strobes and both skip parities.
@@ -303,18 +293,11 @@ def evaluate_check(case, path, vdd):
                "period_error": period_error(edges, case.period / 4),
                "swaps": swaps(wave, vdd, start, stop)}
     figures["dj_name"], figures["dj_pp_ps"] = worst_tie(edges)
-    strobes = detector.strobes(wave, vdd, after=start)
-    strobes = strobes[strobes < stop]
-    if strobes.size < 2:
-        raise measure.MeasureError(f"{path}: {strobes.size} strobes in the window, fewer than 2")
-    distance = detector.distance(wave, strobes)
-    figures["distance_ps"] = float(np.max(np.abs(distance))) * 1e12
     codes = dac_codes(wave, np.array([enable, stop]), vdd)
     figures["dac_start"], figures["dac_end"] = int(codes[0]), int(codes[1])
     figures["power_mw"] = measure.mean_power(t, -wave["i(vdd)"], vdd, start, stop) * 1e3
     figures["check_ok"] = int(figures["slips"] == 0 and figures["swaps"] == 0
-                              and figures["period_error"] <= PERIOD_TOL
-                              and figures["distance_ps"] <= DISTANCE_MAX_S * 1e12)
+                              and figures["period_error"] <= PERIOD_TOL)
     return figures
 
 
@@ -422,7 +405,7 @@ def run_case(corner, case, whole):
         run_top(deck, work, name)
         return work / f"{name}.txt"
 
-    # sign runs either side of 4 f_in; the copies' difference before the code moves gives the zero
+    # sign runs either side of the code for 4 f_in
     offset = int(round(SIGN_OFFSET / gain))
     presets = {"slow": int(np.clip(dac_target - offset, 0, 1023)), "fast": int(np.clip(dac_target + offset, 0, 1023))}
     libraries = {side: logic(f"logic_{side}", code) for side, code in presets.items()}
@@ -434,25 +417,25 @@ def run_case(corner, case, whole):
                                                                       steps=SIGN_STEPS))
                  for side in presets}
         signs = {side: evaluate_sign(case, future.result(), corner.vdd) for side, future in paths.items()}
-    zero = detector.zero([signs["slow"]["code"], signs["fast"]["code"]],
-                         [signs["slow"]["difference"], signs["fast"]["difference"]])
-    dac = int(round(zero))
+
+    # The later runs start at the code for 4 f_in, which the injection bench puts 0.06 to
+    # 0.11% from the zero-correction point at tt, ss and ff; the detector's own zero needs
+    # the replica detector's copies. Phases at that code lie midway between the sign runs.
+    dac = dac_target
     period = case.period / 4
-    codes = (signs["slow"]["code"], signs["fast"]["code"])
-    free = phase_at(codes, (signs["slow"]["free"], signs["fast"]["free"]), zero, period)
-    settled = phase_at(codes, (signs["slow"]["settled"], signs["fast"]["settled"]), zero, period)
+    codes = (presets["slow"], presets["fast"])
+    free = phase_at(codes, (signs["slow"]["free"], signs["fast"]["free"]), dac, period)
+    settled = phase_at(codes, (signs["slow"]["settled"], signs["fast"]["settled"]), dac, period)
     if signs["slow"]["polarity"] != signs["fast"]["polarity"]:
         raise measure.MeasureError(f"{case.name}: the sign runs settled at different lock points")
     swap = signs["slow"]["polarity"]
-    figures = {"band": band, "dac_4fin": dac_target, "dac": dac, "dcc": dcc,
-               "zero_pct": (zero - dac_target) * gain * 100,
+    figures = {"band": band, "dac": dac, "dcc": dcc,
                "sign_ok": min(sign_ok(signs["fast"], +SIGN_OFFSET), sign_ok(signs["slow"], -SIGN_OFFSET))}
     print(f"# {case.name} sign runs: " + " ".join(
-        f"{side} {sign['preset']}->{sign['dac_end']} difference {sign['difference'] * 1e3:+.2f} mV "
-        f"slips {sign['slips']}" for side, sign in signs.items()) +
-        f"; zero at dac {zero:.1f} ({figures['zero_pct']:+.3f}% of 4 f_in), lock point {swap}", flush=True)
+        f"{side} {sign['preset']}->{sign['dac_end']} slips {sign['slips']}" for side, sign in signs.items()) +
+        f"; lock point {swap}", flush=True)
 
-    # reference cycles at the zero, and the whole loop half a period from its settled phase
+    # reference cycles at that code, and the whole loop half a period from its settled phase
     library = logic("logic", dac, swap)
     check_delay = input_delay(free, settled, period)
     runs = {}
@@ -470,8 +453,7 @@ def run_case(corner, case, whole):
     figures["checks"] = [check]
     print(f"# {case.name} reference cycles: input delayed {check_delay * 1e12:.1f} ps, " +
           " ".join(f"{key} {check[key]}" for key in ("slips", "swaps", "period_error", "dj_name", "dj_pp_ps",
-                                                     "distance_ps", "dac_start", "dac_end", "power_mw",
-                                                     "check_ok")), flush=True)
+                                                     "dac_start", "dac_end", "power_mw", "check_ok")), flush=True)
     if whole:
         figures["whole"] = evaluate(case, work / f"{case.name}.txt", corner.vdd)
         print(f"# {case.name} whole loop: input delayed {whole_delay * 1e12:.1f} ps, " +

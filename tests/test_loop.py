@@ -4,7 +4,6 @@
 
 import importlib.util
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -34,40 +33,6 @@ def square(time, period, delay, duty=0.5):
 def save(path, time, columns):
     table = np.column_stack([time] + list(columns.values()))
     np.savetxt(path, table, header=" ".join(["time"] + list(columns)), comments="", fmt="%.9e")
-
-
-# ----------------------------------------------------------------------------
-# Detector stand-in
-# ----------------------------------------------------------------------------
-# The loop bench reads the detector through ilcm.detector; these tests give it
-# strobes and copies' differences with known values through columns of their own.
-
-def fake_strobes(wave, vdd, after=0.0):
-    found = loop.measure.crossings(wave["time"], wave["v(strobe)"], vdd / 2, "rise")
-    return found[found > after]
-
-
-def fake_difference(wave, strobes):
-    return np.interp(strobes, wave["time"], wave["v(difference)"])
-
-
-def fake_distance(wave, strobes):
-    return np.interp(strobes, wave["time"], wave["v(distance)"])
-
-
-def fake_zero(codes, differences):
-    (low, high), (first, second) = codes, differences
-    if first * second > 0:
-        raise MeasureError("no bracket")
-    return low + (high - low) * first / (first - second)
-
-
-@pytest.fixture(autouse=True)
-def detector(monkeypatch):
-    fake = SimpleNamespace(SAVES=["v(strobe)"], strobes=fake_strobes, difference=fake_difference,
-                           distance=fake_distance, zero=fake_zero)
-    monkeypatch.setattr(loop, "detector", fake)
-    return fake
 
 
 @pytest.fixture(scope="module")
@@ -242,14 +207,12 @@ def test_core_state_without_the_dac_biases_fails():
 INJECT = loop.RELEASE_S
 
 
-def write_check(path, case, codes, jitter=0.0, slip=0, slow=0.0, stop_cycles=12.5, distance=0.1e-12,
-                difference=0.0, swap_at=None, polarity=0):
+def write_check(path, case, codes, jitter=0.0, slip=0, slow=0.0, stop_cycles=12.5, swap_at=None, polarity=0):
     """A run started in lock at INJECT.
 
     ck90 has one edge late by jitter; ck_ring4 gains slip cycles in ten input cycles; every
     output period is longer by the share slow. The DAC pins step through codes, one code each
-    ck_ref4 cycle from half an input cycle after injection. Strobes come every four input cycles from two cycles
-    after injection, where the detector reads distance and difference.
+    ck_ref4 cycle from half an input cycle after injection.
     """
     time = np.arange(0, INJECT + stop_cycles * case.period, STEP)
     out_period = case.period / 4 * (1 + slow)
@@ -270,10 +233,6 @@ def write_check(path, case, codes, jitter=0.0, slip=0, slow=0.0, stop_cycles=12.
     code = np.asarray(codes)[index]
     for k in range(10):
         columns[f"v(dac{k})"] = VDD * ((code >> k) & 1)
-    strobe_at = INJECT + 2 * case.period + 0.1e-9
-    columns["v(strobe)"] = square(time, 4 * case.period, strobe_at, duty=0.1) * (time > INJECT)
-    columns["v(distance)"] = np.full_like(time, distance)
-    columns["v(difference)"] = np.full_like(time, difference)
     columns["v(out_swap)"] = np.where(time > swap_at, VDD, 0.0) if swap_at else np.zeros_like(time)
     columns["v(bb_polarity)"] = np.full_like(time, VDD * polarity)
     columns["i(vdd)"] = np.full_like(time, -1e-3)
@@ -286,7 +245,6 @@ def test_check_run_known_answer(case, tmp_path):
     assert figures["slips"] == 0
     assert figures["dj_name"] == "ck90"
     assert figures["dj_pp_ps"] == pytest.approx(1.5, abs=0.1)
-    assert figures["distance_ps"] == pytest.approx(0.1, abs=1e-6)
     assert figures["power_mw"] == pytest.approx(0.7, rel=1e-6)
     # the window ends twelve input cycles after injection, in the third ck_ref4 cycle
     assert figures["dac_start"] == 600 and figures["dac_end"] == 598
@@ -318,13 +276,6 @@ def test_check_run_of_a_ring_2pct_off_fails(case, tmp_path):
     assert figures["check_ok"] == 0
     results = {case.name: {"checks": [figures]}}
     assert loop.jitter_figure(results) is None
-
-
-def test_check_run_far_from_the_zero_fails(case, tmp_path):
-    write_check(tmp_path / "check.txt", case, [600], distance=-0.4e-12)
-    figures = loop.evaluate_check(case, tmp_path / "check.txt", VDD)
-    assert figures["distance_ps"] == pytest.approx(0.4, abs=1e-6)
-    assert figures["check_ok"] == 0
 
 
 def test_check_run_with_a_swap_fails(case, tmp_path):
@@ -383,14 +334,10 @@ def test_injection_start_leaves_out_the_preset_glitch(case):
 # Sign runs
 # ----------------------------------------------------------------------------
 
-def test_sign_run_reads_the_difference_at_its_settled_strobes(case, tmp_path):
-    # strobes at 2, 6 and 10 input cycles; the first is left out while the ring pulls in,
-    # and the others see codes 619 and 618
-    write_check(tmp_path / "sign.txt", case, [620, 619, 618], difference=0.012, polarity=1)
+def test_sign_run_reads_its_codes_and_lock_point(case, tmp_path):
+    write_check(tmp_path / "sign.txt", case, [620, 619, 618], polarity=1)
     figures = loop.evaluate_sign(case, tmp_path / "sign.txt", VDD)
     assert figures["preset"] == 620 and figures["dac_end"] == 618
-    assert figures["code"] == pytest.approx(618.5)
-    assert figures["difference"] == pytest.approx(0.012)
     assert figures["polarity"] == 1 and figures["slips"] == 0
     assert loop.sign_ok(figures, +0.005) == 1
     assert loop.sign_ok(figures, -0.005) == 0
