@@ -7,7 +7,12 @@
 ====================
 
 Each note gives what failed, its cause and the fix. They are kept in the order in
-which they were met.
+which they were met. Every figure comes from the schematic (hand-written SPICE on the
+kit's BSIM-CMG models with junction areas and estimated wire loads). A note that names
+no bench comes from development runs of its block's own bench: the ring bench and the
+tuning deck in section 1.1, the doubler, strobe and injection benches in section 1.2,
+the comparator and converter benches in section 1.3, the corrector search in section
+1.4 and the loop bench in section 1.5.
 
 1.1 Oscillator
 ==============
@@ -78,7 +83,8 @@ Loop tuning stopped at ss and ff
 
 Floating plates of open bank switches
    An open switch leaves its plate floating, so a frequency depends on how the run
-   started, by about 0.1% between starts. Not mended.
+   started, by about 0.1% between starts. Mended by a resistor to vdd on every plate
+   (see "Floating plates mended" below).
 
 Tuning run from rest stopped at ff
    At ff the tuning run of band 0 at DAC 502, started from rest with vtop set to 0.69
@@ -135,6 +141,13 @@ DAC carry kick at ss with the larger switches
    the same current with a quarter of the gate charge, and the kick fell to 0.336 ps,
    still over 0.3 ps. Not mended further.
 
+Six-stage DAC kept off the main line
+   The DAC of the four notes above carries six stages' current, for the detector's
+   replica and free copy of stage 1 on vtop. Without those copies its ring bench puts
+   the lowest frequency at ff at 4.21 GHz against 3.2 GHz (schematic), so the ring keeps
+   its four-stage DAC until the replica detector lands with it (section 1.8), and the
+   9% sigma reference chain and the 38-LSB bit 5 stay listed in ``signoff/pending``.
+
 1.2 Injection path and dividers
 ===============================
 
@@ -172,7 +185,10 @@ Strobe skew between parities
    1.0 ps between the two skip parities. The counter has its own input inverter, which
    brought the skew to 0.76 ps. The rest comes from the marker following only ckb for
    rising-edge pulses and only ck for falling-edge ones, while the pulse centre averages
-   both. Not mended yet.
+   both. Not mended. The replica detector matches no strobe delay, and its doubler
+   drives pulse and pulse_all through identical paths (0 ps between their trailing edges
+   for either parity at tt, ss and ff, doubler bench on its development line), but it
+   has not landed (section 1.8).
 
 Strobe 8.4 ps late at tt
    The comparator decides about 9.8 ps after its internal clock rises, which the first
@@ -387,7 +403,10 @@ Relock window past the end of the run
 Time step too small at the input edge after the step
    The 0.8 GHz loop run at tt stops at 64.05 ns, which is the first input edge after
    the 100 ps step, with a time step of 4e-24 s at the output of the DAC bridge for
-   dac0. It happens with and without ``xtrtol``. Not mended yet.
+   dac0. It happens with and without ``xtrtol``. The cause was not found. It has not
+   been seen again: the whole loops at tt in the clean-clone CI runs of the loop bench
+   since then ran through their step. A stop of this kind fails the loop bench through
+   its log check.
 
 Lock point at the edge of the lock range
    The shorting injector pulls the ring below its free-running frequency, so the lock
@@ -397,8 +416,11 @@ Lock point at the edge of the lock range
    moves only about 0.3% in 100 ns. At ss with 0.8 GHz input the loop held without
    slips but its output phase still moved 6.5 ps over 16 input cycles and the jitter was
    22 ps. At tt with 1.2 GHz input the ring, preset at 4.811 GHz once settled, slipped
-   one cycle in each window because injection pulled it below 4.8 GHz. Not fixed yet:
-   the preset must aim at the centre of the measured lock range.
+   one cycle in each window because injection pulled it below 4.8 GHz. Mended by
+   tracking at the zero-correction point rather than at the centre of the lock range:
+   the injection bench puts that point 0.06 to 0.11% from 4 f_in at tt, ss and ff, with
+   the lock range -2.145% to +5.517% of it at 0.8 GHz at tt (schematic), and the loop
+   presets there.
 
 Injection came too late for a 100 ns run
    The reset synchroniser and INJ_DELAY take three ck_ref4 edges, 15 ns at 0.8 GHz, so
@@ -418,7 +440,10 @@ Loop bench over its CPU budget
    seven other simulations on the machine, and the tuning runs take about 8 minutes a
    case. With both cases and the other corners in parallel, CI would have passed its
    time limit. The largest time step is a hundredth of a ring cycle, half of what jitter
-   figures need, so dj_pp_ps is coarse until the loop is made cheaper.
+   figures need, so dj_pp_ps is coarse until the loop is made cheaper. The loop bench now
+   runs at most two ngspice processes, starts every run at the logic's reset release,
+   runs its reference cycles at 200 time steps a ring cycle, and prices each run before
+   it starts; CI prints its CPU at each corner against the budget.
 
 Repaired loop wandered before it locked
    In the loop bench at tt with 1.2 GHz input, preset at the detector's zero, the ck0
@@ -487,7 +512,9 @@ Acquisition circled its zero at ss
 Frozen whole-top deck at ff found no operating point
    A development run of the whole top with static codes at ff, band 0, DAC 496 to 528,
    stopped on "Transient op failed" with both node shunts, where the loop deck with the
-   logic at the same codes starts. Not mended; the injection bench will meet it at ff.
+   logic at the same codes starts. The injection bench met it at ff and takes the first
+   node shunt that runs, skips gmin stepping and retries a run that stops (see "Whole-top
+   runs in band 0 at ff stopped").
 
 Behavioural stand-ins slower than transistors
    The split of the specification gives the settling run to a behavioural oscillator.
@@ -495,7 +522,8 @@ Behavioural stand-ins slower than transistors
    ``benches/behavioural/``, the 0.8 GHz loop deck at tt had reached 3.2 ns after two to
    three minutes, where the transistor deck ran 12 ns in 110 s (hand runs of the same
    deck, one thread each; the stand-in run was stopped there). A settling run that
-   saves time has to be the phase-domain model.
+   saves time has to be the phase-domain model. The stand-ins were removed, since the
+   loop bench runs the whole transistor loop of one case at every corner.
 
 Jitter at ss and ff from the detector's alignment
    With the zero acquired at each corner, ten cycles started in lock gave 1.67 to 1.78
@@ -511,19 +539,34 @@ Jitter at ss and ff from the detector's alignment
    direction: the peak-to-peak jitter falls from 7.87 ps at DAC 371 through 6.08 ps at
    the acquired zero (387) to 4.52 ps at 403, and the comparators decide early at 19 of
    the 20 strobes, so the least jitter lies more than 0.2% fast of the zero and the strobe
-   comes late at ss. Not mended: a strobe path that tracks the converter over corners is
-   the next attempt.
+   comes late at ss. Not mended. The replica-injection detector is the fix (section
+   1.8); it is built on its development line but has not landed.
 
 Output phase ripples with the detector strobe
    At ss with 0.8 GHz input the loop held lock without slips, but the ck0 phase against
    the input rippled by about 6 ps with a period of four input cycles, the rate of the
    detector clock. Kickback from the two StrongARMs on stages 1 and 3 and the DAC
-   dither both repeat at that rate. Not mended yet.
+   dither both repeat at that rate. Mended: the comparators sample the dummy converters
+   and never a ring node, and the kick bench at tt reads 0.000 ps (``make kick``, band
+   24, DAC 540, schematic).
 
 Slip count by edge counts
    Counting input and ring/4 edges in a window reads one slip when a steady edge sits
    at the window boundary and moves slightly. Slips are taken from the unwrapped phase
    of ring/4 against the input instead.
+
+Runs started at reset release crept
+   With the logic preset to inject from its reset release at 1 ns, and only the DAC's
+   biases and vtop started at their running values, the injected ring's phase against
+   the pulses crept by about 3 ps over a ten-cycle sign run at tt, and the reference
+   cycles at 1.2 GHz read a mean output period 0.048% long. d_cosim holds every logic
+   output low until the logic first runs, so ring_en and the DAC code were low for the
+   first picoseconds and vtop fell below 0.35 V until 0.22 ns, and the rest of the clock
+   core started from its operating point with the ring stopped (loop bench, integration
+   runs at tt). The loop deck now starts the whole clock core from the running state of
+   the tuning run nearest its code, and rst_n falls at 2 ps so that the logic runs once
+   and drives its presets from the start; the reference cycles open two input cycles
+   after injection starts.
 
 1.6 Logic and co-simulation
 ===========================
@@ -561,3 +604,64 @@ Repeated breakpoint rows
 Phase test on two time grids
    The first phase test built the delayed clock on another time grid, so the arrays
    differed in length. Each signal's crossings are now found on its own time array.
+
+1.8 Replica detector
+====================
+
+The replica-injection detector of the architecture (section 1) was built on a
+development line with the six-stage DAC: a replica and a free copy of stage 1 on stage
+0 with stage 1's load, pulse_all from the doubler's one XOR output, and a four-input
+StrongARM with a 5-bit trim. It has not landed, for the reasons in the last note.
+
+Replica detector sampled 3 to 5 ps after the release
+   With the strobe trim removed and the four-input comparator clocked through one
+   inverter, the comparators sampled 5.0 and 3.2 ps after the replica's release (the two
+   skip parities) in frozen runs at tt with 0.8 GHz input, where the copies' zero still
+   moves with the sampling instant. An RC section of 6 kohm into gate capacitance behind
+   the strobe NOR moved it to 13.2 and 11.5 ps. The same path gives 20.1 and 17.7 ps at
+   ss and 9.5 and 8.4 ps at ff (short whole-top runs), because the gates of the strobe
+   path and of the pulse driver spread with the corner while the pulse's own line
+   spreads little. Not mended: the window is 10 to 20 ps at every corner.
+
+Copies of stage 1 on the ring's DAC
+   The replica, the free copy and their stage-2 inputs are four more stages on vtop,
+   and the dummy stage inputs add gate load on every ring node. With the ring's DAC
+   unchanged the top band at DAC 1023 fell to 4.11 GHz at tt and 3.30 GHz at ss (tuning
+   deck, band 31). The six-stage DAC (section 1.1) restores it: 5.356 GHz at ss with a
+   stand-in of the copies' load (ring bench).
+
+Tuning points from snapshots at another code
+   With the copies on vtop, tuning-deck points in band 28 at tt run from the snapshot of
+   a point 10 codes away read within a few MHz of their start point, so seven codes read
+   3.190 to 3.216 GHz out of order. The deck waits 1.5 ns after a code change, far less
+   than the DAC then took to settle. The detector sweep reads its detunings from the code
+   at the band's mean step instead.
+
+vtop still settling in the frozen runs
+   A frozen whole-top run starts from the tuning run at its own code, whose DAC had not
+   settled: averaged over an input cycle, vtop rose 0.9 mV in the first 5 ns at DAC 479
+   at tt. The detector sweep leaves out the strobes of the first 12 ns.
+
+Replica detector's zero 0.11% below the least jitter at tt
+   The frozen sweep at tt with 0.8 GHz input (``make detector-sweep`` on the development
+   line, band 28, DAC 469 to 510, four strobes a code after the first 12 ns) put the
+   copies' difference through zero at DAC 483.3 and the least ck0 jitter at DAC 491.1,
+   0.113% apart, against 0.1%. The two skip parities read about 9 mV (1 ps) apart. A
+   partial sweep at ss read its zero at least 0.39% below the least jitter; ff was not
+   run. The copies' load differs from stage 1's in the comparator's input pfets and in
+   the gate-only loads on the stage-2 copies' outputs, and the copies are read 12 ps
+   after the release, before an injected stage regains its swing. Not mended.
+
+Four-input comparator decided against the copies at 1.2 GHz
+   In the loop bench's sign run at tt with 1.2 GHz input, preset 0.5% fast (band 29,
+   DAC 666), the copies' difference read +29.6 and +22.9 mV at the comparator's sampling
+   instant, yet the comparator decided late at every strobe, so the code rose where it
+   had to fall; at 0.8 GHz its decisions followed the difference. At the sampling
+   instant the free copy sat at -304 mV differential and the replica at -274 mV, far
+   from their crossing, where both input pairs of the comparator are fully steered and
+   its decision follows the pairs' imbalance rather than the difference between them
+   (integration run of the loop bench with the detector and the six-stage DAC). A loop
+   whose sign run fails is not locked, so the detector was not landed: the copies must
+   be read near their crossing, or through a comparator that stays linear over the
+   copies' swing. Not mended.
+
