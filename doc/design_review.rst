@@ -136,7 +136,8 @@ its runs showed.
        eight (9 and 7 pulses apart, so the skipped pulse alternates between the two
        input edges) and clocks the comparators at the skipped pulse's centre. The
        comparators sample the dummy converters on stages 1 and 3.
-     - Injection sweep at tt (section 1.5). Strobe bench at tt, ss and ff.
+     - Injection bench at tt, ss and ff in sign-off and its sweep at tt
+       (``make injection-sweep``); strobe bench at tt, ss and ff (section 1.5).
    * - R9
      - Comparator kickback on the ring nodes moved the ring 14 to 18 ps at every strobe.
      - high
@@ -147,10 +148,12 @@ its runs showed.
      - Tracking aimed at the centre of the lock range, where a near-reset injector gives
        5 to 13 ps of jitter.
      - high
-     - Tracking holds the detector's zero. The loop bench presets the DAC at the zero
-       that the loop acquires at its corner, starting from the code for 4 f_in with a
-       step that halves at every change of decision. The injection pulse is 38 ps.
-     - Injection sweep and loop bench at tt (section 1.5).
+     - Tracking holds the detector's zero. The loop bench presets the DAC at the code
+       for 4 f_in, which the injection bench puts 0.06 to 0.11% from the zero-correction
+       point at every corner; no transistor run acquires the zero. The injection pulse is
+       38 ps.
+     - Injection bench in sign-off (zero_correction_pct) and loop bench at every corner
+       (section 1.5).
    * - R11
      - The ring bench left out the detector's load and read a failed measure as 0 GHz.
      - high
@@ -170,8 +173,8 @@ its runs showed.
      - medium
      - The outputs bench injects at the code where a skipped pulse moves ck0 least, found
        for each mismatch seed.
-     - Outputs bench at tt (``make outputs CORNER=tt``): 6.44 deg and 3.19% worst of 20
-       seeds against 5 deg and 3% (missed); not yet in sign-off.
+     - Outputs bench in sign-off at every corner (section 1.5): 5.487 deg and 1.851% at
+       tt, quadrature missed.
 
 1.3 Findings on plan revision 3
 ===============================
@@ -217,11 +220,11 @@ The table lists the findings on the third revision of the plan.
    * - R18
      - The whole transistor loop cannot fit 30 minutes a corner.
      - medium
-     - Cases side by side, tuning runs in parallel, the zero acquired by one loop run,
-       and the split's transistor runs (ten cycles started in lock, a preset 0.5% fast)
-       at every corner. The split's settling run needs the phase-domain model and is not
-       built, so the whole loop runs at tt and by ``make loop-whole``.
-     - Loop bench CPU and wall time (section 1.5).
+     - Every run starts at the logic's reset release from the tuning run's running
+       state, no run acquires the zero, and the whole loop of the 0.8 GHz case runs at
+       every corner beside ten reference cycles and two sign runs of each case, so the
+       split is not needed. The 1.2 GHz whole loop is ``make loop-whole``.
+     - Loop bench at every corner in CI with its CPU against the budget (section 1.5).
 
 1.4 Findings on the loop at the corners and on plan revision 4
 ==============================================================
