@@ -46,7 +46,9 @@ CHECK_SETTLE   = 2
 CHECK_STEPS    = 200         # time steps a ring cycle, for jitter
 PERIOD_TOL     = 1e-4        # mean output period against a quarter of the input period
 SIGN_OFFSET    = 0.005       # presets of the sign runs either side of 4 f_in, share of 4 f_in
-SIGN_CYCLES    = 10          # input cycles of a sign run after injection starts
+SIGN_CYCLES    = 11.5        # input cycles of a sign run after injection starts
+SIGN_FROM      = 2           # the strobe whose decision a sign run judges, counted from 1
+STROBE_NODE    = "v(xtop.xcore.xbbpd.clk_bb)"
 SIGN_STEPS     = 100
 
 WHOLE_CASE     = "f0p8_d40"  # the whole loop's case in sign-off; ILCM_WHOLE_CASE names another
@@ -103,7 +105,7 @@ def loop_deck(corner, case, logic_file, shunt, bias, delay=0.0, stop=None, data=
     drive = (f"Vrst rst_n 0 PWL(0 {{vdd}} 2e-12 {{vdd}} 4e-12 0 {RELEASE_S:.4e} 0 "
              f"{RELEASE_S + 20e-12:.4e} {{vdd}})\n")
     drive += Path(logic_file).read_text()
-    saves = ["v(src)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(ck_ring4)", PHASE_NODE,
+    saves = ["v(src)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(ck_ring4)", PHASE_NODE, STROBE_NODE,
              "v(xtop.pulse)", "v(inj_en)", "v(out_swap)", "v(bb_cross)", "v(bb_polarity)", "i(vdd)"]
     saves += [f"v({node})" for node in DAC_BIAS_NODES]
     saves += [f"v(dac{k})" for k in range(10)]
@@ -246,18 +248,28 @@ def wrap(delay, period):
 # ----------------------------------------------------------------------------
 
 def evaluate_sign(case, path, vdd):
-    """A short run preset off the code for 4 f_in: its codes, count, phases and lock point."""
+    """A short run preset off the code for 4 f_in: its codes, count, phases and lock point.
+
+    The first strobe comes three pulses after injection starts, while the ring is still
+    pulling in from its start phase, so its decision is left out: the run is judged on
+    the code that the later decisions leave, against the code at the strobe SIGN_FROM.
+    """
     wave = measure.read_wrdata(path)
     t = wave["time"]
     enable = injection_edge(wave, vdd, path)
     stop = enable + SIGN_CYCLES * case.period
     if t[-1] < stop:
         raise measure.MeasureError(f"{path}: the run ends at {t[-1] * 1e9:.2f} ns, before its window")
+    strobes = measure.crossings(t, wave[STROBE_NODE], vdd / 2, "rise")
+    strobes = strobes[strobes > enable]
+    # the judged decision reaches the DAC at the next ck_ref4 edge, a strobe period later at most
+    if strobes.size < SIGN_FROM or strobes[SIGN_FROM - 1] + 4.25 * case.period > t[-1]:
+        raise measure.MeasureError(f"{path}: strobe {SIGN_FROM} and the code change after it do not fit the run")
     ref = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
     ring4 = measure.crossings(t, wave["v(ck_ring4)"], vdd / 2, "rise")
-    codes = dac_codes(wave, np.array([enable, t[-1]]), vdd)
+    codes = dac_codes(wave, np.array([enable, strobes[SIGN_FROM - 1], t[-1]]), vdd)
     polarity = np.interp(t[-1], t, wave["v(bb_polarity)"]) > vdd / 2
-    return {"preset": int(codes[0]), "dac_end": int(codes[-1]),
+    return {"preset": int(codes[0]), "judged_from": int(codes[1]), "dac_end": int(codes[2]),
             "slips": measure.cycle_slips(ref, ring4, case.period, enable + case.period, stop),
             "free": free_phase(case, wave, vdd), "settled": settled_phase(case, wave, vdd),
             "polarity": int(polarity)}
@@ -265,7 +277,7 @@ def evaluate_sign(case, path, vdd):
 
 def sign_ok(figures, offset):
     """A preset fast of 4 f_in must fall, one slow of it must rise, without a slip."""
-    move = figures["dac_end"] - figures["preset"]
+    move = figures["dac_end"] - figures["judged_from"]
     return int(figures["slips"] == 0 and (move < 0 if offset > 0 else move > 0))
 
 
@@ -432,7 +444,8 @@ def run_case(corner, case, whole):
     figures = {"band": band, "dac": dac, "dcc": dcc,
                "sign_ok": min(sign_ok(signs["fast"], +SIGN_OFFSET), sign_ok(signs["slow"], -SIGN_OFFSET))}
     print(f"# {case.name} sign runs: " + " ".join(
-        f"{side} {sign['preset']}->{sign['dac_end']} slips {sign['slips']}" for side, sign in signs.items()) +
+        f"{side} {sign['preset']}->{sign['judged_from']}->{sign['dac_end']} slips {sign['slips']}"
+        for side, sign in signs.items()) +
         f"; lock point {swap}", flush=True)
 
     # reference cycles at that code, and the whole loop half a period from its settled phase

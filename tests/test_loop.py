@@ -235,6 +235,9 @@ def write_check(path, case, codes, jitter=0.0, slip=0, slow=0.0, stop_cycles=12.
         columns[f"v(dac{k})"] = VDD * ((code >> k) & 1)
     columns["v(out_swap)"] = np.where(time > swap_at, VDD, 0.0) if swap_at else np.zeros_like(time)
     columns["v(bb_polarity)"] = np.full_like(time, VDD * polarity)
+    # strobes every four input cycles from two cycles after injection
+    columns[loop.STROBE_NODE] = square(time, 4 * case.period, INJECT + 2 * case.period + 0.1e-9, duty=0.1) \
+        * (time > INJECT)
     columns["i(vdd)"] = np.full_like(time, -1e-3)
     save(path, time, columns)
 
@@ -334,6 +337,23 @@ def test_injection_start_leaves_out_the_preset_glitch(case):
 # Sign runs
 # ----------------------------------------------------------------------------
 
+def test_sign_run_is_judged_after_its_first_decision(case, tmp_path):
+    # codes change at 4.5 and 8.5 input cycles; the second strobe, at about 6 cycles,
+    # sees 621 after a wrong first decision, and the code then falls to 620
+    write_check(tmp_path / "sign.txt", case, [620, 621, 620], polarity=1)
+    figures = loop.evaluate_sign(case, tmp_path / "sign.txt", VDD)
+    assert figures["preset"] == 620 and figures["judged_from"] == 621 and figures["dac_end"] == 620
+    assert figures["polarity"] == 1 and figures["slips"] == 0
+    assert loop.sign_ok(figures, +0.005) == 1
+    assert loop.sign_ok(figures, -0.005) == 0
+
+
+def test_sign_run_too_short_fails(case, tmp_path):
+    write_check(tmp_path / "sign.txt", case, [620], stop_cycles=10.5)
+    with pytest.raises(MeasureError, match="before its window"):
+        loop.evaluate_sign(case, tmp_path / "sign.txt", VDD)
+
+
 def test_sign_run_reads_its_codes_and_lock_point(case, tmp_path):
     write_check(tmp_path / "sign.txt", case, [620, 619, 618], polarity=1)
     figures = loop.evaluate_sign(case, tmp_path / "sign.txt", VDD)
@@ -344,13 +364,13 @@ def test_sign_run_reads_its_codes_and_lock_point(case, tmp_path):
 
 
 def test_sign_of_the_correction():
-    assert loop.sign_ok({"preset": 600, "slips": 0, "dac_end": 598}, +0.005) == 1
-    assert loop.sign_ok({"preset": 600, "slips": 0, "dac_end": 602}, +0.005) == 0
-    assert loop.sign_ok({"preset": 600, "slips": 0, "dac_end": 600}, +0.005) == 0
-    assert loop.sign_ok({"preset": 600, "slips": 0, "dac_end": 602}, -0.005) == 1
-    assert loop.sign_ok({"preset": 600, "slips": 0, "dac_end": 600}, -0.005) == 0
-    assert loop.sign_ok({"preset": 600, "slips": -1, "dac_end": 598}, +0.005) == 0
-    assert loop.sign_ok({"preset": 600, "slips": 1, "dac_end": 602}, -0.005) == 0
+    assert loop.sign_ok({"judged_from": 600, "slips": 0, "dac_end": 598}, +0.005) == 1
+    assert loop.sign_ok({"judged_from": 600, "slips": 0, "dac_end": 602}, +0.005) == 0
+    assert loop.sign_ok({"judged_from": 600, "slips": 0, "dac_end": 600}, +0.005) == 0
+    assert loop.sign_ok({"judged_from": 600, "slips": 0, "dac_end": 602}, -0.005) == 1
+    assert loop.sign_ok({"judged_from": 600, "slips": 0, "dac_end": 600}, -0.005) == 0
+    assert loop.sign_ok({"judged_from": 600, "slips": -1, "dac_end": 598}, +0.005) == 0
+    assert loop.sign_ok({"judged_from": 600, "slips": 1, "dac_end": 602}, -0.005) == 0
 
 
 def test_circular_mean_across_the_wrap():
