@@ -104,7 +104,7 @@ def loop_deck(corner, case, logic_file, shunt, bias, delay=0.0, stop=None, data=
     # and vtop collapsing for most of the first nanosecond (integration run at tt)
     drive = (f"Vrst rst_n 0 PWL(0 {{vdd}} 2e-12 {{vdd}} 4e-12 0 {RELEASE_S:.4e} 0 "
              f"{RELEASE_S + 20e-12:.4e} {{vdd}})\n")
-    drive += Path(logic_file).read_text()
+    drive += hold_ring_en(Path(logic_file).read_text())
     saves = ["v(src)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(ck_ring4)", PHASE_NODE, STROBE_NODE,
              "v(xtop.pulse)", "v(inj_en)", "v(out_swap)", "v(bb_cross)", "v(bb_polarity)", "i(vdd)"]
     saves += [f"v({node})" for node in DAC_BIAS_NODES]
@@ -115,6 +115,21 @@ def loop_deck(corner, case, logic_file, shunt, bias, delay=0.0, stop=None, data=
     return top_deck(corner, case, f"closed loop {case.name}", drive, stop, step_at,
                     saves, data or f"{case.name}.txt", steps, shunt, STEP_S, start=bias, delay=delay,
                     options="gminsteps=0")
+
+
+def hold_ring_en(logic):
+    """The logic's include with ring_en held at vdd instead of driven by the logic.
+
+    The logic holds ring_en high from its reset on, but d_cosim drives every output low
+    until the logic first runs, which switched the ring DAC off for about 20 ps: vtop fell
+    from 0.405 to 0.24 V and the DAC's biases took tens of nanoseconds to recover, so the
+    reference cycles at 1.2 GHz read a mean output period 0.016% long (integration run at
+    tt, schematic).
+    """
+    line = "Rdr_ring_en dr_ring_en ring_en 1k"
+    if logic.count(line) != 1:
+        raise spice.SpiceError(f"the logic include has {logic.count(line)} lines '{line}', expected 1")
+    return logic.replace(line, "Rdr_ring_en dr_ring_en ring_en_logic 1k") + "\nVring_en ring_en 0 {vdd}\n"
 
 
 def phase_before(ref, edges, inject, period):
@@ -270,7 +285,7 @@ def evaluate_sign(case, path, vdd):
     codes = dac_codes(wave, np.array([enable, strobes[SIGN_FROM - 1], t[-1]]), vdd)
     polarity = np.interp(t[-1], t, wave["v(bb_polarity)"]) > vdd / 2
     return {"preset": int(codes[0]), "judged_from": int(codes[1]), "dac_end": int(codes[2]),
-            "slips": measure.cycle_slips(ref, ring4, case.period, enable + case.period, stop),
+            "slips": measure.cycle_slips(ref, ring4, case.period, enable + case.period, t[-1] - case.period),
             "free": free_phase(case, wave, vdd), "settled": settled_phase(case, wave, vdd),
             "polarity": int(polarity)}
 

@@ -377,3 +377,16 @@ def test_circular_mean_across_the_wrap():
     assert loop.circular_mean([199e-12, 1e-12], 200e-12) in (pytest.approx(0.0, abs=1e-15),
                                                               pytest.approx(200e-12))
     assert loop.circular_mean([10e-12, 30e-12], 200e-12) == pytest.approx(20e-12)
+
+
+def test_ring_en_is_held_high_instead_of_driven():
+    include = ROOT / "benches" / "logic_cosim.inc"
+    held = loop.hold_ring_en(include.read_text())
+    assert "Rdr_ring_en dr_ring_en ring_en_logic 1k" in held
+    assert "Vring_en ring_en 0 {vdd}" in held
+    assert "Rdr_ring_en dr_ring_en ring_en 1k" not in held
+
+
+def test_ring_en_hold_needs_the_logic_line():
+    with pytest.raises(loop.spice.SpiceError):
+        loop.hold_ring_en("Rdr_inj_en dr_inj_en inj_en 1k\n")

@@ -33,43 +33,73 @@ The phase-domain model is not built yet, so no figure comes from it. The sign-of
 that are not met yet, and the parts not built yet, are listed in `signoff/pending`,
 which CI prints.
 
+### 2.1 Ring
+
 The ring bench runs the ring with every load that it carries in the top and counts
-periods after the DAC has settled. The table gives its figures at every corner from a
-clean-clone run of `.ci/run`.
+periods after the DAC has settled. The table gives its figures from hand runs of this
+revision (`tools/run_bench.py benches/ring.py` at tt and ss,
+`signoff sim signoff/ilcm.toml ring --corner ff` at ff).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Lowest ring frequency (GHz) | 2.04 | 1.44 | 2.97 | 3.2 or less |
-| Highest ring frequency (GHz) | 7.77 | 5.99 | 10.01 | 4.8 or more |
-| Least overlap of adjacent bands (%) | 47.9 | 36.3 | 56.3 | 20 or more |
+| Highest ring frequency (GHz) | 7.83 | 6.05 | 10.11 | 4.8 or more |
+| Least overlap of adjacent bands (%) | 47.4 | 35.6 | 54.7 | 20 or more |
+| CPU minutes | 11.1 | 10.9 | 12.7 | 8 |
 
 ![Ring tuning ranges](doc/plots/ring_tuning.png)
 
-The plot is made by `tools/plot_tuning.py` from the logs of earlier hand runs of the
-same bench, while the DAC was still being reworked (within 1% of the table). With every
-wire load doubled, the ring reaches only 4.64 GHz at ss (clean-clone run, schematic),
-short of the 4.8 GHz stretch row.
+The plot is made by `tools/plot_tuning.py` from the logs of the same three runs. With
+every wire load doubled, the ring reaches only 4.64 GHz at ss (injection bench tuning,
+schematic), short of the 4.8 GHz stretch row. Every bank plate is held at vdd through
+1 Mohm while its switch is open, so one code from rest, from another band's snapshot and
+in the whole top reads within 0.0026% and 0.0042% (`benches/ring.py --compare 24 503`
+at tt, hand run with the six-stage DAC of the detector's development line).
+
+### 2.2 Injection and outputs
+
+The injection bench measures the phase-response curve of the injector on the whole top
+from single-pulse runs, takes the lock range from the per-pulse map with one pulse in
+eight skipped, and checks it with a locking run inside each edge. The table gives its
+figures; tt is a hand run of this revision, ss and ff are hand runs of the bench on the
+revision before the band bank and converter changes.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lock range, worst of 0.8 and 1.2 GHz (%) | 7.488 | 7.654 | 7.254 | 3 or more |
+| Zero-correction point against 4 f_in (%) | +0.085 | +0.070 | +0.113 | within 0.2 |
+| CPU minutes | 8.05 | 8.29 | 11.21 | 8 |
+
+The outputs bench injects the clock core with its lane loads at the zero-correction
+point over 20 named mismatch seeds and reads the worst single cycle over the skipped
+slot and the one after it. At tt (hand run) it gives 5.487 deg of quadrature error
+(seed 6, 4.8 GHz) against 5 and 1.851% of duty error against 3, in 25.2 CPU minutes.
+At ss every injected cycle leaves quadrature by 7.3 deg even without mismatch, and at
+ss and ff the bench stops at a seed that must leave its band (see `signoff/pending`).
+
+### 2.3 Closed loop
 
 The closed loop is judged by the loop bench (`make loop`), for 0.8 GHz with 40% duty and
 1.2 GHz with 60% duty side by side. At its corner it tunes the ring with the shared tuning
 deck and finds the corrector code for the input duty. Every run then starts with the
-logic preset: band, DAC and corrector codes fixed, the ring DAC's bias nodes and vtop at
-their running values from the tuning runs (the logic's co-simulation holds every output
-low at the operating point), and injection on from the logic's reset release at 1 ns,
-so no run spends input cycles in a reset lead-in.
+logic preset (band, DAC and corrector codes fixed, injection on from the logic's reset
+release at 1 ns) and the clock core at the running state of the tuning run nearest its
+code, so no run spends input cycles in a reset lead-in or waits for the ring DAC's
+biases to settle. No transistor run acquires the detector's zero by tracking.
 
 1. Two sign runs in each case, preset 0.5% slow and 0.5% fast of the code for four times
-   the input, ten input cycles each. The DAC code must rise in the first and fall in the
-   second without a slip. At the strobes that come before the code moves, the bench reads
-   the detector's copies' difference (replica against free copy of stage 1), and the
-   detector's own zero is the code where that difference crosses zero between the two
-   runs. No transistor run acquires the zero by tracking.
-2. Ten reference cycles of each case at that zero, at 200 time steps a ring cycle, with
-   the input delayed so that the ring starts at its settled phase and out_swap preset for
-   that lock point. They pass when the count is kept, no output swap happens, the mean
-   output period equals a quarter of the input period within 0.01%, and the detector's
-   distance from its zero (the copies' difference over the free copy's slope) is 0.25 ps
-   or less at every strobe. They give dj_pp_ps and power_mw (1.2 GHz case).
+   the input, 11.5 input cycles each. From the second strobe on (the first comes while
+   the ring still pulls in from its start phase) the DAC code must rise in the first and
+   fall in the second, without a slip. The runs also give the ring's free-running and
+   settled phases and its lock point.
+2. Ten reference cycles of each case at the code for four times the input, which the
+   injection bench puts 0.06 to 0.11% from the zero-correction point, at 200 time steps
+   a ring cycle, with the input delayed so that the ring starts at its settled phase and
+   out_swap preset for that lock point. They pass when the count is kept, no output swap
+   happens and the mean output period equals a quarter of the input period within
+   0.01%. They give dj_pp_ps and power_mw (1.2 GHz case). The detector's own zero from
+   the copies' difference, and its distance from that zero at every strobe, wait for the
+   replica detector (`signoff/pending`).
 3. The whole transistor loop of the 0.8 GHz case, whose lock range is the narrower, from
    the same presets with the input delayed so that the ring starts half an output period
    from its settled phase, then a 100 ps input step. `make loop-whole` runs the 1.2 GHz
@@ -87,28 +117,7 @@ over the reference cycles of both cases and over the whole loop's last 16 input 
 before the step, and it is printed only where every one of those runs kept its count and
 its mean output period within 0.01% of a quarter of the input period.
 
-| Figure | tt 0.8 GHz | tt 1.2 GHz | ss 0.8 GHz | ss 1.2 GHz | ff 0.8 GHz | ff 1.2 GHz | Limit |
-|---|---|---|---|---|---|---|---|
-| Acquired zero against the tuned 4 f_in code (%) | +0.24 | +0.07 | -0.51 | -0.34 | +1.02 | +0.29 | |
-| Slips over ten cycles started in lock | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Peak-to-peak time-interval error, ten cycles started in lock (ps) | 1.78 | 1.67 | 6.09 | 6.32 | 3.65 | 1.80 | 3 |
-| DAC code after a preset 0.5% fast | 519 to 518 | 545 to 544 | 499 to 498 | 427 to 426 | 550 to 549 | 695 to 694 | falls |
-| Whole loop: start error (share of a period) | +49.9% | -50.0% | -49.3% | -49.7% | +49.5% | +49.7% | 30% or more |
-| Whole loop: slips in the first and second window | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
-| Whole loop: phase movement over the last 16 cycles (ps) | 1.02, 1.13 | 0.59, 0.58 | 3.92, 3.73 | 3.11, 3.70 | 2.60, 2.61 | 1.35, 1.28 | less than 2 |
-| Whole loop: ck0 against its old phase plus the step (ps) | +0.14 | -0.01 | -0.12 | +0.40 | +0.01 | +0.02 | within 5 |
-| Whole loop: locked | 1 | 1 | 0 | 0 | 0 | 1 | 1 |
-| Analog power over the first window (mW) | 0.55 | 0.61 | | | | | 8 at tt |
-
-At ss and ff the whole loop holds without a slip, but ck0 dips at every skipped pulse,
-because the detector's zero moves away from the point of least jitter with the corner:
-the strobe path matches the converter delay between a ring node and the comparators at
-tt only. In CI the loop bench took 145.6 CPU minutes at tt, 101.4 at ss and 107.2 at ff,
-and the whole CI run 85 minutes of wall time, against the plan's 30 minutes a corner and
-45 minutes in all.
-
-Block figures at tt from the design runs outside CI (injection sweep, strobe, kick and
-carry benches) are in the design review, section 1.4, each with its make target.
+@@LOOP_RESULTS@@
 
 ## 3. Set-up and commands
 
@@ -125,19 +134,26 @@ Two commands do all the set-up on a fresh machine and run the work.
 | Command | What it runs |
 |---|---|
 | `make loop` | The closed transistor loop at the typical corner, printing its figures |
-| `make check` | Unit tests, then `signoff run signoff/ilcm.toml` on every corner, then the pending list, each bench's CPU time and the wall time (the command that CI runs) |
+| `make check` | Unit tests, then `signoff run signoff/ilcm.toml` on every corner, then the pending list, each bench's CPU minutes at each corner against its budget, the CI total and the wall time (the command that CI runs) |
 
-`make ring CORNER=ss` runs the ring bench at one corner through signoff. The design runs
-outside CI lay the corner as signoff does, in `build/runs/`:
+`make ring CORNER=ss`, `make injection CORNER=ss` and `make loop CORNER=ss` run one
+sign-off bench at one corner through signoff. Each bench runs at most two ngspice
+processes at a time, and each run prices itself from its transistors and time points
+before it starts. The design runs outside CI lay the corner as signoff does, in
+`build/runs/`, and their results are recorded in `doc/design_review.rst`, failures too:
 
 | Target | Run |
 |---|---|
-| `make injection CORNER=tt` | Injection bench with the full sweep: phase-response curve at 0.8 and 1.2 GHz, lock range from it, a locking run inside each edge, and the detuning sweep with tracking frozen and gating on at twelve points for each input |
-| `make outputs CORNER=tt` | Quadrature and duty of the clock core over 20 mismatch seeds at the codes nearest 3.2 and 4.8 GHz, injected where a skipped pulse moves ck0 least |
+| `make injection-sweep CORNER=tt` | Detuning sweep with tracking frozen and gating on, with the decision and ck0's jitter at each point |
+| `make outputs CORNER=tt` | The outputs bench as sign-off runs it |
+| `make outputs-split CORNER=tt SPLIT=out4p8:6` | Seeds rerun with mismatch in the ring alone and in the outputs alone |
+| `make outputs-wires2x` | The outputs bench at ss with doubled wires |
+| `make loop-whole CORNER=ss` | The loop bench with the 1.2 GHz case's whole loop in place of the 0.8 GHz one |
+| `make loop-wires2x` | The loop bench at ss with doubled wires |
+| `make carry CORNER=tt` | Ring phase kick of a one-LSB DAC step across the carries, settling against the strobe period, every 32-code step, DAC span and step |
+| `make dac-mismatch CORNER=tt` | Ring DAC current over 20 mismatch seeds |
 | `make strobe CORNER=tt` | Detector sampling instant against the skipped pulse |
 | `make kick CORNER=tt` | Locked ring with the detector clocked and with its comparator clocks held low |
-| `make carry CORNER=tt` | Ring phase kick of a one-LSB DAC step across the 511/512 and 255/256 carries, DAC span and step |
-| `make loop-whole CORNER=ss` | The loop bench with the whole transistor loop added at any corner |
 | `make crossings` | Each block's shortest bench at the four crossings of supply, temperature and passives (`doc/crossings.rst`) |
 
 `make test` runs the unit tests alone.
@@ -148,10 +164,9 @@ outside CI lay the corner as signoff does, in `build/runs/`:
 |---|---|
 | `circuits/` | One SPICE subcircuit per block, and the parents `ring.sp`, `dcc.sp`, `bbpd.sp`, `clock_core.sp`, `ilcm_top.sp` |
 | `benches/` | Bench scripts and decks, the lane load, the co-simulation include |
-| `benches/behavioural/` | Behavioural stand-ins for closing the loop, never in sign-off |
 | `rtl/` | The logic in SystemVerilog and its co-simulation wrapper |
-| `ilcm/` | Measurement, deck assembly, tuning, co-simulation build and corrector search in Python |
+| `ilcm/` | Measurement, deck assembly and pricing, tuning, co-simulation build and corrector search in Python |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tests/` | Unit tests, project-written test inputs (`tests/cases/`) and planted faults |
-| `tools/` | Set-up, the bench runner outside signoff, plots and the CPU report |
-| `doc/` | Design review and design failures |
+| `tools/` | Set-up, the bench runner outside signoff, plots, the CPU report and the CI check script |
+| `doc/` | Design review, design failures, corner crossings and plots |
