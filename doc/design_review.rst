@@ -418,6 +418,69 @@ target were made outside CI on the schematic.
        ff with 1.2 GHz, 2.60 to 3.92 ps elsewhere; 145.6, 101.4 and 107.2 CPU minutes at
        tt, ss and ff, 85 minutes of wall time for CI
      - 3 ps; 2 ps; 30 minutes of wall time a corner
+   * - R10, R17, R26
+     - Injection bench in sign-off: phase-response curve from 8 single-pulse runs at
+       each input (12 at ss) at 50 steps a ring cycle, lock range from the per-pulse map,
+       a locking run of 8 input cycles 15% inside each edge of the narrower range; tt on
+       this revision (``tools/run_bench.py benches/injection.py --corner tt``), ss and ff
+       on the revision before its band bank and converter changes
+     - lock range 7.488, 7.654 and 7.254% at tt, ss and ff, both edge runs held;
+       zero-correction point +0.085, +0.070 and +0.113% of 4 f_in; 8.05, 8.29 and 11.21
+       CPU minutes
+     - 3%; 0.2%; 8 CPU minutes a corner
+   * - R8, R17
+     - Injection sweep at tt (``make injection-sweep CORNER=tt``), revision before the
+       band bank and converter changes
+     - 0.8 GHz: least jitter at +0.054%, the decision's one sign change at +0.056%;
+       1.2 GHz: the points from -1% to +0.5% moved 3.5 to 7.1 ps over one skip pattern
+       without a slip and read unlocked, so no sign change was found; 42.1 CPU minutes
+     - one sign change within 0.1% of least jitter
+   * - R20
+     - Outputs bench in sign-off at tt (hand run, 20 seeds, 60 steps a ring cycle), and
+       its split run of the three worst seeds (``make outputs-split``)
+     - 5.487 deg (4.8 GHz, seed 6) and 1.851% (4.8 GHz, seed 14); without mismatch
+       1.74 deg and +0.34%; split: the ring's share is the larger on two of three seeds;
+       25.2 CPU minutes; at ss and ff the bench stops at a seed that must leave its band
+     - 5 deg, 3%; 20 CPU minutes at tt
+   * - R11
+     - Ring bench on this revision (``tools/run_bench.py benches/ring.py`` at tt and ss,
+       ``signoff sim signoff/ilcm.toml ring --corner ff``)
+     - 2.04 to 7.83, 1.44 to 6.05 and 2.97 to 10.11 GHz, least overlap 47.4, 35.6 and
+       54.7%; 11.1, 10.9 and 12.7 CPU minutes
+     - 3.2 and 4.8 GHz, 20%; 8 CPU minutes
+   * - R22
+     - Ring bench comparing one code from rest, from another band's snapshot and in the
+       whole top (``benches/ring.py --compare 24 503`` at tt, with the six-stage DAC of
+       the detector's development line)
+     - +0.0026% from the snapshot and -0.0042% in the whole top against the start from
+       rest (the top read +0.78% before the plates were held)
+     - 0.01%; 0.05%
+   * - R21
+     - DAC mismatch bench over 20 seeds (``make dac-mismatch``, six-stage DAC of the
+       development line)
+     - ring current 1.02, 0.90 and 1.08% sigma at tt, ss and ff
+     - 2% sigma
+   * - R23, R30
+     - Carry bench with a stand-in of the detector's copies on vtop (``make carry``,
+       six-stage DAC of the development line)
+     - 32-code steps 1.06 to 1.49 (tt), 0.42 to 1.02 (ss) and 1.47 to 1.82 (ff) mean
+       steps, none backwards; latency one decision at every corner (one-LSB settling 0.84,
+       2.98 and 0.53 ns against a strobe period of 3.33 ns or more); 511/512 kick 0.228,
+       0.336 and 0.149 ps
+     - 2 mean steps; one decision; 0.3 ps
+   * - R27
+     - Doubler bench with pulse and pulse_all each on an 8-fin injector (development line)
+     - 0 ps between the trailing edges for either input edge at tt, ss and ff
+     - 0.1 ps
+   * - R19, R28
+     - Detector sweep (``make detector-sweep``, development line), frozen whole-top runs
+       at tt with 0.8 GHz input, band 28, DAC 469 to 510; loop bench sign run at tt,
+       1.2 GHz, preset 0.5% fast, on the development line
+     - copies' zero at DAC 483.3 against least jitter at 491.1, 0.113% apart; partial ss
+       sweep at least 0.39% apart; at 1.2 GHz the four-input comparator decided late at
+       every strobe with the copies' difference at +29.6 and +22.9 mV, so the detector
+       did not land
+     - 0.1%
 
 The strobe bench runs above predate two changes to the strobe: it was moved 14 ps later,
 to where an injected stage 1 crosses, and an 11-fin gate load then delayed it a further
