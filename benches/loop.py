@@ -97,14 +97,14 @@ CASES = [Case("f0p8_d40", 0.8e9, 0.40), Case("f1p2_d60", 1.2e9, 0.60)]
 # Top deck
 # ----------------------------------------------------------------------------
 
-def loop_deck(corner, case, logic_file, shunt, bias, delay=0.0, stop=None, data=None, steps=STEPS_A_CYCLE):
+def loop_deck(corner, case, logic_file, band, shunt, bias, delay=0.0, stop=None, data=None, steps=STEPS_A_CYCLE):
     """The closed loop with its input step; a stop before the step gives a shorter run without it."""
     # rst_n falls at 2 ps so that the logic runs once and drives its presets from the start;
     # d_cosim holds every output low until the logic first runs, which left ring_en low
     # and vtop collapsing for most of the first nanosecond (integration run at tt)
     drive = (f"Vrst rst_n 0 PWL(0 {{vdd}} 2e-12 {{vdd}} 4e-12 0 {RELEASE_S:.4e} 0 "
              f"{RELEASE_S + 20e-12:.4e} {{vdd}})\n")
-    drive += hold_ring_en(Path(logic_file).read_text())
+    drive += hold_static(Path(logic_file).read_text(), band)
     saves = ["v(src)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(ck_ring4)", PHASE_NODE, STROBE_NODE,
              "v(xtop.pulse)", "v(inj_en)", "v(out_swap)", "v(bb_cross)", "v(bb_polarity)", "i(vdd)"]
     saves += [f"v({node})" for node in DAC_BIAS_NODES]
@@ -117,19 +117,27 @@ def loop_deck(corner, case, logic_file, shunt, bias, delay=0.0, stop=None, data=
                     options="gminsteps=0")
 
 
-def hold_ring_en(logic):
-    """The logic's include with ring_en held at vdd instead of driven by the logic.
+def hold_static(logic, band):
+    """The logic's include with ring_en and the band bits held by sources, not driven by the logic.
 
-    The logic holds ring_en high from its reset on, but d_cosim drives every output low
-    until the logic first runs, which switched the ring DAC off for about 20 ps: vtop fell
-    from 0.405 to 0.24 V and the DAC's biases took tens of nanoseconds to recover, so the
-    reference cycles at 1.2 GHz read a mean output period 0.016% long (integration run at
-    tt, schematic).
+    The logic holds ring_en high and the band at its preset from its reset on, but d_cosim
+    drives every output low until the logic first runs. That switched the ring DAC off for
+    about 20 ps, so vtop fell from 0.405 to 0.24 V and the DAC's biases took tens of
+    nanoseconds to recover, and it closed every bank switch, so the open plates lost their
+    charge and took about 5 ns a time constant to recharge through their resistors: the
+    reference cycles at 1.2 GHz read a mean output period 0.016 and 0.040% long
+    (integration runs at tt, schematic).
     """
-    line = "Rdr_ring_en dr_ring_en ring_en 1k"
-    if logic.count(line) != 1:
-        raise spice.SpiceError(f"the logic include has {logic.count(line)} lines '{line}', expected 1")
-    return logic.replace(line, "Rdr_ring_en dr_ring_en ring_en_logic 1k") + "\nVring_en ring_en 0 {vdd}\n"
+    levels = {"ring_en": "{vdd}"}
+    levels.update({f"band{k}": f"{{vdd*{(band >> k) & 1}}}" for k in range(5)})
+    sources = []
+    for pin, level in levels.items():
+        line = f"Rdr_{pin} dr_{pin} {pin} 1k"
+        if logic.count(line) != 1:
+            raise spice.SpiceError(f"the logic include has {logic.count(line)} lines '{line}', expected 1")
+        logic = logic.replace(line, f"Rdr_{pin} dr_{pin} {pin}_logic 1k")
+        sources.append(f"Vhold_{pin} {pin} 0 {level}")
+    return logic + "\n" + "\n".join(sources) + "\n"
 
 
 def phase_before(ref, edges, inject, period):
@@ -439,7 +447,7 @@ def run_case(corner, case, whole):
     stop = RELEASE_S + (SIGN_CYCLES + 0.5) * case.period
     with ThreadPoolExecutor(max_workers=2) as pool:
         paths = {side: pool.submit(run, f"sign_{side}",
-                                   lambda shunt, side=side: loop_deck(corner, case, libraries[side], shunt, bias,
+                                   lambda shunt, side=side: loop_deck(corner, case, libraries[side], band, shunt, bias,
                                                                       stop=stop, data=f"sign_{side}.txt",
                                                                       steps=SIGN_STEPS))
                  for side in presets}
@@ -469,8 +477,8 @@ def run_case(corner, case, whole):
     runs = {}
     if whole:
         whole_delay = input_delay(free, settled, period, START_AIM)
-        runs[case.name] = lambda shunt: loop_deck(corner, case, library, shunt, bias, whole_delay)
-    runs["check"] = lambda shunt: loop_deck(corner, case, library, shunt, bias, check_delay,
+        runs[case.name] = lambda shunt: loop_deck(corner, case, library, band, shunt, bias, whole_delay)
+    runs["check"] = lambda shunt: loop_deck(corner, case, library, band, shunt, bias, check_delay,
                                             RELEASE_S + (CHECK_SETTLE + CHECK_CYCLES + 0.5) * case.period,
                                             "check.txt", CHECK_STEPS)
     with ThreadPoolExecutor(max_workers=2) as pool:

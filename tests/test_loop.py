@@ -379,14 +379,17 @@ def test_circular_mean_across_the_wrap():
     assert loop.circular_mean([10e-12, 30e-12], 200e-12) == pytest.approx(20e-12)
 
 
-def test_ring_en_is_held_high_instead_of_driven():
+def test_static_pins_are_held_instead_of_driven():
     include = ROOT / "benches" / "logic_cosim.inc"
-    held = loop.hold_ring_en(include.read_text())
-    assert "Rdr_ring_en dr_ring_en ring_en_logic 1k" in held
-    assert "Vring_en ring_en 0 {vdd}" in held
+    held = loop.hold_static(include.read_text(), 0b10110)
+    assert "Rdr_ring_en dr_ring_en ring_en_logic 1k" in held and "Vhold_ring_en ring_en 0 {vdd}" in held
     assert "Rdr_ring_en dr_ring_en ring_en 1k" not in held
+    for bit, level in enumerate((0, 1, 1, 0, 1)):
+        assert f"Vhold_band{bit} band{bit} 0 {{vdd*{level}}}" in held
+        assert f"Rdr_band{bit} dr_band{bit} band{bit}_logic 1k" in held
+    assert "Rdr_dac0 dr_dac0 dac0 1k" in held
 
 
-def test_ring_en_hold_needs_the_logic_line():
+def test_static_hold_needs_the_logic_lines():
     with pytest.raises(loop.spice.SpiceError):
-        loop.hold_ring_en("Rdr_inj_en dr_inj_en inj_en 1k\n")
+        loop.hold_static("Rdr_inj_en dr_inj_en inj_en 1k\n", 5)
