@@ -566,7 +566,13 @@ Runs started at reset release crept
    runs at tt). The loop deck now starts the whole clock core from the running state of
    the tuning run nearest its code, and rst_n falls at 2 ps so that the logic runs once
    and drives its presets from the start; the reference cycles open two input cycles
-   after injection starts.
+   after injection starts. That still left about 15 ps in which ring_en and the band
+   bits read low: the DAC's biases then took tens of nanoseconds to recover, and the open
+   bank plates, discharged by the closed switches of band 0, recharged through their
+   1 Mohm resistors with a time constant of about 5 ns, so vtop drifted 2.7 mV and the
+   reference cycles at 1.2 GHz read a mean output period 0.040% long. The logic holds
+   both constant in this revision, so the loop deck drives them from sources and leaves
+   the logic's own outputs for them unconnected; the DAC code still comes from the logic.
 
 1.6 Logic and co-simulation
 ===========================
