@@ -298,6 +298,18 @@ def evaluate_sign(case, path, vdd):
             "polarity": int(polarity)}
 
 
+def same_lock_point(signs, period):
+    """The fast sign run's settled phase, taken to the slow run's lock point.
+
+    The two lock points lie half an output period apart, and a run that starts at an
+    arbitrary phase can pull in to either.
+    """
+    settled = signs["fast"]["settled"]
+    if signs["fast"]["polarity"] != signs["slow"]["polarity"]:
+        settled = (settled + period / 2) % period
+    return settled
+
+
 def sign_ok(figures, offset):
     """A preset fast of 4 f_in must fall, one slow of it must rise, without a slip."""
     move = figures["dac_end"] - figures["judged_from"]
@@ -460,9 +472,7 @@ def run_case(corner, case, whole):
     period = case.period / 4
     codes = (presets["slow"], presets["fast"])
     free = phase_at(codes, (signs["slow"]["free"], signs["fast"]["free"]), dac, period)
-    settled = phase_at(codes, (signs["slow"]["settled"], signs["fast"]["settled"]), dac, period)
-    if signs["slow"]["polarity"] != signs["fast"]["polarity"]:
-        raise measure.MeasureError(f"{case.name}: the sign runs settled at different lock points")
+    settled = phase_at(codes, (signs["slow"]["settled"], same_lock_point(signs, period)), dac, period)
     swap = signs["slow"]["polarity"]
     figures = {"band": band, "dac": dac, "dcc": dcc,
                "sign_ok": min(sign_ok(signs["fast"], +SIGN_OFFSET), sign_ok(signs["slow"], -SIGN_OFFSET))}

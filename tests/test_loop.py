@@ -393,3 +393,14 @@ def test_static_pins_are_held_instead_of_driven():
 def test_static_hold_needs_the_logic_lines():
     with pytest.raises(loop.spice.SpiceError):
         loop.hold_static("Rdr_inj_en dr_inj_en inj_en 1k\n", 5)
+
+
+def test_sign_runs_at_two_lock_points_share_one():
+    period = 200e-12
+    slow = {"settled": 30e-12, "polarity": 1}
+    assert loop.same_lock_point({"slow": slow, "fast": {"settled": 34e-12, "polarity": 1}}, period) == \
+        pytest.approx(34e-12)
+    assert loop.same_lock_point({"slow": slow, "fast": {"settled": 134e-12, "polarity": 0}}, period) == \
+        pytest.approx(34e-12)
+    assert loop.same_lock_point({"slow": slow, "fast": {"settled": 190e-12, "polarity": 0}}, period) == \
+        pytest.approx(90e-12)
