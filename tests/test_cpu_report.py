@@ -65,3 +65,12 @@ def test_doubled_wire_note_runs_have_their_own_budget():
     assert cpu_report.budget("loop", "ss_wire_2") < 1
     assert cpu_report.budget("ring", "ss_wire_2") == 8
     assert cpu_report.budget("nobench", "tt") is None
+
+
+def test_doubled_wire_note_runs_are_not_counted_as_stopped(tmp_path, capsys):
+    lay(tmp_path, {("loop", "ss_wire_2"): "# loop bench at wire = 2: no figure\n", ("ring", "tt"): "cpu_minutes = 7.5\n"},
+        {"signoff": "signoff 8\n", "tests": "unit tests 1\n"})
+    assert cpu_report.report(tmp_path, tmp_path / "cpu") == 0
+    out = capsys.readouterr().out
+    assert "loop        ss_wire_2        none      0.5  note only, no run" in out
+    assert "stopped before" not in out

@@ -80,7 +80,9 @@ def report(folder, cpu_folder):
         shown = f"{minutes:9.2f}" if minutes is not None else f"{'none':>9}"
         limit_shown = f"{limit:9.1f}" if limit is not None else f"{'none':>9}"
         flag = ""
-        if minutes is None:
+        if minutes is None and (bench, corner) in NOTE_ONLY:
+            flag = "  note only, no run"
+        elif minutes is None:
             unread.append(f"{bench}/{corner}")
             flag = "  stopped before it printed its CPU time"
         else:
