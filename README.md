@@ -117,7 +117,40 @@ over the reference cycles of both cases and over the whole loop's last 16 input 
 before the step, and it is printed only where every one of those runs kept its count and
 its mean output period within 0.01% of a quarter of the input period.
 
-@@LOOP_RESULTS@@
+The table gives the loop bench's figures from the clean-clone run of `.ci/run` on this
+revision (schematic).
+
+| Figure | tt 0.8 GHz | tt 1.2 GHz | ss 0.8 GHz | ss 1.2 GHz | Limit |
+|---|---|---|---|---|---|
+| Sign run 0.5% slow: preset, code at the second strobe, code at the end | 439, 440, 441 | 439, 440, 441 | 440, 440, 438 | 324, 324, 326 | rises |
+| Sign run 0.5% fast: preset, code at the second strobe, code at the end | 511, 510, 509 | 513, 512, 511 | 518, 518, 516 | 404, 404, 402 | falls |
+| Reference cycles: slips, output swaps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
+| Reference cycles: mean output period against a quarter of the input period | 0.0016% | 0.0022% | 0.0036% | 0.0059% | 0.01% |
+| Reference cycles: peak-to-peak time-interval error (ps) | 1.08 | 1.79 | 1.75 | 3.51 | 3 |
+| Whole loop: start error (share of a period) | -49.7% | | +49.9% | | 30% or more |
+| Whole loop: slips in the window before and after the step | 0, 0 | | 0, 0 | | 0 |
+| Whole loop: ck0 phase movement over the last 16 cycles of each window (ps) | 1.13, 0.88 | | 0.76, 1.22 | | less than 2 |
+| Whole loop: ck0 against its old phase plus the step (ps) | -0.23 | | +0.65 | | within 5 |
+| Whole loop: peak-to-peak time-interval error over the 16 cycles before the step (ps) | 1.24 | | 2.52 | | 3 |
+| Analog power over the reference cycles (mW) | 0.55 | 0.62 | 0.43 | 0.48 | 8 at tt |
+
+The loop bench prints locked = 1, dj_pp_ps = 1.788 and power_mw = 0.624 at tt. At ss the
+whole loop holds lock, but the sign run preset 0.5% slow of 4 f_in at 0.8 GHz fell,
+because the present detector's zero lies more than 0.5% slow of 4 f_in there, so locked
+is 0, and the 1.2 GHz reference cycles read 3.51 ps against 3. At ff the bench stopped
+after its sign runs at 1.2 GHz, which had pulled in to the two different lock points;
+the bench now takes one of them half an output period over, which CI has not yet run.
+The replica detector, whose zero is the zero-correction point by construction, is built
+on a development line but has not landed (`signoff/pending`, `doc/failures.rst`).
+
+### 2.4 Verification budget
+
+CI prints each bench's CPU minutes at each corner against the budget of the
+architecture (section 7), and the total. In the clean-clone run of this revision the
+bench runs took 248 CPU minutes and the whole CI 251 against 290, in 48 minutes of wall
+time on 8 cores. The ring (12.3 to 15.2 a corner), injection (9.3 to 14.1), outputs
+(26.0 at tt) and loop benches (50.2 at tt, 48.7 at ss) exceed their shares, and each
+stands in `signoff/pending` with its figure.
 
 ## 3. Set-up and commands
 
