@@ -36,20 +36,21 @@ which CI prints.
 ### 2.1 Ring
 
 The ring bench runs the ring with every load that it carries in the top and counts
-periods after the DAC has settled. The table gives its figures from hand runs of this
-revision (`tools/run_bench.py benches/ring.py` at tt and ss,
-`signoff sim signoff/ilcm.toml ring --corner ff` at ff).
+periods after the DAC has settled. The table gives its figures from the clean-clone run
+of `.ci/run` on this revision; hand runs of the same revision (`tools/run_bench.py
+benches/ring.py` at tt and ss, `signoff sim signoff/ilcm.toml ring --corner ff`) gave the
+same frequencies.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Lowest ring frequency (GHz) | 2.04 | 1.44 | 2.97 | 3.2 or less |
 | Highest ring frequency (GHz) | 7.83 | 6.05 | 10.11 | 4.8 or more |
 | Least overlap of adjacent bands (%) | 47.4 | 35.6 | 54.7 | 20 or more |
-| CPU minutes | 11.1 | 10.9 | 12.7 | 8 |
+| CPU minutes | 13.6 | 13.8 | 15.2 | 8 |
 
 ![Ring tuning ranges](doc/plots/ring_tuning.png)
 
-The plot is made by `tools/plot_tuning.py` from the logs of the same three runs. With
+The plot is made by `tools/plot_tuning.py` from the logs of the three hand runs. With
 every wire load doubled, the ring reaches only 4.64 GHz at ss (injection bench tuning,
 schematic), short of the 4.8 GHz stretch row. Every bank plate is held at vdd through
 1 Mohm while its switch is open, so one code from rest, from another band's snapshot and
@@ -61,19 +62,21 @@ at tt, hand run with the six-stage DAC of the detector's development line).
 The injection bench measures the phase-response curve of the injector on the whole top
 from single-pulse runs, takes the lock range from the per-pulse map with one pulse in
 eight skipped, and checks it with a locking run inside each edge. The table gives its
-figures; tt is a hand run of this revision, ss and ff are hand runs of the bench on the
-revision before the band bank and converter changes.
+figures from the clean-clone run of `.ci/run` on this revision. At ff that run stopped in
+its slow-edge locking run with a time step too small at ck_in, so the ff column comes
+from a hand run of the bench on the revision before the band bank and converter changes.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock range, worst of 0.8 and 1.2 GHz (%) | 7.488 | 7.654 | 7.254 | 3 or more |
-| Zero-correction point against 4 f_in (%) | +0.085 | +0.070 | +0.113 | within 0.2 |
-| CPU minutes | 8.05 | 8.29 | 11.21 | 8 |
+| Lock range, worst of 0.8 and 1.2 GHz (%) | 7.488 | 7.661 | 7.254 | 3 or more |
+| Zero-correction point against 4 f_in (%) | +0.085 | +0.116 | +0.113 | within 0.2 |
+| CPU minutes | 9.25 | 9.61 | 14.14 (stopped) | 8 |
 
 The outputs bench injects the clock core with its lane loads at the zero-correction
 point over 20 named mismatch seeds and reads the worst single cycle over the skipped
-slot and the one after it. At tt (hand run) it gives 5.487 deg of quadrature error
-(seed 6, 4.8 GHz) against 5 and 1.851% of duty error against 3, in 25.2 CPU minutes.
+slot and the one after it. At tt it gives 5.561 deg of quadrature error against 5 and
+1.793% of duty error against 3 in 26.0 CPU minutes (clean-clone run of `.ci/run`; a
+hand run gave 5.487 deg, seed 6 at 4.8 GHz, and 1.851%).
 At ss every injected cycle leaves quadrature by 7.3 deg even without mismatch, and at
 ss and ff the bench stops at a seed that must leave its band (see `signoff/pending`).
 
