@@ -141,8 +141,11 @@ The loop bench prints locked = 1, dj_pp_ps = 1.788 and power_mw = 0.624 at tt. A
 whole loop holds lock, but the sign run preset 0.5% slow of 4 f_in at 0.8 GHz fell,
 because the present detector's zero lies more than 0.5% slow of 4 f_in there, so locked
 is 0, and the 1.2 GHz reference cycles read 3.51 ps against 3. At ff the bench stopped
-after its sign runs at 1.2 GHz, which had pulled in to the two different lock points;
-the bench now takes one of them half an output period over, which CI has not yet run.
+after its sign runs at 1.2 GHz, which had pulled in to the two different lock points.
+The bench now takes one of them half an output period over; a hand run at ff with that
+change (`tools/run_bench.py benches/loop.py --corner ff`, not yet run in CI) passed
+every sign run and reference cycle and printed dj_pp_ps = 1.733, but its whole loop's ck0
+moved 2.35 ps over the last 16 cycles after the step against 2, so locked is 0 there.
 The replica detector, whose zero is the zero-correction point by construction, is built
 on a development line but has not landed (`signoff/pending`, `doc/failures.rst`).
 
