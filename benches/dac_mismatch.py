@@ -19,11 +19,11 @@ SEEDS      = range(20)
 CODE       = 512
 SIGMA_MAX  = 2.0        # % of the nominal ring current
 
-# Running vtop as a share of vdd, read from the tuning deck with the detector's
-# stand-in load (tests/cases/detector_load.sp): band 31, DAC 1023 at ss (0.4333 V,
-# 5.358 GHz), band 0, DAC 0 at ff (0.4230 V, 3.102 GHz) and band 24, DAC 512 at tt
-# (0.4296 V, 4.677 GHz), schematic hand runs recorded in the failure notes.
-VTOP_SHARE = {"tt": 0.6137, "ss": 0.6516, "ff": 0.5755}
+# Running vtop as a share of vdd at the code for 4.8 GHz, read from the tuning runs of
+# the loop bench in the clean-clone CI run of the four-stage DAC (schematic): band 24,
+# DAC 476 at tt (0.4048 V), band 29, DAC 364 at ss (0.3934 V) and band 15, DAC 641 at
+# ff (0.4154 V).
+VTOP_SHARE = {"tt": 0.5783, "ss": 0.5916, "ff": 0.5652}
 
 
 # ----------------------------------------------------------------------------
