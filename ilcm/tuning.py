@@ -374,12 +374,11 @@ def tune(corner, folder, target, jobs=1, states=None, load=None):
     """
     estimates = Estimates()
     cache = {}
-    extra = {"load": load} if load else {}
 
     def frequency(*wanted):
         missing = [point for point in wanted if point not in cache]
         if missing:
-            for key, point in frequencies(corner, folder, missing, jobs, estimates, **extra).items():
+            for key, point in frequencies(corner, folder, missing, jobs, estimates, load).items():
                 cache[key] = point.ghz * 1e9
                 if states is not None:
                     states[key] = point.snapshot

@@ -186,7 +186,7 @@ def model_ring(top_ghz):
         period = 1 / (top_ghz * 1e9) + (31 - band) * 8e-12
         return (1 + 0.14 * dac / tuning.DAC_TOP) / period
 
-    def frequencies(corner, folder, points, jobs, estimates=None):
+    def frequencies(corner, folder, points, jobs, estimates=None, load=None):
         return {(b, d): tuning.Point(b, d, frequency(b, d) / 1e9, 0.5, 0.0, {}) for b, d in points}
 
     return frequency, frequencies
