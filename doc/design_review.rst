@@ -461,6 +461,14 @@ target were made outside CI on the schematic.
      - ring current 1.02, 0.90 and 1.08% sigma at tt, ss and ff
      - 2% sigma
    * - R23, R30
+     - Carry bench on this revision (``make carry`` at tt, ss and ff, landed four-stage
+       DAC, bands 0, 16 and 31)
+     - one-LSB settling 1.15, 1.68 and 0.80 ns against a strobe period of 3.33 ns or more,
+       so a latency of one decision at every corner; 32-code steps 3.39 to 3.84, 1.98 to
+       2.68 and 3.67 to 4.02 mean steps, none backwards; 511/512 kick 0.202, 0.255 and
+       0.135 ps; 37.6, 38.6 and 44.7 CPU minutes
+     - one decision; 2 mean steps; 0.3 ps
+   * - R23, R30
      - Carry bench with a stand-in of the detector's copies on vtop (``make carry``,
        six-stage DAC of the development line)
      - 32-code steps 1.06 to 1.49 (tt), 0.42 to 1.02 (ss) and 1.47 to 1.82 (ff) mean
