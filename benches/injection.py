@@ -29,6 +29,7 @@ from ilcm.top import (CROSS_NODES, EDGE_S, SHUNTS, STROBE_NODE, bits, input_pwl,
 # ----------------------------------------------------------------------------
 
 STEPS_A_CYCLE = 50
+FF_CYCLE_S    = 1 / 4.8e9    # shortest cycle that the steps are counted on at ff
 JOBS          = min(2, max(1, int(os.environ.get("ILCM_JOBS", "2"))))
 SOLVER        = "gminsteps=0"
 NUDGE_S       = 0.5e-12      # input moved for a second try after a time step too small
@@ -302,6 +303,21 @@ def window_drive(tuned, open_at, close_at):
     return pin_wires("\n".join(lines))
 
 
+def steps_a_cycle(corner, case):
+    """Time steps a ring cycle of a whole-top run.
+
+    The kit's devices hold charges far below ngspice's charge tolerance of 10 fC, so the
+    truncation-error control rejects no step and every step of a run is its largest.
+    At ff the pulse and converter edges then cross the swing within one 6.25 ps step of
+    a 3.2 GHz ring, where the Newton iteration can fail and the run stops with a time
+    step too small. A 4.8 GHz ring's step never stopped at any corner, so at ff the
+    steps are counted on that cycle whenever the ring runs slower.
+    """
+    if corner.name.split("_")[0] != "ff":
+        return STEPS_A_CYCLE
+    return STEPS_A_CYCLE * max(1.0, case.ring_period / FF_CYCLE_S)
+
+
 def run_deck(corner, tuned, case, name, title, drive, stop, delay=0.0):
     """One whole-top run from the running state of the tuning-deck point; returns its waveforms and log.
 
@@ -313,29 +329,30 @@ def run_deck(corner, tuned, case, name, title, drive, stop, delay=0.0):
     seconds.
 
     The reference run takes the first node shunt that runs, and every other run of the
-    input uses the same one, so that the runs compared differ by the pulse alone. In band
-    0 at ff the 1 Gohm shunt gave a time step too small at 0.30 ns where 100 Mohm ran.
-    A run that still stops with a time step too small is run once more with its input
-    NUDGE_S later, and then on a time step FINER times smaller, which carried a curve run
-    in band 0 at ff past its stops. The lead is read from the run itself, so its point
-    stays exact, and the finer step moves the ring's phase by about 0.3 ps over a curve
-    run. Returns the waveforms, the log and the input delay that ran.
+    input uses the same one, so that the runs compared differ by the pulse alone. A run
+    that still stops with a time step too small is run once more with its input NUDGE_S
+    later, and then on a time step FINER times smaller. Both were the workaround for the
+    stops in band 0 at ff that the shorter steps there now prevent, and they stay
+    as a fallback that prints every retry. The lead is read from the run itself, so its
+    point stays exact. Returns the waveforms, the log and the input delay that ran.
     """
     start = dict(tuned.chain, **start_state(tuned.point))
 
-    def deck(shunt, moved=delay, steps=STEPS_A_CYCLE):
+    steps = steps_a_cycle(corner, case)
+
+    def deck(shunt, moved=delay, steps=steps):
         return top_deck(corner, case, title, drive, stop, None, SAVES, f"{name}.txt", steps, shunt,
                         start=start, delay=moved, options=SOLVER)
 
     shunts = SHUNTS if tuned.shunt is None else (tuned.shunt,)
     text = deck(shunts[0])
     count = injection.transistors(text, *injection.read_includes(text))
-    seconds = injection.price(count, stop, case.ring_period / STEPS_A_CYCLE)
-    print(f"# price {tuned.case.name} {name}: {count} transistors, {stop / case.ring_period * STEPS_A_CYCLE:.0f} "
+    seconds = injection.price(count, stop, case.ring_period / steps)
+    print(f"# price {tuned.case.name} {name}: {count} transistors, {stop / case.ring_period * steps:.0f} "
           f"time points, {seconds:.0f} CPU s", flush=True)
     folder = corner.folder / tuned.case.name / "runs"
-    attempts = [(shunt, delay, STEPS_A_CYCLE) for shunt in shunts]
-    attempts += [(shunts[-1], delay + NUDGE_S, STEPS_A_CYCLE), (shunts[-1], delay, FINER * STEPS_A_CYCLE)]
+    attempts = [(shunt, delay, steps) for shunt in shunts]
+    attempts += [(shunts[-1], delay + NUDGE_S, steps), (shunts[-1], delay, FINER * steps)]
     for number, (shunt, moved, steps) in enumerate(attempts):
         try:
             log, _ = spice.run(deck(shunt, moved, steps), folder, name)

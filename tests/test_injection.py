@@ -605,3 +605,34 @@ def test_a_collapsed_run_is_moved_once_with_the_inputs_shunt(monkeypatch, tmp_pa
         top_run(monkeypatch, tmp_path, ["Timestep too small"] * 3, shunt=1e8)
     with pytest.raises(bench.spice.SpiceError):
         top_run(monkeypatch, tmp_path, ["doAnalyses: transient op failed"], shunt=1e8)
+
+
+# ----------------------------------------------------------------------------
+# Curve run in band 0 at ff
+# ----------------------------------------------------------------------------
+
+def start_from_case(path):
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if line.startswith(".ic"):
+            found.update((name, float(value)) for name, value in re.findall(r"v\(([^)]+)\)=(\S+)", line))
+    return found
+
+
+def test_curve_run_in_band_0_at_ff_runs(tmp_path):
+    # Curve run 4 of the 0.8 GHz input at ff (band 0, DAC 479) stopped at 0.417 ns with a
+    # time step too small, on the pulse's rising edge, while its largest step was 6.25 ps.
+    environment = bench.spice.hand_corner("ff", tmp_path)
+    corner = bench.spice.corner_from_env(environment)
+    case = bench.CASES["0p8"]
+    tuned = bench.Tuned(case, None, 0, dac=479, dcc=259)
+    drive = bench.window_drive(tuned, 120.2e-12, 745.2e-12)
+    start = start_from_case(ROOT / "tests" / "cases" / "ff_curve_start.ic")
+    assert len(start) > 300
+    steps = bench.steps_a_cycle(corner, case)
+    assert case.ring_period / steps == pytest.approx(1 / (50 * 4.8e9))
+    deck = bench.top_deck(corner, case, "curve run in band 0 at ff", drive, 0.45e-9, None, ["v(xtop.pulse)"],
+                          "curve.txt", steps, start=start, delay=-101.875e-12, options=bench.SOLVER)
+    bench.spice.run(deck, tmp_path, "curve")
+    wave = bench.measure.read_wrdata(tmp_path / "curve.txt")
+    assert wave["time"][-1] == pytest.approx(0.45e-9) and wave["v(xtop.pulse)"].max() > 0.6
