@@ -137,12 +137,7 @@ def parallel(function, items, jobs):
 
 def tuning_price(corner, band, dac, near):
     """CPU seconds of the first try of a tuning-deck point, sized as tuning.measure_point sizes it."""
-    if near is None:
-        settle, f_step, f_slow = tuning.SETTLE_COLD_S, tuning.F_GUESS_HZ, tuning.F_COLD_HZ
-    else:
-        settle = tuning.SETTLE_NEAR_S if near.dac == dac else tuning.SETTLE_CODE_S
-        f_step = 1.1 * near.ghz * 1e9
-        f_slow = near.ghz * 1e9 * (0.93 if band < near.band or dac < near.dac else 1.0)
+    settle, f_step, f_slow = tuning.run_sizes(band, dac, near)
     stop = settle + tuning.STOP_MARGIN * (2 * tuning.WINDOW_PERIODS + 1) / f_slow
     deck = tuning.ring_deck(corner, band, dac, f_step=f_step, stop=stop)
     count = injection.transistors(deck, *injection.read_includes(deck))

@@ -110,7 +110,42 @@ Tuning run from rest stopped at ff, band 0, DAC 509
    0.9 ns, with or without the vtop start value and with the damped trapezoidal rule
    (hand runs of the tuning deck at ff, schematic). The plates were not the cause,
    because band 0 closes every switch. A start from rest now takes a largest step of
-   2 ps whatever the neighbour gave, and ``tests/test_tuning.py`` runs that deck.
+   2 ps whatever the neighbour gave, and ``tests/test_tuning.py`` runs that deck. The
+   cap was later raised to 4.17 ps, the step that never stopped a whole-top run at ff
+   (see "Whole-top runs in band 0 at ff stopped"), because a start from rest on 2 ps
+   cost as much as seven runs from a snapshot. The same deck from rest ran to 2.5 ns on
+   4.17 ps and on 3 ps (hand runs of the tuning deck at ff, schematic).
+
+Ring bench over its CPU budget
+   In the clean-clone CI run the ring bench took 13.55 CPU minutes at tt, 13.80 at ss,
+   15.17 at ff and 12.28 at ss with doubled wires against a share of 8. It runs four
+   chains of 16 points, each head from rest on a 2 ps step (2075 time points) and every
+   other point from the band above with 0.3 ns of settling and a run long enough for a
+   ring 7% slower, which came to 25,400 time points at tt. A hand run of that revision
+   at tt took 11.15 CPU minutes on a machine that ran other benches beside it and gave
+   f_min 2.0385 GHz, f_max 7.8345 GHz and 47.37% least overlap (``tools/run_bench.py``,
+   schematic).
+
+   First attempt: one head from rest, the other DAC end started from it at its own
+   code, and 0.1 ns of settling for every band below. It took 8.31 CPU minutes at tt,
+   but the far end's head read 0.15% low after its 1.5 ns of settling, points after a
+   carry read up to 0.25% off, and the least overlap read 46.88%. A start that opens
+   bank switches sets each opened plate to vdd, while an open plate runs off vdd by its
+   switch's leakage and its coupling to the ring node and returns through 1 Mohm in
+   about 5 ns. Second attempt: starts that only close switches (band 15 from band 31).
+   It took 8.60 CPU minutes, but band 15 read 0.35% below its start from rest, because
+   a jump of 16 bands did not settle in 0.3 ns, and the error ran on down its chain.
+
+   Third attempt, kept: the four heads from rest as before, on the 4.17 ps step that
+   the whole-top runs at ff showed safe (section 1.2), and then 0.1 ns of settling where
+   the band above differs in two bank bits or fewer, 0.3 ns at a wider carry, and a run
+   that ends 3% after the last counted edge that the line of periods through the two
+   bands above predicts. Sizing the steps on that line as well put band 0 on a 9.4 ps
+   step, which stopped with a time step too small, so the steps stay sized on the band
+   above. At tt this took 18,150 time points and 7.62 CPU minutes (hand run, schematic)
+   and gave f_min 2.0385 GHz, f_max 7.8352 GHz and 47.49% least overlap. Every point lay
+   within 0.11% of the earlier run (median 0.027%), and the heads moved by 0.009% with
+   their step.
 
 Reference chain set the ring by 9% sigma
    The chain of 1 to 4 fins at 100 nm gave 6.7 mV rss. The reference now runs about
@@ -230,6 +265,25 @@ Injection bench over its CPU budget
    took 7.44 CPU minutes at tt and 8.29 at ss (7.53 in an earlier run that gave the same
    figures), and 11.21 at ff, where band 0 needs retries (below).
 
+   With the detector's larger top the clean-clone CI run took 9.25 CPU minutes at tt,
+   9.61 at ss and 14.14 at ff, where four runs stopped and were run again before the
+   slow-edge run stopped for good; a hand run of that revision took 8.00 at tt on a
+   machine that ran other benches beside it. Two changes took the retries and half the
+   start from rest away: the steps at ff (see "Whole-top runs in band 0 at ff stopped")
+   and the tuning deck's start from rest on a 4.17 ps step in place of 2 ps (section
+   1.1, 36 in place of 59 CPU seconds with its continuation). Hand runs of the bench
+   then took 7.25 CPU minutes at tt and 7.77 at ff (``tools/run_bench.py``, schematic).
+   At tt the lock range read 7.406% against 7.488% and the zero-correction point
+   +0.082% against +0.085%. Both inputs kept their codes (band 14, DAC 459 and band 24,
+   DAC 469) and the top's free-running ring moved by 0.001%, but the new start state
+   puts the ring at another phase, so the eight curve runs sample the curve at other
+   leads. The lock range comes from the curve's extremes between samples a sixteenth
+   of a ring cycle apart, and its least correction moved from -0.0535 to -0.0481
+   cycles, which is the resolution of an eight-point curve. The rest of the bench
+   (curve runs 160, edge runs 150 to 180, tuning and corrector search 70 to 90 CPU
+   seconds) is the architecture's own list of runs, so the share holds only with little
+   margin on a loaded machine.
+
 ck0 read at 50 time steps a cycle
    At 50 time steps a ring cycle, ck0 in a single-pulse run differed from the reference
    run by up to 1.25 ps before the pulse, where the two runs should agree, because its
@@ -275,7 +329,36 @@ Whole-top runs in band 0 at ff stopped
    The reference run takes the first shunt that runs for its input and the other runs
    keep it, and a run that stops is run again with its input 0.5 ps later and then on a
    time step 1.25 times finer, which carried every run to its end. The retries took the
-   bench to 11.2 CPU minutes at ff against its share of 8. Not mended.
+   bench to 11.2 CPU minutes at ff against its share of 8. In the clean-clone CI run of
+   the revision with the bank plates held, the slow-edge run at 0.8 GHz stopped after
+   every retry (at 7.05 ns, node ck_in), so ff gave no lock range.
+
+   Cause: the kit's devices hold charges far below ngspice's charge tolerance of 10 fC,
+   so the truncation-error control never rejects a step (none of 1908 in a locking run
+   at tt) and every step of a run is its largest. At ff the pulse and converter edges
+   then swing rail to rail within one 6.25 ps step of the 3.2 GHz ring in band 0 (the
+   pulse went from 0.02 V to 0.46 V and 0.75 V in two steps before a stop at 0.417 ns),
+   and the Newton iteration of the next step fails. The shortened steps that follow
+   fail as well, with a singular matrix at the internal nodes of gate-capacitor
+   devices, until the step is too small. The node that the error names is only the
+   first non-converged node in the deck's order, which is why it moved between ck_in
+   and the logic pins. Three stopped decks (the curve run at 0.417 ns and the slow-edge
+   run at 5.38 and 7.05 ns) were run by hand with one change each. The 0.5 fF wire of
+   a net between blocks on ck_in, a 20 fF pad, the damped trapezoidal rule (xmu 0.45),
+   gear integration, a 10 uV voltage tolerance, a charge tolerance of 1 fC and the KLU
+   solver each carried one deck past its stop, and each of these tried on a second deck
+   (all but the wire and the damped rule) left that deck stopped. The damped rule also
+   moved the locked ring by 2 to 3 ps against the input. A 100 pA current tolerance and
+   40 Newton iterations a step changed nothing. On a 4.17 ps step all three decks ran
+   to their ends.
+
+   Fix: at ff the whole-top runs of the injection bench count their steps on the cycle
+   of a 4.8 GHz ring when the ring runs slower, so no step exceeds 4.17 ps, the step of
+   the 1.2 GHz runs, which never stopped at any corner. The whole bench at ff then ran
+   with no retry, held both edge runs and gave a lock range of 7.343% (0.8 GHz, against
+   8.148% at 1.2 GHz) and a zero-correction point of +0.084%, in 7.77 CPU minutes (hand
+   run of ``benches/injection.py`` at ff, schematic). ``tests/test_injection.py`` keeps
+   the curve run that stopped at 0.417 ns.
 
 Edge runs with doubled wires at ss did not hold
    With every wire load doubled at ss, the 0.8 GHz curve gave a range of -1.882% to

@@ -25,8 +25,9 @@ DAC_TOP        = 1023
 SETTLE_COLD_S  = 2.5e-9      # start from rest, continued from its snapshot until settled
 SETTLE_CODE_S  = 1.5e-9      # start from a run at another DAC code
 SETTLE_NEAR_S  = 0.3e-9      # start from a run at the same DAC code
+SETTLE_BAND_S  = 0.1e-9      # start from the band above, two bank bits or fewer changed
 VTOP_GUESS     = 0.69        # running vtop as a share of vdd, for a start from rest
-COLD_STEP_S    = 2e-12       # largest time step of a start from rest
+COLD_STEP_S    = 4.17e-12    # largest time step of a start from rest, short of the edges at ff
 WINDOW_PERIODS = 1           # periods in each of the two counted windows
 SETTLED_TOL    = 1e-3        # largest change from the first window to the second
 STEPS_A_CYCLE  = 52          # time steps a ring cycle, at least 50
@@ -212,22 +213,41 @@ def rebanked(state, old_band, new_band, vdd):
     return moved
 
 
-def measure_point(corner, folder, band, dac, near=None, load=None):
+def run_sizes(band, dac, near=None, expected=None):
+    """Settling time, time-step frequency and slowest expected frequency (Hz) of a first run.
+
+    expected, a frequency from the line of periods at this code, sets the run length of a
+    start at the same code; without it the run allows for a ring 7% slower than the near
+    point. The line misses by well under 1% a band away, so the run ends 3% after the
+    last counted edge that it predicts, and a run that misses an edge is run again
+    longer. The steps stay sized on the near point: a start in band 0 at tt on a step
+    sized for the band itself (9.4 ps) stopped with a time step too small.
+    """
+    if near is None:
+        return SETTLE_COLD_S, F_GUESS_HZ, F_COLD_HZ
+    f_near = near.ghz * 1e9
+    if near.dac != dac:
+        return SETTLE_CODE_S, 1.1 * f_near, f_near * (0.93 if band < near.band or dac < near.dac else 1.0)
+
+    # The band below settles within a period where two bank bits or fewer change; a carry
+    # through three or more did not settle within 0.1% in that time at tt.
+    changed = bin(band ^ near.band).count("1")
+    settle = SETTLE_BAND_S if near.band == band + 1 and changed <= 2 else SETTLE_NEAR_S
+    if expected is None:
+        return settle, 1.1 * f_near, f_near * (0.93 if band < near.band else 1.0)
+    return settle, 1.1 * f_near, 0.97 * expected * STOP_MARGIN
+
+
+def measure_point(corner, folder, band, dac, near=None, load=None, expected=None):
     """One point, started from the snapshot of a near point when one is given.
 
     A run that ends before its windows, has not settled or steps too coarsely is run
     again with a longer run, a longer settle or a finer step. The Point returned holds
-    the snapshot that starts the next run. load names a deck fragment of further loads.
+    the snapshot that starts the next run. load names a deck fragment of further loads,
+    and expected the frequency (Hz) that the point should run at, where it is known.
     """
-    if near is None:
-        start, settle, f_step, f_slow = None, SETTLE_COLD_S, F_GUESS_HZ, F_COLD_HZ
-    else:
-        start = rebanked(near.snapshot, near.band, band, corner.vdd)
-        settle = SETTLE_NEAR_S if near.dac == dac else SETTLE_CODE_S
-        f_near = near.ghz * 1e9
-        # a lower band or code runs slower
-        f_step = 1.1 * f_near
-        f_slow = f_near * (0.93 if band < near.band or dac < near.dac else 1.0)
+    settle, f_step, f_slow = run_sizes(band, dac, near, expected)
+    start = None if near is None else rebanked(near.snapshot, near.band, band, corner.vdd)
     cpu = 0.0
     guess = True
     unsettled = 0
@@ -333,6 +353,16 @@ class Estimates:
             return None
         return min(known, key=lambda p: (p.dac != dac, abs(p.band - band), abs(p.dac - dac)))
 
+    def expected(self, band, dac):
+        """Frequency (Hz) of a band on the line of periods through the two known bands at the
+        same code nearest it, or None where fewer are known."""
+        with self.lock:
+            known = {p.band: p.ghz * 1e9 for p in self.points.values() if p.dac == dac and p.band != band}
+        if len(known) < 2:
+            return None
+        (b_0, f_0), (b_1, f_1) = sorted(known.items(), key=lambda item: abs(item[0] - band))[:2]
+        return 1 / (1 / f_0 + (1 / f_1 - 1 / f_0) * (band - b_0) / (b_1 - b_0))
+
 
 def chains(points, jobs):
     """Points split into at most jobs runs of neighbours, fastest band first in each."""
@@ -351,7 +381,8 @@ def frequencies(corner, folder, points, jobs, estimates=None, load=None):
         for band, dac in chain:
             if near is None:
                 near = estimates.nearest(band, dac)
-            near = measure_point(corner, folder, band, dac, near, load)
+            expected = estimates.expected(band, dac) if near is not None and near.dac == dac else None
+            near = measure_point(corner, folder, band, dac, near, load, expected)
             estimates.add(near)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:

@@ -258,6 +258,41 @@ def test_rebanked_plates_known_answer():
 
 
 # ----------------------------------------------------------------------------
+# Start points of a chain
+# ----------------------------------------------------------------------------
+
+def known(*points):
+    estimates = tuning.Estimates()
+    for band, dac, ghz in points:
+        estimates.add(tuning.Point(band, dac, ghz, 0.4, 1.0, {}))
+    return estimates
+
+
+def test_expected_on_the_line_of_periods():
+    def hz(band):
+        return 1 / (1 / 2e9 - band * 8e-12)
+
+    estimates = known(*[(band, 0, hz(band) / 1e9) for band in (31, 30, 12)])
+    assert estimates.expected(29, 0) == pytest.approx(hz(29), rel=1e-12)
+    assert estimates.expected(20, 0) == pytest.approx(hz(20), rel=1e-12)
+    assert estimates.expected(29, TOP) is None
+
+
+def test_run_sizes_by_start():
+    near = tuning.Point(31, 0, 7.0, 0.4, 1.0, {})
+    assert tuning.run_sizes(5, 0) == (tuning.SETTLE_COLD_S, tuning.F_GUESS_HZ, tuning.F_COLD_HZ)
+    assert tuning.run_sizes(30, 0, near)[0] == tuning.SETTLE_BAND_S
+    assert tuning.run_sizes(29, 0, tuning.Point(30, 0, 6.5, 0.4, 1.0, {}))[0] == tuning.SETTLE_BAND_S
+    assert tuning.run_sizes(23, 0, tuning.Point(24, 0, 4.3, 0.4, 1.0, {}))[0] == tuning.SETTLE_NEAR_S
+    assert tuning.run_sizes(29, 0, near)[0] == tuning.SETTLE_NEAR_S
+    settle, f_step, f_slow = tuning.run_sizes(30, 0, near, 6.5e9)
+    assert f_step == pytest.approx(7.7e9)
+    assert settle + tuning.STOP_MARGIN * 3 / f_slow == pytest.approx(settle + 3 / (0.97 * 6.5e9))
+    settle, f_step, f_slow = tuning.run_sizes(29, TOP, near)
+    assert settle == tuning.SETTLE_CODE_S and f_step == pytest.approx(7.7e9) and f_slow == pytest.approx(6.51e9)
+
+
+# ----------------------------------------------------------------------------
 # Code returned by tune
 # ----------------------------------------------------------------------------
 
