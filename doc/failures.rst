@@ -145,7 +145,11 @@ Ring bench over its CPU budget
    above. At tt this took 18,150 time points and 7.62 CPU minutes (hand run, schematic)
    and gave f_min 2.0385 GHz, f_max 7.8352 GHz and 47.49% least overlap. Every point lay
    within 0.11% of the earlier run (median 0.027%), and the heads moved by 0.009% with
-   their step.
+   their step. Hand runs at ss, ff and ss with doubled wires took 7.74, 9.15 and 9.05
+   CPU minutes and gave f_min 1.4417, 2.9719 and 1.3858 GHz, f_max 6.0459, 10.1063 and
+   4.6705 GHz and 35.64, 54.86 and 50.45% least overlap, against 1.44, 2.97 GHz, 6.05,
+   10.11 GHz and 35.6, 54.7% at ss and ff in the CI run. CI took 1.2 times the CPU of a
+   hand run, so the share of 8 is not yet met. Not mended.
 
 Reference chain set the ring by 9% sigma
    The chain of 1 to 4 fins at 100 nm gave 6.7 mV rss. The reference now runs about
@@ -272,7 +276,9 @@ Injection bench over its CPU budget
    start from rest away: the steps at ff (see "Whole-top runs in band 0 at ff stopped")
    and the tuning deck's start from rest on a 4.17 ps step in place of 2 ps (section
    1.1, 36 in place of 59 CPU seconds with its continuation). Hand runs of the bench
-   then took 7.25 CPU minutes at tt and 7.77 at ff (``tools/run_bench.py``, schematic).
+   then took 7.25 CPU minutes at tt, 8.35 at ss and 7.77 at ff (``tools/run_bench.py``,
+   schematic). At ss the lock range read 7.688% against 7.661% in CI and the
+   zero-correction point +0.115% against +0.116%.
    At tt the lock range read 7.406% against 7.488% and the zero-correction point
    +0.082% against +0.085%. Both inputs kept their codes (band 14, DAC 459 and band 24,
    DAC 469) and the top's free-running ring moved by 0.001%, but the new start state
@@ -281,8 +287,8 @@ Injection bench over its CPU budget
    of a ring cycle apart, and its least correction moved from -0.0535 to -0.0481
    cycles, which is the resolution of an eight-point curve. The rest of the bench
    (curve runs 160, edge runs 150 to 180, tuning and corrector search 70 to 90 CPU
-   seconds) is the architecture's own list of runs, so the share holds only with little
-   margin on a loaded machine.
+   seconds at tt) is the architecture's own list of runs, and CI took 1.16 times the CPU
+   of a hand run, so the share is not yet held there. Not mended.
 
 ck0 read at 50 time steps a cycle
    At 50 time steps a ring cycle, ck0 in a single-pulse run differed from the reference

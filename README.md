@@ -57,20 +57,42 @@ schematic), short of the 4.8 GHz stretch row. Every bank plate is held at vdd th
 in the whole top reads within 0.0026% and 0.0042% (`benches/ring.py --compare 24 503`
 at tt, hand run with the six-stage DAC of the detector's development line).
 
+The bench's chains were then trimmed (`doc/failures.rst`, "Ring bench over its CPU
+budget"): each point starts from the band above with 0.1 ns of settling where two bank
+bits or fewer change, and its run ends just after the edges that the line of periods
+predicts. The table gives hand runs of the trimmed bench (`tools/run_bench.py
+benches/ring.py`, schematic), which CI has not run yet.
+
+| Figure | tt | ss | ff | ss, doubled wires |
+|---|---|---|---|---|
+| Lowest ring frequency (GHz) | 2.0385 | 1.4417 | 2.9719 | 1.3858 |
+| Highest ring frequency (GHz) | 7.8352 | 6.0459 | 10.1063 | 4.6705 |
+| Least overlap of adjacent bands (%) | 47.49 | 35.64 | 54.86 | 50.45 |
+| CPU minutes (CI before the trim) | 7.62 (13.55) | 7.74 (13.80) | 9.15 (15.17) | 9.05 (12.28) |
+
 ### 2.2 Injection and outputs
 
 The injection bench measures the phase-response curve of the injector on the whole top
 from single-pulse runs, takes the lock range from the per-pulse map with one pulse in
-eight skipped, and checks it with a locking run inside each edge. The table gives its
-figures from the clean-clone run of `.ci/run` on this revision. At ff that run stopped in
-its slow-edge locking run with a time step too small at ck_in, so the ff column comes
-from a hand run of the bench on the revision before the band bank and converter changes.
+eight skipped, and checks it with a locking run inside each edge. In the clean-clone
+run of `.ci/run` on the revision before this one it stopped at ff in its slow-edge
+locking run with a time step too small at ck_in. Its whole-top runs at ff now take steps
+of 4.17 ps at most, because the kit's devices leave ngspice's truncation-error control
+idle and a longer step crossed the pulse and converter edges in one step
+(`doc/failures.rst`, "Whole-top runs in band 0 at ff stopped"). The table gives hand
+runs of this revision (`tools/run_bench.py benches/injection.py`, schematic), with the
+clean-clone CI figures of the revision before in parentheses.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock range, worst of 0.8 and 1.2 GHz (%) | 7.488 | 7.661 | 7.254 | 3 or more |
-| Zero-correction point against 4 f_in (%) | +0.085 | +0.116 | +0.113 | within 0.2 |
-| CPU minutes | 9.25 | 9.61 | 14.14 (stopped) | 8 |
+| Lock range, worst of 0.8 and 1.2 GHz (%) | 7.406 (7.488) | 7.688 (7.661) | 7.343 (none) | 3 or more |
+| Zero-correction point against 4 f_in (%) | +0.082 (+0.085) | +0.115 (+0.116) | +0.084 (none) | within 0.2 |
+| CPU minutes | 7.25 (9.25) | 8.35 (9.61) | 7.77 (14.14) | 8 |
+
+The lock range comes from the extremes of an eight-point curve (twelve at ss), so it
+moves by about 0.1 point with the ring's phase at the start of the curve runs, which the
+tuning deck's new start from rest changed. CI runs on a loaded machine took 1.16 to
+1.22 times the CPU of these hand runs, so the share of 8 is not yet held in CI.
 
 The outputs bench injects the clock core with its lane loads at the zero-correction
 point over 20 named mismatch seeds and reads the worst single cycle over the skipped
@@ -156,7 +178,9 @@ architecture (section 7), and the total. In the clean-clone run of this revision
 bench runs took 248 CPU minutes and the whole CI 251 against 290, in 48 minutes of wall
 time on 8 cores. The ring (12.3 to 15.2 a corner), injection (9.3 to 14.1), outputs
 (26.0 at tt) and loop benches (50.2 at tt, 48.7 at ss) exceed their shares, and each
-stands in `signoff/pending` with its figure.
+stands in `signoff/pending` with its figure. Hand runs of the trimmed ring bench took
+7.62 to 9.15 CPU minutes a corner and of the injection bench 7.25 to 8.35 (sections 2.1
+and 2.2).
 
 ## 3. Set-up and commands
 
