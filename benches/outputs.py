@@ -8,9 +8,10 @@ import os
 import re
 import resource
 import sys
+import threading
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -66,6 +67,7 @@ WINDOW_GUARD   = 0.25        # ring cycles added to the window so that no edge f
 TAIL_CYCLES    = 1.1         # ring cycles run after the window, for the last cycle's edges
 SETTLE_TOL     = 0.01        # ck0 phase change allowed once settled, share of a ring cycle
 SETTLE_MARGIN  = 2           # settled pulses needed before the end of the lock run
+LOCK_RUNS      = 2
 LOCK_SPREAD    = 0.05        # largest spread of the ck0 phase in the window, share of a cycle
 
 # Seed code
@@ -78,6 +80,19 @@ LOCK_SPREAD    = 0.05        # largest spread of the ck0 phase in the window, sh
 # source steers its current between vtop and a dump node held near vtop.
 CODE_MARGIN    = 64          # least distance of a seed code from a DAC end
 DAC_BITS       = 10
+
+# Seed on another band
+# The DAC currents cannot say where another band puts a mismatched ring: at ss seed 7
+# landed so far off on band 27 that no code near it locked. A seed that leaves its band
+# is therefore counted free-running, injection off, at the band and code that the
+# currents give, and its code is corrected by the measured error against the nominal
+# ring's own free-running count at its zero-correction point, as the band search does.
+# The zero search then does what tracking does.
+FREE_SETTLE    = 0.5e-9      # vtop settling after a code or band change
+FREE_PERIODS   = 2           # periods in each of two counted windows
+FREE_SLOW      = 1.2         # slowest ring that the run length allows for, against the target period
+FREE_TOL       = 0.003       # error left to the zero search, share of frequency
+FREE_RUNS      = 3
 
 # Split runs
 # Mismatch kept in one part of the clock core, the other part nominal.
@@ -135,6 +150,8 @@ class Setup:
     shape: tuple             # pulse width, rise and fall (s)
     vtop: float              # running vtop that the tuning deck reads at the code for 4 f_in of the fastest case
     currents: np.ndarray = None  # nominal DAC current at every code, vtop held at its running level
+    free_hz: float = None    # nominal ring free-running at its zero-correction point
+    phase: float = None      # locked ck0 phase after a pulse (s)
 
 
 def jobs_from_env(environ=os.environ):
@@ -347,6 +364,37 @@ def settled_slot(slots, times, ck0, period, tolerance=SETTLE_TOL):
     if outside.size and outside[-1] == slots.size - 1:
         raise measure.MeasureError(f"ck0 phase still moves {error[-1] * 100:.2f}% of a cycle at the last slot")
     return int(slots[outside[-1] + 1]) if outside.size else int(slots[0])
+
+
+def free_frequency(rises, after, periods=FREE_PERIODS):
+    """(first, second) frequency (Hz) of two windows of periods each, counted from the first
+    rising edge after a time."""
+    rises = np.sort(np.asarray(rises, dtype=float))
+    rises = rises[rises >= after]
+    if periods < 1 or rises.size < 2 * periods + 1:
+        raise measure.MeasureError(f"{rises.size} rising edges after {after * 1e9:.3f} ns, "
+                                   f"need {2 * periods + 1}")
+    first = periods / (rises[periods] - rises[0])
+    second = periods / (rises[2 * periods] - rises[periods])
+    return float(first), float(second)
+
+
+def corrected_code(model, band, dac, error, margin=CODE_MARGIN):
+    """(band, code) that moves a ring measured at (band, dac) by a share error of its frequency.
+
+    The code follows the band model's gain; where it would leave the margin the ring
+    moves to the next band that way, at the code whose model frequency is the same.
+    """
+    wanted = model(band, dac) * (1 + error)
+    other = band
+    while True:
+        low, high = model(other, 0), model(other, tuning.DAC_TOP)
+        code = (wanted - low) / (high - low) * tuning.DAC_TOP
+        if margin <= code <= tuning.DAC_TOP - margin:
+            return other, int(round(code))
+        other += 1 if code > tuning.DAC_TOP - margin else -1
+        if not 0 <= other < tuning.BANDS:
+            raise measure.MeasureError(f"no band moves band {band} code {dac} by {error * 100:+.2f}%")
 
 
 def skip_step(before, skipped_time, ck0, period):
@@ -580,12 +628,17 @@ def sources(band, dac, pulses):
     return "\n".join(lines) + "\n"
 
 
-def analysis(step, stop, state, saves, data, solver, snapshot=None):
-    """Start state, options, transient and waveform output; snapshot also writes every vector."""
+def analysis(step, stop, state, saves, data, solver, snapshot=None, guess=None):
+    """Start state, options, transient and waveform output; snapshot also writes every vector.
+
+    guess gives starting values to the operating point for nodes that state leaves free.
+    """
     text = ""
-    items = [f"v({name})={value:.6g}" for name, value in sorted(state.items())]
-    for k in range(0, len(items), 6):
-        text += ".ic " + " ".join(items[k:k + 6]) + "\n"
+    for card, values in ((".ic", state), (".nodeset", {name: value for name, value in (guess or {}).items()
+                                                       if name not in state})):
+        items = [f"v({name})={value:.6g}" for name, value in sorted(values.items())]
+        for k in range(0, len(items), 6):
+            text += f"{card} " + " ".join(items[k:k + 6]) + "\n"
     text += f".options method=trap {tuning.SOLVERS[solver]}\n"
     text += f".tran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
     text += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
@@ -623,18 +676,35 @@ def dac_currents(log):
     return code_currents(found[0], found[1:])
 
 
+SPENT = {}                   # CPU seconds by kind of run
+SPENT_LOCK = threading.Lock()
+
+
 def run_deck(make, folder, name):
     """Run a deck, trying each solver setting of the tuning deck while the operating point fails.
 
     Returns the CPU seconds of the run that finished."""
     for solver in range(len(tuning.SOLVERS)):
         try:
-            return spice.run(make(solver), folder, name)[1]
+            seconds = spice.run(make(solver), folder, name)[1]
+            with SPENT_LOCK:
+                kind = name.split("_b")[0]
+                SPENT[kind] = SPENT.get(kind, 0.0) + seconds
+            return seconds
         except spice.SpiceError as error:
             if not re.search(r"op failed|operating point", str(error), re.IGNORECASE) or \
                     solver == len(tuning.SOLVERS) - 1:
                 raise
             print(f"# {name}: no operating point with solver setting {solver}, trying the next", flush=True)
+
+
+def dac_guess(state):
+    """The DAC's own nodes of a running state, which start_state leaves to the operating point.
+
+    Given as a guess they cut the operating point of a whole-core run from about 165
+    Newton iterations to a few, while the code still sets their values.
+    """
+    return {name: value for name, value in running(state).items() if ".xdac." in name}
 
 
 def start_state(locked, band, nominal_band):
@@ -728,7 +798,7 @@ def locked_run(corner, setup, circuit, band, dac, folder, short=False):
     state = start_state(setup.locked, band, setup.band)
     name = f"skip_b{band}_d{dac}" if short else f"outputs_b{band}_d{dac}"
     run_deck(lambda solver: text + analysis(case.ring_period / STEPS_A_CYCLE, stop, state, OUTPUTS, f"{name}.txt",
-                                            solver), folder, name)
+                                            solver, guess=dac_guess(setup.locked)), folder, name)
     _, edges = read_edges(Path(folder) / f"{name}.txt", corner.vdd)
     ck0 = edges["ck0"][0]
     figures = {"skip_step": skip_step(start - case.slot_period, start, ck0, case.ring_period), "band": band,
@@ -742,6 +812,43 @@ def locked_run(corner, setup, circuit, band, dac, folder, short=False):
     except measure.MeasureError as error:
         figures["unlocked"] = f"{case.name} {circuit.label} band {band} dac {dac}: {error}"
     return figures
+
+
+def free_running(corner, setup, circuit, band, dac, start, folder):
+    """(frequency in Hz, end state, time from the last ck0 rising edge to the end) of a circuit's
+    ring with injection off at one band and code, counted after its vtop has settled."""
+    case = setup.case
+    stop = FREE_SETTLE + (2 * FREE_PERIODS + 1.5) * FREE_SLOW * case.ring_period
+    text = circuit.head + circuit.instances + sources(band, dac, [(0.0, 0.0), (stop, 0.0)])
+    name = f"free_b{band}_d{dac}"
+    run_deck(lambda solver: text + analysis(case.ring_period / STEPS_A_CYCLE, stop, start, ("ck0",), f"{name}.txt",
+                                            solver, snapshot=f"{name}.snap", guess=dac_guess(setup.locked)),
+             folder, name)
+    wave = measure.read_wrdata(Path(folder) / f"{name}.txt")
+    rises = measure.crossings(wave["time"], wave["v(ck0)"], corner.vdd / 2, "rise")
+    first, second = free_frequency(rises, FREE_SETTLE)
+    print(f"# {case.name} {circuit.label}: free-running at band {band} dac {dac}: {first / 1e9:.4f} then "
+          f"{second / 1e9:.4f} GHz", flush=True)
+    state = {key: value for key, value in tuning.read_snapshot(Path(folder) / f"{name}.snap").items()
+             if key != "pulse_src"}
+    return second, state, float(wave["time"][-1] - rises[-1])
+
+
+def retune(corner, setup, circuit, band, dac, folder):
+    """(band, code, end state, lag) at which a seed on another band runs free at the nominal
+    ring's frequency at its zero-correction point, within FREE_TOL where FREE_RUNS counts
+    allow; the end state and its lag (as free_running gives it) are those of the last count."""
+    model = band_model(setup.table, setup.anchor)
+    state, state_band = setup.locked, setup.band
+    for _ in range(FREE_RUNS):
+        hz, end, lag = free_running(corner, setup, circuit, band, dac, start_state(state, band, state_band),
+                                    folder)
+        state, state_band = end, band
+        error = setup.free_hz / hz - 1
+        if abs(error) <= FREE_TOL:
+            break
+        band, dac = corrected_code(model, band, dac, error)
+    return band, dac, start_state(state, band, state_band), lag
 
 
 def zero_search(corner, setup, circuit, band, dac, folder):
@@ -796,12 +903,12 @@ def tune_fastest(corner, folder, jobs):
     target = 4 * max(case.f_in for case in CASES)
     states = {}
     band, dac, table = tuning.tune(corner, folder, target, jobs, states)
-    # the last tuning run lies a Newton step from dac, so the running state there starts it
-    near = min((key for key in states if key[0] == band), key=lambda key: abs(key[1] - dac))
-    point = tuning.measure_point(corner, folder, band, dac,
-                                 tuning.Point(*near, table[near] / 1e9, 0.0, 0.0, states[near]))
-    states[band, dac] = point.snapshot
-    table[band, dac] = point.ghz * 1e9
+
+    # tune ends on a code that it ran, so its last state gives vtop without a second run
+    if (band, dac) not in states or "xcore.xring.vtop" not in states[band, dac]:
+        raise measure.MeasureError(f"the tuning left no running state at band {band} dac {dac}")
+    point = tuning.Point(band, dac, table[band, dac] / 1e9, states[band, dac]["xcore.xring.vtop"], 0.0,
+                         states[band, dac])
     print(f"# tuning deck at the code for {target / 1e9:.1f} GHz: band {band} dac {dac}, {point.ghz:.4f} GHz, "
           f"vtop {point.vtop:.4f} V", flush=True)
     return Tuned(band, dac, table, states, point)
@@ -820,6 +927,57 @@ def band_code(model, band, target, margin=CODE_MARGIN):
     raise measure.MeasureError(f"no band reaches {target / 1e9:.4f} GHz")
 
 
+def lock(corner, case, circuit, band, dac, start, shape, folder, advance=0.0, guess=None):
+    """(node voltages, ck0 phase after the last pulse) of a circuit's ring locked from a
+    free-running state, taken 0.2 slot before SNAPSHOT_SLOT.
+
+    advance moves the pulses earlier, which puts a ring of known phase at its lock phase
+    from the first pulse; the first slot is then left out. A ring that settles too late
+    is run on from its end state for as many pulses again, LOCK_RUNS runs in all.
+    """
+    for attempt in range(LOCK_RUNS):
+        first = 1 if advance else 0
+        stop = float(case.slot(SNAPSHOT_SLOT - SNAPSHOT_LEAD)) - advance
+        text = circuit.head + circuit.instances + \
+            sources(band, dac, pulse_points(case, first, SNAPSHOT_SLOT, shape, advance))
+        name = "lock" + (f"_{attempt}" if attempt else "")
+        run_deck(lambda solver: text + analysis(case.ring_period / STEPS_A_CYCLE, stop, start,
+                                                OUTPUTS + ("pulse",), f"{name}.txt", solver,
+                                                snapshot=f"{name}.snap", guess=guess),
+                 folder, name)
+        locked = {key: value for key, value in tuning.read_snapshot(Path(folder) / f"{name}.snap").items()
+                  if key != "pulse_src"}
+        wave, edges = read_edges(Path(folder) / f"{name}.txt", corner.vdd)
+        slots = [k for k in range(first, SNAPSHOT_SLOT) if not skipped(k)]
+        times = case.slot(slots) - advance
+        settled = settled_slot(slots, times, edges["ck0"][0], case.ring_period)
+        width, rise, fall = pulse_shape(wave["time"], wave["v(pulse)"], corner.vdd)
+        print(f"# {case.name} {circuit.label}: band {band} dac {dac}; pulse at the pin {width * 1e12:.1f} ps wide, "
+              f"rise {rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps; ck0 settled from slot {settled}"
+              + (f" of run {attempt + 1}" if attempt else ""), flush=True)
+        if slots.index(settled) <= len(slots) - 1 - SETTLE_MARGIN:
+            phase = float(measure.phase(times[-1:], edges["ck0"][0], case.ring_period)[0])
+            return locked, phase
+        # the end state lies 0.2 slot before a pulse, which the next run's first pulse meets
+        start = running(locked)
+        advance = float(case.slot(0)) + (1 - SNAPSHOT_LEAD) * case.slot_period
+    raise measure.MeasureError(f"{case.name} {circuit.label}: ck0 settled only from slot {settled} of run "
+                               f"{LOCK_RUNS}, too late for the state at slot {SNAPSHOT_SLOT}")
+
+
+def lock_advance(case, phase, lag):
+    """Advance of the pulse grid that meets a free-running ring at its lock phase.
+
+    phase is the locked ck0 phase after a pulse, lag the time from the free-running
+    ring's last ck0 rising edge to the end of its run, both within a ring period.
+    """
+    period = case.ring_period
+    if not (0 <= phase < period and 0 <= lag < period):
+        raise measure.MeasureError(f"phase {phase * 1e12:.2f} ps and lag {lag * 1e12:.2f} ps must lie within "
+                                   f"a period of {period * 1e12:.2f} ps")
+    return float((phase + float(case.slot(0)) - period + lag) % period)
+
+
 def prepare(corner, case, folder, shape, tuned):
     """Band and code at the zero-correction point, the locked nominal ring there, and the nominal
     DAC currents.
@@ -836,27 +994,12 @@ def prepare(corner, case, folder, shape, tuned):
     start = running(tuned.states[near]) if near == (band, dac) else start_state(tuned.states[near], band, near[0])
 
     # lock from the free-running ring, without mismatch
-    stop = float(case.slot(SNAPSHOT_SLOT - SNAPSHOT_LEAD))
-    text = spice.deck_start(corner, f"outputs {case.name} lock") + definitions() + instances() + \
-        sources(band, dac, pulse_points(case, 0, SNAPSHOT_SLOT, shape))
-    run_deck(lambda solver: text + analysis(case.ring_period / STEPS_A_CYCLE, stop, start,
-                                            OUTPUTS + ("pulse",), "lock.txt", solver, snapshot="lock.snap"),
-             folder, "lock")
-    locked = {name: value for name, value in tuning.read_snapshot(folder / "lock.snap").items()
-              if name != "pulse_src"}
-    wave, edges = read_edges(folder / "lock.txt", corner.vdd)
-    slots = [k for k in range(SNAPSHOT_SLOT) if not skipped(k)]
-    settled = settled_slot(slots, case.slot(slots), edges["ck0"][0], case.ring_period)
-    width, rise, fall = pulse_shape(wave["time"], wave["v(pulse)"], corner.vdd)
-    print(f"# {case.name}: band {band} dac {dac}; pulse at the pin {width * 1e12:.1f} ps wide, rise "
-          f"{rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps; ck0 settled from slot {settled}", flush=True)
-    if slots.index(settled) > len(slots) - 1 - SETTLE_MARGIN:
-        raise measure.MeasureError(f"{case.name}: ck0 settled only from slot {settled}, too late for the "
-                                   f"state at slot {SNAPSHOT_SLOT}")
+    nominal = nominal_circuit(corner, case)
+    locked, phase = lock(corner, case, nominal, band, dac, start, shape, folder,
+                         guess=dac_guess(tuned.states[near]))
 
     # zero-correction point of the nominal ring
-    setup = Setup(case, band, dac, tuned.table, tuned.band, locked, shape, tuned.point.vtop)
-    nominal = nominal_circuit(corner, case)
+    setup = Setup(case, band, dac, tuned.table, tuned.band, locked, shape, tuned.point.vtop, phase=phase)
     setup.currents = circuit_currents(nominal, setup.vtop, corner.vdd, folder / "nominal")
     figures = zero_search(corner, setup, nominal, band, dac, folder / "nominal")
     report(f"{case.name} nominal", figures)
@@ -865,6 +1008,8 @@ def prepare(corner, case, folder, shape, tuned):
     print(f"# {case.name}: zero-correction point at dac {best}, {best - dac:+d} codes or about "
           f"{(best - dac) * gain * 100:+.3f}% from the code for 4 f_in by the tuning table", flush=True)
     setup.dac = best
+    setup.free_hz, _, _ = free_running(corner, setup, nominal, band, best, start_state(locked, band, band),
+                                    folder / "nominal")
     return setup
 
 
@@ -876,9 +1021,17 @@ def seed_run(corner, setup, seed, folder, cells, part="all"):
     circuit = seed_circuit(corner, case, seed, cells, folder, part)
     currents = circuit_currents(circuit, setup.vtop, corner.vdd, folder)
     model = band_model(setup.table, setup.anchor)
+    shift = currents[setup.dac] / setup.currents[setup.dac] - 1
     band, dac = seed_code(model, setup.band, setup.dac, setup.currents, currents)
+
+    # on another band the seed is retuned and locked there, as the logic would
+    if band != setup.band:
+        band, dac, start, lag = retune(corner, setup, circuit, band, dac, folder)
+        locked, _ = lock(corner, case, circuit, band, dac, start, setup.shape, folder,
+                         lock_advance(case, setup.phase, lag), dac_guess(setup.locked))
+        setup = replace(setup, band=band, dac=dac, locked=locked)
     figures = zero_search(corner, setup, circuit, band, dac, folder)
-    figures["shift"] = currents[setup.dac] / setup.currents[setup.dac] - 1
+    figures["shift"] = shift
     report(f"{case.name} {circuit.label}", figures)
     return figures
 
@@ -916,6 +1069,10 @@ def arguments(argv):
     parser = argparse.ArgumentParser(description="Quadrature and duty of the clock core over mismatch seeds")
     parser.add_argument("--split", metavar="CASE:SEED,...",
                         help="rerun these seeds with mismatch in the ring alone and in the outputs alone")
+    parser.add_argument("--seeds", metavar="SEED,...",
+                        help="run these seeds alone, for design runs; the figures then cover only them")
+    parser.add_argument("--nominal", action="store_true",
+                        help="stop after the nominal ring's zero-correction point, for design runs")
     parser.add_argument("--doubled-wires", action="store_true",
                         help="measure at a wire factor other than 1 instead of printing the note")
     options = parser.parse_args(argv)
@@ -929,6 +1086,11 @@ def arguments(argv):
         unknown = {case for case, _ in options.split} - names
         if unknown:
             parser.error(f"unknown cases {', '.join(sorted(unknown))}")
+    if options.seeds:
+        try:
+            options.seeds = tuple(int(seed) for seed in options.seeds.split(","))
+        except ValueError:
+            parser.error(f"--seeds takes whole numbers, not {options.seeds!r}")
     return options
 
 
@@ -960,12 +1122,14 @@ def main(argv=None):
             setups = {case.name: future.result() for case, future in zip(cases, futures)}
 
         print(f"# cpu minutes before the seeds {cpu_minutes():.2f}", flush=True)
+        if options.nominal:
+            return 0
 
         # mismatch runs
         if options.split:
             runs = [(case, seed, part) for case, seed in options.split for part in PARTS]
         else:
-            runs = [(case.name, seed, "all") for case in cases for seed in SEEDS]
+            runs = [(case.name, seed, "all") for case in cases for seed in options.seeds or SEEDS]
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             futures = {(case, seed, part): pool.submit(seed_run, corner, setups[case], seed, folder / case, cells,
                                                        part)
@@ -976,6 +1140,8 @@ def main(argv=None):
         print(f"# outputs: {error}", file=sys.stderr, flush=True)
         status = 1
     finally:
+        print("# cpu minutes by run: " + ", ".join(f"{kind} {seconds / 60:.2f}" for kind, seconds in
+                                                  sorted(SPENT.items())), flush=True)
         print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
         print(f"# wall minutes {(time.time() - start_wall) / 60:.2f}", flush=True)
     if status:

@@ -421,6 +421,54 @@ def test_a_seed_that_no_band_serves_raises():
         outputs.seed_code(model, 24, 500, linear_currents()[:100], linear_currents())
 
 
+def test_free_frequency_of_two_windows_in_order():
+    rises = 0.3e-9 + np.concatenate([np.arange(3) * 200e-12, 400e-12 + np.arange(1, 4) * 210e-12])
+    first, second = outputs.free_frequency(rises, 0.3e-9, periods=2)
+    assert first == pytest.approx(5e9) and second == pytest.approx(1 / 210e-12)
+
+
+def test_free_frequency_counts_only_after_its_time_and_needs_the_edges():
+    rises = np.arange(20) * 200e-12
+    first, second = outputs.free_frequency(rises[::-1], 2.05e-9, periods=2)
+    assert first == pytest.approx(5e9) and second == pytest.approx(5e9)
+    with pytest.raises(MeasureError):
+        outputs.free_frequency(rises, 2.05e-9, periods=5)
+
+
+def test_a_slow_ring_takes_a_higher_code_and_a_fast_one_a_lower():
+    table, _ = ideal_table()
+    model = outputs.band_model(table, 24)
+    band, code = outputs.corrected_code(model, 24, 500, +0.01)
+    assert band == 24 and model(24, code) == pytest.approx(1.01 * model(24, 500), rel=2e-4)
+    band, code = outputs.corrected_code(model, 24, 500, -0.01)
+    assert band == 24 and code < 500 and model(24, code) == pytest.approx(0.99 * model(24, 500), rel=2e-4)
+
+
+def test_a_correction_beyond_the_dac_moves_band_the_right_way():
+    table, _ = ideal_table()
+    model = outputs.band_model(table, 24)
+    band, code = outputs.corrected_code(model, 24, 900, +0.05)
+    assert band > 24 and 64 <= code <= 959
+    assert model(band, code) == pytest.approx(1.05 * model(24, 900), rel=5e-4)
+    band, code = outputs.corrected_code(model, 24, 100, -0.05)
+    assert band < 24 and model(band, code) == pytest.approx(0.95 * model(24, 100), rel=5e-4)
+    with pytest.raises(MeasureError):
+        outputs.corrected_code(model, 24, 500, 10.0)
+
+
+def test_lock_advance_meets_the_ring_at_its_lock_phase():
+    period = CASE.ring_period
+    phase, lag = 60e-12, 30e-12
+    advance = outputs.lock_advance(CASE, phase, lag)
+    # the free ring rises a period less the lag into the new run, then every period
+    rises = period - lag + np.arange(20) * period
+    slot = CASE.slot(3) - advance
+    assert outputs.measure.phase([slot], rises, period)[0] == pytest.approx(phase, abs=1e-15)
+    assert outputs.lock_advance(CASE, phase, lag + 10e-12) == pytest.approx((advance + 10e-12) % period)
+    with pytest.raises(MeasureError):
+        outputs.lock_advance(CASE, period, lag)
+
+
 def test_dac_currents_read_from_a_log():
     lines = [f"current_{k} = {60e-6 + (k and 20e-9 * 2 ** (k - 1)):.6e}" for k in range(11)]
     currents = outputs.dac_currents("\n".join(lines) + "\n")
