@@ -86,13 +86,13 @@ DAC_BITS       = 10
 # landed so far off on band 27 that no code near it locked. A seed that leaves its band
 # is therefore counted free-running, injection off, at the band and code that the
 # currents give, and its code is corrected by the measured error against the nominal
-# ring's own free-running count at its zero-correction point, as the band search does.
+# ring's own free-running count at its zero-correction point, as the band search does,
+# and the seed is locked there from a pulse train timed to its free-running phase.
 # The zero search then does what tracking does.
-FREE_SETTLE    = 0.5e-9      # vtop settling after a code or band change
+FREE_SETTLE    = 0.4e-9      # vtop settling after a code or band change
 FREE_PERIODS   = 2           # periods in each of two counted windows
-FREE_SLOW      = 1.2         # slowest ring that the run length allows for, against the target period
+FREE_SLOW      = 1.1         # slowest ring that the run length allows for, against the target period
 FREE_TOL       = 0.003       # error left to the zero search, share of frequency
-FREE_RUNS      = 3
 
 # Split runs
 # Mismatch kept in one part of the clock core, the other part nominal.
@@ -835,20 +835,20 @@ def free_running(corner, setup, circuit, band, dac, start, folder):
 
 
 def retune(corner, setup, circuit, band, dac, folder):
-    """(band, code, end state, lag) at which a seed on another band runs free at the nominal
-    ring's frequency at its zero-correction point, within FREE_TOL where FREE_RUNS counts
-    allow; the end state and its lag (as free_running gives it) are those of the last count."""
-    model = band_model(setup.table, setup.anchor)
-    state, state_band = setup.locked, setup.band
-    for _ in range(FREE_RUNS):
-        hz, end, lag = free_running(corner, setup, circuit, band, dac, start_state(state, band, state_band),
-                                    folder)
-        state, state_band = end, band
-        error = setup.free_hz / hz - 1
-        if abs(error) <= FREE_TOL:
-            break
-        band, dac = corrected_code(model, band, dac, error)
-    return band, dac, start_state(state, band, state_band), lag
+    """(band, code, end state, lag) that run a seed on another band free at the nominal ring's
+    frequency at its zero-correction point: one count where the DAC currents put it, then
+    the code that the band model's gain gives for the measured error. The end state and
+    its lag (as free_running gives them) are those of the count.
+
+    One correction lands within 0.25% (seeds 1, 7 and 8 at ss), inside the lock range,
+    so the count is not repeated.
+    """
+    hz, end, lag = free_running(corner, setup, circuit, band, dac, start_state(setup.locked, band, setup.band),
+                                folder)
+    error = setup.free_hz / hz - 1
+    moved = corrected_code(band_model(setup.table, setup.anchor), band, dac, error) \
+        if abs(error) > FREE_TOL else (band, dac)
+    return moved[0], moved[1], start_state(end, moved[0], band), lag
 
 
 def zero_search(corner, setup, circuit, band, dac, folder):
