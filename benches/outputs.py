@@ -950,19 +950,25 @@ def lock(corner, case, circuit, band, dac, start, shape, folder, advance=0.0, gu
         wave, edges = read_edges(Path(folder) / f"{name}.txt", corner.vdd)
         slots = [k for k in range(first, SNAPSHOT_SLOT) if not skipped(k)]
         times = case.slot(slots) - advance
-        settled = settled_slot(slots, times, edges["ck0"][0], case.ring_period)
+        try:
+            settled = settled_slot(slots, times, edges["ck0"][0], case.ring_period)
+        except measure.MeasureError as error:
+            if "still moves" not in str(error):
+                raise
+            settled = None
         width, rise, fall = pulse_shape(wave["time"], wave["v(pulse)"], corner.vdd)
         print(f"# {case.name} {circuit.label}: band {band} dac {dac}; pulse at the pin {width * 1e12:.1f} ps wide, "
-              f"rise {rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps; ck0 settled from slot {settled}"
-              + (f" of run {attempt + 1}" if attempt else ""), flush=True)
-        if slots.index(settled) <= len(slots) - 1 - SETTLE_MARGIN:
+              f"rise {rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps; ck0 "
+              + (f"settled from slot {settled}" if settled is not None else "still moving at the last slot")
+              + (f" in run {attempt + 1}" if attempt else ""), flush=True)
+        if settled is not None and slots.index(settled) <= len(slots) - 1 - SETTLE_MARGIN:
             phase = float(measure.phase(times[-1:], edges["ck0"][0], case.ring_period)[0])
             return locked, phase
         # the end state lies 0.2 slot before a pulse, which the next run's first pulse meets
         start = running(locked)
         advance = float(case.slot(0)) + (1 - SNAPSHOT_LEAD) * case.slot_period
-    raise measure.MeasureError(f"{case.name} {circuit.label}: ck0 settled only from slot {settled} of run "
-                               f"{LOCK_RUNS}, too late for the state at slot {SNAPSHOT_SLOT}")
+    raise measure.MeasureError(f"{case.name} {circuit.label}: ck0 had not settled two pulses before slot "
+                               f"{SNAPSHOT_SLOT} after {LOCK_RUNS} lock runs")
 
 
 def lock_advance(case, phase, lag):

@@ -338,6 +338,28 @@ Seeds on another band never found their zero at ss and ff
    band, so the bench stops at both corners. A DAC reference that keeps every seed in
    the nominal band removes the band move altogether.
 
+Seeds on another band retuned and locked there
+   The DAC currents put seed 7 at ss on band 27 about 1.5% slow of the nominal ring's
+   zero-correction point (4.717 against 4.791 GHz, free-running count at DAC 615), and
+   the ring, started from the nominal band's locked state one pulse ahead of its window,
+   did not lock there. The bench now does what the logic does. A seed that leaves its
+   band is counted free-running with injection off, its code is calculated from the
+   measured error and the band model's gain, and it is locked there from a pulse train
+   timed to its free-running phase. Its zero search then starts from that locked state,
+   as tracking would. One calculated code landed within 0.25% at ss (seeds 1, 7 and 8),
+   inside the lock range. Every seed then found its zero at ss and ff (whole runs of
+   ``tools/run_bench.py benches/outputs.py`` at ss and at ff, schematic): at ss seed 7
+   locked at band 27, DAC 734, and ten seeds moved by up to two bands; at ff seeds moved
+   by up to four bands (seed 7 to band 11). The figures are in the quadrature note
+   below.
+
+Nominal lock settled late at ss
+   Started from the tuning run's own end state at band 29, DAC 364, the nominal ring at
+   ss settled only from the fifth of seven pulses, where the bench needs two settled
+   pulses before its snapshot, because the pull-in time depends on the phase at which
+   the first pulse meets the free-running ring. A lock run that settles late is run on
+   from its end state for another seven pulses, which settled from the second.
+
 Injected cycle at ss leaves quadrature
    Without mismatch the outputs bench reads -7.3 deg between ck0 and ck90 and -1.8%
    duty on ck270 at ss, in every cycle that holds a pulse, while the cycles of the
