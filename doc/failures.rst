@@ -372,6 +372,49 @@ Injected cycle at ss leaves quadrature
    converters and out_swap cannot take this out. It is not mended here, because the
    pulse width and the injector are sized for the lock range, which binds at ss.
 
+Injected cycle at ss: cause
+   With the bank plates held the nominal zero-correction point at ss lies at band 29,
+   DAC 353 (-0.139% from the code for 4 f_in), where the bench reads -7.108 deg and
+   -1.809% (outputs bench at ss, schematic). Its deck, rerun with the ring nodes saved,
+   shows that the ring itself carries the error. In the cycle that holds a pulse, stage
+   1 crosses 7.4 deg after stage 0 where the other cycles give 46 deg, stage 2 crosses at
+   83.0 deg against 91.5 and stage 3 at 128.8 against 135.6, while ck0 to ck90 reads
+   -7.1 deg, so the converters pass on what the ring gives and their thresholds are not
+   the cause. The injector holds stage 1 at zero differential for about 40 ps before its
+   natural crossing, which the pulse's end meets at the zero-correction point, and
+   stage 2, driven from mid-level for that long, decays towards its own mid-level and
+   crosses early. The departure at a fixed code falls by about 0.1 deg a DAC code as the
+   ring runs faster (-8.54, -7.11 and -5.89 deg at DAC 340, 353 and 366), so a change
+   helps only where it keeps the zero-correction point and changes the ring's answer.
+
+Injected cycle at ss: first attempt, stronger injector
+   With 12 fins in place of 8, the zero-correction point moved with the extra load to
+   band 29, DAC 418, still -0.125% from the code for 4 f_in, and the bench read -7.351
+   deg and -2.103% without mismatch (outputs bench at ss, nominal ring only,
+   schematic). The departure at the zero-correction point does not follow the
+   injector's strength. Not kept.
+
+Injected cycle at ss: second attempt, pulse width and edges
+   With the bench's pulse made 8 ps narrower (36.1 ps at ss, doubler unchanged), the
+   nominal ring at the code for 4 f_in was still moving 2% of a cycle after seven
+   pulses, because the zero-correction point moves about 0.9% slow (reruns of the
+   nominal deck with the narrower pulse: skip step -3.7 ps at DAC 353 and -7.8 to
+   -5.0 deg over DAC 340 to 366, heading for about -13 deg at its zero). A pulse 8 ps
+   wider moves it about 1.1% fast, where the departure would be near +2 deg, but the
+   loop's presets and sign runs need the zero-correction point within 0.2% of 4 f_in.
+   Edges 0.6 and 1.5 times as long moved it by +5 and -12 codes, with about -6.7 and
+   -8.5 deg there. Not kept.
+
+Injected cycle at ss: third attempt, stronger keepers
+   With 2-fin keepers in every ring stage, which hold a stage's output while its input
+   sits at mid-level, the bench read -5.995 deg and -1.349% at ss (band 30, DAC 504,
+   -0.097% from the code for 4 f_in) and +1.203 deg at 4.8 GHz and -1.580 deg at 3.2 GHz
+   at tt, without mismatch (outputs bench, nominal ring only, schematic). The gain is
+   about 1 deg against a miss of 2 deg before mismatch, for a change that moves every
+   band and the lock range, so it was not kept. Not mended: the pulse must clamp
+   stage 1 for a shorter time before its crossing while the zero-correction point stays
+   at 4 f_in, which the present doubler and injector cannot do.
+
 1.4 Duty-cycle corrector
 ========================
 
