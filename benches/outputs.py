@@ -38,6 +38,7 @@ STEPS_A_CYCLE  = 60          # largest time step of a locked run, as a share of 
 ZERO_LIMIT     = 0.0024      # skipped-pulse phase step taken as zero, share of a ring cycle (0.5 ps at 4.8 GHz)
 ZERO_ACCEPT    = 0.0048      # largest step accepted once ZERO_RUNS full runs are spent, share of a ring cycle
 ZERO_RUNS      = 4
+DITHER_CODES   = 4           # widest bracket across a DAC step taken as the loop's dither pair
 SECANT_CODES   = 32          # least code distance of two runs whose slope replaces the model's
 SECANT_RANGE   = (0.2, 5.0)  # bounds of the measured slope, as a share of the model's
 
@@ -851,20 +852,56 @@ def retune(corner, setup, circuit, band, dac, folder):
     return moved[0], moved[1], start_state(end, moved[0], band), lag
 
 
-def zero_search(corner, setup, circuit, band, dac, folder):
+def dither_pair(runs, codes=DITHER_CODES):
+    """(code below, code above) of the locked runs nearest a zero-correction point that lies
+    inside a DAC step, or None.
+
+    runs maps a code to its figures. The pair is the run of least positive step and the
+    run of least negative step, where they lie within codes of each other with the
+    positive step at the lower code.
+    """
+    locked = {code: figures for code, figures in runs.items() if "unlocked" not in figures}
+    above = [code for code, figures in locked.items() if figures["skip_step"] > 0]
+    below = [code for code, figures in locked.items() if figures["skip_step"] < 0]
+    if not (above and below):
+        return None
+    low = min(above, key=lambda code: locked[code]["skip_step"])
+    high = max(below, key=lambda code: locked[code]["skip_step"])
+    return (low, high) if 0 < high - low <= codes else None
+
+
+def worse_of(first, second):
+    """Figures of two runs with the larger quadrature and the larger duty departure of either."""
+    merged = dict(min((first, second), key=lambda figures: abs(figures["skip_step"])))
+    for kind in ("quad", "duty"):
+        merged[kind] = max(first[kind], second[kind], key=lambda entry: abs(entry[2]))
+    return merged
+
+
+def zero_search(corner, setup, circuit, band, dac, folder, full_first=False):
     """Figures at the zero-correction point: a short run gives the step over the skipped pulse at
     dac, and full runs follow at the code that nulls it until the step is within ZERO_LIMIT.
     A run that does not hold lock still gives its step to the search, but no figure.
+    full_first starts with a full run instead, for a seed already locked near its zero.
 
     After ZERO_RUNS full runs the one with the least step serves if that lies within
     ZERO_ACCEPT, since a bang-bang loop dithers across an uneven DAC step in the same way.
+    Where the zero lies inside a step wider than that (a carry of a mismatched DAC), the
+    loop dithers between the two codes either side, and the worse figures of the two
+    serve.
     """
     case = setup.case
     model = band_model(setup.table, setup.anchor)
     gain = (model(band, tuning.DAC_TOP) - model(band, 0)) / tuning.DAC_TOP / model(band, dac)
-    first = locked_run(corner, setup, circuit, band, dac, folder, short=True)["skip_step"]
-    pairs, runs = [(dac, first)], {}
-    for _ in range(ZERO_RUNS):
+    runs = {}
+    if full_first:
+        runs[dac] = locked_run(corner, setup, circuit, band, dac, folder)
+        first = runs[dac]["skip_step"]
+    else:
+        first = locked_run(corner, setup, circuit, band, dac, folder, short=True)["skip_step"]
+    pairs = [(dac, first)]
+    done = full_first and abs(first) <= ZERO_LIMIT * case.ring_period and "unlocked" not in runs[dac]
+    for _ in range(0 if done else ZERO_RUNS):
         code = zero_code(pairs, gain, case.ring_period)
         if code in runs:
             break
@@ -878,13 +915,17 @@ def zero_search(corner, setup, circuit, band, dac, folder):
         raise measure.MeasureError("; ".join(figures["unlocked"] for figures in runs.values()))
     best = min(locked, key=lambda figures: abs(figures["skip_step"]))
     if abs(best["skip_step"]) > ZERO_ACCEPT * case.ring_period:
-        raise measure.MeasureError(f"{case.name} {circuit.label}: no zero-correction point within "
-                                   f"{ZERO_ACCEPT * case.ring_period * 1e12:.2f} ps, steps {first * 1e12:+.2f} ps "
-                                   f"at dac {dac} and " +
-                                   ", ".join(f"{figures['skip_step'] * 1e12:+.2f} ps at dac {known}"
-                                             for known, figures in runs.items()))
+        pair = dither_pair(runs)
+        if pair is None:
+            raise measure.MeasureError(f"{case.name} {circuit.label}: no zero-correction point within "
+                                       f"{ZERO_ACCEPT * case.ring_period * 1e12:.2f} ps, steps {first * 1e12:+.2f} "
+                                       f"ps at dac {dac} and " +
+                                       ", ".join(f"{figures['skip_step'] * 1e12:+.2f} ps at dac {known}"
+                                                 for known, figures in runs.items()))
+        best = worse_of(runs[pair[0]], runs[pair[1]])
+        best["dither"] = pair
     best["first_step"] = first
-    best["runs"] = 1 + len(runs)
+    best["runs"] = len(runs) + (0 if full_first else 1)
     return best
 
 
@@ -1031,12 +1072,13 @@ def seed_run(corner, setup, seed, folder, cells, part="all"):
     band, dac = seed_code(model, setup.band, setup.dac, setup.currents, currents)
 
     # on another band the seed is retuned and locked there, as the logic would
-    if band != setup.band:
+    relocked = band != setup.band
+    if relocked:
         band, dac, start, lag = retune(corner, setup, circuit, band, dac, folder)
         locked, _ = lock(corner, case, circuit, band, dac, start, setup.shape, folder,
                          lock_advance(case, setup.phase, lag), dac_guess(setup.locked))
         setup = replace(setup, band=band, dac=dac, locked=locked)
-    figures = zero_search(corner, setup, circuit, band, dac, folder)
+    figures = zero_search(corner, setup, circuit, band, dac, folder, full_first=relocked)
     figures["shift"] = shift
     report(f"{case.name} {circuit.label}", figures)
     return figures
@@ -1046,6 +1088,8 @@ def report(label, figures):
     pair, at, degrees = figures["quad"]
     output, when, percent = figures["duty"]
     shift = f"DAC current {figures['shift'] * 100:+.2f}% at the nominal code, " if "shift" in figures else ""
+    if "dither" in figures:
+        shift += f"dither across dac {figures['dither'][0]} and {figures['dither'][1]}, "
     print(f"# {label}: band {figures['band']} dac {figures['dac']}, {shift}skip step "
           f"{figures['first_step'] * 1e12:+.2f} ps before and {figures['skip_step'] * 1e12:+.2f} ps after the "
           f"zero search ({figures['runs']} runs); quad {degrees:+.3f} deg ({pair} at {at * 1e9:.3f} ns), duty "

@@ -630,3 +630,32 @@ def test_a_bank_with_no_bit_in_the_new_state_leaves_it_to_the_operating_point():
     moved = outputs.start_state(bank_state(0), 1, 0)
     assert "xcore.xring.xbank1n.plate0" not in moved and "xcore.xring.xbank1n.on0" not in moved
     assert moved["xcore.xring.xbank1n.plate1"] == pytest.approx(0.001)
+
+
+# ----------------------------------------------------------------------------
+# Dither across a DAC step
+# ----------------------------------------------------------------------------
+
+def run_figures(step, quad, duty):
+    return {"skip_step": step, "quad": ("ck0 to ck90", 1e-9, quad), "duty": ("ck0", 1e-9, duty)}
+
+
+def test_dither_pair_brackets_the_zero_across_a_narrow_step():
+    runs = {499: run_figures(2.5e-12, 1, 1), 508: run_figures(2.05e-12, 2, 1), 512: run_figures(-2.2e-12, 3, 1),
+            517: run_figures(-2.4e-12, 4, 1)}
+    assert outputs.dither_pair(runs) == (508, 512)
+    runs[512]["unlocked"] = "not locked"
+    assert outputs.dither_pair(runs) is None
+
+
+def test_dither_pair_needs_both_signs_the_right_way_round_and_near():
+    assert outputs.dither_pair({500: run_figures(1e-12, 0, 0), 502: run_figures(2e-12, 0, 0)}) is None
+    assert outputs.dither_pair({500: run_figures(-1e-12, 0, 0), 502: run_figures(1e-12, 0, 0)}) is None
+    assert outputs.dither_pair({500: run_figures(1e-12, 0, 0), 510: run_figures(-1e-12, 0, 0)}) is None
+
+
+def test_worse_of_takes_each_figure_from_the_run_that_departs_more_in_either_order():
+    first, second = run_figures(2e-12, -3.0, 1.0), run_figures(-1e-12, 2.0, -1.5)
+    for pair in ((first, second), (second, first)):
+        merged = outputs.worse_of(*pair)
+        assert merged["quad"][2] == -3.0 and merged["duty"][2] == -1.5 and merged["skip_step"] == -1e-12
