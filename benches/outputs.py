@@ -27,6 +27,7 @@ from ilcm import measure, mismatch, spice, tuning  # noqa: E402
 SEEDS          = tuple(range(1, 21))
 JOBS_DEFAULT   = 2
 STEPS_A_CYCLE  = 60          # largest time step of a locked run, as a share of a ring cycle
+SETUP_STEPS    = 40          # the same for lock runs and free-running counts, which give no figure
 
 # Tracking point
 # The detector's zero needs the whole top with the detector strobing, so it is not
@@ -69,6 +70,7 @@ TAIL_CYCLES    = 1.1         # ring cycles run after the window, for the last cy
 SETTLE_TOL     = 0.01        # ck0 phase change allowed once settled, share of a ring cycle
 SETTLE_MARGIN  = 2           # settled pulses needed before the end of the lock run
 LOCK_RUNS      = 2
+ALIGNED_PULSES = 4           # pulses of a lock run that meets the ring at its lock phase (one settled them at tt)
 LOCK_SPREAD    = 0.05        # largest spread of the ck0 phase in the window, share of a cycle
 
 # Seed code
@@ -91,7 +93,7 @@ DAC_BITS       = 10
 # and the seed is locked there from a pulse train timed to its free-running phase.
 # The zero search then does what tracking does.
 FREE_SETTLE    = 0.4e-9      # vtop settling after a code or band change
-FREE_PERIODS   = 2           # periods in each of two counted windows
+FREE_PERIODS   = 1           # periods in each of two counted windows
 FREE_SLOW      = 1.1         # slowest ring that the run length allows for, against the target period
 FREE_TOL       = 0.003       # error left to the zero search, share of frequency
 
@@ -822,7 +824,7 @@ def free_running(corner, setup, circuit, band, dac, start, folder):
     stop = FREE_SETTLE + (2 * FREE_PERIODS + 1.5) * FREE_SLOW * case.ring_period
     text = circuit.head + circuit.instances + sources(band, dac, [(0.0, 0.0), (stop, 0.0)])
     name = f"free_b{band}_d{dac}"
-    run_deck(lambda solver: text + analysis(case.ring_period / STEPS_A_CYCLE, stop, start, ("ck0",), f"{name}.txt",
+    run_deck(lambda solver: text + analysis(case.ring_period / SETUP_STEPS, stop, start, ("ck0",), f"{name}.txt",
                                             solver, snapshot=f"{name}.snap", guess=dac_guess(setup.locked)),
              folder, name)
     wave = measure.read_wrdata(Path(folder) / f"{name}.txt")
@@ -973,16 +975,16 @@ def lock(corner, case, circuit, band, dac, start, shape, folder, advance=0.0, gu
     free-running state, taken 0.2 slot before SNAPSHOT_SLOT.
 
     advance moves the pulses earlier, which puts a ring of known phase at its lock phase
-    from the first pulse; the first slot is then left out. A ring that settles too late
-    is run on from its end state for as many pulses again, LOCK_RUNS runs in all.
+    from the first pulse, so the run starts ALIGNED_PULSES pulses ahead of the snapshot.
+    A ring that settles too late is run on from its end state, LOCK_RUNS runs in all.
     """
     for attempt in range(LOCK_RUNS):
-        first = 1 if advance else 0
+        first = SNAPSHOT_SLOT - ALIGNED_PULSES if advance else 0
         stop = float(case.slot(SNAPSHOT_SLOT - SNAPSHOT_LEAD)) - advance
         text = circuit.head + circuit.instances + \
             sources(band, dac, pulse_points(case, first, SNAPSHOT_SLOT, shape, advance))
         name = "lock" + (f"_{attempt}" if attempt else "")
-        run_deck(lambda solver: text + analysis(case.ring_period / STEPS_A_CYCLE, stop, start,
+        run_deck(lambda solver: text + analysis(case.ring_period / SETUP_STEPS, stop, start,
                                                 OUTPUTS + ("pulse",), f"{name}.txt", solver,
                                                 snapshot=f"{name}.snap", guess=guess),
                  folder, name)
@@ -1007,7 +1009,7 @@ def lock(corner, case, circuit, band, dac, start, shape, folder, advance=0.0, gu
             return locked, phase
         # the end state lies 0.2 slot before a pulse, which the next run's first pulse meets
         start = running(locked)
-        advance = float(case.slot(0)) + (1 - SNAPSHOT_LEAD) * case.slot_period
+        advance = float(case.slot(SNAPSHOT_SLOT - ALIGNED_PULSES)) - SNAPSHOT_LEAD * case.slot_period
     raise measure.MeasureError(f"{case.name} {circuit.label}: ck0 had not settled two pulses before slot "
                                f"{SNAPSHOT_SLOT} after {LOCK_RUNS} lock runs")
 
@@ -1075,8 +1077,10 @@ def seed_run(corner, setup, seed, folder, cells, part="all"):
     relocked = band != setup.band
     if relocked:
         band, dac, start, lag = retune(corner, setup, circuit, band, dac, folder)
-        locked, _ = lock(corner, case, circuit, band, dac, start, setup.shape, folder,
-                         lock_advance(case, setup.phase, lag), dac_guess(setup.locked))
+        # the pulse train keeps its phase when moved by whole slots, so its first pulse comes
+        # a slot after the start
+        advance = lock_advance(case, setup.phase, lag) + (SNAPSHOT_SLOT - ALIGNED_PULSES - 1) * case.slot_period
+        locked, _ = lock(corner, case, circuit, band, dac, start, setup.shape, folder, advance, dac_guess(setup.locked))
         setup = replace(setup, band=band, dac=dac, locked=locked)
     figures = zero_search(corner, setup, circuit, band, dac, folder, full_first=relocked)
     figures["shift"] = shift
@@ -1092,7 +1096,8 @@ def report(label, figures):
         shift += f"dither across dac {figures['dither'][0]} and {figures['dither'][1]}, "
     print(f"# {label}: band {figures['band']} dac {figures['dac']}, {shift}skip step "
           f"{figures['first_step'] * 1e12:+.2f} ps before and {figures['skip_step'] * 1e12:+.2f} ps after the "
-          f"zero search ({figures['runs']} runs); quad {degrees:+.3f} deg ({pair} at {at * 1e9:.3f} ns), duty "
+          f"zero search ({figures['runs']} run{'s' if figures['runs'] > 1 else ''}); quad {degrees:+.3f} deg "
+          f"({pair} at {at * 1e9:.3f} ns), duty "
           f"{percent:+.3f}% ({output} at {when * 1e9:.3f} ns), phase spread {figures['spread'] * 100:.2f}%",
           flush=True)
 
