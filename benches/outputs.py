@@ -27,7 +27,6 @@ from ilcm import measure, mismatch, spice, tuning  # noqa: E402
 SEEDS          = tuple(range(1, 21))
 JOBS_DEFAULT   = 2
 STEPS_A_CYCLE  = 60          # largest time step of a locked run, as a share of a ring cycle
-SETUP_STEPS    = 40          # the same for lock runs and free-running counts, which give no figure
 
 # Tracking point
 # The detector's zero needs the whole top with the detector strobing, so it is not
@@ -824,7 +823,7 @@ def free_running(corner, setup, circuit, band, dac, start, folder):
     stop = FREE_SETTLE + (2 * FREE_PERIODS + 1.5) * FREE_SLOW * case.ring_period
     text = circuit.head + circuit.instances + sources(band, dac, [(0.0, 0.0), (stop, 0.0)])
     name = f"free_b{band}_d{dac}"
-    run_deck(lambda solver: text + analysis(case.ring_period / SETUP_STEPS, stop, start, ("ck0",), f"{name}.txt",
+    run_deck(lambda solver: text + analysis(case.ring_period / STEPS_A_CYCLE, stop, start, ("ck0",), f"{name}.txt",
                                             solver, snapshot=f"{name}.snap", guess=dac_guess(setup.locked)),
              folder, name)
     wave = measure.read_wrdata(Path(folder) / f"{name}.txt")
@@ -984,7 +983,7 @@ def lock(corner, case, circuit, band, dac, start, shape, folder, advance=0.0, gu
         text = circuit.head + circuit.instances + \
             sources(band, dac, pulse_points(case, first, SNAPSHOT_SLOT, shape, advance))
         name = "lock" + (f"_{attempt}" if attempt else "")
-        run_deck(lambda solver: text + analysis(case.ring_period / SETUP_STEPS, stop, start,
+        run_deck(lambda solver: text + analysis(case.ring_period / STEPS_A_CYCLE, stop, start,
                                                 OUTPUTS + ("pulse",), f"{name}.txt", solver,
                                                 snapshot=f"{name}.snap", guess=guess),
                  folder, name)
