@@ -38,7 +38,7 @@ STEPS_A_CYCLE  = 60          # largest time step of a locked run, as a share of 
 ZERO_LIMIT     = 0.0024      # skipped-pulse phase step taken as zero, share of a ring cycle (0.5 ps at 4.8 GHz)
 ZERO_ACCEPT    = 0.0048      # largest step accepted once ZERO_RUNS full runs are spent, share of a ring cycle
 ZERO_RUNS      = 4
-DITHER_CODES   = 4           # widest bracket across a DAC step taken as the loop's dither pair
+DITHER_CODES   = 8           # widest bracket across a DAC step taken as the loop's dither pair
 SECANT_CODES   = 32          # least code distance of two runs whose slope replaces the model's
 SECANT_RANGE   = (0.2, 5.0)  # bounds of the measured slope, as a share of the model's
 

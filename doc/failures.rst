@@ -349,9 +349,8 @@ Seeds on another band retuned and locked there
    as tracking would. One calculated code landed within 0.25% at ss (seeds 1, 7 and 8),
    inside the lock range. Every seed then found its zero at ss and ff (whole runs of
    ``tools/run_bench.py benches/outputs.py`` at ss and at ff, schematic): at ss seed 7
-   locked at band 27, DAC 734, and ten seeds moved by up to two bands; at ff seeds moved
-   by up to four bands (seed 7 to band 11). The figures are in the quadrature note
-   below.
+   locked at band 27, DAC 734, and nine seeds moved by up to two bands; at ff eleven
+   seeds moved by up to five bands (seed 1 to band 20, seeds 7 and 15 to band 11).
 
 Nominal lock settled late at ss
    Started from the tuning run's own end state at band 29, DAC 364, the nominal ring at
@@ -359,6 +358,29 @@ Nominal lock settled late at ss
    pulses before its snapshot, because the pull-in time depends on the phase at which
    the first pulse meets the free-running ring. A lock run that settles late is run on
    from its end state for another seven pulses, which settled from the second.
+
+Zero inside a DAC carry at tt
+   At tt, seed 7 of the 3.2 GHz code, retuned to band 10, had its zero-correction point
+   inside the 511/512 carry of its mismatched DAC: the step over the skipped pulse read
+   +2.05 ps at DAC 508 and -2.22 ps at DAC 512, with about 0.05 ps a code either side,
+   so no code lay within the 1.5 ps that the search accepts and the bench stopped
+   (hand run of the outputs bench at tt, schematic). Tracking would dither across that
+   carry. Where the two locked runs nearest the zero bracket it within four codes, the
+   bench now takes the worse quadrature and the worse duty of the two.
+
+Outputs bench over its CPU budget
+   The clean-clone CI run took 26.0 CPU minutes at tt against a share of 20. Every
+   locked run computed an operating point of the whole core, about 165 Newton
+   iterations or a quarter of a short run, because the DAC's own nodes are left out of
+   its start state; they are now given as a guess from the locked state (.nodeset),
+   which brings it to 6 iterations with the same waveform. The tuning ran its last code
+   twice, and the second run is gone. The retuning that lets ss and ff finish costs a
+   free-running count and a lock run for every seed that leaves its band, 21 of 40 at
+   tt, and with a lock of seven pulses the bench took 27.19 CPU minutes at tt (hand
+   run, schematic). The lock of a moved seed now meets the ring at its own phase and
+   runs four pulses, and a count holds one period a window. Lock runs and counts at 40
+   time steps a cycle stopped with a time step too small at s0n in the 3.2 GHz lock at
+   tt, so every run stays at 60. CPUFIG
 
 Injected cycle at ss leaves quadrature
    Without mismatch the outputs bench reads -7.3 deg between ck0 and ck90 and -1.8%

@@ -651,7 +651,7 @@ def test_dither_pair_brackets_the_zero_across_a_narrow_step():
 def test_dither_pair_needs_both_signs_the_right_way_round_and_near():
     assert outputs.dither_pair({500: run_figures(1e-12, 0, 0), 502: run_figures(2e-12, 0, 0)}) is None
     assert outputs.dither_pair({500: run_figures(-1e-12, 0, 0), 502: run_figures(1e-12, 0, 0)}) is None
-    assert outputs.dither_pair({500: run_figures(1e-12, 0, 0), 510: run_figures(-1e-12, 0, 0)}) is None
+    assert outputs.dither_pair({500: run_figures(1e-12, 0, 0), 512: run_figures(-1e-12, 0, 0)}) is None
 
 
 def test_worse_of_takes_each_figure_from_the_run_that_departs_more_in_either_order():

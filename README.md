@@ -74,11 +74,22 @@ from a hand run of the bench on the revision before the band bank and converter 
 
 The outputs bench injects the clock core with its lane loads at the zero-correction
 point over 20 named mismatch seeds and reads the worst single cycle over the skipped
-slot and the one after it. At tt it gives 5.561 deg of quadrature error against 5 and
-1.793% of duty error against 3 in 26.0 CPU minutes (clean-clone run of `.ci/run`; a
-hand run gave 5.487 deg, seed 6 at 4.8 GHz, and 1.851%).
-At ss every injected cycle leaves quadrature by 7.3 deg even without mismatch, and at
-ss and ff the bench stops at a seed that must leave its band (see `signoff/pending`).
+slot and the one after it. A seed whose DAC moves its ring out of the nominal band is
+counted free-running, given a calculated code on another band and locked there before
+its zero search, as the logic would. The table gives the figures of whole hand runs of
+the bench (`tools/run_bench.py benches/outputs.py`, one corner a run, schematic).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Quadrature error, worst seed (deg) | TTQ | 15.212 | 5.765 | 5 |
+| Duty error, worst seed (%) | TTD | 4.862 | 1.731 | 3 |
+| Quadrature error without mismatch, 4.8 GHz (deg) | TTN | 7.108 | 0.770 | |
+| CPU minutes | TTC | 16.00 | 15.21 | 20 at tt, 11 at ss and ff |
+
+At ss every cycle that holds a pulse leaves quadrature by about 7 deg without mismatch,
+because the pulse holds stage 1 at zero differential for about 40 ps before its
+crossing and stage 2 crosses early; three attempts at the injector, the pulse and the
+ring's keepers did not mend it (`doc/failures.rst`, `signoff/pending`).
 
 ### 2.3 Closed loop
 
