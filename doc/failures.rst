@@ -365,8 +365,10 @@ Zero inside a DAC carry at tt
    +2.05 ps at DAC 508 and -2.22 ps at DAC 512, with about 0.05 ps a code either side,
    so no code lay within the 1.5 ps that the search accepts and the bench stopped
    (hand run of the outputs bench at tt, schematic). Tracking would dither across that
-   carry. Where the two locked runs nearest the zero bracket it within four codes, the
-   bench now takes the worse quadrature and the worse duty of the two.
+   carry. Where the two locked runs nearest the zero bracket it within eight codes, the
+   bench now takes the worse quadrature and the worse duty of the two. Four codes were
+   too few: a later run of the same seed spent its search on DAC 511 (+1.58 ps) and 516
+   (-2.38 ps).
 
 Outputs bench over its CPU budget
    The clean-clone CI run took 26.0 CPU minutes at tt against a share of 20. Every
@@ -380,7 +382,20 @@ Outputs bench over its CPU budget
    run, schematic). The lock of a moved seed now meets the ring at its own phase and
    runs four pulses, and a count holds one period a window. Lock runs and counts at 40
    time steps a cycle stopped with a time step too small at s0n in the 3.2 GHz lock at
-   tt, so every run stays at 60. CPUFIG
+   tt, so every run stays at 60. The whole hand run at tt then took 26.64 CPU minutes:
+   3.25 in counts, 5.80 in lock runs, 10.61 in full runs, 2.03 in short runs and the
+   rest in the tuning and the DAC operating points. Not met. The count and the lock of
+   a moved seed remain the cost to cut, and a DAC reference that keeps every seed in
+   its band removes both.
+
+Quadrature at tt: third attempt, stronger keepers
+   The split of the worst seeds at tt (``make outputs-split``) put the ring's share of
+   the departure above the converters' on two of three seeds, and the ring stages'
+   1-fin keepers are its smallest devices. With 2-fin keepers in every stage the
+   nominal ring read +1.203 deg at 4.8 GHz and -1.580 deg at 3.2 GHz, against +1.760
+   and +0.933 deg with 1-fin keepers (outputs bench at tt, nominal ring only,
+   schematic). The 20 seeds were not run with them in the time of this revision, so the attempt has no figure under mismatch. The keepers slow every band and load the injector, and the ring
+   and injection benches were not run with them, so they were not kept.
 
 Injected cycle at ss leaves quadrature
    Without mismatch the outputs bench reads -7.3 deg between ck0 and ck90 and -1.8%
