@@ -391,11 +391,13 @@ Outputs bench over its CPU budget
 Quadrature at tt: third attempt, stronger keepers
    The split of the worst seeds at tt (``make outputs-split``) put the ring's share of
    the departure above the converters' on two of three seeds, and the ring stages'
-   1-fin keepers are its smallest devices. With 2-fin keepers in every stage the
-   nominal ring read +1.203 deg at 4.8 GHz and -1.580 deg at 3.2 GHz, against +1.760
-   and +0.933 deg with 1-fin keepers (outputs bench at tt, nominal ring only,
-   schematic). The 20 seeds were not run with them in the time of this revision, so the attempt has no figure under mismatch. The keepers slow every band and load the injector, and the ring
-   and injection benches were not run with them, so they were not kept.
+   1-fin keepers are its smallest devices. With 2-fin keepers in every stage, seed 6,
+   the worst at tt with 1-fin keepers (+5.511 deg at 4.8 GHz, +5.524 deg at 3.2 GHz),
+   read -6.701 and +5.195 deg, and the nominal ring -2.383 and -2.125 deg (outputs bench
+   at tt with that seed alone, schematic). A nominal run before it had read +1.203 and
+   -1.580 deg at zero-correction codes 19 codes higher, so the departure moves by about
+   3 deg with the code that the zero search lands on. The keepers made the worst seed
+   worse, slow every band and load the injector, so they were not kept. Not mended.
 
 Injected cycle at ss leaves quadrature
    Without mismatch the outputs bench reads -7.3 deg between ck0 and ck90 and -1.8%
