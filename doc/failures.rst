@@ -395,7 +395,7 @@ Quadrature at tt: third attempt, stronger keepers
    the worst at tt with 1-fin keepers (+5.511 deg at 4.8 GHz, +5.524 deg at 3.2 GHz),
    read -6.701 and +5.195 deg, and the nominal ring -2.383 and -2.125 deg (outputs bench
    at tt with that seed alone, schematic). A nominal run before it had read +1.203 and
-   -1.580 deg at zero-correction codes 19 codes higher, so the departure moves by about
+   -1.580 deg at zero-correction codes 7 and 19 codes higher, so the departure moves by about
    3 deg with the code that the zero search lands on. The keepers made the worst seed
    worse, slow every band and load the injector, so they were not kept. Not mended.
 
