@@ -356,8 +356,9 @@ Nominal lock settled late at ss
    Started from the tuning run's own end state at band 29, DAC 364, the nominal ring at
    ss settled only from the fifth of seven pulses, where the bench needs two settled
    pulses before its snapshot, because the pull-in time depends on the phase at which
-   the first pulse meets the free-running ring. A lock run that settles late is run on
-   from its end state for another seven pulses, which settled from the second.
+   the first pulse meets the free-running ring. A lock run that settles late is now run
+   on from its end state, and the nominal ring at ss then settled from the second pulse
+   of that run.
 
 Zero inside a DAC carry at tt
    At tt, seed 7 of the 3.2 GHz code, retuned to band 10, had its zero-correction point
@@ -395,9 +396,10 @@ Quadrature at tt: third attempt, stronger keepers
    the worst at tt with 1-fin keepers (+5.511 deg at 4.8 GHz, +5.524 deg at 3.2 GHz),
    read -6.701 and +5.195 deg, and the nominal ring -2.383 and -2.125 deg (outputs bench
    at tt with that seed alone, schematic). A nominal run before it had read +1.203 and
-   -1.580 deg at zero-correction codes 7 and 19 codes higher, so the departure moves by about
-   3 deg with the code that the zero search lands on. The keepers made the worst seed
-   worse, slow every band and load the injector, so they were not kept. Not mended.
+   -1.580 deg at zero-correction codes 19 and 7 codes higher, so the departure moves by
+   about 3 deg with the code that the zero search lands on. The keepers made the worst
+   seed worse, slow every band and load the injector, so they were not kept. Not
+   mended.
 
 Injected cycle at ss leaves quadrature
    Without mismatch the outputs bench reads -7.3 deg between ck0 and ck90 and -1.8%
