@@ -1016,14 +1016,15 @@ def lock(corner, case, circuit, band, dac, start, shape, folder, advance=0.0, gu
 def lock_advance(case, phase, lag):
     """Advance of the pulse grid that meets a free-running ring at its lock phase.
 
-    phase is the locked ck0 phase after a pulse, lag the time from the free-running
-    ring's last ck0 rising edge to the end of its run, both within a ring period.
+    phase is the locked ck0 phase after a pulse, within a ring period, and lag the time
+    from the free-running ring's last ck0 rising edge to the end of its run, which a
+    slow ring can hold for longer than the period; only its phase counts.
     """
     period = case.ring_period
-    if not (0 <= phase < period and 0 <= lag < period):
+    if not (0 <= phase < period and 0 <= lag < 2 * period):
         raise measure.MeasureError(f"phase {phase * 1e12:.2f} ps and lag {lag * 1e12:.2f} ps must lie within "
                                    f"a period of {period * 1e12:.2f} ps")
-    return float((phase + float(case.slot(0)) - period + lag) % period)
+    return float((phase + float(case.slot(0)) - period + lag % period) % period)
 
 
 def prepare(corner, case, folder, shape, tuned):

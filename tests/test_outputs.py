@@ -465,8 +465,11 @@ def test_lock_advance_meets_the_ring_at_its_lock_phase():
     slot = CASE.slot(3) - advance
     assert outputs.measure.phase([slot], rises, period)[0] == pytest.approx(phase, abs=1e-15)
     assert outputs.lock_advance(CASE, phase, lag + 10e-12) == pytest.approx((advance + 10e-12) % period)
+    assert outputs.lock_advance(CASE, phase, lag + period) == pytest.approx(advance)
     with pytest.raises(MeasureError):
         outputs.lock_advance(CASE, period, lag)
+    with pytest.raises(MeasureError):
+        outputs.lock_advance(CASE, phase, -1e-12)
 
 
 def test_dac_currents_read_from_a_log():
