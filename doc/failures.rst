@@ -351,7 +351,7 @@ Seeds on another band retuned and locked there
    ``tools/run_bench.py benches/outputs.py`` at ss and at ff, schematic): at ss seed 7
    locked at band 27, DAC 743, and nine seeds moved by up to two bands; at ff eleven
    seeds moved by up to five bands (seed 1 to band 20, seeds 7 and 15 to band 11). The
-   whole runs read 15.824 deg and 5.011% at ss (seed 1) and 5.765 deg (seed 6) and
+   whole runs read 15.824 deg and 5.011% at ss (seed 1) and 5.777 deg (seed 6) and
    1.731% (seed 4) at ff.
 
 Nominal lock settled late at ss

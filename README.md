@@ -77,15 +77,14 @@ point over 20 named mismatch seeds and reads the worst single cycle over the ski
 slot and the one after it. A seed whose DAC moves its ring out of the nominal band is
 counted free-running, given a calculated code on another band and locked there before
 its zero search, as the logic would. The table gives the figures of whole hand runs of
-the bench (`tools/run_bench.py benches/outputs.py`, one corner a run, schematic). The ff
-run came before the last changes to the relocked seeds' lock and search.
+the bench (`tools/run_bench.py benches/outputs.py`, one corner a run, schematic).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Quadrature error, worst seed (deg) | 5.524 | 15.824 | 5.765 | 5 |
+| Quadrature error, worst seed (deg) | 5.524 | 15.824 | 5.777 | 5 |
 | Duty error, worst seed (%) | 1.806 | 5.011 | 1.731 | 3 |
 | Quadrature error without mismatch, 4.8 GHz (deg) | 1.760 | 6.990 | 0.770 | |
-| CPU minutes | 26.64 | 13.82 | 15.21 | 20 at tt, 11 at ss and ff |
+| CPU minutes | 26.64 | 13.82 | 14.47 | 20 at tt, 11 at ss and ff |
 
 At ss every cycle that holds a pulse leaves quadrature by about 7 deg without mismatch,
 because the pulse holds stage 1 at zero differential for about 40 ps before its
@@ -167,7 +166,7 @@ CI prints each bench's CPU minutes at each corner against the budget of the
 architecture (section 7), and the total. In the clean-clone run of this revision the
 bench runs took 248 CPU minutes and the whole CI 251 against 290, in 48 minutes of wall
 time on 8 cores. The ring (12.3 to 15.2 a corner), injection (9.3 to 14.1), outputs
-(26.0 at tt, and 26.6 at tt, 13.8 at ss and 15.2 at ff in hand runs of the bench that
+(26.0 at tt, and 26.6 at tt, 13.8 at ss and 14.5 at ff in hand runs of the bench that
 retunes moved seeds) and loop benches (50.2 at tt, 48.7 at ss) exceed their shares, and
 each stands in `signoff/pending` with its figure.
 
