@@ -427,6 +427,71 @@ Seeds on another band never found their zero at ss and ff
    band, so the bench stops at both corners. A DAC reference that keeps every seed in
    the nominal band removes the band move altogether.
 
+Seeds on another band retuned and locked there
+   The DAC currents put seed 7 at ss on band 27 about 1.5% slow of the nominal ring's
+   zero-correction point (4.717 against 4.791 GHz, free-running count at DAC 615), and
+   the ring, started from the nominal band's locked state one pulse ahead of its window,
+   did not lock there. The bench now does what the logic does. A seed that leaves its
+   band is counted free-running with injection off, its code is calculated from the
+   measured error and the band model's gain, and it is locked there from a pulse train
+   timed to its free-running phase. Its zero search then starts from that locked state,
+   as tracking would. One calculated code landed within 0.25% at ss (seeds 1, 7 and 8),
+   inside the lock range. Every seed then found its zero at ss and ff (whole runs of
+   ``tools/run_bench.py benches/outputs.py`` at ss and at ff, schematic): at ss seed 7
+   locked at band 27, DAC 743, and nine seeds moved by up to two bands; at ff eleven
+   seeds moved by up to five bands (seed 1 to band 20, seeds 7 and 15 to band 11). The
+   whole runs read 15.824 deg and 5.011% at ss (seed 1) and 5.777 deg (seed 6) and
+   1.731% (seed 4) at ff.
+
+Nominal lock settled late at ss
+   Started from the tuning run's own end state at band 29, DAC 364, the nominal ring at
+   ss settled only from the fifth of seven pulses, where the bench needs two settled
+   pulses before its snapshot, because the pull-in time depends on the phase at which
+   the first pulse meets the free-running ring. A lock run that settles late is now run
+   on from its end state, and the nominal ring at ss then settled from the second pulse
+   of that run.
+
+Zero inside a DAC carry at tt
+   At tt, seed 7 of the 3.2 GHz code, retuned to band 10, had its zero-correction point
+   inside the 511/512 carry of its mismatched DAC: the step over the skipped pulse read
+   +2.05 ps at DAC 508 and -2.22 ps at DAC 512, with about 0.05 ps a code either side,
+   so no code lay within the 1.5 ps that the search accepts and the bench stopped
+   (hand run of the outputs bench at tt, schematic). Tracking would dither across that
+   carry. Where the two locked runs nearest the zero bracket it within eight codes, the
+   bench now takes the worse quadrature and the worse duty of the two. Four codes were
+   too few: a later run of the same seed spent its search on DAC 511 (+1.58 ps) and 516
+   (-2.38 ps).
+
+Outputs bench over its CPU budget
+   The clean-clone CI run took 26.0 CPU minutes at tt against a share of 20. Every
+   locked run computed an operating point of the whole core, about 165 Newton
+   iterations or a quarter of a short run, because the DAC's own nodes are left out of
+   its start state; they are now given as a guess from the locked state (.nodeset),
+   which brings it to 6 iterations with the same waveform. The tuning ran its last code
+   twice, and the second run is gone. The retuning that lets ss and ff finish costs a
+   free-running count and a lock run for every seed that leaves its band, 21 of 40 at
+   tt, and with a lock of seven pulses the bench took 27.19 CPU minutes at tt (hand
+   run, schematic). The lock of a moved seed now meets the ring at its own phase and
+   runs four pulses, and a count holds one period a window. Lock runs and counts at 40
+   time steps a cycle stopped with a time step too small at s0n in the 3.2 GHz lock at
+   tt, so every run stays at 60. The whole hand run at tt then took 26.64 CPU minutes:
+   3.25 in counts, 5.80 in lock runs, 10.61 in full runs, 2.03 in short runs and the
+   rest in the tuning and the DAC operating points. Not met. The count and the lock of
+   a moved seed remain the cost to cut, and a DAC reference that keeps every seed in
+   its band removes both.
+
+Quadrature at tt: third attempt, stronger keepers
+   The split of the worst seeds at tt (``make outputs-split``) put the ring's share of
+   the departure above the converters' on two of three seeds, and the ring stages'
+   1-fin keepers are its smallest devices. With 2-fin keepers in every stage, seed 6,
+   the worst at tt with 1-fin keepers (+5.511 deg at 4.8 GHz, +5.524 deg at 3.2 GHz),
+   read -6.701 and +5.195 deg, and the nominal ring -2.383 and -2.125 deg (outputs bench
+   at tt with that seed alone, schematic). A nominal run before it had read +1.203 and
+   -1.580 deg at zero-correction codes 19 and 7 codes higher, so the departure moves by
+   about 3 deg with the code that the zero search lands on. The keepers made the worst
+   seed worse, slow every band and load the injector, so they were not kept. Not
+   mended.
+
 Injected cycle at ss leaves quadrature
    Without mismatch the outputs bench reads -7.3 deg between ck0 and ck90 and -1.8%
    duty on ck270 at ss, in every cycle that holds a pulse, while the cycles of the
@@ -438,6 +503,49 @@ Injected cycle at ss leaves quadrature
    duty at ss, and seed 7, moved to another band, holds no lock near its zero. The
    converters and out_swap cannot take this out. It is not mended here, because the
    pulse width and the injector are sized for the lock range, which binds at ss.
+
+Injected cycle at ss: cause
+   With the bank plates held the nominal zero-correction point at ss lies at band 29,
+   DAC 353 (-0.139% from the code for 4 f_in), where the bench reads -7.108 deg and
+   -1.809% (outputs bench at ss, schematic). Its deck, rerun with the ring nodes saved,
+   shows that the ring itself carries the error. In the cycle that holds a pulse, stage
+   1 crosses 7.4 deg after stage 0 where the other cycles give 46 deg, stage 2 crosses at
+   83.0 deg against 91.5 and stage 3 at 128.8 against 135.6, while ck0 to ck90 reads
+   -7.1 deg, so the converters pass on what the ring gives and their thresholds are not
+   the cause. The injector holds stage 1 at zero differential for about 40 ps before its
+   natural crossing, which the pulse's end meets at the zero-correction point, and
+   stage 2, driven from mid-level for that long, decays towards its own mid-level and
+   crosses early. The departure at a fixed code falls by about 0.1 deg a DAC code as the
+   ring runs faster (-8.54, -7.11 and -5.89 deg at DAC 340, 353 and 366), so a change
+   helps only where it keeps the zero-correction point and changes the ring's answer.
+
+Injected cycle at ss: first attempt, stronger injector
+   With 12 fins in place of 8, the zero-correction point moved with the extra load to
+   band 29, DAC 418, still -0.125% from the code for 4 f_in, and the bench read -7.351
+   deg and -2.103% without mismatch (outputs bench at ss, nominal ring only,
+   schematic). The departure at the zero-correction point does not follow the
+   injector's strength. Not kept.
+
+Injected cycle at ss: second attempt, pulse width and edges
+   With the bench's pulse made 8 ps narrower (36.1 ps at ss, doubler unchanged), the
+   nominal ring at the code for 4 f_in was still moving 2% of a cycle after seven
+   pulses, because the zero-correction point moves about 0.9% slow (reruns of the
+   nominal deck with the narrower pulse: skip step -3.7 ps at DAC 353 and -7.8 to
+   -5.0 deg over DAC 340 to 366, heading for about -13 deg at its zero). A pulse 8 ps
+   wider moves it about 1.1% fast, where the departure would be near +2 deg, but the
+   loop's presets and sign runs need the zero-correction point within 0.2% of 4 f_in.
+   Edges 0.6 and 1.5 times as long moved it by +5 and -12 codes, with about -6.7 and
+   -8.5 deg there. Not kept.
+
+Injected cycle at ss: third attempt, stronger keepers
+   With 2-fin keepers in every ring stage, which hold a stage's output while its input
+   sits at mid-level, the bench read -5.995 deg and -1.349% at ss (band 30, DAC 504,
+   -0.097% from the code for 4 f_in) and +1.203 deg at 4.8 GHz and -1.580 deg at 3.2 GHz
+   at tt, without mismatch (outputs bench, nominal ring only, schematic). The gain is
+   about 1 deg against a miss of 2 deg before mismatch, for a change that moves every
+   band and the lock range, so it was not kept. Not mended: the pulse must clamp
+   stage 1 for a shorter time before its crossing while the zero-correction point stays
+   at 4 f_in, which the present doubler and injector cannot do.
 
 1.4 Duty-cycle corrector
 ========================

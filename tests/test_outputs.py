@@ -421,6 +421,57 @@ def test_a_seed_that_no_band_serves_raises():
         outputs.seed_code(model, 24, 500, linear_currents()[:100], linear_currents())
 
 
+def test_free_frequency_of_two_windows_in_order():
+    rises = 0.3e-9 + np.concatenate([np.arange(3) * 200e-12, 400e-12 + np.arange(1, 4) * 210e-12])
+    first, second = outputs.free_frequency(rises, 0.3e-9, periods=2)
+    assert first == pytest.approx(5e9) and second == pytest.approx(1 / 210e-12)
+
+
+def test_free_frequency_counts_only_after_its_time_and_needs_the_edges():
+    rises = np.arange(20) * 200e-12
+    first, second = outputs.free_frequency(rises[::-1], 2.05e-9, periods=2)
+    assert first == pytest.approx(5e9) and second == pytest.approx(5e9)
+    with pytest.raises(MeasureError):
+        outputs.free_frequency(rises, 2.05e-9, periods=5)
+
+
+def test_a_slow_ring_takes_a_higher_code_and_a_fast_one_a_lower():
+    table, _ = ideal_table()
+    model = outputs.band_model(table, 24)
+    band, code = outputs.corrected_code(model, 24, 500, +0.01)
+    assert band == 24 and model(24, code) == pytest.approx(1.01 * model(24, 500), rel=2e-4)
+    band, code = outputs.corrected_code(model, 24, 500, -0.01)
+    assert band == 24 and code < 500 and model(24, code) == pytest.approx(0.99 * model(24, 500), rel=2e-4)
+
+
+def test_a_correction_beyond_the_dac_moves_band_the_right_way():
+    table, _ = ideal_table()
+    model = outputs.band_model(table, 24)
+    band, code = outputs.corrected_code(model, 24, 900, +0.05)
+    assert band > 24 and 64 <= code <= 959
+    assert model(band, code) == pytest.approx(1.05 * model(24, 900), rel=5e-4)
+    band, code = outputs.corrected_code(model, 24, 100, -0.05)
+    assert band < 24 and model(band, code) == pytest.approx(0.95 * model(24, 100), rel=5e-4)
+    with pytest.raises(MeasureError):
+        outputs.corrected_code(model, 24, 500, 10.0)
+
+
+def test_lock_advance_meets_the_ring_at_its_lock_phase():
+    period = CASE.ring_period
+    phase, lag = 60e-12, 30e-12
+    advance = outputs.lock_advance(CASE, phase, lag)
+    # the free ring rises a period less the lag into the new run, then every period
+    rises = period - lag + np.arange(20) * period
+    slot = CASE.slot(3) - advance
+    assert outputs.measure.phase([slot], rises, period)[0] == pytest.approx(phase, abs=1e-15)
+    assert outputs.lock_advance(CASE, phase, lag + 10e-12) == pytest.approx((advance + 10e-12) % period)
+    assert outputs.lock_advance(CASE, phase, lag + period) == pytest.approx(advance)
+    with pytest.raises(MeasureError):
+        outputs.lock_advance(CASE, period, lag)
+    with pytest.raises(MeasureError):
+        outputs.lock_advance(CASE, phase, -1e-12)
+
+
 def test_dac_currents_read_from_a_log():
     lines = [f"current_{k} = {60e-6 + (k and 20e-9 * 2 ** (k - 1)):.6e}" for k in range(11)]
     currents = outputs.dac_currents("\n".join(lines) + "\n")
@@ -582,3 +633,32 @@ def test_a_bank_with_no_bit_in_the_new_state_leaves_it_to_the_operating_point():
     moved = outputs.start_state(bank_state(0), 1, 0)
     assert "xcore.xring.xbank1n.plate0" not in moved and "xcore.xring.xbank1n.on0" not in moved
     assert moved["xcore.xring.xbank1n.plate1"] == pytest.approx(0.001)
+
+
+# ----------------------------------------------------------------------------
+# Dither across a DAC step
+# ----------------------------------------------------------------------------
+
+def run_figures(step, quad, duty):
+    return {"skip_step": step, "quad": ("ck0 to ck90", 1e-9, quad), "duty": ("ck0", 1e-9, duty)}
+
+
+def test_dither_pair_brackets_the_zero_across_a_narrow_step():
+    runs = {499: run_figures(2.5e-12, 1, 1), 508: run_figures(2.05e-12, 2, 1), 512: run_figures(-2.2e-12, 3, 1),
+            517: run_figures(-2.4e-12, 4, 1)}
+    assert outputs.dither_pair(runs) == (508, 512)
+    runs[512]["unlocked"] = "not locked"
+    assert outputs.dither_pair(runs) is None
+
+
+def test_dither_pair_needs_both_signs_the_right_way_round_and_near():
+    assert outputs.dither_pair({500: run_figures(1e-12, 0, 0), 502: run_figures(2e-12, 0, 0)}) is None
+    assert outputs.dither_pair({500: run_figures(-1e-12, 0, 0), 502: run_figures(1e-12, 0, 0)}) is None
+    assert outputs.dither_pair({500: run_figures(1e-12, 0, 0), 512: run_figures(-1e-12, 0, 0)}) is None
+
+
+def test_worse_of_takes_each_figure_from_the_run_that_departs_more_in_either_order():
+    first, second = run_figures(2e-12, -3.0, 1.0), run_figures(-1e-12, 2.0, -1.5)
+    for pair in ((first, second), (second, first)):
+        merged = outputs.worse_of(*pair)
+        assert merged["quad"][2] == -3.0 and merged["duty"][2] == -1.5 and merged["skip_step"] == -1e-12

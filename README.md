@@ -96,11 +96,22 @@ tuning deck's new start from rest changed. CI runs on a loaded machine took 1.16
 
 The outputs bench injects the clock core with its lane loads at the zero-correction
 point over 20 named mismatch seeds and reads the worst single cycle over the skipped
-slot and the one after it. At tt it gives 5.561 deg of quadrature error against 5 and
-1.793% of duty error against 3 in 26.0 CPU minutes (clean-clone run of `.ci/run`; a
-hand run gave 5.487 deg, seed 6 at 4.8 GHz, and 1.851%).
-At ss every injected cycle leaves quadrature by 7.3 deg even without mismatch, and at
-ss and ff the bench stops at a seed that must leave its band (see `signoff/pending`).
+slot and the one after it. A seed whose DAC moves its ring out of the nominal band is
+counted free-running, given a calculated code on another band and locked there before
+its zero search, as the logic would. The table gives the figures of whole hand runs of
+the bench (`tools/run_bench.py benches/outputs.py`, one corner a run, schematic).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Quadrature error, worst seed (deg) | 5.524 | 15.824 | 5.777 | 5 |
+| Duty error, worst seed (%) | 1.806 | 5.011 | 1.731 | 3 |
+| Quadrature error without mismatch, 4.8 GHz (deg) | 1.760 | 6.990 | 0.770 | |
+| CPU minutes | 26.64 | 13.82 | 14.47 | 20 at tt, 11 at ss and ff |
+
+At ss every cycle that holds a pulse leaves quadrature by about 7 deg without mismatch,
+because the pulse holds stage 1 at zero differential for about 40 ps before its
+crossing and stage 2 crosses early. Three attempts at the injector, the pulse and the
+ring's keepers did not mend it (`doc/failures.rst`, `signoff/pending`).
 
 ### 2.3 Closed loop
 
@@ -177,8 +188,9 @@ CI prints each bench's CPU minutes at each corner against the budget of the
 architecture (section 7), and the total. In the clean-clone run of this revision the
 bench runs took 248 CPU minutes and the whole CI 251 against 290, in 48 minutes of wall
 time on 8 cores. The ring (12.3 to 15.2 a corner), injection (9.3 to 14.1), outputs
-(26.0 at tt) and loop benches (50.2 at tt, 48.7 at ss) exceed their shares, and each
-stands in `signoff/pending` with its figure. Hand runs of the trimmed ring bench took
+(26.0 at tt in that run, and 26.6 at tt, 13.8 at ss and 14.5 at ff in hand runs of the bench
+that retunes moved seeds) and loop benches (50.2 at tt, 48.7 at ss) exceed their shares, and
+each stands in `signoff/pending` with its figure. Hand runs of the trimmed ring bench took
 7.62 to 9.15 CPU minutes a corner and of the injection bench 7.25 to 8.35 (sections 2.1
 and 2.2).
 
