@@ -843,7 +843,9 @@ Tuning points from snapshots at another code
 vtop still settling in the frozen runs
    A frozen whole-top run starts from the tuning run at its own code, whose DAC had not
    settled: averaged over an input cycle, vtop rose 0.9 mV in the first 5 ns at DAC 479
-   at tt. The detector sweep leaves out the strobes of the first 12 ns.
+   at tt, and it drifted 0.3 to 0.6 mV over the rest of the ss runs, against 1 mV
+   between DAC 800 and 838 at ss. The detector sweep leaves out the strobes of the first
+   12 ns and reads four strobes after them.
 
 Replica detector's zero 0.11% below the least jitter at tt
    The frozen sweep at tt with 0.8 GHz input (``make detector-sweep`` on the development
@@ -866,5 +868,105 @@ Four-input comparator decided against the copies at 1.2 GHz
    (integration run of the loop bench with the detector and the six-stage DAC). A loop
    whose sign run fails is not locked, so the detector was not landed: the copies must
    be read near their crossing, or through a comparator that stays linear over the
-   copies' swing. Not mended.
+   copies' swing. First attempt of the detector: 0.113% at tt.
 
+Four-input comparator reset before it resolved
+   The comparators' clock clk_bb is the doubler's marker gated by skip, 22.0 to 25.0 ps
+   wide with 1.2 GHz input at tt, and the four-input comparator was reset before its
+   outputs had resolved. Its set-reset latch then kept the decision before, so the
+   frozen run at 0.5% fast (detector sweep at tt with 1.2 GHz input, band 29, DAC 667)
+   decided late at all four strobes with the copies' difference at +15.9 to +22.4 mV,
+   as the loop bench's sign run had. The copies' waveforms of that run were replayed
+   into the comparator alone, with a differential offset added to the replica's inputs
+   (hand runs at tt, schematic). The decision changed sign three to seven times over
+   offsets of -60 to +60 mV, so it followed no threshold. At that instant the free copy
+   sat at 323 and 31 mV and the replica at 302 and 31 mV, so the whole difference lay
+   on the high nodes, where the pmos inputs conduct least.
+
+   Second attempt. The comparator's clock buffer now pulls its clock up through
+   12 kohm into the tail and reset gates, so the comparator evaluates for about 60 ps
+   at tt whatever the strobe's width, and each pair of like nodes has its own tail
+   (free_p with rep_p, rep_n with free_n). The load on the copies is unchanged. In the
+   replay the decision then changed sign once, and a common-mode shift of the
+   replica's inputs of -10 and +10 mV moved its threshold by 3.5 and 0 mV, against
+   8.5 and 10.5 mV with the clock fix on the shared tail. The covering run (detector
+   sweep at tt with 1.2 GHz input, codes 0.5% slow and fast, schematic) then decided
+   late at all four strobes at -0.5% (difference -46.2 to -52.1 mV) and early at all
+   four at +0.5% (+16.8 to +23.9 mV).
+
+   The detector sweep at tt with 0.8 GHz input (``make detector-sweep``, band 20, DAC
+   538 to 616 at -0.5 to +0.5%, schematic) decided late at every strobe below the code
+   for 4 f_in and early at every strobe above it. At that code the two skip parities
+   split (differences of -0.9 and +0.6 mV read late, +7.8 and +8.6 mV early), so the
+   decision changed sign once, at 0.000%, against the least ck0 jitter at +0.056%
+   (1.20 ps at 0.000%), 0.056% apart against 0.1%. The copies' difference itself
+   crossed zero at -0.061%, 0.117% below the least jitter, so the comparator's own
+   offset brought its zero nearer.
+
+Replica detector's zero 0.18% below the least jitter at ss
+   The detector sweep at ss with 0.8 GHz input (``make detector-sweep``, band 27, DAC
+   581 to 665 at -0.5 to +0.5%, schematic), with the second attempt's comparator,
+   decided late at every strobe at -0.5% and early at every strobe at +0.25 and +0.5%.
+   Its decision changed sign once, at -0.084%, against the least ck0 jitter at +0.100%
+   (1.36 ps at 0.000%), 0.184% apart against 0.1%. Three strobes with small positive
+   differences (+0.25 and +1.24 mV at -0.25%, +5.78 mV at 0.000%) read late, so the
+   comparator carries an offset of a few mV at ss. The copies' difference itself crossed
+   zero at -0.198%, 0.298% below the least jitter. Read from the same runs at 4 to 28 ps
+   after the replica's release, the difference crossed zero between -0.275% and
+   -0.144%, so no sampling instant in that window brings the copies' zero within 0.1%
+   (the comparators sample 19.0 and 16.6 ps after the release at ss). The gap lies in
+   the copies, not in the comparator: their load differs from stage 1's in the
+   gate-only loads on the stage-2 copies' outputs, and a trim stepped with injection
+   off would set the decision onto the copies' zero. Not mended. No third attempt has
+   been run.
+
+   The same sweep at ff (band 8, DAC 504 to 580, schematic) decided with the sign of
+   the difference at all 20 strobes and changed sign once, at -0.124%, against the
+   least ck0 jitter at -0.026% (0.95 ps at 0.000%), 0.098% apart against 0.1%. The
+   copies' difference crossed zero at -0.211%, 0.185% below the least jitter, and the
+   comparators sampled 8.7 and 7.7 ps after the release, short of the 10 ps window.
+
+1.9 Rows missed after their attempts
+====================================
+
+Each binding row that a run still misses is listed here with the attempts recorded
+above, in order, and its best figure. Every figure is from a schematic run.
+
+Lock at every corner and deterministic jitter at ss
+   The loop locks at tt (clean-clone CI). Each attempt aimed at the detector's zero,
+   which must sit at the point where a skipped pulse costs nothing.
+
+   1. Zero acquired by the loop itself at each corner (section 1.5, "Acquisition
+      circled its zero at ss"): runs started in lock at that zero gave 6.09 to 6.32 ps
+      at ss and 1.80 to 3.65 ps at ff (clean-clone CI).
+   2. Strobe path delayed by a gate load so that the decision's zero meets the least
+      jitter (section 1.5, "Phase dip after every eighth input cycle"): it holds at tt
+      only, because the strobe path does not track the converters over corners.
+   3. Reference cycles and whole loop started at the tuning deck's code for 4 f_in at
+      reset release (section 1.5, "Runs started at reset release crept"): at ss the sign
+      run preset 0.5% slow fell and the 1.2 GHz reference cycles read 3.512 ps; at ff the
+      whole loop's code rose one code a strobe from 496 to 512 over the whole run without
+      settling, and ck0 moved 2.35 ps over the last 16 cycles after the step against 2
+      (loop bench, clean-clone CI and a hand run at ff), so the zero of the present
+      detector lies 0.26 to 0.5% fast of 4 f_in there.
+   4. Replica detector, first and second attempts (section 1.8): 0.056% from the least
+      jitter at tt, 0.184% at ss and 0.098% at ff with the second; not landed, because
+      ss misses the 0.1% that the loop needs.
+
+   Best figures: locked and 1.788 ps at tt; 3.512 ps at ss; 1.733 ps at ff (hand run).
+   The next step is the copies' load (section 1.8), then the landing of the replica
+   detector with the six-stage DAC.
+
+Quadrature and duty
+   1. Output path centred on the lane load and the converter judged at the running vtop
+      (section 1.3): 5.561 deg at tt in the clean-clone CI of the revision before.
+   2. Worst seeds split into the ring's and the converters' shares (``make
+      outputs-split``): the ring's share is the larger on two of three seeds.
+   3. Stronger keepers in every ring stage (section 1.3, "Quadrature at tt: third
+      attempt"): the worst seed read -6.701 deg; not kept.
+
+   At ss every injected cycle leaves quadrature by about -7 deg and duty by -1.8%
+   without mismatch, and three attempts on the injector, the pulse and the keepers
+   (section 1.3) did not take it out, so the outputs bench reads 15.824 deg and 5.011%
+   at ss (seed 1), and 5.777 deg at ff (seed 6). Best figures: 5.487 deg at tt; duty met
+   at tt and ff.
