@@ -489,6 +489,30 @@ target were made outside CI on the schematic.
        every strobe with the copies' difference at +29.6 and +22.9 mV, so the detector
        did not land
      - 0.1%
+   * - R19, R28
+     - Second attempt on the development line: four-input comparator with like nodes on
+       separate tails and its evaluation held about 60 ps; covering runs at tt with
+       1.2 GHz input 0.5% slow and fast, and ``make detector-sweep`` at tt, ss and ff
+       with 0.8 GHz input (hand runs)
+     - decisions follow the copies' difference at every strobe of the covering runs; one
+       sign change at 0.056% (tt), 0.184% (ss) and 0.098% (ff) from the least jitter;
+       the copies' own zero 0.117, 0.298 and 0.185% below it; sampling 7.7 to 19.0 ps
+       after the release; not landed, because ss misses
+     - 0.1%; 10 to 20 ps
+   * - R20, R21
+     - Outputs bench that retunes a seed leaving its band (hand runs at tt, ss and ff,
+       ``tools/run_bench.py benches/outputs.py``)
+     - 5.524, 15.824 and 5.777 deg; 1.806, 5.011 and 1.731%; without mismatch 1.760,
+       -6.990 and -0.770 deg; 21, 9 and 11 of 40 or 20 seeds retuned; 26.64, 13.82 and
+       14.47 CPU minutes
+     - 5 deg, 3%; 20 CPU minutes at tt and 11 at ss and ff
+   * - R22, R26
+     - Ring and injection benches after the tuning deck's chain trim and the 4.17 ps
+       step at ff (hand runs at tt, ss and ff)
+     - ring 2.0385 to 7.8352 GHz, 47.49% at tt in 7.62 CPU minutes (7.74 at ss, 9.15 at
+       ff, 9.05 at ss with doubled wires); lock range 7.406, 7.688 and 7.343% at tt, ss and
+       ff, ff without a stop; injection 7.25, 8.35 and 7.77 CPU minutes
+     - 8 CPU minutes a corner each
    * - R18, R25, R26, R29
      - Loop bench at every corner in the clean-clone run of ``.ci/run`` on this revision:
        runs started at reset release from the tuning run's running state, sign runs 0.5%
