@@ -518,11 +518,12 @@ target were made outside CI on the schematic.
        runs started at reset release from the tuning run's running state, sign runs 0.5%
        either side of 4 f_in judged from their second strobe, ten reference cycles of each
        case at 200 steps a ring cycle, the 0.8 GHz whole loop
-     - tt: locked 1, dj_pp_ps 1.788, 0.624 mW, 50.2 CPU minutes; ss: whole loop held
-       (0.76 and 1.22 ps over 16 cycles), reference cycles passed, dj_pp_ps 3.512, the
-       sign run 0.5% slow at 0.8 GHz fell, so locked 0, 48.7 CPU minutes; ff: stopped
-       after its 1.2 GHz sign runs pulled in to two lock points; CI 251 CPU minutes, 48
-       minutes of wall time
+     - tt: locked 1, dj_pp_ps 1.788, 0.624 mW, 45.6 CPU minutes; ss: whole loop held
+       (0.76 and 1.22 ps over 16 cycles), reference cycles passed, dj_pp_ps 3.514, the
+       sign run 0.5% slow at 0.8 GHz kept its code, so locked 0, 43.1 CPU minutes; ff:
+       sign runs and reference cycles passed, dj_pp_ps 1.740, the whole loop's code still
+       rising one code a strobe and ck0 moving 2.35 ps over 16 cycles after the step, so
+       locked 0, 48.0 CPU minutes; CI 253.7 CPU minutes, 47 minutes of wall time
      - lock; 3 ps; 45 CPU minutes a corner; 290 CPU minutes
 
 The strobe bench runs above predate two changes to the strobe: it was moved 14 ps later,

@@ -36,82 +36,71 @@ which CI prints.
 ### 2.1 Ring
 
 The ring bench runs the ring with every load that it carries in the top and counts
-periods after the DAC has settled. The table gives its figures from the clean-clone run
-of `.ci/run` on this revision; hand runs of the same revision (`tools/run_bench.py
-benches/ring.py` at tt and ss, `signoff sim signoff/ilcm.toml ring --corner ff`) gave the
-same frequencies.
+periods after the DAC has settled. Each point starts from the band above with 0.1 ns of
+settling where two bank bits or fewer change, and its run ends just after the edges
+that the line of periods predicts (design failures, section 1.1, "Ring bench over its
+CPU budget"). The table gives its figures from the clean-clone run of `.ci/run` on this
+revision (schematic).
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Lowest ring frequency (GHz) | 2.04 | 1.44 | 2.97 | 3.2 or less |
-| Highest ring frequency (GHz) | 7.83 | 6.05 | 10.11 | 4.8 or more |
-| Least overlap of adjacent bands (%) | 47.4 | 35.6 | 54.7 | 20 or more |
-| CPU minutes | 13.6 | 13.8 | 15.2 | 8 |
+| Figure | tt | ss | ff | ss, doubled wires | Limit |
+|---|---|---|---|---|---|
+| Lowest ring frequency (GHz) | 2.0385 | 1.4417 | 2.9719 | 1.3858 | 3.2 or less |
+| Highest ring frequency (GHz) | 7.8352 | 6.0459 | 10.1063 | 4.6705 | 4.8 or more |
+| Least overlap of adjacent bands (%) | 47.49 | 35.64 | 54.86 | 50.54 | 20 or more |
+| CPU minutes | 8.65 | 9.08 | 9.43 | 9.06 | 8 |
 
 ![Ring tuning ranges](doc/plots/ring_tuning.png)
 
-The plot is made by `tools/plot_tuning.py` from the logs of the three hand runs. With
-every wire load doubled, the ring reaches only 4.64 GHz at ss (injection bench tuning,
-schematic), short of the 4.8 GHz stretch row. Every bank plate is held at vdd through
-1 Mohm while its switch is open, so one code from rest, from another band's snapshot and
-in the whole top reads within 0.0026% and 0.0042% (`benches/ring.py --compare 24 503`
-at tt, hand run with the six-stage DAC of the detector's development line).
-
-The bench's chains were then trimmed (`doc/failures.rst`, "Ring bench over its CPU
-budget"): each point starts from the band above with 0.1 ns of settling where two bank
-bits or fewer change, and its run ends just after the edges that the line of periods
-predicts. The table gives hand runs of the trimmed bench (`tools/run_bench.py
-benches/ring.py`, schematic), which CI has not run yet.
-
-| Figure | tt | ss | ff | ss, doubled wires |
-|---|---|---|---|---|
-| Lowest ring frequency (GHz) | 2.0385 | 1.4417 | 2.9719 | 1.3858 |
-| Highest ring frequency (GHz) | 7.8352 | 6.0459 | 10.1063 | 4.6705 |
-| Least overlap of adjacent bands (%) | 47.49 | 35.64 | 54.86 | 50.45 |
-| CPU minutes (CI before the trim) | 7.62 (13.55) | 7.74 (13.80) | 9.15 (15.17) | 9.05 (12.28) |
+The plot is made by `tools/plot_tuning.py` from the logs of three hand runs of the ring
+bench before the chain trim, whose frequencies agree with the table within 0.11%. With
+every wire load doubled the ring reaches only 4.67 GHz at ss, short of the 4.8 GHz
+stretch row. Every bank plate is held at vdd through 1 Mohm while its switch is open, so
+one code from rest, from another band's snapshot and in the whole top reads within
+0.0026% and 0.0042% (`benches/ring.py --compare 24 503` at tt, hand run with the
+six-stage DAC of the detector's development line). The carry bench (`make carry` at tt,
+ss and ff, hand runs) puts the landed DAC's settling after a one-LSB step at 1.15, 1.68
+and 0.80 ns, inside one strobe period of 3.33 ns or more, so the loop's latency is one
+decision at every corner.
 
 ### 2.2 Injection and outputs
 
 The injection bench measures the phase-response curve of the injector on the whole top
 from single-pulse runs, takes the lock range from the per-pulse map with one pulse in
-eight skipped, and checks it with a locking run inside each edge. In the clean-clone
-run of `.ci/run` on the revision before this one it stopped at ff in its slow-edge
-locking run with a time step too small at ck_in. Its whole-top runs at ff now take steps
-of 4.17 ps at most, because the kit's devices leave ngspice's truncation-error control
-idle and a longer step crossed the pulse and converter edges in one step
-(`doc/failures.rst`, "Whole-top runs in band 0 at ff stopped"). The table gives hand
-runs of this revision (`tools/run_bench.py benches/injection.py`, schematic), with the
-clean-clone CI figures of the revision before in parentheses.
+eight skipped, and checks it with a locking run inside each edge. Its whole-top runs at
+ff take steps of 4.17 ps at most, because the kit's devices leave ngspice's
+truncation-error control idle and a longer step crossed the pulse and converter edges in
+one step (design failures, section 1.2, "Whole-top runs in band 0 at ff stopped"). The
+table gives its figures from the clean-clone run of `.ci/run` on this revision
+(schematic).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock range, worst of 0.8 and 1.2 GHz (%) | 7.406 (7.488) | 7.688 (7.661) | 7.343 (none) | 3 or more |
-| Zero-correction point against 4 f_in (%) | +0.082 (+0.085) | +0.115 (+0.116) | +0.084 (none) | within 0.2 |
-| CPU minutes | 7.25 (9.25) | 8.35 (9.61) | 7.77 (14.14) | 8 |
+| Lock range, worst of 0.8 and 1.2 GHz (%) | 7.406 | 7.688 | 7.343 | 3 or more |
+| Zero-correction point against 4 f_in (%) | +0.082 | +0.115 | +0.084 | within 0.2 |
+| CPU minutes | 7.15 | 7.68 | 8.57 | 8 |
 
-The lock range comes from the extremes of an eight-point curve (twelve at ss), so it
-moves by about 0.1 point with the ring's phase at the start of the curve runs, which the
-tuning deck's new start from rest changed. CI runs on a loaded machine took 1.16 to
-1.22 times the CPU of these hand runs, so the share of 8 is not yet held in CI.
+At ss with doubled wires the bench stops in its tuning, because the ring cannot reach
+4.8 GHz there, so the stretch row lock_range_wires2x has no figure.
 
 The outputs bench injects the clock core with its lane loads at the zero-correction
 point over 20 named mismatch seeds and reads the worst single cycle over the skipped
 slot and the one after it. A seed whose DAC moves its ring out of the nominal band is
 counted free-running, given a calculated code on another band and locked there before
-its zero search, as the logic would. The table gives the figures of whole hand runs of
-the bench (`tools/run_bench.py benches/outputs.py`, one corner a run, schematic).
+its zero search, as the logic would. The table gives its figures from the clean-clone run
+of `.ci/run` on this revision, and the figures without mismatch from hand runs of the
+same bench (`tools/run_bench.py benches/outputs.py`), all schematic.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Quadrature error, worst seed (deg) | 5.524 | 15.824 | 5.777 | 5 |
-| Duty error, worst seed (%) | 1.806 | 5.011 | 1.731 | 3 |
-| Quadrature error without mismatch, 4.8 GHz (deg) | 1.760 | 6.990 | 0.770 | |
-| CPU minutes | 26.64 | 13.82 | 14.47 | 20 at tt, 11 at ss and ff |
+| Quadrature error, worst seed (deg) | 5.557 | 15.814 | 5.777 | 5 |
+| Duty error, worst seed (%) | 1.806 | 5.008 | 1.731 | 3 |
+| Quadrature error without mismatch, 4.8 GHz (deg) | 1.760 | -6.990 | -0.770 | |
+| CPU minutes | 24.88 | 12.90 | 14.95 | 20 at tt, 11 at ss and ff |
 
 At ss every cycle that holds a pulse leaves quadrature by about 7 deg without mismatch,
 because the pulse holds stage 1 at zero differential for about 40 ps before its
 crossing and stage 2 crosses early. Three attempts at the injector, the pulse and the
-ring's keepers did not mend it (`doc/failures.rst`, `signoff/pending`).
+ring's keepers did not mend it (design failures, sections 1.3 and 1.9).
 
 ### 2.3 Closed loop
 
@@ -156,43 +145,41 @@ its mean output period within 0.01% of a quarter of the input period.
 The table gives the loop bench's figures from the clean-clone run of `.ci/run` on this
 revision (schematic).
 
-| Figure | tt 0.8 GHz | tt 1.2 GHz | ss 0.8 GHz | ss 1.2 GHz | Limit |
-|---|---|---|---|---|---|
-| Sign run 0.5% slow: preset, code at the second strobe, code at the end | 439, 440, 441 | 439, 440, 441 | 440, 440, 438 | 324, 324, 326 | rises |
-| Sign run 0.5% fast: preset, code at the second strobe, code at the end | 511, 510, 509 | 513, 512, 511 | 518, 518, 516 | 404, 404, 402 | falls |
-| Reference cycles: slips, output swaps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
-| Reference cycles: mean output period against a quarter of the input period | 0.0016% | 0.0022% | 0.0036% | 0.0059% | 0.01% |
-| Reference cycles: peak-to-peak time-interval error (ps) | 1.08 | 1.79 | 1.75 | 3.51 | 3 |
-| Whole loop: start error (share of a period) | -49.7% | | +49.9% | | 30% or more |
-| Whole loop: slips in the window before and after the step | 0, 0 | | 0, 0 | | 0 |
-| Whole loop: ck0 phase movement over the last 16 cycles of each window (ps) | 1.13, 0.88 | | 0.76, 1.22 | | less than 2 |
-| Whole loop: ck0 against its old phase plus the step (ps) | -0.23 | | +0.65 | | within 5 |
-| Whole loop: peak-to-peak time-interval error over the 16 cycles before the step (ps) | 1.24 | | 2.52 | | 3 |
-| Analog power over the reference cycles (mW) | 0.55 | 0.62 | 0.43 | 0.48 | 8 at tt |
+| Figure | tt 0.8 GHz | tt 1.2 GHz | ss 0.8 GHz | ss 1.2 GHz | ff 0.8 GHz | ff 1.2 GHz | Limit |
+|---|---|---|---|---|---|---|---|
+| Sign run 0.5% slow: preset, code at the second strobe, code at the end | 439, 440, 441 | 439, 440, 441 | 440, 440, 440 | 324, 324, 326 | 460, 461, 462 | 604, 605, 606 | rises |
+| Sign run 0.5% fast: preset, code at the second strobe, code at the end | 511, 510, 509 | 513, 512, 511 | 518, 518, 516 | 404, 404, 402 | 532, 531, 530 | 678, 679, 678 | falls |
+| Reference cycles: slips, output swaps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
+| Reference cycles: mean output period against a quarter of the input period | 0.0017% | 0.0022% | 0.0035% | 0.0059% | 0.0013% | 0.0021% | 0.01% |
+| Reference cycles: peak-to-peak time-interval error (ps) | 1.09 | 1.79 | 1.75 | 3.51 | 1.44 | 1.29 | 3 |
+| Whole loop: start error (share of a period) | -49.7% | | +49.9% | | -49.9% | | 30% or more |
+| Whole loop: slips in the window before and after the step | 0, 0 | | 0, 0 | | 0, 0 | | 0 |
+| Whole loop: ck0 phase movement over the last 16 cycles of each window (ps) | 1.13, 0.88 | | 0.76, 1.22 | | 1.21, 2.35 | | less than 2 |
+| Whole loop: ck0 against its old phase plus the step (ps) | -0.22 | | +0.64 | | -0.68 | | within 5 |
+| Whole loop: peak-to-peak time-interval error over the 16 cycles before the step (ps) | 1.24 | | 2.53 | | 1.74 | | 3 |
+| Analog power over the reference cycles (mW) | 0.55 | 0.62 | 0.43 | 0.48 | 0.77 | 0.83 | 8 at tt |
 
 The loop bench prints locked = 1, dj_pp_ps = 1.788 and power_mw = 0.624 at tt. At ss the
-whole loop holds lock, but the sign run preset 0.5% slow of 4 f_in at 0.8 GHz fell,
-because the present detector's zero lies more than 0.5% slow of 4 f_in there, so locked
-is 0, and the 1.2 GHz reference cycles read 3.51 ps against 3. At ff the bench stopped
-after its sign runs at 1.2 GHz, which had pulled in to the two different lock points.
-The bench now takes one of them half an output period over; a hand run at ff with that
-change (`tools/run_bench.py benches/loop.py --corner ff`, not yet run in CI) passed
-every sign run and reference cycle and printed dj_pp_ps = 1.733, but its whole loop's ck0
-moved 2.35 ps over the last 16 cycles after the step against 2, so locked is 0 there.
-The replica detector, whose zero is the zero-correction point by construction, is built
-on a development line but has not landed (`signoff/pending`, `doc/failures.rst`).
+whole loop holds lock, but the sign run preset 0.5% slow of 4 f_in at 0.8 GHz kept its
+code where it must rise, because the present detector's zero lies at or beyond 0.5% slow
+of 4 f_in there, so locked is 0, and the 1.2 GHz reference cycles read 3.51 ps against 3.
+At ff every sign run and reference cycle passes and dj_pp_ps is 1.740, but the whole
+loop's code rises one code a strobe from 496 to 512 over the whole run, so ck0 still
+moves 2.35 ps over the last 16 cycles after the step and locked is 0: the present
+detector's zero lies 0.26 to 0.5% fast of 4 f_in there. The replica detector, whose zero
+is the zero-correction point by construction, is built on a development line with the
+six-stage DAC; its second attempt put its zero 0.056% from the least jitter at tt and
+0.098% at ff but 0.184% at ss against 0.1%, so it has not landed (design failures,
+section 1.8).
 
 ### 2.4 Verification budget
 
 CI prints each bench's CPU minutes at each corner against the budget of the
 architecture (section 7), and the total. In the clean-clone run of this revision the
-bench runs took 248 CPU minutes and the whole CI 251 against 290, in 48 minutes of wall
-time on 8 cores. The ring (12.3 to 15.2 a corner), injection (9.3 to 14.1), outputs
-(26.0 at tt in that run, and 26.6 at tt, 13.8 at ss and 14.5 at ff in hand runs of the bench
-that retunes moved seeds) and loop benches (50.2 at tt, 48.7 at ss) exceed their shares, and
-each stands in `signoff/pending` with its figure. Hand runs of the trimmed ring bench took
-7.62 to 9.15 CPU minutes a corner and of the injection bench 7.25 to 8.35 (sections 2.1
-and 2.2).
+bench runs took 250.6 CPU minutes and the whole CI 253.7 against 290, in 47 minutes of
+wall time on 8 cores. The ring (8.7 to 9.4 a corner), injection at ff (8.6), outputs
+(24.9 at tt, 12.9 at ss, 15.0 at ff) and loop benches (45.6 at tt, 48.0 at ff) exceed
+their shares, and each stands in `signoff/pending` with its figure.
 
 ## 3. Set-up and commands
 
