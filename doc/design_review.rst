@@ -499,6 +499,14 @@ target were made outside CI on the schematic.
        the copies' own zero 0.117, 0.298 and 0.185% below it; sampling 7.7 to 19.0 ps
        after the release; not landed, because ss misses
      - 0.1%; 10 to 20 ps
+   * - R19, R24, R28
+     - Third attempt on the development line: the copies carry stage 1's own load with
+       the comparator's pfets on top; ``make detector-sweep`` at ss and tt with 0.8 GHz
+       input (hand runs)
+     - one sign change 0.006% (ss) and 0.046% (tt) from the least jitter, the ss pass
+       through a comparator offset of about 10 mV; the copies' own zero 0.235% and 0.077%
+       below it; ff not run; not landed
+     - 0.1%
    * - R20, R21
      - Outputs bench that retunes a seed leaving its band (hand runs at tt, ss and ff,
        ``tools/run_bench.py benches/outputs.py``)

@@ -917,14 +917,77 @@ Replica detector's zero 0.18% below the least jitter at ss
    (the comparators sample 19.0 and 16.6 ps after the release at ss). The gap lies in
    the copies, not in the comparator: their load differs from stage 1's in the
    gate-only loads on the stage-2 copies' outputs, and a trim stepped with injection
-   off would set the decision onto the copies' zero. Not mended. No third attempt has
-   been run.
+   off would set the decision onto the copies' zero. The third attempt (next note)
+   mends the load.
 
    The same sweep at ff (band 8, DAC 504 to 580, schematic) decided with the sign of
    the difference at all 20 strobes and changed sign once, at -0.124%, against the
    least ck0 jitter at -0.026% (0.95 ps at 0.000%), 0.098% apart against 0.1%. The
    copies' difference crossed zero at -0.211%, 0.185% below the least jitter, and the
    comparators sampled 8.7 and 7.7 ps after the release, short of the 10 ps window.
+
+Copies' load against stage 1's (third attempt)
+   Short frozen runs at ss compared each copy with the ring. They are the second
+   attempt's sweep decks at band 27, DAC 602, 623 and 644, cut to 9.4 ns so that they
+   hold two skipped pulses, with every ring node and copy saved (hand runs,
+   schematic). During a skipped pulse the free copy crossed zero 0.45 to 0.9 ps ahead
+   of stage 1, and the stage-2 copies 0.8 to 0.9 ps ahead of stage 2. After an
+   injected pulse the replica left its release within 0.1 ps of stage 1 and was
+   0.45 ps ahead of it 19 ps later, so the free copy, whose delay the load sets, gained
+   more than the replica, which the release pins. The load behind the lead was the
+   comparator's input pfets. Each had taken the place of a dummy stage input's pfet,
+   but it sits in reset until the strobe, with its drain held at vss and its tail
+   off, and it carries far less gate capacitance than a pfet on vtop.
+
+   The copies now carry what stage 1 carries, and the comparator's pfets come on top
+   of it. Each copy node has both 12-fin dummy pfets, each stage-1 node carries a held
+   copy of the comparator's input (its 6-fin pfet with the drain at vss, and a 4-fin
+   tail pfet held off), and the stage-2 copies drive two real converters each, as
+   stage 2 does, in place of gate-only nfets. Nothing on the ring samples or switches.
+   In the same short runs the free copy and the replica then followed stage 1 within
+   0.13 ps up to 19 ps after the release. The held copies slow the ring by about 1.2%
+   at a given code (band 27 spans 2.919 to 3.313 GHz at ss, against 2.956 to
+   3.350 GHz before).
+
+   Two other mends were tried in short runs and dropped. A switching copy of the
+   stage-3 input on each stage-2 copy lowered the ring's swing by 13 mV and pulled the
+   ring out of lock at the code for 4 f_in, because the two extra stages draw on the
+   ring DAC. The comparator moved onto the stage-2 copies, sampling 31.7 and 34.4 ps
+   after the release through two more inverters in its clock, read -60 to -66 mV at
+   0.000% and -34 to -41 mV at +0.253%, so its zero lay beyond +0.5%.
+
+   The detector sweep at ss with 0.8 GHz input (its bench run by hand at the second
+   attempt's five codes, band 27, DAC 684 to 768 at -0.5 to +0.5%, 45.6 CPU minutes,
+   schematic) decided
+   late at every strobe at -0.5 and -0.25%, late at three of four strobes at 0.000%,
+   and early at every strobe at +0.25 and +0.5%. The decision changed sign once, at
+   +0.084%, against the least ck0 jitter at +0.090% (1.34 ps at 0.000%), 0.006% apart
+   against 0.1%, so the sweep passes at ss. The copies' difference itself crossed zero
+   at -0.146%, 0.235% below the least jitter, against 0.298% in the second attempt, so
+   the mended load moved the copies' zero by only 0.06%. The decision lands on the
+   least jitter because the comparator read late at 0.000% with differences up to
+   +9.5 mV (one skip parity) and early at +10.5 mV, an offset of about 10 mV that
+   matches the copies' 10 mV at the least jitter. A trim stepped with injection off
+   would remove that offset and move the decision back to the copies' zero, so the
+   pass at ss does not rest on the detector's construction.
+
+   With the comparator taken off the copies altogether (short runs at DAC 623 and
+   644, the comparator on the stage-2 copies as above), the copies followed stage 1
+   within 0.03 ps and their difference crossed zero at +0.13% at the release and
+   +0.23% 19 ps after it. The comparator's presence therefore moves the copies' zero
+   by some 0.4% at ss beyond what its load does. Each of its tails joins a free-copy
+   node with a replica node (free_p with rep_p), so in reset the two copies are
+   coupled through the tail, which the held copies on stage 1, each on its own tail,
+   do not reproduce. This is the likely cause, and it is not shown.
+
+   The same sweep at tt (band 21, DAC 339 to 415, 50.3 CPU minutes, schematic) decided
+   late at every strobe at -0.5 and -0.25% and early at every strobe at +0.25 and
+   +0.5%. At 0.000% the two skip parities split (differences of -1.8 and -2.9 mV read
+   late, +6.0 and +6.9 mV early), so the decision changed sign once, at 0.000%,
+   against the least ck0 jitter at +0.046% (1.25 ps at 0.000%), 0.046% apart against
+   0.1% (0.056% in the second attempt). The copies' difference crossed zero at
+   -0.031%, 0.077% below the least jitter, against 0.117% before. The third attempt
+   was not run at ff.
 
 1.9 Rows missed after their attempts
 ====================================
@@ -949,13 +1012,16 @@ Lock at every corner and deterministic jitter at ss
       settling, and ck0 moved 2.35 ps over the last 16 cycles after the step against 2
       (loop bench, clean-clone CI and a hand run at ff), so the zero of the present
       detector lies 0.26 to 0.5% fast of 4 f_in there.
-   4. Replica detector, first and second attempts (section 1.8): 0.056% from the least
-      jitter at tt, 0.184% at ss and 0.098% at ff with the second; not landed, because
-      ss misses the 0.1% that the loop needs.
+   4. Replica detector, first, second and third attempts (section 1.8): 0.056% from the
+      least jitter at tt, 0.184% at ss and 0.098% at ff with the second; with the third
+      (the copies given stage 1's own load) 0.046% at tt and 0.006% at ss, but the pass
+      at ss rests on a comparator offset of about 10 mV, while the copies' own zero lies
+      0.235% below the least jitter and a trim stepped with injection off would move the
+      decision onto it. Not landed.
 
    Best figures: locked and 1.788 ps at tt; 3.512 ps at ss; 1.733 ps at ff (hand run).
-   The next step is the copies' load (section 1.8), then the landing of the replica
-   detector with the six-stage DAC.
+   The next step is the comparator's coupling of the two copies through its tails
+   (section 1.8), then the landing of the replica detector with the six-stage DAC.
 
 Quadrature and duty
    1. Output path centred on the lane load and the converter judged at the running vtop

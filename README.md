@@ -168,9 +168,11 @@ loop's code rises one code a strobe from 496 to 512 over the whole run, so ck0 s
 moves 2.35 ps over the last 16 cycles after the step and locked is 0: the present
 detector's zero lies 0.26 to 0.5% fast of 4 f_in there. The replica detector, whose zero
 is the zero-correction point by construction, is built on a development line with the
-six-stage DAC; its second attempt put its zero 0.056% from the least jitter at tt and
-0.098% at ff but 0.184% at ss against 0.1%, so it has not landed (design failures,
-section 1.8).
+six-stage DAC. Its second attempt put its zero 0.056% from the least jitter at tt and
+0.098% at ff but 0.184% at ss against 0.1%. Its third, with the copies given stage 1's
+own load, read 0.046% at tt and 0.006% at ss, but at ss only through a comparator offset
+that cancels the copies' own 0.235%, which a trim would undo, so it has not landed
+(design failures, sections 1.8 and 1.9).
 
 ### 2.4 Verification budget
 
