@@ -531,7 +531,9 @@ target were made outside CI on the schematic.
        sign run 0.5% slow at 0.8 GHz kept its code, so locked 0, 43.1 CPU minutes; ff:
        sign runs and reference cycles passed, dj_pp_ps 1.740, the whole loop's code still
        rising one code a strobe and ck0 moving 2.35 ps over 16 cycles after the step, so
-       locked 0, 48.0 CPU minutes; CI 253.7 CPU minutes, 47 minutes of wall time
+       locked 0, 48.0 CPU minutes; CI 253.7 CPU minutes, 47 minutes of wall time (a second
+       clean-clone run of the same benches: the same figures, 40.9, 38.7 and 42.6 CPU
+       minutes, CI 246.8)
      - lock; 3 ps; 45 CPU minutes a corner; 290 CPU minutes
 
 The strobe bench runs above predate two changes to the strobe: it was moved 14 ps later,

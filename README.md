@@ -46,8 +46,8 @@ revision (schematic).
 |---|---|---|---|---|---|
 | Lowest ring frequency (GHz) | 2.0385 | 1.4417 | 2.9719 | 1.3858 | 3.2 or less |
 | Highest ring frequency (GHz) | 7.8352 | 6.0459 | 10.1063 | 4.6705 | 4.8 or more |
-| Least overlap of adjacent bands (%) | 47.49 | 35.64 | 54.86 | 50.54 | 20 or more |
-| CPU minutes | 8.65 | 9.08 | 9.43 | 9.06 | 8 |
+| Least overlap of adjacent bands (%) | 47.49 | 35.64 | 54.86 | 50.45 | 20 or more |
+| CPU minutes | 10.03 | 10.50 | 10.87 | 8.40 | 8 |
 
 ![Ring tuning ranges](doc/plots/ring_tuning.png)
 
@@ -77,7 +77,7 @@ table gives its figures from the clean-clone run of `.ci/run` on this revision
 |---|---|---|---|---|
 | Lock range, worst of 0.8 and 1.2 GHz (%) | 7.406 | 7.688 | 7.343 | 3 or more |
 | Zero-correction point against 4 f_in (%) | +0.082 | +0.115 | +0.084 | within 0.2 |
-| CPU minutes | 7.15 | 7.68 | 8.57 | 8 |
+| CPU minutes | 8.12 | 8.75 | 9.82 | 8 |
 
 At ss with doubled wires the bench stops in its tuning, because the ring cannot reach
 4.8 GHz there, so the stretch row lock_range_wires2x has no figure.
@@ -95,7 +95,7 @@ same bench (`tools/run_bench.py benches/outputs.py`), all schematic.
 | Quadrature error, worst seed (deg) | 5.557 | 15.814 | 5.777 | 5 |
 | Duty error, worst seed (%) | 1.806 | 5.008 | 1.731 | 3 |
 | Quadrature error without mismatch, 4.8 GHz (deg) | 1.760 | -6.990 | -0.770 | |
-| CPU minutes | 24.88 | 12.90 | 14.95 | 20 at tt, 11 at ss and ff |
+| CPU minutes | 25.10 | 13.63 | 14.42 | 20 at tt, 11 at ss and ff |
 
 At ss every cycle that holds a pulse leaves quadrature by about 7 deg without mismatch,
 because the pulse holds stage 1 at zero differential for about 40 ps before its
@@ -159,7 +159,8 @@ revision (schematic).
 | Whole loop: peak-to-peak time-interval error over the 16 cycles before the step (ps) | 1.24 | | 2.53 | | 1.74 | | 3 |
 | Analog power over the reference cycles (mW) | 0.55 | 0.62 | 0.43 | 0.48 | 0.77 | 0.83 | 8 at tt |
 
-The loop bench prints locked = 1, dj_pp_ps = 1.788 and power_mw = 0.624 at tt. At ss the
+The loop bench prints locked = 1, dj_pp_ps = 1.788 and power_mw = 0.624 at tt, in 40.9 CPU
+minutes (38.7 at ss and 42.6 at ff). At ss the
 whole loop holds lock, but the sign run preset 0.5% slow of 4 f_in at 0.8 GHz kept its
 code where it must rise, because the present detector's zero lies at or beyond 0.5% slow
 of 4 f_in there, so locked is 0, and the 1.2 GHz reference cycles read 3.51 ps against 3.
@@ -178,10 +179,13 @@ that cancels the copies' own 0.235%, which a trim would undo, so it has not land
 
 CI prints each bench's CPU minutes at each corner against the budget of the
 architecture (section 7), and the total. In the clean-clone run of this revision the
-bench runs took 250.6 CPU minutes and the whole CI 253.7 against 290, in 47 minutes of
-wall time on 8 cores. The ring (8.7 to 9.4 a corner), injection at ff (8.6), outputs
-(24.9 at tt, 12.9 at ss, 15.0 at ff) and loop benches (45.6 at tt, 48.0 at ff) exceed
-their shares, and each stands in `signoff/pending` with its figure.
+bench runs took 243.6 CPU minutes and the whole CI 246.8 against 290, in 47 minutes of
+wall time on 8 cores. A bench's CPU time moves by about 10% with the machine's load: an
+earlier clean-clone run of the same circuits and benches read 250.6 and 253.7 minutes.
+The ring (8.4 to 10.9 a corner), injection (8.1 to 9.8) and outputs benches (25.1 at tt,
+13.6 at ss, 14.4 at ff) exceed their shares, and the loop bench (40.9, 38.7 and 42.6)
+held its 45 in this run but read 45.6 at tt and 48.0 at ff in the earlier one. Each
+stands in `signoff/pending` with its figure.
 
 ## 3. Set-up and commands
 
