@@ -1125,7 +1125,7 @@ def arguments(argv):
     parser.add_argument("--split", metavar="CASE:SEED,...",
                         help="rerun these seeds with mismatch in the ring alone and in the outputs alone")
     parser.add_argument("--seeds", metavar="SEED,...",
-                        help="run these seeds alone, for design runs; the figures then cover only them")
+                        help="run these seeds alone, for design runs; their worst figures print as a note, not as the bench's figures")
     parser.add_argument("--nominal", action="store_true",
                         help="stop after the nominal ring's zero-correction point, for design runs")
     parser.add_argument("--doubled-wires", action="store_true",
@@ -1216,10 +1216,14 @@ def main(argv=None):
         print(f"# {case.name} worst quadrature {quad['quad'][2]:+.3f} deg (seed {quad_key[1]}, {quad['quad'][0]}), "
               f"worst duty {duty['duty'][2]:+.3f}% (seed {duty_key[1]}, {duty['duty'][0]})")
 
-    # figures for signoff
+    # figures for signoff, which a run over some seeds alone does not give
     (quad_key, quad), (duty_key, duty) = worst_runs(results)
-    print(f"quad_error_deg = {abs(quad['quad'][2]):.3f}")
-    print(f"duty_error_pct = {abs(duty['duty'][2]):.3f}")
+    if options.seeds:
+        print(f"# seeds {', '.join(map(str, options.seeds))} alone: worst quadrature {abs(quad['quad'][2]):.3f} deg, "
+              f"worst duty {abs(duty['duty'][2]):.3f}%, not the bench's figures")
+    else:
+        print(f"quad_error_deg = {abs(quad['quad'][2]):.3f}")
+        print(f"duty_error_pct = {abs(duty['duty'][2]):.3f}")
     for label, (case, seed, _), figures, kind in (("quadrature", quad_key, quad, "quad"),
                                                   ("duty", duty_key, duty, "duty")):
         name, at, value = figures[kind]
