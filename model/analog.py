@@ -1,0 +1,255 @@
+# ----------------------------------------------------------------------------
+# analog.py   Analog part of ILCM4 as the logic sees it
+# ----------------------------------------------------------------------------
+
+import collections
+import dataclasses
+import math
+import random
+
+from model.params import DAC_TOP, HALF, RING_CYCLES, TRIM_MID, ParamsError
+from model.phase_map import TABLE, Curve, skipped_slot, wrap_one
+
+CODES = ("band", "dac", "dcc_code", "dcc_chop", "dcc_trim", "bb_trim",
+         "inj_en", "ring_en", "bb_sel", "out_swap")
+LIMITS = {"band": 31, "dac": DAC_TOP, "dcc_code": 511, "dcc_trim": 31, "bb_trim": 31}
+DUTY_LIMIT = 0.05            # ck duty is clipped to this far from 0 and 1
+BIAS_SETTLED = 30            # bias time constants after which ring_en counts as settled
+
+
+@dataclasses.dataclass
+class Sense:
+    dcc_cmp:       int
+    bb_cross:      int
+    bb_polarity:   int
+    ring4_edges:   list
+    period_s:      float
+    f_free_hz:     float
+    phase_error_s: float
+    slips:         int
+
+
+class Analog:
+    """Ring, injection, detectors and duty path in discrete time, one ck_ref4 period a step.
+
+    ring_phase is the ring's phase against four times the input at the first ck_ref4
+    edge, in ring cycles. The ring starts with its bias settled at the codes of the
+    first step, so a run from power-up must hold ring_en low first. The seed sets the
+    ring divider's start phase and the comparators' noise.
+    """
+
+    def __init__(self, params, f_in_hz, duty=0.5, ring_phase=0.0, seed=1):
+        self.params = params
+        self.curve = Curve.of(params)
+        self.lock_point = self.curve.zero
+        self.random = random.Random(seed)
+        self.f_in = self._frequency(f_in_hz)
+        self.duty = self._duty(duty)
+        self.pending = None
+
+        # ring: theta in ring cycles since the start, its frequency as the ring bench counts it
+        self.theta = float(ring_phase)
+        self.periods = 0
+        self.time = None
+        self.f_start = None
+        self.bias_on_s = -math.inf
+        self.ring_was_on = True
+        self.next_edge = self.theta + 4.0 * (1.0 - self.random.random())
+        self.delayed = collections.deque()
+
+        # detectors
+        self.strobes = 0
+        self.bb_cross = 0
+        self.bb_polarity = 0
+        self.sense_v = None
+        self.last_key = None
+        self.last_codes = None
+
+    # ------------------------------------------------------------------------
+    # Input
+    # ------------------------------------------------------------------------
+
+    @staticmethod
+    def _frequency(f_in_hz):
+        if not (isinstance(f_in_hz, (int, float)) and 1e8 < f_in_hz < 1e10):
+            raise ParamsError(f"input frequency {f_in_hz!r} Hz is not a clock of this part")
+        return float(f_in_hz)
+
+    @staticmethod
+    def _duty(duty):
+        if not (isinstance(duty, (int, float)) and 0.1 <= duty <= 0.9):
+            raise ParamsError(f"input duty {duty!r} outside 0.1 to 0.9")
+        return float(duty)
+
+    def set_input(self, f_in_hz=None, duty=None, phase_step_s=0.0):
+        """Change the input from the next ck_ref4 period; a positive step delays it."""
+        f_in = self.f_in if f_in_hz is None else self._frequency(f_in_hz)
+        new_duty = self.duty if duty is None else self._duty(duty)
+        step_s = float(phase_step_s)
+        if self.pending is not None:
+            step_s += self.pending[2]
+        self.pending = (f_in, new_duty, step_s)
+
+    @property
+    def phi(self):
+        """Ring phase against four times the input at the next ck_ref4 edge, ring cycles."""
+        return self.theta - 16.0 * self.periods
+
+    # ------------------------------------------------------------------------
+    # One ck_ref4 period
+    # ------------------------------------------------------------------------
+
+    def _codes(self, codes):
+        try:
+            key = tuple(codes[name] for name in CODES)
+        except KeyError as error:
+            raise ParamsError(f"codes lack {error.args[0]}") from None
+        if key == self.last_key:
+            return self.last_codes
+        values = {name: int(value) for name, value in zip(CODES, key)}
+        for name, value in values.items():
+            if not 0 <= value <= LIMITS.get(name, 1):
+                raise ParamsError(f"code {name} = {value} out of range")
+        self.last_key, self.last_codes = key, values
+        return values
+
+    def step(self, t_s, codes):
+        p = self.params
+        codes = self._codes(codes)
+        step_s = 0.0
+        if self.pending is not None:
+            self.f_in, self.duty, step_s = self.pending
+            self.pending = None
+        if self.time is None:
+            self.time = float(t_s)
+
+        period_in = 1.0 / self.f_in
+        f_target = 4.0 * self.f_in
+        ring_period = 1.0 / f_target
+        duty_ck = self.duty + (codes["dcc_code"] - p.dcc_centre_code) * p.dcc_step_s * self.f_in
+        duty_ck = min(max(duty_ck, DUTY_LIMIT), 1.0 - DUTY_LIMIT)
+
+        # slot times from the ck_ref4 edge, which slot 0 shares
+        times = []
+        for j in range(4):
+            times.append(j * period_in + (step_s if j else 0.0))
+            times.append((j + duty_ck) * period_in + p.doubler_skew_s + step_s)
+        period = 4.0 * period_in + step_s
+        times.append(period)
+        if step_s and any(b <= a for a, b in zip(times, times[1:])):
+            raise ParamsError(f"a phase step of {step_s * 1e12:.1f} ps reorders the pulses")
+
+        # ring frequency: codes after the DAC latency, settling from the last value
+        self.delayed.append((codes["band"], codes["dac"]))
+        while len(self.delayed) > p.dac_latency:
+            self.delayed.popleft()
+        band, dac = self.delayed[0]
+        target = p.f_free_hz(band, dac)
+        if self.f_start is None:
+            self.f_start = target
+        excess = self.f_start - target
+        if abs(excess) < 1e-12 * target:
+            excess = 0.0
+        tau = p.dac_settle_s
+        scale = 1.0 / (1.0 + p.zero_correction_pct / 100.0)
+
+        ring_on = codes["ring_en"] == 1
+        if ring_on and not self.ring_was_on:
+            self.bias_on_s = self.time
+        self.ring_was_on = ring_on
+        bias_tau = p.ring_bias_settle_s
+        since = self.time - self.bias_on_s
+        settling = ring_on and since < BIAS_SETTLED * bias_tau
+
+        inject = ring_on and codes["inj_en"] == 1
+        clocked = codes["bb_sel"] == 1
+        skip = skipped_slot(self.strobes) if clocked else -1
+
+        edges = []
+        phi_start = self.phi
+        theta = self.theta
+        last_t = 0.0
+        last_decay = 1.0
+        table = self.curve.table
+        next_edge = self.next_edge
+        exp = math.exp
+        for slot, t in enumerate(times):
+
+            # free run up to the slot
+            if ring_on and t > last_t:
+                decay = exp(-t / tau) if excess else 1.0
+                advance = target * (t - last_t) + excess * tau * (last_decay - decay)
+                if settling:
+                    advance *= 1.0 - exp(-(since + 0.5 * (last_t + t)) / bias_tau)
+                before = theta
+                theta += advance * scale
+                while theta >= next_edge:
+                    edges.append(last_t + (next_edge - before) / (theta - before) * (t - last_t))
+                    next_edge += 4.0
+                last_decay = decay
+            last_t = t
+            if slot == 8:
+                break
+
+            # skipped pulse: the detectors decide, the ring is left alone
+            if slot == skip:
+                self._decide(theta, codes, inject, ring_period)
+                continue
+            # curve lookup inlined for speed, as Curve.__call__
+            if inject:
+                x = ((theta + HALF / 2) % HALF) * (TABLE / HALF)
+                k = int(x)
+                if k >= TABLE:
+                    k = TABLE - 1
+                low = table[k]
+                theta -= low + (table[k + 1] - low) * (x - k)
+
+        # duty detector and its chopped comparator
+        v_target = p.vdd * (2.0 * duty_ck - 1.0)
+        if self.sense_v is None:
+            self.sense_v = v_target
+        self.sense_v += (v_target - self.sense_v) * (1.0 - math.exp(-period / p.duty_detector_tau_s))
+        sign = -1.0 if codes["dcc_chop"] else 1.0
+        v = (sign * self.sense_v + p.dcc_offset_v - (codes["dcc_trim"] - TRIM_MID) * p.dcc_trim_step_v
+             + self.random.gauss(0.0, p.dcc_noise_v))
+        dcc_cmp = int(v > 0.0)
+
+        # state for the next period
+        self.theta = theta
+        self.next_edge = next_edge
+        self.periods += 1
+        self.f_start = target + excess * (math.exp(-period / tau) if excess else 1.0)
+        start = self.time
+        self.time += period
+        if clocked:
+            self.strobes += 1
+
+        phi_end = self.phi
+        anchor = self.lock_point + 0.25
+        slips = round(phi_end - anchor) - round(phi_start - anchor)
+        error = wrap_one(phi_end - self.lock_point + 0.5 * codes["out_swap"]) * ring_period
+        f_now = self.f_start if ring_on else 0.0
+        if ring_on and self.time - self.bias_on_s < BIAS_SETTLED * bias_tau:
+            f_now *= 1.0 - math.exp(-(self.time - self.bias_on_s) / bias_tau)
+        offset = float(t_s) - start
+        return Sense(dcc_cmp=dcc_cmp, bb_cross=self.bb_cross, bb_polarity=self.bb_polarity,
+                     ring4_edges=[start + offset + e for e in edges], period_s=period,
+                     f_free_hz=f_now, phase_error_s=error, slips=slips)
+
+    def _decide(self, theta, codes, inject, ring_period):
+        """Both comparators at a skipped pulse.
+
+        The copies' difference takes the sign of the correction that the pulse would
+        have made, turned over at the second lock point, while the comparator's own
+        offset keeps its sign, so the offset moves the two lock points opposite ways.
+        """
+        p = self.params
+        half = wrap_one(theta - self.lock_point)
+        self.bb_polarity = int(not -0.25 <= half < 0.25)
+        offset = (p.detector_offset_s - (codes["bb_trim"] - TRIM_MID) * p.bb_trim_step_s
+                  + self.random.gauss(0.0, p.detector_noise_s))
+        difference = 0.0
+        if inject:
+            correction = self.curve(theta) - RING_CYCLES * p.detector_zero_pct / 100.0
+            difference = (-correction if self.bb_polarity else correction) * ring_period
+        self.bb_cross = int(difference + offset > 0.0)

@@ -1,0 +1,135 @@
+# ----------------------------------------------------------------------------
+# phase_map.py   Per-pulse phase map of the injected ring
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+from ilcm import injection
+from model.params import HALF, RING_CYCLES, ParamsError
+
+TABLE = 4096                 # curve samples over half a ring cycle
+SKIP_SLOTS = (3, 4)          # skipped slot of eight, alternating parity: 9 then 7 pulses apart
+
+
+def wrap_half(x):
+    """Phase folded to [-1/4, 1/4) ring cycle, where the curve repeats every half cycle."""
+    return x - HALF * math.floor(x / HALF + 0.5)
+
+
+def wrap_one(x):
+    """Phase folded to [-1/2, 1/2) ring cycle."""
+    return x - math.floor(x + 0.5)
+
+
+# ----------------------------------------------------------------------------
+# Phase-response curve
+# ----------------------------------------------------------------------------
+
+class Curve:
+    """The measured curve g, linear between its points and periodic over half a ring cycle.
+
+    Phases and shifts are in ring cycles. A positive phase is a ring that leads the pulse
+    and a positive shift holds it back.
+    """
+
+    def __init__(self, phase, shift):
+        try:
+            self.phase, self.shift = injection.curve(np.column_stack([phase, shift]))
+        except (ValueError, injection.MeasureError) as error:
+            raise ParamsError(f"phase-response curve: {error}") from None
+        grid = -HALF / 2 + HALF * np.arange(TABLE + 1) / TABLE
+        self.table = [float(v) for v in injection.correction_at(self.phase, self.shift, grid)]
+        self.zero, self.beta = injection.curve_zero(self.phase, self.shift)
+
+    @classmethod
+    def of(cls, params):
+        return cls(params.prc_phase, params.prc_shift)
+
+    def __call__(self, lead):
+        """g at one phase (a float), from the table."""
+        x = (wrap_half(lead) + HALF / 2) * (TABLE / HALF)
+        k = int(x)
+        if k >= TABLE:
+            k = TABLE - 1
+        low = self.table[k]
+        return low + (self.table[k + 1] - low) * (x - k)
+
+    def values(self, lead):
+        """g at an array of phases, exactly linear between the measured points."""
+        return injection.correction_at(self.phase, self.shift, np.asarray(lead, dtype=float))
+
+    @property
+    def most(self):
+        return float(np.max(self.shift))
+
+    @property
+    def least(self):
+        return float(np.min(self.shift))
+
+    def lock_range(self):
+        """Total lock range as a fraction of frequency with every pulse injected: (g_max+ + g_max-)/N."""
+        return (self.most - self.least) / RING_CYCLES
+
+    def lock_edges(self, gated=True):
+        """(slow, fast) detunings of the lock range, one pulse in eight skipped or none."""
+        pattern = injection.GATED if gated else (True,)
+        return injection.lock_edges(self.phase, self.shift, pattern)
+
+    def fundamental(self):
+        """Amplitude and phase of the curve's first harmonic (period half a ring cycle)."""
+        grid = -HALF / 2 + HALF * (np.arange(TABLE) + 0.5) / TABLE
+        values = self.values(grid)
+        component = 2 * np.mean(values * np.exp(-2j * np.pi * grid / HALF))
+        return float(abs(component)), float(np.angle(component))
+
+
+# ----------------------------------------------------------------------------
+# Map
+# ----------------------------------------------------------------------------
+
+def step(curve, phi, detuning, inject=True):
+    """Lead at the next pulse: phi + N * detuning, less g(phi) where the pulse injects.
+
+    Phases are in ring cycles, detuning is f_free / f_target - 1 against the
+    zero-correction point.
+    """
+    if inject:
+        phi = phi - curve(phi)
+    return phi + RING_CYCLES * detuning
+
+
+def run(curve, phi, detuning, pulses, pattern=(True,)):
+    """Lead at every pulse of a run, starting at phi, the pattern of injected slots repeating."""
+    leads = [phi]
+    for n in range(pulses):
+        phi = step(curve, phi, detuning, pattern[n % len(pattern)])
+        leads.append(phi)
+    return np.array(leads)
+
+
+def tracking_point(curve):
+    """Phase where g rises through zero, where the detector decides, and the slope beta there."""
+    return curve.zero, curve.beta
+
+
+def pulse_times(f_in_hz, duty, skew_s=0.0, periods=1, start_s=0.0):
+    """Pulse instants of the doubler over whole input periods, rising-edge pulses first.
+
+    Falling-edge pulses follow the rising ones by duty of a period plus the doubler's
+    skew, so a duty away from one half gives the two parities unequal spacing.
+    """
+    if not 0 < duty < 1:
+        raise ParamsError(f"duty {duty} outside 0 to 1")
+    period = 1.0 / f_in_hz
+    times = []
+    for k in range(periods):
+        times.append(start_s + k * period)
+        times.append(start_s + (k + duty) * period + skew_s)
+    return np.array(times)
+
+
+def skipped_slot(strobe):
+    """Slot of eight skipped in a strobe period: a falling-edge pulse, then a rising one."""
+    return SKIP_SLOTS[strobe % 2]
