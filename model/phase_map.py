@@ -37,11 +37,11 @@ class Curve:
     def __init__(self, phase, shift):
         try:
             self.phase, self.shift = injection.curve(np.column_stack([phase, shift]))
+            self.zero, self.beta = injection.curve_zero(self.phase, self.shift)
         except (ValueError, injection.MeasureError) as error:
             raise ParamsError(f"phase-response curve: {error}") from None
         grid = -HALF / 2 + HALF * np.arange(TABLE + 1) / TABLE
         self.table = [float(v) for v in injection.correction_at(self.phase, self.shift, grid)]
-        self.zero, self.beta = injection.curve_zero(self.phase, self.shift)
 
     @classmethod
     def of(cls, params):
