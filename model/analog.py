@@ -15,6 +15,7 @@ CODES = ("band", "dac", "dcc_code", "dcc_chop", "dcc_trim", "bb_trim",
 LIMITS = {"band": 31, "dac": DAC_TOP, "dcc_code": 511, "dcc_trim": 31, "bb_trim": 31}
 DUTY_LIMIT = 0.05            # ck duty is clipped to this far from 0 and 1
 BIAS_SETTLED = 30            # bias time constants after which ring_en counts as settled
+CURVE_STEPS  = 64            # blended curves between the two measured inputs
 
 
 @dataclasses.dataclass
@@ -40,12 +41,12 @@ class Analog:
 
     def __init__(self, params, f_in_hz, duty=0.5, ring_phase=0.0, seed=1):
         self.params = params
-        self.curve = Curve.of(params)
-        self.lock_point = self.curve.zero
+        self.curves = {}
         self.random = random.Random(seed)
         self.f_in = self._frequency(f_in_hz)
         self.duty = self._duty(duty)
         self.pending = None
+        self._use_curve()
 
         # ring: theta in ring cycles since the start, its frequency as the ring bench counts it
         self.theta = float(ring_phase)
@@ -80,6 +81,21 @@ class Analog:
         if not (isinstance(duty, (int, float)) and 0.1 <= duty <= 0.9):
             raise ParamsError(f"input duty {duty!r} outside 0.1 to 0.9")
         return float(duty)
+
+    def _use_curve(self):
+        """Curve at the present input, cached in steps of 1/CURVE_STEPS of the curves' span."""
+        p = self.params
+        key = 0
+        if p.prc_high is not None:
+            share = (self.f_in - p.prc_f_in_hz) / (p.prc_high["f_in_hz"] - p.prc_f_in_hz)
+            key = round(min(max(share, 0.0), 1.0) * CURVE_STEPS)
+        if key not in self.curves:
+            curve = Curve.of(p)
+            if key:
+                curve = curve.blend(Curve(p.prc_high["phase"], p.prc_high["shift"]), key / CURVE_STEPS)
+            self.curves[key] = curve
+        self.curve = self.curves[key]
+        self.lock_point = self.curve.zero
 
     def set_input(self, f_in_hz=None, duty=None, phase_step_s=0.0):
         """Change the input from the next ck_ref4 period; a positive step delays it."""
@@ -120,6 +136,7 @@ class Analog:
         if self.pending is not None:
             self.f_in, self.duty, step_s = self.pending
             self.pending = None
+            self._use_curve()
         if self.time is None:
             self.time = float(t_s)
 

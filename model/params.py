@@ -76,6 +76,26 @@ def fit_band_law(points):
     return low, high, bow, step
 
 
+def check_curve(name, phase, shift):
+    if not isinstance(phase, list) or not isinstance(shift, list):
+        raise ParamsError(f"{name} phase and shift must be lists")
+    if len(phase) != len(shift) or len(phase) < 6:
+        raise ParamsError(f"{name} needs 6 or more points of phase and shift")
+    try:
+        phase = np.asarray(phase, dtype=float)
+        shift = np.asarray(shift, dtype=float)
+    except (TypeError, ValueError):
+        raise ParamsError(f"{name} holds a value that is not a number") from None
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(shift))):
+        raise ParamsError(f"{name} holds NaN or infinity")
+    if np.any(np.diff(phase) <= 0) or phase[-1] - phase[0] >= HALF:
+        raise ParamsError(f"{name} phases must rise and span less than half a ring cycle")
+    if phase[0] < -HALF / 2 - 0.02 or phase[-1] > HALF / 2 + 0.02:
+        raise ParamsError(f"{name} phases must lie within a quarter ring cycle of zero")
+    if not (shift.max() > 0 > shift.min()):
+        raise ParamsError(f"{name} never changes sign")
+
+
 # ----------------------------------------------------------------------------
 # Parameters
 # ----------------------------------------------------------------------------
@@ -98,6 +118,7 @@ class Params:
     prc_phase:           list
     prc_shift:           list
     prc_f_in_hz:         float
+    prc_high:            object
     zero_correction_pct: float
     lock_range_pct:      float
     doubler_skew_s:      float
@@ -165,20 +186,14 @@ class Params:
             if not isinstance(point, (list, tuple)) or len(point) != 3:
                 raise ParamsError(f"band point {point!r} is not (band, dac, f_hz)")
 
-        if not isinstance(self.prc_phase, list) or not isinstance(self.prc_shift, list):
-            raise ParamsError("prc_phase and prc_shift must be lists")
-        if len(self.prc_phase) != len(self.prc_shift) or len(self.prc_phase) < 6:
-            raise ParamsError("the phase-response curve needs 6 or more points of phase and shift")
-        phase = np.asarray(self.prc_phase, dtype=float)
-        shift = np.asarray(self.prc_shift, dtype=float)
-        if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(shift))):
-            raise ParamsError("the phase-response curve holds NaN or infinity")
-        if np.any(np.diff(phase) <= 0) or phase[-1] - phase[0] >= HALF:
-            raise ParamsError("prc_phase must rise and span less than half a ring cycle")
-        if phase[0] < -HALF / 2 - 0.02 or phase[-1] > HALF / 2 + 0.02:
-            raise ParamsError("prc_phase must lie within a quarter ring cycle of zero")
-        if not (shift.max() > 0 > shift.min()):
-            raise ParamsError("the phase-response curve never changes sign")
+        check_curve("prc", self.prc_phase, self.prc_shift)
+        if self.prc_high is not None:
+            if not isinstance(self.prc_high, dict) or set(self.prc_high) != {"f_in_hz", "phase", "shift"}:
+                raise ParamsError("prc_high must hold exactly f_in_hz, phase and shift, or be null")
+            check_curve("prc_high", self.prc_high["phase"], self.prc_high["shift"])
+            f_high = self.prc_high["f_in_hz"]
+            if not (isinstance(f_high, (int, float)) and math.isfinite(f_high) and f_high > self.prc_f_in_hz):
+                raise ParamsError("prc_high must be measured at a higher input than prc_f_in_hz")
 
         if not isinstance(self.sources, dict):
             raise ParamsError("sources must map field names to runs")
@@ -287,6 +302,10 @@ RING_INSIDE = {
 CURVE_TT = [(-0.2018, -0.0219), (-0.1396, -0.0535), (-0.0773, -0.0310), (-0.0149, +0.0191),
             (+0.0474, +0.0764), (+0.1098, +0.1277), (+0.1735, +0.1351), (+0.2358, +0.0693)]
 
+# the same run with 1.2 GHz input
+CURVE_TT_HIGH = [(-0.2285, +0.0241), (-0.1660, -0.0295), (-0.1037, -0.0154), (-0.0412, +0.0256),
+                 (+0.0213, +0.0822), (+0.0837, +0.1415), (+0.1464, +0.1934), (+0.2089, +0.1902)]
+
 # injection bench in the clean-clone CI run: lock range and zero-correction point (%)
 LOCK_RANGE = {"tt": 7.406, "ss": 7.688, "ff": 7.343}
 ZERO_CORRECTION = {"tt": 0.082, "ss": 0.115, "ff": 0.084}
@@ -322,6 +341,8 @@ def typed_fields(corner):
     scale = LOCK_RANGE[corner] / LOCK_RANGE["tt"]
     phase = [p for p, _ in CURVE_TT]
     shift = [round(s * scale, 6) for _, s in CURVE_TT]
+    high = {"f_in_hz": 1.2e9, "phase": [p for p, _ in CURVE_TT_HIGH],
+            "shift": [round(s * scale, 6) for _, s in CURVE_TT_HIGH]}
 
     # corrector step and centre from its two codes
     code_40, code_60 = DCC_CODES[corner]
@@ -350,6 +371,7 @@ def typed_fields(corner):
                         f"estimate: the curve at tt scaled by the lock range at {where} over tt's "
                         f"({LOCK_RANGE[corner]} against {LOCK_RANGE['tt']}%), because no run printed a curve at {where}",
         "prc_f_in_hz":  "input of the curve runs",
+        "prc_high":     "the same injection bench run with 1.2 GHz input" + ("" if corner == "tt" else ", scaled as prc_shift (estimate)"),
         "zero_correction_pct": f"injection bench, clean-clone CI run at {where} (schematic), worst of 0.8 and 1.2 GHz",
         "lock_range_pct": f"injection bench, clean-clone CI run at {where} (schematic), worst of 0.8 and 1.2 GHz",
         "doubler_skew_s": "doubler bench, hand runs at the ss_cold and ff_hot crossings (schematic): "
@@ -385,7 +407,7 @@ def typed_fields(corner):
         corner=corner, vdd=VDD[corner],
         band_points=points, band_low_hz=band_low, band_high_hz=band_high, dac_bow=bow,
         band_step=step, dac_latency=DAC_LATENCY[corner], dac_settle_s=DAC_SETTLE_NS[corner] * 1e-9 / math.log(10),
-        prc_phase=phase, prc_shift=shift, prc_f_in_hz=0.8e9,
+        prc_phase=phase, prc_shift=shift, prc_f_in_hz=0.8e9, prc_high=high,
         zero_correction_pct=ZERO_CORRECTION[corner], lock_range_pct=LOCK_RANGE[corner],
         doubler_skew_s=0.0, injection_ratio=None,
         detector_zero_pct=DETECTOR_ZERO[corner], detector_offset_s=0.0,

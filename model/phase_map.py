@@ -10,6 +10,7 @@ from ilcm import injection
 from model.params import HALF, RING_CYCLES, ParamsError
 
 TABLE = 4096                 # curve samples over half a ring cycle
+BLEND = 512                  # points of a curve blended between two inputs
 SKIP_SLOTS = (3, 4)          # skipped slot of eight, alternating parity: 9 then 7 pulses apart
 
 
@@ -44,8 +45,29 @@ class Curve:
         self.table = [float(v) for v in injection.correction_at(self.phase, self.shift, grid)]
 
     @classmethod
-    def of(cls, params):
-        return cls(params.prc_phase, params.prc_shift)
+    def of(cls, params, f_in_hz=None):
+        """The corner's curve, blended linearly in input frequency between its two inputs.
+
+        Below the first input, or with one curve, the first curve holds; above the second
+        input the second holds.
+        """
+        low = cls(params.prc_phase, params.prc_shift)
+        high = params.prc_high
+        if high is None or f_in_hz is None:
+            return low
+        weight = (f_in_hz - params.prc_f_in_hz) / (high["f_in_hz"] - params.prc_f_in_hz)
+        return low.blend(cls(high["phase"], high["shift"]), weight)
+
+    def blend(self, other, weight):
+        """(1 - weight) of this curve and weight of the other, on a grid of BLEND points."""
+        weight = min(max(float(weight), 0.0), 1.0)
+        if weight == 0.0:
+            return self
+        if weight == 1.0:
+            return other
+        grid = -HALF / 2 + HALF * np.arange(BLEND) / BLEND
+        values = (1 - weight) * self.values(grid) + weight * other.values(grid)
+        return Curve(grid, values)
 
     def __call__(self, lead):
         """g at one phase (a float), from the table."""

@@ -65,7 +65,7 @@ def detuning_to_phase(beta, f_in_hz):
 
 def of(params, f_in_hz, gated=False):
     """Injection transfer functions with beta from the curve's slope at its zero."""
-    return injection(Curve.of(params).beta, f_in_hz, gated)
+    return injection(Curve.of(params, f_in_hz).beta, f_in_hz, gated)
 
 
 # ----------------------------------------------------------------------------
@@ -154,7 +154,7 @@ def shaping(params, f_in_hz, band, dac, gated=True):
                reaches the phase as detuning does
     """
     source, ring = of(params, f_in_hz, gated)
-    beta = Curve.of(params).beta
+    beta = Curve.of(params, f_in_hz).beta
     detuning = detuning_to_phase(beta, f_in_hz)
     _, _, error = tracking_of(params, f_in_hz, band, dac)
     return {"input": source, "ring": ring, "detuning": detuning, "dither": error}

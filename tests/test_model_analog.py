@@ -111,6 +111,14 @@ def test_early_means_a_fast_ring_at_both_lock_points(start, detuning, early):
     assert {s.bb_polarity for s in senses[-6:]} == {int(start > 0)}
 
 
+def test_lock_point_follows_the_input():
+    analog = Analog(quiet(), 0.8e9)
+    assert analog.lock_point == pytest.approx(-0.0388, abs=5e-4)
+    analog.set_input(f_in_hz=1.2e9)
+    analog.step(0.0, codes())
+    assert analog.lock_point == pytest.approx(-0.0803, abs=5e-4)
+
+
 def test_detector_zero_moves_the_decision():
     dac, _ = code_for(quiet(), 0.001)
     fast = run(Analog(quiet(detector_zero_pct=0.0), F_IN), 20, dac=dac)[-1]

@@ -56,6 +56,9 @@ def garbled(change):
     lambda d: d.update(band_low_hz=d["band_low_hz"][:31]),
     lambda d: d.update(band_high_hz=d["band_low_hz"]),
     lambda d: d.update(injection_ratio=-0.1),
+    lambda d: d.update(prc_high={"f_in_hz": 1.2e9, "phase": d["prc_phase"]}),
+    lambda d: d.update(prc_high=dict(d["prc_high"], f_in_hz=0.5e9)),
+    lambda d: d.update(prc_high=dict(d["prc_high"], shift=d["prc_high"]["shift"][1:])),
     lambda d: d.update(sources={"nothing": "run"}),
 ])
 def test_garbled_parameters_fail(change):

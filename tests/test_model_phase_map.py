@@ -54,6 +54,20 @@ def test_typed_curve_gives_the_injection_benchs_range():
     assert curve.zero == pytest.approx(-0.0388, abs=5e-4)
 
 
+def test_curve_follows_the_input_between_the_two_runs():
+    # the same run at 1.2 GHz: -1.182% to +7.089% gated, zero at -0.0803 cycles, slope 0.655
+    params = Params.typed("tt")
+    high = Curve.of(params, 1.2e9)
+    assert [100 * e for e in high.lock_edges(gated=True)] == pytest.approx([-1.182, 7.089], abs=0.002)
+    assert (high.zero, high.beta) == pytest.approx((-0.0803, 0.655), abs=1.5e-3)
+    assert Curve.of(params, 0.75e9) is not high
+    assert Curve.of(params, 0.75e9).lock_edges() == Curve.of(params).lock_edges()
+    middle = Curve.of(params, 1.0e9)
+    grid = np.linspace(-0.25, 0.25, 101)
+    expected = 0.5 * (Curve.of(params).values(grid) + high.values(grid))
+    assert middle.values(grid) == pytest.approx(expected, abs=1e-12)
+
+
 def test_locked_ring_holds_its_static_phase():
     lead = np.linspace(-0.24, 0.24, 12)
     curve = Curve(lead, 0.5 * lead)

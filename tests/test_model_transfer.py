@@ -77,9 +77,9 @@ def test_slew_is_one_step_a_decision():
 
 def test_shaping_of_the_typed_set():
     params = Params.typed("tt")
-    systems = transfer.shaping(params, 1.0e9, 21, 177, gated=False)
+    systems = transfer.shaping(params, 0.8e9, 14, 475, gated=False)
     assert set(systems) == {"input", "ring", "detuning", "dither"}
-    assert transfer.corner_hz(systems["input"]) == pytest.approx(expected_corner(0.80288, 2e9), rel=1e-3)
+    assert transfer.corner_hz(systems["input"]) == pytest.approx(expected_corner(0.80288, 1.6e9), rel=1e-3)
 
 
 def test_density_and_integral():
