@@ -7,8 +7,8 @@ import dataclasses
 import math
 import random
 
-from model.params import DAC_TOP, HALF, RING_CYCLES, TRIM_MID, ParamsError
-from model.phase_map import TABLE, Curve, skipped_slot, wrap_one
+from model.params import DAC_TOP, HALF, TRIM_MID, ParamsError
+from model.phase_map import TABLE, Curve, decision_threshold, skipped_slot, wrap_one
 
 CODES = ("band", "dac", "dcc_code", "dcc_chop", "dcc_trim", "bb_trim",
          "inj_en", "ring_en", "bb_sel", "out_swap")
@@ -20,6 +20,12 @@ CURVE_STEPS  = 64            # blended curves between the two measured inputs
 
 @dataclasses.dataclass
 class Sense:
+    """What the logic samples at the next ck_ref4 edge, and the observables of the period.
+
+    f_free_hz is on the ring bench's count, as the drift row and the zero-correction
+    point are, while ring4_edges follow the whole top's ring, which runs
+    zero_correction_pct slower at the same codes.
+    """
     dcc_cmp:       int
     bb_cross:      int
     bb_polarity:   int
@@ -93,8 +99,10 @@ class Analog:
             curve = Curve.of(p)
             if key:
                 curve = curve.blend(Curve(p.prc_high["phase"], p.prc_high["shift"]), key / CURVE_STEPS)
-            self.curves[key] = curve
-        self.curve = self.curves[key]
+            scale = 1.0 + p.zero_correction_pct / 100.0
+            detuning = (scale + p.detector_zero_pct / 100.0) / scale - 1.0
+            self.curves[key] = (curve, decision_threshold(curve, detuning))
+        self.curve, self.threshold = self.curves[key]
         self.lock_point = self.curve.zero
 
     def set_input(self, f_in_hz=None, duty=None, phase_step_s=0.0):
@@ -267,6 +275,6 @@ class Analog:
                   + self.random.gauss(0.0, p.detector_noise_s))
         difference = 0.0
         if inject:
-            correction = self.curve(theta) - RING_CYCLES * p.detector_zero_pct / 100.0
+            correction = self.curve(theta) - self.threshold
             difference = (-correction if self.bb_polarity else correction) * ring_period
         self.bb_cross = int(difference + offset > 0.0)

@@ -105,7 +105,8 @@ class Params:
     corner:              str
     vdd:                 float
 
-    # band law, frequencies as the ring bench counts them
+    # band law, frequencies as the ring bench counts them; the whole top's ring runs
+    # zero_correction_pct slower at the same codes, so its zero correction falls there
     band_points:         list
     band_low_hz:         list
     band_high_hz:        list
@@ -317,8 +318,8 @@ DAC_LATENCY = {"tt": 1, "ss": 1, "ff": 1}
 # corrector codes for 40% duty at 0.8 GHz and 60% duty at 1.2 GHz
 DCC_CODES = {"tt": (447, 119), "ss": (418, 124), "ff": (474, 109)}
 
-# landed strobe detector: its zero against the zero-correction point (%)
-DETECTOR_ZERO = {"tt": 0.002, "ss": -0.615, "ff": 0.296}
+# landed strobe detector: its zero against the zero-correction point, both on the tuning deck's count (%)
+DETECTOR_ZERO = {"tt": -0.023, "ss": -0.615, "ff": 0.296}
 
 VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
 RC_FACTOR = {"tt": 1.00, "ss": 1.15, "ff": 0.85}
@@ -378,8 +379,9 @@ def typed_fields(corner):
                           "0.000 ps between the parities; taken at every corner (estimate)",
         "injection_ratio": "not measured: no run has printed the injected second harmonic against the ring current",
         "detector_zero_pct": {
-            "tt": "make injection-sweep at tt with 0.8 GHz input (schematic): sign change +0.056% "
-                  "against least jitter +0.054%, landed strobe detector",
+            "tt": "make injection-sweep at tt with 0.8 GHz input (schematic): the landed strobe "
+                  "detector's sign change at +0.056% on the tuning deck's count (least jitter +0.054%), "
+                  "against the curve's zero-correction point at +0.079% (injection bench, hand run at tt)",
             "ss": "estimate from the loop bench's sign runs at ss (clean-clone CI, schematic): the "
                   "landed strobe detector's zero lies at or beyond 0.5% slow of 4 f_in, taken at "
                   "0.5% slow, 0.615% below the zero-correction point",

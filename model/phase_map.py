@@ -12,6 +12,7 @@ from model.params import HALF, RING_CYCLES, ParamsError
 TABLE = 4096                 # curve samples over half a ring cycle
 BLEND = 512                  # points of a curve blended between two inputs
 SKIP_SLOTS = (3, 4)          # skipped slot of eight, alternating parity: 9 then 7 pulses apart
+SETTLE = 50                  # skip patterns run before a threshold is read
 
 
 def wrap_half(x):
@@ -155,3 +156,19 @@ def pulse_times(f_in_hz, duty, skew_s=0.0, periods=1, start_s=0.0):
 def skipped_slot(strobe):
     """Slot of eight skipped in a strobe period: a falling-edge pulse, then a rising one."""
     return SKIP_SLOTS[strobe % 2]
+
+
+def decision_threshold(curve, detuning):
+    """Mean of g at the skipped pulses of a ring locked at a detuning, with the gated pattern.
+
+    A detector whose zero lies at that detuning compares the would-be correction with
+    this value. Near the curve's zero it is N times the detuning, and further out the
+    curve's bend moves it.
+    """
+    pattern = injection.GATED
+    if not injection.holds_lock(curve.phase, curve.shift, detuning, pattern):
+        raise ParamsError(f"the curve holds no lock at {detuning * 100:+.3f}%, so no detector zero there")
+    leads = run(curve, curve.zero, detuning, SETTLE * len(pattern) + len(pattern), pattern)
+    last = leads[SETTLE * len(pattern):-1]
+    skipped = [last[k] for k, injected in enumerate(pattern) if not injected]
+    return sum(curve(x) for x in skipped) / len(skipped)

@@ -248,3 +248,48 @@ def test_missing_code_fails():
 def test_bad_inputs_fail(f_in, duty):
     with pytest.raises(ParamsError):
         Analog(quiet(), f_in, duty=duty)
+
+
+# ----------------------------------------------------------------------------
+# Closed loop around a stand-in integrator
+# ----------------------------------------------------------------------------
+
+def integrate(params, f_in, band, periods=3000, **changes):
+    """A bang-bang integrator in place of the logic; the mean free-running error over the last 500."""
+    analog = Analog(params, f_in, ring_phase=0.2, seed=5)
+    state = codes(band=band, dac=512, dcc_code=round(params.dcc_centre_code), **changes)
+    t, errors, dacs = 0.0, [], []
+    for k in range(periods):
+        sense = analog.step(t, state)
+        t += sense.period_s
+        if k:
+            state["dac"] += -1 if sense.bb_cross ^ sense.bb_polarity else 1
+            state["out_swap"] = sense.bb_polarity
+        errors.append(sense.f_free_hz / (4 * f_in) - 1)
+        dacs.append(state["dac"])
+    return sum(errors[-500:]) / 500, dacs[-500:]
+
+
+@pytest.mark.parametrize("corner, f_in", [("tt", 0.8e9), ("tt", 1.2e9), ("ss", 0.8e9), ("ff", 1.2e9)])
+def test_tracking_holds_the_detectors_zero(corner, f_in):
+    # the corrector code sits exactly at its centre, so the two skip parities agree
+    typed = Params.typed(corner)
+    params = quiet(corner, dcc_centre_code=float(round(typed.dcc_centre_code)))
+    band = min(range(32), key=lambda b: abs(params.f_free_hz(b, 512) - 4 * f_in))
+    error, dacs = integrate(params, f_in, band)
+    aim = (params.zero_correction_pct + params.detector_zero_pct) / 100
+    assert error == pytest.approx(aim, abs=2 * params.dac_step(band, dacs[-1]))
+    assert max(dacs) - min(dacs) <= 6
+
+
+def test_parity_spacing_splits_the_decisions():
+    # a duty 8 codes off puts the falling-edge pulses about 5 ps late, so 0.1% fast
+    # of the zero-correction point the two skip parities decide opposite ways
+    params = quiet(detector_zero_pct=0.0)
+    dac, _ = code_for(params, 0.001)
+    centre = round(params.dcc_centre_code)
+    aligned = run(Analog(params, F_IN), 30, dac=dac, dcc_code=centre)
+    skewed = run(Analog(params, F_IN), 30, dac=dac, dcc_code=centre + 8)
+    assert len({s.bb_cross ^ s.bb_polarity for s in aligned[-10:]}) == 1
+    early = [s.bb_cross ^ s.bb_polarity for s in skewed[-10:]]
+    assert early in ([0, 1] * 5, [1, 0] * 5)
