@@ -4,6 +4,9 @@
 
 import math
 
+import numpy as np
+from scipy import integrate
+
 from model.params import RING_CYCLES, ParamsError
 from model.phase_map import Curve
 
@@ -70,3 +73,43 @@ def fit(params, gated=True):
     if params.injection_ratio is not None:
         result["q"] = fitted_q(lock_range, params.injection_ratio)
     return result
+
+
+# ----------------------------------------------------------------------------
+# Currents
+# ----------------------------------------------------------------------------
+
+def harmonic(time, value, f_hz, start, cycles):
+    """Complex amplitude of a waveform at f_hz over whole cycles from start.
+
+    The waveform may sit on any time grid. It is interpolated onto 64 points a cycle
+    and integrated with the trapezoidal rule, and the window must lie inside it.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    f_hz = _positive("f_hz", f_hz)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 8:
+        raise ParamsError("a harmonic needs matching time and value arrays of 8 or more points")
+    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(value)):
+        raise ParamsError("time must rise and every value must be finite")
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
+        raise ParamsError(f"cycles {cycles!r} must be a whole number, 1 or more")
+    stop = start + cycles / f_hz
+    if start < time[0] or stop > time[-1]:
+        raise ParamsError("the window of whole cycles runs outside the waveform")
+    grid = np.linspace(start, stop, 64 * cycles + 1)
+    sampled = np.interp(grid, time, value)
+    rotated = sampled * np.exp(-2j * np.pi * f_hz * (grid - start))
+    return 2 * integrate.trapezoid(rotated, grid) / (stop - start)
+
+
+def current_ratio(time, injected, oscillator, f_ring_hz, start, cycles):
+    """|I_inj,2| / |I_osc|: the injected current against the stage current, both at the ring frequency.
+
+    The injector fires at twice the input, half the ring frequency, so its component at
+    the ring frequency is the second harmonic of the pulse train.
+    """
+    drive = abs(harmonic(time, oscillator, f_ring_hz, start, cycles))
+    if not drive > 0:
+        raise ParamsError("the stage current has no component at the ring frequency")
+    return abs(harmonic(time, injected, f_ring_hz, start, cycles)) / drive

@@ -321,6 +321,10 @@ DCC_CODES = {"tt": (447, 119), "ss": (418, 124), "ff": (474, 109)}
 # landed strobe detector: its zero against the zero-correction point, both on the tuning deck's count (%)
 DETECTOR_ZERO = {"tt": -0.023, "ss": -0.615, "ff": 0.296}
 
+# injected current against stage 1's at the ring frequency, mean of the locking runs
+# 15% inside the slow and fast edges at 0.8 GHz (0.0612 and 0.1836)
+INJECTION_RATIO = {"tt": 0.1224, "ss": None, "ff": None}
+
 VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
 RC_FACTOR = {"tt": 1.00, "ss": 1.15, "ff": 0.85}
 
@@ -377,7 +381,10 @@ def typed_fields(corner):
         "lock_range_pct": f"injection bench, clean-clone CI run at {where} (schematic), worst of 0.8 and 1.2 GHz",
         "doubler_skew_s": "doubler bench, hand runs at the ss_cold and ff_hot crossings (schematic): "
                           "0.000 ps between the parities; taken at every corner (estimate)",
-        "injection_ratio": "not measured: no run has printed the injected second harmonic against the ring current",
+        "injection_ratio": ("tools/injector_current.py on the injection bench's two locking runs at tt with "
+                            "0.8 GHz input (-0.977% and +4.264%, hand runs, schematic): 0.0612 and 0.1836, mean taken"
+                            if corner == "tt" else
+                            f"not measured at {corner}: no locking-run deck of the injection bench was kept there"),
         "detector_zero_pct": {
             "tt": "make injection-sweep at tt with 0.8 GHz input (schematic): the landed strobe "
                   "detector's sign change at +0.056% on the tuning deck's count (least jitter +0.054%), "
@@ -411,7 +418,7 @@ def typed_fields(corner):
         band_step=step, dac_latency=DAC_LATENCY[corner], dac_settle_s=DAC_SETTLE_NS[corner] * 1e-9 / math.log(10),
         prc_phase=phase, prc_shift=shift, prc_f_in_hz=0.8e9, prc_high=high,
         zero_correction_pct=ZERO_CORRECTION[corner], lock_range_pct=LOCK_RANGE[corner],
-        doubler_skew_s=0.0, injection_ratio=None,
+        doubler_skew_s=0.0, injection_ratio=INJECTION_RATIO[corner],
         detector_zero_pct=DETECTOR_ZERO[corner], detector_offset_s=0.0,
         bb_trim_step_s=0.1e-12, detector_noise_s=0.05e-12,
         dcc_step_s=dcc_step, dcc_centre_code=dcc_centre, dcc_offset_v=0.0,
