@@ -22,9 +22,12 @@ CURVE_STEPS  = 64            # blended curves between the two measured inputs
 class Sense:
     """What the logic samples at the next ck_ref4 edge, and the observables of the period.
 
-    f_free_hz is on the ring bench's count, as the drift row and the zero-correction
-    point are, while ring4_edges follow the whole top's ring, which runs
-    zero_correction_pct slower at the same codes.
+    dcc_cmp is 1 when ck's duty lies above 50% with dcc_chop low, and below it with
+    dcc_chop high. bb_cross XOR bb_polarity is 1 when the ring runs fast of the
+    detector's zero. f_free_hz is on the ring bench's count, as the drift row and the
+    zero-correction point are, while ring4_edges follow the whole top's ring, which runs
+    zero_correction_pct slower at the same codes. cycle_errors_s holds ck0's phase error
+    at each rising input edge of the period, the first at its start.
     """
     dcc_cmp:       int
     bb_cross:      int
@@ -34,6 +37,7 @@ class Sense:
     f_free_hz:     float
     phase_error_s: float
     slips:         int
+    cycle_errors_s: list = dataclasses.field(default_factory=list)
 
 
 class Analog:
@@ -191,6 +195,8 @@ class Analog:
         skip = skipped_slot(self.strobes) if clocked else -1
 
         edges = []
+        cycle_errors = []
+        base = 16.0 * self.periods
         phi_start = self.phi
         theta = self.theta
         last_t = 0.0
@@ -215,6 +221,10 @@ class Analog:
             last_t = t
             if slot == 8:
                 break
+
+            # ck0 at each rising input edge, before its pulse
+            if not slot & 1:
+                cycle_errors.append(theta - base - 2.0 * slot)
 
             # skipped pulse: the detectors decide, the ring is left alone
             if slot == skip:
@@ -252,14 +262,16 @@ class Analog:
         phi_end = self.phi
         anchor = self.lock_point + 0.25
         slips = round(phi_end - anchor) - round(phi_start - anchor)
-        error = wrap_one(phi_end - self.lock_point + 0.5 * codes["out_swap"]) * ring_period
+        reference = self.lock_point - 0.5 * codes["out_swap"]
+        error = wrap_one(phi_end - reference) * ring_period
+        cycle_errors = [wrap_one(phi - reference) * ring_period for phi in cycle_errors]
         f_now = self.f_start if ring_on else 0.0
         if ring_on and self.time - self.bias_on_s < BIAS_SETTLED * bias_tau:
             f_now *= 1.0 - math.exp(-(self.time - self.bias_on_s) / bias_tau)
         offset = float(t_s) - start
         return Sense(dcc_cmp=dcc_cmp, bb_cross=self.bb_cross, bb_polarity=self.bb_polarity,
                      ring4_edges=[start + offset + e for e in edges], period_s=period,
-                     f_free_hz=f_now, phase_error_s=error, slips=slips)
+                     f_free_hz=f_now, phase_error_s=error, slips=slips, cycle_errors_s=cycle_errors)
 
     def _decide(self, theta, codes, inject, ring_period):
         """Both comparators at a skipped pulse.

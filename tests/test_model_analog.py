@@ -5,6 +5,7 @@
 import dataclasses
 import math
 
+import numpy as np
 import pytest
 
 from model.analog import Analog
@@ -293,3 +294,14 @@ def test_parity_spacing_splits_the_decisions():
     assert len({s.bb_cross ^ s.bb_polarity for s in aligned[-10:]}) == 1
     early = [s.bb_cross ^ s.bb_polarity for s in skewed[-10:]]
     assert early in ([0, 1] * 5, [1, 0] * 5)
+
+
+def test_cycle_errors_follow_a_detuned_free_ring():
+    params = quiet()
+    dac, detuning = code_for(params, 0.002)
+    analog = Analog(params, F_IN, ring_phase=analog_lock(params))
+    senses = run(analog, 3, dac=dac, inj_en=0)
+    errors = [e for s in senses for e in s.cycle_errors_s] + [senses[-1].phase_error_s]
+    # every input cycle adds four ring cycles of detuning
+    assert np.diff(errors) == pytest.approx([4 * detuning / (4 * F_IN)] * 12, rel=1e-6)
+    assert errors[0] == pytest.approx(0.0, abs=1e-18)
