@@ -13,7 +13,7 @@ from model.phase_map import TABLE, Curve, decision_threshold, skipped_slot, wrap
 CODES = ("band", "dac", "dcc_code", "dcc_chop", "dcc_trim", "bb_trim",
          "inj_en", "ring_en", "bb_sel", "out_swap")
 LIMITS = {"band": 31, "dac": DAC_TOP, "dcc_code": 511, "dcc_trim": 31, "bb_trim": 31}
-DUTY_LIMIT = 0.05            # ck duty is clipped to this far from 0 and 1
+DUTY_LIMIT   = 0.05          # ck duty is clipped to this far from 0 and 1
 BIAS_SETTLED = 30            # bias time constants after which ring_en counts as settled
 CURVE_STEPS  = 64            # blended curves between the two measured inputs
 
@@ -29,14 +29,14 @@ class Sense:
     zero_correction_pct slower at the same codes. cycle_errors_s holds ck0's phase error
     at each rising input edge of the period, the first at its start.
     """
-    dcc_cmp:       int
-    bb_cross:      int
-    bb_polarity:   int
-    ring4_edges:   list
-    period_s:      float
-    f_free_hz:     float
-    phase_error_s: float
-    slips:         int
+    dcc_cmp:        int
+    bb_cross:       int
+    bb_polarity:    int
+    ring4_edges:    list
+    period_s:       float
+    f_free_hz:      float
+    phase_error_s:  float
+    slips:          int
     cycle_errors_s: list = dataclasses.field(default_factory=list)
 
 
