@@ -295,17 +295,23 @@ RING_ENDS = {
 RING_INSIDE = {
     "tt": [(14, 475, 3.2), (24, 476, 4.8),            # loop bench, hand run at tt
            (14, 459, 3.19417), (24, 469, 4.80377)],   # injection bench, hand run at tt
-    "ss": [],
+    "ss": [(22, 466, 3.19959), (29, 347, 4.79662)],   # injection bench, hand run at ss
     "ff": [(0, 496, 3.2), (15, 641, 4.8)],            # loop bench, hand run at ff
 }
 
-# Injection bench, hand run at tt with 0.8 GHz input (schematic): (lead, correction) in ring cycles.
-CURVE_TT = [(-0.2018, -0.0219), (-0.1396, -0.0535), (-0.0773, -0.0310), (-0.0149, +0.0191),
-            (+0.0474, +0.0764), (+0.1098, +0.1277), (+0.1735, +0.1351), (+0.2358, +0.0693)]
-
-# the same run with 1.2 GHz input
-CURVE_TT_HIGH = [(-0.2285, +0.0241), (-0.1660, -0.0295), (-0.1037, -0.0154), (-0.0412, +0.0256),
-                 (+0.0213, +0.0822), (+0.0837, +0.1415), (+0.1464, +0.1934), (+0.2089, +0.1902)]
+# Injection bench, hand runs (schematic): (lead, correction) in ring cycles at 0.8 and 1.2 GHz input.
+CURVES = {
+    "tt": ([(-0.2018, -0.0219), (-0.1396, -0.0535), (-0.0773, -0.0310), (-0.0149, +0.0191),
+            (+0.0474, +0.0764), (+0.1098, +0.1277), (+0.1735, +0.1351), (+0.2358, +0.0693)],
+           [(-0.2285, +0.0241), (-0.1660, -0.0295), (-0.1037, -0.0154), (-0.0412, +0.0256),
+            (+0.0213, +0.0822), (+0.0837, +0.1415), (+0.1464, +0.1934), (+0.2089, +0.1902)]),
+    "ss": ([(-0.2195, -0.0059), (-0.1778, -0.0445), (-0.1357, -0.0512), (-0.0941, -0.0371),
+            (-0.0525, -0.0099), (-0.0110, +0.0248), (+0.0306, +0.0622), (+0.0722, +0.0993),
+            (+0.1139, +0.1307), (+0.1556, +0.1439), (+0.1972, +0.1228), (+0.2389, +0.0627)],
+           [(-0.2476, +0.0763), (-0.2060, -0.0195), (-0.1644, -0.0305), (-0.1229, -0.0190),
+            (-0.0814, +0.0021), (-0.0398, +0.0316), (+0.0027, +0.0687), (+0.0441, +0.1073),
+            (+0.0857, +0.1460), (+0.1274, +0.1824), (+0.1691, +0.2044), (+0.2108, +0.1920)]),
+}
 
 # injection bench in the clean-clone CI run: lock range and zero-correction point (%)
 LOCK_RANGE = {"tt": 7.406, "ss": 7.688, "ff": 7.343}
@@ -315,15 +321,16 @@ ZERO_CORRECTION = {"tt": 0.082, "ss": 0.115, "ff": 0.084}
 DAC_SETTLE_NS = {"tt": 1.154, "ss": 1.684, "ff": 0.795}
 DAC_LATENCY = {"tt": 1, "ss": 1, "ff": 1}
 
-# corrector codes for 40% duty at 0.8 GHz and 60% duty at 1.2 GHz
+# corrector codes for 40% duty at 0.8 GHz and 60% duty at 1.2 GHz, and for 50% duty
 DCC_CODES = {"tt": (447, 119), "ss": (418, 124), "ff": (474, 109)}
+DCC_CENTRE = {"tt": 255, "ss": 247, "ff": 259}
 
 # landed strobe detector: its zero against the zero-correction point, both on the tuning deck's count (%)
 DETECTOR_ZERO = {"tt": -0.023, "ss": -0.615, "ff": 0.296}
 
-# injected current against stage 1's at the ring frequency, mean of the locking runs
-# 15% inside the slow and fast edges at 0.8 GHz (0.0612 and 0.1836)
-INJECTION_RATIO = {"tt": 0.1224, "ss": None, "ff": None}
+# injected current against stage 1's at the ring frequency in the locking runs 15% inside
+# the slow and fast edges at 0.8 GHz, and their mean
+INJECTION_SIDES = {"tt": (0.0612, 0.1836), "ss": (0.0727, 0.1971)}
 
 VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
 RC_FACTOR = {"tt": 1.00, "ss": 1.15, "ff": 0.85}
@@ -339,21 +346,26 @@ def typed_fields(corner):
     band_low, band_high, bow, step = fit_band_law(points)
     inside = {"tt": "loop bench (codes for 4 f_in, hand run at tt) and injection bench (curve codes, "
                     "hand run at tt)",
-              "ss": "no run printed a code inside the DAC range at ss, so the bow is 0 (estimate)",
+              "ss": "injection bench (curve codes, hand run at ss)",
               "ff": "loop bench (codes for 4 f_in, hand run at ff)"}[corner]
 
-    # curve at tt, scaled at ss and ff by their lock range over tt's
-    scale = LOCK_RANGE[corner] / LOCK_RANGE["tt"]
-    phase = [p for p, _ in CURVE_TT]
-    shift = [round(s * scale, 6) for _, s in CURVE_TT]
-    high = {"f_in_hz": 1.2e9, "phase": [p for p, _ in CURVE_TT_HIGH],
-            "shift": [round(s * scale, 6) for _, s in CURVE_TT_HIGH]}
+    # curves of the corner, or tt's scaled by the corner's lock range over tt's
+    measured = corner in CURVES
+    scale = 1.0 if measured else LOCK_RANGE[corner] / LOCK_RANGE["tt"]
+    low_curve, high_curve = CURVES[corner if measured else "tt"]
+    phase = [p for p, _ in low_curve]
+    shift = [round(s * scale, 6) for _, s in low_curve]
+    high = {"f_in_hz": 1.2e9, "phase": [p for p, _ in high_curve],
+            "shift": [round(s * scale, 6) for _, s in high_curve]}
+    curve_run = f"injection bench, hand run at {corner} with 0.8 GHz input (schematic), single-pulse runs"
+    estimate = (f"estimate: the curve at tt scaled by the lock range at {corner} over tt's "
+                f"({LOCK_RANGE[corner]} against {LOCK_RANGE['tt']}%), because no run printed a curve at {corner}")
+    sides = INJECTION_SIDES.get(corner)
 
-    # corrector step and centre from its two codes
+    # corrector step from its codes at 40% and 60% duty
     code_40, code_60 = DCC_CODES[corner]
     skew_40, skew_60 = 0.1 / 0.8e9, -0.1 / 1.2e9
     dcc_step = (skew_40 - skew_60) / (code_40 - code_60)
-    dcc_centre = code_40 - skew_40 / dcc_step
 
     # duty detector: sum of the two RC sections' time constants, scaled as rfac * cfac
     tau_rc = (150e3 * 92e-15 + 2e6 * 5e-15) * RC_FACTOR[corner] ** 2
@@ -371,19 +383,17 @@ def typed_fields(corner):
         "dac_latency":  f"carry bench, hand run at {where} (schematic): one decision at 3.33 and 5 ns strobes",
         "dac_settle_s": f"carry bench, hand run at {where}: one-LSB step within 10% in "
                         f"{DAC_SETTLE_NS[corner]} ns, taken as 2.3 time constants",
-        "prc_phase":    "injection bench, hand run at tt with 0.8 GHz input (schematic), eight single-pulse runs",
-        "prc_shift":    "injection bench, hand run at tt with 0.8 GHz input (schematic)" if corner == "tt" else
-                        f"estimate: the curve at tt scaled by the lock range at {where} over tt's "
-                        f"({LOCK_RANGE[corner]} against {LOCK_RANGE['tt']}%), because no run printed a curve at {where}",
+        "prc_phase":    curve_run if measured else estimate,
+        "prc_shift":    curve_run if measured else estimate,
         "prc_f_in_hz":  "input of the curve runs",
-        "prc_high":     "the same injection bench run with 1.2 GHz input" + ("" if corner == "tt" else ", scaled as prc_shift (estimate)"),
+        "prc_high":     "the same injection bench run with 1.2 GHz input" + ("" if measured else ", scaled as prc_shift (estimate)"),
         "zero_correction_pct": f"injection bench, clean-clone CI run at {where} (schematic), worst of 0.8 and 1.2 GHz",
         "lock_range_pct": f"injection bench, clean-clone CI run at {where} (schematic), worst of 0.8 and 1.2 GHz",
         "doubler_skew_s": "doubler bench, hand runs at the ss_cold and ff_hot crossings (schematic): "
                           "0.000 ps between the parities; taken at every corner (estimate)",
-        "injection_ratio": ("tools/injector_current.py on the injection bench's two locking runs at tt with "
-                            "0.8 GHz input (-0.977% and +4.264%, hand runs, schematic): 0.0612 and 0.1836, mean taken"
-                            if corner == "tt" else
+        "injection_ratio": (f"tools/injector_current.py on the injection bench's two locking runs at {corner} with "
+                            f"0.8 GHz input, 15% inside each edge (hand runs, schematic): {sides[0]} slow and "
+                            f"{sides[1]} fast, mean taken" if sides else
                             f"not measured at {corner}: no locking-run deck of the injection bench was kept there"),
         "detector_zero_pct": {
             "tt": "make injection-sweep at tt with 0.8 GHz input (schematic): the landed strobe "
@@ -401,7 +411,7 @@ def typed_fields(corner):
                          "ss": "estimate from the corrector codes at the ss_cold crossing (418 and 124, hand runs recorded with the corner crossings), "
                                "since no ss code was printed",
                          "ff": "loop bench corrector search, hand run at ff: codes 474 (0.8 GHz, 40%) and 109 (1.2 GHz, 60%)"}[corner],
-        "dcc_centre_code": "same two codes as dcc_step_s",
+        "dcc_centre_code": f"injection bench corrector search with a 50% input, hand run at {corner}",
         "dcc_offset_v": "nominal device without mismatch, so no offset",
         "dcc_trim_step_v": "estimate: the duty comparator's trim is not built; 1 mV steps span +/-16 mV",
         "dcc_noise_v":  "estimate: comparator input noise",
@@ -418,9 +428,9 @@ def typed_fields(corner):
         band_step=step, dac_latency=DAC_LATENCY[corner], dac_settle_s=DAC_SETTLE_NS[corner] * 1e-9 / math.log(10),
         prc_phase=phase, prc_shift=shift, prc_f_in_hz=0.8e9, prc_high=high,
         zero_correction_pct=ZERO_CORRECTION[corner], lock_range_pct=LOCK_RANGE[corner],
-        doubler_skew_s=0.0, injection_ratio=INJECTION_RATIO[corner],
+        doubler_skew_s=0.0, injection_ratio=(round(sum(sides) / 2, 4) if sides else None),
         detector_zero_pct=DETECTOR_ZERO[corner], detector_offset_s=0.0,
         bb_trim_step_s=0.1e-12, detector_noise_s=0.05e-12,
-        dcc_step_s=dcc_step, dcc_centre_code=dcc_centre, dcc_offset_v=0.0,
+        dcc_step_s=dcc_step, dcc_centre_code=float(DCC_CENTRE[corner]), dcc_offset_v=0.0,
         dcc_trim_step_v=1e-3, dcc_noise_v=0.3e-3, duty_detector_tau_s=tau_rc,
         ring_bias_settle_s=bias_tau, sources=sources)

@@ -41,7 +41,7 @@ def test_measured_curve_is_lopsided_towards_fast():
 
 
 def test_fit_without_and_with_a_current_ratio():
-    params = Params.typed("ss")
+    params = dataclasses.replace(Params.typed("ss"), injection_ratio=None)
     result = adler.fit(params)
     assert result["q"] is None
     assert result["q_per_ratio"] == pytest.approx(1 / 0.07688)

@@ -20,7 +20,7 @@ def quiet(corner="tt", **changes):
 
 
 def codes(**changes):
-    base = dict(band=21, dac=177, dcc_code=250, dcc_chop=0, dcc_trim=16, bb_trim=16,
+    base = dict(band=21, dac=177, dcc_code=255, dcc_chop=0, dcc_trim=16, bb_trim=16,
                 inj_en=1, ring_en=1, bb_sel=1, out_swap=0)
     base.update(changes)
     return base

@@ -24,8 +24,15 @@ def test_every_typed_field_names_its_run():
     typed = Params.typed("ss")
     named = {f.name for f in dataclasses.fields(Params)} - {"corner", "sources"}
     assert named <= set(typed.sources)
+    assert "estimate" not in typed.sources["prc_shift"]
+
+
+def test_a_corner_without_its_curve_scales_tts_and_says_so(monkeypatch):
+    monkeypatch.delitem(params.CURVES, "ss")
+    typed = Params.typed("ss")
     assert "estimate" in typed.sources["prc_shift"]
-    assert "estimate" not in Params.typed("tt").sources["prc_shift"]
+    scale = params.LOCK_RANGE["ss"] / params.LOCK_RANGE["tt"]
+    assert typed.prc_shift[0] == pytest.approx(params.CURVES["tt"][0][0][1] * scale, abs=1e-6)
 
 
 def test_unknown_corner_fails():
@@ -125,6 +132,7 @@ def test_fit_fails_without_two_bands_at_each_end():
 
 def test_duty_step_scales_with_the_input():
     typed = Params.typed("tt")
-    # 40% at 0.8 GHz needs 125 ps of skew, 447 - 250.2 codes at tt
-    assert (447 - typed.dcc_centre_code) * typed.duty_step(0.8e9) == pytest.approx(0.1, rel=1e-6)
+    # 40% at 0.8 GHz and 60% at 1.2 GHz are 125 + 83.3 ps of skew apart, codes 447 and 119 at tt
+    assert (447 - 119) * typed.dcc_step_s == pytest.approx(0.1 / 0.8e9 + 0.1 / 1.2e9, rel=1e-9)
+    assert typed.dcc_centre_code == 255
     assert typed.duty_step(1.2e9) == pytest.approx(1.5 * typed.duty_step(0.8e9))
