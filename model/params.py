@@ -291,12 +291,12 @@ RING_ENDS = {
             7.03809, 7.36773, 7.71040, 8.10945, 8.52675, 9.01185, 9.51457, 10.10662]),
 }
 
-# Codes inside the DAC range with their tuning-deck frequency (band, dac, GHz).
+# Curve codes inside the DAC range with their tuning-deck frequency (band, dac, GHz),
+# injection bench, hand runs
 RING_INSIDE = {
-    "tt": [(14, 475, 3.2), (24, 476, 4.8),            # loop bench, hand run at tt
-           (14, 459, 3.19417), (24, 469, 4.80377)],   # injection bench, hand run at tt
-    "ss": [(22, 466, 3.19959), (29, 347, 4.79662)],   # injection bench, hand run at ss
-    "ff": [(0, 496, 3.2), (15, 641, 4.8)],            # loop bench, hand run at ff
+    "tt": [(14, 459, 3.19417), (24, 469, 4.80377)],
+    "ss": [(22, 466, 3.19959), (29, 347, 4.79662)],
+    "ff": [(0, 479, 3.19632), (15, 611, 4.78744)],
 }
 
 # Injection bench, hand runs (schematic): (lead, correction) in ring cycles at 0.8 and 1.2 GHz input.
@@ -305,6 +305,10 @@ CURVES = {
             (+0.0474, +0.0764), (+0.1098, +0.1277), (+0.1735, +0.1351), (+0.2358, +0.0693)],
            [(-0.2285, +0.0241), (-0.1660, -0.0295), (-0.1037, -0.0154), (-0.0412, +0.0256),
             (+0.0213, +0.0822), (+0.0837, +0.1415), (+0.1464, +0.1934), (+0.2089, +0.1902)]),
+    "ff": ([(-0.2270, +0.0126), (-0.1646, -0.0471), (-0.1016, -0.0435), (-0.0392, -0.0001),
+            (+0.0231, +0.0563), (+0.0856, +0.1126), (+0.1481, +0.1378), (+0.2105, +0.1019)],
+           [(-0.2324, +0.0316), (-0.1705, -0.0317), (-0.1080, -0.0241), (-0.0458, +0.0158),
+            (+0.0164, +0.0723), (+0.0802, +0.1333), (+0.1427, +0.1832), (+0.2051, +0.1785)]),
     "ss": ([(-0.2195, -0.0059), (-0.1778, -0.0445), (-0.1357, -0.0512), (-0.0941, -0.0371),
             (-0.0525, -0.0099), (-0.0110, +0.0248), (+0.0306, +0.0622), (+0.0722, +0.0993),
             (+0.1139, +0.1307), (+0.1556, +0.1439), (+0.1972, +0.1228), (+0.2389, +0.0627)],
@@ -330,7 +334,7 @@ DETECTOR_ZERO = {"tt": -0.023, "ss": -0.615, "ff": 0.296}
 
 # injected current against stage 1's at the ring frequency in the locking runs 15% inside
 # the slow and fast edges at 0.8 GHz, and their mean
-INJECTION_SIDES = {"tt": (0.0612, 0.1836), "ss": (0.0727, 0.1971)}
+INJECTION_SIDES = {"tt": (0.0612, 0.1836), "ss": (0.0727, 0.1971), "ff": (0.0606, 0.1777)}
 
 VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
 RC_FACTOR = {"tt": 1.00, "ss": 1.15, "ff": 0.85}
@@ -344,10 +348,7 @@ def typed_fields(corner):
     points = [[b, 0, f * 1e9] for b, f in enumerate(low)] + [[b, DAC_TOP, f * 1e9] for b, f in enumerate(high)]
     points += [[b, d, f * 1e9] for b, d, f in RING_INSIDE[corner]]
     band_low, band_high, bow, step = fit_band_law(points)
-    inside = {"tt": "loop bench (codes for 4 f_in, hand run at tt) and injection bench (curve codes, "
-                    "hand run at tt)",
-              "ss": "injection bench (curve codes, hand run at ss)",
-              "ff": "loop bench (codes for 4 f_in, hand run at ff)"}[corner]
+    inside = f"injection bench (its two curve codes, hand run at {corner})"
 
     # curves of the corner, or tt's scaled by the corner's lock range over tt's
     measured = corner in CURVES

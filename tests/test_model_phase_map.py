@@ -54,6 +54,16 @@ def test_typed_curve_gives_the_injection_benchs_range():
     assert curve.zero == pytest.approx(-0.0388, abs=5e-4)
 
 
+@pytest.mark.parametrize("corner, f_in, edges, beta", [
+    ("ss", 0.8e9, (-2.127, 5.562), 0.835), ("ss", 1.2e9, (-1.248, 7.194), 0.508),
+    ("ff", 0.8e9, (-2.009, 5.334), 0.904), ("ff", 1.2e9, (-1.316, 6.832), 0.640)])
+def test_typed_curves_at_the_corners(corner, f_in, edges, beta):
+    # injection bench, hand runs at ss and ff, as printed
+    curve = Curve.of(Params.typed(corner), f_in)
+    assert [100 * e for e in curve.lock_edges(gated=True)] == pytest.approx(edges, abs=0.003)
+    assert curve.beta == pytest.approx(beta, abs=1.5e-3)
+
+
 def test_curve_follows_the_input_between_the_two_runs():
     # the same run at 1.2 GHz: -1.182% to +7.089% gated, zero at -0.0803 cycles, slope 0.655
     params = Params.typed("tt")

@@ -2,15 +2,7 @@
 # ----------------------------------------------------------------------------
 # injector_current.py   Injected against stage current for Adler's fit
 # ----------------------------------------------------------------------------
-"""Rerun a locking run of the injection bench with current probes on ring stage 1.
-
-Usage: tools/injector_current.py RUN_DECK --corner tt --out build/hand/NAME
-
-RUN_DECK is a lockNN.sp deck that the injection bench wrote. The deck is laid again on
-this tree's circuits at the corner, zero-volt sources are placed in series with stage
-1's outputs and with the injector, and the ratio of the injected current to the stage
-current at the ring frequency is printed over the last whole skip patterns.
-"""
+"""Rerun a locking run of the injection bench with current probes on ring stage 1."""
 
 import argparse
 import os
@@ -54,7 +46,7 @@ def probed_deck(text, header, netlist):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("deck", type=Path)
+    parser.add_argument("deck", type=Path, help="a lockNN.sp deck that the injection bench wrote")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--patterns", type=int, default=1, help="skip patterns read at the end of the run")
