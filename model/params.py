@@ -374,22 +374,21 @@ def typed_fields(corner):
     # pbias from vdd to 0.377 V, still 0.47 V at 16 ns (loop deck at tt)
     bias_tau = 16e-9 / math.log((0.70 - 0.377) / (0.47 - 0.377))
 
-    where = corner
     sources = {
-        "band_low_hz":  f"ring bench, hand run at {where} (schematic), every band at DAC 0",
-        "band_high_hz": f"ring bench, hand run at {where} (schematic), every band at DAC 1023",
-        "band_points":  f"ring bench ends at {where} and codes inside the range from the {inside}",
+        "band_low_hz":  f"ring bench, hand run at {corner} (schematic), every band at DAC 0",
+        "band_high_hz": f"ring bench, hand run at {corner} (schematic), every band at DAC 1023",
+        "band_points":  f"ring bench ends at {corner} and codes inside the range from the {inside}",
         "dac_bow":      f"least-squares fit of the points inside the DAC range: {inside}",
         "band_step":    "band law at DAC 512",
-        "dac_latency":  f"carry bench, hand run at {where} (schematic): one decision at 3.33 and 5 ns strobes",
-        "dac_settle_s": f"carry bench, hand run at {where}: one-LSB step within 10% in "
+        "dac_latency":  f"carry bench, hand run at {corner} (schematic): one decision at 3.33 and 5 ns strobes",
+        "dac_settle_s": f"carry bench, hand run at {corner}: one-LSB step within 10% in "
                         f"{DAC_SETTLE_NS[corner]} ns, taken as 2.3 time constants",
         "prc_phase":    curve_run if measured else estimate,
         "prc_shift":    curve_run if measured else estimate,
         "prc_f_in_hz":  "input of the curve runs",
         "prc_high":     "the same injection bench run with 1.2 GHz input" + ("" if measured else ", scaled as prc_shift (estimate)"),
-        "zero_correction_pct": f"injection bench, clean-clone CI run at {where} (schematic), worst of 0.8 and 1.2 GHz",
-        "lock_range_pct": f"injection bench, clean-clone CI run at {where} (schematic), worst of 0.8 and 1.2 GHz",
+        "zero_correction_pct": f"injection bench, clean-clone CI run at {corner} (schematic), worst of 0.8 and 1.2 GHz",
+        "lock_range_pct": f"injection bench, clean-clone CI run at {corner} (schematic), worst of 0.8 and 1.2 GHz",
         "doubler_skew_s": "doubler bench, hand runs at the ss_cold and ff_hot crossings (schematic): "
                           "0.000 ps between the parities; taken at every corner (estimate)",
         "injection_ratio": (f"tools/injector_current.py on the injection bench's two locking runs at {corner} with "
