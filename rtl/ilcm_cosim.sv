@@ -29,12 +29,15 @@ module ilcm_cosim #(
   logic       lol;
   logic       cal_fail;
 
-  // Register port is not driven in co-simulation
+  // Register port and trims are not driven in co-simulation
   /* verilator lint_off UNUSEDSIGNAL */
   logic [7:0] prdata;
+  logic [4:0] dcc_trim;
+  logic [4:0] bb_trim;
   /* verilator lint_on UNUSEDSIGNAL */
 
   ilcm_logic #(
+    .PRESET_START (1),
     .PRESET_BAND (PRESET_BAND),
     .PRESET_DAC  (PRESET_DAC),
     .PRESET_DCC  (PRESET_DCC),
@@ -60,6 +63,8 @@ module ilcm_cosim #(
     .prdata      (prdata),
     .dcc_code    (dcc_code),
     .dcc_chop    (dcc_chop),
+    .dcc_trim    (dcc_trim),
+    .bb_trim     (bb_trim),
     .band        (band),
     .dac         (dac),
     .inj_en      (inj_en),

@@ -1,17 +1,22 @@
 // ----------------------------------------------------------------------------
-// ilcm_logic.sv   ILCM4 start-up, tracking and status logic
+// ilcm_logic.sv   ILCM4 sequencer, tracking, lock and registers
 // ----------------------------------------------------------------------------
 
 module ilcm_logic #(
-  parameter int unsigned PRESET_BAND = 16,
-  parameter int unsigned PRESET_DAC  = 512,
-  parameter int unsigned PRESET_DCC  = 256,
-  parameter int unsigned TRACK_STEP  = 1,
-  parameter int unsigned ACQ_STEP    = TRACK_STEP,
-  parameter int unsigned INJ_DELAY   = 16,
-  parameter int unsigned DAC_WAIT    = 1,
+  parameter int unsigned PRESET_START = 0,
+  parameter int unsigned PRESET_BAND  = 16,
+  parameter int unsigned PRESET_DAC   = 512,
+  parameter int unsigned PRESET_DCC   = 256,
+  parameter int unsigned TRACK_STEP   = 1,
+  parameter int unsigned ACQ_STEP     = TRACK_STEP,
+  parameter int unsigned INJ_DELAY    = 16,
+  parameter int unsigned DAC_WAIT     = 1,
   parameter int unsigned START_LOCKED = 0,
-  parameter int unsigned PRESET_SWAP  = 0
+  parameter int unsigned PRESET_SWAP  = 0,
+  parameter int unsigned BIAS_WAIT    = 16,
+  parameter int unsigned CODE_SETTLE  = 4,
+  parameter int unsigned DCC_SETTLE   = 30,
+  parameter int unsigned LOCK_WINDOWS = 32
 ) (
   input  logic       ck_ref4,
   input  logic       ck_ring4,
@@ -31,6 +36,8 @@ module ilcm_logic #(
 
   output logic [8:0] dcc_code,
   output logic       dcc_chop,
+  output logic [4:0] dcc_trim,
+  output logic [4:0] bb_trim,
   output logic [4:0] band,
   output logic [9:0] dac,
   output logic       inj_en,
@@ -45,6 +52,10 @@ module ilcm_logic #(
   // --------------------------------------------------------------------------
   // Parameter checks
   // --------------------------------------------------------------------------
+
+  if (PRESET_START > 1) begin : g_bad_mode
+    $error("PRESET_START is 0 or 1");
+  end
 
   if (TRACK_STEP != 1 && TRACK_STEP != 2 && TRACK_STEP != 4) begin : g_bad_step
     $error("TRACK_STEP must be 1, 2 or 4");
@@ -70,22 +81,34 @@ module ilcm_logic #(
     $error("a preset code exceeds its port width");
   end
 
+  if (BIAS_WAIT < 1 || BIAS_WAIT > 255 || CODE_SETTLE < 1 || CODE_SETTLE > 15
+      || DCC_SETTLE < 4 || DCC_SETTLE > 255 || LOCK_WINDOWS < 2 || LOCK_WINDOWS > 255) begin : g_bad_timing
+    $error("a sequencer wait is out of range");
+  end
+
+  localparam bit         PRESET    = (PRESET_START != 0);
   localparam int         WAIT_BITS = $clog2(INJ_DELAY + 1);
   localparam logic [9:0] STEP      = 10'(TRACK_STEP);
   localparam logic [9:0] ACQ       = 10'(ACQ_STEP);
   localparam logic [9:0] DAC_TOP   = 10'd1023;
+  localparam logic [9:0] DAC_MID   = 10'd512;
   localparam logic [4:0] BAND_INIT = 5'(PRESET_BAND);
   localparam logic [9:0] DAC_INIT  = 10'(PRESET_DAC);
   localparam logic [8:0] DCC_INIT  = 9'(PRESET_DCC);
+  localparam logic [4:0] TRIM_MID  = 5'd16;
 
-  // Inputs that only the later sequencer, band search and DCC search use
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic unused_inputs;
-  assign unused_inputs = ^{ck_ring4, dcc_cmp, penable, pwdata};
-  /* verilator lint_on UNUSEDSIGNAL */
+  // Hop thresholds, an eighth of the DAC span from each end
+  localparam logic [9:0] HOP_LOW   = 10'd128;
+  localparam logic [9:0] HOP_HIGH  = 10'd895;
+
+  // Gain count offset from mid-scale, in DAC codes
+  localparam logic [9:0] GAIN_SPAN = 10'd384;
+
+  // ck_ring4 edges in 64 ck_ref4 cycles at lock
+  localparam logic [9:0] LOCK_COUNT = 10'd256;
 
   // --------------------------------------------------------------------------
-  // Reset synchroniser, ck_ref4 domain
+  // Reset synchronisers
   // --------------------------------------------------------------------------
 
   logic [1:0] ref_reset_sync;
@@ -100,28 +123,683 @@ module ilcm_logic #(
   // so the ck_ref4 domain may leave reset with rst_n itself.
   assign ref_rst_n = (START_LOCKED != 0) ? rst_n : ref_reset_sync[1];
 
+  logic [1:0] ring_reset_sync;
+  logic       ring_rst_n;
+
+  always_ff @(posedge ck_ring4 or negedge rst_n) begin
+    if (!rst_n) ring_reset_sync <= 2'b00;
+    else        ring_reset_sync <= {ring_reset_sync[0], 1'b1};
+  end
+
+  assign ring_rst_n = ring_reset_sync[1];
+
+  logic [1:0] reg_reset_sync;
+  logic       reg_rst_n;
+
+  always_ff @(posedge pclk or negedge rst_n) begin
+    if (!rst_n) reg_reset_sync <= 2'b00;
+    else        reg_reset_sync <= {reg_reset_sync[0], 1'b1};
+  end
+
+  assign reg_rst_n = reg_reset_sync[1];
+
   // --------------------------------------------------------------------------
-  // Injection start
+  // Ring counter, ck_ring4 domain
+  // --------------------------------------------------------------------------
+
+  logic [9:0] ring_binary;
+  logic [9:0] ring_binary_next;
+  logic [9:0] ring_gray;
+
+  assign ring_binary_next = ring_binary + 10'd1;
+
+  always_ff @(posedge ck_ring4 or negedge ring_rst_n) begin
+    if (!ring_rst_n) begin
+      ring_binary <= '0;
+      ring_gray   <= '0;
+    end else begin
+      ring_binary <= ring_binary_next;
+      ring_gray   <= ring_binary_next ^ (ring_binary_next >> 1);
+    end
+  end
+
+  // Gray code read into ck_ref4, so a sample taken mid-change is either
+  // the old or the new count
+  logic [9:0] gray_meta;
+  logic [9:0] gray_sync;
+  logic [9:0] ring_count;
+
+  always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      gray_meta <= '0;
+      gray_sync <= '0;
+    end else begin
+      gray_meta <= ring_gray;
+      gray_sync <= gray_meta;
+    end
+  end
+
+  function automatic logic [9:0] gray_to_binary(input logic [9:0] gray);
+    logic [9:0] binary;
+    binary[9] = gray[9];
+    for (int i = 8; i >= 0; i--) binary[i] = binary[i + 1] ^ gray[i];
+    return binary;
+  endfunction
+
+  assign ring_count = gray_to_binary(gray_sync);
+
+  // --------------------------------------------------------------------------
+  // Configuration from the register block
+  // --------------------------------------------------------------------------
+
+  // Control register fields (pclk domain, see the register block below)
+  logic       cfg_auto_restart;
+  logic       cfg_freeze;
+  logic       cfg_manual;
+  logic [3:0] cfg_dac_wait;
+  logic [7:0] cfg_aim;
+  logic [4:0] cfg_manual_band;
+  logic [9:0] cfg_manual_dac;
+
+  logic [29:0] shadow;
+  logic [29:0] shadow_reset;
+  logic        request;
+  logic        acknowledge;
+
+  // The ck_ref4 copy of the configuration, taken at each handshake
+  logic        ref_auto_restart;
+  logic        ref_freeze;
+  logic        ref_manual;
+  logic [3:0]  ref_dac_wait;
+  logic signed [7:0] ref_aim;
+  logic [4:0]  ref_manual_band;
+  logic [9:0]  ref_manual_dac;
+
+  // --------------------------------------------------------------------------
+  // Status snapshot handshake
+  // --------------------------------------------------------------------------
+
+  // The pclk side toggles request with a stable shadow of the configuration.
+  // The ck_ref4 side, seeing the toggle, takes the configuration, freezes a
+  // snapshot of the status and toggles acknowledge; the pclk side copies the
+  // frozen snapshot once acknowledge arrives. No field is ever read while it
+  // changes, so a multi-bit read never mixes two codes.
+  logic [2:0]  request_sync;
+  logic [1:0]  acknowledge_sync;
+  logic [44:0] snapshot;
+  logic [44:0] status_now;
+  logic [44:0] status_read;
+
+  always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      request_sync <= '0;
+      acknowledge  <= 1'b0;
+      snapshot     <= '0;
+      {ref_manual_dac, ref_manual_band, ref_aim, ref_dac_wait, ref_manual, ref_freeze,
+       ref_auto_restart} <= shadow_reset;
+    end else begin
+      request_sync <= {request_sync[1:0], request};
+      if (request_sync[2] != request_sync[1]) begin
+        snapshot    <= status_now;
+        acknowledge <= request_sync[1];
+        {ref_manual_dac, ref_manual_band, ref_aim, ref_dac_wait, ref_manual, ref_freeze,
+         ref_auto_restart} <= shadow;
+      end
+    end
+  end
+
+  always_ff @(posedge pclk or negedge reg_rst_n) begin
+    if (!reg_rst_n) begin
+      acknowledge_sync <= '0;
+      request          <= 1'b0;
+      shadow           <= shadow_reset;
+      status_read      <= '0;
+    end else begin
+      acknowledge_sync <= {acknowledge_sync[0], acknowledge};
+      if (acknowledge_sync[1] == request) begin
+        status_read <= snapshot;
+        shadow      <= {cfg_manual_dac, cfg_manual_band, cfg_aim, cfg_dac_wait, cfg_manual,
+                        cfg_freeze, cfg_auto_restart};
+        request     <= ~request;
+      end
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Sequencer
+  // --------------------------------------------------------------------------
+
+  typedef enum logic [1:0] {
+    SEQ_BIAS, SEQ_CALIBRATE, SEQ_TRACK, SEQ_FAIL
+  } sequence_state_t;
+
+  sequence_state_t sequence_state;
+  logic [7:0]      bias_timer;
+  logic            legs_start;
+  logic            acquisition_done;
+  logic            acquisition_fail;
+  logic            duty_done;
+  logic            tracking;
+  logic            failure;
+  logic [1:0]      restarts;
+  logic            fail_flag;
+
+  always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      sequence_state <= SEQ_BIAS;
+      bias_timer     <= 8'(BIAS_WAIT);
+      legs_start     <= 1'b0;
+      restarts       <= 2'd0;
+      fail_flag      <= 1'b0;
+    end else begin
+      legs_start <= 1'b0;
+      case (sequence_state)
+        SEQ_BIAS: begin
+          if (bias_timer == 8'd0) begin
+            sequence_state <= SEQ_CALIBRATE;
+            legs_start     <= 1'b1;
+          end else begin
+            bias_timer <= bias_timer - 8'd1;
+          end
+        end
+
+        SEQ_CALIBRATE: begin
+          if (acquisition_fail) begin
+            sequence_state <= SEQ_FAIL;
+            fail_flag      <= 1'b1;
+          end else if (acquisition_done && duty_done && !legs_start) begin
+            sequence_state <= SEQ_TRACK;
+          end
+        end
+
+        SEQ_TRACK: begin
+          if (failure && ref_auto_restart) begin
+            if (restarts == 2'd3) begin
+              sequence_state <= SEQ_FAIL;
+              fail_flag      <= 1'b1;
+            end else begin
+              sequence_state <= SEQ_BIAS;
+              bias_timer     <= 8'(BIAS_WAIT);
+              restarts       <= restarts + 2'd1;
+            end
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+  assign tracking = PRESET ? 1'b0 : (sequence_state == SEQ_TRACK);
+
+  // --------------------------------------------------------------------------
+  // Count windows
+  // --------------------------------------------------------------------------
+
+  typedef enum logic [1:0] {COUNT_IDLE, COUNT_SETTLE, COUNT_WINDOW} count_state_t;
+
+  count_state_t count_state;
+  logic         count_go;
+  logic         count_long;
+  logic [3:0]   count_settle;
+  logic [5:0]   count_timer;
+  logic [9:0]   count_first;
+  logic [9:0]   count_value;
+  logic         count_done;
+
+  always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      count_state  <= COUNT_IDLE;
+      count_settle <= '0;
+      count_timer  <= '0;
+      count_first  <= '0;
+      count_value  <= '0;
+      count_done   <= 1'b0;
+    end else begin
+      count_done <= 1'b0;
+      case (count_state)
+        COUNT_IDLE: begin
+          if (count_go) begin
+            count_state  <= COUNT_SETTLE;
+            count_settle <= 4'(CODE_SETTLE);
+          end
+        end
+
+        COUNT_SETTLE: begin
+          if (count_settle == 4'd0) begin
+            count_state <= COUNT_WINDOW;
+            count_first <= ring_count;
+            count_timer <= count_long ? 6'd63 : 6'd31;
+          end else begin
+            count_settle <= count_settle - 4'd1;
+          end
+        end
+
+        default: begin
+          if (count_timer == 6'd0) begin
+            count_state <= COUNT_IDLE;
+            count_value <= ring_count - count_first;
+            count_done  <= 1'b1;
+          end else begin
+            count_timer <= count_timer - 6'd1;
+          end
+        end
+      endcase
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Divider
+  // --------------------------------------------------------------------------
+
+  logic        divide_go;
+  logic [23:0] divide_numerator;
+  logic [13:0] divide_denominator;
+  logic [23:0] divide_quotient;
+  logic [13:0] divide_remainder;
+  logic [4:0]  divide_bit;
+  logic        divide_busy;
+  logic        divide_done;
+  logic [14:0] divide_trial;
+
+  logic [23:0] divide_shift;
+
+  assign divide_trial = {divide_remainder[13:0], divide_shift[23]};
+
+  always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      divide_quotient  <= '0;
+      divide_remainder <= '0;
+      divide_bit       <= '0;
+      divide_busy      <= 1'b0;
+      divide_done      <= 1'b0;
+    end else begin
+      divide_done <= 1'b0;
+      if (divide_go) begin
+        divide_quotient  <= '0;
+        divide_remainder <= '0;
+        divide_bit       <= 5'd23;
+        divide_busy      <= 1'b1;
+      end else if (divide_busy) begin
+        if (divide_trial >= {1'b0, divide_denominator}) begin
+          divide_remainder <= 14'(divide_trial - {1'b0, divide_denominator});
+          divide_quotient  <= {divide_quotient[22:0], 1'b1};
+        end else begin
+          divide_remainder <= divide_trial[13:0];
+          divide_quotient  <= {divide_quotient[22:0], 1'b0};
+        end
+        if (divide_bit == 5'd0) begin
+          divide_busy <= 1'b0;
+          divide_done <= 1'b1;
+        end
+        divide_bit <= divide_bit - 5'd1;
+      end
+    end
+  end
+
+  // numerator shifts out MSB first
+  always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
+    if (!ref_rst_n) divide_shift <= '0;
+    else if (divide_go) divide_shift <= divide_numerator;
+    else if (divide_busy) divide_shift <= divide_shift << 1;
+  end
+
+  // --------------------------------------------------------------------------
+  // Acquisition leg
+  // --------------------------------------------------------------------------
+
+  typedef enum logic [3:0] {
+    ACQ_IDLE, ACQ_SEARCH, ACQ_HOME, ACQ_NEIGHBOUR, ACQ_GAIN, ACQ_CODE, ACQ_STEP_SIZE, ACQ_DONE,
+    ACQ_FAIL
+  } acquisition_state_t;
+
+  acquisition_state_t acquisition_state;
+  logic [4:0]  search_result;
+  logic [2:0]  search_bit;
+  logic [4:0]  search_trial;
+  logic [4:0]  acq_band;
+  logic [9:0]  acq_dac;
+  logic [9:0]  home_count;
+  logic [9:0]  neighbour_count;
+  logic [9:0]  kept_count;
+  logic        gain_up;
+  logic [9:0]  band_step;
+  logic [13:0] target;
+  logic [13:0] count16;
+  logic [13:0] count32;
+  logic [14:0] home_error;
+  logic [14:0] kept_error;
+  logic [14:0] gain_delta;
+  logic [14:0] band_delta;
+
+  // Target in sixteenths of a count over 64 cycles: 4096 is 4 f_in, and the
+  // aim register adds 2^-12 of it per LSB.
+  assign target  = 14'(4096 + int'(ref_aim));
+  assign count16 = {count_value, 4'b0000};
+  assign count32 = {count_value[8:0], 5'b00000};
+
+  function automatic logic [14:0] distance(input logic [13:0] a, input logic [13:0] b);
+    return (a >= b) ? {1'b0, a - b} : {1'b0, b - a};
+  endfunction
+
+  assign search_trial    = search_result | (5'd1 << search_bit);
+  assign home_error      = distance({home_count, 4'b0000}, target);
+  assign kept_error      = distance({kept_count, 4'b0000}, target);
+  assign gain_delta      = distance(count16, {kept_count, 4'b0000});
+  assign band_delta      = distance({neighbour_count, 4'b0000}, {home_count, 4'b0000});
+
+  always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      acquisition_state <= ACQ_IDLE;
+      search_result     <= '0;
+      search_bit        <= '0;
+      acq_band          <= BAND_INIT;
+      acq_dac           <= DAC_MID;
+      home_count        <= '0;
+      neighbour_count   <= '0;
+      kept_count        <= '0;
+      gain_up           <= 1'b0;
+      band_step         <= '0;
+      count_go          <= 1'b0;
+      count_long        <= 1'b0;
+      divide_go         <= 1'b0;
+      divide_numerator  <= '0;
+      divide_denominator <= '0;
+    end else begin
+      count_go  <= 1'b0;
+      divide_go <= 1'b0;
+      case (acquisition_state)
+        ACQ_IDLE: begin
+          if (legs_start) begin
+            if (ref_manual) begin
+              acq_band          <= ref_manual_band;
+              acq_dac           <= ref_manual_dac;
+              acquisition_state <= ACQ_DONE;
+            end else begin
+              search_result     <= '0;
+              search_bit        <= 3'd4;
+              acq_band          <= 5'd16;
+              acq_dac           <= DAC_MID;
+              count_go          <= 1'b1;
+              count_long        <= 1'b0;
+              acquisition_state <= ACQ_SEARCH;
+            end
+          end
+        end
+
+        // successive approximation on the band, 32-cycle windows
+        ACQ_SEARCH: begin
+          if (count_done) begin
+            if (count32 <= target) search_result <= search_trial;
+            if (search_bit == 3'd0) begin
+              acq_band          <= (count32 <= target) ? search_trial : search_result;
+              count_long        <= 1'b1;
+              acquisition_state <= ACQ_HOME;
+            end else begin
+              search_bit <= search_bit - 3'd1;
+              acq_band   <= ((count32 <= target) ? search_trial : search_result)
+                            | (5'd1 << (search_bit - 3'd1));
+            end
+            count_go <= 1'b1;
+          end
+        end
+
+        // the found band and its neighbour on 64 cycles each, keep the nearer
+        ACQ_HOME: begin
+          if (count_done) begin
+            home_count <= count_value;
+            if ((count16 <= target && acq_band != 5'd31) || acq_band == 5'd0) begin
+              acq_band <= acq_band + 5'd1;
+            end else begin
+              acq_band <= acq_band - 5'd1;
+            end
+            search_result     <= acq_band;
+            count_go          <= 1'b1;
+            acquisition_state <= ACQ_NEIGHBOUR;
+          end
+        end
+
+        ACQ_NEIGHBOUR: begin
+          if (count_done) begin
+            neighbour_count <= count_value;
+            if (distance(count16, target) < home_error) begin
+              kept_count <= count_value;
+              gain_up    <= (count16 < target);
+              acq_dac    <= (count16 < target) ? DAC_MID + GAIN_SPAN : DAC_MID - GAIN_SPAN;
+            end else begin
+              kept_count <= home_count;
+              acq_band   <= search_result;
+              gain_up    <= ({home_count, 4'b0000} < target);
+              acq_dac    <= ({home_count, 4'b0000} < target) ? DAC_MID + GAIN_SPAN : DAC_MID - GAIN_SPAN;
+            end
+            count_go          <= 1'b1;
+            acquisition_state <= ACQ_GAIN;
+          end
+        end
+
+        // DAC gain from a second count, then one calculated code
+        ACQ_GAIN: begin
+          if (count_done) begin
+            if ((gain_up && count_value <= kept_count) || (!gain_up && count_value >= kept_count)) begin
+              acquisition_state <= ACQ_FAIL;
+            end else begin
+              divide_numerator   <= 24'(kept_error) * 24'(GAIN_SPAN) + 24'(gain_delta >> 1);
+              divide_denominator <= gain_delta[13:0];
+              divide_go          <= 1'b1;
+              acquisition_state  <= ACQ_CODE;
+            end
+          end
+        end
+
+        ACQ_CODE: begin
+          if (divide_done) begin
+            if (divide_quotient > (gain_up ? 24'd511 : 24'd512)) begin
+              acquisition_state <= ACQ_FAIL;
+            end else begin
+              acq_dac            <= gain_up ? DAC_MID + divide_quotient[9:0] : DAC_MID - divide_quotient[9:0];
+              divide_numerator   <= 24'(band_delta) * 24'(GAIN_SPAN) + 24'(gain_delta >> 1);
+              divide_go          <= 1'b1;
+              acquisition_state  <= ACQ_STEP_SIZE;
+            end
+          end
+        end
+
+        ACQ_STEP_SIZE: begin
+          if (divide_done) begin
+            band_step         <= (divide_quotient > 24'd1023) ? 10'd1023 : divide_quotient[9:0];
+            acquisition_state <= ACQ_DONE;
+          end
+        end
+
+        default: ;
+      endcase
+
+      // a restart begins the leg again
+      if (sequence_state == SEQ_BIAS) acquisition_state <= ACQ_IDLE;
+    end
+  end
+
+  assign acquisition_done = (acquisition_state == ACQ_DONE);
+  assign acquisition_fail = (acquisition_state == ACQ_FAIL);
+
+  // --------------------------------------------------------------------------
+  // Detector offset trim
+  // --------------------------------------------------------------------------
+
+  // With injection off the replica and the free copy move alike, so the
+  // four-input comparator sees its own offset alone. The trim steps against
+  // each decision, every second cycle because a new code reaches the next
+  // decision but one, and stops after four reversals in a row.
+  logic [4:0] bb_trim_code;
+  logic [1:0] trim_phase;
+  logic [2:0] reversals;
+  logic       trim_last;
+  logic       trim_stepped;
+  logic       trim_active;
+
+  assign trim_active = (sequence_state == SEQ_CALIBRATE) && !acquisition_done && !acquisition_fail
+                       && !ref_manual && reversals != 3'd4;
+
+  always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      bb_trim_code <= TRIM_MID;
+      trim_phase   <= '0;
+      reversals    <= '0;
+      trim_last    <= 1'b0;
+      trim_stepped <= 1'b0;
+    end else if (legs_start) begin
+      trim_phase   <= '0;
+      reversals    <= '0;
+      trim_stepped <= 1'b0;
+    end else if (trim_active) begin
+      if (trim_phase != 2'd3) begin
+        trim_phase <= trim_phase + 2'd1;
+      end else begin
+        trim_phase <= 2'd2;
+        if (bb_cross && bb_trim_code != 5'd0)   bb_trim_code <= bb_trim_code - 5'd1;
+        if (!bb_cross && bb_trim_code != 5'd31) bb_trim_code <= bb_trim_code + 5'd1;
+        if (trim_stepped && bb_cross != trim_last) reversals <= reversals + 3'd1;
+        else                                       reversals <= '0;
+        trim_last    <= bb_cross;
+        trim_stepped <= 1'b1;
+      end
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Duty-correction leg
+  // --------------------------------------------------------------------------
+
+  // A search in each chop state, then the mean code, so the comparator's
+  // offset cancels. Tracking then takes one decision in each chop state: when
+  // they agree the code steps, and when they disagree the offset trim steps.
+  typedef enum logic [2:0] {
+    DUTY_IDLE, DUTY_SEARCH, DUTY_MEAN, DUTY_TRACK_FIRST, DUTY_TRACK_SECOND
+  } duty_state_t;
+
+  duty_state_t duty_state;
+  logic [8:0]  duty_code;
+  logic [8:0]  duty_result;
+  logic [8:0]  duty_first;
+  logic [3:0]  duty_bit;
+  logic        duty_chop;
+  logic [7:0]  duty_timer;
+  logic [4:0]  duty_trim;
+  logic        duty_high;
+  logic        duty_first_high;
+
+  // the comparator reads the detector swapped while chop is set
+  assign duty_high = dcc_cmp ^ duty_chop;
+
+  always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      duty_state      <= DUTY_IDLE;
+      duty_code       <= 9'd256;
+      duty_result     <= '0;
+      duty_first      <= '0;
+      duty_bit        <= '0;
+      duty_chop       <= 1'b0;
+      duty_timer      <= '0;
+      duty_trim       <= TRIM_MID;
+      duty_first_high <= 1'b0;
+      duty_done       <= 1'b0;
+    end else if (legs_start) begin
+      duty_state  <= DUTY_SEARCH;
+      duty_code   <= 9'd256;
+      duty_result <= '0;
+      duty_bit    <= 4'd8;
+      duty_chop   <= 1'b0;
+      duty_timer  <= 8'(DCC_SETTLE - 1);
+      duty_done   <= 1'b0;
+    end else begin
+      case (duty_state)
+        DUTY_SEARCH: begin
+          if (duty_timer != 8'd0) begin
+            duty_timer <= duty_timer - 8'd1;
+          end else begin
+            duty_timer <= 8'(DCC_SETTLE - 1);
+            if (duty_bit == 4'd0) begin
+              if (!duty_chop) begin
+                duty_first  <= duty_high ? duty_result : duty_code;
+                duty_result <= '0;
+                duty_code   <= 9'd256;
+                duty_bit    <= 4'd8;
+                duty_chop   <= 1'b1;
+              end else begin
+                duty_result <= duty_high ? duty_result : duty_code;
+                duty_state  <= DUTY_MEAN;
+              end
+            end else begin
+              duty_result <= duty_high ? duty_result : duty_code;
+              duty_code   <= (duty_high ? duty_result : duty_code) | (9'd1 << (duty_bit - 4'd1));
+              duty_bit    <= duty_bit - 4'd1;
+            end
+          end
+        end
+
+        DUTY_MEAN: begin
+          duty_code  <= 9'(({1'b0, duty_first} + {1'b0, duty_result} + 10'd1) >> 1);
+          duty_chop  <= 1'b0;
+          duty_done  <= 1'b1;
+          duty_state <= DUTY_TRACK_FIRST;
+        end
+
+        DUTY_TRACK_FIRST: begin
+          if (duty_timer != 8'd0) begin
+            duty_timer <= duty_timer - 8'd1;
+          end else begin
+            duty_first_high <= duty_high;
+            duty_chop       <= 1'b1;
+            duty_state      <= DUTY_TRACK_SECOND;
+          end
+        end
+
+        DUTY_TRACK_SECOND: begin
+          duty_chop  <= 1'b0;
+          duty_state <= DUTY_TRACK_FIRST;
+          if (duty_first_high == duty_high) begin
+            if (duty_high && duty_code != 9'd0)    duty_code <= duty_code - 9'd1;
+            if (!duty_high && duty_code != 9'd511) duty_code <= duty_code + 9'd1;
+            duty_timer <= 8'(DCC_SETTLE - 1);
+          end else begin
+            // high in chop 0 and low in chop 1 is a positive offset
+            if (duty_first_high && duty_trim != 5'd0)   duty_trim <= duty_trim - 5'd1;
+            if (!duty_first_high && duty_trim != 5'd31) duty_trim <= duty_trim + 5'd1;
+            duty_timer <= 8'd2;
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Injection start, preset mode
   // --------------------------------------------------------------------------
 
   logic [WAIT_BITS-1:0] wait_count;
+  logic                 preset_injecting;
   logic                 injecting;
   logic                 armed;
 
-  // The first bbpd decision after bb_sel rises is not valid yet, so the
-  // integrator is armed one ck_ref4 cycle after injection starts.
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      wait_count <= '0;
-      injecting  <= (START_LOCKED != 0);
-      armed      <= 1'b0;
-    end else begin
-      if (!injecting) begin
-        wait_count <= wait_count + 1'b1;
-        injecting  <= (wait_count == WAIT_BITS'(INJ_DELAY - 1));
-      end
-      armed <= injecting;
+      wait_count       <= '0;
+      preset_injecting <= (START_LOCKED != 0);
+    end else if (!preset_injecting) begin
+      wait_count       <= wait_count + 1'b1;
+      preset_injecting <= (wait_count == WAIT_BITS'(INJ_DELAY - 1));
     end
+  end
+
+  assign injecting = PRESET ? preset_injecting : tracking;
+
+  // The first bbpd decision after injection starts is not valid yet, so the
+  // integrator is armed one ck_ref4 cycle later.
+  always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
+    if (!ref_rst_n) armed <= 1'b0;
+    else            armed <= injecting;
   end
 
   // --------------------------------------------------------------------------
@@ -137,25 +815,31 @@ module ilcm_logic #(
   logic       decided;
   logic [3:0] agree;
   logic [3:0] agree_next;
+  logic [3:0] wait_decisions;
   logic       move;
+  logic [4:0] band_code;
+  logic       hop_up;
+  logic       hop_down;
+  logic       hop_pending;
+  logic       hop_start;
+  logic [9:0] hop_code;
 
   // The bbpd decisions are sampled without a synchroniser, so each one
   // reaches the DAC on the next edge. The bbpd strobe must therefore stay
   // clear of the ck_ref4 rising edge.
   assign early = bb_cross ^ bb_polarity;
 
-  // Acquisition gear: the step starts at ACQ_STEP and halves at every change of
-  // decision until it reaches TRACK_STEP, so a preset far from the detector's
-  // zero is pulled in by a search whose step keeps halving.
+  // Acquisition gear of the preset mode: the step starts at ACQ_STEP and halves
+  // at every change of decision until it reaches TRACK_STEP.
   assign step_now = (decided && early != last_early && step > STEP) ? step >> 1 : step;
 
   // A code change reaches the detector DAC_WAIT decisions late where the DAC settles
   // slower than a strobe period, so the code moves only once that many decisions in a
   // row agree; a longer run of agreeing decisions then moves it at every decision.
-  localparam logic [3:0] WAIT = 4'(DAC_WAIT);
+  assign wait_decisions = PRESET ? 4'(DAC_WAIT) : ((ref_dac_wait == 4'd0) ? 4'd1 : ref_dac_wait);
 
-  assign agree_next = (decided && early == last_early) ? ((agree < WAIT) ? agree + 4'd1 : WAIT) : 4'd1;
-  assign move       = (agree_next >= WAIT);
+  assign agree_next = (decided && early == last_early) ? ((agree < wait_decisions) ? agree + 4'd1 : wait_decisions) : 4'd1;
+  assign move       = (agree_next >= wait_decisions) && !(tracking && ref_freeze);
 
   // early means the ring leads, so the code falls (a higher code is faster)
   always_comb begin
@@ -164,19 +848,87 @@ module ilcm_logic #(
     else            dac_next = (dac_code <= DAC_TOP - step_now) ? dac_code + step_now : DAC_TOP;
   end
 
+  // Near an end of the DAC the band hops with injection on, and the DAC
+  // moves the other way by the band step.
+  assign hop_up    = tracking && armed && !hop_pending && dac_next > HOP_HIGH && band_code != 5'd31;
+  assign hop_down  = tracking && armed && !hop_pending && dac_next < HOP_LOW && band_code != 5'd0;
+  assign hop_start = hop_up || hop_down;
+
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      dac_code   <= DAC_INIT;
+      dac_code   <= PRESET ? DAC_INIT : DAC_MID;
+      band_code  <= BAND_INIT;
       step       <= ACQ;
       last_early <= 1'b0;
       decided    <= 1'b0;
       agree      <= 4'd0;
+    end else if (!PRESET && !tracking) begin
+      dac_code   <= acq_dac;
+      band_code  <= acq_band;
+      step       <= STEP;
+      last_early <= 1'b0;
+      decided    <= 1'b0;
+      agree      <= 4'd0;
     end else if (armed) begin
-      dac_code   <= dac_next;
+      if (hop_up) begin
+        dac_code  <= (dac_next >= hop_code) ? dac_next - hop_code : 10'd0;
+        band_code <= band_code + 5'd1;
+      end else if (hop_down) begin
+        dac_code  <= (10'(DAC_TOP - dac_next) >= hop_code) ? dac_next + hop_code : DAC_TOP;
+        band_code <= band_code - 5'd1;
+      end else begin
+        dac_code <= dac_next;
+      end
       step       <= step_now;
       last_early <= early;
       decided    <= 1'b1;
-      agree      <= agree_next;
+      agree      <= hop_start ? 4'd0 : agree_next;
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Band step learning
+  // --------------------------------------------------------------------------
+
+  // The code is read 64 and 128 decisions after a hop. Extrapolating that
+  // line back to the hop removes the drift that tracking follows meanwhile,
+  // so the learned step is the hop code less (2 a - b).
+  logic [6:0]  hop_timer;
+  logic        hop_was_up;
+  logic [9:0]  hop_from;
+  logic [9:0]  hop_first;
+  logic [11:0] hop_line;
+  logic [11:0] hop_learned;
+
+  assign hop_line    = {1'b0, hop_first, 1'b0} - {2'b00, dac_code};
+  assign hop_learned = hop_was_up ? {2'b00, hop_from} - hop_line : hop_line - {2'b00, hop_from};
+
+  always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      hop_code    <= '0;
+      hop_pending <= 1'b0;
+      hop_timer   <= '0;
+      hop_was_up  <= 1'b0;
+      hop_from    <= '0;
+      hop_first   <= '0;
+    end else if (!tracking) begin
+      hop_code    <= band_step;
+      hop_pending <= 1'b0;
+    end else if (armed) begin
+      if (hop_start) begin
+        hop_pending <= 1'b1;
+        hop_timer   <= '0;
+        hop_was_up  <= hop_up;
+        hop_from    <= dac_next;
+      end else if (hop_pending) begin
+        hop_timer <= hop_timer + 7'd1;
+        if (hop_timer == 7'd63) hop_first <= dac_code;
+        if (hop_timer == 7'd127) begin
+          hop_pending <= 1'b0;
+          if (!hop_learned[11] && hop_learned[10:0] >= 11'd64 && hop_learned[10:0] <= 11'd960)
+            hop_code <= hop_learned[9:0];
+        end
+      end
     end
   end
 
@@ -202,28 +954,79 @@ module ilcm_logic #(
   end
 
   // --------------------------------------------------------------------------
-  // Lock detector
+  // Lock and loss of lock
   // --------------------------------------------------------------------------
 
-  // First cut: the sum of each block of 64 decisions must lie within +/-40.
-  // The slip and band-hop conditions come with the band search.
+  // Each window holds 64 decisions and 64 cycles of ring count. Lock needs
+  // the decisions to sum within +/-40, no slip and no hop pending. A count
+  // read at a ck_ring4 edge may come out one high, so a slip is a running
+  // count error of two, and loss of lock a window that is two off.
   logic        [5:0] window_count;
   logic signed [7:0] window_sum;
   logic signed [7:0] sum_next;
   logic              lock_flag;
+  logic              lol_flag;
+  logic        [9:0] window_first;
+  logic        [9:0] window_ring;
+  logic signed [9:0] window_delta;
+  logic signed [3:0] slip_error;
+  logic signed [3:0] slip_next;
+  logic              window_slip;
+  logic              window_lost;
+  logic        [7:0] windows_unlocked;
+  logic              sum_inside;
 
-  assign sum_next = early ? window_sum - 8'sd1 : window_sum + 8'sd1;
+  assign sum_next    = early ? window_sum - 8'sd1 : window_sum + 8'sd1;
+  assign sum_inside  = (sum_next >= -8'sd40) && (sum_next <= 8'sd40);
+  assign window_ring = ring_count - window_first - LOCK_COUNT;
+  assign window_delta = signed'(window_ring);
+  assign window_lost  = (window_delta >= 10'sd2) || (window_delta <= -10'sd2);
+  assign slip_next    = slip_error + signed'(window_delta[3:0]);
+  assign window_slip  = window_lost || (slip_next >= 4'sd2) || (slip_next <= -4'sd2);
+  assign failure     = tracking && armed && window_count == 6'd63
+                       && ((lock_flag && window_lost) || (!lock_flag && windows_unlocked == 8'(LOCK_WINDOWS)));
 
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      window_count <= '0;
-      window_sum   <= '0;
-      lock_flag    <= 1'b0;
-    end else if (armed) begin
+      window_count     <= '0;
+      window_sum       <= '0;
+      lock_flag        <= 1'b0;
+      lol_flag         <= 1'b0;
+      window_first     <= '0;
+      slip_error       <= '0;
+      windows_unlocked <= '0;
+    end else if (PRESET) begin
+      if (armed) begin
+        window_count <= window_count + 1'b1;
+        if (window_count == 6'd63) begin
+          window_sum <= '0;
+          lock_flag  <= sum_inside;
+        end else begin
+          window_sum <= sum_next;
+        end
+      end
+    end else if (!tracking || !armed) begin
+      window_count     <= '0;
+      window_sum       <= '0;
+      window_first     <= ring_count;
+      slip_error       <= '0;
+      windows_unlocked <= '0;
+      if (!tracking) lock_flag <= 1'b0;
+    end else begin
       window_count <= window_count + 1'b1;
       if (window_count == 6'd63) begin
-        window_sum <= '0;
-        lock_flag  <= (sum_next >= -8'sd40) && (sum_next <= 8'sd40);
+        window_sum   <= '0;
+        window_first <= ring_count;
+        slip_error   <= window_slip ? 4'sd0 : slip_next;
+        if (!lock_flag) windows_unlocked <= windows_unlocked + 8'd1;
+        if (lock_flag && window_lost) begin
+          lock_flag <= 1'b0;
+          lol_flag  <= 1'b1;
+        end else if (!lock_flag && sum_inside && !window_slip && !window_lost && !hop_pending) begin
+          lock_flag        <= 1'b1;
+          lol_flag         <= 1'b0;
+          windows_unlocked <= '0;
+        end
       end else begin
         window_sum <= sum_next;
       end
@@ -235,66 +1038,97 @@ module ilcm_logic #(
   // --------------------------------------------------------------------------
 
   assign dac      = dac_code;
-  assign band     = BAND_INIT;
-  assign dcc_code = DCC_INIT;
-  assign dcc_chop = 1'b0;
+  assign band     = PRESET ? BAND_INIT : band_code;
+  assign dcc_code = PRESET ? DCC_INIT : duty_code;
+  assign dcc_chop = PRESET ? 1'b0 : duty_chop;
+  assign dcc_trim = PRESET ? TRIM_MID : duty_trim;
+  assign bb_trim  = PRESET ? TRIM_MID : bb_trim_code;
   assign inj_en   = injecting & ref_rst_n;
-  assign bb_sel   = injecting & ref_rst_n;
+  assign bb_sel   = PRESET ? (injecting & ref_rst_n) : (tracking || trim_active);
   assign out_swap = swap_state;
-  assign ring_en  = 1'b1;
+  assign ring_en  = PRESET ? 1'b1 : ref_rst_n;
   assign lock     = lock_flag;
-  assign lol      = 1'b0;
-  assign cal_fail = 1'b0;
+  assign lol      = PRESET ? 1'b0 : lol_flag;
+  assign cal_fail = PRESET ? 1'b0 : fail_flag;
 
   // --------------------------------------------------------------------------
-  // Register port, pclk domain
+  // Register block, pclk domain
   // --------------------------------------------------------------------------
 
-  logic [1:0]  reg_reset_sync;
-  logic        reg_rst_n;
-  logic [30:0] status;
-  logic [30:0] status_meta;
-  logic [30:0] status_sync;
-  logic [6:0]  flags_sync;
-  logic [4:0]  band_sync;
-  logic [7:0]  dac_low_sync;
-  logic [1:0]  dac_high_sync;
-  logic [7:0]  dcc_low_sync;
-  logic        dcc_high_sync;
-  logic [7:0]  read_data;
+  logic [7:0] control;
+  logic [7:0] aim;
+  logic [4:0] manual_band;
+  logic [9:0] manual_dac;
+  logic [3:0] dac_wait;
+  logic       write;
+  logic [1:0] dac_high_hold;
+  logic       dcc_high_hold;
+  logic [7:0] read_data;
 
-  always_ff @(posedge pclk or negedge rst_n) begin
-    if (!rst_n) reg_reset_sync <= 2'b00;
-    else        reg_reset_sync <= {reg_reset_sync[0], 1'b1};
-  end
+  // 27 LSB of 2^-12 is 0.66% fast
+  localparam logic [7:0] AIM_RESET = 8'd27;
 
-  assign reg_rst_n = reg_reset_sync[1];
+  assign shadow_reset = {10'd512, 5'd16, AIM_RESET, 4'(DAC_WAIT), 1'b0, 1'b0, 1'b1};
 
-  assign status = {dcc_code, band, dac, out_swap, cal_fail, lol, lock, bb_sel, inj_en, ring_en};
+  assign cfg_auto_restart = control[0];
+  assign cfg_freeze       = control[1];
+  assign cfg_manual       = control[2];
+  assign cfg_dac_wait     = dac_wait;
+  assign cfg_aim          = aim;
+  assign cfg_manual_band  = manual_band;
+  assign cfg_manual_dac   = manual_dac;
 
-  // Each bit is synchronised on its own, so a read while the DAC is tracking
-  // can mix two neighbouring codes.
+  assign write = psel && penable && pwrite;
+
   always_ff @(posedge pclk or negedge reg_rst_n) begin
     if (!reg_rst_n) begin
-      status_meta <= '0;
-      status_sync <= '0;
+      control        <= 8'h01;
+      aim            <= AIM_RESET;
+      manual_band    <= 5'd16;
+      manual_dac     <= 10'd512;
+      dac_wait       <= 4'(DAC_WAIT);
+      dac_high_hold  <= '0;
+      dcc_high_hold  <= 1'b0;
     end else begin
-      status_meta <= status;
-      status_sync <= status_meta;
+      if (write) begin
+        case (paddr)
+          4'h0: control          <= {5'b00000, pwdata[2:0]};
+          4'h1: aim              <= pwdata;
+          4'h2: manual_band      <= pwdata[4:0];
+          4'h3: manual_dac[7:0]  <= pwdata;
+          4'h4: manual_dac[9:8]  <= pwdata[1:0];
+          4'h5: dac_wait         <= pwdata[3:0];
+          default: ;
+        endcase
+      end
+
+      // reading a low byte holds its high byte for the next read
+      if (psel && penable && !pwrite && paddr == 4'hA) dac_high_hold <= status_read[25:24];
+      if (psel && penable && !pwrite && paddr == 4'hC) dcc_high_hold <= status_read[34];
     end
   end
 
-  assign {dcc_high_sync, dcc_low_sync, band_sync, dac_high_sync, dac_low_sync,
-          flags_sync} = status_sync;
+  // status: flags, band, dac, dcc_code, trims, restarts and sequencer state
+  assign status_now = {bb_trim, dcc_trim, dcc_code, dac, band, 2'(sequence_state), restarts,
+                       out_swap, cal_fail, lol, lock, bb_sel, inj_en, ring_en};
 
   always_comb begin
     case (paddr)
-      4'h0:    read_data = {1'b0, flags_sync};
-      4'h1:    read_data = {3'b000, band_sync};
-      4'h2:    read_data = dac_low_sync;
-      4'h3:    read_data = {6'b000000, dac_high_sync};
-      4'h4:    read_data = dcc_low_sync;
-      4'h5:    read_data = {7'b0000000, dcc_high_sync};
+      4'h0:    read_data = control;
+      4'h1:    read_data = aim;
+      4'h2:    read_data = {3'b000, manual_band};
+      4'h3:    read_data = manual_dac[7:0];
+      4'h4:    read_data = {6'b000000, manual_dac[9:8]};
+      4'h5:    read_data = {4'h0, dac_wait};
+      4'h6:    read_data = {4'h0, status_read[10:7]};
+      4'h7:    read_data = {3'b000, status_read[44:40]};
+      4'h8:    read_data = {1'b0, status_read[6:0]};
+      4'h9:    read_data = {3'b000, status_read[15:11]};
+      4'hA:    read_data = status_read[23:16];
+      4'hB:    read_data = {6'b000000, dac_high_hold};
+      4'hC:    read_data = status_read[33:26];
+      4'hD:    read_data = {7'b0000000, dcc_high_hold};
+      4'hE:    read_data = {3'b000, status_read[39:35]};
       default: read_data = 8'h00;
     endcase
   end
