@@ -13,7 +13,7 @@ module ilcm_logic #(
   parameter int unsigned DAC_WAIT     = 1,
   parameter int unsigned START_LOCKED = 0,
   parameter int unsigned PRESET_SWAP  = 0,
-  parameter int unsigned BIAS_WAIT    = 16,
+  parameter int unsigned BIAS_WAIT    = 32,
   parameter int unsigned CODE_SETTLE  = 4,
   parameter int unsigned DCC_SETTLE   = 30,
   parameter int unsigned LOCK_WINDOWS = 32
@@ -627,9 +627,10 @@ module ilcm_logic #(
   // --------------------------------------------------------------------------
 
   // With injection off the replica and the free copy move alike, so the
-  // four-input comparator sees its own offset alone. The trim steps against
-  // each decision, every second cycle because a new code reaches the next
-  // decision but one, and stops after four reversals in a row.
+  // four-input comparator sees its own offset alone. A higher trim code takes
+  // out a positive offset (bb_cross high). The trim steps every second cycle,
+  // because a new code reaches the next decision but one, and stops after
+  // four reversals in a row.
   logic [4:0] bb_trim_code;
   logic [1:0] trim_phase;
   logic [2:0] reversals;
@@ -656,8 +657,8 @@ module ilcm_logic #(
         trim_phase <= trim_phase + 2'd1;
       end else begin
         trim_phase <= 2'd2;
-        if (bb_cross && bb_trim_code != 5'd0)   bb_trim_code <= bb_trim_code - 5'd1;
-        if (!bb_cross && bb_trim_code != 5'd31) bb_trim_code <= bb_trim_code + 5'd1;
+        if (bb_cross && bb_trim_code != 5'd31) bb_trim_code <= bb_trim_code + 5'd1;
+        if (!bb_cross && bb_trim_code != 5'd0) bb_trim_code <= bb_trim_code - 5'd1;
         if (trim_stepped && bb_cross != trim_last) reversals <= reversals + 3'd1;
         else                                       reversals <= '0;
         trim_last    <= bb_cross;
@@ -762,9 +763,10 @@ module ilcm_logic #(
             if (!duty_high && duty_code != 9'd511) duty_code <= duty_code + 9'd1;
             duty_timer <= 8'(DCC_SETTLE - 1);
           end else begin
-            // high in chop 0 and low in chop 1 is a positive offset
-            if (duty_first_high && duty_trim != 5'd0)   duty_trim <= duty_trim - 5'd1;
-            if (!duty_first_high && duty_trim != 5'd31) duty_trim <= duty_trim + 5'd1;
+            // high in chop 0 and low in chop 1 is a positive offset, which a
+            // higher trim code takes out
+            if (duty_first_high && duty_trim != 5'd31) duty_trim <= duty_trim + 5'd1;
+            if (!duty_first_high && duty_trim != 5'd0) duty_trim <= duty_trim - 5'd1;
             duty_timer <= 8'd2;
           end
         end
