@@ -11,10 +11,11 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "ilcm_logic.sv", ROOT / "tests" / "logic_reset_tb.sv"]
 
 CASES = {
-    "defaults": {},
-    "near_top": {"PRESET_DAC": 1020, "PRESET_BAND": 31, "PRESET_DCC": 511,
+    "sequencer": {},
+    "preset": {"PRESET_START": 1},
+    "near_top": {"PRESET_START": 1, "PRESET_DAC": 1020, "PRESET_BAND": 31, "PRESET_DCC": 511,
                  "TRACK_STEP": 4, "INJ_DELAY": 1},
-    "near_bottom": {"PRESET_DAC": 1, "PRESET_BAND": 0, "PRESET_DCC": 0,
+    "near_bottom": {"PRESET_START": 1, "PRESET_DAC": 1, "PRESET_BAND": 0, "PRESET_DCC": 0,
                     "TRACK_STEP": 2, "INJ_DELAY": 3},
 }
 

@@ -16,7 +16,7 @@ module ilcm_logic #(
   parameter int unsigned BIAS_WAIT    = 32,
   parameter int unsigned CODE_SETTLE  = 4,
   parameter int unsigned DCC_SETTLE   = 30,
-  parameter int unsigned LOCK_WINDOWS = 32
+  parameter int unsigned LOCK_WINDOWS = 16
 ) (
   input  logic       ck_ref4,
   input  logic       ck_ring4,

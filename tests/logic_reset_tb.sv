@@ -6,6 +6,7 @@
 
 module logic_reset_tb;
 
+  parameter int unsigned PRESET_START = 0;
   parameter int unsigned PRESET_BAND = 16;
   parameter int unsigned PRESET_DAC  = 512;
   parameter int unsigned PRESET_DCC  = 256;
@@ -30,6 +31,8 @@ module logic_reset_tb;
   logic [7:0] prdata;
   logic [8:0] dcc_code;
   logic       dcc_chop;
+  logic [4:0] dcc_trim;
+  logic [4:0] bb_trim;
   logic [4:0] band;
   logic [9:0] dac;
   logic       inj_en;
@@ -47,6 +50,7 @@ module logic_reset_tb;
   int         cases     = 0;
 
   ilcm_logic #(
+    .PRESET_START (PRESET_START),
     .PRESET_BAND (PRESET_BAND),
     .PRESET_DAC  (PRESET_DAC),
     .PRESET_DCC  (PRESET_DCC),
@@ -68,10 +72,10 @@ module logic_reset_tb;
 
   // Icarus 13 misreads $isunknown of a wide concatenation, so the outputs
   // are gathered into one named vector first.
-  logic [44:0] observed;
+  logic [54:0] observed;
 
-  assign observed = {prdata, dcc_code, dcc_chop, band, dac, inj_en, ring_en, bb_sel, out_swap,
-                     lock, lol, cal_fail};
+  assign observed = {prdata, dcc_code, dcc_chop, dcc_trim, bb_trim, band, dac, inj_en, ring_en,
+                     bb_sel, out_swap, lock, lol, cal_fail};
 
   task automatic check_known(input string when);
     cases++;
@@ -82,10 +86,18 @@ module logic_reset_tb;
     end
   endtask
 
+  // the sequencer starts from mid-scale with the ring off; the preset start
+  // holds its presets with the ring on
+  localparam logic [9:0] RESET_DAC  = PRESET_START ? 10'(PRESET_DAC) : 10'd512;
+  localparam logic [8:0] RESET_DCC  = PRESET_START ? 9'(PRESET_DCC) : 9'd256;
+  localparam logic       RESET_RING = PRESET_START ? 1'b1 : 1'b0;
+
   task automatic check_reset_state(input string when);
     cases++;
-    if (dac !== 10'(PRESET_DAC) || band !== 5'(PRESET_BAND) || dcc_code !== 9'(PRESET_DCC)
-        || inj_en !== 1'b0 || bb_sel !== 1'b0 || out_swap !== 1'b0 || ring_en !== 1'b1) begin
+    if (dac !== RESET_DAC || band !== 5'(PRESET_BAND) || dcc_code !== RESET_DCC
+        || inj_en !== 1'b0 || bb_sel !== 1'b0 || out_swap !== 1'b0 || ring_en !== RESET_RING
+        || dcc_trim !== 5'd16 || bb_trim !== 5'd16 || dcc_chop !== 1'b0
+        || lock !== 1'b0 || lol !== 1'b0 || cal_fail !== 1'b0) begin
       failures++;
       $display("wrong reset state %s at %0t: dac=%0d band=%0d dcc_code=%0d inj_en=%b",
                when, $time, dac, band, dcc_code, inj_en);
