@@ -182,6 +182,25 @@ def drift_checks(params):
     return check
 
 
+def dither(summary, cycles=256):
+    codes = summary["trace"]["dac"][-cycles:]
+    return max(codes) - min(codes)
+
+
+def latency_checks(params, latency):
+    # a bang-bang loop with a latency of D decisions swings over about 2D + 1 steps
+    def check(summaries):
+        waited, unwaited = summaries
+        results = [(f"{waited['name']} {name}", ok, detail) for name, ok, detail in clean_lock(waited)]
+        results.append(at_zero(params, waited))
+        swing = dither(waited)
+        results.append(("dither waited out", swing <= latency + 1, f"{swing} codes pk-pk"))
+        swing = dither(unwaited)
+        results.append(("dither without the wait", swing >= 2 * latency, f"{swing} codes pk-pk"))
+        return results
+    return check
+
+
 def duty_checks(params, f_in_hz, duty, offset_v):
     def check(summaries):
         summary = summaries[0]
@@ -290,6 +309,17 @@ def cases(params):
             name = f"cold_{f_in / 1e9:.1f}ghz_phase{phase}"
             run = scenario(name, f_in, 4.4e-6, ring_phase=0.5 * phase, seed=phase + 1)
             found.append(Case(name, [(text, run)], cold_checks(params, f_in, 0.5)))
+
+    # detector comparator offset of 1 ps, trimmed with injection off
+    shifted = dataclasses.replace(params, detector_offset_s=1e-12)
+    run = scenario("detector_offset_1ps", 1.0e9, 4.4e-6, seed=3)
+    found.append(Case(run["name"], [(shifted.to_json(), run)], cold_checks(shifted, 1.0e9, 0.5)))
+
+    # a DAC latency of three decisions, waited out through the register port
+    slow = dataclasses.replace(params, dac_latency=3)
+    runs = [scenario("latency_3_waited", 1.0e9, 6e-6, writes=[{"address": 5, "data": 3}]),
+            scenario("latency_3_unwaited", 1.0e9, 6e-6)]
+    found.append(Case("dac_latency", [(slow.to_json(), run) for run in runs], latency_checks(params, 3)))
 
     # injection starting at each lock point
     half_ring = 1 / (8 * 1.0e9)

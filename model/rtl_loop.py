@@ -34,7 +34,7 @@ class ScenarioError(ValueError):
 def check_scenario(scenario):
     """Raise on a scenario that lacks a field or holds an unknown one."""
     required = {"name", "f_in_hz", "stop_s"}
-    optional = {"duty", "ring_phase", "seed", "events", "count_error"}
+    optional = {"duty", "ring_phase", "seed", "events", "count_error", "writes"}
     missing = required - set(scenario)
     unknown = set(scenario) - required - optional
     if missing or unknown:
@@ -44,6 +44,9 @@ def check_scenario(scenario):
         raise ScenarioError(f"scenario {scenario['name']!r} stops before its reset ends")
     if scenario.get("count_error", 0) not in (-1, 0, 1):
         raise ScenarioError("count_error is -1, 0 or 1")
+    for write in scenario.get("writes", []):
+        if set(write) != {"address", "data"} or not 0 <= write["address"] <= 15 or not 0 <= write["data"] <= 255:
+            raise ScenarioError(f"scenario {scenario['name']!r}: register write {write} not understood")
     kinds = {"phase_step_s", "ramp_pct_per_us", "rst_n", "f_in_hz", "duty"}
     for event in scenario.get("events", []):
         keys = set(event) - {"t_s", "until_hz", "on_injection"}
@@ -107,6 +110,34 @@ def summarise(trace, release_s):
 # ----------------------------------------------------------------------------
 # One scenario
 # ----------------------------------------------------------------------------
+
+async def register_writes(dut, writes, half_ps=5000):
+    """Write the register port at 100 MHz, then run on so the writes cross to ck_ref4."""
+    async def edge(level):
+        dut.pclk.value = level
+        await Timer(half_ps, unit="ps")
+
+    # the pclk domain leaves reset on its own second edge
+    for _ in range(4):
+        await edge(1)
+        await edge(0)
+    for write in writes:
+        dut.psel.value = 1
+        dut.pwrite.value = 1
+        dut.paddr.value = write["address"]
+        dut.pwdata.value = write["data"]
+        await edge(1)
+        await edge(0)
+        dut.penable.value = 1
+        await edge(1)
+        await edge(0)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+    for _ in range(32):
+        await edge(1)
+        await edge(0)
+
 
 class Loop:
     """Drives the clocks and decisions of ilcm_logic from one Analog."""
@@ -228,6 +259,8 @@ class Loop:
             if release_s is None and t_s >= RESET_S:
                 dut.rst_n.value = 1
                 release_s = t_s
+                if scenario.get("writes"):
+                    cocotb.start_soon(register_writes(dut, scenario["writes"]))
             self.apply("ref", 1)
             self.input_events(t_s)
             await self.advance(edge_ps + READ_DELAY_PS)

@@ -836,12 +836,22 @@ module ilcm_logic #(
   assign step_now = (decided && early != last_early && step > STEP) ? step >> 1 : step;
 
   // A code change reaches the detector DAC_WAIT decisions late where the DAC settles
-  // slower than a strobe period, so the code moves only once that many decisions in a
-  // row agree; a longer run of agreeing decisions then moves it at every decision.
+  // slower than a strobe period. The preset start moves the code only once that many
+  // decisions in a row agree. The sequencer's tracking holds the code for DAC_WAIT - 1
+  // decisions after each move, which keeps the dither to three codes, and restores a
+  // move every decision after 12 DAC_WAIT agreeing decisions so that it can follow a
+  // drift.
+  logic [3:0] hold;
+  logic [7:0] run_length;
+  logic [7:0] run_next;
+  logic       move_track;
+
   assign wait_decisions = PRESET ? 4'(DAC_WAIT) : ((ref_dac_wait == 4'd0) ? 4'd1 : ref_dac_wait);
 
   assign agree_next = (decided && early == last_early) ? ((agree < wait_decisions) ? agree + 4'd1 : wait_decisions) : 4'd1;
-  assign move       = (agree_next >= wait_decisions) && !(tracking && ref_freeze);
+  assign run_next   = (decided && early == last_early) ? ((run_length == 8'd255) ? 8'd255 : run_length + 8'd1) : 8'd1;
+  assign move_track = (hold == 4'd0 || run_next >= 8'd12 * {4'd0, wait_decisions}) && !ref_freeze;
+  assign move       = PRESET ? (agree_next >= wait_decisions) : move_track;
 
   // early means the ring leads, so the code falls (a higher code is faster)
   always_comb begin
@@ -864,6 +874,8 @@ module ilcm_logic #(
       last_early <= 1'b0;
       decided    <= 1'b0;
       agree      <= 4'd0;
+      hold       <= 4'd0;
+      run_length <= 8'd0;
     end else if (!PRESET && !tracking) begin
       dac_code   <= acq_dac;
       band_code  <= acq_band;
@@ -871,6 +883,8 @@ module ilcm_logic #(
       last_early <= 1'b0;
       decided    <= 1'b0;
       agree      <= 4'd0;
+      hold       <= 4'd0;
+      run_length <= 8'd0;
     end else if (armed) begin
       if (hop_up) begin
         dac_code  <= (dac_next >= hop_code) ? dac_next - hop_code : 10'd0;
@@ -885,6 +899,9 @@ module ilcm_logic #(
       last_early <= early;
       decided    <= 1'b1;
       agree      <= hop_start ? 4'd0 : agree_next;
+      run_length <= hop_start ? 8'd0 : run_next;
+      if (move && !hop_start) hold <= wait_decisions - 4'd1;
+      else if (hold != 4'd0)  hold <= hold - 4'd1;
     end
   end
 
