@@ -796,6 +796,29 @@ Icarus reported an unknown on a wide concatenation
    every bit is known. The reset testbench gathers the outputs into one named vector
    first.
 
+Offset trims stepped the wrong way
+   The first sequencer raised the detector trim when bb_cross was low and the duty
+   trim on a negative offset, while in the model a higher trim code takes out a
+   positive offset. Both trims ran to an end code in every cold start of the logic
+   bench. Both now step the model's way, and the cold-start cases check each trim
+   against the offset that the parameters give.
+
+Waiting for agreeing decisions kept the full dither
+   The integrator's first answer to a DAC latency of D decisions moved the code only
+   after D agreeing decisions. With a latency of three decisions in the model the code
+   still swung over 7 codes (2D + 1), the same as with no wait. Tracking now holds the
+   code for D - 1 decisions after each move, which gives 3 codes (4 codes peak to peak
+   in the logic bench's case ``dac_latency``), and moves every decision again after 12 D
+   agreeing decisions so that a drift of 1%/us is followed. The preset start of the
+   co-simulation keeps the first rule, so the transistor loop runs as before.
+
+Count monitor resolution
+   The lock and loss-of-lock monitor counts ck_ring4, so it sees a slip only once the
+   ring has gained or lost four ring cycles. A count read at a ck_ring4 edge can come
+   out one high, so a slip is a running count error of two and loss of lock a window
+   that is two counts off. Not mended, because a finer slip test would need a ring
+   clock in the logic.
+
 1.7 Measurement
 ===============
 

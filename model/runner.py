@@ -76,7 +76,10 @@ def run_many(jobs, workdir, rtl=RTL):
         result_file.unlink()
     job_file.write_text(json.dumps([{"params": text, "scenario": scenario} for text, scenario in jobs]))
 
-    path = os.pathsep.join([str(ROOT)] + [p for p in os.environ.get("PYTHONPATH", "").split(os.pathsep) if p])
+    # the runner hands its own sys.path to the simulator as PYTHONPATH, and a
+    # relative entry there would point into the test folder
+    saved = list(sys.path)
+    sys.path[:] = [str(ROOT)] + [str(Path(entry).resolve()) for entry in saved if entry]
     runner = get_runner("verilator")
     log = test_dir / "sim.log"
     try:
@@ -84,10 +87,12 @@ def run_many(jobs, workdir, rtl=RTL):
                     build_dir=build_dir,
                     test_dir=test_dir, results_xml=str(test_dir / "results.xml"),
                     extra_env={"ILCM_LOOP_JOBS": str(job_file), "ILCM_LOOP_RESULTS": str(result_file),
-                               "PYTHONPATH": path, "COCOTB_LOG_LEVEL": "WARNING"},
+                               "COCOTB_LOG_LEVEL": "WARNING"},
                     log_file=log)
     except Exception as error:
         raise RunError(f"simulation failed: {error}\n{_tail(log)}") from None
+    finally:
+        sys.path[:] = saved
     if not result_file.is_file():
         raise RunError(f"simulation wrote no results\n{_tail(log)}")
     results = json.loads(result_file.read_text())
@@ -105,6 +110,3 @@ def _tail(path):
     path = Path(path)
     return path.read_text(errors="replace")[-3000:] if path.is_file() else "(no log)"
 
-
-if __name__ == "__main__":
-    sys.path.insert(0, str(ROOT))

@@ -1,0 +1,169 @@
+.. ----------------------------------------------------------------------------
+.. logic.rst   Start-up, tracking and register logic of ILCM4
+.. ----------------------------------------------------------------------------
+
+==========
+1. Logic
+==========
+
+The logic (``rtl/ilcm_logic.sv``) calibrates the ring and the duty-cycle corrector at
+start-up, tracks the zero-correction point with a bang-bang integrator, hops band near
+an end of the DAC, and flags lock, loss of lock and a failed calibration. It runs on
+ck_ref4 (200 to 300 MHz). A Gray counter on ck_ring4 is read into ck_ref4 through two
+flops, and a register block runs on the host's pclk (up to 100 MHz). rst_n is asserted
+asynchronously and released through two flops in each domain.
+
+1.1 Start-up
+============
+
+After reset the ring is enabled and the sequencer waits 32 ck_ref4 cycles (107 to 160
+ns) for the ring DAC's bias. Two legs then run together with injection off.
+
+The duty-correction leg runs a 9-bit successive approximation in each chop state, with
+30 ck_ref4 cycles (100 ns or more) of detector settling before each decision, and
+applies the mean of the two codes, so the comparator's offset cancels in the code. It
+then tracks with one decision in each chop state every 30 cycles: when the two agree
+the code steps, and when they disagree the comparator's offset trim (dcc_trim) steps.
+
+The acquisition leg sets the DAC to mid-scale and runs a 5-bit successive
+approximation on the band with 32-cycle count windows. It counts the found band and
+its neighbour on 64 cycles each and keeps the nearer, then counts the kept band at DAC
+code 128 or 896 on 64 cycles, which gives the DAC gain, and divides once for the code
+of the target. The target is 4 f_in raised by the aim register (0.66% fast at reset).
+The same counts give the band step in DAC codes. Meanwhile the detector's offset trim
+(bb_trim) steps against each decision of the four-input comparator until the decisions
+reverse four times in a row. A code outside the DAC's range means that no band
+brackets the target, and sets cal_fail at once.
+
+Every count starts 4 cycles after its code changes. The slowest start-up, at 0.8 GHz,
+takes 577 cycles from reset release to injection (2.89 us), set by the duty leg.
+
+1.2 Tracking and lock
+=====================
+
+Injection and tracking start when both legs are done. Early is bb_cross XOR
+bb_polarity, and an early decision lowers the DAC by one code. Where the DAC's latency
+is longer than one decision (register ``dac_wait``), the code is held for
+``dac_wait - 1`` decisions after each move, and a move every decision returns after
+12 ``dac_wait`` agreeing decisions. out_swap follows bb_polarity after two equal
+decisions.
+
+When the DAC passes code 895 (or falls below 128) the band hops up (down) with
+injection on and the DAC moves the other way by the band step. The code is read 64
+and 128 decisions after the hop, and the hop code less twice the first reading plus
+the second becomes the band step for the next hop, which removes the drift that
+tracking followed meanwhile.
+
+Each window holds 64 decisions and 64 cycles of ring count, 256 counts at lock. Lock
+is declared at the end of a window whose decisions sum within +/-40, with no slip and
+no hop pending, and then holds until loss of lock. A slip is a running count error of
+two, since a count read at a ck_ring4 edge can come out one high. Loss of lock is a
+window two or more counts off. It sets lol, and with auto-restart set the sequence
+starts again. A loss of lock after the third restart, or 16 windows without lock,
+sets cal_fail with injection off.
+
+1.3 Ports
+=========
+
+The ports are those of the architecture, section 4, with the two offset trims added.
+
+====================================== ============== ========= ==========================================
+Port                                   Width          Direction Meaning
+====================================== ============== ========= ==========================================
+ck_ref4, ck_ring4, pclk                1 each         in        clocks
+rst_n                                  1              in        asynchronous reset, active low
+dcc_cmp, bb_cross, bb_polarity         1 each         in        comparator decisions
+psel, penable, pwrite, paddr, pwdata   1, 1, 1, 4, 8  in        register port (two-cycle access)
+prdata                                 8              out       read data while psel is high
+dcc_code, dcc_chop, dcc_trim           9, 1, 5        out       duty code, chop state, duty comparator trim
+bb_trim                                5              out       four-input comparator trim
+band, dac                              5, 10          out       ring codes
+inj_en, ring_en, bb_sel, out_swap      1 each         out       injection, ring enable, detector gate, swap
+lock, lol, cal_fail                    1 each         out       status
+====================================== ============== ========= ==========================================
+
+A higher trim code takes out a positive offset: bb_cross high with injection off, or a
+duty comparator that reads high in chop state 0 and low in chop state 1.
+
+1.4 Registers
+=============
+
+The table gives the register map. The pclk side asks for a status snapshot with a
+toggle and the ck_ref4 side answers with a frozen copy, taking the configuration at the
+same handshake, so no field is read while it changes. Reading the low byte of the DAC
+or duty code holds its high byte for the next read.
+
+======= ============ ====== ======== ======================================================
+Address Name         Access Reset    Fields
+======= ============ ====== ======== ======================================================
+0x0     control      rw     0x01     [0] auto-restart, [1] freeze tracking, [2] manual codes
+0x1     aim          rw     27       signed aim offset, 2^-12 of 4 f_in an LSB
+0x2     manual_band  rw     16       band used with manual codes
+0x3-4   manual_dac   rw     512      DAC code used with manual codes (low, high byte)
+0x5     dac_wait     rw     DAC_WAIT DAC latency in decisions, 1 to 15
+0x6     state        r      0        [3:2] sequencer state, [1:0] restarts
+0x7     bb_trim      r      16       detector trim
+0x8     flags        r      0        ring_en, inj_en, bb_sel, lock, lol, cal_fail, out_swap
+0x9     band         r      16       band
+0xA-B   dac          r      512      DAC code (low byte, then held high byte)
+0xC-D   dcc_code     r      256      duty code (low byte, then held high byte)
+0xE     dcc_trim     r      16       duty comparator trim
+======= ============ ====== ======== ======================================================
+
+With manual codes set, the acquisition leg applies manual_band and manual_dac and
+skips its counts and the detector trim.
+
+1.5 Preset start
+================
+
+The transistor loop bench runs the logic in d_cosim through ``rtl/ilcm_cosim.sv``,
+which sets PRESET_START. The logic then holds the preset band, DAC and duty codes with
+the ring on, starts injection INJ_DELAY cycles after reset (or at reset release with
+START_LOCKED), pulls in with a step that halves from ACQ_STEP to TRACK_STEP, waits
+DAC_WAIT agreeing decisions before a move, and flags lock by the decision sum alone.
+Its packed outputs are cycle-identical to the logic before the sequencer was added,
+which ``tools/cosim_equivalence.py`` shows by simulating both side by side in Icarus
+over random inputs in each parameter set of the loop bench and the co-simulation test.
+
+2. Verification
+===============
+
+The logic bench (``benches/logic.py``) runs the RTL under cocotb on Verilator with the
+phase-domain model as its analog, at the typical corner's parameters, and then the
+Icarus reset test. Every case checks known answers from the parameters, and the bench
+prints each missed check. The table gives the cases and the figures of a hand run
+(model, typical parameters).
+
+=========================== ================================================= ==============================================
+Case                        Checks                                            Hand run
+=========================== ================================================= ==============================================
+cold start, 24 runs         lock within 4 us, no restart, nearest band,       lock at 3.53, 2.82 and 2.35 us worst at 0.8,
+                            code within 0.5% of the aim, duty code within     1.0 and 1.2 GHz, tracking +0.04 to +0.11%
+                            one LSB, detector trim, tracking within 0.1% of   against the +0.082% zero-correction point
+                            the zero-correction point
+detector_offset_1ps         as a cold start, trim at 26                       bb_trim 25
+dac_latency                 dither with the wait at most 4 codes, without     4 and 7 codes peak to peak
+                            it at least 6
+lock_points                 injection at each lock point: both lock, out_swap both lock, ck0 within 5 ps
+                            differs, ck0 phase within 5 ps
+step_plus/minus_100ps       relock within 50 ns with ck0 kept, out_swap       7.0 and 6.8 ns
+                            toggles
+drift_1pct_per_us           two hops, no loss of lock, free-running error     0.435% at the first hop, -0.005% at the
+                            0.5% or less, second hop within 0.15%             second
+dcc_offset_plus/minus15mv   duty code within one LSB, trim at 31 or 1         met
+count_rounding              counts forced one high or low move the start by   +0.394 and +1.147% against +0.778%
+                            one count, same band, start fast of the zero
+band_edge                   target 0.2% above band 24, counts low: band 24    band 24, start +1.084%
+loss_and_restart            4% input jump: lol, one restart, lock again       one restart, relocked
+ring_short                  ring 10% short: cal_fail by 2.5 us, no lock       cal_fail, no lock
+restart_limit               four 4% jumps: three restarts, then cal_fail      three restarts, cal_fail
+=========================== ================================================= ==============================================
+
+The hop's error at the first hop comes from the acquisition's counts, each of which
+may be one count (0.39%) off, and it is the largest free-running error of the drift
+case. Later hops take the learned step.
+
+The tests in ``tests/test_logic_rtl.py`` run the sequencer's legs, register reads
+across the DAC's 511/512 carry and a short ring on an Icarus stand-in of the analog,
+and ``tests/test_logic_bench.py`` shows the bench missing on an inverted decision and
+on a decision without bb_polarity.
