@@ -13,7 +13,7 @@ from model.phase_map import TABLE, Curve, decision_threshold, skipped_slot, wrap
 CODES = ("band", "dac", "dcc_code", "dcc_chop", "dcc_trim", "bb_trim",
          "inj_en", "ring_en", "bb_sel", "out_swap")
 LIMITS = {"band": 31, "dac": DAC_TOP, "dcc_code": 511, "dcc_trim": 31, "bb_trim": 31}
-DUTY_LIMIT = 0.05            # ck duty is clipped to this far from 0 and 1
+DUTY_LIMIT   = 0.05          # ck duty is clipped to this far from 0 and 1
 BIAS_SETTLED = 30            # bias time constants after which ring_en counts as settled
 CURVE_STEPS  = 64            # blended curves between the two measured inputs
 
@@ -22,18 +22,22 @@ CURVE_STEPS  = 64            # blended curves between the two measured inputs
 class Sense:
     """What the logic samples at the next ck_ref4 edge, and the observables of the period.
 
-    f_free_hz is on the ring bench's count, as the drift row and the zero-correction
-    point are, while ring4_edges follow the whole top's ring, which runs
-    zero_correction_pct slower at the same codes.
+    dcc_cmp is 1 when ck's duty lies above 50% with dcc_chop low, and below it with
+    dcc_chop high. bb_cross XOR bb_polarity is 1 when the ring runs fast of the
+    detector's zero. f_free_hz is on the ring bench's count, as the drift row and the
+    zero-correction point are, while ring4_edges follow the whole top's ring, which runs
+    zero_correction_pct slower at the same codes. cycle_errors_s holds ck0's phase error
+    at each rising input edge of the period, the first at its start.
     """
-    dcc_cmp:       int
-    bb_cross:      int
-    bb_polarity:   int
-    ring4_edges:   list
-    period_s:      float
-    f_free_hz:     float
-    phase_error_s: float
-    slips:         int
+    dcc_cmp:        int
+    bb_cross:       int
+    bb_polarity:    int
+    ring4_edges:    list
+    period_s:       float
+    f_free_hz:      float
+    phase_error_s:  float
+    slips:          int
+    cycle_errors_s: list = dataclasses.field(default_factory=list)
 
 
 class Analog:
@@ -191,6 +195,8 @@ class Analog:
         skip = skipped_slot(self.strobes) if clocked else -1
 
         edges = []
+        cycle_errors = []
+        base = 16.0 * self.periods
         phi_start = self.phi
         theta = self.theta
         last_t = 0.0
@@ -215,6 +221,10 @@ class Analog:
             last_t = t
             if slot == 8:
                 break
+
+            # ck0 at each rising input edge, before its pulse
+            if not slot & 1:
+                cycle_errors.append(theta - base - 2.0 * slot)
 
             # skipped pulse: the detectors decide, the ring is left alone
             if slot == skip:
@@ -252,14 +262,16 @@ class Analog:
         phi_end = self.phi
         anchor = self.lock_point + 0.25
         slips = round(phi_end - anchor) - round(phi_start - anchor)
-        error = wrap_one(phi_end - self.lock_point + 0.5 * codes["out_swap"]) * ring_period
+        reference = self.lock_point - 0.5 * codes["out_swap"]
+        error = wrap_one(phi_end - reference) * ring_period
+        cycle_errors = [wrap_one(phi - reference) * ring_period for phi in cycle_errors]
         f_now = self.f_start if ring_on else 0.0
         if ring_on and self.time - self.bias_on_s < BIAS_SETTLED * bias_tau:
             f_now *= 1.0 - math.exp(-(self.time - self.bias_on_s) / bias_tau)
         offset = float(t_s) - start
         return Sense(dcc_cmp=dcc_cmp, bb_cross=self.bb_cross, bb_polarity=self.bb_polarity,
                      ring4_edges=[start + offset + e for e in edges], period_s=period,
-                     f_free_hz=f_now, phase_error_s=error, slips=slips)
+                     f_free_hz=f_now, phase_error_s=error, slips=slips, cycle_errors_s=cycle_errors)
 
     def _decide(self, theta, codes, inject, ring_period):
         """Both comparators at a skipped pulse.
