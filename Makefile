@@ -7,7 +7,7 @@ CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 RUNS    := build/runs
 
-.PHONY: all deps test check loop ring injection outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch
+.PHONY: all deps test check loop ring injection outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch rj phase-noise
 
 all: test
 
@@ -65,6 +65,15 @@ strobe: deps
 
 dac-mismatch: deps
 	$(PYTHON) tools/run_bench.py benches/dac_mismatch.py --corner $(CORNER) --out $(RUNS)/dac_mismatch_$(CORNER)
+
+# Random-jitter estimate from the ring's ISF and .noise at held bias points
+rj: deps
+	$(PYTHON) tools/run_bench.py model/noise.py --corner $(CORNER) --out $(RUNS)/rj_$(CORNER)
+
+# Output phase noise by source, from the estimate that make rj left
+phase-noise:
+	$(PYTHON) tools/plot_phase_noise.py $(RUNS)/rj_$(CORNER)/rj_estimate.json --run "make rj at $(CORNER)" \
+		--out doc/plots/phase_noise_$(CORNER).png
 
 # Each block's shortest bench at the four crossings, into $(RUNS)/crossings_RUN_NAME
 crossings: deps

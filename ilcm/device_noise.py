@@ -347,8 +347,15 @@ def input_path_noise(corner, folder, f_in_hz, jobs=2):
         raise NoiseError(f"input path run shows {trailing.size} pulses")
     results = {}
     for end in trailing[-2:]:
-        last = {node: edge_crossing(waves["time"], waves[node], corner.vdd, end)[0]
-                for node in ("xdoubler.ck_d", "xdoubler.ckb_d")}
+        # A pulse ends when its delayed line rises: ck_d after a rising input edge,
+        # ckb_d after a falling one.
+        last = {}
+        for node in ("xdoubler.ck_d", "xdoubler.ckb_d"):
+            rises = measure.crossings(waves["time"], waves[node], corner.vdd / 2, "rise")
+            rises = rises[rises < end]
+            if not rises.size:
+                raise NoiseError(f"{node} does not rise before the pulse ending at {end:.4e} s")
+            last[node] = rises[-1]
         chain, label = ((RISING_CHAIN, "rising") if last["xdoubler.ck_d"] > last["xdoubler.ckb_d"]
                         else (FALLING_CHAIN, "falling"))
         edges, seconds = chain_noise(corner, folder, f"held_{label}", body, waves, chain, corner.vdd,

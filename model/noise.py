@@ -176,6 +176,15 @@ def output_sources(record, frequency):
     return sources
 
 
+def free_running(record, frequency):
+    """Phase density of the ring without injection, every node's noise summed."""
+    x = np.asarray(record["isf"]["x"])
+    bias = record["ring_noise"]
+    white = periodic(x, bias["x"], bias["white"])
+    flicker = periodic(x, bias["x"], bias["flicker"])
+    return RING_NODES * ring_phase_noise(frequency, np.asarray(record["isf"]["gamma"]), white, flicker)
+
+
 def block_of(node):
     return "doubler" if node.startswith("xdoubler.") or node == "pulse" else "dcc"
 
