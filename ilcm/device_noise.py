@@ -51,6 +51,8 @@ def read_all(path):
         raise NoiseError(f"{path}: no waveform written")
     with path.open() as handle:
         names = handle.readline().split()
+        if not names:
+            raise NoiseError(f"{path}: empty waveform file")
         try:
             table = np.loadtxt(handle, ndmin=2)
         except ValueError as error:

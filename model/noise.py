@@ -3,6 +3,7 @@
 # noise.py   Random-jitter estimate from the ring ISF and device noise
 # ----------------------------------------------------------------------------
 
+import argparse
 import json
 import math
 import re
@@ -17,6 +18,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ilcm import device_noise, isf, measure, spice, tuning  # noqa: E402
+from model import transfer  # noqa: E402
+from model.params import Params  # noqa: E402
+from model.phase_map import Curve  # noqa: E402
 
 F_LOW_HZ      = 10e3
 F_HIGH_HZ     = 500e6
@@ -25,7 +29,6 @@ F_IN_HZ       = 0.8e9        # slowest input: the longest ring cycle and the low
 RING_NODES    = 8            # every ring node carries the same load, so the same ISF and noise
 RING_BIAS     = 12           # bias points over one ring cycle
 DEFAULT_BETA  = 0.8          # least per-pulse correction measured on the first transistor loop
-BETA_CEILING  = 0.99
 RING_DRIVEN   = (("vdd", "vdd_lane", "ring_en") + tuning.HELD_LOW + tuple(f"band{k}" for k in range(5))
                  + tuple(f"dac{k}" for k in range(10)))
 NOTE          = "estimate from simulated sensitivities (ISF) and device noise (.noise), not a noise simulation"
@@ -74,41 +77,22 @@ def edge_timing(frequency, variance_s2, flicker_s2, edge_rate_hz):
 # ----------------------------------------------------------------------------
 # Injection shaping
 # ----------------------------------------------------------------------------
-# First-order shaping of the per-pulse map: the ring's own noise is high-passed and the
-# pulse timing low-passed at the corner where a correction beta a pulse restores the
-# phase. It stands in until the model's injection transfer functions are used here.
 
-def injection_corner_hz(beta, pulse_rate_hz):
-    if not 0 < beta <= 1 or pulse_rate_hz <= 0:
-        raise RjError(f"per-pulse correction {beta} or pulse rate {pulse_rate_hz} out of range")
-    return -math.log(1 - min(beta, BETA_CEILING)) * pulse_rate_hz / (2 * math.pi)
+def shaping(beta, f_in_hz, frequency):
+    """(input, ring) power gains to the output from the per-pulse map's transfer functions.
 
-
-def ring_shaping(frequency, corner_hz):
-    frequency = np.asarray(frequency, dtype=float)
-    return frequency ** 2 / (frequency ** 2 + corner_hz ** 2)
+    The ungated map is used, because the gated one is sampled once a ck_ref4 period and
+    its Nyquist frequency lies below 500 MHz.
+    """
+    source, ring = transfer.injection(beta, f_in_hz, gated=False)
+    return transfer.magnitude(source, frequency) ** 2, transfer.magnitude(ring, frequency) ** 2
 
 
-def input_shaping(frequency, corner_hz):
-    frequency = np.asarray(frequency, dtype=float)
-    return corner_hz ** 2 / (frequency ** 2 + corner_hz ** 2)
-
-
-def beta_from_params(params):
+def beta_of(params, f_in_hz):
     """(beta, source) from the phase-response curve of the parameters, else the default."""
-    phase = np.asarray(getattr(params, "prc_phase", None) or [], dtype=float)
-    shift = np.asarray(getattr(params, "prc_shift", None) or [], dtype=float)
-    if params is None or phase.size < 3 or phase.shape != shift.shape:
+    if params is None:
         return DEFAULT_BETA, "default"
-    order = np.argsort(phase)
-    phase, shift = phase[order], shift[order]
-    slopes = np.diff(shift) / np.diff(phase)
-    crossings = [k for k in range(len(shift) - 1) if shift[k] <= 0 < shift[k + 1] or shift[k] >= 0 > shift[k + 1]]
-    restoring = [k for k in crossings if slopes[k] > 0]
-    if not restoring:
-        raise RjError("the phase-response curve has no restoring zero")
-    k = min(restoring, key=lambda k: abs(phase[k]))
-    return float(np.clip(slopes[k], 1e-3, 1.0)), f"{params.corner} phase-response curve"
+    return float(Curve.of(params, f_in_hz).beta), f"{params.corner} phase-response curve"
 
 
 # ----------------------------------------------------------------------------
@@ -146,14 +130,13 @@ def jitter_budget(sources, frequency):
 def output_sources(record, frequency):
     """{source: output timing density} from a stored estimate."""
     f_out = record["ring_hz"]
-    corner_hz = injection_corner_hz(record["beta"], 2 * record["f_in_hz"])
+    input_gain, ring_gain = shaping(record["beta"], record["f_in_hz"], frequency)
     gamma = np.asarray(record["isf"]["gamma"])
     x = np.asarray(record["isf"]["x"])
     bias = record["ring_noise"]
     white = periodic(x, bias["x"], bias["white"])
     flicker = periodic(x, bias["x"], bias["flicker"])
-    to_time = RING_NODES / (2 * math.pi * f_out) ** 2
-    shaped = ring_shaping(frequency, corner_hz) * to_time
+    shaped = ring_gain * RING_NODES / (2 * math.pi * f_out) ** 2
     none = np.zeros_like(white)
     sources = {
         "ring white": shaped * ring_phase_noise(frequency, gamma, white, none),
@@ -166,7 +149,7 @@ def output_sources(record, frequency):
                             for edges in record["input_path"].values()])
         flick = np.mean([sum(e["flicker_s2"] for e in edges if block_of(e["node"]) == block)
                          for edges in record["input_path"].values()])
-        sources[block] = input_shaping(frequency, corner_hz) * edge_timing(
+        sources[block] = input_gain * edge_timing(
             frequency, variance, flick, 2 * record["f_in_hz"])
 
     # converters and output swap on ck0's rising edges
@@ -291,7 +274,7 @@ def rj_estimate(header_lines, netlist_lines, corner, workdir, params=None, f_in_
     path, seconds = device_noise.input_path_noise(corner, workdir / "input", f_in_hz, jobs)
     cpu += seconds
 
-    beta, beta_source = beta_from_params(params)
+    beta, beta_source = beta_of(params, f_in_hz)
     record = {
         "note": NOTE, "corner": corner.name, "f_in_hz": f_in_hz, "ring_hz": sensitivity.frequency_hz,
         "band": band, "dac": dac, "beta": beta, "beta_source": beta_source,
@@ -324,8 +307,14 @@ def tune_cpu(folder):
 # ----------------------------------------------------------------------------
 
 def main():
+    parser = argparse.ArgumentParser(description="Random-jitter estimate at the corner that run_bench lays")
+    parser.add_argument("--no-params", action="store_true",
+                        help="tune the ring with a run of its own and take beta as the default, "
+                        "not the corner's typed parameters")
+    options = parser.parse_args()
     corner = spice.corner_from_env()
-    record = rj_estimate([], [], corner, corner.folder)
+    params = None if options.no_params else Params.typed(corner.name)
+    record = rj_estimate([], [], corner, corner.folder, params)
     print(f"# rj_ps is an {NOTE}")
     print(f"# corner {record['corner']}, input {record['f_in_hz'] / 1e9:.2f} GHz, ring {record['ring_hz'] / 1e9:.4f} GHz "
           f"at band {record['band']} code {record['dac']}, per-pulse correction {record['beta']:.2f} "

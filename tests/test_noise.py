@@ -101,25 +101,22 @@ def test_edge_timing_is_flat_twice_the_variance_over_the_rate():
 # Injection shaping
 # ----------------------------------------------------------------------------
 
-def test_shaping_splits_at_the_corner():
-    corner_hz = noise.injection_corner_hz(0.5, 1.6e9)
-    assert corner_hz == pytest.approx(math.log(2) * 1.6e9 / (2 * math.pi))
-    frequency = np.array([1e5, corner_hz, 1e10])
-    total = noise.ring_shaping(frequency, corner_hz) + noise.input_shaping(frequency, corner_hz)
-    np.testing.assert_allclose(total, 1.0)
-    assert noise.ring_shaping(corner_hz, corner_hz) == pytest.approx(0.5)
-    assert noise.ring_shaping(1e5, corner_hz) < 1e-6
+def test_full_reset_passes_the_input_and_differences_the_ring():
+    frequency = np.array([1e4, 1e8, 4e8])
+    input_gain, ring_gain = noise.shaping(1.0 - 1e-12, 0.8e9, frequency)
+    np.testing.assert_allclose(input_gain, 1.0, rtol=1e-9)
+    np.testing.assert_allclose(ring_gain, 4 * np.sin(math.pi * frequency / 1.6e9) ** 2, rtol=1e-6)
 
 
-def test_beta_from_the_curve_slope():
-    class Curve:
-        corner = "tt"
-        prc_phase = [-0.2, -0.1, 0.0, 0.1, 0.2]
-        prc_shift = [-0.14, -0.07, 0.0, 0.07, 0.14]
-    beta, source = noise.beta_from_params(Curve())
-    assert beta == pytest.approx(0.7)
-    assert "tt" in source
-    assert noise.beta_from_params(None) == (noise.DEFAULT_BETA, "default")
+def test_partial_correction_high_passes_the_ring():
+    input_gain, ring_gain = noise.shaping(0.5, 0.8e9, np.array([1e4, 1e9 * 0.79]))
+    assert input_gain[0] == pytest.approx(1.0, rel=1e-6)
+    assert ring_gain[0] == pytest.approx((2 * math.pi * 1e4 / 1.6e9) ** 2 / 0.25, rel=1e-4)
+    assert ring_gain[1] > 1.0 > input_gain[1]
+
+
+def test_beta_without_parameters_is_the_default():
+    assert noise.beta_of(None, 0.8e9) == (noise.DEFAULT_BETA, "default")
 
 
 # ----------------------------------------------------------------------------
@@ -219,3 +216,56 @@ def test_converters_alone_known_answer():
 def test_silent_chip_fails():
     with pytest.raises(RjError):
         noise.summarise(record(0.0))
+
+
+# ----------------------------------------------------------------------------
+# Edge chains and waveform files
+# ----------------------------------------------------------------------------
+
+def ramp(time, start, width, rising=True, vdd=0.7):
+    level = np.clip((time - start) / width, 0, 1) * vdd
+    return level if rising else vdd - level
+
+
+def test_chain_walks_back_from_the_last_edge():
+    time = np.arange(0, 1e-9, 1e-13)
+    waves = {"time": time,
+             "a": ramp(time, 100e-12, 40e-12) - ramp(time, 600e-12, 40e-12) + 0.7,
+             "b": ramp(time, 130e-12, 20e-12, rising=False) + ramp(time, 630e-12, 20e-12),
+             "c": ramp(time, 160e-12, 20e-12) - ramp(time, 660e-12, 20e-12) + 0.7}
+    waves["a"] -= 0.7
+    waves["c"] -= 0.7
+    points = device_noise.chain_points(waves, ("a", "b", "c"), 0.7, 700e-12)
+    assert [p[0] for p in points] == ["a", "b", "c"]
+    np.testing.assert_allclose([p[1] for p in points], [620e-12, 640e-12, 670e-12], atol=1e-15)
+    np.testing.assert_allclose([p[2] for p in points], [-0.7 / 40e-12, 0.7 / 20e-12, -0.7 / 20e-12], rtol=1e-6)
+    np.testing.assert_allclose(points[0][3], 0.4 * 40e-12, rtol=1e-3)
+
+
+def test_chain_without_an_edge_fails():
+    time = np.arange(0, 1e-9, 1e-13)
+    waves = {"time": time, "a": np.zeros_like(time), "b": ramp(time, 500e-12, 20e-12)}
+    with pytest.raises(NoiseError):
+        device_noise.chain_points(waves, ("a", "b"), 0.7, 900e-12)
+    with pytest.raises(NoiseError, match="no waveform"):
+        device_noise.chain_points(waves, ("a", "z"), 0.7, 900e-12)
+
+
+def test_waveform_file_of_all_vectors(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time            xcore.s2p       time            vdd#branch      xcore.xn#dint\n"
+                    " 0.0e+00  0.1  0.0e+00  1e-4  0.3\n 1.0e-12  0.2  1.0e-12  1e-4  0.3\n")
+    waves = device_noise.read_all(path)
+    assert sorted(waves) == ["time", "xcore.s2p"]
+    assert device_noise.state_at(waves, 0.5e-12)["xcore.s2p"] == pytest.approx(0.15)
+    with pytest.raises(NoiseError):
+        device_noise.state_at(waves, 2e-12)
+
+
+@pytest.mark.parametrize("text", ["", " time xcore.s2p\n 0.0 0.1 7\n", " time xcore.s2p\n 0.0 abc\n",
+                                  " time xcore.s2p\n 0.0 nan\n"])
+def test_garbled_waveform_file_fails(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(NoiseError):
+        device_noise.read_all(path)
