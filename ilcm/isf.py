@@ -23,13 +23,19 @@ KICK_CHARGE_C  = 150e-18     # about 4% of the node's charge swing
 KICK_WIDTH_S   = 2e-12       # triangle, short against the 300 ps ring cycle
 LEAD_CYCLES    = 2           # free cycles before the first kick
 SETTLE_S       = tuning.SETTLE_NEAR_S
+SETTLE_RUN_S   = 4e-9        # run from the start state before the bias run
+SETTLE_STEPS   = tuning.STEPS_A_CYCLE
 STEPS_A_CYCLE  = 80
 BIAS_STEPS     = 200         # time steps a cycle of the bias run
 BIAS_CYCLES    = 2.2
 
+RING_DRIVEN    = (("vdd", "vdd_lane", "ring_en") + tuning.HELD_LOW + tuple(f"band{k}" for k in range(5))
+                  + tuple(f"dac{k}" for k in range(10)))
+
 # Checks
 LINEAR_TOL     = 0.2         # doubled kick against the others, share of the largest |Gamma|
 RESIDUAL_SHARE = 0.25        # fit residual against the median phase step
+CREEP_LIMIT    = 3e-3        # ring period after the kicks against before them
 
 
 class IsfError(spice.SpiceError):
@@ -161,11 +167,12 @@ def fit_offsets(series, kick_times, period_guess, skip=SKIP_CYCLES):
 
 
 def isf_from_kicks(waves, kick_times, charges, period_guess, doubled=-1):
-    """Isf fields (x, gamma, linear ratio, residual, frequency) from one kicked run.
+    """Isf fields (x, gamma, linear ratio, residual, frequency, period creep) from one kicked run.
 
     The last kick carries twice the charge at the phase of an earlier one, which must
     give the same Gamma within LINEAR_TOL of the largest |Gamma|.
     """
+    kick_times = np.asarray(kick_times, dtype=float)
     rise, fall = pair_crossings(waves, KICKED_PAIR)
     other_rise, other_fall = pair_crossings(waves, OTHER_PAIR)
     start = waves["time"][0] + SETTLE_S
@@ -175,7 +182,16 @@ def isf_from_kicks(waves, kick_times, charges, period_guess, doubled=-1):
     # phase step and phase of each kick
     delay = np.diff(offsets)
     gamma = -2 * math.pi * delay / period / np.asarray(charges)
-    x = np.mod((np.asarray(kick_times) - series_offset[0] - offsets[:-1]) / period, 1.0)
+    x = np.mod((kick_times - series_offset[0] - offsets[:-1]) / period, 1.0)
+
+    # period creep from the free cycles before the first kick to those after the last
+    before = np.diff(series[0][series[0] < kick_times[0]])
+    after = np.diff(series[0][series[0] > kick_times[-1] + SKIP_CYCLES * period])
+    if before.size < 1 or after.size < 1:
+        raise IsfError("no free ring cycle before the first kick or after the last")
+    creep = after.mean() / before.mean() - 1
+    if abs(creep) > CREEP_LIMIT:
+        raise IsfError(f"ring period moved {creep:+.3%} over the kicked run: not settled")
 
     steps = np.abs(delay[:doubled])
     if residual > RESIDUAL_SHARE * np.median(steps):
@@ -190,7 +206,7 @@ def isf_from_kicks(waves, kick_times, charges, period_guess, doubled=-1):
     if abs(ratio) > LINEAR_TOL:
         raise IsfError(f"doubled kick gives Gamma {gamma[doubled]:.4e} against {expected:.4e} rad/C "
                        f"({ratio:+.1%} of the largest): kicks not small enough to be linear")
-    return x[:doubled], gamma[:doubled], ratio, residual, 1 / period
+    return x[:doubled], gamma[:doubled], ratio, residual, 1 / period, creep
 
 
 # ----------------------------------------------------------------------------
@@ -235,6 +251,17 @@ def measure_isf(corner, folder, band, dac, start, f_hz, kicks=KICKS, charge=KICK
     period = 1 / f_hz
     cpu = 0.0
 
+    # The ring's period still creeps for some ns after a start from rest, and a period
+    # that moves through the kicked run reads as a slope of Gamma over the cycle (its
+    # rms read 57% high at tt from a state 2.5 ns after rest). The state is carried on
+    # first.
+    deck = transient(corner, band, dac, start, period / SETTLE_STEPS, SETTLE_RUN_S, "settle_wave.txt", "all")
+    log, seconds = spice.run(deck, folder, "isf_settle")
+    cpu += seconds
+    settled = device_noise.read_all(folder / "settle_wave.txt")
+    start = device_noise.state_at(settled, settled["time"][-1], RING_DRIVEN)
+    (folder / "settle_wave.txt").unlink()
+
     # bias run
     bias_stop = SETTLE_S + BIAS_CYCLES * period
     deck = transient(corner, band, dac, start, period / BIAS_STEPS, bias_stop, "bias_wave.txt", "all")
@@ -264,7 +291,7 @@ def measure_isf(corner, folder, band, dac, start, f_hz, kicks=KICKS, charge=KICK
     log, seconds = spice.run(deck, folder, "isf_kicks")
     cpu += seconds
     waves = measure.read_wrdata(folder / "isf_wave.txt")
-    x, gamma, ratio, residual, frequency = isf_from_kicks(waves, times, charges, period)
+    x, gamma, ratio, residual, frequency, creep = isf_from_kicks(waves, times, charges, period)
     order = np.argsort(x)
-    result = Isf(x[order], gamma[order], frequency, band, dac, ratio, residual, cpu)
+    result = Isf(x[order], gamma[order], frequency, band, dac, ratio, residual, cpu, extra={"creep": creep})
     return result, bias

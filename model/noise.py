@@ -17,7 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ilcm import device_noise, isf, measure, spice, tuning  # noqa: E402
+from ilcm import device_noise, isf, measure, spice  # noqa: E402
 from model import transfer  # noqa: E402
 from model.params import Params  # noqa: E402
 from model.phase_map import Curve  # noqa: E402
@@ -29,8 +29,6 @@ F_IN_HZ       = 0.8e9        # slowest input: the longest ring cycle and the low
 RING_NODES    = 8            # every ring node carries the same load, so the same ISF and noise
 RING_BIAS     = 12           # bias points over one ring cycle
 DEFAULT_BETA  = 0.8          # least per-pulse correction measured on the first transistor loop
-RING_DRIVEN   = (("vdd", "vdd_lane", "ring_en") + tuning.HELD_LOW + tuple(f"band{k}" for k in range(5))
-                 + tuple(f"dac{k}" for k in range(10)))
 NOTE          = "estimate from simulated sensitivities (ISF) and device noise (.noise), not a noise simulation"
 
 
@@ -224,7 +222,7 @@ def ring_noise(corner, folder, bias, period, band, dac, jobs=2):
 
     def one(k):
         instant = rise[0] + x[k] * period
-        state = device_noise.state_at(bias, instant, RING_DRIVEN)
+        state = device_noise.state_at(bias, instant, isf.RING_DRIVEN)
         return device_noise.run_held(corner, folder, f"held_ring_{k:02d}", body, state, [isf.KICKED], instant)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -242,7 +240,7 @@ def converter_noise(corner, folder, bias, band, dac, jobs=2):
         raise RjError("the bias run shows no rising edge of ck0")
     edges, seconds = device_noise.chain_noise(
         corner, folder, "held_converter", isf.ring_body(corner, band, dac), bias, device_noise.CONVERTER_CHAIN,
-        corner.vdd, rising[-1] + 1e-15, RING_DRIVEN, device_noise.CONVERTER_FREE, jobs)
+        corner.vdd, rising[-1] + 1e-15, isf.RING_DRIVEN, device_noise.CONVERTER_FREE, jobs)
     if edges[0].window_s <= 0 or min(e.window_s for e in edges) <= 0:
         raise RjError("a converter node shows no edge window")
     return edges, seconds
@@ -280,7 +278,7 @@ def rj_estimate(header_lines, netlist_lines, corner, workdir, params=None, f_in_
         "band": band, "dac": dac, "beta": beta, "beta_source": beta_source,
         "isf": {"node": sensitivity.node, "x": sensitivity.x.tolist(), "gamma": sensitivity.gamma.tolist(),
                 "rms": sensitivity.rms, "dc": sensitivity.dc, "linear_ratio": sensitivity.linear_ratio,
-                "residual_s": sensitivity.residual_s},
+                "residual_s": sensitivity.residual_s, "creep": sensitivity.extra["creep"]},
         "ring_noise": ring,
         "converters": [asdict(edge) for edge in converters],
         "input_path": {label: [asdict(edge) for edge in edges] for label, edges in path.items()},

@@ -28,18 +28,22 @@ def schedule(kicks=isf.KICKS):
     return times, [CHARGE] * kicks + [2 * CHARGE]
 
 
-def kicked_waves(times, charges, gamma=true_gamma, doubled_gain=2.0):
-    """Pairs of sines whose phase jumps by gamma(x) q at each kick (x from the s2 rising crossing)."""
+def kicked_waves(times, charges, gamma=true_gamma, doubled_gain=2.0, drift=0.0):
+    """Pairs of sines whose phase jumps by gamma(x) q at each kick (x from the s2 rising crossing).
+
+    drift is the fractional fall of the ring frequency over the run.
+    """
     time = np.arange(0, times[-1] + 4 * PERIOD, 0.5e-12)
+    creep = -math.pi * F_RING * drift * time ** 2 / time[-1]
     phase = np.zeros_like(time)
     jumps = []
     for k, (kick, charge) in enumerate(zip(times, charges)):
-        before = 2 * math.pi * F_RING * kick + (sum(jumps) if jumps else 0.0)
+        before = 2 * math.pi * F_RING * kick + np.interp(kick, time, creep) + (sum(jumps) if jumps else 0.0)
         x = (before / (2 * math.pi)) % 1.0
         step = gamma(x) * CHARGE * (doubled_gain if charge > CHARGE else 1.0)
         jumps.append(step)
         phase[time >= kick] += step
-    argument = 2 * math.pi * F_RING * time + phase
+    argument = 2 * math.pi * F_RING * time + creep + phase
     return {
         "time": time,
         "xcore.s2p": 0.35 + 0.3 * np.sin(argument), "xcore.s2n": 0.35 - 0.3 * np.sin(argument),
@@ -53,8 +57,10 @@ def kicked_waves(times, charges, gamma=true_gamma, doubled_gain=2.0):
 
 def test_gamma_known_answer():
     times, charges = schedule()
-    x, gamma, ratio, residual, frequency = isf_from_kicks(kicked_waves(times, charges), times, charges, PERIOD)
+    x, gamma, ratio, residual, frequency, creep = isf_from_kicks(kicked_waves(times, charges), times, charges,
+                                                                 PERIOD)
     assert frequency == pytest.approx(F_RING, rel=1e-6)
+    assert abs(creep) < 1e-9
     assert len(x) == isf.KICKS
     np.testing.assert_allclose(gamma, true_gamma(x), atol=0.01 * SCALE)
     assert abs(ratio) < 0.01
@@ -73,6 +79,12 @@ def test_rms_and_dc_of_a_cosine():
     result = Isf(x, gamma, F_RING, 0, 0, 0.0, 0.0)
     assert result.dc == pytest.approx(0.4 * SCALE, rel=0.03)
     assert result.rms == pytest.approx(SCALE * math.sqrt(0.16 + 0.5), rel=0.03)
+
+
+def test_unsettled_ring_fails():
+    times, charges = schedule()
+    with pytest.raises(IsfError, match="not settled"):
+        isf_from_kicks(kicked_waves(times, charges, drift=-5e-3), times, charges, PERIOD)
 
 
 def test_nonlinear_doubled_kick_fails():
