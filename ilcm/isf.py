@@ -17,7 +17,8 @@ OTHER_PAIR     = ("xcore.s0p", "xcore.s0n")
 
 # Kick schedule
 KICKS          = 20          # regular kicks, one a 1/KICKS step of phase
-CYCLES_APART   = 3           # ring cycles from one kick to the next
+CYCLES_APART   = 3           # least whole ring cycles from one kick to the next
+PHASE_STRIDE   = 7           # kicks step round the cycle in 7/20 steps, not in order
 SKIP_CYCLES    = 1.0         # crossings this soon after a kick are not fitted
 KICK_CHARGE_C  = 150e-18     # about 4% of the node's charge swing
 KICK_WIDTH_S   = 2e-12       # triangle, short against the 300 ps ring cycle
@@ -36,6 +37,7 @@ RING_DRIVEN    = (("vdd", "vdd_lane", "ring_en") + tuning.HELD_LOW + tuple(f"ban
 LINEAR_TOL     = 0.2         # doubled kick against the others, share of the largest |Gamma|
 RESIDUAL_SHARE = 0.25        # fit residual against the median phase step
 CREEP_LIMIT    = 3e-3        # ring period after the kicks against before them
+DRIFT_TERMS    = 1           # powers of time beyond the first in the crossing fit
 
 
 class IsfError(spice.SpiceError):
@@ -88,6 +90,20 @@ def ring_body(corner, band, dac, load=None):
     return "\n".join(keep) + "\n"
 
 
+def kick_schedule(first, period, charge, kicks=KICKS):
+    """(times, charges) of the kicks: kicks at phases k * PHASE_STRIDE / kicks round the
+    cycle, then one of twice the charge at the first kick's phase.
+
+    The phases are visited out of order so that a slow drift of the ring's period, which
+    the fit can only take out in part, does not turn into a slope of Gamma over the cycle.
+    """
+    phases = [(k * PHASE_STRIDE) % kicks / kicks for k in range(kicks)] + [0.0]
+    times = [first]
+    for previous, phase in zip(phases, phases[1:]):
+        times.append(times[-1] + (CYCLES_APART + (phase - previous) % 1.0) * period)
+    return times, [charge] * kicks + [2 * charge]
+
+
 def kick_source(times, charges, node=KICKED, width=KICK_WIDTH_S):
     """A current source of triangular kicks into node, one charge at each time."""
     points = ["0 0"]
@@ -129,41 +145,60 @@ def pair_crossings(waves, pair):
             measure.crossings(waves["time"], difference, 0.0, "fall"))
 
 
-def fit_offsets(series, kick_times, period_guess, skip=SKIP_CYCLES):
-    """Common period, offset of each series and of each segment between kicks.
+def fit_offsets(series, kick_times, period_guess, skip=SKIP_CYCLES, drift_terms=None):
+    """Period, offset of each series and of each segment between kicks, fit residual
+    and the fitted drift of the crossings as a function of time.
 
     Each series holds one crossing a cycle. A crossing is modelled as period times its
-    cycle count, plus the series' own offset, plus the offset of the segment it falls
-    in; the first segment's offset is zero. Crossings within skip cycles after a kick
-    are left out while the ring's amplitude recovers.
+    cycle count, plus a slow drift (powers of time), plus the series' own offset, plus
+    the offset of the segment it falls in; the first segment's offset is zero.
+    Crossings within skip cycles after a kick are left out while the ring's amplitude
+    recovers.
     """
+    drift_terms = DRIFT_TERMS if drift_terms is None else drift_terms
     kick_times = np.asarray(kick_times, dtype=float)
     segments = len(kick_times) + 1
+    for s, crossings in enumerate(series):
+        if len(crossings) < 2 * segments:
+            raise IsfError(f"series {s} has {len(crossings)} crossings for {segments} segments")
+    begin = min(np.asarray(c)[0] for c in series)
+    span = max(np.asarray(c)[-1] for c in series) - begin
+
+    # columns: period, drift powers, series offsets, segment offsets
+    first_segment = 1 + drift_terms + len(series)
     rows, targets = [], []
     for s, crossings in enumerate(series):
-        crossings = np.asarray(crossings, dtype=float)
-        if crossings.size < 2 * segments:
-            raise IsfError(f"series {s} has {crossings.size} crossings for {segments} segments")
-        for count, time in enumerate(crossings):
+        for count, time in enumerate(np.asarray(crossings, dtype=float)):
             segment = int(np.searchsorted(kick_times, time))
             if segment and time - kick_times[segment - 1] < skip * period_guess:
                 continue
-            row = np.zeros(1 + len(series) + segments - 1)
+            row = np.zeros(first_segment + segments - 1)
             row[0] = count
-            row[1 + s] = 1
+            for power in range(drift_terms):
+                row[1 + power] = ((time - begin) / span) ** (power + 2)
+            row[1 + drift_terms + s] = 1
             if segment:
-                row[len(series) + segment] = 1
+                row[first_segment + segment - 1] = 1
             rows.append(row)
-            targets.append(time)
+            targets.append(time / period_guess)
     matrix, targets = np.array(rows), np.array(targets)
-    solution, *_ = np.linalg.lstsq(matrix, targets, rcond=None)
-    used = {int(np.argmax(row[len(series) + 1:])) + 1 for row in matrix if row[len(series) + 1:].any()}
+    used = {int(np.argmax(row[first_segment:])) + 1 for row in matrix if row[first_segment:].any()}
     if used != set(range(1, segments)):
         raise IsfError(f"segments {sorted(set(range(1, segments)) - used)} hold no settled crossing")
-    residual = targets - matrix @ solution
-    period = solution[0]
-    offsets = np.concatenate([[0.0], solution[1 + len(series):]])
-    return period, solution[1:1 + len(series)], offsets, float(np.sqrt(np.mean(residual ** 2)))
+
+    # solved in units of the period, which keeps the columns of one size
+    solution, *_ = np.linalg.lstsq(matrix, targets, rcond=None)
+    residual = (targets - matrix @ solution) * period_guess
+    solution = solution * period_guess
+    weights = solution[1:1 + drift_terms]
+
+    def drift(time):
+        scaled = (np.asarray(time, dtype=float) - begin) / span
+        return sum(weight * scaled ** (power + 2) for power, weight in enumerate(weights))
+
+    offsets = np.concatenate([[0.0], solution[first_segment:]])
+    return (solution[0], solution[1 + drift_terms:first_segment], offsets,
+            float(np.sqrt(np.mean(residual ** 2))), drift)
 
 
 def isf_from_kicks(waves, kick_times, charges, period_guess, doubled=-1):
@@ -177,12 +212,12 @@ def isf_from_kicks(waves, kick_times, charges, period_guess, doubled=-1):
     other_rise, other_fall = pair_crossings(waves, OTHER_PAIR)
     start = waves["time"][0] + SETTLE_S
     series = [np.asarray(c)[np.asarray(c) > start] for c in (rise, fall, other_rise, other_fall)]
-    period, series_offset, offsets, residual = fit_offsets(series, kick_times, period_guess)
+    period, series_offset, offsets, residual, drift = fit_offsets(series, kick_times, period_guess)
 
     # phase step and phase of each kick
     delay = np.diff(offsets)
     gamma = -2 * math.pi * delay / period / np.asarray(charges)
-    x = np.mod((kick_times - series_offset[0] - offsets[:-1]) / period, 1.0)
+    x = np.mod((kick_times - drift(kick_times) - series_offset[0] - offsets[:-1]) / period, 1.0)
 
     # period creep from the free cycles before the first kick to those after the last
     before = np.diff(series[0][series[0] < kick_times[0]])
@@ -245,7 +280,7 @@ def measure_isf(corner, folder, band, dac, start, f_hz, kicks=KICKS, charge=KICK
 
     A bias run of a little over one cycle from the running state writes every node; the
     kicked run starts from the same state, and its kicks are placed against the bias
-    run's crossings so that they sweep one cycle in 1/kicks steps.
+    run's crossings so that they cover one cycle in 1/kicks steps.
     """
     folder = Path(folder)
     period = 1 / f_hz
@@ -274,11 +309,7 @@ def measure_isf(corner, folder, band, dac, start, f_hz, kicks=KICKS, charge=KICK
         raise IsfError("bias run shows fewer than two rising crossings of the kicked pair")
     period = float(rise[1] - rise[0])
 
-    # kick schedule: regular kicks, then twice the charge at the first kick's phase
-    first = rise[0] + LEAD_CYCLES * period
-    times = [first + k * (CYCLES_APART + 1 / kicks) * period for k in range(kicks)]
-    times.append(first + (kicks * CYCLES_APART + 1) * period)
-    charges = [charge] * kicks + [2 * charge]
+    times, charges = kick_schedule(rise[0] + LEAD_CYCLES * period, period, charge, kicks)
     stop = times[-1] + (CYCLES_APART + 1) * period
     fragment = folder / "isf_kicks.inc"
     fragment.write_text(kick_source(times, charges))

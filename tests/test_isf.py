@@ -22,10 +22,7 @@ def true_gamma(x):
 
 
 def schedule(kicks=isf.KICKS):
-    first = isf.SETTLE_S + isf.LEAD_CYCLES * PERIOD
-    times = [first + k * (isf.CYCLES_APART + 1 / kicks) * PERIOD for k in range(kicks)]
-    times.append(first + (kicks * isf.CYCLES_APART + 1) * PERIOD)
-    return times, [CHARGE] * kicks + [2 * CHARGE]
+    return isf.kick_schedule(isf.SETTLE_S + isf.LEAD_CYCLES * PERIOD, PERIOD, CHARGE, kicks)
 
 
 def kicked_waves(times, charges, gamma=true_gamma, doubled_gain=2.0, drift=0.0):
@@ -79,6 +76,30 @@ def test_rms_and_dc_of_a_cosine():
     result = Isf(x, gamma, F_RING, 0, 0, 0.0, 0.0)
     assert result.dc == pytest.approx(0.4 * SCALE, rel=0.03)
     assert result.rms == pytest.approx(SCALE * math.sqrt(0.16 + 0.5), rel=0.03)
+
+
+def test_period_drift_is_fitted_out(monkeypatch):
+    # a ring that slows by 0.1% over the run, as the restarted ring deck does
+    times, charges = schedule()
+    waves = kicked_waves(times, charges, drift=1e-3)
+    x, gamma, ratio, residual, frequency, creep = isf_from_kicks(waves, times, charges, PERIOD)
+    np.testing.assert_allclose(gamma, true_gamma(x), atol=0.02 * SCALE)
+    assert creep == pytest.approx(1e-3, rel=0.1)
+
+    # without the drift term the same run fails its doubled kick
+    monkeypatch.setattr(isf, "DRIFT_TERMS", 0)
+    with pytest.raises(IsfError, match="linear"):
+        isf_from_kicks(waves, times, charges, PERIOD)
+
+
+def test_kicks_cover_the_cycle_out_of_order():
+    times, charges = schedule()
+    steps = np.diff(times) / PERIOD
+    assert np.all(steps >= isf.CYCLES_APART) and np.all(steps < isf.CYCLES_APART + 1)
+    phases = np.mod(np.array(times) - times[0], PERIOD) / PERIOD
+    np.testing.assert_allclose(np.sort(phases[:-1]), np.arange(isf.KICKS) / isf.KICKS, atol=1e-9)
+    assert phases[-1] == pytest.approx(0.0, abs=1e-9) or phases[-1] == pytest.approx(1.0)
+    assert charges[-1] == 2 * charges[0]
 
 
 def test_unsettled_ring_fails():

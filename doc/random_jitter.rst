@@ -1,0 +1,170 @@
+.. ----------------------------------------------------------------------------
+.. random_jitter.rst   Random-jitter estimate of the clock outputs
+.. ----------------------------------------------------------------------------
+
+=========================
+1. Random-jitter estimate
+=========================
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+random jitter of ILCM4 is an estimate from simulated sensitivities and device noise. It
+is never taken from a noiseless run. The ring's impulse sensitivity function (ISF) comes
+from small charge kicks in one transient, and the noise of every source comes from
+``.noise`` with the circuit frozen at bias points read from a transient. The phase
+noise of each source is shaped by injection and integrated from 10 kHz to 500 MHz into
+rj_ps, the rms jitter of ck0. ``model.noise.rj_estimate`` gives the figure with each
+source's share, and ``make rj`` runs it by hand at one corner.
+
+1.1 Ring sensitivity
+====================
+
+The ring deck with every load that the ring carries in the top (converters, output
+swap, lane loads, ring divider and detector, injection off) is tuned to 4 f_in, with the
+band and code from the corner's parameters or from a short tuning run. The running state
+is carried on for 4 ns, and a bias run of a little over one cycle from there writes
+every node. A second run
+from the same state puts triangular charge kicks into s2p and reads the phase after
+each kick from the zero crossings of stages 0 and 2, fitted with one period for the whole
+run and one offset for each interval between kicks. Gamma is the phase advance per
+coulomb. The kicks are placed against the bias run's crossings so that they sweep one
+cycle. The last kick carries twice the charge at the phase of the first, and Gamma from
+it must agree with the others within 20% of the largest, so the kicks are linear. The
+ring's period must not creep by more than 0.3% from the free cycles before the first
+kick to those after the last, because the fit takes a creeping period for kicks. A run
+started 2.5 ns after rest crept 0.38% and read Gamma's rms 57% high at tt. Settled
+starts still creep 0.1 to 0.2%, and two of them at tt read Gamma's rms within 15% of
+each other.
+
+The table gives the settings of the kicked run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Setting
+     - Value
+     - Reason
+   * - Kicks
+     - 20, then one of twice the charge
+     - one a 1/20 step of phase
+   * - Charge a kick
+     - 150 aC
+     - about 4% of the node's charge swing, and a phase step ten times the fit residual
+   * - Kick width
+     - 2 ps
+     - short against the 300 ps ring cycle
+   * - Ring cycles between kicks
+     - 3
+     - crossings in the first cycle after a kick are not fitted
+   * - Time steps a ring cycle
+     - 80
+     - 2.6 CPU minutes for the kicked run
+
+Every ring node carries the same load, so the ISF and the noise of s2p stand for all
+eight nodes, and their contributions add in power.
+
+1.2 Device noise
+================
+
+Every node of the deck is held by a voltage source at its value at one instant, and the
+node of interest is held through a 0 V source whose current a noiseless transresistance
+reads. ``.noise`` on that output gives the short-circuit noise current into the node,
+which is fitted as a white part plus a flicker part over 1 kHz to 1 GHz. The current
+through the hold source is the node's charging current at that instant, and a second
+operating point 2 mV higher gives the node's own conductance. KLU breaks ``.noise``, so
+these decks keep the default solver.
+
+The ring's noise is taken at 12 points of one cycle of the bias run. Its white part
+enters through the rms of Gamma weighted by the noise at each phase, its flicker part
+through their mean, which is why the large DC part of Gamma matters for close-in noise.
+
+The input path (receiver, the three skew cells and the outputs of dcc_skew, the
+doubler's delay lines, XOR, gate and pulse driver, with the corrector's detector, the
+reference divider and the ring's injector gate as loads) runs for four input periods at
+0.8 GHz from a 50 ohm source with 30 ps edges. The converter and output swap of ck0
+are read from the ring's bias run. For each node on the path of an edge, held at its
+crossing, a charge put on the node moves the crossing by the charge over the charging
+current, and decays with the node's own time constant over the time since the node left
+its rail. For an RC node this is kT/C over the slope squared. Each edge's white variance
+is spread evenly up to half its edge rate.
+
+1.3 Injection shaping and integration
+=====================================
+
+Each injected pulse removes a share beta of the ring's phase error, so the ring's own
+noise reaches the output through the per-pulse map's high-pass and the pulse timing
+through its low-pass. Both come from the model's injection transfer functions, taken
+once a pulse (f_p = 2 f_in) because the map sampled once a ck_ref4 period has its
+Nyquist frequency below 500 MHz. Beta is the slope of the corner's phase-response curve
+at its restoring zero, 0.80 to 0.83 at 0.8 GHz input, and 0.8 where no parameters are
+given. The converters add at the output without shaping. The estimate is made at
+0.8 GHz input, the longest ring cycle and the lowest pulse rate.
+
+1.4 Results
+===========
+
+The table gives the estimate at each corner from hand runs of ``model/noise.py`` through
+``tools/run_bench.py`` (schematic, first-order injection shaping with beta 0.8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Ring at 4 f_in (GHz), band and code
+     - 3.1994, 14, 475
+     - SS_RING
+     - FF_RING
+   * - Gamma of s2p, rms and DC (1e14 rad/C)
+     - 1.000, 0.431
+     - SS_GAMMA
+     - FF_GAMMA
+   * - Ring L(f) free-running at 1 MHz (dBc/Hz)
+     - TT_L1M
+     - SS_L1M
+     - FF_L1M
+   * - Pulse jitter a pulse, rising and falling input edge (ps)
+     - 2.46, 2.72
+     - SS_PULSE
+     - FF_PULSE
+   * - rj_ps (estimate)
+     - 1.775
+     - SS_RJ
+     - FF_RJ
+   * - Share: ring white, ring flicker (%)
+     - 2.89, 0.00
+     - SS_RING_SHARE
+     - FF_RING_SHARE
+   * - Share: corrector, doubler, converters (%)
+     - 96.27, 0.62, 0.21
+     - SS_REST_SHARE
+     - FF_REST_SHARE
+   * - CPU minutes, with a tuning run of its own
+     - 5.85
+     - SS_CPU
+     - FF_CPU
+
+The specification's limit is 4 ps (3 ps stretch). The corrector's skew cells dominate:
+each of their RC nodes (340 kohm into about 1 fF) carries about 2 mV of kT/C noise on a
+ramp of about 1.2 mV/ps, so each cell adds 1.2 to 1.5 ps to every edge and the three
+together about 2.3 ps a pulse, above the 1.5 ps that the architecture gives the
+corrector and doubler (design failures, section 1.10).
+
+.. image:: plots/phase_noise_tt.png
+
+The plot is made by ``make phase-noise`` (``tools/plot_phase_noise.py``) from the tt
+run of the table.
+
+1.5 Not counted
+===============
+
+The following are left out of the estimate:
+
+* the ring DAC's noise on vtop, which is held in every ring deck, and which injection
+  high-passes as it does the ring's own noise,
+* the injector's channel noise while it conducts,
+* the skipped pulse, one in eight, which lengthens the free-running interval once,
+* induced gate noise, and noise correlated between the nodes of one stage.
