@@ -18,22 +18,23 @@ source's share, and ``make rj`` runs it by hand at one corner.
 1.1 Ring sensitivity
 ====================
 
-The ring deck with every load that the ring carries in the top (converters, output
-swap, lane loads, ring divider and detector, injection off) is tuned to 4 f_in, with the
-band and code from the corner's parameters or from a short tuning run. The running state
-is carried on for 4 ns, and a bias run of a little over one cycle from there writes
-every node. A second run
-from the same state puts triangular charge kicks into s2p and reads the phase after
-each kick from the zero crossings of stages 0 and 2, fitted with one period for the whole
-run and one offset for each interval between kicks. Gamma is the phase advance per
-coulomb. The kicks are placed against the bias run's crossings so that they sweep one
-cycle. The last kick carries twice the charge at the phase of the first, and Gamma from
-it must agree with the others within 20% of the largest, so the kicks are linear. The
-ring's period must not creep by more than 0.3% from the free cycles before the first
-kick to those after the last, because the fit takes a creeping period for kicks. A run
-started 2.5 ns after rest crept 0.38% and read Gamma's rms 57% high at tt. Settled
-starts still creep 0.1 to 0.2%, and two of them at tt read Gamma's rms within 15% of
-each other.
+The ring deck with every load that the ring carries in the top (converters, output swap,
+lane loads, ring divider and detector, injection off) is tuned to 4 f_in, with the band
+and code from the corner's parameters or from a short tuning run. The running state is
+carried on for 4 ns, and a bias run of a little over one cycle from there writes every
+node. A second run from the same state puts triangular charge kicks into s2p and reads
+the phase after each kick from the zero crossings of stages 0 and 2. They are fitted
+with one period for the whole run, a drift of the crossings in time squared, and one
+offset for each interval between kicks. Gamma is the phase advance per coulomb. The
+kicks are placed against the bias run's crossings so that they cover one cycle in steps
+of 1/20, visited 7/20 of a cycle apart rather than in order, so that what the drift term
+leaves of a creeping period does not become a slope of Gamma over the cycle. The
+restarted ring deck creeps by about 0.1% in period over 18 ns even without kicks (tt,
+hand run). The last kick carries twice the charge at the phase of the first, and Gamma
+from it must agree with the others within 20% of the largest, so the kicks are linear. A
+run whose period creeps more than 0.3% from the free cycles before the first kick to
+those after the last fails. A run started 2.5 ns after rest crept 0.38% and, fitted
+without the drift term, read Gamma's rms 57% high at tt.
 
 The table gives the settings of the kicked run.
 
@@ -46,7 +47,7 @@ The table gives the settings of the kicked run.
      - Reason
    * - Kicks
      - 20, then one of twice the charge
-     - one a 1/20 step of phase
+     - one a 1/20 step of phase, 7/20 of a cycle apart
    * - Charge a kick
      - 150 aC
      - about 4% of the node's charge swing, and a phase step ten times the fit residual
@@ -54,11 +55,11 @@ The table gives the settings of the kicked run.
      - 2 ps
      - short against the 300 ps ring cycle
    * - Ring cycles between kicks
-     - 3
+     - 3.35
      - crossings in the first cycle after a kick are not fitted
    * - Time steps a ring cycle
      - 80
-     - 2.6 CPU minutes for the kicked run
+     - 2.8 CPU minutes for the kicked run at 3.2 GHz
 
 Every ring node carries the same load, so the ISF and the noise of s2p stand for all
 eight nodes, and their contributions add in power.
@@ -104,59 +105,75 @@ given. The converters add at the output without shaping. The estimate is made at
 ===========
 
 The table gives the estimate at each corner from hand runs of ``model/noise.py`` through
-``tools/run_bench.py`` (schematic, first-order injection shaping with beta 0.8).
+``tools/run_bench.py`` (``make rj``), with the corner's typed parameters for the band,
+code and beta, on the schematic. Every rj_ps figure is an estimate.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 46 18 18 18
 
    * - Figure
      - tt
      - ss
      - ff
-   * - Ring at 4 f_in (GHz), band and code
-     - 3.1994, 14, 475
-     - SS_RING
-     - FF_RING
+   * - Ring at 4 f_in (GHz), band, code
+     - 3.2046, 14, 480
+     - 3.2086, 22, 491
+     - 3.2105, 0, 512
    * - Gamma of s2p, rms and DC (1e14 rad/C)
-     - 1.000, 0.431
-     - SS_GAMMA
-     - FF_GAMMA
-   * - Ring L(f) free-running at 1 MHz (dBc/Hz)
-     - TT_L1M
-     - SS_L1M
-     - FF_L1M
-   * - Pulse jitter a pulse, rising and falling input edge (ps)
+     - 1.004, 0.420
+     - 1.260, 0.448
+     - 0.761, 0.356
+   * - Doubled kick against the others, period creep (%)
+     - +6.7, 0.22
+     - +11.1, 0.27
+     - +4.3, 0.16
+   * - Free-running ring L(f) at 1 MHz (dBc/Hz)
+     - -80.5
+     - -79.2
+     - -81.7
+   * - Pulse jitter after a rising and a falling input edge (ps rms)
      - 2.46, 2.72
-     - SS_PULSE
-     - FF_PULSE
-   * - rj_ps (estimate)
-     - 1.775
-     - SS_RJ
-     - FF_RJ
+     - 3.28, 3.62
+     - 1.99, 2.04
+   * - Converter and output swap jitter of a ck0 edge (ps rms)
+     - 0.145
+     - 0.201
+     - 0.118
+   * - Beta at 0.8 GHz input
+     - 0.80
+     - 0.83
+     - 0.80
+   * - rj_ps, 10 kHz to 500 MHz (estimate)
+     - 1.919
+     - 2.568
+     - 1.500
    * - Share: ring white, ring flicker (%)
-     - 2.89, 0.00
-     - SS_RING_SHARE
-     - FF_RING_SHARE
+     - 10.03, 0.01
+     - 7.37, 0.00
+     - 12.07, 0.02
    * - Share: corrector, doubler, converters (%)
-     - 96.27, 0.62, 0.21
-     - SS_REST_SHARE
-     - FF_REST_SHARE
-   * - CPU minutes, with a tuning run of its own
-     - 5.85
-     - SS_CPU
-     - FF_CPU
+     - 89.20, 0.58, 0.18
+     - 91.76, 0.68, 0.19
+     - 87.10, 0.62, 0.19
+   * - CPU minutes
+     - 3.81
+     - 3.64
+     - 3.78
 
-The specification's limit is 4 ps (3 ps stretch). The corrector's skew cells dominate:
-each of their RC nodes (340 kohm into about 1 fF) carries about 2 mV of kT/C noise on a
-ramp of about 1.2 mV/ps, so each cell adds 1.2 to 1.5 ps to every edge and the three
-together about 2.3 ps a pulse, above the 1.5 ps that the architecture gives the
-corrector and doubler (design failures, section 1.10).
+The specification's limit is 4 ps (3 ps stretch), and the architecture's target is
+2.5 ps, split as 1.5 ps for the ring after injection, 1.5 ps for the corrector and
+doubler and 1.0 ps for the converters. The ring's part is 0.61, 0.70 and 0.52 ps at tt,
+ss and ff, and the converters' 0.08, 0.11 and 0.07 ps. The corrector's part is 1.81,
+2.46 and 1.40 ps, above its share at tt and ss. Each of the skew cells' RC nodes
+(340 kohm into about 1 fF) carries about 2 mV of kT/C noise on a ramp of about
+1.2 mV/ps, so each cell adds 1.2 to 1.5 ps to every edge at tt (design failures,
+section 1.10).
 
 .. image:: plots/phase_noise_tt.png
 
-The plot is made by ``make phase-noise`` (``tools/plot_phase_noise.py``) from the tt
-run of the table.
+The plot is made by ``tools/plot_phase_noise.py`` (``make phase-noise``) from the tt run
+of the table.
 
 1.5 Not counted
 ===============
