@@ -157,9 +157,9 @@ code and beta, on the schematic. Every rj_ps figure is an estimate.
      - 91.76, 0.68, 0.19
      - 87.10, 0.62, 0.19
    * - CPU minutes
-     - 3.81
-     - 3.64
-     - 3.78
+     - 3.39
+     - 3.19
+     - 3.40
 
 The specification's limit is 4 ps (3 ps stretch), and the architecture's target is
 2.5 ps, split as 1.5 ps for the ring after injection, 1.5 ps for the corrector and

@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass, field
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -60,7 +61,7 @@ class Isf:
     residual_s: float
     cpu_s: float = 0.0
     node: str = KICKED
-    extra: dict = field(default_factory=dict)
+    creep: float = 0.0
 
     @property
     def rms(self):
@@ -85,8 +86,9 @@ class Isf:
 def ring_body(corner, band, dac, load=None):
     """Ring deck with every load, at one band and code, without start state or analysis."""
     text = tuning.ring_deck(corner, band, dac, load=load)
+    dropped = (".ic ", ".tran", ".meas", ".options")
     keep = [line for line in text.splitlines()
-            if not line.lower().startswith((".ic ", ".tran", ".meas", ".options")) and line.strip().lower() != ".end"]
+            if not line.lower().startswith(dropped) and line.strip().lower() != ".end"]
     return "\n".join(keep) + "\n"
 
 
@@ -271,8 +273,18 @@ def ring_point(corner, folder, target_hz, params=None, jobs=2):
 
     states = {}
     band, dac, table = tuning.tune(corner, folder, target_hz, jobs=jobs, states=states)
-    cpu = 0.0
-    return band, dac, states[band, dac], table[band, dac], cpu
+    return band, dac, states[band, dac], table[band, dac], logged_seconds(folder)
+
+
+def logged_seconds(folder):
+    """Run time of the tuning runs in a folder, read from their logs, since tuning
+    returns none; each run is single-threaded, so it stands for CPU time."""
+    total = 0.0
+    for log in Path(folder).glob("*.log"):
+        match = re.search(r"Total elapsed time.*?=\s*([0-9.]+)", log.read_text(errors="replace"))
+        if match:
+            total += float(match[1])
+    return total
 
 
 def measure_isf(corner, folder, band, dac, start, f_hz, kicks=KICKS, charge=KICK_CHARGE_C):
@@ -324,5 +336,5 @@ def measure_isf(corner, folder, band, dac, start, f_hz, kicks=KICKS, charge=KICK
     waves = measure.read_wrdata(folder / "isf_wave.txt")
     x, gamma, ratio, residual, frequency, creep = isf_from_kicks(waves, times, charges, period)
     order = np.argsort(x)
-    result = Isf(x[order], gamma[order], frequency, band, dac, ratio, residual, cpu, extra={"creep": creep})
+    result = Isf(x[order], gamma[order], frequency, band, dac, ratio, residual, cpu, creep=creep)
     return result, bias

@@ -260,7 +260,7 @@ def rj_estimate(header_lines, netlist_lines, corner, workdir, params=None, f_in_
 
     # ring at 4 f_in and its ISF
     band, dac, state, f_ring, seconds = isf.ring_point(corner, workdir / "tune", 4 * f_in_hz, params, jobs)
-    cpu += seconds + tune_cpu(workdir / "tune")
+    cpu += seconds
     sensitivity, bias = isf.measure_isf(corner, workdir / "isf", band, dac, state, f_ring)
     cpu += sensitivity.cpu_s
 
@@ -278,7 +278,7 @@ def rj_estimate(header_lines, netlist_lines, corner, workdir, params=None, f_in_
         "band": band, "dac": dac, "beta": beta, "beta_source": beta_source,
         "isf": {"node": sensitivity.node, "x": sensitivity.x.tolist(), "gamma": sensitivity.gamma.tolist(),
                 "rms": sensitivity.rms, "dc": sensitivity.dc, "linear_ratio": sensitivity.linear_ratio,
-                "residual_s": sensitivity.residual_s, "creep": sensitivity.extra["creep"]},
+                "residual_s": sensitivity.residual_s, "creep": sensitivity.creep},
         "ring_noise": ring,
         "converters": [asdict(edge) for edge in converters],
         "input_path": {label: [asdict(edge) for edge in edges] for label, edges in path.items()},
@@ -288,16 +288,6 @@ def rj_estimate(header_lines, netlist_lines, corner, workdir, params=None, f_in_
                    "wall_minutes": (time.time() - started) / 60})
     (workdir / "rj_estimate.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
-
-
-def tune_cpu(folder):
-    """CPU seconds of the tuning runs, read from their logs (tuning returns none)."""
-    total = 0.0
-    for log in Path(folder).glob("*.log"):
-        match = re.search(r"Total elapsed time.*?=\s*([0-9.]+)", log.read_text(errors="replace"))
-        if match:
-            total += float(match[1])
-    return total
 
 
 # ----------------------------------------------------------------------------
