@@ -1056,6 +1056,7 @@ ISF from a ring started too soon after rest
    A kicked run started 2.5 ns after the ring left rest read Gamma's rms 57% high at
    tt, because the ring's period crept 0.38% over the run and the crossing fit took
    the creep for kicks. The restarted deck still creeps about 0.1% over 18 ns without
-   kicks after a longer settle. The state is now carried on for 4 ns before the bias
+   kicks after a settle of 4 ns. The state is now carried on for 10 ns before the bias
    and kicked runs, the kicks visit the cycle's phases out of order, the fit takes out
-   a drift in time squared, and a run whose period creeps more than 0.3% fails.
+   a drift in time squared, and a run whose period creeps more than 0.3% fails. The
+   kicked runs of the estimate crept 0.16 to 0.22%.

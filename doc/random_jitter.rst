@@ -21,7 +21,7 @@ source's share, and ``make rj`` runs it by hand at one corner.
 The ring deck with every load that the ring carries in the top (converters, output swap,
 lane loads, ring divider and detector, injection off) is tuned to 4 f_in, with the band
 and code from the corner's parameters or from a short tuning run. The running state is
-carried on for 4 ns, and a bias run of a little over one cycle from there writes every
+carried on for 10 ns, and a bias run of a little over one cycle from there writes every
 node. A second run from the same state puts triangular charge kicks into s2p and reads
 the phase after each kick from the zero crossings of stages 0 and 2. They are fitted
 with one period for the whole run, a drift of the crossings in time squared, and one
@@ -29,12 +29,12 @@ offset for each interval between kicks. Gamma is the phase advance per coulomb. 
 kicks are placed against the bias run's crossings so that they cover one cycle in steps
 of 1/20, visited 7/20 of a cycle apart rather than in order, so that what the drift term
 leaves of a creeping period does not become a slope of Gamma over the cycle. The
-restarted ring deck creeps by about 0.1% in period over 18 ns even without kicks (tt,
-hand run). The last kick carries twice the charge at the phase of the first, and Gamma
-from it must agree with the others within 20% of the largest, so the kicks are linear. A
-run whose period creeps more than 0.3% from the free cycles before the first kick to
-those after the last fails. A run started 2.5 ns after rest crept 0.38% and, fitted
-without the drift term, read Gamma's rms 57% high at tt.
+restarted ring deck creeps by about 0.1% in period over 18 ns even without kicks, after
+a settle of 4 ns (tt, hand run). The last kick carries twice the charge at the phase of
+the first, and Gamma from it must agree with the others within 20% of the largest, so
+the kicks are linear. A run whose period creeps more than 0.3% from the free cycles
+before the first kick to those after the last fails. A run started 2.5 ns after rest
+crept 0.38% and, fitted without the drift term, read Gamma's rms 57% high at tt.
 
 The table gives the settings of the kicked run.
 

@@ -25,7 +25,7 @@ KICK_CHARGE_C  = 150e-18     # about 4% of the node's charge swing
 KICK_WIDTH_S   = 2e-12       # triangle, short against the 300 ps ring cycle
 LEAD_CYCLES    = 2           # free cycles before the first kick
 SETTLE_S       = tuning.SETTLE_NEAR_S
-SETTLE_RUN_S   = 4e-9        # run from the start state before the bias run
+SETTLE_RUN_S   = 10e-9       # run from the start state before the bias run
 SETTLE_STEPS   = tuning.STEPS_A_CYCLE
 STEPS_A_CYCLE  = 80
 BIAS_STEPS     = 200         # time steps a cycle of the bias run
@@ -298,16 +298,14 @@ def measure_isf(corner, folder, band, dac, start, f_hz, kicks=KICKS, charge=KICK
     period = 1 / f_hz
     cpu = 0.0
 
-    # The ring's period still creeps for some ns after a start from rest, and a period
-    # that moves through the kicked run reads as a slope of Gamma over the cycle (its
+    # The ring DAC's bias settles over some 10 ns after a start from rest, and a period
+    # that creeps through the kicked run reads as a slope of Gamma over the cycle (its
     # rms read 57% high at tt from a state 2.5 ns after rest). The state is carried on
-    # first.
+    # for 10 ns first. A step of T/40 stopped with a time step too small at ff.
     deck = transient(corner, band, dac, start, period / SETTLE_STEPS, SETTLE_RUN_S, "settle_wave.txt", "all")
     log, seconds = spice.run(deck, folder, "isf_settle")
     cpu += seconds
-    settled = device_noise.read_all(folder / "settle_wave.txt")
-    start = device_noise.state_at(settled, settled["time"][-1], RING_DRIVEN)
-    (folder / "settle_wave.txt").unlink()
+    start = tuning.read_snapshot(folder / "settle_wave.txt")
 
     # bias run
     bias_stop = SETTLE_S + BIAS_CYCLES * period
