@@ -1042,10 +1042,10 @@ Quadrature and duty
 
 Corrector skew cells over their share of random jitter
    The random-jitter estimate (hand runs of ``model/noise.py`` at tt, ss and ff,
-   schematic, an estimate from the ring's ISF and ``.noise``) puts rj_ps at 1.919 ps
-   at tt, 2.568 ps at ss and 1.500 ps at ff, inside the specification's 4 ps and its
+   schematic, an estimate from the ring's ISF and ``.noise``) puts rj_ps at 1.915 ps
+   at tt, 2.568 ps at ss and 1.586 ps at ff, inside the specification's 4 ps and its
    3 ps stretch, but the corrector's part alone is 1.81 ps at tt and 2.46 ps at ss
-   (1.40 ps at ff) against the 1.5 ps that the architecture gives the corrector and
+   (1.50 ps at ff) against the 1.5 ps that the architecture gives the corrector and
    doubler together. Each skew cell's RC node (340 kohm into about 1 fF) holds about
    2 mV rms of kT/C noise on a ramp of about 1.2 mV/ps, so each cell adds 1.2 to
    1.5 ps to every edge at tt. The same time constant from a quarter of the
@@ -1059,4 +1059,4 @@ ISF from a ring started too soon after rest
    kicks after a settle of 4 ns. The state is now carried on for 10 ns before the bias
    and kicked runs, the kicks visit the cycle's phases out of order, the fit takes out
    a drift in time squared, and a run whose period creeps more than 0.3% fails. The
-   kicked runs of the estimate crept 0.16 to 0.22%.
+   kicked runs of the estimate crept 0.12 to 0.20%.

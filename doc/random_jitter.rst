@@ -117,58 +117,59 @@ code and beta, on the schematic. Every rj_ps figure is an estimate.
      - ss
      - ff
    * - Ring at 4 f_in (GHz), band, code
-     - 3.2046, 14, 480
-     - 3.2086, 22, 491
-     - 3.2105, 0, 512
+     - 3.2032, 14, 480
+     - 3.2067, 22, 491
+     - 3.2099, 0, 512
    * - Gamma of s2p, rms and DC (1e14 rad/C)
-     - 1.004, 0.420
-     - 1.260, 0.448
-     - 0.761, 0.356
+     - 0.995, 0.475
+     - 1.256, 0.504
+     - 0.749, 0.377
    * - Doubled kick against the others, period creep (%)
-     - +6.7, 0.22
-     - +11.1, 0.27
-     - +4.3, 0.16
+     - +9.1, 0.15
+     - +9.3, 0.20
+     - +13.1, 0.12
    * - Free-running ring L(f) at 1 MHz (dBc/Hz)
      - -80.5
-     - -79.2
-     - -81.7
+     - -79.3
+     - -81.8
    * - Pulse jitter after a rising and a falling input edge (ps rms)
      - 2.46, 2.72
      - 3.28, 3.62
      - 1.99, 2.04
    * - Converter and output swap jitter of a ck0 edge (ps rms)
-     - 0.145
-     - 0.201
-     - 0.118
+     - 0.146
+     - 0.199
+     - 0.115
    * - Beta at 0.8 GHz input
      - 0.80
-     - 0.83
-     - 0.80
+     - 0.84
+     - 0.91
    * - rj_ps, 10 kHz to 500 MHz (estimate)
-     - 1.919
+     - 1.915
      - 2.568
-     - 1.500
+     - 1.586
    * - Share: ring white, ring flicker (%)
-     - 10.03, 0.01
-     - 7.37, 0.00
-     - 12.07, 0.02
+     - 9.65, 0.02
+     - 7.07, 0.01
+     - 9.20, 0.02
    * - Share: corrector, doubler, converters (%)
-     - 89.20, 0.58, 0.18
-     - 91.76, 0.68, 0.19
-     - 87.10, 0.62, 0.19
+     - 89.57, 0.58, 0.18
+     - 92.06, 0.68, 0.19
+     - 89.97, 0.64, 0.16
    * - CPU minutes
-     - 3.39
-     - 3.19
-     - 3.40
+     - 3.43
+     - 3.49
+     - 3.44
 
 The specification's limit is 4 ps (3 ps stretch), and the architecture's target is
 2.5 ps, split as 1.5 ps for the ring after injection, 1.5 ps for the corrector and
-doubler and 1.0 ps for the converters. The ring's part is 0.61, 0.70 and 0.52 ps at tt,
-ss and ff, and the converters' 0.08, 0.11 and 0.07 ps. The corrector's part is 1.81,
-2.46 and 1.40 ps, above its share at tt and ss. Each of the skew cells' RC nodes
+doubler and 1.0 ps for the converters. The ring's part is 0.60, 0.68 and 0.48 ps at tt,
+ss and ff, and the converters' 0.08, 0.11 and 0.06 ps. The corrector's part is 1.81,
+2.46 and 1.50 ps, above its share at tt and ss. Each of the skew cells' RC nodes
 (340 kohm into about 1 fF) carries about 2 mV of kT/C noise on a ramp of about
 1.2 mV/ps, so each cell adds 1.2 to 1.5 ps to every edge at tt (design failures,
-section 1.10).
+section 1.10). A repeat of the tt run gave the same rj_ps within 0.001 ps, and runs
+before the 10 ns settle gave 1.919, 2.572 and 1.588 ps.
 
 .. image:: plots/phase_noise_tt.png
 
