@@ -168,8 +168,8 @@ ss and ff, and the converters' 0.08, 0.11 and 0.06 ps. The corrector's part is 1
 2.46 and 1.50 ps, above its share at tt and ss. Each of the skew cells' RC nodes
 (340 kohm into about 1 fF) carries about 2 mV of kT/C noise on a ramp of about
 1.2 mV/ps, so each cell adds 1.2 to 1.5 ps to every edge at tt (design failures,
-section 1.10). A repeat of the tt run gave the same rj_ps within 0.001 ps, and runs
-before the 10 ns settle gave 1.919, 2.572 and 1.588 ps.
+section 1.10). Runs with a settle of 4 ns in place of 10 ns gave 1.919, 2.572 and
+1.588 ps, and a repeat of that tt run gave 1.919 ps again.
 
 .. image:: plots/phase_noise_tt.png
 
