@@ -7,7 +7,7 @@ CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 RUNS    := build/runs
 
-.PHONY: all deps test check loop ring injection outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch
+.PHONY: all deps test check loop ring injection outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch duty-trim
 
 all: test
 
@@ -65,6 +65,11 @@ strobe: deps
 
 dac-mismatch: deps
 	$(PYTHON) tools/run_bench.py benches/dac_mismatch.py --corner $(CORNER) --out $(RUNS)/dac_mismatch_$(CORNER)
+
+# Duty comparator offset at every trim code; SEEDS=1 adds the 20 mismatch seeds
+duty-trim: deps
+	$(PYTHON) tools/run_bench.py benches/duty_trim.py --corner $(CORNER) $(if $(SEEDS),--seeds) \
+		--out $(RUNS)/duty_trim_$(CORNER)$(if $(SEEDS),_seeds)
 
 # Each block's shortest bench at the four crossings, into $(RUNS)/crossings_RUN_NAME
 crossings: deps

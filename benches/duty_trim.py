@@ -20,17 +20,20 @@ from ilcm import measure, mismatch, price, spice  # noqa: E402
 # Settings
 # ----------------------------------------------------------------------------
 
-CLOCK_HZ    = 300e6            # fastest ck_ref4, the least precharge time
-CODES       = tuple(range(32))
-MID_CODE    = 16
-SEEDS       = tuple(range(1, 21))         # the outputs bench's named seeds
-SEED_CODES  = (0, 15, 16, 17, 31)
+CLOCK_HZ        = 300e6        # fastest ck_ref4, the least precharge time
+CODES           = tuple(range(32))
+MID_CODE        = 16
+SEEDS           = tuple(range(1, 21))     # the outputs bench's named seeds
+SEED_CODES      = (0, 15, 16, 17, 31)
 REPEAT          = 2            # clocks a level
-RESOLUTION      = 50e-6        # bracket width that ends a search of the nominal curve (V)
-SEED_RESOLUTION = 100e-6       # the same for the seeds, whose figures are the ends and mid code
+RESOLUTION      = 70e-6        # bracket width that ends a search of the nominal curve (V)
+SEED_RESOLUTION = 100e-6       # the same for the seeds
 ROUNDS          = 10
-STEP            = 4e-12        # largest time step; 5 ps and more stopped with a time step too small
-TRIM_CELL   = spice.CIRCUITS / "duty_trim.sp"
+TRIM_CELL       = spice.CIRCUITS / "duty_trim.sp"
+
+# A largest step of 5 ps or more stopped some runs with a time step too small in the
+# comparator's clock buffer. At 4 ps the ends of the range read about 1% wider than at 1 ps.
+STEP            = 4e-12
 
 
 class TrimError(measure.MeasureError):
@@ -41,7 +44,7 @@ class TrimError(measure.MeasureError):
 # Threshold from a decision record
 # ----------------------------------------------------------------------------
 
-MISS_SHARE = 0.25               # decisions on the wrong side of the best cut that make a record garbled
+MISS_SHARE      = 0.25         # share of decisions off the best cut that marks a record garbled
 
 
 @dataclass
@@ -168,9 +171,9 @@ def times(count):
     return start + 0.05 * period, start + 0.5 * period, start + 0.95 * period
 
 
-def pwl(values, at, edge=20e-12, first=None):
+def pwl(values, at, edge=20e-12):
     """PWL text that holds each value from its time on, with edge-long ramps."""
-    points = [(0.0, values[0] if first is None else first)]
+    points = [(0.0, values[0])]
     for value, moment in zip(values, at):
         if value != points[-1][1]:
             points += [(moment, points[-1][1]), (moment + edge, value)]
@@ -178,12 +181,14 @@ def pwl(values, at, edge=20e-12, first=None):
 
 
 def bench_netlist(schedule, vdd):
-    """Clock driver, filter-side inputs, code drivers, comparator with trim and its loads."""
+    """Clock driver, inputs through the chopper, code drivers and output loads."""
     codes = [code for code, _ in schedule]
     inputs = np.array([level for _, level in schedule], dtype=float)
     change, rise, _ = times(len(schedule))
     period = 1 / CLOCK_HZ
     vcm = vdd / 2
+    # Ideal sources stand at the filter's 5 fF nodes in place of its 2 Mohm section, so
+    # that a level settles within one clock. Through 2 Mohm it takes some 50 ns.
     lines = [
         ".subckt bench_inv in out vdd vss",
         "Np out in vdd vdd pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7",
@@ -196,9 +201,9 @@ def bench_netlist(schedule, vdd):
         "Cw_clk clk 0 {0.5f*wire*cfac}",
         f"Vfp f2p 0 {pwl(vcm + inputs / 2, change)}",
         f"Vfn f2n 0 {pwl(vcm - inputs / 2, change)}",
-        "Nsp_n f2p vdd sense_p 0 nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8",
+        "Nsp_n f2p vdd_drv sense_p 0 nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8",
         "Nsp_p f2p 0 sense_p vdd_drv pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8",
-        "Nsn_n f2n vdd sense_n 0 nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8",
+        "Nsn_n f2n vdd_drv sense_n 0 nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8",
         "Nsn_p f2n 0 sense_n vdd_drv pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8",
         "Nxp_n f2p 0 sense_n 0 nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8",
         "Nxp_p f2p vdd_drv sense_n vdd_drv pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8",
@@ -217,6 +222,7 @@ def bench_netlist(schedule, vdd):
         "Xqb q_b qb_load vdd_drv 0 bench_inv",
         "Cw_q  q   0 {0.5f*wire*cfac}",
         "Cw_qb q_b 0 {0.5f*wire*cfac}",
+        # nets between comparator and trim
         "Cw_x_p x_p 0 {0.5f*wire*cfac}",
         "Cw_x_n x_n 0 {0.5f*wire*cfac}",
     ]
@@ -240,7 +246,7 @@ def deck(corner, cells, schedule, title):
     """Whole deck of one run: each clock of schedule is (code, differential input in V)."""
     _, _, read = times(len(schedule))
     stop = read[-1] + 0.02 / CLOCK_HZ
-    probes = "v(q) v(q_b) v(x_p) v(x_n) v(xcompare.o_p) v(xcompare.o_n) v(clk)"
+    probes = "v(q) v(q_b) v(xcompare.o_p) v(xcompare.o_n) v(clk)"
     return (f"* {title}\n"
             f'.include "{corner.header}"\n'
             f"{cells}\n"
@@ -271,6 +277,21 @@ def decisions(wave, count, vdd):
     return ones.astype(int)
 
 
+def resolve_times(wave, count, vdd):
+    """Time from clk rising through vdd/2 to |o_p - o_n| reaching vdd/2, for each clock (s)."""
+    _, rise, _ = times(count)
+    time = wave["time"]
+    size = np.abs(wave["v(xcompare.o_p)"] - wave["v(xcompare.o_n)"])
+    found = np.full(count, np.nan)
+    for k, start in enumerate(rise):
+        window = (time >= start - 0.1 / CLOCK_HZ) & (time <= start + 0.4 / CLOCK_HZ)
+        edge = measure.crossings(time[window], wave["v(clk)"][window], vdd / 2, "rise")
+        grown = measure.crossings(time[window], size[window], vdd / 2, "rise")
+        if edge.size and grown.size and grown[-1] > edge[0]:
+            found[k] = grown[grown > edge[0]][0] - edge[0]
+    return found
+
+
 # ----------------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------------
@@ -282,6 +303,7 @@ class Search:
     probe: float
     resolution: float = RESOLUTION
     record: list = field(default_factory=list)   # (level, decision) of every clock
+    resolves: list = field(default_factory=list) # (level, resolve time) of every clock
     rounds: int = 0
 
     def found(self):
@@ -316,12 +338,14 @@ def schedule_round(searches):
     return clocks, owners
 
 
-def take_round(searches, clocks, owners, decided):
-    """Fold one run's decisions into the searches."""
+def take_round(searches, clocks, owners, decided, resolved=None):
+    """Fold one run's decisions, and their resolve times where given, into the searches."""
     if len(decided) != len(clocks):
         raise TrimError(f"{len(decided)} decisions for {len(clocks)} clocks")
-    for (_, level), index, decision in zip(clocks, owners, decided):
+    resolved = np.full(len(clocks), np.nan) if resolved is None else resolved
+    for (_, level), index, decision, moment in zip(clocks, owners, decided, resolved):
         searches[index].record.append((level, int(decision)))
+        searches[index].resolves.append((level, float(moment)))
     for index in set(owners):
         searches[index].rounds += 1
 
@@ -332,7 +356,7 @@ def take_round(searches, clocks, owners, decided):
 
 GUESS_STEP  = 1.07e-3           # tt step at 1 ps, only to place the first levels
 WIDE_PROBE  = 3e-3              # first levels about an end or a seed's mid code (V)
-NEAR_PROBE  = 0.15e-3           # first levels about a code placed by its neighbours (V)
+NEAR_PROBE  = 0.10e-3           # first levels about a code placed by its neighbours (V)
 PRICED      = []                # priced CPU minutes of every run started
 
 
@@ -352,7 +376,8 @@ def search_offsets(corner, cells, searches, folder, label):
         _, seconds = spice.run(text.replace("wave.txt", f"{name}.txt"), folder, name)
         cpu += seconds
         wave = measure.read_wrdata(Path(folder) / f"{name}.txt")
-        take_round(searches, clocks, owners, decisions(wave, len(clocks), corner.vdd))
+        take_round(searches, clocks, owners, decisions(wave, len(clocks), corner.vdd),
+                   resolve_times(wave, len(clocks), corner.vdd))
     missing = [search.code for search in searches if not search.found()]
     if missing:
         raise TrimError(f"{label}: codes {missing} not bracketed within their resolution in {ROUNDS} rounds")
@@ -391,7 +416,17 @@ def report_curve(searches):
     print(f"step_min_mv        = {figures['min_step'] * 1e3:.4f}")
     print(f"step_max_mv        = {figures['max_step'] * 1e3:.4f}")
     print(f"monotonic          = {int(figures['monotonic'])}")
+    print(f"resolve_1mv_ps     = {slowest_resolve(searches) * 1e12:.1f}")
     return offsets
+
+
+def slowest_resolve(searches, distance=1e-3):
+    """Longest resolve time of any clock at distance or more from its code's threshold (s)."""
+    slowest = [moment for search in searches for level, moment in search.resolves
+               if abs(level - search.found().threshold) >= distance]
+    if not slowest or not np.all(np.isfinite(slowest)):
+        raise TrimError("a clock 1 mV or more from threshold has no resolve time")
+    return max(slowest)
 
 
 def seed_offsets(corner, cells, folder, label, nominal):

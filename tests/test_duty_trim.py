@@ -188,3 +188,37 @@ def test_comparator_cell_refuses_other_ports():
     text = (spice.CIRCUITS / "strongarm.sp").read_text().replace("q q_b vdd vss", "q vdd vss", 1)
     with pytest.raises(spice.SpiceError):
         comparator_cell(text)
+
+
+# ----------------------------------------------------------------------------
+# Resolve time
+# ----------------------------------------------------------------------------
+
+def test_resolve_time_known_delay():
+    count, delay = 3, 42e-12
+    _, rise, _ = times(count)
+    time = np.arange(0, rise[-1] + 1e-9, 0.5e-12)
+    clk = np.zeros_like(time)
+    difference = np.zeros_like(time)
+    for k, start in enumerate(rise):
+        clk[(time >= start) & (time < start + 0.4 / duty_trim.CLOCK_HZ)] = VDD
+        difference[(time >= start + delay) & (time < start + 0.4 / duty_trim.CLOCK_HZ)] = VDD * (-1) ** k
+    wave = {"time": time, "v(clk)": clk, "v(xcompare.o_p)": difference, "v(xcompare.o_n)": 0 * time}
+    found = duty_trim.resolve_times(wave, count, VDD)
+    assert found == pytest.approx([delay] * count, abs=1e-12)
+
+
+def test_slowest_resolve_picks_the_worst_far_clock_in_both_orders():
+    for order in (1, -1):
+        search = Search(16, 0.0, 1e-3)
+        search.record = record_for(0.0, [-2e-3, -0.01e-3, 0.01e-3, 2e-3], repeat=1)[::order]
+        search.resolves = list(zip([-2e-3, -0.01e-3, 0.01e-3, 2e-3], [30e-12, 90e-12, 95e-12, 45e-12]))[::order]
+        assert duty_trim.slowest_resolve([search]) == pytest.approx(45e-12)
+
+
+def test_slowest_resolve_fails_without_times():
+    search = Search(16, 0.0, 1e-3)
+    search.record = record_for(0.0, [-2e-3, -0.01e-3, 0.01e-3, 2e-3], repeat=1)
+    search.resolves = [(-2e-3, np.nan), (-0.01e-3, 90e-12), (0.01e-3, 95e-12), (2e-3, 40e-12)]
+    with pytest.raises(TrimError):
+        duty_trim.slowest_resolve([search])
