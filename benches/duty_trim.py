@@ -52,6 +52,7 @@ class Bracket:
     low: float       # lower edge of the best cut
     high: float      # upper edge of the best cut
     misses: int      # decisions on the wrong side of it
+    inner: tuple     # levels from low to high
 
     @property
     def threshold(self):
@@ -60,6 +61,16 @@ class Bracket:
     @property
     def width(self):
         return self.high - self.low
+
+    @property
+    def gap(self):
+        """Widest stretch between adjacent levels inside the bracket."""
+        return float(np.max(np.diff(self.inner)))
+
+    def widest(self):
+        """(lower, upper) level of the widest stretch."""
+        k = int(np.argmax(np.diff(self.inner)))
+        return self.inner[k], self.inner[k + 1]
 
 
 def tallies(record):
@@ -82,35 +93,43 @@ def tallies(record):
     return np.array(ordered), np.array([found[level] for level in ordered])
 
 
+def cuts(record):
+    """(levels, counts, misses, best): misses[c] counts the decisions on the wrong side of
+    the cut just below level c (c = len(levels) is above them all), and best lists the
+    cuts with the fewest."""
+    ordered, counts = tallies(record)
+    zeros, ones = counts[:, 0], counts[:, 1]
+    misses = np.concatenate(([0], np.cumsum(ones))) + np.concatenate((np.cumsum(zeros[::-1])[::-1], [0]))
+    return ordered, counts, misses, np.flatnonzero(misses == misses.min())
+
+
 def bracket(record):
     """Bracket of the input threshold, above which q is 1, from a decision record.
 
     The cut between two adjacent levels that leaves the fewest decisions on the wrong
-    side is taken. Near the threshold a run's decisions can split within a few tens of
-    uV, because each one carries a little of the last, so a clean cut is not required.
-    Where several cuts tie, the bracket spans them all. A record that never decides
-    both ways, or that misses more than MISS_SHARE of its clocks, raises.
+    side is taken. Close to the threshold the comparator's decisions alternate from
+    clock to clock over a band of some 0.1 mV, so a clean cut is not required. Where
+    several cuts tie, the bracket spans them all and its middle is the threshold. A
+    record that never decides both ways, or that misses more than MISS_SHARE of its
+    clocks, raises.
     """
-    ordered, counts = tallies(record)
-    zeros, ones = counts[:, 0], counts[:, 1]
-    if not ones.any() or not zeros.any():
-        raise TrimError(f"every clock decided {int(ones.any())}, so the threshold is not bracketed")
-    # misses of the cut just below level k: ones below it and zeros at or above it
-    misses = np.concatenate(([0], np.cumsum(ones))) + np.concatenate((np.cumsum(zeros[::-1])[::-1], [0]))
-    best = np.flatnonzero(misses == misses.min())
+    ordered, counts, misses, best = cuts(record)
+    if not counts[:, 1].any() or not counts[:, 0].any():
+        raise TrimError(f"every clock decided {int(counts[:, 1].any())}, so the threshold is not bracketed")
     if best[0] == 0 or best[-1] == ordered.size:
         raise TrimError("the best cut lies outside the levels, so the threshold is not bracketed")
     if misses.min() > MISS_SHARE * counts.sum():
         raise TrimError(f"{misses.min()} of {counts.sum()} decisions miss the best cut, so the record is garbled")
-    return Bracket(float(ordered[best[0] - 1]), float(ordered[best[-1]]), int(misses.min()))
+    inner = tuple(float(level) for level in ordered[best[0] - 1:best[-1] + 1])
+    return Bracket(inner[0], inner[-1], int(misses.min()), inner)
 
 
 def sides(record):
-    """(low, high) edges of the best cut, with -inf or inf where every clock decided one way."""
-    ordered, counts = tallies(record)
-    if not counts[:, 1].any():
+    """(low, high) edges of the best cut, with -inf or inf where it lies beyond every level."""
+    ordered, _, _, best = cuts(record)
+    if best[-1] == ordered.size:
         return float(ordered[-1]), np.inf
-    if not counts[:, 0].any():
+    if best[0] == 0:
         return -np.inf, float(ordered[0])
     found = bracket(record)
     return found.low, found.high
@@ -307,19 +326,21 @@ class Search:
     rounds: int = 0
 
     def found(self):
-        """The bracket once it is the resolution wide or less, else None."""
+        """The bracket once no stretch inside it is wider than the resolution, else None."""
         try:
             found = bracket(self.record)
         except TrimError:
             return None
-        return found if found.width <= self.resolution * 1.0001 else None
+        return found if found.gap <= self.resolution * 1.0001 else None
 
     def next_levels(self):
-        """Two levels for the next round: thirds of the bracket, or steps out from its one known side."""
+        """Two levels for the next round: thirds of the bracket's widest stretch, or steps out
+        from its one known side."""
         if not self.record:
             return [self.guess - self.probe, self.guess + self.probe]
         low, high = sides(self.record)
         if np.isfinite(low) and np.isfinite(high):
+            low, high = bracket(self.record).widest()
             return [low + (high - low) / 3, low + 2 * (high - low) / 3]
         known, outward = (low, 1.0) if np.isfinite(low) else (high, -1.0)
         return [known + outward * 2 * self.probe, known + outward * 6 * self.probe]
@@ -408,7 +429,8 @@ def report_curve(searches):
     figures = curve_figures([search.code for search in searches], offsets)
     for search, offset in zip(searches, offsets):
         print(f"code {search.code:2d} offset {offset * 1e3:+8.3f} mV  "
-              f"(bracket {search.found().width * 1e6:3.0f} uV, {search.rounds} rounds)")
+              f"(bracket {search.found().width * 1e6:3.0f} uV, {search.found().misses} split, "
+              f"{search.rounds} rounds)")
     print(f"offset_code0_mv    = {figures['low'] * 1e3:.3f}")
     print(f"offset_code16_mv   = {offsets[MID_CODE] * 1e3:.3f}")
     print(f"offset_code31_mv   = {figures['high'] * 1e3:.3f}")

@@ -222,3 +222,25 @@ def test_slowest_resolve_fails_without_times():
     search.resolves = [(-2e-3, np.nan), (-0.01e-3, 90e-12), (0.01e-3, 95e-12), (2e-3, 40e-12)]
     with pytest.raises(TrimError):
         duty_trim.slowest_resolve([search])
+
+
+def test_search_finds_the_middle_of_an_alternating_band():
+    # within 0.1 mV of 2.5 mV the decisions alternate from clock to clock
+    search = Search(20, 0.0, 3e-3)
+    centre, half_band, last = 2.5e-3, 0.1e-3, [0]
+    for _ in range(20):
+        clocks, owners = schedule_round([search])
+        if not clocks:
+            break
+        decided = []
+        for _, level in clocks:
+            if abs(level - centre) < half_band:
+                last[0] = 1 - last[0]
+            else:
+                last[0] = int(level > centre)
+            decided.append(last[0])
+        take_round([search], clocks, owners, decided)
+    found = search.found()
+    assert found is not None
+    assert found.threshold == pytest.approx(centre, abs=half_band)
+    assert found.gap <= duty_trim.RESOLUTION * 1.0001
