@@ -32,8 +32,10 @@ ROUNDS          = 10
 TRIM_CELL       = spice.CIRCUITS / "duty_trim.sp"
 
 # A largest step of 5 ps or more stopped some runs with a time step too small in the
-# comparator's clock buffer. At 4 ps the ends of the range read about 1% wider than at 1 ps.
+# comparator's clock buffer, and 4 ps stopped one run of 116 clocks at ff, which ran
+# at 3 ps. A run that stops so is repeated once at RETRY_STEP.
 STEP            = 4e-12
+RETRY_STEP      = 3e-12
 
 
 class TrimError(measure.MeasureError):
@@ -139,23 +141,30 @@ def sides(record):
 # Figures of an offset curve
 # ----------------------------------------------------------------------------
 
-def curve_figures(codes, offsets):
-    """Range, mean and extreme steps and monotonicity of offset against code (V)."""
+def curve_figures(codes, lows, highs):
+    """Range, mean step and step bounds of threshold against code from each code's bracket (V).
+
+    A step is known only to lie between the lower edge of one bracket less the upper
+    edge of the other and the reverse, so the least and largest steps are those bounds,
+    and the curve is monotonic when every least step is positive.
+    """
     codes = np.asarray(codes)
-    offsets = np.asarray(offsets, dtype=float)
-    if codes.shape != offsets.shape or codes.ndim != 1 or codes.size < 2:
-        raise TrimError("codes and offsets must be equal lists of two or more")
-    if not np.all(np.isfinite(offsets)):
-        raise TrimError("an offset is not finite")
+    lows, highs = np.asarray(lows, dtype=float), np.asarray(highs, dtype=float)
+    if not (codes.shape == lows.shape == highs.shape) or codes.ndim != 1 or codes.size < 2:
+        raise TrimError("codes and bracket edges must be equal lists of two or more")
+    if not (np.all(np.isfinite(lows)) and np.all(np.isfinite(highs))):
+        raise TrimError("a bracket edge is not finite")
+    if np.any(highs < lows):
+        raise TrimError("a bracket's upper edge lies below its lower edge")
     if np.any(np.diff(codes) != 1):
         raise TrimError("codes must be consecutive and rising")
-    steps = np.diff(offsets)
-    mean_step = (offsets[-1] - offsets[0]) / (codes[-1] - codes[0])
+    thresholds = 0.5 * (lows + highs)
+    least, largest = lows[1:] - highs[:-1], highs[1:] - lows[:-1]
     return {
-        "low": float(offsets[0]), "high": float(offsets[-1]),
-        "mean_step": float(mean_step),
-        "min_step": float(steps.min()), "max_step": float(steps.max()),
-        "monotonic": bool(np.all(steps * np.sign(mean_step) > 0)),
+        "low": float(thresholds[0]), "high": float(thresholds[-1]),
+        "mean_step": float((thresholds[-1] - thresholds[0]) / (codes[-1] - codes[0])),
+        "min_step": float(least.min()), "max_step": float(largest.max()),
+        "monotonic": bool(np.all(least > 0)),
     }
 
 
@@ -261,8 +270,9 @@ def circuit(netlist_text, seed=None):
     return drawn.netlist + drawn.top
 
 
-def deck(corner, cells, schedule, title):
+def deck(corner, cells, schedule, title, step=None):
     """Whole deck of one run: each clock of schedule is (code, differential input in V)."""
+    step = STEP if step is None else step
     _, _, read = times(len(schedule))
     stop = read[-1] + 0.02 / CLOCK_HZ
     probes = "v(q) v(q_b) v(xcompare.o_p) v(xcompare.o_n) v(clk)"
@@ -271,7 +281,7 @@ def deck(corner, cells, schedule, title):
             f"{cells}\n"
             f"{bench_netlist(schedule, corner.vdd)}"
             ".options method=trap rshunt=1e10\n"
-            f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
+            f".tran {step:.3e} {stop:.6e} 0 {step:.3e}\n"
             ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
             f"wrdata wave.txt {probes}\n.endc\n.end\n")
 
@@ -379,6 +389,7 @@ GUESS_STEP  = 1.07e-3           # tt step at 1 ps, only to place the first level
 WIDE_PROBE  = 3e-3              # first levels about an end or a seed's mid code (V)
 NEAR_PROBE  = 0.10e-3           # first levels about a code placed by its neighbours (V)
 PRICED      = []                # priced CPU minutes of every run started
+RETRIED     = []                # runs repeated at RETRY_STEP
 
 
 def search_offsets(corner, cells, searches, folder, label):
@@ -394,7 +405,16 @@ def search_offsets(corner, cells, searches, folder, label):
         print(f"# {label} round {round_number}: {len(clocks)} clocks, {count} transistors, "
               f"{points:.0f} points, priced {minutes:.2f} CPU min", flush=True)
         name = f"{label}_round{round_number}"
-        _, seconds = spice.run(text.replace("wave.txt", f"{name}.txt"), folder, name)
+        try:
+            _, seconds = spice.run(text.replace("wave.txt", f"{name}.txt"), folder, name)
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            print(f"# {name} stopped with a time step too small, run again at {RETRY_STEP * 1e12:.0f} ps",
+                  flush=True)
+            RETRIED.append(name)
+            text = deck(corner, cells, clocks, f"duty trim {label} round {round_number}", RETRY_STEP)
+            _, seconds = spice.run(text.replace("wave.txt", f"{name}.txt"), folder, name)
         cpu += seconds
         wave = measure.read_wrdata(Path(folder) / f"{name}.txt")
         take_round(searches, clocks, owners, decisions(wave, len(clocks), corner.vdd),
@@ -426,7 +446,8 @@ def offset_curve(corner, cells, folder, label, ends=(0, MID_CODE, 31), resolutio
 
 def report_curve(searches):
     offsets = [search.found().threshold for search in searches]
-    figures = curve_figures([search.code for search in searches], offsets)
+    figures = curve_figures([search.code for search in searches], [search.found().low for search in searches],
+                            [search.found().high for search in searches])
     for search, offset in zip(searches, offsets):
         print(f"code {search.code:2d} offset {offset * 1e3:+8.3f} mV  "
               f"(bracket {search.found().width * 1e6:3.0f} uV, {search.found().misses} split, "
@@ -520,6 +541,7 @@ def main():
         status = 1
     finally:
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"# runs repeated at {RETRY_STEP * 1e12:.0f} ps: {', '.join(RETRIED) or 'none'}")
         print(f"priced_cpu_minutes = {sum(PRICED):.2f}")
         print(f"cpu_minutes        = {(usage.ru_utime + usage.ru_stime) / 60:.2f}", flush=True)
     return status

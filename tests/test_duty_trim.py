@@ -140,10 +140,12 @@ def test_decisions_fail_on_a_short_run():
 def test_curve_figures_known_line():
     codes = np.arange(32)
     offsets = 1.1e-3 * (codes - 16)
-    figures = curve_figures(codes, offsets)
+    figures = curve_figures(codes, offsets - 20e-6, offsets + 20e-6)
     assert figures["mean_step"] == pytest.approx(1.1e-3)
     assert figures["low"] == pytest.approx(-17.6e-3)
     assert figures["high"] == pytest.approx(16.5e-3)
+    assert figures["min_step"] == pytest.approx(1.06e-3)
+    assert figures["max_step"] == pytest.approx(1.14e-3)
     assert figures["monotonic"]
 
 
@@ -152,17 +154,26 @@ def test_curve_figures_find_a_step_backwards_at_either_end():
     for place in (3, 27):
         offsets = 1e-3 * (codes - 16.0)
         offsets[place] = offsets[place - 1] - 0.1e-3
-        figures = curve_figures(codes, offsets)
+        figures = curve_figures(codes, offsets, offsets)
         assert not figures["monotonic"]
         assert figures["min_step"] == pytest.approx(-0.1e-3)
         assert figures["max_step"] == pytest.approx(2.1e-3)
 
 
+def test_curve_figures_unproven_step_is_not_monotonic():
+    # two brackets that overlap cannot show a rising step
+    codes = np.arange(3)
+    figures = curve_figures(codes, [0.0, 0.9e-3, 2e-3], [1.0e-3, 1.1e-3, 2.1e-3])
+    assert not figures["monotonic"]
+
+
 def test_curve_figures_refuse_gaps_and_nan():
     with pytest.raises(TrimError):
-        curve_figures([0, 2, 3], [0.0, 1e-3, 2e-3])
+        curve_figures([0, 2, 3], [0.0, 1e-3, 2e-3], [0.0, 1e-3, 2e-3])
     with pytest.raises(TrimError):
-        curve_figures([0, 1, 2], [0.0, np.nan, 2e-3])
+        curve_figures([0, 1, 2], [0.0, np.nan, 2e-3], [0.0, 1e-3, 2e-3])
+    with pytest.raises(TrimError):
+        curve_figures([0, 1, 2], [0.0, 1e-3, 2e-3], [0.0, 0.9e-3, 2e-3])
 
 
 def test_margin_takes_the_nearer_end_in_both_orders():
