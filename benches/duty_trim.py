@@ -7,6 +7,7 @@ import argparse
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -486,8 +487,6 @@ def seed_offsets(corner, cells, folder, label, nominal):
 
 def run_seeds(corner, netlist_text, folder, nominal):
     """Offsets of every seed at SEED_CODES, two seeds at once, and their margins."""
-    from concurrent.futures import ThreadPoolExecutor
-
     def one(seed):
         return seed_offsets(corner, circuit(netlist_text, seed), folder, f"seed{seed:02d}", nominal)
 

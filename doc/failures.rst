@@ -566,6 +566,44 @@ Timestep too small at 1 ps
    A maximum step of exactly 1 ps aborted at one input PWL corner. The corrector's
    benches use 0.99 ps.
 
+Duty trim off balance at code 16
+   The first trim ladder drove every varactor from a minimum inverter. The 16-fin
+   varactor on x_p then drew its channel charge through one fin, while on x_n the same
+   capacitance was spread over four drivers and a dummy tied to vss, and code 16
+   decided 1 at -1 mV and 0 at -4 mV (development run at tt, schematic) where it must
+   sit at zero. Every driver now has one fin for each varactor fin behind it, and both
+   dummies have drivers of their own, so code 16 reads 0.000 mV at tt and ss (duty trim
+   bench, schematic).
+
+Duty trim runs stopped with a time step too small
+   Largest steps of 5 and 10 ps stopped some runs of the duty trim bench in the
+   comparator's clock buffer just after a clock edge, and 4 ps stopped one run of 116
+   clocks at ff. The bench runs at 4 ps with a 10 Gohm node shunt and repeats such a
+   run once at 3 ps. At 1 ps with Gear integration codes 0 and 31 read -17.210 and
+   +16.117 mV against -17.392 and +16.285 mV at 4 ps (development runs at tt), so the
+   bench reads the trim range about 1% wide.
+
+Duty trim step coarser than one corrector code
+   First attempt. The trim must cover the comparator's offset at 3 sigma and step
+   finer than one corrector code seen at the comparator input. Over the outputs
+   bench's 20 seeds at tt the offset at code 16 has a sigma of 3.31 mV and reaches
+   -7.33 mV (seed 15). The trim spans -15.10 to +14.12 mV at ss, its narrowest
+   corner, so it covers 3 sigma (9.9 mV) with 4.2 mV to spare. Its step is 0.943 mV
+   at ss, 1.086 mV at tt and 1.441 mV at ff (duty trim bench, schematic). One
+   corrector code (about 0.55 ps at ff, where +/-140 ps spans 256 codes, and at most
+   0.84 ps at ss) is 2 vdd times its share of the input period at the comparator
+   input. That is 0.65 mV at ff and 0.89 mV at ss with 0.8 GHz input, and 0.97 and
+   1.34 mV with 1.2 GHz input. The step therefore misses at ff with either input and
+   at ss with 0.8 GHz input. A varactor step grows with the comparator's overdrive,
+   which is largest at ff, where the corrector's step is smallest, and 31 steps of
+   0.65 mV span only +/-10 mV, about 3 sigma with nothing to spare. Half a step left
+   in the comparator is 0.72 mV at ff, which is 0.049% duty or 0.61 ps at 0.8 GHz.
+   With passives at 0.85 at ss codes 0 and 31 read -15.69 and +14.70 mV, and with
+   1.15 at ff -22.33 and +20.88 mV (hand runs of the bench on codes 0, 16 and 31), so
+   the wire loads move the span by about 4%. Lvt varactors gave a step 6% finer
+   (-16.355 to +15.309 mV at tt, development run). Not mended. A sixth trim bit would
+   meet both.
+
 1.5 Closed loop
 ===============
 
