@@ -386,7 +386,7 @@ def take_round(searches, clocks, owners, decided, resolved=None):
 # Runs
 # ----------------------------------------------------------------------------
 
-GUESS_STEP  = 1.07e-3           # tt step at 1 ps, only to place the first levels
+GUESS_STEP  = 1.07e-3           # about the tt step, only to place the first levels
 WIDE_PROBE  = 3e-3              # first levels about an end or a seed's mid code (V)
 NEAR_PROBE  = 0.10e-3           # first levels about a code placed by its neighbours (V)
 PRICED      = []                # priced CPU minutes of every run started

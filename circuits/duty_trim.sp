@@ -43,7 +43,7 @@ Ndnn  on_d   vdd    vss  vss nmos_slvt nfin=1      l=20n asej=7.3e-16   adej=7.3
 * from vdd at the start of a decision the device is inverted with its node at vss
 * and depleted with its node at vdd, so a set bit slows x_p and raises the
 * threshold of in_p - in_n.
-Nvp0  on_p0  x_p    on_p0  vss nmos_slvt nfin=1      l=20n asej=7.3e-16   adej=7.3e-16   psej=5.4e-08  pdej=5.4e-08  $ 1 fin: one step, 0.85 mV at tt
+Nvp0  on_p0  x_p    on_p0  vss nmos_slvt nfin=1      l=20n asej=7.3e-16   adej=7.3e-16   psej=5.4e-08  pdej=5.4e-08  $ 1 fin: one step, 1.09 mV at tt
 Nvp1  on_p1  x_p    on_p1  vss nmos_slvt nfin=2      l=20n asej=1.46e-15  adej=1.46e-15  psej=1.08e-07 pdej=1.08e-07 $ 2 fins: binary weight
 Nvp2  on_p2  x_p    on_p2  vss nmos_slvt nfin=4      l=20n asej=2.92e-15  adej=2.92e-15  psej=2.16e-07 pdej=2.16e-07 $ 4 fins: binary weight
 Nvp3  on_p3  x_p    on_p3  vss nmos_slvt nfin=4 nf=2 l=20n asej=5.84e-15  adej=5.84e-15  psej=4.32e-07 pdej=4.32e-07 $ 8 fins: binary weight
