@@ -579,9 +579,9 @@ Duty trim runs stopped with a time step too small
    Largest steps of 5 and 10 ps stopped some runs of the duty trim bench in the
    comparator's clock buffer just after a clock edge, and 4 ps stopped one run of 116
    clocks at ff. The bench runs at 4 ps with a 10 Gohm node shunt and repeats such a
-   run once at 3 ps. At 1 ps with Gear integration codes 0 and 31 read -17.210 and
-   +16.117 mV against -17.392 and +16.285 mV at 4 ps (development runs at tt), so the
-   bench reads the trim range about 1% wide.
+   run once at 3 ps. At 1 ps codes 0 and 31 read -17.194 and +16.099 mV against
+   -17.392 and +16.285 mV at 4 ps (hand runs of the bench at tt), so the bench reads
+   the trim range 1.2% wide.
 
 Duty trim step coarser than one corrector code
    First attempt. The trim must cover the comparator's offset at 3 sigma and step
