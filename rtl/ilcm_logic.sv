@@ -909,42 +909,66 @@ module ilcm_logic #(
   // Band step learning
   // --------------------------------------------------------------------------
 
-  // The code is read 64 and 128 decisions after a hop. Extrapolating that
-  // line back to the hop removes the drift that tracking follows meanwhile,
-  // so the learned step is the hop code less (2 a - b).
-  logic [6:0]  hop_timer;
+  // A filter follows the code with a time constant of 64 decisions, so on a
+  // steady drift it trails the code line by 63 decisions. After a hop the code
+  // is summed over decisions 64 to 127 and 128 to 191, clear of the pull-in.
+  // The two sums give the line after the hop and its slope, and the same slope
+  // moves the filter's value forward to the hop, so the learned step carries
+  // neither the drift nor the dither. In units of 64 codes the step up is
+  // P - 3.5 A + 2.5 B (A and B the two sums, P the filter at the hop).
+  logic [15:0] code_filter;
+  logic [15:0] filter_next;
+  logic [7:0]  hop_timer;
   logic        hop_was_up;
-  logic [9:0]  hop_from;
-  logic [9:0]  hop_first;
-  logic [11:0] hop_line;
-  logic [11:0] hop_learned;
+  logic [15:0] hop_from;
+  logic [15:0] hop_first;
+  logic [15:0] hop_second;
+  logic [15:0] second_next;
+  logic signed [20:0] hop_line;
+  logic signed [20:0] hop_learned;
 
-  assign hop_line    = {1'b0, hop_first, 1'b0} - {2'b00, dac_code};
-  assign hop_learned = hop_was_up ? {2'b00, hop_from} - hop_line : hop_line - {2'b00, hop_from};
+  assign filter_next = code_filter + {6'd0, dac_code} - ((code_filter + 16'd32) >> 6);
+  assign second_next = hop_second + {6'd0, dac_code};
+
+  // twice the step, then rounded to codes
+  assign hop_line    = 21'sd7 * signed'({5'd0, hop_first}) - 21'sd5 * signed'({5'd0, second_next});
+  assign hop_learned = ((hop_was_up ? signed'({4'd0, hop_from, 1'b0}) - hop_line
+                                    : hop_line - signed'({4'd0, hop_from, 1'b0})) + 21'sd64) >>> 7;
 
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
+      code_filter <= '0;
       hop_code    <= '0;
       hop_pending <= 1'b0;
       hop_timer   <= '0;
       hop_was_up  <= 1'b0;
       hop_from    <= '0;
       hop_first   <= '0;
+      hop_second  <= '0;
     end else if (!tracking) begin
+      code_filter <= {acq_dac, 6'd0};
       hop_code    <= band_step;
       hop_pending <= 1'b0;
     end else if (armed) begin
+      code_filter <= filter_next;
       if (hop_start) begin
         hop_pending <= 1'b1;
         hop_timer   <= '0;
         hop_was_up  <= hop_up;
-        hop_from    <= dac_next;
+        hop_from    <= code_filter;
+        hop_first   <= '0;
+        hop_second  <= '0;
+
+        // the filter carries on in the new band
+        if (hop_up) code_filter <= (code_filter >= {hop_code, 6'd0}) ? code_filter - {hop_code, 6'd0} : '0;
+        else        code_filter <= code_filter + {hop_code, 6'd0};
       end else if (hop_pending) begin
-        hop_timer <= hop_timer + 7'd1;
-        if (hop_timer == 7'd63) hop_first <= dac_code;
-        if (hop_timer == 7'd127) begin
+        hop_timer <= hop_timer + 8'd1;
+        if (hop_timer >= 8'd63 && hop_timer <= 8'd126) hop_first <= hop_first + {6'd0, dac_code};
+        if (hop_timer >= 8'd127) hop_second <= second_next;
+        if (hop_timer == 8'd190) begin
           hop_pending <= 1'b0;
-          if (!hop_learned[11] && hop_learned[10:0] >= 11'd64 && hop_learned[10:0] <= 11'd960)
+          if (hop_learned >= 21'sd64 && hop_learned <= 21'sd960)
             hop_code <= hop_learned[9:0];
         end
       end
