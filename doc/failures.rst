@@ -819,6 +819,32 @@ Count monitor resolution
    that is two counts off. Not mended, because a finer slip test would need a ring
    clock in the logic.
 
+Band hop error under a 1%/us drift
+   The logic bench's case ``drift_1pct_per_us`` read 0.530% free-running error against
+   the 0.5% drift row, and the second hop landed -0.150% from the zero-correction point
+   against 0.15% (model, typical parameters). The first hop took a step of 301 codes
+   from the acquisition's counts where 337 keeps the frequency, which left the ring
+   0.448% fast of the zero-correction point. The step is the ratio of two count
+   differences of 11 and 15 counts in 64-cycle windows, so a count's error moves it by
+   about 10%. During the ramp tracking sat 0.03 to 0.13% slow of the zero-correction
+   point, and the second hop's figure held 0.109% of this lag besides a learned step 3
+   codes large. The learned step was read from two single codes 64 and 128 decisions
+   after the hop and from the code at the hop itself, so it carried the dither.
+
+   1. Learned step from two 64-decision sums of the code after the hop and a filter of
+      the code before it, with the drift's slope taken out on both sides (hand runs of
+      the drift case through the model runner, typed parameters): 0.530% and -0.070%
+      at tt, learned step 334 codes against 337. At ff 0.397% and +0.122%, where the
+      step learned on bands 10 and 11 (217 codes) is 11 codes off the step of bands 11
+      and 12. At ss the case makes one hop only and reads 0.726%, because tracking sits
+      0.48% slow of 4 f_in before any hop.
+
+   Not mended at the first hop. A count of 64 cycles resolves 0.39%, and a step known to
+   0.1% would need about 1000 counts in each of its windows, about 1.25 us each at 0.8
+   GHz, while the acquisition leg has about 85 cycles to spare before the duty leg ends.
+   Longer code counts would also change the one-count move that the case
+   ``count_rounding`` checks.
+
 1.7 Measurement
 ===============
 

@@ -49,10 +49,27 @@ is longer than one decision (register ``dac_wait``), the code is held for
 decisions.
 
 When the DAC passes code 895 (or falls below 128) the band hops up (down) with
-injection on and the DAC moves the other way by the band step. The code is read 64
-and 128 decisions after the hop, and the hop code less twice the first reading plus
-the second becomes the band step for the next hop, which removes the drift that
-tracking followed meanwhile.
+injection on and the DAC moves the other way by the band step. The first hop takes the
+step from the acquisition's counts. Each hop then learns the step for the next one. A
+filter with a time constant of 64 decisions follows the code during tracking, and
+after the hop the code is summed over decisions 64 to 127 and 128 to 191, clear of the
+pull-in. The two sums give the code's line after the hop and its slope, and the same
+slope carries the filter's value (63 decisions behind the code on a steady drift)
+forward to the hop. The learned step is the difference of the two lines at the hop, so
+neither the drift nor the dither enters it. No hop is made while one is pending.
+
+The table gives the learning in units of one code summed over 64 decisions.
+
+============================ ===========================================
+Quantity                     Value
+============================ ===========================================
+filter P at the hop          P + code - round(P / 64) every decision
+sum A                        code over decisions 64 to 127 after the hop
+sum B                        code over decisions 128 to 191 after the hop
+step up, times 64            P - 3.5 A + 2.5 B
+step down, times 64          3.5 A - 2.5 B - P
+accepted range               64 to 960 codes
+============================ ===========================================
 
 Each window holds 64 decisions and 64 cycles of ring count, 256 counts at lock. Lock
 is declared at the end of a window whose decisions sum within +/-40, with no slip and
@@ -148,8 +165,8 @@ lock_points                 injection at each lock point: both lock, out_swap bo
                             differs, ck0 phase within 5 ps
 step_plus/minus_100ps       relock within 50 ns with ck0 kept, out_swap       7.0 and 6.8 ns
                             toggles
-drift_1pct_per_us           two hops, no loss of lock, free-running error     0.435% at the first hop, -0.005% at the
-                            0.5% or less, second hop within 0.15%             second
+drift_1pct_per_us           two hops, no loss of lock, free-running error     0.530% at the first hop (missed), -0.070%
+                            0.5% or less, second hop within 0.15%             at the second
 dcc_offset_plus/minus15mv   duty code within one LSB, trim at 31 or 1         met
 count_rounding              counts forced one high or low move the start by   +0.394 and +1.147% against +0.778%
                             one count, same band, start fast of the zero
@@ -159,9 +176,13 @@ ring_short                  ring 10% short: cal_fail by 2.5 us, no lock       ca
 restart_limit               four 4% jumps: three restarts, then cal_fail      three restarts, cal_fail
 =========================== ================================================= ==============================================
 
-The hop's error at the first hop comes from the acquisition's counts, each of which
-may be one count (0.39%) off, and it is the largest free-running error of the drift
-case. Later hops take the learned step.
+The error at the first hop comes from the acquisition's counts. The band step is the
+ratio of two count differences of 11 to 15 counts, each of which may be a count off, so
+the step can be 10% (about 0.4% of frequency) wrong. It is the largest free-running
+error of the drift case (model, typical parameters, first hop 301 codes against 337).
+Later hops take the learned step, which lies within 3 codes of the step it learned.
+Note that a learned step is applied to the next band pair, whose own step can differ
+by several codes.
 
 The tests in ``tests/test_logic_rtl.py`` run the sequencer's legs, register reads
 across the DAC's 511/512 carry and a short ring on an Icarus stand-in of the analog,
