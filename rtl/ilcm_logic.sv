@@ -347,6 +347,19 @@ module ilcm_logic #(
   logic [9:0]   count_value;
   logic         count_done;
 
+  // A 64-cycle window also sums its ring counts, the second half's less the
+  // first half's. The sum is the count in sixteenths and, unlike the end
+  // counts, it averages the ring's phase over the window where the ring is off
+  // a multiple of ck_ref4.
+  logic [9:0]         count_since;
+  logic signed [15:0] slope_sum;
+  logic signed [15:0] slope_next;
+  logic [13:0]        count_slope;
+
+  assign count_since = ring_count - count_first;
+  assign slope_next  = (count_timer >= 6'd32) ? slope_sum - signed'({6'd0, count_since})
+                                              : slope_sum + signed'({6'd0, count_since});
+
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       count_state  <= COUNT_IDLE;
@@ -355,6 +368,8 @@ module ilcm_logic #(
       count_first  <= '0;
       count_value  <= '0;
       count_done   <= 1'b0;
+      slope_sum    <= '0;
+      count_slope  <= '0;
     end else begin
       count_done <= 1'b0;
       case (count_state)
@@ -369,16 +384,19 @@ module ilcm_logic #(
           if (count_settle == 4'd0) begin
             count_state <= COUNT_WINDOW;
             count_first <= ring_count;
-            count_timer <= count_long ? 6'd63 : 6'd31;
+            count_timer <= count_long ? 6'd63 : 6'd15;
+            slope_sum   <= '0;
           end else begin
             count_settle <= count_settle - 4'd1;
           end
         end
 
         default: begin
+          slope_sum <= slope_next;
           if (count_timer == 6'd0) begin
             count_state <= COUNT_IDLE;
-            count_value <= ring_count - count_first;
+            count_value <= count_since;
+            count_slope <= (slope_next < 16'sd0) ? 14'd0 : 14'(slope_next);
             count_done  <= 1'b1;
           end else begin
             count_timer <= count_timer - 6'd1;
@@ -449,8 +467,8 @@ module ilcm_logic #(
   // --------------------------------------------------------------------------
 
   typedef enum logic [3:0] {
-    ACQ_IDLE, ACQ_SEARCH, ACQ_HOME, ACQ_NEIGHBOUR, ACQ_GAIN, ACQ_CODE, ACQ_STEP_SIZE, ACQ_DONE,
-    ACQ_FAIL
+    ACQ_IDLE, ACQ_SEARCH, ACQ_HOME, ACQ_NEIGHBOUR, ACQ_GAIN, ACQ_GAIN_OTHER, ACQ_OTHER,
+    ACQ_CODE, ACQ_STEP_UP, ACQ_STEP_DOWN, ACQ_DONE, ACQ_FAIL
   } acquisition_state_t;
 
   acquisition_state_t acquisition_state;
@@ -460,50 +478,90 @@ module ilcm_logic #(
   logic [4:0]  acq_band;
   logic [9:0]  acq_dac;
   logic [9:0]  home_count;
-  logic [9:0]  neighbour_count;
   logic [9:0]  kept_count;
+  logic [9:0]  gain_count;
+  logic [4:0]  kept_band;
   logic        gain_up;
-  logic [9:0]  band_step;
+  logic [9:0]  step_up;
+  logic [9:0]  step_down;
   logic [13:0] target;
   logic [13:0] count16;
-  logic [13:0] count32;
+  logic [13:0] count64;
   logic [14:0] home_error;
   logic [14:0] kept_error;
   logic [14:0] gain_delta;
-  logic [14:0] band_delta;
+
+  // Fine counts of the kept band at mid-scale and both DAC ends, and of the
+  // bands either side at mid-scale
+  logic [13:0] home_slope;
+  logic [13:0] kept_slope;
+  logic [13:0] above_slope;
+  logic [13:0] below_slope;
+  logic [13:0] top_slope;
+  logic [13:0] bottom_slope;
+  logic [4:0]  other_band;
+  logic        other_above;
+  logic [23:0] up_numerator;
+  logic [23:0] down_numerator;
+  logic [14:0] up_gain;
+  logic [14:0] down_gain;
 
   // Target in sixteenths of a count over 64 cycles: 4096 is 4 f_in, and the
   // aim register adds 2^-12 of it per LSB.
   assign target  = 14'(4096 + int'(ref_aim));
   assign count16 = {count_value, 4'b0000};
-  assign count32 = {count_value[8:0], 5'b00000};
+  assign count64 = {count_value[7:0], 6'b000000};
 
   function automatic logic [14:0] distance(input logic [13:0] a, input logic [13:0] b);
     return (a >= b) ? {1'b0, a - b} : {1'b0, b - a};
   endfunction
 
-  assign search_trial    = search_result | (5'd1 << search_bit);
-  assign home_error      = distance({home_count, 4'b0000}, target);
-  assign kept_error      = distance({kept_count, 4'b0000}, target);
-  assign gain_delta      = distance(count16, {kept_count, 4'b0000});
-  assign band_delta      = distance({neighbour_count, 4'b0000}, {home_count, 4'b0000});
+  // Band step at a hop, in DAC codes: the mid-scale step over the gain of the
+  // half the hop lands in, times the count at the DAC end over the count of the
+  // next band at mid-scale. The last factor is taken as 1 + (end - next) / 4096,
+  // which is close enough because both counts lie within a few percent of 4096.
+  function automatic logic [23:0] step_numerator(input logic [13:0] near, input logic [13:0] next,
+                                                 input logic [13:0] dac_end);
+    logic signed [15:0] scale;
+    scale = 16'sd384 + ((16'sd3 * (signed'({2'b00, dac_end}) - signed'({2'b00, next}))) >>> 5);
+    return 24'(distance(next, near)) * 24'(scale < 16'sd0 ? 16'sd0 : scale);
+  endfunction
+
+  assign search_trial   = search_result | (5'd1 << search_bit);
+  assign home_error     = distance({home_count, 4'b0000}, target);
+  assign kept_error     = distance({kept_count, 4'b0000}, target);
+  assign gain_delta     = distance({gain_count, 4'b0000}, {kept_count, 4'b0000});
+  assign up_numerator   = step_numerator(kept_slope, above_slope, top_slope);
+  assign down_numerator = step_numerator(kept_slope, below_slope, bottom_slope);
+  assign up_gain        = distance(top_slope, kept_slope);
+  assign down_gain      = distance(kept_slope, bottom_slope);
 
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      acquisition_state <= ACQ_IDLE;
-      search_result     <= '0;
-      search_bit        <= '0;
-      acq_band          <= BAND_INIT;
-      acq_dac           <= DAC_MID;
-      home_count        <= '0;
-      neighbour_count   <= '0;
-      kept_count        <= '0;
-      gain_up           <= 1'b0;
-      band_step         <= '0;
-      count_go          <= 1'b0;
-      count_long        <= 1'b0;
-      divide_go         <= 1'b0;
-      divide_numerator  <= '0;
+      acquisition_state  <= ACQ_IDLE;
+      search_result      <= '0;
+      search_bit         <= '0;
+      acq_band           <= BAND_INIT;
+      acq_dac            <= DAC_MID;
+      home_count         <= '0;
+      kept_count         <= '0;
+      gain_count         <= '0;
+      kept_band          <= '0;
+      home_slope         <= '0;
+      kept_slope         <= '0;
+      above_slope        <= '0;
+      below_slope        <= '0;
+      top_slope          <= '0;
+      bottom_slope       <= '0;
+      other_band         <= '0;
+      other_above        <= 1'b0;
+      gain_up            <= 1'b0;
+      step_up            <= '0;
+      step_down          <= '0;
+      count_go           <= 1'b0;
+      count_long         <= 1'b0;
+      divide_go          <= 1'b0;
+      divide_numerator   <= '0;
       divide_denominator <= '0;
     end else begin
       count_go  <= 1'b0;
@@ -527,17 +585,17 @@ module ilcm_logic #(
           end
         end
 
-        // successive approximation on the band, 32-cycle windows
+        // successive approximation on the band, 16-cycle windows
         ACQ_SEARCH: begin
           if (count_done) begin
-            if (count32 <= target) search_result <= search_trial;
+            if (count64 <= target) search_result <= search_trial;
             if (search_bit == 3'd0) begin
-              acq_band          <= (count32 <= target) ? search_trial : search_result;
+              acq_band          <= (count64 <= target) ? search_trial : search_result;
               count_long        <= 1'b1;
               acquisition_state <= ACQ_HOME;
             end else begin
               search_bit <= search_bit - 3'd1;
-              acq_band   <= ((count32 <= target) ? search_trial : search_result)
+              acq_band   <= ((count64 <= target) ? search_trial : search_result)
                             | (5'd1 << (search_bit - 3'd1));
             end
             count_go <= 1'b1;
@@ -548,6 +606,7 @@ module ilcm_logic #(
         ACQ_HOME: begin
           if (count_done) begin
             home_count <= count_value;
+            home_slope <= count_slope;
             if ((count16 <= target && acq_band != 5'd31) || acq_band == 5'd0) begin
               acq_band <= acq_band + 5'd1;
             end else begin
@@ -561,27 +620,72 @@ module ilcm_logic #(
 
         ACQ_NEIGHBOUR: begin
           if (count_done) begin
-            neighbour_count <= count_value;
+            count_go          <= 1'b1;
+            acquisition_state <= ACQ_GAIN;
             if (distance(count16, target) < home_error) begin
               kept_count <= count_value;
+              kept_slope <= count_slope;
+              kept_band  <= acq_band;
               gain_up    <= (count16 < target);
               acq_dac    <= (count16 < target) ? DAC_MID + GAIN_SPAN : DAC_MID - GAIN_SPAN;
+
+              // the found band lies beyond the kept one on the far side
+              if (acq_band > search_result) begin
+                below_slope <= home_slope;
+                other_band  <= acq_band + 5'd1;
+                other_above <= 1'b1;
+              end else begin
+                above_slope <= home_slope;
+                other_band  <= acq_band - 5'd1;
+                other_above <= 1'b0;
+              end
             end else begin
               kept_count <= home_count;
+              kept_slope <= home_slope;
+              kept_band  <= search_result;
               acq_band   <= search_result;
               gain_up    <= ({home_count, 4'b0000} < target);
               acq_dac    <= ({home_count, 4'b0000} < target) ? DAC_MID + GAIN_SPAN : DAC_MID - GAIN_SPAN;
+              if (acq_band > search_result) begin
+                above_slope <= count_slope;
+                other_band  <= search_result - 5'd1;
+                other_above <= 1'b0;
+              end else begin
+                below_slope <= count_slope;
+                other_band  <= search_result + 5'd1;
+                other_above <= 1'b1;
+              end
             end
-            count_go          <= 1'b1;
-            acquisition_state <= ACQ_GAIN;
           end
         end
 
-        // DAC gain from a second count, then one calculated code
+        // DAC gain towards the target, then the kept band at the other DAC end
         ACQ_GAIN: begin
           if (count_done) begin
             if ((gain_up && count_value <= kept_count) || (!gain_up && count_value >= kept_count)) begin
               acquisition_state <= ACQ_FAIL;
+            end else begin
+              gain_count <= count_value;
+              if (gain_up) top_slope <= count_slope;
+              else         bottom_slope <= count_slope;
+              acq_dac           <= gain_up ? DAC_MID - GAIN_SPAN : DAC_MID + GAIN_SPAN;
+              count_go          <= 1'b1;
+              acquisition_state <= ACQ_GAIN_OTHER;
+            end
+          end
+        end
+
+        // The other neighbour is counted unless the kept band is an end band,
+        // where that hop never happens.
+        ACQ_GAIN_OTHER: begin
+          if (count_done) begin
+            if (gain_up) bottom_slope <= count_slope;
+            else         top_slope    <= count_slope;
+            if ((other_above && kept_band != 5'd31) || (!other_above && kept_band != 5'd0)) begin
+              acq_band          <= other_band;
+              acq_dac           <= DAC_MID;
+              count_go          <= 1'b1;
+              acquisition_state <= ACQ_OTHER;
             end else begin
               divide_numerator   <= 24'(kept_error) * 24'(GAIN_SPAN) + 24'(gain_delta >> 1);
               divide_denominator <= gain_delta[13:0];
@@ -591,22 +695,46 @@ module ilcm_logic #(
           end
         end
 
+        ACQ_OTHER: begin
+          if (count_done) begin
+            if (other_above) above_slope <= count_slope;
+            else             below_slope <= count_slope;
+            divide_numerator   <= 24'(kept_error) * 24'(GAIN_SPAN) + 24'(gain_delta >> 1);
+            divide_denominator <= gain_delta[13:0];
+            divide_go          <= 1'b1;
+            acquisition_state  <= ACQ_CODE;
+          end
+        end
+
+        // one calculated code, then the band step each way
         ACQ_CODE: begin
           if (divide_done) begin
             if (divide_quotient > (gain_up ? 24'd511 : 24'd512)) begin
               acquisition_state <= ACQ_FAIL;
             end else begin
+              acq_band           <= kept_band;
               acq_dac            <= gain_up ? DAC_MID + divide_quotient[9:0] : DAC_MID - divide_quotient[9:0];
-              divide_numerator   <= 24'(band_delta) * 24'(GAIN_SPAN) + 24'(gain_delta >> 1);
+              divide_numerator   <= up_numerator + 24'(up_gain >> 1);
+              divide_denominator <= (up_gain == 15'd0) ? 14'd1 : up_gain[13:0];
               divide_go          <= 1'b1;
-              acquisition_state  <= ACQ_STEP_SIZE;
+              acquisition_state  <= ACQ_STEP_UP;
             end
           end
         end
 
-        ACQ_STEP_SIZE: begin
+        ACQ_STEP_UP: begin
           if (divide_done) begin
-            band_step         <= (divide_quotient > 24'd1023) ? 10'd1023 : divide_quotient[9:0];
+            step_up            <= (divide_quotient > 24'd1023) ? 10'd1023 : divide_quotient[9:0];
+            divide_numerator   <= down_numerator + 24'(down_gain >> 1);
+            divide_denominator <= (down_gain == 15'd0) ? 14'd1 : down_gain[13:0];
+            divide_go          <= 1'b1;
+            acquisition_state  <= ACQ_STEP_DOWN;
+          end
+        end
+
+        ACQ_STEP_DOWN: begin
+          if (divide_done) begin
+            step_down         <= (divide_quotient > 24'd1023) ? 10'd1023 : divide_quotient[9:0];
             acquisition_state <= ACQ_DONE;
           end
         end
@@ -824,7 +952,8 @@ module ilcm_logic #(
   logic       hop_down;
   logic       hop_pending;
   logic       hop_start;
-  logic [9:0] hop_code;
+  logic [9:0] hop_code_up;
+  logic [9:0] hop_code_down;
 
   // The bbpd decisions are sampled without a synchroniser, so each one
   // reaches the DAC on the next edge. The bbpd strobe must therefore stay
@@ -887,10 +1016,10 @@ module ilcm_logic #(
       run_length <= 8'd0;
     end else if (armed) begin
       if (hop_up) begin
-        dac_code  <= (dac_next >= hop_code) ? dac_next - hop_code : 10'd0;
+        dac_code  <= (dac_next >= hop_code_up) ? dac_next - hop_code_up : 10'd0;
         band_code <= band_code + 5'd1;
       end else if (hop_down) begin
-        dac_code  <= (10'(DAC_TOP - dac_next) >= hop_code) ? dac_next + hop_code : DAC_TOP;
+        dac_code  <= (10'(DAC_TOP - dac_next) >= hop_code_down) ? dac_next + hop_code_down : DAC_TOP;
         band_code <= band_code - 5'd1;
       end else begin
         dac_code <= dac_next;
@@ -938,7 +1067,8 @@ module ilcm_logic #(
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       code_filter <= '0;
-      hop_code    <= '0;
+      hop_code_up   <= '0;
+      hop_code_down <= '0;
       hop_pending <= 1'b0;
       hop_timer   <= '0;
       hop_was_up  <= 1'b0;
@@ -946,9 +1076,10 @@ module ilcm_logic #(
       hop_first   <= '0;
       hop_second  <= '0;
     end else if (!tracking) begin
-      code_filter <= {acq_dac, 6'd0};
-      hop_code    <= band_step;
-      hop_pending <= 1'b0;
+      code_filter   <= {acq_dac, 6'd0};
+      hop_code_up   <= step_up;
+      hop_code_down <= step_down;
+      hop_pending   <= 1'b0;
     end else if (armed) begin
       code_filter <= filter_next;
       if (hop_start) begin
@@ -960,16 +1091,20 @@ module ilcm_logic #(
         hop_second  <= '0;
 
         // the filter carries on in the new band
-        if (hop_up) code_filter <= (code_filter >= {hop_code, 6'd0}) ? code_filter - {hop_code, 6'd0} : '0;
-        else        code_filter <= code_filter + {hop_code, 6'd0};
+        if (hop_up) code_filter <= (code_filter >= {hop_code_up, 6'd0}) ? code_filter - {hop_code_up, 6'd0} : '0;
+        else        code_filter <= code_filter + {hop_code_down, 6'd0};
       end else if (hop_pending) begin
         hop_timer <= hop_timer + 8'd1;
         if (hop_timer >= 8'd63 && hop_timer <= 8'd126) hop_first <= hop_first + {6'd0, dac_code};
         if (hop_timer >= 8'd127) hop_second <= second_next;
         if (hop_timer == 8'd190) begin
           hop_pending <= 1'b0;
-          if (hop_learned >= 21'sd64 && hop_learned <= 21'sd960)
-            hop_code <= hop_learned[9:0];
+          // The learned step is exact for the way back, and the best guess for
+          // the next band pair the same way.
+          if (hop_learned >= 21'sd64 && hop_learned <= 21'sd960) begin
+            hop_code_up   <= hop_learned[9:0];
+            hop_code_down <= hop_learned[9:0];
+          end
         end
       end
     end
