@@ -823,27 +823,39 @@ Band hop error under a 1%/us drift
    The logic bench's case ``drift_1pct_per_us`` read 0.530% free-running error against
    the 0.5% drift row, and the second hop landed -0.150% from the zero-correction point
    against 0.15% (model, typical parameters). The first hop took a step of 301 codes
-   from the acquisition's counts where 337 keeps the frequency, which left the ring
-   0.448% fast of the zero-correction point. The step is the ratio of two count
-   differences of 11 and 15 counts in 64-cycle windows, so a count's error moves it by
-   about 10%. During the ramp tracking sat 0.03 to 0.13% slow of the zero-correction
-   point, and the second hop's figure held 0.109% of this lag besides a learned step 3
-   codes large. The learned step was read from two single codes 64 and 128 decisions
-   after the hop and from the code at the hop itself, so it carried the dither.
+   where 337 keeps the frequency, which left the ring 0.448% fast of the
+   zero-correction point. The acquisition had measured the step between the found band
+   and its neighbour at mid-scale and over the half of the DAC towards the target. In
+   this run that was bands 19 and 20 on the lower half, while the hop went from band
+   20 to 21 at the top. The second hop's figure held 0.109% of tracking lag at the hop
+   and a learned step 3 codes large, read from two single codes after the hop and from
+   the code at the hop itself, so it carried the dither.
 
    1. Learned step from two 64-decision sums of the code after the hop and a filter of
       the code before it, with the drift's slope taken out on both sides (hand runs of
       the drift case through the model runner, typed parameters): 0.530% and -0.070%
-      at tt, learned step 334 codes against 337. At ff 0.397% and +0.122%, where the
-      step learned on bands 10 and 11 (217 codes) is 11 codes off the step of bands 11
-      and 12. At ss the case makes one hop only and reads 0.726%, because tracking sits
-      0.48% slow of 4 f_in before any hop.
+      at tt, learned step 334 codes against 337.
+   2. Acquisition's step from fine counts (each 64-cycle window's reads summed, second
+      half less first half, in sixteenths of a count) on the same counts: 0.945% at tt,
+      step 270 codes. The fine counts were right to half a count, which showed that the
+      step belonged to another band pair and another half of the DAC.
+   3. Both neighbours of the kept band and both DAC ends counted, one step for each
+      hop direction scaled to the half where the hop lands, and 16-cycle windows in the
+      band search to pay for the two extra counts: 0.069% and -0.028% at tt (first hop
+      335 codes against 337, learned 336), and every case of the logic bench met. The
+      worst cold start at 0.8 GHz went from 3.53 to 3.565 us.
 
-   Not mended at the first hop. A count of 64 cycles resolves 0.39%, and a step known to
-   0.1% would need about 1000 counts in each of its windows, about 1.25 us each at 0.8
-   GHz, while the acquisition leg has about 85 cycles to spare before the duty leg ends.
-   Longer code counts would also change the one-count move that the case
-   ``count_rounding`` checks.
+   At ss (0.621%, first hop 531 codes against 528) and ff (0.392%, second hop +0.179%
+   from the zero-correction point) the hop errors are 3 to 7 codes, but tracking sits
+   0.52% slow of 4 f_in at ss and 0.36% fast at ff before any hop. These offsets follow
+   the detector's zero in the typed sets (-0.615% and +0.296%), so the drift row at ss
+   is missed whatever the hop does. At ff the learned step of bands 10 and 11 (216
+   codes) fell 7 codes short of the step of bands 11 and 12. At ss the case makes one
+   hop only, because the ramp ends before a second. A new case ``drift_minus_1pct_per_us``
+   drifts down across two hops: 0.145% and -0.022% at tt, 0.497% at ff, and 0.710% at
+   ss, where the first hop down took 413 codes against 429 because a step over 384
+   codes lands beyond mid-scale, in the half whose gain it does not use. Not mended at
+   ss and ff, where the detector's zero sets the figure.
 
 1.7 Measurement
 ===============

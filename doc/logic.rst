@@ -26,17 +26,27 @@ then tracks with one decision in each chop state every 30 cycles: when the two a
 the code steps, and when they disagree the comparator's offset trim (dcc_trim) steps.
 
 The acquisition leg sets the DAC to mid-scale and runs a 5-bit successive
-approximation on the band with 32-cycle count windows. It counts the found band and
+approximation on the band with 16-cycle count windows. It counts the found band and
 its neighbour on 64 cycles each and keeps the nearer, then counts the kept band at DAC
-code 128 or 896 on 64 cycles, which gives the DAC gain, and divides once for the code
-of the target. The target is 4 f_in raised by the aim register (0.66% fast at reset).
-The same counts give the band step in DAC codes. Meanwhile the detector's offset trim
-(bb_trim) steps against each decision of the four-input comparator until the decisions
-reverse four times in a row. A code outside the DAC's range means that no band
-brackets the target, and sets cal_fail at once.
+code 896 or 128 (whichever lies towards the target) on 64 cycles, which gives the DAC
+gain, and divides once for the code of the target. The target is 4 f_in raised by the
+aim register (0.66% fast at reset). Meanwhile the detector's offset trim (bb_trim)
+steps against each decision of the four-input comparator until the decisions reverse
+four times in a row. A code outside the DAC's range means that no band brackets the
+target, and sets cal_fail at once.
 
-Every count starts 4 cycles after its code changes. The slowest start-up, at 0.8 GHz,
-takes 577 cycles from reset release to injection (2.89 us), set by the duty leg.
+The leg then counts the kept band at the other DAC end and the band on its other side,
+so that it holds both neighbours at mid-scale and both halves of the DAC, and divides
+for the band step up and the band step down. These steps use fine counts. Each
+64-cycle window also sums the count read at every cycle, the second half's less the
+first half's, which gives the window's count in sixteenths with the ring's phase
+averaged over 64 reads. A step is the neighbour's distance at mid-scale over the gain
+of the half in which the hop lands, times the count at that DAC end over the
+neighbour's count. The calculated code keeps the end counts.
+
+Every count starts 4 cycles after its code changes. The two legs take about the same
+time. The slowest start-up, at 0.8 GHz, takes 584 cycles from reset release to
+injection (2.92 us).
 
 1.2 Tracking and lock
 =====================
@@ -49,8 +59,10 @@ is longer than one decision (register ``dac_wait``), the code is held for
 decisions.
 
 When the DAC passes code 895 (or falls below 128) the band hops up (down) with
-injection on and the DAC moves the other way by the band step. The first hop takes the
-step from the acquisition's counts. Each hop then learns the step for the next one. A
+injection on and the DAC moves the other way by the band step up (down). The first hop
+each way takes the step from the acquisition. Each hop then learns its own step, which
+becomes the step both ways, because it is exact for the way back and the best guess
+for the next band pair. A
 filter with a time constant of 64 decisions follows the code during tracking, and
 after the hop the code is summed over decisions 64 to 127 and 128 to 191, clear of the
 pull-in. The two sums give the code's line after the hop and its slope, and the same
@@ -154,35 +166,52 @@ prints each missed check. The table gives the cases and the figures of a hand ru
 =========================== ================================================= ==============================================
 Case                        Checks                                            Hand run
 =========================== ================================================= ==============================================
-cold start, 24 runs         lock within 4 us, no restart, nearest band,       lock at 3.53, 2.82 and 2.35 us worst at 0.8,
-                            code within 0.5% of the aim, duty code within     1.0 and 1.2 GHz, tracking +0.04 to +0.11%
-                            one LSB, detector trim, tracking within 0.1% of   against the +0.082% zero-correction point
-                            the zero-correction point
+cold start, 24 runs         lock within 4 us, no restart, nearest band,       lock at 3.565, 2.852 and 2.377 us worst at
+                            code within 0.5% of the aim, duty code within     0.8, 1.0 and 1.2 GHz, tracking +0.026 to
+                            one LSB, detector trim, tracking within 0.1% of   +0.094% against the +0.082% zero-correction
+                            the zero-correction point                         point
 detector_offset_1ps         as a cold start, trim at 26                       bb_trim 25
-dac_latency                 dither with the wait at most 4 codes, without     4 and 7 codes peak to peak
+dac_latency                 dither with the wait at most 4 codes, without     3 and 8 codes peak to peak
                             it at least 6
 lock_points                 injection at each lock point: both lock, out_swap both lock, ck0 within 5 ps
                             differs, ck0 phase within 5 ps
 step_plus/minus_100ps       relock within 50 ns with ck0 kept, out_swap       7.0 and 6.8 ns
                             toggles
-drift_1pct_per_us           two hops, no loss of lock, free-running error     0.530% at the first hop (missed), -0.070%
-                            0.5% or less, second hop within 0.15%             at the second
+drift_1pct_per_us           two hops, no loss of lock, free-running error     0.069% worst, -0.028% at the second hop
+                            0.5% or less, second hop within 0.15%
+drift_minus_1pct_per_us     as drift_1pct_per_us, ramp down to 0.89 GHz       0.145% worst, -0.022% at the second hop
 dcc_offset_plus/minus15mv   duty code within one LSB, trim at 31 or 1         met
-count_rounding              counts forced one high or low move the start by   +0.394 and +1.147% against +0.778%
+count_rounding              counts forced one high or low move the start by   +0.089 and +0.859% against +0.461%
                             one count, same band, start fast of the zero
-band_edge                   target 0.2% above band 24, counts low: band 24    band 24, start +1.084%
+band_edge                   target 0.2% above band 24, counts low: band 24    band 24, start +1.138%
 loss_and_restart            4% input jump: lol, one restart, lock again       one restart, relocked
 ring_short                  ring 10% short: cal_fail by 2.5 us, no lock       cal_fail, no lock
 restart_limit               four 4% jumps: three restarts, then cal_fail      three restarts, cal_fail
 =========================== ================================================= ==============================================
 
-The error at the first hop comes from the acquisition's counts. The band step is the
-ratio of two count differences of 11 to 15 counts, each of which may be a count off, so
-the step can be 10% (about 0.4% of frequency) wrong. It is the largest free-running
-error of the drift case (model, typical parameters, first hop 301 codes against 337).
-Later hops take the learned step, which lies within 3 codes of the step it learned.
-Note that a learned step is applied to the next band pair, whose own step can differ
-by several codes.
+In the drift case the first hop took a step of 335 codes where 337 keeps the
+frequency, and the learned step read 336. Note that a learned step is applied to the
+next band pair the same way, whose own step can differ by several codes.
+
+Both drift cases were also run by hand with the ss and ff parameter sets through the
+model's runner. The table gives the figures (model). Tracking sits 0.520% slow of 4
+f_in at ss and 0.361% fast at ff before any hop (+0.041% at tt), because it follows
+the detector's zero in those sets.
+
+====== ===== ================== ======================== ====================
+Corner Drift Free-running error Second hop against zero  First hop step
+                                correction               (codes, exact)
+====== ===== ================== ======================== ====================
+tt     up    0.069%             -0.028%                  335 (337)
+tt     down  0.145%             -0.022%                  270 (273)
+ss     up    0.621% (missed)    no second hop            531 (528)
+ss     down  0.710% (missed)    -0.646% (missed)         413 (429)
+ff     up    0.392%             +0.179% (missed)         214 (217)
+ff     down  0.497%             +0.274% (missed)         183 (180)
+====== ===== ================== ======================== ====================
+
+At ss a band step exceeds 384 codes, so a hop lands beyond mid-scale in the other half
+of the DAC, whose gain the step does not use. This costs 16 codes on the way down.
 
 The tests in ``tests/test_logic_rtl.py`` run the sequencer's legs, register reads
 across the DAC's 511/512 carry and a short ring on an Icarus stand-in of the analog,

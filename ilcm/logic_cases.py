@@ -340,6 +340,11 @@ def cases(params):
                    events=[{"t_s": STEP_TIME_S, "ramp_pct_per_us": 1.0, "until_hz": 1.12e9}])
     found.append(Case(run["name"], [(text, run)], drift_checks(params)))
 
+    # the same drift downwards, across two hops down
+    run = scenario("drift_minus_1pct_per_us", 1.0e9, STEP_TIME_S + 12.5e-6,
+                   events=[{"t_s": STEP_TIME_S, "ramp_pct_per_us": -1.0, "until_hz": 0.89e9}])
+    found.append(Case(run["name"], [(text, run)], drift_checks(params)))
+
     # duty comparator offset
     for offset, duty in ((0.015, 0.4), (-0.015, 0.6)):
         name = f"dcc_offset_{'plus' if offset > 0 else 'minus'}15mv"

@@ -347,18 +347,18 @@ module ilcm_logic #(
   logic [9:0]   count_value;
   logic         count_done;
 
-  // A 64-cycle window also sums its ring counts, the second half's less the
-  // first half's. The sum is the count in sixteenths and, unlike the end
-  // counts, it averages the ring's phase over the window where the ring is off
-  // a multiple of ck_ref4.
+  // A 64-cycle window also sums the count read at every cycle, the second
+  // half's less the first half's. This fine count is the window's count in
+  // sixteenths with the ring's phase averaged over 64 reads instead of two. Only
+  // the band steps use it, and the calculated code keeps the end counts.
   logic [9:0]         count_since;
-  logic signed [15:0] slope_sum;
-  logic signed [15:0] slope_next;
-  logic [13:0]        count_slope;
+  logic signed [15:0] fine_sum;
+  logic signed [15:0] fine_next;
+  logic [13:0]        count_fine;
 
   assign count_since = ring_count - count_first;
-  assign slope_next  = (count_timer >= 6'd32) ? slope_sum - signed'({6'd0, count_since})
-                                              : slope_sum + signed'({6'd0, count_since});
+  assign fine_next   = (count_timer >= 6'd32) ? fine_sum - signed'({6'd0, count_since})
+                                             : fine_sum + signed'({6'd0, count_since});
 
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
@@ -368,8 +368,8 @@ module ilcm_logic #(
       count_first  <= '0;
       count_value  <= '0;
       count_done   <= 1'b0;
-      slope_sum    <= '0;
-      count_slope  <= '0;
+      fine_sum     <= '0;
+      count_fine   <= '0;
     end else begin
       count_done <= 1'b0;
       case (count_state)
@@ -385,18 +385,18 @@ module ilcm_logic #(
             count_state <= COUNT_WINDOW;
             count_first <= ring_count;
             count_timer <= count_long ? 6'd63 : 6'd15;
-            slope_sum   <= '0;
+            fine_sum    <= '0;
           end else begin
             count_settle <= count_settle - 4'd1;
           end
         end
 
         default: begin
-          slope_sum <= slope_next;
+          fine_sum <= fine_next;
           if (count_timer == 6'd0) begin
             count_state <= COUNT_IDLE;
             count_value <= count_since;
-            count_slope <= (slope_next < 16'sd0) ? 14'd0 : 14'(slope_next);
+            count_fine  <= (fine_next < 16'sd0) ? 14'd0 : 14'(fine_next);
             count_done  <= 1'b1;
           end else begin
             count_timer <= count_timer - 6'd1;
@@ -493,18 +493,17 @@ module ilcm_logic #(
 
   // Fine counts of the kept band at mid-scale and both DAC ends, and of the
   // bands either side at mid-scale
-  logic [13:0] home_slope;
-  logic [13:0] kept_slope;
-  logic [13:0] above_slope;
-  logic [13:0] below_slope;
-  logic [13:0] top_slope;
-  logic [13:0] bottom_slope;
+  logic [13:0] home_fine;
+  logic [13:0] kept_fine;
+  logic [13:0] above_fine;
+  logic [13:0] below_fine;
+  logic [13:0] top_fine;
+  logic [13:0] bottom_fine;
   logic [4:0]  other_band;
   logic        other_above;
-  logic [23:0] up_numerator;
-  logic [23:0] down_numerator;
-  logic [14:0] up_gain;
-  logic [14:0] down_gain;
+  logic        step_going_up;
+  logic [23:0] step_product;
+  logic [14:0] step_gain;
 
   // Target in sixteenths of a count over 64 cycles: 4096 is 4 f_in, and the
   // aim register adds 2^-12 of it per LSB.
@@ -520,21 +519,24 @@ module ilcm_logic #(
   // half the hop lands in, times the count at the DAC end over the count of the
   // next band at mid-scale. The last factor is taken as 1 + (end - next) / 4096,
   // which is close enough because both counts lie within a few percent of 4096.
-  function automatic logic [23:0] step_numerator(input logic [13:0] near, input logic [13:0] next,
-                                                 input logic [13:0] dac_end);
-    logic signed [15:0] scale;
-    scale = 16'sd384 + ((16'sd3 * (signed'({2'b00, dac_end}) - signed'({2'b00, next}))) >>> 5);
-    return 24'(distance(next, near)) * 24'(scale < 16'sd0 ? 16'sd0 : scale);
-  endfunction
+  logic [13:0]        step_next;
+  logic [13:0]        step_end;
+  logic signed [15:0] step_scale;
+  logic [9:0]         step_factor;
 
   assign search_trial   = search_result | (5'd1 << search_bit);
   assign home_error     = distance({home_count, 4'b0000}, target);
   assign kept_error     = distance({kept_count, 4'b0000}, target);
   assign gain_delta     = distance({gain_count, 4'b0000}, {kept_count, 4'b0000});
-  assign up_numerator   = step_numerator(kept_slope, above_slope, top_slope);
-  assign down_numerator = step_numerator(kept_slope, below_slope, bottom_slope);
-  assign up_gain        = distance(top_slope, kept_slope);
-  assign down_gain      = distance(kept_slope, bottom_slope);
+
+  // one multiplier for both steps, up while the code is divided
+  assign step_going_up  = (acquisition_state == ACQ_CODE);
+  assign step_next      = step_going_up ? above_fine : below_fine;
+  assign step_end       = step_going_up ? top_fine : bottom_fine;
+  assign step_scale     = 16'sd384 + ((16'sd3 * (signed'({2'b00, step_end}) - signed'({2'b00, step_next}))) >>> 5);
+  assign step_factor    = (step_scale < 16'sd0) ? 10'd0 : (step_scale > 16'sd1023) ? 10'd1023 : step_scale[9:0];
+  assign step_product   = 24'(distance(step_next, kept_fine) * {15'd0, step_factor});
+  assign step_gain      = distance(step_end, kept_fine);
 
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
@@ -547,12 +549,12 @@ module ilcm_logic #(
       kept_count         <= '0;
       gain_count         <= '0;
       kept_band          <= '0;
-      home_slope         <= '0;
-      kept_slope         <= '0;
-      above_slope        <= '0;
-      below_slope        <= '0;
-      top_slope          <= '0;
-      bottom_slope       <= '0;
+      home_fine         <= '0;
+      kept_fine         <= '0;
+      above_fine        <= '0;
+      below_fine        <= '0;
+      top_fine          <= '0;
+      bottom_fine       <= '0;
       other_band         <= '0;
       other_above        <= 1'b0;
       gain_up            <= 1'b0;
@@ -606,7 +608,7 @@ module ilcm_logic #(
         ACQ_HOME: begin
           if (count_done) begin
             home_count <= count_value;
-            home_slope <= count_slope;
+            home_fine <= count_fine;
             if ((count16 <= target && acq_band != 5'd31) || acq_band == 5'd0) begin
               acq_band <= acq_band + 5'd1;
             end else begin
@@ -624,34 +626,34 @@ module ilcm_logic #(
             acquisition_state <= ACQ_GAIN;
             if (distance(count16, target) < home_error) begin
               kept_count <= count_value;
-              kept_slope <= count_slope;
+              kept_fine <= count_fine;
               kept_band  <= acq_band;
               gain_up    <= (count16 < target);
               acq_dac    <= (count16 < target) ? DAC_MID + GAIN_SPAN : DAC_MID - GAIN_SPAN;
 
               // the found band lies beyond the kept one on the far side
               if (acq_band > search_result) begin
-                below_slope <= home_slope;
+                below_fine <= home_fine;
                 other_band  <= acq_band + 5'd1;
                 other_above <= 1'b1;
               end else begin
-                above_slope <= home_slope;
+                above_fine <= home_fine;
                 other_band  <= acq_band - 5'd1;
                 other_above <= 1'b0;
               end
             end else begin
               kept_count <= home_count;
-              kept_slope <= home_slope;
+              kept_fine <= home_fine;
               kept_band  <= search_result;
               acq_band   <= search_result;
               gain_up    <= ({home_count, 4'b0000} < target);
               acq_dac    <= ({home_count, 4'b0000} < target) ? DAC_MID + GAIN_SPAN : DAC_MID - GAIN_SPAN;
               if (acq_band > search_result) begin
-                above_slope <= count_slope;
+                above_fine <= count_fine;
                 other_band  <= search_result - 5'd1;
                 other_above <= 1'b0;
               end else begin
-                below_slope <= count_slope;
+                below_fine <= count_fine;
                 other_band  <= search_result + 5'd1;
                 other_above <= 1'b1;
               end
@@ -666,8 +668,8 @@ module ilcm_logic #(
               acquisition_state <= ACQ_FAIL;
             end else begin
               gain_count <= count_value;
-              if (gain_up) top_slope <= count_slope;
-              else         bottom_slope <= count_slope;
+              if (gain_up) top_fine    <= count_fine;
+              else         bottom_fine <= count_fine;
               acq_dac           <= gain_up ? DAC_MID - GAIN_SPAN : DAC_MID + GAIN_SPAN;
               count_go          <= 1'b1;
               acquisition_state <= ACQ_GAIN_OTHER;
@@ -679,8 +681,8 @@ module ilcm_logic #(
         // where that hop never happens.
         ACQ_GAIN_OTHER: begin
           if (count_done) begin
-            if (gain_up) bottom_slope <= count_slope;
-            else         top_slope    <= count_slope;
+            if (gain_up) bottom_fine <= count_fine;
+            else         top_fine    <= count_fine;
             if ((other_above && kept_band != 5'd31) || (!other_above && kept_band != 5'd0)) begin
               acq_band          <= other_band;
               acq_dac           <= DAC_MID;
@@ -697,8 +699,8 @@ module ilcm_logic #(
 
         ACQ_OTHER: begin
           if (count_done) begin
-            if (other_above) above_slope <= count_slope;
-            else             below_slope <= count_slope;
+            if (other_above) above_fine <= count_fine;
+            else             below_fine <= count_fine;
             divide_numerator   <= 24'(kept_error) * 24'(GAIN_SPAN) + 24'(gain_delta >> 1);
             divide_denominator <= gain_delta[13:0];
             divide_go          <= 1'b1;
@@ -714,8 +716,8 @@ module ilcm_logic #(
             end else begin
               acq_band           <= kept_band;
               acq_dac            <= gain_up ? DAC_MID + divide_quotient[9:0] : DAC_MID - divide_quotient[9:0];
-              divide_numerator   <= up_numerator + 24'(up_gain >> 1);
-              divide_denominator <= (up_gain == 15'd0) ? 14'd1 : up_gain[13:0];
+              divide_numerator   <= step_product + 24'(step_gain >> 1);
+              divide_denominator <= (step_gain == 15'd0) ? 14'd1 : step_gain[13:0];
               divide_go          <= 1'b1;
               acquisition_state  <= ACQ_STEP_UP;
             end
@@ -725,8 +727,8 @@ module ilcm_logic #(
         ACQ_STEP_UP: begin
           if (divide_done) begin
             step_up            <= (divide_quotient > 24'd1023) ? 10'd1023 : divide_quotient[9:0];
-            divide_numerator   <= down_numerator + 24'(down_gain >> 1);
-            divide_denominator <= (down_gain == 15'd0) ? 14'd1 : down_gain[13:0];
+            divide_numerator   <= step_product + 24'(step_gain >> 1);
+            divide_denominator <= (step_gain == 15'd0) ? 14'd1 : step_gain[13:0];
             divide_go          <= 1'b1;
             acquisition_state  <= ACQ_STEP_DOWN;
           end
