@@ -347,6 +347,19 @@ module ilcm_logic #(
   logic [9:0]   count_value;
   logic         count_done;
 
+  // A 64-cycle window also sums the count read at every cycle, the second
+  // half's less the first half's. This fine count is the window's count in
+  // sixteenths with the ring's phase averaged over 64 reads instead of two. Only
+  // the band steps use it, and the calculated code keeps the end counts.
+  logic [9:0]         count_since;
+  logic signed [15:0] fine_sum;
+  logic signed [15:0] fine_next;
+  logic [13:0]        count_fine;
+
+  assign count_since = ring_count - count_first;
+  assign fine_next   = (count_timer >= 6'd32) ? fine_sum - signed'({6'd0, count_since})
+                                             : fine_sum + signed'({6'd0, count_since});
+
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       count_state  <= COUNT_IDLE;
@@ -355,6 +368,8 @@ module ilcm_logic #(
       count_first  <= '0;
       count_value  <= '0;
       count_done   <= 1'b0;
+      fine_sum     <= '0;
+      count_fine   <= '0;
     end else begin
       count_done <= 1'b0;
       case (count_state)
@@ -369,16 +384,19 @@ module ilcm_logic #(
           if (count_settle == 4'd0) begin
             count_state <= COUNT_WINDOW;
             count_first <= ring_count;
-            count_timer <= count_long ? 6'd63 : 6'd31;
+            count_timer <= count_long ? 6'd63 : 6'd15;
+            fine_sum    <= '0;
           end else begin
             count_settle <= count_settle - 4'd1;
           end
         end
 
         default: begin
+          fine_sum <= fine_next;
           if (count_timer == 6'd0) begin
             count_state <= COUNT_IDLE;
-            count_value <= ring_count - count_first;
+            count_value <= count_since;
+            count_fine  <= (fine_next < 16'sd0) ? 14'd0 : 14'(fine_next);
             count_done  <= 1'b1;
           end else begin
             count_timer <= count_timer - 6'd1;
@@ -449,8 +467,8 @@ module ilcm_logic #(
   // --------------------------------------------------------------------------
 
   typedef enum logic [3:0] {
-    ACQ_IDLE, ACQ_SEARCH, ACQ_HOME, ACQ_NEIGHBOUR, ACQ_GAIN, ACQ_CODE, ACQ_STEP_SIZE, ACQ_DONE,
-    ACQ_FAIL
+    ACQ_IDLE, ACQ_SEARCH, ACQ_HOME, ACQ_NEIGHBOUR, ACQ_GAIN, ACQ_GAIN_OTHER, ACQ_OTHER,
+    ACQ_CODE, ACQ_STEP_UP, ACQ_STEP_DOWN, ACQ_DONE, ACQ_FAIL
   } acquisition_state_t;
 
   acquisition_state_t acquisition_state;
@@ -460,50 +478,92 @@ module ilcm_logic #(
   logic [4:0]  acq_band;
   logic [9:0]  acq_dac;
   logic [9:0]  home_count;
-  logic [9:0]  neighbour_count;
   logic [9:0]  kept_count;
+  logic [9:0]  gain_count;
+  logic [4:0]  kept_band;
   logic        gain_up;
-  logic [9:0]  band_step;
+  logic [9:0]  step_up;
+  logic [9:0]  step_down;
   logic [13:0] target;
   logic [13:0] count16;
-  logic [13:0] count32;
+  logic [13:0] count64;
   logic [14:0] home_error;
   logic [14:0] kept_error;
   logic [14:0] gain_delta;
-  logic [14:0] band_delta;
+
+  // Fine counts of the kept band at mid-scale and both DAC ends, and of the
+  // bands either side at mid-scale
+  logic [13:0] home_fine;
+  logic [13:0] kept_fine;
+  logic [13:0] above_fine;
+  logic [13:0] below_fine;
+  logic [13:0] top_fine;
+  logic [13:0] bottom_fine;
+  logic [4:0]  other_band;
+  logic        other_above;
+  logic        step_going_up;
+  logic [23:0] step_product;
+  logic [14:0] step_gain;
 
   // Target in sixteenths of a count over 64 cycles: 4096 is 4 f_in, and the
   // aim register adds 2^-12 of it per LSB.
   assign target  = 14'(4096 + int'(ref_aim));
   assign count16 = {count_value, 4'b0000};
-  assign count32 = {count_value[8:0], 5'b00000};
+  assign count64 = {count_value[7:0], 6'b000000};
 
   function automatic logic [14:0] distance(input logic [13:0] a, input logic [13:0] b);
     return (a >= b) ? {1'b0, a - b} : {1'b0, b - a};
   endfunction
 
-  assign search_trial    = search_result | (5'd1 << search_bit);
-  assign home_error      = distance({home_count, 4'b0000}, target);
-  assign kept_error      = distance({kept_count, 4'b0000}, target);
-  assign gain_delta      = distance(count16, {kept_count, 4'b0000});
-  assign band_delta      = distance({neighbour_count, 4'b0000}, {home_count, 4'b0000});
+  // Band step at a hop, in DAC codes: the mid-scale step over the gain of the
+  // half the hop lands in, times the count at the DAC end over the count of the
+  // next band at mid-scale. The last factor is taken as 1 + (end - next) / 4096,
+  // which is close enough because both counts lie within a few percent of 4096.
+  logic [13:0]        step_next;
+  logic [13:0]        step_end;
+  logic signed [15:0] step_scale;
+  logic [9:0]         step_factor;
+
+  assign search_trial   = search_result | (5'd1 << search_bit);
+  assign home_error     = distance({home_count, 4'b0000}, target);
+  assign kept_error     = distance({kept_count, 4'b0000}, target);
+  assign gain_delta     = distance({gain_count, 4'b0000}, {kept_count, 4'b0000});
+
+  // one multiplier for both steps, up while the code is divided
+  assign step_going_up  = (acquisition_state == ACQ_CODE);
+  assign step_next      = step_going_up ? above_fine : below_fine;
+  assign step_end       = step_going_up ? top_fine : bottom_fine;
+  assign step_scale     = 16'sd384 + ((16'sd3 * (signed'({2'b00, step_end}) - signed'({2'b00, step_next}))) >>> 5);
+  assign step_factor    = (step_scale < 16'sd0) ? 10'd0 : (step_scale > 16'sd1023) ? 10'd1023 : step_scale[9:0];
+  assign step_product   = 24'(distance(step_next, kept_fine) * {15'd0, step_factor});
+  assign step_gain      = distance(step_end, kept_fine);
 
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      acquisition_state <= ACQ_IDLE;
-      search_result     <= '0;
-      search_bit        <= '0;
-      acq_band          <= BAND_INIT;
-      acq_dac           <= DAC_MID;
-      home_count        <= '0;
-      neighbour_count   <= '0;
-      kept_count        <= '0;
-      gain_up           <= 1'b0;
-      band_step         <= '0;
-      count_go          <= 1'b0;
-      count_long        <= 1'b0;
-      divide_go         <= 1'b0;
-      divide_numerator  <= '0;
+      acquisition_state  <= ACQ_IDLE;
+      search_result      <= '0;
+      search_bit         <= '0;
+      acq_band           <= BAND_INIT;
+      acq_dac            <= DAC_MID;
+      home_count         <= '0;
+      kept_count         <= '0;
+      gain_count         <= '0;
+      kept_band          <= '0;
+      home_fine         <= '0;
+      kept_fine         <= '0;
+      above_fine        <= '0;
+      below_fine        <= '0;
+      top_fine          <= '0;
+      bottom_fine       <= '0;
+      other_band         <= '0;
+      other_above        <= 1'b0;
+      gain_up            <= 1'b0;
+      step_up            <= '0;
+      step_down          <= '0;
+      count_go           <= 1'b0;
+      count_long         <= 1'b0;
+      divide_go          <= 1'b0;
+      divide_numerator   <= '0;
       divide_denominator <= '0;
     end else begin
       count_go  <= 1'b0;
@@ -527,17 +587,17 @@ module ilcm_logic #(
           end
         end
 
-        // successive approximation on the band, 32-cycle windows
+        // successive approximation on the band, 16-cycle windows
         ACQ_SEARCH: begin
           if (count_done) begin
-            if (count32 <= target) search_result <= search_trial;
+            if (count64 <= target) search_result <= search_trial;
             if (search_bit == 3'd0) begin
-              acq_band          <= (count32 <= target) ? search_trial : search_result;
+              acq_band          <= (count64 <= target) ? search_trial : search_result;
               count_long        <= 1'b1;
               acquisition_state <= ACQ_HOME;
             end else begin
               search_bit <= search_bit - 3'd1;
-              acq_band   <= ((count32 <= target) ? search_trial : search_result)
+              acq_band   <= ((count64 <= target) ? search_trial : search_result)
                             | (5'd1 << (search_bit - 3'd1));
             end
             count_go <= 1'b1;
@@ -548,6 +608,7 @@ module ilcm_logic #(
         ACQ_HOME: begin
           if (count_done) begin
             home_count <= count_value;
+            home_fine <= count_fine;
             if ((count16 <= target && acq_band != 5'd31) || acq_band == 5'd0) begin
               acq_band <= acq_band + 5'd1;
             end else begin
@@ -561,27 +622,72 @@ module ilcm_logic #(
 
         ACQ_NEIGHBOUR: begin
           if (count_done) begin
-            neighbour_count <= count_value;
+            count_go          <= 1'b1;
+            acquisition_state <= ACQ_GAIN;
             if (distance(count16, target) < home_error) begin
               kept_count <= count_value;
+              kept_fine <= count_fine;
+              kept_band  <= acq_band;
               gain_up    <= (count16 < target);
               acq_dac    <= (count16 < target) ? DAC_MID + GAIN_SPAN : DAC_MID - GAIN_SPAN;
+
+              // the found band lies beyond the kept one on the far side
+              if (acq_band > search_result) begin
+                below_fine <= home_fine;
+                other_band  <= acq_band + 5'd1;
+                other_above <= 1'b1;
+              end else begin
+                above_fine <= home_fine;
+                other_band  <= acq_band - 5'd1;
+                other_above <= 1'b0;
+              end
             end else begin
               kept_count <= home_count;
+              kept_fine <= home_fine;
+              kept_band  <= search_result;
               acq_band   <= search_result;
               gain_up    <= ({home_count, 4'b0000} < target);
               acq_dac    <= ({home_count, 4'b0000} < target) ? DAC_MID + GAIN_SPAN : DAC_MID - GAIN_SPAN;
+              if (acq_band > search_result) begin
+                above_fine <= count_fine;
+                other_band  <= search_result - 5'd1;
+                other_above <= 1'b0;
+              end else begin
+                below_fine <= count_fine;
+                other_band  <= search_result + 5'd1;
+                other_above <= 1'b1;
+              end
             end
-            count_go          <= 1'b1;
-            acquisition_state <= ACQ_GAIN;
           end
         end
 
-        // DAC gain from a second count, then one calculated code
+        // DAC gain towards the target, then the kept band at the other DAC end
         ACQ_GAIN: begin
           if (count_done) begin
             if ((gain_up && count_value <= kept_count) || (!gain_up && count_value >= kept_count)) begin
               acquisition_state <= ACQ_FAIL;
+            end else begin
+              gain_count <= count_value;
+              if (gain_up) top_fine    <= count_fine;
+              else         bottom_fine <= count_fine;
+              acq_dac           <= gain_up ? DAC_MID - GAIN_SPAN : DAC_MID + GAIN_SPAN;
+              count_go          <= 1'b1;
+              acquisition_state <= ACQ_GAIN_OTHER;
+            end
+          end
+        end
+
+        // The other neighbour is counted unless the kept band is an end band,
+        // where that hop never happens.
+        ACQ_GAIN_OTHER: begin
+          if (count_done) begin
+            if (gain_up) bottom_fine <= count_fine;
+            else         top_fine    <= count_fine;
+            if ((other_above && kept_band != 5'd31) || (!other_above && kept_band != 5'd0)) begin
+              acq_band          <= other_band;
+              acq_dac           <= DAC_MID;
+              count_go          <= 1'b1;
+              acquisition_state <= ACQ_OTHER;
             end else begin
               divide_numerator   <= 24'(kept_error) * 24'(GAIN_SPAN) + 24'(gain_delta >> 1);
               divide_denominator <= gain_delta[13:0];
@@ -591,22 +697,46 @@ module ilcm_logic #(
           end
         end
 
+        ACQ_OTHER: begin
+          if (count_done) begin
+            if (other_above) above_fine <= count_fine;
+            else             below_fine <= count_fine;
+            divide_numerator   <= 24'(kept_error) * 24'(GAIN_SPAN) + 24'(gain_delta >> 1);
+            divide_denominator <= gain_delta[13:0];
+            divide_go          <= 1'b1;
+            acquisition_state  <= ACQ_CODE;
+          end
+        end
+
+        // one calculated code, then the band step each way
         ACQ_CODE: begin
           if (divide_done) begin
             if (divide_quotient > (gain_up ? 24'd511 : 24'd512)) begin
               acquisition_state <= ACQ_FAIL;
             end else begin
+              acq_band           <= kept_band;
               acq_dac            <= gain_up ? DAC_MID + divide_quotient[9:0] : DAC_MID - divide_quotient[9:0];
-              divide_numerator   <= 24'(band_delta) * 24'(GAIN_SPAN) + 24'(gain_delta >> 1);
+              divide_numerator   <= step_product + 24'(step_gain >> 1);
+              divide_denominator <= (step_gain == 15'd0) ? 14'd1 : step_gain[13:0];
               divide_go          <= 1'b1;
-              acquisition_state  <= ACQ_STEP_SIZE;
+              acquisition_state  <= ACQ_STEP_UP;
             end
           end
         end
 
-        ACQ_STEP_SIZE: begin
+        ACQ_STEP_UP: begin
           if (divide_done) begin
-            band_step         <= (divide_quotient > 24'd1023) ? 10'd1023 : divide_quotient[9:0];
+            step_up            <= (divide_quotient > 24'd1023) ? 10'd1023 : divide_quotient[9:0];
+            divide_numerator   <= step_product + 24'(step_gain >> 1);
+            divide_denominator <= (step_gain == 15'd0) ? 14'd1 : step_gain[13:0];
+            divide_go          <= 1'b1;
+            acquisition_state  <= ACQ_STEP_DOWN;
+          end
+        end
+
+        ACQ_STEP_DOWN: begin
+          if (divide_done) begin
+            step_down         <= (divide_quotient > 24'd1023) ? 10'd1023 : divide_quotient[9:0];
             acquisition_state <= ACQ_DONE;
           end
         end
@@ -824,7 +954,8 @@ module ilcm_logic #(
   logic       hop_down;
   logic       hop_pending;
   logic       hop_start;
-  logic [9:0] hop_code;
+  logic [9:0] hop_code_up;
+  logic [9:0] hop_code_down;
 
   // The bbpd decisions are sampled without a synchroniser, so each one
   // reaches the DAC on the next edge. The bbpd strobe must therefore stay
@@ -887,10 +1018,10 @@ module ilcm_logic #(
       run_length <= 8'd0;
     end else if (armed) begin
       if (hop_up) begin
-        dac_code  <= (dac_next >= hop_code) ? dac_next - hop_code : 10'd0;
+        dac_code  <= (dac_next >= hop_code_up) ? dac_next - hop_code_up : 10'd0;
         band_code <= band_code + 5'd1;
       end else if (hop_down) begin
-        dac_code  <= (10'(DAC_TOP - dac_next) >= hop_code) ? dac_next + hop_code : DAC_TOP;
+        dac_code  <= (10'(DAC_TOP - dac_next) >= hop_code_down) ? dac_next + hop_code_down : DAC_TOP;
         band_code <= band_code - 5'd1;
       end else begin
         dac_code <= dac_next;
@@ -909,43 +1040,73 @@ module ilcm_logic #(
   // Band step learning
   // --------------------------------------------------------------------------
 
-  // The code is read 64 and 128 decisions after a hop. Extrapolating that
-  // line back to the hop removes the drift that tracking follows meanwhile,
-  // so the learned step is the hop code less (2 a - b).
-  logic [6:0]  hop_timer;
+  // A filter follows the code with a time constant of 64 decisions, so on a
+  // steady drift it trails the code line by 63 decisions. After a hop the code
+  // is summed over decisions 64 to 127 and 128 to 191, clear of the pull-in.
+  // The two sums give the line after the hop and its slope, and the same slope
+  // moves the filter's value forward to the hop, so the learned step carries
+  // neither the drift nor the dither. In units of 64 codes the step up is
+  // P - 3.5 A + 2.5 B (A and B the two sums, P the filter at the hop).
+  logic [15:0] code_filter;
+  logic [15:0] filter_next;
+  logic [7:0]  hop_timer;
   logic        hop_was_up;
-  logic [9:0]  hop_from;
-  logic [9:0]  hop_first;
-  logic [11:0] hop_line;
-  logic [11:0] hop_learned;
+  logic [15:0] hop_from;
+  logic [15:0] hop_first;
+  logic [15:0] hop_second;
+  logic [15:0] second_next;
+  logic signed [20:0] hop_line;
+  logic signed [20:0] hop_learned;
 
-  assign hop_line    = {1'b0, hop_first, 1'b0} - {2'b00, dac_code};
-  assign hop_learned = hop_was_up ? {2'b00, hop_from} - hop_line : hop_line - {2'b00, hop_from};
+  assign filter_next = code_filter + {6'd0, dac_code} - ((code_filter + 16'd32) >> 6);
+  assign second_next = hop_second + {6'd0, dac_code};
+
+  // twice the step, then rounded to codes
+  assign hop_line    = 21'sd7 * signed'({5'd0, hop_first}) - 21'sd5 * signed'({5'd0, second_next});
+  assign hop_learned = ((hop_was_up ? signed'({4'd0, hop_from, 1'b0}) - hop_line
+                                    : hop_line - signed'({4'd0, hop_from, 1'b0})) + 21'sd64) >>> 7;
 
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      hop_code    <= '0;
+      code_filter <= '0;
+      hop_code_up   <= '0;
+      hop_code_down <= '0;
       hop_pending <= 1'b0;
       hop_timer   <= '0;
       hop_was_up  <= 1'b0;
       hop_from    <= '0;
       hop_first   <= '0;
+      hop_second  <= '0;
     end else if (!tracking) begin
-      hop_code    <= band_step;
-      hop_pending <= 1'b0;
+      code_filter   <= {acq_dac, 6'd0};
+      hop_code_up   <= step_up;
+      hop_code_down <= step_down;
+      hop_pending   <= 1'b0;
     end else if (armed) begin
+      code_filter <= filter_next;
       if (hop_start) begin
         hop_pending <= 1'b1;
         hop_timer   <= '0;
         hop_was_up  <= hop_up;
-        hop_from    <= dac_next;
+        hop_from    <= code_filter;
+        hop_first   <= '0;
+        hop_second  <= '0;
+
+        // the filter carries on in the new band
+        if (hop_up) code_filter <= (code_filter >= {hop_code_up, 6'd0}) ? code_filter - {hop_code_up, 6'd0} : '0;
+        else        code_filter <= code_filter + {hop_code_down, 6'd0};
       end else if (hop_pending) begin
-        hop_timer <= hop_timer + 7'd1;
-        if (hop_timer == 7'd63) hop_first <= dac_code;
-        if (hop_timer == 7'd127) begin
+        hop_timer <= hop_timer + 8'd1;
+        if (hop_timer >= 8'd63 && hop_timer <= 8'd126) hop_first <= hop_first + {6'd0, dac_code};
+        if (hop_timer >= 8'd127) hop_second <= second_next;
+        if (hop_timer == 8'd190) begin
           hop_pending <= 1'b0;
-          if (!hop_learned[11] && hop_learned[10:0] >= 11'd64 && hop_learned[10:0] <= 11'd960)
-            hop_code <= hop_learned[9:0];
+          // The learned step is exact for the way back, and the best guess for
+          // the next band pair the same way.
+          if (hop_learned >= 21'sd64 && hop_learned <= 21'sd960) begin
+            hop_code_up   <= hop_learned[9:0];
+            hop_code_down <= hop_learned[9:0];
+          end
         end
       end
     end
