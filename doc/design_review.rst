@@ -36,8 +36,9 @@ reading.
      - high
      - A second comparator samples stage 3, which peaks when stage 1 crosses. The logic
        takes early as ``bb_cross ^ bb_polarity`` (``bbpd.sp``, ``ilcm_logic.sv``).
-     - Loop bench: the 100 ps step on transistors at 0.8 and 1.2 GHz. Model relock at
-       +/-100 ps and a logic case at each lock point are not built yet.
+     - Loop bench: the 100 ps step on transistors at 0.8 and 1.2 GHz. Logic bench cases
+       ``lock_points``, ``step_plus_100ps`` and ``step_minus_100ps``; model bench
+       relock_ns.
    * - R2
      - At ss and 1.2 GHz a plain 5-bit band search returns the bracketing band and a
        short window, which leaves the DAC pinned at an end. An MSB decided on eight
@@ -45,15 +46,16 @@ reading.
      - high
      - Band search on 32-cycle windows with a 64-cycle neighbour check, DAC span of 12%
        or more, cal_fail after three restarts.
-     - Not built yet: band search and sequencer. The DAC span is measured by the carry
-       bench (section 1.5).
+     - Logic bench cases ``count_rounding``, ``band_edge`` and ``restart_limit``. The DAC
+       span is measured by the carry bench (section 1.5).
    * - R3
      - A 1%/us drift rails the DAC after about 4 us and forces a restart, with no clock
        for about 2 us, ten times over a sweep from 0.8 to 1.2 GHz.
      - high
      - Band hop with injection kept on, near an end of the DAC, offset by the measured
        band step.
-     - Not built yet: band hop, model drift run and its logic case.
+     - Logic bench cases ``drift_1pct_per_us`` and ``drift_minus_1pct_per_us``; model
+       bench drift_error_pct at every corner.
    * - R4
      - An 8-bit DAC step with a per-pulse correction of 0.5 gives 1.3 to 2.4 ps of
        limit-cycle jitter, and a detector clock on one pulse in four gave two decisions a
@@ -76,7 +78,7 @@ reading.
        offset, 1.6 to 1.9 ps of jitter at 5 mV.
      - high
      - Search once in each chop state and apply the mean code.
-     - Not built yet: corrector search and tracking in the logic.
+     - Logic bench cases ``dcc_offset_plus15mv`` and ``dcc_offset_minus15mv`` (model).
    * - R7
      - Declaring lock by the 64-decision window on transistors needs about 600 ns of
        simulated time, 59 to 119 CPU minutes a corner.
@@ -91,7 +93,9 @@ reading.
      - high
      - An offset trim on the duty comparator, stepped when the chop states disagree,
        with one shared duty code stepped when they agree.
-     - Not built yet: duty tracking and the trim block.
+     - Logic bench cases ``dcc_offset_plus15mv`` and ``dcc_offset_minus15mv`` (model);
+       duty trim bench (``make duty-trim``). The trim block is not yet wired into the
+       corrector of the top.
    * - S2
      - A 100 ps input step moves the ring to the other lock point, so ck0 takes the
        phase of ck180 against ck_in while lock stays asserted.
@@ -104,13 +108,15 @@ reading.
      - high
      - Band step learned from the settled codes around each hop, drift run over a ramp
        from 0.8 to 1.2 GHz and back.
-     - Not built yet: band hop and the model drift run.
+     - Logic bench drift cases (learned step within 0.15% at the second hop); model
+       bench drift_error_pct.
    * - S4
      - Five DAC-bit trials of 64 cycles make the acquisition leg 3.4 us, and cold start
        reaches about 4.2 us against 4 us.
      - high
      - One calculated DAC code from counts at two codes.
-     - Not built yet: the acquisition leg and the model cold-start run.
+     - Logic bench cold starts at 0.8, 1.0 and 1.2 GHz over eight ring phases; model
+       bench cold_start_us.
 
 1.2 Findings on the first transistor loop
 =========================================
@@ -197,8 +203,8 @@ The table lists the findings on the third revision of the plan.
      - ``out_swap.sp`` swaps the converter outputs. The logic sets out_swap to
        bb_polarity after two equal decisions in a row.
      - Loop bench polarity rule (ck0 within 5 ps of its old phase plus the step),
-       ``tests/test_loop.py`` and ``tests/test_cosim.py``. A logic-bench case at each
-       lock point is not built yet.
+       ``tests/test_loop.py`` and ``tests/test_cosim.py``; logic bench cases
+       ``step_plus_100ps`` and ``step_minus_100ps`` (out_swap after the relock).
    * - R15
      - A fixed skip parity doubles the edge errors, and a detector offset t costs 1.5
        to 1.9 t of jitter.
@@ -210,13 +216,13 @@ The table lists the findings on the third revision of the plan.
        can land beyond the slow edge.
      - high
      - One calculated DAC code, an aim offset of 0.65% fast.
-     - Not built yet: acquisition leg and model cold start.
+     - Logic bench cold starts and ``count_rounding``; model bench cold_start_us.
    * - R17
      - The drift row counts the zero-correction offset, and a hop can miss by 0.78%.
      - high
      - Zero-correction point within 0.2% of 4 f_in, band step learned at each hop.
-     - Injection sweep prints the zero-correction detuning (section 1.5). Model drift
-       run not built yet.
+     - Injection sweep prints the zero-correction detuning (section 1.5); logic bench
+       drift cases; model bench drift_error_pct.
    * - R18
      - The whole transistor loop cannot fit 30 minutes a corner.
      - medium
@@ -312,8 +318,9 @@ revision of the plan (R27 to R31). Figures of the covering runs are in section 1
        1.1 ps sigma.
      - high
      - Copies carry all of stage 1's load; the comparator has a 5-bit offset trim.
-     - Detector sweep at every corner. The outputs bench's worst detector offset over
-       its seeds and the trim's logic are not built yet.
+     - Detector sweep at every corner; logic bench case ``detector_offset_1ps`` (trim
+       stepped with injection off, model). The outputs bench's worst detector offset
+       over its seeds is not built yet.
    * - R29
      - A behavioural settling run never checks the transistor zero.
      - high
@@ -325,7 +332,8 @@ revision of the plan (R27 to R31). Figures of the covering runs are in section 1
      - high
      - The DAC settles before the next strobe at every corner, or the integrator waits.
      - Carry bench settling against the strobe period; loop bench dj_pp_ps over the whole
-       loop's last 16 input cycles.
+       loop's last 16 input cycles; logic bench case ``dac_latency`` (dither within
+       D + 1 codes with the wait, 2D or more without it, model).
    * - R31
      - The 200-minute budget recounts at 333 to 352 CPU minutes.
      - high
