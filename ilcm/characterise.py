@@ -1,0 +1,473 @@
+# ----------------------------------------------------------------------------
+# characterise.py   Transistor runs that fill the model's parameters
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import importlib.util
+import re
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+from ilcm import measure, price, spice, tuning
+from ilcm.dcc_search import find_code
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+PARTS = ("tuning", "curve", "latency", "duty", "bias")
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+
+# tuning points
+END_BANDS      = (0, 31)     # DAC ends measured beside the band line of bands 14 and 28
+LAW_MISS       = 0.01        # largest miss of the fitted law at a measured point
+CURVE_HZ       = 1.0e9       # input of the curve runs, the middle of the input range
+CURVE_PHASES   = 8           # single-pulse runs over half a ring cycle, as the injection bench takes
+DCC_MID        = 256         # corrector code where no search runs
+VTOP_SHARE     = 0.58        # running vtop as a share of vdd where no tuning runs
+
+# DAC latency
+LATENCY_STEP   = 32          # codes of the step, across a carry
+LATENCY_AT_S   = 0.6e-9      # step time, two ring periods and more after the start
+LATENCY_AFTER  = 4.0e-9      # run time after the step
+LATENCY_SHARE  = 0.1         # vtop within this share of its change
+LATENCY_STEPS  = 50          # time steps a ring cycle
+STROBE_S       = 1 / 1.2e9 * 4   # shortest ck_ref4 period
+
+# ring DAC bias after ring_en rises
+BIAS_ON_S      = 0.1e-9
+BIAS_STOP_S    = 80e-9
+BIAS_STEP_S    = 20e-12
+BIAS_TAIL_S    = 5e-9        # the final current is the mean over the last BIAS_TAIL_S
+BIAS_SHARE     = 1e-3        # settled when the current stays within this share
+BIAS_CODE      = 512
+
+# duty corrector
+DUTY_HZ        = 1.0e9
+DUTY_SPAN      = 32          # least code distance of the duty slope
+
+
+class CharacteriseError(spice.SpiceError):
+    pass
+
+
+def load_bench(name):
+    """A bench script as a module, for its deck builders and runs; main() is not called."""
+    if str(BENCHES) not in sys.path:
+        sys.path.insert(0, str(BENCHES))
+    module_name = f"{name}_bench"
+    if module_name in sys.modules:
+        return sys.modules[module_name]
+    spec = importlib.util.spec_from_file_location(module_name, BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[module_name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+# ----------------------------------------------------------------------------
+# Band law
+# ----------------------------------------------------------------------------
+# f = (a + b dac) / (1 + c n + d n^2) with n = 31 - band unit capacitors of the bank
+# and a DAC current affine in its code. Multiplied out it is linear in a, b, c and d.
+
+def fit_band_law(points):
+    """Coefficients (a, b, c, d) of the band law from [(band, dac, Hz), ...] by least squares."""
+    rows = np.asarray(points, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) < 4:
+        raise CharacteriseError("the band law needs four or more (band, dac, Hz) points")
+    if not np.all(np.isfinite(rows)) or np.any(rows[:, 2] <= 0):
+        raise CharacteriseError(f"a tuning point has no usable frequency: {rows.tolist()}")
+    band, dac, f = rows.T
+    if np.any((band < 0) | (band > tuning.BANDS - 1) | (dac < 0) | (dac > tuning.DAC_TOP)):
+        raise CharacteriseError("a tuning point lies outside the bands and codes")
+    if len(set(band)) < 3 or len(set(dac)) < 2:
+        raise CharacteriseError("the band law needs three bands and two DAC codes at least")
+    n = tuning.BANDS - 1 - band
+    scale = f.mean()
+    matrix = np.column_stack([np.ones_like(f), dac / tuning.DAC_TOP, -n * f / scale, -n ** 2 * f / scale])
+    solution, _, rank, _ = np.linalg.lstsq(matrix, f / scale, rcond=None)
+    if rank < 4:
+        raise CharacteriseError("the tuning points do not fix the band law")
+    a, b, c, d = solution
+    return (float(a * scale), float(b * scale / tuning.DAC_TOP), float(c), float(d))
+
+
+def band_law(fit, band, dac):
+    """Free-running ring frequency (Hz) of the tuning deck at band and DAC code."""
+    a, b, c, d = fit
+    n = tuning.BANDS - 1 - np.asarray(band, dtype=float)
+    return (a + b * np.asarray(dac, dtype=float)) / (1 + c * n + d * n ** 2)
+
+
+def law_misses(fit, points):
+    """Relative miss of the law at each measured point."""
+    rows = np.asarray(points, dtype=float)
+    return band_law(fit, rows[:, 0], rows[:, 1]) / rows[:, 2] - 1
+
+
+def band_steps(fit, dac=tuning.DAC_TOP // 2 + 1):
+    """Frequency ratio less one from each band to the band above, at one DAC code."""
+    bands = np.arange(tuning.BANDS - 1)
+    return (band_law(fit, bands + 1, dac) / band_law(fit, bands, dac) - 1).tolist()
+
+
+# ----------------------------------------------------------------------------
+# Phase-response curve
+# ----------------------------------------------------------------------------
+
+def curve_extremes(lead, correction):
+    """(largest, least) correction of the curve with the leads where they lie, ring cycles."""
+    lead = np.asarray(lead, dtype=float)
+    correction = np.asarray(correction, dtype=float)
+    if lead.shape != correction.shape or lead.size < 3:
+        raise CharacteriseError("a curve needs three or more points of equal length arrays")
+    if not np.all(np.isfinite(correction)):
+        raise CharacteriseError("the curve holds NaN or infinity")
+    most, least = int(np.argmax(correction)), int(np.argmin(correction))
+    if not correction[most] > 0 > correction[least]:
+        raise CharacteriseError(f"the curve does not change sign ({correction.min():+.4f} to "
+                                f"{correction.max():+.4f} cycles)")
+    return (float(correction[most]), float(lead[most])), (float(correction[least]), float(lead[least]))
+
+
+# ----------------------------------------------------------------------------
+# DAC latency
+# ----------------------------------------------------------------------------
+
+def cycle_means(time, value, edges):
+    """Mean of value over each period between successive edges, and the period centres."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise CharacteriseError(f"{edges.size} ring edges, too few for period means")
+    means, centres = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time < stop)
+        if np.count_nonzero(inside) < 4:
+            raise CharacteriseError("a ring period holds fewer than four time points")
+        means.append(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+        centres.append((start + stop) / 2)
+    return np.array(means), np.array(centres)
+
+
+def settling_after(times, values, t_step, tail=3, share=LATENCY_SHARE, floor=None):
+    """Time from t_step until values stay within share of their change, the last tail values being final.
+
+    A change below floor cannot be read and raises, as does a run that is still moving
+    at its end.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    before = values[times < t_step]
+    after = times >= t_step
+    if before.size < 1 or np.count_nonzero(after) < tail + 2:
+        raise CharacteriseError("too few values either side of the step")
+    final = values[-tail:].mean()
+    change = final - before[-1]
+    if floor is not None and abs(change) < floor:
+        raise CharacteriseError(f"the step moved the value by {change:.3g}, below {floor:.3g}")
+    off = np.abs(values - final) > share * abs(change)
+    if np.any(off[-tail:]):
+        raise CharacteriseError("the value is still moving at the end of the run")
+    late = np.flatnonzero(off & after)
+    if late.size == 0:
+        return 0.0
+    return float(times[late[-1] + 1] - t_step)
+
+
+def latency_decisions(settling, strobe=STROBE_S):
+    """Decisions until a code change has settled, as the carry bench counts them."""
+    return int(load_bench("carry").latency(settling, strobe))
+
+
+def latency_deck(corner, point, after, data):
+    """The tuning deck from the running state of point, stepped to code after at LATENCY_AT_S."""
+    carry = load_bench("carry")
+    f_step = point.ghz * 1e9 * 1.1
+    stop = LATENCY_AT_S + LATENCY_AFTER
+    text = tuning.ring_deck(corner, point.band, point.dac, start=point.snapshot, settle=0.0, f_step=f_step,
+                            stop=stop)
+    text = re.sub(r"(?m)^Vdac\d .*\n", "", text)
+    text = re.sub(r"(?m)^\.meas .*\n", "", text)
+    text = text.replace(".end\n", carry.code_sources(point.dac, after, LATENCY_AT_S))
+    text += (".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
+             f"wrdata {data} v(xcore.xring.vtop) v(xcore.s0p) v(xcore.s0n)\n.endc\n.end\n")
+    return text
+
+
+def dac_latency(corner, folder, point, log):
+    """DAC latency in decisions from a step of LATENCY_STEP codes away from point, and its settling (s)."""
+    after = point.dac + LATENCY_STEP if point.dac + LATENCY_STEP <= tuning.DAC_TOP else point.dac - LATENCY_STEP
+    deck = latency_deck(corner, point, after, "latency.txt")
+    log(priced("latency", deck, folder))
+    spice.run(deck, folder, "latency")
+    settling = read_latency(Path(folder) / "latency.txt", LATENCY_AT_S, LATENCY_AT_S + LATENCY_AFTER)
+    return settling, latency_decisions(settling)
+
+
+def read_latency(path, t_step, stop):
+    """Settling (s) of vtop's period means after the code step, from the latency run's waveforms."""
+    wave = measure.read_wrdata(path)
+    t = wave["time"]
+    for name in ("v(xcore.xring.vtop)", "v(xcore.s0p)", "v(xcore.s0n)"):
+        if name not in wave:
+            raise CharacteriseError(f"{path}: no {name}")
+    if t[-1] < 0.999 * stop:
+        raise CharacteriseError(f"{path}: the run ended at {t[-1] * 1e9:.3f} ns")
+    edges = measure.crossings(t, wave["v(xcore.s0p)"] - wave["v(xcore.s0n)"], 0.0, "rise")
+    means, centres = cycle_means(t, wave["v(xcore.xring.vtop)"], edges)
+    return settling_after(centres, means, t_step, floor=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# Ring DAC bias after ring_en rises
+# ----------------------------------------------------------------------------
+
+def bias_deck(corner, vtop, data):
+    """ring_dac alone with vtop held at its running level, ring_en rising at BIAS_ON_S."""
+    cell = load_bench("dac_mismatch").dac_cell(corner.netlist.read_text())
+    lines = [f"* ring DAC bias settling at vtop {vtop:.4f} V", f'.include "{corner.header}"', cell,
+             "Vdd vdd 0 {vdd}", f"Vtop vtop 0 {vtop:.5f}",
+             f"Ven ring_en 0 PWL(0 0 {BIAS_ON_S:.4e} 0 {BIAS_ON_S + 10e-12:.4e} {{vdd}})"]
+    lines += [f"Vdac{k} dac{k} 0 {{vdd*{(BIAS_CODE >> k) & 1}}}" for k in range(10)]
+    lines += ["Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 ring_en vtop vdd 0 ring_dac",
+              ".options method=trap rshunt=1e10",
+              f".tran {BIAS_STEP_S:.3e} {BIAS_STOP_S:.4e} 0 {BIAS_STEP_S:.3e}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
+              f"wrdata {data} i(vtop)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def current_settling(time, current, t_on, tail=BIAS_TAIL_S, share=BIAS_SHARE):
+    """Time from t_on until the current stays within share of its mean over the last tail seconds."""
+    time = np.asarray(time, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    last = time >= time[-1] - tail
+    if np.count_nonzero(last) < 3 or time[-1] - tail <= t_on:
+        raise CharacteriseError("the run is too short for its final current")
+    final = current[last].mean()
+    if not final > 0:
+        raise CharacteriseError("no DAC current at the end of the run")
+    if np.ptp(current[last]) > share * final:
+        raise CharacteriseError(f"the DAC current still moves {np.ptp(current[last]) / final * 100:.3f}% "
+                                f"over the last {tail * 1e9:.1f} ns")
+    off = np.flatnonzero((np.abs(current - final) > share * final) & (time >= t_on))
+    if off.size == 0:
+        return 0.0
+    return float(time[off[-1] + 1] - t_on)
+
+
+def bias_settling(corner, folder, vtop, log):
+    deck = bias_deck(corner, vtop, "bias.txt")
+    log(priced("bias", deck, folder))
+    spice.run(deck, folder, "bias")
+    return read_bias(Path(folder) / "bias.txt", BIAS_ON_S, BIAS_STOP_S)
+
+
+def read_bias(path, t_on, stop):
+    """Settling (s) of the DAC current after ring_en rises, from the bias run's waveforms."""
+    wave = measure.read_wrdata(path)
+    if "i(vtop)" not in wave:
+        raise CharacteriseError(f"{path}: no i(vtop)")
+    if wave["time"][-1] < 0.999 * stop:
+        raise CharacteriseError(f"{path}: the run ended at {wave['time'][-1] * 1e9:.2f} ns")
+    return current_settling(wave["time"], wave["i(vtop)"], t_on)
+
+
+# ----------------------------------------------------------------------------
+# Duty corrector
+# ----------------------------------------------------------------------------
+
+def duty_step(runs, code, span=DUTY_SPAN):
+    """Duty gained per dcc_code LSB near code, from the search's {code: duty}.
+
+    Neighbouring codes differ by about a hundredth of a picosecond of duty, so the slope
+    is taken between the nearest codes at least span below and above code, or the ends
+    of the search where there are none.
+    """
+    if len(runs) < 2:
+        raise CharacteriseError("the corrector search gave fewer than two codes")
+    codes = sorted(runs)
+    below = [c for c in codes if c <= code - span] or codes[:1]
+    above = [c for c in codes if c >= code + span] or codes[-1:]
+    low, high = below[-1], above[0]
+    if high <= low:
+        raise CharacteriseError(f"no two codes either side of {code} in {codes}")
+    step = (runs[high] - runs[low]) / (high - low)
+    if not step > 0:
+        raise CharacteriseError(f"ck duty does not rise with the code: {runs}")
+    return float(step)
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def priced(name, deck, folder):
+    count, points, minutes = price.cpu_minutes(deck, folder)
+    return f"{name}: {count} transistors, {points:.0f} time points, priced at {minutes:.2f} CPU minutes"
+
+
+def include_path(lines, what):
+    """The file that a deck's header or netlist lines include, or a file written from the lines."""
+    lines = [line for line in lines if line.strip()]
+    found = [re.match(r"""\s*\.include\s+["']?([^"'\s]+)""", line, re.IGNORECASE) for line in lines]
+    if len(lines) == 1 and found[0]:
+        return Path(found[0][1])
+    raise CharacteriseError(f"the {what} lines must be one .include line, not {len(lines)} lines")
+
+
+def law_points(corner, table, log):
+    """The DAC ends of bands 0 and 31, each guessed from the band line and the nominal DAC gain."""
+    bench = load_bench("injection")
+
+    def chain(band):
+        for code in (tuning.DAC_TOP, 0):
+            guess = bench.line_hz(table, band) * (1 + bench.DAC_GAIN * (code - bench.LINE_CODE))
+            bench.settled(corner, table, band, code, guess / 1e9)
+
+    return [lambda band=band: chain(band) for band in END_BANDS]
+
+
+def parallel(tasks):
+    """Tasks side by side; spice.run holds the bench to two ngspice processes. The first failure stops the rest."""
+    errors = []
+
+    def run(task):
+        try:
+            task()
+        except Exception as error:
+            errors.append(error)
+            spice.stop_runs()
+
+    threads = [threading.Thread(target=run, args=(task,)) for task in tasks]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        raise errors[0]
+
+
+def characterise(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in_hz=CURVE_HZ, log=print):
+    """Params of the model at the corner, measured on transistors through the corner's header and netlist.
+
+    corner is the spice.Corner that the bench runs at. Fields that no run here gives keep
+    the typed values of the corner, and so does a field whose part is left out of parts.
+    """
+    from model.params import Params
+
+    measured = measurements(header_lines, netlist_lines, corner, workdir, parts, f_in_hz, log)
+    return to_params(Params, corner.name, measured)
+
+
+def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in_hz=CURVE_HZ, log=print):
+    """{Params field: value} of every field that the chosen parts measure."""
+    unknown = set(parts) - set(PARTS)
+    if unknown:
+        raise CharacteriseError(f"no characterisation part {', '.join(sorted(unknown))}")
+    folder = Path(workdir)
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = dataclasses.replace(corner, header=include_path(header_lines, "header"),
+                                 netlist=include_path(netlist_lines, "netlist"), folder=folder)
+    bench = load_bench("injection")
+    table = bench.Table(folder / "tuning")
+    measured, results = {}, {}
+
+    def note(text):
+        log(f"# characterise {corner.name}: {text}", flush=True)
+
+    def duty():
+        search = find_code(0.5, DUTY_HZ / 1e9, header_lines, netlist_lines, folder / "dcc", vdd=corner.vdd)
+        results["duty"] = search
+
+    # band line and corrector code
+    tuned_parts = {"tuning", "curve", "latency"} & set(parts)
+    first = []
+    if tuned_parts:
+        first.append(lambda: bench.band_line(corner, table))
+    if {"duty", "curve"} & set(parts):
+        first.append(duty)
+    parallel(first)
+    dcc = DCC_MID
+    if "duty" in results:
+        search = results["duty"]
+        dcc = search.code
+        measured["dcc_step"] = duty_step(search.runs, search.code)
+        note(f"dcc code {dcc} for a 50% input at {DUTY_HZ / 1e9:.1f} GHz, ck duty {search.duty * 100:.3f}%, "
+             f"{measured['dcc_step'] * 100:.4f}% a code")
+
+    # four times the curve's input, and the ends of the bank
+    tuned = None
+    if tuned_parts:
+        case = bench.Case(f"f{f_in_hz / 1e9:.2f}".replace(".", "p"), f_in_hz)
+        tuned = bench.Tuned(case, table, bench.band_guess(table, 4 * f_in_hz), dcc=dcc)
+        second = [lambda: bench.four_times(corner, tuned)]
+        if "tuning" in parts:
+            second += law_points(corner, table, note)
+        parallel(second)
+    if "tuning" in parts:
+        rows = [(p.band, p.dac, p.ghz * 1e9) for p in table.points.values()]
+        fit = fit_band_law(rows)
+        misses = law_misses(fit, rows)
+        note("band law a {:.6g} Hz, b {:.6g} Hz a code, c {:.6g}, d {:.6g}; misses {}".format(
+             *fit, " ".join(f"b{b:.0f}/d{d:.0f} {m * 100:+.3f}%" for (b, d, _), m in sorted(zip(rows, misses)))))
+        if np.max(np.abs(misses)) > LAW_MISS:
+            raise CharacteriseError(f"the band law misses a tuning point by {np.max(np.abs(misses)) * 100:.2f}%, "
+                                    f"more than {LAW_MISS * 100:.1f}%")
+        measured["band_points"] = [[int(b), int(d), float(f)] for b, d, f in sorted(rows)]
+        measured["band_fit"] = list(fit)
+        measured["band_step"] = band_steps(fit)
+
+    # the curve beside the latency and bias runs
+    def curve():
+        bench.phase_curve(corner, [tuned], CURVE_PHASES, 1)
+        results["curve"] = bench.curve_figures(tuned)
+
+    def latency():
+        results["latency"] = dac_latency(corner, folder / "latency", tuned.point, note)
+
+    def bias():
+        vtop = tuned.point.vtop if tuned is not None else VTOP_SHARE * corner.vdd
+        results["bias"] = bias_settling(corner, folder / "bias", vtop, note)
+
+    chosen = {"latency": latency, "bias": bias}
+    third = [curve] if "curve" in parts else []
+    third.append(lambda: [chosen[name]() for name in ("latency", "bias") if name in parts])
+    parallel(third)
+
+    if "curve" in results:
+        lead, correction = tuned.curve
+        (most, most_at), (least, least_at) = curve_extremes(lead, correction)
+        slow, fast = results["curve"]
+        measured["prc_phase"] = [float(x) for x in lead]
+        measured["prc_shift"] = [float(y) for y in correction]
+        measured["zero_correction_pct"] = float(tuned.tuning_axis(0.0) * 100)
+        note(f"curve at {f_in_hz / 1e9:.2f} GHz: {most:+.4f} cycles at lead {most_at:+.3f}, {least:+.4f} at "
+             f"{least_at:+.3f}; lock range {slow * 100:+.3f}% to {fast * 100:+.3f}%; zero correction "
+             f"{measured['zero_correction_pct']:+.3f}% on the tuning deck's count")
+    if "latency" in results:
+        settling, decisions = results["latency"]
+        measured["dac_latency"] = decisions
+        note(f"DAC step of {LATENCY_STEP} codes settled to {LATENCY_SHARE:.0%} in {settling * 1e9:.2f} ns, "
+             f"{decisions} decision(s) at a {STROBE_S * 1e9:.2f} ns strobe period")
+    if "bias" in results:
+        measured["ring_bias_settle_s"] = results["bias"]
+        note(f"ring DAC current within {BIAS_SHARE:.1%} {results['bias'] * 1e9:.2f} ns after ring_en rises")
+    return measured
+
+
+def to_params(params_class, corner_name, measured):
+    """The corner's typed Params with the measured fields put in; a measured field it lacks raises."""
+    typed = params_class.typed(corner_name.split("_")[0])
+    names = {field.name for field in dataclasses.fields(params_class)}
+    missing = sorted(set(measured) - names)
+    if missing:
+        raise CharacteriseError(f"Params has no field {', '.join(missing)}")
+    return dataclasses.replace(typed, corner=corner_name, **measured)

@@ -1,0 +1,196 @@
+# ----------------------------------------------------------------------------
+# test_characterise.py   Fits and readers of the model's characterisation
+# ----------------------------------------------------------------------------
+
+import dataclasses
+
+import numpy as np
+import pytest
+
+from ilcm import characterise as ch
+from ilcm.measure import MeasureError
+
+LAW = (6.8e9, 0.97e6, 0.074, 5e-5)
+POINTS = [(28, 512), (14, 512), (20, 464), (0, 0), (0, 1023), (31, 0), (31, 1023)]
+
+
+def synthetic(fit=LAW, points=POINTS):
+    return [(band, dac, float(ch.band_law(fit, band, dac))) for band, dac in points]
+
+
+def write_wave(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Band law
+# ----------------------------------------------------------------------------
+
+def test_band_law_recovers_its_coefficients():
+    fit = ch.fit_band_law(synthetic())
+    assert np.allclose(fit, LAW, rtol=1e-6)
+    assert np.max(np.abs(ch.law_misses(fit, synthetic()))) < 1e-9
+
+
+def test_band_law_tells_a_doubled_dac_gain():
+    doubled = (LAW[0], 2 * LAW[1], LAW[2], LAW[3])
+    fit = ch.fit_band_law(synthetic(doubled))
+    assert fit[1] == pytest.approx(2 * LAW[1], rel=1e-6)
+    gain = ch.band_law(fit, 20, 1023) / ch.band_law(fit, 20, 0) - 1
+    assert gain == pytest.approx(2 * LAW[1] * 1023 / LAW[0], rel=1e-6)
+
+
+def test_band_law_rises_with_band_and_code():
+    assert ch.band_law(LAW, 31, 512) > ch.band_law(LAW, 0, 512)
+    assert ch.band_law(LAW, 10, 1023) > ch.band_law(LAW, 10, 0)
+    steps = ch.band_steps(LAW)
+    assert len(steps) == 31 and all(step > 0 for step in steps)
+
+
+def test_band_law_needs_enough_points():
+    with pytest.raises(ch.CharacteriseError):
+        ch.fit_band_law(synthetic()[:3])
+    with pytest.raises(ch.CharacteriseError):
+        ch.fit_band_law(synthetic(points=[(10, 0), (10, 1023), (20, 0), (20, 1023)]))
+    bad = synthetic()
+    bad[2] = (bad[2][0], bad[2][1], float("nan"))
+    with pytest.raises(ch.CharacteriseError):
+        ch.fit_band_law(bad)
+    with pytest.raises(ch.CharacteriseError):
+        ch.fit_band_law(synthetic(points=POINTS[:-1] + [(32, 0)]))
+
+
+# ----------------------------------------------------------------------------
+# Phase-response curve
+# ----------------------------------------------------------------------------
+
+def test_curve_extremes_in_either_order():
+    lead = np.linspace(-0.25, 0.1875, 8)
+    correction = 0.1 * np.sin(2 * np.pi * (lead + 0.05) / 0.5) + np.where(lead > 0, 0.02, 0.0)
+    (most, most_at), (least, least_at) = ch.curve_extremes(lead, correction)
+    assert most == pytest.approx(correction.max()) and most_at == lead[np.argmax(correction)]
+    assert least == pytest.approx(correction.min()) and least_at == lead[np.argmin(correction)]
+    flipped = ch.curve_extremes(lead[::-1], correction[::-1])
+    assert flipped == ((most, most_at), (least, least_at))
+
+
+def test_curve_without_a_sign_change_fails():
+    with pytest.raises(ch.CharacteriseError):
+        ch.curve_extremes([0.0, 0.1, 0.2], [0.01, 0.02, 0.03])
+    with pytest.raises(ch.CharacteriseError):
+        ch.curve_extremes([0.0, 0.1, 0.2], [0.01, np.nan, -0.03])
+
+
+# ----------------------------------------------------------------------------
+# DAC latency and bias settling
+# ----------------------------------------------------------------------------
+
+def test_settling_of_a_first_order_step():
+    t = np.arange(0, 5e-9, 0.25e-9)
+    step, tau = 1e-9, 0.4e-9
+    value = 0.40 + np.where(t >= step, 0.01 * (1 - np.exp(-(t - step) / tau)), 0.0)
+    found = ch.settling_after(t, value, step)
+    # within 10% after 2.3 tau, read on the next sample
+    assert 2.3 * tau <= found <= 2.3 * tau + 0.25e-9
+    falling = 0.80 - value
+    assert ch.settling_after(t, falling, step) == pytest.approx(found)
+
+
+def test_settling_fails_on_a_run_still_moving_or_no_step():
+    t = np.arange(0, 5e-9, 0.25e-9)
+    late = np.full_like(t, 0.4)
+    late[-2:] = (0.405, 0.41)
+    with pytest.raises(ch.CharacteriseError):
+        ch.settling_after(t, late, 1e-9)
+    with pytest.raises(ch.CharacteriseError):
+        ch.settling_after(t, np.full_like(t, 0.4), 1e-9, floor=1e-4)
+
+
+def test_latency_in_decisions():
+    assert ch.latency_decisions(1.2e-9, 3.333e-9) == 1
+    assert ch.latency_decisions(4.0e-9, 3.333e-9) == 2
+
+
+def test_cycle_means_of_a_sine():
+    t = np.linspace(0, 1e-9, 2001)
+    value = 0.5 + 0.1 * np.sin(2 * np.pi * t / 0.25e-9)
+    means, centres = ch.cycle_means(t, value, np.arange(0, 1.01e-9, 0.25e-9))
+    assert np.allclose(means, 0.5, atol=1e-4)
+    assert np.allclose(centres, [0.125e-9, 0.375e-9, 0.625e-9, 0.875e-9])
+
+
+def test_read_latency_from_a_wave(tmp_path):
+    t = np.arange(0, 3e-9, 2e-12)
+    period, step, tau = 0.25e-9, 0.6e-9, 0.3e-9
+    vtop = 0.40 + np.where(t >= step, 0.005 * (1 - np.exp(-(t - step) / tau)), 0.0)
+    vtop += 0.02 * np.sin(2 * np.pi * t / period)
+    ring = np.sin(2 * np.pi * (t - 0.05e-9) / period)
+    path = tmp_path / "latency.txt"
+    write_wave(path, {"time": t, "v(xcore.xring.vtop)": vtop, "v(xcore.s0p)": ring, "v(xcore.s0n)": -ring})
+    found = ch.read_latency(path, step, 3e-9 - 2e-12)
+    assert 0.4e-9 < found < 1.2e-9
+
+
+def test_read_latency_fails_on_a_garbled_wave(tmp_path):
+    path = tmp_path / "latency.txt"
+    path.write_text("time v(xcore.xring.vtop) v(xcore.s0p) v(xcore.s0n)\n0 0.4 0.1\n1e-12 x 0.2 0.3\n")
+    with pytest.raises((MeasureError, ch.CharacteriseError)):
+        ch.read_latency(path, 0.6e-9, 4e-9)
+    t = np.arange(0, 1e-9, 1e-12)
+    write_wave(path, {"time": t, "v(xcore.xring.vtop)": np.zeros_like(t)})
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_latency(path, 0.6e-9, 1e-9)
+
+
+def test_bias_settling_of_a_slow_current(tmp_path):
+    t = np.arange(0, 80e-9, 20e-12)
+    tau = 6e-9
+    current = -20e-6 * np.where(t >= 0.1e-9, 1 - 0.5 * np.exp(-(t - 0.1e-9) / tau), 0.5)
+    path = tmp_path / "bias.txt"
+    write_wave(path, {"time": t, "i(vtop)": current})
+    # 0.5 exp(-x / tau) = 1e-3 at x = tau ln(500)
+    assert ch.read_bias(path, 0.1e-9, 80e-9 - 20e-12) == pytest.approx(tau * np.log(500), abs=40e-12)
+    write_wave(path, {"time": t, "i(vtop)": -20e-6 * (1 + t / 80e-9)})
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_bias(path, 0.1e-9, 80e-9 - 20e-12)
+
+
+# ----------------------------------------------------------------------------
+# Duty step, inputs and Params
+# ----------------------------------------------------------------------------
+
+def test_duty_step_over_the_search():
+    runs = {code: 0.45 + 0.0004 * code for code in (64, 192, 320, 448, 137, 138)}
+    assert ch.duty_step(runs, 138) == pytest.approx(0.0004)
+    with pytest.raises(ch.CharacteriseError):
+        ch.duty_step({code: 0.6 - 0.0004 * code for code in (64, 192, 320)}, 192)
+    with pytest.raises(ch.CharacteriseError):
+        ch.duty_step({64: 0.5}, 64)
+
+
+def test_include_lines():
+    assert str(ch.include_path(['.include "/a/header.spice"'], "header")) == "/a/header.spice"
+    with pytest.raises(ch.CharacteriseError):
+        ch.include_path([".param vdd=0.7", ".temp 25"], "header")
+    with pytest.raises(ch.CharacteriseError):
+        ch.include_path(["* header"], "header")
+
+
+def test_measured_fields_go_into_the_typed_params():
+    @dataclasses.dataclass
+    class Params:
+        corner: str
+        dac_latency: int
+        zero_correction_pct: float
+
+        @classmethod
+        def typed(cls, corner):
+            return cls(corner, 1, 0.1)
+
+    found = ch.to_params(Params, "ss_wire_2", {"dac_latency": 2})
+    assert found == Params("ss_wire_2", 2, 0.1)
+    with pytest.raises(ch.CharacteriseError):
+        ch.to_params(Params, "tt", {"no_such_field": 1})
