@@ -16,7 +16,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ilcm import measure, price, spice  # noqa: E402
+from ilcm import measure, price, spice, tuning  # noqa: E402
+from ilcm.characterise import characterise  # noqa: E402
 from ilcm.top import SHUNTS, run_top, top_deck  # noqa: E402
 from ilcm.cosim import build_cosim, logic_include  # noqa: E402
 from ilcm.dcc_search import find_code  # noqa: E402
@@ -52,6 +53,11 @@ STROBE_NODE    = "v(xtop.xcore.xbbpd.clk_bb)"
 SIGN_STEPS     = 100
 
 WHOLE_CASE     = "f0p8_d40"  # the whole loop's case in sign-off; ILCM_WHOLE_CASE names another
+
+# Model on the whole loop's step
+MODEL_CYCLES   = 24          # input cycles after the step that are compared
+MODEL_BEFORE   = 8           # input cycles before the step that set each run's own phase
+MODEL_PARTS    = ("curve", "latency")
 
 # The logic's co-simulation starts every output low at the operating point (d_cosim sets
 # its outputs to zero until the logic first runs), so ring_en is low there and the ring
@@ -421,6 +427,89 @@ def jitter_figure(results):
 
 
 # ----------------------------------------------------------------------------
+# Model on the same step
+# ----------------------------------------------------------------------------
+# The ring's phase is read at ck_ring4 in both runs, because ck_ring4 comes from the
+# ring's dummy converters ahead of out_swap, and the model's ring4 edges are the same
+# clock. The model takes the RTL's codes from the transistor run at each ck_ref4 edge.
+
+def step_response(inputs, ring4, step_at, period, before=MODEL_BEFORE, after=MODEL_CYCLES):
+    """Ring phase against each input rising edge after the step, less its mean over the edges before (s)."""
+    inputs = np.asarray(inputs, dtype=float)
+    earlier = inputs[inputs < step_at][-before:]
+    later = inputs[inputs >= step_at][:after]
+    if earlier.size < before or later.size < after:
+        raise measure.MeasureError(f"{earlier.size} input edges before the step and {later.size} after, "
+                                   f"need {before} and {after}")
+    settled = circular_mean(measure.phase(earlier, ring4, period), period)
+    return np.array([wrap(value - settled, period) for value in measure.phase(later, ring4, period)])
+
+
+def model_error(transistor, model, step):
+    """Largest difference of two step responses as a share of the step (%)."""
+    transistor, model = np.asarray(transistor, dtype=float), np.asarray(model, dtype=float)
+    if transistor.shape != model.shape or transistor.size == 0:
+        raise measure.MeasureError(f"responses of {transistor.size} and {model.size} edges do not pair up")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))) or step == 0:
+        raise measure.MeasureError("a response holds NaN or infinity, or the step is zero")
+    return float(np.max(np.abs(transistor - model)) / abs(step) * 100)
+
+
+def model_codes(wave, times, vdd, band, dcc):
+    """The RTL's codes at each of times, read from the transistor run."""
+    dac = dac_codes(wave, times, vdd)
+    levels = {name: (np.interp(times, wave["time"], wave[f"v({name})"]) > vdd / 2).astype(int)
+              for name in ("inj_en", "out_swap")}
+    return [{"band": band, "dac": int(dac[k]), "dcc_code": dcc, "dcc_chop": 0, "dcc_trim": 16, "bb_trim": 16,
+             "inj_en": int(levels["inj_en"][k]), "ring_en": 1, "bb_sel": int(levels["inj_en"][k]),
+             "out_swap": int(levels["out_swap"][k])} for k in range(len(times))]
+
+
+def model_run(params, case, wave, vdd, band, dcc, start_error):
+    """The model through the whole loop's run and its step, on the transistor run's input edges.
+
+    Every fourth input rising edge is a ck_ref4 edge, chosen so that the last edge before
+    the step starts a period, where the model's step moves every later edge of it. The
+    ring starts start_error (share of a ring cycle) from the model's lock point, as the
+    transistor ring starts from its settled phase. Returns the model's input rising
+    edges and ck_ring4 edges.
+    """
+    from model.analog import Analog
+    from model.phase_map import Curve
+
+    inputs = measure.crossings(wave["time"], wave["v(src)"], vdd / 2, "rise")
+    last = int(np.flatnonzero(inputs < case.t_step)[-1])
+    refs = inputs[last % 4::4]
+    refs = refs[refs < wave["time"][-1] - 4 * case.period]
+    analog = Analog(params, case.f_in, duty=case.duty, seed=1,
+                    ring_phase=Curve.of(params).zero + start_error / 100)
+    edges, model_inputs, now = [], [], refs[0]
+    for codes, ref in zip(model_codes(wave, refs + 0.05 * case.period, vdd, band, dcc), refs):
+        stepped = ref == inputs[last]
+        if stepped:
+            analog.set_input(phase_step_s=STEP_S)
+        sense = analog.step(now, codes)
+        model_inputs += [now + j * case.period + (STEP_S if stepped and j else 0.0) for j in range(4)]
+        edges += list(sense.ring4_edges)
+        now += sense.period_s
+    return np.array(model_inputs), np.array(edges)
+
+
+def model_comparison(params, case, path, vdd, band, dcc, start_error):
+    """model_error_pct of the whole loop's step, and both responses."""
+    wave = measure.read_wrdata(path)
+    t = wave["time"]
+    inputs = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
+    ring4 = measure.crossings(t, wave["v(ck_ring4)"], vdd / 2, "rise")
+    first_moved = inputs[inputs >= case.t_step][0]
+    transistor = step_response(inputs, ring4, first_moved, case.period)
+    model_inputs, model_edges = model_run(params, case, wave, vdd, band, dcc, start_error)
+    model_moved = model_inputs[np.argmin(np.abs(model_inputs - first_moved))]
+    model = step_response(model_inputs, model_edges, model_moved, case.period)
+    return model_error(transistor, model, STEP_S), transistor, model
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -435,6 +524,14 @@ def run_case(corner, case, whole):
     dcc = search.code
     nearest = min((key for key in states if key[0] == band), key=lambda key: abs(key[1] - dac_target))
     bias = core_state(states[nearest])
+    params = None
+    if whole:
+        # the model's parameters at this case, started from the tuning runs made above
+        known = {key: tuning.Point(key[0], key[1], hz / 1e9, float("nan"), 0.0, states[key])
+                 for key, hz in table.items() if key in states}
+        params = characterise([f'.include "{corner.header}"'], [f'.include "{corner.netlist}"'], corner,
+                              work / "charac", parts=MODEL_PARTS, f_in_hz=case.f_in, known=known,
+                              run=f"loop bench at {corner.name}")
     print(f"# {case.name} band {band} dac for 4 f_in {dac_target} dcc {dcc}; core state of tuning point "
           f"{nearest}: " + " ".join(f"{node.split('.')[-1]} {bias[node]:.4f} V" for node in DAC_BIAS_NODES),
           flush=True)
@@ -504,6 +601,11 @@ def run_case(corner, case, whole):
         figures["whole"] = evaluate(case, work / f"{case.name}.txt", corner.vdd)
         print(f"# {case.name} whole loop: input delayed {whole_delay * 1e12:.1f} ps, " +
               " ".join(f"{key} {value}" for key, value in figures["whole"].items()), flush=True)
+        error, transistor, model = model_comparison(params, case, work / f"{case.name}.txt", corner.vdd, band, dcc,
+                                                    figures["whole"]["start_error_pct"])
+        figures["model_error_pct"] = error
+        print(f"# {case.name} ring phase after the step, ps (transistor / model): " +
+              " ".join(f"{a * 1e12:+.1f}/{b * 1e12:+.1f}" for a, b in zip(transistor, model)), flush=True)
     return figures
 
 
@@ -557,6 +659,11 @@ def main():
         print(f"# locked: not printed, no case here runs the whole loop ({whole_case})")
     if "f1p2_d60" in results:
         print(f"power_mw = {results['f1p2_d60']['checks'][0]['power_mw']:.3f}")
+    errors = [r["model_error_pct"] for r in results.values() if "model_error_pct" in r]
+    if errors:
+        print(f"# model_error_pct: ring phase after the 100 ps step over {MODEL_CYCLES} input cycles, "
+              "schematic against the model")
+        print(f"model_error_pct = {max(errors):.2f}")
 
 
 if __name__ == "__main__":

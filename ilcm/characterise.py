@@ -24,6 +24,7 @@ PARTS = ("tuning", "curve", "latency", "duty", "bias")
 
 # tuning points
 END_BANDS      = (0, 31)     # DAC ends measured beside the band line of bands 14 and 28
+LINE_POINTS    = ((14, 512), (28, 512))
 LAW_MISS       = 0.01        # largest miss of the fitted law at a measured point
 CURVE_HZ       = 1.0e9       # input of the curve runs, the middle of the input range
 CURVE_PHASES   = 8           # single-pulse runs over half a ring cycle, as the injection bench takes
@@ -56,9 +57,13 @@ class CharacteriseError(spice.SpiceError):
 
 
 def load_bench(name):
-    """A bench script as a module, for its deck builders and runs; main() is not called."""
+    """A bench script as a module, for its deck builders and runs; main() is not called.
+
+    The bench folder goes last on the path, because benches/model.py would hide the
+    model package ahead of it.
+    """
     if str(BENCHES) not in sys.path:
-        sys.path.insert(0, str(BENCHES))
+        sys.path.append(str(BENCHES))
     module_name = f"{name}_bench"
     if module_name in sys.modules:
         return sys.modules[module_name]
@@ -114,6 +119,43 @@ def band_steps(fit, dac=tuning.DAC_TOP // 2 + 1):
     """Frequency ratio less one from each band to the band above, at one DAC code."""
     bands = np.arange(tuning.BANDS - 1)
     return (band_law(fit, bands + 1, dac) / band_law(fit, bands, dac) - 1).tolist()
+
+
+def bowed(low, high, bow, dac):
+    """The model's law inside a band: its ends joined by a line bowed by bow x (1 - x) of the span."""
+    x = np.asarray(dac, dtype=float) / tuning.DAC_TOP
+    return low + (high - low) * (x + bow * x * (1 - x))
+
+
+def model_band_fields(points, fit):
+    """The model's band fields from the measured points and the fitted law.
+
+    Every band's ends come from the law, except where an end was measured, which is
+    kept. The bow is the least-squares fit of the points inside the DAC range to their
+    bands' lines, and band_step is the law's step at DAC mid-scale.
+    """
+    bands = np.arange(tuning.BANDS)
+    low = band_law(fit, bands, 0).tolist()
+    high = band_law(fit, bands, tuning.DAC_TOP).tolist()
+    for band, dac, f in points:
+        if dac == 0:
+            low[int(band)] = float(f)
+        elif dac == tuning.DAC_TOP:
+            high[int(band)] = float(f)
+    if any(not 0 < l < h for l, h in zip(low, high)):
+        raise CharacteriseError("a band's top end is not above its bottom end")
+    weights, residuals = [], []
+    for band, dac, f in points:
+        if 0 < dac < tuning.DAC_TOP:
+            x = dac / tuning.DAC_TOP
+            span = high[int(band)] - low[int(band)]
+            weights.append(span * x * (1 - x))
+            residuals.append(f - low[int(band)] - span * x)
+    bow = float(np.dot(weights, residuals) / np.dot(weights, weights)) if weights else 0.0
+    middle = tuning.DAC_TOP // 2 + 1
+    step = [float(bowed(low[b + 1], high[b + 1], bow, middle) / bowed(low[b], high[b], bow, middle) - 1)
+            for b in range(tuning.BANDS - 1)]
+    return {"band_low_hz": low, "band_high_hz": high, "dac_bow": bow, "band_step": step}
 
 
 # ----------------------------------------------------------------------------
@@ -246,6 +288,27 @@ def bias_deck(corner, vtop, data):
 
 def current_settling(time, current, t_on, tail=BIAS_TAIL_S, share=BIAS_SHARE):
     """Time from t_on until the current stays within share of its mean over the last tail seconds."""
+    time, off, final = current_error(time, current, t_on, tail, share)
+    late = np.flatnonzero((off > share) & (time >= t_on))
+    if late.size == 0:
+        return 0.0
+    return float(time[late[-1] + 1] - t_on)
+
+
+def current_tau(time, current, t_on, tail=BIAS_TAIL_S):
+    """Time constant (s) of the current's approach to its final value, between 10% and 1% from it."""
+    time, off, _ = current_error(time, current, t_on, tail, BIAS_SHARE)
+    times = []
+    for share in (0.1, 0.01):
+        late = np.flatnonzero((off > share) & (time >= t_on))
+        if late.size == 0:
+            raise CharacteriseError(f"the current is within {share:.0%} of its final value from the start")
+        times.append(time[late[-1] + 1])
+    return float((times[1] - times[0]) / np.log(10))
+
+
+def current_error(time, current, t_on, tail, share):
+    """Times, the current's relative distance from its final value, and that value."""
     time = np.asarray(time, dtype=float)
     current = np.abs(np.asarray(current, dtype=float))
     last = time >= time[-1] - tail
@@ -257,10 +320,7 @@ def current_settling(time, current, t_on, tail=BIAS_TAIL_S, share=BIAS_SHARE):
     if np.ptp(current[last]) > share * final:
         raise CharacteriseError(f"the DAC current still moves {np.ptp(current[last]) / final * 100:.3f}% "
                                 f"over the last {tail * 1e9:.1f} ns")
-    off = np.flatnonzero((np.abs(current - final) > share * final) & (time >= t_on))
-    if off.size == 0:
-        return 0.0
-    return float(time[off[-1] + 1] - t_on)
+    return time, np.abs(current - final) / final, final
 
 
 def bias_settling(corner, folder, vtop, log):
@@ -277,7 +337,8 @@ def read_bias(path, t_on, stop):
         raise CharacteriseError(f"{path}: no i(vtop)")
     if wave["time"][-1] < 0.999 * stop:
         raise CharacteriseError(f"{path}: the run ended at {wave['time'][-1] * 1e9:.2f} ns")
-    return current_settling(wave["time"], wave["i(vtop)"], t_on)
+    return (current_settling(wave["time"], wave["i(vtop)"], t_on),
+            current_tau(wave["time"], wave["i(vtop)"], t_on))
 
 
 # ----------------------------------------------------------------------------
@@ -355,20 +416,26 @@ def parallel(tasks):
         raise errors[0]
 
 
-def characterise(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in_hz=CURVE_HZ, log=print):
+def characterise(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in_hz=CURVE_HZ, log=print,
+                 run="this run", known=None):
     """Params of the model at the corner, measured on transistors through the corner's header and netlist.
 
     corner is the spice.Corner that the bench runs at. Fields that no run here gives keep
     the typed values of the corner, and so does a field whose part is left out of parts.
+    known maps (band, dac) to tuning points that the calling bench has already run.
     """
     from model.params import Params
 
-    measured = measurements(header_lines, netlist_lines, corner, workdir, parts, f_in_hz, log)
+    measured = measurements(header_lines, netlist_lines, corner, workdir, parts, f_in_hz, log, run, known)
     return to_params(Params, corner.name, measured)
 
 
-def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in_hz=CURVE_HZ, log=print):
-    """{Params field: value} of every field that the chosen parts measure."""
+def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in_hz=CURVE_HZ, log=print,
+                 run="this run", known=None):
+    """{Params field: value} of every field that the chosen parts measure, with their sources.
+
+    run names the bench run for the sources, for example "model bench at tt".
+    """
     unknown = set(parts) - set(PARTS)
     if unknown:
         raise CharacteriseError(f"no characterisation part {', '.join(sorted(unknown))}")
@@ -378,7 +445,9 @@ def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in
                                  netlist=include_path(netlist_lines, "netlist"), folder=folder)
     bench = load_bench("injection")
     table = bench.Table(folder / "tuning")
-    measured, results = {}, {}
+    table.points.update(known or {})
+    measured, results, sources = {"vdd": corner.vdd}, {}, {}
+    where = f"characterisation in the {run} (schematic)"
 
     def note(text):
         log(f"# characterise {corner.name}: {text}", flush=True)
@@ -390,7 +459,7 @@ def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in
     # band line and corrector code
     tuned_parts = {"tuning", "curve", "latency"} & set(parts)
     first = []
-    if tuned_parts:
+    if tuned_parts and not all(key in table.points for key in LINE_POINTS):
         first.append(lambda: bench.band_line(corner, table))
     if {"duty", "curve"} & set(parts):
         first.append(duty)
@@ -399,9 +468,14 @@ def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in
     if "duty" in results:
         search = results["duty"]
         dcc = search.code
-        measured["dcc_step"] = duty_step(search.runs, search.code)
+        step = duty_step(search.runs, search.code)
+        measured["dcc_step_s"] = step / DUTY_HZ
+        measured["dcc_centre_code"] = float(search.code - (search.duty - 0.5) / step)
+        sources["dcc_step_s"] = sources["dcc_centre_code"] = (
+            f"{where}: corrector search with a 50% input at {DUTY_HZ / 1e9:.1f} GHz, ck duty over codes "
+            f"{min(search.runs)} to {max(search.runs)}")
         note(f"dcc code {dcc} for a 50% input at {DUTY_HZ / 1e9:.1f} GHz, ck duty {search.duty * 100:.3f}%, "
-             f"{measured['dcc_step'] * 100:.4f}% a code")
+             f"{step * 100:.4f}% a code, centre {measured['dcc_centre_code']:.1f}")
 
     # four times the curve's input, and the ends of the bank
     tuned = None
@@ -422,8 +496,14 @@ def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in
             raise CharacteriseError(f"the band law misses a tuning point by {np.max(np.abs(misses)) * 100:.2f}%, "
                                     f"more than {LAW_MISS * 100:.1f}%")
         measured["band_points"] = [[int(b), int(d), float(f)] for b, d, f in sorted(rows)]
-        measured["band_fit"] = list(fit)
-        measured["band_step"] = band_steps(fit)
+        measured.update(model_band_fields(measured["band_points"], fit))
+        listed = ", ".join(f"({b}, {d})" for b, d, _ in measured["band_points"])
+        sources["band_points"] = f"{where}: tuning deck at (band, dac) {listed}"
+        sources["band_low_hz"] = sources["band_high_hz"] = (
+            f"{where}: measured at bands {', '.join(str(b) for b in END_BANDS)}, the others from the law "
+            "f = (a + b dac) / (1 + c n + d n^2) with n = 31 - band fitted to band_points")
+        sources["dac_bow"] = f"{where}: least-squares fit of the points inside the DAC range"
+        sources["band_step"] = f"{where}: band law at DAC 512"
 
     # the curve beside the latency and bias runs
     def curve():
@@ -448,18 +528,35 @@ def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in
         slow, fast = results["curve"]
         measured["prc_phase"] = [float(x) for x in lead]
         measured["prc_shift"] = [float(y) for y in correction]
+        measured["prc_f_in_hz"] = f_in_hz
         measured["zero_correction_pct"] = float(tuned.tuning_axis(0.0) * 100)
+        measured["lock_range_pct"] = float((fast - slow) * 100)
+        curve_runs = f"{where}: {CURVE_PHASES} single-pulse runs of the whole top at {f_in_hz / 1e9:.2f} GHz input"
+        for name in ("prc_phase", "prc_shift", "prc_f_in_hz", "zero_correction_pct"):
+            sources[name] = curve_runs
+        sources["lock_range_pct"] = f"{curve_runs}, per-pulse map with one pulse in eight skipped"
         note(f"curve at {f_in_hz / 1e9:.2f} GHz: {most:+.4f} cycles at lead {most_at:+.3f}, {least:+.4f} at "
              f"{least_at:+.3f}; lock range {slow * 100:+.3f}% to {fast * 100:+.3f}%; zero correction "
              f"{measured['zero_correction_pct']:+.3f}% on the tuning deck's count")
     if "latency" in results:
         settling, decisions = results["latency"]
         measured["dac_latency"] = decisions
+        measured["dac_settle_s"] = settling / np.log(1 / LATENCY_SHARE)
+        sources["dac_latency"] = sources["dac_settle_s"] = (
+            f"{where}: tuning deck stepped {LATENCY_STEP} codes from ({tuned.point.band}, {tuned.point.dac}), "
+            f"vtop within {LATENCY_SHARE:.0%} of its change in {settling * 1e9:.2f} ns, taken as "
+            f"{np.log(1 / LATENCY_SHARE):.1f} time constants")
         note(f"DAC step of {LATENCY_STEP} codes settled to {LATENCY_SHARE:.0%} in {settling * 1e9:.2f} ns, "
              f"{decisions} decision(s) at a {STROBE_S * 1e9:.2f} ns strobe period")
     if "bias" in results:
-        measured["ring_bias_settle_s"] = results["bias"]
-        note(f"ring DAC current within {BIAS_SHARE:.1%} {results['bias'] * 1e9:.2f} ns after ring_en rises")
+        settled, tau = results["bias"]
+        measured["ring_bias_settle_s"] = tau
+        sources["ring_bias_settle_s"] = (
+            f"{where}: ring_dac alone at the running vtop, current from 10% to 1% of its final value "
+            f"in {tau * np.log(10) * 1e9:.2f} ns, within {BIAS_SHARE:.1%} {settled * 1e9:.1f} ns after ring_en rises")
+        note(f"ring DAC current within {BIAS_SHARE:.1%} {settled * 1e9:.2f} ns after ring_en rises, "
+             f"time constant {tau * 1e9:.2f} ns")
+    measured["sources"] = sources
     return measured
 
 
@@ -470,4 +567,7 @@ def to_params(params_class, corner_name, measured):
     missing = sorted(set(measured) - names)
     if missing:
         raise CharacteriseError(f"Params has no field {', '.join(missing)}")
+    measured = dict(measured)
+    if "sources" in measured and isinstance(getattr(typed, "sources", None), dict):
+        measured["sources"] = dict(typed.sources, **measured["sources"])
     return dataclasses.replace(typed, corner=corner_name, **measured)

@@ -50,6 +50,18 @@ def test_band_law_rises_with_band_and_code():
     assert len(steps) == 31 and all(step > 0 for step in steps)
 
 
+def test_model_band_fields_from_the_law():
+    points = synthetic()
+    fields = ch.model_band_fields(points, LAW)
+    assert fields["band_low_hz"][10] == pytest.approx(ch.band_law(LAW, 10, 0))
+    assert fields["band_high_hz"][31] == points[-1][2]
+    # the law is straight in the code, so no bow; a point bowed up reads a positive bow
+    assert fields["dac_bow"] == pytest.approx(0.0, abs=1e-9)
+    bowed = [(b, d, f * (1.01 if (b, d) == (20, 464) else 1.0)) for b, d, f in points]
+    assert ch.model_band_fields(bowed, LAW)["dac_bow"] > 0.03
+    assert fields["band_step"][5] == pytest.approx(ch.band_law(LAW, 6, 512) / ch.band_law(LAW, 5, 512) - 1)
+
+
 def test_band_law_needs_enough_points():
     with pytest.raises(ch.CharacteriseError):
         ch.fit_band_law(synthetic()[:3])
@@ -152,7 +164,9 @@ def test_bias_settling_of_a_slow_current(tmp_path):
     path = tmp_path / "bias.txt"
     write_wave(path, {"time": t, "i(vtop)": current})
     # 0.5 exp(-x / tau) = 1e-3 at x = tau ln(500)
-    assert ch.read_bias(path, 0.1e-9, 80e-9 - 20e-12) == pytest.approx(tau * np.log(500), abs=40e-12)
+    settled, found_tau = ch.read_bias(path, 0.1e-9, 80e-9 - 20e-12)
+    assert settled == pytest.approx(tau * np.log(500), abs=40e-12)
+    assert found_tau == pytest.approx(tau, rel=0.01)
     write_wave(path, {"time": t, "i(vtop)": -20e-6 * (1 + t / 80e-9)})
     with pytest.raises(ch.CharacteriseError):
         ch.read_bias(path, 0.1e-9, 80e-9 - 20e-12)
