@@ -7,7 +7,7 @@ CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 RUNS    := build/runs
 
-.PHONY: all deps test check loop ring injection outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch
+.PHONY: all deps test check loop ring injection model model-params outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch
 
 all: test
 
@@ -31,6 +31,14 @@ ring: deps
 
 injection: deps
 	signoff sim $(CONFIG) injection --corner $(CORNER)
+
+model: deps
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# Params of the model at tt for the logic bench, characterised as the model bench does
+model-params: deps
+	$(PYTHON) tools/run_bench.py benches/model.py --corner tt --out $(RUNS)/model_params_tt \
+		--params-only tests/cases/model_params_tt.json
 
 # ----------------------------------------------------------------------------
 # Design runs outside CI

@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import json
+import dataclasses
 import resource
 import sys
 import time
@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ilcm import measure, spice  # noqa: E402
+from ilcm import spice  # noqa: E402
 from ilcm.characterise import characterise  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -22,23 +22,23 @@ from ilcm.characterise import characterise  # noqa: E402
 # ----------------------------------------------------------------------------
 
 SEED           = 1
-RELEASE_S      = 0.1e-6      # reset release in every scenario
 F_LOW_HZ       = 0.8e9
 F_HIGH_HZ      = 1.2e9
 F_MID_HZ       = 1.0e9
 
 # drift
 RAMP_PCT_US    = 1.0
-DRIFT_START_S  = 5e-6        # ramp starts this long after reset release, once locked
+DRIFT_START_S  = 6e-6        # ramp start, after the cold start's lock
 DRIFT_HOLD_S   = 1e-6        # held at the top before the ramp back
 
 # cold start
 START_PHASES   = 8
+COLD_INPUTS    = (0.8e9, 1.0e9, 1.2e9)
 COLD_STOP_S    = 8e-6        # twice the specification's 4 us
 
 # relock
 STEP_S         = 100e-12
-RELOCK_AT_S    = 5e-6        # step time after reset release
+RELOCK_AT_S    = 6e-6        # step time, after the cold start's lock
 RELOCK_SPAN_S  = 2e-6        # followed for this long
 RELOCK_BOUND_S = 5e-12       # phase error back within this of its value before the step
 RELOCK_INPUTS  = (F_LOW_HZ, F_MID_HZ, F_HIGH_HZ)
@@ -49,19 +49,19 @@ class ModelBenchError(RuntimeError):
 
 
 def scenario(name, f_in_hz, stop_s, events=(), ring_phase=0.0, duty=0.5):
-    reset = [{"t_s": 0.0, "rst_n": 0}, {"t_s": RELEASE_S, "rst_n": 1}]
+    """A run of the RTL with the model from reset, which the runner holds for its first 20 ns."""
     return {"name": name, "f_in_hz": f_in_hz, "duty": duty, "ring_phase": ring_phase, "seed": SEED,
-            "events": reset + list(events), "stop_s": stop_s}
+            "events": list(events), "stop_s": stop_s}
 
 
 def ramp_time(f_from, f_to, pct_per_us=RAMP_PCT_US):
-    """Seconds that a ramp of pct_per_us, taken on the middle input, needs from f_from to f_to."""
-    return abs(f_to - f_from) / (F_MID_HZ * pct_per_us / 100) * 1e-6
+    """Seconds that a ramp of pct_per_us of the present input needs from f_from to f_to."""
+    return abs(np.log(f_to / f_from)) / (pct_per_us / 100) * 1e-6
 
 
 def drift_scenario():
-    """0.8 GHz up to 1.2 GHz and back at 1%/us of the middle input, after lock."""
-    up_at = RELEASE_S + DRIFT_START_S
+    """0.8 GHz up to 1.2 GHz and back at 1%/us, after lock."""
+    up_at = DRIFT_START_S
     down_at = up_at + ramp_time(F_LOW_HZ, F_HIGH_HZ) + DRIFT_HOLD_S
     stop = down_at + ramp_time(F_HIGH_HZ, F_LOW_HZ) + DRIFT_HOLD_S
     events = [{"t_s": up_at, "ramp_pct_per_us": RAMP_PCT_US, "until_hz": F_HIGH_HZ},
@@ -71,11 +71,11 @@ def drift_scenario():
 
 def cold_scenario(f_in_hz, phase_index):
     return scenario(f"cold_{f_in_hz / 1e9:.1f}g_p{phase_index}".replace(".", "p"), f_in_hz,
-                    RELEASE_S + COLD_STOP_S, ring_phase=phase_index / START_PHASES)
+                    COLD_STOP_S, ring_phase=phase_index / START_PHASES)
 
 
 def relock_scenario(f_in_hz, sign):
-    step_at = RELEASE_S + RELOCK_AT_S
+    step_at = RELOCK_AT_S
     name = f"relock_{f_in_hz / 1e9:.1f}g_{'plus' if sign > 0 else 'minus'}".replace(".", "p")
     return scenario(name, f_in_hz, step_at + RELOCK_SPAN_S, [{"t_s": step_at, "phase_step_s": sign * STEP_S}]), step_at
 
@@ -96,18 +96,18 @@ def lock_time(summary):
     if found is None:
         return None
     found = float(found)
-    if not np.isfinite(found) or found < RELEASE_S:
-        raise ModelBenchError(f"lock rose at {found} s, before the reset release at {RELEASE_S} s")
-    return found - RELEASE_S
+    if not (np.isfinite(found) and found >= 0):
+        raise ModelBenchError(f"lock rose {found} s from the reset release")
+    return found
 
 
 def drift_error(summary, window):
     """Largest |f_free / (4 f_in) - 1| while tracking (%), from the trace inside window."""
-    trace = trace_arrays(summary, ("t_s", "f_free_hz", "f_in_hz", "locked"))
+    trace = trace_arrays(summary, ("t_s", "f_free_hz", "f_in_hz", "lock"))
     inside = (trace["t_s"] >= window[0]) & (trace["t_s"] <= window[1])
     if not np.any(inside):
         raise ModelBenchError("the drift trace holds no edge inside the ramp")
-    if not np.all(trace["locked"][inside]):
+    if not np.all(trace["lock"][inside]):
         return None
     error = trace["f_free_hz"][inside] / (4 * trace["f_in_hz"][inside]) - 1
     return float(np.max(np.abs(error)) * 100)
@@ -171,19 +171,36 @@ def worst(values):
 # Main
 # ----------------------------------------------------------------------------
 
-def random_jitter(params, folder):
-    """rj_ps from the random-jitter estimate, or None where that estimate is not built."""
-    try:
-        from model.noise import rj_ps
-    except ImportError:
+def random_jitter(corner, params, folder):
+    """rj_ps from the random-jitter estimate, an estimate from .noise and the ring's ISF."""
+    from model.noise import rj_estimate
+
+    record = rj_estimate([f'.include "{corner.header}"'], [f'.include "{corner.netlist}"'], corner, folder,
+                         params=params)
+    return float(record["rj_ps"])
+
+
+def relock_figure(summary, step_at, f_in_hz):
+    """relock_time of one step run, or None where lock had not risen before the step."""
+    if field(summary, "lock_time_s") is None or field(summary, "release_s") + summary["lock_time_s"] > step_at:
         return None
-    return float(rj_ps(params, folder))
+    trace = trace_arrays(summary, ("t_s", "phase_error_s", "slips"))
+    return relock_time(trace["t_s"], trace["phase_error_s"], trace["slips"], step_at, 1 / (4 * f_in_hz))
+
+
+def describe(summary):
+    lock = summary.get("lock_time_s")
+    return (f"# {summary.get('name')}: lock {'never' if lock is None else f'{lock * 1e6:.3f} us'} after release, "
+            f"lock lost at {[round(t * 1e6, 3) for t in summary.get('lock_lost', [])]} us, "
+            f"cal_fail {summary.get('cal_fail')}, restarts {summary.get('restarts')}, "
+            f"hops {len(summary.get('hops', []))}, final {summary.get('final')}")
 
 
 def main():
     parser = argparse.ArgumentParser(description="Model bench: characterisation, then the model with the RTL")
     parser.add_argument("--params-only", type=Path, metavar="FILE",
                         help="characterise and write the Params JSON to FILE, with no model run")
+    parser.add_argument("--no-rj", action="store_true", help="leave the random-jitter estimate out (design runs)")
     options = parser.parse_args()
     corner = spice.corner_from_env()
     folder = corner.folder
@@ -194,57 +211,48 @@ def main():
     try:
         # characterisation
         params = characterise([f'.include "{corner.header}"'], [f'.include "{corner.netlist}"'], corner,
-                              folder / "charac", log=print)
+                              folder / "charac", log=print, run=f"model bench at {corner.name}")
         text = params.to_json()
         (folder / "params.json").write_text(text)
         if options.params_only:
-            write_generated(options.params_only, text, corner)
+            write_generated(options.params_only, params, corner)
             return 0
 
-        from model.runner import run
+        from model.runner import run_many
 
-        work = folder / "model"
-
-        def simulate(chosen):
-            summary = run(text, chosen, work)
-            print(f"# {chosen['name']}: lock {summary.get('lock_time_s')}, lock lost {summary.get('lock_lost')}, "
-                  f"cal_fail {summary.get('cal_fail')}, restarts {summary.get('restarts')}", flush=True)
-            return summary
+        # every scenario in one simulator process
+        drift, window = drift_scenario()
+        colds = [cold_scenario(f, k) for f in COLD_INPUTS for k in range(START_PHASES)]
+        steps = [relock_scenario(f, sign) for f in RELOCK_INPUTS for sign in (1, -1)]
+        chosen = [drift] + colds + [step for step, _ in steps]
+        summaries = dict(zip([c["name"] for c in chosen],
+                             run_many([(text, c) for c in chosen], folder / "model")))
+        for summary in summaries.values():
+            print(describe(summary), flush=True)
 
         # drift
-        chosen, window = drift_scenario()
-        summary = simulate(chosen)
-        if field(summary, "lock_lost"):
-            print(f"# drift: lock fell at {field(summary, 'lock_lost')} s", flush=True)
-        figures["drift_error_pct"] = drift_error(summary, window)
+        figures["drift_error_pct"] = drift_error(summaries[drift["name"]], window)
 
-        # cold start: every input once, then every start phase at the slowest to lock
-        first = {f: lock_time(simulate(cold_scenario(f, 0))) for f in RELOCK_INPUTS}
-        slowest = worst({f: value for f, value in first.items()})[0]
-        starts = {0: first[slowest]}
-        for index in range(1, START_PHASES):
-            starts[index] = lock_time(simulate(cold_scenario(slowest, index)))
-        phase, cold = worst(starts)
-        print(f"# cold start at {slowest / 1e9:.1f} GHz: " + " ".join(
-            f"phase {k}/{START_PHASES} {'none' if v is None else f'{v * 1e6:.3f} us'}" for k, v in starts.items()),
-            flush=True)
+        # cold start: worst start phase at the input whose worst phase is slowest
+        starts = {(c["f_in_hz"], k % START_PHASES): lock_time(summaries[c["name"]]) for k, c in enumerate(colds)}
+        by_input = {f: worst({k: v for (g, k), v in starts.items() if g == f}) for f in COLD_INPUTS}
+        slowest = max(by_input, key=lambda f: np.inf if by_input[f][1] is None else by_input[f][1])
+        phase, cold = by_input[slowest]
+        print(f"# cold start: worst at {slowest / 1e9:.1f} GHz, start phase {phase}/{START_PHASES}", flush=True)
         figures["cold_start_us"] = None if cold is None else cold * 1e6
 
         # relock after a step either way at each input
-        relocks = {}
-        for f_in in RELOCK_INPUTS:
-            for sign in (1, -1):
-                chosen, step_at = relock_scenario(f_in, sign)
-                trace = trace_arrays(simulate(chosen), ("t_s", "phase_error_s", "slips"))
-                relocks[chosen["name"]] = relock_time(trace["t_s"], trace["phase_error_s"], trace["slips"],
-                                                      step_at, 1 / (4 * f_in))
-        name, relock = worst(relocks)
+        relocks = {step["name"]: relock_figure(summaries[step["name"]], step_at, step["f_in_hz"])
+                   for step, step_at in steps}
         print("# relock: " + " ".join(f"{k} {'none' if v is None else f'{v * 1e9:.1f} ns'}"
                                       for k, v in relocks.items()), flush=True)
-        figures["relock_ns"] = None if relock is None else relock * 1e9
-        figures["rj_ps"] = random_jitter(params, folder / "rj")
-    except (spice.SpiceError, measure.MeasureError, ModelBenchError, ImportError, KeyError, ValueError) as error:
-        print(f"# run failed: {error}", flush=True)
+        figures["relock_ns"] = None if worst(relocks)[1] is None else worst(relocks)[1] * 1e9
+
+        # random jitter
+        if not options.no_rj:
+            figures["rj_ps"] = random_jitter(corner, params, folder / "rj")
+    except Exception as error:  # a bench that cannot finish prints no figure and fails
+        print(f"# run failed: {type(error).__name__}: {error}", flush=True)
         failed = True
     finally:
         children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -255,28 +263,32 @@ def main():
     if failed:
         return 1
 
-    # figures for signoff, every one from the model with the RTL under cocotb
-    notes = {"drift_error_pct": "the ring lost lock during the ramp",
+    # figures for signoff
+    notes = {"drift_error_pct": "lock fell during the ramp",
              "cold_start_us": f"a start did not lock within {COLD_STOP_S * 1e6:.0f} us",
-             "relock_ns": f"a step slipped or did not relock within {RELOCK_SPAN_S * 1e6:.0f} us",
-             "rj_ps": "the random-jitter estimate is not built yet"}
-    units = {"drift_error_pct": 4, "cold_start_us": 3, "relock_ns": 1, "rj_ps": 3}
+             "relock_ns": f"a step found the loop unlocked, slipped, or did not relock within "
+                          f"{RELOCK_SPAN_S * 1e6:.0f} us"}
+    digits = {"drift_error_pct": 4, "cold_start_us": 3, "relock_ns": 1, "rj_ps": 3}
     for key, value in figures.items():
         if value is None:
-            print(f"# {key} not printed (model): {notes[key]}")
+            print(f"# {key} not printed: {notes[key]} (model with the RTL)")
+            continue
+        if key == "rj_ps":
+            print("# rj_ps is an estimate from .noise and the ring's impulse sensitivity function")
         else:
-            source = "model estimate" if key == "rj_ps" else "model with the RTL"
-            print(f"# {key} from the {source}")
-            print(f"{key} = {value:.{units[key]}f}")
+            print(f"# {key} from the model with the RTL under cocotb")
+        print(f"{key} = {value:.{digits[key]}f}")
+    if "rj_ps" not in figures:
+        print("# rj_ps not printed: the random-jitter estimate was left out of this run")
     return 0
 
 
-def write_generated(path, text, corner):
-    """The Params JSON for the logic bench, naming its generator as the first key."""
-    body = json.loads(text)
-    generated = {"generated_by": f"make model-params (benches/model.py --params-only at {corner.name})"}
-    generated.update(body)
-    Path(path).write_text(json.dumps(generated, indent=1) + "\n")
+def write_generated(path, params, corner):
+    """The Params JSON for the logic bench; its sources name the generator, since JSON holds no comment."""
+    sources = dict(params.sources)
+    sources["corner"] = (f"generated file, written by make model-params (benches/model.py --params-only) from "
+                         f"the characterisation at {corner.name}; do not edit")
+    Path(path).write_text(dataclasses.replace(params, sources=sources).to_json() + "\n")
 
 
 if __name__ == "__main__":

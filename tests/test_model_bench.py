@@ -31,8 +31,9 @@ def relock_trace(step_at, settle_at, jump, slips_at=None):
 # ----------------------------------------------------------------------------
 
 def test_ramp_time_at_one_percent_a_microsecond():
-    assert bench.ramp_time(0.8e9, 1.2e9) == pytest.approx(40e-6)
-    assert bench.ramp_time(1.2e9, 0.8e9, 2.0) == pytest.approx(20e-6)
+    # 1% a microsecond of the present input: 0.8 to 1.2 GHz is ln(1.5) / 0.01 us
+    assert bench.ramp_time(0.8e9, 1.2e9) == pytest.approx(40.55e-6, rel=1e-3)
+    assert bench.ramp_time(1.2e9, 0.8e9, 2.0) == pytest.approx(20.27e-6, rel=1e-3)
 
 
 def test_drift_scenario_goes_up_and_back():
@@ -40,7 +41,7 @@ def test_drift_scenario_goes_up_and_back():
     ramps = [event for event in chosen["events"] if "ramp_pct_per_us" in event]
     assert [event["until_hz"] for event in ramps] == [1.2e9, 0.8e9]
     assert ramps[0]["ramp_pct_per_us"] == 1.0 and ramps[1]["ramp_pct_per_us"] == -1.0
-    assert chosen["f_in_hz"] == 0.8e9 and stop == chosen["stop_s"] and stop - start > 80e-6
+    assert chosen["f_in_hz"] == 0.8e9 and stop == chosen["stop_s"] and stop - start > 81e-6
 
 
 def test_start_phases_and_steps():
@@ -59,7 +60,7 @@ def test_drift_error_is_the_largest_either_side():
     f_in = np.full_like(t, 1e9)
     for sign in (1, -1):
         f_free = 4e9 * (1 + sign * np.array([0, 0.001, 0.003, 0.002, 0, 0, 0, 0, 0, 0, 0]))
-        summary = {"trace": {"t_s": t, "f_free_hz": f_free, "f_in_hz": f_in, "locked": np.ones_like(t)}}
+        summary = {"trace": {"t_s": t, "f_free_hz": f_free, "f_in_hz": f_in, "lock": np.ones_like(t)}}
         assert bench.drift_error(summary, (0, 10e-6)) == pytest.approx(0.3)
         # outside the window the error is not counted
         assert bench.drift_error(summary, (4e-6, 10e-6)) == pytest.approx(0.0)
@@ -68,7 +69,7 @@ def test_drift_error_is_the_largest_either_side():
 def test_drift_error_none_when_lock_falls():
     t = np.linspace(0, 1e-6, 5)
     summary = {"trace": {"t_s": t, "f_free_hz": np.full(5, 4e9), "f_in_hz": np.full(5, 1e9),
-                         "locked": [1, 1, 0, 1, 1]}}
+                         "lock": [1, 1, 0, 1, 1]}}
     assert bench.drift_error(summary, (0, 1e-6)) is None
 
 
@@ -106,10 +107,10 @@ def test_worst_in_either_order_and_none_first():
 
 
 def test_lock_time_from_release():
-    assert bench.lock_time({"lock_time_s": bench.RELEASE_S + 2e-6}) == pytest.approx(2e-6)
+    assert bench.lock_time({"lock_time_s": 2e-6}) == pytest.approx(2e-6)
     assert bench.lock_time({"lock_time_s": None}) is None
     with pytest.raises(bench.ModelBenchError):
-        bench.lock_time({"lock_time_s": bench.RELEASE_S / 2})
+        bench.lock_time({"lock_time_s": -1e-9})
     with pytest.raises(bench.ModelBenchError):
         bench.lock_time({"lock": 1e-6})
 
@@ -123,3 +124,46 @@ def test_garbled_traces_fail():
         bench.trace_arrays({"trace": {"t_s": [0, np.nan]}}, ("t_s",))
     with pytest.raises((bench.ModelBenchError, ValueError)):
         bench.trace_arrays({"trace": {"t_s": ["0", "x"]}}, ("t_s",))
+
+
+def test_relock_needs_lock_before_the_step():
+    times, errors, slips = relock_trace(1e-6, 1.02e-6, 30e-12)
+    summary = {"lock_time_s": 2e-6, "release_s": 20e-9,
+               "trace": {"t_s": times, "phase_error_s": errors, "slips": slips}}
+    assert bench.relock_figure(summary, 1e-6, 0.8e9) is None
+    summary["lock_time_s"] = 0.5e-6
+    assert bench.relock_figure(summary, 1e-6, 0.8e9) == pytest.approx(20e-9, abs=5e-9)
+
+
+# ----------------------------------------------------------------------------
+# Loop bench against the model
+# ----------------------------------------------------------------------------
+
+def loop_bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", Path(__file__).resolve().parent.parent / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_step_response_and_model_error():
+    loop = loop_bench()
+    period = 1.25e-9
+    inputs = np.arange(40) * period + 0.2e-9
+    step_at = inputs[16]
+    inputs[16:] += 100e-12
+    lag = np.where(np.arange(40) >= 16, 100e-12 * (1 - 0.5 ** (np.arange(40) - 15)), 0.0)
+    ring4 = np.arange(40) * period + 0.2e-9 + 600e-12 + lag
+    response = loop.step_response(inputs, ring4, step_at, period, before=8, after=20)
+    # ring4 lags the moved input by 100 ps halved each cycle
+    assert response[0] == pytest.approx(-50e-12, abs=1e-15)
+    assert response[1] == pytest.approx(-25e-12, abs=1e-15)
+    assert abs(response[-1]) < 1e-15
+    faster = loop.step_response(inputs, np.arange(40) * period + 0.2e-9 + 600e-12
+                                + np.where(np.arange(40) >= 16, 100e-12, 0.0), step_at, period, 8, 20)
+    assert loop.model_error(response, faster, 100e-12) == pytest.approx(50.0)
+    assert loop.model_error(faster, response, -100e-12) == pytest.approx(50.0)
+    with pytest.raises(Exception):
+        loop.model_error(response[:5], faster, 100e-12)
+    with pytest.raises(Exception):
+        loop.step_response(inputs[:20], ring4, step_at, period, before=8, after=20)
