@@ -133,10 +133,13 @@ def wrap(delay, period):
     return delay - period * np.round(delay / period)
 
 
-def relock_time(times, errors, slips, step_at, out_period, bound=RELOCK_BOUND_S):
+def relock_time(times, errors, slips, step_at, out_period, swaps=None, bound=RELOCK_BOUND_S):
     """Time from the step until the phase error stays within bound of its value before it (s).
 
-    None where the ring slips after the step or never comes back within bound.
+    None where the ring slips after the step or never comes back within bound. The
+    model counts ring cycles from a point a quarter cycle past its lock point, so a
+    relock at the adjacent lock point below reads as one cycle. A net count of one
+    with out_swap changed is that relock, and not a slip.
     """
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
@@ -146,7 +149,9 @@ def relock_time(times, errors, slips, step_at, out_period, bound=RELOCK_BOUND_S)
     if before.size < 4 or np.count_nonzero(after) < 4:
         raise ModelBenchError("too few edges either side of the step")
     settled = before[-4:].mean()
-    if np.any(slips[after] != 0):
+    net = int(round(slips[after].sum()))
+    swapped = swaps is not None and int(np.asarray(swaps)[-1]) != int(np.asarray(swaps)[after][0])
+    if np.any(slips[after] != 0) and not (abs(net) == 1 and swapped and np.count_nonzero(slips[after]) == 1):
         return None
     off = np.abs(wrap(errors - settled, out_period)) > bound
     if off[-1]:
@@ -184,8 +189,9 @@ def relock_figure(summary, step_at, f_in_hz):
     """relock_time of one step run, or None where lock had not risen before the step."""
     if field(summary, "lock_time_s") is None or field(summary, "release_s") + summary["lock_time_s"] > step_at:
         return None
-    trace = trace_arrays(summary, ("t_s", "phase_error_s", "slips"))
-    return relock_time(trace["t_s"], trace["phase_error_s"], trace["slips"], step_at, 1 / (4 * f_in_hz))
+    trace = trace_arrays(summary, ("t_s", "phase_error_s", "slips", "out_swap"))
+    return relock_time(trace["t_s"], trace["phase_error_s"], trace["slips"], step_at, 1 / (4 * f_in_hz),
+                       trace["out_swap"])
 
 
 def describe(summary):

@@ -808,6 +808,19 @@ Phase test on two time grids
    The first phase test built the delayed clock on another time grid, so the arrays
    differed in length. Each signal's crossings are now found on its own time array.
 
+DAC step read on vtop overshoots
+   A 32-code step from code 464 in band 20 at tt lifted vtop's period mean to 1.6 times
+   its value 4 ns later, which it then approached over several nanoseconds, while the
+   same step from code 485 in band 14 settled within 0.5 ns. The latency is read as the
+   time to come within 10% of the value 4 ns after the step (3.11 and 0.48 ns), which
+   stays inside one strobe period of 3.33 ns. The overshoot itself is not modelled.
+
+Relock at the adjacent point counted as a slip
+   The model counts ring cycles from a point a quarter cycle past its lock point, so a
+   relock at the adjacent lock point below the old one reads as one cycle gained or
+   lost. The model bench takes a single count with out_swap changed after the step as
+   that relock and any other count as a slip.
+
 1.8 Replica detector
 ====================
 

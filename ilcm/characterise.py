@@ -36,7 +36,6 @@ LATENCY_STEP   = 32          # codes of the step, across a carry
 LATENCY_AT_S   = 0.6e-9      # step time, two ring periods and more after the start
 LATENCY_AFTER  = 4.0e-9      # run time after the step
 LATENCY_SHARE  = 0.1         # vtop within this share of its change
-LATENCY_STEPS  = 50          # time steps a ring cycle
 STROBE_S       = 1 / 1.2e9 * 4   # shortest ck_ref4 period
 
 # ring DAC bias after ring_en rises

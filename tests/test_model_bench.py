@@ -91,6 +91,17 @@ def test_relock_fails_on_a_slip_or_no_return():
     assert bench.relock_time(times, errors, slips, step_at, OUT_PERIOD) is None
 
 
+def test_relock_at_the_adjacent_point_is_no_slip():
+    step_at = 1e-6
+    times, errors, slips = relock_trace(step_at, step_at + 20e-9, 30e-12, slips_at=step_at + 10e-9)
+    swaps = (times >= step_at + 10e-9).astype(int)
+    assert bench.relock_time(times, errors, slips, step_at, OUT_PERIOD, swaps) == pytest.approx(20e-9, abs=5e-9)
+    # without the swap the same count is a slip
+    assert bench.relock_time(times, errors, slips, step_at, OUT_PERIOD, np.zeros_like(times)) is None
+    slips[np.searchsorted(times, step_at + 15e-9)] = 1
+    assert bench.relock_time(times, errors, slips, step_at, OUT_PERIOD, swaps) is None
+
+
 def test_relock_reads_a_phase_wrapped_by_a_whole_period():
     step_at = 1e-6
     times, errors, slips = relock_trace(step_at, step_at + 20e-9, 0.0)
@@ -129,7 +140,7 @@ def test_garbled_traces_fail():
 def test_relock_needs_lock_before_the_step():
     times, errors, slips = relock_trace(1e-6, 1.02e-6, 30e-12)
     summary = {"lock_time_s": 2e-6, "release_s": 20e-9,
-               "trace": {"t_s": times, "phase_error_s": errors, "slips": slips}}
+               "trace": {"t_s": times, "phase_error_s": errors, "slips": slips, "out_swap": np.zeros_like(times)}}
     assert bench.relock_figure(summary, 1e-6, 0.8e9) is None
     summary["lock_time_s"] = 0.5e-6
     assert bench.relock_figure(summary, 1e-6, 0.8e9) == pytest.approx(20e-9, abs=5e-9)
