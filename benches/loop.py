@@ -455,8 +455,20 @@ def model_error(transistor, model, step):
     return float(np.max(np.abs(transistor - model)) / abs(step) * 100)
 
 
+def moved_from(case):
+    """A time that every input crossing moved by the step follows, and every other precedes.
+
+    A rise at the step time crosses mid-level half an edge later, or half an edge and
+    the step later once moved.
+    """
+    return case.t_step + STEP_S / 2
+
+
 def model_codes(wave, times, vdd, band, dcc):
-    """The RTL's codes at each of times, read from the transistor run."""
+    """The RTL's codes at each of times, read from the transistor run.
+
+    The loop deck does not save bb_sel, which the logic's preset start raises with inj_en.
+    """
     dac = dac_codes(wave, times, vdd)
     levels = {name: (np.interp(times, wave["time"], wave[f"v({name})"]) > vdd / 2).astype(int)
               for name in ("inj_en", "out_swap")}
@@ -478,7 +490,7 @@ def model_run(params, case, wave, vdd, band, dcc, start_error):
     from model.phase_map import Curve
 
     inputs = measure.crossings(wave["time"], wave["v(src)"], vdd / 2, "rise")
-    last = int(np.flatnonzero(inputs < case.t_step)[-1])
+    last = int(np.flatnonzero(inputs < moved_from(case))[-1])
     refs = inputs[last % 4::4]
     refs = refs[refs < wave["time"][-1] - 4 * case.period]
     analog = Analog(params, case.f_in, duty=case.duty, seed=1,
@@ -501,7 +513,7 @@ def model_comparison(params, case, path, vdd, band, dcc, start_error):
     t = wave["time"]
     inputs = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
     ring4 = measure.crossings(t, wave["v(ck_ring4)"], vdd / 2, "rise")
-    first_moved = inputs[inputs >= case.t_step][0]
+    first_moved = inputs[inputs >= moved_from(case)][0]
     transistor = step_response(inputs, ring4, first_moved, case.period)
     model_inputs, model_edges = model_run(params, case, wave, vdd, band, dcc, start_error)
     model_moved = model_inputs[np.argmin(np.abs(model_inputs - first_moved))]
@@ -532,6 +544,7 @@ def run_case(corner, case, whole):
         params = characterise([f'.include "{corner.header}"'], [f'.include "{corner.netlist}"'], corner,
                               work / "charac", parts=MODEL_PARTS, f_in_hz=case.f_in, known=known,
                               run=f"loop bench at {corner.name}")
+        (work / "params.json").write_text(params.to_json())
     print(f"# {case.name} band {band} dac for 4 f_in {dac_target} dcc {dcc}; core state of tuning point "
           f"{nearest}: " + " ".join(f"{node.split('.')[-1]} {bias[node]:.4f} V" for node in DAC_BIAS_NODES),
           flush=True)
