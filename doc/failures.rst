@@ -1049,3 +1049,14 @@ Quadrature and duty
    (section 1.3) did not take it out, so the outputs bench reads 15.824 deg and 5.011%
    at ss (seed 1), and 5.777 deg at ff (seed 6). Best figures: 5.487 deg at tt; duty met
    at tt and ff.
+
+Model agreement
+   1. First attempt, the model's analog part on the whole loop's step with the RTL's
+      codes read from the transistor run, the curve and DAC latency characterised at
+      0.8 GHz in the same bench run (loop bench, hand run at tt): model_error_pct reads
+      21.61 against 20. Both runs settle at the adjacent lock point, 56 ps from the old
+      ring phase, within 3 input cycles, but in the second input cycle after the step
+      the model's ring has moved 21.7 ps further than the transistor ring (136.3
+      against 114.6 ps). The model applies each pulse's whole shift at the pulse, while
+      the curve is read two ring cycles after it, over which the transistor ring takes
+      up the shift, which is the likely cause. Not mended.
