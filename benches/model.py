@@ -136,6 +136,9 @@ def wrap(delay, period):
 def relock_time(times, errors, slips, step_at, out_period, swaps=None, bound=RELOCK_BOUND_S):
     """Time from the step until the phase error stays within bound of its value before it (s).
 
+    Each error is read at the end of the ck_ref4 period that starts at its time, so the
+    figure runs to the end of the first period that stays within bound.
+
     None where the ring slips after the step or never comes back within bound. The
     model counts ring cycles from a point a quarter cycle past its lock point, so a
     relock at the adjacent lock point below reads as one cycle. A net count of one
@@ -156,10 +159,10 @@ def relock_time(times, errors, slips, step_at, out_period, swaps=None, bound=REL
     off = np.abs(wrap(errors - settled, out_period)) > bound
     if off[-1]:
         return None
+    ends = np.append(times[1:], 2 * times[-1] - times[-2])
     late = np.flatnonzero(off & after)
-    if late.size == 0:
-        return 0.0
-    return float(times[late[-1] + 1] - step_at)
+    first = late[-1] + 1 if late.size else np.flatnonzero(after)[0]
+    return float(ends[first] - step_at)
 
 
 def worst(values):

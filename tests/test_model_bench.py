@@ -77,10 +77,11 @@ def test_relock_time_known_answer():
     step_at = 1e-6
     times, errors, slips = relock_trace(step_at, step_at + 80e-9, 100e-12)
     found = bench.relock_time(times, errors, slips, step_at, OUT_PERIOD)
-    # the error falls linearly from 100 ps over 80 ns, so it is within 5 ps from 76 ns on
-    assert found == pytest.approx(80e-9, abs=1e-12)
+    # the error falls linearly from 100 ps over 80 ns, so it is within 5 ps from 76 ns on,
+    # first read at the end of the period that starts at 80 ns
+    assert found == pytest.approx(85e-9, abs=1e-12)
     times, errors, slips = relock_trace(step_at, step_at + 80e-9, 50e-12)
-    assert bench.relock_time(times, errors, slips, step_at, OUT_PERIOD) == pytest.approx(75e-9, abs=1e-12)
+    assert bench.relock_time(times, errors, slips, step_at, OUT_PERIOD) == pytest.approx(80e-9, abs=1e-12)
 
 
 def test_relock_fails_on_a_slip_or_no_return():
@@ -95,7 +96,7 @@ def test_relock_at_the_adjacent_point_is_no_slip():
     step_at = 1e-6
     times, errors, slips = relock_trace(step_at, step_at + 20e-9, 30e-12, slips_at=step_at + 10e-9)
     swaps = (times >= step_at + 10e-9).astype(int)
-    assert bench.relock_time(times, errors, slips, step_at, OUT_PERIOD, swaps) == pytest.approx(20e-9, abs=5e-9)
+    assert bench.relock_time(times, errors, slips, step_at, OUT_PERIOD, swaps) == pytest.approx(25e-9, abs=1e-12)
     # without the swap the same count is a slip
     assert bench.relock_time(times, errors, slips, step_at, OUT_PERIOD, np.zeros_like(times)) is None
     slips[np.searchsorted(times, step_at + 15e-9)] = 1
@@ -106,7 +107,7 @@ def test_relock_reads_a_phase_wrapped_by_a_whole_period():
     step_at = 1e-6
     times, errors, slips = relock_trace(step_at, step_at + 20e-9, 0.0)
     errors[times >= step_at + 20e-9] += OUT_PERIOD
-    assert bench.relock_time(times, errors, slips, step_at, OUT_PERIOD) <= 5e-9
+    assert bench.relock_time(times, errors, slips, step_at, OUT_PERIOD) == pytest.approx(5e-9, abs=1e-12)
 
 
 def test_worst_in_either_order_and_none_first():
@@ -143,7 +144,7 @@ def test_relock_needs_lock_before_the_step():
                "trace": {"t_s": times, "phase_error_s": errors, "slips": slips, "out_swap": np.zeros_like(times)}}
     assert bench.relock_figure(summary, 1e-6, 0.8e9) is None
     summary["lock_time_s"] = 0.5e-6
-    assert bench.relock_figure(summary, 1e-6, 0.8e9) == pytest.approx(20e-9, abs=5e-9)
+    assert bench.relock_figure(summary, 1e-6, 0.8e9) == pytest.approx(25e-9, abs=1e-12)
 
 
 # ----------------------------------------------------------------------------
