@@ -1060,3 +1060,21 @@ Model agreement
       against 114.6 ps). The model applies each pulse's whole shift at the pulse, while
       the curve is read two ring cycles after it, over which the transistor ring takes
       up the shift, which is the likely cause. Not mended.
+
+Drift
+   1. First attempt, the model with the RTL on parameters characterised in the same
+      bench run (model bench, hand run at tt): drift_error_pct reads 0.5866 against
+      0.5 over the ramp from 0.8 to 1.2 GHz and back at 1%/us, with 17 band hops and
+      lock held throughout. The largest error comes at the first hop down (band 23 to
+      22 at 1.091 GHz), whose code lands the ring 0.57% fast, and the first hop up
+      (band 14 to 15) lands it 0.41% fast. Between hops the error has a median of
+      0.14%. A hop takes its code from the band step, and the band law behind the
+      model's ring misses its measured points by up to 0.45% at ff and 0.35% at tt
+      (bands 14 and 28 at mid-scale), which is of the size of the miss. Not mended.
+
+Model bench CPU
+   The model bench's characterisation takes about 5.1 CPU minutes at tt (seven tuning
+   points 2.0, curve runs 1.6, DAC step, bias and corrector search 0.9) and the
+   random-jitter estimate the rest, so the bench reads 7.10 CPU minutes against 6 in
+   its hand run at tt. The scenarios of the model with the RTL take under a minute.
+   Not mended.
