@@ -1069,12 +1069,12 @@ Drift
       22 at 1.091 GHz), whose code lands the ring 0.57% fast, and the first hop up
       (band 14 to 15) lands it 0.41% fast. Between hops the error has a median of
       0.14%. A hop takes its code from the band step, and the band law behind the
-      model's ring misses its measured points by up to 0.45% at ff and 0.35% at tt
-      (bands 14 and 28 at mid-scale), which is of the size of the miss. Not mended.
+      model's ring misses its measured points by up to 0.35% at tt (band 28 at
+      mid-scale), which is of the size of the miss. Not mended.
 
 Model bench CPU
-   The model bench's characterisation takes about 5.1 CPU minutes at tt (seven tuning
-   points 2.0, curve runs 1.6, DAC step, bias and corrector search 0.9) and the
-   random-jitter estimate the rest, so the bench reads 7.10 CPU minutes against 6 in
-   its hand run at tt. The scenarios of the model with the RTL take under a minute.
-   Not mended.
+   The model bench's characterisation took 5.10 CPU minutes in a hand run of its own at
+   tt, where its seven tuning points are priced at 2.0 CPU minutes, the curve's nine
+   runs at 1.25 and the DAC step and bias runs at 0.74. With the random-jitter estimate
+   and the scenarios of the model with the RTL, which take under a minute, the bench
+   reads 7.10 CPU minutes against 6 in its hand run at tt. Not mended.
