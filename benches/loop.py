@@ -480,44 +480,55 @@ def model_codes(wave, times, vdd, band, dcc):
 def model_run(params, case, wave, vdd, band, dcc, start_error):
     """The model through the whole loop's run and its step, on the transistor run's input edges.
 
-    Every fourth input rising edge is a ck_ref4 edge, chosen so that the last edge before
-    the step starts a period, where the model's step moves every later edge of it. The
+    The model moves an input step from the falling edge of the ck_ref4 period in which
+    it is set, while the transistor run moves every edge that starts at the step time
+    or later. Where the first edge moved is a rising one, the model's ck_ref4 edges are
+    laid on the input's falling edges, with the duty and the corrector code mirrored,
+    so that both runs move the same first pulse, and the skipped pulses then lie one
+    pulse from the transistor run's. Every fourth edge of that kind is a
+    ck_ref4 edge, the one before the step starting the period in which it is set. The
     ring starts start_error (share of a ring cycle) from the model's lock point, as the
-    transistor ring starts from its settled phase. Returns the model's input rising
-    edges and ck_ring4 edges.
+    transistor ring starts from its settled phase. Returns the model's ck_ring4 edges.
     """
     from model.analog import Analog
     from model.phase_map import Curve
 
-    inputs = measure.crossings(wave["time"], wave["v(src)"], vdd / 2, "rise")
-    last = int(np.flatnonzero(inputs < moved_from(case))[-1])
-    refs = inputs[last % 4::4]
-    refs = refs[refs < wave["time"][-1] - 4 * case.period]
-    analog = Analog(params, case.f_in, duty=case.duty, seed=1,
-                    ring_phase=Curve.of(params).zero + start_error / 100)
-    edges, model_inputs, now = [], [], refs[0]
-    for codes, ref in zip(model_codes(wave, refs + 0.05 * case.period, vdd, band, dcc), refs):
-        stepped = ref == inputs[last]
-        if stepped:
+    t = wave["time"]
+    rises = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
+    falls = measure.crossings(t, wave["v(src)"], vdd / 2, "fall")
+    last_rise = rises[rises < moved_from(case)][-1]
+    moved_fall = falls[(falls > last_rise)][0] >= moved_from(case)
+    duty, code = case.duty, dcc
+    edges = rises
+    if moved_fall:
+        edges = falls
+        duty = 1 - case.duty
+        code = int(np.clip(round(2 * params.dcc_centre_code - dcc), 0, 511))
+    last = int(np.flatnonzero(edges < moved_from(case))[-1])
+    refs = edges[last % 4::4]
+    refs = refs[refs < t[-1] - 4 * case.period]
+
+    analog = Analog(params, case.f_in, duty=duty, seed=1, ring_phase=Curve.of(params).zero + start_error / 100)
+    ring4, now = [], refs[0]
+    for codes, ref in zip(model_codes(wave, refs + 0.05 * case.period, vdd, band, code), refs):
+        if ref == edges[last]:
             analog.set_input(phase_step_s=STEP_S)
         sense = analog.step(now, codes)
-        model_inputs += [now + j * case.period + (STEP_S if stepped and j else 0.0) for j in range(4)]
-        edges += list(sense.ring4_edges)
+        ring4 += list(sense.ring4_edges)
         now += sense.period_s
-    return np.array(model_inputs), np.array(edges)
+    return np.array(ring4)
 
 
 def model_comparison(params, case, path, vdd, band, dcc, start_error):
-    """model_error_pct of the whole loop's step, and both responses."""
+    """model_error_pct of the whole loop's step, and both responses, read against the transistor run's input."""
     wave = measure.read_wrdata(path)
     t = wave["time"]
     inputs = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
     ring4 = measure.crossings(t, wave["v(ck_ring4)"], vdd / 2, "rise")
     first_moved = inputs[inputs >= moved_from(case)][0]
     transistor = step_response(inputs, ring4, first_moved, case.period)
-    model_inputs, model_edges = model_run(params, case, wave, vdd, band, dcc, start_error)
-    model_moved = model_inputs[np.argmin(np.abs(model_inputs - first_moved))]
-    model = step_response(model_inputs, model_edges, model_moved, case.period)
+    model = step_response(inputs, model_run(params, case, wave, vdd, band, dcc, start_error), first_moved,
+                          case.period)
     return model_error(transistor, model, STEP_S), transistor, model
 
 
