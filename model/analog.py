@@ -7,27 +7,37 @@ import dataclasses
 import math
 import random
 
-from model.params import DAC_TOP, HALF, RING_CYCLES, TRIM_MID, ParamsError
-from model.phase_map import TABLE, Curve, skipped_slot, wrap_one
+from model.params import DAC_TOP, HALF, TRIM_MID, ParamsError
+from model.phase_map import TABLE, Curve, decision_threshold, skipped_slot, wrap_one
 
 CODES = ("band", "dac", "dcc_code", "dcc_chop", "dcc_trim", "bb_trim",
          "inj_en", "ring_en", "bb_sel", "out_swap")
 LIMITS = {"band": 31, "dac": DAC_TOP, "dcc_code": 511, "dcc_trim": 31, "bb_trim": 31}
-DUTY_LIMIT = 0.05            # ck duty is clipped to this far from 0 and 1
+DUTY_LIMIT   = 0.05          # ck duty is clipped to this far from 0 and 1
 BIAS_SETTLED = 30            # bias time constants after which ring_en counts as settled
 CURVE_STEPS  = 64            # blended curves between the two measured inputs
 
 
 @dataclasses.dataclass
 class Sense:
-    dcc_cmp:       int
-    bb_cross:      int
-    bb_polarity:   int
-    ring4_edges:   list
-    period_s:      float
-    f_free_hz:     float
-    phase_error_s: float
-    slips:         int
+    """What the logic samples at the next ck_ref4 edge, and the observables of the period.
+
+    dcc_cmp is 1 when ck's duty lies above 50% with dcc_chop low, and below it with
+    dcc_chop high. bb_cross XOR bb_polarity is 1 when the ring runs fast of the
+    detector's zero. f_free_hz is on the ring bench's count, as the drift row and the
+    zero-correction point are, while ring4_edges follow the whole top's ring, which runs
+    zero_correction_pct slower at the same codes. cycle_errors_s holds ck0's phase error
+    at each rising input edge of the period, the first at its start.
+    """
+    dcc_cmp:        int
+    bb_cross:       int
+    bb_polarity:    int
+    ring4_edges:    list
+    period_s:       float
+    f_free_hz:      float
+    phase_error_s:  float
+    slips:          int
+    cycle_errors_s: list = dataclasses.field(default_factory=list)
 
 
 class Analog:
@@ -93,8 +103,10 @@ class Analog:
             curve = Curve.of(p)
             if key:
                 curve = curve.blend(Curve(p.prc_high["phase"], p.prc_high["shift"]), key / CURVE_STEPS)
-            self.curves[key] = curve
-        self.curve = self.curves[key]
+            scale = 1.0 + p.zero_correction_pct / 100.0
+            detuning = (scale + p.detector_zero_pct / 100.0) / scale - 1.0
+            self.curves[key] = (curve, decision_threshold(curve, detuning))
+        self.curve, self.threshold = self.curves[key]
         self.lock_point = self.curve.zero
 
     def set_input(self, f_in_hz=None, duty=None, phase_step_s=0.0):
@@ -183,6 +195,8 @@ class Analog:
         skip = skipped_slot(self.strobes) if clocked else -1
 
         edges = []
+        cycle_errors = []
+        base = 16.0 * self.periods
         phi_start = self.phi
         theta = self.theta
         last_t = 0.0
@@ -207,6 +221,10 @@ class Analog:
             last_t = t
             if slot == 8:
                 break
+
+            # ck0 at each rising input edge, before its pulse
+            if not slot & 1:
+                cycle_errors.append(theta - base - 2.0 * slot)
 
             # skipped pulse: the detectors decide, the ring is left alone
             if slot == skip:
@@ -244,14 +262,16 @@ class Analog:
         phi_end = self.phi
         anchor = self.lock_point + 0.25
         slips = round(phi_end - anchor) - round(phi_start - anchor)
-        error = wrap_one(phi_end - self.lock_point + 0.5 * codes["out_swap"]) * ring_period
+        reference = self.lock_point - 0.5 * codes["out_swap"]
+        error = wrap_one(phi_end - reference) * ring_period
+        cycle_errors = [wrap_one(phi - reference) * ring_period for phi in cycle_errors]
         f_now = self.f_start if ring_on else 0.0
         if ring_on and self.time - self.bias_on_s < BIAS_SETTLED * bias_tau:
             f_now *= 1.0 - math.exp(-(self.time - self.bias_on_s) / bias_tau)
         offset = float(t_s) - start
         return Sense(dcc_cmp=dcc_cmp, bb_cross=self.bb_cross, bb_polarity=self.bb_polarity,
                      ring4_edges=[start + offset + e for e in edges], period_s=period,
-                     f_free_hz=f_now, phase_error_s=error, slips=slips)
+                     f_free_hz=f_now, phase_error_s=error, slips=slips, cycle_errors_s=cycle_errors)
 
     def _decide(self, theta, codes, inject, ring_period):
         """Both comparators at a skipped pulse.
@@ -267,6 +287,6 @@ class Analog:
                   + self.random.gauss(0.0, p.detector_noise_s))
         difference = 0.0
         if inject:
-            correction = self.curve(theta) - RING_CYCLES * p.detector_zero_pct / 100.0
+            correction = self.curve(theta) - self.threshold
             difference = (-correction if self.bb_polarity else correction) * ring_period
         self.bb_cross = int(difference + offset > 0.0)
