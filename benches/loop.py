@@ -497,10 +497,10 @@ def model_run(params, case, wave, vdd, band, dcc, start_error):
     rises = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
     falls = measure.crossings(t, wave["v(src)"], vdd / 2, "fall")
     last_rise = rises[rises < moved_from(case)][-1]
-    moved_fall = falls[(falls > last_rise)][0] >= moved_from(case)
+    rise_first = falls[falls > last_rise][0] < moved_from(case)
     duty, code = case.duty, dcc
     edges = rises
-    if moved_fall:
+    if rise_first:
         edges = falls
         duty = 1 - case.duty
         code = int(np.clip(round(2 * params.dcc_centre_code - dcc), 0, 511))

@@ -528,10 +528,12 @@ def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in
         measured["prc_phase"] = [float(x) for x in lead]
         measured["prc_shift"] = [float(y) for y in correction]
         measured["prc_f_in_hz"] = f_in_hz
+        # one curve is measured, so the model must not blend it with a typed second one
+        measured["prc_high"] = None
         measured["zero_correction_pct"] = float(tuned.tuning_axis(0.0) * 100)
         measured["lock_range_pct"] = float((fast - slow) * 100)
         curve_runs = f"{where}: {CURVE_PHASES} single-pulse runs of the whole top at {f_in_hz / 1e9:.2f} GHz input"
-        for name in ("prc_phase", "prc_shift", "prc_f_in_hz", "zero_correction_pct"):
+        for name in ("prc_phase", "prc_shift", "prc_f_in_hz", "prc_high", "zero_correction_pct"):
             sources[name] = curve_runs
         sources["lock_range_pct"] = f"{curve_runs}, per-pulse map with one pulse in eight skipped"
         note(f"curve at {f_in_hz / 1e9:.2f} GHz: {most:+.4f} cycles at lead {most_at:+.3f}, {least:+.4f} at "
