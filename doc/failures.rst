@@ -1086,12 +1086,12 @@ Model agreement
 
 Drift
    1. First attempt, the model with the RTL on parameters characterised in the same
-      bench run (model bench, hand run at tt): drift_error_pct reads 0.5866 against
+      bench run (model bench, hand run at tt): drift_error_pct reads 0.5808 against
       0.5 over the ramp from 0.8 to 1.2 GHz and back at 1%/us, with 17 band hops and
       lock held throughout. The largest error comes at the first hop down (band 23 to
-      22 at 1.091 GHz), whose code lands the ring 0.57% fast, and the first hop up
-      (band 14 to 15) lands it 0.41% fast. Between hops the error has a median of
-      0.14%. A hop takes its code from the band step, and the band law behind the
+      22 at 1.092 GHz), whose code lands the ring 0.58% fast, and the first hop up
+      (band 14 to 15) lands it 0.39% fast. Between hops the error has a median of
+      0.12%. A hop takes its code from the band step, and the band law behind the
       model's ring misses its measured points by up to 0.35% at tt (band 28 at
       mid-scale), which is of the size of the miss. Not mended.
 
@@ -1100,7 +1100,7 @@ Model bench CPU
    tt, where its seven tuning points are priced at 2.0 CPU minutes, the curve's nine
    runs at 1.25 and the DAC step and bias runs at 0.74. With the random-jitter estimate
    and the scenarios of the model with the RTL, which take under a minute, the bench
-   reads 7.10 CPU minutes against 6 in its hand run at tt. Not mended.
+   reads 7.82 CPU minutes against 6 in its hand run at tt. Not mended.
 
 1.10 Random-jitter estimate
 ===========================
