@@ -1074,15 +1074,20 @@ Quadrature and duty
    at tt and ff.
 
 Model agreement
-   1. First attempt, the model's analog part on the whole loop's step with the RTL's
-      codes read from the transistor run, the curve and DAC latency characterised at
-      0.8 GHz in the same bench run (loop bench, hand run at tt): model_error_pct reads
-      21.61 against 20. Both runs settle at the adjacent lock point, 56 ps from the old
-      ring phase, within 3 input cycles, but in the second input cycle after the step
-      the model's ring has moved 21.7 ps further than the transistor ring (136.3
-      against 114.6 ps). The model applies each pulse's whole shift at the pulse, while
-      the curve is read two ring cycles after it, over which the transistor ring takes
-      up the shift, which is the likely cause. Not mended.
+   The loop bench compares the ring's phase at ck_ring4 after the whole loop's 100 ps
+   step with the model's analog part driven by the RTL's codes from the same run. A
+   first comparison laid the model's ck_ref4 edges on rising input edges, so the model
+   moved the falling edge just ahead of the step, one pulse before the transistor run
+   did, and read 21.61% against 20 (loop bench, hand run at tt, on an earlier revision
+   of the model). Where the step first moves a rising edge, the model's ck_ref4 edges
+   now lie on falling edges with the duty and corrector code mirrored, so both runs
+   move the same first pulse, and the loop bench reads 4.98% (hand run at tt). Both
+   runs settle at the adjacent lock point, 56 ps from the old ring phase, within 3
+   input cycles. The figure depends strongly on the curve, because the step leaves the
+   ring 0.32 ring cycles from its lock point, near the curve's unstable zero: the same
+   waveform compared with a curve characterised in a separate run (code 459 in place of
+   485) read 40.8%. Met at tt, but with little margin against the curve's accuracy near
+   that zero.
 
 Drift
    1. First attempt, the model with the RTL on parameters characterised in the same
