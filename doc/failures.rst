@@ -844,6 +844,22 @@ Relock at the adjacent point counted as a slip
    lost. The model bench takes a single count with out_swap changed after the step as
    that relock and any other count as a slip.
 
+Model step one pulse early
+   The loop bench compares the ring's phase at ck_ring4 after the whole loop's 100 ps
+   step with the model's analog part driven by the RTL's codes from the same run. A
+   first comparison laid the model's ck_ref4 edges on rising input edges, so the model
+   moved the falling edge just ahead of the step, one pulse before the transistor run
+   did, and read 21.61% against 20 (loop bench, hand run at tt, on an earlier revision
+   of the model). Where the step first moves a rising edge, the model's ck_ref4 edges
+   now lie on falling edges with the duty and corrector code mirrored, so both runs
+   move the same first pulse, and the loop bench reads 4.98% (hand run at tt). Both
+   runs settle at the adjacent lock point, 56 ps from the old ring phase, within 3
+   input cycles. The figure depends strongly on the curve, because the step leaves the
+   ring 0.32 ring cycles from its lock point, near the curve's unstable zero: the same
+   waveform compared with a curve characterised in a separate run (code 459 in place of
+   485) read 40.8%. Met at tt, but with little margin against the curve's accuracy near
+   that zero.
+
 1.8 Replica detector
 ====================
 
@@ -1072,22 +1088,6 @@ Quadrature and duty
    (section 1.3) did not take it out, so the outputs bench reads 15.824 deg and 5.011%
    at ss (seed 1), and 5.777 deg at ff (seed 6). Best figures: 5.487 deg at tt; duty met
    at tt and ff.
-
-Model agreement
-   The loop bench compares the ring's phase at ck_ring4 after the whole loop's 100 ps
-   step with the model's analog part driven by the RTL's codes from the same run. A
-   first comparison laid the model's ck_ref4 edges on rising input edges, so the model
-   moved the falling edge just ahead of the step, one pulse before the transistor run
-   did, and read 21.61% against 20 (loop bench, hand run at tt, on an earlier revision
-   of the model). Where the step first moves a rising edge, the model's ck_ref4 edges
-   now lie on falling edges with the duty and corrector code mirrored, so both runs
-   move the same first pulse, and the loop bench reads 4.98% (hand run at tt). Both
-   runs settle at the adjacent lock point, 56 ps from the old ring phase, within 3
-   input cycles. The figure depends strongly on the curve, because the step leaves the
-   ring 0.32 ring cycles from its lock point, near the curve's unstable zero: the same
-   waveform compared with a curve characterised in a separate run (code 459 in place of
-   485) read 40.8%. Met at tt, but with little margin against the curve's accuracy near
-   that zero.
 
 Drift
    1. First attempt, the model with the RTL on parameters characterised in the same
