@@ -907,6 +907,35 @@ Phase test on two time grids
    The first phase test built the delayed clock on another time grid, so the arrays
    differed in length. Each signal's crossings are now found on its own time array.
 
+DAC step read on vtop overshoots
+   A 32-code step from code 464 in band 20 at tt lifted vtop's period mean to 1.6 times
+   its value 4 ns later, which it then approached over several nanoseconds, while the
+   same step from code 485 in band 14 settled within 0.5 ns. The latency is read as the
+   time to come within 10% of the value 4 ns after the step (3.11 and 0.48 ns), which
+   stays inside one strobe period of 3.33 ns. The overshoot itself is not modelled.
+
+Relock at the adjacent point counted as a slip
+   The model counts ring cycles from a point a quarter cycle past its lock point, so a
+   relock at the adjacent lock point below the old one reads as one cycle gained or
+   lost. The model bench takes a single count with out_swap changed after the step as
+   that relock and any other count as a slip.
+
+Model step one pulse early
+   The loop bench compares the ring's phase at ck_ring4 after the whole loop's 100 ps
+   step with the model's analog part driven by the RTL's codes from the same run. A
+   first comparison laid the model's ck_ref4 edges on rising input edges, so the model
+   moved the falling edge just ahead of the step, one pulse before the transistor run
+   did, and read 21.61% against 20 (loop bench, hand run at tt, on an earlier revision
+   of the model). Where the step first moves a rising edge, the model's ck_ref4 edges
+   now lie on falling edges with the duty and corrector code mirrored, so both runs
+   move the same first pulse, and the loop bench reads 4.98% (hand run at tt). Both
+   runs settle at the adjacent lock point, 56 ps from the old ring phase, within 3
+   input cycles. The figure depends strongly on the curve, because the step leaves the
+   ring 0.32 ring cycles from its lock point, near the curve's unstable zero: the same
+   waveform compared with a curve characterised in a separate run (code 459 in place of
+   485) read 40.8%. Met at tt, but with little margin against the curve's accuracy near
+   that zero.
+
 1.8 Replica detector
 ====================
 
@@ -1135,6 +1164,24 @@ Quadrature and duty
    (section 1.3) did not take it out, so the outputs bench reads 15.824 deg and 5.011%
    at ss (seed 1), and 5.777 deg at ff (seed 6). Best figures: 5.487 deg at tt; duty met
    at tt and ff.
+
+Drift
+   1. First attempt, the model with the RTL on parameters characterised in the same
+      bench run (model bench, hand run at tt): drift_error_pct reads 0.5808 against
+      0.5 over the ramp from 0.8 to 1.2 GHz and back at 1%/us, with 17 band hops and
+      lock held throughout. The largest error comes at the first hop down (band 23 to
+      22 at 1.092 GHz), whose code lands the ring 0.58% fast, and the first hop up
+      (band 14 to 15) lands it 0.39% fast. Between hops the error has a median of
+      0.12%. A hop takes its code from the band step, and the band law behind the
+      model's ring misses its measured points by up to 0.35% at tt (band 28 at
+      mid-scale), which is of the size of the miss. Not mended.
+
+Model bench CPU
+   The model bench's characterisation took 5.10 CPU minutes in a hand run of its own at
+   tt, where its seven tuning points are priced at 2.0 CPU minutes, the curve's nine
+   runs at 1.25 and the DAC step and bias runs at 0.74. With the random-jitter estimate
+   and the scenarios of the model with the RTL, which take under a minute, the bench
+   reads 7.82 CPU minutes against 6 in its hand run at tt. Not mended.
 
 1.10 Random-jitter estimate
 ===========================
