@@ -809,6 +809,15 @@ Runs started at reset release crept
    both constant in this revision, so the loop deck drives them from sources and leaves
    the logic's own outputs for them unconnected; the DAC code still comes from the logic.
 
+Alternating skip parity leaves a dead band
+   The skipped pulse alternates between the rising- and falling-edge pulses so that the
+   loop would null the mean of both parities. In the model it does not: a spacing error
+   between the two parities leaves a band of detuning in which the decisions simply
+   alternate and the DAC holds wherever it entered. The band is about +/-0.1% for each
+   picosecond of spacing error at tt (model, ``tests/test_model_analog.py``), so the
+   0.7 ps of duty residual and doubler asymmetry in the jitter budget gives about
+   +/-0.07% of detuning. Not mended. It is not in the jitter or drift budgets yet.
+
 1.6 Logic and co-simulation
 ===========================
 

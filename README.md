@@ -29,9 +29,10 @@ relocks at its other lock point.
 
 Every figure below comes from the schematic (hand-written SPICE on the kit's BSIM-CMG
 models, with junction areas and estimated wire loads) and names the run that made it.
-The phase-domain model is not built yet, so no figure comes from it. The sign-off rows
-that are not met yet, and the parts not built yet, are listed in `signoff/pending`,
-which CI prints.
+The rows that the specification judges on the phase-domain model come from the model
+with the RTL in the loop, on parameters measured on the schematic in the same bench run,
+and say so. The sign-off rows that are not met yet, and the parts not built yet, are
+listed in `signoff/pending`, which CI prints.
 
 ### 2.1 Ring
 
@@ -175,7 +176,37 @@ own load, read 0.046% at tt and 0.006% at ss, but at ss only through a comparato
 that cancels the copies' own 0.235%, which a trim would undo, so it has not landed
 (design failures, sections 1.8 and 1.9).
 
-### 2.4 Verification budget
+### 2.4 Logic and model
+
+The logic (`rtl/ilcm_logic.sv`, described in `doc/logic.rst`) runs the start-up sequence
+of two legs, the duty search and tracking with the comparator's offset trim, the band
+search by counting ck_ring4 through a Gray counter, one calculated DAC code aimed 0.66%
+fast of 4 f_in, the detector's offset trim, bang-bang tracking with band hops, lock, loss
+of lock, restarts and cal_fail, and a register block read through a snapshot handshake.
+The transistor loop bench runs the same module in its preset start, whose outputs are
+cycle-identical to the logic that the loop first locked with (`tools/cosim_equivalence.py`,
+hand run).
+
+The logic bench (`benches/logic.py`) runs the RTL under cocotb on Verilator with the
+phase-domain model (`doc/model.rst`) as its analog, on the typed tt parameters, then the
+reset test in Icarus. Its 38 cases cover cold starts at 0.8, 1.0 and 1.2 GHz over eight
+ring start phases, injection starting at each lock point, +100 and -100 ps steps, drift
+of 1%/us up and down across band hops, +/-15 mV of duty comparator offset, the count at
+its worst rounding, a detector offset, a DAC latency of three decisions, loss of lock
+and restart, and a ring 10% short of range that ends in cal_fail. The planted inverted
+bang-bang decision fails its cold-start case.
+
+@MODEL_TABLE@
+
+The duty comparator's 5-bit offset trim (`circuits/duty_trim.sp`) is a block of its own
+with its bench (`make duty-trim`). Binary nfet varactors on the comparator's integrating
+nodes move its threshold from -17.4 to +16.3 mV at tt, -15.1 to +14.1 mV at ss and -23.1
+to +21.6 mV at ff, monotonic in steps of 0.94 (ss) to 1.44 mV (ff), against an offset of
+3.3 mV sigma over 20 mismatch seeds at tt (hand runs, schematic). Its step is coarser
+than one corrector code at the comparator's input at ff, and it is not yet wired into
+the corrector of the top (`signoff/pending`).
+
+### 2.5 Verification budget
 
 CI prints each bench's CPU minutes at each corner against the budget of the
 architecture (section 7), and the total. In the clean-clone run of this revision the
@@ -204,7 +235,7 @@ Two commands do all the set-up on a fresh machine and run the work.
 | `make loop` | The closed transistor loop at the typical corner, printing its figures |
 | `make check` | Unit tests, then `signoff run signoff/ilcm.toml` on every corner, then the pending list, each bench's CPU minutes at each corner against its budget, the CI total and the wall time (the command that CI runs) |
 
-`make ring CORNER=ss`, `make injection CORNER=ss` and `make loop CORNER=ss` run one
+`make ring CORNER=ss`, `make injection CORNER=ss`, `make model CORNER=ss` and `make loop CORNER=ss` run one
 sign-off bench at one corner through signoff. Each bench runs at most two ngspice
 processes at a time, and each run prices itself from its transistors and time points
 before it starts. The design runs outside CI lay the corner as signoff does, in
@@ -223,6 +254,11 @@ before it starts. The design runs outside CI lay the corner as signoff does, in
 | `make strobe CORNER=tt` | Detector sampling instant against the skipped pulse |
 | `make kick CORNER=tt` | Locked ring with the detector clocked and with its comparator clocks held low |
 | `make crossings` | Each block's shortest bench at the four crossings of supply, temperature and passives (`doc/crossings.rst`) |
+| `make model CORNER=tt` | The model bench: characterisation, then the model with the RTL |
+| `make model-params` | The characterised tt parameters into `tests/cases/model_params_tt.json` |
+| `make rj CORNER=tt` | The random-jitter estimate alone (`doc/random_jitter.rst`) |
+| `make phase-noise CORNER=tt` | The phase-noise plot by source from the estimate that `make rj` left |
+| `make duty-trim CORNER=tt` | Duty comparator offset at every trim code; `SEEDS=1` adds 20 mismatch seeds |
 
 `make test` runs the unit tests alone.
 
@@ -233,8 +269,9 @@ before it starts. The design runs outside CI lay the corner as signoff does, in
 | `circuits/` | One SPICE subcircuit per block, and the parents `ring.sp`, `dcc.sp`, `bbpd.sp`, `clock_core.sp`, `ilcm_top.sp` |
 | `benches/` | Bench scripts and decks, the lane load, the co-simulation include |
 | `rtl/` | The logic in SystemVerilog and its co-simulation wrapper |
+| `model/` | The phase-domain model, its transfer functions and noise estimate, and the RTL's cocotb harness |
 | `ilcm/` | Measurement, deck assembly and pricing, tuning, co-simulation build and corrector search in Python |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tests/` | Unit tests, project-written test inputs (`tests/cases/`) and planted faults |
 | `tools/` | Set-up, the bench runner outside signoff, plots, the CPU report and the CI check script |
-| `doc/` | Design review, design failures, corner crossings and plots |
+| `doc/` | Design review, design failures, corner crossings, the logic, the model, the random-jitter estimate and plots |
