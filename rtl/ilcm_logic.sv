@@ -468,7 +468,7 @@ module ilcm_logic #(
 
   typedef enum logic [3:0] {
     ACQ_IDLE, ACQ_SEARCH, ACQ_HOME, ACQ_NEIGHBOUR, ACQ_GAIN, ACQ_GAIN_OTHER, ACQ_OTHER,
-    ACQ_CODE, ACQ_STEP_UP, ACQ_STEP_DOWN, ACQ_DONE, ACQ_FAIL
+    ACQ_CODE, ACQ_STEP_UP, ACQ_STEP_DOWN, ACQ_RATIO, ACQ_RATIO_BACK, ACQ_DONE, ACQ_FAIL
   } acquisition_state_t;
 
   acquisition_state_t acquisition_state;
@@ -484,6 +484,8 @@ module ilcm_logic #(
   logic        gain_up;
   logic [9:0]  step_up;
   logic [9:0]  step_down;
+  logic [10:0] gain_ratio;
+  logic [10:0] gain_ratio_back;
   logic [13:0] target;
   logic [13:0] count16;
   logic [13:0] count64;
@@ -538,6 +540,23 @@ module ilcm_logic #(
   assign step_product   = 24'(distance(step_next, kept_fine) * {15'd0, step_factor});
   assign step_gain      = distance(step_end, kept_fine);
 
+  // Codes per unit of frequency ratio, upper half over lower half
+  logic [13:0] ratio_upper;
+  logic [13:0] ratio_lower;
+  logic [14:0] ratio_span;
+  logic [14:0] ratio_kept;
+  logic [24:0] ratio_product;
+  logic [10:0] ratio_scaled;
+
+  // The half counts are steps of frequency, and each is turned into a ratio
+  // step by 1 - (top - bottom) / 8192, taking 8192 for top plus mid-scale.
+  assign ratio_upper   = (top_fine > kept_fine) ? top_fine - kept_fine : 14'd0;
+  assign ratio_lower   = (kept_fine > bottom_fine) ? kept_fine - bottom_fine : 14'd0;
+  assign ratio_span    = distance(top_fine, bottom_fine);
+  assign ratio_kept    = 15'd8192 - ((ratio_span > 15'd4096) ? 15'd4096 : ratio_span);
+  assign ratio_product = 25'(divide_quotient[10:0]) * 25'(ratio_kept);
+  assign ratio_scaled  = (divide_quotient > 24'd2047) ? 11'd2047 : 11'(ratio_product >> 13);
+
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       acquisition_state  <= ACQ_IDLE;
@@ -560,6 +579,8 @@ module ilcm_logic #(
       gain_up            <= 1'b0;
       step_up            <= '0;
       step_down          <= '0;
+      gain_ratio         <= 11'd1024;
+      gain_ratio_back    <= 11'd1024;
       count_go           <= 1'b0;
       count_long         <= 1'b0;
       divide_go          <= 1'b0;
@@ -736,7 +757,27 @@ module ilcm_logic #(
 
         ACQ_STEP_DOWN: begin
           if (divide_done) begin
-            step_down         <= (divide_quotient > 24'd1023) ? 10'd1023 : divide_quotient[9:0];
+            step_down          <= (divide_quotient > 24'd1023) ? 10'd1023 : divide_quotient[9:0];
+            divide_numerator   <= {ratio_upper, 10'd0};
+            divide_denominator <= (ratio_lower == 14'd0) ? 14'd1 : ratio_lower;
+            divide_go          <= 1'b1;
+            acquisition_state  <= ACQ_RATIO;
+          end
+        end
+
+        ACQ_RATIO: begin
+          if (divide_done) begin
+            gain_ratio         <= ratio_scaled;
+            divide_numerator   <= 24'd1 << 20;
+            divide_denominator <= (ratio_scaled == 11'd0) ? 14'd1 : {3'd0, ratio_scaled};
+            divide_go          <= 1'b1;
+            acquisition_state  <= ACQ_RATIO_BACK;
+          end
+        end
+
+        ACQ_RATIO_BACK: begin
+          if (divide_done) begin
+            gain_ratio_back   <= (divide_quotient > 24'd2047) ? 11'd2047 : divide_quotient[10:0];
             acquisition_state <= ACQ_DONE;
           end
         end
@@ -749,7 +790,10 @@ module ilcm_logic #(
     end
   end
 
-  assign acquisition_done = (acquisition_state == ACQ_DONE);
+  // The gain ratios are first needed at a hop, so tracking starts while the
+  // divider still works on them.
+  assign acquisition_done = (acquisition_state == ACQ_DONE) || (acquisition_state == ACQ_RATIO)
+                            || (acquisition_state == ACQ_RATIO_BACK);
   assign acquisition_fail = (acquisition_state == ACQ_FAIL);
 
   // --------------------------------------------------------------------------
@@ -956,6 +1000,8 @@ module ilcm_logic #(
   logic       hop_start;
   logic [9:0] hop_code_up;
   logic [9:0] hop_code_down;
+  logic [9:0] hop_step_up;
+  logic [9:0] hop_step_down;
 
   // The bbpd decisions are sampled without a synchroniser, so each one
   // reaches the DAC on the next edge. The bbpd strobe must therefore stay
@@ -1018,10 +1064,10 @@ module ilcm_logic #(
       run_length <= 8'd0;
     end else if (armed) begin
       if (hop_up) begin
-        dac_code  <= (dac_next >= hop_code_up) ? dac_next - hop_code_up : 10'd0;
+        dac_code  <= (dac_next >= hop_step_up) ? dac_next - hop_step_up : 10'd0;
         band_code <= band_code + 5'd1;
       end else if (hop_down) begin
-        dac_code  <= (10'(DAC_TOP - dac_next) >= hop_code_down) ? dac_next + hop_code_down : DAC_TOP;
+        dac_code  <= (10'(DAC_TOP - dac_next) >= hop_step_down) ? dac_next + hop_step_down : DAC_TOP;
         band_code <= band_code - 5'd1;
       end else begin
         dac_code <= dac_next;
@@ -1058,6 +1104,48 @@ module ilcm_logic #(
   logic signed [20:0] hop_line;
   logic signed [20:0] hop_learned;
 
+  // A hop takes the last step learned the same way, and a turn takes it
+  // through the gains of the DAC halves, since a step from the top end spans
+  // the upper half first and one from the bottom end the lower half first.
+  // Steps are not extrapolated across bands because the bank's binary
+  // weights make the step uneven from one band pair to the next.
+  function automatic logic [9:0] turned(input logic [9:0] size, input logic [10:0] first,
+                                        input logic [10:0] second);
+    logic [22:0] ratio;
+    logic [33:0] beyond;
+    logic [11:0] code;
+    ratio = (size <= 10'(GAIN_SPAN)) ? 23'(size) * 23'(first)
+                                     : 23'(GAIN_SPAN) * 23'(first) + {3'd0, size - 10'(GAIN_SPAN), 10'd0};
+    if (ratio <= {3'd0, GAIN_SPAN, 10'd0}) begin
+      code = 12'(ratio >> 10);
+    end else begin
+      beyond = 34'(ratio - {3'd0, GAIN_SPAN, 10'd0}) * 34'(second);
+      code   = 12'(GAIN_SPAN) + 12'(beyond >> 20);
+    end
+    return (code > 12'd1023) ? 10'd1023 : code[9:0];
+  endfunction
+
+  logic [9:0] learned_code;
+  logic [9:0] turned_code;
+
+  assign learned_code = hop_learned[9:0];
+  assign turned_code  = hop_was_up ? turned(learned_code, gain_ratio, gain_ratio_back)
+                                   : turned(learned_code, gain_ratio_back, gain_ratio);
+
+  // Steps learned per band pair, kept in upper-half codes, so a pair already
+  // crossed either way is crossed again at its own step
+  logic [9:0]  pair_step [32];
+  logic [31:0] pair_known;
+  logic [4:0]  pair_learned;
+  logic [4:0]  pair_below;
+  logic [9:0]  pair_down;
+
+  assign pair_learned  = hop_was_up ? band_code - 5'd1 : band_code;
+  assign pair_below    = band_code - 5'd1;
+  assign pair_down     = turned(pair_step[pair_below], gain_ratio, gain_ratio_back);
+  assign hop_step_up   = pair_known[band_code] ? pair_step[band_code] : hop_code_up;
+  assign hop_step_down = (band_code != 5'd0 && pair_known[pair_below]) ? pair_down : hop_code_down;
+
   assign filter_next = code_filter + {6'd0, dac_code} - ((code_filter + 16'd32) >> 6);
   assign second_next = hop_second + {6'd0, dac_code};
 
@@ -1077,11 +1165,13 @@ module ilcm_logic #(
       hop_from    <= '0;
       hop_first   <= '0;
       hop_second  <= '0;
+      pair_known  <= '0;
     end else if (!tracking) begin
       code_filter   <= {acq_dac, 6'd0};
       hop_code_up   <= step_up;
       hop_code_down <= step_down;
       hop_pending   <= 1'b0;
+      pair_known    <= '0;
     end else if (armed) begin
       code_filter <= filter_next;
       if (hop_start) begin
@@ -1093,19 +1183,24 @@ module ilcm_logic #(
         hop_second  <= '0;
 
         // the filter carries on in the new band
-        if (hop_up) code_filter <= (code_filter >= {hop_code_up, 6'd0}) ? code_filter - {hop_code_up, 6'd0} : '0;
-        else        code_filter <= code_filter + {hop_code_down, 6'd0};
+        if (hop_up) code_filter <= (code_filter >= {hop_step_up, 6'd0}) ? code_filter - {hop_step_up, 6'd0} : '0;
+        else        code_filter <= code_filter + {hop_step_down, 6'd0};
       end else if (hop_pending) begin
         hop_timer <= hop_timer + 8'd1;
         if (hop_timer >= 8'd63 && hop_timer <= 8'd126) hop_first <= hop_first + {6'd0, dac_code};
         if (hop_timer >= 8'd127) hop_second <= second_next;
         if (hop_timer == 8'd190) begin
           hop_pending <= 1'b0;
-          // The learned step is exact for the way back, and the best guess for
-          // the next band pair the same way.
           if (hop_learned >= 21'sd64 && hop_learned <= 21'sd960) begin
-            hop_code_up   <= hop_learned[9:0];
-            hop_code_down <= hop_learned[9:0];
+            pair_known[pair_learned] <= 1'b1;
+            pair_step[pair_learned]  <= hop_was_up ? learned_code : turned_code;
+            if (hop_was_up) begin
+              hop_code_up   <= learned_code;
+              hop_code_down <= turned_code;
+            end else begin
+              hop_code_down <= learned_code;
+              hop_code_up   <= turned_code;
+            end
           end
         end
       end
