@@ -1174,7 +1174,38 @@ Drift
       (band 14 to 15) lands it 0.39% fast. Between hops the error has a median of
       0.12%. A hop takes its code from the band step, and the band law behind the
       model's ring misses its measured points by up to 0.35% at tt (band 28 at
-      mid-scale), which is of the size of the miss. Not mended.
+      mid-scale), which is of the size of the miss.
+   2. Second attempt, steps from both neighbours and both DAC ends in the acquisition
+      (same bench run): 0.5033%. Every later figure of this note comes from hand runs
+      of the model runner (model) on the parameters that run characterised, or on
+      the typical sets where so named, and the first reproduced 0.5033%. Every hop up took the step learned at
+      the hop before it, one band pair lower, and the step grows by 9 to 16 codes a
+      band, so each landed 10 to 16 codes (about 0.15%) fast. The first hop down
+      (band 23 to 22 at 57.0 us) took the step learned at the top end of the DAC,
+      360 codes, where the bottom end needs 330 because the lower half has the larger
+      fractional gain, so it landed 0.375% fast.
+   3. Step per direction extrapolated by the growth between the last two learned
+      steps, and the first hop of a turn scaled by the ratio of the two halves' gains
+      (model runner, characterised tt parameters): 0.2427%. With the typical tt set
+      it read 0.841%, because the bank's binary weights make the step uneven from
+      one band pair to the next (256 to 287 codes between neighbours), and the
+      extrapolation doubled that. Not kept.
+   4. Steps learned per band pair, with no extrapolation, and a pair already
+      crossed one way crossed the other way at its own step through the same ratio:
+      0.2714% (characterised tt), 0.505%, 0.979% and 0.637% (typical tt, ss, ff). At ss
+      the steps exceed 384 codes and cross mid-scale, where one ratio no longer holds.
+   5. As 4, with the learning sums moved 128 decisions later: 0.2727%, 0.574%,
+      1.010% and 0.675% (characterised tt, typical tt, ss, ff). Not kept.
+   6. As 4, with the step turned through each half in turn (the half at the hop's
+      start end first, the rest at the other half's gain): 0.2701% on the
+      characterised tt parameters, 0.561% (typical tt), 0.746% (typical ss) and
+      0.637% (typical ff), against 0.694%, 0.615% and 0.637% before. The hops down
+      now land 2 to 6 codes fast. The hops up still land 12 to 16 codes fast at tt
+      because each enters a band pair not yet crossed, and at typical tt up to 40
+      codes either way, because of the uneven steps. At ss the first hop down lands
+      20 codes short after the step learned at the hop up read 25 codes low, and
+      tracking already sits 0.52% slow there. Kept. The drift row is met on the
+      characterised tt parameters and not mended in the typical sets.
 
 Model bench CPU
    The model bench's characterisation took 5.10 CPU minutes in a hand run of its own at

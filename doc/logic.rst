@@ -42,7 +42,9 @@ for the band step up and the band step down. These steps use fine counts. Each
 first half's, which gives the window's count in sixteenths with the ring's phase
 averaged over 64 reads. A step is the neighbour's distance at mid-scale over the gain
 of the half in which the hop lands, times the count at that DAC end over the
-neighbour's count. The calculated code keeps the end counts.
+neighbour's count. The calculated code keeps the end counts. Two more divisions give
+the ratio of the upper half's fractional gain to the lower half's and its inverse
+(Q10). Tracking starts while they run, since they are first needed at a hop.
 
 Every count starts 4 cycles after its code changes. The two legs take about the same
 time. The slowest start-up, at 0.8 GHz, takes 584 cycles from reset release to
@@ -61,8 +63,12 @@ decisions.
 When the DAC passes code 895 (or falls below 128) the band hops up (down) with
 injection on and the DAC moves the other way by the band step up (down). The first hop
 each way takes the step from the acquisition. Each hop then learns its own step, which
-becomes the step both ways, because it is exact for the way back and the best guess
-for the next band pair. A
+is stored for its band pair in upper-half codes and used again whenever that pair is
+crossed. A pair not yet crossed takes the last learned step, because the bank's binary
+weights make the step uneven from one pair to the next and an extrapolation would
+double that. A hop up starts at the top of the DAC and spans the upper half first, a
+hop down the lower half first. A step is therefore turned between the two ends as the
+frequency ratio it spans, with each half of the DAC taken at its own gain. A
 filter with a time constant of 64 decisions follows the code during tracking, and
 after the hop the code is summed over decisions 64 to 127 and 128 to 191, clear of the
 pull-in. The two sums give the code's line after the hop and its slope, and the same
