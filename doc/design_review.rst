@@ -543,6 +543,22 @@ target were made outside CI on the schematic.
        clean-clone run of the same benches: the same figures, 40.9, 38.7 and 42.6 CPU
        minutes, CI 246.8)
      - lock; 3 ps; 45 CPU minutes a corner; 290 CPU minutes
+   * - R1 to R3, R6, R14, R16, R17, R28, R30, S1, S3, S4
+     - Logic bench (``benches/logic.py``, hand run on this revision): the RTL under cocotb
+       on Verilator around the model on the typed tt parameters, 38 cases, then the reset
+       test in Icarus
+     - failures 0, cases 38, reset_unknowns 0; cold start 3.565, 2.852 and 2.377 us worst
+       at 0.8, 1.0 and 1.2 GHz; drift up 0.069% and down 0.145%; relock after +/-100 ps
+       7.0 and 6.8 ns at 1.2 GHz with ck0 kept; 0.78 CPU minutes
+     - 0 failures, 6 cases or more, 0 unknowns; 3 CPU minutes
+   * - R3, R16, R17, S3, S4
+     - Model bench (``tools/run_bench.py benches/model.py``, hand runs at tt, ss and ff):
+       characterisation on the schematic, then the model with the RTL; drift rerun on the
+       tt parameters after the per-pair band steps (``model/runner.py``)
+     - drift 0.5033, 0.5703 and 0.7885% before the per-pair steps, 0.2701% at tt after;
+       cold start 3.565, 3.565 and 3.210 us; relock 15.1 ns; random jitter 1.707, 2.508
+       and 1.550 ps (estimate); 8.16, 7.70 and 9.25 CPU minutes
+     - 0.5%, 4 us, 50 ns, 4 ps; 6 CPU minutes a corner
 
 The strobe bench runs above predate two changes to the strobe: it was moved 14 ps later,
 to where an injected stage 1 crosses, and an 11-fin gate load then delayed it a further
