@@ -945,6 +945,18 @@ Model step one pulse early
    485) read 40.8%. Met at tt, but with little margin against the curve's accuracy near
    that zero.
 
+Model at the other lock point after the step at ff
+   Hand runs of the loop bench on this revision (schematic against the model) read
+   model_error_pct 8.50% at ss and 157.37% at ff. At ff the transistor ring takes the
+   step to the adjacent lock point, its phase 156 ps (half a ring cycle) from the old
+   one from the fourth input cycle on, while the model's ring returns to its old lock
+   point (-0.1 ps). Both are relocks that the logic accepts, and out_swap keeps ck0's
+   phase in each, but the ring phases that the figure compares differ by half a ring
+   cycle. The step leaves the ring close to the curve's unstable zero, where a small
+   error in the measured curve decides the lock point. Not mended. A comparison of
+   ck0 after out_swap, or a curve measured more densely near that zero, are the next
+   steps.
+
 1.8 Replica detector
 ====================
 
