@@ -196,7 +196,28 @@ its worst rounding, a detector offset, a DAC latency of three decisions, loss of
 and restart, and a ring 10% short of range that ends in cal_fail. The planted inverted
 bang-bang decision fails its cold-start case.
 
-@MODEL_TABLE@
+The model bench (`benches/model.py`) characterises the blocks on the schematic at its
+corner and then runs the model with the RTL. The loop bench compares the model with its
+whole transistor loop's 100 ps step. The table gives their figures from the clean-clone
+run of `.ci/run` on this revision (model, on parameters measured on the schematic in the
+same run; random jitter is an estimate from the ring's impulse sensitivity function and
+`.noise`).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Free-running error under 1%/us drift (%) | 0.2701 | 0.8093 | 0.5491 | 0.5 |
+| Cold start, worst of 8 phases (us) | 3.565 | 3.565 | 3.210 | 4 |
+| Relock after a 100 ps step (ns) | 15.1 | 15.1 | 15.1 | 50 |
+| Random jitter, estimate (ps rms) | 1.707 | 2.508 | 1.550 | 4 |
+| Model against the transistor loop's step (%) | 4.98 | 8.50 | 157.37 | 20 |
+| Model bench CPU minutes | 11.18 | 9.86 | 11.92 | 6 |
+
+At ss and ff the drift row is missed because tracking holds the present detector's zero,
+which the model takes from the loop bench's sign runs (-0.615% and +0.296% of the
+zero-correction point). At ff the transistor ring takes the loop's step to the adjacent
+lock point while the model's returns to its old one, so the ring phases differ by half a
+ring cycle (design failures, section 1.7). At ss with doubled wires the model bench's
+band law misses a tuning point by 1.52%, so it stops and its twins have no figure.
 
 The duty comparator's 5-bit offset trim (`circuits/duty_trim.sp`) is a block of its own
 with its bench (`make duty-trim`). Binary nfet varactors on the comparator's integrating
@@ -210,13 +231,11 @@ the corrector of the top (`signoff/pending`).
 
 CI prints each bench's CPU minutes at each corner against the budget of the
 architecture (section 7), and the total. In the clean-clone run of this revision the
-bench runs took 243.6 CPU minutes and the whole CI 246.8 against 290, in 47 minutes of
-wall time on 8 cores. A bench's CPU time moves by about 10% with the machine's load: an
-earlier clean-clone run of the same circuits and benches read 250.6 and 253.7 minutes.
-The ring (8.4 to 10.9 a corner), injection (8.1 to 9.8) and outputs benches (25.1 at tt,
-13.6 at ss, 14.4 at ff) exceed their shares, and the loop bench (40.9, 38.7 and 42.6)
-held its 45 in this run but read 45.6 at tt and 48.0 at ff in the earlier one. Each
-stands in `signoff/pending` with its figure.
+bench runs took 298.5 CPU minutes and the whole CI 311.2 against 290, in 57 minutes of
+wall time on 8 cores. The ring (9.6 to 10.3 a corner), injection (8.0 to 9.5), outputs
+(26.5 at tt, 14.1 at ss, 15.8 at ff), loop (47.6, 44.2 and 48.8) and model benches (11.2,
+9.9 and 11.9) exceed or sit at their shares, and a bench's CPU moves by 10 to 30% with
+the machine's load. Each stands in `signoff/pending` with its figure.
 
 ## 3. Set-up and commands
 
