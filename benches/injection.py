@@ -87,6 +87,7 @@ class Table:
     points: dict = field(default_factory=dict)
     lock: threading.Lock = field(default_factory=threading.Lock)
     running: dict = field(default_factory=dict)
+    starts: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -144,31 +145,52 @@ def tuning_price(corner, band, dac, near):
     return count, injection.price(count, stop, 1 / (tuning.STEPS_A_CYCLE * f_step))
 
 
-def settled(corner, table, band, code, guess_ghz=None):
+def start_key(near):
+    """What fixes a tuning run besides its code: the point it starts from and the guess it is sized on."""
+    return (-1, -1, 0.0) if near is None else (near.band, near.dac, round(near.ghz, 9))
+
+
+def settled(corner, table, band, code, guess_ghz=None, own=None):
     """Tuning-deck point at one code, started from the nearest known running state.
 
     measure_point sizes a run's time step and length from the frequency of the point it
     starts from, so the start point is handed over with the frequency guessed for this
     one; a run sized for a faster ring ends before its windows and is run again at four
-    times the length. Runs side by side that ask for the same point wait for one run of it.
+    times the length. A chain that runs beside others passes own, the list of its own
+    points, and starts only from the line points and those, so no start depends on which
+    chain finished first. A point already run from the same start is not run again.
     """
     with table.lock:
         running = table.running.setdefault((band, code), threading.Lock())
     with running:
         with table.lock:
             known = table.points.get((band, code))
-            others = list(table.points.values())
-        if known is not None:
-            return known
+            if own is None:
+                others = list(table.points.values())
+            else:
+                others = [table.points[line, LINE_CODE] for line in LINE_BANDS if (line, LINE_CODE) in table.points]
+                others += list(own)
         near = None
         if others:
-            near = min(others, key=lambda p: (p.dac != code, abs(p.band - band), abs(p.dac - code)))
+            near = min(others, key=lambda p: (p.dac != code, abs(p.band - band), abs(p.dac - code), p.band, p.dac))
             near = dataclasses.replace(near, ghz=GUESS_LOW * (guess_ghz or near.ghz))
+        key = start_key(near)
+        if known is not None and (own is None or table.starts.get((band, code)) == key):
+            if own is not None:
+                own.append(known)
+            return known
         count, seconds = tuning_price(corner, band, code, near)
         print(f"# price tuning b{band} d{code}: {count} transistors, {seconds:.0f} CPU s", flush=True)
         point = tuning.measure_point(corner, table.folder, band, code, near)
+
+        # two chains that ran one point from different starts keep the first start's run
         with table.lock:
-            table.points[band, code] = point
+            previous = table.starts.get((band, code))
+            if known is None or (previous is not None and key < previous):
+                table.points[band, code] = point
+                table.starts[band, code] = key
+        if own is not None:
+            own.append(point)
         return point
 
 
@@ -218,6 +240,7 @@ def four_times(corner, tuned):
     """Band and DAC code within CODE_PCT of four times the input."""
     table, target = tuned.table, 4 * tuned.case.f_in
     band = band_guess(table, target)
+    own = []
     for _ in range(CODE_TRIES):
         with table.lock:
             known = {code: p.ghz * 1e9 for (b, code), p in table.points.items() if b == band}
@@ -231,7 +254,7 @@ def four_times(corner, tuned):
         end = code < 0 or code > tuning.DAC_TOP
         code = int(np.clip(code, 0, tuning.DAC_TOP))
         guess = known.get(code) or line_hz(table, band) * (1 + DAC_GAIN * (code - LINE_CODE))
-        point = settled(corner, table, band, code, guess / 1e9)
+        point = settled(corner, table, band, code, guess / 1e9, own)
         if end and abs(tuned.detuning(point)) > CODE_PCT / 100:
             raise MeasureError(f"{tuned.case.name}: the ring runs at {point.ghz:.4f} GHz at band {band}, "
                                f"DAC {code}, the end of its range, and cannot reach {target / 1e9:.3f} GHz")

@@ -388,9 +388,10 @@ def law_points(corner, table, log):
     bench = load_bench("injection")
 
     def chain(band):
+        own = []
         for code in (tuning.DAC_TOP, 0):
             guess = bench.line_hz(table, band) * (1 + bench.DAC_GAIN * (code - bench.LINE_CODE))
-            bench.settled(corner, table, band, code, guess / 1e9)
+            bench.settled(corner, table, band, code, guess / 1e9, own)
 
     return [lambda band=band: chain(band) for band in END_BANDS]
 

@@ -37,6 +37,7 @@ F_FLOOR_HZ     = 0.8e9       # slowest ring that a longer run allows for
 STOP_MARGIN    = 1.1         # run length over the estimated need
 TUNE_STEPS     = 3           # measured corrections of the code at most
 GAIN_CODES     = 8           # least code change that gives a local gain
+CHAINS         = 4           # chains of neighbouring points, whatever the worker count
 SOLVERS        = ("rshunt=1e10 gminsteps=0", "rshunt=1e10", "rshunt=1e10 gminsteps=0 srcsteps=40")
 
 CORE_PINS = ("pulse tap_mid bb_sel band0 band1 band2 band3 band4"
@@ -337,9 +338,13 @@ def ring_frequency(corner, folder, band, dac, load=None):
 class Estimates:
     """Measured points, so that a new run can start from the running state of a near one."""
 
-    def __init__(self):
-        self.points = {}
+    def __init__(self, points=None):
+        self.points = dict(points or {})
         self.lock = threading.Lock()
+
+    def copy(self):
+        with self.lock:
+            return Estimates(self.points)
 
     def add(self, point):
         with self.lock:
@@ -351,7 +356,7 @@ class Estimates:
             known = list(self.points.values())
         if not known:
             return None
-        return min(known, key=lambda p: (p.dac != dac, abs(p.band - band), abs(p.dac - dac)))
+        return min(known, key=lambda p: (p.dac != dac, abs(p.band - band), abs(p.dac - dac), p.band, p.dac))
 
     def expected(self, band, dac):
         """Frequency (Hz) of a band on the line of periods through the two known bands at the
@@ -360,33 +365,41 @@ class Estimates:
             known = {p.band: p.ghz * 1e9 for p in self.points.values() if p.dac == dac and p.band != band}
         if len(known) < 2:
             return None
-        (b_0, f_0), (b_1, f_1) = sorted(known.items(), key=lambda item: abs(item[0] - band))[:2]
+        (b_0, f_0), (b_1, f_1) = sorted(known.items(), key=lambda item: (abs(item[0] - band), item[0]))[:2]
         return 1 / (1 / f_0 + (1 / f_1 - 1 / f_0) * (band - b_0) / (b_1 - b_0))
 
 
-def chains(points, jobs):
-    """Points split into at most jobs runs of neighbours, fastest band first in each."""
+def chains(points, count=CHAINS):
+    """Points split into at most count runs of neighbours, fastest band first in each."""
     order = sorted(set(points), key=lambda p: (p[1], -p[0]))
-    count = max(1, min(jobs, len(order)))
+    count = max(1, min(count, len(order)))
     return [[(int(band), int(dac)) for band, dac in part]
             for part in np.array_split(np.array(order, dtype=int), count) if len(part)]
 
 
-def frequencies(corner, folder, points, jobs, estimates=None, load=None):
-    """{(band, dac): Point} for several points, at most jobs ngspice runs at once."""
+def frequencies(corner, folder, points, jobs, estimates=None, load=None, count=CHAINS):
+    """{(band, dac): Point} for several points, at most jobs ngspice runs at once.
+
+    The chains follow from the point list alone, and each starts from the points known
+    before the call and then from its own, never from another chain's, so every figure
+    is the same whatever the number of workers or the order in which chains finish.
+    """
     estimates = estimates if estimates is not None else Estimates()
+    before = estimates.copy()
 
     def run_chain(chain):
+        own = before.copy()
         near = None
         for band, dac in chain:
             if near is None:
-                near = estimates.nearest(band, dac)
-            expected = estimates.expected(band, dac) if near is not None and near.dac == dac else None
+                near = own.nearest(band, dac)
+            expected = own.expected(band, dac) if near is not None and near.dac == dac else None
             near = measure_point(corner, folder, band, dac, near, load, expected)
+            own.add(near)
             estimates.add(near)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        for done in [pool.submit(run_chain, chain) for chain in chains(points, jobs)]:
+        for done in [pool.submit(run_chain, chain) for chain in chains(points, count)]:
             done.result()
     return {key: estimates.points[key] for key in set(points)}
 

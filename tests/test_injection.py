@@ -4,6 +4,7 @@
 
 import importlib.util
 import re
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -640,3 +641,37 @@ def test_curve_run_in_band_0_at_ff_runs(tmp_path):
     bench.spice.run(deck, tmp_path, "curve")
     wave = bench.measure.read_wrdata(tmp_path / "curve.txt")
     assert wave["time"][-1] == pytest.approx(stop) and wave["v(xtop.pulse)"].max() > 0.6
+
+
+def test_settled_chains_same_in_either_order(monkeypatch, tmp_path):
+    def measure_point(corner, folder, band, dac, near=None):
+        start = -1 if near is None else 1000 * near.band + near.dac
+        return tuning.Point(band, dac, fake_hz(band, dac) / 1e9 * (1 + 1e-7 * start), 0.4, 1.0, {"start": start})
+
+    monkeypatch.setattr(bench.tuning, "measure_point", measure_point)
+    monkeypatch.setattr(bench, "tuning_price", lambda *args: (572, 1.0))
+    chain_points = {0: [(0, 1023), (0, 0)], 31: [(31, 1023), (31, 0), (0, 0)]}
+
+    def run(first):
+        table = line_table(tmp_path)
+        done = {band: threading.Event() for band in chain_points}
+
+        def chain(band):
+            if band != first:
+                assert done[first].wait(10)
+            own = []
+            for point_band, code in chain_points[band]:
+                bench.settled(None, table, point_band, code, None, own)
+            done[band].set()
+            return [(point.band, point.dac, point.ghz) for point in own]
+
+        threads = {band: threading.Thread(target=lambda band=band: results.__setitem__(band, chain(band)))
+                   for band in chain_points}
+        results = {}
+        for thread in threads.values():
+            thread.start()
+        for thread in threads.values():
+            thread.join()
+        return results, {key: point.ghz for key, point in table.points.items()}
+
+    assert run(0) == run(31)

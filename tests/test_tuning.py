@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import threading
 
 import pytest
 
@@ -309,3 +310,72 @@ def test_tuned_code_is_measured(tmp_path, monkeypatch):
     band, dac, table = tuning.tune(None, tmp_path, target)
     assert (band, dac) in table
     assert abs(table[band, dac] / target - 1) < 1.5e-4
+
+
+# ----------------------------------------------------------------------------
+# Figures independent of workers and finishing order
+# ----------------------------------------------------------------------------
+
+def start_dependent_point(band, dac, near, expected):
+    """A stand-in point whose frequency carries the start it was run from, as a real run's does."""
+    start = -1 if near is None else 1000 * near.band + near.dac
+    ghz = 2.0 * 1.04 ** band * (1 + 1e-4 * dac) * (1 + 1e-7 * start) * (1 + 1e-9 * (expected or 0) / 1e9)
+    return tuning.Point(band, dac, ghz, 0.4, 1.0, {"start": start})
+
+
+def stand_in_runs(monkeypatch, points, order):
+    """measure_point stood in for; with order, each chain waits for its neighbour in that order to finish."""
+    parts = chains(points)
+    index = {point: k for k, part in enumerate(parts) for point in part}
+    finished = [threading.Event() for _ in parts]
+    starts = {}
+
+    def measure_point(corner, folder, band, dac, near=None, load=None, expected=None):
+        k = index[band, dac]
+        if order and (band, dac) == parts[k][0]:
+            before = k - 1 if order == "forward" else k + 1
+            if 0 <= before < len(parts):
+                assert finished[before].wait(10)
+        point = start_dependent_point(band, dac, near, expected)
+        starts[band, dac] = point.snapshot["start"]
+        if (band, dac) == parts[k][-1]:
+            finished[k].set()
+        return point
+
+    monkeypatch.setattr(tuning, "measure_point", measure_point)
+    return starts
+
+
+@pytest.mark.parametrize("known", [False, True])
+def test_frequencies_same_for_workers_and_order(monkeypatch, tmp_path, known):
+    points = [(band, code) for band in range(0, BANDS, 3) for code in (0, TOP)]
+    results = []
+    for jobs, order in ((1, None), (4, "forward"), (4, "backward")):
+        estimates = tuning.Estimates()
+        if known:
+            estimates.add(start_dependent_point(14, 512, None, None))
+        starts = stand_in_runs(monkeypatch, points, order)
+        found = tuning.frequencies(None, tmp_path, points, jobs, estimates)
+        results.append(({key: point.ghz for key, point in found.items()}, dict(starts)))
+    assert len(chains(points)) == tuning.CHAINS
+    assert results[0] == results[1] == results[2]
+    # every chain head starts from the points known before the call, never another chain's
+    heads = [part[0] for part in chains(points)]
+    assert {results[0][1][head] for head in heads} == ({14512} if known else {-1})
+
+
+def test_chains_do_not_follow_the_worker_count():
+    points = [(band, code) for band in range(BANDS) for code in (0, TOP)]
+    assert chains(points) == chains(points, tuning.CHAINS)
+    assert len(chains(points, 1)) == 1 and len(chains(points[:2])) == 2
+
+
+def test_nearest_breaks_ties_by_code():
+    estimates = tuning.Estimates()
+    for band in (9, 11):
+        estimates.add(start_dependent_point(band, 512, None, None))
+    assert estimates.nearest(10, 512).band == 9
+    other = tuning.Estimates()
+    for band in (11, 9):
+        other.add(start_dependent_point(band, 512, None, None))
+    assert other.nearest(10, 512).band == 9
