@@ -569,3 +569,80 @@ two skip parities), 33.21 and 34.02 ps at ss and 23.43 and 24.18 ps at ff, again
 stage delays of 17.23, 22.30 and 13.94 ps. Against the stage delay the detector alone
 sits 1.2 ps later at ss and 0.2 ps earlier at ff than at tt, and its parities differ by
 0.6 to 0.8 ps; strobes lie 1.44 input cycles or more from a ck_ref4 edge.
+
+1.6 Findings on the logic and model landing
+===========================================
+
+The table lists the findings on the clean-clone run of ``.ci/run`` that landed the logic
+and the model, on a second run of the model bench at ss alone, and on a reading of the
+tuning code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R32
+     - The tuning chains shared one set of estimates between threads, and their split
+       followed the worker count, so a chain's first snapshot depended on which chain
+       finished first. The model bench at ss read drift_error_pct 0.9303 in the whole CI
+       run and 0.8093 alone, with another band law and other cold-start codes.
+     - high
+     - Chains are split from the point list alone (four chains whatever the worker
+       count). Each chain starts from the points known before the call and then from its
+       own, never from another chain's (``ilcm/tuning.py``). The injection bench's
+       tuning-deck points run beside each other start from the line points and their own
+       chain's points only (``benches/injection.py``).
+     - ``tests/test_tuning.py``: ``frequencies()`` with a stand-in measurement whose
+       figure carries its start, with one worker and with four finishing in two forced
+       orders, same starts and figures; ``tests/test_injection.py``: two chains of
+       tuning-deck points in either finishing order. Model bench at ss with one worker
+       and with two (section 1.6.1).
+   * - R33
+     - The same revision took 144 CPU minutes of bench and test time on one 8-core
+       machine and 311 on another, so a budget in minutes moves with the machine.
+     - medium
+     - Every ngspice run is priced from its transistors and time points, each bench
+       prints the sum as priced_work beside cpu_minutes, and the budget rows quote both.
+       The minutes still gate nothing.
+     - ``tools/cpu_report.py`` in CI prints both columns for every bench at every corner.
+
+1.6.1 Runs that cover R32
+-------------------------
+
+The model bench at ss was run twice on the revision that carries the fix, first with
+one ngspice run at a time and then with two (``ILCM_JOBS=1`` and ``ILCM_JOBS=2``,
+``tools/run_bench.py benches/model.py --corner ss``, hand runs, model on parameters
+characterised on the schematic). The table gives the figures of both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - One run at a time
+     - Two runs at a time
+   * - drift_error_pct
+     - 0.8093
+     - 0.8093
+   * - cold_start_us
+     - 3.565
+     - 3.565
+   * - relock_ns
+     - 15.1
+     - 15.1
+   * - rj_ps (estimate)
+     - 2.508
+     - 2.508
+   * - band law misses, b0/d0 to b31/d1023 (%)
+     - +0.095, -0.202, +0.360, -0.048, -0.448, -0.020, +0.267
+     - the same
+   * - CPU minutes
+     - 5.04
+     - 5.06
+
+Both runs were made before the ring's reference and band bank were resized for doubled
+wire loads, so their figures are those of the earlier ring.
