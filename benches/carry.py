@@ -379,6 +379,7 @@ def main():
     finally:
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}", flush=True)
+        spice.print_priced_work()
     if failed:
         return 1
 

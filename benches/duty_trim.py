@@ -543,6 +543,7 @@ def main():
         print(f"# runs repeated at {RETRY_STEP * 1e12:.0f} ps: {', '.join(RETRIED) or 'none'}")
         print(f"priced_cpu_minutes = {sum(PRICED):.2f}")
         print(f"cpu_minutes        = {(usage.ru_utime + usage.ru_stime) / 60:.2f}", flush=True)
+        spice.print_priced_work()
     return status
 
 

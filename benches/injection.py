@@ -545,6 +545,7 @@ def main():
     finally:
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}", flush=True)
+        spice.print_priced_work()
 
     for name, (low, high) in ranges.items():
         print(f"# {name}: lock range {(high - low) * 100:.3f}%, zero correction {zeros[name]:+.3f}% "

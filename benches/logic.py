@@ -13,6 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from ilcm import spice  # noqa: E402
 from ilcm.logic_cases import cases  # noqa: E402
 from ilcm.logic_reset import CASES as RESET_CASES, run_reset_bench  # noqa: E402
 from model.params import Params  # noqa: E402
@@ -89,6 +90,8 @@ def main(argv=None):
         unknowns += figures["reset_unknowns"]
     print(f"reset_unknowns = {unknowns}")
     print(f"cpu_minutes = {cpu_minutes():.3f}")
+    # zero, since the model cases run in Verilator and the reset test in Icarus, with no ngspice deck
+    spice.print_priced_work()
     return 0
 
 

@@ -664,6 +664,7 @@ def main():
     finally:
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}", flush=True)
+        spice.print_priced_work()
         print(f"# wall minutes {(time.time() - start_wall) / 60:.2f}", flush=True)
 
     # figures for signoff

@@ -268,6 +268,7 @@ def main():
         itself = resource.getrusage(resource.RUSAGE_SELF)
         cpu = children.ru_utime + children.ru_stime + itself.ru_utime + itself.ru_stime
         print(f"cpu_minutes = {cpu / 60:.2f}", flush=True)
+        spice.print_priced_work()
         print(f"# wall minutes {(time.time() - start_wall) / 60:.2f}", flush=True)
     if failed:
         return 1

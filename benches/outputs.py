@@ -1198,6 +1198,7 @@ def main(argv=None):
         print("# cpu minutes by run: " + ", ".join(f"{kind} {seconds / 60:.2f}" for kind, seconds in
                                                   sorted(SPENT.items())), flush=True)
         print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
+        spice.print_priced_work()
         print(f"# wall minutes {(time.time() - start_wall) / 60:.2f}", flush=True)
     if status:
         return status

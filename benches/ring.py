@@ -102,6 +102,7 @@ def main():
         finally:
             usage = resource.getrusage(resource.RUSAGE_CHILDREN)
             print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}", flush=True)
+            spice.print_priced_work()
         print(f"# band {band} code {code}: {rest.ghz:.6f} GHz from rest, {snapped.ghz:.6f} GHz from the "
               f"snapshot of another band ({(snapped.ghz / rest.ghz - 1) * 100:+.4f} %), {whole:.6f} GHz "
               f"in the whole top ({(whole / rest.ghz - 1) * 100:+.4f} %)")
@@ -120,6 +121,7 @@ def main():
     finally:
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}", flush=True)
+        spice.print_priced_work()
     if status:
         return status
 

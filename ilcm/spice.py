@@ -9,6 +9,8 @@ import threading
 from dataclasses import dataclass
 from pathlib import Path
 
+from ilcm import price
+
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 BENCHES = ROOT / "benches"
@@ -195,6 +197,34 @@ def allow_runs():
     _STOPPED.clear()
 
 
+# Priced work of every run this process started, reruns included
+_PRICED = [0.0]
+_PRICED_LOCK = threading.Lock()
+
+
+def priced_work():
+    """Transistor time points of every run that this process has started."""
+    with _PRICED_LOCK:
+        return _PRICED[0]
+
+
+def add_priced_work(points):
+    """Add work priced elsewhere, such as a child bench's own printed total."""
+    with _PRICED_LOCK:
+        _PRICED[0] += points
+
+
+def priced_work_lines():
+    """The bench's priced_work line in millions, after a line that gives the unit."""
+    return ["# priced work in millions of transistor time points",
+            f"priced_work = {priced_work() / 1e6:.3f}"]
+
+
+def print_priced_work():
+    for line in priced_work_lines():
+        print(line, flush=True)
+
+
 def run(deck, folder, name):
     """Write and run one deck in batch mode, one thread. Returns (log text, CPU seconds)."""
     folder = Path(folder)
@@ -202,6 +232,12 @@ def run(deck, folder, name):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
+
+    # priced where ngspice will read it, so relative includes resolve as they will
+    try:
+        cost = price.work(deck, folder)
+    except (price.PriceError, OSError) as error:
+        raise SpiceError(f"{deck_path}: cannot be priced: {error}") from None
     with _SLOTS:
         if _STOPPED.is_set():
             raise SpiceError(f"{deck_path}: not run, the bench stopped its runs after a failure")
@@ -215,6 +251,7 @@ def run(deck, folder, name):
             _RUNNING.add(process)
             if _STOPPED.is_set():
                 process.kill()
+        add_priced_work(cost)
         try:
             # the run's own CPU time, read when it is reaped, since other threads run other decks
             output = process.stdout.read()

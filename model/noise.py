@@ -310,7 +310,8 @@ def main():
     print(f"# ISF of {record['isf']['node']}: rms {record['isf']['rms']:.4e} rad/C, dc {record['isf']['dc']:.4e} rad/C")
     for name, share in record["shares"].items():
         print(f"# share {name:<13} {100 * share:6.2f}%")
-    print(f"# {record['cpu_minutes']:.2f} CPU minutes")
+    print(f"cpu_minutes = {record['cpu_minutes']:.2f}")
+    spice.print_priced_work()
     print(f"rj_ps = {record['rj_ps']:.4f}")
     return 0
 

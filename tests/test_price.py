@@ -4,7 +4,7 @@
 
 import pytest
 
-from ilcm.price import PriceError, cpu_minutes, number, time_points, transistors
+from ilcm.price import PriceError, analysis_points, cpu_minutes, number, time_points, transistors, work
 
 CELLS = """* cells
 .subckt inv a y vdd vss
@@ -55,3 +55,41 @@ def test_undefined_subcircuit_fails():
 def test_deck_without_a_transient_fails():
     with pytest.raises(PriceError):
         time_points("Nn a b 0 0 nmos_slvt\n.op\n")
+
+
+# ----------------------------------------------------------------------------
+# Work of every analysis
+# ----------------------------------------------------------------------------
+
+def test_work_of_a_transient_deck(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    deck = ('* test\n.include "cells.spice"\nXb1 in out vdd 0 buf\nXi2 out o2 vdd 0 inv\n'
+            '.tran 2p 4n\n.control\nset wr_singlescale\nrun\nnoise_free_label = 1\n.endc\n.end\n')
+    assert work(deck, tmp_path) == pytest.approx(6 * 2000)
+
+
+def test_work_of_op_noise_and_dc():
+    deck = ("Nn a b 0 0 nmos_slvt\nNp a b vdd vdd pmos_slvt\n.control\nop\nalter v1 dc = 0.1\nop\n"
+            "noise v(a) Iac dec 4 1e3 1e9\n.endc\n.dc v1 0 0.7 0.1\n.end\n")
+    assert analysis_points(deck) == pytest.approx(1 + 1 + 25 + 8)
+    assert work(deck) == pytest.approx(2 * 35)
+
+
+def test_include_resolves_from_the_run_folder(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    deck = '* test\n.include "cells.spice"\nXb1 in out vdd 0 buf\n.tran 1p 1n\n.end\n'
+    monkeypatch.chdir(tmp_path.parent)
+    assert work(deck, tmp_path) == pytest.approx(4 * 1000)
+    with pytest.raises(PriceError, match="missing"):
+        work(deck, tmp_path.parent)
+
+
+@pytest.mark.parametrize("deck, word", [
+    ("Nn a b 0 0 nmos_slvt\n.end\n", "no analysis"),
+    ("Nn a b 0 0 nmos_slvt\n.control\nrepeat 3\ntran 1p 1n\nend\n.endc\n", "loop"),
+    ("Nn a b 0 0 nmos_slvt\n.pz v(a) 0 v(b) 0 vol pz\n", "pz"),
+    ("Nn a b 0 0 nmos_slvt\n.tran fast 1n\n", "not a number"),
+])
+def test_deck_that_cannot_be_priced_raises(deck, word):
+    with pytest.raises(PriceError, match=word):
+        work(deck)

@@ -112,3 +112,43 @@ def test_kit_models_need_pdk_root():
 def test_kit_models_of_a_missing_kit_fail(tmp_path):
     with pytest.raises(SpiceError, match="no ASAP7 BSIM-CMG model"):
         kit_models({"PDK_ROOT": str(tmp_path / "nokit")})
+
+
+# ----------------------------------------------------------------------------
+# Priced work
+# ----------------------------------------------------------------------------
+
+PRICED_DECK = ("* priced\n.subckt inv a y vdd vss\nNp y a vdd vdd pmos_slvt nfin=2\nNn y a vss vss nmos_slvt nfin=2\n"
+               ".ends inv\nXi1 a b vdd 0 inv\nXi2 b c vdd 0 inv\nNx c a 0 0 nmos_slvt nfin=1\n"
+               ".tran 2p 3n\n.control\nrun\nop\n.endc\n.end\n")
+
+
+@pytest.fixture
+def stand_in_ngspice(tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    script = bin_folder / "ngspice"
+    script.write_text("#!/bin/sh\necho 'No. of Data Rows : 1500'\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{spice.os.environ['PATH']}")
+
+
+def test_run_adds_its_price_to_the_total(tmp_path, stand_in_ngspice):
+    before = spice.priced_work()
+    run(PRICED_DECK, tmp_path / "runs", "priced")
+    run(PRICED_DECK, tmp_path / "runs", "priced_again")
+    # 5 transistors, 1500 transient points and one operating point, twice
+    assert spice.priced_work() - before == pytest.approx(2 * 5 * 1501)
+    lines = spice.priced_work_lines()
+    assert lines[0].startswith("# priced work in millions")
+    assert float(lines[1].split("=")[1]) == pytest.approx(spice.priced_work() / 1e6, abs=1e-3)
+
+
+def test_deck_that_cannot_be_priced_fails_before_it_runs(tmp_path, stand_in_ngspice):
+    before = spice.priced_work()
+    with pytest.raises(SpiceError, match="cannot be priced"):
+        run("* no analysis\nNn a b 0 0 nmos_slvt\n.end\n", tmp_path, "unpriced")
+    with pytest.raises(SpiceError, match="missing"):
+        run('* lost include\n.include "parent.sp"\n.tran 1p 1n\n.end\n', tmp_path, "lost")
+    assert spice.priced_work() == before
+    assert not (tmp_path / "unpriced.log").exists()

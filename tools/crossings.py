@@ -314,6 +314,13 @@ def dac_carry(crossing, folder):
     done = subprocess.run([sys.executable, str(spice.BENCHES / "carry.py")], cwd=ROOT, text=True,
                           env=dict(os.environ, **environment), stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     (folder / "carry.out").write_text(done.stdout)
+
+    # the child's runs are not in this process's total
+    priced = re.findall(r"(?m)^priced_work\s*=\s*([0-9.eE+-]+)\s*$", done.stdout)
+    if priced:
+        spice.add_priced_work(float(priced[-1]) * 1e6)
+    elif done.returncode == 0:
+        raise CrossingError("not measured: carry.py printed no priced_work line")
     if done.returncode != 0:
         failure = re.search(r"(?m)^# run failed: (.*)$", done.stdout)
         raise CrossingError(f"not run: {failure[1] if failure else f'carry.py exited with {done.returncode}'}")
@@ -407,6 +414,7 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (usage.ru_utime + usage.ru_stime) / 60
     lines.append(f"cpu_minutes = {cpu:.1f}")
+    lines += spice.priced_work_lines()
     lines.append(f"wall_minutes = {(time.time() - start_wall) / 60:.1f}")
     (run / "results.txt").write_text("\n".join(lines) + "\n")
 
