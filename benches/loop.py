@@ -641,9 +641,9 @@ def main():
     options = parser.parse_args()
     corner = spice.corner_from_env()
     if corner.wire != 1 and not options.doubled_wires:
-        print(f"# loop bench at wire = {corner.wire:g}: the doubled-wire twins (lock_wires2x, "
-              "deterministic_jitter_wires2x, power_wires2x, model_agreement_wires2x) are measured outside "
-              "CI by make loop-wires2x; this run prints no figure")
+        print(f"# loop bench at wire = {corner.wire:g}: the figure is measured outside CI by make loop-wires2x "
+              "and recorded in the wire study, doc/wires.rst, so this run prints no figure (lock_wires2x, "
+              "deterministic_jitter_wires2x, power_wires2x, model_agreement_wires2x)")
         return
     chosen = [case for case in CASES if not options.cases or case.name in options.cases]
     whole_case = os.environ.get("ILCM_WHOLE_CASE", WHOLE_CASE)

@@ -105,8 +105,8 @@ PARTS          = {
 }
 
 # Doubled wires
-WIRE_NOTE      = ("outputs: doubled wires at this corner are measured outside CI by 'make outputs-wires2x' "
-                  "(ss, wire 2), so no figure is printed here")
+WIRE_NOTE      = ("outputs bench with doubled wires: the figure is measured outside CI by make outputs-wires2x "
+                  "and recorded in the wire study, doc/wires.rst, so this run prints no figure")
 
 OUTPUTS        = ("ck0", "ck90", "ck180", "ck270")
 PAIRS          = (("ck0", "ck90"), ("ck90", "ck180"), ("ck180", "ck270"), ("ck270", "ck0"))

@@ -30,6 +30,8 @@ echo
 echo "== signoff/pending =="
 cat signoff/pending
 echo
+python3 tools/twins.py signoff/ilcm.limits.toml build/signoff/ilcm || status=1
+echo
 python3 tools/cpu_report.py build/signoff/ilcm build/cpu || status=1
 echo "check: wall time $(( ($(date +%s) - started) / 60 )) minutes"
 
