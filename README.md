@@ -229,8 +229,12 @@ the corrector of the top (`signoff/pending`).
 
 ### 2.5 Verification budget
 
-CI prints each bench's CPU minutes at each corner against the budget of the
-architecture (section 7), and the total. In the clean-clone run of this revision the
+CI prints each bench's CPU minutes and priced work (millions of transistor time points,
+summed over every ngspice run of the bench, reruns included) at each corner against the
+budget of the architecture (section 7), and the totals of both. CPU minutes move with the
+machine and its load, while priced work does not. After the pending list, CI also prints
+the doubled-wire stretch rows at ss beside their figures at wire 1, with the limit and
+the margin. In the clean-clone run of this revision the
 bench runs took 298.5 CPU minutes and the whole CI 311.2 against 290, in 57 minutes of
 wall time on 8 cores. The ring (9.6 to 10.3 a corner), injection (8.0 to 9.5), outputs
 (26.5 at tt, 14.1 at ss, 15.8 at ff), loop (47.6, 44.2 and 48.8) and model benches (11.2,
@@ -252,7 +256,7 @@ Two commands do all the set-up on a fresh machine and run the work.
 | Command | What it runs |
 |---|---|
 | `make loop` | The closed transistor loop at the typical corner, printing its figures |
-| `make check` | Unit tests, then `signoff run signoff/ilcm.toml` on every corner, then the pending list, each bench's CPU minutes at each corner against its budget, the CI total and the wall time (the command that CI runs) |
+| `make check` | Unit tests, then `signoff run signoff/ilcm.toml` on every corner, then the pending list, the doubled-wire stretch rows (`tools/twins.py`), each bench's CPU minutes and priced work at each corner against its budget, the CI total and the wall time (the command that CI runs) |
 
 `make ring CORNER=ss`, `make injection CORNER=ss`, `make model CORNER=ss` and `make loop CORNER=ss` run one
 sign-off bench at one corner through signoff. Each bench runs at most two ngspice
