@@ -105,8 +105,8 @@ PARTS          = {
 }
 
 # Doubled wires
-WIRE_NOTE      = ("outputs: doubled wires at this corner are measured outside CI by 'make outputs-wires2x' "
-                  "(ss, wire 2), so no figure is printed here")
+WIRE_NOTE      = ("outputs bench with doubled wires: the figure is measured outside CI by make outputs-wires2x "
+                  "and recorded in the wire study, doc/wires.rst, so this run prints no figure")
 
 OUTPUTS        = ("ck0", "ck90", "ck180", "ck270")
 PAIRS          = (("ck0", "ck90"), ("ck90", "ck180"), ("ck180", "ck270"), ("ck270", "ck0"))
@@ -1198,6 +1198,7 @@ def main(argv=None):
         print("# cpu minutes by run: " + ", ".join(f"{kind} {seconds / 60:.2f}" for kind, seconds in
                                                   sorted(SPENT.items())), flush=True)
         print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
+        spice.print_priced_work()
         print(f"# wall minutes {(time.time() - start_wall) / 60:.2f}", flush=True)
     if status:
         return status
