@@ -7,7 +7,7 @@ CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 RUNS    := build/runs
 
-.PHONY: all deps test check loop ring injection model model-params outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch rj phase-noise duty-trim
+.PHONY: all deps test check loop ring injection model model-params outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch rj phase-noise duty-trim wires-group
 
 all: test
 
@@ -100,6 +100,13 @@ loop-whole: deps
 # Loop bench with every wire load doubled, for its stretch twins at ss
 loop-wires2x: deps
 	$(PYTHON) tools/run_bench.py benches/loop.py --corner ss --wire 2 --doubled-wires --out $(RUNS)/loop_wires2x_ss
+
+# One group of wire loads doubled in a copy of the tree (GROUP=ring|...|all, BENCH=ring|injection|outputs|loop)
+WIRE_CORNER = $(if $(filter command line,$(origin CORNER)),$(CORNER),ss)
+wires-group: deps
+	@test -n "$(GROUP)" -a -n "$(BENCH)" || { echo "wires-group: set GROUP and BENCH"; exit 2; }
+	$(PYTHON) tools/wire_study.py --group $(GROUP) --corner $(WIRE_CORNER) \
+		--out $(RUNS)/wires_$(BENCH)_$(GROUP)_$(WIRE_CORNER) benches/$(BENCH).py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
