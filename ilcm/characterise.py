@@ -10,6 +10,7 @@ import threading
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from ilcm import measure, price, spice, tuning
 from ilcm.dcc_search import find_code
@@ -41,6 +42,7 @@ STROBE_S       = 1 / 1.2e9 * 4   # shortest ck_ref4 period
 # ring DAC bias after ring_en rises
 BIAS_ON_S      = 0.1e-9
 BIAS_STOP_S    = 80e-9
+BIAS_LONGER    = 2           # a run still moving at its end is run again this much longer
 BIAS_STEP_S    = 20e-12
 BIAS_TAIL_S    = 5e-9        # the final current is the mean over the last BIAS_TAIL_S
 BIAS_SHARE     = 1e-3        # settled when the current stays within this share
@@ -52,6 +54,10 @@ DUTY_SPAN      = 32          # least code distance of the duty slope
 
 
 class CharacteriseError(spice.SpiceError):
+    pass
+
+
+class StillMoving(CharacteriseError):
     pass
 
 
@@ -76,12 +82,32 @@ def load_bench(name):
 # ----------------------------------------------------------------------------
 # Band law
 # ----------------------------------------------------------------------------
-# f = (a + b dac) / (1 + c n + d n^2) with n = 31 - band unit capacitors of the bank
-# and a DAC current affine in its code. Multiplied out it is linear in a, b, c and d.
+# f = (1 + g x) / p with x = dac / DAC_TOP. The DAC-0 period p is solved at every
+# measured band and joined between them by a monotone cubic in log p, and the DAC
+# span g is a line in the band. Multiplied out, every point is linear in the periods
+# and the two span terms, so the points fix them by least squares.
+
+
+@dataclasses.dataclass(frozen=True)
+class BandLaw:
+    bands:   tuple     # measured bands, rising
+    periods: tuple     # DAC-0 period at each measured band (s)
+    span:    tuple     # g at band 0 and its change over the whole bank
+
+    def period(self, band):
+        band = np.asarray(band, dtype=float)
+        return np.exp(PchipInterpolator(self.bands, np.log(self.periods))(band))
+
+    def dac_span(self, band):
+        return self.span[0] + self.span[1] * np.asarray(band, dtype=float) / (tuning.BANDS - 1)
+
 
 def fit_band_law(points):
-    """Coefficients (a, b, c, d) of the band law from [(band, dac, Hz), ...] by least squares."""
-    rows = np.asarray(points, dtype=float)
+    """BandLaw from [(band, dac, Hz), ...]; bands 0 and 31 must be among them."""
+    try:
+        rows = np.asarray(points, dtype=float)
+    except (TypeError, ValueError):
+        raise CharacteriseError("tuning points must be (band, dac, Hz) numbers") from None
     if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) < 4:
         raise CharacteriseError("the band law needs four or more (band, dac, Hz) points")
     if not np.all(np.isfinite(rows)) or np.any(rows[:, 2] <= 0):
@@ -89,23 +115,36 @@ def fit_band_law(points):
     band, dac, f = rows.T
     if np.any((band < 0) | (band > tuning.BANDS - 1) | (dac < 0) | (dac > tuning.DAC_TOP)):
         raise CharacteriseError("a tuning point lies outside the bands and codes")
-    if len(set(band)) < 3 or len(set(dac)) < 2:
-        raise CharacteriseError("the band law needs three bands and two DAC codes at least")
-    n = tuning.BANDS - 1 - band
+    if np.any(band != np.round(band)) or np.any(dac != np.round(dac)):
+        raise CharacteriseError("a tuning point's band or code is not a whole number")
+    bands = np.unique(band)
+    if bands[0] != 0 or bands[-1] != tuning.BANDS - 1 or len(bands) < 3:
+        raise CharacteriseError("the band law needs bands 0 and 31 and one band between at least")
+
+    # periods and span terms
     scale = f.mean()
-    matrix = np.column_stack([np.ones_like(f), dac / tuning.DAC_TOP, -n * f / scale, -n ** 2 * f / scale])
-    solution, _, rank, _ = np.linalg.lstsq(matrix, f / scale, rcond=None)
-    if rank < 4:
+    x = dac / tuning.DAC_TOP
+    matrix = np.zeros((len(rows), len(bands) + 2))
+    matrix[np.arange(len(rows)), np.searchsorted(bands, band)] = f / scale
+    matrix[:, -2] = -x
+    matrix[:, -1] = -x * band / (tuning.BANDS - 1)
+    solution, _, rank, _ = np.linalg.lstsq(matrix, np.ones(len(rows)), rcond=None)
+    if rank < matrix.shape[1]:
         raise CharacteriseError("the tuning points do not fix the band law")
-    a, b, c, d = solution
-    return (float(a * scale), float(b * scale / tuning.DAC_TOP), float(c), float(d))
+    periods = solution[:-2] / scale
+    law = BandLaw(tuple(int(b) for b in bands), tuple(periods.tolist()), tuple(solution[-2:].tolist()))
+
+    # rising in band and code
+    if np.any(periods <= 0) or np.any(np.diff(periods) >= 0):
+        raise CharacteriseError("the ring's period does not fall with the band at DAC 0")
+    if not (law.dac_span(0) > 0 and law.dac_span(tuning.BANDS - 1) > 0):
+        raise CharacteriseError("the ring's frequency does not rise with the DAC code")
+    return law
 
 
 def band_law(fit, band, dac):
     """Free-running ring frequency (Hz) of the tuning deck at band and DAC code."""
-    a, b, c, d = fit
-    n = tuning.BANDS - 1 - np.asarray(band, dtype=float)
-    return (a + b * np.asarray(dac, dtype=float)) / (1 + c * n + d * n ** 2)
+    return (1 + fit.dac_span(band) * np.asarray(dac, dtype=float) / tuning.DAC_TOP) / fit.period(band)
 
 
 def law_misses(fit, points):
@@ -270,7 +309,7 @@ def read_latency(path, t_step, stop):
 # Ring DAC bias after ring_en rises
 # ----------------------------------------------------------------------------
 
-def bias_deck(corner, vtop, data):
+def bias_deck(corner, vtop, data, stop=BIAS_STOP_S):
     """ring_dac alone with vtop held at its running level, ring_en rising at BIAS_ON_S."""
     cell = load_bench("dac_mismatch").dac_cell(corner.netlist.read_text())
     lines = [f"* ring DAC bias settling at vtop {vtop:.4f} V", f'.include "{corner.header}"', cell,
@@ -279,7 +318,7 @@ def bias_deck(corner, vtop, data):
     lines += [f"Vdac{k} dac{k} 0 {{vdd*{(BIAS_CODE >> k) & 1}}}" for k in range(10)]
     lines += ["Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 ring_en vtop vdd 0 ring_dac",
               ".options method=trap rshunt=1e10",
-              f".tran {BIAS_STEP_S:.3e} {BIAS_STOP_S:.4e} 0 {BIAS_STEP_S:.3e}",
+              f".tran {BIAS_STEP_S:.3e} {stop:.4e} 0 {BIAS_STEP_S:.3e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
               f"wrdata {data} i(vtop)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -317,16 +356,28 @@ def current_error(time, current, t_on, tail, share):
     if not final > 0:
         raise CharacteriseError("no DAC current at the end of the run")
     if np.ptp(current[last]) > share * final:
-        raise CharacteriseError(f"the DAC current still moves {np.ptp(current[last]) / final * 100:.3f}% "
+        raise StillMoving(f"the DAC current still moves {np.ptp(current[last]) / final * 100:.3f}% "
                                 f"over the last {tail * 1e9:.1f} ns")
     return time, np.abs(current - final) / final, final
 
 
 def bias_settling(corner, folder, vtop, log):
-    deck = bias_deck(corner, vtop, "bias.txt")
-    log(priced("bias", deck, folder))
-    spice.run(deck, folder, "bias")
-    return read_bias(Path(folder) / "bias.txt", BIAS_ON_S, BIAS_STOP_S)
+    """Settling and time constant of the DAC current; a run whose current still moves is run once longer.
+
+    At ss with doubled wires the current takes about 80 ns to settle, the length of the
+    first run.
+    """
+    for stop in (BIAS_STOP_S, BIAS_LONGER * BIAS_STOP_S):
+        name = "bias" if stop == BIAS_STOP_S else "bias_longer"
+        deck = bias_deck(corner, vtop, f"{name}.txt", stop)
+        log(priced(name, deck, folder))
+        spice.run(deck, folder, name)
+        try:
+            return read_bias(Path(folder) / f"{name}.txt", BIAS_ON_S, stop)
+        except StillMoving as error:
+            if stop != BIAS_STOP_S:
+                raise
+            log(f"{error}; run again to {BIAS_LONGER * stop * 1e9:.0f} ns")
 
 
 def read_bias(path, t_on, stop):
@@ -489,8 +540,10 @@ def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in
         rows = [(p.band, p.dac, p.ghz * 1e9) for p in table.points.values()]
         fit = fit_band_law(rows)
         misses = law_misses(fit, rows)
-        note("band law a {:.6g} Hz, b {:.6g} Hz a code, c {:.6g}, d {:.6g}; misses {}".format(
-             *fit, " ".join(f"b{b:.0f}/d{d:.0f} {m * 100:+.3f}%" for (b, d, _), m in sorted(zip(rows, misses)))))
+        note("band law, DAC-0 periods {}, DAC span {:.5f} at band 0 and {:.5f} at band 31; misses {}".format(
+             " ".join(f"b{b:.0f} {p * 1e12:.3f} ps" for b, p in zip(fit.bands, fit.periods)),
+             float(fit.dac_span(0)), float(fit.dac_span(tuning.BANDS - 1)),
+             " ".join(f"b{b:.0f}/d{d:.0f} {m * 100:+.3f}%" for (b, d, _), m in sorted(zip(rows, misses)))))
         if np.max(np.abs(misses)) > LAW_MISS:
             raise CharacteriseError(f"the band law misses a tuning point by {np.max(np.abs(misses)) * 100:.2f}%, "
                                     f"more than {LAW_MISS * 100:.1f}%")
@@ -500,7 +553,8 @@ def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in
         sources["band_points"] = f"{where}: tuning deck at (band, dac) {listed}"
         sources["band_low_hz"] = sources["band_high_hz"] = (
             f"{where}: measured at bands {', '.join(str(b) for b in END_BANDS)}, the others from the law "
-            "f = (a + b dac) / (1 + c n + d n^2) with n = 31 - band fitted to band_points")
+            "f = (1 + g dac / 1023) / p fitted to band_points, the DAC-0 period p a monotone cubic in log p "
+            "through the measured bands and the span g a line in the band")
         sources["dac_bow"] = f"{where}: least-squares fit of the points inside the DAC range"
         sources["band_step"] = f"{where}: band law at DAC 512"
 

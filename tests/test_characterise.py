@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,12 +11,19 @@ import pytest
 from ilcm import characterise as ch
 from ilcm.measure import MeasureError
 
-LAW = (6.8e9, 0.97e6, 0.074, 5e-5)
-POINTS = [(28, 512), (14, 512), (20, 464), (0, 0), (0, 1023), (31, 0), (31, 1023)]
+# a made-up ring: DAC-0 period falling by 3.5% a band, DAC span 0.147 at band 0 and 0.143 at 31
+PERIOD_0 = 0.49e-9
+SHRINK   = 0.965
+SPAN     = (0.147, -0.004)
+POINTS   = [(28, 512), (14, 512), (20, 464), (0, 0), (0, 1023), (31, 0), (31, 1023)]
 
 
-def synthetic(fit=LAW, points=POINTS):
-    return [(band, dac, float(ch.band_law(fit, band, dac))) for band, dac in points]
+def made_up(band, dac, span=SPAN):
+    return (1 + (span[0] + span[1] * band / 31) * dac / 1023) / (PERIOD_0 * SHRINK ** band)
+
+
+def synthetic(points=POINTS, span=SPAN):
+    return [(band, dac, made_up(band, dac, span)) for band, dac in points]
 
 
 def write_wave(path, columns):
@@ -29,50 +37,108 @@ def write_wave(path, columns):
 # Band law
 # ----------------------------------------------------------------------------
 
-def test_band_law_recovers_its_coefficients():
-    fit = ch.fit_band_law(synthetic())
-    assert np.allclose(fit, LAW, rtol=1e-6)
-    assert np.max(np.abs(ch.law_misses(fit, synthetic()))) < 1e-9
+def test_band_law_recovers_the_made_up_ring():
+    law = ch.fit_band_law(synthetic())
+    assert law.bands == (0, 14, 20, 28, 31)
+    assert np.allclose(law.periods, [PERIOD_0 * SHRINK ** b for b in law.bands], rtol=1e-9)
+    assert np.allclose(law.span, SPAN, rtol=1e-9)
+    assert np.max(np.abs(ch.law_misses(law, synthetic()))) < 1e-9
+    # log period is straight in the band, so the bands between the points are known too
+    for band, dac in ((7, 300), (24, 1023), (30, 0)):
+        assert ch.band_law(law, band, dac) == pytest.approx(made_up(band, dac), rel=1e-9)
 
 
-def test_band_law_tells_a_doubled_dac_gain():
-    doubled = (LAW[0], 2 * LAW[1], LAW[2], LAW[3])
-    fit = ch.fit_band_law(synthetic(doubled))
-    assert fit[1] == pytest.approx(2 * LAW[1], rel=1e-6)
-    gain = ch.band_law(fit, 20, 1023) / ch.band_law(fit, 20, 0) - 1
-    assert gain == pytest.approx(2 * LAW[1] * 1023 / LAW[0], rel=1e-6)
+def test_band_law_tells_a_doubled_dac_span():
+    doubled = (2 * SPAN[0], 2 * SPAN[1])
+    law = ch.fit_band_law(synthetic(span=doubled))
+    gain = ch.band_law(law, 20, 1023) / ch.band_law(law, 20, 0) - 1
+    assert gain == pytest.approx(doubled[0] + doubled[1] * 20 / 31, rel=1e-9)
+
+
+def test_band_law_passes_through_a_bank_that_is_not_quadratic():
+    # measured ends of bands 0 and 31 and mid-scale of 14 and 28 at ss with doubled wires
+    points = [(0, 0, 1.38581e9), (0, 1023, 1.57874e9), (14, 512, 2.10043e9), (28, 512, 3.77760e9),
+              (31, 0, 4.12490e9), (31, 1023, 4.67050e9)]
+    law = ch.fit_band_law(points)
+    assert np.max(np.abs(ch.law_misses(law, points))) < 1e-9
+    grid = ch.band_law(law, np.arange(32)[:, None], np.arange(0, 1024, 31)[None, :])
+    assert np.all(np.diff(grid, axis=0) > 0) and np.all(np.diff(grid, axis=1) > 0)
 
 
 def test_band_law_rises_with_band_and_code():
-    assert ch.band_law(LAW, 31, 512) > ch.band_law(LAW, 0, 512)
-    assert ch.band_law(LAW, 10, 1023) > ch.band_law(LAW, 10, 0)
-    steps = ch.band_steps(LAW)
-    assert len(steps) == 31 and all(step > 0 for step in steps)
+    law = ch.fit_band_law(synthetic())
+    assert ch.band_law(law, 31, 512) > ch.band_law(law, 0, 512)
+    assert ch.band_law(law, 10, 1023) > ch.band_law(law, 10, 0)
+    steps = ch.band_steps(law)
+    assert len(steps) == 31 and all(step == pytest.approx(1 / SHRINK - 1, rel=0.01) for step in steps)
 
 
 def test_model_band_fields_from_the_law():
     points = synthetic()
-    fields = ch.model_band_fields(points, LAW)
-    assert fields["band_low_hz"][10] == pytest.approx(ch.band_law(LAW, 10, 0))
+    law = ch.fit_band_law(points)
+    fields = ch.model_band_fields(points, law)
+    assert fields["band_low_hz"][10] == pytest.approx(made_up(10, 0), rel=1e-9)
     assert fields["band_high_hz"][31] == points[-1][2]
     # the law is straight in the code, so no bow; a point bowed up reads a positive bow
     assert fields["dac_bow"] == pytest.approx(0.0, abs=1e-9)
     bowed = [(b, d, f * (1.01 if (b, d) == (20, 464) else 1.0)) for b, d, f in points]
-    assert ch.model_band_fields(bowed, LAW)["dac_bow"] > 0.03
-    assert fields["band_step"][5] == pytest.approx(ch.band_law(LAW, 6, 512) / ch.band_law(LAW, 5, 512) - 1)
+    assert ch.model_band_fields(bowed, law)["dac_bow"] > 0.03
+    assert fields["band_step"][5] == pytest.approx(made_up(6, 512) / made_up(5, 512) - 1, rel=1e-6)
 
 
-def test_band_law_needs_enough_points():
+def test_band_law_needs_points_that_fix_it():
     with pytest.raises(ch.CharacteriseError):
         ch.fit_band_law(synthetic()[:3])
+    # no band 0 or 31, so the law would reach past its points
     with pytest.raises(ch.CharacteriseError):
         ch.fit_band_law(synthetic(points=[(10, 0), (10, 1023), (20, 0), (20, 1023)]))
+    # every point at one code leaves the DAC span free
+    with pytest.raises(ch.CharacteriseError, match="do not fix"):
+        ch.fit_band_law(synthetic(points=[(0, 512), (14, 512), (28, 512), (31, 512)]))
+    # one band at two codes cannot fix a span that changes with the band
+    with pytest.raises(ch.CharacteriseError, match="do not fix"):
+        ch.fit_band_law(synthetic(points=[(0, 0), (0, 1023), (14, 512), (31, 512)]))
+
+
+def test_band_law_refuses_garbled_points():
     bad = synthetic()
     bad[2] = (bad[2][0], bad[2][1], float("nan"))
     with pytest.raises(ch.CharacteriseError):
         ch.fit_band_law(bad)
     with pytest.raises(ch.CharacteriseError):
         ch.fit_band_law(synthetic(points=POINTS[:-1] + [(32, 0)]))
+    with pytest.raises(ch.CharacteriseError):
+        ch.fit_band_law(synthetic(points=POINTS[:-1] + [(30.5, 0)]))
+    with pytest.raises(ch.CharacteriseError):
+        ch.fit_band_law([(b, d, "fast") for b, d, _ in synthetic()])
+    with pytest.raises(ch.CharacteriseError):
+        ch.fit_band_law([p[:2] for p in synthetic()])
+    # a ring slower in a higher band
+    swapped = [(b, d, f) if b != 28 else (b, d, 0.5 * f) for b, d, f in synthetic()]
+    with pytest.raises(ch.CharacteriseError, match="period"):
+        ch.fit_band_law(swapped)
+    # a DAC that slows the ring
+    with pytest.raises(ch.CharacteriseError, match="DAC"):
+        ch.fit_band_law(synthetic(span=(-0.1, 0.0)))
+
+
+def test_bias_run_again_when_still_moving(tmp_path, monkeypatch):
+    runs = []
+
+    def run(deck, folder, name):
+        stop = float(deck.split(".tran")[1].split()[1])
+        runs.append(stop)
+        t = np.arange(0, stop, 20e-12)
+        tau = 18e-9 if stop < 100e-9 else 6e-9
+        current = -20e-6 * np.where(t >= 0.1e-9, 1 - 0.5 * np.exp(-(t - 0.1e-9) / tau), 0.5)
+        write_wave(Path(folder) / f"{name}.txt", {"time": t, "i(vtop)": current})
+
+    monkeypatch.setattr(ch.spice, "run", run)
+    monkeypatch.setattr(ch, "bias_deck", lambda corner, vtop, data, stop: f".tran 2e-11 {stop:.4e}\n")
+    monkeypatch.setattr(ch, "priced", lambda name, deck, folder: name)
+    settled, tau = ch.bias_settling(None, tmp_path, 0.4, lambda text: None)
+    assert runs == [pytest.approx(80e-9), pytest.approx(160e-9)]
+    assert tau == pytest.approx(6e-9, rel=0.01)
 
 
 # ----------------------------------------------------------------------------
