@@ -957,6 +957,31 @@ Model at the other lock point after the step at ff
    ck0 after out_swap, or a curve measured more densely near that zero, are the next
    steps.
 
+Band law missed its points with doubled wires at ss
+   The model bench at ss with every wire load doubled stopped in its characterisation,
+   because the band law f = (a + b dac) / (1 + c n + d n^2) missed band 28 at DAC 512
+   by -1.48% and band 14 by +1.46% against a limit of 1% (hand run at ss, wire 2,
+   schematic). The doubled plate wire takes a larger share of the small bank
+   capacitors, so the switched capacitance is no longer binary and the period is not a
+   quadratic in n. The relative DAC span also falls from 0.139 at band 0 to 0.131 at
+   band 31, where the law holds one span for every band. The law now solves the DAC-0
+   period at each measured band and joins the bands by a monotone cubic in the log of
+   the period, with the DAC span a line in the band fitted to the same points. The
+   same run with the new law misses by 0.034% at most (band 29), and the tt run passes
+   through its points to within 0.001%. Because every band with a point inside the
+   DAC range now lies on its own straight line, dac_bow reads 0 (it read 0.049 at tt
+   from the old law's misses).
+
+   With the law passing, the bias run stopped next. At ss with doubled wires the ring
+   DAC's current still moved 0.102% over the last 5 ns of the 80 ns run (time constant
+   8.1 ns), so a bias run whose current still moves is now run once more to 160 ns.
+   The bench then finishes at ss with doubled wires (hand run, model) with rj_ps 2.910,
+   cold starts of 3.565 us at 0.8 GHz and 2.852 us at 1.0 GHz, and relocks within
+   15.1 ns at those inputs. At 1.2 GHz the ring tops out at 4.667 GHz against 4.8 GHz,
+   so the cold starts and relocks end in cal_fail and the drift run loses lock at
+   45.3 us near the top of its ramp, which leaves those three figures unprinted. At tt
+   the hand run reads 0.2561%, 3.245 us, 15.1 ns and 1.704 ps (model).
+
 1.8 Replica detector
 ====================
 

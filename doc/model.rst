@@ -24,8 +24,11 @@ the parities, 9 and 7 pulses apart, as ``bb_gate`` does.
 The tracking loop is a bang-bang integrator at f_in/4. At the skipped pulse the
 detector compares the free-running ring with where the pulse would have been, with its
 zero, offset and trim, and the logic moves the DAC one code a decision after the DAC's
-measured latency. The ring's free-running frequency follows a band law fitted to
-measured tuning points, with a linear and a quadratic term in the DAC code.
+measured latency. The ring's free-running frequency runs between two ends in each
+band, with a linear and a quadratic term in the DAC code. The ends come from a band
+law fitted to measured tuning points. Its DAC-0 period passes through every measured
+band and follows a monotone cubic in the log of the period between them, and its
+relative DAC span is a line in the band.
 
 1.1 Parameters
 ==============

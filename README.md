@@ -217,7 +217,9 @@ which the model takes from the loop bench's sign runs (-0.615% and +0.296% of th
 zero-correction point). At ff the transistor ring takes the loop's step to the adjacent
 lock point while the model's returns to its old one, so the ring phases differ by half a
 ring cycle (design failures, section 1.7). At ss with doubled wires the model bench's
-band law misses a tuning point by 1.52%, so it stops and its twins have no figure.
+band law missed a tuning point by 1.52%, so it stopped and its twins have no figure.
+The law now passes through its points, and a hand run of that bench finishes, but at
+1.2 GHz the ring is short of range there (design failures, section 1.7).
 
 The duty comparator's 5-bit offset trim (`circuits/duty_trim.sp`) is a block of its own
 with its bench (`make duty-trim`). Binary nfet varactors on the comparator's integrating
