@@ -23,13 +23,13 @@ Nin4n  on4   band4 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej
 * An open switch leaves its capacitor in series with the plate's wire and drain
 * (about 0.155f + 0.02f a fin), which takes more from a small capacitor than from
 * a large one, so the lower bits are drawn larger than a plain binary ladder.
-* The whole ladder is 10% larger than the first one, so band 0 at ff stays near
+* The whole ladder is 8% larger than the first one, so band 0 at ff stays near
 * 3.0 GHz with the ring current that reaches 4.8 GHz at ss with doubled wires.
-C0     node plate0 {0.462f*cfac}
-C1     node plate1 {0.803f*cfac}
-C2     node plate2 {1.485f*cfac}
-C3     node plate3 {2.838f*cfac}
-C4     node plate4 {5.533f*cfac}
+C0     node plate0 {0.4536f*cfac}
+C1     node plate1 {0.7884f*cfac}
+C2     node plate2 {1.458f*cfac}
+C3     node plate3 {2.7864f*cfac}
+C4     node plate4 {5.4324f*cfac}
 
 * switches to ground
 Nsw0   plate0 on0 vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-08 pdej=5.4e-08 $ fins follow the capacitor: equal R*C in every bit
