@@ -187,6 +187,57 @@ Six-stage DAC kept off the main line
    its four-stage DAC until the replica detector lands with it (section 1.8), and the
    9% sigma reference chain and the 38-LSB bit 5 stay listed in ``signoff/pending``.
 
+Top band short at ss with doubled wire loads
+   With every wire load doubled, band 31 at DAC 1023 reached 4.6705 GHz at ss against
+   4.8 GHz, and vtop sat at 0.385 V at DAC 0 and 0.417 V at DAC 1023 in every band
+   (ring bench, hand run, schematic). The ring is starved by its DAC, so its frequency
+   follows the current over the node capacitance. Rref is lowered from 62k to 52k,
+   which raises the main source and every DAC source together, so the DAC keeps its
+   share of the ring current and its span and one-LSB step keep their share of the
+   frequency. Because the extra current lifts band 0 at ff as well, every bank
+   capacitor is 8% larger, with the switches unchanged.
+
+   Single points from rest on the tuning deck (hand runs, schematic) weighed the other
+   ways. The main source alone at 150 fins raised band 31 at ss with doubled wires by
+   8.7% but band 0 at DAC 0 at ff by 13.2%, and it shrinks the DAC's share of the
+   current, while the DAC span in band 31 at ss with doubled wires was only 13.2%
+   against 12%. A larger DAC span raises the one-LSB step, which already reads 0.0156%
+   at ss_cold against 0.015%. A bank 10% larger with 52k put the lowest frequency at ff
+   at 3.0251 GHz, but the overlap of bands 30 and 31 at ss fell to 24.83%, because bit 0
+   takes a larger share of the top band's capacitance.
+
+   The table gives the ring bench's figures before and after the change (hand runs,
+   schematic). The figures before are those of "Ring bench over its CPU budget".
+
+   =================  ========================  ========================
+   Corner             Before: f_min, f_max,     After: f_min, f_max,
+                      overlap                   overlap
+   =================  ========================  ========================
+   tt                 2.0385, 7.8352, 47.49%    2.0898, 8.4255, 40.73%
+   ss                 1.4417, 6.0459, 35.64%    1.4589, 6.4324, 26.87%
+   ff                 2.9719, 10.1063, 54.86%   3.0675, 10.8936, 49.00%
+   ss, doubled wires  1.3858, 4.6705, 50.45%    1.4055, 4.9538, 47.58%
+   =================  ========================  ========================
+
+   The least DAC span read from the band ends is 12.53% at ss and 12.47% at ss with
+   doubled wires. With the change the injection bench gives a lock range of 7.248% at
+   tt and 7.526% at ss, with the zero-correction point at +0.090% and +0.077%. At ss
+   with doubled wires it no longer stops in its tuning, but neither edge run of the
+   0.8 GHz case held lock (the slow edge at -0.859% moved 11.25 ps against 8.59 ps, the
+   fast edge at +4.512% slipped), so it gives no lock range there, while its curve puts
+   the range at 7.673%. The loop bench at tt gives locked 1, dj_pp_ps 1.944 and
+   power_mw 0.660 (0.624 before). After the 100 ps step of its whole loop the
+   transistor ring moved to the adjacent lock point with the output swap (-155.6 ps),
+   while the model's ring ran forward through a whole input period before it settled
+   at the same point, so model_error_pct reads 779.50 at tt against 4.98 before. Not
+   mended.
+
+   The carry bench at ss (hand run, schematic) puts the ring phase kick of a one-LSB
+   step at 0.249 ps (511 to 512) and 0.156 ps (255 to 256) in band 16, and 0.245 and
+   0.129 ps in band 31, with the frequency within 10% of its new value in 1.63 to
+   1.73 ns, inside one strobe period of 3.33 ns. The steps across those carries read
+   0.0188 to 0.0232% of frequency.
+
 1.2 Injection path and dividers
 ===============================
 
