@@ -236,7 +236,9 @@ Top band short at ss with doubled wire loads
    step at 0.249 ps (511 to 512) and 0.156 ps (255 to 256) in band 16, and 0.245 and
    0.129 ps in band 31, with the frequency within 10% of its new value in 1.63 to
    1.73 ns, inside one strobe period of 3.33 ns. The steps across those carries read
-   0.0188 to 0.0232% of frequency.
+   0.0188 to 0.0232% of frequency. The mean one-LSB step reads 0.0123 to 0.0132%, the
+   span 12.62%, and every 32-code step 1.59 to 2.51 mean steps against 2 (1.98 to 2.68
+   before), so the carry row stays open as before.
 
 1.2 Injection path and dividers
 ===============================
