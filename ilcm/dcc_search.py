@@ -34,6 +34,9 @@ MAX_RUNS = 4
 # 2.6 periods after the start, so 2.9 periods are simulated.
 STOP_PERIODS = 2.9
 
+# A ck that never toggles leaves only these errors in the log
+STUCK = re.compile(r"^\s*Error: measure\s+(rise_b|fall_b|rise_c)\d+\s+when.*out of interval", re.IGNORECASE)
+
 class DccSearchError(spice.SpiceError):
     """A skew transient failed or gave no usable measurement."""
 
@@ -127,13 +130,31 @@ def read_measure(log, name, deck_path):
         raise DccSearchError(f"measure '{name}' missing or failed in {deck_path.with_suffix('.log')}") from None
 
 
-def measure_duties(codes, duty, freq_ghz, header_lines, netlist_lines, workdir, vdd, run):
+def measure_duties(codes, duty, freq_ghz, header_lines, netlist_lines, workdir, vdd, run, span=False):
+    """{code: ck duty} of one run of several copies.
+
+    In the spanning run (span) a copy whose ck never toggles twice is left out: at an
+    extreme code the skew can swallow the input's short phase (code 448 at ss with
+    doubled wire loads, 1.2 GHz and 60% duty). Every other failure raises.
+    """
     deck_path = Path(workdir) / f"dcc_search_{run}.sp"
-    log, _ = spice.run(build_deck(codes, duty, freq_ghz, header_lines, netlist_lines, vdd), workdir,
-                       deck_path.stem)
+    try:
+        log, _ = spice.run(build_deck(codes, duty, freq_ghz, header_lines, netlist_lines, vdd), workdir,
+                           deck_path.stem)
+    except spice.SpiceError:
+        log_path = deck_path.with_suffix(".log")
+        if not span or not log_path.is_file():
+            raise
+        log = log_path.read_text(errors="replace")
+        fatal = [line for line in log.splitlines() if spice.FATAL.search(line)]
+        if not fatal or not all(STUCK.search(line) for line in fatal) or "No. of Data Rows" not in log:
+            raise
     period = 1e-9 / freq_ghz
     duties = {}
     for index, code in enumerate(codes):
+        if span and any(re.search(rf"measure\s+{name}{index}\s+when.*out of interval", log)
+                        for name in ("rise_b", "fall_b", "rise_c")):
+            continue
         rise_b = read_measure(log, f"rise_b{index}", deck_path)
         fall_b = read_measure(log, f"fall_b{index}", deck_path)
         rise_c = read_measure(log, f"rise_c{index}", deck_path)
@@ -154,7 +175,7 @@ def predict(runs):
     values = np.array([runs[code] for code in sorted(runs)])
     if np.any(np.diff(values) <= 0):
         raise DccSearchError(f"ck duty is not monotonic in the code: {runs}")
-    cubic = np.polynomial.Polynomial.fit(codes, values - 0.5, 3)
+    cubic = np.polynomial.Polynomial.fit(codes, values - 0.5, min(3, len(codes) - 1))
     roots = [root.real for root in cubic.roots()
              if abs(root.imag) < 1e-9 and -64 <= root.real <= CODE_MAX + 64]
     if roots:
@@ -211,10 +232,13 @@ def find_code(duty, freq_ghz, header_lines, netlist_lines, workdir, vdd=None):
     check_spiceinit(workdir)
     supply = vdd if vdd is not None else supply_from_header(header_lines)
 
-    def measure(codes, run):
-        return measure_duties(codes, duty, freq_ghz, header_lines, netlist_lines, workdir, supply, run)
+    def measure(codes, run, span=False):
+        return measure_duties(codes, duty, freq_ghz, header_lines, netlist_lines, workdir, supply, run, span)
 
-    span = measure(list(SPAN_CODES), 1)
+    span = measure(list(SPAN_CODES), 1, span=True)
+    if len(span) < 3:
+        raise DccSearchError(f"ck toggles at {len(span)} of the spanning codes {SPAN_CODES} at duty {duty}, "
+                             f"{freq_ghz} GHz: {span}")
     runs = dict(span)
     pair = neighbours(predict(span))
     simulations = 1
