@@ -225,7 +225,7 @@ def test_tuning_messages():
 
 def model_skew(gain):
     """ck duty that rises by gain a code from the input duty at code 256."""
-    def measure_duties(codes, duty, freq_ghz, header_lines, netlist_lines, workdir, vdd, run):
+    def measure_duties(codes, duty, freq_ghz, header_lines, netlist_lines, workdir, vdd, run, span=False):
         return {code: duty + gain * (code - 256) for code in codes}
     return measure_duties
 
