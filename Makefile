@@ -7,7 +7,7 @@ CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 RUNS    := build/runs
 
-.PHONY: all deps test check loop ring injection model model-params outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch rj phase-noise duty-trim wires-group
+.PHONY: all deps test check loop ring injection model model-params outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch rj phase-noise duty-trim wires-group wires-plot
 
 all: test
 
@@ -107,6 +107,14 @@ wires-group: deps
 	@test -n "$(GROUP)" -a -n "$(BENCH)" || { echo "wires-group: set GROUP and BENCH"; exit 2; }
 	$(PYTHON) tools/wire_study.py --group $(GROUP) --corner $(WIRE_CORNER) \
 		--out $(RUNS)/wires_$(BENCH)_$(GROUP)_$(WIRE_CORNER) benches/$(BENCH).py
+
+# Tuning curves at ss with single and doubled wire loads, from ring bench runs
+wires-plot: deps
+	for wire in 1 2; do $(PYTHON) tools/run_bench.py benches/ring.py --corner ss --wire $$wire \
+		--out $(RUNS)/ring_ss_w$$wire > $(RUNS)/ring_ss_w$$wire.log || exit 1; done
+	$(PYTHON) tools/plot_tuning.py "wire 1=$(RUNS)/ring_ss_w1.log" "wire 2=$(RUNS)/ring_ss_w2.log" \
+		--title "Ring range at ss, single and doubled wire loads, schematic (make wires-plot)" \
+		--out doc/plots/ring_tuning_wires_ss.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -33,6 +33,7 @@ def main():
     parser = argparse.ArgumentParser(description="Plot ring tuning ranges per band")
     parser.add_argument("logs", nargs="+", help="CORNER=run.log of the ring bench")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--title", default="Ring range over DAC code 0 to 1023, clock core loads, schematic")
     args = parser.parse_args()
 
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
@@ -45,7 +46,7 @@ def main():
     axis.axhspan(3.2, 4.8, color="grey", alpha=0.15, label="3.2 to 4.8 GHz")
     axis.set_xlabel("band code")
     axis.set_ylabel("ring frequency (GHz)")
-    axis.set_title("Ring range over DAC code 0 to 1023, clock core loads, schematic", fontsize=9)
+    axis.set_title(args.title, fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
