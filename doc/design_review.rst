@@ -614,10 +614,11 @@ tuning code.
 1.6.1 Runs that cover R32
 -------------------------
 
-The model bench at ss was run twice on the revision that carries the fix, first with
-one ngspice run at a time and then with two (``ILCM_JOBS=1`` and ``ILCM_JOBS=2``,
-``tools/run_bench.py benches/model.py --corner ss``, hand runs, model on parameters
-characterised on the schematic). The table gives the figures of both runs.
+The model bench at ss was run twice on the revision that carries the fix and the ring's
+resized reference and bank, first with one ngspice run at a time and then with two
+(``ILCM_JOBS=1`` and ``ILCM_JOBS=2``, ``tools/run_bench.py benches/model.py --corner ss``,
+hand runs, model on parameters characterised on the schematic). The table gives the
+figures of both runs.
 
 .. list-table::
    :header-rows: 1
@@ -626,8 +627,8 @@ characterised on the schematic). The table gives the figures of both runs.
      - One run at a time
      - Two runs at a time
    * - drift_error_pct
-     - 0.8093
-     - 0.8093
+     - 0.8283
+     - 0.8283
    * - cold_start_us
      - 3.565
      - 3.565
@@ -635,14 +636,17 @@ characterised on the schematic). The table gives the figures of both runs.
      - 15.1
      - 15.1
    * - rj_ps (estimate)
-     - 2.508
-     - 2.508
-   * - band law misses, b0/d0 to b31/d1023 (%)
-     - +0.095, -0.202, +0.360, -0.048, -0.448, -0.020, +0.267
+     - 2.258
+     - 2.258
+   * - band law, DAC-0 periods of bands 0, 14, 25, 28 and 31 (ps)
+     - 685.230, 451.508, 269.997, 221.795, 175.090
      - the same
-   * - CPU minutes
-     - 5.04
-     - 5.06
+   * - CPU minutes, priced work (millions of transistor time points)
+     - 6.16, 12.122
+     - 6.10, 12.122
 
-Both runs were made before the ring's reference and band bank were resized for doubled
-wire loads, so their figures are those of the earlier ring.
+Two runs of the same pair on the earlier ring, before the fix of the injection bench's
+tuning-deck starts was merged into the characterisation, also agreed (drift_error_pct
+0.8093 in both). Before the fix, two ring bench runs at ss with doubled wires on one
+revision, with four and with two workers, read f_min 1.3858 and 1.3857 GHz and least
+overlap 50.45 and 50.54 %.
