@@ -645,8 +645,7 @@ figures of both runs.
      - 6.16, 12.122
      - 6.10, 12.122
 
-Two runs of the same pair on the earlier ring, before the fix of the injection bench's
-tuning-deck starts was merged into the characterisation, also agreed (drift_error_pct
-0.8093 in both). Before the fix, two ring bench runs at ss with doubled wires on one
+The same pair of runs on the fix with the earlier ring, before its reference and bank
+were resized, also agreed (drift_error_pct 0.8093 in both). Before the fix, two ring bench runs at ss with doubled wires on one
 revision, with four and with two workers, read f_min 1.3858 and 1.3857 GHz and least
 overlap 50.45 and 50.54 %.
