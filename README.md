@@ -275,6 +275,7 @@ before it starts. The design runs outside CI lay the corner as signoff does, in
 | `make loop-whole CORNER=ss` | The loop bench with the 1.2 GHz case's whole loop in place of the 0.8 GHz one |
 | `make loop-wires2x` | The loop bench at ss with doubled wires |
 | `make wires-group GROUP=ring BENCH=ring` | One bench with the wire loads of one group doubled (ring, injection, detector, outputs or all), at ss unless CORNER is given |
+| `make wires-plot` | Ring bench at ss with single and doubled wires, and their tuning curves in `doc/plots/ring_tuning_wires_ss.png` |
 | `make carry CORNER=tt` | Ring phase kick of a one-LSB DAC step across the carries, settling against the strobe period, every 32-code step, DAC span and step |
 | `make dac-mismatch CORNER=tt` | Ring DAC current over 20 mismatch seeds |
 | `make strobe CORNER=tt` | Detector sampling instant against the skipped pulse |
