@@ -657,6 +657,17 @@ Duty trim step coarser than one corrector code
    (-16.355 to +15.309 mV at tt, development run). Not mended. A sixth trim bit would
    meet both.
 
+Corrector search stopped at a spanning code with doubled wires
+   At ss with every wire load doubled, the loop bench stopped in the corrector search
+   of the 1.2 GHz, 60% duty case: at spanning code 448 the skew cell's output never
+   toggled twice in the 2.9 input periods of the run, so its measures fell out of the
+   run and ngspice reported errors (``make loop-wires2x``, hand run, schematic). The
+   skew at that code swallows the input's 333 ps low phase, while codes 64, 192 and
+   320 toggled. The spanning run now leaves out a copy whose every measure fell out of
+   the run, when those are its only errors, and the search needs three toggling codes
+   of four. Any other error, and such a copy outside the spanning run, still stops the
+   search (``tests/test_dcc_search.py``). The run then found its code and went on.
+
 1.5 Closed loop
 ===============
 
