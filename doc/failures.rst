@@ -229,8 +229,10 @@ Top band short at ss with doubled wire loads
    power_mw 0.660 (0.624 before). After the 100 ps step of its whole loop the
    transistor ring moved to the adjacent lock point with the output swap (-155.6 ps),
    while the model's ring ran forward through a whole input period before it settled
-   at the same point, so model_error_pct reads 779.50 at tt against 4.98 before. Not
-   mended.
+   at the same point, so model_error_pct reads 779.50 at tt against 4.98 before. The
+   clean-clone run of ``.ci/run`` on this revision reads 779.50, 773.14 and 722.77% at
+   tt, ss and ff, with the same path at every corner, and locked 1 at ff, where the
+   62k reference read 0. Not mended.
 
    The carry bench at ss (hand run, schematic) puts the ring phase kick of a one-LSB
    step at 0.249 ps (511 to 512) and 0.156 ps (255 to 256) in band 16, and 0.245 and

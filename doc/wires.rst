@@ -38,97 +38,102 @@ in the last column.
      - Where it goes
      - Run of the doubled-wire figure
    * - Lowest ring frequency (3.2 GHz or less)
-     - {ring_fmin_1}
-     - {ring_fmin_2}
-     - {ring_fmin_m}
+     - 1.4589 GHz
+     - 1.4055 GHz
+     - 1.79 GHz
      - ring nodes
      - CI, ring bench at ss_wire_2
    * - Highest ring frequency (4.8 GHz or more)
-     - {ring_fmax_1}
-     - {ring_fmax_2}
-     - {ring_fmax_m}
+     - 6.4324 GHz
+     - 4.9586 GHz
+     - 0.159 GHz
      - ring nodes
      - CI, ring bench at ss_wire_2
    * - Least band overlap (20% or more)
-     - {ring_ovl_1}
-     - {ring_ovl_2}
-     - {ring_ovl_m}
+     - 26.87%
+     - 48.12%
+     - 28.1 points
      - ring nodes
      - CI, ring bench at ss_wire_2
    * - Lock range (3% or more)
-     - {inj_lr_1}
-     - {inj_lr_2}
-     - {inj_lr_m}
+     - 7.495
+     - no figure
+     - none
      - injection path
      - CI, injection bench at ss_wire_2
    * - Zero-correction point (within 0.2% of 4 f_in)
-     - {inj_zc_1}
-     - {inj_zc_2}
-     - {inj_zc_m}
+     - +0.068
+     - +0.067
+     - 0.133 points
      - none found
      - CI, injection bench at ss_wire_2
    * - Quadrature, worst of 20 seeds (5 deg)
-     - {out_q_1}
+     - 12.574 deg
      - no figure; -9.520 deg without mismatch
      - none; -4.52 deg without mismatch
      - ring's top, injected cycle
      - ``make outputs-wires2x`` (hand run)
    * - Duty, worst of 20 seeds (3%)
-     - {out_d_1}
+     - 3.671%
      - no figure; -2.161% without mismatch
      - none; 0.84% without mismatch
      - ring's top, injected cycle
      - ``make outputs-wires2x`` (hand run)
    * - Free-running error under 1%/us drift (0.5%, model)
-     - {mod_dr_1}
-     - {mod_dr_2}
-     - {mod_dr_m}
+     - 0.8283%
+     - 0.6577%
+     - -0.158 points
      - detector's zero
      - CI, model bench at ss_wire_2
    * - Cold start (4 us, model)
-     - {mod_cs_1}
-     - {mod_cs_2}
-     - {mod_cs_m}
+     - 3.565 us
+     - 3.885 us
+     - 0.115 us
      -
      - CI, model bench at ss_wire_2
    * - Relock after 100 ps (50 ns, model)
-     - {mod_rl_1}
-     - {mod_rl_2}
-     - {mod_rl_m}
+     - 15.1 ns
+     - 15.1 ns
+     - 34.9 ns
      -
      - CI, model bench at ss_wire_2
    * - Random jitter (4 ps rms, estimate)
-     - {mod_rj_1}
-     - {mod_rj_2}
-     - {mod_rj_m}
+     - 2.258 ps
+     - 2.831 ps
+     - 1.169 ps
      - ring nodes
      - CI, model bench at ss_wire_2
    * - Lock on transistors
-     - {loop_lk_1}
+     - 0
      - 0
      - none
      - detector's zero, injection path
      - ``make loop-wires2x`` (hand run)
    * - Deterministic jitter (3 ps)
-     - {loop_dj_1}
+     - 3.148 ps
      - not printed (2.30 ps at 0.8 GHz, 14.41 ps at 1.2 GHz)
      - none
      - injection path at 4.8 GHz
      - ``make loop-wires2x`` (hand run)
    * - Power (8 mW)
-     - {loop_pw_1}
+     - 0.519 mW
      - 0.559 mW
      - 7.44 mW
      -
      - ``make loop-wires2x`` (hand run)
    * - Model against the transistor step (20%)
-     - {loop_me_1}
+     - 773.14%
      - 734.91%
      - none
      - other lock point
      - ``make loop-wires2x`` (hand run)
 
-The binding margins that doubled wires break are the ring's top, which only the
+At ss the detector's zero, quadrature and duty miss their rows with single wires
+already (lock, deterministic jitter, quadrature, duty and drift), so the study reads
+how far doubled wires move them. The free-running error under drift reads lower with
+doubled wires (0.6577% against 0.8283%). The cause was not traced, and both miss the
+0.5% row. The
+binding margins that doubled wires break are the ring's top, which only the
 reference and bank resizing of this revision holds (section 1.3), the lock range's
 edge runs, the outputs bench's seeds and the transistor loop at 1.2 GHz. Power barely
 moves, because the ring is starved by its DAC and draws the DAC's current whatever its
@@ -161,8 +166,8 @@ benches at ss with one group doubled (hand runs, schematic).
      - 1.4589
      - 6.4324
      - 26.87
-     - {inj_lr_1}, {inj_zc_1}
-     - lock range from CI
+     - 7.495, +0.068
+     - injection bench from CI
    * - ring nodes
      - 1.4053
      - 4.9527
@@ -191,8 +196,8 @@ benches at ss with one group doubled (hand runs, schematic).
      - 1.4055
      - 4.9586
      - 48.12
-     - {inj_lr_2}, {inj_zc_2}
-     - lock range from CI
+     - no figure, +0.067
+     - injection bench from CI
 
 The ring nodes take the whole of the ring's loss: 23% at the top band and 4% at band
 0, where the bank's own capacitance dominates. The injection path takes the lock

@@ -45,23 +45,25 @@ revision (schematic).
 
 | Figure | tt | ss | ff | ss, doubled wires | Limit |
 |---|---|---|---|---|---|
-| Lowest ring frequency (GHz) | 2.0385 | 1.4417 | 2.9719 | 1.3858 | 3.2 or less |
-| Highest ring frequency (GHz) | 7.8352 | 6.0459 | 10.1063 | 4.6705 | 4.8 or more |
-| Least overlap of adjacent bands (%) | 47.49 | 35.64 | 54.86 | 50.45 | 20 or more |
-| CPU minutes | 10.03 | 10.50 | 10.87 | 8.40 | 8 |
+| Lowest ring frequency (GHz) | 2.0897 | 1.4589 | 3.0675 | 1.4055 | 3.2 or less |
+| Highest ring frequency (GHz) | 8.4255 | 6.4324 | 10.8978 | 4.9586 | 4.8 or more |
+| Least overlap of adjacent bands (%) | 40.73 | 26.87 | 49.11 | 48.12 | 20 or more |
+| CPU minutes | 5.29 | 4.69 | 5.49 | 4.31 | 8 |
+| Priced work (millions of transistor time points) | 10.5 | 10.0 | 12.2 | 9.7 | |
 
 ![Ring tuning ranges](doc/plots/ring_tuning.png)
 
-The plot is made by `tools/plot_tuning.py` from the logs of three hand runs of the ring
-bench before the chain trim, whose frequencies agree with the table within 0.11%. With
-every wire load doubled the ring reaches only 4.67 GHz at ss, short of the 4.8 GHz
-stretch row. Every bank plate is held at vdd through 1 Mohm while its switch is open, so
+The plot is made by `tools/plot_tuning.py` from the ring bench logs of the same run. The
+DAC's reference resistor is 52k and every bank capacitor 8% larger than the first
+ladder, so the ring reaches 4.96 GHz at ss with every wire load doubled, where the 62k
+reference reached 4.67 GHz (design failures, section 1.1, "Top band short at ss with
+doubled wire loads"). Every bank plate is held at vdd through 1 Mohm while its switch is open, so
 one code from rest, from another band's snapshot and in the whole top reads within
 0.0026% and 0.0042% (`benches/ring.py --compare 24 503` at tt, hand run with the
 six-stage DAC of the detector's development line). The carry bench (`make carry` at tt,
 ss and ff, hand runs) puts the landed DAC's settling after a one-LSB step at 1.15, 1.68
 and 0.80 ns, inside one strobe period of 3.33 ns or more, so the loop's latency is one
-decision at every corner.
+decision at every corner (on the 62k reference; at ss on the 52k reference 1.73 ns).
 
 ### 2.2 Injection and outputs
 
@@ -76,12 +78,14 @@ table gives its figures from the clean-clone run of `.ci/run` on this revision
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock range, worst of 0.8 and 1.2 GHz (%) | 7.406 | 7.688 | 7.343 | 3 or more |
-| Zero-correction point against 4 f_in (%) | +0.082 | +0.115 | +0.084 | within 0.2 |
-| CPU minutes | 8.12 | 8.75 | 9.82 | 8 |
+| Lock range, worst of 0.8 and 1.2 GHz (%) | 7.248 | 7.495 | 7.284 | 3 or more |
+| Zero-correction point against 4 f_in (%) | +0.090 | +0.068 | +0.043 | within 0.2 |
+| CPU minutes | 4.38 | 4.58 | 5.11 | 8 |
+| Priced work (millions of transistor time points) | 7.9 | 9.1 | 9.8 | |
 
-At ss with doubled wires the bench stops in its tuning, because the ring cannot reach
-4.8 GHz there, so the stretch row lock_range_wires2x has no figure.
+At ss with doubled wires the zero-correction point reads +0.067%, but an edge run of the
+0.8 GHz input does not hold lock, so the stretch row lock_range_wires2x has no figure
+(section 2.6).
 
 The outputs bench injects the clock core with its lane loads at the zero-correction
 point over 20 named mismatch seeds and reads the worst single cycle over the skipped
@@ -89,14 +93,15 @@ slot and the one after it. A seed whose DAC moves its ring out of the nominal ba
 counted free-running, given a calculated code on another band and locked there before
 its zero search, as the logic would. The table gives its figures from the clean-clone run
 of `.ci/run` on this revision, and the figures without mismatch from hand runs of the
-same bench (`tools/run_bench.py benches/outputs.py`), all schematic.
+same bench on the 62k reference (`tools/run_bench.py benches/outputs.py`), all schematic.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Quadrature error, worst seed (deg) | 5.557 | 15.814 | 5.777 | 5 |
-| Duty error, worst seed (%) | 1.806 | 5.008 | 1.731 | 3 |
-| Quadrature error without mismatch, 4.8 GHz (deg) | 1.760 | -6.990 | -0.770 | |
-| CPU minutes | 25.10 | 13.63 | 14.42 | 20 at tt, 11 at ss and ff |
+| Quadrature error, worst seed (deg) | 6.540 | 12.574 | 5.226 | 5 |
+| Duty error, worst seed (%) | 2.111 | 3.671 | 1.599 | 3 |
+| Quadrature error without mismatch, 4.8 GHz, 62k reference (deg) | 1.760 | -6.990 | -0.770 | |
+| CPU minutes | 12.35 | 6.28 | 7.69 | 20 at tt, 11 at ss and ff |
+| Priced work (millions of transistor time points) | 24.8 | 13.6 | 15.7 | |
 
 At ss every cycle that holds a pulse leaves quadrature by about 7 deg without mismatch,
 because the pulse holds stage 1 at zero differential for about 40 ps before its
@@ -148,27 +153,28 @@ revision (schematic).
 
 | Figure | tt 0.8 GHz | tt 1.2 GHz | ss 0.8 GHz | ss 1.2 GHz | ff 0.8 GHz | ff 1.2 GHz | Limit |
 |---|---|---|---|---|---|---|---|
-| Sign run 0.5% slow: preset, code at the second strobe, code at the end | 439, 440, 441 | 439, 440, 441 | 440, 440, 440 | 324, 324, 326 | 460, 461, 462 | 604, 605, 606 | rises |
-| Sign run 0.5% fast: preset, code at the second strobe, code at the end | 511, 510, 509 | 513, 512, 511 | 518, 518, 516 | 404, 404, 402 | 532, 531, 530 | 678, 679, 678 | falls |
+| Sign run 0.5% slow: preset, code at the second strobe, code at the end | 429, 428, 429 | 442, 441, 442 | 564, 564, 562 | 491, 491, 489 | 249, 248, 249 | 524, 523, 524 | rises |
+| Sign run 0.5% fast: preset, code at the second strobe, code at the end | 505, 504, 503 | 518, 517, 516 | 646, 646, 644 | 575, 575, 573 | 321, 322, 321 | 600, 599, 598 | falls |
 | Reference cycles: slips, output swaps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
-| Reference cycles: mean output period against a quarter of the input period | 0.0017% | 0.0022% | 0.0035% | 0.0059% | 0.0013% | 0.0021% | 0.01% |
-| Reference cycles: peak-to-peak time-interval error (ps) | 1.09 | 1.79 | 1.75 | 3.51 | 1.44 | 1.29 | 3 |
-| Whole loop: start error (share of a period) | -49.7% | | +49.9% | | -49.9% | | 30% or more |
+| Reference cycles: mean output period against a quarter of the input period | 0.0037% | 0.0078% | 0.0032% | 0.0078% | 0.0012% | 0.0018% | 0.01% |
+| Reference cycles: peak-to-peak time-interval error (ps) | 0.93 | 1.94 | 1.68 | 3.15 | 1.20 | 1.30 | 3 |
+| Whole loop: start error (share of a period) | +49.9% | | +50.0% | | -49.8% | | 30% or more |
 | Whole loop: slips in the window before and after the step | 0, 0 | | 0, 0 | | 0, 0 | | 0 |
-| Whole loop: ck0 phase movement over the last 16 cycles of each window (ps) | 1.13, 0.88 | | 0.76, 1.22 | | 1.21, 2.35 | | less than 2 |
-| Whole loop: ck0 against its old phase plus the step (ps) | -0.22 | | +0.64 | | -0.68 | | within 5 |
-| Whole loop: peak-to-peak time-interval error over the 16 cycles before the step (ps) | 1.24 | | 2.53 | | 1.74 | | 3 |
-| Analog power over the reference cycles (mW) | 0.55 | 0.62 | 0.43 | 0.48 | 0.77 | 0.83 | 8 at tt |
+| Whole loop: ck0 phase movement over the last 16 cycles of each window (ps) | 0.38, 0.75 | | 0.65, 1.07 | | 1.94, 1.94 | | less than 2 |
+| Whole loop: ck0 against its old phase plus the step, distance (ps) | 0.40 | | 0.60 | | 0.01 | | within 5 |
+| Whole loop: peak-to-peak time-interval error over the 16 cycles before the step (ps) | 1.12 | | 2.23 | | 2.44 | | 3 |
+| Analog power over the reference cycles (mW) | 0.60 | 0.66 | 0.46 | 0.52 | 0.82 | 0.90 | 8 at tt |
 
-The loop bench prints locked = 1, dj_pp_ps = 1.788 and power_mw = 0.624 at tt, in 40.9 CPU
-minutes (38.7 at ss and 42.6 at ff). At ss the
-whole loop holds lock, but the sign run preset 0.5% slow of 4 f_in at 0.8 GHz kept its
-code where it must rise, because the present detector's zero lies at or beyond 0.5% slow
-of 4 f_in there, so locked is 0, and the 1.2 GHz reference cycles read 3.51 ps against 3.
-At ff every sign run and reference cycle passes and dj_pp_ps is 1.740, but the whole
-loop's code rises one code a strobe from 496 to 512 over the whole run, so ck0 still
-moves 2.35 ps over the last 16 cycles after the step and locked is 0: the present
-detector's zero lies 0.26 to 0.5% fast of 4 f_in there. The replica detector, whose zero
+The loop bench prints locked = 1, dj_pp_ps = 1.944 and power_mw = 0.660 at tt, in 24.09 CPU
+minutes and 61.9 million priced transistor time points (22.66 and 62.3 at ss, 25.95 and
+64.8 at ff). At ff every run passes and locked is 1, with dj_pp_ps 2.438. At ss the whole
+loop holds lock and every reference cycle passes, but both sign runs preset 0.5% slow of
+4 f_in fall where they must rise, because the present detector's zero lies at or beyond
+0.5% slow of 4 f_in there, so locked is 0, and the 1.2 GHz reference cycles read 3.15 ps
+against 3. After the 100 ps step the ring relocks at the adjacent lock point at every
+corner and the output swap keeps ck0 on its phase, while the model's ring runs forward
+through a whole input period before it settles there, so model_error_pct reads 722.77 to
+779.50% (`signoff/pending`). The replica detector, whose zero
 is the zero-correction point by construction, is built on a development line with the
 six-stage DAC. Its second attempt put its zero 0.056% from the least jitter at tt and
 0.098% at ff but 0.184% at ss against 0.1%. Its third, with the copies given stage 1's
@@ -205,21 +211,23 @@ same run; random jitter is an estimate from the ring's impulse sensitivity funct
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Free-running error under 1%/us drift (%) | 0.2701 | 0.8093 | 0.5491 | 0.5 |
+| Free-running error under 1%/us drift (%) | 0.3472 | 0.8283 | 0.4683 | 0.5 |
 | Cold start, worst of 8 phases (us) | 3.565 | 3.565 | 3.210 | 4 |
 | Relock after a 100 ps step (ns) | 15.1 | 15.1 | 15.1 | 50 |
-| Random jitter, estimate (ps rms) | 1.707 | 2.508 | 1.550 | 4 |
-| Model against the transistor loop's step (%) | 4.98 | 8.50 | 157.37 | 20 |
-| Model bench CPU minutes | 11.18 | 9.86 | 11.92 | 6 |
+| Random jitter, estimate (ps rms) | 1.982 | 2.258 | 1.549 | 4 |
+| Model against the transistor loop's step (%) | 779.50 | 773.14 | 722.77 | 20 |
+| Model bench CPU minutes | 5.53 | 4.97 | 5.93 | 6 |
+| Model bench priced work (millions of transistor time points) | 12.6 | 12.1 | 13.1 | |
 
-At ss and ff the drift row is missed because tracking holds the present detector's zero,
-which the model takes from the loop bench's sign runs (-0.615% and +0.296% of the
-zero-correction point). At ff the transistor ring takes the loop's step to the adjacent
-lock point while the model's returns to its old one, so the ring phases differ by half a
-ring cycle (design failures, section 1.7). At ss with doubled wires the model bench's
-band law missed a tuning point by 1.52%, so it stopped and its twins have no figure.
-The law now passes through its points, and a hand run of that bench finishes, but at
-1.2 GHz the ring is short of range there (design failures, section 1.7).
+At ss the drift row is missed because tracking holds the present detector's zero, which
+the model takes from the loop bench's sign runs (-0.615% of the zero-correction point).
+At every corner the transistor ring takes the loop's step to the adjacent lock point,
+while the model's ring runs forward through a whole input period before it settles at
+the same point, so the comparison over the 24 cycles after the step misses (design
+failures, section 1.7). The band law passes through its measured bands (a monotone
+cubic in the log of the DAC-0 period and a DAC span linear in the band), so the model
+bench at ss with doubled wires finishes (section 2.6). The model bench at ss printed the
+same figures with one and with two ngspice runs at a time (design review, R32).
 
 The duty comparator's 5-bit offset trim (`circuits/duty_trim.sp`) is a block of its own
 with its bench (`make duty-trim`). Binary nfet varactors on the comparator's integrating
@@ -236,12 +244,41 @@ summed over every ngspice run of the bench, reruns included) at each corner agai
 budget of the architecture (section 7), and the totals of both. CPU minutes move with the
 machine and its load, while priced work does not. After the pending list, CI also prints
 the doubled-wire stretch rows at ss beside their figures at wire 1, with the limit and
-the margin. In the clean-clone run of this revision the
-bench runs took 298.5 CPU minutes and the whole CI 311.2 against 290, in 57 minutes of
-wall time on 8 cores. The ring (9.6 to 10.3 a corner), injection (8.0 to 9.5), outputs
-(26.5 at tt, 14.1 at ss, 15.8 at ff), loop (47.6, 44.2 and 48.8) and model benches (11.2,
-9.9 and 11.9) exceed or sit at their shares, and a bench's CPU moves by 10 to 30% with
-the machine's load. Each stands in `signoff/pending` with its figure.
+the margin. In the clean-clone run of this revision the bench runs took 160.5 CPU
+minutes and 372.9 million priced transistor time points, and the whole CI 167.3 CPU
+minutes against 290, in 29 minutes of wall time on 8 cores. Every bench sat within its
+share at every corner: ring 4.3 to 5.5 CPU minutes, injection 4.4 to 5.2, outputs 12.4
+at tt and 6.3 and 7.7 at ss and ff, model 5.0 to 5.9, loop 22.7 to 26.0, logic 0.6. The
+previous revision took 311.2 CPU minutes in its own clean-clone run on a more loaded
+machine, and the same benches once took 144 on another (design review, R33), so the
+minutes are read beside the priced work, which does not move with the machine.
+
+### 2.6 Doubled wire loads
+
+Every estimated wire load doubled at ss stands in for layout (`doc/wires.rst`). The ring
+bench, the injection bench and the model bench run so in CI; `make outputs-wires2x` and
+`make loop-wires2x` run the outputs and loop benches so outside it, and
+`make wires-group` doubles one group of loads at a time. The table gives the stretch
+rows with doubled wires beside their single-wire figures at ss (clean-clone run of
+`.ci/run` on this revision, and the hand runs of the two make targets, schematic; model
+figures on parameters characterised on the schematic).
+
+| Row | ss | ss, doubled wires | Limit |
+|---|---|---|---|
+| Lowest and highest ring frequency (GHz) | 1.4589, 6.4324 | 1.4055, 4.9586 | 3.2 or less, 4.8 or more |
+| Least band overlap (%) | 26.87 | 48.12 | 20 or more |
+| Lock range (%) | 7.495 | no figure (an edge run does not hold) | 3 or more |
+| Quadrature, duty, worst seed | 12.574 deg, 3.671% | no figure (-9.520 deg, -2.161% without mismatch) | 5 deg, 3% |
+| Drift, cold start, relock (model) | 0.8283%, 3.565 us, 15.1 ns | 0.6577%, 3.885 us, 15.1 ns | 0.5%, 4 us, 50 ns |
+| Random jitter, estimate (ps rms) | 2.258 | 2.831 | 4 |
+| Lock, deterministic jitter | 0, 3.148 ps | 0, not printed (14.41 ps at 1.2 GHz) | 1, 3 ps |
+| Power (mW) | 0.519 | 0.559 | 8 |
+
+The ring nodes' loads take the whole of the ring's loss (23% at the top band), the
+injection path's loads take the lock range's edge runs, and the outputs' loads move
+nothing that the ring and injection benches see.
+
+![Ring range at ss with single and doubled wires](doc/plots/ring_tuning_wires_ss.png)
 
 ## 3. Set-up and commands
 
@@ -301,4 +338,4 @@ before it starts. The design runs outside CI lay the corner as signoff does, in
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tests/` | Unit tests, project-written test inputs (`tests/cases/`) and planted faults |
 | `tools/` | Set-up, the bench runner outside signoff, plots, the CPU report and the CI check script |
-| `doc/` | Design review, design failures, corner crossings, the logic, the model, the random-jitter estimate and plots |
+| `doc/` | Design review, design failures, corner crossings, the wire study, the logic, the model, the random-jitter estimate and plots |
