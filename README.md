@@ -124,7 +124,7 @@ biases to settle. No transistor run acquires the detector's zero by tracking.
    fall in the second, without a slip. The runs also give the ring's free-running and
    settled phases and its lock point.
 2. Ten reference cycles of each case at the code for four times the input, which the
-   injection bench puts 0.08 to 0.12% from the zero-correction point, at 200 time steps
+   injection bench puts 0.04 to 0.09% from the zero-correction point, at 200 time steps
    a ring cycle, with the input delayed so that the ring starts at its settled phase and
    out_swap preset for that lock point. They pass when the count is kept, no output swap
    happens and the mean output period equals a quarter of the input period within
