@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# price.py   CPU price of a transient deck before it runs
+# price.py   CPU price of a deck before it runs
 # ----------------------------------------------------------------------------
 
 import math
@@ -16,7 +16,6 @@ SECONDS_A_POINT = 50e-6
 _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 _ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 _INCLUDE = re.compile(r"""^\s*\.inc\w*\s+['"]?([^'"\s]+)""", re.IGNORECASE)
-_TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 _ANALYSIS = re.compile(r"^\.?(tran|op|ac|noise|dc|pz|tf|sens|disto|pss|sp)\b(.*)$", re.IGNORECASE)
 _LOOP = re.compile(r"^(foreach|repeat|while|dowhile|if)\b", re.IGNORECASE)
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -105,21 +104,10 @@ def transistors(text, folder="."):
     return count(top, frozenset())
 
 
-def time_points(text):
-    """Largest-step time points of the deck's transient: stop over step."""
-    found = _TRAN.findall(text)
-    if not found:
-        raise PriceError("the deck has no transient analysis")
-    step, stop = (number(value) for value in found[-1])
-    if step <= 0 or stop <= 0:
-        raise PriceError(f"transient step {step} and stop {stop} must be positive")
-    return stop / step
-
-
 def cpu_minutes(text, folder="."):
-    """(transistors, time points, estimated CPU minutes) of a transient deck."""
+    """(transistors, analysis points, estimated CPU minutes) of a deck, by the rule of work()."""
     count = transistors(text, folder)
-    points = time_points(text)
+    points = analysis_points(text)
     return count, points, count * points * SECONDS_A_POINT / 60
 
 

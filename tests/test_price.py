@@ -4,7 +4,7 @@
 
 import pytest
 
-from ilcm.price import PriceError, analysis_points, cpu_minutes, number, time_points, transistors, work
+from ilcm.price import PriceError, analysis_points, cpu_minutes, number, transistors, work
 
 CELLS = """* cells
 .subckt inv a y vdd vss
@@ -36,7 +36,7 @@ def test_price_of_a_deck(tmp_path):
 
 
 def test_transient_in_a_control_block():
-    assert time_points(".control\ntran 3.125e-12 1e-8\n.endc\n") == pytest.approx(3200)
+    assert analysis_points(".control\ntran 3.125e-12 1e-8\n.endc\n") == pytest.approx(3200)
 
 
 def test_numbers_with_scale():
@@ -52,9 +52,9 @@ def test_undefined_subcircuit_fails():
         transistors("Xr a b ring\n.tran 1p 1n\n")
 
 
-def test_deck_without_a_transient_fails():
+def test_deck_without_an_analysis_fails():
     with pytest.raises(PriceError):
-        time_points("Nn a b 0 0 nmos_slvt\n.op\n")
+        cpu_minutes("Nn a b 0 0 nmos_slvt\n.end\n")
 
 
 # ----------------------------------------------------------------------------
