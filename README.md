@@ -251,7 +251,10 @@ share at every corner: ring 4.3 to 5.5 CPU minutes, injection 4.4 to 5.2, output
 at tt and 6.3 and 7.7 at ss and ff, model 5.0 to 5.9, loop 22.7 to 26.0, logic 0.6. The
 previous revision took 311.2 CPU minutes in its own clean-clone run on a more loaded
 machine, and the same benches once took 144 on another (design review, R33), so the
-minutes are read beside the priced work, which does not move with the machine.
+minutes are read beside the priced work, which does not move with the machine. A second
+clean-clone run, after a change to the pricing code alone, printed every figure and
+the same 372.9 million priced transistor time points in 147.0 CPU minutes and 26
+minutes of wall time.
 
 ### 2.6 Doubled wire loads
 
