@@ -1,0 +1,448 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst   ILCM4 x4 injection-locked clock multiplier datasheet
+.. ----------------------------------------------------------------------------
+
+==========================================================
+ILCM4, x4 injection-locked clock multiplier on ASAP7
+==========================================================
+
+1. Function
+===========
+
+ILCM4 is the receive-side clock multiplier of one die-to-die lane. It takes the lane's
+forwarded clock of 0.8 to 1.2 GHz through a 50 ohm source, corrects its duty cycle to
+50%, turns every edge into a short pulse with a delay-and-XOR doubler, and injects the
+pulses into stage 1 of a four-stage pseudo-differential ring that runs at four times
+the input. CML-to-CMOS converters give quadrature clocks of 3.2 to 4.8 GHz to the lane's
+samplers. A 5-bit switched-capacitor band bank and a 10-bit current DAC tune the ring.
+One pulse in eight is skipped, and a StrongARM bang-bang detector compares the
+free-running ring with that slot, so a tracking integrator holds the ring where
+injection adds least jitter. The logic runs on a quarter of the input rate and
+calibrates, tracks, detects lock and exposes a register block.
+
+The IP is a pre-layout design on the ASAP7 predictive FinFET PDK at 0.7 V. Every
+analog block is a hand-written SPICE subcircuit on the kit's BSIM-CMG models with
+junction areas and estimated wire loads, and the logic is synthesizable SystemVerilog,
+which is also taken through the kit's stock OpenROAD flow (section 9).
+
+1.1 Block diagram
+=================
+
+The diagram shows the signal path and the calibration paths.
+
+::
+
+    ck_in ─50Ω─► dcc_skew ─► doubler ──pulse──► injector ─► ring (4 stages) ─► cml2cmos ×4 ─► out_swap ─► ck0 ck90 ck180 ck270
+                   │  │         ▲ │ tap_mid               ▲ band[4:0]  │ stages 1, 3 ─► dummy cml2cmos ×4
+                   │  │    skip │ ▼                       │ dac[9:0]   │                 │            └─► div4 ─► ck_ring4
+                   │  ▼         │ bb_gate ─clk_bb─► strongarm ×2 ◄─────┼─────────────────┘
+                   │ duty_detect ─► strongarm + duty_trim    │ cross, polarity
+                   ▼                 │ dcc_cmp               ▼
+                 div4 ─ck_ref4─► logic (ilcm_logic) ─────────┴──► band, dac, inj_en, bb_sel, out_swap, dcc code, chop, trim
+
+The comparators sample the dummy converters of stages 1 and 3, never a ring node. The
+output swap after the converters keeps ck0 at its phase against ck_in when the ring
+relocks at its other lock point.
+
+1.2 Blocks
+==========
+
+The table lists the blocks. Each is one file in ``circuits/``.
+
+============== ==================================================================
+Block          Function
+============== ==================================================================
+dcc_skew       receiver inverter and a 9-bit digitally skewed inverter pair
+duty_detect    two-pole RC duty detector (150 kohm, 92 fF; 2 Mohm, 5 fF) with chopper
+strongarm      StrongARM comparator with output latch (duty and bang-bang detectors)
+duty_trim      5-bit varactor offset trim on the duty comparator's integrating nodes
+doubler        delay-and-XOR doubler, pulse drivers, injection enable, pulse skip
+injector       nfet switch across ring stage 1
+ring_stage     pseudo-differential delay stage with cross-coupled keepers
+band_bank      5-bit switched-capacitor bank on one ring node
+ring_dac       10-bit current DAC on the ring's top supply, with its 52 kohm reference
+bb_gate        selects one pulse in eight with alternating edge parity
+div4           TSPC divide-by-4 (reference and ring dividers)
+cml2cmos       CML-to-CMOS output converter
+out_swap       output swap for the ring's second lock point
+============== ==================================================================
+
+2. Pins and ports
+=================
+
+The analog top (``circuits/ilcm_top.sp``) has the following ports. Codes enter through
+each block's own inverters, so the logic drives only gates.
+
+=========================================== ======== ===================================================
+Port                                        Dir      Meaning
+=========================================== ======== ===================================================
+ck_in                                       in       forwarded clock, 0.8 to 1.2 GHz, 40 to 60% duty
+dcc0 to dcc8, dcc_chop, dcc_trim0 to 4      in       corrector code, detector chop, comparator trim
+band0 to band4, dac0 to dac9                in       ring band and DAC codes
+ring_en, inj_en, bb_sel, out_swap           in       ring enable, injection, detector gate, swap
+ck0, ck90, ck180, ck270                     out      quadrature outputs, 3.2 to 4.8 GHz
+ck_ref4, ck_ring4                           out      input / 4 (logic clock), ring / 4 (band count)
+dcc_cmp, bb_cross, bb_polarity              out      comparator decisions
+vdd, vss                                    supply   0.7 V +/- 5%
+=========================================== ======== ===================================================
+
+The logic (``rtl/ilcm_logic.sv``) has the following ports.
+
+====================================== ============== ========= ==========================================
+Port                                   Width          Direction Meaning
+====================================== ============== ========= ==========================================
+ck_ref4, ck_ring4, pclk                1 each         in        clocks
+rst_n                                  1              in        asynchronous reset, active low
+dcc_cmp, bb_cross, bb_polarity         1 each         in        comparator decisions
+psel, penable, pwrite, paddr, pwdata   1, 1, 1, 4, 8  in        register port (two-cycle access)
+prdata                                 8              out       read data while psel is high
+dcc_code, dcc_chop, dcc_trim           9, 1, 5        out       duty code, chop state, duty comparator trim
+bb_trim                                5              out       four-input comparator trim
+band, dac                              5, 10          out       ring codes
+inj_en, ring_en, bb_sel, out_swap      1 each         out       injection, ring enable, detector gate, swap
+lock, lol, cal_fail                    1 each         out       status
+====================================== ============== ========= ==========================================
+
+The clocks are given in the next table.
+
+========== ============================================ ===========================================
+Clock      Rate                                         Use
+========== ============================================ ===========================================
+ck_in      0.8 to 1.2 GHz, 40 to 60% duty                input, 50 ohm source, 30 ps 10-90% edges
+pulse      1.6 to 2.4 GHz                                injector gate
+ck0..ck270 3.2 to 4.8 GHz                                lane samplers
+ck_ref4    200 to 300 MHz                                logic, duty comparator, detector gate
+ck_ring4   0.8 to 1.2 GHz in lock                        band-search Gray counter only
+pclk       up to 100 MHz, asynchronous                   register port
+========== ============================================ ===========================================
+
+3. Registers
+============
+
+The host reads and writes the registers on pclk. The pclk side asks for a status
+snapshot with a toggle and the ck_ref4 side answers with a frozen copy, so no field is
+read while it changes. Reading the low byte of the DAC or duty code holds its high byte
+for the next read.
+
+======= ============ ====== ======== ======================================================
+Address Name         Access Reset    Fields
+======= ============ ====== ======== ======================================================
+0x0     control      rw     0x01     [0] auto-restart, [1] freeze tracking, [2] manual codes
+0x1     aim          rw     27       signed aim offset, 2^-12 of 4 f_in an LSB
+0x2     manual_band  rw     16       band used with manual codes
+0x3-4   manual_dac   rw     512      DAC code used with manual codes (low, high byte)
+0x5     dac_wait     rw     1        DAC latency in decisions, 1 to 15
+0x6     state        r      0        [3:2] sequencer state, [1:0] restarts
+0x7     bb_trim      r      16       detector trim
+0x8     flags        r      0        ring_en, inj_en, bb_sel, lock, lol, cal_fail, out_swap
+0x9     band         r      16       band
+0xA-B   dac          r      512      DAC code (low byte, then held high byte)
+0xC-D   dcc_code     r      256      duty code (low byte, then held high byte)
+0xE     dcc_trim     r      16       duty comparator trim
+======= ============ ====== ======== ======================================================
+
+4. Start-up sequence and timing
+===============================
+
+After rst_n is released the ring is enabled and the sequencer waits 32 ck_ref4 cycles
+for the ring DAC's bias. Two legs then run together with injection off. The duty leg
+runs a 9-bit successive approximation in each chop state, with 30 ck_ref4 cycles of
+detector settling before each decision, and applies the mean of the two codes. The
+acquisition leg finds the band by a 5-bit search on counts of ck_ring4, counts the
+neighbour and two DAC codes for the gain, and calculates one DAC code aimed 0.66% fast
+of 4 f_in. When both legs are done, injection and bang-bang tracking start, and lock
+is declared at the end of a 64-decision window whose decisions sum within +/-40 with no
+slip. The duty leg then tracks with one decision in each chop state, stepping the code
+when they agree and the comparator's trim when they disagree.
+
+The table gives the sequence's timing at 0.8 GHz, the slowest input.
+
+================================== ================ =====================================
+Step                               Time             Source
+================================== ================ =====================================
+bias wait                          0.16 us          32 ck_ref4 cycles
+duty leg                           about 1.8 us     18 decisions of 100 ns
+acquisition leg                    about 1.76 us    count windows, logic bench
+reset release to injection         2.92 us          584 ck_ref4 cycles (logic, RTL)
+cold start to lock, worst phase    3.565 us         model with the RTL, tt (section 6)
+relock after a 100 ps input step   15.1 ns          model with the RTL, tt (section 6)
+================================== ================ =====================================
+
+Loss of lock is a 64-cycle window two or more counts off. It sets lol and, with
+auto-restart set, starts the sequence again. A loss of lock after the third restart, or
+16 windows without lock, sets cal_fail with injection off.
+
+5. Operating conditions
+=======================
+
+The IP is specified over the conditions in the table. The corners that verification
+runs are given beside them.
+
+==================== =========================================== ====================================
+Condition            Range                                       Corner runs
+==================== =========================================== ====================================
+supply vdd           0.665 to 0.735 V                            ss 0.665 V, tt 0.70 V, ff 0.735 V
+temperature          0 to 100 C                                  ss 100 C, tt 25 C, ff 0 C
+process              ASAP7 ss, tt, ff                            as named
+passives             +/-15%                                      rfac and cfac 1.15, 1.00, 0.85
+input                0.8 to 1.2 GHz, 40 to 60% duty, 50 ohm      0.8, 1.0 and 1.2 GHz; 40, 50, 60%
+output load          two StrongARM sampler clock pins and 2 fF   benches/lane_load.sp on every output
+wire loads           0.15 fF local, 0.5 fF between blocks        doubled at ss in the wire study
+mismatch             15 mV sigma per minimum device              20 named seeds
+==================== =========================================== ====================================
+
+6. Electrical characteristics
+=============================
+
+Every row of the specification is given in the table with its limit, its figure at
+each corner, the worst margin (positive where the row is met) and the run that made
+it. The figures come from the clean-clone run of ``.ci/run`` on this revision. Ring,
+injection, outputs, loop and corrector figures are schematic (hand-written SPICE on the
+kit's BSIM-CMG models). Drift, cold start, relock and random jitter come from the
+phase-domain model with the RTL in the loop, on parameters measured on the schematic in
+the same bench run. Random jitter is an estimate from the ring's impulse sensitivity
+function and the devices' ``.noise``, not a transient measurement.
+
+.. results table: tools and tests compare it with the README's table of results
+
+=============================== ============ ========== ========== ========== ============ ===========================
+Row                             Limit        tt         ss         ff         Margin       Run
+=============================== ============ ========== ========== ========== ============ ===========================
+Lowest ring frequency (GHz)     3.2 or less  2.0897     1.4589     3.0675     0.1325       ring bench, schematic
+Highest ring frequency (GHz)    4.8 or more  8.4255     6.4324     10.8978    1.6324       ring bench, schematic
+Least band overlap (%)          20 or more   40.73      26.87      49.11      6.87         ring bench, schematic
+Lock range, tracking frozen (%) 3 or more    7.248      7.495      7.284      4.248        injection bench, schematic
+Quadrature error (deg)          5            6.540      12.574     5.226      -7.574       outputs bench, schematic
+Output duty error (%)           3            2.111      3.671      1.599      -0.671       outputs bench, schematic
+Free-running error, drift (%)   0.5          0.3472     0.8283     0.4683     -0.3283      model bench, model
+Cold start (us)                 4            3.565      3.565      3.210      0.435        model bench, model
+Relock after 100 ps (ns)        50           15.1       15.1       15.1       34.9         model bench, model
+Random jitter, estimate (ps)    4 (3)        1.982      2.258      1.549      1.742        model bench, model
+Loop locked                     1            1          0          1          missed ss    loop bench, schematic
+Deterministic jitter (ps)       3            1.944      3.148      2.438      -0.148       loop bench, schematic
+Analog power (mW)               8 at tt      0.660      0.519      0.900      7.340        loop bench, schematic
+Model against loop (%)          20           779.50     773.14     722.77     -702.77      loop bench, schematic
+Logic bench failures            0            0                                0            logic bench, RTL
+Logic bench cases               6 or more    38                               32           logic bench, RTL
+Reset unknowns                  0            0                                0            logic bench, Icarus
+Routing violations              0            pending                          pending      flow bench, layout
+Setup slack, slow and fast (ns) 0 or more    pending                          pending      flow bench, layout
+Hold slack, slow and fast (ns)  0 or more    pending                          pending      flow bench, layout
+Logic power (mW)                             pending                                       flow bench, layout
+Total power (mW)                8            pending                          pending      loop and flow benches
+=============================== ============ ========== ========== ========== ============ ===========================
+
+Four rows are missed at one corner or more. Each stands in ``signoff/pending`` with its
+reason, its attempts and its best figure, and section 12 repeats them.
+
+6.1 Ring
+--------
+
+The ring bench runs the ring with every load that it carries in the top and counts
+periods after the DAC has settled at 50 steps a cycle. The DAC's reference resistor is
+52 kohm and every bank plate is held at vdd through 1 Mohm while its switch is open. The
+carry bench (``make carry``, hand runs) puts the DAC's settling after a one-LSB step at
+1.15, 1.68 and 0.80 ns at tt, ss and ff, inside one strobe period of 3.33 ns or more, so
+the loop's latency is one decision at every corner.
+
+.. image:: plots/ring_tuning.png
+   :width: 70%
+
+The tuning curves are drawn by ``tools/plot_tuning.py`` from the ring bench logs of the
+clean-clone CI run.
+
+6.2 Injection and outputs
+-------------------------
+
+The injection bench measures the phase-response curve of the injector on the whole top
+from single-pulse runs, takes the lock range from the per-pulse map with one pulse in
+eight skipped, and checks it with a locking run inside each edge. It also gives the
+zero-correction point, where the free-running ring meets 4 f_in, at +0.090% (tt),
++0.068% (ss) and +0.043% (ff) of 4 f_in, within the 0.2% that the drift budget allows.
+The outputs bench injects the clock core with its lane loads at that point over 20
+named mismatch seeds and reads the worst single cycle over the skipped slot and the one
+after it.
+
+6.3 Closed loop
+---------------
+
+The loop bench tunes the ring at its corner, finds the corrector code, and runs two sign
+runs and ten reference cycles of both cases (0.8 GHz with 40% duty, 1.2 GHz with 60%
+duty) and the whole transistor loop of the 0.8 GHz case through a 100 ps input step,
+with the logic in co-simulation. The table gives its figures from the clean-clone CI
+run.
+
+======================================================= =========== =========== =========== =========== =========== =========== =========
+Figure                                                  tt 0.8 GHz  tt 1.2 GHz  ss 0.8 GHz  ss 1.2 GHz  ff 0.8 GHz  ff 1.2 GHz  Limit
+======================================================= =========== =========== =========== =========== =========== =========== =========
+Reference cycles: peak-to-peak interval error (ps)      0.93        1.94        1.68        3.15        1.20        1.30        3
+Reference cycles: mean period against T_in / 4 (%)      0.0037      0.0078      0.0032      0.0078      0.0012      0.0018      0.01
+Whole loop: ck0 movement, last 16 cycles (ps)           0.38, 0.75              0.65, 1.07              1.94, 1.94              below 2
+Whole loop: interval error before the step (ps)         1.12                    2.23                    2.44                    3
+Analog power over the reference cycles (mW)             0.60        0.66        0.46        0.52        0.82        0.90        8 at tt
+======================================================= =========== =========== =========== =========== =========== =========== =========
+
+At ss the whole loop holds lock and every reference cycle passes, but both sign runs
+preset 0.5% slow of 4 f_in fall where they must rise, because the present strobe
+detector's zero lies at or beyond 0.5% slow of 4 f_in there, so locked reads 0.
+
+.. image:: plots/lock_transient_tt.png
+   :width: 70%
+
+The lock transient is the model's cold start at 0.8 GHz and tt with the RTL in the
+loop, drawn by ``make lock-plot``.
+
+6.4 Random jitter
+-----------------
+
+The random-jitter estimate integrates the output phase noise from 10 kHz to 500 MHz with
+a clean input. The ring's noise is shaped by injection, and the corrector, doubler and
+converters add theirs at every edge. The estimate is described in the random-jitter
+document.
+
+.. image:: plots/phase_noise_tt.png
+   :width: 70%
+
+The plot is drawn by ``make phase-noise`` from the estimate that ``make rj`` left at tt
+(model, on parameters and device noise measured on the schematic).
+
+6.5 Logic and model
+-------------------
+
+The logic bench runs the RTL under cocotb on Verilator with the phase-domain model as
+its analog, on the typed tt parameters, then a reset test in Icarus that fails on any
+unknown output. Its 38 cases cover cold starts at 0.8, 1.0 and 1.2 GHz over eight ring
+start phases, injection starting at each lock point, +100 and -100 ps steps, drift of
+1%/us up and down across band hops, +/-15 mV of duty comparator offset, the count at its
+worst rounding, a detector offset, a DAC latency of three decisions, loss of lock and
+restart, and a ring 10% short of range that ends in cal_fail.
+
+The model bench characterises the blocks on the schematic at its corner (tuning points,
+the phase-response curve, the detector's step and latency) and then runs the model with
+the RTL for drift, cold start, relock and the random-jitter estimate. At ss the drift
+row is missed because tracking holds the present detector's zero, which the model takes
+from the loop bench's sign runs (-0.615% of the zero-correction point). At every corner
+the transistor ring takes the loop's 100 ps step to the adjacent lock point, while the
+model's ring runs forward through a whole input period before it settles at the same
+point, so the comparison over the 24 cycles after the step misses.
+
+7. Power by block
+=================
+
+The table splits the analog power of the 1.2 GHz reference cycles at tt by block.
+
+.. power table: filled from make power-split
+
+pending
+
+8. Duty-cycle corrector
+=======================
+
+The corrector is judged over its whole input range by the corrector bench.
+
+.. corrector table: filled from the corrector bench
+
+pending
+
+9. Logic implementation
+=======================
+
+The logic goes through the kit's stock OpenROAD flow by one script.
+
+.. flow table: filled from the flow bench
+
+pending
+
+10. Doubled wire loads
+======================
+
+Every estimated wire load doubled at ss stands in for layout. The ring, injection and
+model benches run so in CI, and ``make outputs-wires2x`` and ``make loop-wires2x`` run
+the outputs and loop benches so outside it. The table gives the stretch rows at ss with
+single and doubled wires (clean-clone CI run and the hand runs of the two make targets,
+schematic, and model on parameters characterised on the schematic).
+
+==================================== ========================== ========================== ======================== =========
+Row                                  ss                         ss, doubled wires          Limit                    Margin
+==================================== ========================== ========================== ======================== =========
+Lowest, highest ring frequency (GHz) 1.4589, 6.4324             1.4055, 4.9586             3.2 or less, 4.8 or more 0.159 GHz
+Least band overlap (%)               26.87                      48.12                      20 or more               28.1
+Lock range (%)                       7.495                      no figure                  3 or more                none
+Quadrature, duty, worst seed         12.574 deg, 3.671%         no figure                  5 deg, 3%                none
+Drift, cold start, relock (model)    0.8283%, 3.565 us, 15.1 ns 0.6577%, 3.885 us, 15.1 ns 0.5%, 4 us, 50 ns        -0.158%
+Random jitter, estimate (ps)         2.258                      2.831                      4                        1.169
+Lock, deterministic jitter           0, 3.148 ps                0, not printed             1, 3 ps                  none
+Power (mW)                           0.519                      0.559                      8                        7.441
+==================================== ========================== ========================== ======================== =========
+
+The ring nodes' loads take the whole of the ring's loss (23% at the top band), the
+injection path's loads take the lock range's edge runs, and the outputs' loads move
+nothing that the ring and injection benches see. The study is described in the
+wire-load document.
+
+.. image:: plots/ring_tuning_wires_ss.png
+   :width: 70%
+
+11. Verification
+================
+
+CI builds everything from source and runs ``signoff run signoff/ilcm.toml`` on the
+three corners. The table gives each bench's CPU minutes and priced work (millions of
+transistor time points) in the clean-clone run against the budget of the plan.
+
+.. budget table: filled from the clean-clone run
+
+pending
+
+12. Known limitations
+=====================
+
+The rows in the tables below are not met or not built. Each stands in
+``signoff/pending``, which CI prints, with its attempts and its best figure. Rows keyed
+``ilcm:CHECK:ITEM`` are sign-off items, and the others are the project's own.
+
+The first table gives the specification's rows.
+
+====================================== =====================================================================
+Row                                    Reason
+====================================== =====================================================================
+``ilcm:spec:lock_every_corner``        at ss both sign runs preset 0.5% slow of 4 f_in fall, because the
+                                       strobe detector's zero lies 0.5% or more slow there
+``ilcm:spec:deterministic_jitter``     3.148 ps at ss, from the same detector offset
+``ilcm:spec:model_agreement``          after the 100 ps step the transistor ring relocks at the adjacent
+                                       lock point while the model runs forward through one input period
+``ilcm:spec:quadrature``               the injected cycle at ss and the ring stages' own mismatch
+``ilcm:spec:duty``                     3.671% at ss, from the injected cycle at ss
+``ilcm:spec:drift``                    0.8283% at ss, where tracking holds the strobe detector's zero
+``ilcm:spec:flow_violations``          pending
+``ilcm:spec:flow_setup``               pending
+``ilcm:spec:flow_hold``                pending
+``ilcm:goals:total_power_mw``          pending
+====================================== =====================================================================
+
+The second table gives the project's own open items.
+
+====================================== =====================================================================
+Item                                   Reason
+====================================== =====================================================================
+``duty_trim_step``                     the duty trim's step is coarser than one corrector code
+``duty_trim_hookup``                   pending
+``model_detector_typed``               the model's detector zero and offsets are typed from recorded runs
+``model_parity_dead_band``             alternating skip parity leaves a dead band of about 0.1% per ps of
+                                       parity spacing error
+``rj_corrector_share``                 the corrector's skew cells exceed their random-jitter share
+``replica_detector``                   the replica-injection detector did not land after three attempts
+``detector_zero_from_copies``          the loop bench cannot read the detector's own zero without the copies
+``detector_alignment``                 the strobe path matches the converter delay at tt only
+``six_stage_dac``                      built on the detector's development line, not landed
+``dac_reference_mismatch``             the DAC reference's mismatch moves the ring by up to 15.8%
+``dac_carry_step``                     a 32-code carry steps up to 4 mean steps at tt and ff
+``zero_correction_at_4fin``            the zero-correction point is within 0.2% but the sweep's sign
+                                       change at 1.2 GHz is not shown
+``crossing_dac``                       the DAC's band-0 step at ss_cold and ff_rc115 and its carry kick
+``crossings_rerun``                    the crossings were not rerun after the ring's last change
+``outputs_detector_offset``            the detector's zero offset over seeds waits for the replica
+``injected_cycle_ss``                  every injected cycle at ss moves quadrature by about 7 deg
+``wire_study``                         lock range, quadrature, duty and the loop rows at ss with doubled
+                                       wires
+====================================== =====================================================================
