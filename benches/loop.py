@@ -536,7 +536,7 @@ def model_comparison(params, case, path, vdd, band, dcc, start_error):
 # Main
 # ----------------------------------------------------------------------------
 
-def run_case(corner, case, whole):
+def run_case(corner, case, whole, twins=None):
     work = corner.folder / case.name
     target = 4 * case.f_in
     states = {}
@@ -612,6 +612,10 @@ def run_case(corner, case, whole):
     runs["check"] = lambda shunt: loop_deck(corner, case, library, band, shunt, bias, check_delay,
                                             RELEASE_S + (CHECK_SETTLE + CHECK_CYCLES + 0.5) * case.period,
                                             "check.txt", CHECK_STEPS)
+    # Twins run the reference-cycle deck as altered by a tool, such as the power split's
+    # deck with a supply for each block, and write their own data files.
+    for name, alter in (twins or {}).items():
+        runs[name] = lambda shunt, alter=alter: alter(runs["check"](shunt))
     with ThreadPoolExecutor(max_workers=2) as pool:
         done = {name: pool.submit(run, name, deck) for name, deck in runs.items()}
         for future in done.values():
