@@ -116,6 +116,17 @@ wires-plot: deps
 		--title "Ring range at ss, single and doubled wire loads, schematic (make wires-plot)" \
 		--out doc/plots/ring_tuning_wires_ss.png
 
+.PHONY: power-split lock-plot
+
+# Supply power by block over the loop bench's reference cycles of the 1.2 GHz case
+power-split: deps
+	$(PYTHON) tools/run_bench.py tools/power_split.py --corner $(CORNER) --out $(RUNS)/power_split_$(CORNER)
+
+# Cold start of the model with the RTL at 0.8 GHz on the typed tt parameters
+lock-plot: deps
+	$(PYTHON) tools/plot_lock_transient.py --params tests/cases/model_params_tt.json \
+		--work $(RUNS)/lock_plot_tt --out doc/plots/lock_transient_tt.png
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
