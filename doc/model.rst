@@ -114,6 +114,20 @@ ps of its value before the step with no slip, worst of the three inputs. rj_ps i
 model_error_pct, the largest difference between the two output phases over the 24 input
 cycles after the step, as a share of the step.
 
+The figure below shows a cold start at 0.8 GHz through the RTL on the typed tt
+parameters (``make lock-plot``, model). The band search and the neighbour count keep
+band 13 at 1.1 us. The counts at DAC codes 128 and 896 and of band 14 at mid-scale
+follow, and the calculated code 503 puts the ring 0.74% fast of 4 f_in at 2.66 us.
+Injection starts at 2.92 us, once the duty leg has finished both of its searches, and
+tracking takes the DAC down to 457, 0.09% fast of 4 f_in, where lock is declared 3.565
+us after reset release. All eight ring start phases lock at the same time.
+
+.. figure:: plots/lock_transient_tt.png
+
+   Cold start at 0.8 GHz: band, DAC code, duty code, free-running frequency against
+   4 f_in and the lock and injection flags against time (``make lock-plot``, model on
+   the typed tt parameters of ``make model-params``).
+
 1.5 Limits of the model
 =======================
 

@@ -326,6 +326,8 @@ before it starts. The design runs outside CI lay the corner as signoff does, in
 | `make rj CORNER=tt` | The random-jitter estimate alone (`doc/random_jitter.rst`) |
 | `make phase-noise CORNER=tt` | The phase-noise plot by source from the estimate that `make rj` left |
 | `make duty-trim CORNER=tt` | Duty comparator offset at every trim code; `SEEDS=1` adds 20 mismatch seeds |
+| `make power-split CORNER=tt` | The loop bench's reference cycles of the 1.2 GHz case with every block on its own supply, power by block against the single supply (`doc/power.rst`) |
+| `make lock-plot` | The model's 0.8 GHz cold start through the RTL on the typed tt parameters, drawn in `doc/plots/lock_transient_tt.png` |
 
 `make test` runs the unit tests alone.
 
