@@ -282,8 +282,11 @@ def main():
     # table
     print(f"# {case.name} at {corner.name}, band {figures['band']} dac {figures['dac']} dcc {figures['dcc']}, "
           f"reference cycles {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
-    for key in ("slips", "swaps", "period_error", "dj_pp_ps", "check_ok"):
-        print(f"# {key:<13}{check[key]!s:>12}{split_check[key]!s:>12}   (one supply, split)")
+    print(f"# {'run':<20}{'one supply':>12}{'split':>12}")
+    for key, label, scale, digits in (("slips", "slips", 1, 0), ("swaps", "output swaps", 1, 0),
+                                      ("period_error", "period error (%)", 100, 4),
+                                      ("dj_pp_ps", "dj_pp_ps", 1, 3), ("check_ok", "check_ok", 1, 0)):
+        print(f"# {label:<20}{check[key] * scale:12.{digits}f}{split_check[key] * scale:12.{digits}f}")
     print(f"# {'block':<14}{'group':<26}{'mW':>8}")
     for supply, value in powers.items():
         print(f"  {supply:<14}{GROUPS[supply]:<26}{value:8.4f}")
@@ -294,7 +297,6 @@ def main():
     print(f"single_supply_mw = {check['power_mw']:.4f}")
     print(f"difference_pct = {(total / check['power_mw'] - 1) * 100:+.3f}")
     print(f"# lane loads on their own supply, outside the sum: {lane:.4f} mW")
-
 
 if __name__ == "__main__":
     main()
