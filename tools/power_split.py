@@ -190,13 +190,13 @@ def split_deck(deck, folder, data=f"{TWIN}.txt"):
     return deck, supplies
 
 
-# ----------------------------------------------------------------------------
-# Power
-# ----------------------------------------------------------------------------
-
 def twin_deck(folder, deck):
     return split_deck(deck, folder)[0]
 
+
+# ----------------------------------------------------------------------------
+# Power
+# ----------------------------------------------------------------------------
 
 def block_power(wave, supplies, vdd, start, stop):
     """Mean power of each supply over [start, stop] (mW); the top's own vdd is the rest."""
