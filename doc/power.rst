@@ -8,7 +8,7 @@
 
 The analog top draws 0.660 mW from vdd at tt over the loop bench's reference cycles of
 the 1.2 GHz input with 60% duty, where the ring runs at 4.8 GHz and every output drives
-its lane load. Seven tenths of it goes to the eight CML-to-CMOS converters and the
+its lane load (``make power-split CORNER=tt``, section 1.1). Seven tenths of it goes to the eight CML-to-CMOS converters and the
 output swap, and a fifth to the ring, whose stages run on vtop from the ring DAC. Every
 figure below comes from the schematic (hand-written SPICE on the kit's BSIM-CMG models,
 with junction areas and estimated wire loads).
@@ -23,8 +23,9 @@ global net of its own, fed by its own source at vdd (``check_split.sp`` in the r
 folder). The circuit files are not changed. Each block's figure is the mean power of
 its source over the ten judged input cycles, and what no block takes stays on the top's
 own vdd as the rest of the top. The blocks must sum to the single-supply figure within
-1%, or the run fails. Both runs kept their count with no output swap and read the same
-deterministic jitter (1.944 ps), which equals the loop bench's figure in CI.
+1%, or the run fails. Both runs kept their count with no output swap and read a
+peak-to-peak time-interval error of 1.944 ps, and the single supply read 0.660 mW, as
+the loop bench read them in the clean-clone CI run of this revision.
 
 The table gives the power of each block from ``make power-split CORNER=tt`` on this
 revision (hand run in ``build/runs/power_split_tt``, 9.43 CPU minutes and 28.2 million
@@ -69,19 +70,19 @@ comes from the stock OpenROAD flow, so the table ends with the analog total.
 The table compares each group with its share of the 7.0 mW design target (ILCM4
 architecture, section 6, "Budgets"), from the same run.
 
-=================================== ========== ========= =================================
-Budget share                        Budget mW  tt mW     Rows
-=================================== ========== ========= =================================
-DCC                                 0.8        0.0229    corrector
-Doubler                             0.5        0.0192    doubler
-Ring                                2.0        0.1451    stages, banks, DAC, injector
-bbpd with its two stage copies      0.5        0.0105    detector path (no copies built)
-Two div4                            0.4        0.0052    reference div4 and ring divider
-Eight cml2cmos                      2.0        0.4571    converters and out_swap
-Logic                               0.3        --        OpenROAD flow
-Bias                                0.5        --        in the DAC's row
+=================================== ========== =========== =================================
+Budget share                        Budget mW  tt mW       Rows
+=================================== ========== =========== =================================
+DCC                                 0.8        0.0229      corrector
+Doubler                             0.5        0.0192      doubler
+Ring                                2.0        0.1451      stages, banks, DAC, injector
+bbpd with its two stage copies      0.5        0.0105      detector path (no copies built)
+Two div4                            0.4        0.0052      reference div4 and ring divider
+Eight cml2cmos                      2.0        0.4571      converters and out_swap
+Logic                               0.3        --          OpenROAD flow
+Bias                                0.5        --          in the DAC's row
 **Analog, logic left out**          **6.7**    **0.6600**
-=================================== ========== ========= =================================
+=================================== ========== =========== =================================
 
 Every group draws a tenth of its share or less, except the converters with the output
 swap at 23% of theirs. There is no separate bias block, because the ring DAC's
