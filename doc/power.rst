@@ -8,10 +8,11 @@
 
 The analog top draws 0.660 mW from vdd at tt over the loop bench's reference cycles of
 the 1.2 GHz input with 60% duty, where the ring runs at 4.8 GHz and every output drives
-its lane load (``make power-split CORNER=tt``, section 1.1). Seven tenths of it goes to the eight CML-to-CMOS converters and the
-output swap, and a fifth to the ring, whose stages run on vtop from the ring DAC. Every
-figure below comes from the schematic (hand-written SPICE on the kit's BSIM-CMG models,
-with junction areas and estimated wire loads).
+its lane load (``make power-split CORNER=tt``, section 1.1). Seven tenths of it goes to
+the eight CML-to-CMOS converters and the output swap, and a fifth to the ring, whose
+stages run on vtop from the ring DAC. Every figure below comes from the schematic
+(hand-written SPICE on the kit's BSIM-CMG models, with junction areas and estimated wire
+loads).
 
 1.1 Power by block
 ==================
@@ -25,7 +26,7 @@ its source over the ten judged input cycles, and what no block takes stays on th
 own vdd as the rest of the top. The blocks must sum to the single-supply figure within
 1%, or the run fails. Both runs kept their count with no output swap and read a
 peak-to-peak time-interval error of 1.944 ps, and the single supply read 0.660 mW, as
-the loop bench read them in the clean-clone CI run of this revision.
+the loop bench read them in the last clean-clone CI run.
 
 The table gives the power of each block from ``make power-split CORNER=tt`` on this
 revision (hand run in ``build/runs/power_split_tt``, 9.43 CPU minutes and 28.2 million
