@@ -329,11 +329,26 @@ point, so the comparison over the 24 cycles after the step misses.
 7. Power by block
 =================
 
-The table splits the analog power of the 1.2 GHz reference cycles at tt by block.
+The analog power is measured over the loop bench's reference cycles of the 1.2 GHz
+input at tt, where the ring runs at 4.8 GHz. The figures come from ``make power-split CORNER=tt`` (hand run, schematic), which runs
+the loop bench's reference-cycle deck with every block on a supply of its own. The
+blocks sum to the single-supply figure of 0.660 mW within 0.001%, as the loop bench read
+it in CI. The ring's stages run on vtop, so the ring's current reads on the DAC's row.
+The lane loads sit on a supply of their own and are left out. The power document gives
+every instance. The table gives each block against its budget in the plan.
 
-.. power table: filled from make power-split
-
-pending
+====================================== ========= =======
+Block                                  Budget mW tt mW
+====================================== ========= =======
+Corrector (skew, detector, comparator) 0.8       0.0229
+Doubler                                0.5       0.0192
+Ring (stages, banks, DAC, injector)    2.0       0.1451
+Detector path (bb_gate, comparators)   0.5       0.0105
+Reference and ring div4                0.4       0.0052
+Converters, dummies and out_swap       2.0       0.4571
+Logic (stock flow, typical corner)     0.3       pending
+Analog total                           6.7       0.6600
+====================================== ========= =======
 
 8. Duty-cycle corrector
 =======================
