@@ -4,6 +4,7 @@
 
 import dataclasses
 import importlib.util
+import math
 import re
 import sys
 import threading
@@ -194,6 +195,46 @@ def model_band_fields(points, fit):
     step = [float(bowed(low[b + 1], high[b + 1], bow, middle) / bowed(low[b], high[b], bow, middle) - 1)
             for b in range(tuning.BANDS - 1)]
     return {"band_low_hz": low, "band_high_hz": high, "dac_bow": bow, "band_step": step}
+
+
+def known_band_fields(low, high, bow, points):
+    """The model's band fields with every band that points hold at both DAC ends put in.
+
+    low, high and bow are the fields to start from. A band run at DAC 0 and 1023 takes
+    those two ends, the bow is refit over the codes run inside such bands (the start's
+    bow where none is), and band_step is the law's step at DAC mid-scale. Returns {}
+    where no band was run at both ends.
+    """
+    rows = [(int(b), int(d), float(f)) for b, d, f in points]
+    ends = {}
+    for band, dac, f in rows:
+        if not (math.isfinite(f) and f > 0):
+            raise CharacteriseError(f"tuning point ({band}, {dac}) has no usable frequency")
+        if dac in (0, tuning.DAC_TOP):
+            ends.setdefault(band, {})[dac] = f
+    bands = sorted(band for band, known in ends.items() if len(known) == 2)
+    if not bands:
+        return {}
+    low, high = [float(v) for v in low], [float(v) for v in high]
+    for band in bands:
+        low[band], high[band] = ends[band][0], ends[band][tuning.DAC_TOP]
+    if any(not 0 < l < h for l, h in zip(low, high)):
+        raise CharacteriseError("a band's top end is not above its bottom end")
+
+    # bow over the codes inside the measured bands
+    weights, residuals = [], []
+    for band, dac, f in rows:
+        if band in bands and 0 < dac < tuning.DAC_TOP:
+            x = dac / tuning.DAC_TOP
+            span = high[band] - low[band]
+            weights.append(span * x * (1 - x))
+            residuals.append(f - low[band] - span * x)
+    bow = float(np.dot(weights, residuals) / np.dot(weights, weights)) if weights else float(bow)
+    middle = tuning.DAC_TOP // 2 + 1
+    step = [float(bowed(low[b + 1], high[b + 1], bow, middle) / bowed(low[b], high[b], bow, middle) - 1)
+            for b in range(tuning.BANDS - 1)]
+    return {"band_low_hz": low, "band_high_hz": high, "dac_bow": bow, "band_step": step,
+            "band_points": [[b, d, f] for b, d, f in sorted(rows) if b in bands]}
 
 
 # ----------------------------------------------------------------------------
@@ -558,6 +599,24 @@ def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in
             "through the measured bands and the span g a line in the band")
         sources["dac_bow"] = f"{where}: least-squares fit of the points inside the DAC range"
         sources["band_step"] = f"{where}: band law at DAC 512"
+
+    # The typed band ends come from hand runs of an earlier ring, so a band that the
+    # calling bench ran at both DAC ends takes its own ends and bow. Without them the
+    # model's ring ran 3% slow of the transistor ring at the same codes.
+    if known and "tuning" not in parts:
+        from model.params import Params
+        typed = Params.typed(corner.name.split("_")[0])
+        fields = known_band_fields(typed.band_low_hz, typed.band_high_hz, typed.dac_bow,
+                                   [(p.band, p.dac, p.ghz * 1e9) for p in known.values()])
+        if fields:
+            measured.update(fields)
+            listed = ", ".join(f"({b}, {d})" for b, d, _ in fields["band_points"])
+            sources["band_points"] = f"{where}: tuning deck of the calling bench at (band, dac) {listed}"
+            sources["band_low_hz"] = sources["band_high_hz"] = (
+                f"{where}: the calling bench's tuning deck at both DAC ends of band(s) "
+                f"{', '.join(sorted({str(b) for b, _, _ in fields['band_points']}))}; the other bands typed")
+            sources["dac_bow"] = f"{where}: least-squares fit of the codes run inside those bands"
+            sources["band_step"] = f"{where}: band law at DAC 512"
 
     # the curve beside the latency and bias runs
     def curve():

@@ -86,6 +86,69 @@ def test_model_band_fields_from_the_law():
     assert fields["band_step"][5] == pytest.approx(made_up(6, 512) / made_up(5, 512) - 1, rel=1e-6)
 
 
+def known_ring(bow=0.04, stale=0.97):
+    """Typed ends 3% slow of a made-up ring, and that ring's band 13 run at both ends and two codes."""
+    low = [stale * made_up(b, 0) for b in range(32)]
+    high = [stale * made_up(b, 1023) for b in range(32)]
+    ends = (made_up(13, 0), made_up(13, 1023))
+    inside = [(13, d, float(ch.bowed(*ends, bow, d))) for d in (467, 478)]
+    points = [(13, 0, ends[0]), (13, 1023, ends[1]), (14, 512, made_up(14, 512))] + inside
+    return low, high, points
+
+
+def test_known_band_takes_its_own_ends_and_bow():
+    low, high, points = known_ring()
+    fields = ch.known_band_fields(low, high, 0.07, points)
+    assert fields["band_low_hz"][13] == points[0][2]
+    assert fields["band_high_hz"][13] == points[1][2]
+    assert fields["dac_bow"] == pytest.approx(0.04, rel=1e-9)
+    assert float(ch.bowed(fields["band_low_hz"][13], fields["band_high_hz"][13], fields["dac_bow"], 467)) == \
+        pytest.approx(points[3][2], rel=1e-12)
+    # the other bands keep their start, and the line point of band 14 is no band end
+    assert fields["band_low_hz"][14] == low[14] and fields["band_high_hz"][12] == high[12]
+    assert [p[:2] for p in fields["band_points"]] == [[13, 0], [13, 467], [13, 478], [13, 1023]]
+    middle = 512
+    assert fields["band_step"][13] == pytest.approx(
+        float(ch.bowed(low[14], high[14], 0.04, middle) / ch.bowed(*[p[2] for p in points[:2]], 0.04, middle)) - 1,
+        rel=1e-9)
+
+
+def test_known_band_needs_both_ends_and_clean_figures():
+    low, high, points = known_ring()
+    assert ch.known_band_fields(low, high, 0.07, [points[0], points[2], points[3]]) == {}
+    # with no code inside the band the start's bow holds
+    assert ch.known_band_fields(low, high, 0.07, points[:2])["dac_bow"] == 0.07
+    for bad in (float("nan"), 0.0, -1e9):
+        with pytest.raises(ch.CharacteriseError):
+            ch.known_band_fields(low, high, 0.07, points[:3] + [(13, 467, bad)])
+    with pytest.raises(ch.CharacteriseError):
+        ch.known_band_fields(low, high, 0.07, [(13, 0, 3e9), (13, 1023, 2.9e9)])
+
+
+def test_tuning_runs_of_the_calling_bench_set_the_model_band(tmp_path):
+    from ilcm import spice, tuning
+    from model.params import Params
+
+    typed = Params.typed("tt")
+    corner = spice.Corner(name="tt", vdd=0.7, temp=25.0, rfac=1.0, cfac=1.0, wire=1.0,
+                          header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", folder=tmp_path)
+    ghz = {(13, 0): 2.99625, (13, 1023): 3.43265, (13, 467): 3.19990, (14, 512): 3.33923}
+    known = {key: tuning.Point(key[0], key[1], value, 0.42, 0.0) for key, value in ghz.items()}
+    lines = ([f'.include "{corner.header}"'], [f'.include "{corner.netlist}"'])
+    measured = ch.measurements(*lines, corner, tmp_path / "charac", parts=(), known=known, log=lambda *a, **k: None)
+    assert measured["band_low_hz"][13] == pytest.approx(2.99625e9, rel=1e-12)
+    assert measured["band_high_hz"][13] == pytest.approx(3.43265e9, rel=1e-12)
+    params = ch.to_params(Params, "tt", measured)
+    assert params.f_free_hz(13, 467) == pytest.approx(3.19990e9, rel=1e-9)
+    # the typed ends ran the same code 3% slow
+    assert typed.f_free_hz(13, 467) < 0.975 * 3.19990e9
+    assert params.band_low_hz[12] == typed.band_low_hz[12]
+    assert "calling bench" in params.sources["band_low_hz"]
+    # a bench that runs the tuning part fits the whole law instead
+    without = ch.measurements(*lines, corner, tmp_path / "charac", parts=(), log=lambda *a, **k: None)
+    assert "band_low_hz" not in without
+
+
 def test_band_law_needs_points_that_fix_it():
     with pytest.raises(ch.CharacteriseError):
         ch.fit_band_law(synthetic()[:3])
