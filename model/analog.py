@@ -46,10 +46,11 @@ class Analog:
     ring_phase is the ring's phase against four times the input at the first ck_ref4
     edge, in ring cycles. The ring starts with its bias settled at the codes of the
     first step, so a run from power-up must hold ring_en low first. The seed sets the
-    ring divider's start phase and the comparators' noise.
+    comparators' noise and, unless divider_phase gives it, the ring divider's start:
+    ring cycles from the start to the first ck_ring4 edge, 0 to 4.
     """
 
-    def __init__(self, params, f_in_hz, duty=0.5, ring_phase=0.0, seed=1):
+    def __init__(self, params, f_in_hz, duty=0.5, ring_phase=0.0, seed=1, divider_phase=None):
         self.params = params
         self.curves = {}
         self.random = random.Random(seed)
@@ -65,7 +66,13 @@ class Analog:
         self.f_start = None
         self.bias_on_s = -math.inf
         self.ring_was_on = True
-        self.next_edge = self.theta + 4.0 * (1.0 - self.random.random())
+        drawn = 4.0 * (1.0 - self.random.random())
+        if divider_phase is not None:
+            if isinstance(divider_phase, bool) or not isinstance(divider_phase, (int, float)) \
+                    or not 0.0 <= divider_phase < 4.0:
+                raise ParamsError(f"divider phase {divider_phase!r} outside 0 to 4 ring cycles")
+            drawn = float(divider_phase)
+        self.next_edge = self.theta + drawn
         self.delayed = collections.deque()
 
         # detectors
@@ -109,14 +116,22 @@ class Analog:
         self.curve, self.threshold = self.curves[key]
         self.lock_point = self.curve.zero
 
-    def set_input(self, f_in_hz=None, duty=None, phase_step_s=0.0):
-        """Change the input from the next ck_ref4 period; a positive step delays it."""
+    def set_input(self, f_in_hz=None, duty=None, phase_step_s=0.0, from_slot=1):
+        """Change the input from the next ck_ref4 period; a positive step delays it.
+
+        The step moves the pulses of that period from slot from_slot on (1 to 7), and
+        every later one, since slot 0 is the ck_ref4 edge that starts the period.
+        """
         f_in = self.f_in if f_in_hz is None else self._frequency(f_in_hz)
         new_duty = self.duty if duty is None else self._duty(duty)
         step_s = float(phase_step_s)
+        if isinstance(from_slot, bool) or not isinstance(from_slot, int) or not 1 <= from_slot <= 7:
+            raise ParamsError(f"a step moves the pulses from slot 1 to 7, not {from_slot!r}")
         if self.pending is not None:
             step_s += self.pending[2]
-        self.pending = (f_in, new_duty, step_s)
+            if self.pending[2] and self.pending[3] != from_slot:
+                raise ParamsError("two steps from different slots in one period")
+        self.pending = (f_in, new_duty, step_s, from_slot)
 
     @property
     def phi(self):
@@ -144,9 +159,9 @@ class Analog:
     def step(self, t_s, codes):
         p = self.params
         codes = self._codes(codes)
-        step_s = 0.0
+        step_s, from_slot = 0.0, 1
         if self.pending is not None:
-            self.f_in, self.duty, step_s = self.pending
+            self.f_in, self.duty, step_s, from_slot = self.pending
             self.pending = None
             self._use_curve()
         if self.time is None:
@@ -161,8 +176,8 @@ class Analog:
         # slot times from the ck_ref4 edge, which slot 0 shares
         times = []
         for j in range(4):
-            times.append(j * period_in + (step_s if j else 0.0))
-            times.append((j + duty_ck) * period_in + p.doubler_skew_s + step_s)
+            times.append(j * period_in + (step_s if 2 * j >= from_slot else 0.0))
+            times.append((j + duty_ck) * period_in + p.doubler_skew_s + (step_s if 2 * j + 1 >= from_slot else 0.0))
         period = 4.0 * period_in + step_s
         times.append(period)
         if step_s and any(b <= a for a, b in zip(times, times[1:])):

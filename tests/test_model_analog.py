@@ -161,6 +161,57 @@ def test_phase_step_lengthens_its_period_and_relocks():
     assert abs(swapped[-1].phase_error_s) < 1e-12
 
 
+def test_step_from_a_later_slot_leaves_the_earlier_pulses():
+    params = quiet()
+    dac, _ = code_for(params, 0.0)
+    f_ring = params.f_free_hz(21, dac) / (1 + params.zero_correction_pct / 100)
+    errors = {}
+    for slot in (None, 1, 5):
+        analog = Analog(params, F_IN, ring_phase=0.1)
+        run(analog, 2, dac=dac, inj_en=0)
+        if slot:
+            analog.set_input(phase_step_s=100e-12, from_slot=slot)
+        errors[slot] = run(analog, 1, dac=dac, inj_en=0)[0].cycle_errors_s
+    # a free ring meets a delayed rising edge 100 ps of its own further on
+    period = 1 / (4 * F_IN)
+    moved = 100e-12 * f_ring * period
+
+    def shift(a, b):
+        return (b - a + period / 2) % period - period / 2
+
+    assert moved == pytest.approx(100e-12, rel=0.01)
+    assert errors[5][:3] == pytest.approx(errors[None][:3], abs=1e-15)
+    assert shift(errors[None][3], errors[5][3]) == pytest.approx(moved, abs=1e-15)
+    assert errors[1][0] == pytest.approx(errors[None][0], abs=1e-15)
+    assert [shift(a, b) for a, b in zip(errors[None][1:], errors[1][1:])] == pytest.approx([moved] * 3, abs=1e-15)
+
+
+def test_step_slot_out_of_the_period_fails():
+    analog = Analog(quiet(), F_IN)
+    for slot in (0, 8, True, 2.0):
+        with pytest.raises(ParamsError):
+            analog.set_input(phase_step_s=100e-12, from_slot=slot)
+    analog.set_input(phase_step_s=50e-12, from_slot=3)
+    with pytest.raises(ParamsError):
+        analog.set_input(phase_step_s=50e-12, from_slot=5)
+
+
+def test_divider_phase_places_the_first_ring4_edge():
+    params = quiet()
+    dac, _ = code_for(params, 0.002)
+    f_ring = params.f_free_hz(21, dac) / (1 + params.zero_correction_pct / 100)
+    first = {}
+    for divider in (0.0, 1.0, 2.5):
+        analog = Analog(params, F_IN, ring_phase=0.1, divider_phase=divider)
+        first[divider] = run(analog, 1, dac=dac, inj_en=0)[0].ring4_edges[0]
+    assert first[0.0] == pytest.approx(0.0, abs=1e-15)
+    assert first[1.0] == pytest.approx(1 / f_ring, rel=1e-9)
+    assert first[2.5] == pytest.approx(2.5 / f_ring, rel=1e-9)
+    for divider in (-0.1, 4.0, float("nan"), True):
+        with pytest.raises(ParamsError):
+            Analog(params, F_IN, divider_phase=divider)
+
+
 # ----------------------------------------------------------------------------
 # Ring DAC and bias
 # ----------------------------------------------------------------------------
