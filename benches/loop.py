@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ilcm import measure, price, spice, tuning  # noqa: E402
+from ilcm import injection, measure, price, spice, tuning  # noqa: E402
 from ilcm.characterise import characterise  # noqa: E402
 from ilcm.top import SHUNTS, run_top, top_deck  # noqa: E402
 from ilcm.cosim import build_cosim, logic_include  # noqa: E402
@@ -436,13 +436,20 @@ def jitter_figure(results):
 def step_response(inputs, ring4, step_at, period, before=MODEL_BEFORE, after=MODEL_CYCLES):
     """Ring phase against each input rising edge after the step, less its mean over the edges before (s)."""
     inputs = np.asarray(inputs, dtype=float)
-    earlier = inputs[inputs < step_at][-before:]
     later = inputs[inputs >= step_at][:after]
-    if earlier.size < before or later.size < after:
-        raise measure.MeasureError(f"{earlier.size} input edges before the step and {later.size} after, "
-                                   f"need {before} and {after}")
-    settled = circular_mean(measure.phase(earlier, ring4, period), period)
+    if later.size < after:
+        raise measure.MeasureError(f"{later.size} input edges after the step, need {after}")
+    settled = ring_before(inputs, ring4, step_at, period, before)
     return np.array([wrap(value - settled, period) for value in measure.phase(later, ring4, period)])
+
+
+def ring_before(inputs, ring4, step_at, period, before=MODEL_BEFORE):
+    """Mean ring phase against the input rising edges ahead of the step (s)."""
+    inputs = np.asarray(inputs, dtype=float)
+    earlier = inputs[inputs < step_at][-before:]
+    if earlier.size < before:
+        raise measure.MeasureError(f"{earlier.size} input edges before the step, need {before}")
+    return circular_mean(measure.phase(earlier, ring4, period), period)
 
 
 def model_error(transistor, model, step):
@@ -477,46 +484,98 @@ def model_codes(wave, times, vdd, band, dcc):
              "out_swap": int(levels["out_swap"][k])} for k in range(len(times))]
 
 
-def model_run(params, case, wave, vdd, band, dcc, start_error):
-    """The model through the whole loop's run and its step, on the transistor run's input edges.
+@dataclass
+class Grid:
+    """The transistor run's ck_ref4 periods, in input crossings (rises and falls in time order)."""
+    crossings: np.ndarray
+    zero: int           # a crossing that starts a period skipping slot 3, the last before the step
+    delay: float        # slot-0 pulse centre less its crossing (s)
+    falls: bool         # slot 0 follows a falling input edge
 
-    The model moves an input step from the falling edge of the ck_ref4 period in which
-    it is set, while the transistor run moves every edge that starts at the step time
-    or later. Where the first edge moved is a rising one, the model's ck_ref4 edges are
-    laid on the input's falling edges, with the duty and the corrector code mirrored,
-    so that both runs move the same first pulse, and the skipped pulses then lie one
-    pulse from the transistor run's. Every fourth edge of that kind is a
-    ck_ref4 edge, the one before the step starting the period in which it is set. The
-    ring starts start_error (share of a ring cycle) from the model's lock point, as the
-    transistor ring starts from its settled phase. Returns the model's ck_ring4 edges.
+
+def strobe_grid(wave, vdd, before):
+    """The ck_ref4 periods of the transistor run, read from the pulses that bb_gate skipped.
+
+    bb_gate skips slot 3 of one period and slot 4 of the next, so a skip that another
+    follows nine crossings later is a slot 3, and its period starts three crossings
+    earlier. Each pulse belongs to the last input crossing ahead of it.
+    """
+    t = wave["time"]
+    rises = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
+    falls = measure.crossings(t, wave["v(src)"], vdd / 2, "fall")
+    crossings = np.sort(np.concatenate([rises, falls]))
+    centres = injection.pulse_centres(wave, vdd)
+    source = np.searchsorted(crossings, centres) - 1
+    if centres.size < 32 or source[0] < 0 or np.any(np.diff(source) < 1):
+        raise measure.MeasureError(f"{centres.size} injection pulses do not pair with the input crossings")
+
+    # skipped slots ahead of the step
+    skipped = np.setdiff1d(np.arange(source[0], source[-1]), source)
+    skipped = skipped[crossings[skipped] < before]
+    threes = skipped[:-1][np.diff(skipped) == 9]
+    if threes.size == 0:
+        raise measure.MeasureError("no skipped pulse ahead of the step shows bb_gate's slot 3")
+    zero = int(threes[-1] - 3)
+    slot_zero = np.isin(source, np.arange(zero % 8, crossings.size, 8))
+    delay = float(np.median(centres[slot_zero] - crossings[source[slot_zero]]))
+    return Grid(crossings, zero, delay, bool(np.isin(crossings[zero], falls)))
+
+
+def model_run(params, case, wave, vdd, band, dcc, start_error):
+    """The model through the whole loop's run and its step, on the transistor run's ck_ref4 periods.
+
+    The model's periods start at the transistor run's slot-0 pulses and skip the same
+    slots, and the step moves the model's pulses from the first one that follows a moved
+    input crossing. Where slot 0 follows a falling edge, the model's input duty is
+    mirrored so that its corrected duty is one less the corrected duty of the rising
+    edges (the comparison does not use dcc_cmp). The ring starts start_error (share of
+    a ring cycle) from the model's lock point, as the transistor ring starts from its
+    settled phase, and the ring divider is set so that ck_ring4 stands at the transistor
+    run's phase ahead of the step. Both runs then read their rings at the same instants.
+    Returns the model's ck_ring4 edges.
     """
     from model.analog import Analog
     from model.phase_map import Curve
 
-    t = wave["time"]
-    rises = measure.crossings(t, wave["v(src)"], vdd / 2, "rise")
-    falls = measure.crossings(t, wave["v(src)"], vdd / 2, "fall")
-    last_rise = rises[rises < moved_from(case)][-1]
-    rise_first = falls[falls > last_rise][0] < moved_from(case)
-    duty, code = case.duty, dcc
-    edges = rises
-    if rise_first:
-        edges = falls
-        duty = 1 - case.duty
-        code = int(np.clip(round(2 * params.dcc_centre_code - dcc), 0, 511))
-    last = int(np.flatnonzero(edges < moved_from(case))[-1])
-    refs = edges[last % 4::4]
-    refs = refs[refs < t[-1] - 4 * case.period]
+    grid = strobe_grid(wave, vdd, moved_from(case))
+    moved = int(np.flatnonzero(grid.crossings >= moved_from(case))[0])
+    duty = case.duty
+    if grid.falls:
+        duty = 1 - case.duty - 2 * (dcc - params.dcc_centre_code) * params.dcc_step_s * case.f_in
+    starts = np.arange(grid.zero % 8, grid.crossings.size, 8)
+    refs = grid.crossings[starts] + grid.delay
+    keep = refs < wave["time"][-1] - 4 * case.period
+    starts, refs = starts[keep], refs[keep]
+    codes = model_codes(wave, refs + 0.05 * case.period, vdd, band, dcc)
 
-    analog = Analog(params, case.f_in, duty=duty, seed=1, ring_phase=Curve.of(params).zero + start_error / 100)
-    ring4, now = [], refs[0]
-    for codes, ref in zip(model_codes(wave, refs + 0.05 * case.period, vdd, band, code), refs):
-        if ref == edges[last]:
-            analog.set_input(phase_step_s=STEP_S)
-        sense = analog.step(now, codes)
-        ring4 += list(sense.ring4_edges)
-        now += sense.period_s
-    return np.array(ring4)
+    # an even count of clocked periods ahead of the slot-3 period
+    ahead = int(np.flatnonzero(starts == grid.zero)[0])
+    if sum(c["bb_sel"] for c in codes[:ahead]) % 2:
+        cut = [c["bb_sel"] for c in codes].index(1) + 1
+        starts, refs, codes = starts[cut:], refs[cut:], codes[cut:]
+    stepped = int(np.flatnonzero(starts <= moved)[-1])
+    slot = int(moved - starts[stepped])
+
+    def ring4(divider):
+        analog = Analog(params, case.f_in, duty=duty, seed=1, divider_phase=divider,
+                        ring_phase=Curve.of(params).zero + start_error / 100)
+        edges, now = [], refs[0]
+        for k, period_codes in enumerate(codes):
+            if k == stepped:
+                analog.set_input(phase_step_s=STEP_S, from_slot=slot)
+            sense = analog.step(now, period_codes)
+            edges += list(sense.ring4_edges)
+            now += sense.period_s
+        return np.array(edges)
+
+    # the divider that puts ck_ring4 at the transistor run's phase
+    inputs = measure.crossings(wave["time"], wave["v(src)"], vdd / 2, "rise")
+    step_at = inputs[inputs >= moved_from(case)][0]
+    transistor = measure.crossings(wave["time"], wave["v(ck_ring4)"], vdd / 2, "rise")
+    first = ring4(0.0)
+    late = (ring_before(inputs, transistor, step_at, case.period)
+            - ring_before(inputs, first, step_at, case.period)) % case.period
+    return ring4(float(late * 4 * case.f_in % 4.0))
 
 
 def model_comparison(params, case, path, vdd, band, dcc, start_error):

@@ -404,3 +404,72 @@ def test_sign_runs_at_two_lock_points_share_one():
         pytest.approx(34e-12)
     assert loop.same_lock_point({"slow": slow, "fast": {"settled": 190e-12, "polarity": 0}}, period) == \
         pytest.approx(90e-12)
+
+
+# ----------------------------------------------------------------------------
+# Model on the whole loop's step
+# ----------------------------------------------------------------------------
+
+PULSE_DELAY = 300e-12
+GATE_ZERO = 5                # input crossing that starts a period skipping slot 3
+
+
+def gated_wave(case, ring4_delay, dac=0, pulses=True, doubled=False):
+    """A whole-loop run at 2 ps steps whose pulses follow every input crossing after injection.
+
+    bb_gate skips slots 3 and 12 of sixteen counted from crossing GATE_ZERO, and
+    ck_ring4 holds ring4_delay against the input throughout.
+    """
+    time = np.arange(0, case.t_stop, 2e-12)
+    shift = np.where(time >= case.t_step, loop.STEP_S, 0.0)
+    wave = {"time": time, "v(src)": square(time - shift, case.period, 0.2e-9, case.duty)}
+    rises = loop.measure.crossings(time, wave["v(src)"], VDD / 2, "rise")
+    falls = loop.measure.crossings(time, wave["v(src)"], VDD / 2, "fall")
+    crossings = np.sort(np.concatenate([rises, falls]))
+    pulse = np.zeros_like(time)
+    for index, at in enumerate(crossings):
+        if at < case.t_inject or ((index - GATE_ZERO) % 16 in (3, 12)):
+            continue
+        for centre in (at + PULSE_DELAY, at + PULSE_DELAY + 100e-12)[:1 + doubled]:
+            pulse[np.abs(time - centre) < 20e-12] = VDD
+    wave["v(xtop.pulse)"] = pulse if pulses else np.zeros_like(time)
+    wave["v(ck_ring4)"] = square(time - shift, case.period, 0.2e-9 + ring4_delay)
+    wave["v(inj_en)"] = np.where(time > case.t_inject, VDD, 0.0)
+    wave["v(out_swap)"] = np.zeros_like(time)
+    for k in range(10):
+        wave[f"v(dac{k})"] = np.full_like(time, VDD * ((dac >> k) & 1))
+    return wave, crossings, falls
+
+
+def test_strobe_grid_reads_the_skipped_slots():
+    case = loop.CASES[0]
+    wave, crossings, falls = gated_wave(case, 0.5e-9)
+    before = loop.moved_from(case)
+    grid = loop.strobe_grid(wave, VDD, before)
+    starts = [j for j in range(GATE_ZERO, crossings.size, 16) if j + 12 < crossings.size and crossings[j + 12] < before]
+    assert grid.zero == starts[-1]
+    assert grid.delay == pytest.approx(PULSE_DELAY, abs=2e-12)
+    assert grid.falls == bool(np.isin(crossings[GATE_ZERO], falls))
+    with pytest.raises(MeasureError):
+        loop.strobe_grid(gated_wave(case, 0.5e-9, pulses=False)[0], VDD, before)
+    with pytest.raises(MeasureError):
+        loop.strobe_grid(gated_wave(case, 0.5e-9, doubled=True)[0], VDD, before)
+
+
+def test_model_reads_its_ring_where_the_transistor_run_does():
+    from model.params import Params
+
+    case = loop.CASES[0]
+    params = Params.typed("tt")
+    aim = 4 * case.f_in * (1 + params.zero_correction_pct / 100)
+    band, dac = min(((b, d) for b in range(32) for d in range(0, 1024, 4)),
+                    key=lambda key: abs(params.f_free_hz(*key) - aim))
+    dcc = round(params.dcc_centre_code + (0.5 - case.duty) / (params.dcc_step_s * case.f_in))
+    for delay in (0.2e-9, 0.9e-9):
+        wave, _, _ = gated_wave(case, delay, dac)
+        inputs = loop.measure.crossings(wave["time"], wave["v(src)"], VDD / 2, "rise")
+        step_at = inputs[inputs >= loop.moved_from(case)][0]
+        ring4 = loop.model_run(params, case, wave, VDD, band, dcc, 0.0)
+        transistor = loop.measure.crossings(wave["time"], wave["v(ck_ring4)"], VDD / 2, "rise")
+        assert loop.ring_before(inputs, ring4, step_at, case.period) == \
+            pytest.approx(loop.ring_before(inputs, transistor, step_at, case.period), abs=0.5e-12)
