@@ -232,7 +232,7 @@ Top band short at ss with doubled wire loads
    at the same point, so model_error_pct reads 779.50 at tt against 4.98 before. The
    clean-clone run of ``.ci/run`` on this revision reads 779.50, 773.14 and 722.77% at
    tt, ss and ff, with the same path at every corner, and locked 1 at ff, where the
-   62k reference read 0. Not mended.
+   62k reference read 0. Not mended here, and section 1.7 traces the model's part.
 
    The carry bench at ss (hand run, schematic) puts the ring phase kick of a one-LSB
    step at 0.249 ps (511 to 512) and 0.156 ps (255 to 256) in band 16, and 0.245 and
@@ -1022,6 +1022,61 @@ Model at the other lock point after the step at ff
    error in the measured curve decides the lock point. Not mended. A comparison of
    ck0 after out_swap, or a curve measured more densely near that zero, are the next
    steps.
+
+Model ring on the typed band law in the loop bench
+   The loop bench characterises the model's curve and DAC latency only, so its band
+   ends and bow kept the typed values, which come from ring bench hand runs of the ring
+   before the 52k DAC reference and the larger bank. At the codes that the transistor
+   run holds, the model's ring ran 3.2% slow at tt (3.099 GHz against 3.200 GHz on the
+   tuning deck at band 13, DAC 467), 2.9% at ss and 3.1% at ff, beyond the curve's slow
+   edge of -2.17%. It never locked, so its ck_ring4 phase walked about 40 ps an input
+   cycle through the whole run, and the response read against its mean over the eight
+   cycles before the step began at +132 ps. The characterisation now takes a band that
+   the calling bench ran at both DAC ends from those runs, with the bow fitted to the
+   codes run inside it, and the other bands keep the typed ends.
+
+   The comparison was mended at the same time. The model's ck_ref4 periods had been
+   laid from the step, which put its skipped pulses four pulses from the transistor
+   run's, its pulses at the input crossings rather than 0.26 to 0.49 ns later, and its
+   ck_ring4 divider on a seeded ring cycle (747 ps from the transistor run's at tt). The
+   periods are now read from the pulses that bb_gate skipped in the transistor run, the
+   step moves the model's pulses from the first one that follows a moved crossing, and
+   the model's divider is set so that its ck_ring4 stands where the transistor run's
+   stands before the step. The table gives model_error_pct recomputed from the
+   clean-clone CI run's waveforms (schematic against the model).
+
+   =======  ==================  ====================  ==========================
+   Corner   As run (typed law)  Band from the tuning  Band and aligned periods
+   =======  ==================  ====================  ==========================
+   tt       779.50%             157.55%               156.71%
+   ss       773.14%             158.61%               158.34%
+   ff       722.77%             44.93%                23.55%
+   =======  ==================  ====================  ==========================
+
+   With the band mended the model locks. At ff both rings move to the adjacent lock
+   point, the model's one to two input cycles later. At tt and ss the model's ring
+   returns to its old lock point while the transistor ring moves on, so the responses
+   differ by half a ring cycle. The 100 ps step is 0.32 ring cycles at 3.2 GHz and
+   lands close to the unstable point in both runs. The transistor ring's lead (pulse
+   centre against the rising crossing of stage 0's converter) starts 0.19, 0.99 and
+   3.68 ps past that point at tt, ss and ff and grows 2.5, 2.2 and 1.8 times a pulse,
+   while the model moves to the adjacent lock point only for steps of 101.06, 103.74
+   and 99.37 ps. The model's unstable point therefore lies 1.3 to 4.7 ps further from
+   its lock point than the transistor ring's.
+
+   The same leads read the transistor ring's correction directly, with the frame set
+   by the lock point before the step. Between leads of -0.224 and -0.19 ring cycles it
+   runs 0.002 to 0.011 cycles below the curve's straight line between its measured
+   points (+0.221 and -0.217 at tt), and from -0.16 on it lies within 0.005 of the
+   curve, at every corner. The model's pulse spacing does not explain the gap: with
+   the transistor run's own spacing put in, the figures read 157.15, 155.73 and
+   157.01%, and ff also returns. A smooth interpolation of the curve moves its unstable
+   zero by 0.2 to 1.4 ps and brings ff to 3.05% (periodic spline) or 5.57% (monotone
+   cubic), but leaves tt at 156.62 and 156.59% and ss at 158.57 and 158.75%. It is not
+   adopted, because it would change the curve under every model figure on the
+   evidence of one corner's transient. Not mended at tt and ss. A curve measured more
+   densely near its unstable zero is the next step, and it also settles how the curve
+   runs between its points.
 
 Band law missed its points with doubled wires at ss
    The model bench at ss with every wire load doubled stopped in its characterisation,

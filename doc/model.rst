@@ -48,6 +48,12 @@ ring bias after ring_en       bias deck from ring_en                           a
 corrector step                skew stage code search                           under 0.5 min
 ============================= ================================================ ===============
 
+The loop bench measures the curve and the DAC latency only. Its own tuning runs give
+the band that its whole loop runs in at both DAC ends and at codes inside, and that
+band takes those ends with the bow fitted to the codes inside, so the model's ring runs
+at the transistor ring's frequency at the codes of the comparison. The other bands keep
+their typed ends there.
+
 The detector's zero, offset and trim step and the duty comparator's offset and trim
 step are not measured on transistors yet. They keep the values of ``Params.typed``,
 which are typed from recorded runs of the present strobe detector, and each names its
@@ -111,8 +117,11 @@ a +100 or -100 ps input step until ck0's phase error against the input stays wit
 ps of its value before the step with no slip, worst of the three inputs. rj_ps is the random-jitter estimate of
 ``doc/random_jitter.rst``. The loop bench runs the model on its whole transistor loop's
 100 ps step, with the RTL's codes read from the transistor run, and prints
-model_error_pct, the largest difference between the two output phases over the 24 input
-cycles after the step, as a share of the step.
+model_error_pct, the largest difference between the two ring phases at ck_ring4 over the
+24 input cycles after the step, as a share of the step. The model's ck_ref4 periods are
+read from the pulses that bb_gate skipped in the transistor run, its step moves the
+pulses from the first one that follows a moved input crossing, and its ring divider is
+set so that ck_ring4 stands where the transistor run's stands before the step.
 
 1.5 Limits of the model
 =======================
@@ -127,4 +136,8 @@ The model applies each pulse's whole shift at the pulse, while the curve is read
 ring cycles after it. A 100 ps step leaves the ring about 0.32 ring cycles from its lock
 point, near the curve's unstable zero, so model_error_pct depends strongly on the
 curve there. The same transistor waveform compared with a curve measured in a separate
-run read 40.8% (loop bench, hand run at tt).
+run read 40.8% (loop bench, hand run at tt). In the clean-clone CI run the step left
+the transistor ring 0.2 to 3.7 ps past its unstable point, while the model's unstable
+point lies 1.3 to 4.7 ps further out (schematic against the model), because the
+straight lines between the curve's eight points run up to 0.011 ring cycles above the
+transistor ring's correction there.
