@@ -410,7 +410,7 @@ Row                                    Reason
                                        strobe detector's zero lies 0.5% or more slow there
 ``ilcm:spec:deterministic_jitter``     3.148 ps at ss, from the same detector offset
 ``ilcm:spec:model_agreement``          after the 100 ps step the transistor ring relocks at the adjacent
-                                       lock point while the model runs forward through one input period
+                                       lock point at tt and ss while the model returns to its old one
 ``ilcm:spec:quadrature``               the injected cycle at ss and the ring stages' own mismatch
 ``ilcm:spec:duty``                     3.671% at ss, from the injected cycle at ss
 ``ilcm:spec:drift``                    0.8283% at ss, where tracking holds the strobe detector's zero
