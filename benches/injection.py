@@ -105,6 +105,7 @@ class Tuned:
     scale: float = None
     first_pulse: float = None
     curve: tuple = None
+    runs: list = None           # (k, input delay, lead, correction) of each curve run
     shunt: float = None
 
     def detuning(self, point):
@@ -429,7 +430,8 @@ def phase_run(corner, tuned, k, count):
     centre = tuned.marker + delay - earliest_delay()
     drive = window_drive(tuned, max(10e-12, centre - case.period / 4), centre + case.period / 4)
     stop = centre + (0.25 + injection.READ_AT + injection.SHIFT_MOST) * case.ring_period
-    wave, _, delay = run_deck(corner, tuned, case, f"phase{k:02d}", f"injection phase {k} {case.name}", drive,
+    label = f"{k:02d}" if isinstance(k, int) else f"{k:05.2f}".replace(".", "p")
+    wave, _, delay = run_deck(corner, tuned, case, f"phase{label}", f"injection phase {k} {case.name}", drive,
                               stop, delay)
     lead, correction = injection.curve_point(tuned.reference, wave, corner.vdd, tuned.period)
     return k, delay, lead, correction, injection.pulse_centres(wave, corner.vdd)[0] - delay
@@ -448,6 +450,7 @@ def phase_curve(corner, cases, count, jobs):
             print(f"# {name} phase {k:2d}: input delay {delay * 1e12:7.2f} ps, lead {lead:+.4f} cycles "
                   f"({lead * period * 1e12:+6.2f} ps), correction {correction:+.4f} cycles "
                   f"({correction * period * 1e12:+6.2f} ps)", flush=True)
+        tuned.runs = [tuple(row[:4]) for row in rows]
         tuned.curve = injection.curve([row[2:4] for row in rows])
 
 

@@ -58,6 +58,7 @@ WHOLE_CASE     = "f0p8_d40"  # the whole loop's case in sign-off; ILCM_WHOLE_CAS
 MODEL_CYCLES   = 24          # input cycles after the step that are compared
 MODEL_BEFORE   = 8           # input cycles before the step that set each run's own phase
 MODEL_PARTS    = ("curve", "latency")
+MODEL_DENSE    = 3           # more curve runs around its unstable zero, where the step lands
 
 # The logic's co-simulation starts every output low at the operating point (d_cosim sets
 # its outputs to zero until the logic first runs), so ring_en is low there and the ring
@@ -613,7 +614,7 @@ def run_case(corner, case, whole):
                  for key, hz in table.items() if key in states}
         params = characterise([f'.include "{corner.header}"'], [f'.include "{corner.netlist}"'], corner,
                               work / "charac", parts=MODEL_PARTS, f_in_hz=case.f_in, known=known,
-                              run=f"loop bench at {corner.name}")
+                              run=f"loop bench at {corner.name}", dense=MODEL_DENSE)
         (work / "params.json").write_text(params.to_json())
     print(f"# {case.name} band {band} dac for 4 f_in {dac_target} dcc {dcc}; core state of tuning point "
           f"{nearest}: " + " ".join(f"{node.split('.')[-1]} {bias[node]:.4f} V" for node in DAC_BIAS_NODES),

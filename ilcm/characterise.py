@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from ilcm import measure, price, spice, tuning
+from ilcm import injection, measure, price, spice, tuning
 from ilcm.dcc_search import find_code
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -259,6 +259,33 @@ def curve_extremes(lead, correction):
 # ----------------------------------------------------------------------------
 # DAC latency
 # ----------------------------------------------------------------------------
+
+def falling_zero(runs, count):
+    """k of the curve run after which the correction falls through zero, the runs taken in delay order.
+
+    The run after the last is the first one, half a ring cycle on.
+    """
+    corrections = dict((int(k), correction) for k, _, _, correction in runs)
+    if sorted(corrections) != list(range(count)):
+        raise CharacteriseError(f"curve runs {sorted(corrections)} are not runs 0 to {count - 1}")
+    for k in range(count):
+        if corrections[k] > 0 >= corrections[(k + 1) % count]:
+            return k
+    raise CharacteriseError("the curve's correction never falls through zero")
+
+
+def denser_curve(corner, bench, tuned, count, extra, log):
+    """extra more single-pulse runs evenly between the two curve runs that the falling zero lies between."""
+    k = falling_zero(tuned.runs, count)
+    rows = list(tuned.runs)
+    for j in range(1, extra + 1):
+        position, delay, lead, correction, _ = bench.phase_run(corner, tuned, k + j / (extra + 1), count)
+        log(f"curve run {position:.2f}: input delay {delay * 1e12:7.2f} ps, lead {lead:+.4f} cycles, "
+            f"correction {correction:+.4f} cycles")
+        rows.append((position, delay, lead, correction))
+    tuned.runs = rows
+    tuned.curve = injection.curve([row[2:4] for row in rows])
+
 
 def cycle_means(time, value, edges):
     """Mean of value over each period between successive edges, and the period centres."""
@@ -509,21 +536,22 @@ def parallel(tasks):
 
 
 def characterise(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in_hz=CURVE_HZ, log=print,
-                 run="this run", known=None):
+                 run="this run", known=None, dense=0):
     """Params of the model at the corner, measured on transistors through the corner's header and netlist.
 
     corner is the spice.Corner that the bench runs at. Fields that no run here gives keep
     the typed values of the corner, and so does a field whose part is left out of parts.
-    known maps (band, dac) to tuning points that the calling bench has already run.
+    known maps (band, dac) to tuning points that the calling bench has already run, and
+    dense adds that many curve runs around the curve's unstable zero.
     """
     from model.params import Params
 
-    measured = measurements(header_lines, netlist_lines, corner, workdir, parts, f_in_hz, log, run, known)
+    measured = measurements(header_lines, netlist_lines, corner, workdir, parts, f_in_hz, log, run, known, dense)
     return to_params(Params, corner.name, measured)
 
 
 def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in_hz=CURVE_HZ, log=print,
-                 run="this run", known=None):
+                 run="this run", known=None, dense=0):
     """{Params field: value} of every field that the chosen parts measure, with their sources.
 
     run names the bench run for the sources, for example "model bench at tt".
@@ -621,6 +649,8 @@ def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in
     # the curve beside the latency and bias runs
     def curve():
         bench.phase_curve(corner, [tuned], CURVE_PHASES, 1)
+        if dense:
+            denser_curve(corner, bench, tuned, CURVE_PHASES, dense, note)
         results["curve"] = bench.curve_figures(tuned)
 
     def latency():
@@ -647,6 +677,8 @@ def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in
         measured["zero_correction_pct"] = float(tuned.tuning_axis(0.0) * 100)
         measured["lock_range_pct"] = float((fast - slow) * 100)
         curve_runs = f"{where}: {CURVE_PHASES} single-pulse runs of the whole top at {f_in_hz / 1e9:.2f} GHz input"
+        if dense:
+            curve_runs += f", and {dense} more between the two that the unstable zero lies between"
         for name in ("prc_phase", "prc_shift", "prc_f_in_hz", "prc_high", "zero_correction_pct"):
             sources[name] = curve_runs
         sources["lock_range_pct"] = f"{curve_runs}, per-pulse map with one pulse in eight skipped"

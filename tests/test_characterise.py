@@ -337,3 +337,67 @@ def test_measured_fields_go_into_the_typed_params():
     assert found == Params("ss_wire_2", 2, 0.1)
     with pytest.raises(ch.CharacteriseError):
         ch.to_params(Params, "tt", {"no_such_field": 1})
+
+
+# ----------------------------------------------------------------------------
+# Curve runs around the unstable zero
+# ----------------------------------------------------------------------------
+
+# (k, input delay, lead, correction) of the 0.8 GHz curve runs of the loop bench at tt
+CURVE_RUNS_TT = [(0, -180.00e-12, -0.0916, -0.0408), (1, -160.47e-12, -0.0292, +0.0046),
+                 (2, -140.94e-12, +0.0332, +0.0603), (3, -121.41e-12, +0.0958, +0.1136),
+                 (4, -101.88e-12, +0.1583, +0.1318), (5, -82.34e-12, +0.2207, +0.0822),
+                 (6, -62.81e-12, -0.2168, -0.0062), (7, -43.28e-12, -0.1544, -0.0538)]
+
+
+def test_falling_zero_between_two_runs_and_across_the_last():
+    assert ch.falling_zero(CURVE_RUNS_TT, 8) == 5
+    # at ss the correction falls between the last run and the first, half a ring cycle on
+    turned = [(k, d, lead, c) for k, d, lead, c in CURVE_RUNS_TT[6:] + CURVE_RUNS_TT[:6]]
+    turned = [((k - 6) % 8, d, lead, c) for k, d, lead, c in turned]
+    assert ch.falling_zero(turned, 8) == 7
+    with pytest.raises(ch.CharacteriseError):
+        ch.falling_zero(CURVE_RUNS_TT[:7], 8)
+    with pytest.raises(ch.CharacteriseError):
+        ch.falling_zero([(k, d, lead, abs(c) + 0.01) for k, d, lead, c in CURVE_RUNS_TT], 8)
+
+
+def test_denser_curve_runs_between_the_two_runs_around_the_zero():
+    class Bench:
+        asked = []
+
+        def phase_run(self, corner, tuned, k, count):
+            self.asked.append(k)
+            lead = 0.2207 + (k - 5) * 0.0625
+            return k, -82.34e-12 + (k - 5) * 19.53e-12, (lead + 0.25) % 0.5 - 0.25, 0.0822 - (k - 5) * 0.09, 0.3e-9
+
+    class Tuned:
+        runs = list(CURVE_RUNS_TT)
+        curve = None
+
+    bench, tuned = Bench(), Tuned()
+    ch.denser_curve(None, bench, tuned, 8, 3, lambda text: None)
+    assert bench.asked == [5.25, 5.5, 5.75]
+    lead, correction = tuned.curve
+    assert len(lead) == 11 and len(tuned.runs) == 11
+    assert correction[np.argmin(np.abs(lead - 0.2363))] == pytest.approx(0.0822 - 0.0225, abs=1e-9)
+
+
+def test_a_curve_run_between_two_phases_has_its_own_name(monkeypatch):
+    bench = ch.load_bench("injection")
+    names = []
+
+    class Stop(Exception):
+        pass
+
+    def run_deck(corner, tuned, case, name, *args):
+        names.append(name)
+        raise Stop
+
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    monkeypatch.setattr(bench, "window_drive", lambda *args: "")
+    tuned = bench.Tuned(bench.CASES["0p8"], None, 13, marker=0.4e-9)
+    for k in (5, 5.5):
+        with pytest.raises(Stop):
+            bench.phase_run(None, tuned, k, 8)
+    assert names == ["phase05", "phase05p50"]
