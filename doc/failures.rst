@@ -1042,41 +1042,50 @@ Model ring on the typed band law in the loop bench
    periods are now read from the pulses that bb_gate skipped in the transistor run, the
    step moves the model's pulses from the first one that follows a moved crossing, and
    the model's divider is set so that its ck_ring4 stands where the transistor run's
-   stands before the step. The table gives model_error_pct recomputed from the
-   clean-clone CI run's waveforms (schematic against the model).
+   stands before the step.
 
-   =======  ==================  ====================  ==========================
-   Corner   As run (typed law)  Band from the tuning  Band and aligned periods
-   =======  ==================  ====================  ==========================
-   tt       779.50%             157.55%               156.71%
-   ss       773.14%             158.61%               158.34%
-   ff       722.77%             44.93%                23.55%
-   =======  ==================  ====================  ==========================
+   With the band mended the model locks, and the step lands close to the unstable
+   point of both runs (0.32 ring cycles at 3.2 GHz). At ff the straight lines between
+   the curve's eight points ran up to 0.008 ring cycles above three more single-pulse
+   runs between the two points around the unstable zero (hand runs on the clean-clone
+   CI run's own curve decks at the quarter steps, schematic), which moved that zero
+   1.8 ps nearer the lock point. At tt those runs lie within 0.0023 above the straight
+   line, and at ss within 0.003 below it. The loop bench now adds those three runs to
+   the curve of its model. The table gives model_error_pct recomputed from the
+   clean-clone CI run's waveforms (schematic against the model), each column with the
+   mends to its left.
 
-   With the band mended the model locks. At ff both rings move to the adjacent lock
-   point, the model's one to two input cycles later. At tt and ss the model's ring
-   returns to its old lock point while the transistor ring moves on, so the responses
-   differ by half a ring cycle. The 100 ps step is 0.32 ring cycles at 3.2 GHz and
-   lands close to the unstable point in both runs. The transistor ring's lead (pulse
-   centre against the rising crossing of stage 0's converter) starts 0.19, 0.99 and
-   3.68 ps past that point at tt, ss and ff and grows 2.5, 2.2 and 1.8 times a pulse,
-   while the model moves to the adjacent lock point only for steps of 101.06, 103.74
-   and 99.37 ps. The model's unstable point therefore lies 1.3 to 4.7 ps further from
-   its lock point than the transistor ring's.
+   =======  ==================  ====================  ================  ===============
+   Corner   As run (typed law)  Band from the tuning  Aligned periods   Eleven-point
+                                                                        curve
+   =======  ==================  ====================  ================  ===============
+   tt       779.50%             157.55%               156.71%           156.71%
+   ss       773.14%             158.61%               158.34%           158.34%
+   ff       722.77%             44.93%                23.55%            1.60%
+   =======  ==================  ====================  ================  ===============
 
-   The same leads read the transistor ring's correction directly, with the frame set
-   by the lock point before the step. Between leads of -0.224 and -0.19 ring cycles it
-   runs 0.002 to 0.011 cycles below the curve's straight line between its measured
-   points (+0.221 and -0.217 at tt), and from -0.16 on it lies within 0.005 of the
-   curve, at every corner. The model's pulse spacing does not explain the gap: with
-   the transistor run's own spacing put in, the figures read 157.15, 155.73 and
-   157.01%, and ff also returns. A smooth interpolation of the curve moves its unstable
-   zero by 0.2 to 1.4 ps and brings ff to 3.05% (periodic spline) or 5.57% (monotone
-   cubic), but leaves tt at 156.62 and 156.59% and ss at 158.57 and 158.75%. It is not
-   adopted, because it would change the curve under every model figure on the
-   evidence of one corner's transient. Not mended at tt and ss. A curve measured more
-   densely near its unstable zero is the next step, and it also settles how the curve
-   runs between its points.
+   At ff both rings now move to the adjacent lock point within 1.6 ps of each other.
+   At tt and ss the model's ring returns to its old lock point while the transistor
+   ring moves on, so the responses differ by half a ring cycle. The transistor ring's
+   lead (pulse centre against the rising crossing of stage 0's converter) starts 0.19,
+   0.99 and 3.68 ps past its unstable point at tt, ss and ff and grows 2.5, 2.2 and 1.8
+   times a pulse, while the model moves to the adjacent lock point only for steps of
+   101.07, 103.23 and 97.65 ps. The model's unstable point therefore lies 1.3, 4.2 and
+   1.3 ps further from its lock point than the transistor ring's, which at ff is still
+   inside the step and at tt and ss is not. The same leads read the locked ring's
+   correction directly, with the frame set by the lock point before the step: between
+   leads of -0.224 and -0.19 ring cycles it runs 0.002 to 0.011 cycles below the
+   eight-point curve, and from -0.16 on within 0.005 of it. Near its unstable zero the
+   locked ring's correction is thus about 0.004 ring cycles more negative at tt than a
+   single pulse on the free-running ring gives, which the per-pulse map does not hold.
+
+   Two further trials were not adopted. With the transistor run's own pulse spacing
+   in the model (band and aligned periods) the figures read 157.15, 155.73 and
+   157.01%, and ff also returns, so the spacing does not explain the gap. A smooth
+   interpolation of the eight-point curve moved its unstable zero by 0.2 to 1.4 ps and
+   brought ff to 3.05% (periodic spline) or 5.57% (monotone cubic), and left tt at
+   156.62 and 156.59% and ss at 158.57 and 158.75%, but the measured runs between the
+   points are the better mend. Not mended at tt and ss.
 
 Band law missed its points with doubled wires at ss
    The model bench at ss with every wire load doubled stopped in its characterisation,

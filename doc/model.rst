@@ -52,7 +52,9 @@ The loop bench measures the curve and the DAC latency only. Its own tuning runs 
 the band that its whole loop runs in at both DAC ends and at codes inside, and that
 band takes those ends with the bow fitted to the codes inside, so the model's ring runs
 at the transistor ring's frequency at the codes of the comparison. The other bands keep
-their typed ends there.
+their typed ends there. Its curve holds three more single-pulse runs, evenly between the
+two runs that the curve's unstable zero lies between, because its 100 ps step lands
+there.
 
 The detector's zero, offset and trim step and the duty comparator's offset and trim
 step are not measured on transistors yet. They keep the values of ``Params.typed``,
@@ -137,7 +139,9 @@ ring cycles after it. A 100 ps step leaves the ring about 0.32 ring cycles from 
 point, near the curve's unstable zero, so model_error_pct depends strongly on the
 curve there. The same transistor waveform compared with a curve measured in a separate
 run read 40.8% (loop bench, hand run at tt). In the clean-clone CI run the step left
-the transistor ring 0.2 to 3.7 ps past its unstable point, while the model's unstable
-point lies 1.3 to 4.7 ps further out (schematic against the model), because the
-straight lines between the curve's eight points run up to 0.011 ring cycles above the
-transistor ring's correction there.
+the transistor ring 0.2 ps (tt), 1.0 ps (ss) and 3.7 ps (ff) past its unstable point,
+while the model's unstable point lies 1.3, 4.2 and 1.3 ps further out with the
+eleven-point curve (schematic against the model). Near that point the locked ring takes
+a correction about 0.004 ring cycles more negative at tt than a single pulse on the
+free-running ring, and the per-pulse map, which holds no memory from one pulse to the
+next, cannot show it.
