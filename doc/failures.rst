@@ -1078,6 +1078,9 @@ Model ring on the typed band law in the loop bench
    eight-point curve, and from -0.16 on within 0.005 of it. Near its unstable zero the
    locked ring's correction is thus about 0.004 ring cycles more negative at tt than a
    single pulse on the free-running ring gives, which the per-pulse map does not hold.
+   The single pulse's correction has settled by the next pulse: read 4 and 6 ring
+   cycles after the pulse in place of 2, runs 5, 5.75 and 6 at tt move by 0.0007 at
+   most (the CI run's curve decks run 2 ns longer, hand runs, schematic).
 
    Two further trials were not adopted. With the transistor run's own pulse spacing
    in the model (band and aligned periods) the figures read 157.15, 155.73 and
@@ -1085,7 +1088,9 @@ Model ring on the typed band law in the loop bench
    interpolation of the eight-point curve moved its unstable zero by 0.2 to 1.4 ps and
    brought ff to 3.05% (periodic spline) or 5.57% (monotone cubic), and left tt at
    156.62 and 156.59% and ss at 158.57 and 158.75%, but the measured runs between the
-   points are the better mend. Not mended at tt and ss.
+   points are the better mend. Not mended at tt and ss. A curve measured on the locked
+   ring, with the pulse displaced from its lock point rather than placed on a
+   free-running ring, is the next step.
 
 Band law missed its points with doubled wires at ss
    The model bench at ss with every wire load doubled stopped in its characterisation,
