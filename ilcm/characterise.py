@@ -256,10 +256,6 @@ def curve_extremes(lead, correction):
     return (float(correction[most]), float(lead[most])), (float(correction[least]), float(lead[least]))
 
 
-# ----------------------------------------------------------------------------
-# DAC latency
-# ----------------------------------------------------------------------------
-
 def falling_zero(runs, count):
     """k of the curve run after which the correction falls through zero, the runs taken in delay order.
 
@@ -286,6 +282,10 @@ def denser_curve(corner, bench, tuned, count, extra, log):
     tuned.runs = rows
     tuned.curve = injection.curve([row[2:4] for row in rows])
 
+
+# ----------------------------------------------------------------------------
+# DAC latency
+# ----------------------------------------------------------------------------
 
 def cycle_means(time, value, edges):
     """Mean of value over each period between successive edges, and the period centres."""
@@ -629,8 +629,8 @@ def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in
         sources["band_step"] = f"{where}: band law at DAC 512"
 
     # The typed band ends come from hand runs of an earlier ring, so a band that the
-    # calling bench ran at both DAC ends takes its own ends and bow. Without them the
-    # model's ring ran 3% slow of the transistor ring at the same codes.
+    # calling bench ran at both DAC ends takes its own ends and bow. The typed ends put
+    # the model's ring 3% slow of the transistor ring at the loop bench's codes.
     if known and "tuning" not in parts:
         from model.params import Params
         typed = Params.typed(corner.name.split("_")[0])
