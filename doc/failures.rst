@@ -232,7 +232,7 @@ Top band short at ss with doubled wire loads
    at the same point, so model_error_pct reads 779.50 at tt against 4.98 before. The
    clean-clone run of ``.ci/run`` on this revision reads 779.50, 773.14 and 722.77% at
    tt, ss and ff, with the same path at every corner, and locked 1 at ff, where the
-   62k reference read 0. Not mended.
+   62k reference read 0. Not mended here, and section 1.7 traces the model's part.
 
    The carry bench at ss (hand run, schematic) puts the ring phase kick of a one-LSB
    step at 0.249 ps (511 to 512) and 0.156 ps (255 to 256) in band 16, and 0.245 and
@@ -1022,6 +1022,75 @@ Model at the other lock point after the step at ff
    error in the measured curve decides the lock point. Not mended. A comparison of
    ck0 after out_swap, or a curve measured more densely near that zero, are the next
    steps.
+
+Model ring on the typed band law in the loop bench
+   The loop bench characterises the model's curve and DAC latency only, so its band
+   ends and bow kept the typed values, which come from ring bench hand runs of the ring
+   before the 52k DAC reference and the larger bank. At the codes that the transistor
+   run holds, the model's ring ran 3.2% slow at tt (3.099 GHz against 3.200 GHz on the
+   tuning deck at band 13, DAC 467), 2.9% at ss and 3.1% at ff, beyond the curve's slow
+   edge of -2.17%. It never locked, so its ck_ring4 phase walked about 40 ps an input
+   cycle through the whole run, and the response read against its mean over the eight
+   cycles before the step began at +132 ps. The characterisation now takes a band that
+   the calling bench ran at both DAC ends from those runs, with the bow fitted to the
+   codes run inside it, and the other bands keep the typed ends.
+
+   The comparison was mended at the same time. The model's ck_ref4 periods had been
+   laid from the step, which put its skipped pulses four pulses from the transistor
+   run's, its pulses at the input crossings rather than 0.26 to 0.49 ns later, and its
+   ck_ring4 divider on a seeded ring cycle (747 ps from the transistor run's at tt). The
+   periods are now read from the pulses that bb_gate skipped in the transistor run, the
+   step moves the model's pulses from the first one that follows a moved crossing, and
+   the model's divider is set so that its ck_ring4 stands where the transistor run's
+   stands before the step.
+
+   With the band mended the model locks, and the step lands close to the unstable
+   point of both runs (0.32 ring cycles at 3.2 GHz). At ff the straight lines between
+   the curve's eight points ran up to 0.008 ring cycles above three more single-pulse
+   runs between the two points around the unstable zero (hand runs on the clean-clone
+   CI run's own curve decks at the quarter steps, schematic), which moved that zero
+   1.8 ps nearer the lock point. At tt those runs lie within 0.0023 above the straight
+   line, and at ss within 0.003 below it. The loop bench now adds those three runs to
+   the curve of its model. The table gives model_error_pct recomputed from the
+   clean-clone CI run's waveforms (schematic against the model), each column with the
+   mends to its left.
+
+   =======  ==================  ====================  ================  ===============
+   Corner   As run (typed law)  Band from the tuning  Aligned periods   Eleven-point
+                                                                        curve
+   =======  ==================  ====================  ================  ===============
+   tt       779.50%             157.55%               156.71%           156.71%
+   ss       773.14%             158.61%               158.34%           158.34%
+   ff       722.77%             44.93%                23.55%            1.60%
+   =======  ==================  ====================  ================  ===============
+
+   At ff both rings now move to the adjacent lock point within 1.6 ps of each other.
+   At tt and ss the model's ring returns to its old lock point while the transistor
+   ring moves on, so the responses differ by half a ring cycle. The transistor ring's
+   lead (pulse centre against the rising crossing of stage 0's converter) starts 0.19,
+   0.99 and 3.68 ps past its unstable point at tt, ss and ff and grows 2.5, 2.2 and 1.8
+   times a pulse, while the model moves to the adjacent lock point only for steps of
+   101.07, 103.23 and 97.65 ps. The model's unstable point therefore lies 1.3, 4.2 and
+   1.3 ps further from its lock point than the transistor ring's, which at ff is still
+   inside the step and at tt and ss is not. The same leads read the locked ring's
+   correction directly, with the frame set by the lock point before the step: between
+   leads of -0.224 and -0.19 ring cycles it runs 0.002 to 0.011 cycles below the
+   eight-point curve, and from -0.16 on within 0.005 of it. Near its unstable zero the
+   locked ring's correction is thus about 0.004 ring cycles more negative at tt than a
+   single pulse on the free-running ring gives, which the per-pulse map does not hold.
+   The single pulse's correction has settled by the next pulse: read 4 and 6 ring
+   cycles after the pulse in place of 2, runs 5, 5.75 and 6 at tt move by 0.0007 at
+   most (the CI run's curve decks run 2 ns longer, hand runs, schematic).
+
+   Two further trials were not adopted. With the transistor run's own pulse spacing
+   in the model (band and aligned periods) the figures read 157.15, 155.73 and
+   157.01%, and ff also returns, so the spacing does not explain the gap. A smooth
+   interpolation of the eight-point curve moved its unstable zero by 0.2 to 1.4 ps and
+   brought ff to 3.05% (periodic spline) or 5.57% (monotone cubic), and left tt at
+   156.62 and 156.59% and ss at 158.57 and 158.75%, but the measured runs between the
+   points are the better mend. Not mended at tt and ss. A curve measured on the locked
+   ring, with the pulse displaced from its lock point rather than placed on a
+   free-running ring, is the next step.
 
 Band law missed its points with doubled wires at ss
    The model bench at ss with every wire load doubled stopped in its characterisation,

@@ -48,6 +48,14 @@ ring bias after ring_en       bias deck from ring_en                           a
 corrector step                skew stage code search                           under 0.5 min
 ============================= ================================================ ===============
 
+The loop bench measures the curve and the DAC latency only. Its own tuning runs give
+the band that its whole loop runs in at both DAC ends and at codes inside, and that
+band takes those ends with the bow fitted to the codes inside, so the model's ring runs
+at the transistor ring's frequency at the codes of the comparison. The other bands keep
+their typed ends there. Its curve holds three more single-pulse runs, evenly between the
+two runs that the curve's unstable zero lies between, because its 100 ps step lands
+there.
+
 The detector's zero, offset and trim step and the duty comparator's offset and trim
 step are not measured on transistors yet. They keep the values of ``Params.typed``,
 which are typed from recorded runs of the present strobe detector, and each names its
@@ -111,8 +119,11 @@ a +100 or -100 ps input step until ck0's phase error against the input stays wit
 ps of its value before the step with no slip, worst of the three inputs. rj_ps is the random-jitter estimate of
 ``doc/random_jitter.rst``. The loop bench runs the model on its whole transistor loop's
 100 ps step, with the RTL's codes read from the transistor run, and prints
-model_error_pct, the largest difference between the two output phases over the 24 input
-cycles after the step, as a share of the step.
+model_error_pct, the largest difference between the two ring phases at ck_ring4 over the
+24 input cycles after the step, as a share of the step. The model's ck_ref4 periods are
+read from the pulses that bb_gate skipped in the transistor run, its step moves the
+pulses from the first one that follows a moved input crossing, and its ring divider is
+set so that ck_ring4 stands where the transistor run's stands before the step.
 
 The figure below shows a cold start at 0.8 GHz through the RTL on the typed tt
 parameters (``make lock-plot``, model). The band search and the neighbour count keep
@@ -141,4 +152,10 @@ The model applies each pulse's whole shift at the pulse, while the curve is read
 ring cycles after it. A 100 ps step leaves the ring about 0.32 ring cycles from its lock
 point, near the curve's unstable zero, so model_error_pct depends strongly on the
 curve there. The same transistor waveform compared with a curve measured in a separate
-run read 40.8% (loop bench, hand run at tt).
+run read 40.8% (loop bench, hand run at tt). In the clean-clone CI run the step left
+the transistor ring 0.2 ps (tt), 1.0 ps (ss) and 3.7 ps (ff) past its unstable point,
+while the model's unstable point lies 1.3, 4.2 and 1.3 ps further out with the
+eleven-point curve (schematic against the model). Near that point the locked ring takes
+a correction about 0.004 ring cycles more negative at tt than a single pulse on the
+free-running ring, and the per-pulse map, which holds no memory from one pulse to the
+next, cannot show it.

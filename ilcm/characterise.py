@@ -4,6 +4,7 @@
 
 import dataclasses
 import importlib.util
+import math
 import re
 import sys
 import threading
@@ -12,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from ilcm import measure, price, spice, tuning
+from ilcm import injection, measure, price, spice, tuning
 from ilcm.dcc_search import find_code
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -196,6 +197,46 @@ def model_band_fields(points, fit):
     return {"band_low_hz": low, "band_high_hz": high, "dac_bow": bow, "band_step": step}
 
 
+def known_band_fields(low, high, bow, points):
+    """The model's band fields with every band that points hold at both DAC ends put in.
+
+    low, high and bow are the fields to start from. A band run at DAC 0 and 1023 takes
+    those two ends, the bow is refit over the codes run inside such bands (the start's
+    bow where none is), and band_step is the law's step at DAC mid-scale. Returns {}
+    where no band was run at both ends.
+    """
+    rows = [(int(b), int(d), float(f)) for b, d, f in points]
+    ends = {}
+    for band, dac, f in rows:
+        if not (math.isfinite(f) and f > 0):
+            raise CharacteriseError(f"tuning point ({band}, {dac}) has no usable frequency")
+        if dac in (0, tuning.DAC_TOP):
+            ends.setdefault(band, {})[dac] = f
+    bands = sorted(band for band, known in ends.items() if len(known) == 2)
+    if not bands:
+        return {}
+    low, high = [float(v) for v in low], [float(v) for v in high]
+    for band in bands:
+        low[band], high[band] = ends[band][0], ends[band][tuning.DAC_TOP]
+    if any(not 0 < l < h for l, h in zip(low, high)):
+        raise CharacteriseError("a band's top end is not above its bottom end")
+
+    # bow over the codes inside the measured bands
+    weights, residuals = [], []
+    for band, dac, f in rows:
+        if band in bands and 0 < dac < tuning.DAC_TOP:
+            x = dac / tuning.DAC_TOP
+            span = high[band] - low[band]
+            weights.append(span * x * (1 - x))
+            residuals.append(f - low[band] - span * x)
+    bow = float(np.dot(weights, residuals) / np.dot(weights, weights)) if weights else float(bow)
+    middle = tuning.DAC_TOP // 2 + 1
+    step = [float(bowed(low[b + 1], high[b + 1], bow, middle) / bowed(low[b], high[b], bow, middle) - 1)
+            for b in range(tuning.BANDS - 1)]
+    return {"band_low_hz": low, "band_high_hz": high, "dac_bow": bow, "band_step": step,
+            "band_points": [[b, d, f] for b, d, f in sorted(rows) if b in bands]}
+
+
 # ----------------------------------------------------------------------------
 # Phase-response curve
 # ----------------------------------------------------------------------------
@@ -213,6 +254,33 @@ def curve_extremes(lead, correction):
         raise CharacteriseError(f"the curve does not change sign ({correction.min():+.4f} to "
                                 f"{correction.max():+.4f} cycles)")
     return (float(correction[most]), float(lead[most])), (float(correction[least]), float(lead[least]))
+
+
+def falling_zero(runs, count):
+    """k of the curve run after which the correction falls through zero, the runs taken in delay order.
+
+    The run after the last is the first one, half a ring cycle on.
+    """
+    corrections = dict((int(k), correction) for k, _, _, correction in runs)
+    if sorted(corrections) != list(range(count)):
+        raise CharacteriseError(f"curve runs {sorted(corrections)} are not runs 0 to {count - 1}")
+    for k in range(count):
+        if corrections[k] > 0 >= corrections[(k + 1) % count]:
+            return k
+    raise CharacteriseError("the curve's correction never falls through zero")
+
+
+def denser_curve(corner, bench, tuned, count, extra, log):
+    """extra more single-pulse runs evenly between the two curve runs that the falling zero lies between."""
+    k = falling_zero(tuned.runs, count)
+    rows = list(tuned.runs)
+    for j in range(1, extra + 1):
+        position, delay, lead, correction, _ = bench.phase_run(corner, tuned, k + j / (extra + 1), count)
+        log(f"curve run {position:.2f}: input delay {delay * 1e12:7.2f} ps, lead {lead:+.4f} cycles, "
+            f"correction {correction:+.4f} cycles")
+        rows.append((position, delay, lead, correction))
+    tuned.runs = rows
+    tuned.curve = injection.curve([row[2:4] for row in rows])
 
 
 # ----------------------------------------------------------------------------
@@ -468,21 +536,22 @@ def parallel(tasks):
 
 
 def characterise(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in_hz=CURVE_HZ, log=print,
-                 run="this run", known=None):
+                 run="this run", known=None, dense=0):
     """Params of the model at the corner, measured on transistors through the corner's header and netlist.
 
     corner is the spice.Corner that the bench runs at. Fields that no run here gives keep
     the typed values of the corner, and so does a field whose part is left out of parts.
-    known maps (band, dac) to tuning points that the calling bench has already run.
+    known maps (band, dac) to tuning points that the calling bench has already run, and
+    dense adds that many curve runs around the curve's unstable zero.
     """
     from model.params import Params
 
-    measured = measurements(header_lines, netlist_lines, corner, workdir, parts, f_in_hz, log, run, known)
+    measured = measurements(header_lines, netlist_lines, corner, workdir, parts, f_in_hz, log, run, known, dense)
     return to_params(Params, corner.name, measured)
 
 
 def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in_hz=CURVE_HZ, log=print,
-                 run="this run", known=None):
+                 run="this run", known=None, dense=0):
     """{Params field: value} of every field that the chosen parts measure, with their sources.
 
     run names the bench run for the sources, for example "model bench at tt".
@@ -559,9 +628,29 @@ def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in
         sources["dac_bow"] = f"{where}: least-squares fit of the points inside the DAC range"
         sources["band_step"] = f"{where}: band law at DAC 512"
 
+    # The typed band ends come from hand runs of an earlier ring, so a band that the
+    # calling bench ran at both DAC ends takes its own ends and bow. The typed ends put
+    # the model's ring 3% slow of the transistor ring at the loop bench's codes.
+    if known and "tuning" not in parts:
+        from model.params import Params
+        typed = Params.typed(corner.name.split("_")[0])
+        fields = known_band_fields(typed.band_low_hz, typed.band_high_hz, typed.dac_bow,
+                                   [(p.band, p.dac, p.ghz * 1e9) for p in known.values()])
+        if fields:
+            measured.update(fields)
+            listed = ", ".join(f"({b}, {d})" for b, d, _ in fields["band_points"])
+            sources["band_points"] = f"{where}: tuning deck of the calling bench at (band, dac) {listed}"
+            sources["band_low_hz"] = sources["band_high_hz"] = (
+                f"{where}: the calling bench's tuning deck at both DAC ends of band(s) "
+                f"{', '.join(sorted({str(b) for b, _, _ in fields['band_points']}))}; the other bands typed")
+            sources["dac_bow"] = f"{where}: least-squares fit of the codes run inside those bands"
+            sources["band_step"] = f"{where}: band law at DAC 512"
+
     # the curve beside the latency and bias runs
     def curve():
         bench.phase_curve(corner, [tuned], CURVE_PHASES, 1)
+        if dense:
+            denser_curve(corner, bench, tuned, CURVE_PHASES, dense, note)
         results["curve"] = bench.curve_figures(tuned)
 
     def latency():
@@ -588,6 +677,8 @@ def measurements(header_lines, netlist_lines, corner, workdir, parts=PARTS, f_in
         measured["zero_correction_pct"] = float(tuned.tuning_axis(0.0) * 100)
         measured["lock_range_pct"] = float((fast - slow) * 100)
         curve_runs = f"{where}: {CURVE_PHASES} single-pulse runs of the whole top at {f_in_hz / 1e9:.2f} GHz input"
+        if dense:
+            curve_runs += f", and {dense} more between the two that the unstable zero lies between"
         for name in ("prc_phase", "prc_shift", "prc_f_in_hz", "prc_high", "zero_correction_pct"):
             sources[name] = curve_runs
         sources["lock_range_pct"] = f"{curve_runs}, per-pulse map with one pulse in eight skipped"

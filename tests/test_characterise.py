@@ -86,6 +86,69 @@ def test_model_band_fields_from_the_law():
     assert fields["band_step"][5] == pytest.approx(made_up(6, 512) / made_up(5, 512) - 1, rel=1e-6)
 
 
+def known_ring(bow=0.04, stale=0.97):
+    """Typed ends 3% slow of a made-up ring, and that ring's band 13 run at both ends and two codes."""
+    low = [stale * made_up(b, 0) for b in range(32)]
+    high = [stale * made_up(b, 1023) for b in range(32)]
+    ends = (made_up(13, 0), made_up(13, 1023))
+    inside = [(13, d, float(ch.bowed(*ends, bow, d))) for d in (467, 478)]
+    points = [(13, 0, ends[0]), (13, 1023, ends[1]), (14, 512, made_up(14, 512))] + inside
+    return low, high, points
+
+
+def test_known_band_takes_its_own_ends_and_bow():
+    low, high, points = known_ring()
+    fields = ch.known_band_fields(low, high, 0.07, points)
+    assert fields["band_low_hz"][13] == points[0][2]
+    assert fields["band_high_hz"][13] == points[1][2]
+    assert fields["dac_bow"] == pytest.approx(0.04, rel=1e-9)
+    assert float(ch.bowed(fields["band_low_hz"][13], fields["band_high_hz"][13], fields["dac_bow"], 467)) == \
+        pytest.approx(points[3][2], rel=1e-12)
+    # the other bands keep their start, and the line point of band 14 is no band end
+    assert fields["band_low_hz"][14] == low[14] and fields["band_high_hz"][12] == high[12]
+    assert [p[:2] for p in fields["band_points"]] == [[13, 0], [13, 467], [13, 478], [13, 1023]]
+    middle = 512
+    assert fields["band_step"][13] == pytest.approx(
+        float(ch.bowed(low[14], high[14], 0.04, middle) / ch.bowed(*[p[2] for p in points[:2]], 0.04, middle)) - 1,
+        rel=1e-9)
+
+
+def test_known_band_needs_both_ends_and_clean_figures():
+    low, high, points = known_ring()
+    assert ch.known_band_fields(low, high, 0.07, [points[0], points[2], points[3]]) == {}
+    # with no code inside the band the start's bow holds
+    assert ch.known_band_fields(low, high, 0.07, points[:2])["dac_bow"] == 0.07
+    for bad in (float("nan"), 0.0, -1e9):
+        with pytest.raises(ch.CharacteriseError):
+            ch.known_band_fields(low, high, 0.07, points[:3] + [(13, 467, bad)])
+    with pytest.raises(ch.CharacteriseError):
+        ch.known_band_fields(low, high, 0.07, [(13, 0, 3e9), (13, 1023, 2.9e9)])
+
+
+def test_tuning_runs_of_the_calling_bench_set_the_model_band(tmp_path):
+    from ilcm import spice, tuning
+    from model.params import Params
+
+    typed = Params.typed("tt")
+    corner = spice.Corner(name="tt", vdd=0.7, temp=25.0, rfac=1.0, cfac=1.0, wire=1.0,
+                          header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", folder=tmp_path)
+    ghz = {(13, 0): 2.99625, (13, 1023): 3.43265, (13, 467): 3.19990, (14, 512): 3.33923}
+    known = {key: tuning.Point(key[0], key[1], value, 0.42, 0.0) for key, value in ghz.items()}
+    lines = ([f'.include "{corner.header}"'], [f'.include "{corner.netlist}"'])
+    measured = ch.measurements(*lines, corner, tmp_path / "charac", parts=(), known=known, log=lambda *a, **k: None)
+    assert measured["band_low_hz"][13] == pytest.approx(2.99625e9, rel=1e-12)
+    assert measured["band_high_hz"][13] == pytest.approx(3.43265e9, rel=1e-12)
+    params = ch.to_params(Params, "tt", measured)
+    assert params.f_free_hz(13, 467) == pytest.approx(3.19990e9, rel=1e-9)
+    # the typed ends ran the same code 3% slow
+    assert typed.f_free_hz(13, 467) < 0.975 * 3.19990e9
+    assert params.band_low_hz[12] == typed.band_low_hz[12]
+    assert "calling bench" in params.sources["band_low_hz"]
+    # a bench that runs the tuning part fits the whole law instead
+    without = ch.measurements(*lines, corner, tmp_path / "charac", parts=(), log=lambda *a, **k: None)
+    assert "band_low_hz" not in without
+
+
 def test_band_law_needs_points_that_fix_it():
     with pytest.raises(ch.CharacteriseError):
         ch.fit_band_law(synthetic()[:3])
@@ -274,3 +337,67 @@ def test_measured_fields_go_into_the_typed_params():
     assert found == Params("ss_wire_2", 2, 0.1)
     with pytest.raises(ch.CharacteriseError):
         ch.to_params(Params, "tt", {"no_such_field": 1})
+
+
+# ----------------------------------------------------------------------------
+# Curve runs around the unstable zero
+# ----------------------------------------------------------------------------
+
+# (k, input delay, lead, correction) of the 0.8 GHz curve runs of the loop bench at tt
+CURVE_RUNS_TT = [(0, -180.00e-12, -0.0916, -0.0408), (1, -160.47e-12, -0.0292, +0.0046),
+                 (2, -140.94e-12, +0.0332, +0.0603), (3, -121.41e-12, +0.0958, +0.1136),
+                 (4, -101.88e-12, +0.1583, +0.1318), (5, -82.34e-12, +0.2207, +0.0822),
+                 (6, -62.81e-12, -0.2168, -0.0062), (7, -43.28e-12, -0.1544, -0.0538)]
+
+
+def test_falling_zero_between_two_runs_and_across_the_last():
+    assert ch.falling_zero(CURVE_RUNS_TT, 8) == 5
+    # at ss the correction falls between the last run and the first, half a ring cycle on
+    turned = [(k, d, lead, c) for k, d, lead, c in CURVE_RUNS_TT[6:] + CURVE_RUNS_TT[:6]]
+    turned = [((k - 6) % 8, d, lead, c) for k, d, lead, c in turned]
+    assert ch.falling_zero(turned, 8) == 7
+    with pytest.raises(ch.CharacteriseError):
+        ch.falling_zero(CURVE_RUNS_TT[:7], 8)
+    with pytest.raises(ch.CharacteriseError):
+        ch.falling_zero([(k, d, lead, abs(c) + 0.01) for k, d, lead, c in CURVE_RUNS_TT], 8)
+
+
+def test_denser_curve_runs_between_the_two_runs_around_the_zero():
+    class Bench:
+        asked = []
+
+        def phase_run(self, corner, tuned, k, count):
+            self.asked.append(k)
+            lead = 0.2207 + (k - 5) * 0.0625
+            return k, -82.34e-12 + (k - 5) * 19.53e-12, (lead + 0.25) % 0.5 - 0.25, 0.0822 - (k - 5) * 0.09, 0.3e-9
+
+    class Tuned:
+        runs = list(CURVE_RUNS_TT)
+        curve = None
+
+    bench, tuned = Bench(), Tuned()
+    ch.denser_curve(None, bench, tuned, 8, 3, lambda text: None)
+    assert bench.asked == [5.25, 5.5, 5.75]
+    lead, correction = tuned.curve
+    assert len(lead) == 11 and len(tuned.runs) == 11
+    assert correction[np.argmin(np.abs(lead - 0.2363))] == pytest.approx(0.0822 - 0.0225, abs=1e-9)
+
+
+def test_a_curve_run_between_two_phases_has_its_own_name(monkeypatch):
+    bench = ch.load_bench("injection")
+    names = []
+
+    class Stop(Exception):
+        pass
+
+    def run_deck(corner, tuned, case, name, *args):
+        names.append(name)
+        raise Stop
+
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    monkeypatch.setattr(bench, "window_drive", lambda *args: "")
+    tuned = bench.Tuned(bench.CASES["0p8"], None, 13, marker=0.4e-9)
+    for k in (5, 5.5):
+        with pytest.raises(Stop):
+            bench.phase_run(None, tuned, k, 8)
+    assert names == ["phase05", "phase05p50"]
