@@ -7,7 +7,7 @@ CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 RUNS    := build/runs
 
-.PHONY: all deps test check loop ring injection model model-params outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch rj phase-noise duty-trim wires-group wires-plot
+.PHONY: all deps test check loop ring injection model model-params outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch rj phase-noise duty-trim wires-group wires-plot flow flow-plot
 
 all: test
 
@@ -115,6 +115,23 @@ wires-plot: deps
 	$(PYTHON) tools/plot_tuning.py "wire 1=$(RUNS)/ring_ss_w1.log" "wire 2=$(RUNS)/ring_ss_w2.log" \
 		--title "Ring range at ss, single and doubled wire loads, schematic (make wires-plot)" \
 		--out doc/plots/ring_tuning_wires_ss.png
+
+# ----------------------------------------------------------------------------
+# Physical flow of the logic
+# ----------------------------------------------------------------------------
+# The flow bench as sign-off runs it, into $(RUNS)/flow; the plot redraws the
+# routed layout from that run's GDS.
+
+FLOW_HOME   ?= /opt/orfs/flow
+FLOW_RUN    := $(RUNS)/flow
+PLOT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+flow: deps
+	$(PYTHON) benches/flow.py --out $(FLOW_RUN)
+
+flow-plot:
+	$(PLOT_PYTHON) tools/plot_layout.py $(FLOW_RUN)/orfs/results/asap7/ilcm_logic/base/6_final.gds \
+		--layers $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp --out doc/plots/logic_routed.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -19,10 +19,11 @@ python3 -m pip install -q --no-cache-dir --disable-pip-version-check --root-user
     -r requirements.txt
 
 # Tools that come with the machine image
-# ngspice 45 (OSDI), Verilator 5 and Icarus 13 are newer than Debian's builds, so a
-# missing one stops the set-up here instead of installing an older version.
+# ngspice 45 (OSDI), Verilator 5 and Icarus 13 are newer than Debian's builds, and
+# OpenROAD, Yosys and the flow scripts under FLOW_HOME come as one set, so a missing
+# one stops the set-up here instead of installing another version.
 missing=()
-for tool in ngspice verilator iverilog signoff; do
+for tool in ngspice verilator iverilog signoff openroad yosys; do
     command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
 done
 if ((${#missing[@]})); then
@@ -31,5 +32,9 @@ if ((${#missing[@]})); then
 fi
 [ -f "${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" ] || {
     echo "install_deps: the ASAP7 BSIM-CMG model is missing under PDK_ROOT" >&2
+    exit 1
+}
+[ -d "${FLOW_HOME:-/opt/orfs/flow}/platforms/asap7" ] || {
+    echo "install_deps: FLOW_HOME holds no asap7 platform (OpenROAD flow scripts missing)" >&2
     exit 1
 }

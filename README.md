@@ -326,6 +326,8 @@ before it starts. The design runs outside CI lay the corner as signoff does, in
 | `make rj CORNER=tt` | The random-jitter estimate alone (`doc/random_jitter.rst`) |
 | `make phase-noise CORNER=tt` | The phase-noise plot by source from the estimate that `make rj` left |
 | `make duty-trim CORNER=tt` | Duty comparator offset at every trim code; `SEEDS=1` adds 20 mismatch seeds |
+| `make flow` | The flow bench as sign-off runs it: the logic through the stock OpenROAD flow on asap7, into `build/runs/flow` |
+| `make flow-plot` | The routed logic from that run's GDS into `doc/plots/logic_routed.png` |
 
 `make test` runs the unit tests alone.
 
@@ -338,6 +340,7 @@ before it starts. The design runs outside CI lay the corner as signoff does, in
 | `rtl/` | The logic in SystemVerilog and its co-simulation wrapper |
 | `model/` | The phase-domain model, its transfer functions and noise estimate, and the RTL's cocotb harness |
 | `ilcm/` | Measurement, deck assembly and pricing, tuning, co-simulation build and corrector search in Python |
+| `flow/` | The logic's settings, constraints and hooks for the OpenROAD flow |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tests/` | Unit tests, project-written test inputs (`tests/cases/`) and planted faults |
 | `tools/` | Set-up, the bench runner outside signoff, plots, the CPU report and the CI check script |
