@@ -83,7 +83,7 @@ def figures(work):
     if found != DERATES:
         raise ReportError(f"final SDC derates {found}, not {DERATES}")
 
-    drc, unrouted = routing_violations(route, final)
+    drc, unrouted = routing_violations(route, read_text(reports / "ilcm_routing.rpt"))
     rows = slack_rows(read_text(reports / "ilcm_final_slack.rpt"), sorted(CORNERS))
     agrees_with_metrics(rows, final)
     setup, hold = worst_slacks_ns(rows)
@@ -95,6 +95,7 @@ def figures(work):
         "clock_misses": clock_misses(rows),
         "power": total_power_mw(read_text(reports / "ilcm_power_typical.rpt")),
         "cells": int(metric(final, "finish__design__instance__count", "final metrics")),
+        "taps": int(metric(final, "finish__design__instance__count__class:tap_cell", "final metrics")),
         "core_area": metric(final, "finish__design__core__area", "final metrics"),
     }
 
@@ -108,7 +109,7 @@ def main(argv=None):
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     print(f"# run folder {folder}", flush=True)
-    print("# make lvs is left out: the stock asap7 LVS fails as installed", flush=True)
+    print("# make lvs is left out: the flow's asap7 platform sets no CDL_FILE and no LVS deck, so it stops at the CDL", flush=True)
 
     try:
         work = run_flow(folder)
@@ -118,7 +119,7 @@ def main(argv=None):
         print(f"cpu_minutes = {cpu_minutes():.3f}")
         return 2
 
-    print(f"# cells = {found['cells']}")
+    print(f"# cells = {found['cells']} ({found['taps']} of them taps, fillers not counted)")
     print(f"# core_area_um2 = {found['core_area']:.1f}")
     print(f"# drc_errors = {found['drc']}, unrouted_nets = {found['unrouted']}")
     violations = found["drc"] + found["unrouted"]

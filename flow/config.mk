@@ -30,8 +30,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL       = $(FLOW_DESIGN)/post_cts.tcl
 export ILCM_SDC           = $(FLOW_DESIGN)/ilcm_logic.sdc
 
-# Worst slack by corner and clock from the final session, after extraction
-export POST_FINAL_REPORT_TCL = $(FLOW_DESIGN)/final_slack.tcl
+# Slack by corner and clock, and unrouted nets, from the final session
+export POST_FINAL_REPORT_TCL = $(FLOW_DESIGN)/final_checks.tcl
 
 # Floorplan
 export CORE_UTILIZATION   = 40

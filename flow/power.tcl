@@ -17,4 +17,4 @@ set_propagated_clock [all_clocks]
 # at their own rates. Density propagated from the inputs instead reads several
 # times higher through the adders' XOR trees, where no vector would go.
 set_power_activity -global -activity 0.1
-report_power > $::env(REPORTS_DIR)/ilcm_power_typical.rpt
+report_power -digits 4 > $::env(REPORTS_DIR)/ilcm_power_typical.rpt

@@ -45,13 +45,23 @@ def metric(metrics, key, source="metrics"):
 # Routing
 # ----------------------------------------------------------------------------
 
-def routing_violations(route_metrics, final_metrics):
-    """Detailed-route DRC violations plus nets left unrouted, after the flow."""
+def routing_violations(route_metrics, routing_report):
+    """Detailed-route DRC violations and unrouted signal nets, after the flow."""
     drc = metric(route_metrics, "detailedroute__route__drc_errors", "route metrics")
-    unrouted = metric(final_metrics, "finish__route__net__unrouted", "final metrics")
-    if drc < 0 or unrouted < 0:
-        raise ReportError(f"negative count: {drc} DRC errors, {unrouted} unrouted nets")
-    return int(drc), int(unrouted)
+    counts = {}
+    for line in routing_report.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] in ("signal_nets", "unrouted_nets") and fields[1].isdigit():
+            counts[fields[0]] = int(fields[1])
+        elif line.strip():
+            raise ReportError(f"routing report line unread: {line!r}")
+    if set(counts) != {"signal_nets", "unrouted_nets"}:
+        raise ReportError(f"routing report gives {sorted(counts)}, not signal_nets and unrouted_nets")
+    if not counts["signal_nets"]:
+        raise ReportError("routing report counts no signal net")
+    if drc < 0:
+        raise ReportError(f"negative DRC count {drc}")
+    return int(drc), counts["unrouted_nets"]
 
 
 # ----------------------------------------------------------------------------

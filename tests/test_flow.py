@@ -90,16 +90,21 @@ def test_corners_and_derates():
 # Routing
 # ----------------------------------------------------------------------------
 
-def test_violations_from_metrics():
-    assert routing_violations({"detailedroute__route__drc_errors": 3},
-                              {"finish__route__net__unrouted": 1}) == (3, 1)
+def test_violations_from_metrics_and_report():
+    report = read_text(CASES / "flow_routing.rpt")
+    assert routing_violations({"detailedroute__route__drc_errors": 3}, report) == (3, 2)
 
 
-def test_missing_or_garbled_metrics_fail(tmp_path):
+def test_missing_or_garbled_routing_figures_fail(tmp_path):
+    report = read_text(CASES / "flow_routing.rpt")
     with pytest.raises(ReportError, match="lack"):
-        routing_violations({}, {"finish__route__net__unrouted": 0})
+        routing_violations({}, report)
     with pytest.raises(ReportError, match="not a number"):
-        routing_violations({"detailedroute__route__drc_errors": "N/A"}, {"finish__route__net__unrouted": 0})
+        routing_violations({"detailedroute__route__drc_errors": "N/A"}, report)
+    with pytest.raises(ReportError, match="not signal_nets"):
+        routing_violations({"detailedroute__route__drc_errors": 0}, "signal_nets 18860\n")
+    with pytest.raises(ReportError, match="unread"):
+        routing_violations({"detailedroute__route__drc_errors": 0}, report + "unrouted_nets two\n")
     with pytest.raises(ReportError, match="garbled"):
         read_metrics(write(tmp_path, "5_2_route.json", '{"detailedroute__route__drc_errors": 0'))
     assert read_metrics(write(tmp_path, "ok.json", json.dumps({"a": 1}))) == {"a": 1}

@@ -1,7 +1,9 @@
 # ----------------------------------------------------------------------------
-# final_slack.tcl   Worst slack by corner and clock, after extraction
+# final_checks.tcl   Slack by corner and clock, and unrouted nets
 # ----------------------------------------------------------------------------
+# Runs in the flow's final session, after extraction.
 
+# Worst slack of each path group
 set report [open $::env(REPORTS_DIR)/ilcm_final_slack.rpt w]
 puts $report "# check corner clock slack_ps endpoint"
 foreach name $::env(CORNERS) {
@@ -14,4 +16,18 @@ foreach name $::env(CORNERS) {
     }
   }
 }
+close $report
+
+# Signal nets with two or more pins and no routed wire
+set signal_nets 0
+set unrouted 0
+foreach net [[ord::get_db_block] getNets] {
+  if {[$net isSpecial] || [$net getSigType] in {POWER GROUND}} continue
+  if {[llength [$net getITerms]] + [llength [$net getBTerms]] < 2} continue
+  incr signal_nets
+  if {[$net getWire] eq "NULL"} { incr unrouted }
+}
+set report [open $::env(REPORTS_DIR)/ilcm_routing.rpt w]
+puts $report "signal_nets $signal_nets"
+puts $report "unrouted_nets $unrouted"
 close $report
