@@ -10,9 +10,9 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-# Fins, gates and local interconnect bury the routing at this scale, so only
-# the metals and vias from M1 up are drawn.
-SHOWN = re.compile(r"\b[MV][1-9]\s+drawing\b")
+# Fins, gates, local interconnect and the cells' M1 bury the routing at this
+# scale, so only the routing layers (V1 and M2 up) are drawn, filled solid.
+SHOWN = re.compile(r"\b(M[2-9]|V[1-9])\s+drawing\b")
 
 
 def main(argv=None):
@@ -29,7 +29,7 @@ def main(argv=None):
             return 2
 
     view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
+    view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(str(options.gds), True)
@@ -40,6 +40,7 @@ def main(argv=None):
     while not layers.at_end():
         node = layers.current()
         node.visible = bool(SHOWN.search(node.name))
+        node.dither_pattern = 0
         layers.next()
 
     view.zoom_fit()
