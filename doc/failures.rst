@@ -1349,3 +1349,51 @@ ISF from a ring started too soon after rest
    and kicked runs, the kicks visit the cycle's phases out of order, the fit takes out
    a drift in time squared, and a run whose period creeps more than 0.3% fails. The
    kicked runs of the estimate crept 0.12 to 0.20%.
+
+1.11 Physical flow of the logic
+===============================
+
+The figures of this section come from runs of the flow bench (``benches/flow.py``) and
+from hand runs of the same ORFS settings on their intermediate databases, all
+single-threaded.
+
+Hop-step paths miss setup at the slow corner
+   The flow bench's run in ``build/runs/flow`` reads -2.936 ns of setup
+   slack at the slow corner, at dac[9], while ck_ring4 and pclk pass and every path
+   passes at the fast corner (+0.097 ns at dac[9]). The worst paths run from bb_cross
+   and bb_polarity through the step, the hop test and ``turned()``, whose two
+   multipliers in series scale a learned band step through the gains of the DAC
+   halves, into dac_code, band_code and code_filter in the same ck_ref4 cycle. The
+   paths from the hop sums through hop_learned and ``turned()`` into pair_step and
+   the hop steps are of the same kind. The synthesised netlist already read -2.603 ns
+   with ideal clocks. In a hand run with the flow's full repair and timing-driven
+   placement, repair gained 0.26 ns in 73 s in the floorplan and 0.14 ns in 158 s
+   after the tree, which left -2.172 ns there. Not mended. The steps can be computed a
+   cycle ahead, with hop_step_up and hop_step_down registered and the learned step
+   turned over further cycles before hop_pending clears, or one multiplier can run in
+   sequence, as the divider of the gain ratios does.
+
+Flow run time over its budget
+   The flow bench's run took 42.2 CPU minutes against 10. The synthesised netlist
+   holds 16,061 cells (1,157 full and 1,155 half adders among them), 17,695 after
+   placement with 761 taps. Detailed routing took 30.6 minutes (seven iterations,
+   3,141 violations after the first and none after the seventh), and pin access took
+   227 to 267 s in global routing. Detailed routing first repeated that pin access
+   (229 s) and now reuses it. A denser floorplan (65% utilisation, placement density
+   0.80, hand run to pin access) made pin access slower, 275 s against 233 s, so the
+   floorplan was kept. Repair without gain on the hop-step paths (73 s in the
+   floorplan, 158 s after the tree) and timing-driven placement (35 s) were cut.
+   Not mended: the bench stays over its budget until the netlist shrinks.
+
+Activity propagated through the adders
+   With OpenSTA's default activity, propagated from the inputs, the synthesised
+   netlist read 25.8 mW at the typical corner, 97.9% of it combinational, because the
+   density grows through the adders' XOR trees where no vector would drive it. With
+   every net toggling in one cycle of ten of its own clock it read 2.05 mW. The flow
+   bench sets the latter.
+
+Fault on the synchronisers' exceptions
+   The first slip considered for the layout's fault, the synchronisers' first flops
+   left out of the exceptions, cannot show in the flow's figures, because the
+   asynchronous clock groups already remove every path between the three clocks. It
+   was not run. The planted fault writes ck_ring4's period in ns instead.

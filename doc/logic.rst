@@ -223,3 +223,92 @@ The tests in ``tests/test_logic_rtl.py`` run the sequencer's legs, register read
 across the DAC's 511/512 carry and a short ring on an Icarus stand-in of the analog,
 and ``tests/test_logic_bench.py`` shows the bench missing on an inverted decision and
 on a decision without bb_polarity.
+
+3. Physical flow
+================
+
+The logic is placed and routed by the stock OpenROAD flow scripts on their asap7
+platform (RVT cells). The flow bench (``benches/flow.py``, ``make flow``) runs the flow
+single-threaded on ``rtl/ilcm_logic.sv`` with the settings, constraints and hooks in
+``flow/``, and reads its figures from the flow's final session, after extraction.
+Yosys reads the SystemVerilog through its built-in read_slang
+(``SYNTH_HDL_FRONTEND = slang``). Every ORFS output stays in the bench's run folder.
+
+3.1 Settings
+============
+
+The table gives the settings of the flow.
+
+========================== ===========================================================
+Setting                    Value
+========================== ===========================================================
+ck_ref4                    3333 ps (300 MHz)
+ck_ring4                   833 ps (1.2 GHz), the band-search Gray counter only
+pclk                       10000 ps (100 MHz)
+Clock relation             three asynchronous groups, uncertainty 25 ps (setup) and
+                           10 ps (hold)
+Synchronisers              no path timed into the D pins of gray_meta, request_sync[0]
+                           and acknowledge_sync[0], 300 ps at most to the second stage,
+                           rst_n untimed
+Port budgets               20% of the period at most and 5% at least, counted from the
+                           mean clock arrival, BUFx2 drivers, 4 fF loads
+Synthesis corner           WC (SS, 0.63 V)
+Repair and timing corners  slow (SS, 0.63 V) and fast (FF, 0.77 V), in one session
+Derate                     0.95 early and 1.05 late, on cells and nets
+Hold margin                20 ps
+Power                      TT (0.70 V), every net but the clocks toggling in one cycle
+                           of ten of its own clock
+Floorplan                  core utilisation 40%, aspect ratio 1, margin 2 um,
+                           placement density 0.60
+Routing                    M2 to M7, clocks from M4 (platform)
+========================== ===========================================================
+
+The SDC is read again once the clock tree is built, so that the port budgets count
+from the mean clock arrival, and hold is then repaired at both corners. Because the
+hop-step paths cannot meet setup at the slow corner (section 3.2), repair would spend
+minutes there without gain. The floorplan's repair is left out (ABC's buffers are
+removed instead), placement is not timing driven, setup repair after the tree stops
+after 20 iterations, and the repair after global routing is skipped. Detailed routing
+reuses the pin access of global routing, since no cell moves in between.
+
+3.2 Figures
+===========
+
+The table gives the figures of the flow bench's run in ``build/runs/flow``
+(``make flow``) on this revision.
+
+=================== ============================================ ==========
+Figure              Flow bench                                   Limit
+=================== ============================================ ==========
+violations          0 (no DRC violation, no unrouted net)        0
+setup_slack_ns      -2.9356 (slow, ck_ref4, at dac[9]), missed   0 or more
+hold_slack_ns       0.0187 (fast, ck_ref4, at request_sync[1])   0 or more
+power_mw            2.7231 (typical)                             (goal)
+Cells               17,695 with 761 taps, fillers aside
+Core area           4677 um2
+CPU minutes         42.2, missed                                 10
+=================== ============================================ ==========
+
+Setup is missed at the slow corner on the hop-step paths of the tracking integrator
+(design failures, section 1.11), while ck_ring4 (+0.174 ns) and pclk (+0.096 ns) pass
+there and every clock passes at the fast corner (ck_ref4 +0.097 ns). Detailed routing
+took 30.6 of the 42.2 CPU minutes and pin access 4.5 more, on a netlist of 16,061
+cells after synthesis. Power divides into 0.65 mW in the registers, 1.63 mW in the
+other cells and 0.45 mW in the clock trees.
+
+The planted fault writes ck_ring4's period in ns (0.833). The bench's run on a copy of
+the tree with it (``build/runs/fault_ring_ns``) reads -0.6594 ns of setup slack in
+ck_ring4 at the slow corner, at ring_binary[9], beside the same miss in ck_ref4, and
+exits 1.
+
+.. image:: plots/logic_routed.png
+   :width: 60%
+   :alt: Routing layers (V1 and M2 up) of the routed logic from the flow bench's run
+         in build/runs/flow (make flow-plot)
+
+3.3 Left out
+============
+
+``make lvs`` is not run. The flow's asap7 platform sets no ``CDL_FILE`` and no KLayout
+LVS deck, so the target stops while writing the netlist's CDL (``cdl.tcl`` cannot read
+``CDL_FILE``). The bench says so in its output.

@@ -202,6 +202,13 @@ its worst rounding, a detector offset, a DAC latency of three decisions, loss of
 and restart, and a ring 10% short of range that ends in cal_fail. The planted inverted
 bang-bang decision fails its cold-start case.
 
+The flow bench (`benches/flow.py`, `make flow`) takes the logic through the stock
+OpenROAD flow on asap7 at slow and fast corners with a 5% derate (`doc/logic.rst`,
+section 3). Its run on this revision routes with no violation and meets hold
+(+0.0187 ns), but misses setup by 2.9356 ns at the slow corner on the tracking
+integrator's hop-step paths, and takes 42.2 CPU minutes against its 10. The logic
+draws 2.7231 mW at the typical corner.
+
 The model bench (`benches/model.py`) characterises the blocks on the schematic at its
 corner and then runs the model with the RTL. The loop bench compares the model with its
 whole transistor loop's 100 ps step. The table gives their figures from the clean-clone
