@@ -4,40 +4,40 @@
 
 FLOW_DESIGN := $(realpath $(dir $(lastword $(MAKEFILE_LIST))))
 
-export DESIGN_NAME        = ilcm_logic
-export DESIGN_NICKNAME    = ilcm_logic
-export PLATFORM           = asap7
+export DESIGN_NAME             = ilcm_logic
+export DESIGN_NICKNAME         = ilcm_logic
+export PLATFORM                = asap7
 
-export VERILOG_FILES      = $(FLOW_DESIGN)/../rtl/ilcm_logic.sv
-export SDC_FILE           = $(FLOW_DESIGN)/ilcm_logic.sdc
-export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES           = $(FLOW_DESIGN)/../rtl/ilcm_logic.sv
+export SDC_FILE                = $(FLOW_DESIGN)/ilcm_logic.sdc
+export SYNTH_HDL_FRONTEND      = slang
 
 # Corners
 # Synthesis maps at the slow corner. Placement, the tree and routing repair
 # against slow and fast together, since the stock flow otherwise sees only the
 # platform's default, fast, corner.
-export CORNER             = WC
-export CORNERS            = slow fast
-export SLOW_LIB_FILES     = $(WC_NLDM_LIB_FILES)
-export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
-export HOLD_SLACK_MARGIN  = 20
+export CORNER                  = WC
+export CORNERS                 = slow fast
+export SLOW_LIB_FILES          = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES          = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN       = 20
 
 # Timing repair after the tree
 # The SDC is read again once the tree is built, so that port budgets count
 # from the mean clock arrival; ILCM_SDC carries its path because SDC_FILE is
 # unset by then.
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL       = $(FLOW_DESIGN)/post_cts.tcl
-export ILCM_SDC           = $(FLOW_DESIGN)/ilcm_logic.sdc
+export SKIP_CTS_REPAIR_TIMING  = 1
+export POST_CTS_TCL            = $(FLOW_DESIGN)/post_cts.tcl
+export ILCM_SDC                = $(FLOW_DESIGN)/ilcm_logic.sdc
 
 # Slack by corner and clock, and unrouted nets, from the final session
-export POST_FINAL_REPORT_TCL = $(FLOW_DESIGN)/final_checks.tcl
+export POST_FINAL_REPORT_TCL   = $(FLOW_DESIGN)/final_checks.tcl
 
 # Floorplan
-export CORE_UTILIZATION   = 40
-export CORE_ASPECT_RATIO  = 1
-export CORE_MARGIN        = 2
-export PLACE_DENSITY      = 0.60
+export CORE_UTILIZATION        = 40
+export CORE_ASPECT_RATIO       = 1
+export CORE_MARGIN             = 2
+export PLACE_DENSITY           = 0.60
 
 # Run time
 # The hop-step paths of the tracking integrator miss setup at the slow corner
