@@ -30,7 +30,6 @@ REPEAT          = 2            # clocks a level
 RESOLUTION      = 70e-6        # bracket width that ends a search of the nominal curve (V)
 SEED_RESOLUTION = 100e-6       # the same for the seeds
 ROUNDS          = 10
-TRIM_CELL       = spice.CIRCUITS / "duty_trim.sp"
 
 # A largest step of 5 ps or more stopped some runs with a time step too small in the
 # comparator's clock buffer, and 4 ps stopped one run of 116 clocks at ff, which ran
@@ -182,15 +181,24 @@ def margin(offset_low, offset_high):
 # Decks
 # ----------------------------------------------------------------------------
 
+def leaf_cell(netlist_text, name, ports):
+    """One subcircuit of the leaf netlist, which must have exactly these ports."""
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*?)\s*$(.*?)^\.ends\b[^\n]*", netlist_text)
+    if not match or match[1].split() != ports.split():
+        raise spice.SpiceError(f"the leaf netlist holds no {name} with ports {ports}")
+    return match[0] + "\n"
+
+
 def comparator_cell(netlist_text):
-    """The landed strongarm with its integrating nodes x_p and x_n brought out as ports."""
-    match = re.search(r"(?ims)^\.subckt\s+strongarm\s+(clk in_p in_n q q_b) (vdd vss)\s*$(.*?)^\.ends\b[^\n]*",
-                      netlist_text)
-    if not match:
-        raise spice.SpiceError("the leaf netlist holds no strongarm with ports clk in_p in_n q q_b vdd vss")
-    if not re.search(r"(?m)^N\w+\s+x_p\s", match[3]) or not re.search(r"(?m)^N\w+\s+x_n\s", match[3]):
+    """The strongarm, whose integrating nodes x_p and x_n are ports for the trim."""
+    cell = leaf_cell(netlist_text, "strongarm", "clk in_p in_n q q_b x_p x_n vdd vss")
+    if not re.search(r"(?m)^N\w+\s+x_p\s", cell) or not re.search(r"(?m)^N\w+\s+x_n\s", cell):
         raise spice.SpiceError("the strongarm has no x_p and x_n nodes")
-    return f".subckt strongarm_nodes {match[1]} x_p x_n {match[2]}{match[3]}.ends strongarm_nodes\n"
+    return cell
+
+
+def trim_cell(netlist_text):
+    return leaf_cell(netlist_text, "duty_trim", "x_p x_n trim0 trim1 trim2 trim3 trim4 vdd vss")
 
 
 def times(count):
@@ -258,13 +266,13 @@ def bench_netlist(schedule, vdd):
     return "\n".join(lines) + "\n"
 
 
-INSTANCES = ("Xcompare clk sense_p sense_n q q_b x_p x_n vdd 0 strongarm_nodes\n"
+INSTANCES = ("Xcompare clk sense_p sense_n q q_b x_p x_n vdd 0 strongarm\n"
              "Xtrim x_p x_n trim0 trim1 trim2 trim3 trim4 vdd 0 duty_trim\n")
 
 
 def circuit(netlist_text, seed=None):
     """Comparator and trim with their instances; a seed draws every device's own offset."""
-    text = comparator_cell(netlist_text) + "\n" + TRIM_CELL.read_text() + "\n" + INSTANCES
+    text = comparator_cell(netlist_text) + "\n" + trim_cell(netlist_text) + "\n" + INSTANCES
     if seed is None:
         return text
     drawn = mismatch.apply(text, seed)

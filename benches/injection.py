@@ -21,8 +21,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ilcm import injection, measure, spice, tuning  # noqa: E402
 from ilcm.dcc_search import find_code  # noqa: E402
 from ilcm.measure import MeasureError  # noqa: E402
-from ilcm.top import (CROSS_NODES, EDGE_S, SHUNTS, STROBE_NODE, bits, input_pwl, static_drive,  # noqa: E402
-                      top_deck)
+from ilcm.top import (CROSS_NODES, EDGE_S, SHUNTS, STROBE_NODE, TRIM_MID, bits, input_pwl,  # noqa: E402
+                      static_drive, top_deck)
 
 # ----------------------------------------------------------------------------
 # Runs
@@ -309,7 +309,8 @@ def pin_wires(drive):
 def window_drive(tuned, open_at, close_at):
     """Fixed codes and strobes held off; inj_en is high from open_at to close_at, or never."""
     levels = {}
-    for name, value, width in (("dcc", tuned.dcc, 9), ("band", tuned.band, 5), ("dac", tuned.dac, 10)):
+    for name, value, width in (("dcc", tuned.dcc, 9), ("dcc_trim", TRIM_MID, 5), ("band", tuned.band, 5),
+                               ("dac", tuned.dac, 10)):
         for k, bit in enumerate(bits(value, width)):
             levels[f"{name}{k}"] = f"{{vdd*{bit}}}"
     window = "0" if open_at is None else (f"PWL(0 0 {open_at:.4e} 0 {open_at + 10e-12:.4e} {{vdd}} "

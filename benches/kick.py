@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ilcm import measure, spice  # noqa: E402
+from ilcm.top import TRIM_MID  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -120,6 +121,7 @@ def top_deck(corner, band, dac, quiet, name):
     codes.update({f"band{k}": bit for k, bit in enumerate(bits(band, 5))})
     codes.update({f"dac{k}": bit for k, bit in enumerate(bits(dac, 10))})
     pins = " ".join("high" if codes[f"dcc{k}"] else "low" for k in range(9)) + " low "
+    pins += " ".join("high" if bit else "low" for bit in bits(TRIM_MID, 5)) + " "
     pins += " ".join("high" if codes[f"band{k}"] else "low" for k in range(5)) + " "
     pins += " ".join("high" if codes[f"dac{k}"] else "low" for k in range(10))
     text += f"Vsel bb_sel 0 PWL(0 0 {SEL_S:.4e} 0 {SEL_S + 10e-12:.4e} {{vdd}})\n"

@@ -36,8 +36,8 @@ Vn5 n5 0 pwl(0 0.4995 1.1n 0.4995 1.102n 0.5005 2.1n 0.5005 2.102n 0.4995 3.1n 0
 * ----------------------------------------------------------------------------
 * Comparators under test and loads
 * ----------------------------------------------------------------------------
-Xcmp3  clk p3 n3 q3 qb3 vdd3 0 strongarm
-Xcmp5  clk p5 n5 q5 qb5 vdd5 0 strongarm
+Xcmp3  clk p3 n3 q3 qb3 xp3 xn3 vdd3 0 strongarm
+Xcmp5  clk p5 n5 q5 qb5 xp5 xn5 vdd5 0 strongarm
 Xq3    q3  q3_load  vdd_drv 0 bench_inv
 Xqb3   qb3 qb3_load vdd_drv 0 bench_inv
 Xq5    q5  q5_load  vdd_drv 0 bench_inv

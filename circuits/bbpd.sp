@@ -15,8 +15,8 @@ Xgate tap_mid sel skip clk_bb vdd vss bb_gate
 * ----------------------------------------------------------------------------
 * Comparators
 * ----------------------------------------------------------------------------
-Xcross    clk_bb in1p in1n bb_cross    cross_b    vdd vss strongarm
-Xpolarity clk_bb in3p in3n bb_polarity polarity_b vdd vss strongarm
+Xcross    clk_bb in1p in1n bb_cross    cross_b    cross_xp    cross_xn    vdd vss strongarm
+Xpolarity clk_bb in3p in3n bb_polarity polarity_b polarity_xp polarity_xn vdd vss strongarm
 
 * ----------------------------------------------------------------------------
 * Wire loads

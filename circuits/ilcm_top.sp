@@ -9,6 +9,7 @@
 
 .subckt ilcm_top ck_in
 + dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7 dcc8 dcc_chop
++ dcc_trim0 dcc_trim1 dcc_trim2 dcc_trim3 dcc_trim4
 + band0 band1 band2 band3 band4
 + dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9
 + ring_en inj_en bb_sel out_swap
@@ -16,7 +17,8 @@
 + vdd vss
 
 * corrector and reference divider
-Xdcc ck_in dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7 dcc8 dcc_chop ck_ref4
+Xdcc ck_in dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7 dcc8 dcc_chop
++ dcc_trim0 dcc_trim1 dcc_trim2 dcc_trim3 dcc_trim4 ck_ref4
 + ck_rx ck ckb dcc_cmp vdd vss dcc
 Xdiv_ref ck_rx ck_ref4 vdd vss div4
 

@@ -2,7 +2,7 @@
 * strongarm.sp   StrongARM comparator with output latch
 * ----------------------------------------------------------------------------
 
-.subckt strongarm clk in_p in_n q q_b vdd vss
+.subckt strongarm clk in_p in_n q q_b x_p x_n vdd vss
 
 * ----------------------------------------------------------------------------
 * Clock buffer

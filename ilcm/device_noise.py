@@ -265,7 +265,8 @@ RISING_CHAIN  = DCC_NODES + ("xdcc.xskew.o1", "ck", "xdoubler.a1", "xdoubler.a1r
 FALLING_CHAIN = DCC_NODES + ("xdcc.xskew.t1", "ckb", "xdoubler.b1", "xdoubler.b1r", "xdoubler.b2",
                              "xdoubler.b3", "xdoubler.b3r", "xdoubler.ckb_d", "xdoubler.xo",
                              "xdoubler.pb", "pulse")
-INPUT_DRIVEN  = ("vdd", "inj_en", "skip", "inj_mid", "dcc_chop") + tuple(f"dcc{k}" for k in range(9))
+INPUT_DRIVEN  = (("vdd", "inj_en", "skip", "inj_mid", "dcc_chop") + tuple(f"dcc{k}" for k in range(9))
+                 + tuple(f"dcc_trim{k}" for k in range(5)))
 INPUT_PERIODS = 4
 INPUT_STEP_S  = 0.99e-12     # at exactly 1 ps ngspice has stopped on an input edge
 DCC_CODE      = 256
@@ -284,12 +285,15 @@ def input_body(corner, f_in_hz, stop=None):
     text += "Vdd vdd 0 {vdd}\nVen inj_en 0 {vdd}\nVskip skip 0 0\nVchop dcc_chop 0 0\nVmid inj_mid 0 {vdd/2}\n"
     for k in range(9):
         text += f"Vdcc{k} dcc{k} 0 {{vdd*{(DCC_CODE >> k) & 1}}}\n"
+    for k in range(5):
+        text += f"Vtrim{k} dcc_trim{k} 0 {{vdd*{(top.TRIM_MID >> k) & 1}}}\n"
     if stop is not None:
         case = SimpleNamespace(period=1 / f_in_hz, duty=0.5)
         pwl = " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in top.input_pwl(case, stop))
         text += f"Vin src 0 PWL({pwl})\n"
     text += (f"Rsrc src ck_in {top.SOURCE_OHM}\n"
-             "Xdcc ck_in dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7 dcc8 dcc_chop ck_ref4"
+             "Xdcc ck_in dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7 dcc8 dcc_chop"
+             " dcc_trim0 dcc_trim1 dcc_trim2 dcc_trim3 dcc_trim4 ck_ref4"
              " ck_rx ck ckb dcc_cmp vdd 0 dcc\n"
              "Xdiv_ref ck_rx ck_ref4 vdd 0 div4\n"
              "Xdoubler ck ckb inj_en skip pulse tap_mid vdd 0 doubler\n"

@@ -12,6 +12,7 @@ EDGE_S      = 37.5e-12    # 0-100% input edge, 30 ps from 10 to 90%
 SOURCE_OHM  = 50
 STROBE_NODE = "xtop.xcore.xbbpd.xcross.clk_i"
 CROSS_NODES = ("xtop.xcore.ck45", "xtop.xcore.ck225")
+TRIM_MID    = 16          # duty comparator's offset trim, balanced
 
 
 def bits(value, width):
@@ -72,6 +73,7 @@ def top_deck(corner, case, title, drive, stop, step_at, saves, data, steps_a_cyc
 
     # analog top
     text += ("Xtop ck_in dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7 dcc8 dcc_chop"
+             " dcc_trim0 dcc_trim1 dcc_trim2 dcc_trim3 dcc_trim4"
              " band0 band1 band2 band3 band4 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9"
              " ring_en inj_en bb_sel out_swap ck0 ck90 ck180 ck270 ck_ref4 ck_ring4 dcc_cmp bb_cross bb_polarity"
              " vdd 0 ilcm_top\n")
@@ -112,7 +114,7 @@ def static_drive(case, band, dac, dcc, t_on):
     """Logic pins from sources through 1 kohm, as the logic drives them: fixed codes, injection
     and strobes from t_on."""
     levels = {}
-    for name, value, width in (("dcc", dcc, 9), ("band", band, 5), ("dac", dac, 10)):
+    for name, value, width in (("dcc", dcc, 9), ("dcc_trim", TRIM_MID, 5), ("band", band, 5), ("dac", dac, 10)):
         for k, bit in enumerate(bits(value, width)):
             levels[f"{name}{k}"] = f"{{vdd*{bit}}}"
     on = f"PWL(0 0 {t_on:.4e} 0 {t_on + 10e-12:.4e} {{vdd}})"

@@ -14,7 +14,8 @@ module ilcm_cosim #(
   parameter int unsigned PRESET_SWAP  = 0
 ) (
   input  logic [5:0]  din,
-  output logic [31:0] dout
+  output logic [31:0] dout,
+  output logic [4:0]  dout_trim
 );
 
   logic [8:0] dcc_code;
@@ -29,10 +30,11 @@ module ilcm_cosim #(
   logic       lol;
   logic       cal_fail;
 
-  // Register port and trims are not driven in co-simulation
+  logic [4:0] dcc_trim;
+
+  // Register port and detector trim are not driven in co-simulation
   /* verilator lint_off UNUSEDSIGNAL */
   logic [7:0] prdata;
-  logic [4:0] dcc_trim;
   logic [4:0] bb_trim;
   /* verilator lint_on UNUSEDSIGNAL */
 
@@ -80,5 +82,8 @@ module ilcm_cosim #(
   // order of this concatenation, from out_swap down to dac[0].
   assign dout = {out_swap, cal_fail, lol, lock, bb_sel, ring_en, inj_en, dcc_chop,
                  dcc_code, band, dac};
+
+  // The duty trim has a port of its own, since the shim packs at most 32 bits a port
+  assign dout_trim = dcc_trim;
 
 endmodule

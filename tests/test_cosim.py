@@ -35,7 +35,8 @@ PHASES = [(0.0, 1, 0), (80e-9, 0, 0), (100e-9, 0, 1), (120e-9, 1, 1)]
 
 OUTPUTS = ([f"dac{bit}" for bit in range(10)] + [f"band{bit}" for bit in range(5)]
            + [f"dcc{bit}" for bit in range(9)]
-           + ["dcc_chop", "inj_en", "ring_en", "bb_sel", "out_swap", "lock", "lol", "cal_fail"])
+           + ["dcc_chop", "inj_en", "ring_en", "bb_sel", "out_swap", "lock", "lol", "cal_fail"]
+           + [f"dcc_trim{bit}" for bit in range(5)])
 
 DECK = """ILCM4 logic co-simulation smoke test
 .param vdd={vdd}
@@ -195,6 +196,11 @@ def test_static_outputs(waves):
     assert all(_code(waves, "band", 5, t) == PARAMETERS["PRESET_BAND"] for t in times)
     assert all(_code(waves, "dcc", 9, t) == PARAMETERS["PRESET_DCC"] for t in times)
     assert all(_level(waves, "ring_en", t) for t in times)
+
+
+def test_duty_trim_pins_hold_the_balanced_code(waves):
+    times = np.arange(0.5e-9, STOP, 0.25e-9)
+    assert all(_code(waves, "dcc_trim", 5, t) == 16 for t in times)
 
 
 def test_injection_starts_after_delay(waves):

@@ -188,17 +188,25 @@ def test_margin_takes_the_nearer_end_in_both_orders():
 # Decks
 # ----------------------------------------------------------------------------
 
-def test_comparator_cell_brings_out_the_integrating_nodes():
+def test_comparator_cell_is_the_landed_strongarm_with_its_integrating_nodes():
     text = (spice.CIRCUITS / "strongarm.sp").read_text()
     cell = comparator_cell(text)
-    assert cell.startswith(".subckt strongarm_nodes clk in_p in_n q q_b x_p x_n vdd vss\n")
+    assert cell.startswith(".subckt strongarm clk in_p in_n q q_b x_p x_n vdd vss\n")
     assert cell.count("\nN") == text.count("\nN")
 
 
 def test_comparator_cell_refuses_other_ports():
-    text = (spice.CIRCUITS / "strongarm.sp").read_text().replace("q q_b vdd vss", "q vdd vss", 1)
+    text = (spice.CIRCUITS / "strongarm.sp").read_text().replace("q q_b x_p x_n vdd vss", "q q_b vdd vss", 1)
     with pytest.raises(spice.SpiceError):
         comparator_cell(text)
+
+
+def test_circuit_takes_both_cells_from_the_leaf_netlist():
+    text = "\n".join((spice.CIRCUITS / f"{cell}.sp").read_text() for cell in ("strongarm", "duty_trim"))
+    deck = duty_trim.circuit(text)
+    assert deck.count(".subckt strongarm ") == 1 and deck.count(".subckt duty_trim ") == 1
+    with pytest.raises(spice.SpiceError):
+        duty_trim.circuit((spice.CIRCUITS / "strongarm.sp").read_text())
 
 
 # ----------------------------------------------------------------------------
