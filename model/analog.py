@@ -40,6 +40,49 @@ class Sense:
     cycle_errors_s: list = dataclasses.field(default_factory=list)
 
 
+class DutyTable:
+    """Measured duty path: ck duty against dcc_code, and the ck duty at which the comparator's
+    decision changes sign in each chop state against dcc_trim.
+
+    Between measured codes and trims the table is read on straight lines, and beyond them on
+    the line through the two nearest, so the search's first, distant codes keep their sign.
+    """
+
+    def __init__(self, codes, duties, zeros):
+        self.codes, self.duties, self.zeros = codes, duties, zeros
+
+    @classmethod
+    def of(cls, table):
+        try:
+            codes = [int(code) for code in table["codes"]]
+            duties = [float(value) for value in table["duty"]]
+            zeros = {int(chop): sorted((int(trim), float(value)) for trim, value in found.items())
+                     for chop, found in table["zero"].items()}
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise ParamsError(f"duty table not understood: {error}") from None
+        if len(codes) < 2 or len(codes) != len(duties) or any(b <= a for a, b in zip(codes, codes[1:])):
+            raise ParamsError("duty table needs two or more rising codes, one duty each")
+        if set(zeros) != {0, 1} or any(len(found) < 2 for found in zeros.values()):
+            raise ParamsError("duty table needs zeros at two or more trims in both chop states")
+        if not all(math.isfinite(value) for value in duties + [v for f in zeros.values() for _, v in f]):
+            raise ParamsError("duty table holds a value that is not finite")
+        return cls(codes, duties, zeros)
+
+    @staticmethod
+    def _line(points, x):
+        k = 0
+        while k < len(points) - 2 and x > points[k + 1][0]:
+            k += 1
+        (x0, y0), (x1, y1) = points[k], points[k + 1]
+        return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+    def duty(self, code):
+        return self._line(list(zip(self.codes, self.duties)), code)
+
+    def zero(self, chop, trim):
+        return self._line(self.zeros[int(chop)], trim)
+
+
 class Analog:
     """Ring, injection, detectors and duty path in discrete time, one ck_ref4 period a step.
 
@@ -49,8 +92,9 @@ class Analog:
     ring divider's start phase and the comparators' noise.
     """
 
-    def __init__(self, params, f_in_hz, duty=0.5, ring_phase=0.0, seed=1):
+    def __init__(self, params, f_in_hz, duty=0.5, ring_phase=0.0, seed=1, duty_table=None):
         self.params = params
+        self.duty_table = None if duty_table is None else DutyTable.of(duty_table)
         self.curves = {}
         self.random = random.Random(seed)
         self.f_in = self._frequency(f_in_hz)
@@ -155,7 +199,10 @@ class Analog:
         period_in = 1.0 / self.f_in
         f_target = 4.0 * self.f_in
         ring_period = 1.0 / f_target
-        duty_ck = self.duty + (codes["dcc_code"] - p.dcc_centre_code) * p.dcc_step_s * self.f_in
+        if self.duty_table is None:
+            duty_ck = self.duty + (codes["dcc_code"] - p.dcc_centre_code) * p.dcc_step_s * self.f_in
+        else:
+            duty_ck = self.duty_table.duty(codes["dcc_code"])
         duty_ck = min(max(duty_ck, DUTY_LIMIT), 1.0 - DUTY_LIMIT)
 
         # slot times from the ck_ref4 edge, which slot 0 shares
@@ -240,14 +287,21 @@ class Analog:
                 theta -= low + (table[k + 1] - low) * (x - k)
 
         # duty detector and its chopped comparator
-        v_target = p.vdd * (2.0 * duty_ck - 1.0)
+        if self.duty_table is None:
+            v_target = p.vdd * (2.0 * duty_ck - 1.0)
+        else:
+            v_target = duty_ck
         if self.sense_v is None:
             self.sense_v = v_target
         self.sense_v += (v_target - self.sense_v) * (1.0 - math.exp(-period / p.duty_detector_tau_s))
-        sign = -1.0 if codes["dcc_chop"] else 1.0
-        v = (sign * self.sense_v + p.dcc_offset_v - (codes["dcc_trim"] - TRIM_MID) * p.dcc_trim_step_v
-             + self.random.gauss(0.0, p.dcc_noise_v))
-        dcc_cmp = int(v > 0.0)
+        if self.duty_table is None:
+            sign = -1.0 if codes["dcc_chop"] else 1.0
+            v = (sign * self.sense_v + p.dcc_offset_v - (codes["dcc_trim"] - TRIM_MID) * p.dcc_trim_step_v
+                 + self.random.gauss(0.0, p.dcc_noise_v))
+            dcc_cmp = int(v > 0.0)
+        else:
+            high = self.sense_v > self.duty_table.zero(codes["dcc_chop"], codes["dcc_trim"])
+            dcc_cmp = int(high) ^ codes["dcc_chop"]
 
         # state for the next period
         self.theta = theta

@@ -20,7 +20,7 @@ COUNT_WINDOW = 2             # count_state while a count window is open
 READ_DELAY_PS = 1            # outputs are read this long after the ck_ref4 edge
 RESET_S = 20e-9              # rst_n held low from the start of a scenario
 TRACE = ("t_s", "f_in_hz", "f_free_hz", "phase_error_s", "slips", "lock", "lol", "cal_fail",
-         "inj_en", "band", "dac", "dcc_code", "dcc_trim", "bb_trim", "out_swap")
+         "inj_en", "band", "dac", "dcc_code", "dcc_chop", "dcc_trim", "bb_trim", "out_swap")
 
 
 class ScenarioError(ValueError):
@@ -34,7 +34,7 @@ class ScenarioError(ValueError):
 def check_scenario(scenario):
     """Raise on a scenario that lacks a field or holds an unknown one."""
     required = {"name", "f_in_hz", "stop_s"}
-    optional = {"duty", "ring_phase", "seed", "events", "count_error", "writes"}
+    optional = {"duty", "ring_phase", "seed", "events", "count_error", "writes", "duty_table"}
     missing = required - set(scenario)
     unknown = set(scenario) - required - optional
     if missing or unknown:
@@ -147,7 +147,8 @@ class Loop:
         self.dut = dut
         self.scenario = scenario
         self.analog = Analog(params, scenario["f_in_hz"], duty=scenario.get("duty", 0.5),
-                             ring_phase=scenario.get("ring_phase", 0.0), seed=scenario.get("seed", 1))
+                             ring_phase=scenario.get("ring_phase", 0.0), seed=scenario.get("seed", 1),
+                             duty_table=scenario.get("duty_table"))
         self.f_in = float(scenario["f_in_hz"])
         self.count_error = scenario.get("count_error", 0)
         self.events = sorted((e for e in scenario.get("events", []) if "t_s" in e), key=lambda e: e["t_s"])
@@ -304,7 +305,7 @@ class Loop:
             record["slips"].append(sense.slips)
             for name in FLAGS:
                 record[name].append(flags[name])
-            for name in ("inj_en", "band", "dac", "dcc_code", "dcc_trim", "bb_trim", "out_swap"):
+            for name in ("inj_en", "band", "dac", "dcc_code", "dcc_chop", "dcc_trim", "bb_trim", "out_swap"):
                 record[name].append(codes[name])
 
             t_s += sense.period_s

@@ -582,8 +582,9 @@ def test_every_logic_pin_carries_its_wire():
     drive = bench.window_drive(tuned, 0.2e-9, 0.5e-9)
     pins = {line.split()[2] for line in drive.splitlines() if line.startswith("Rdr_")}
     wires = {line.split()[1] for line in drive.splitlines() if line.startswith("Cw_dr_")}
-    assert len(pins) == 29 and wires == pins
+    assert len(pins) == 34 and wires == pins
     assert "Cw_dr_band0 band0 0 {0.5f*wire*cfac}" in drive
+    assert "Vdr_dcc_trim4 dr_dcc_trim4 0 {vdd*1}" in drive and "Vdr_dcc_trim0 dr_dcc_trim0 0 {vdd*0}" in drive
     with pytest.raises(MeasureError):
         bench.pin_wires("Vdr_x dr_x 0 0")
 
