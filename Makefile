@@ -7,7 +7,7 @@ CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 RUNS    := build/runs
 
-.PHONY: all deps test check loop ring injection model model-params outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch rj phase-noise duty-trim wires-group wires-plot
+.PHONY: all deps test check loop ring injection model model-params outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch rj phase-noise duty-trim corrector corrector-seeds wires-group wires-plot
 
 all: test
 
@@ -87,6 +87,14 @@ phase-noise:
 duty-trim: deps
 	$(PYTHON) tools/run_bench.py benches/duty_trim.py --corner $(CORNER) $(if $(SEEDS),--seeds) \
 		--out $(RUNS)/duty_trim_$(CORNER)$(if $(SEEDS),_seeds)
+
+corrector: deps
+	$(PYTHON) tools/run_bench.py benches/corrector.py --corner $(CORNER) --out $(RUNS)/corrector_$(CORNER)
+
+# Every input at every seed; reads the trim step of make corrector at the same corner
+corrector-seeds: deps
+	$(PYTHON) tools/run_bench.py benches/corrector.py --corner $(CORNER) --out $(RUNS)/corrector_seeds_$(CORNER) \
+		--seeds --trim-step $(abspath $(RUNS))/corrector_$(CORNER)/corrector/trim_step.json
 
 # Each block's shortest bench at the four crossings, into $(RUNS)/crossings_RUN_NAME
 crossings: deps

@@ -62,7 +62,7 @@ CLOCKED        = 6             # decisions of a run clocked at every ck_ref4 edg
 JUDGED         = 3             # last decisions that judge a clocked run
 ZERO_STEP      = 4e-12
 ZERO_RESOLUTION = 0.25         # codes
-ZERO_SPAN      = 8             # codes either side of the start that a zero search may reach
+ZERO_SPAN      = 40            # codes either side of the start that a zero search may reach; the trim spans about 23
 KICK_CASE      = "f1p2_d50"    # shortest ck_ref4 period, so the most kickback
 
 # Tracking
@@ -148,12 +148,31 @@ PRICED = []                    # priced CPU minutes of every run started
 _LOCK = __import__("threading").Lock()
 
 
+# Solver options tried in turn when a deck finds no operating point. The node shunt
+# stays at 1 Gohm: 100 Mohm on the skew cells' mid nodes, beside their 5.6 Mohm trim
+# resistors, moved ck's duty by several codes between runs (hand run at tt).
+FALLBACKS = ("rshunt=1e9", "rshunt=1e9 gminsteps=0")
+
+# Without a hint the operating point of the corrector with its loads failed at some
+# static codes (trouble with ck_in and ck_rx, hand run at tt), since the input is low at
+# the start and ck, ckb, the divider and the comparator hold latches.
+NODESET = ".nodeset v(ck_in)=0 v(ck_rx)={vdd} v(ck)=0 v(ckb)={vdd}\n"
+
+
 def run(text, folder, name):
-    """Price and run one deck; returns its wave."""
-    _, _, minutes = price.cpu_minutes(text, folder)
-    with _LOCK:
-        PRICED.append(minutes)
-    spice.run(text.replace("@DATA@", f"{name}.txt"), folder, name)
+    """Price and run one deck, trying each fallback while the operating point fails; returns its wave."""
+    for index, options in enumerate(FALLBACKS):
+        deck = text.replace("rshunt=1e9", options)
+        _, _, minutes = price.cpu_minutes(deck, folder)
+        with _LOCK:
+            PRICED.append(minutes)
+        try:
+            spice.run(deck.replace("@DATA@", f"{name}.txt"), folder, name)
+            break
+        except spice.SpiceError as error:
+            if not re.search(r"op failed|operating point", str(error), re.IGNORECASE) or index == len(FALLBACKS) - 1:
+                raise
+            print(f"# {name}: no operating point with {options}, trying {FALLBACKS[index + 1]}", flush=True)
     return measure.read_wrdata(Path(folder) / f"{name}.txt")
 
 
@@ -231,7 +250,7 @@ def transfer_deck(corner, circuit, case, codes):
     text = (circuit.head + f"* transfer {case.name} codes {' '.join(map(str, codes))}\n"
             "Vdd vdd 0 {vdd}\nVen inj_en 0 {vdd}\nVskip skip 0 0\nVmid inj_mid 0 {vdd/2}\n"
             f"Vin src 0 PWL({source})\nRsrc src ck_in {top.SOURCE_OHM}\n"
-            + drive_lines(levels) + circuit.top)
+            + drive_lines(levels) + circuit.top + NODESET)
     return text + control(TRANSFER_STEP, stop, ["v(ck)", "v(ckb)", "v(ck_ref4)"]), changes, stop
 
 
@@ -287,7 +306,8 @@ def read_transfer(wave, case, codes, changes, stop, vdd):
         first, second = edges[-2], edges[-1]
         fall = falls[(falls > first) & (falls < second)]
         b_rise = b_rises[(b_rises > first) & (b_rises < second)]
-        b_fall = b_falls[(b_falls > first) & (b_falls < second)]
+        # ckb falls about when ck rises, on either side of it
+        b_fall = b_falls[(b_falls > first - 0.25 * case.period) & (b_falls < second - 0.25 * case.period)]
         if b_rise.size != 1 or b_fall.size != 1:
             raise CorrectorError(f"code {code}: ckb does not rise and fall once in the period")
         # ck_ref4's phase against ck is taken from its last rise before the period
@@ -482,9 +502,9 @@ class ZeroSearch:
         if self.low is None and self.high is None:
             return self.start
         if self.low is None:
-            return self.high - max(1.0, 2 * (len(self.record) - 1))
+            return self.high - 2.0 ** (len(self.record) - 1)
         if self.high is None:
-            return self.low + max(1.0, 2 * (len(self.record) - 1))
+            return self.low + 2.0 ** (len(self.record) - 1)
         return 0.5 * (self.low + self.high)
 
     def take(self, code, high):
@@ -606,7 +626,7 @@ def confirm_deck(corner, circuit, case, code, trim, state):
     text = (circuit.head + f"* confirm {case.name} code {code} trim {trim}\n"
             "Vdd vdd 0 {vdd}\nVen inj_en 0 {vdd}\nVskip skip 0 0\nVmid inj_mid 0 {vdd/2}\n"
             f"Vin src 0 PWL({source})\nRsrc src ck_in {top.SOURCE_OHM}\n"
-            + drive_lines(levels) + circuit.top
+            + drive_lines(levels) + circuit.top + NODESET
             + f".ic v(xdcc.xdetect.f1p)={high:.6f} v(xdcc.xdetect.f2p)={high:.6f} "
               f"v(xdcc.xdetect.f1n)={low:.6f} v(xdcc.xdetect.f2n)={low:.6f} "
               f"v(xdcc.sense_p)={high:.6f} v(xdcc.sense_n)={low:.6f}\n")

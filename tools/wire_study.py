@@ -84,6 +84,10 @@ TABLE = [
     ("benches/strobe.py",           "detector",  "tap_mid skip ck45 ck225 bb_cross bb_polarity", "as in the top"),
     ("benches/strobe.py",           "ring",      "s0p s0n s1p s1n s2p s2n", ""),
     ("benches/duty_trim.py",        "injection", "clk sense_p sense_n trim0 trim1 trim2 trim3 trim4 q q_b x_p x_n", ""),
+    ("benches/corrector.py",        "injection", "ck_rx ck ckb pulse ck_ref4 dcc_cmp sense_p sense_n compare_b "
+                                                 "compare_xp compare_xn dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dcc7 dcc8 "
+                                                 "dcc_chop dcc_trim0 dcc_trim1 dcc_trim2 dcc_trim3 dcc_trim4", ""),
+    ("benches/corrector.py",        "detector",  "tap_mid skip", "as in the top"),
     ("ilcm/device_noise.py",        "injection", "ck_rx ck ckb pulse ck_ref4 dcc_cmp", ""),
     ("ilcm/device_noise.py",        "detector",  "tap_mid", "as in the top"),
     ("ilcm/dcc_search.py",          "injection", "ck_rx{index} ck{index} ckb{index}", ""),

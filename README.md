@@ -234,8 +234,8 @@ with its bench (`make duty-trim`). Binary nfet varactors on the comparator's int
 nodes move its threshold from -17.4 to +16.3 mV at tt, -15.1 to +14.1 mV at ss and -23.1
 to +21.6 mV at ff, monotonic in steps of 0.94 (ss) to 1.44 mV (ff), against an offset of
 3.3 mV sigma over 20 mismatch seeds at tt (hand runs, schematic). Its step is coarser
-than one corrector code at the comparator's input at ff, and it is not yet wired into
-the corrector of the top (`signoff/pending`).
+than one corrector code at the comparator's input at ff (`signoff/pending`). The trim sits
+on the duty comparator of the top, and the logic drives it through `dcc_trim[4:0]`.
 
 ### 2.5 Verification budget
 
@@ -326,6 +326,8 @@ before it starts. The design runs outside CI lay the corner as signoff does, in
 | `make rj CORNER=tt` | The random-jitter estimate alone (`doc/random_jitter.rst`) |
 | `make phase-noise CORNER=tt` | The phase-noise plot by source from the estimate that `make rj` left |
 | `make duty-trim CORNER=tt` | Duty comparator offset at every trim code; `SEEDS=1` adds 20 mismatch seeds |
+| `make corrector CORNER=tt` | The corrector bench: transfer, clocked zero, the logic's search and tracking, residual duty and the jitter it leaves (`doc/corrector.rst`) |
+| `make corrector-seeds CORNER=tt` | Every input of the corrector bench at each of the 20 mismatch seeds, after `make corrector` at that corner |
 
 `make test` runs the unit tests alone.
 
