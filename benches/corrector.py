@@ -239,8 +239,8 @@ def segment_times(case, count):
 
 def transfer_deck(corner, circuit, case, codes):
     changes = segment_times(case, len(codes))
-    stop = changes[-1] + SEGMENT * case.period if len(codes) > 1 else 0.2e-9 + SEGMENT * case.period
-    stop = max(stop, 0.2e-9 + (SEGMENT + 0.5) * case.period)
+    # ck follows the input by up to a nanosecond at ss, so the last segment runs that much longer
+    stop = (changes[-1] if len(codes) > 1 else 0.2e-9) + SEGMENT * case.period + 1e-9
     source = " ".join(f"{t:.6e} {{vdd*{v:g}}}" for t, v in top.input_pwl(case, stop))
     levels = {}
     for bit in range(9):

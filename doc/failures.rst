@@ -659,6 +659,50 @@ Duty trim step coarser than one corrector code
    (-16.355 to +15.309 mV at tt, development run). Not mended. A sixth trim bit would
    meet both.
 
+Duty detector read its drivers' drops
+   Each filter's 150 kohm input draws about 2.3 uA from ck or ckb while the clock sits
+   at a rail. The ck pull-up dropped 6.5 mV under it and ckb's pull-down held
+   3 to 7 mV, so the filters' means sat about 6 mV apart with ck at 50.01% duty at
+   its vdd/2 crossings (corrector bench, development run at tt with 1.2 GHz input,
+   schematic). The comparator's zero lay 2.9 codes above the code for 50% in both chop
+   states, where the chop cannot remove it. Two equal inverter taps (4 against 3 fins,
+   then 2 and 2) now drive the filters, so both sides drop alike.
+
+Kickback moved the duty comparator's zero
+   With 2 Mohm and 5 fF in the detector's second section, clocking the comparator at
+   every ck_ref4 edge moved its zero 1.5 codes below that of one rare decision at tt
+   with 1.2 GHz input (corrector bench, development run, schematic; that run read the
+   rare decision 2 ns after the filter preset, a method since replaced). The mean of
+   the kickback returns to the taps through both resistors, so the second section is
+   now 400 kohm and 25 fF, with the same 10 ns. The shift reads 0.25 codes in a
+   development run after the change and 0.000 codes in the bench's run at tt, both
+   below one code and one trim step.
+
+Zero runs started from the wrong clock state
+   The first zero runs started every trapezoid low, so ckb, whose high phase wraps past
+   the period, missed 0.3 ns of its first high phase. The charge this put on the filter
+   took tens of nanoseconds to leave and moved the zero by about 2 codes (development
+   runs at tt). A source whose high phase wraps now starts high.
+
+Corrector without an operating point at some codes
+   The corrector with its top loads found no operating point at codes 446 to 448 with
+   0.8 GHz input (trouble with ck_in and ck_rx, corrector bench at tt), since the
+   input is low at the start and ck, ckb, the divider and the comparator hold
+   latches. A fallback to a 100 Mohm node shunt ran, but beside the skew cells' 5.6
+   Mohm trim resistors it moved ck's duty by several codes between runs, so no line
+   fitted the codes. A .nodeset on ck_in, ck_rx, ck and ckb finds the operating point,
+   and every run keeps the 1 Gohm shunt.
+
+Detector zero away from 50% at 0.8 GHz
+   After the taps, the clocked zero lies 0.1 to 0.2 codes from the code for 50% ck duty
+   with 1.2 GHz input but about 0.9 codes above it at 1.0 GHz and 2.1 codes above it at
+   0.8 GHz (corrector bench at tt, schematic), so tracking holds ck 0.1 to 0.15% above
+   50% there. Ideal complementary ck and ckb with equal 20 ps edges at 50.05% duty
+   give a sense difference of -0.92 mV 20 ns after the preset, against +0.70 mV for
+   that duty (development run at tt, 1.2 GHz input, sampled at 0.3 ns after a ck
+   rise), so the taps and filters hold an offset of their own that depends on the
+   edges and the sampling phase. The cause is not isolated. Not mended.
+
 Corrector search stopped at a spanning code with doubled wires
    At ss with every wire load doubled, the loop bench stopped in the corrector search
    of the 1.2 GHz, 60% duty case: at spanning code 448 the skew cell's output never
