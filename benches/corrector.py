@@ -849,24 +849,38 @@ def seed_result(corner, params, case, seed, guess, trim_step, folder):
 
 
 def seed_rows(corner, params, case, guess, trim_step, folder, seeds=SEEDS):
+    """(residual over f_in, residual, case, label, job) of every seed at one input."""
     with ThreadPoolExecutor(max_workers=max(1, spice.JOBS // 2)) as pool:
         jobs = list(pool.map(lambda seed: seed_result(corner, params, case, seed, guess, trim_step, folder), seeds))
     tracks = track_all(params, jobs, folder / f"seeds_{case.name}")
     rows = []
-    for (label, _, points, placed), found in zip(jobs, tracks):
+    for job, found in zip(jobs, tracks):
+        label, _, points, placed = job
         value = max(residual(points, found["codes"]), residual(points, found["codes"], "intervals"))
-        rows.append((value / case.f_in, value, case, label))
+        rows.append((value / case.f_in, value, case, label, job))
         print(f"# {label} {case.name}: zero codes chop 0 {placed[0][TRIM_MID]:.2f} chop 1 {placed[1][TRIM_MID]:.2f}; "
               f"tracking codes {found['codes']} trims {found['trims']}; residual {value * 100:.4f}%", flush=True)
     return rows
 
 
+def half_trim(params, job, trim_step, folder):
+    """Residual of one seed's tracking again with half the trim step, as a sixth bit would give."""
+    label, case, points, placed = job
+    zero_duty = {chop: at_code(points, placed[chop][TRIM_MID])["duty"] for chop in (0, 1)}
+    found = track_all(params, [(label, case, points, placed_zeros(points, zero_duty, trim_step / 2))],
+                      folder / "half_trim_seed")[0]
+    return max(residual(points, found["codes"]), residual(points, found["codes"], "intervals")), found
+
+
 def seeds_worst(corner, params, case, transfers, trim_step, folder):
     rows = seed_rows(corner, params, case, crossing_code(transfers[case.name])[0], trim_step, folder)
-    _, value, _, label = max(rows, key=lambda row: row[0])
-    print(f"# worst {label} at {case.name}, each seed's zeros clocked at every edge, the trim step nominal")
+    _, value, _, label, job = max(rows, key=lambda row: row[0])
+    finer, found = half_trim(params, job, trim_step, folder)
+    print(f"# worst {label} at {case.name}, each seed's zeros clocked at every edge, the trim step nominal; "
+          f"with half the trim step tracking visits codes {found['codes']} trims {found['trims']}")
     print(f"seed_residual_duty_pct = {value * 100:.4f}")
     print(f"seed_dj_left_ps = {dj_left(value, case.f_in) * 1e12:.3f}")
+    print(f"seed_half_trim_dj_left_ps = {dj_left(finer, case.f_in) * 1e12:.3f}")
 
 
 def run_seeds(corner, params, cases, folder, trim_file):
@@ -879,9 +893,11 @@ def run_seeds(corner, params, cases, folder, trim_file):
         guess = guesses(params, case, centres)
         found = seed_rows(corner, params, case, guess, trim_step, folder)
         rows += found
-    _, value, case, label = max(rows, key=lambda row: row[0])
+    _, value, case, label, job = max(rows, key=lambda row: row[0])
+    finer, _ = half_trim(params, job, trim_step, folder)
     print(f"# worst {label} at {case.name}")
     print(f"seeds_residual_duty_pct = {value * 100:.4f}")
+    print(f"seeds_half_trim_dj_left_ps = {dj_left(finer, case.f_in) * 1e12:.3f}")
     print(f"seeds_dj_left_ps = {dj_left(value, case.f_in) * 1e12:.3f}")
 
 
