@@ -45,10 +45,11 @@ TRIMS          = (15, 16, 17)
 # Transfer runs
 # The code steps every SEGMENT input periods. The reference divider loads ck_rx in a
 # pattern that repeats every four periods, so the last four full ck periods of a
-# segment are read. They start at least one period after the code change, and the
-# skew cells settle within 0.6 ns.
+# segment are read. They start SETTLE or more after the code change, about five time
+# constants of the skew cells at ss.
 CODES_A_RUN    = 3
 SEGMENT        = 6
+SETTLE         = 0.8e-9
 PATTERN        = 4
 TRANSFER_STEP  = 2.5e-12
 TRANSFER_RUNS  = 3
@@ -290,10 +291,10 @@ def read_transfer(wave, case, codes, changes, stop, vdd):
     ends = list(changes[1:]) + [stop]
     points = []
     for code, begin, end in zip(codes, changes, ends):
-        inside = rises[(rises > begin) & (rises < end)]
-        if inside.size < PATTERN + 2 or inside[-(PATTERN + 1)] - begin < case.period:
-            raise CorrectorError(f"code {code}: {inside.size} ck rises in its segment, expected {PATTERN + 2} "
-                                 "or more, the read ones a period after the change")
+        inside = rises[(rises > begin + SETTLE) & (rises < end)]
+        if inside.size < PATTERN + 1:
+            raise CorrectorError(f"code {code}: {inside.size} ck rises from {SETTLE * 1e9:.1f} ns after its "
+                                 f"code change to the next, expected {PATTERN + 1} or more")
         edges = inside[-(PATTERN + 1):]
         duties, intervals = [], []
         for first, second in zip(edges, edges[1:]):
