@@ -233,9 +233,10 @@ class Point:
 
 
 def segment_times(case, count):
-    """Start of each code's segment: the first at zero, the rest every SEGMENT periods."""
+    """Start of each code's segment: the first at zero and a period longer for the start-up,
+    the rest every SEGMENT periods."""
     start = 0.2e-9
-    return [0.0] + [start + SEGMENT * (k + 1) * case.period - 0.5 * case.period for k in range(count - 1)]
+    return [0.0] + [start + (SEGMENT * (k + 1) + 0.5) * case.period for k in range(count - 1)]
 
 
 def transfer_deck(corner, circuit, case, codes):
