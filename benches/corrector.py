@@ -363,7 +363,10 @@ def transfer(corner, circuit, case, guess, folder):
         if below and above and above[0].code - below[-1].code == 1:
             return found
         centre, _ = crossing_code(found)
-        codes = [code for code in window(centre) if code not in points] or window(centre)
+        codes = [code for code in window(centre) if code not in points]
+        if not codes:
+            # the line puts 50% inside the measured codes, which do not bracket it: step outwards
+            codes = [below[-1].code + 1] if not above else [above[0].code - 1]
     raise CorrectorError(f"{case.name}: 50% not bracketed by neighbouring codes in {TRANSFER_RUNS} runs: "
                          + ", ".join(f"{p.code} {p.duty * 100:.3f}%" for p in found))
 
