@@ -152,7 +152,9 @@ _LOCK = __import__("threading").Lock()
 # Solver options tried in turn when a deck finds no operating point. The node shunt
 # stays at 1 Gohm: 100 Mohm on the skew cells' mid nodes, beside their 5.6 Mohm trim
 # resistors, moved ck's duty by several codes between runs (hand run at tt).
-FALLBACKS = ("rshunt=1e9", "rshunt=1e9 gminsteps=0")
+# The last starts from the .ic values and zero elsewhere, without an operating point: the
+# transfer's first segment and the confirming run's start-up periods cover the power-up.
+FALLBACKS = ("rshunt=1e9", "rshunt=1e9 gminsteps=0", "rshunt=1e9 uic")
 
 # Without a hint the operating point of the corrector with its loads failed at some
 # static codes (trouble with ck_in and ck_rx, hand run at tt), since the input is low at
@@ -163,7 +165,9 @@ NODESET = ".nodeset v(ck_in)=0 v(ck_rx)={vdd} v(ck)=0 v(ckb)={vdd}\n"
 def run(text, folder, name):
     """Price and run one deck, trying each fallback while the operating point fails; returns its wave."""
     for index, options in enumerate(FALLBACKS):
-        deck = text.replace("rshunt=1e9", options)
+        deck = text.replace("rshunt=1e9", options.replace(" uic", ""))
+        if options.endswith(" uic"):
+            deck = re.sub(r"(?m)^(\.tran .*)$", r"\1 uic", deck, count=1)
         _, _, minutes = price.cpu_minutes(deck, folder)
         with _LOCK:
             PRICED.append(minutes)

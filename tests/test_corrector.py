@@ -280,3 +280,34 @@ def test_analog_decides_from_the_table_in_both_chop_states():
     assert high.step(4e-9, dict(codes, dcc_chop=1)).dcc_cmp == 0
     low = Analog(params, 1e9, duty_table=TABLE)
     assert low.step(0.0, dict(codes, dcc_code=254)).dcc_cmp == 0
+
+
+# ----------------------------------------------------------------------------
+# Operating-point fallbacks
+# ----------------------------------------------------------------------------
+
+def test_a_failed_operating_point_tries_each_fallback_with_the_same_shunt(monkeypatch, tmp_path):
+    decks = []
+
+    def fake(deck, folder, name):
+        decks.append(deck)
+        if len(decks) < 3:
+            raise spice.SpiceError(f"{name}.log: Error: Transient op failed, timestep too small")
+        (Path(folder) / f"{name}.txt").write_text("time v(ck)\n0 0\n1e-9 0.7\n")
+        return "", 0.0
+
+    monkeypatch.setattr(spice, "run", fake)
+    text = "* t\nN1 a b c d nmos l=20n\n" + bench.control(2.5e-12, 1e-9, ["v(ck)"])
+    wave = bench.run(text, tmp_path, "deck")
+    assert wave["v(ck)"][-1] == pytest.approx(0.7)
+    assert all("rshunt=1e9" in deck and "rshunt=1e8" not in deck for deck in decks)
+    assert "gminsteps=0" in decks[1] and re.search(r"(?m)^\.tran .* uic$", decks[2])
+
+
+def test_another_failure_is_not_retried(monkeypatch, tmp_path):
+    def fake(deck, folder, name):
+        raise spice.SpiceError(f"{name}.log: Error: measure failed")
+
+    monkeypatch.setattr(spice, "run", fake)
+    with pytest.raises(spice.SpiceError):
+        bench.run("* t\nN1 a b c d nmos l=20n\n" + bench.control(2.5e-12, 1e-9, ["v(ck)"]), tmp_path, "deck")
