@@ -140,4 +140,104 @@ seed_dj_left_ps            worst dj_left_ps over the seeds (tt)
 3. Results
 ==========
 
-@RESULTS@
+The figures below come from hand runs of the bench on this revision (``python3
+tools/run_bench.py benches/corrector.py --corner C --out build/runs/corrector_C``,
+schematic). Every input's tracking is shown in the first table, with the codes and trims
+that the 16 tracking pairs visit and the two residuals, and dj_left_ps is the larger
+residual times the input period.
+
+======  =====  ====  ==========  =====  ===============  ==================  ==========
+Corner  f_in   Duty  Codes       Trims  ck duty (%)      ckb after ck (%)    DJ (ps)
+======  =====  ====  ==========  =====  ===============  ==================  ==========
+tt      0.8    40%   448 to 449  16     0.1135           0.1620              2.025
+tt      0.8    50%   257 to 258  16     0.1407           0.1531              1.914
+tt      0.8    60%   64 to 65    16     0.1102           0.1083              1.378
+tt      1.0    40%   412 to 413  16     0.0785           0.1295              1.295
+tt      1.0    50%   256 to 257  16     0.1205           0.1447              1.447
+tt      1.0    60%   98 to 99    16     0.0791           0.0704              0.791
+tt      1.2    40%   390 to 391  16     0.0734           0.1153              0.961
+tt      1.2    50%   255 to 256  16     0.0942           0.1208              1.007
+tt      1.2    60%   119 to 120  16     0.0893           0.0837              0.744
+ss      0.8    40%   417 to 418  16     0.1151           0.1878              2.347
+ss      0.8    50%   248 to 249  16     0.0846           0.1191              1.489
+ss      0.8    60%   79 to 80    16     0.1147           0.1225              1.531
+ss      1.0    40%   387 to 388  16     0.0948           0.1755              1.755
+ss      1.0    50%   247 to 248  16     0.0947           0.1391              1.391
+ss      1.0    60%   107 to 108  16     0.0912           0.1038              1.038
+ss      1.2    40%   370 to 371  16     0.1205           0.2119              1.766
+ss      1.2    50%   246 to 247  16     0.1043           0.0974              0.869
+ss      1.2    60%   123 to 124  16     0.1621           0.1809              1.508
+ff      0.8    40%   476 to 477  16     0.1776           0.2088              2.610
+ff      0.8    50%   261 to 262  16     0.1532           0.1560              1.950
+ff      0.8    60%   45 to 46    16     0.1463           0.1251              1.829
+ff      1.0    40%   434 to 435  16     0.1150           0.1403              1.403
+ff      1.0    50%   260 to 261  16     0.1419           0.1390              1.419
+ff      1.0    60%   85 to 86    16     0.1624           0.1350              1.624
+ff      1.2    40%   408 to 409  16     0.1158           0.1519              1.266
+ff      1.2    50%   259 to 260  16     0.1139           0.1187              0.989
+ff      1.2    60%   109 to 110  16     0.0853           0.0583              0.711
+======  =====  ====  ==========  =====  ===============  ==================  ==========
+
+The corner figures are listed in the next table.
+
+===========================  ========  ========  ========
+Figure                       tt        ss        ff
+===========================  ========  ========  ========
+residual_duty_pct            0.1135    0.1151    0.1776
+interval_residual_pct        0.1620    0.1878    0.2088
+dj_left_ps                   2.024     2.348     2.611
+kickback_shift_codes         0.250     0.000     0.250
+trim_step_codes              0.750     0.625     1.125
+half_trim_dj_left_ps         2.024     2.348     2.611
+confirm_agrees               1         1         0
+===========================  ========  ========  ========
+
+The zeros at trim 16, clocked at every edge, are compared with the code that gives 50%
+ck duty on the 50% input in the table below. Both are fractional codes, the zero to a
+quarter code.
+
+======  =====  ===========  =============  =============  ==========
+Corner  f_in   50% code     Zero, chop 0   Zero, chop 1   Offset
+======  =====  ===========  =============  =============  ==========
+tt      0.8    255.58       257.20         257.45         +1.63
+tt      1.0    255.43       256.06         256.31         +0.63
+tt      1.2    255.14       255.26         255.26         +0.12
+ss      0.8    247.72       248.88         248.88         +1.16
+ss      1.0    247.18       247.40         247.40         +0.22
+ss      1.2    246.70       246.87         246.87         +0.17
+ff      0.8    259.00       261.88         261.88         +2.88
+ff      1.0    258.90       260.52         260.52         +1.62
+ff      1.2    258.76       259.38         259.38         +0.62
+======  =====  ===========  =============  =============  ==========
+
+With no mismatch the comparator's zero is the same in both chop states, so tracking never
+steps the trim and the code dithers over two neighbouring codes. The residual then has
+three parts: the dither of one code (0.05 to 0.1% of the period), the pattern that the
+reference divider's load on ck_rx puts on consecutive periods (0.025 to 0.05% at the
+tracked codes), and the detector's own offset, which holds ck 1 to 2 codes above 50% at
+0.8 GHz (design failures, section 1.4). Kickback moves the zero by 0.25 codes or less,
+below one code and one trim step. The goal of 0.7 ps is missed at every corner
+(``signoff/pending``).
+
+At ff the confirming run found no operating point and started without one, and its
+comparator decided duty_high 1 in both chop states at code 476 with 0.8 GHz and 40%
+input, where the tracking model puts the zero above that code (``miss:`` in its log).
+The power-up of the taps puts a charge on the preset filters, as the zero runs' first
+start did, and the 40% input's zero is taken from the 50% input's, so the disagreement
+is not yet traced to either.
+
+@SEEDS@
+
+3.1 Cost
+========
+
+The bench is priced before each run at 50 us a transistor a time point and its CPU time
+is measured. Both are far over the plan's 4 CPU minutes a corner, as the table below
+shows. Most of the work lies in the zero runs, each about six ck_ref4 periods of the
+detector and comparator, and in the seed runs at tt.
+
+======  ===================  ===================  =====================
+Corner  Priced (CPU min)     Measured (CPU min)   Priced work (M)
+======  ===================  ===================  =====================
+@COST@
+======  ===================  ===================  =====================

@@ -237,6 +237,13 @@ to +21.6 mV at ff, monotonic in steps of 0.94 (ss) to 1.44 mV (ff), against an o
 than one corrector code at the comparator's input at ff (`signoff/pending`). The trim sits
 on the duty comparator of the top, and the logic drives it through `dcc_trim[4:0]`.
 
+The corrector bench (`make corrector`, `doc/corrector.rst`) measures ck's duty against the
+code with every load the corrector has in the top, the comparator's zero clocked at every
+ck_ref4 edge, and the logic's search and tracking on those tables. The duty left after
+tracking costs up to 2.024 ps of deterministic jitter at tt, 2.348 ps at ss and 2.611 ps
+at ff (0.8 GHz and 40% input, upper bound, hand runs, schematic) against the 0.7 ps of
+the plan (`signoff/pending`). Kickback moves the zero by 0.25 codes or less.
+
 ### 2.5 Verification budget
 
 CI prints each bench's CPU minutes and priced work (millions of transistor time points,
