@@ -690,8 +690,18 @@ Corrector without an operating point at some codes
    input is low at the start and ck, ckb, the divider and the comparator hold
    latches. A fallback to a 100 Mohm node shunt ran, but beside the skew cells' 5.6
    Mohm trim resistors it moved ck's duty by several codes between runs, so no line
-   fitted the codes. A .nodeset on ck_in, ck_rx, ck and ckb finds the operating point,
-   and every run keeps the 1 Gohm shunt.
+   fitted the codes. A .nodeset on ck_in, ck_rx, ck and ckb finds the operating point
+   at tt, and every run keeps the 1 Gohm shunt. At ff some transfer runs and the
+   confirming run failed even without gmin stepping, and some seeds at tt did too, so
+   the last fallback starts the run from its .ic values without an operating point.
+
+Confirming run at ff disagreed with the tracking model
+   At ff with 0.8 GHz and 40% input the whole corrector at code 476, trim 16, decided
+   duty_high 1 in both chop states, where the tracking model, on zeros found with the
+   50% input, puts the zero above that code (corrector bench at ff, schematic). The run
+   had started without an operating point, so the taps powered up against the preset
+   filters, which moved the zero runs by about 2 codes before their start was mended.
+   Not traced further.
 
 Detector zero away from 50% at 0.8 GHz
    After the taps, the clocked zero lies 0.1 to 0.2 codes from the code for 50% ck duty
