@@ -29,7 +29,7 @@ def synthetic(rows):
     trace = {name: [] for name in TRACE}
     for t, f_free, lock, inj, band, error in rows:
         values = dict(t_s=t, f_in_hz=1e9, f_free_hz=f_free, phase_error_s=error, slips=0, lock=lock,
-                      lol=0, cal_fail=0, inj_en=inj, band=band, dac=500, dcc_code=250, dcc_trim=16,
+                      lol=0, cal_fail=0, inj_en=inj, band=band, dac=500, dcc_code=250, dcc_chop=0, dcc_trim=16,
                       bb_trim=16, out_swap=0)
         for name in TRACE:
             trace[name].append(values[name])
