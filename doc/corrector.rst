@@ -232,8 +232,8 @@ is not yet traced to either.
 ========
 
 The bench is priced before each run at 50 us a transistor a time point and its CPU time
-is measured. Both are far over the plan's 4 CPU minutes a corner, as the table below
-shows. Most of the work lies in the zero runs, each about six ck_ref4 periods of the
+is measured. Both are far over the 4 CPU minutes a corner that the architecture gives
+it (section 7), as the table below shows. Most of the work lies in the zero runs, each about six ck_ref4 periods of the
 detector and comparator, and in the seed runs at tt.
 
 ======  ===================  ===================  =====================

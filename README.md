@@ -241,8 +241,9 @@ The corrector bench (`make corrector`, `doc/corrector.rst`) measures ck's duty a
 code with every load the corrector has in the top, the comparator's zero clocked at every
 ck_ref4 edge, and the logic's search and tracking on those tables. The duty left after
 tracking costs up to 2.024 ps of deterministic jitter at tt, 2.348 ps at ss and 2.611 ps
-at ff (0.8 GHz and 40% input, upper bound, hand runs, schematic) against the 0.7 ps of
-the plan (`signoff/pending`). Kickback moves the zero by 0.25 codes or less.
+at ff (0.8 GHz and 40% input, upper bound, hand runs, schematic) against its 0.7 ps in
+the deterministic-jitter budget (architecture, section 6, and `signoff/pending`).
+Kickback moves the zero by 0.25 codes or less.
 
 ### 2.5 Verification budget
 
