@@ -112,9 +112,9 @@ input is run again with half the trim step, as a sixth trim bit would give.
 ==================
 
 The whole corrector with its top loads runs at the worst input with the code and trim
-where tracking ended, the comparator clocked by the divider and the filters preset. Five
-decisions in chop 0 and three in chop 1 must give the duty_high that the tracking model
-gives there.
+where tracking ended, the comparator clocked by the divider and the filters preset. Chop
+rises after five or six decisions, and the last three decisions of each chop state must
+give the duty_high that the tracking model gives there.
 
 2.5 Figures and cost
 ====================
