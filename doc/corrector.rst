@@ -127,7 +127,7 @@ CORNER=tt`` runs every input at every seed.
 =========================  =====================================================
 Figure                     Meaning
 =========================  =====================================================
-residual_duty_pct          worst single-period |ck duty - 50%| in tracking
+residual_duty_pct          worst single-period distance of ck duty from 50%
 interval_residual_pct      the same for the ckb rise after the ck rise
 dj_left_ps                 the larger of the two times the input period
 kickback_shift_codes       clocked zero less the rare zero, larger chop state
@@ -226,18 +226,38 @@ The power-up of the taps puts a charge on the preset filters, as the zero runs' 
 start did, and the 40% input's zero is taken from the 50% input's, so the disagreement
 is not yet traced to either.
 
-@SEEDS@
+Under mismatch the chop states' zeros part by up to 27 codes, and tracking steps the
+trim to bring them together. The seed figures at tt are listed in the table below: the
+bench's own run at its worst nominal input and the seeds target run on the 1.2 GHz, 40%
+input alone (``make corrector-seeds`` with that input, folder
+``build/runs/corrector_seeds_tt``), both schematic with the nominal trim step. The other
+inputs and corners of the seeds target were not run.
+
+==============================  ==========  ===========  ==========  ==============
+Run                             Input       Worst seed   DJ (ps)     Half trim (ps)
+==============================  ==========  ===========  ==========  ==============
+bench, tt                       f0p8_d40    6            4.398       4.398
+seeds target, tt                f1p2_d40    3            3.510       3.510
+==============================  ==========  ===========  ==========  ==============
+
+A seed's tracking does not end near 50% when the taps and filters of its detector hold an
+offset, which lies before the chopper, so neither the chop nor the trim removes it. Seed 6
+at 0.8 GHz has its chop states' zeros one code apart, so its trim moves one step, and its
+tracking holds code 446 with 0.3518% of single-period residual. Half the trim
+step changes no worst seed's figure.
 
 3.1 Cost
 ========
 
 The bench is priced before each run at 50 us a transistor a time point and its CPU time
 is measured. Both are far over the 4 CPU minutes a corner that the architecture gives
-it (section 7), as the table below shows. Most of the work lies in the zero runs, each about six ck_ref4 periods of the
-detector and comparator, and in the seed runs at tt.
+it (section 7), as the table below shows. Most of the work lies in the zero runs, each
+about six ck_ref4 periods of the detector and comparator, and in the seed runs at tt.
 
 ======  ===================  ===================  =====================
 Corner  Priced (CPU min)     Measured (CPU min)   Priced work (M)
 ======  ===================  ===================  =====================
-@COST@
+tt      371.68 with seeds    73.97 with seeds     446.0 with seeds
+ss      42.11                11.65                50.5
+ff      58.33                12.67                70.0
 ======  ===================  ===================  =====================
