@@ -8,6 +8,7 @@ import json
 import re
 import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -146,7 +147,7 @@ def seed_circuit(corner, seed, folder):
 # ----------------------------------------------------------------------------
 
 PRICED = []                    # priced CPU minutes of every run started
-_LOCK = __import__("threading").Lock()
+_LOCK = threading.Lock()
 
 
 # Solver options tried in turn when a deck finds no operating point. The node shunt
@@ -603,13 +604,6 @@ def residual(points, codes, kind="periods"):
         mean = at_code(points, code)[name]
         worst = max(worst, max(abs(mean + value - getattr(nearest, name) - 0.5) for value in getattr(nearest, kind)))
     return worst
-
-
-def mean_residual(points, codes):
-    """Worst |mean ck duty - 50%| over codes (share): what the corrector itself leaves."""
-    if not codes:
-        raise CorrectorError("no code to judge")
-    return max(abs(at_code(points, code)["duty"] - 0.5) for code in codes)
 
 
 def dj_left(residual_share, f_in):
