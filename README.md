@@ -114,6 +114,8 @@ before it starts. The design runs outside CI lay the corner as signoff does, in
 | `make duty-trim CORNER=tt` | Duty comparator offset at every trim code; `SEEDS=1` adds 20 mismatch seeds |
 | `make flow` | The flow bench as sign-off runs it: the logic through the stock OpenROAD flow on asap7, into `build/runs/flow` |
 | `make flow-plot` | The routed logic from that run's GDS into `doc/plots/logic_routed.png` |
+| `make corrector CORNER=tt` | The corrector bench: transfer, clocked zero, the logic's search and tracking, residual duty and the jitter it leaves (`doc/corrector.rst`) |
+| `make corrector-seeds CORNER=tt` | Every input of the corrector bench at each of the 20 mismatch seeds, after `make corrector` at that corner |
 | `make power-split CORNER=tt` | The loop bench's reference cycles of the 1.2 GHz case with every block on its own supply, power by block against the single supply (`doc/power.rst`) |
 | `make lock-plot` | The model's 0.8 GHz cold start through the RTL on the typed tt parameters, drawn in `doc/plots/lock_transient_tt.png` |
 
