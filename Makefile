@@ -89,7 +89,8 @@ duty-trim: deps
 		--out $(RUNS)/duty_trim_$(CORNER)$(if $(SEEDS),_seeds)
 
 corrector: deps
-	$(PYTHON) tools/run_bench.py benches/corrector.py --corner $(CORNER) --out $(RUNS)/corrector_$(CORNER)
+	$(PYTHON) tools/run_bench.py benches/corrector.py --corner $(CORNER) --out $(RUNS)/corrector_$(CORNER) \
+		$(if $(filter tt,$(CORNER)),--worst-seed)
 
 # Every input at every seed; reads the trim step of make corrector at the same corner
 corrector-seeds: deps

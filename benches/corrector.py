@@ -699,6 +699,8 @@ def main(argv=None):
     parser.add_argument("--seeds", action="store_true", help="every input at each of the 20 seeds")
     parser.add_argument("--cases", default=None, help="comma-separated inputs (all when none)")
     parser.add_argument("--trim-step", default=None, help="nominal run's trim_step.json, for --seeds")
+    parser.add_argument("--worst-seed", action="store_true",
+                        help="at tt, the worst input again over the 20 seeds (about 50 CPU minutes)")
     options = parser.parse_args(argv)
 
     status = 0
@@ -711,7 +713,7 @@ def main(argv=None):
         if options.seeds:
             run_seeds(corner, params, cases, folder, options.trim_step)
         else:
-            run_nominal(corner, params, cases, folder)
+            run_nominal(corner, params, cases, folder, options.worst_seed)
     except (spice.SpiceError, measure.MeasureError, mismatch.MismatchError, price.PriceError, RunError) as error:
         print(f"# corrector: {error}", file=sys.stderr, flush=True)
         status = 1
@@ -741,7 +743,7 @@ def measure_cases(corner, params, circuit, cases, folder):
     return found
 
 
-def run_nominal(corner, params, cases, folder):
+def run_nominal(corner, params, cases, folder, worst_seed=False):
     circuit = nominal_circuit(corner)
     transfers = measure_cases(corner, params, circuit, cases, folder)
 
@@ -824,7 +826,8 @@ def run_nominal(corner, params, cases, folder):
     print(f"trim_step_codes = {trim_codes:.3f}")
     print(f"half_trim_dj_left_ps = {dj_left(finer_residual, case.f_in) * 1e12:.3f}")
     print(f"confirm_agrees = {int(agree)}")
-    if corner.name == "tt" and len(cases) == len(CASES):
+    # The seed run costs some 50 CPU minutes against the bench's 4, so sign-off leaves it to make corrector
+    if worst_seed and corner.name == "tt" and len(cases) == len(CASES):
         seeds_worst(corner, params, case, transfers, trim_step, folder)
 
 
