@@ -355,9 +355,43 @@ Analog total                           6.7       0.6600
 
 The corrector is judged over its whole input range by the corrector bench.
 
-.. corrector table: filled from the corrector bench
+The corrector bench measures on the schematic what the corrector does with every load
+it has in the top (the doubler on ck and ckb, the reference divider on ck_rx, the
+detector's taps and the wires), at 0.8, 1.0 and 1.2 GHz with 40, 50 and 60% input duty.
+It finds the detector's and comparator's zero with the comparator clocked at every
+ck_ref4 edge, in both chop states and at three trim codes, and runs the logic's duty
+search and tracking (the RTL under cocotb) around those measured tables. The residual
+is the worst single-period distance from 50% over the codes that tracking visits, and
+the deterministic jitter it leaves is the residual times the input period. That takes
+every displaced pulse whole into the ring, so it is an upper bound. A confirming run
+of the whole corrector at the worst input checks the logic's last decisions.
 
-pending
+The table gives the bench's figures at the worst input, 0.8 GHz with 40% duty at every
+corner (hand runs of the bench, schematic).
+
+.. corrector table
+
+================================== ========= ========= ========= ==============
+Figure                             tt        ss        ff        Budget
+================================== ========= ========= ========= ==============
+Residual ck duty (%)               0.1135    0.1151    0.1776
+Residual ckb rise after ck (%)     0.1620    0.1878    0.2088
+Jitter left, upper bound (ps)      2.024     2.348     2.611     0.7
+Kickback shift of the zero (codes) 0.250     0.000     0.250     one code
+One trim step (codes, 1.2 GHz)     0.750     0.625     1.125
+Confirming run agrees              1         1         0         1
+================================== ========= ========= ========= ==============
+
+Over the outputs bench's 20 mismatch seeds at tt the worst input leaves 4.398 ps (seed
+6, ``make corrector`` at tt, hand run). The residual has three parts: tracking dithers
+over two neighbouring codes (0.05 to 0.1% of the period), the reference divider's load
+on ck_rx gives consecutive ck periods a pattern of 0.025 to 0.05%, and the detector's
+zero lies 0.1 to 2.9 codes above the code for 50% duty, most at 0.8 GHz and at ff.
+That offset lies ahead of the chopper, so neither the chop nor the trim takes it out.
+Kickback moves the zero by a quarter code or less, because the second filter section is
+400 kohm and 25 fF and two equal inverter taps drive the filters. The loop bench
+measures the deterministic jitter itself at the code that the corrector's static search
+gives, so it does not carry this residual. The corrector document gives every input.
 
 9. Logic implementation
 =======================
@@ -416,48 +450,61 @@ The rows in the tables below are not met or not built. Each stands in
 ``signoff/pending``, which CI prints, with its attempts and its best figure. Rows keyed
 ``ilcm:CHECK:ITEM`` are sign-off items, and the others are the project's own.
 
-The first table gives the specification's rows.
+The first table gives the specification's rows and goals.
 
-====================================== =====================================================================
-Row                                    Reason
-====================================== =====================================================================
-``ilcm:spec:lock_every_corner``        at ss both sign runs preset 0.5% slow of 4 f_in fall, because the
-                                       strobe detector's zero lies 0.5% or more slow there
-``ilcm:spec:deterministic_jitter``     3.148 ps at ss, from the same detector offset
-``ilcm:spec:model_agreement``          after the 100 ps step the transistor ring relocks at the adjacent
-                                       lock point at tt and ss while the model returns to its old one
-``ilcm:spec:quadrature``               the injected cycle at ss and the ring stages' own mismatch
-``ilcm:spec:duty``                     3.671% at ss, from the injected cycle at ss
-``ilcm:spec:drift``                    0.8283% at ss, where tracking holds the strobe detector's zero
-``ilcm:spec:flow_violations``          pending
-``ilcm:spec:flow_setup``               pending
-``ilcm:spec:flow_hold``                pending
-``ilcm:goals:total_power_mw``          pending
-====================================== =====================================================================
+=================================== =====================================================================
+Row                                 Reason
+=================================== =====================================================================
+``ilcm:spec:lock_every_corner``     at ss both sign runs preset 0.5% slow of 4 f_in fall, because the
+                                    strobe detector's zero lies 0.5% or more slow there
+``ilcm:spec:deterministic_jitter``  3.148 ps at ss, from the same detector offset
+``ilcm:spec:model_agreement``       the 100 ps step lands the transistor ring within 0.2 to 3.7 ps of its
+                                    unstable point, where the model's ring returns to its old lock point
+                                    at tt and ss while the transistor ring moves to the adjacent one
+``ilcm:spec:quadrature``            the injected cycle at ss and the ring stages' own mismatch
+``ilcm:spec:duty``                  3.671% at ss, from the injected cycle at ss
+``ilcm:spec:drift``                 0.8283% at ss, where tracking holds the strobe detector's zero
+``ilcm:spec:flow_violations``       FLOW
+``ilcm:spec:flow_setup``            FLOW
+``ilcm:spec:flow_hold``             FLOW
+``ilcm:goals:total_power_mw``       FLOW
+``ilcm:goals:corrector.dj_left_ps`` the corrector's residual leaves up to 2.611 ps (upper bound) against
+                                    its 0.7 ps budget, mostly from the detector's offset ahead of the
+                                    chopper
+=================================== =====================================================================
 
 The second table gives the project's own open items.
 
-====================================== =====================================================================
-Item                                   Reason
-====================================== =====================================================================
-``duty_trim_step``                     the duty trim's step is coarser than one corrector code
-``duty_trim_hookup``                   pending
-``model_detector_typed``               the model's detector zero and offsets are typed from recorded runs
-``model_parity_dead_band``             alternating skip parity leaves a dead band of about 0.1% per ps of
-                                       parity spacing error
-``rj_corrector_share``                 the corrector's skew cells exceed their random-jitter share
-``replica_detector``                   the replica-injection detector did not land after three attempts
-``detector_zero_from_copies``          the loop bench cannot read the detector's own zero without the copies
-``detector_alignment``                 the strobe path matches the converter delay at tt only
-``six_stage_dac``                      built on the detector's development line, not landed
-``dac_reference_mismatch``             the DAC reference's mismatch moves the ring by up to 15.8%
-``dac_carry_step``                     a 32-code carry steps up to 4 mean steps at tt and ff
-``zero_correction_at_4fin``            the zero-correction point is within 0.2% but the sweep's sign
-                                       change at 1.2 GHz is not shown
-``crossing_dac``                       the DAC's band-0 step at ss_cold and ff_rc115 and its carry kick
-``crossings_rerun``                    the crossings were not rerun after the ring's last change
-``outputs_detector_offset``            the detector's zero offset over seeds waits for the replica
-``injected_cycle_ss``                  every injected cycle at ss moves quadrature by about 7 deg
-``wire_study``                         lock range, quadrature, duty and the loop rows at ss with doubled
-                                       wires
-====================================== =====================================================================
+============================== =====================================================================
+Item                           Reason
+============================== =====================================================================
+``duty_trim_step``             the trim step is coarser than one code at ff, though half the step
+                               changes no residual
+``corrector_budget``           the corrector bench costs 12 to 23 CPU minutes a corner against 4
+``corrector_worst_seed``       the 20-seed run at tt costs about 50 CPU minutes and runs in make
+                               corrector only
+``corrector_seeds_all_inputs`` every input at every seed was run at tt for one input only
+``corrector_confirm_ff``       the confirming run at ff disagrees with the tracking model
+``model_detector_typed``       the model's detector zero and offsets are typed from recorded runs
+``model_parity_dead_band``     alternating skip parity leaves a dead band of about 0.1% per ps of
+                               parity spacing error
+``rj_corrector_share``         the corrector's skew cells exceed their random-jitter share
+``replica_detector``           the replica-injection detector did not land after three attempts
+``detector_zero_from_copies``  the loop bench cannot read the detector's own zero without the copies
+``detector_alignment``         the strobe path matches the converter delay at tt only
+``six_stage_dac``              built on the detector's development line, not landed
+``dac_reference_mismatch``     the DAC reference's mismatch moves the ring by up to 15.8%
+``dac_carry_step``             a 32-code carry steps up to 4 mean steps at tt and ff
+``zero_correction_at_4fin``    the zero-correction point lies within 0.2%, but the sweep shows no
+                               sign change at 1.2 GHz
+``crossing_dac``               the DAC's band-0 step at ss_cold and ff_rc115 and its carry kick
+``crossings_rerun``            the crossings were not rerun after the ring's last change
+``outputs_detector_offset``    the detector's zero offset over seeds waits for the replica
+``injected_cycle_ss``          every injected cycle at ss moves quadrature by about 7 deg
+``wire_study``                 lock range, quadrature, duty and the loop rows at ss with doubled
+                               wires
+============================== =====================================================================
+
+The deterministic jitter of the loop bench is measured at the corrector code that a
+static search on the skew stage gives, so it does not carry the residual that the
+logic's tracking leaves (section 8).
