@@ -462,13 +462,24 @@ module ilcm_logic #(
     else if (divide_busy) divide_shift <= divide_shift << 1;
   end
 
+  // Shared multiplier ports
+  logic        multiply_go;
+  logic        turn_multiply;
+  logic [20:0] turn_operand;
+  logic [10:0] turn_factor;
+  logic [20:0] multiply_operand;
+  logic [10:0] multiply_factor;
+  logic [31:0] multiply_product;
+  logic        multiply_done;
+
   // --------------------------------------------------------------------------
   // Acquisition leg
   // --------------------------------------------------------------------------
 
   typedef enum logic [3:0] {
     ACQ_IDLE, ACQ_SEARCH, ACQ_HOME, ACQ_NEIGHBOUR, ACQ_GAIN, ACQ_GAIN_OTHER, ACQ_OTHER,
-    ACQ_CODE, ACQ_STEP_UP, ACQ_STEP_DOWN, ACQ_RATIO, ACQ_RATIO_BACK, ACQ_DONE, ACQ_FAIL
+    ACQ_CODE, ACQ_STEP_UP, ACQ_STEP_DOWN, ACQ_RATIO, ACQ_RATIO_SCALE, ACQ_RATIO_BACK, ACQ_DONE,
+    ACQ_FAIL
   } acquisition_state_t;
 
   acquisition_state_t acquisition_state;
@@ -504,7 +515,6 @@ module ilcm_logic #(
   logic [4:0]  other_band;
   logic        other_above;
   logic        step_going_up;
-  logic [23:0] step_product;
   logic [14:0] step_gain;
 
   // Target in sixteenths of a count over 64 cycles: 4096 is 4 f_in, and the
@@ -531,13 +541,13 @@ module ilcm_logic #(
   assign kept_error     = distance({kept_count, 4'b0000}, target);
   assign gain_delta     = distance({gain_count, 4'b0000}, {kept_count, 4'b0000});
 
-  // one multiplier for both steps, up while the code is divided
+  // The step up is multiplied while the code is divided, and the step down
+  // while the step up is divided.
   assign step_going_up  = (acquisition_state == ACQ_CODE);
   assign step_next      = step_going_up ? above_fine : below_fine;
   assign step_end       = step_going_up ? top_fine : bottom_fine;
   assign step_scale     = 16'sd384 + ((16'sd3 * (signed'({2'b00, step_end}) - signed'({2'b00, step_next}))) >>> 5);
   assign step_factor    = (step_scale < 16'sd0) ? 10'd0 : (step_scale > 16'sd1023) ? 10'd1023 : step_scale[9:0];
-  assign step_product   = 24'(distance(step_next, kept_fine) * {15'd0, step_factor});
   assign step_gain      = distance(step_end, kept_fine);
 
   // Codes per unit of frequency ratio, upper half over lower half
@@ -545,7 +555,6 @@ module ilcm_logic #(
   logic [13:0] ratio_lower;
   logic [14:0] ratio_span;
   logic [14:0] ratio_kept;
-  logic [24:0] ratio_product;
   logic [10:0] ratio_scaled;
 
   // The half counts are steps of frequency, and each is turned into a ratio
@@ -554,8 +563,41 @@ module ilcm_logic #(
   assign ratio_lower   = (kept_fine > bottom_fine) ? kept_fine - bottom_fine : 14'd0;
   assign ratio_span    = distance(top_fine, bottom_fine);
   assign ratio_kept    = 15'd8192 - ((ratio_span > 15'd4096) ? 15'd4096 : ratio_span);
-  assign ratio_product = 25'(divide_quotient[10:0]) * 25'(ratio_kept);
-  assign ratio_scaled  = (divide_quotient > 24'd2047) ? 11'd2047 : 11'(ratio_product >> 13);
+  assign ratio_scaled  = (divide_quotient > 24'd2047) ? 11'd2047 : multiply_product[23:13];
+
+  // --------------------------------------------------------------------------
+  // Shared multiplier
+  // --------------------------------------------------------------------------
+
+  // The acquisition leg owns the multiplier in the states below, and the band
+  // step turns own it otherwise. A turn waits for the gain ratios, so the two
+  // never overlap.
+  always_comb begin
+    case (acquisition_state)
+      ACQ_CODE, ACQ_STEP_UP: begin
+        multiply_operand = {6'd0, distance(step_next, kept_fine)};
+        multiply_factor  = {1'b0, step_factor};
+      end
+      ACQ_RATIO_SCALE: begin
+        multiply_operand = {6'd0, ratio_kept};
+        multiply_factor  = divide_quotient[10:0];
+      end
+      default: begin
+        multiply_operand = turn_operand;
+        multiply_factor  = turn_factor;
+      end
+    endcase
+  end
+
+  ilcm_multiplier u_multiplier (
+    .clock        (ck_ref4),
+    .reset_n      (ref_rst_n),
+    .start        (multiply_go || turn_multiply),
+    .multiplicand (multiply_operand),
+    .multiplier   (multiply_factor),
+    .product      (multiply_product),
+    .done         (multiply_done)
+  );
 
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
@@ -586,9 +628,11 @@ module ilcm_logic #(
       divide_go          <= 1'b0;
       divide_numerator   <= '0;
       divide_denominator <= '0;
+      multiply_go        <= 1'b0;
     end else begin
-      count_go  <= 1'b0;
-      divide_go <= 1'b0;
+      count_go    <= 1'b0;
+      divide_go   <= 1'b0;
+      multiply_go <= 1'b0;
       case (acquisition_state)
         ACQ_IDLE: begin
           if (legs_start) begin
@@ -713,6 +757,7 @@ module ilcm_logic #(
               divide_numerator   <= 24'(kept_error) * 24'(GAIN_SPAN) + 24'(gain_delta >> 1);
               divide_denominator <= gain_delta[13:0];
               divide_go          <= 1'b1;
+              multiply_go        <= 1'b1;
               acquisition_state  <= ACQ_CODE;
             end
           end
@@ -725,11 +770,14 @@ module ilcm_logic #(
             divide_numerator   <= 24'(kept_error) * 24'(GAIN_SPAN) + 24'(gain_delta >> 1);
             divide_denominator <= gain_delta[13:0];
             divide_go          <= 1'b1;
+            multiply_go        <= 1'b1;
             acquisition_state  <= ACQ_CODE;
           end
         end
 
-        // one calculated code, then the band step each way
+        // One calculated code, then the band step each way. The divider takes
+        // 25 cycles and the multiplier 12, so each step's product is in by
+        // the time the division before it ends.
         ACQ_CODE: begin
           if (divide_done) begin
             if (divide_quotient > (gain_up ? 24'd511 : 24'd512)) begin
@@ -737,9 +785,10 @@ module ilcm_logic #(
             end else begin
               acq_band           <= kept_band;
               acq_dac            <= gain_up ? DAC_MID + divide_quotient[9:0] : DAC_MID - divide_quotient[9:0];
-              divide_numerator   <= step_product + 24'(step_gain >> 1);
+              divide_numerator   <= multiply_product[23:0] + 24'(step_gain >> 1);
               divide_denominator <= (step_gain == 15'd0) ? 14'd1 : step_gain[13:0];
               divide_go          <= 1'b1;
+              multiply_go        <= 1'b1;
               acquisition_state  <= ACQ_STEP_UP;
             end
           end
@@ -748,7 +797,7 @@ module ilcm_logic #(
         ACQ_STEP_UP: begin
           if (divide_done) begin
             step_up            <= (divide_quotient > 24'd1023) ? 10'd1023 : divide_quotient[9:0];
-            divide_numerator   <= step_product + 24'(step_gain >> 1);
+            divide_numerator   <= multiply_product[23:0] + 24'(step_gain >> 1);
             divide_denominator <= (step_gain == 15'd0) ? 14'd1 : step_gain[13:0];
             divide_go          <= 1'b1;
             acquisition_state  <= ACQ_STEP_DOWN;
@@ -767,6 +816,13 @@ module ilcm_logic #(
 
         ACQ_RATIO: begin
           if (divide_done) begin
+            multiply_go       <= 1'b1;
+            acquisition_state <= ACQ_RATIO_SCALE;
+          end
+        end
+
+        ACQ_RATIO_SCALE: begin
+          if (multiply_done) begin
             gain_ratio         <= ratio_scaled;
             divide_numerator   <= 24'd1 << 20;
             divide_denominator <= (ratio_scaled == 11'd0) ? 14'd1 : {3'd0, ratio_scaled};
@@ -793,6 +849,7 @@ module ilcm_logic #(
   // The gain ratios are first needed at a hop, so tracking starts while the
   // divider still works on them.
   assign acquisition_done = (acquisition_state == ACQ_DONE) || (acquisition_state == ACQ_RATIO)
+                            || (acquisition_state == ACQ_RATIO_SCALE)
                             || (acquisition_state == ACQ_RATIO_BACK);
   assign acquisition_fail = (acquisition_state == ACQ_FAIL);
 
@@ -1002,6 +1059,7 @@ module ilcm_logic #(
   logic [9:0] hop_code_down;
   logic [9:0] hop_step_up;
   logic [9:0] hop_step_down;
+  logic       steps_ready;
 
   // The bbpd decisions are sampled without a synchroniser, so each one
   // reaches the DAC on the next edge. The bbpd strobe must therefore stay
@@ -1039,8 +1097,10 @@ module ilcm_logic #(
 
   // Near an end of the DAC the band hops with injection on, and the DAC
   // moves the other way by the band step.
-  assign hop_up    = tracking && armed && !hop_pending && dac_next > HOP_HIGH && band_code != 5'd31;
-  assign hop_down  = tracking && armed && !hop_pending && dac_next < HOP_LOW && band_code != 5'd0;
+  assign hop_up    = tracking && armed && !hop_pending && steps_ready && dac_next > HOP_HIGH
+                     && band_code != 5'd31;
+  assign hop_down  = tracking && armed && !hop_pending && steps_ready && dac_next < HOP_LOW
+                     && band_code != 5'd0;
   assign hop_start = hop_up || hop_down;
 
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
@@ -1109,28 +1169,71 @@ module ilcm_logic #(
   // the upper half first and one from the bottom end the lower half first.
   // Steps are not extrapolated across bands because the bank's binary
   // weights make the step uneven from one band pair to the next.
-  function automatic logic [9:0] turned(input logic [9:0] size, input logic [10:0] first,
-                                        input logic [10:0] second);
-    logic [22:0] ratio;
-    logic [33:0] beyond;
-    logic [11:0] code;
-    ratio = (size <= 10'(GAIN_SPAN)) ? 23'(size) * 23'(first)
-                                     : 23'(GAIN_SPAN) * 23'(first) + {3'd0, size - 10'(GAIN_SPAN), 10'd0};
-    if (ratio <= {3'd0, GAIN_SPAN, 10'd0}) begin
-      code = 12'(ratio >> 10);
+  //
+  // A turn runs on the shared multiplier, the span to mid-scale through the
+  // first ratio and what lies beyond through the second, in 12 or 24 cycles.
+  typedef enum logic [1:0] {TURN_IDLE, TURN_FIRST, TURN_SECOND} turn_state_t;
+
+  turn_state_t turn_state;
+  logic        turn_go;
+  logic [9:0]  turn_size;
+  logic [10:0] turn_first;
+  logic [10:0] turn_second;
+  logic [9:0]  turn_result;
+  logic        turn_done;
+  logic [22:0] turn_ratio;
+  logic [11:0] turn_code;
+
+  assign turn_ratio = 23'(multiply_product[20:0])
+                      + ((turn_size > 10'(GAIN_SPAN)) ? {3'd0, turn_size - 10'(GAIN_SPAN), 10'd0} : 23'd0);
+  assign turn_code  = 12'(GAIN_SPAN) + 12'(multiply_product >> 20);
+
+  always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      turn_state    <= TURN_IDLE;
+      turn_multiply <= 1'b0;
+      turn_operand  <= '0;
+      turn_factor   <= '0;
+      turn_result   <= '0;
+      turn_done     <= 1'b0;
     end else begin
-      beyond = 34'(ratio - {3'd0, GAIN_SPAN, 10'd0}) * 34'(second);
-      code   = 12'(GAIN_SPAN) + 12'(beyond >> 20);
+      turn_multiply <= 1'b0;
+      turn_done     <= 1'b0;
+      case (turn_state)
+        TURN_IDLE: begin
+          if (turn_go) begin
+            turn_operand  <= (turn_size <= 10'(GAIN_SPAN)) ? 21'(turn_size) : 21'(GAIN_SPAN);
+            turn_factor   <= turn_first;
+            turn_multiply <= 1'b1;
+            turn_state    <= TURN_FIRST;
+          end
+        end
+
+        TURN_FIRST: begin
+          if (multiply_done) begin
+            if (turn_ratio <= {3'd0, GAIN_SPAN, 10'd0}) begin
+              turn_result <= turn_ratio[19:10];
+              turn_done   <= 1'b1;
+              turn_state  <= TURN_IDLE;
+            end else begin
+              turn_operand  <= 21'(turn_ratio - {3'd0, GAIN_SPAN, 10'd0});
+              turn_factor   <= turn_second;
+              turn_multiply <= 1'b1;
+              turn_state    <= TURN_SECOND;
+            end
+          end
+        end
+
+        default: begin
+          if (multiply_done) begin
+            turn_result <= (turn_code > 12'd1023) ? 10'd1023 : turn_code[9:0];
+            turn_done   <= 1'b1;
+            turn_state  <= TURN_IDLE;
+          end
+        end
+      endcase
     end
-    return (code > 12'd1023) ? 10'd1023 : code[9:0];
-  endfunction
-
-  logic [9:0] learned_code;
-  logic [9:0] turned_code;
-
-  assign learned_code = hop_learned[9:0];
-  assign turned_code  = hop_was_up ? turned(learned_code, gain_ratio, gain_ratio_back)
-                                   : turned(learned_code, gain_ratio_back, gain_ratio);
+  end
 
   // Steps learned per band pair, kept in upper-half codes, so a pair already
   // crossed either way is crossed again at its own step
@@ -1138,13 +1241,15 @@ module ilcm_logic #(
   logic [31:0] pair_known;
   logic [4:0]  pair_learned;
   logic [4:0]  pair_below;
-  logic [9:0]  pair_down;
+  logic        pair_turned;
+  logic        ratios_ready;
+  logic [9:0]  learned_code;
+  logic        learned_kept;
 
-  assign pair_learned  = hop_was_up ? band_code - 5'd1 : band_code;
-  assign pair_below    = band_code - 5'd1;
-  assign pair_down     = turned(pair_step[pair_below], gain_ratio, gain_ratio_back);
-  assign hop_step_up   = pair_known[band_code] ? pair_step[band_code] : hop_code_up;
-  assign hop_step_down = (band_code != 5'd0 && pair_known[pair_below]) ? pair_down : hop_code_down;
+  assign pair_learned = hop_was_up ? band_code - 5'd1 : band_code;
+  assign pair_below   = band_code - 5'd1;
+  assign pair_turned  = band_code != 5'd0 && pair_known[pair_below];
+  assign ratios_ready = (acquisition_state == ACQ_DONE);
 
   assign filter_next = code_filter + {6'd0, dac_code} - ((code_filter + 16'd32) >> 6);
   assign second_next = hop_second + {6'd0, dac_code};
@@ -1154,56 +1259,131 @@ module ilcm_logic #(
   assign hop_learned = ((hop_was_up ? signed'({4'd0, hop_from, 1'b0}) - hop_line
                                     : hop_line - signed'({4'd0, hop_from, 1'b0})) + 21'sd64) >>> 7;
 
+  // The hop steps are registered and set again after each hop, once the
+  // learned step is turned and the step down of the new band is turned
+  // from its pair. No hop is taken until they are in.
+  typedef enum logic [2:0] {
+    STEPS_READY, STEPS_HOLD, STEPS_LEARNED, STEPS_LEARN_TURN, STEPS_PAIR, STEPS_PAIR_TURN
+  } steps_state_t;
+
+  steps_state_t steps_state;
+
+  assign steps_ready = (steps_state == STEPS_READY);
+
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      code_filter <= '0;
+      code_filter   <= '0;
       hop_code_up   <= '0;
       hop_code_down <= '0;
-      hop_pending <= 1'b0;
-      hop_timer   <= '0;
-      hop_was_up  <= 1'b0;
-      hop_from    <= '0;
-      hop_first   <= '0;
-      hop_second  <= '0;
-      pair_known  <= '0;
+      hop_step_up   <= '0;
+      hop_step_down <= '0;
+      hop_pending   <= 1'b0;
+      hop_timer     <= '0;
+      hop_was_up    <= 1'b0;
+      hop_from      <= '0;
+      hop_first     <= '0;
+      hop_second    <= '0;
+      pair_known    <= '0;
+      learned_code  <= '0;
+      learned_kept  <= 1'b0;
+      steps_state   <= STEPS_READY;
+      turn_go       <= 1'b0;
+      turn_size     <= '0;
+      turn_first    <= '0;
+      turn_second   <= '0;
     end else if (!tracking) begin
       code_filter   <= {acq_dac, 6'd0};
       hop_code_up   <= step_up;
       hop_code_down <= step_down;
+      hop_step_up   <= step_up;
+      hop_step_down <= step_down;
       hop_pending   <= 1'b0;
       pair_known    <= '0;
-    end else if (armed) begin
-      code_filter <= filter_next;
-      if (hop_start) begin
-        hop_pending <= 1'b1;
-        hop_timer   <= '0;
-        hop_was_up  <= hop_up;
-        hop_from    <= code_filter;
-        hop_first   <= '0;
-        hop_second  <= '0;
+      steps_state   <= STEPS_READY;
+      turn_go       <= 1'b0;
+    end else begin
+      turn_go <= 1'b0;
 
-        // the filter carries on in the new band
-        if (hop_up) code_filter <= (code_filter >= {hop_step_up, 6'd0}) ? code_filter - {hop_step_up, 6'd0} : '0;
-        else        code_filter <= code_filter + {hop_step_down, 6'd0};
-      end else if (hop_pending) begin
-        hop_timer <= hop_timer + 8'd1;
-        if (hop_timer >= 8'd63 && hop_timer <= 8'd126) hop_first <= hop_first + {6'd0, dac_code};
-        if (hop_timer >= 8'd127) hop_second <= second_next;
-        if (hop_timer == 8'd190) begin
-          hop_pending <= 1'b0;
-          if (hop_learned >= 21'sd64 && hop_learned <= 21'sd960) begin
-            pair_known[pair_learned] <= 1'b1;
-            pair_step[pair_learned]  <= hop_was_up ? learned_code : turned_code;
-            if (hop_was_up) begin
-              hop_code_up   <= learned_code;
-              hop_code_down <= turned_code;
-            end else begin
-              hop_code_down <= learned_code;
-              hop_code_up   <= turned_code;
-            end
+      if (armed) begin
+        code_filter <= filter_next;
+        if (hop_start) begin
+          hop_pending <= 1'b1;
+          hop_timer   <= '0;
+          hop_was_up  <= hop_up;
+          hop_from    <= code_filter;
+          hop_first   <= '0;
+          hop_second  <= '0;
+          steps_state <= STEPS_HOLD;
+
+          // the filter carries on in the new band
+          if (hop_up) code_filter <= (code_filter >= {hop_step_up, 6'd0}) ? code_filter - {hop_step_up, 6'd0} : '0;
+          else        code_filter <= code_filter + {hop_step_down, 6'd0};
+        end else if (hop_pending) begin
+          hop_timer <= hop_timer + 8'd1;
+          if (hop_timer >= 8'd63 && hop_timer <= 8'd126) hop_first <= hop_first + {6'd0, dac_code};
+          if (hop_timer >= 8'd127) hop_second <= second_next;
+          if (hop_timer == 8'd190) begin
+            hop_pending  <= 1'b0;
+            learned_code <= hop_learned[9:0];
+            learned_kept <= (hop_learned >= 21'sd64 && hop_learned <= 21'sd960);
+            steps_state  <= STEPS_LEARNED;
           end
         end
       end
+
+      // turn the learned step, then the new band's step down
+      case (steps_state)
+        STEPS_LEARNED: begin
+          if (!learned_kept) begin
+            steps_state <= STEPS_PAIR;
+          end else if (ratios_ready) begin
+            turn_size   <= learned_code;
+            turn_first  <= hop_was_up ? gain_ratio : gain_ratio_back;
+            turn_second <= hop_was_up ? gain_ratio_back : gain_ratio;
+            turn_go     <= 1'b1;
+            steps_state <= STEPS_LEARN_TURN;
+          end
+        end
+
+        STEPS_LEARN_TURN: begin
+          if (turn_done) begin
+            pair_known[pair_learned] <= 1'b1;
+            pair_step[pair_learned]  <= hop_was_up ? learned_code : turn_result;
+            if (hop_was_up) begin
+              hop_code_up   <= learned_code;
+              hop_code_down <= turn_result;
+            end else begin
+              hop_code_down <= learned_code;
+              hop_code_up   <= turn_result;
+            end
+            steps_state <= STEPS_PAIR;
+          end
+        end
+
+        STEPS_PAIR: begin
+          if (!pair_turned) begin
+            hop_step_up   <= pair_known[band_code] ? pair_step[band_code] : hop_code_up;
+            hop_step_down <= hop_code_down;
+            steps_state   <= STEPS_READY;
+          end else if (ratios_ready) begin
+            turn_size   <= pair_step[pair_below];
+            turn_first  <= gain_ratio;
+            turn_second <= gain_ratio_back;
+            turn_go     <= 1'b1;
+            steps_state <= STEPS_PAIR_TURN;
+          end
+        end
+
+        STEPS_PAIR_TURN: begin
+          if (turn_done) begin
+            hop_step_up   <= pair_known[band_code] ? pair_step[band_code] : hop_code_up;
+            hop_step_down <= turn_result;
+            steps_state   <= STEPS_READY;
+          end
+        end
+
+        default: ;
+      endcase
     end
   end
 
@@ -1411,3 +1591,57 @@ module ilcm_logic #(
   assign prdata = (psel && !pwrite) ? read_data : 8'h00;
 
 endmodule
+
+
+// ----------------------------------------------------------------------------
+// Shared multiplier, one multiplier bit a cycle
+// ----------------------------------------------------------------------------
+
+// The product is valid from done until the next start, 12 cycles after start.
+// It shares the file with ilcm_logic so that every file list stays one file.
+// verilator lint_off DECLFILENAME
+module ilcm_multiplier (
+  input  logic        clock,
+  input  logic        reset_n,
+  input  logic        start,
+  input  logic [20:0] multiplicand,
+  input  logic [10:0] multiplier,
+  output logic [31:0] product,
+  output logic        done
+);
+
+  logic [20:0] operand;
+  logic [3:0]  count;
+  logic        busy;
+  logic [21:0] partial;
+
+  // the high part takes the operand, then the product shifts right
+  assign partial = {1'b0, product[31:11]} + (product[0] ? {1'b0, operand} : 22'd0);
+
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      operand <= '0;
+      product <= '0;
+      count   <= '0;
+      busy    <= 1'b0;
+      done    <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      if (start) begin
+        operand <= multiplicand;
+        product <= {21'd0, multiplier};
+        count   <= 4'd10;
+        busy    <= 1'b1;
+      end else if (busy) begin
+        product <= {partial, product[10:1]};
+        count   <= count - 4'd1;
+        if (count == 4'd0) begin
+          busy <= 1'b0;
+          done <= 1'b1;
+        end
+      end
+    end
+  end
+
+endmodule
+// verilator lint_on DECLFILENAME

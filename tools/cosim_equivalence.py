@@ -79,7 +79,7 @@ def main():
     for name in ("ilcm_logic.sv", "ilcm_cosim.sv"):
         text = subprocess.run(["git", "show", f"{options.revision}:rtl/{name}"], cwd=ROOT, check=True,
                               capture_output=True, text=True).stdout
-        sources[name] = re.sub(r"\b(ilcm_logic|ilcm_cosim)\b", r"\1_reference", text)
+        sources[name] = re.sub(r"\b(ilcm_logic|ilcm_cosim|ilcm_multiplier)\b", r"\1_reference", text)
     reference = work / "reference.sv"
     reference.write_text(sources["ilcm_logic.sv"] + sources["ilcm_cosim.sv"])
 
