@@ -46,6 +46,13 @@ neighbour's count. The calculated code keeps the end counts. Two more divisions 
 the ratio of the upper half's fractional gain to the lower half's and its inverse
 (Q10). Tracking starts while they run, since they are first needed at a hop.
 
+The divisions run on one restoring divider, a quotient bit a cycle. The products of
+the leg and of the hop learning run on one shared multiplier, a multiplier bit a
+cycle (12 cycles for 21 by 11 bits). The product of each band step is formed while
+the division before it runs, so the steps take no extra cycle, and the ratio's
+scaling adds 12 cycles after tracking has started. Multiplications by constants are
+shifts and adds.
+
 Every count starts 4 cycles after its code changes. The two legs take about the same
 time. The slowest start-up, at 0.8 GHz, takes 584 cycles from reset release to
 injection (2.92 us).
@@ -75,6 +82,12 @@ pull-in. The two sums give the code's line after the hop and its slope, and the 
 slope carries the filter's value (63 decisions behind the code on a steady drift)
 forward to the hop. The learned step is the difference of the two lines at the hop, so
 neither the drift nor the dither enters it. No hop is made while one is pending.
+
+The steps of the next hop up and down are registered, so a hop decision never waits
+on a multiplication. They are set at the start of tracking, and again after each hop
+once the learned step is turned and the step down of the new band is turned from its
+pair, both on the shared multiplier, which takes at most 60 cycles after the learning
+ends. No hop is made until they are set, while lock may be declared in the meantime.
 
 The table gives the learning in units of one code summed over 64 decisions.
 

@@ -421,12 +421,17 @@ module ilcm_logic #(
   logic [14:0] divide_trial;
 
   logic [23:0] divide_shift;
+  logic        divide_fits;
 
-  assign divide_trial = {divide_remainder[13:0], divide_shift[23]};
+  // The numerator shifts out MSB first and the quotient shifts in behind it,
+  // so the quotient is read only from divide_done until the next divide_go.
+  assign divide_trial    = {divide_remainder[13:0], divide_shift[23]};
+  assign divide_fits     = (divide_trial >= {1'b0, divide_denominator});
+  assign divide_quotient = divide_shift;
 
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      divide_quotient  <= '0;
+      divide_shift     <= '0;
       divide_remainder <= '0;
       divide_bit       <= '0;
       divide_busy      <= 1'b0;
@@ -434,18 +439,14 @@ module ilcm_logic #(
     end else begin
       divide_done <= 1'b0;
       if (divide_go) begin
-        divide_quotient  <= '0;
+        divide_shift     <= divide_numerator;
         divide_remainder <= '0;
         divide_bit       <= 5'd23;
         divide_busy      <= 1'b1;
       end else if (divide_busy) begin
-        if (divide_trial >= {1'b0, divide_denominator}) begin
-          divide_remainder <= 14'(divide_trial - {1'b0, divide_denominator});
-          divide_quotient  <= {divide_quotient[22:0], 1'b1};
-        end else begin
-          divide_remainder <= divide_trial[13:0];
-          divide_quotient  <= {divide_quotient[22:0], 1'b0};
-        end
+        divide_shift     <= {divide_shift[22:0], divide_fits};
+        divide_remainder <= divide_fits ? 14'(divide_trial - {1'b0, divide_denominator})
+                                        : divide_trial[13:0];
         if (divide_bit == 5'd0) begin
           divide_busy <= 1'b0;
           divide_done <= 1'b1;
@@ -453,13 +454,6 @@ module ilcm_logic #(
         divide_bit <= divide_bit - 5'd1;
       end
     end
-  end
-
-  // numerator shifts out MSB first
-  always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
-    if (!ref_rst_n) divide_shift <= '0;
-    else if (divide_go) divide_shift <= divide_numerator;
-    else if (divide_busy) divide_shift <= divide_shift << 1;
   end
 
   // Shared multiplier ports
@@ -523,8 +517,11 @@ module ilcm_logic #(
   assign count16 = {count_value, 4'b0000};
   assign count64 = {count_value[7:0], 6'b000000};
 
+  // one subtractor, negated on a borrow
   function automatic logic [14:0] distance(input logic [13:0] a, input logic [13:0] b);
-    return (a >= b) ? {1'b0, a - b} : {1'b0, b - a};
+    logic [14:0] difference;
+    difference = {1'b0, a} - {1'b0, b};
+    return difference[14] ? 15'(-difference) : difference;
   endfunction
 
   // Band step at a hop, in DAC codes: the mid-scale step over the gain of the
@@ -1177,6 +1174,7 @@ module ilcm_logic #(
   turn_state_t turn_state;
   logic        turn_go;
   logic [9:0]  turn_size;
+  logic        turn_swap;
   logic [10:0] turn_first;
   logic [10:0] turn_second;
   logic [9:0]  turn_result;
@@ -1184,9 +1182,11 @@ module ilcm_logic #(
   logic [22:0] turn_ratio;
   logic [11:0] turn_code;
 
-  assign turn_ratio = 23'(multiply_product[20:0])
-                      + ((turn_size > 10'(GAIN_SPAN)) ? {3'd0, turn_size - 10'(GAIN_SPAN), 10'd0} : 23'd0);
-  assign turn_code  = 12'(GAIN_SPAN) + 12'(multiply_product >> 20);
+  assign turn_first  = turn_swap ? gain_ratio_back : gain_ratio;
+  assign turn_second = turn_swap ? gain_ratio : gain_ratio_back;
+  assign turn_ratio  = 23'(multiply_product[20:0])
+                       + ((turn_size > 10'(GAIN_SPAN)) ? {3'd0, turn_size - 10'(GAIN_SPAN), 10'd0} : 23'd0);
+  assign turn_code   = 12'(GAIN_SPAN) + 12'(multiply_product >> 20);
 
   always_ff @(posedge ck_ref4 or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
@@ -1289,8 +1289,7 @@ module ilcm_logic #(
       steps_state   <= STEPS_READY;
       turn_go       <= 1'b0;
       turn_size     <= '0;
-      turn_first    <= '0;
-      turn_second   <= '0;
+      turn_swap     <= 1'b0;
     end else if (!tracking) begin
       code_filter   <= {acq_dac, 6'd0};
       hop_code_up   <= step_up;
@@ -1338,8 +1337,7 @@ module ilcm_logic #(
             steps_state <= STEPS_PAIR;
           end else if (ratios_ready) begin
             turn_size   <= learned_code;
-            turn_first  <= hop_was_up ? gain_ratio : gain_ratio_back;
-            turn_second <= hop_was_up ? gain_ratio_back : gain_ratio;
+            turn_swap   <= !hop_was_up;
             turn_go     <= 1'b1;
             steps_state <= STEPS_LEARN_TURN;
           end
@@ -1367,8 +1365,7 @@ module ilcm_logic #(
             steps_state   <= STEPS_READY;
           end else if (ratios_ready) begin
             turn_size   <= pair_step[pair_below];
-            turn_first  <= gain_ratio;
-            turn_second <= gain_ratio_back;
+            turn_swap   <= 1'b0;
             turn_go     <= 1'b1;
             steps_state <= STEPS_PAIR_TURN;
           end
