@@ -1442,6 +1442,18 @@ Hop-step paths miss setup at the slow corner
    turned over further cycles before hop_pending clears, or one multiplier can run in
    sequence, as the divider of the gain ratios does.
 
+   Mended since. The hop steps up and down are registered and set again after each
+   hop, once the learned step and the new band's step down are turned, and no hop is
+   taken until they are in. One shared multiplier, a multiplier bit a cycle, forms the
+   turns, the acquisition's band-step products and the gain ratio's scaling, so no
+   ck_ref4 path holds a multiplier (logic, sections 1.1 and 1.2). Every function keeps
+   its results bit for bit. The logic bench passes its 38 cases with no unknown output
+   after reset, the drift cases read the same figures as before, and the co-simulated
+   preset start matches the earlier revision output for output. The flow bench's run
+   in ``build/runs/flow`` reads +0.106 ns of setup slack at the slow corner, at the
+   Gray counter's synchroniser in ck_ref4, +0.019 ns of hold slack at the fast corner
+   and 0 violations.
+
 Flow run time over its budget
    The flow bench's run took 42.2 CPU minutes against 10. The synthesised netlist
    holds 16,061 cells (1,157 full and 1,155 half adders among them), 17,695 after
@@ -1453,6 +1465,13 @@ Flow run time over its budget
    floorplan was kept. Repair without gain on the hop-step paths (73 s in the
    floorplan, 158 s after the tree) and timing-driven placement (35 s) were cut.
    Not mended: the bench stays over its budget until the netlist shrinks.
+
+   With the multipliers shared the synthesised netlist holds 10,608 cells (192 full
+   and 710 half adders), and the run in ``build/runs/flow`` took 32.8 CPU minutes, of
+   which detailed routing took 25.4 (four iterations, 1,816 violations after the
+   first) and global routing 3.5. The cell count fell by a third and the routing time
+   by a sixth, so the time per routing iteration does not follow the cell count
+   closely. Still missed.
 
 Activity propagated through the adders
    With OpenSTA's default activity, propagated from the inputs, the synthesised

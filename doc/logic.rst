@@ -277,37 +277,39 @@ Routing                    M2 to M7, clocks from M4 (platform)
 ========================== ===========================================================
 
 The SDC is read again once the clock tree is built, so that the port budgets count
-from the mean clock arrival, and hold is then repaired at both corners. Because the
-hop-step paths cannot meet setup at the slow corner (section 3.2), repair would spend
-minutes there without gain. The floorplan's repair is left out (ABC's buffers are
-removed instead), placement is not timing driven, setup repair after the tree stops
-after 20 iterations, and the repair after global routing is skipped. Detailed routing
-reuses the pin access of global routing, since no cell moves in between.
+from the mean clock arrival, and hold is then repaired at both corners. Setup is met
+after the tree without repair (section 3.2), so repair is cut to save run time. The
+floorplan's repair is left out (ABC's buffers are removed instead), placement is not
+timing driven, setup repair after the tree stops after 20 iterations, and the repair
+after global routing is skipped. Detailed routing reuses the pin access of global
+routing, since no cell moves in between.
 
 3.2 Figures
 ===========
 
 The table gives the figures of the flow bench's run in ``build/runs/flow``
-(``make flow``) on this revision.
+(``make flow``), on the logic with registered hop steps and the shared multiplier
+(section 1.2).
 
 =================== ============================================ ==========
 Figure              Flow bench                                   Limit
 =================== ============================================ ==========
 violations          0 (no DRC violation, no unrouted net)        0
-setup_slack_ns      -2.9356 (slow, ck_ref4, at dac[9]), missed   0 or more
-hold_slack_ns       0.0187 (fast, ck_ref4, at request_sync[1])   0 or more
-power_mw            2.7231 (typical)                             (goal)
-Cells               17,695 with 761 taps, fillers aside
-Core area           4677 um2
-CPU minutes         42.2, missed                                 10
+setup_slack_ns      0.1062 (slow, ck_ref4, at gray_sync[3])      0 or more
+hold_slack_ns       0.0190 (fast, pclk, at acknowledge_sync[1])  0 or more
+power_mw            2.2469 (typical)                             (goal)
+Cells               12,132 with 659 taps, fillers aside
+Core area           3506 um2
+CPU minutes         32.8, missed                                 10
 =================== ============================================ ==========
 
-Setup is missed at the slow corner on the hop-step paths of the tracking integrator
-(design failures, section 1.11), while ck_ring4 (+0.174 ns) and pclk (+0.096 ns) pass
-there and every clock passes at the fast corner (ck_ref4 +0.097 ns). Detailed routing
-took 30.6 of the 42.2 CPU minutes and pin access 4.5 more, on a netlist of 16,061
-cells after synthesis. Power divides into 0.65 mW in the registers, 1.63 mW in the
-other cells and 0.45 mW in the clock trees.
+Setup and hold are met at both corners. The worst setup path of ck_ref4 ends at the
+Gray counter's synchroniser, whose 300 ps budget binds before any path of the
+integrator, and ck_ring4 (+0.175 ns) and pclk (+0.138 ns) pass at the slow corner.
+Detailed routing took 25.4 of the 32.8 CPU minutes (four iterations, 1,816 violations
+after the first) and global routing 3.5 more, on a netlist of 10,608 cells after
+synthesis (192 full and 710 half adders). Power divides into 0.73 mW in the
+registers, 1.02 mW in the other cells and 0.50 mW in the clock trees.
 
 The planted fault writes ck_ring4's period in ns (0.833). The bench's run on a copy of
 the tree with it (``build/runs/fault_ring_ns``) reads -0.6594 ns of setup slack in

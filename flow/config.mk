@@ -40,13 +40,12 @@ export CORE_MARGIN             = 2
 export PLACE_DENSITY           = 0.60
 
 # Run time
-# The hop-step paths of the tracking integrator miss setup at the slow corner
-# by about 2 ns, which no sizing or buffering closes, so repair would spend
-# minutes there without gain. The floorplan's repair is left out (ABC's
-# buffers are removed instead), placement is not timing driven, setup repair
-# after the tree is capped by count in post_cts.tcl, and the repair after
-# global routing is skipped. Hold is repaired after the tree, with a margin
-# for the routed parasitics.
+# Setup is met after the tree without repair, so repair is cut to save run
+# time. The floorplan's repair is left out (ABC's buffers are removed
+# instead), placement is not timing driven, setup repair after the tree is
+# capped by count in post_cts.tcl, and the repair after global routing is
+# skipped. Hold is repaired after the tree, with a margin for the routed
+# parasitics.
 export TNS_END_PERCENT         = 5
 export SKIP_LAST_GASP          = 1
 export REMOVE_ABC_BUFFERS      = 1
