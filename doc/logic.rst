@@ -235,7 +235,8 @@ of the DAC, whose gain the step does not use. This costs 16 codes on the way dow
 The tests in ``tests/test_logic_rtl.py`` run the sequencer's legs, register reads
 across the DAC's 511/512 carry and a short ring on an Icarus stand-in of the analog,
 and ``tests/test_logic_bench.py`` shows the bench missing on an inverted decision and
-on a decision without bb_polarity.
+on a decision without bb_polarity. ``tests/test_logic_multiplier.py`` checks the shared
+multiplier's products, including both full-scale operands, and its 12-cycle latency.
 
 3. Physical flow
 ================
