@@ -467,8 +467,8 @@ def zero_deck(corner, circuit, case, state, chop, trim, rare, head=None):
         text += f"Cw_{net} {net} 0 {{0.5f*wire*cfac}}\n"
     high, low = preset(state, case, vdd)
     sense_p, sense_n = (low, high) if chop else (high, low)
-    text += (f".ic v(xdetect.f1p)={sense_p:.6f} v(xdetect.f1n)={sense_n:.6f} "
-             f"v(sense_p)={sense_p:.6f} v(sense_n)={sense_n:.6f}\n")
+    text += (f".ic v(xdetect.f1p)={high:.6f} v(xdetect.f2p)={high:.6f} v(xdetect.f1n)={low:.6f} "
+             f"v(xdetect.f2n)={low:.6f} v(sense_p)={sense_p:.6f} v(sense_n)={sense_n:.6f}\n")
     text += control(ZERO_STEP, stop, ["v(dcc_cmp)", "v(compare_b)", "v(ck_ref4)", "v(sense_p)", "v(sense_n)"])
     return text, edges
 
@@ -630,7 +630,8 @@ def confirm_deck(corner, circuit, case, code, trim, state):
             "Vdd vdd 0 {vdd}\nVen inj_en 0 {vdd}\nVskip skip 0 0\nVmid inj_mid 0 {vdd/2}\n"
             f"Vin src 0 PWL({source})\nRsrc src ck_in {top.SOURCE_OHM}\n"
             + drive_lines(levels) + circuit.top + NODESET
-            + f".ic v(xdcc.xdetect.f1p)={high:.6f} v(xdcc.xdetect.f1n)={low:.6f} "
+            + f".ic v(xdcc.xdetect.f1p)={high:.6f} v(xdcc.xdetect.f2p)={high:.6f} "
+              f"v(xdcc.xdetect.f1n)={low:.6f} v(xdcc.xdetect.f2n)={low:.6f} "
               f"v(xdcc.sense_p)={high:.6f} v(xdcc.sense_n)={low:.6f}\n")
     saves = ["v(ck)", "v(ck_ref4)", "v(dcc_cmp)", "v(xdcc.compare_b)", "v(dcc_chop)"]
     return text + control(CONFIRM_STEP, stop, saves), switch

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* duty_detect.sp   Two-pole RC duty detector, chopped at its input
+* duty_detect.sp   Two-pole RC duty detector with chopper
 * ----------------------------------------------------------------------------
 .subckt duty_detect ck ckb chop sense_p sense_n vdd vss
 
@@ -12,35 +12,18 @@ Nct_p   chopt   chopb   vdd     vdd  pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.
 Nct_n   chopt   chopb   vss     vss  nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum, static select
 
 * ----------------------------------------------------------------------------
-* Input chopper
-* ----------------------------------------------------------------------------
-* The swap sits ahead of the taps, so the taps, the filters and the comparator
-* all see both senses, and their offset cancels in the mean of the two searches.
-* With chop high sense_p follows ckb, as the logic expects.
-* straight pair, chop low
-Nsp_n   ck      chopb   in_p    vss  nmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ 2 fins: about 5 kohm into the tap's 7 fins, edge within a few ps
-Nsp_p   ck      chopt   in_p    vdd  pmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ 2 fins: as the nfet, so rise and fall match
-Nsn_n   ckb     chopb   in_n    vss  nmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ same as straight p
-Nsn_p   ckb     chopt   in_n    vdd  pmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ same as straight p
-* crossed pair, chop high
-Nxp_n   ck      chopt   in_n    vss  nmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ same as straight pair, ck and ckb carry equal loads
-Nxp_p   ck      chopb   in_n    vdd  pmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ same as straight pair
-Nxn_n   ckb     chopt   in_p    vss  nmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ same as straight pair
-Nxn_p   ckb     chopb   in_p    vdd  pmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ same as straight pair
-
-* ----------------------------------------------------------------------------
 * Taps
 * ----------------------------------------------------------------------------
 * Each filter draws about 2 uA from its tap while the tap sits at a rail. Driven
 * straight from ck and ckb, whose pull-ups and pull-downs differ, the drops put
 * the filters' mean 6 mV apart at 50% duty (3 codes at tt). Two equal taps drop
 * the same, so the difference cancels.
-Ntp1_p  tp1     in_p    vdd     vdd  pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ 4 fins against 3: threshold near vdd/2, as the receiver
-Ntp1_n  tp1     in_p    vss     vss  nmos_slvt nfin=3 l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7 $ 3 fins: see Ntp1_p
+Ntp1_p  tp1     ck      vdd     vdd  pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ 4 fins against 3: threshold near vdd/2, as the receiver
+Ntp1_n  tp1     ck      vss     vss  nmos_slvt nfin=3 l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7 $ 3 fins: see Ntp1_p
 Ntp2_p  tap_p   tp1     vdd     vdd  pmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ 2 fins: drop well under 1% of the swing into 150 kohm
 Ntp2_n  tap_p   tp1     vss     vss  nmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ 2 fins: as the pull-up
-Ntn1_p  tn1     in_n    vdd     vdd  pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ matches Ntp1_p
-Ntn1_n  tn1     in_n    vss     vss  nmos_slvt nfin=3 l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7 $ matches Ntp1_n
+Ntn1_p  tn1     ckb     vdd     vdd  pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ matches Ntp1_p
+Ntn1_n  tn1     ckb     vss     vss  nmos_slvt nfin=3 l=20n asej=2.19e-15 adej=2.19e-15 psej=1.62e-7 pdej=1.62e-7 $ matches Ntp1_n
 Ntn2_p  tap_n   tn1     vdd     vdd  pmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ matches Ntp2_p
 Ntn2_n  tap_n   tn1     vss     vss  nmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1.46e-15 psej=1.08e-7 pdej=1.08e-7 $ matches Ntp2_n
 
@@ -54,25 +37,39 @@ Ntn2_n  tap_n   tn1     vss     vss  nmos_slvt nfin=2 l=20n asej=1.46e-15 adej=1
 * 25 fF, which cuts that path four times and loads the first section little.
 R1p     tap_p   f1p     {150k*rfac}
 C1p     f1p     vss     {92f*cfac}
-R2p     f1p     sense_p     {400k*rfac}
-C2p     sense_p vss     {25f*cfac}
+R2p     f1p     f2p     {400k*rfac}
+C2p     f2p     vss     {25f*cfac}
 R1n     tap_n   f1n     {150k*rfac}
 C1n     f1n     vss     {92f*cfac}
-R2n     f1n     sense_n     {400k*rfac}
-C2n     sense_n vss     {25f*cfac}
+R2n     f1n     f2n     {400k*rfac}
+C2n     f2n     vss     {25f*cfac}
+
+* ----------------------------------------------------------------------------
+* Chopper
+* ----------------------------------------------------------------------------
+* straight pair, chop low
+Nsp_n   f2p     chopb   sense_p vss  nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ 1 fin: 10 kohm is small next to 400 kohm
+Nsp_p   f2p     chopt   sense_p vdd  pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ pfet half keeps mid-rail on
+Nsn_n   f2n     chopb   sense_n vss  nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ same as straight p
+Nsn_p   f2n     chopt   sense_n vdd  pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ same as straight p
+* crossed pair, chop high
+Nxp_n   f2p     chopt   sense_n vss  nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ same as straight pair
+Nxp_p   f2p     chopb   sense_n vdd  pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ same as straight pair
+Nxn_n   f2n     chopt   sense_p vss  nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ same as straight pair
+Nxn_p   f2n     chopb   sense_p vdd  pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ same as straight pair
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 Cw_chopb  chopb  vss {0.15f*wire*cfac}
 Cw_chopt  chopt  vss {0.15f*wire*cfac}
-Cw_in_p   in_p   vss {0.15f*wire*cfac}
-Cw_in_n   in_n   vss {0.15f*wire*cfac}
 Cw_tp1    tp1    vss {0.15f*wire*cfac}
 Cw_tn1    tn1    vss {0.15f*wire*cfac}
 Cw_tap_p  tap_p  vss {0.15f*wire*cfac}
 Cw_tap_n  tap_n  vss {0.15f*wire*cfac}
 Cw_f1p    f1p    vss {0.15f*wire*cfac}
+Cw_f2p    f2p    vss {0.15f*wire*cfac}
 Cw_f1n    f1n    vss {0.15f*wire*cfac}
+Cw_f2n    f2n    vss {0.15f*wire*cfac}
 
 .ends duty_detect

@@ -40,7 +40,7 @@ TABLE = [
                                                  "sel8_b sel8 cell8 sel9_b sel9 cell9", ""),
     ("circuits/dcc.sp",             "injection", "ck ckb sense_p sense_n compare_b compare_xp compare_xn", ""),
     ("circuits/dcc_skew.sp",        "injection", "m0 m1 m2 m3 m4 m5 m6 m7 m8 s1 x1 d2 s2 x2 d3 s3 x3 o1 t1", ""),
-    ("circuits/duty_detect.sp",     "injection", "chopb chopt in_p in_n f1p f1n tp1 tn1 tap_p tap_n", ""),
+    ("circuits/duty_detect.sp",     "injection", "chopb chopt f1p f2p f1n f2n tp1 tn1 tap_p tap_n", ""),
     ("circuits/duty_trim.sp",       "injection", "on_p0 on_p1 on_p2 on_p3 on_p4 on_n0 on_n1 on_n2 on_n3 on_n4 off_d on_d", ""),
     ("circuits/doubler.sp",         "injection", "en_b en a1 a1r a2 a3 a3r ck_d b1 b1r b2 b3 b3r ckb_d xp1 xp3 xn1 xn3 xo "
                                                  "gn1 gn2 go pb a5 a5r ck_dd b5 b5r ckb_dd tp1 tp3 tn1 tn3", ""),
