@@ -50,6 +50,14 @@ second section is kept low in resistance. The chopper sits between the filters a
 comparator, so a chop change is seen at the next decision. It cancels the comparator's
 offset in the search, but not an offset of the taps and filters.
 
+A chopper at the taps' inputs would also take the taps and filters into the chop, but a
+swap there reaches the comparator only through the filters' 13.8 and 10 ns sections.
+Tracking takes its chop-1 decision one ck_ref4 period after the chop change, so with
+that chopper a tracking pair would disagree and step the trim instead of the code. Even
+on settled zeros, the corrector bench at tt read dj_left_ps 3.249 ps with it against
+2.024 ps (run with the input chopper, schematic, design failures, section 1.4). The
+chopper therefore stays after the filters.
+
 1.3 Search and tracking
 =======================
 
