@@ -713,6 +713,17 @@ Detector zero away from 50% at 0.8 GHz
    rise), so the taps and filters hold an offset of their own that depends on the
    edges and the sampling phase. The cause is not isolated. Not mended.
 
+Corrector search stopped at a spanning code with doubled wires
+   At ss with every wire load doubled, the loop bench stopped in the corrector search
+   of the 1.2 GHz, 60% duty case: at spanning code 448 the skew cell's output never
+   toggled twice in the 2.9 input periods of the run, so its measures fell out of the
+   run and ngspice reported errors (``make loop-wires2x``, hand run, schematic). The
+   skew at that code swallows the input's 333 ps low phase, while codes 64, 192 and
+   320 toggled. The spanning run now leaves out a copy whose every measure fell out of
+   the run, when those are its only errors, and the search needs three toggling codes
+   of four. Any other error, and such a copy outside the spanning run, still stops the
+   search (``tests/test_dcc_search.py``). The run then found its code and went on.
+
 Chopper moved ahead of the taps
    A seed's residual comes from the offset of its taps and filters, which lies ahead of
    the chopper, so neither the chop nor the trim removes it. In a third attempt on the
@@ -739,26 +750,15 @@ Chopper moved ahead of the taps
    257.01 at 1.0 GHz and 255.69 at 1.2 GHz). At 0.8 GHz that is about 2.4 codes above
    the code for 50% ck duty, against 1.6 with the chopper at the filters, and the 40%
    input tracked codes 450 to 451 where its transfer crosses 50% near code 448. The
-   gates load ck and ckb and moved the transfer up by about one code at every frequency. The
-   confirming run at code 450, trim 16, decided 0 at all five chop-0 clocks and all
-   three chop-1 clocks, so duty_high was 1 in chop 1 where tracking expects 0. Tracking
+   gates load ck and ckb and moved the transfer up by about one code at every
+   frequency. The confirming run at code 450, trim 16, decided 0 at all five chop-0
+   clocks and all three chop-1 clocks, so duty_high was 1 in chop 1 where tracking expects 0. Tracking
    takes its chop-1 decision one ck_ref4 period after the chop change, while a swap at
    the input must first pass the filters (13.8 and 10 ns), so the comparator still reads
    the chop-0 difference and every tracking pair would disagree and step the trim
    instead of the code. The chopper is back between the filters and the comparator.
    An input chopper needs the logic to wait for the filters after each chop change in
    tracking, as it already does in the search.
-
-Corrector search stopped at a spanning code with doubled wires
-   At ss with every wire load doubled, the loop bench stopped in the corrector search
-   of the 1.2 GHz, 60% duty case: at spanning code 448 the skew cell's output never
-   toggled twice in the 2.9 input periods of the run, so its measures fell out of the
-   run and ngspice reported errors (``make loop-wires2x``, hand run, schematic). The
-   skew at that code swallows the input's 333 ps low phase, while codes 64, 192 and
-   320 toggled. The spanning run now leaves out a copy whose every measure fell out of
-   the run, when those are its only errors, and the search needs three toggling codes
-   of four. Any other error, and such a copy outside the spanning run, still stops the
-   search (``tests/test_dcc_search.py``). The run then found its code and went on.
 
 1.5 Closed loop
 ===============
