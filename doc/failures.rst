@@ -750,14 +750,14 @@ Chopper moved ahead of the taps
    257.01 at 1.0 GHz and 255.69 at 1.2 GHz). At 0.8 GHz that is about 2.4 codes above
    the code for 50% ck duty, against 1.6 with the chopper at the filters, and the 40%
    input tracked codes 450 to 451 where its transfer crosses 50% near code 448. The
-   gates load ck and ckb and moved the transfer up by about one code at every
-   frequency. The confirming run at code 450, trim 16, decided 0 at all five chop-0
-   clocks and all three chop-1 clocks, so duty_high was 1 in chop 1 where tracking expects 0. Tracking
+   gates load ck and ckb and moved the transfer up by about one code at every frequency.
+   The confirming run at code 450, trim 16, decided 0 at all five chop-0 clocks and all
+   three chop-1 clocks, so duty_high was 1 in chop 1 where tracking expects 0. Tracking
    takes its chop-1 decision one ck_ref4 period after the chop change, while a swap at
    the input must first pass the filters (13.8 and 10 ns), so the comparator still reads
    the chop-0 difference and every tracking pair would disagree and step the trim
-   instead of the code. The chopper is back between the filters and the comparator.
-   An input chopper needs the logic to wait for the filters after each chop change in
+   instead of the code. The chopper is back between the filters and the comparator. An
+   input chopper needs the logic to wait for the filters after each chop change in
    tracking, as it already does in the search.
 
 1.5 Closed loop
