@@ -205,32 +205,33 @@ function and the devices' ``.noise``, not a transient measurement.
 
 .. results table: tools and tests compare it with the README's table of results
 
-=============================== ============ ========== ========== ========== ============ ===========================
-Row                             Limit        tt         ss         ff         Margin       Run
-=============================== ============ ========== ========== ========== ============ ===========================
-Lowest ring frequency (GHz)     3.2 or less  2.0897     1.4589     3.0675     0.1325       ring bench, schematic
-Highest ring frequency (GHz)    4.8 or more  8.4255     6.4324     10.8978    1.6324       ring bench, schematic
-Least band overlap (%)          20 or more   40.73      26.87      49.11      6.87         ring bench, schematic
-Lock range, tracking frozen (%) 3 or more    7.248      7.495      7.284      4.248        injection bench, schematic
-Quadrature error (deg)          5            6.540      12.574     5.226      -7.574       outputs bench, schematic
-Output duty error (%)           3            2.111      3.671      1.599      -0.671       outputs bench, schematic
-Free-running error, drift (%)   0.5          0.3472     0.8283     0.4683     -0.3283      model bench, model
-Cold start (us)                 4            3.565      3.565      3.210      0.435        model bench, model
-Relock after 100 ps (ns)        50           15.1       15.1       15.1       34.9         model bench, model
-Random jitter, estimate (ps)    4 (3)        1.982      2.258      1.549      1.742        model bench, model
-Loop locked                     1            1          0          1          missed ss    loop bench, schematic
-Deterministic jitter (ps)       3            1.944      3.148      2.438      -0.148       loop bench, schematic
-Analog power (mW)               8 at tt      0.660      0.519      0.900      7.340        loop bench, schematic
-Model against loop (%)          20           779.50     773.14     722.77     -702.77      loop bench, schematic
-Logic bench failures            0            0                                0            logic bench, RTL
-Logic bench cases               6 or more    38                               32           logic bench, RTL
-Reset unknowns                  0            0                                0            logic bench, Icarus
-Routing violations              0            pending                          pending      flow bench, layout
-Setup slack, slow and fast (ns) 0 or more    pending                          pending      flow bench, layout
-Hold slack, slow and fast (ns)  0 or more    pending                          pending      flow bench, layout
-Logic power (mW)                             pending                                       flow bench, layout
-Total power (mW)                8            pending                          pending      loop and flow benches
-=============================== ============ ========== ========== ========== ============ ===========================
+================================= ============ ====== ====== ======= ========= ==========================
+Row                               Limit        tt     ss     ff      Margin    Run
+================================= ============ ====== ====== ======= ========= ==========================
+Lowest ring frequency (GHz)       3.2 or less  2.0897 1.4589 3.0675  0.1325    ring bench, schematic
+Highest ring frequency (GHz)      4.8 or more  8.4255 6.4324 10.8978 1.6324    ring bench, schematic
+Least band overlap (%)            20 or more   40.73  26.87  49.11   6.87      ring bench, schematic
+Lock range, tracking frozen (%)   3 or more    7.248  7.495  7.284   4.248     injection bench, schematic
+Quadrature error (deg)            5            6.540  12.574 5.226   -7.574    outputs bench, schematic
+Output duty error (%)             3            2.111  3.671  1.599   -0.671    outputs bench, schematic
+Free-running error, drift (%)     0.5          0.3472 0.8283 0.4683  -0.3283   model bench, model
+Cold start (us)                   4            3.565  3.565  3.210   0.435     model bench, model
+Relock after 100 ps (ns)          50           15.1   15.1   15.1    34.9      model bench, model
+Random jitter, estimate (ps)      4 (3)        1.982  2.258  1.549   1.742     model bench, model
+Loop locked                       1            1      0      1       missed ss loop bench, schematic
+Deterministic jitter (ps)         3            1.944  3.148  2.438   -0.148    loop bench, schematic
+Corrector jitter left, bound (ps) 0.7 (budget) 2.024  2.348  2.611   -1.911    corrector bench, schematic
+Analog power (mW)                 8 at tt      0.660  0.519  0.900   7.340     loop bench, schematic
+Model against loop (%)            20           779.50 773.14 722.77  -702.77   loop bench, schematic
+Logic bench failures              0            0                     0         logic bench, RTL
+Logic bench cases                 6 or more    38                    32        logic bench, RTL
+Reset unknowns                    0            0                     0         logic bench, Icarus
+Routing violations                0            0                     0         flow bench, layout
+Setup slack, slow and fast (ns)   0 or more    0.1062                0.1062    flow bench, layout
+Hold slack, slow and fast (ns)    0 or more    0.0190                0.0190    flow bench, layout
+Logic power (mW)                               2.2469                          flow bench, layout
+Total power (mW)                  8            2.907                 5.093     loop and flow benches
+================================= ============ ====== ====== ======= ========= ==========================
 
 Four rows are missed at one corner or more. Each stands in ``signoff/pending`` with its
 reason, its attempts and its best figure, and section 12 repeats them.
@@ -346,7 +347,7 @@ Ring (stages, banks, DAC, injector)    2.0       0.1451
 Detector path (bb_gate, comparators)   0.5       0.0105
 Reference and ring div4                0.4       0.0052
 Converters, dummies and out_swap       2.0       0.4571
-Logic (stock flow, typical corner)     0.3       pending
+Logic (stock flow, typical corner)     0.3       2.2469
 Analog total                           6.7       0.6600
 ====================================== ========= =======
 
@@ -398,9 +399,38 @@ gives, so it does not carry this residual. The corrector document gives every in
 
 The logic goes through the kit's stock OpenROAD flow by one script.
 
-.. flow table: filled from the flow bench
+The flow bench runs the stock OpenROAD flow scripts on their asap7 platform (RVT cells)
+single-threaded on the RTL, with ck_ref4 at 300 MHz, ck_ring4 at 1.2 GHz and pclk at
+100 MHz in three asynchronous groups, the two-flop synchronisers declared, repair and
+timing at the slow (SS, 0.63 V) and fast (FF, 0.77 V) Liberty corners in one session,
+and a 5% derate on cells and nets. The flow's LVS step is left out, because the asap7
+platform sets no CDL netlist and no LVS deck, so it stops as installed. The logic
+document gives every setting.
 
-pending
+The table gives the flow bench's figures (``make flow``, hand run on this revision,
+routed layout with extracted parasitics).
+
+=================== ============================================ ==========
+Figure              Flow bench                                   Limit
+=================== ============================================ ==========
+Routing violations  0 (no DRC violation, no unrouted net)        0
+Setup slack (ns)    0.1062 (slow, ck_ref4, at gray_sync[3])      0 or more
+Hold slack (ns)     0.0190 (fast, pclk, at acknowledge_sync[1])  0 or more
+Logic power (mW)    2.2469 at typical, one toggle in ten cycles
+Cells               12,132 with 659 taps, fillers aside
+Core area (um2)     3506
+CPU minutes         32.8                                         10
+=================== ============================================ ==========
+
+The logic's power takes every net toggling once in ten cycles of its own clock, an
+assumption, since no vector set drives the netlist. The planted layout fault writes
+ck_ring4's period in ns, and the bench then reads -0.659 ns of setup slack in
+ck_ring4.
+
+.. image:: plots/logic_routed.png
+   :width: 50%
+
+The plot of the routed logic is drawn by ``make flow-plot`` from the run's GDS.
 
 10. Doubled wire loads
 ======================
@@ -464,10 +494,6 @@ Row                                 Reason
 ``ilcm:spec:quadrature``            the injected cycle at ss and the ring stages' own mismatch
 ``ilcm:spec:duty``                  3.671% at ss, from the injected cycle at ss
 ``ilcm:spec:drift``                 0.8283% at ss, where tracking holds the strobe detector's zero
-``ilcm:spec:flow_violations``       FLOW
-``ilcm:spec:flow_setup``            FLOW
-``ilcm:spec:flow_hold``             FLOW
-``ilcm:goals:total_power_mw``       FLOW
 ``ilcm:goals:corrector.dj_left_ps`` the corrector's residual leaves up to 2.611 ps (upper bound) against
                                     its 0.7 ps budget, mostly from the detector's offset ahead of the
                                     chopper
@@ -480,6 +506,8 @@ Item                           Reason
 ============================== =====================================================================
 ``duty_trim_step``             the trim step is coarser than one code at ff, though half the step
                                changes no residual
+``flow_budget``                        the flow bench costs 32.8 CPU minutes against 10, most of it in
+                                       detailed routing
 ``corrector_budget``           the corrector bench costs 12 to 23 CPU minutes a corner against 4
 ``corrector_worst_seed``       the 20-seed run at tt costs about 50 CPU minutes and runs in make
                                corrector only

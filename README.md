@@ -53,16 +53,17 @@ positive where the row is met.
 | Random jitter, estimate (ps) | 4 (3) | 1.982 | 2.258 | 1.549 | 1.742 | model bench, model |
 | Loop locked | 1 | 1 | 0 | 1 | missed ss | loop bench, schematic |
 | Deterministic jitter (ps) | 3 | 1.944 | 3.148 | 2.438 | -0.148 | loop bench, schematic |
+| Corrector jitter left, bound (ps) | 0.7 (budget) | 2.024 | 2.348 | 2.611 | -1.911 | corrector bench, schematic |
 | Analog power (mW) | 8 at tt | 0.660 | 0.519 | 0.900 | 7.340 | loop bench, schematic |
 | Model against loop (%) | 20 | 779.50 | 773.14 | 722.77 | -702.77 | loop bench, schematic |
 | Logic bench failures | 0 | 0 |  |  | 0 | logic bench, RTL |
 | Logic bench cases | 6 or more | 38 |  |  | 32 | logic bench, RTL |
 | Reset unknowns | 0 | 0 |  |  | 0 | logic bench, Icarus |
-| Routing violations | 0 | pending |  |  | pending | flow bench, layout |
-| Setup slack, slow and fast (ns) | 0 or more | pending |  |  | pending | flow bench, layout |
-| Hold slack, slow and fast (ns) | 0 or more | pending |  |  | pending | flow bench, layout |
-| Logic power (mW) |  | pending |  |  |  | flow bench, layout |
-| Total power (mW) | 8 | pending |  |  | pending | loop and flow benches |
+| Routing violations | 0 | 0 |  |  | 0 | flow bench, layout |
+| Setup slack, slow and fast (ns) | 0 or more | 0.1062 |  |  | 0.1062 | flow bench, layout |
+| Hold slack, slow and fast (ns) | 0 or more | 0.0190 |  |  | 0.0190 | flow bench, layout |
+| Logic power (mW) |  | 2.2469 |  |  |  | flow bench, layout |
+| Total power (mW) | 8 | 2.907 |  |  | 5.093 | loop and flow benches |
 
 The rows that are not met, and the parts not built, stand in `signoff/pending`, which CI
 prints, with their attempts and best figures.
