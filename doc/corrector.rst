@@ -56,7 +56,10 @@ Tracking takes its chop-1 decision one ck_ref4 period after the chop change, so 
 that chopper a tracking pair would disagree and step the trim instead of the code. Even
 on settled zeros, the corrector bench at tt read dj_left_ps 3.249 ps with it against
 2.024 ps (run with the input chopper, schematic, design failures, section 1.4). The
-chopper therefore stays after the filters.
+chopper therefore stays after the filters. On the same settled zeros the input chopper
+brought the worst of the 20 seeds at tt with 0.8 GHz and 40% input to 1.857 ps, against
+4.398 ps, so it is worth taking up again once tracking waits for the filters after each
+chop change.
 
 1.3 Search and tracking
 =======================
