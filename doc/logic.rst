@@ -313,9 +313,9 @@ synthesis (192 full and 710 half adders). Power divides into 0.73 mW in the
 registers, 1.02 mW in the other cells and 0.50 mW in the clock trees.
 
 The planted fault writes ck_ring4's period in ns (0.833). The bench's run on a copy of
-the tree with it (``build/runs/fault_ring_ns``) reads -0.6594 ns of setup slack in
-ck_ring4 at the slow corner, at ring_binary[9], beside the same miss in ck_ref4, and
-exits 1.
+the tree with it (``build/runs/fault_ring_ns``) reads -0.6454 ns of setup slack in
+ck_ring4 at the slow corner, at ring_binary[9], as its only miss, and exits 1. Its
+power figure (1298.6 mW) is the fault's too, since the activity follows the period.
 
 .. image:: plots/logic_routed.png
    :width: 60%
