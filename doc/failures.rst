@@ -1450,7 +1450,7 @@ Hop-step paths miss setup at the slow corner
    its results bit for bit. The logic bench passes its 38 cases with no unknown output
    after reset, the drift cases read the same figures as before, and the co-simulated
    preset start matches the earlier revision output for output. The flow bench's run
-   in ``build/runs/flow`` reads +0.106 ns of setup slack at the slow corner, at the
+   in ``build/runs/flow2`` reads +0.103 ns of setup slack at the slow corner, at the
    Gray counter's synchroniser in ck_ref4, +0.019 ns of hold slack at the fast corner
    and 0 violations.
 
@@ -1466,11 +1466,11 @@ Flow run time over its budget
    floorplan, 158 s after the tree) and timing-driven placement (35 s) were cut.
    Not mended: the bench stays over its budget until the netlist shrinks.
 
-   With the multipliers shared the synthesised netlist holds 10,608 cells (192 full
-   and 710 half adders), and the run in ``build/runs/flow`` took 32.8 CPU minutes, of
-   which detailed routing took 25.4 (four iterations, 1,816 violations after the
-   first) and global routing 3.5. The cell count fell by a third and the routing time
-   by a sixth, so the time per routing iteration does not follow the cell count
+   With the multipliers shared the synthesised netlist holds 9,826 cells (248 full
+   and 607 half adders), and the run in ``build/runs/flow2`` took 29.1 CPU minutes, of
+   which detailed routing took 22.2 (four iterations, 1,494 violations after the
+   first) and global routing 3.4. The cell count fell by 39% and the routing time
+   by 27%, so the time per routing iteration does not follow the cell count
    closely. Still missed.
 
 Activity propagated through the adders

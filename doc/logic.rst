@@ -288,7 +288,7 @@ routing, since no cell moves in between.
 3.2 Figures
 ===========
 
-The table gives the figures of the flow bench's run in ``build/runs/flow``
+The table gives the figures of the flow bench's run in ``build/runs/flow2``
 (``make flow``), on the logic with registered hop steps and the shared multiplier
 (section 1.2).
 
@@ -296,21 +296,21 @@ The table gives the figures of the flow bench's run in ``build/runs/flow``
 Figure              Flow bench                                   Limit
 =================== ============================================ ==========
 violations          0 (no DRC violation, no unrouted net)        0
-setup_slack_ns      0.1062 (slow, ck_ref4, at gray_sync[3])      0 or more
-hold_slack_ns       0.0190 (fast, pclk, at acknowledge_sync[1])  0 or more
-power_mw            2.2469 (typical)                             (goal)
-Cells               12,132 with 659 taps, fillers aside
-Core area           3506 um2
-CPU minutes         32.8, missed                                 10
+setup_slack_ns      0.1027 (slow, ck_ref4, at gray_sync[4])      0 or more
+hold_slack_ns       0.0187 (fast, ck_ref4, at request_sync[1])   0 or more
+power_mw            2.1404 (typical)                             (goal)
+Cells               11,397 with 638 taps, fillers aside
+Core area           3286 um2
+CPU minutes         29.1, missed                                 10
 =================== ============================================ ==========
 
 Setup and hold are met at both corners. The worst setup path of ck_ref4 ends at the
 Gray counter's synchroniser, whose 300 ps budget binds before any path of the
-integrator, and ck_ring4 (+0.175 ns) and pclk (+0.138 ns) pass at the slow corner.
-Detailed routing took 25.4 of the 32.8 CPU minutes (four iterations, 1,816 violations
-after the first) and global routing 3.5 more, on a netlist of 10,608 cells after
-synthesis (192 full and 710 half adders). Power divides into 0.73 mW in the
-registers, 1.02 mW in the other cells and 0.50 mW in the clock trees.
+integrator, and ck_ring4 (+0.167 ns) and pclk (+0.110 ns) pass at the slow corner.
+Detailed routing took 22.2 of the 29.1 CPU minutes (four iterations, 1,494 violations
+after the first) and global routing 3.4 more, on a netlist of 9,826 cells after
+synthesis (248 full and 607 half adders). Power divides into 0.71 mW in the
+registers, 0.95 mW in the other cells and 0.48 mW in the clock trees.
 
 The planted fault writes ck_ring4's period in ns (0.833). The bench's run on a copy of
 the tree with it (``build/runs/fault_ring_ns``) reads -0.6454 ns of setup slack in
