@@ -142,7 +142,8 @@ def relock_time(times, errors, slips, step_at, out_period, swaps=None, bound=REL
     None where the ring slips after the step or never comes back within bound. The
     model counts ring cycles from a point a quarter cycle past its lock point, so a
     relock at the adjacent lock point below reads as one cycle. A net count of one
-    with out_swap changed is that relock, and not a slip.
+    with out_swap changed is that relock, and not a slip. A count one high and then one
+    low nets to zero and is not a slip either.
     """
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
@@ -154,7 +155,9 @@ def relock_time(times, errors, slips, step_at, out_period, swaps=None, bound=REL
     settled = before[-4:].mean()
     net = int(round(slips[after].sum()))
     swapped = swaps is not None and int(np.asarray(swaps)[-1]) != int(np.asarray(swaps)[after][0])
-    if np.any(slips[after] != 0) and not (abs(net) == 1 and swapped and np.count_nonzero(slips[after]) == 1):
+    # A count read across the step can come out one high and then one low, which
+    # leaves the net count unchanged, so only a net count is a slip.
+    if net != 0 and not (abs(net) == 1 and swapped and np.count_nonzero(slips[after]) == 1):
         return None
     off = np.abs(wrap(errors - settled, out_period)) > bound
     if off[-1]:

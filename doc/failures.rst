@@ -1213,6 +1213,15 @@ Band law missed its points with doubled wires at ss
    45.3 us near the top of its ramp, which leaves those three figures unprinted. At tt
    the hand run reads 0.2561%, 3.245 us, 15.1 ns and 1.704 ps (model).
 
+Relock read as a slip at ff
+   In the clean-clone run of ``.ci/run`` after the model took its band from the
+   calling bench's runs, the model bench at ff printed no relock_ns. The +100 ps step at
+   0.8 GHz counted one cycle high in the period of the step and one low in the next,
+   and the relock rule took any count after the step as a slip, although the ring
+   was back within 0.7 ps of its old phase 5.3 ns after the step. The rule now takes
+   only a net count as a slip, as the logic's own lock test does. Recomputed from that
+   run's saved traces (model), the worst relock reads 15.1 ns at tt, ss and ff.
+
 1.8 Replica detector
 ====================
 

@@ -103,6 +103,17 @@ def test_relock_at_the_adjacent_point_is_no_slip():
     assert bench.relock_time(times, errors, slips, step_at, OUT_PERIOD, swaps) is None
 
 
+def test_relock_count_one_high_then_one_low_is_no_slip():
+    step_at = 1e-6
+    times, errors, slips = relock_trace(step_at, step_at + 20e-9, 30e-12)
+    first = np.searchsorted(times, step_at)
+    slips[first], slips[first + 1] = 1, -1
+    assert bench.relock_time(times, errors, slips, step_at, OUT_PERIOD) == pytest.approx(25e-9, abs=1e-12)
+    # a second high read leaves a net count, which is a slip
+    slips[first + 2] = 1
+    assert bench.relock_time(times, errors, slips, step_at, OUT_PERIOD) is None
+
+
 def test_relock_reads_a_phase_wrapped_by_a_whole_period():
     step_at = 1e-6
     times, errors, slips = relock_trace(step_at, step_at + 20e-9, 0.0)
