@@ -211,26 +211,26 @@ Row                               Limit        tt     ss     ff      Margin    R
 Lowest ring frequency (GHz)       3.2 or less  2.0897 1.4589 3.0675  0.1325    ring bench, schematic
 Highest ring frequency (GHz)      4.8 or more  8.4255 6.4324 10.8978 1.6324    ring bench, schematic
 Least band overlap (%)            20 or more   40.73  26.87  49.11   6.87      ring bench, schematic
-Lock range, tracking frozen (%)   3 or more    7.248  7.495  7.284   4.248     injection bench, schematic
+Lock range, tracking frozen (%)   3 or more    7.188  7.484  7.257   4.188     injection bench, schematic
 Quadrature error (deg)            5            6.540  12.574 5.226   -7.574    outputs bench, schematic
 Output duty error (%)             3            2.111  3.671  1.599   -0.671    outputs bench, schematic
-Free-running error, drift (%)     0.5          0.3472 0.8283 0.4683  -0.3283   model bench, model
+Free-running error, drift (%)     0.5          0.3720 0.7932 0.4582  -0.2932   model bench, model
 Cold start (us)                   4            3.565  3.565  3.210   0.435     model bench, model
 Relock after 100 ps (ns)          50           15.1   15.1   15.1    34.9      model bench, model
-Random jitter, estimate (ps)      4 (3)        1.982  2.258  1.549   1.742     model bench, model
+Random jitter, estimate (ps)      4 (3)        1.712  2.305  1.553   1.695     model bench, model
 Loop locked                       1            1      0      1       missed ss loop bench, schematic
-Deterministic jitter (ps)         3            1.944  3.148  2.438   -0.148    loop bench, schematic
+Deterministic jitter (ps)         3            2.016  3.477  1.912   -0.477    loop bench, schematic
 Corrector jitter left, bound (ps) 0.7 (budget) 2.024  2.348  2.611   -1.911    corrector bench, schematic
-Analog power (mW)                 8 at tt      0.660  0.519  0.900   7.340     loop bench, schematic
-Model against loop (%)            20           779.50 773.14 722.77  -702.77   loop bench, schematic
+Analog power (mW)                 8 at tt      0.663  0.522  0.900   7.337     loop bench, schematic
+Model against loop (%)            20           157.04 158.24 3.75    -138.24   loop bench, schematic
 Logic bench failures              0            0                     0         logic bench, RTL
 Logic bench cases                 6 or more    38                    32        logic bench, RTL
 Reset unknowns                    0            0                     0         logic bench, Icarus
 Routing violations                0            0                     0         flow bench, layout
-Setup slack, slow and fast (ns)   0 or more    0.1062                0.1062    flow bench, layout
-Hold slack, slow and fast (ns)    0 or more    0.0190                0.0190    flow bench, layout
-Logic power (mW)                               2.2469                          flow bench, layout
-Total power (mW)                  8            2.907                 5.093     loop and flow benches
+Setup slack, slow and fast (ns)   0 or more    0.1027                0.1027    flow bench, layout
+Hold slack, slow and fast (ns)    0 or more    0.0187                0.0187    flow bench, layout
+Logic power (mW)                               2.1404                          flow bench, layout
+Total power (mW)                  8            2.803                 5.197     loop and flow benches
 ================================= ============ ====== ====== ======= ========= ==========================
 
 Four rows are missed at one corner or more. Each stands in ``signoff/pending`` with its
@@ -276,10 +276,10 @@ run.
 ======================================================= =========== =========== =========== =========== =========== =========== =========
 Figure                                                  tt 0.8 GHz  tt 1.2 GHz  ss 0.8 GHz  ss 1.2 GHz  ff 0.8 GHz  ff 1.2 GHz  Limit
 ======================================================= =========== =========== =========== =========== =========== =========== =========
-Reference cycles: peak-to-peak interval error (ps)      0.93        1.94        1.68        3.15        1.20        1.30        3
-Reference cycles: mean period against T_in / 4 (%)      0.0037      0.0078      0.0032      0.0078      0.0012      0.0018      0.01
-Whole loop: ck0 movement, last 16 cycles (ps)           0.38, 0.75              0.65, 1.07              1.94, 1.94              below 2
-Whole loop: interval error before the step (ps)         1.12                    2.23                    2.44                    3
+Reference cycles: peak-to-peak interval error (ps)      1.13        1.76        1.61        3.48        1.56        1.08        3
+Reference cycles: mean period against T_in / 4 (%)      0.0030      0.0070      0.0026      0.0068      0.0025      0.0025      0.01
+Whole loop: ck0 movement, last 16 cycles (ps)           0.76, 0.68              0.36, 0.95              1.37, 1.38              below 2
+Whole loop: interval error before the step (ps)         2.02                    2.51                    1.91                    3
 Analog power over the reference cycles (mW)             0.60        0.66        0.46        0.52        0.82        0.90        8 at tt
 ======================================================= =========== =========== =========== =========== =========== =========== =========
 
@@ -334,7 +334,8 @@ The analog power is measured over the loop bench's reference cycles of the 1.2 G
 input at tt, where the ring runs at 4.8 GHz. The figures come from ``make power-split CORNER=tt`` (hand run, schematic), which runs
 the loop bench's reference-cycle deck with every block on a supply of its own. The
 blocks sum to the single-supply figure of 0.660 mW within 0.001%, as the loop bench read
-it in CI. The ring's stages run on vtop, so the ring's current reads on the DAC's row.
+it in the clean-clone CI run before the corrector's taps and trim were added (0.663 mW
+since). The ring's stages run on vtop, so the ring's current reads on the DAC's row.
 The lane loads sit on a supply of their own and are left out. The power document gives
 every instance. The table gives each block against its budget in the plan.
 
@@ -347,7 +348,7 @@ Ring (stages, banks, DAC, injector)    2.0       0.1451
 Detector path (bb_gate, comparators)   0.5       0.0105
 Reference and ring div4                0.4       0.0052
 Converters, dummies and out_swap       2.0       0.4571
-Logic (stock flow, typical corner)     0.3       2.2469
+Logic (stock flow, typical corner)     0.3       2.1404
 Analog total                           6.7       0.6600
 ====================================== ========= =======
 
@@ -414,17 +415,17 @@ routed layout with extracted parasitics).
 Figure              Flow bench                                   Limit
 =================== ============================================ ==========
 Routing violations  0 (no DRC violation, no unrouted net)        0
-Setup slack (ns)    0.1062 (slow, ck_ref4, at gray_sync[3])      0 or more
-Hold slack (ns)     0.0190 (fast, pclk, at acknowledge_sync[1])  0 or more
-Logic power (mW)    2.2469 at typical, one toggle in ten cycles
-Cells               12,132 with 659 taps, fillers aside
-Core area (um2)     3506
-CPU minutes         32.8                                         10
+Setup slack (ns)    0.1027 (slow, ck_ref4, at gray_sync[4])      0 or more
+Hold slack (ns)     0.0187 (fast, ck_ref4, at request_sync[1])   0 or more
+Logic power (mW)    2.1404 at typical, one toggle in ten cycles
+Cells               11,397 with 638 taps, fillers aside
+Core area (um2)     3286
+CPU minutes         29.1                                         10
 =================== ============================================ ==========
 
 The logic's power takes every net toggling once in ten cycles of its own clock, an
 assumption, since no vector set drives the netlist. The planted layout fault writes
-ck_ring4's period in ns, and the bench then reads -0.659 ns of setup slack in
+ck_ring4's period in ns, and the bench then reads -0.645 ns of setup slack in
 ck_ring4.
 
 .. image:: plots/logic_routed.png
@@ -506,7 +507,7 @@ Item                           Reason
 ============================== =====================================================================
 ``duty_trim_step``             the trim step is coarser than one code at ff, though half the step
                                changes no residual
-``flow_budget``                        the flow bench costs 32.8 CPU minutes against 10, most of it in
+``flow_budget``                        the flow bench costs 29.1 CPU minutes against 10, most of it in
                                        detailed routing
 ``corrector_budget``           the corrector bench costs 12 to 23 CPU minutes a corner against 4
 ``corrector_worst_seed``       the 20-seed run at tt costs about 50 CPU minutes and runs in make

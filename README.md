@@ -44,26 +44,26 @@ positive where the row is met.
 | Lowest ring frequency (GHz) | 3.2 or less | 2.0897 | 1.4589 | 3.0675 | 0.1325 | ring bench, schematic |
 | Highest ring frequency (GHz) | 4.8 or more | 8.4255 | 6.4324 | 10.8978 | 1.6324 | ring bench, schematic |
 | Least band overlap (%) | 20 or more | 40.73 | 26.87 | 49.11 | 6.87 | ring bench, schematic |
-| Lock range, tracking frozen (%) | 3 or more | 7.248 | 7.495 | 7.284 | 4.248 | injection bench, schematic |
+| Lock range, tracking frozen (%) | 3 or more | 7.188 | 7.484 | 7.257 | 4.188 | injection bench, schematic |
 | Quadrature error (deg) | 5 | 6.540 | 12.574 | 5.226 | -7.574 | outputs bench, schematic |
 | Output duty error (%) | 3 | 2.111 | 3.671 | 1.599 | -0.671 | outputs bench, schematic |
-| Free-running error, drift (%) | 0.5 | 0.3472 | 0.8283 | 0.4683 | -0.3283 | model bench, model |
+| Free-running error, drift (%) | 0.5 | 0.3720 | 0.7932 | 0.4582 | -0.2932 | model bench, model |
 | Cold start (us) | 4 | 3.565 | 3.565 | 3.210 | 0.435 | model bench, model |
 | Relock after 100 ps (ns) | 50 | 15.1 | 15.1 | 15.1 | 34.9 | model bench, model |
-| Random jitter, estimate (ps) | 4 (3) | 1.982 | 2.258 | 1.549 | 1.742 | model bench, model |
+| Random jitter, estimate (ps) | 4 (3) | 1.712 | 2.305 | 1.553 | 1.695 | model bench, model |
 | Loop locked | 1 | 1 | 0 | 1 | missed ss | loop bench, schematic |
-| Deterministic jitter (ps) | 3 | 1.944 | 3.148 | 2.438 | -0.148 | loop bench, schematic |
+| Deterministic jitter (ps) | 3 | 2.016 | 3.477 | 1.912 | -0.477 | loop bench, schematic |
 | Corrector jitter left, bound (ps) | 0.7 (budget) | 2.024 | 2.348 | 2.611 | -1.911 | corrector bench, schematic |
-| Analog power (mW) | 8 at tt | 0.660 | 0.519 | 0.900 | 7.340 | loop bench, schematic |
-| Model against loop (%) | 20 | 779.50 | 773.14 | 722.77 | -702.77 | loop bench, schematic |
+| Analog power (mW) | 8 at tt | 0.663 | 0.522 | 0.900 | 7.337 | loop bench, schematic |
+| Model against loop (%) | 20 | 157.04 | 158.24 | 3.75 | -138.24 | loop bench, schematic |
 | Logic bench failures | 0 | 0 |  |  | 0 | logic bench, RTL |
 | Logic bench cases | 6 or more | 38 |  |  | 32 | logic bench, RTL |
 | Reset unknowns | 0 | 0 |  |  | 0 | logic bench, Icarus |
 | Routing violations | 0 | 0 |  |  | 0 | flow bench, layout |
-| Setup slack, slow and fast (ns) | 0 or more | 0.1062 |  |  | 0.1062 | flow bench, layout |
-| Hold slack, slow and fast (ns) | 0 or more | 0.0190 |  |  | 0.0190 | flow bench, layout |
-| Logic power (mW) |  | 2.2469 |  |  |  | flow bench, layout |
-| Total power (mW) | 8 | 2.907 |  |  | 5.093 | loop and flow benches |
+| Setup slack, slow and fast (ns) | 0 or more | 0.1027 |  |  | 0.1027 | flow bench, layout |
+| Hold slack, slow and fast (ns) | 0 or more | 0.0187 |  |  | 0.0187 | flow bench, layout |
+| Logic power (mW) |  | 2.1404 |  |  |  | flow bench, layout |
+| Total power (mW) | 8 | 2.803 |  |  | 5.197 | loop and flow benches |
 
 The rows that are not met, and the parts not built, stand in `signoff/pending`, which CI
 prints, with their attempts and best figures.
