@@ -467,12 +467,31 @@ wire-load document.
 ================
 
 CI builds everything from source and runs ``signoff run signoff/ilcm.toml`` on the
-three corners. The table gives each bench's CPU minutes and priced work (millions of
-transistor time points) in the clean-clone run against the budget of the plan.
+three corners, then prints the pending list, the doubled-wire twins and each bench's
+CPU minutes and priced work against the budget of the plan. The table gives each
+bench's CPU minutes at each corner.
 
-.. budget table: filled from the clean-clone run
+===================== =============== ===== ===== ========== ============
+Bench                 tt              ss    ff    ss, wire 2 Budget
+===================== =============== ===== ===== ========== ============
+ring                  5.03            4.53  5.23  4.24       8
+injection             4.53            4.74  5.17  5.31       8
+outputs               12.03           6.09  7.41             20 at tt, 11
+model                 5.56            5.11  6.03  5.46       6
+loop                  25.36           24.70 27.69            45
+corrector (hand runs) about 23        11.65 12.67            4
+logic (no corners)    0.49                                   3
+flow (no corners)     29.60                                  10
+===================== =============== ===== ===== ========== ============
 
-pending
+The analog benches and the logic bench above come from the clean-clone run of the
+merged revision before the corrector was given rows of its own, in which sign-off left
+the corrector unrun because no row named it, so the corrector's minutes come from its
+hand runs. The corrector is over its budget at every corner
+and the flow bench at three times its budget, and both stand in ``signoff/pending``.
+The loop bench's reference cycles and whole loop are the largest share. Priced work
+(transistors times time points) is printed beside every figure, because CPU minutes
+move with the machine's load.
 
 12. Known limitations
 =====================
