@@ -196,7 +196,9 @@ mismatch             15 mV sigma per minimum device              20 named seeds
 
 Every row of the specification is given in the table with its limit, its figure at
 each corner, the worst margin (positive where the row is met) and the run that made
-it. The figures come from the clean-clone run of ``.ci/run`` on this revision. Ring,
+it. The figures come from the clean-clone run of ``.ci/run`` on the merged revision,
+with the relock at ff recomputed from that run's saved model traces once the relock rule
+was mended (design failures, section 1.7), and the corrector's from its hand runs. Ring,
 injection, outputs, loop and corrector figures are schematic (hand-written SPICE on the
 kit's BSIM-CMG models). Drift, cold start, relock and random jitter come from the
 phase-domain model with the RTL in the loop, on parameters measured on the schematic in

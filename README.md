@@ -31,7 +31,9 @@ The datasheet (`doc/datasheet.rst`) gives the function, ports, registers, start-
 operating conditions, every figure with its run, power by block, the corrector, the
 logic's layout, the doubled-wire study and the known limitations. The table of results
 is the datasheet's, and a unit test holds the two equal. The figures come from the
-clean-clone run of `.ci/run` on this revision. Ring, injection, outputs, loop and
+clean-clone run of `.ci/run` on the merged revision, with the relock at ff recomputed
+from that run's saved model traces once the relock rule was mended, and the corrector's
+from its hand runs. Ring, injection, outputs, loop and
 corrector figures are schematic (hand-written SPICE on the kit's BSIM-CMG models, with
 junction areas and estimated wire loads). Drift, cold start, relock and random jitter
 come from the phase-domain model with the RTL in the loop, on parameters measured on the
