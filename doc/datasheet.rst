@@ -481,15 +481,15 @@ injection             4.53            4.74  5.17  5.31       8
 outputs               12.03           6.09  7.41             20 at tt, 11
 model                 5.56            5.11  6.03  5.46       6
 loop                  25.36           24.70 27.69            45
-corrector (hand runs) about 23        11.65 12.67            4
+corrector             11.64           11.86 12.56            4
 logic (no corners)    0.49                                   3
 flow (no corners)     29.60                                  10
 ===================== =============== ===== ===== ========== ============
 
 The analog benches and the logic bench above come from the clean-clone run of the
 merged revision before the corrector was given rows of its own, in which sign-off left
-the corrector unrun because no row named it, so the corrector's minutes come from its
-hand runs. The corrector is over its budget at every corner
+the corrector unrun because no row named it. The corrector's minutes come from the
+clean-clone run of the final revision, which gives it rows of its own. The corrector is over its budget at every corner
 and the flow bench at three times its budget, and both stand in ``signoff/pending``.
 The loop bench's reference cycles and whole loop are the largest share. Priced work
 (transistors times time points) is printed beside every figure, because CPU minutes
@@ -530,7 +530,7 @@ Item                           Reason
                                changes no residual
 ``flow_budget``                        the flow bench costs 29.1 CPU minutes against 10, most of it in
                                        detailed routing
-``corrector_budget``           the corrector bench costs 12 to 23 CPU minutes a corner against 4
+``corrector_budget``           the corrector bench costs 11.6 to 12.6 CPU minutes a corner against 4
 ``corrector_worst_seed``       the 20-seed run at tt costs about 50 CPU minutes and runs in make
                                corrector only
 ``corrector_seeds_all_inputs`` every input at every seed was run at tt for one input only
