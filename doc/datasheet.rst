@@ -530,6 +530,8 @@ Item                           Reason
                                changes no residual
 ``flow_budget``                        the flow bench costs 29.1 CPU minutes against 10, most of it in
                                        detailed routing
+``flow_fault_budget``                  the layout fault reruns the whole flow twice, about 60 CPU minutes
+                                       against the 5 for every fault
 ``corrector_budget``           the corrector bench costs 11.6 to 12.6 CPU minutes a corner against 4
 ``corrector_worst_seed``       the 20-seed run at tt costs about 50 CPU minutes and runs in make
                                corrector only
