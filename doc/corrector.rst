@@ -52,8 +52,9 @@ offset in the search, but not an offset of the taps and filters.
 
 A chopper at the taps' inputs would also take the taps and filters into the chop, but a
 swap there reaches the comparator only through the filters' 13.8 and 10 ns sections.
-Tracking takes its chop-1 decision one ck_ref4 period after the chop change, so with
-that chopper a tracking pair would disagree and step the trim instead of the code. Even
+Tracking takes its chop-1 decision at the first ck_ref4 edge after the chop change,
+so with that chopper a tracking pair would disagree and step the trim instead of the
+code. Even
 on settled zeros, the corrector bench at tt read dj_left_ps 3.249 ps with it against
 2.024 ps (run with the input chopper, schematic, design failures, section 1.4). The
 chopper therefore stays after the filters. On the same settled zeros the input chopper
@@ -66,8 +67,11 @@ chop change.
 
 The logic runs a 9-step successive approximation in each chop state with DCC_SETTLE
 (30) ck_ref4 cycles a decision, and applies the mean of the two codes. Tracking then
-takes one decision in each chop state. When they agree the code steps, and when they
-disagree the trim steps and the next pair follows after three cycles. A trim step moves
+takes one decision in each chop state. The comparator decides at each ck_ref4 edge
+with the chop state that held before it, and the logic reads the decision at the next
+edge, so the chop-1 decision is read two edges after chop is set. When the two agree
+the code steps, and when they disagree the trim steps and the next pair follows after
+three cycles. A trim step moves
 the zero up in chop 0 and down in chop 1.
 
 2. Corrector bench

@@ -24,6 +24,9 @@ The duty-correction leg runs a 9-bit successive approximation in each chop state
 applies the mean of the two codes, so the comparator's offset cancels in the code. It
 then tracks with one decision in each chop state every 30 cycles: when the two agree
 the code steps, and when they disagree the comparator's offset trim (dcc_trim) steps.
+The comparator decides at each ck_ref4 edge with the chop state that held before it,
+and the logic reads that decision at the next edge, so the chop-1 decision of a pair is
+read two edges after chop is set.
 
 The acquisition leg sets the DAC to mid-scale and runs a 5-bit successive
 approximation on the band with 16-cycle count windows. It counts the found band and
@@ -200,6 +203,9 @@ drift_1pct_per_us           two hops, no loss of lock, free-running error     0.
                             0.5% or less, second hop within 0.15%
 drift_minus_1pct_per_us     as drift_1pct_per_us, ramp down to 0.89 GHz       0.145% worst, -0.022% at the second hop
 dcc_offset_plus/minus15mv   duty code within one LSB, trim at 31 or 1         met
+duty_step_up/down           input duty 40 to 42% and 60 to 58% at 3.6 us:     codes 380 against 381.0 and 129 against
+                            code within two codes of the new input, trim      129.0, trim 16 in both
+                            within two codes of its ideal
 count_rounding              counts forced one high or low move the start by   +0.089 and +0.859% against +0.461%
                             one count, same band, start fast of the zero
 band_edge                   target 0.2% above band 24, counts low: band 24    band 24, start +1.138%

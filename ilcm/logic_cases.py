@@ -17,6 +17,8 @@ COUNT_TOL_PCT  = 0.15                # gain error on a one-count shift
 BAND_TOL_PCT   = 0.4                 # neighbour check resolution
 STEP_TIME_S    = 3.6e-6              # input step after the slowest cold start
 LEARNED_PCT    = 0.15                # hop error once the band step is learned
+DUTY_STEP      = 0.02                # input duty step after the search
+FOLLOW_CODES   = 2.0                 # duty code against the new input, after tracking
 
 
 @dataclasses.dataclass
@@ -216,6 +218,21 @@ def duty_checks(params, f_in_hz, duty, offset_v):
     return check
 
 
+def duty_step_checks(params, f_in_hz, duty):
+    def check(summaries):
+        summary = summaries[0]
+        final = summary["final"]
+        results = clean_lock(summary)
+        code = ideal_dcc_code(params, f_in_hz, duty)
+        results.append(("duty code follows the step", abs(final["dcc_code"] - code) <= FOLLOW_CODES,
+                        f"{final['dcc_code']} against {code:.1f}"))
+        trim = ideal_trim(params.dcc_offset_v, params.dcc_trim_step_v)
+        results.append(("trim holds", abs(final["dcc_trim"] - trim) <= FOLLOW_CODES,
+                        f"{final['dcc_trim']} against {trim:.1f}"))
+        return results
+    return check
+
+
 def rounding_checks(params):
     def check(summaries):
         reference, high, low = summaries
@@ -351,6 +368,14 @@ def cases(params):
         shifted = dataclasses.replace(params, dcc_offset_v=offset)
         run = scenario(name, 1.0e9, 4.4e-6, duty=duty)
         found.append(Case(name, [(shifted.to_json(), run)], duty_checks(params, 1.0e9, duty, offset)))
+
+    # input duty stepped after the search, which tracking must follow
+    for duty, label in ((0.4, "up"), (0.6, "down")):
+        after = duty + DUTY_STEP if label == "up" else duty - DUTY_STEP
+        name = f"duty_step_{label}"
+        run = scenario(name, 1.0e9, STEP_TIME_S + 5.4e-6, duty=duty,
+                       events=[{"t_s": STEP_TIME_S, "duty": after}])
+        found.append(Case(name, [(text, run)], duty_step_checks(params, 1.0e9, after)))
 
     # counts forced a whole count high and low
     runs = [scenario(f"count_{label}", 1.0e9, 4.2e-6, count_error=error)

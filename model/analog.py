@@ -125,6 +125,7 @@ class Analog:
         self.bb_cross = 0
         self.bb_polarity = 0
         self.sense_v = None
+        self.held_duty = None
         self.last_key = None
         self.last_codes = None
 
@@ -303,21 +304,26 @@ class Analog:
                 theta -= low + (table[k + 1] - low) * (x - k)
 
         # duty detector and its chopped comparator
+        # The comparator decides at the ck_ref4 edge itself, on the detector's level
+        # there and with the chop and trim that held before the edge, and the logic
+        # reads that decision at the next edge.
         if self.duty_table is None:
             v_target = p.vdd * (2.0 * duty_ck - 1.0)
         else:
             v_target = duty_ck
         if self.sense_v is None:
             self.sense_v = v_target
-        self.sense_v += (v_target - self.sense_v) * (1.0 - math.exp(-period / p.duty_detector_tau_s))
+        chop, trim = self.held_duty if self.held_duty is not None else (codes["dcc_chop"], codes["dcc_trim"])
         if self.duty_table is None:
-            sign = -1.0 if codes["dcc_chop"] else 1.0
-            v = (sign * self.sense_v + p.dcc_offset_v - (codes["dcc_trim"] - TRIM_MID) * p.dcc_trim_step_v
+            sign = -1.0 if chop else 1.0
+            v = (sign * self.sense_v + p.dcc_offset_v - (trim - TRIM_MID) * p.dcc_trim_step_v
                  + self.random.gauss(0.0, p.dcc_noise_v))
             dcc_cmp = int(v > 0.0)
         else:
-            high = self.sense_v > self.duty_table.zero(codes["dcc_chop"], codes["dcc_trim"])
-            dcc_cmp = int(high) ^ codes["dcc_chop"]
+            high = self.sense_v > self.duty_table.zero(chop, trim)
+            dcc_cmp = int(high) ^ chop
+        self.held_duty = (codes["dcc_chop"], codes["dcc_trim"])
+        self.sense_v += (v_target - self.sense_v) * (1.0 - math.exp(-period / p.duty_detector_tau_s))
 
         # state for the next period
         self.theta = theta

@@ -973,29 +973,37 @@ module ilcm_logic #(
           duty_state <= DUTY_TRACK_FIRST;
         end
 
+        // The comparator decides at the clock edge with the chop that held before
+        // it, and its decision is read one edge later, so the first decision taken
+        // in the new chop state arrives two edges after chop is set.
         DUTY_TRACK_FIRST: begin
           if (duty_timer != 8'd0) begin
             duty_timer <= duty_timer - 8'd1;
           end else begin
             duty_first_high <= duty_high;
             duty_chop       <= 1'b1;
+            duty_timer      <= 8'd1;
             duty_state      <= DUTY_TRACK_SECOND;
           end
         end
 
         DUTY_TRACK_SECOND: begin
-          duty_chop  <= 1'b0;
-          duty_state <= DUTY_TRACK_FIRST;
-          if (duty_first_high == duty_high) begin
-            if (duty_high && duty_code != 9'd0)    duty_code <= duty_code - 9'd1;
-            if (!duty_high && duty_code != 9'd511) duty_code <= duty_code + 9'd1;
-            duty_timer <= 8'(DCC_SETTLE - 1);
+          if (duty_timer != 8'd0) begin
+            duty_timer <= duty_timer - 8'd1;
           end else begin
-            // high in chop 0 and low in chop 1 is a positive offset, which a
-            // higher trim code takes out
-            if (duty_first_high && duty_trim != 5'd31) duty_trim <= duty_trim + 5'd1;
-            if (!duty_first_high && duty_trim != 5'd0) duty_trim <= duty_trim - 5'd1;
-            duty_timer <= 8'd2;
+            duty_chop  <= 1'b0;
+            duty_state <= DUTY_TRACK_FIRST;
+            if (duty_first_high == duty_high) begin
+              if (duty_high && duty_code != 9'd0)    duty_code <= duty_code - 9'd1;
+              if (!duty_high && duty_code != 9'd511) duty_code <= duty_code + 9'd1;
+              duty_timer <= 8'(DCC_SETTLE - 1);
+            end else begin
+              // high in chop 0 and low in chop 1 is a positive offset, which a
+              // higher trim code takes out
+              if (duty_first_high && duty_trim != 5'd31) duty_trim <= duty_trim + 5'd1;
+              if (!duty_first_high && duty_trim != 5'd0) duty_trim <= duty_trim - 5'd1;
+              duty_timer <= 8'd2;
+            end
           end
         end
 

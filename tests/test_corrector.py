@@ -272,12 +272,14 @@ def test_duty_table_reads_lines_and_refuses_garbage():
 
 
 def test_analog_decides_from_the_table_in_both_chop_states():
+    # a chop change reaches the decision taken at the next edge
     params = Params.typed("tt")
     codes = dict(band=21, dac=177, dcc_code=256, dcc_chop=0, dcc_trim=16, bb_trim=16,
                  inj_en=0, ring_en=1, bb_sel=0, out_swap=0)
     high = Analog(params, 1e9, duty_table=TABLE)
     assert high.step(0.0, codes).dcc_cmp == 1
-    assert high.step(4e-9, dict(codes, dcc_chop=1)).dcc_cmp == 0
+    assert high.step(4e-9, dict(codes, dcc_chop=1)).dcc_cmp == 1
+    assert high.step(8e-9, dict(codes, dcc_chop=1)).dcc_cmp == 0
     low = Analog(params, 1e9, duty_table=TABLE)
     assert low.step(0.0, dict(codes, dcc_code=254)).dcc_cmp == 0
 

@@ -107,7 +107,7 @@ def test_rounding_check_sign(high, low, passes):
 
 def test_every_case_checks_something():
     found = logic_cases.cases(PARAMS)
-    assert len(found) == len({case.name for case in found}) == 38
+    assert len(found) == len({case.name for case in found}) == 40
     for case in found:
         for _, scenario in case.jobs:
             check_scenario(scenario)
