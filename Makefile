@@ -7,7 +7,7 @@ CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 RUNS    := build/runs
 
-.PHONY: all deps test check loop ring injection model model-params outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch rj phase-noise duty-trim wires-group wires-plot flow flow-plot corrector corrector-seeds
+.PHONY: all deps test check loop ring start start-slow injection model model-params outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch rj phase-noise duty-trim wires-group wires-plot flow flow-plot corrector corrector-seeds
 
 all: test
 
@@ -28,6 +28,9 @@ loop: deps
 
 ring: deps
 	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+start: deps
+	signoff sim $(CONFIG) start --corner $(CORNER)
 
 injection: deps
 	signoff sim $(CONFIG) injection --corner $(CORNER)
@@ -61,6 +64,10 @@ outputs-wires2x: deps
 outputs-split: deps
 	$(PYTHON) tools/run_bench.py benches/outputs.py --corner $(CORNER) --split $(SPLIT) \
 		--out $(RUNS)/outputs_split_$(CORNER)
+
+# Ring start bench with the 100 ns supply ramp added
+start-slow: deps
+	$(PYTHON) tools/run_bench.py benches/start.py --corner $(CORNER) --slow-ramp --out $(RUNS)/start_slow_$(CORNER)
 
 carry: deps
 	$(PYTHON) tools/run_bench.py benches/carry.py --corner $(CORNER) --out $(RUNS)/carry_$(CORNER)

@@ -153,7 +153,9 @@ neighbour and two DAC codes for the gain, and calculates one DAC code aimed 0.66
 of 4 f_in. When both legs are done, injection and bang-bang tracking start, and lock
 is declared at the end of a 64-decision window whose decisions sum within +/-40 with no
 slip. The duty leg then tracks with one decision in each chop state, stepping the code
-when they agree and the comparator's trim when they disagree.
+when they agree and the comparator's trim when they disagree. The chop-1 decision is
+read two ck_ref4 edges after chop is set, because the comparator decides at the edge
+with the chop state that held before it.
 
 The table gives the sequence's timing at 0.8 GHz, the slowest input.
 
@@ -213,6 +215,7 @@ Row                               Limit        tt     ss     ff      Margin    R
 Lowest ring frequency (GHz)       3.2 or less  2.0897 1.4589 3.0675  0.1325    ring bench, schematic
 Highest ring frequency (GHz)      4.8 or more  8.4255 6.4324 10.8978 1.6324    ring bench, schematic
 Least band overlap (%)            20 or more   40.73  26.87  49.11   6.87      ring bench, schematic
+Ring start, ck0 edges in 4 ns     4 or more    0      0      0       missed    start bench, schematic
 Lock range, tracking frozen (%)   3 or more    7.188  7.484  7.257   4.188     injection bench, schematic
 Quadrature error (deg)            5            6.540  12.574 5.226   -7.574    outputs bench, schematic
 Output duty error (%)             3            2.111  3.671  1.599   -0.671    outputs bench, schematic
@@ -226,7 +229,7 @@ Corrector jitter left, bound (ps) 0.7 (budget) 2.024  2.348  2.611   -1.911    c
 Analog power (mW)                 8 at tt      0.663  0.522  0.900   7.337     loop bench, schematic
 Model against loop (%)            20           157.04 158.24 3.75    -138.24   loop bench, schematic
 Logic bench failures              0            0                     0         logic bench, RTL
-Logic bench cases                 6 or more    38                    32        logic bench, RTL
+Logic bench cases                 6 or more    40                    34        logic bench, RTL
 Reset unknowns                    0            0                     0         logic bench, Icarus
 Routing violations                0            0                     0         flow bench, layout
 Setup slack, slow and fast (ns)   0 or more    0.1027                0.1027    flow bench, layout
@@ -247,6 +250,18 @@ periods after the DAC has settled at 50 steps a cycle. The DAC's reference resis
 carry bench (``make carry``, hand runs) puts the DAC's settling after a one-LSB step at
 1.15, 1.68 and 0.80 ns at tt, ss and ff, inside one strobe period of 3.33 ns or more, so
 the loop's latency is one decision at every corner.
+
+The ring does not start by itself. Taken single-ended, its four stages closed with one
+crossing are one loop of eight inverters, which settles in a latched state with p equal
+to n in every stage. The start bench starts the clock core with every load that it
+drives in the top, with no initial condition, from ring_en rising after the supply and
+from a 1 ns supply ramp with ring_en high, at band 16 and DAC code 512, and at tt also
+from ring_en over the outputs bench's 20 mismatch seeds. It counts the ck0 rising edges
+in the last 4 ns of each run, 30 ns after ring_en or the ramp, and the ring_start row
+takes the least count. In hand runs (schematic) no start at tt or ff gave an edge, ss
+gave 0 and 1, and 10 of the 20 seeds at tt stayed latched. Every other bench starts
+the ring from an initial condition or a snapshot of a running ring. ``make start-slow``
+adds a 100 ns supply ramp.
 
 .. image:: plots/ring_tuning.png
    :width: 70%
@@ -314,9 +329,10 @@ The plot is drawn by ``make phase-noise`` from the estimate that ``make rj`` lef
 
 The logic bench runs the RTL under cocotb on Verilator with the phase-domain model as
 its analog, on the typed tt parameters, then a reset test in Icarus that fails on any
-unknown output. Its 38 cases cover cold starts at 0.8, 1.0 and 1.2 GHz over eight ring
+unknown output. Its 40 cases cover cold starts at 0.8, 1.0 and 1.2 GHz over eight ring
 start phases, injection starting at each lock point, +100 and -100 ps steps, drift of
-1%/us up and down across band hops, +/-15 mV of duty comparator offset, the count at its
+1%/us up and down across band hops, +/-15 mV of duty comparator offset, an input duty
+step of 2% after the search, the count at its
 worst rounding, a detector offset, a DAC latency of three decisions, loss of lock and
 restart, and a ring 10% short of range that ends in cal_fail.
 
@@ -507,6 +523,8 @@ The first table gives the specification's rows and goals.
 =================================== =====================================================================
 Row                                 Reason
 =================================== =====================================================================
+``ilcm:spec:ring_start``            the ring latches from rest with p equal to n in every stage, since
+                                    its eight inverters form one even loop; no start-up hold landed
 ``ilcm:spec:lock_every_corner``     at ss both sign runs preset 0.5% slow of 4 f_in fall, because the
                                     strobe detector's zero lies 0.5% or more slow there
 ``ilcm:spec:deterministic_jitter``  3.148 ps at ss, from the same detector offset
@@ -526,6 +544,8 @@ The second table gives the project's own open items.
 ============================== =====================================================================
 Item                           Reason
 ============================== =====================================================================
+``start_budget``               the start bench costs about 45 CPU minutes at tt, which the
+                               budget of the plan does not hold
 ``duty_trim_step``             the trim step is coarser than one code at ff, though half the step
                                changes no residual
 ``flow_budget``                        the flow bench costs 29.1 CPU minutes against 10, most of it in

@@ -649,3 +649,30 @@ The same pair of runs on the fix with the earlier ring, before its reference and
 were resized, also agreed (drift_error_pct 0.8093 in both). Before the fix, two ring bench runs at ss with doubled wires on one
 revision, with four and with two workers, read f_min 1.3858 and 1.3857 GHz and least
 overlap 50.45 and 50.54 %.
+
+1.7 Findings after the datasheet
+================================
+
+The table lists the findings on the landed design after its datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R39
+     - From rest the ring's eight-inverter loop latches with p equal to n in every
+       stage, and every deck started it from an initial condition.
+     - high
+     - Not landed: four start-up holds failed some starts.
+     - Start bench, row ``ring_start`` (pending).
+   * - R40
+     - Tracking read a chop-0 decision as its chop-1 one, so pairs always disagreed and
+       only the trim moved.
+     - high
+     - The chop-1 decision is read two edges after chop is set.
+     - Logic bench cases ``duty_step_up`` and ``duty_step_down``.

@@ -242,6 +242,49 @@ Top band short at ss with doubled wire loads
    span 12.62%, and every 32-code step 1.59 to 2.51 mean steps against 2 (1.98 to 2.68
    before), so the carry row stays open as before.
 
+Ring latched at start-up
+   Each stage is two inverters, so the four stages closed with one crossing are, taken
+   single-ended, one loop of eight inverters (s0p, s1n, s2p, s3n, s0n, s1p, s2n, s3p).
+   An even loop has a latched state, here with p equal to n in every stage, and the
+   one-fin keepers do not make it unstable. Every deck that ran the ring set an initial
+   condition or started from a snapshot of a running ring, so none saw it. The start
+   bench starts the clock core with its top loads from ring_en and from a 1 ns supply
+   ramp with no initial condition (hand runs, schematic, band 16, DAC 512). It counted
+   no ck0 edge in the last 4 ns at tt and ff, 0 and 1 at ss, and none in 10 of the 20
+   mismatch seeds at tt (2, 6, 9, 11, 12, 13, 16, 17, 18 and 20). Stronger keepers were
+   not tried on the circuit: in the latched state every node sits near a rail, where
+   only keepers about as strong as the main inverters could upset it, and a start
+   without mismatch keeps p equal to n whatever the keepers.
+
+   Four start-up holds were tried on the circuit, each a cell that senses vtop with a
+   ratioed inverter (trip 0.25 to 0.28 V over corners) and holds ring nodes while vtop
+   is low, with the same off drains on every other ring node. None is landed.
+
+   - Pulling s0p and s3n low through 1-fin rvt nfets, let go over about 3 ns as vtop
+     rose: 21 of the 22 tt starts ran (4 ns windows of 6 to 15 edges) and seed 20
+     stayed latched; tt, ss and ff ran without mismatch. The hold leaves stage 3 with p
+     equal to n, so the ring leaves it with its two edges three stages apart, not four.
+   - Pulling s0p low and s0n up to vdd, gated by ring_en so that the pull-up cannot feed
+     the idle ring through stage 0's pfet, with the same slow release: every
+     small-deck start (ring and converters) at tt and ss latched, because the ring
+     followed its held state into the latched one as the hold weakened.
+   - The same with two more inverters after the sense, so the hold lets go within tens
+     of picoseconds at the trip: seeds 3, 13 and 15 at tt latched, on 0.27 V of vtop.
+   - The same with an RC of 1 Mohm and 10 fF that delays the release about 7 ns, to a
+     vtop near 0.36 V: seeds 6 and 11 at tt and the 100 ns ramp at tt latched. The run
+     of seed 6 shows why: with vtop above 0.3 V stage 0's 6-fin slvt nfet overcame the
+     1-fin rvt pull-up, and s0n fell to s0p's level while still held.
+
+   The next attempt keeps the delayed release with force devices that win at the
+   release vtop (about 4 fins of slvt against the stage's 6). Their pull-up from vdd
+   also lifts vtop, so the release should then be sensed on the DAC's bias instead.
+
+   The runs need a time step of 4 ps or less: with 20 ps the ring, started at a low
+   vtop, stopped on "timestep too small" at s0n shortly after it left a hold. An
+   operating point with ring_en low left the detector's latches and the ring divider at
+   mid-rail, from where a run at ss crawled on steps of a few picoseconds, so every
+   start ramps the supply from zero.
+
 1.2 Injection path and dividers
 ===============================
 
@@ -1065,6 +1108,21 @@ Band hop error under a 1%/us drift
    ss, where the first hop down took 413 codes against 429 because a step over 384
    codes lands beyond mid-scale, in the half whose gain it does not use. Not mended at
    ss and ff, where the detector's zero sets the figure.
+
+Duty tracking read one chop state twice
+   The duty comparator decides at each ck_ref4 edge with the chop state that held
+   before the edge, and the logic reads the decision at the next edge. Tracking set
+   chop and read the very next decision as the chop-1 one, but that decision was taken
+   in chop 0, so after the XOR every pair disagreed. The code never moved after the
+   search and only the trim stepped, to an end code. The model took each decision after
+   the edge with the new chop, so the logic bench could not see it, and no bench moved
+   the input duty after the search. Since the code does not follow, a 1% change of
+   input duty after the search stays in ck as duty error. The model now decides at the edge
+   with the chop and trim held before it, and tracking reads its chop-1 decision two
+   edges after setting chop. The logic bench's cases ``duty_step_up`` and
+   ``duty_step_down`` step the input duty 2% after the search: before the fix the code
+   stayed at 414 against 381 and 97 against 129 with the trim at 31 and 0, after it
+   380 and 129 with the trim at 16 (model, typical parameters).
 
 1.7 Measurement
 ===============

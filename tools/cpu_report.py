@@ -12,6 +12,7 @@ FIGURE_LINE = re.compile(r"^(cpu_minutes|priced_work)\s*=(.*)$")
 # CPU minutes a corner, or in all for the benches with no corners
 BUDGET = {
     "ring":      {"any": 8},
+    "start":     {"tt": 45, "any": 4},
     "injection": {"any": 8},
     "outputs":   {"tt": 20, "any": 11},
     "model":     {"any": 6},

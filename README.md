@@ -46,6 +46,7 @@ positive where the row is met.
 | Lowest ring frequency (GHz) | 3.2 or less | 2.0897 | 1.4589 | 3.0675 | 0.1325 | ring bench, schematic |
 | Highest ring frequency (GHz) | 4.8 or more | 8.4255 | 6.4324 | 10.8978 | 1.6324 | ring bench, schematic |
 | Least band overlap (%) | 20 or more | 40.73 | 26.87 | 49.11 | 6.87 | ring bench, schematic |
+| Ring start, ck0 edges in 4 ns | 4 or more | 0 | 0 | 0 | missed | start bench, schematic |
 | Lock range, tracking frozen (%) | 3 or more | 7.188 | 7.484 | 7.257 | 4.188 | injection bench, schematic |
 | Quadrature error (deg) | 5 | 6.540 | 12.574 | 5.226 | -7.574 | outputs bench, schematic |
 | Output duty error (%) | 3 | 2.111 | 3.671 | 1.599 | -0.671 | outputs bench, schematic |
@@ -59,7 +60,7 @@ positive where the row is met.
 | Analog power (mW) | 8 at tt | 0.663 | 0.522 | 0.900 | 7.337 | loop bench, schematic |
 | Model against loop (%) | 20 | 157.04 | 158.24 | 3.75 | -138.24 | loop bench, schematic |
 | Logic bench failures | 0 | 0 |  |  | 0 | logic bench, RTL |
-| Logic bench cases | 6 or more | 38 |  |  | 32 | logic bench, RTL |
+| Logic bench cases | 6 or more | 40 |  |  | 34 | logic bench, RTL |
 | Reset unknowns | 0 | 0 |  |  | 0 | logic bench, Icarus |
 | Routing violations | 0 | 0 |  |  | 0 | flow bench, layout |
 | Setup slack, slow and fast (ns) | 0 or more | 0.1027 |  |  | 0.1027 | flow bench, layout |
@@ -89,7 +90,7 @@ Two commands do all the set-up on a fresh machine and run the work.
 | `make loop` | The closed transistor loop at the typical corner, printing its figures |
 | `make check` | Unit tests, then `signoff run signoff/ilcm.toml` on every corner, then the pending list, the doubled-wire stretch rows (`tools/twins.py`), each bench's CPU minutes and priced work at each corner against its budget, the CI total and the wall time (the command that CI runs) |
 
-`make ring CORNER=ss`, `make injection CORNER=ss`, `make model CORNER=ss` and `make loop CORNER=ss` run one
+`make ring CORNER=ss`, `make start CORNER=ss`, `make injection CORNER=ss`, `make model CORNER=ss` and `make loop CORNER=ss` run one
 sign-off bench at one corner through signoff. Each bench runs at most two ngspice
 processes at a time, and each run prices itself from its transistors and time points
 before it starts. The design runs outside CI lay the corner as signoff does, in
@@ -97,6 +98,7 @@ before it starts. The design runs outside CI lay the corner as signoff does, in
 
 | Target | Run |
 |---|---|
+| `make start-slow CORNER=tt` | The ring start bench with a 100 ns supply ramp added |
 | `make injection-sweep CORNER=tt` | Detuning sweep with tracking frozen and gating on, with the decision and ck0's jitter at each point |
 | `make outputs CORNER=tt` | The outputs bench as sign-off runs it |
 | `make outputs-split CORNER=tt SPLIT=out4p8:6` | Seeds rerun with mismatch in the ring alone and in the outputs alone |
