@@ -256,9 +256,9 @@ Ring latched at start-up
    only keepers about as strong as the main inverters could upset it, and a start
    without mismatch keeps p equal to n whatever the keepers.
 
-   Four start-up holds were tried on the circuit, each a cell that senses vtop with a
+   Five start-up holds were tried on the circuit, each a cell that senses vtop with a
    ratioed inverter (trip 0.25 to 0.28 V over corners) and holds ring nodes while vtop
-   is low, with the same off drains on every other ring node. None is landed.
+   is low, with the same off drains on every other ring node. The fifth is landed.
 
    - Pulling s0p and s3n low through 1-fin rvt nfets, let go over about 3 ns as vtop
      rose: 21 of the 22 tt starts ran (4 ns windows of 6 to 15 edges) and seed 20
@@ -274,10 +274,20 @@ Ring latched at start-up
      vtop near 0.36 V: seeds 6 and 11 at tt and the 100 ns ramp at tt latched. The run
      of seed 6 shows why: with vtop above 0.3 V stage 0's 6-fin slvt nfet overcame the
      1-fin rvt pull-up, and s0n fell to s0p's level while still held.
-
-   The next attempt keeps the delayed release with force devices that win at the
-   release vtop (about 4 fins of slvt against the stage's 6). Their pull-up from vdd
-   also lifts vtop, so the release should then be sensed on the DAC's bias instead.
+   - Fix, landed: the fourth hold with its two force devices and the two balancing
+     drains on every node changed to 4-fin slvt, which win against the stage up to the
+     release vtop, and the delay capacitor taken to vdd, so that the hold is on from the
+     start of a supply ramp. Runs 40 ns long (hand runs, schematic) started every time:
+     13 to 15 edges in the last 4 ns over the 22 tt starts, 9 and 10 at ss, 19 and 20 at
+     ff, and the 100 ns ramp 13, 10 and 19. They also showed that the ring's first cycles
+     pull vtop back under the trip, for 7.6 ns at ss, about the release delay, so a latch
+     was added that keeps the hold let go until ring_en falls. With it the start bench
+     (30 ns, hand runs, schematic) counted 10 to 15 edges over the 22 tt starts, 8 and 8
+     at ss and 19 and 19 at ff.
+     The added drains on every node moved the ring bench's figures (hand runs,
+     schematic) to 2.0461, 1.4334 and 2.9944 GHz at the bottom, 7.8314, 5.9927 and
+     10.1214 GHz at the top and 44.99, 31.72 and 53.84% of least overlap at tt, ss and
+     ff (2.0897, 1.4589, 3.0675; 8.4255, 6.4324, 10.8978; 40.73, 26.87, 49.11 before).
 
    The runs need a time step of 4 ps or less: with 20 ps the ring, started at a low
    vtop, stopped on "timestep too small" at s0n shortly after it left a hold. An
