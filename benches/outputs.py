@@ -686,18 +686,12 @@ def run_deck(make, folder, name):
     """Run a deck, trying each solver setting of the tuning deck while the operating point fails.
 
     Returns the CPU seconds of the run that finished."""
-    for solver in range(len(tuning.SOLVERS)):
-        try:
-            seconds = spice.run(make(solver), folder, name)[1]
-            with SPENT_LOCK:
-                kind = name.split("_b")[0]
-                SPENT[kind] = SPENT.get(kind, 0.0) + seconds
-            return seconds
-        except spice.SpiceError as error:
-            if not re.search(r"op failed|operating point", str(error), re.IGNORECASE) or \
-                    solver == len(tuning.SOLVERS) - 1:
-                raise
-            print(f"# {name}: no operating point with solver setting {solver}, trying the next", flush=True)
+    seconds = spice.run_until_op(make, range(len(tuning.SOLVERS)), folder, name,
+                                 lambda solver: f"solver setting {solver}")[1]
+    with SPENT_LOCK:
+        kind = name.split("_b")[0]
+        SPENT[kind] = SPENT.get(kind, 0.0) + seconds
+    return seconds
 
 
 def dac_guess(state):

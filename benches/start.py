@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -161,15 +160,8 @@ def run_start(corner, start, folder):
     where = folder / start.name
     netlist = seed_netlist(corner, start.seed, where) if start.seed else None
     # an operating point that fails takes the tuning deck's next solver setting
-    for solver in range(len(tuning.SOLVERS)):
-        try:
-            spice.run(deck(corner, start, netlist, solver), where, start.name)
-            break
-        except spice.SpiceError as error:
-            if not re.search(r"op failed|operating point", str(error), re.IGNORECASE) or \
-                    solver == len(tuning.SOLVERS) - 1:
-                raise
-            print(f"# {start.name}: no operating point with solver setting {solver}, trying the next", flush=True)
+    spice.run_until_op(lambda solver: deck(corner, start, netlist, solver), range(len(tuning.SOLVERS)),
+                       where, start.name, lambda solver: f"solver setting {solver}")
     wave = measure.read_wrdata(where / f"{start.name}.txt")
     count, frequency = window_edges(wave["time"], wave["v(ck0)"], corner.vdd, start.stop)
     return count, frequency, float(np.asarray(wave["v(xcore.xring.vtop)"])[-1])

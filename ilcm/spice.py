@@ -271,6 +271,26 @@ def run(deck, folder, name):
     return output, usage.ru_utime + usage.ru_stime
 
 
+OP_FAILED = re.compile(r"op failed|operating point", re.IGNORECASE)
+
+
+def run_until_op(make, settings, folder, name, describe):
+    """Run make(setting) for each setting in turn while the operating point fails.
+
+    Returns what run returns for the first setting whose run ends; any other failure, and
+    the last setting's, raises. describe(setting) names a setting in the note printed
+    before the next one is tried."""
+    settings = list(settings)
+    for index, setting in enumerate(settings):
+        try:
+            return run(make(setting), folder, name)
+        except SpiceError as error:
+            if not OP_FAILED.search(str(error)) or index == len(settings) - 1:
+                raise
+            print(f"# {name}: no operating point with {describe(setting)}, trying the next", flush=True)
+    raise SpiceError(f"{name}: no setting to run")
+
+
 def measures(text, names):
     """Values of .meas results by name; a missing or failed measure raises."""
     found = {}

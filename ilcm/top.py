@@ -101,13 +101,7 @@ def top_deck(corner, case, title, drive, stop, step_at, saves, data, steps_a_cyc
 
 def run_top(make_deck, folder, name):
     """Run a whole-top deck, trying each node shunt until the operating point converges."""
-    for shunt in SHUNTS:
-        try:
-            return spice.run(make_deck(shunt), folder, name)
-        except spice.SpiceError as error:
-            if not re.search(r"op failed|operating point", str(error), re.IGNORECASE) or shunt == SHUNTS[-1]:
-                raise
-            print(f"# {name}: no operating point with a {shunt:g} ohm node shunt, trying the next", flush=True)
+    return spice.run_until_op(make_deck, SHUNTS, folder, name, lambda shunt: f"a {shunt:g} ohm node shunt")
 
 
 def static_drive(case, band, dac, dcc, t_on):

@@ -152,3 +152,42 @@ def test_deck_that_cannot_be_priced_fails_before_it_runs(tmp_path, stand_in_ngsp
         run('* lost include\n.include "parent.sp"\n.tran 1p 1n\n.end\n', tmp_path, "lost")
     assert spice.priced_work() == before
     assert not (tmp_path / "unpriced.log").exists()
+
+
+# ----------------------------------------------------------------------------
+# Operating-point fallback
+# ----------------------------------------------------------------------------
+
+def fake_runs(monkeypatch, failures):
+    """spice.run replaced by one that raises the given errors in turn, then returns."""
+    tried = []
+
+    def run(deck, folder, name):
+        tried.append(deck)
+        if len(tried) <= len(failures):
+            raise spice.SpiceError(failures[len(tried) - 1])
+        return "log", 1.5
+
+    monkeypatch.setattr(spice, "run", run)
+    return tried
+
+
+def test_a_failed_operating_point_takes_the_next_setting(monkeypatch, capsys):
+    tried = fake_runs(monkeypatch, ["x.log: doAnalyses: op failed"])
+    found = spice.run_until_op(lambda s: f"deck {s}", (0, 1, 2), "/tmp", "run", lambda s: f"setting {s}")
+    assert found == ("log", 1.5) and tried == ["deck 0", "deck 1"]
+    assert "no operating point with setting 0, trying the next" in capsys.readouterr().out
+
+
+def test_another_failure_is_not_retried(monkeypatch):
+    tried = fake_runs(monkeypatch, ["x.log: timestep too small"])
+    with pytest.raises(spice.SpiceError, match="timestep"):
+        spice.run_until_op(lambda s: f"deck {s}", (0, 1, 2), "/tmp", "run", str)
+    assert tried == ["deck 0"]
+
+
+def test_the_last_setting_failing_raises(monkeypatch):
+    tried = fake_runs(monkeypatch, ["op failed"] * 3)
+    with pytest.raises(spice.SpiceError, match="op failed"):
+        spice.run_until_op(lambda s: f"deck {s}", (0, 1, 2), "/tmp", "run", str)
+    assert len(tried) == 3
