@@ -6,8 +6,11 @@
 * power-up with en high) until sense (vtop) has been above the sense trip for
 * about 7 ns, the cell pulls node_p low and node_n up to vdd, so the stage is
 * held apart and the ring leaves the hold in its differential mode. Once let
-* go it stays let go until en falls. Every ring node carries one
-* cell's two drains, held or idle, so the four stages stay alike.
+* go it stays let go until en falls. Every stage carries one cell, held or
+* idle, so every p node has one 4-fin nfet drain and every n node one 4-fin
+* pfet drain, and the four stages stay alike. A second, off drain of the other
+* kind on each node, which would make p and n nodes alike too, cost the top
+* band 5.3% at ss with doubled wires, which then missed 4.8 GHz.
 * An idle cell has sense tied to vdd and en to vss.
 
 .subckt ring_start sense en node_p node_n vdd vss
@@ -56,9 +59,6 @@ Nhn   hold   hold_b vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 pse
 Nfp   node_p hold   vss vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ 4 fins slvt: wins against the stage up to the release vtop
 Nfn   node_n hold_b vdd vdd pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ as Nfp
 
-* balancing drains, always off: each node carries one nfet and one pfet drain
-Nbp   node_p vdd    vdd vdd pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ as Nfn, so node_p loads like node_n
-Nbn   node_n vss    vss vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ as Nfp, so node_n loads like node_p
 
 * wire loads
 Cw_low    low    vss {0.15f*wire*cfac}

@@ -213,10 +213,10 @@ function and the devices' ``.noise``, not a transient measurement.
 ================================= ============ ====== ====== ======= ========= ==========================
 Row                               Limit        tt     ss     ff      Margin    Run
 ================================= ============ ====== ====== ======= ========= ==========================
-Lowest ring frequency (GHz)       3.2 or less  2.0461 1.4334 2.9944  0.2056    ring bench, schematic
-Highest ring frequency (GHz)      4.8 or more  7.8314 5.9927 10.1214 1.1927    ring bench, schematic
-Least band overlap (%)            20 or more   44.99  31.72  53.84   11.72     ring bench, schematic
-Ring start, ck0 edges in 4 ns     4 or more    10     8      19      4         start bench, schematic
+Lowest ring frequency (GHz)       3.2 or less  2.0678 1.4460 3.0305  0.1695    ring bench, schematic
+Highest ring frequency (GHz)      4.8 or more  8.1175 6.2043 10.4967 1.4043    ring bench, schematic
+Least band overlap (%)            20 or more   42.94  29.33  52.12   9.33      ring bench, schematic
+Ring start, ck0 edges in 4 ns     4 or more    12     8      20      4         start bench, schematic
 Lock range, tracking frozen (%)   3 or more    7.188  7.484  7.257   4.188     injection bench, schematic
 Quadrature error (deg)            5            6.540  12.574 5.226   -7.574    outputs bench, schematic
 Output duty error (%)             3            2.111  3.671  1.599   -0.671    outputs bench, schematic
@@ -258,12 +258,14 @@ started from rest settles in it. A start-up hold (``ring_start``) on stage 0 the
 pulls s0p low and s0n up to vdd through 4-fin slvt devices from ring_en rising, or from
 power-up with ring_en high, until vtop has been above its sense trip (0.25 to 0.28 V
 over corners) for about 7 ns, set by 1 Mohm and 10 fF. The ring then leaves the hold in
-its differential mode, from a vtop of 0.29 to 0.32 V, which its first cycles pull back
-to about 0.2 V, so that vtop stays under the trip for up to 7.6 ns at ss (hand runs). A
-latch therefore keeps the hold let go until ring_en falls, and ring_en falling arms it
-again. The hold is gated by ring_en, so its pull-up cannot feed the idle ring. Idle
-copies with the same off drains sit on stages 1 to 3, so every ring node carries one
-4-fin nfet drain and one 4-fin pfet drain, and every force device's gate sits at a rail
+its differential mode. While held, the pull-up on s0n lifts vtop to about 0.29 to 0.31 V
+through stage 0's pfet, so the sense trips within about 2 ns of ring_en. At the release
+vtop falls to about 0.16 V and climbs to its running level over some 20 ns, under the
+trip for up to 12 ns at ss (hand runs, schematic), while the ring runs. A latch
+therefore keeps the hold let go until ring_en falls, and ring_en falling arms it again.
+The hold is gated by ring_en, so its pull-up cannot feed the idle ring. Idle copies with
+the same off drains sit on stages 1 to 3, so every p node carries one 4-fin nfet drain
+and every n node one 4-fin pfet drain, and every force device's gate sits at a rail
 while the ring runs. The logic's bias wait of 32 ck_ref4 cycles (107 ns or more) holds
 the band search until long after the release.
 
@@ -273,7 +275,7 @@ with ring_en high, at band 16 and DAC code 512, and at tt also from ring_en over
 outputs bench's 20 mismatch seeds. It counts the ck0 rising edges in the last 4 ns of
 each run, 30 ns after ring_en or the ramp, and the ring_start row takes the least
 count. ``make start-slow`` adds a 100 ns supply ramp. The ring's first edge comes about
-8 ns after the start at tt and about 10.5 ns at ss.
+10.5 ns after ring_en at tt and 12.4 ns at ss (hand runs).
 Every other bench starts the ring from an initial condition or from a snapshot of a
 running ring.
 
@@ -365,8 +367,8 @@ point, so the comparison over the 24 cycles after the step misses.
 The analog power is measured over the loop bench's reference cycles of the 1.2 GHz
 input at tt, where the ring runs at 4.8 GHz. The figures come from ``make power-split CORNER=tt`` (hand run, schematic), which runs
 the loop bench's reference-cycle deck with every block on a supply of its own. The
-blocks sum to the single-supply figure of 0.6728 mW within 0.002% (band 24, DAC code
-463, corrector code 119). The ring's stages run on vtop, so the ring's current reads on the DAC's row.
+blocks sum to the single-supply figure of 0.6726 mW within 0.001% (band 23, DAC code
+658, corrector code 119). The ring's stages run on vtop, so the ring's current reads on the DAC's row.
 The lane loads sit on a supply of their own and are left out. The power document gives
 every instance. The table gives each block against its budget in the plan.
 
@@ -375,12 +377,12 @@ Block                                  Budget mW tt mW
 ====================================== ========= =======
 Corrector (skew, detector, comparator) 0.8       0.0256
 Doubler                                0.5       0.0193
-Ring (stages, banks, holds, DAC, inj.) 2.0       0.1540
+Ring (stages, banks, holds, DAC, inj.) 2.0       0.1461
 Detector path (bb_gate, comparators)   0.5       0.0104
 Reference and ring div4                0.4       0.0052
-Converters, dummies and out_swap       2.0       0.4583
+Converters, dummies and out_swap       2.0       0.4660
 Logic (stock flow, typical corner)     0.3       2.1404
-Analog total                           6.7       0.6728
+Analog total                           6.7       0.6726
 ====================================== ========= =======
 
 8. Duty-cycle corrector
@@ -476,8 +478,8 @@ schematic, and model on parameters characterised on the schematic).
 ==================================== ========================== ========================== ======================== =========
 Row                                  ss                         ss, doubled wires          Limit                    Margin
 ==================================== ========================== ========================== ======================== =========
-Lowest, highest ring frequency (GHz) 1.4334, 5.9927             1.3820, 4.6962             3.2 or less, 4.8 or more -0.104 GHz
-Least band overlap (%)               31.72                      50.25                      20 or more               30.3
+Lowest, highest ring frequency (GHz) 1.4460, 6.2043             1.3937, 4.8232             3.2 or less, 4.8 or more 0.023 GHz
+Least band overlap (%)               29.33                      49.17                      20 or more               29.2
 Lock range (%)                       7.495                      no figure                  3 or more                none
 Quadrature, duty, worst seed         12.574 deg, 3.671%         no figure                  5 deg, 3%                none
 Drift, cold start, relock (model)    0.8283%, 3.565 us, 15.1 ns 0.6577%, 3.885 us, 15.1 ns 0.5%, 4 us, 50 ns        -0.158%
@@ -555,8 +557,11 @@ The second table gives the project's own open items.
 ============================== =====================================================================
 Item                           Reason
 ============================== =====================================================================
-``start_budget``               the start bench costs about 57 CPU minutes at tt (hand run), over its
-                               own line of 45, since the plan's budget has no line for it
+``ring_start_release``         the start-up hold lets go while vtop is still low, since its own
+                               pull-up lifts the vtop that it senses
+``start_budget``               the start bench costs about 43 CPU minutes at tt and 7 to 9 at ss and
+                               ff (hand runs), over its own line of 4 at ss and ff, since the
+                               plan's budget has no line for it
 ``duty_trim_step``             the trim step is coarser than one code at ff, though half the step
                                changes no residual
 ``flow_budget``                        the flow bench costs 29.1 CPU minutes against 10, most of it in
@@ -584,8 +589,8 @@ Item                           Reason
 ``crossings_rerun``            the crossings were not rerun after the ring's last change
 ``outputs_detector_offset``    the detector's zero offset over seeds waits for the replica
 ``injected_cycle_ss``          every injected cycle at ss moves quadrature by about 7 deg
-``wire_study``                 the top of the range, lock range, quadrature, duty and the loop rows
-                               at ss with doubled wires
+``wire_study``                 lock range, quadrature, duty and the loop rows at ss with doubled
+                               wires
 ============================== =====================================================================
 
 The deterministic jitter of the loop bench is measured at the corrector code that a

@@ -281,13 +281,24 @@ Ring latched at start-up
      13 to 15 edges in the last 4 ns over the 22 tt starts, 9 and 10 at ss, 19 and 20 at
      ff, and the 100 ns ramp 13, 10 and 19. They also showed that the ring's first cycles
      pull vtop back under the trip, for 7.6 ns at ss, about the release delay, so a latch
-     was added that keeps the hold let go until ring_en falls. With it the start bench
-     (30 ns, hand runs, schematic) counted 10 to 15 edges over the 22 tt starts, 8 and 8
-     at ss and 19 and 19 at ff.
-     The added drains on every node moved the ring bench's figures (hand runs,
-     schematic) to 2.0461, 1.4334 and 2.9944 GHz at the bottom, 7.8314, 5.9927 and
-     10.1214 GHz at the top and 44.99, 31.72 and 53.84% of least overlap at tt, ss and
-     ff (2.0897, 1.4589, 3.0675; 8.4255, 6.4324, 10.8978; 40.73, 26.87, 49.11 before).
+     was added that keeps the hold let go until ring_en falls (start bench, 30 ns: 10 to
+     15 edges over the 22 tt starts, 8 and 8 at ss, 19 and 19 at ff). With an nfet and a
+     pfet drain of 4 fins on every ring node the ring bench read 2.0461, 1.4334 and
+     2.9944 GHz at the bottom, 7.8314, 5.9927 and 10.1214 GHz at the top and 44.99, 31.72
+     and 53.84% of least overlap at tt, ss and ff, and the top band at ss with doubled
+     wires fell to 4.6962 GHz against 4.8 (4.9586 before). The balancing drains were
+     therefore dropped: each p node keeps one 4-fin nfet drain and each n node one 4-fin
+     pfet drain. With that the ring bench read 2.0678, 1.4460 and 3.0305 GHz at the
+     bottom, 8.1175, 6.2043 and 10.4967 GHz at the top and 42.94, 29.33 and 52.12% of
+     least overlap (hand runs, schematic; 2.0897,
+     1.4589 and 3.0675, 8.4255, 6.4324 and 10.8978 GHz, and 40.73, 26.87 and 49.11%
+     before the hold), 4.8232 GHz at the top at ss with doubled wires, and the start
+     bench 12 to 15 edges over the 22 tt starts, 8 and 8 at ss and 20 and 20 at ff
+     (hand runs, schematic), with the 100 ns ramp at 10 at ss. Not mended: while held,
+     the pull-up on s0n lifts vtop to about 0.3 V through stage 0's pfet, so the sense
+     trips within about 2 ns of ring_en, and at the release vtop falls to about 0.16 V at
+     ss and climbs back over some 20 ns. A release sensed on the DAC's bias would not see
+     the hold's own lift.
 
    The runs need a time step of 4 ps or less: with 20 ps the ring, started at a low
    vtop, stopped on "timestep too small" at s0n shortly after it left a hold. An

@@ -38,21 +38,21 @@ in the last column.
      - Where it goes
      - Run of the doubled-wire figure
    * - Lowest ring frequency (3.2 GHz or less)
-     - 1.4334 GHz
-     - 1.3820 GHz
-     - 1.82 GHz
+     - 1.4460 GHz
+     - 1.3937 GHz
+     - 1.81 GHz
      - ring nodes
      - hand runs of the ring bench at ss and ss_wire_2
    * - Highest ring frequency (4.8 GHz or more)
-     - 5.9927 GHz
-     - 4.6962 GHz
-     - -0.104 GHz (missed)
+     - 6.2043 GHz
+     - 4.8232 GHz
+     - 0.023 GHz
      - ring nodes
      - hand runs of the ring bench at ss and ss_wire_2
    * - Least band overlap (20% or more)
-     - 31.72%
-     - 50.25%
-     - 30.3 points
+     - 29.33%
+     - 49.17%
+     - 29.2 points
      - ring nodes
      - hand runs of the ring bench at ss and ss_wire_2
    * - Lock range (3% or more)
@@ -151,7 +151,7 @@ corrector, doubler, injector and the nets from ck_in to the pulse), the detector
 exactly one group, and doubling all four reads the same as wire = 2 (unit test, and a
 ring bench at ss that agreed on all 64 points). The table gives the ring and injection
 benches at ss with one group doubled (hand runs, schematic, on the ring before its
-start-up hold, which adds two 4-fin drains to every ring node; not rerun since).
+start-up hold, which adds a 4-fin drain to every ring node; not rerun since).
 
 .. list-table::
    :header-rows: 1

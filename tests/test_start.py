@@ -123,12 +123,11 @@ def test_only_stage_0_is_held_and_the_copies_are_idle():
         assert by_node[f"s{k}p"] == ["vdd", "vss"]
 
 
-def test_each_node_carries_one_nfet_and_one_pfet_drain_of_the_same_size():
+def test_p_nodes_carry_a_4fin_nfet_drain_and_n_nodes_a_4fin_pfet_drain():
     cell = (ROOT / "circuits" / "ring_start.sp").read_text()
     drains = {}
     for line in cell.splitlines():
         fields = line.split()
         if len(fields) > 5 and fields[0].startswith("N") and fields[1] in ("node_p", "node_n"):
             drains.setdefault(fields[1], []).append((fields[5], re.search(r"nfin=(\d+)", line).group(1)))
-    for node in ("node_p", "node_n"):
-        assert sorted(drains[node]) == [("nmos_slvt", "4"), ("pmos_slvt", "4")]
+    assert drains == {"node_p": [("nmos_slvt", "4")], "node_n": [("pmos_slvt", "4")]}
