@@ -258,7 +258,7 @@ Ring latched at start-up
 
    Five start-up holds were tried on the circuit, each a cell that senses vtop with a
    ratioed inverter (trip 0.25 to 0.28 V over corners) and holds ring nodes while vtop
-   is low, with the same off drains on every other ring node. The fifth is landed.
+   is low, with the same off drains on every other ring node. None is landed.
 
    - Pulling s0p and s3n low through 1-fin rvt nfets, let go over about 3 ns as vtop
      rose: 21 of the 22 tt starts ran (4 ns windows of 6 to 15 edges) and seed 20
@@ -274,31 +274,31 @@ Ring latched at start-up
      vtop near 0.36 V: seeds 6 and 11 at tt and the 100 ns ramp at tt latched. The run
      of seed 6 shows why: with vtop above 0.3 V stage 0's 6-fin slvt nfet overcame the
      1-fin rvt pull-up, and s0n fell to s0p's level while still held.
-   - Fix, landed: the fourth hold with its two force devices and the two balancing
-     drains on every node changed to 4-fin slvt, which win against the stage up to the
-     release vtop, and the delay capacitor taken to vdd, so that the hold is on from the
-     start of a supply ramp. Runs 40 ns long (hand runs, schematic) started every time:
-     13 to 15 edges in the last 4 ns over the 22 tt starts, 9 and 10 at ss, 19 and 20 at
-     ff, and the 100 ns ramp 13, 10 and 19. They also showed that the ring's first cycles
-     pull vtop back under the trip, for 7.6 ns at ss, about the release delay, so a latch
-     was added that keeps the hold let go until ring_en falls (start bench, 30 ns: 10 to
-     15 edges over the 22 tt starts, 8 and 8 at ss, 19 and 19 at ff). With an nfet and a
-     pfet drain of 4 fins on every ring node the ring bench read 2.0461, 1.4334 and
-     2.9944 GHz at the bottom, 7.8314, 5.9927 and 10.1214 GHz at the top and 44.99, 31.72
-     and 53.84% of least overlap at tt, ss and ff, and the top band at ss with doubled
-     wires fell to 4.6962 GHz against 4.8 (4.9586 before). The balancing drains were
-     therefore dropped: each p node keeps one 4-fin nfet drain and each n node one 4-fin
-     pfet drain. With that the ring bench read 2.0678, 1.4460 and 3.0305 GHz at the
-     bottom, 8.1175, 6.2043 and 10.4967 GHz at the top and 42.94, 29.33 and 52.12% of
-     least overlap (hand runs, schematic; 2.0897,
-     1.4589 and 3.0675, 8.4255, 6.4324 and 10.8978 GHz, and 40.73, 26.87 and 49.11%
-     before the hold), 4.8232 GHz at the top at ss with doubled wires, and the start
-     bench 12 to 15 edges over the 22 tt starts, 8 and 8 at ss and 20 and 20 at ff
-     (hand runs, schematic), with the 100 ns ramp at 10 at ss. Not mended: while held,
-     the pull-up on s0n lifts vtop to about 0.3 V through stage 0's pfet, so the sense
-     trips within about 2 ns of ring_en, and at the release vtop falls to about 0.16 V at
-     ss and climbs back over some 20 ns. A release sensed on the DAC's bias would not see
-     the hold's own lift.
+
+   - The fourth with 4-fin slvt force devices, the delay capacitor taken to vdd so that
+     the hold is on from the start of a supply ramp, and a latch that keeps the hold let
+     go until ring_en falls, with one 4-fin drain on every ring node (an nfet on p nodes,
+     a pfet on n nodes; an nfet and a pfet on every node put the top band at ss with
+     doubled wires at 4.6962 GHz against 4.8). Every start ran (start bench, hand runs,
+     schematic): 12 to 15 edges over the 22 tt starts, 8 and 8 at ss, 20 and 20 at ff,
+     the 100 ns ramp 14 at tt and 10 at ss. The ring bench read 2.0678, 1.4460 and
+     3.0305 GHz at the bottom, 8.1175, 6.2043 and 10.4967 GHz at the top, 42.94, 29.33
+     and 52.12% of least overlap at tt, ss and ff and 4.8232 GHz at the top at ss with
+     doubled wires, and the injection bench's lock range 7.290, 7.540 and 7.301%; the
+     model bench ran at every corner. It is not landed, because in the clean-clone run
+     of .ci/run three benches stopped on it: the outputs bench at tt (the lock run of
+     the 4.8 GHz code at seed 3 found no operating point from its snapshot with any
+     solver setting, "timestep too small" at the DAC's en_b), the loop bench at ss (the
+     code search for 4 f_in took codes 371 and 374 of band 22 as its two nearest, whose
+     periods differ by 0.03 ps, and stopped on a frequency that does not rise) and the
+     loop bench at ff (the model's dac_settle_s came out not positive). The outputs
+     bench at ss also read 18.634 deg and 5.593% against 12.574 deg and 3.671% before.
+     While held, the pull-up on s0n lifts vtop to about 0.3 V through stage 0's pfet,
+     so the sense trips within about 2 ns of ring_en, and at the release vtop falls to
+     about 0.16 V at ss and climbs back over some 20 ns.
+
+   The next attempt takes the fifth hold on, with the three bench stops traced, and a
+   release sensed on the DAC's bias, which the hold's own lift of vtop does not reach.
 
    The runs need a time step of 4 ps or less: with 20 ps the ring, started at a low
    vtop, stopped on "timestep too small" at s0n shortly after it left a hold. An
