@@ -219,7 +219,7 @@ Ring start, ck0 edges in 4 ns     4 or more    0      0      0       missed    s
 Lock range, tracking frozen (%)   3 or more    7.188  7.484  7.257   4.188     injection bench, schematic
 Quadrature error (deg)            5            6.540  12.574 5.226   -7.574    outputs bench, schematic
 Output duty error (%)             3            2.111  3.671  1.599   -0.671    outputs bench, schematic
-Free-running error, drift (%)     0.5          0.3720 0.7932 0.4582  -0.2932   model bench, model
+Free-running error, drift (%)     0.5          0.3482 0.7979 0.4738  -0.2979   model bench, model
 Cold start (us)                   4            3.565  3.565  3.210   0.435     model bench, model
 Relock after 100 ps (ns)          50           15.1   15.1   15.1    34.9      model bench, model
 Random jitter, estimate (ps)      4 (3)        1.712  2.305  1.553   1.695     model bench, model
@@ -238,8 +238,9 @@ Logic power (mW)                               2.1404                          f
 Total power (mW)                  8            2.803                 5.197     loop and flow benches
 ================================= ============ ====== ====== ======= ========= ==========================
 
-Four rows are missed at one corner or more. Each stands in ``signoff/pending`` with its
-reason, its attempts and its best figure, and section 12 repeats them.
+Seven rows of the specification and one goal are missed at one corner or more. Each
+stands in ``signoff/pending`` with its reason, its attempts and its best figure, and
+section 12 repeats them.
 
 6.1 Ring
 --------
@@ -258,10 +259,10 @@ drives in the top, with no initial condition, from ring_en rising after the supp
 from a 1 ns supply ramp with ring_en high, at band 16 and DAC code 512, and at tt also
 from ring_en over the outputs bench's 20 mismatch seeds. It counts the ck0 rising edges
 in the last 4 ns of each run, 30 ns after ring_en or the ramp, and the ring_start row
-takes the least count. In hand runs (schematic) no start at tt or ff gave an edge, ss
-gave 0 and 1, and 10 of the 20 seeds at tt stayed latched. Every other bench starts
-the ring from an initial condition or a snapshot of a running ring. ``make start-slow``
-adds a 100 ns supply ramp.
+takes the least count. In hand runs and in the clean-clone CI run (schematic) no start
+at tt or ff gave an edge, ss gave 0 and 1, and 10 of the 20 seeds at tt stayed latched.
+Every other bench starts the ring from an initial condition or a snapshot of a running
+ring. ``make start-slow`` adds a 100 ns supply ramp.
 
 .. image:: plots/ring_tuning.png
    :width: 70%
@@ -467,8 +468,8 @@ Lowest, highest ring frequency (GHz) 1.4589, 6.4324             1.4055, 4.9586  
 Least band overlap (%)               26.87                      48.12                      20 or more               28.1
 Lock range (%)                       7.495                      no figure                  3 or more                none
 Quadrature, duty, worst seed         12.574 deg, 3.671%         no figure                  5 deg, 3%                none
-Drift, cold start, relock (model)    0.8283%, 3.565 us, 15.1 ns 0.6577%, 3.885 us, 15.1 ns 0.5%, 4 us, 50 ns        -0.158%
-Random jitter, estimate (ps)         2.258                      2.831                      4                        1.169
+Drift, cold start, relock (model)    0.7979%, 3.565 us, 15.1 ns 0.6446%, 3.885 us, 15.1 ns 0.5%, 4 us, 50 ns        -0.145%
+Random jitter, estimate (ps)         2.305                      2.881                      4                        1.119
 Lock, deterministic jitter           0, 3.148 ps                0, not printed             1, 3 ps                  none
 Power (mW)                           0.519                      0.559                      8                        7.441
 ==================================== ========================== ========================== ======================== =========
@@ -533,7 +534,7 @@ Row                                 Reason
                                     at tt and ss while the transistor ring moves to the adjacent one
 ``ilcm:spec:quadrature``            the injected cycle at ss and the ring stages' own mismatch
 ``ilcm:spec:duty``                  3.671% at ss, from the injected cycle at ss
-``ilcm:spec:drift``                 0.8283% at ss, where tracking holds the strobe detector's zero
+``ilcm:spec:drift``                 0.7979% at ss, where tracking holds the strobe detector's zero
 ``ilcm:goals:corrector.dj_left_ps`` the corrector's residual leaves up to 2.611 ps (upper bound) against
                                     its 0.7 ps budget, mostly from the detector's offset ahead of the
                                     chopper
@@ -544,8 +545,8 @@ The second table gives the project's own open items.
 ============================== =====================================================================
 Item                           Reason
 ============================== =====================================================================
-``start_budget``               the start bench costs about 45 CPU minutes at tt, which the
-                               budget of the plan does not hold
+``start_budget``               the start bench costs 39.3 CPU minutes at tt and 5.8 at ff, over its
+                               own line of 4 at ff, since the plan's budget has no line for it
 ``duty_trim_step``             the trim step is coarser than one code at ff, though half the step
                                changes no residual
 ``flow_budget``                        the flow bench costs 29.1 CPU minutes against 10, most of it in

@@ -80,9 +80,9 @@ in the last column.
      - ring's top, injected cycle
      - ``make outputs-wires2x`` (hand run)
    * - Free-running error under 1%/us drift (0.5%, model)
-     - 0.8283%
-     - 0.6577%
-     - -0.158 points
+     - 0.7979%
+     - 0.6446%
+     - -0.145 points
      - detector's zero
      - CI, model bench at ss_wire_2
    * - Cold start (4 us, model)
@@ -98,9 +98,9 @@ in the last column.
      -
      - CI, model bench at ss_wire_2
    * - Random jitter (4 ps rms, estimate)
-     - 2.258 ps
-     - 2.831 ps
-     - 1.169 ps
+     - 2.305 ps
+     - 2.881 ps
+     - 1.119 ps
      - ring nodes
      - CI, model bench at ss_wire_2
    * - Lock on transistors
@@ -131,7 +131,7 @@ in the last column.
 At ss the detector's zero, quadrature and duty miss their rows with single wires
 already (lock, deterministic jitter, quadrature, duty and drift), so the study reads
 how far doubled wires move them. The free-running error under drift reads lower with
-doubled wires (0.6577% against 0.8283%). The cause was not traced, and both miss the
+doubled wires (0.6446% against 0.7979%). The cause was not traced, and both miss the
 0.5% row. The
 binding margins that doubled wires break are the ring's top, which only the
 reference and bank resizing of this revision holds (section 1.3), the lock range's

@@ -50,7 +50,7 @@ positive where the row is met.
 | Lock range, tracking frozen (%) | 3 or more | 7.188 | 7.484 | 7.257 | 4.188 | injection bench, schematic |
 | Quadrature error (deg) | 5 | 6.540 | 12.574 | 5.226 | -7.574 | outputs bench, schematic |
 | Output duty error (%) | 3 | 2.111 | 3.671 | 1.599 | -0.671 | outputs bench, schematic |
-| Free-running error, drift (%) | 0.5 | 0.3720 | 0.7932 | 0.4582 | -0.2932 | model bench, model |
+| Free-running error, drift (%) | 0.5 | 0.3482 | 0.7979 | 0.4738 | -0.2979 | model bench, model |
 | Cold start (us) | 4 | 3.565 | 3.565 | 3.210 | 0.435 | model bench, model |
 | Relock after 100 ps (ns) | 50 | 15.1 | 15.1 | 15.1 | 34.9 | model bench, model |
 | Random jitter, estimate (ps) | 4 (3) | 1.712 | 2.305 | 1.553 | 1.695 | model bench, model |
