@@ -7,7 +7,7 @@ CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 RUNS    := build/runs
 
-.PHONY: all deps test check loop ring start start-slow injection model model-params outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch rj phase-noise duty-trim wires-group wires-plot flow flow-plot corrector corrector-seeds
+.PHONY: all deps test check loop ring start start-slow injection model model-params outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch rj phase-noise duty-trim wires-group wires-plot flow flow-fault flow-plot corrector corrector-seeds
 
 all: test
 
@@ -155,6 +155,15 @@ PLOT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 flow: deps
 	$(PYTHON) benches/flow.py --out $(FLOW_RUN)
+
+# The layout fault on the whole flow: the planted constraint in a copy, which must miss
+# setup slack in ck_ring4 (CI runs the same patch through the clock tree alone)
+flow-fault: deps
+	rm -rf $(RUNS)/flow_fault && mkdir -p $(RUNS)/flow_fault
+	git archive HEAD | tar -x -C $(RUNS)/flow_fault
+	cd $(RUNS)/flow_fault && patch -p1 < tests/faults/ring_clock_period_in_ns.patch
+	cd $(RUNS)/flow_fault && $(PYTHON) benches/flow.py --out $(abspath $(RUNS))/flow_fault/run \
+		| tee run.log; grep -q "^miss: setup_slack_ns in ck_ring4" run.log
 
 flow-plot:
 	$(PLOT_PYTHON) tools/plot_layout.py $(FLOW_RUN)/orfs/results/asap7/ilcm_logic/base/6_final.gds \

@@ -49,7 +49,8 @@ def flow_make(flow_home, work, log, *targets, **variables):
         raise FlowError(f"make {' '.join(targets)} exited {code}, see {log}:\n" + "\n".join(tail))
 
 
-def run_flow(folder):
+def run_flow(folder, through="finish"):
+    """The flow into an empty ORFS tree, through finish and the power run, or through cts."""
     flow_home = Path(os.environ.get("FLOW_HOME") or "/opt/orfs/flow")
     if not (flow_home / "platforms" / "asap7").is_dir():
         raise FlowError(f"FLOW_HOME={flow_home} holds no asap7 platform")
@@ -60,10 +61,35 @@ def run_flow(folder):
         shutil.rmtree(work)
     work.mkdir(parents=True)
 
-    flow_make(flow_home, work, folder / "flow.log", "finish")
-    flow_make(flow_home, work, folder / "power.log", "run",
-              RUN_SCRIPT=POWER_TCL, RUN_LOG_NAME_STEM="power")
+    flow_make(flow_home, work, folder / "flow.log", through)
+    if through == "finish":
+        flow_make(flow_home, work, folder / "power.log", "run",
+                  RUN_SCRIPT=POWER_TCL, RUN_LOG_NAME_STEM="power")
     return work
+
+
+def cts_setup_slack_ns(work):
+    """Worst setup slack (ns) after the clock tree, from the flow's own metrics of that step."""
+    logs = work / "logs" / "asap7" / DESIGN / "base"
+    return metric(read_metrics(logs / "4_1_cts.json"), "cts__timing__setup__ws", "clock-tree metrics") / 1000
+
+
+def main_cts(folder):
+    """The flow through the clock tree alone: a clock constraint that the routed flow would
+    miss shows here as negative setup slack, in about a tenth of the flow's time."""
+    try:
+        work = run_flow(folder, through="cts")
+        slack = cts_setup_slack_ns(work)
+    except (FlowError, ReportError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.3f}")
+        return 2
+    print(f"cts_setup_slack_ns = {slack:.4f}")
+    print(f"cpu_minutes = {cpu_minutes():.3f}")
+    if slack < 0:
+        print(f"miss: setup_slack_ns after the clock tree: {slack:.4f}")
+        return 1
+    return 0
 
 
 def figures(work):
@@ -103,6 +129,8 @@ def figures(work):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Flow bench of the ILCM4 logic.")
     parser.add_argument("--out", help="run folder (default: $SIGNOFF_DIR, else a new temporary one)")
+    parser.add_argument("--through-cts", action="store_true",
+                        help="stop after the clock tree and judge its setup slack alone (the layout fault's check)")
     options = parser.parse_args(argv)
 
     folder = Path(options.out or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="flow_"))
@@ -110,6 +138,8 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     print(f"# run folder {folder}", flush=True)
     print("# make lvs is left out: the flow's asap7 platform sets no CDL_FILE and no LVS deck, so it stops at the CDL", flush=True)
+    if options.through_cts:
+        return main_cts(folder)
 
     try:
         work = run_flow(folder)

@@ -444,8 +444,10 @@ CPU minutes         29.1                                         10
 
 The logic's power takes every net toggling once in ten cycles of its own clock, an
 assumption, since no vector set drives the netlist. The planted layout fault writes
-ck_ring4's period in ns, and the bench then reads -0.645 ns of setup slack in
-ck_ring4.
+ck_ring4's period in ns, and the whole flow then read -0.645 ns of setup slack in
+ck_ring4. Sign-off runs that fault through the clock tree alone (``benches/flow.py
+--through-cts``), where the worst setup slack reads +0.1263 ns clean and -0.6705 ns
+planted (hand runs), in 2.65 CPU minutes a run against about 30 for the whole flow.
 
 .. image:: plots/logic_routed.png
    :width: 50%
@@ -551,8 +553,8 @@ Item                           Reason
                                changes no residual
 ``flow_budget``                        the flow bench costs 29.1 CPU minutes against 10, most of it in
                                        detailed routing
-``flow_fault_budget``                  the layout fault reruns the whole flow twice, about 60 CPU minutes
-                                       against the 5 for every fault
+``flow_fault_budget``                  the layout fault runs the flow through the clock tree twice, about
+                                       5.3 CPU minutes against the 5 for every fault
 ``corrector_budget``           the corrector bench costs 11.6 to 12.6 CPU minutes a corner against 4
 ``corrector_worst_seed``       the 20-seed run at tt costs about 50 CPU minutes and runs in make
                                corrector only

@@ -127,3 +127,37 @@ def test_power_report_without_total_fails():
         total_power_mw(text.replace("(Watts)", "(mW)"))
     with pytest.raises(ReportError, match="add up"):
         total_power_mw(text.replace("2.00e-03 100.0%", "9.00e-03 100.0%"))
+
+
+# ----------------------------------------------------------------------------
+# Clock-tree check of the layout fault
+# ----------------------------------------------------------------------------
+
+def flow_bench():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import flow
+    return flow
+
+
+def cts_tree(folder, metrics):
+    logs = folder / "logs" / "asap7" / "ilcm_logic" / "base"
+    logs.mkdir(parents=True)
+    (logs / "4_1_cts.json").write_text(json.dumps(metrics))
+    return folder
+
+
+def test_cts_slack_read_in_ns(tmp_path):
+    work = cts_tree(tmp_path, {"cts__timing__setup__ws": 126.311, "cts__timing__hold__ws": -14.0})
+    assert flow_bench().cts_setup_slack_ns(work) == pytest.approx(0.126311)
+
+
+def test_cts_slack_missing_fails(tmp_path):
+    work = cts_tree(tmp_path, {"cts__timing__hold__ws": -14.0})
+    with pytest.raises(ReportError):
+        flow_bench().cts_setup_slack_ns(work)
+
+
+def test_cts_slack_not_a_number_fails(tmp_path):
+    work = cts_tree(tmp_path, {"cts__timing__setup__ws": "ERR"})
+    with pytest.raises(ReportError):
+        flow_bench().cts_setup_slack_ns(work)

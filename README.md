@@ -118,6 +118,7 @@ before it starts. The design runs outside CI lay the corner as signoff does, in
 | `make phase-noise CORNER=tt` | The phase-noise plot by source from the estimate that `make rj` left |
 | `make duty-trim CORNER=tt` | Duty comparator offset at every trim code; `SEEDS=1` adds 20 mismatch seeds |
 | `make flow` | The flow bench as sign-off runs it: the logic through the stock OpenROAD flow on asap7, into `build/runs/flow` |
+| `make flow-fault` | The layout fault on the whole flow: the planted ck_ring4 period in a copy, which must miss setup slack in ck_ring4 (CI runs it through the clock tree alone) |
 | `make flow-plot` | The routed logic from that run's GDS into `doc/plots/logic_routed.png` |
 | `make corrector CORNER=tt` | The corrector bench: transfer, clocked zero, the logic's search and tracking, residual duty and the jitter it leaves (`doc/corrector.rst`) |
 | `make corrector-seeds CORNER=tt` | Every input of the corrector bench at each of the 20 mismatch seeds, after `make corrector` at that corner |
