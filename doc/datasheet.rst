@@ -495,24 +495,29 @@ bench's CPU minutes at each corner.
 ===================== =============== ===== ===== ========== ============
 Bench                 tt              ss    ff    ss, wire 2 Budget
 ===================== =============== ===== ===== ========== ============
-ring                  5.03            4.53  5.23  4.24       8
-injection             4.53            4.74  5.17  5.31       8
-outputs               12.03           6.09  7.41             20 at tt, 11
-model                 5.56            5.11  6.03  5.46       6
-loop                  25.36           24.70 27.69            45
-corrector             11.64           11.86 12.56            4
-logic (no corners)    0.49                                   3
-flow (no corners)     29.60                                  10
+ring                  4.62            4.05  4.78  4.23       8
+start                 39.26           3.87  5.75             45 at tt, 4
+injection             4.06            4.36  4.88  5.74       8
+outputs               11.30           5.69  7.10             20 at tt, 11
+model                 5.32            4.89  5.86  6.17       6
+loop                  28.56           27.47 31.56            45
+corrector             12.49           14.82 15.91            4
+logic (no corners)    0.48                                   3
+flow (no corners)     38.22                                  10
 ===================== =============== ===== ===== ========== ============
 
-The analog benches and the logic bench above come from the clean-clone run of the
-merged revision before the corrector was given rows of its own, in which sign-off left
-the corrector unrun because no row named it. The corrector's minutes come from the
-clean-clone run of the final revision, which gives it rows of its own. The corrector is over its budget at every corner
-and the flow bench at three times its budget, and both stand in ``signoff/pending``.
-The loop bench's reference cycles and whole loop are the largest share. Priced work
-(transistors times time points) is printed beside every figure, because CPU minutes
-move with the machine's load.
+The figures come from the clean-clone run of ``.ci/run`` on the revision before the
+layout fault was cut to the clock tree, on 8 cores, in which every bench ran at once
+with others, so the flow's 38.22 minutes against 29.1 alone show the machine's load.
+The start bench's line is the project's own, since the plan has none. The corrector
+is over its budget at every corner and the flow bench at about three times its budget,
+and both stand in ``signoff/pending``. The loop bench's reference cycles and whole
+loop are the largest share. Priced work (transistors times time points) is printed
+beside every figure, because CPU minutes move with the machine's load. The sign-off
+spec group took 56 minutes of wall time in that run; the layout fault then ran the
+whole flow twice, about 35 minutes a run, which brought the run to about two hours,
+so the fault now runs the flow through the clock tree alone (faults group 5.9 minutes
+of wall time in a sign-off run of the faults alone on this revision).
 
 12. Known limitations
 =====================
