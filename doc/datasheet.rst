@@ -232,10 +232,10 @@ Logic bench failures              0            0                     0         l
 Logic bench cases                 6 or more    40                    34        logic bench, RTL
 Reset unknowns                    0            0                     0         logic bench, Icarus
 Routing violations                0            0                     0         flow bench, layout
-Setup slack, slow and fast (ns)   0 or more    0.1027                0.1027    flow bench, layout
-Hold slack, slow and fast (ns)    0 or more    0.0187                0.0187    flow bench, layout
-Logic power (mW)                               2.1404                          flow bench, layout
-Total power (mW)                  8            2.803                 5.197     loop and flow benches
+Setup slack, slow and fast (ns)   0 or more    0.1039                0.1039    flow bench, layout
+Hold slack, slow and fast (ns)    0 or more    0.0178                0.0178    flow bench, layout
+Logic power (mW)                               2.1480                          flow bench, layout
+Total power (mW)                  8            2.811                 5.189     loop and flow benches
 ================================= ============ ====== ====== ======= ========= ==========================
 
 Seven rows of the specification and one goal are missed at one corner or more. Each
@@ -367,7 +367,7 @@ Ring (stages, banks, DAC, injector)    2.0       0.1451
 Detector path (bb_gate, comparators)   0.5       0.0105
 Reference and ring div4                0.4       0.0052
 Converters, dummies and out_swap       2.0       0.4571
-Logic (stock flow, typical corner)     0.3       2.1404
+Logic (stock flow, typical corner)     0.3       2.1480
 Analog total                           6.7       0.6600
 ====================================== ========= =======
 
@@ -427,19 +427,20 @@ and a 5% derate on cells and nets. The flow's LVS step is left out, because the 
 platform sets no CDL netlist and no LVS deck, so it stops as installed. The logic
 document gives every setting.
 
-The table gives the flow bench's figures (``make flow``, hand run on this revision,
-routed layout with extracted parasitics).
+The table gives the flow bench's figures (the clean-clone CI run, and a hand run of
+``benches/flow.py`` on this revision with the same figures, routed layout with extracted
+parasitics).
 
 =================== ============================================ ==========
 Figure              Flow bench                                   Limit
 =================== ============================================ ==========
 Routing violations  0 (no DRC violation, no unrouted net)        0
-Setup slack (ns)    0.1027 (slow, ck_ref4, at gray_sync[4])      0 or more
-Hold slack (ns)     0.0187 (fast, ck_ref4, at request_sync[1])   0 or more
-Logic power (mW)    2.1404 at typical, one toggle in ten cycles
-Cells               11,397 with 638 taps, fillers aside
-Core area (um2)     3286
-CPU minutes         29.1                                         10
+Setup slack (ns)    0.1039 (slow, ck_ref4, at gray_sync[7])      0 or more
+Hold slack (ns)     0.0178 (fast, ck_ref4, at request_sync[1])   0 or more
+Logic power (mW)    2.1480 at typical, one toggle in ten cycles
+Cells               11,420 with 638 taps, fillers aside
+Core area (um2)     3292
+CPU minutes         33.1                                         10
 =================== ============================================ ==========
 
 The logic's power takes every net toggling once in ten cycles of its own clock, an

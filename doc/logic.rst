@@ -294,20 +294,21 @@ routing, since no cell moves in between.
 3.2 Figures
 ===========
 
-The table gives the figures of the flow bench's run in ``build/runs/flow2``
-(``make flow``), on the logic with registered hop steps and the shared multiplier
+The table gives the figures of the flow bench in the clean-clone CI run and in a hand
+run of ``benches/flow.py`` (the same figures, 33.1 CPU minutes), on the logic with
+registered hop steps, the shared multiplier and the two-edge duty tracking
 (section 1.2).
 
 =================== ============================================ ==========
 Figure              Flow bench                                   Limit
 =================== ============================================ ==========
 violations          0 (no DRC violation, no unrouted net)        0
-setup_slack_ns      0.1027 (slow, ck_ref4, at gray_sync[4])      0 or more
-hold_slack_ns       0.0187 (fast, ck_ref4, at request_sync[1])   0 or more
-power_mw            2.1404 (typical)                             (goal)
-Cells               11,397 with 638 taps, fillers aside
-Core area           3286 um2
-CPU minutes         29.1, missed                                 10
+setup_slack_ns      0.1039 (slow, ck_ref4, at gray_sync[7])      0 or more
+hold_slack_ns       0.0178 (fast, ck_ref4, at request_sync[1])   0 or more
+power_mw            2.1480 (typical)                             (goal)
+Cells               11,420 with 638 taps, fillers aside
+Core area           3292 um2
+CPU minutes         33.1, missed                                 10
 =================== ============================================ ==========
 
 Setup and hold are met at both corners. The worst setup path of ck_ref4 ends at the

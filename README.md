@@ -63,10 +63,10 @@ positive where the row is met.
 | Logic bench cases | 6 or more | 40 |  |  | 34 | logic bench, RTL |
 | Reset unknowns | 0 | 0 |  |  | 0 | logic bench, Icarus |
 | Routing violations | 0 | 0 |  |  | 0 | flow bench, layout |
-| Setup slack, slow and fast (ns) | 0 or more | 0.1027 |  |  | 0.1027 | flow bench, layout |
-| Hold slack, slow and fast (ns) | 0 or more | 0.0187 |  |  | 0.0187 | flow bench, layout |
-| Logic power (mW) |  | 2.1404 |  |  |  | flow bench, layout |
-| Total power (mW) | 8 | 2.803 |  |  | 5.197 | loop and flow benches |
+| Setup slack, slow and fast (ns) | 0 or more | 0.1039 |  |  | 0.1039 | flow bench, layout |
+| Hold slack, slow and fast (ns) | 0 or more | 0.0178 |  |  | 0.0178 | flow bench, layout |
+| Logic power (mW) |  | 2.1480 |  |  |  | flow bench, layout |
+| Total power (mW) | 8 | 2.811 |  |  | 5.189 | loop and flow benches |
 
 The rows that are not met, and the parts not built, stand in `signoff/pending`, which CI
 prints, with their attempts and best figures.
