@@ -561,6 +561,8 @@ Item                           Reason
                                        detailed routing
 ``flow_fault_budget``                  the layout fault runs the flow through the clock tree twice, about
                                        5.3 CPU minutes against the 5 for every fault
+``ci_total_budget``            the whole of CI took 380.6 CPU minutes against 290 and 127 minutes of
+                               wall time before the layout fault was cut to the clock tree
 ``corrector_budget``           the corrector bench costs 11.6 to 12.6 CPU minutes a corner against 4
 ``corrector_worst_seed``       the 20-seed run at tt costs about 50 CPU minutes and runs in make
                                corrector only
