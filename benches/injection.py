@@ -43,6 +43,7 @@ DAC_GAIN      = 1.35e-4      # frequency gained a DAC code, share (band 14, tt)
 GUESS_LOW     = 0.97         # tuning runs are sized for a ring this much slower than guessed
 CODE_PCT      = 0.5          # largest miss of four times the input by the curve runs' code
 CODE_TRIES    = 5
+SLOPE_SPAN    = 32           # fewest codes between the two points of a slope: 0.4% at the nominal gain
 DUTY_GHZ      = 1.2          # input of the shared duty-code search
 
 # phase-response curve
@@ -224,17 +225,22 @@ def line_hz(table, band, low=LINE_BANDS[0], high=LINE_BANDS[1]):
 def next_code(known, band_hz, target):
     """DAC code for the target from the points of one band, {code: Hz}, or from its line value.
 
-    Two or more points give the slope between the two nearest the target; one point or
-    none takes the nominal DAC gain.
+    The point nearest the target sets the start. The slope comes from it and the nearest
+    other point at least SLOPE_SPAN codes away; with no such point, or no point at all,
+    the nominal DAC gain gives it. Two points a few codes apart differ by less than the
+    tuning deck reads, so their slope can come out flat or falling.
     """
-    if len(known) >= 2:
-        nearest = sorted(known, key=lambda code: abs(known[code] / target - 1))[:2]
-        (c_0, f_0), (c_1, f_1) = sorted((code, known[code]) for code in nearest)
-        if not f_1 > f_0:
-            raise MeasureError(f"frequency does not rise from DAC {c_0} to {c_1}")
-        return c_0 + (target - f_0) * (c_1 - c_0) / (f_1 - f_0)
-    code, hz = next(iter(known.items())) if known else (LINE_CODE, band_hz)
-    return code + (target / hz - 1) / DAC_GAIN
+    if not known:
+        return LINE_CODE + (target / band_hz - 1) / DAC_GAIN
+    by_miss = sorted(known, key=lambda code: abs(known[code] / target - 1))
+    c_0 = by_miss[0]
+    far = [code for code in by_miss[1:] if abs(code - c_0) >= SLOPE_SPAN]
+    if not far:
+        return c_0 + (target / known[c_0] - 1) / DAC_GAIN
+    (c_a, f_a), (c_b, f_b) = sorted(((c_0, known[c_0]), (far[0], known[far[0]])))
+    if not f_b > f_a:
+        raise MeasureError(f"frequency does not rise from DAC {c_a} to {c_b}")
+    return c_0 + (target - known[c_0]) * (c_b - c_a) / (f_b - f_a)
 
 
 def four_times(corner, tuned):

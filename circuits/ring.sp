@@ -6,6 +6,7 @@
 .include band_bank.sp
 .include ring_dac.sp
 .include injector.sp
+.include ring_start.sp
 
 .subckt ring pulse band0 band1 band2 band3 band4 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9
 + ring_en s0p s0n s1p s1n s2p s2n s3p s3n vdd vss
@@ -15,6 +16,12 @@ Xstage0 s3n s3p s0p s0n vtop vdd vss ring_stage
 Xstage1 s0p s0n s1p s1n vtop vdd vss ring_stage
 Xstage2 s1p s1n s2p s2n vtop vdd vss ring_stage
 Xstage3 s2p s2n s3p s3n vtop vdd vss ring_stage
+
+* start-up hold on stage 0; idle copies on stages 1 to 3 load their nodes alike
+Xstart0 vtop ring_en s0p s0n vdd vss ring_start
+Xstart1 vdd  vss     s1p s1n vdd vss ring_start
+Xstart2 vdd  vss     s2p s2n vdd vss ring_start
+Xstart3 vdd  vss     s3p s3n vdd vss ring_start
 
 * band banks
 Xbank0p s0p band0 band1 band2 band3 band4 vdd vss band_bank

@@ -18,8 +18,9 @@ Noe_n  en    en_b    vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 ps
 * The lower diode is 76 fins, not 64, so the lower five bits sum slightly
 * short of bit 5 at every corner and every carry stays monotonic.
 * Rref sets every source of the DAC and the main one together, so the DAC span
-* keeps its share of the ring current. At 62k the top band reached only 4.67 GHz
-* at ss with doubled wire loads, and 52k gives about 4.95 GHz there.
+* keeps its share of the ring current. 52k gives 6.20 GHz at the top band at ss
+* and 4.82 GHz there with doubled wire loads, with the start-up hold's 4-fin
+* drain on every ring node.
 Rref   vdd   ref_top {52k*rfac}
 Nen    ref_top en nbias vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ slvt 4 fins: rvt 2 fins starved the reference at ss
 Nrn    nbias nbias vss vss nmos_lvt nfin=4 l=100n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ 4 fins at 100 nm: about 1.5 uA a fin

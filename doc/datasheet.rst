@@ -59,6 +59,7 @@ duty_trim      5-bit varactor offset trim on the duty comparator's integrating n
 doubler        delay-and-XOR doubler, pulse drivers, injection enable, pulse skip
 injector       nfet switch across ring stage 1
 ring_stage     pseudo-differential delay stage with cross-coupled keepers
+ring_start     start-up hold on one stage: holds it apart until vtop has risen
 band_bank      5-bit switched-capacitor bank on one ring node
 ring_dac       10-bit current DAC on the ring's top supply, with its 52 kohm reference
 bb_gate        selects one pulse in eight with alternating edge parity
@@ -212,10 +213,10 @@ function and the devices' ``.noise``, not a transient measurement.
 ================================= ============ ====== ====== ======= ========= ==========================
 Row                               Limit        tt     ss     ff      Margin    Run
 ================================= ============ ====== ====== ======= ========= ==========================
-Lowest ring frequency (GHz)       3.2 or less  2.0897 1.4589 3.0675  0.1325    ring bench, schematic
-Highest ring frequency (GHz)      4.8 or more  8.4255 6.4324 10.8978 1.6324    ring bench, schematic
-Least band overlap (%)            20 or more   40.73  26.87  49.11   6.87      ring bench, schematic
-Ring start, ck0 edges in 4 ns     4 or more    0      0      0       missed    start bench, schematic
+Lowest ring frequency (GHz)       3.2 or less  2.0678 1.4460 3.0305  0.1695    ring bench, schematic
+Highest ring frequency (GHz)      4.8 or more  8.1175 6.2043 10.4967 1.4043    ring bench, schematic
+Least band overlap (%)            20 or more   42.94  29.33  52.12   9.33      ring bench, schematic
+Ring start, ck0 edges in 4 ns     4 or more    12     8      20      4         start bench, schematic
 Lock range, tracking frozen (%)   3 or more    7.188  7.484  7.257   4.188     injection bench, schematic
 Quadrature error (deg)            5            6.540  12.574 5.226   -7.574    outputs bench, schematic
 Output duty error (%)             3            2.111  3.671  1.599   -0.671    outputs bench, schematic
@@ -252,17 +253,32 @@ carry bench (``make carry``, hand runs) puts the DAC's settling after a one-LSB 
 1.15, 1.68 and 0.80 ns at tt, ss and ff, inside one strobe period of 3.33 ns or more, so
 the loop's latency is one decision at every corner.
 
-The ring does not start by itself. Taken single-ended, its four stages closed with one
-crossing are one loop of eight inverters, which settles in a latched state with p equal
-to n in every stage. The start bench starts the clock core with every load that it
-drives in the top, with no initial condition, from ring_en rising after the supply and
-from a 1 ns supply ramp with ring_en high, at band 16 and DAC code 512, and at tt also
-from ring_en over the outputs bench's 20 mismatch seeds. It counts the ck0 rising edges
-in the last 4 ns of each run, 30 ns after ring_en or the ramp, and the ring_start row
-takes the least count. In hand runs and in the clean-clone CI run (schematic) no start
-at tt or ff gave an edge, ss gave 0 and 1, and 10 of the 20 seeds at tt stayed latched.
-Every other bench starts the ring from an initial condition or a snapshot of a running
-ring. ``make start-slow`` adds a 100 ns supply ramp.
+Taken single-ended, the ring's four stages closed with one crossing are one loop of
+eight inverters, which has a latched state with p equal to n in every stage, and a ring
+started from rest settles in it. A start-up hold (``ring_start``) on stage 0 therefore
+pulls s0p low and s0n up to vdd through 4-fin slvt devices from ring_en rising, or from
+power-up with ring_en high, until vtop has been above its sense trip (0.25 to 0.28 V
+over corners) for about 7 ns, set by 1 Mohm and 10 fF. The ring then leaves the hold in
+its differential mode. While held, the pull-up on s0n lifts vtop to about 0.29 to 0.31 V
+through stage 0's pfet, so the sense trips within about 2 ns of ring_en. At the release
+vtop falls to about 0.16 V and climbs to its running level over some 20 ns, under the
+trip for up to 12 ns at ss (hand runs, schematic), while the ring runs. A latch
+therefore keeps the hold let go until ring_en falls, and ring_en falling arms it again.
+The hold is gated by ring_en, so its pull-up cannot feed the idle ring. Idle copies with
+the same off drains sit on stages 1 to 3, so every p node carries one 4-fin nfet drain
+and every n node one 4-fin pfet drain, and every force device's gate sits at a rail
+while the ring runs. The logic's bias wait of 32 ck_ref4 cycles (107 ns or more) holds
+the band search until long after the release.
+
+The start bench starts the clock core with every load that it drives in the top, with
+no initial condition, from ring_en rising after the supply and from a 1 ns supply ramp
+with ring_en high, at band 16 and DAC code 512, and at tt also from ring_en over the
+outputs bench's 20 mismatch seeds. It counts the ck0 rising edges in the last 4 ns of
+each run, 30 ns after ring_en or the ramp, and the ring_start row takes the least
+count. ``make start-slow`` adds a 100 ns supply ramp. The ring's first edge comes about
+10.5 ns after ring_en at tt and 12.4 ns at ss (hand runs).
+Every other bench starts the ring from an initial condition or from a snapshot of a
+running ring.
 
 .. image:: plots/ring_tuning.png
    :width: 70%
@@ -352,23 +368,22 @@ point, so the comparison over the 24 cycles after the step misses.
 The analog power is measured over the loop bench's reference cycles of the 1.2 GHz
 input at tt, where the ring runs at 4.8 GHz. The figures come from ``make power-split CORNER=tt`` (hand run, schematic), which runs
 the loop bench's reference-cycle deck with every block on a supply of its own. The
-blocks sum to the single-supply figure of 0.660 mW within 0.001%, as the loop bench read
-it in the clean-clone CI run before the corrector's taps and trim were added (0.663 mW
-since). The ring's stages run on vtop, so the ring's current reads on the DAC's row.
+blocks sum to the single-supply figure of 0.6726 mW within 0.001% (band 23, DAC code
+658, corrector code 119). The ring's stages run on vtop, so the ring's current reads on the DAC's row.
 The lane loads sit on a supply of their own and are left out. The power document gives
 every instance. The table gives each block against its budget in the plan.
 
 ====================================== ========= =======
 Block                                  Budget mW tt mW
 ====================================== ========= =======
-Corrector (skew, detector, comparator) 0.8       0.0229
-Doubler                                0.5       0.0192
-Ring (stages, banks, DAC, injector)    2.0       0.1451
-Detector path (bb_gate, comparators)   0.5       0.0105
+Corrector (skew, detector, comparator) 0.8       0.0256
+Doubler                                0.5       0.0193
+Ring (stages, banks, holds, DAC, inj.) 2.0       0.1461
+Detector path (bb_gate, comparators)   0.5       0.0104
 Reference and ring div4                0.4       0.0052
-Converters, dummies and out_swap       2.0       0.4571
+Converters, dummies and out_swap       2.0       0.4660
 Logic (stock flow, typical corner)     0.3       2.1480
-Analog total                           6.7       0.6600
+Analog total                           6.7       0.6726
 ====================================== ========= =======
 
 8. Duty-cycle corrector
@@ -467,8 +482,8 @@ schematic, and model on parameters characterised on the schematic).
 ==================================== ========================== ========================== ======================== =========
 Row                                  ss                         ss, doubled wires          Limit                    Margin
 ==================================== ========================== ========================== ======================== =========
-Lowest, highest ring frequency (GHz) 1.4589, 6.4324             1.4055, 4.9586             3.2 or less, 4.8 or more 0.159 GHz
-Least band overlap (%)               26.87                      48.12                      20 or more               28.1
+Lowest, highest ring frequency (GHz) 1.4460, 6.2043             1.3937, 4.8232             3.2 or less, 4.8 or more 0.023 GHz
+Least band overlap (%)               29.33                      49.17                      20 or more               29.2
 Lock range (%)                       7.495                      no figure                  3 or more                none
 Quadrature, duty, worst seed         12.574 deg, 3.671%         no figure                  5 deg, 3%                none
 Drift, cold start, relock (model)    0.7979%, 3.565 us, 15.1 ns 0.6446%, 3.885 us, 15.1 ns 0.5%, 4 us, 50 ns        -0.145%
@@ -532,8 +547,6 @@ The first table gives the specification's rows and goals.
 =================================== =====================================================================
 Row                                 Reason
 =================================== =====================================================================
-``ilcm:spec:ring_start``            the ring latches from rest with p equal to n in every stage, since
-                                    its eight inverters form one even loop; no start-up hold landed
 ``ilcm:spec:lock_every_corner``     at ss both sign runs preset 0.5% slow of 4 f_in fall, because the
                                     strobe detector's zero lies 0.5% or more slow there
 ``ilcm:spec:deterministic_jitter``  3.148 ps at ss, from the same detector offset
@@ -553,8 +566,11 @@ The second table gives the project's own open items.
 ============================== =====================================================================
 Item                           Reason
 ============================== =====================================================================
-``start_budget``               the start bench costs 39.3 CPU minutes at tt and 5.8 at ff, over its
-                               own line of 4 at ff, since the plan's budget has no line for it
+``ring_start_release``         the start-up hold lets go while vtop is still low, since its own
+                               pull-up lifts the vtop that it senses
+``start_budget``               the start bench costs about 43 CPU minutes at tt and 7 to 9 at ss and
+                               ff (hand runs), over its own line of 4 at ss and ff, since the
+                               plan's budget has no line for it
 ``duty_trim_step``             the trim step is coarser than one code at ff, though half the step
                                changes no residual
 ``flow_budget``                        the flow bench costs 29.1 CPU minutes against 10, most of it in

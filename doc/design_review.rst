@@ -665,11 +665,11 @@ The table lists the findings on the landed design after its datasheet.
      - Fix
      - Test or run
    * - R39
-     - From rest the ring's eight-inverter loop latches with p equal to n in every
-       stage, and every deck started it from an initial condition.
+     - From rest the ring's eight-inverter loop latches with p equal to n; every deck
+       started it from an initial condition.
      - high
-     - Not landed: five start-up holds failed starts or benches.
-     - Start bench, row ``ring_start`` (pending).
+     - A hold on stage 0 until vtop has been up about 7 ns.
+     - Start bench, row ``ring_start``.
    * - R40
      - Tracking read a chop-0 decision as its chop-1 one, so pairs always disagreed and
        only the trim moved.

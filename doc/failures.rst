@@ -258,7 +258,7 @@ Ring latched at start-up
 
    Five start-up holds were tried on the circuit, each a cell that senses vtop with a
    ratioed inverter (trip 0.25 to 0.28 V over corners) and holds ring nodes while vtop
-   is low, with the same off drains on every other ring node. None is landed.
+   is low, with the same off drains on every other ring node. The fifth is landed.
 
    - Pulling s0p and s3n low through 1-fin rvt nfets, let go over about 3 ns as vtop
      rose: 21 of the 22 tt starts ran (4 ns windows of 6 to 15 edges) and seed 20
@@ -285,20 +285,50 @@ Ring latched at start-up
      3.0305 GHz at the bottom, 8.1175, 6.2043 and 10.4967 GHz at the top, 42.94, 29.33
      and 52.12% of least overlap at tt, ss and ff and 4.8232 GHz at the top at ss with
      doubled wires, and the injection bench's lock range 7.290, 7.540 and 7.301%; the
-     model bench ran at every corner. It is not landed, because in the clean-clone run
-     of .ci/run three benches stopped on it: the outputs bench at tt (the lock run of
-     the 4.8 GHz code at seed 3 found no operating point from its snapshot with any
-     solver setting, "timestep too small" at the DAC's en_b), the loop bench at ss (the
-     code search for 4 f_in took codes 371 and 374 of band 22 as its two nearest, whose
-     periods differ by 0.03 ps, and stopped on a frequency that does not rise) and the
-     loop bench at ff (the model's dac_settle_s came out not positive). The outputs
-     bench at ss also read 18.634 deg and 5.593% against 12.574 deg and 3.671% before.
+     model bench ran at every corner. In the clean-clone run of .ci/run three benches
+     stopped on it, so it was first taken back off the main line: the outputs bench at
+     tt (the lock run of the 4.8 GHz code at seed 3 found no operating point from its
+     snapshot with any solver setting, "timestep too small" at the DAC's en_b), the loop
+     bench at ss (the code search for 4 f_in took codes 371 and 374 of band 22 as its two
+     nearest, whose periods differ by 0.03 ps, and stopped on a frequency that does not
+     rise) and the loop bench at ff (the model's dac_settle_s came out not positive).
      While held, the pull-up on s0n lifts vtop to about 0.3 V through stage 0's pfet,
      so the sense trips within about 2 ns of ring_en, and at the release vtop falls to
      about 0.16 V at ss and climbs back over some 20 ns.
 
-   The next attempt takes the fifth hold on, with the three bench stops traced, and a
-   release sensed on the DAC's bias, which the hold's own lift of vtop does not reach.
+   The three stops were traced to the benches, and the fifth hold is landed with them
+   mended:
+
+   - Seed 3's lock run at tt found no operating point from scratch either: its deck run
+     by hand failed in the same way with every initial condition removed, and with the
+     four hold cells taken out of the netlist, so the hold was not the cause. A 1 Gohm
+     node shunt found it (as did 100 Mohm, or a gmin of 1e-10), and the solver settings
+     that every retried run walks through end in a 1 Gohm shunt with no gmin stepping.
+     The outputs bench at tt then ran all 20 seeds (hand run, schematic).
+   - The code search now takes its slope only from two points at least 32 codes apart
+     (0.4% at the nominal gain), and from the nearest point and the nominal gain where
+     there is none; a unit test keeps codes 371 and 374. The loop bench at ss ran
+     through (hand run, schematic).
+   - The DAC step at ff settled inside the first ring period after it (0.41 ns at ff in
+     the run before). The settling now reads the time to the first period mean from which
+     every mean stays within 10%, so a step settled at the first mean reads that time and
+     not zero; a unit test keeps the case. The loop bench at ff read 0.30 ns (hand run,
+     schematic).
+
+   The outputs bench's seeds draw their offsets in netlist order, so the hold's 80
+   devices give every device after them in the ring another draw, and each seed is a
+   new sample. Without mismatch the hand runs read +0.973 and -3.602 deg at tt (+1.034
+   and -3.291 before) and -4.410 deg at ss (-5.775 before). The worst seeds read
+   8.450 deg and 3.297% at tt and 18.634 deg and 5.593% at ss, both at seed 3 (6.540 deg,
+   2.111%, 12.574 deg and 3.671% over the earlier draws), so the duty row now misses
+   at tt as well. Split at tt (the outputs bench's --split, 3.2 GHz, hand runs), seed 3
+   reads +3.297% in all, -2.670% with mismatch in the ring alone and +1.813% in the
+   outputs alone, and +3.332% with every offset but the hold cells' (a split part added
+   to a scratch copy of the bench for that run alone), so the hold's own offsets are not
+   what moved it.
+
+   A release sensed on the DAC's bias, which the hold's own lift of vtop does not
+   reach, is not built.
 
    The runs need a time step of 4 ps or less: with 20 ps the ring, started at a low
    vtop, stopped on "timestep too small" at s0n shortly after it left a hold. An

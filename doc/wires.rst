@@ -38,23 +38,23 @@ in the last column.
      - Where it goes
      - Run of the doubled-wire figure
    * - Lowest ring frequency (3.2 GHz or less)
-     - 1.4589 GHz
-     - 1.4055 GHz
-     - 1.79 GHz
+     - 1.4460 GHz
+     - 1.3937 GHz
+     - 1.81 GHz
      - ring nodes
-     - CI, ring bench at ss_wire_2
+     - hand runs of the ring bench at ss and ss_wire_2
    * - Highest ring frequency (4.8 GHz or more)
-     - 6.4324 GHz
-     - 4.9586 GHz
-     - 0.159 GHz
+     - 6.2043 GHz
+     - 4.8232 GHz
+     - 0.023 GHz
      - ring nodes
-     - CI, ring bench at ss_wire_2
+     - hand runs of the ring bench at ss and ss_wire_2
    * - Least band overlap (20% or more)
-     - 26.87%
-     - 48.12%
-     - 28.1 points
+     - 29.33%
+     - 49.17%
+     - 29.2 points
      - ring nodes
-     - CI, ring bench at ss_wire_2
+     - hand runs of the ring bench at ss and ss_wire_2
    * - Lock range (3% or more)
      - 7.495
      - no figure
@@ -150,7 +150,8 @@ corrector, doubler, injector and the nets from ck_in to the pulse), the detector
 (converters, out_swap, lane load and output nets). Every wire load of the tree falls in
 exactly one group, and doubling all four reads the same as wire = 2 (unit test, and a
 ring bench at ss that agreed on all 64 points). The table gives the ring and injection
-benches at ss with one group doubled (hand runs, schematic).
+benches at ss with one group doubled (hand runs, schematic, on the ring before its
+start-up hold, which adds a 4-fin drain to every ring node; not rerun since).
 
 .. list-table::
    :header-rows: 1

@@ -307,8 +307,10 @@ def cycle_means(time, value, edges):
 def settling_after(times, values, t_step, tail=3, share=LATENCY_SHARE, floor=None):
     """Time from t_step until values stay within share of their change, the last tail values being final.
 
-    A change below floor cannot be read and raises, as does a run that is still moving
-    at its end.
+    The time is that of the first value after the step from which every value stays
+    within, so values already within from the first one after the step give the time to
+    that one: the settling is known to that resolution, and not to be zero. A change
+    below floor cannot be read and raises, as does a run that is still moving at its end.
     """
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -324,9 +326,8 @@ def settling_after(times, values, t_step, tail=3, share=LATENCY_SHARE, floor=Non
     if np.any(off[-tail:]):
         raise CharacteriseError("the value is still moving at the end of the run")
     late = np.flatnonzero(off & after)
-    if late.size == 0:
-        return 0.0
-    return float(times[late[-1] + 1] - t_step)
+    first = np.flatnonzero(after)[0] if late.size == 0 else late[-1] + 1
+    return float(times[first] - t_step)
 
 
 def latency_decisions(settling, strobe=STROBE_S):

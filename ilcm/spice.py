@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 BENCHES = ROOT / "benches"
 
-LEAF_CELLS = ("dcc_skew", "duty_detect", "strongarm", "duty_trim", "doubler", "injector", "ring_stage",
+LEAF_CELLS = ("dcc_skew", "duty_detect", "strongarm", "duty_trim", "doubler", "injector", "ring_stage", "ring_start",
               "band_bank", "ring_dac", "bb_gate", "div4", "cml2cmos", "out_swap")
 
 # Corners of the locked limits, for hand runs outside signoff

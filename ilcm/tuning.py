@@ -38,7 +38,11 @@ STOP_MARGIN    = 1.1         # run length over the estimated need
 TUNE_STEPS     = 3           # measured corrections of the code at most
 GAIN_CODES     = 8           # least code change that gives a local gain
 CHAINS         = 4           # chains of neighbouring points, whatever the worker count
-SOLVERS        = ("rshunt=1e10 gminsteps=0", "rshunt=1e10", "rshunt=1e10 gminsteps=0 srcsteps=40")
+# Solver settings tried in turn while the operating point fails. The last, a 1 Gohm
+# node shunt (0.7 nA at vdd, against a ring current near 100 uA), found the lock run
+# of the outputs bench's seed 3 at tt, where the first three did not.
+SOLVERS        = ("rshunt=1e10 gminsteps=0", "rshunt=1e10", "rshunt=1e10 gminsteps=0 srcsteps=40",
+                  "rshunt=1e9 gminsteps=0")
 
 CORE_PINS = ("pulse tap_mid bb_sel band0 band1 band2 band3 band4"
              " dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 ring_en out_swap"

@@ -240,6 +240,14 @@ def test_settling_of_a_first_order_step():
     assert ch.settling_after(t, falling, step) == pytest.approx(found)
 
 
+def test_a_step_settled_by_the_first_value_after_it_reads_that_values_time():
+    # the ring's period means sit between samples; a DAC step at ff was within 10% from
+    # the first mean after it, which must read as a positive time, not zero
+    t = np.arange(0.125e-9, 5e-9, 0.25e-9)
+    value = np.where(t >= 1e-9, 0.41, 0.40)
+    assert ch.settling_after(t, value, 1e-9) == pytest.approx(0.125e-9)
+
+
 def test_settling_fails_on_a_run_still_moving_or_no_step():
     t = np.arange(0, 5e-9, 0.25e-9)
     late = np.full_like(t, 0.4)

@@ -448,6 +448,16 @@ def test_next_code_from_the_line_one_point_and_two():
         bench.next_code({300: 3.4e9, 700: 3.0e9}, 0.0, target)
 
 
+def test_next_code_takes_no_slope_from_points_a_few_codes_apart():
+    # codes 371 and 374 of band 22 at ss read 0.03 ps apart, falling: the nearest point
+    # and the nominal gain give the code, and a point far enough away gives the slope
+    target = 3.2e9
+    near = {371: target * (1 - 50 * bench.DAC_GAIN), 374: target * (1 - 51 * bench.DAC_GAIN)}
+    assert bench.next_code(near, 0.0, target) == pytest.approx(371 + 50 / (1 - 50 * bench.DAC_GAIN), abs=0.01)
+    near[100] = target * (1 - 200 * bench.DAC_GAIN)
+    assert bench.next_code(near, 0.0, target) == pytest.approx(371 + 50 * 271 / 150, abs=0.01)
+
+
 @pytest.mark.parametrize("target_band, code", [(7, 200), (22, 900)])
 def test_four_times_reaches_the_target(monkeypatch, tmp_path, target_band, code):
     runs = []

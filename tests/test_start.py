@@ -99,3 +99,35 @@ def test_the_seeds_run_at_the_seed_corner_only():
     names = [case.name for case in start.starts(corner("tt"))]
     assert len(names) == 2 + len(start.SEEDS) and "enable_seed20" in names
     assert [case.name for case in start.starts(corner("ff"))] == ["enable", "ramp_1ns"]
+
+
+# ----------------------------------------------------------------------------
+# Start-up hold in the ring
+# ----------------------------------------------------------------------------
+
+def ring_start_lines():
+    text = (ROOT / "circuits" / "ring.sp").read_text()
+    return [line.split() for line in text.splitlines() if re.match(r"Xstart\d", line)]
+
+
+def test_every_stage_carries_one_hold_cell():
+    nodes = [(fields[3], fields[4]) for fields in ring_start_lines()]
+    assert sorted(nodes) == [(f"s{k}p", f"s{k}n") for k in range(4)]
+    assert all(fields[-1] == "ring_start" for fields in ring_start_lines())
+
+
+def test_only_stage_0_is_held_and_the_copies_are_idle():
+    by_node = {fields[3]: fields[1:3] for fields in ring_start_lines()}
+    assert by_node["s0p"] == ["vtop", "ring_en"]
+    for k in (1, 2, 3):
+        assert by_node[f"s{k}p"] == ["vdd", "vss"]
+
+
+def test_p_nodes_carry_a_4fin_nfet_drain_and_n_nodes_a_4fin_pfet_drain():
+    cell = (ROOT / "circuits" / "ring_start.sp").read_text()
+    drains = {}
+    for line in cell.splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0].startswith("N") and fields[1] in ("node_p", "node_n"):
+            drains.setdefault(fields[1], []).append((fields[5], re.search(r"nfin=(\d+)", line).group(1)))
+    assert drains == {"node_p": [("nmos_slvt", "4")], "node_n": [("pmos_slvt", "4")]}

@@ -36,6 +36,7 @@ BLOCKS = (
     ("doubler",     "ilcm_top",   r"xdoubler",          "doubler"),
     ("ring_stages", "ring",       r"xstage\d+",         "ring"),
     ("band_banks",  "ring",       r"xbank\w+",          "ring"),
+    ("ring_start",  "ring",       r"xstart\d+",         "ring"),
     ("ring_dac",    "ring",       r"xdac",              "ring"),
     ("injector",    "ring",       r"xinjector",         "ring"),
     ("converters",  "clock_core", r"xout\d+",           "converters and out_swap"),

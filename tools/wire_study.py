@@ -34,6 +34,7 @@ TABLE = [
     # file                          group        nets                                                      reason
     ("circuits/ring.sp",            "ring",      "s0p s0n s1p s1n s2p s2n s3p s3n vtop band0 band1 band2 band3 band4", ""),
     ("circuits/band_bank.sp",       "ring",      "on0 on1 on2 on3 on4 plate0 plate1 plate2 plate3 plate4", ""),
+    ("circuits/ring_start.sp",      "ring",      "low low_b sharp late late_b lk held hold hold_b mid", ""),
     ("circuits/ring_dac.sp",        "ring",      "en_b en ref_top nbias pbias pbias_lo dump "
                                                  "sel0_b sel0 cell0 sel1_b sel1 cell1 sel2_b sel2 cell2 sel3_b sel3 cell3 "
                                                  "sel4_b sel4 cell4 sel5_b sel5 cell5 sel6_b sel6 cell6 sel7_b sel7 cell7 "

@@ -43,10 +43,10 @@ positive where the row is met.
 
 | Row | Limit | tt | ss | ff | Margin | Run |
 |---|---|---|---|---|---|---|
-| Lowest ring frequency (GHz) | 3.2 or less | 2.0897 | 1.4589 | 3.0675 | 0.1325 | ring bench, schematic |
-| Highest ring frequency (GHz) | 4.8 or more | 8.4255 | 6.4324 | 10.8978 | 1.6324 | ring bench, schematic |
-| Least band overlap (%) | 20 or more | 40.73 | 26.87 | 49.11 | 6.87 | ring bench, schematic |
-| Ring start, ck0 edges in 4 ns | 4 or more | 0 | 0 | 0 | missed | start bench, schematic |
+| Lowest ring frequency (GHz) | 3.2 or less | 2.0678 | 1.4460 | 3.0305 | 0.1695 | ring bench, schematic |
+| Highest ring frequency (GHz) | 4.8 or more | 8.1175 | 6.2043 | 10.4967 | 1.4043 | ring bench, schematic |
+| Least band overlap (%) | 20 or more | 42.94 | 29.33 | 52.12 | 9.33 | ring bench, schematic |
+| Ring start, ck0 edges in 4 ns | 4 or more | 12 | 8 | 20 | 4 | start bench, schematic |
 | Lock range, tracking frozen (%) | 3 or more | 7.188 | 7.484 | 7.257 | 4.188 | injection bench, schematic |
 | Quadrature error (deg) | 5 | 6.540 | 12.574 | 5.226 | -7.574 | outputs bench, schematic |
 | Output duty error (%) | 3 | 2.111 | 3.671 | 1.599 | -0.671 | outputs bench, schematic |
