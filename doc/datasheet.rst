@@ -217,18 +217,18 @@ Lowest ring frequency (GHz)       3.2 or less  2.0678 1.4460 3.0305  0.1695    r
 Highest ring frequency (GHz)      4.8 or more  8.1175 6.2043 10.4967 1.4043    ring bench, schematic
 Least band overlap (%)            20 or more   42.94  29.33  52.12   9.33      ring bench, schematic
 Ring start, ck0 edges in 4 ns     4 or more    12     8      20      4         start bench, schematic
-Lock range, tracking frozen (%)   3 or more    7.188  7.484  7.257   4.188     injection bench, schematic
-Quadrature error (deg)            5            6.540  12.574 5.226   -7.574    outputs bench, schematic
-Output duty error (%)             3            2.111  3.671  1.599   -0.671    outputs bench, schematic
-Free-running error, drift (%)     0.5          0.3482 0.7979 0.4738  -0.2979   model bench, model
-Cold start (us)                   4            3.565  3.565  3.210   0.435     model bench, model
-Relock after 100 ps (ns)          50           15.1   15.1   15.1    34.9      model bench, model
-Random jitter, estimate (ps)      4 (3)        1.712  2.305  1.553   1.695     model bench, model
+Lock range, tracking frozen (%)   3 or more    7.290  7.540  7.301   4.290     injection bench, schematic
+Quadrature error (deg)            5            8.450  18.634 6.342   -13.634   outputs bench, schematic
+Output duty error (%)             3            3.297  5.593  2.313   -2.593    outputs bench, schematic
+Free-running error, drift (%)     0.5          0.2392 0.6138 0.4539  -0.1138   model bench, model
+Cold start (us)                   4            3.565  3.885  3.210   0.115     model bench, model
+Relock after 100 ps (ns)          50           15.1   15.1   15.3    34.7      model bench, model
+Random jitter, estimate (ps)      4 (3)        1.941  2.436  1.429   1.564     model bench, model
 Loop locked                       1            1      0      1       missed ss loop bench, schematic
-Deterministic jitter (ps)         3            2.016  3.477  1.912   -0.477    loop bench, schematic
+Deterministic jitter (ps)         3            2.013  2.993  1.663   0.007     loop bench, schematic
 Corrector jitter left, bound (ps) 0.7 (budget) 2.024  2.348  2.611   -1.911    corrector bench, schematic
-Analog power (mW)                 8 at tt      0.663  0.522  0.900   7.337     loop bench, schematic
-Model against loop (%)            20           157.04 158.24 3.75    -138.24   loop bench, schematic
+Analog power (mW)                 8 at tt      0.673  0.532  0.890   7.327     loop bench, schematic
+Model against loop (%)            20           156.74 156.49 1.32    -136.74   loop bench, schematic
 Logic bench failures              0            0                     0         logic bench, RTL
 Logic bench cases                 6 or more    40                    34        logic bench, RTL
 Reset unknowns                    0            0                     0         logic bench, Icarus
@@ -239,7 +239,7 @@ Logic power (mW)                               2.1480                          f
 Total power (mW)                  8            2.811                 5.189     loop and flow benches
 ================================= ============ ====== ====== ======= ========= ==========================
 
-Seven rows of the specification and one goal are missed at one corner or more. Each
+Five rows of the specification and one goal are missed at one corner or more. Each
 stands in ``signoff/pending`` with its reason, its attempts and its best figure, and
 section 12 repeats them.
 
@@ -549,13 +549,14 @@ Row                                 Reason
 =================================== =====================================================================
 ``ilcm:spec:lock_every_corner``     at ss both sign runs preset 0.5% slow of 4 f_in fall, because the
                                     strobe detector's zero lies 0.5% or more slow there
-``ilcm:spec:deterministic_jitter``  3.148 ps at ss, from the same detector offset
 ``ilcm:spec:model_agreement``       the 100 ps step lands the transistor ring within 0.2 to 3.7 ps of its
                                     unstable point, where the model's ring returns to its old lock point
                                     at tt and ss while the transistor ring moves to the adjacent one
-``ilcm:spec:quadrature``            the injected cycle at ss and the ring stages' own mismatch
-``ilcm:spec:duty``                  3.671% at ss, from the injected cycle at ss
-``ilcm:spec:drift``                 0.7979% at ss, where tracking holds the strobe detector's zero
+``ilcm:spec:quadrature``            seed 3 at every corner, the injected cycle at ss and the ring
+                                    stages' own mismatch
+``ilcm:spec:duty``                  3.297% at tt and 5.593% at ss, both at seed 3, and the injected
+                                    cycle at ss
+``ilcm:spec:drift``                 0.6138% at ss, where tracking holds the strobe detector's zero
 ``ilcm:goals:corrector.dj_left_ps`` the corrector's residual leaves up to 2.611 ps (upper bound) against
                                     its 0.7 ps budget, mostly from the detector's offset ahead of the
                                     chopper
@@ -568,17 +569,16 @@ Item                           Reason
 ============================== =====================================================================
 ``ring_start_release``         the start-up hold lets go while vtop is still low, since its own
                                pull-up lifts the vtop that it senses
-``start_budget``               the start bench costs about 43 CPU minutes at tt and 7 to 9 at ss and
-                               ff (hand runs), over its own line of 4 at ss and ff, since the
-                               plan's budget has no line for it
+``start_budget``               the start bench costs 51.0 CPU minutes at tt and 8.8 at ff, over its
+                               own lines of 45 and 4, since the plan's budget has no line for it
 ``duty_trim_step``             the trim step is coarser than one code at ff, though half the step
                                changes no residual
 ``flow_budget``                        the flow bench costs 29.1 CPU minutes against 10, most of it in
                                        detailed routing
 ``flow_fault_budget``                  the layout fault runs the flow through the clock tree twice, about
                                        5.3 CPU minutes against the 5 for every fault
-``ci_total_budget``            the whole of CI took 380.6 CPU minutes against 290 and 127 minutes of
-                               wall time before the layout fault was cut to the clock tree
+``ci_total_budget``            the whole of CI took 418.9 CPU minutes against 290, in 75 minutes of
+                               wall time
 ``corrector_budget``           the corrector bench costs 11.6 to 12.6 CPU minutes a corner against 4
 ``corrector_worst_seed``       the 20-seed run at tt costs about 50 CPU minutes and runs in make
                                corrector only

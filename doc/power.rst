@@ -27,8 +27,8 @@ own vdd as the rest of the top. The blocks must sum to the single-supply figure 
 1%, or the run fails. Both runs kept their count with no output swap and read a
 peak-to-peak time-interval error of 1.472 ps, and the single supply read 0.6726 mW.
 
-The table gives the power of each block from ``make power-split CORNER=tt`` on this
-revision (hand run in ``build/runs/power_split_tt``, 12.14 CPU minutes on a loaded machine
+The table gives the power of each block from ``make power-split CORNER=tt`` on the
+circuits of this revision (hand run in ``build/runs/power_split_tt``, 12.14 CPU minutes on a loaded machine
 and 32.7 million priced transistor time points, schematic; band 23, DAC code 658,
 corrector code 119).
 

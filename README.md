@@ -47,18 +47,18 @@ positive where the row is met.
 | Highest ring frequency (GHz) | 4.8 or more | 8.1175 | 6.2043 | 10.4967 | 1.4043 | ring bench, schematic |
 | Least band overlap (%) | 20 or more | 42.94 | 29.33 | 52.12 | 9.33 | ring bench, schematic |
 | Ring start, ck0 edges in 4 ns | 4 or more | 12 | 8 | 20 | 4 | start bench, schematic |
-| Lock range, tracking frozen (%) | 3 or more | 7.188 | 7.484 | 7.257 | 4.188 | injection bench, schematic |
-| Quadrature error (deg) | 5 | 6.540 | 12.574 | 5.226 | -7.574 | outputs bench, schematic |
-| Output duty error (%) | 3 | 2.111 | 3.671 | 1.599 | -0.671 | outputs bench, schematic |
-| Free-running error, drift (%) | 0.5 | 0.3482 | 0.7979 | 0.4738 | -0.2979 | model bench, model |
-| Cold start (us) | 4 | 3.565 | 3.565 | 3.210 | 0.435 | model bench, model |
-| Relock after 100 ps (ns) | 50 | 15.1 | 15.1 | 15.1 | 34.9 | model bench, model |
-| Random jitter, estimate (ps) | 4 (3) | 1.712 | 2.305 | 1.553 | 1.695 | model bench, model |
+| Lock range, tracking frozen (%) | 3 or more | 7.290 | 7.540 | 7.301 | 4.290 | injection bench, schematic |
+| Quadrature error (deg) | 5 | 8.450 | 18.634 | 6.342 | -13.634 | outputs bench, schematic |
+| Output duty error (%) | 3 | 3.297 | 5.593 | 2.313 | -2.593 | outputs bench, schematic |
+| Free-running error, drift (%) | 0.5 | 0.2392 | 0.6138 | 0.4539 | -0.1138 | model bench, model |
+| Cold start (us) | 4 | 3.565 | 3.885 | 3.210 | 0.115 | model bench, model |
+| Relock after 100 ps (ns) | 50 | 15.1 | 15.1 | 15.3 | 34.7 | model bench, model |
+| Random jitter, estimate (ps) | 4 (3) | 1.941 | 2.436 | 1.429 | 1.564 | model bench, model |
 | Loop locked | 1 | 1 | 0 | 1 | missed ss | loop bench, schematic |
-| Deterministic jitter (ps) | 3 | 2.016 | 3.477 | 1.912 | -0.477 | loop bench, schematic |
+| Deterministic jitter (ps) | 3 | 2.013 | 2.993 | 1.663 | 0.007 | loop bench, schematic |
 | Corrector jitter left, bound (ps) | 0.7 (budget) | 2.024 | 2.348 | 2.611 | -1.911 | corrector bench, schematic |
-| Analog power (mW) | 8 at tt | 0.663 | 0.522 | 0.900 | 7.337 | loop bench, schematic |
-| Model against loop (%) | 20 | 157.04 | 158.24 | 3.75 | -138.24 | loop bench, schematic |
+| Analog power (mW) | 8 at tt | 0.673 | 0.532 | 0.890 | 7.327 | loop bench, schematic |
+| Model against loop (%) | 20 | 156.74 | 156.49 | 1.32 | -136.74 | loop bench, schematic |
 | Logic bench failures | 0 | 0 |  |  | 0 | logic bench, RTL |
 | Logic bench cases | 6 or more | 40 |  |  | 34 | logic bench, RTL |
 | Reset unknowns | 0 | 0 |  |  | 0 | logic bench, Icarus |
