@@ -24,8 +24,8 @@ budget holds, so they run as ``make outputs-wires2x`` and ``make loop-wires2x`` 
 prints where they are measured. The table gives each analog row at ss with single and
 doubled wires and the margin with doubled wires. The single-wire figures and the
 doubled-wire figures of the ring, injection and model benches come from the
-clean-clone run of ``.ci/run`` on this revision, the others from the hand runs named
-in the last column.
+clean-clone run of ``.ci/run`` on the ring with its start-up hold, the others from the
+hand runs named in the last column, which ran on the ring before the hold.
 
 .. list-table::
    :header-rows: 1
@@ -42,51 +42,51 @@ in the last column.
      - 1.3937 GHz
      - 1.81 GHz
      - ring nodes
-     - hand runs of the ring bench at ss and ss_wire_2
+     - CI, ring bench at ss_wire_2
    * - Highest ring frequency (4.8 GHz or more)
      - 6.2043 GHz
      - 4.8232 GHz
      - 0.023 GHz
      - ring nodes
-     - hand runs of the ring bench at ss and ss_wire_2
+     - CI, ring bench at ss_wire_2
    * - Least band overlap (20% or more)
      - 29.33%
      - 49.17%
      - 29.2 points
      - ring nodes
-     - hand runs of the ring bench at ss and ss_wire_2
+     - CI, ring bench at ss_wire_2
    * - Lock range (3% or more)
-     - 7.495
+     - 7.540
      - no figure
      - none
      - injection path
      - CI, injection bench at ss_wire_2
    * - Zero-correction point (within 0.2% of 4 f_in)
-     - +0.068
-     - +0.067
-     - 0.133 points
+     - +0.093
+     - +0.070
+     - 0.130 points
      - none found
      - CI, injection bench at ss_wire_2
    * - Quadrature, worst of 20 seeds (5 deg)
-     - 12.574 deg
+     - 18.634 deg
      - no figure; -9.520 deg without mismatch
      - none; -4.52 deg without mismatch
      - ring's top, injected cycle
      - ``make outputs-wires2x`` (hand run)
    * - Duty, worst of 20 seeds (3%)
-     - 3.671%
+     - 5.593%
      - no figure; -2.161% without mismatch
      - none; 0.84% without mismatch
      - ring's top, injected cycle
      - ``make outputs-wires2x`` (hand run)
    * - Free-running error under 1%/us drift (0.5%, model)
-     - 0.7979%
-     - 0.6446%
-     - -0.145 points
+     - 0.6138%
+     - 0.8461%
+     - -0.346 points
      - detector's zero
      - CI, model bench at ss_wire_2
    * - Cold start (4 us, model)
-     - 3.565 us
+     - 3.885 us
      - 3.885 us
      - 0.115 us
      -
@@ -98,9 +98,9 @@ in the last column.
      -
      - CI, model bench at ss_wire_2
    * - Random jitter (4 ps rms, estimate)
-     - 2.305 ps
-     - 2.881 ps
-     - 1.119 ps
+     - 2.436 ps
+     - 2.872 ps
+     - 1.128 ps
      - ring nodes
      - CI, model bench at ss_wire_2
    * - Lock on transistors
@@ -110,30 +110,28 @@ in the last column.
      - detector's zero, injection path
      - ``make loop-wires2x`` (hand run)
    * - Deterministic jitter (3 ps)
-     - 3.148 ps
+     - 2.993 ps
      - not printed (2.30 ps at 0.8 GHz, 14.41 ps at 1.2 GHz)
      - none
      - injection path at 4.8 GHz
      - ``make loop-wires2x`` (hand run)
    * - Power (8 mW)
-     - 0.519 mW
+     - 0.532 mW
      - 0.559 mW
      - 7.44 mW
      -
      - ``make loop-wires2x`` (hand run)
    * - Model against the transistor step (20%)
-     - 773.14%
+     - 156.49%
      - 734.91%
      - none
      - other lock point
      - ``make loop-wires2x`` (hand run)
 
 At ss the detector's zero, quadrature and duty miss their rows with single wires
-already (lock, deterministic jitter, quadrature, duty and drift), so the study reads
-how far doubled wires move them. The free-running error under drift reads lower with
-doubled wires (0.6446% against 0.7979%). The cause was not traced, and both miss the
-0.5% row. The
-binding margins that doubled wires break are the ring's top, which only the
+already (lock, quadrature, duty and drift), so the study reads how far doubled wires
+move them. The free-running error under drift reads 0.8461% with doubled wires against
+0.6138%, and both miss the 0.5% row. The binding margins that doubled wires break are the ring's top, which only the
 reference and bank resizing of this revision holds (section 1.3), the lock range's
 edge runs, the outputs bench's seeds and the transistor loop at 1.2 GHz. Power barely
 moves, because the ring is starved by its DAC and draws the DAC's current whatever its
@@ -210,7 +208,9 @@ traced further. The outputs move nothing that the ring and injection benches see
 .. figure:: plots/ring_tuning_wires_ss.png
 
    Ring range over DAC codes 0 to 1023 in each band at ss with single and doubled wire
-   loads (``make wires-plot``, hand runs of the ring bench, schematic).
+   loads (ring bench logs of the clean-clone CI run on the ring with its start-up hold,
+   drawn by ``tools/plot_tuning.py``, schematic; ``make wires-plot`` runs both and draws
+   the same plot).
 
 1.3 Extraction
 ==============
