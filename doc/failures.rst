@@ -327,6 +327,11 @@ Ring latched at start-up
    to a scratch copy of the bench for that run alone), so the hold's own offsets are not
    what moved it.
 
+   The planted fault that halves the DAC's reference carried the comment above Rref as
+   the context of its patch, so it stopped applying once that comment named the hold,
+   and the faults group failed in the next clean-clone run; the patch carries the
+   present context, with the same change.
+
    A release sensed on the DAC's bias, which the hold's own lift of vtop does not
    reach, is not built.
 
@@ -1543,6 +1548,9 @@ Lock at every corner and deterministic jitter at ss
       decision onto it. Not landed.
 
    Best figures: locked and 1.788 ps at tt; 3.512 ps at ss; 1.733 ps at ff (hand run).
+   On the ring with its start-up hold the clean-clone CI run read 2.013, 2.993 and
+   1.663 ps, so deterministic jitter is met at every corner, by 0.007 ps at ss, while
+   the sign runs at ss still fall and lock stays missed there.
    The next step is the comparator's coupling of the two copies through its tails
    (section 1.8), then the landing of the replica detector with the six-stage DAC.
 
