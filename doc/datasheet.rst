@@ -199,9 +199,9 @@ mismatch             15 mV sigma per minimum device              20 named seeds
 
 Every row of the specification is given in the table with its limit, its figure at
 each corner, the worst margin (positive where the row is met) and the run that made
-it. The figures come from the clean-clone run of ``.ci/run`` on the merged revision,
-with the relock at ff recomputed from that run's saved model traces once the relock rule
-was mended (design failures, section 1.7), and the corrector's from its hand runs. Ring,
+it. The figures come from the clean-clone run of ``.ci/run`` on the ring with its
+start-up hold (revision ef899e8, whose circuits, benches and logic this revision
+keeps). Ring,
 injection, outputs, loop and corrector figures are schematic (hand-written SPICE on the
 kit's BSIM-CMG models). Drift, cold start, relock and random jitter come from the
 phase-domain model with the RTL in the loop, on parameters measured on the schematic in
@@ -236,7 +236,7 @@ Routing violations                0            0                     0         f
 Setup slack, slow and fast (ns)   0 or more    0.1039                0.1039    flow bench, layout
 Hold slack, slow and fast (ns)    0 or more    0.0178                0.0178    flow bench, layout
 Logic power (mW)                               2.1480                          flow bench, layout
-Total power (mW)                  8            2.811                 5.189     loop and flow benches
+Total power (mW)                  8            2.821                 5.179     loop and flow benches
 ================================= ============ ====== ====== ======= ========= ==========================
 
 Five rows of the specification and one goal are missed at one corner or more. Each

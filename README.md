@@ -31,9 +31,8 @@ The datasheet (`doc/datasheet.rst`) gives the function, ports, registers, start-
 operating conditions, every figure with its run, power by block, the corrector, the
 logic's layout, the doubled-wire study and the known limitations. The table of results
 is the datasheet's, and a unit test holds the two equal. The figures come from the
-clean-clone run of `.ci/run` on the merged revision, with the relock at ff recomputed
-from that run's saved model traces once the relock rule was mended, and the corrector's
-from its hand runs. Ring, injection, outputs, loop and
+clean-clone run of `.ci/run` on the ring with its start-up hold (revision ef899e8,
+whose circuits, benches and logic this revision keeps). Ring, injection, outputs, loop and
 corrector figures are schematic (hand-written SPICE on the kit's BSIM-CMG models, with
 junction areas and estimated wire loads). Drift, cold start, relock and random jitter
 come from the phase-domain model with the RTL in the loop, on parameters measured on the
@@ -66,7 +65,7 @@ positive where the row is met.
 | Setup slack, slow and fast (ns) | 0 or more | 0.1039 |  |  | 0.1039 | flow bench, layout |
 | Hold slack, slow and fast (ns) | 0 or more | 0.0178 |  |  | 0.0178 | flow bench, layout |
 | Logic power (mW) |  | 2.1480 |  |  |  | flow bench, layout |
-| Total power (mW) | 8 | 2.811 |  |  | 5.189 | loop and flow benches |
+| Total power (mW) | 8 | 2.821 |  |  | 5.179 | loop and flow benches |
 
 The rows that are not met, and the parts not built, stand in `signoff/pending`, which CI
 prints, with their attempts and best figures.
