@@ -326,7 +326,8 @@ lies at or beyond 0.5% slow of 4 f_in there, so locked reads 0.
    :width: 70%
 
 The lock transient is the model's cold start at 0.8 GHz and tt with the RTL in the
-loop, drawn by ``make lock-plot``.
+loop, drawn by ``make lock-plot`` on the typed tt parameters, which were characterised
+on the ring before its start-up hold and not since.
 
 6.4 Random jitter
 -----------------
@@ -339,8 +340,10 @@ document.
 .. image:: plots/phase_noise_tt.png
    :width: 70%
 
-The plot is drawn by ``make phase-noise`` from the estimate that ``make rj`` left at tt
-(model, on parameters and device noise measured on the schematic).
+The plot is drawn by ``tools/plot_phase_noise.py`` from the estimate that the model
+bench left at tt in the clean-clone CI run on the ring with its start-up hold (1.941 ps;
+model, on parameters and device noise measured on the schematic). ``make rj`` and
+``make phase-noise`` make the same estimate and plot by hand.
 
 6.5 Logic and model
 -------------------

@@ -173,8 +173,10 @@ section 1.10). Runs with a settle of 4 ns in place of 10 ns gave 1.919, 2.572 an
 
 .. image:: plots/phase_noise_tt.png
 
-The plot is made by ``tools/plot_phase_noise.py`` (``make phase-noise``) from the tt run
-of the table.
+The plot is made by ``tools/plot_phase_noise.py`` (``make phase-noise``) from the
+estimate that the model bench left at tt in the clean-clone CI run on the ring with its
+start-up hold (1.941 ps), not from the tt run of the table, which ran on the ring before
+the hold.
 
 1.5 Not counted
 ===============
