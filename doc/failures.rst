@@ -316,7 +316,7 @@ Ring latched at start-up
      schematic).
 
    The outputs bench's seeds draw their offsets in netlist order, so the hold's 80
-   devices give every device after them in the ring another draw, and each seed is a
+   devices give every device after them in the netlist another draw, and each seed is a
    new sample. Without mismatch the hand runs read +0.973 and -3.602 deg at tt (+1.034
    and -3.291 before) and -4.410 deg at ss (-5.775 before). The worst seeds read
    8.450 deg and 3.297% at tt and 18.634 deg and 5.593% at ss, both at seed 3 (6.540 deg,
