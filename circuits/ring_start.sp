@@ -8,9 +8,9 @@
 * held apart and the ring leaves the hold in its differential mode. Once let
 * go it stays let go until en falls. Every stage carries one cell, held or
 * idle, so every p node has one 4-fin nfet drain and every n node one 4-fin
-* pfet drain, and the four stages stay alike. A second, off drain of the other
-* kind on each node, which would make p and n nodes alike too, cost the top
-* band 5.3% at ss with doubled wires, which then missed 4.8 GHz.
+* pfet drain, and the four stages stay alike. p and n nodes are not made alike
+* with an off drain of the other kind, which would slow the top band 5.3% at
+* ss with doubled wires, below 4.8 GHz.
 * An idle cell has sense tied to vdd and en to vss.
 
 .subckt ring_start sense en node_p node_n vdd vss
@@ -26,10 +26,9 @@ Nk2p  sharp  low_b  vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 pse
 Nk2n  sharp  low_b  vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
 
 * release delay
-* Let go at the trip, seeds 3, 13 and 15 at tt latched on 0.27 V of vtop; about
-* 7 ns later vtop is near 0.36 V and the ring leaves the hold running. The
-* capacitor goes to vdd, so late follows a supply ramp and the hold is on
-* from power-up.
+* At the trip vtop is near 0.27 V, too low for every mismatch sample to leave
+* the hold running; about 7 ns later it is near 0.36 V. The capacitor goes to
+* vdd, so late follows a supply ramp and the hold is on from power-up.
 Rd    sharp  late   {1meg*rfac}
 Cd    late   vdd    {10f*cfac}
 
@@ -54,8 +53,8 @@ Nhp   hold   hold_b vdd vdd pmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 pse
 Nhn   hold   hold_b vss vss nmos_slvt nfin=1 l=20n asej=7.3e-16 adej=7.3e-16 psej=5.4e-8 pdej=5.4e-8 $ minimum
 
 * force devices
-* 1-fin rvt lost to the stage's 6-fin slvt nfet once vtop passed 0.3 V, and
-* node_n fell to node_p's level while still held.
+* Each must beat the stage's 6-fin slvt device on its node while vtop rises
+* past 0.3 V before the release.
 Nfp   node_p hold   vss vss nmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ 4 fins slvt: wins against the stage up to the release vtop
 Nfn   node_n hold_b vdd vdd pmos_slvt nfin=4 l=20n asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7 $ as Nfp
 
