@@ -52,6 +52,10 @@ SIGN_FROM      = 2           # the strobe whose decision a sign run judges, coun
 STROBE_NODE    = "v(xtop.xcore.xbbpd.clk_bb)"
 SIGN_STEPS     = 100
 
+# Reference cycles at the loop's own zero, found by bisecting sign runs
+ZERO_WIDTH     = 0.001       # bracket left by the bisection, share of 4 f_in
+ZERO_PROBES    = 3           # sign-run offsets tried beyond a preset that moved the wrong way
+
 WHOLE_CASE     = "f0p8_d40"  # the whole loop's case in sign-off; ILCM_WHOLE_CASE names another
 
 # Model on the whole loop's step
@@ -78,6 +82,7 @@ class Case:
     name: str
     f_in: float
     duty: float
+    other_duty: float = 0.5
 
     @property
     def period(self):
@@ -97,7 +102,12 @@ class Case:
         return self.t_step + SETTLE_S + WINDOW_CYCLES * self.period
 
 
-CASES = [Case("f0p8_d40", 0.8e9, 0.40), Case("f1p2_d60", 1.2e9, 0.60)]
+CASES = [Case("f0p8_d40", 0.8e9, 0.40, 0.60), Case("f1p2_d60", 1.2e9, 0.60, 0.40)]
+
+
+def other_input(case):
+    """The case's frequency with its other input duty."""
+    return Case(f"{case.name.split('_')[0]}_d{round(case.other_duty * 100)}", case.f_in, case.other_duty, case.duty)
 
 
 # ----------------------------------------------------------------------------
@@ -327,16 +337,16 @@ def sign_ok(figures, offset):
 # Reference cycles
 # ----------------------------------------------------------------------------
 
-def evaluate_check(case, path, vdd):
+def evaluate_check(case, path, vdd, settle=CHECK_SETTLE):
     """Count, jitter, period and power of a run started in lock.
 
-    The window opens CHECK_SETTLE input cycles after injection starts and holds
+    The window opens settle input cycles after injection starts and holds
     CHECK_CYCLES input cycles, so it spans two strobes and both skip parities.
     """
     wave = measure.read_wrdata(path)
     t = wave["time"]
     enable = injection_edge(wave, vdd, path)
-    start = enable + CHECK_SETTLE * case.period
+    start = enable + settle * case.period
     stop = start + CHECK_CYCLES * case.period
     if t[-1] < stop + case.period / 4:
         raise measure.MeasureError(f"{path}: the run ends at {t[-1] * 1e9:.2f} ns, before its window")
@@ -353,6 +363,57 @@ def evaluate_check(case, path, vdd):
     figures["check_ok"] = int(figures["slips"] == 0 and figures["swaps"] == 0
                               and figures["period_error"] <= PERIOD_TOL)
     return figures
+
+
+def direction(figures):
+    """+1 where a sign run's code rose after its judged strobe, -1 where it fell, 0 where it held."""
+    return int(np.sign(figures["dac_end"] - figures["judged_from"]))
+
+
+def find_zero(known, probe, offset, width, lowest=0, highest=1023, probes=ZERO_PROBES):
+    """(low, high) codes around the sign runs' change of direction, or None where none is found.
+
+    known maps codes to directions already run; probe(code) runs a sign run there and
+    returns its direction. Below the zero the code rises and above it falls. A bracket
+    that the presets leave open is closed with probes offset further out, and the
+    bisection stops at width codes.
+    """
+    known = dict(known)
+
+    def rising():
+        return [code for code, way in known.items() if way > 0]
+
+    def falling():
+        return [code for code, way in known.items() if way < 0]
+
+    held = [code for code, way in known.items() if way == 0]
+    if held:
+        return min(held), min(held)
+    for _ in range(probes):
+        if rising() and falling():
+            break
+        if not rising():
+            code = max(lowest, min(known) - offset)
+        else:
+            code = min(highest, max(known) + offset)
+        if code in known:
+            return None
+        known[code] = probe(code)
+        if known[code] == 0:
+            return code, code
+    if not (rising() and falling()) or max(rising()) > min(falling()):
+        return None
+    low, high = max(rising()), min(falling())
+    while high - low > width:
+        middle = (low + high) // 2
+        way = probe(middle)
+        if way == 0:
+            return middle, middle
+        if way > 0:
+            low = middle
+        else:
+            high = middle
+    return low, high
 
 
 # ----------------------------------------------------------------------------
@@ -411,20 +472,24 @@ def evaluate(case, path, vdd):
     return figures
 
 
-def jitter_figure(results):
-    """dj_pp_ps over every reference cycle and the whole loop's window, or None where no count or period held."""
+def jitter_figure(results, kind=None):
+    """dj_pp_ps over every run started in lock and the whole loop's window, or over the runs of one
+    kind alone; None where a count or period did not hold, or a zero run never reached its zero.
+    """
     values = []
     for figures in results.values():
         for check in figures["checks"]:
+            if kind is not None and check.get("kind", "reference") != kind:
+                continue
             if check["slips"] != 0 or check["period_error"] > PERIOD_TOL:
                 return None
             values.append(check["dj_pp_ps"])
         whole = figures.get("whole")
-        if whole:
+        if whole and kind is None:
             if whole["lock_slips"] != 0 or whole["period_error"] > PERIOD_TOL or whole["jitter_swaps"] != 0:
                 return None
             values.append(whole["dj_pp_ps"])
-    return max(values)
+    return max(values) if values else None
 
 
 # ----------------------------------------------------------------------------
@@ -596,7 +661,11 @@ def model_comparison(params, case, path, vdd, band, dcc, start_error):
 # Main
 # ----------------------------------------------------------------------------
 
-def run_case(corner, case, whole, twins=None):
+def run_case(corner, case, whole, twins=None, extras=True):
+    """Sign runs, reference cycles and, where whole, the whole loop of one case.
+
+    extras adds the reference cycles with the other input duty and the run at the loop's own zero.
+    """
     work = corner.folder / case.name
     target = 4 * case.f_in
     states = {}
@@ -605,6 +674,10 @@ def run_case(corner, case, whole, twins=None):
     search = find_code(case.duty, case.f_in / 1e9, [f'.include "{corner.header}"'],
                        [f'.include "{corner.netlist}"'], work / "dcc", vdd=corner.vdd)
     dcc = search.code
+    other = other_input(case)
+    if extras:
+        dcc_other = find_code(other.duty, other.f_in / 1e9, [f'.include "{corner.header}"'],
+                              [f'.include "{corner.netlist}"'], work / "dcc_other", vdd=corner.vdd).code
     nearest = min((key for key in states if key[0] == band), key=lambda key: abs(key[1] - dac_target))
     bias = core_state(states[nearest])
     params = None
@@ -620,9 +693,9 @@ def run_case(corner, case, whole, twins=None):
           f"{nearest}: " + " ".join(f"{node.split('.')[-1]} {bias[node]:.4f} V" for node in DAC_BIAS_NODES),
           flush=True)
 
-    def logic(name, preset, swap=0):
-        library = build_cosim(work / name, {"PRESET_BAND": band, "PRESET_DAC": preset, "PRESET_DCC": dcc,
-                                            "TRACK_STEP": TRACK_STEP, "ACQ_STEP": TRACK_STEP, "INJ_DELAY": 1,
+    def logic(name, preset, swap=0, code=dcc, acquire=TRACK_STEP):
+        library = build_cosim(work / name, {"PRESET_BAND": band, "PRESET_DAC": preset, "PRESET_DCC": code,
+                                            "TRACK_STEP": TRACK_STEP, "ACQ_STEP": acquire, "INJ_DELAY": 1,
                                             "START_LOCKED": 1, "PRESET_SWAP": swap})
         return logic_include(library, work / name / "logic.inc")
 
@@ -636,42 +709,101 @@ def run_case(corner, case, whole, twins=None):
     # sign runs either side of the code for 4 f_in
     offset = int(round(SIGN_OFFSET / gain))
     presets = {"slow": int(np.clip(dac_target - offset, 0, 1023)), "fast": int(np.clip(dac_target + offset, 0, 1023))}
-    libraries = {side: logic(f"logic_{side}", code) for side, code in presets.items()}
     stop = RELEASE_S + (SIGN_CYCLES + 0.5) * case.period
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        paths = {side: pool.submit(run, f"sign_{side}",
-                                   lambda shunt, side=side: loop_deck(corner, case, libraries[side], band, shunt, bias,
-                                                                      stop=stop, data=f"sign_{side}.txt",
-                                                                      steps=SIGN_STEPS))
-                 for side in presets}
-        signs = {side: evaluate_sign(case, future.result(), corner.vdd) for side, future in paths.items()}
+    period = case.period / 4
+    codes = (presets["slow"], presets["fast"])
+
+    def sign_runs(suffix, signed, code):
+        libraries = {side: logic(f"logic_{side}{suffix}", preset, code=code) for side, preset in presets.items()}
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            paths = {side: pool.submit(run, f"sign_{side}{suffix}",
+                                       lambda shunt, side=side: loop_deck(corner, signed, libraries[side], band, shunt,
+                                                                          bias, stop=stop,
+                                                                          data=f"sign_{side}{suffix}.txt",
+                                                                          steps=SIGN_STEPS))
+                     for side in presets}
+            signs = {side: evaluate_sign(signed, future.result(), corner.vdd) for side, future in paths.items()}
+        print(f"# {case.name} sign runs with {signed.duty:.0%} input: " + " ".join(
+            f"{side} {sign['preset']}->{sign['judged_from']}->{sign['dac_end']} slips {sign['slips']}"
+            for side, sign in signs.items()) + f"; lock point {signs['slow']['polarity']}", flush=True)
+        return signs
+
+    def start_at(signs, dac):
+        """Input delay that starts the ring at its settled phase at code dac, between the sign runs."""
+        free = phase_at(codes, (signs["slow"]["free"], signs["fast"]["free"]), dac, period)
+        settled = phase_at(codes, (signs["slow"]["settled"], same_lock_point(signs, period)), dac, period)
+        return free, settled
 
     # The later runs start at the code for 4 f_in, which the injection bench puts 0.06 to
     # 0.11% from the zero-correction point at tt, ss and ff; the detector's own zero needs
     # the replica detector's copies. Phases at that code lie midway between the sign runs.
+    signs = sign_runs("", case, dcc)
     dac = dac_target
-    period = case.period / 4
-    codes = (presets["slow"], presets["fast"])
-    free = phase_at(codes, (signs["slow"]["free"], signs["fast"]["free"]), dac, period)
-    settled = phase_at(codes, (signs["slow"]["settled"], same_lock_point(signs, period)), dac, period)
+    free, settled = start_at(signs, dac)
     swap = signs["slow"]["polarity"]
     figures = {"band": band, "dac": dac, "dcc": dcc,
                "sign_ok": min(sign_ok(signs["fast"], +SIGN_OFFSET), sign_ok(signs["slow"], -SIGN_OFFSET))}
-    print(f"# {case.name} sign runs: " + " ".join(
-        f"{side} {sign['preset']}->{sign['judged_from']}->{sign['dac_end']} slips {sign['slips']}"
-        for side, sign in signs.items()) +
-        f"; lock point {swap}", flush=True)
 
     # reference cycles at that code, and the whole loop half a period from its settled phase
     library = logic("logic", dac, swap)
     check_delay = input_delay(free, settled, period)
+    check_stop = RELEASE_S + (CHECK_SETTLE + CHECK_CYCLES + 0.5) * case.period
     runs = {}
+    if extras:
+        # The loop's zero: sign runs bisected to where their decisions change direction,
+        # then reference cycles started there with tracking on, as the loop holds it.
+        directions = {sign["preset"]: direction(sign) for sign in signs.values()}
+        probed = dict(signs)
+
+        def probe(code):
+            name = f"zero_{code}"
+            library = logic(f"logic_{name}", code)
+            path = run(f"sign_{name}", lambda shunt: loop_deck(corner, case, library, band, shunt, bias, stop=stop,
+                                                               data=f"sign_{name}.txt", steps=SIGN_STEPS))
+            probed[name] = evaluate_sign(case, path, corner.vdd)
+            print(f"# {case.name} zero search at {code}: {probed[name]['judged_from']}->{probed[name]['dac_end']} "
+                  f"slips {probed[name]['slips']}", flush=True)
+            return direction(probed[name])
+
+        # the other duty's sign runs go on beside the bisection
+        with ThreadPoolExecutor(max_workers=1) as beside:
+            duty_future = beside.submit(sign_runs, "_duty", other, dcc_other)
+            bracket = find_zero(directions, probe, offset, max(1, int(round(ZERO_WIDTH / gain))))
+            duty_signs = duty_future.result()
+        figures["zero_found"] = int(bracket is not None)
+        if bracket is not None:
+            zero_dac = int(round(sum(bracket) / 2))
+            # phases from the two sign runs nearest the zero
+            runs_by_code = sorted(probed.values(), key=lambda sign: abs(sign["preset"] - zero_dac))[:2]
+            near = {"slow": min(runs_by_code, key=lambda sign: sign["preset"]),
+                    "fast": max(runs_by_code, key=lambda sign: sign["preset"])}
+            near_codes = (near["slow"]["preset"], near["fast"]["preset"])
+            base = signs["slow"]["polarity"]
+            lifted = [sign["settled"] if sign["polarity"] == base else (sign["settled"] + period / 2) % period
+                      for sign in near.values()]
+            zero_free = (phase_at(near_codes, (near["slow"]["free"], near["fast"]["free"]), zero_dac, period)
+                         if near_codes[0] != near_codes[1] else near["slow"]["free"])
+            zero_settled = (phase_at(near_codes, tuple(lifted), zero_dac, period)
+                            if near_codes[0] != near_codes[1] else lifted[0])
+            zero_delay = input_delay(zero_free, zero_settled, period)
+            zero_library = logic("logic_zero", zero_dac, swap)
+            runs["zero"] = lambda shunt: loop_deck(corner, case, zero_library, band, shunt, bias, zero_delay,
+                                                   check_stop, "zero.txt", CHECK_STEPS)
+        else:
+            print(f"# {case.name} zero search: no change of direction within {ZERO_PROBES} offsets of "
+                  f"{SIGN_OFFSET:.1%} beyond the presets", flush=True)
+
+        # the corrector moves the injection instants with its code, so the other duty
+        # takes its phases from sign runs of its own
+        duty_delay = input_delay(*start_at(duty_signs, dac), period)
+        duty_library = logic("logic_duty", dac, duty_signs["slow"]["polarity"], code=dcc_other)
+        runs["check_duty"] = lambda shunt: loop_deck(corner, other, duty_library, band, shunt, bias, duty_delay,
+                                                     check_stop, "check_duty.txt", CHECK_STEPS)
     if whole:
         whole_delay = input_delay(free, settled, period, START_AIM)
         runs[case.name] = lambda shunt: loop_deck(corner, case, library, band, shunt, bias, whole_delay)
     runs["check"] = lambda shunt: loop_deck(corner, case, library, band, shunt, bias, check_delay,
-                                            RELEASE_S + (CHECK_SETTLE + CHECK_CYCLES + 0.5) * case.period,
-                                            "check.txt", CHECK_STEPS)
+                                            check_stop, "check.txt", CHECK_STEPS)
     # Twins run the reference-cycle deck as altered by a tool, such as the power split's
     # deck with a supply for each block, and write their own data files.
     for name, alter in (twins or {}).items():
@@ -682,9 +814,21 @@ def run_case(corner, case, whole, twins=None):
             future.result()
     check = evaluate_check(case, work / "check.txt", corner.vdd)
     figures["checks"] = [check]
+    keys = ("slips", "swaps", "period_error", "dj_name", "dj_pp_ps", "dac_start", "dac_end", "power_mw", "check_ok")
     print(f"# {case.name} reference cycles: input delayed {check_delay * 1e12:.1f} ps, " +
-          " ".join(f"{key} {check[key]}" for key in ("slips", "swaps", "period_error", "dj_name", "dj_pp_ps",
-                                                     "dac_start", "dac_end", "power_mw", "check_ok")), flush=True)
+          " ".join(f"{key} {check[key]}" for key in keys), flush=True)
+    if extras:
+        duty_check = dict(evaluate_check(other, work / "check_duty.txt", corner.vdd), kind="duty")
+        print(f"# {case.name} reference cycles with {other.duty:.0%} input (dcc {dcc_other}): " +
+              " ".join(f"{key} {duty_check[key]}" for key in keys), flush=True)
+        figures["checks"].append(duty_check)
+        if "zero" in runs:
+            zero = dict(evaluate_check(case, work / "zero.txt", corner.vdd), kind="zero", zero_code=zero_dac)
+            zero["zero_pct"] = (zero_dac - dac_target) * gain * 100
+            print(f"# {case.name} reference cycles at the loop's zero, code {zero_dac} (bracket {bracket[0]} to "
+                  f"{bracket[1]}), {zero['zero_pct']:+.3f}% of 4 f_in from the tuning deck's code: " +
+                  " ".join(f"{key} {zero[key]}" for key in keys), flush=True)
+            figures["checks"].append(zero)
     if whole:
         figures["whole"] = evaluate(case, work / f"{case.name}.txt", corner.vdd)
         print(f"# {case.name} whole loop: input delayed {whole_delay * 1e12:.1f} ps, " +
@@ -741,6 +885,17 @@ def main():
               f"of the input period by more than {PERIOD_TOL:.0e}")
     else:
         print(f"dj_pp_ps = {jitter:.3f}")
+    for kind, name, runs in (("zero", "dj_zero_pp_ps", "the reference cycles at the loop's zero"),
+                             ("duty", "dj_duty_pp_ps", "the reference cycles with the other input duty")):
+        part = jitter_figure(results, kind)
+        if kind == "zero" and not all(r.get("zero_found") for r in results.values()):
+            part = None
+        if part is None:
+            print(f"# {name} not printed: {runs} are missing, lost count or missed the mean period by more "
+                  f"than {PERIOD_TOL:.0e}")
+        else:
+            print(f"# {name}: {runs}, the worst case")
+            print(f"{name} = {part:.3f}")
     wholes = [r["whole"] for r in results.values() if "whole" in r]
     if wholes:
         print(f"locked = {int(all(w['locked'] for w in wholes) and checks_ok and signs_ok)}")

@@ -294,6 +294,70 @@ def test_check_run_too_short_fails(case, tmp_path):
         loop.evaluate_check(case, tmp_path / "check.txt", VDD)
 
 
+def zero_probe(zero, runs):
+    """A probe whose sign runs rise below zero and fall above it, recording every code run."""
+    def probe(code):
+        runs.append(code)
+        return int(np.sign(zero - code))
+    return probe
+
+
+def test_zero_between_the_presets_is_bisected():
+    runs = []
+    low, high = loop.find_zero({745: +1, 831: -1}, zero_probe(790.5, runs), 43, 8)
+    assert low < 790.5 < high and high - low <= 8
+    assert len(runs) == 4
+
+
+def test_zero_below_both_presets_is_probed_then_bisected():
+    # at ss both presets fall: one probe a preset offset further down closes the bracket
+    runs = []
+    low, high = loop.find_zero({745: -1, 831: -1}, zero_probe(717.5, runs), 43, 8)
+    assert runs[0] == 702
+    assert low < 717.5 < high and high - low <= 8
+
+
+def test_zero_beyond_every_probe_is_not_found():
+    runs = []
+    assert loop.find_zero({745: -1, 831: -1}, zero_probe(500.5, runs), 43, 8) is None
+    assert runs == [702, 659, 616]
+
+
+def test_presets_the_wrong_way_round_give_no_zero():
+    runs = []
+    assert loop.find_zero({745: -1, 831: +1}, zero_probe(790.5, runs), 43, 8) is None
+    assert runs == []
+
+
+def test_a_sign_run_that_holds_is_the_zero():
+    # bisection lands on code 788 exactly, where the run holds
+    assert loop.find_zero({745: +1, 831: -1}, zero_probe(788, []), 43, 8) == (788, 788)
+    assert loop.find_zero({745: 0, 831: -1}, zero_probe(745, []), 43, 8) == (745, 745)
+
+
+def test_direction_of_a_sign_run():
+    assert loop.direction({"judged_from": 745, "dac_end": 743}) == -1
+    assert loop.direction({"judged_from": 745, "dac_end": 746}) == +1
+    assert loop.direction({"judged_from": 745, "dac_end": 745}) == 0
+
+
+def test_jitter_figure_of_one_kind():
+    reference = {"slips": 0, "period_error": 1e-6, "dj_pp_ps": 1.2}
+    duty = {"slips": 0, "period_error": 1e-6, "dj_pp_ps": 2.0, "kind": "duty"}
+    zero = {"slips": 0, "period_error": 1e-6, "dj_pp_ps": 6.3, "kind": "zero"}
+    whole = {"lock_slips": 0, "period_error": 1e-6, "jitter_swaps": 0, "dj_pp_ps": 1.9}
+    results = {"a": {"checks": [reference, duty, zero], "whole": whole}}
+    assert loop.jitter_figure(results) == 6.3
+    assert loop.jitter_figure(results, "duty") == 2.0
+    assert loop.jitter_figure(results, "zero") == 6.3
+    assert loop.jitter_figure({"a": {"checks": [reference], "whole": whole}}, "zero") is None
+
+
+def test_other_input_swaps_the_duty():
+    other = loop.other_input(loop.CASES[1])
+    assert (other.name, other.f_in, other.duty) == ("f1p2_d40", 1.2e9, 0.4)
+
+
 def test_jitter_figure_is_the_largest_of_every_run():
     good = {"slips": 0, "period_error": 1e-6, "dj_pp_ps": 1.2}
     worse = {"slips": 0, "period_error": 1e-6, "dj_pp_ps": 2.5}

@@ -264,7 +264,7 @@ def main():
     try:
         # the deck is split inside the run, so ngspice reads the renamed copy
         supplies = [supply for supply, *_ in BLOCKS]
-        figures = loop.run_case(corner, case, False, twins={TWIN: partial(twin_deck, work)})
+        figures = loop.run_case(corner, case, False, twins={TWIN: partial(twin_deck, work)}, extras=False)
         check = figures["checks"][0]
         path = work / f"{TWIN}.txt"
         split_check = loop.evaluate_check(case, path, corner.vdd)
