@@ -7,7 +7,7 @@ CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
 RUNS    := build/runs
 
-.PHONY: all deps test check loop ring start start-slow injection model model-params outputs carry kick strobe crossings loop-whole loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch rj phase-noise duty-trim wires-group wires-plot flow flow-fault flow-plot corrector corrector-seeds
+.PHONY: all deps test check loop ring start start-slow injection model model-params outputs carry kick strobe crossings loop-whole loop-zero loop-wires2x signoff pending clean injection-sweep outputs-wires2x outputs-split dac-mismatch rj phase-noise duty-trim wires-group wires-plot flow flow-fault flow-plot corrector corrector-seeds
 
 all: test
 
@@ -107,6 +107,10 @@ corrector-seeds: deps
 # Each block's shortest bench at the four crossings, into $(RUNS)/crossings_RUN_NAME
 crossings: deps
 	$(PYTHON) tools/crossings.py $(if $(RUN_NAME),--name $(RUN_NAME))
+
+# Loop bench with the search for the loop's zero, which sign-off runs at ss only
+loop-zero: deps
+	$(PYTHON) tools/run_bench.py benches/loop.py --corner $(CORNER) --zero-search --out $(RUNS)/loop_zero_$(CORNER)
 
 # Loop bench with the 1.2 GHz case's whole transistor loop in place of the 0.8 GHz one
 loop-whole: deps

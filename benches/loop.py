@@ -56,6 +56,10 @@ SIGN_STEPS     = 100
 ZERO_WIDTH     = 0.001       # bracket left by the bisection, share of 4 f_in
 ZERO_PROBES    = 3           # sign-run offsets tried beyond a preset that moved the wrong way
 
+# Sign-off searches the loop's zero at ss, where the sign runs put it beyond 0.5% of 4 f_in;
+# at tt and ff they bracket it within 0.5%, and make loop-zero runs the search there.
+ZERO_CORNERS   = ("ss",)
+
 WHOLE_CASE     = "f0p8_d40"  # the whole loop's case in sign-off; ILCM_WHOLE_CASE names another
 
 # Model on the whole loop's step
@@ -661,10 +665,11 @@ def model_comparison(params, case, path, vdd, band, dcc, start_error):
 # Main
 # ----------------------------------------------------------------------------
 
-def run_case(corner, case, whole, twins=None, extras=True):
+def run_case(corner, case, whole, twins=None, extras=True, zero_search=False):
     """Sign runs, reference cycles and, where whole, the whole loop of one case.
 
-    extras adds the reference cycles with the other input duty and the run at the loop's own zero.
+    extras adds the reference cycles with the other input duty, and zero_search the
+    reference cycles at the loop's own zero.
     """
     work = corner.folder / case.name
     target = 4 * case.f_in
@@ -750,25 +755,28 @@ def run_case(corner, case, whole, twins=None, extras=True):
     check_stop = RELEASE_S + (CHECK_SETTLE + CHECK_CYCLES + 0.5) * case.period
     runs = {}
     if extras:
-        # The loop's zero: sign runs bisected to where their decisions change direction,
-        # then reference cycles started there with tracking on, as the loop holds it.
-        directions = {sign["preset"]: direction(sign) for sign in signs.values()}
-        probed = dict(signs)
-
-        def probe(code):
-            name = f"zero_{code}"
-            library = logic(f"logic_{name}", code)
-            path = run(f"sign_{name}", lambda shunt: loop_deck(corner, case, library, band, shunt, bias, stop=stop,
-                                                               data=f"sign_{name}.txt", steps=SIGN_STEPS))
-            probed[name] = evaluate_sign(case, path, corner.vdd)
-            print(f"# {case.name} zero search at {code}: {probed[name]['judged_from']}->{probed[name]['dac_end']} "
-                  f"slips {probed[name]['slips']}", flush=True)
-            return direction(probed[name])
-
-        # the other duty's sign runs go on beside the bisection
+        # the other duty's sign runs go on beside the zero search
         with ThreadPoolExecutor(max_workers=1) as beside:
             duty_future = beside.submit(sign_runs, "_duty", other, dcc_other)
-            bracket = find_zero(directions, probe, offset, max(1, int(round(ZERO_WIDTH / gain))))
+            bracket = None
+            if zero_search:
+                # The loop's zero: sign runs bisected to where their decisions change direction,
+                # then reference cycles started there with tracking on, as the loop holds it.
+                directions = {sign["preset"]: direction(sign) for sign in signs.values()}
+                probed = dict(signs)
+
+                def probe(code):
+                    name = f"zero_{code}"
+                    library = logic(f"logic_{name}", code)
+                    path = run(f"sign_{name}", lambda shunt: loop_deck(corner, case, library, band, shunt, bias,
+                                                                       stop=stop, data=f"sign_{name}.txt",
+                                                                       steps=SIGN_STEPS))
+                    sign = probed[name] = evaluate_sign(case, path, corner.vdd)
+                    print(f"# {case.name} zero search at {code}: {sign['judged_from']}->{sign['dac_end']} "
+                          f"slips {sign['slips']}", flush=True)
+                    return direction(sign)
+
+                bracket = find_zero(directions, probe, offset, max(1, int(round(ZERO_WIDTH / gain))))
             duty_signs = duty_future.result()
         figures["zero_found"] = int(bracket is not None)
         if bracket is not None:
@@ -789,7 +797,7 @@ def run_case(corner, case, whole, twins=None, extras=True):
             zero_library = logic("logic_zero", zero_dac, swap)
             runs["zero"] = lambda shunt: loop_deck(corner, case, zero_library, band, shunt, bias, zero_delay,
                                                    check_stop, "zero.txt", CHECK_STEPS)
-        else:
+        elif zero_search:
             print(f"# {case.name} zero search: no change of direction within {ZERO_PROBES} offsets of "
                   f"{SIGN_OFFSET:.1%} beyond the presets", flush=True)
 
@@ -844,6 +852,8 @@ def run_case(corner, case, whole, twins=None, extras=True):
 def main():
     parser = argparse.ArgumentParser(description="Closed transistor loop at the corner that signoff lays")
     parser.add_argument("cases", nargs="*", help="case names (all when none)")
+    parser.add_argument("--zero-search", action="store_true",
+                        help="search the loop's zero at a corner where sign-off does not")
     parser.add_argument("--doubled-wires", action="store_true",
                         help="measure at a wire factor other than 1 instead of printing the note")
     options = parser.parse_args()
@@ -855,12 +865,14 @@ def main():
         return
     chosen = [case for case in CASES if not options.cases or case.name in options.cases]
     whole_case = os.environ.get("ILCM_WHOLE_CASE", WHOLE_CASE)
+    search = options.zero_search or corner.name in ZERO_CORNERS
     start_wall = time.time()
     results = {}
 
     try:
         with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
-            futures = {case.name: pool.submit(run_case, corner, case, case.name == whole_case) for case in chosen}
+            futures = {case.name: pool.submit(run_case, corner, case, case.name == whole_case,
+                                              zero_search=search) for case in chosen}
             done, _ = wait(futures.values(), return_when=FIRST_EXCEPTION)
             failed = [future for future in done if future.exception() is not None]
             if failed:
@@ -888,6 +900,10 @@ def main():
     for kind, name, runs in (("zero", "dj_zero_pp_ps", "the reference cycles at the loop's zero"),
                              ("duty", "dj_duty_pp_ps", "the reference cycles with the other input duty")):
         part = jitter_figure(results, kind)
+        if kind == "zero" and not search:
+            print(f"# {name} not printed: sign-off searches the loop's zero at {', '.join(ZERO_CORNERS)} only "
+                  f"(make loop-zero CORNER={corner.name})")
+            continue
         if kind == "zero" and not all(r.get("zero_found") for r in results.values()):
             part = None
         if part is None:

@@ -549,23 +549,27 @@ The rows in the tables below are not met or not built. Each stands in
 
 The first table gives the specification's rows and goals.
 
-=================================== =====================================================================
-Row                                 Reason
-=================================== =====================================================================
-``ilcm:spec:lock_every_corner``     at ss both sign runs preset 0.5% slow of 4 f_in fall, because the
-                                    strobe detector's zero lies 0.5% or more slow there
-``ilcm:spec:model_agreement``       the 100 ps step lands the transistor ring within 0.2 to 3.7 ps of its
-                                    unstable point, where the model's ring returns to its old lock point
-                                    at tt and ss while the transistor ring moves to the adjacent one
-``ilcm:spec:quadrature``            seed 3 at every corner, the injected cycle at ss and the ring
-                                    stages' own mismatch
-``ilcm:spec:duty``                  3.297% at tt and 5.593% at ss, both at seed 3, and the injected
-                                    cycle at ss
-``ilcm:spec:drift``                 0.6138% at ss, where tracking holds the strobe detector's zero
-``ilcm:goals:corrector.dj_left_ps`` the corrector's residual leaves up to 2.611 ps (upper bound) against
-                                    its 0.7 ps budget, mostly from the detector's offset ahead of the
-                                    chopper
-=================================== =====================================================================
+=============================================== =====================================================================
+Row                                             Reason
+=============================================== =====================================================================
+``ilcm:spec:lock_every_corner``                 at ss both sign runs preset 0.5% slow of 4 f_in fall, because the
+                                                strobe detector's zero lies 0.5% or more slow there
+``ilcm:spec:deterministic_jitter``              at ss the loop holds the ring at the strobe detector's zero, about
+                                                1% slow of 4 f_in, where its reference cycles read 10.357 ps
+``ilcm:spec:deterministic_jitter_loop_zero``    the same reference cycles at the loop's zero, at ss
+``ilcm:spec:deterministic_jitter_other_duty``   1.2 GHz with 40% input reads 3.361 ps at ss at the code for 4 f_in
+``ilcm:spec:model_agreement``                   the 100 ps step lands the transistor ring within 0.2 to 3.7 ps of its
+                                                unstable point, where the model's ring returns to its old lock point
+                                                at tt and ss while the transistor ring moves to the adjacent one
+``ilcm:spec:quadrature``                        seed 3 at every corner, the injected cycle at ss and the ring
+                                                stages' own mismatch
+``ilcm:spec:duty``                              3.297% at tt and 5.593% at ss, both at seed 3, and the injected
+                                                cycle at ss
+``ilcm:spec:drift``                             0.6138% at ss, where tracking holds the strobe detector's zero
+``ilcm:goals:corrector.dj_left_ps``             the corrector's residual leaves up to 2.611 ps (upper bound) against
+                                                its 0.7 ps budget, mostly from the detector's offset ahead of the
+                                                chopper
+=============================================== =====================================================================
 
 The second table gives the project's own open items.
 

@@ -676,3 +676,9 @@ The table lists the findings on the landed design after its datasheet.
      - high
      - The chop-1 decision is read two edges after chop is set.
      - Logic bench cases ``duty_step_up`` and ``duty_step_down``.
+   * - R41
+     - Jitter was judged at the code for 4 f_in, which the loop leaves at ss, and never
+       at 1.2 GHz 40% or 0.8 GHz 60%.
+     - high
+     - Reference cycles at the loop's zero and with the other duty.
+     - Loop bench, rows ``deterministic_jitter_loop_zero``, ``deterministic_jitter_other_duty``.
