@@ -108,7 +108,7 @@ corrector-seeds: deps
 crossings: deps
 	$(PYTHON) tools/crossings.py $(if $(RUN_NAME),--name $(RUN_NAME))
 
-# Loop bench with the search for the loop's zero, which sign-off runs at ss only
+# Loop bench with reference cycles at the code where bisected sign runs change direction
 loop-zero: deps
 	$(PYTHON) tools/run_bench.py benches/loop.py --corner $(CORNER) --zero-search --out $(RUNS)/loop_zero_$(CORNER)
 

@@ -56,9 +56,11 @@ SIGN_STEPS     = 100
 ZERO_WIDTH     = 0.001       # bracket left by the bisection, share of 4 f_in
 ZERO_PROBES    = 3           # sign-run offsets tried beyond a preset that moved the wrong way
 
-# Sign-off searches the loop's zero at ss, where the sign runs put it beyond 0.5% of 4 f_in;
-# at tt and ff they bracket it within 0.5%, and make loop-zero runs the search there.
-ZERO_CORNERS   = ("ss",)
+# Sign-off runs no zero search. It adds four or five sign runs and one run of reference
+# cycles to each case, which put CI past its time, and the bisected sign runs are judged
+# while the ring still pulls in, so their code is not shown to be where tracking holds
+# the ring. make loop-zero runs the search.
+ZERO_CORNERS   = ()
 
 WHOLE_CASE     = "f0p8_d40"  # the whole loop's case in sign-off; ILCM_WHOLE_CASE names another
 
@@ -901,8 +903,9 @@ def main():
                              ("duty", "dj_duty_pp_ps", "the reference cycles with the other input duty")):
         part = jitter_figure(results, kind)
         if kind == "zero" and not search:
-            print(f"# {name} not printed: sign-off searches the loop's zero at {', '.join(ZERO_CORNERS)} only "
-                  f"(make loop-zero CORNER={corner.name})")
+            print(f"# {name} not printed: the bench has no read of the code where tracking holds the ring; "
+                  f"make loop-zero CORNER={corner.name} runs reference cycles at the code where bisected sign "
+                  "runs change direction")
             continue
         if kind == "zero" and not all(r.get("zero_found") for r in results.values()):
             part = None

@@ -301,11 +301,14 @@ after it.
 6.3 Closed loop
 ---------------
 
-The loop bench tunes the ring at its corner, finds the corrector code, and runs two sign
-runs and ten reference cycles of both cases (0.8 GHz with 40% duty, 1.2 GHz with 60%
-duty) and the whole transistor loop of the 0.8 GHz case through a 100 ps input step,
-with the logic in co-simulation. The table gives its figures from the clean-clone CI
-run.
+The loop bench tunes the ring at its corner and finds the corrector code for each input
+duty. For each input frequency it runs two sign runs 0.5% either side of the code for
+4 f_in and ten reference cycles started at that code with each input duty (0.8 GHz with
+40% and 60%, 1.2 GHz with 60% and 40%), and the whole transistor loop of the 0.8 GHz
+case runs through a 100 ps input step, with the logic in co-simulation. Each input duty
+takes its start phase from sign runs of its own, because the corrector moves the
+injection instants with its code. The deterministic-jitter row takes the worst of every
+run. The table gives the bench's figures from the clean-clone CI run.
 
 ======================================================= =========== =========== =========== =========== =========== =========== =========
 Figure                                                  tt 0.8 GHz  tt 1.2 GHz  ss 0.8 GHz  ss 1.2 GHz  ff 0.8 GHz  ff 1.2 GHz  Limit
@@ -317,10 +320,19 @@ Whole loop: interval error before the step (ps)         2.01                    
 Analog power over the reference cycles (mW)             0.61        0.67        0.46        0.53        0.83        0.89        8 at tt
 ======================================================= =========== =========== =========== =========== =========== =========== =========
 
-The 1.2 GHz reference cycles at ss read 2.993 ps, 0.007 ps inside the limit. At ss the
-whole loop holds lock and every reference cycle passes, but both sign runs preset 0.5%
-slow of 4 f_in fall where they must rise, because the present strobe detector's zero
-lies at or beyond 0.5% slow of 4 f_in there, so locked reads 0.
+Deterministic jitter fails at ss. The 1.2 GHz reference cycles with 40% input read
+3.361 ps there at the code for 4 f_in, and the closed loop does not hold that code at
+ss. Tracking holds the ring at the present strobe detector's zero, which lies 0.5% or
+more slow of 4 f_in at ss, since both sign runs preset 0.5% slow fall there where they
+must rise, so locked reads 0. Runs started at the zero that the loop acquired read 6.09
+to 6.32 ps at ss. The bench has no established read of the code where tracking holds
+the ring, so the row ``deterministic_jitter_loop_zero`` prints no figure and stands in
+``signoff/pending``. ``make loop-zero`` bisects sign runs for the code where their
+decisions change direction, -0.284% of 4 f_in at tt, -0.974% at ss and -0.282% at ff,
+and the 1.2 GHz reference cycles there read 3.430, 10.357 and 2.631 ps (clean-clone CI
+of the revision that ran it at every corner). The sign runs are judged while the ring
+still pulls in, so that code is not shown to be where the loop holds the ring, but if
+it is, deterministic jitter also fails at tt.
 
 .. image:: plots/lock_transient_tt.png
    :width: 70%
@@ -554,9 +566,9 @@ Row                                             Reason
 =============================================== =====================================================================
 ``ilcm:spec:lock_every_corner``                 at ss both sign runs preset 0.5% slow of 4 f_in fall, because the
                                                 strobe detector's zero lies 0.5% or more slow there
-``ilcm:spec:deterministic_jitter``              at ss the loop holds the ring at the strobe detector's zero, about
-                                                1% slow of 4 f_in, where its reference cycles read 10.357 ps
-``ilcm:spec:deterministic_jitter_loop_zero``    the same reference cycles at the loop's zero, at ss
+``ilcm:spec:deterministic_jitter``              3.361 ps at ss with 1.2 GHz and 40% input, and the loop holds the
+                                                ring at the strobe detector's zero, 0.5% or more slow of 4 f_in
+``ilcm:spec:deterministic_jitter_loop_zero``    the bench has no established read of where tracking holds the ring
 ``ilcm:spec:deterministic_jitter_other_duty``   1.2 GHz with 40% input reads 3.361 ps at ss at the code for 4 f_in
 ``ilcm:spec:model_agreement``                   the 100 ps step lands the transistor ring within 0.2 to 3.7 ps of its
                                                 unstable point, where the model's ring returns to its old lock point

@@ -680,5 +680,5 @@ The table lists the findings on the landed design after its datasheet.
      - Jitter was judged at the code for 4 f_in, which the loop leaves at ss, and never
        at 1.2 GHz 40% or 0.8 GHz 60%.
      - high
-     - Reference cycles at the loop's zero and with the other duty.
-     - Loop bench, rows ``deterministic_jitter_loop_zero``, ``deterministic_jitter_other_duty``.
+     - Reference cycles with the other duty; the loop's hold point is not read yet.
+     - Loop bench, rows ``deterministic_jitter_other_duty``, ``deterministic_jitter_loop_zero``.

@@ -1084,20 +1084,24 @@ Jitter judged at a code that the loop does not hold
    tuning deck's code for 4 f_in, and read 2.993 ps at ss, 0.007 ps inside the limit.
    The closed loop does not hold that code at ss. Tracking holds the ring at the strobe
    detector's zero, which the sign runs had already put 0.5% or more slow of 4 f_in
-   there, and the bench never ran its reference cycles at that zero, nor 1.2 GHz with
-   40% input or 0.8 GHz with 60%. The loop bench now bisects sign runs for the code
-   where their decisions change direction and runs reference cycles started there with
-   tracking on, and it runs each input frequency with its other input duty. A first
-   zero run, with tracking started at the sign run's preset 0.5% slow and a first step
-   of 8 codes, had not settled within its 15 strobes (it fell past the zero and then
-   climbed 4 codes a decision to some 20 codes beyond it, since the injected ring's phase
-   answers a code change two to three decisions late), so the bisection replaced it. The first run with 40% input at
-   1.2 GHz started on the 60% case's phases and fell to the other lock point, because
-   the corrector moves the injection instants with its code, so each duty now takes its
-   phases from sign runs of its own. Hand run at ss of the 1.2 GHz case (schematic): the
-   loop's zero lies at code 704, -0.974% of 4 f_in, and the reference cycles there read
-   10.357 ps; 40% input at the code for 4 f_in reads 3.361 ps. Not mended, since the
-   cause is the detector's zero (section 1.9).
+   there, and the bench never ran 1.2 GHz with 40% input or 0.8 GHz with 60%. The loop
+   bench now runs each input frequency with its other input duty, and at ss 1.2 GHz
+   with 40% input reads 3.361 ps at the code for 4 f_in (clean-clone CI, schematic).
+   The first such run started on the 60% case's phases and fell to the other lock
+   point, because the corrector moves the injection instants with its code, so each
+   duty takes its phases from sign runs of its own.
+
+   Two ways of finding the code where tracking holds the ring were tried, and neither
+   is in sign-off. A tracking run from the sign run's preset 0.5% slow, with a first
+   step of 8 codes, had not settled within its 15 strobes at ss: it fell past the zero
+   and then climbed 4 codes a decision for some 20 codes, since the injected ring's
+   phase answers a code change two to three decisions late (hand run). Bisected sign
+   runs (``make loop-zero``) change direction at -0.284% of 4 f_in at tt, -0.974% at ss
+   and -0.282% at ff, where reference cycles with tracking on read 3.430, 10.357 and
+   2.631 ps at 1.2 GHz (clean-clone CI of the revision that ran the search at every
+   corner). Each sign run is judged while the ring still pulls in from its start phase,
+   so that code is not shown to be the loop's hold point, and the search at every
+   corner kept the loop benches running past 85 minutes of that CI run. Not mended.
 
 1.6 Logic and co-simulation
 ===========================
@@ -1570,10 +1574,10 @@ Lock at every corner and deterministic jitter at ss
    Best figures: locked and 1.788 ps at tt; 3.512 ps at ss; 1.733 ps at ff (hand run).
    On the ring with its start-up hold the reference cycles at the code for 4 f_in read
    2.013, 2.993 and 1.663 ps (clean-clone CI), but the loop does not hold that code at
-   ss. Reference cycles at the loop's own zero read 10.357 ps at ss, at -0.974% of 4 f_in
-   (section 1.5, "Jitter judged at a code that the loop does not hold"), so deterministic
-   jitter is missed at ss, as lock is. The best figure where the loop holds the ring at
-   ss is the 6.09 ps of the acquired zero.
+   ss, and 1.2 GHz with 40% input reads 3.361 ps there (section 1.5, "Jitter judged at
+   a code that the loop does not hold"), so deterministic jitter is missed at ss, as
+   lock is. The best figure where the loop holds the ring at ss is the 6.09 ps of the
+   acquired zero.
    The next step is the comparator's coupling of the two copies through its tails
    (section 1.8), then the landing of the replica detector with the six-stage DAC.
 

@@ -103,7 +103,7 @@ before it starts. The design runs outside CI lay the corner as signoff does, in
 | `make outputs-split CORNER=tt SPLIT=out4p8:6` | Seeds rerun with mismatch in the ring alone and in the outputs alone |
 | `make outputs-wires2x` | The outputs bench at ss with doubled wires |
 | `make loop-whole CORNER=ss` | The loop bench with the 1.2 GHz case's whole loop in place of the 0.8 GHz one |
-| `make loop-zero CORNER=tt` | The loop bench with the search for the loop's own zero and its reference cycles there, which sign-off runs at ss only |
+| `make loop-zero CORNER=tt` | The loop bench with reference cycles at the code where bisected sign runs change direction (judged while the ring pulls in, so not where tracking holds it) |
 | `make loop-wires2x` | The loop bench at ss with doubled wires |
 | `make wires-group GROUP=ring BENCH=ring` | One bench with the wire loads of one group doubled (ring, injection, detector, outputs or all), at ss unless CORNER is given |
 | `make wires-plot` | Ring bench at ss with single and doubled wires, and their tuning curves in `doc/plots/ring_tuning_wires_ss.png` |
