@@ -200,8 +200,9 @@ mismatch             15 mV sigma per minimum device              20 named seeds
 Every row of the specification is given in the table with its limit, its figure at
 each corner, the worst margin (positive where the row is met) and the run that made
 it. The figures come from the clean-clone run of ``.ci/run`` on the ring with its
-start-up hold (revision ef899e8, whose circuits, benches and logic this revision
-keeps). Ring,
+start-up hold (revision ef899e8, whose circuits and logic this revision keeps), and
+the two deterministic-jitter rows from the clean-clone run on acb31a0, read without the
+runs of its search for the loop's zero, which sign-off no longer runs. Ring,
 injection, outputs, loop and corrector figures are schematic (hand-written SPICE on the
 kit's BSIM-CMG models). Drift, cold start, relock and random jitter come from the
 phase-domain model with the RTL in the loop, on parameters measured on the schematic in
@@ -239,7 +240,8 @@ Logic power (mW)                               2.1480                          f
 Total power (mW)                  8            2.821                 5.179     loop and flow benches
 ================================= ============ ====== ====== ======= ========= ==========================
 
-Five rows of the specification and one goal are missed at one corner or more. Each
+Six rows of the specification, one row of the project's own and one goal are missed at
+one corner or more. Each
 stands in ``signoff/pending`` with its reason, its attempts and its best figure, and
 section 12 repeats them.
 
@@ -314,6 +316,7 @@ run. The table gives the bench's figures from the clean-clone CI run.
 Figure                                                  tt 0.8 GHz  tt 1.2 GHz  ss 0.8 GHz  ss 1.2 GHz  ff 0.8 GHz  ff 1.2 GHz  Limit
 ======================================================= =========== =========== =========== =========== =========== =========== =========
 Reference cycles: peak-to-peak interval error (ps)      1.11        1.47        1.58        2.99        1.51        1.05        3
+Reference cycles, other input duty (ps)                 0.96        2.18        1.20        3.36        @F08        1.52        3
 Reference cycles: mean period against T_in / 4 (%)      0.0023      0.0027      0.0022      0.0046      0.0030      0.0010      0.01
 Whole loop: ck0 movement, last 16 cycles (ps)           0.95, 0.78              0.45, 0.85              1.53, 1.28              below 2
 Whole loop: interval error before the step (ps)         2.01                    2.38                    1.66                    3
@@ -328,9 +331,10 @@ must rise, so locked reads 0. Runs started at the zero that the loop acquired re
 to 6.32 ps at ss. The bench has no established read of the code where tracking holds
 the ring, so the row ``deterministic_jitter_loop_zero`` prints no figure and stands in
 ``signoff/pending``. ``make loop-zero`` bisects sign runs for the code where their
-decisions change direction, -0.284% of 4 f_in at tt, -0.974% at ss and -0.282% at ff,
-and the 1.2 GHz reference cycles there read 3.430, 10.357 and 2.631 ps (clean-clone CI
-of the revision that ran it at every corner). The sign runs are judged while the ring
+decisions change direction, which lies -0.284 and -0.341% of 4 f_in from the code for
+4 f_in at tt (1.2 and 0.8 GHz), -0.974 and -0.680% at ss and -0.282% at ff (1.2 GHz),
+and reference cycles there read 3.430 and 3.839 ps at tt, 10.357 and 8.398 ps at ss and
+2.631 ps at ff (clean-clone CI of the revision that ran it at every corner). The sign runs are judged while the ring
 still pulls in, so that code is not shown to be where the loop holds the ring, but if
 it is, deterministic jitter also fails at tt.
 
@@ -598,6 +602,8 @@ Item                           Reason
                                        detailed routing
 ``flow_fault_budget``                  the layout fault runs the flow through the clock tree twice, about
                                        5.3 CPU minutes against the 5 for every fault
+``loop_budget``                the other input duty adds about 31 priced CPU minutes a corner to the
+                               loop bench, over its 45
 ``ci_total_budget``            the whole of CI took 418.9 CPU minutes against 290, in 75 minutes of
                                wall time
 ``corrector_budget``           the corrector bench costs 11.6 to 12.6 CPU minutes a corner against 4

@@ -1096,12 +1096,12 @@ Jitter judged at a code that the loop does not hold
    step of 8 codes, had not settled within its 15 strobes at ss: it fell past the zero
    and then climbed 4 codes a decision for some 20 codes, since the injected ring's
    phase answers a code change two to three decisions late (hand run). Bisected sign
-   runs (``make loop-zero``) change direction at -0.284% of 4 f_in at tt, -0.974% at ss
-   and -0.282% at ff, where reference cycles with tracking on read 3.430, 10.357 and
-   2.631 ps at 1.2 GHz (clean-clone CI of the revision that ran the search at every
+   runs (``make loop-zero``) change direction at -0.341% of 4 f_in at tt, -0.974% at ss
+   and -0.282% at ff at worst, where reference cycles with tracking on read 3.839,
+   10.357 and 2.631 ps (clean-clone CI of the revision that ran the search at every
    corner). Each sign run is judged while the ring still pulls in from its start phase,
-   so that code is not shown to be the loop's hold point, and the search at every
-   corner kept the loop benches running past 85 minutes of that CI run. Not mended.
+   so that code is not shown to be the loop's hold point, and with the search at every
+   corner the loop bench took 89 minutes of wall time at tt in that CI run. Not mended.
 
 1.6 Logic and co-simulation
 ===========================

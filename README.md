@@ -32,7 +32,9 @@ operating conditions, every figure with its run, power by block, the corrector, 
 logic's layout, the doubled-wire study and the known limitations. The table of results
 is the datasheet's, and a unit test holds the two equal. The figures come from the
 clean-clone run of `.ci/run` on the ring with its start-up hold (revision ef899e8,
-whose circuits, benches and logic this revision keeps). Ring, injection, outputs, loop and
+whose circuits and logic this revision keeps), and the two deterministic-jitter rows from
+the clean-clone run on acb31a0, read without the runs of its search for the loop's zero,
+which sign-off no longer runs. Ring, injection, outputs, loop and
 corrector figures are schematic (hand-written SPICE on the kit's BSIM-CMG models, with
 junction areas and estimated wire loads). Drift, cold start, relock and random jitter
 come from the phase-domain model with the RTL in the loop, on parameters measured on the
