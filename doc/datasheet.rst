@@ -226,7 +226,8 @@ Cold start (us)                   4            3.565  3.885  3.210   0.115     m
 Relock after 100 ps (ns)          50           15.1   15.1   15.3    34.7      model bench, model
 Random jitter, estimate (ps)      4 (3)        1.941  2.436  1.429   1.564     model bench, model
 Loop locked                       1            1      0      1       missed ss loop bench, schematic
-Deterministic jitter (ps)         3            2.013  2.993  1.663   0.007     loop bench, schematic
+Deterministic jitter (ps)         3            2.180  3.361  1.663   -0.361    loop bench, schematic
+DJ, other input duty (ps)         3            2.180  3.361  1.516   -0.361    loop bench, schematic
 Corrector jitter left, bound (ps) 0.7 (budget) 2.024  2.348  2.611   -1.911    corrector bench, schematic
 Analog power (mW)                 8 at tt      0.673  0.532  0.890   7.327     loop bench, schematic
 Model against loop (%)            20           156.74 156.49 1.32    -136.74   loop bench, schematic
@@ -316,7 +317,7 @@ run. The table gives the bench's figures from the clean-clone CI run.
 Figure                                                  tt 0.8 GHz  tt 1.2 GHz  ss 0.8 GHz  ss 1.2 GHz  ff 0.8 GHz  ff 1.2 GHz  Limit
 ======================================================= =========== =========== =========== =========== =========== =========== =========
 Reference cycles: peak-to-peak interval error (ps)      1.11        1.47        1.58        2.99        1.51        1.05        3
-Reference cycles, other input duty (ps)                 0.96        2.18        1.20        3.36        @F08        1.52        3
+Reference cycles, other input duty (ps)                 0.96        2.18        1.20        3.36        1.13        1.52        3
 Reference cycles: mean period against T_in / 4 (%)      0.0023      0.0027      0.0022      0.0046      0.0030      0.0010      0.01
 Whole loop: ck0 movement, last 16 cycles (ps)           0.95, 0.78              0.45, 0.85              1.53, 1.28              below 2
 Whole loop: interval error before the step (ps)         2.01                    2.38                    1.66                    3
@@ -547,8 +548,9 @@ The figures come from the clean-clone run of ``.ci/run`` on the ring with its st
 hold (418.89 CPU minutes in all, 75 minutes of wall time), on 8 cores, in which every
 bench ran at once with others, so the flow's 41.34 minutes against 29.1 alone show the
 machine's load, as do the outputs bench's 21.17 at tt against 18.05 in a hand run of
-the same revision. The start bench's line is the project's own, since the plan has
-none. The corrector is over its budget at every corner and the flow bench at about four
+the same revision. The loop bench's line predates its reference cycles with the other
+input duty, which add about 31 priced CPU minutes a corner (``loop_budget``). The start
+bench's line is the project's own, since the plan has none. The corrector is over its budget at every corner and the flow bench at about four
 times its budget, and both stand in ``signoff/pending``. The start bench's seeds and
 the loop bench's reference cycles and whole loop are the largest shares. Priced work
 (transistors times time points) is printed beside every figure, because CPU minutes

@@ -56,7 +56,8 @@ positive where the row is met.
 | Relock after 100 ps (ns) | 50 | 15.1 | 15.1 | 15.3 | 34.7 | model bench, model |
 | Random jitter, estimate (ps) | 4 (3) | 1.941 | 2.436 | 1.429 | 1.564 | model bench, model |
 | Loop locked | 1 | 1 | 0 | 1 | missed ss | loop bench, schematic |
-| Deterministic jitter (ps) | 3 | 2.013 | 2.993 | 1.663 | 0.007 | loop bench, schematic |
+| Deterministic jitter (ps) | 3 | 2.180 | 3.361 | 1.663 | -0.361 | loop bench, schematic |
+| DJ, other input duty (ps) | 3 | 2.180 | 3.361 | 1.516 | -0.361 | loop bench, schematic |
 | Corrector jitter left, bound (ps) | 0.7 (budget) | 2.024 | 2.348 | 2.611 | -1.911 | corrector bench, schematic |
 | Analog power (mW) | 8 at tt | 0.673 | 0.532 | 0.890 | 7.327 | loop bench, schematic |
 | Model against loop (%) | 20 | 156.74 | 156.49 | 1.32 | -136.74 | loop bench, schematic |
