@@ -56,11 +56,10 @@ SIGN_STEPS     = 100
 ZERO_WIDTH     = 0.001       # bracket left by the bisection, share of 4 f_in
 ZERO_PROBES    = 3           # sign-run offsets tried beyond a preset that moved the wrong way
 
-# Sign-off runs no zero search. It adds four or five sign runs and one run of reference
-# cycles to each case, which put CI past its time, and the bisected sign runs are judged
-# while the ring still pulls in, so their code is not shown to be where tracking holds
-# the ring. make loop-zero runs the search.
-ZERO_CORNERS   = ()
+# Sign-off runs no zero search (--zero-search, make loop-zero). It adds four or five sign
+# runs and one run of reference cycles to each case, which put CI past its time, and the
+# bisected sign runs are judged while the ring still pulls in, so their code is not shown
+# to be where tracking holds the ring.
 
 WHOLE_CASE     = "f0p8_d40"  # the whole loop's case in sign-off; ILCM_WHOLE_CASE names another
 
@@ -343,16 +342,16 @@ def sign_ok(figures, offset):
 # Reference cycles
 # ----------------------------------------------------------------------------
 
-def evaluate_check(case, path, vdd, settle=CHECK_SETTLE):
+def evaluate_check(case, path, vdd):
     """Count, jitter, period and power of a run started in lock.
 
-    The window opens settle input cycles after injection starts and holds
+    The window opens CHECK_SETTLE input cycles after injection starts and holds
     CHECK_CYCLES input cycles, so it spans two strobes and both skip parities.
     """
     wave = measure.read_wrdata(path)
     t = wave["time"]
     enable = injection_edge(wave, vdd, path)
-    start = enable + settle * case.period
+    start = enable + CHECK_SETTLE * case.period
     stop = start + CHECK_CYCLES * case.period
     if t[-1] < stop + case.period / 4:
         raise measure.MeasureError(f"{path}: the run ends at {t[-1] * 1e9:.2f} ns, before its window")
@@ -480,7 +479,7 @@ def evaluate(case, path, vdd):
 
 def jitter_figure(results, kind=None):
     """dj_pp_ps over every run started in lock and the whole loop's window, or over the runs of one
-    kind alone; None where a count or period did not hold, or a zero run never reached its zero.
+    kind alone; None where a count or period did not hold or no run of the kind was made.
     """
     values = []
     for figures in results.values():
@@ -700,9 +699,9 @@ def run_case(corner, case, whole, twins=None, extras=True, zero_search=False):
           f"{nearest}: " + " ".join(f"{node.split('.')[-1]} {bias[node]:.4f} V" for node in DAC_BIAS_NODES),
           flush=True)
 
-    def logic(name, preset, swap=0, code=dcc, acquire=TRACK_STEP):
+    def logic(name, preset, swap=0, code=dcc):
         library = build_cosim(work / name, {"PRESET_BAND": band, "PRESET_DAC": preset, "PRESET_DCC": code,
-                                            "TRACK_STEP": TRACK_STEP, "ACQ_STEP": acquire, "INJ_DELAY": 1,
+                                            "TRACK_STEP": TRACK_STEP, "ACQ_STEP": TRACK_STEP, "INJ_DELAY": 1,
                                             "START_LOCKED": 1, "PRESET_SWAP": swap})
         return logic_include(library, work / name / "logic.inc")
 
@@ -855,7 +854,7 @@ def main():
     parser = argparse.ArgumentParser(description="Closed transistor loop at the corner that signoff lays")
     parser.add_argument("cases", nargs="*", help="case names (all when none)")
     parser.add_argument("--zero-search", action="store_true",
-                        help="search the loop's zero at a corner where sign-off does not")
+                        help="add reference cycles at the code where bisected sign runs change direction")
     parser.add_argument("--doubled-wires", action="store_true",
                         help="measure at a wire factor other than 1 instead of printing the note")
     options = parser.parse_args()
@@ -867,7 +866,7 @@ def main():
         return
     chosen = [case for case in CASES if not options.cases or case.name in options.cases]
     whole_case = os.environ.get("ILCM_WHOLE_CASE", WHOLE_CASE)
-    search = options.zero_search or corner.name in ZERO_CORNERS
+    search = options.zero_search
     start_wall = time.time()
     results = {}
 
